@@ -1,0 +1,65 @@
+"""Fill ngspice deck templates, run them in batch mode and read their results.
+
+Decks are templates with named placeholders ``{name}`` (str.format). Results
+come from ``.meas``/``meas`` statements in the deck's .control block, which
+ngspice prints as ``name = value``; every such line is parsed into a dict,
+so the JSON reports are built from what the simulator measured.
+"""
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .pdk import require_tool, write_spiceinit
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def fill(template: str, **values) -> str:
+    """Fill ``{name}`` placeholders; SPICE braces are written ``{{ }}`` in templates."""
+    return template.format(**values)
+
+
+def parse_meas(text: str) -> dict:
+    out = {}
+    for line in text.splitlines():
+        m = _MEAS.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def run(deck: str, run_dir=None, name="deck", timeout=3000, threads=1) -> dict:
+    """Run one deck; returns the parsed measurements. Raises SimError on failure.
+
+    The deck's .control block should end with ``quit``. `threads` sets
+    ngspice's num_threads (1 for Monte Carlo/corner jobs run side by side).
+    """
+    require_tool("ngspice")
+    run_dir = Path(run_dir) if run_dir else Path(tempfile.mkdtemp(prefix="vuoct8_"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(run_dir)
+    if threads and threads > 1:
+        with open(run_dir / ".spiceinit", "a") as f:
+            f.write(f"set num_threads={int(threads)}\n")
+    cir = run_dir / f"{name}.cir"
+    cir.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS=str(max(1, threads)))
+    try:
+        p = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, capture_output=True,
+                           text=True, timeout=timeout, env=env)
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"{cir}: ngspice timed out after {timeout} s") from e
+    log = p.stdout + "\n" + p.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    if p.returncode != 0 or re.search(r"(?i)(fatal|simulation\(s\) aborted|singular matrix|timestep too small)", log):
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SimError(f"{cir}: ngspice failed (rc={p.returncode}):\n{tail}")
+    res = parse_meas(p.stdout)
+    res["_run_dir"] = str(run_dir)
+    return res
