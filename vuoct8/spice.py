@@ -44,9 +44,8 @@ def run(deck: str, run_dir=None, name="deck", timeout=3000, threads=1) -> dict:
     run_dir = Path(run_dir) if run_dir else Path(tempfile.mkdtemp(prefix="vuoct8_"))
     run_dir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(run_dir)
-    if threads and threads > 1:
-        with open(run_dir / ".spiceinit", "a") as f:
-            f.write(f"set num_threads={int(threads)}\n")
+    with open(run_dir / ".spiceinit", "a") as f:
+        f.write(f"set num_threads={max(1, int(threads or 1))}\n")
     cir = run_dir / f"{name}.cir"
     cir.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS=str(max(1, threads)))

@@ -71,6 +71,19 @@ def eq14_15_mode_freqs(w0, Q, M):
     return w0 + dw, w0 - dw
 
 
+def ring_mode_freq(w0, Q, M, lag=0.0, mode=+1):
+    """Ring-mode frequency with the injected current delayed by `lag` (rad) in the coupling path.
+
+    Generalises eqs. (14)/(15): the injection into each core arrives at mode*45 deg - lag
+    from its own current, with magnitude M cos(lag) (C_PC behind a series R_PC), so the
+    tank must supply the phase atan(M' sin a / (1 + M' cos a)), a = mode*pi/4 - lag, and
+    w = w0 + (w0/2Q) M' sin a / (1 + M' cos a). lag = 0 gives eqs. (14)/(15).
+    """
+    mp = M * math.cos(lag)
+    a = mode * math.pi / 4 - lag
+    return w0 + (w0 / (2 * Q)) * mp * math.sin(a) / (1 + mp * math.cos(a))
+
+
 def mode_amplitude(R, I, M):
     """Steady amplitude of either 45-degree mode from eqs. (10)-(13): (4R/pi) I (1 + M cos(pi/4)).
 

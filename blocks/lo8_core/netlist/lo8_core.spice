@@ -26,9 +26,14 @@ XM4 SN TN VSS VSS sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
 * C_CC: own C node of the opposite side onto the gate (the cross-coupling, Fig. 8)
 XCCP CN GP cap_cmim w={c_cc_w} l={c_cc_w}
 XCCN CP GN cap_cmim w={c_cc_w} l={c_cc_w}
-* C_PC: injection from the previous core; M = C_PC/C_CC
-XCPP IP GP cap_cmim w={c_pc_w} l={c_pc_w}
-XCPN IN GN cap_cmim w={c_pc_w} l={c_pc_w}
+* C_PC: injection from the previous core; M = C_PC/C_CC. R_PC in series delays the injected
+* current by atan(w R_PC C_PC): the mode in which each core lags its predecessor (eq. 14) then
+* sees its injection closer in phase to its own drive and out-grows the other 45-degree mode
+* (eq. 15), which symmetric coupling leaves to the start-up noise (docs/hand-analysis.md)
+XRPCP IP IPR VSS rppd w={r_pc_w} l={r_pc_l} b=0 m=1
+XRPCN IN INR VSS rppd w={r_pc_w} l={r_pc_l} b=0 m=1
+XCPP IPR GP cap_cmim w={c_pc_w} l={c_pc_w}
+XCPN INR GN cap_cmim w={c_pc_w} l={c_pc_w}
 * R_S brings the DC gate bias; kept >> 1/(w C) of the gate node so it adds little noise
 XRSP GP VBG VSS rppd w={r_s_w} l={r_s_l} b=0 m=1
 XRSN GN VBG VSS rppd w={r_s_w} l={r_s_l} b=0 m=1

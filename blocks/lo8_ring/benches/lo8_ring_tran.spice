@@ -1,0 +1,73 @@
+* lo8_ring_tran -- the eight-phase LO started from a noisy supply ramp (no ideal kick).
+* Placeholders: {corner_libs} {params} {netlists} {temp} {vdd} {t_ramp} {iref} {vtune} {b0} {b1}
+*   {seed} (noise seed) {noise} (V rms of each bench noise source) {tstep} {tstop} {tm} (start of the measuring window)
+{corner_libs}
+.include {params}
+{netlists}
+.temp {temp}
+* supply: ramp plus white noise (two sources in series: one source cannot carry both)
+VDDR VDDR 0 pwl(0 0 {t_ramp} {vdd})
+VDDN VDD VDDR dc 0 trnoise(1m {tstep} 0 0)
+IREF VDD IREF {iref}
+VTUNE VTUNE 0 {vtune}
+VB0 B0 0 {b0}
+VB1 B1 0 {b1}
+XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
+* bench noise at every output, independent per node: stands in for the device noise that
+* the transient models do not generate, so the symmetric ring leaves its balance point
+VN0 N0 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN0 N0 OUT0 10k
+VN1 N1 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN1 N1 OUT1 10k
+VN2 N2 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN2 N2 OUT2 10k
+VN3 N3 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN3 N3 OUT3 10k
+VN4 N4 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN4 N4 OUT4 10k
+VN5 N5 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN5 N5 OUT5 10k
+VN6 N6 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN6 N6 OUT6 10k
+VN7 N7 0 dc 0 trnoise({noise} {tstep} 0 0)
+RN7 N7 OUT7 10k
+.options method=gear
+.control
+save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddr)
+save v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c3p) v(xlo.c4p) v(xlo.xcore1.gp) v(xlo.xcore1.tp) v(xlo.vbg) v(xlo.vbt)
+save l.xlo.xcore1.xl1p.l1#branch l.xlo.xcore1.xl1n.l1#branch l.xlo.xcore2.xl1p.l1#branch l.xlo.xcore2.xl1n.l1#branch
+save l.xlo.xcore3.xl1p.l1#branch l.xlo.xcore3.xl1n.l1#branch l.xlo.xcore4.xl1p.l1#branch l.xlo.xcore4.xl1n.l1#branch
+setseed {seed}
+tran {tstep} {tstop} 0
+meas tran idd avg i(vddr) from={tm} to={tstop}
+let icore1 = l.xlo.xcore1.xl1p.l1#branch + l.xlo.xcore1.xl1n.l1#branch
+let icore2 = l.xlo.xcore2.xl1p.l1#branch + l.xlo.xcore2.xl1n.l1#branch
+let icore3 = l.xlo.xcore3.xl1p.l1#branch + l.xlo.xcore3.xl1n.l1#branch
+let icore4 = l.xlo.xcore4.xl1p.l1#branch + l.xlo.xcore4.xl1n.l1#branch
+meas tran icore1 avg icore1 from={tm} to={tstop}
+meas tran icore2 avg icore2 from={tm} to={tstop}
+meas tran icore3 avg icore3 from={tm} to={tstop}
+meas tran icore4 avg icore4 from={tm} to={tstop}
+meas tran vbg avg v(xlo.vbg) from={tm} to={tstop}
+meas tran vbt avg v(xlo.vbt) from={tm} to={tstop}
+* swings (peak to peak) of drains, gate-tank nodes, a gate and a tail gate
+foreach n out0 out1 out2 out3 out4 out5 out6 out7 xlo.c1p xlo.c1n xlo.c2p xlo.c3p xlo.c4p xlo.xcore1.gp xlo.xcore1.tp
+  meas tran pp_$n pp v($n) from={tm} to={tstop}
+  meas tran max_$n max v($n) from={tm} to={tstop}
+  meas tran min_$n min v($n) from={tm} to={tstop}
+end
+* eight phases: each output's rising crossing of its own mean, after OUT0's first one
+meas tran avg0 avg v(out0) from={tm} to={tstop}
+meas tran t0 when v(out0)=$&avg0 rise=1 td={tm}
+meas tran t0_20 when v(out0)=$&avg0 rise=21 td={tm}
+foreach k 1 2 3 4 5 6 7
+  meas tran avg$k avg v(out$k) from={tm} to={tstop}
+  let thr = avg$k
+  meas tran t$k when v(out$k)=$&thr rise=1 td=$&t0
+end
+* gate-tank phase against the drain (G_g/d' is a ratio of in-phase swings)
+meas tran avgc1 avg v(xlo.c1p) from={tm} to={tstop}
+meas tran tc1 when v(xlo.c1p)=$&avgc1 rise=1 td=$&t0
+quit
+.endc
+.end

@@ -1,0 +1,104 @@
+"""The four-core ring's transient bench: fill, run, and turn its .meas results into figures.
+
+`python -m vuoct8.ring [--short]` runs the TT bench and writes reports/ring_tt.json.
+"""
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from . import REPO, spice
+from .design import CORNER_LIBS, PARAMS, load_design
+
+BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_tran.spice"
+NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
+            REPO / "blocks/lo8_core/netlist/lo8_core.spice",
+            REPO / "blocks/lo8_bias/netlist/lo8_bias.spice",
+            REPO / "blocks/lo8_ring/netlist/lo8_ring.spice"]
+PHASE_STEP = 45.0      # degrees between adjacent outputs
+# each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode
+EXPECTED_LAG = [k * PHASE_STEP for k in range(8)]
+
+# start-up (bias settling, then growth from noise) takes about 120 ns at TT; the window
+# starts after the phases have settled (Adler time constant ~5 ns)
+LONG = dict(tstop=260e-9, tm=220e-9)
+SHORT = dict(tstop=200e-9, tm=170e-9)
+
+
+def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,
+         tstop=200e-9, tm=170e-9, noise=0.2, seed=1, t_ramp=5e-9, params=PARAMS, netlists=NETLISTS):
+    cfg = load_design()
+    code = cfg["code_nominal"] if code is None else code
+    return spice.fill(
+        BENCH.read_text(), corner_libs=CORNER_LIBS[corner], params=params,
+        netlists="\n".join(f".include {n}" for n in netlists), temp=temp, vdd=vdd,
+        t_ramp=t_ramp, iref=cfg["bias"]["iref"] if iref is None else iref,
+        vtune=cfg["vtune_mid"] if vtune is None else vtune,
+        b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1), noise=noise, seed=seed, tstep=tstep,
+        tstop=tstop, tm=tm)
+
+
+def wrap180(x):
+    return (x + 180.0) % 360.0 - 180.0
+
+
+def figures(m):
+    """Derived figures from the raw measurements (all from the simulator's .meas)."""
+    if "t0_20" not in m or "t0" not in m or m.get("pp_out0", 0) < 0.1:
+        return dict(oscillating=False, raw=m)
+    period = (m["t0_20"] - m["t0"]) / 20.0
+    f = 1.0 / period
+    lags = [0.0] + [((m[f"t{k}"] - m["t0"]) / period * 360.0) % 360.0 for k in range(1, 8)]
+    # phase error of each output against its ideal position, and of each adjacent pair
+    # (including the wrap OUT7 -> OUT0, which runs through the 180-degree crossover)
+    pos_err = [wrap180(l - e) for l, e in zip(lags, EXPECTED_LAG)]
+    adj = [wrap180((lags[(k + 1) % 8] - lags[k]) - PHASE_STEP) for k in range(8)]
+    # the opposite mode would show OUTk leading: adjacent steps near -45 (i.e. +315)
+    right_mode = all(abs(a) < 22.5 for a in adj)
+    pp = {k[3:]: v for k, v in m.items() if k.startswith("pp_")}
+    vd = sum(pp[f"out{k}"] for k in range(8)) / 8 / 2          # drain amplitude per side
+    vc = sum(pp[f"xlo.c{j}p"] for j in range(1, 5)) / 4 / 2   # gate-tank node amplitude
+    c_lag = wrap180((m["tc1"] - m["t0"]) / period * 360.0) if "tc1" in m else None
+    icores = [abs(m[f"icore{j}"]) for j in range(1, 5)]        # from VDD through L1P+L1N
+    return dict(
+        oscillating=True, f=f, period=period, lags_deg=lags, pos_err_deg=pos_err,
+        adj_err_deg=adj, worst_adj_err_deg=max(abs(a) for a in adj), right_mode=right_mode,
+        drain_amp=vd, ctank_amp=vc, gain_gd=vc / vd, c_vs_d_phase_deg=c_lag,
+        gate_pp=pp["xlo.xcore1.gp"], tail_gate_pp=pp["xlo.xcore1.tp"],
+        gate_max=m.get("max_xlo.xcore1.gp"), drain_min=min(m[f"min_out{k}"] for k in range(8)),
+        drain_max=max(m[f"max_out{k}"] for k in range(8)),
+        i_core=icores, i_core_max=max(icores), i_supply=-m["idd"],
+        vbg=m["vbg"], vbt=m["vbt"], raw=m)
+
+
+def run(run_dir, threads=1, **kw):
+    res = spice.run(deck(**kw), run_dir, "lo8_ring_tran", threads=threads)
+    return figures(res)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--short", action="store_true", help="CI form: shorter transient")
+    ap.add_argument("--out", default=str(REPO / "reports/ring_tt.json"))
+    a = ap.parse_args(argv)
+    span = SHORT if a.short else LONG
+    try:
+        r = run(REPO / "build/ring_tt", threads=2, **span)
+    except spice.SimError as e:
+        print(f"ring: FAILED: {e}", file=sys.stderr)
+        return 1
+    r["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, **span)
+    Path(a.out).parent.mkdir(exist_ok=True)
+    Path(a.out).write_text(json.dumps(r, indent=1))
+    if r["oscillating"]:
+        print(f"ring TT: f {r['f']/1e9:.4f} GHz, G_g/d' {r['gain_gd']:.3f}, drain amp "
+              f"{r['drain_amp']:.3f} V, worst adjacent error {r['worst_adj_err_deg']:.2f} deg, "
+              f"right mode {r['right_mode']}, I/core {max(r['i_core'])*1e3:.2f} mA")
+    else:
+        print("ring TT: NOT oscillating")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
