@@ -172,6 +172,7 @@ def size(cfg=None, run_dir=None, verbose=True):
     c1_fix = 1e-12
     c2_side = cmim_side(4e-12)
     mbg_scale = 1.0
+    f_tank = f0      # the tank is tuned so that the selected ring mode (eq. 14) lands on f0
     for it in range(3):
         l1, l2 = geo["tank_l1"], geo["tank_l2"]
         cx = (gate_loading(c_cc, c_pc, par["c_m1_g"], lag=lag) + par["c_f_load"] + l2["c_end"])
@@ -179,7 +180,7 @@ def size(cfg=None, run_dir=None, verbose=True):
         # varactor, bank, the L1 end; the fixed MIM makes up the rest
         c_d_par = (par["c_m1_d"] + cfg["gain_gd"] * par["c_m1_gd"] + par["c_var"]
                    + par["c_bank"] + l1["c_end"])
-        t = dualtank.design_tank(f0, cfg["gain_gd"], l1["model"]["L"], l2["model"]["L"], cx)
+        t = dualtank.design_tank(f_tank, cfg["gain_gd"], l1["model"]["L"], l2["model"]["L"], cx)
         c1_fix = t["C1"] - c_d_par           # per side; drawn as a differential pair of C/4 each
         if c1_fix <= 0:
             raise ValueError(f"parasitics ({c_d_par:.3e} F) exceed the tank C1 ({t['C1']:.3e} F)")
@@ -193,6 +194,11 @@ def size(cfg=None, run_dir=None, verbose=True):
         op.update(vbg=b["vbg"], vbt=b["vbt"])
         par = measure_parasitics(p, cfg, op, run_dir / f"pass{it}")
         par = {k: v for k, v in par.items() if k.startswith("c_")}
+        # ring-mode offset of the tank just sized (eq. 14 generalised, loaded Q of the tank)
+        wt = 2 * math.pi * f_tank
+        q_it = tank_q(wt, l1["model"]["L"], l1["model"]["R"], t["C1"], l2["model"]["L"],
+                      l2["model"]["R"], t["C2"], cx)[0]
+        f_tank = f0 * wt / ring_mode_freq(wt, q_it, cfg["M"], lag, +1)
     # the coded prediction, from the values actually drawn (quantised MIMs, measured parts)
     l1m, l2m = geo["tank_l1"]["model"], geo["tank_l2"]["model"]
     c1_tot = (par["c_c1fix"] + par["c_m1_d"] + cfg["gain_gd"] * par["c_m1_gd"] + par["c_var"]

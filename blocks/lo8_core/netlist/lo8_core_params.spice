@@ -8,8 +8,8 @@
 .param tank_l2_s=2.100u
 .param tank_l2_d=233.100u
 .param tank_l2_nr=2
-.param c2_w=72.061u
-.param c1_w=27.218u
+.param c2_w=72.440u
+.param c1_w=27.370u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48

@@ -1,0 +1,158 @@
+# vuoct8 specification table -- the ONLY source of limits (milestone 1, issue 2).
+# Every row of the customer's table stays; `customer` is always printed beside `limit`.
+# A limit differs from the customer's figure only where docs/hand-analysis.md gives the
+# engineering reason (`revised:` names the section). Limits were fixed at milestone 1 and
+# change no more.
+# measure: <results file in reports/ without .json>.<key>; absent = NOT MEASURED yet
+#   (the issue that will measure it is named in `by`).
+rows:
+  # ---------------------------------------------------------------- oscillator, TT
+  - id: f_tt
+    name: Oscillation frequency, nominal code, VTUNE 0.5 V
+    unit: GHz
+    scale: 1.0e-9
+    customer: "2.22 to 2.33 GHz"
+    limit: {min: 2.22, max: 2.33}
+    conditions: TT, 27 C, VDD 1.0 V, code 2
+    measure: tt.f
+    by: 2
+  - id: f_model_err
+    name: Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics)
+    unit: "%"
+    scale: 100
+    customer: "(design check, no customer figure)"
+    limit: {min: -3.0, max: 3.0}
+    conditions: TT, 27 C, VDD 1.0 V
+    measure: tt.f_err_pred
+    by: 2
+  - id: gain_gd
+    name: G_g/d' (gate-tank over drain amplitude)
+    unit: ""
+    customer: "(design check, no customer figure)"
+    limit: {min: 1.2, max: 1.5}
+    conditions: TT, 27 C, VDD 1.0 V
+    measure: tt.gain_gd
+    by: 2
+  - id: gain_gd_model_err
+    name: G_g/d' against the coded prediction (eq. 5)
+    unit: "%"
+    scale: 100
+    customer: "(design check, no customer figure)"
+    limit: {min: -10.0, max: 10.0}
+    conditions: TT, 27 C, VDD 1.0 V
+    measure: tt.gain_gd_err_pred
+    by: 2
+  - id: phase_order
+    name: Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode)
+    unit: ""
+    customer: "eight phases, 45 deg apart"
+    limit: {equals: 1}
+    conditions: TT, 27 C, VDD 1.0 V, noise start
+    measure: tt.right_mode
+    by: 2
+  - id: adj_err_tt
+    name: Worst adjacent-phase error, no mismatch
+    unit: deg
+    customer: "(design check)"
+    limit: {max: 1.0}
+    conditions: TT, 27 C, VDD 1.0 V
+    measure: tt.worst_adj_err_deg
+    by: 2
+  - id: vdd
+    name: Oscillator supply
+    unit: V
+    customer: "1.0 V regulated from the 1.2 V rail"
+    limit: {min: 0.97, max: 1.03}
+    conditions: regulator over corners, temperature and 40 MC samples
+    by: 4
+  - id: i_core
+    name: Supply current per core
+    unit: mA
+    scale: 1000
+    customer: "<= 10 mA per core at 1.0 V"
+    limit: {max: 10.0}
+    conditions: TT, 27 C, VDD 1.0 V (worst of the four cores)
+    measure: tt.i_core_max
+    by: 2
+  - id: gate_peak
+    name: Cross-pair gate peak voltage (LV device stress)
+    unit: V
+    customer: "(reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1)"
+    limit: {max: 1.65}
+    conditions: TT, 27 C, VDD 1.0 V
+    measure: tt.gate_max
+    by: 2
+  - id: adj_err_mc
+    name: Worst adjacent-phase error over 40 mismatch samples
+    unit: deg
+    customer: "<= 5 deg (reference design measured 4.8 deg worst)"
+    limit: {max: 5.0}
+    conditions: TT, 27 C, 40 fixed-seed Monte Carlo samples
+    by: 3
+  - id: startup_09
+    name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C
+    unit: ns
+    customer: "starts at 0.9 V in every Monte Carlo sample"
+    limit: {max: 500}
+    revised: startup_09
+    conditions: ss, 125 C, VDD 0.9 V, supply ramp with noise, 40 samples
+    by: 3
+  - id: pn_1mhz
+    name: Phase noise at 1 MHz offset
+    unit: dBc/Hz
+    customer: "<= -133 dBc/Hz at 1 MHz"
+    limit: {max: -133}
+    conditions: TT, 27 C, eq. (26) with measured swing, Q and gm
+    by: 3
+  - id: area
+    name: Area of the eight-phase LO
+    unit: mm2
+    customer: "<= 1.71 mm2 (reference design 1.8 x 0.95 mm)"
+    limit: {max: 2.6}
+    revised: area
+    conditions: layout bounding box (estimate until the layout exists)
+    by: 3
+  - id: tuning
+    name: Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping
+    unit: ""
+    customer: "2.22 to 2.33 GHz at every corner"
+    limit: {equals: 1}
+    conditions: all corners, -40/27/125 C, 0.9/1.0/1.1 V
+    by: 3
+  # ---------------------------------------------------------------- regulator
+  - id: ldo_vout
+    name: Regulator output
+    unit: V
+    customer: "1.0 V +-3 %"
+    limit: {min: 0.97, max: 1.03}
+    conditions: corners, temperature, 40 MC samples, VIN 1.08-1.32 V
+    by: 4
+  - id: ldo_pm
+    name: Regulator phase margin
+    unit: deg
+    customer: ">= 45 deg"
+    limit: {min: 45}
+    conditions: load 0 to 125 % of the oscillator current, corners
+    by: 4
+  - id: ldo_psrr_1m
+    name: Regulator PSRR at 1 MHz
+    unit: dB
+    customer: "(set by hand analysis at issue 4)"
+    limit: {max: -30}
+    conditions: full load, TT
+    by: 4
+  # ---------------------------------------------------------------- PLL
+  - id: cp_mismatch
+    name: Charge-pump up/down mismatch, VCTRL 0.3-0.7 V
+    unit: "%"
+    customer: "<= 5 %"
+    limit: {max: 5.0}
+    conditions: 40 MC samples and corners
+    by: 5
+  - id: lock_time
+    name: PLL lock time from the 40 MHz reference
+    unit: us
+    customer: "<= 5 us"
+    limit: {max: 5.0}
+    conditions: behavioural VCO and transistor core at one corner
+    by: 5

@@ -1,0 +1,62 @@
+"""The main job at TT: size the core, simulate the ring, compare with the coded model.
+
+`python -m vuoct8.tt [--short]` -> reports/tt.json (every figure the spec table reads at TT).
+"""
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import REPO, design, ring, spice
+from .pdk import SetupError
+
+OUT = REPO / "reports/tt.json"
+
+
+def compare(sizing, sim):
+    """Measured against coded: the frequency of the selected ring mode and G_g/d'."""
+    pr = sizing["prediction"]
+    out = dict(sim)
+    out.pop("raw", None)
+    if sim.get("oscillating"):
+        out["f_pred"] = pr["f_ring"]
+        out["f_err_pred"] = sim["f"] / pr["f_ring"] - 1
+        out["gain_gd_pred"] = pr["gain_gd"]
+        out["gain_gd_err_pred"] = sim["gain_gd"] / pr["gain_gd"] - 1
+        out["right_mode"] = 1 if sim["right_mode"] else 0
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--short", action="store_true", help="CI form of the transient")
+    ap.add_argument("--threads", type=int, default=2)
+    a = ap.parse_args(argv)
+    try:
+        t0 = time.time()
+        sizing = design.size()
+        span = ring.SHORT if a.short else ring.LONG
+        print(f"tt: ring transient ({span['tstop']*1e9:.0f} ns, {a.threads} threads) ...", flush=True)
+        sim = ring.run(REPO / "build/tt", threads=a.threads, **span)
+    except (SetupError, spice.SimError, ValueError) as e:
+        print(f"tt: FAILED: {e}", file=sys.stderr)
+        return 1
+    res = compare(sizing, sim)
+    res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
+                             vtune=sizing["design"]["vtune_mid"], **span)
+    res["seconds"] = time.time() - t0
+    OUT.parent.mkdir(exist_ok=True)
+    OUT.write_text(json.dumps(res, indent=1))
+    if res.get("oscillating"):
+        print(f"tt: f {res['f']/1e9:.4f} GHz (coded {res['f_pred']/1e9:.4f}, "
+              f"{res['f_err_pred']*100:+.2f} %), G_g/d' {res['gain_gd']:.3f} (coded "
+              f"{res['gain_gd_pred']:.3f}), I/core {res['i_core_max']*1e3:.2f} mA, worst adjacent "
+              f"error {res['worst_adj_err_deg']:.2f} deg, {res['seconds']:.0f} s")
+    else:
+        print("tt: the ring did not oscillate")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
