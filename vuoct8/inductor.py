@@ -404,8 +404,18 @@ def main(argv=None) -> int:
     ap.add_argument("--choose", type=float, action="append", default=[],
                     help="also choose the best geometry for this L (H) and report it")
     ap.add_argument("--out", default=None, help="report folder (default reports/)")
+    ap.add_argument("--design", action="store_true",
+                    help="report the inductors the design uses (tank_l1, tank_l2 of the sizing)")
     a = ap.parse_args(argv)
-    geoms = [] if a.geom else list(DEFAULT_GEOMS)
+    geoms = [] if (a.geom or a.design) else list(DEFAULT_GEOMS)
+    if a.design:
+        from .design import load_design
+        cfg = load_design()
+        for name in ("tank_l1", "tank_l2"):
+            c = choose_geometry(cfg[name], cfg["f_inductor"])
+            print(f"{name}: target {cfg[name]*1e9:.3g} nH -> w {c['w']} s {c['s']} d {c['d']:.2f} nr_r {c['nr_r']}")
+            if (c["w"], c["s"], c["d"], c["nr_r"]) not in geoms:
+                geoms.append((c["w"], c["s"], c["d"], c["nr_r"]))
     for g in a.geom:
         w, s, d, nr = g.split(",")
         geoms.append((float(w), float(s), float(d), int(nr)))

@@ -1,0 +1,54 @@
+# vuoct8 -- eight-phase LC LO on IHP SG13G2. `make help` lists the targets.
+SHELL := /bin/bash
+PY    := .venv/bin/python
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+# ngspice threads for the one big ring transient: half the machine, at least 1, at most 4
+THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
+SHARED_REFS := ../shared/references
+PAPER := 000_32ceb345a157f178.txt
+
+.PHONY: all help setup refs size tt tt-short spec inductor trend faults test clean
+
+all: setup refs size tt spec ## default: set up, size the core, simulate the ring at TT, print the spec table
+
+help: ## list the targets
+	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+
+setup: ## create .venv, install the Python packages, check the kit and tools
+	@bash tools/setup.sh
+
+refs: ## copy the reference paper into docs/references (cp, checksum checked)
+	@mkdir -p docs/references
+	@test -f $(SHARED_REFS)/$(PAPER) || { echo "SETUP: $(SHARED_REFS)/$(PAPER) is missing: clone the project with shared/ beside it"; exit 2; }
+	@cp $(SHARED_REFS)/$(PAPER) $(SHARED_REFS)/INDEX.md $(SHARED_REFS)/SHA256SUMS docs/references/
+	@cd docs/references && sha256sum -c --quiet SHA256SUMS && echo "refs: paper copied, checksum ok"
+
+size: setup ## size the unit core from eqs. (1)/(2)/(5) with measured parasitics
+	@$(PY) -m vuoct8.design
+
+inductor: setup ## L, Q and self-resonance of every inductor the design uses
+	@$(PY) -m vuoct8.inductor --design
+
+tt: setup ## size + four-core ring transient at TT (long form) -> reports/tt.json
+	@$(PY) -m vuoct8.tt --threads $(THREADS)
+
+tt-short: setup ## the CI form of the TT transient
+	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
+
+spec: ## print the specification table (exit 1 if a measured row fails)
+	@$(PY) -m vuoct8.spec
+
+trend: setup ## phase error against M: transient beside the Adler model -> reports/
+	@$(PY) -m vuoct8.trend --jobs $(NPROC)
+
+faults: setup ## apply each planted fault and show the row that catches it
+	@$(PY) -m vuoct8.faults --jobs $(NPROC)
+
+test: setup refs ## the CI command: unit tests, TT short form held against the spec table, faults, trend
+	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
+	@$(PY) -m vuoct8.spec
+	@$(PY) -m vuoct8.trend --jobs $(NPROC)
+	@$(PY) -m pytest -q tests
+
+clean: ## remove built files (runs, venv kept)
+	rm -rf build
