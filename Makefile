@@ -48,6 +48,7 @@ test: setup refs ## the CI command: unit tests, TT short form held against the s
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
 	@$(PY) -m vuoct8.spec
 	@$(PY) -m vuoct8.trend --jobs $(NPROC)
+	@$(PY) -m vuoct8.faults --jobs $(NPROC)
 	@$(PY) -m pytest -q tests
 
 clean: ## remove built files (runs, venv kept)

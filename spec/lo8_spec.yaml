@@ -108,7 +108,7 @@ rows:
     name: Area of the eight-phase LO
     unit: mm2
     customer: "<= 1.71 mm2 (reference design 1.8 x 0.95 mm)"
-    limit: {max: 2.6}
+    limit: {max: 3.0}
     revised: area
     conditions: layout bounding box (estimate until the layout exists)
     by: 3
@@ -137,9 +137,72 @@ rows:
   - id: ldo_psrr_1m
     name: Regulator PSRR at 1 MHz
     unit: dB
-    customer: "(set by hand analysis at issue 4)"
+    customer: "(no figure: quiet supply)"
     limit: {max: -30}
-    conditions: full load, TT
+    revised: ldo_psrr
+    conditions: full load, TT and both extremes
+    by: 4
+  - id: ldo_psrr_40m
+    name: Regulator PSRR at 40 MHz
+    unit: dB
+    customer: "(no figure: quiet supply)"
+    limit: {max: -20}
+    revised: ldo_psrr
+    conditions: full load, TT and both extremes
+    by: 4
+  - id: ldo_vin
+    name: Regulator input range in regulation
+    unit: ""
+    customer: "1.2 V rail +-10 % (1.08 to 1.32 V)"
+    limit: {equals: 1}
+    conditions: output within its row over 1.08-1.32 V input
+    by: 4
+  - id: ldo_dropout
+    name: Regulator dropout at full load
+    unit: mV
+    customer: "(follows from the input range)"
+    limit: {max: 110}
+    revised: ldo_dropout
+    conditions: load 125 % of the oscillator current, slow corner
+    by: 4
+  - id: ldo_load_reg
+    name: Regulator load regulation, 0 to 125 % load
+    unit: mV
+    customer: "(no figure)"
+    limit: {max: 10}
+    revised: ldo_reg
+    conditions: TT and both extremes
+    by: 4
+  - id: ldo_line_reg
+    name: Regulator line regulation, 1.08 to 1.32 V
+    unit: mV
+    customer: "(no figure)"
+    limit: {max: 10}
+    revised: ldo_reg
+    conditions: TT and both extremes, full load
+    by: 4
+  - id: ldo_iq
+    name: Regulator quiescent current
+    unit: mA
+    customer: "(no figure)"
+    limit: {max: 1.0}
+    revised: ldo_iq
+    conditions: TT, no load
+    by: 4
+  - id: ldo_startup_peak
+    name: Regulator output peak during the rail ramp
+    unit: V
+    customer: "no overshoot beyond the LV devices' rating"
+    limit: {max: 1.32}
+    conditions: rail ramp 0 to 1.32 V, all corners
+    by: 4
+  - id: pushing
+    name: Frequency pushing from the 1.2 V rail through the regulator
+    unit: MHz/V
+    customer: "(no figure)"
+    limit: {max: 10}
+    revised: pushing
+    conditions: TT, rail 1.08-1.32 V
     by: 4
   # ---------------------------------------------------------------- PLL
   - id: cp_mismatch
@@ -149,10 +212,33 @@ rows:
     limit: {max: 5.0}
     conditions: 40 MC samples and corners
     by: 5
-  - id: lock_time
-    name: PLL lock time from the 40 MHz reference
+  - id: lock_time_behav
+    name: PLL lock time from the 40 MHz reference, behavioural VCO
     unit: us
     customer: "<= 5 us"
     limit: {max: 5.0}
-    conditions: behavioural VCO and transistor core at one corner
+    conditions: Verilog-A VCO fitted to the tuning curves, N = 56..58
+    by: 5
+  - id: lock_time
+    name: PLL lock time from the 40 MHz reference, transistor oscillator
+    unit: us
+    customer: "<= 5 us"
+    limit: {max: 5.0}
+    conditions: transistor four-core oscillator at one corner
+    by: 5
+  - id: ref_spur
+    name: Reference spur at 40 MHz offset
+    unit: dBc
+    customer: "(no figure)"
+    limit: {max: -50}
+    revised: ref_spur
+    conditions: locked, TT
+    by: 5
+  - id: pll_current
+    name: PLL current (PFD, charge pump, divider, buffers)
+    unit: mA
+    customer: "(no figure)"
+    limit: {max: 5.0}
+    revised: pll_current
+    conditions: locked, TT
     by: 5

@@ -1,0 +1,46 @@
+"""The specification table: its rows, its judging, and that a bad value fails."""
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from vuoct8 import REPO, spec
+
+CUSTOMER_ROWS = {"f_tt", "vdd", "i_core", "adj_err_mc", "startup_09", "pn_1mhz", "area",
+                 "tuning", "ldo_vout", "ldo_pm", "cp_mismatch", "lock_time"}
+
+
+def test_table_keeps_every_customer_row_with_figure_and_limit():
+    rows = spec.load_table()
+    ids = [r["id"] for r in rows]
+    assert len(ids) == len(set(ids))
+    assert CUSTOMER_ROWS <= set(ids)
+    for r in rows:
+        assert r["customer"].strip() and r["limit"], r["id"]
+
+
+def test_revised_limits_have_a_written_reason():
+    text = (REPO / "docs/hand-analysis.md").read_text()
+    for r in spec.load_table():
+        if "revised" in r:
+            assert re.search(rf"^#+ .*\{{#{r['revised']}\}}", text, re.M), r["id"]
+
+
+@pytest.mark.parametrize("limit,value,status", [
+    ({"min": 2.22, "max": 2.33}, 2.30, "PASS"), ({"min": 2.22, "max": 2.33}, 2.35, "FAIL"),
+    ({"min": 2.22, "max": 2.33}, 2.20, "FAIL"), ({"max": 10.0}, 10.5, "FAIL"),
+    ({"equals": 1.0}, 0.0, "FAIL"), ({"equals": 1.0}, 1.0, "PASS"), ({"max": 1.0}, None, "NOT MEASURED"),
+])
+def test_judge(limit, value, status):
+    assert spec.judge({"limit": limit}, value) == status
+
+
+def test_planted_bad_measurement_fails_the_row(tmp_path):
+    (tmp_path / "tt.json").write_text(json.dumps(
+        {"f": 2.40e9, "i_core_max": 0.0123, "right_mode": 0, "conditions": {"corner": "tt"}}))
+    res = {r["id"]: r for r in spec.evaluate(reports=tmp_path)}
+    assert res["f_tt"]["status"] == "FAIL"
+    assert res["i_core"]["status"] == "FAIL"
+    assert res["phase_order"]["status"] == "FAIL"
+    assert res["i_core"]["value"] == pytest.approx(12.3)
