@@ -257,7 +257,7 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
         bank_sw1_w=um(dev["bank_sw_w_per_pf"] * bank_c1 * 1e12),
         bank_r_l=um(rppd_len(dev["bank_r"])),
         bias_mb0_w=um(bias["mb0_w"]), bias_mp_w=um(bias["mp_w"]),
-        bias_mbg_w=um(bias["mbg_w"] * mbg_scale),
+        bias_mbg_w=um(bias["mbg_w"] * mbg_scale), bias_vbg_ratio=int(bias["vbg_ratio"]),
     ))
     return p
 

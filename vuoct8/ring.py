@@ -20,18 +20,22 @@ PHASE_STEP = 45.0      # degrees between adjacent outputs
 # each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode
 EXPECTED_LAG = [k * PHASE_STEP for k in range(8)]
 
-# start-up (bias settling, then growth from noise) takes about 120 ns at TT; the window
-# starts after the phases have settled (Adler time constant ~5 ns)
-LONG = dict(tstop=260e-9, tm=220e-9)
-SHORT = dict(tstop=200e-9, tm=170e-9)
+# start-up (bias settling, then growth from noise) takes about 70 ns at TT; the window
+# starts after the phases have settled (Adler time constant ~5-10 ns)
+LONG = dict(tstop=200e-9, tm=160e-9)
+SHORT = dict(tstop=140e-9, tm=110e-9)
 
 
 def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,
-         tstop=200e-9, tm=170e-9, noise=0.2, seed=1, t_ramp=5e-9, params=PARAMS, netlists=NETLISTS):
+         tstop=200e-9, tm=170e-9, noise=0.2, seed=1, t_ramp=5e-9, params=PARAMS, netlists=NETLISTS,
+         extra_save="", extra_control="", corner_libs=None):
+    """The filled bench. vtune: a voltage, or a PWL string; corner: a key of CORNER_LIBS
+    (or pass corner_libs text directly, e.g. the mismatch sections for Monte Carlo)."""
     cfg = load_design()
     code = cfg["code_nominal"] if code is None else code
     return spice.fill(
-        BENCH.read_text(), corner_libs=CORNER_LIBS[corner], params=params,
+        BENCH.read_text(), corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
+        extra_save=extra_save, extra_control=extra_control,
         netlists="\n".join(f".include {n}" for n in netlists), temp=temp, vdd=vdd,
         t_ramp=t_ramp, iref=cfg["bias"]["iref"] if iref is None else iref,
         vtune=cfg["vtune_mid"] if vtune is None else vtune,
@@ -72,9 +76,23 @@ def figures(m):
         vbg=m["vbg"], vbt=m["vbt"], raw=m)
 
 
-def run(run_dir, threads=1, **kw):
-    res = spice.run(deck(**kw), run_dir, "lo8_ring_tran", threads=threads)
-    return figures(res)
+def mc_wrap(deck_text, seed, run_dir, name):
+    """Split a deck into circuit + control so `setseed` runs before the circuit is parsed:
+    the kit's mismatch parameters are drawn at parse time, once per instance."""
+    head, _, rest = deck_text.partition(".control")
+    body, _, _ = rest.partition(".endc")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / f"{name}_circuit.cir").write_text(head + "\n.end\n")
+    return (f"* {name}: Monte Carlo sample {seed}\n.control\nsetseed {seed}\n"
+            f"source {name}_circuit.cir\n{body}\n.endc\n.end\n")
+
+
+def run(run_dir, threads=1, mc_seed=None, name="lo8_ring_tran", **kw):
+    d = deck(**kw)
+    if mc_seed is not None:
+        d = mc_wrap(d, mc_seed, run_dir, name)
+    return figures(spice.run(d, run_dir, name, threads=threads))
 
 
 def main(argv=None):

@@ -1,5 +1,5 @@
 * passive dual tank, per side (half circuit), ideal elements: test case for eqs. (1)/(2)/(5)
-* Placeholders: {L1} {C1} {L2} {C2} {Cx} {fstart} {fstop}
+* Placeholders: <L1> <C1> <L2> <C2> <Cx> <fstart> <fstop>
 IIN 0 D dc 0 ac 1
 L1 D 0 {L1}
 C1 D 0 {C1}

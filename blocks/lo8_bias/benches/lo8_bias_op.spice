@@ -1,4 +1,4 @@
-* lo8_bias_op -- DC outputs of the bias cell. Placeholders: {corner_libs} {params} {netlists} {vdd} {iref} {temp}
+* lo8_bias_op -- DC outputs of the bias cell. Placeholders: <corner_libs> <params> <netlists> <vdd> <iref> <temp>
 {corner_libs}
 .include {params}
 {netlists}

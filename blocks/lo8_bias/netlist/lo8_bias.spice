@@ -8,7 +8,9 @@ XMB0 IREF IREF VSS VSS sg13_lv_nmos w={bias_mb0_w} l={tail_l} ng=1
 XRT IREF VBT VSS rppd w=0.5u l=20u b=0 m=1
 XMB1 NP IREF VSS VSS sg13_lv_nmos w={bias_mb0_w} l={tail_l} ng=1
 XMP0 NP NP VDD VDD sg13_lv_pmos w={bias_mp_w} l=0.5u ng=1
-XMP1 VBG NP VDD VDD sg13_lv_pmos w={bias_mp_w} l=0.5u ng=1
+* VBG branch at bias_vbg_ratio x iref: the mirror's current, not the diode, charges the
+* eight gates' coupling capacitors (~20 pF) at power-up, so it sets the start-up time
+XMP1 VBG NP VDD VDD sg13_lv_pmos w={bias_mp_w*bias_vbg_ratio} l=0.5u ng={bias_vbg_ratio}
 XMBG VBG VBG VSS VSS sg13_lv_nmos w={bias_mbg_w} l={m1_l} ng=1
 * decoupling: R_S and R_b return the cores' AC gate currents here
 XCDT VBT VSS cap_cmim w=30u l=30u

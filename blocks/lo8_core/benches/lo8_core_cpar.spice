@@ -1,7 +1,7 @@
 * lo8_core_cpar -- small-signal capacitances of the core's active and switched parts at their
 * DC operating points, for the coded tank model (vuoct8/design.py). AC at f0; each element is
 * alone, its other terminals held at their DC (AC ground) so each current is one capacitance.
-* Placeholders: {corner_libs} {params} {netlists} {f0} {vdd} {vbg} {vbt} {vs} {vtune} {b0} {b1}
+* Placeholders: <corner_libs> <params> <netlists> <f0> <vdd> <vbg> <vbt> <vs> <vtune> <b0> <b1>
 {corner_libs}
 .include {params}
 {netlists}

@@ -8,8 +8,8 @@
 .param tank_l2_s=2.100u
 .param tank_l2_d=233.100u
 .param tank_l2_nr=2
-.param c2_w=72.440u
-.param c1_w=27.370u
+.param c2_w=72.409u
+.param c1_w=27.361u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48
@@ -35,4 +35,5 @@
 .param bank_r_l=38.651u
 .param bias_mb0_w=2.000u
 .param bias_mp_w=24.000u
-.param bias_mbg_w=2.252u
+.param bias_mbg_w=7.541u
+.param bias_vbg_ratio=4

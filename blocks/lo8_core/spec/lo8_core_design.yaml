@@ -34,5 +34,6 @@ bias:
   iref: 150.0e-6       # reference current into the IREF pin
   mb0_w: 2.0e-6        # tail replica: tails run at ~tail_w/mb0_w times iref (before feedback)
   mp_w: 24.0e-6        # PMOS mirror: wide enough that MB1 stays saturated at iref
-  mbg_w: 3.0e-6        # VBG replica diode, starting width (make size trims it to vbg_target)
+  vbg_ratio: 4         # VBG branch current / iref: slews the gates' coupling caps in ~20 ns
+  mbg_w: 12.0e-6       # VBG replica diode, starting width (make size trims it to vbg_target)
   vbg_target: 0.70     # cross-pair gate DC: sets the gate peak (DC + G*amp) below the rating

@@ -1,5 +1,5 @@
 * lo8_ind_ac: AC characterisation of the inductor2 pi model (vuoct8)
-* Placeholders (str.format): {netlist} {w} {s} {d} {nr_r} {f0}
+* Placeholders (str.format): <netlist> <w> <s> <d> <nr_r> <f0>
 * X1: single-ended, Z at LA with LB at AC ground (0 V source) and SUB grounded.
 * X2: differential, Z between LA and LB with SUB grounded (1 Tohm keeps LB's DC level).
 .include {netlist}

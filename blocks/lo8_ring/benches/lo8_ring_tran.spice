@@ -1,6 +1,7 @@
 * lo8_ring_tran -- the eight-phase LO started from a noisy supply ramp (no ideal kick).
-* Placeholders: {corner_libs} {params} {netlists} {temp} {vdd} {t_ramp} {iref} {vtune} {b0} {b1}
-*   {seed} (noise seed) {noise} (V rms of each bench noise source) {tstep} {tstop} {tm} (start of the measuring window)
+* Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <t_ramp> <iref> <vtune> <b0> <b1>
+*   <extra_save> <extra_control> (more saves and measurements, e.g. tuning windows, device stress)
+*   <seed> (noise seed) <noise> (V rms of each bench noise source) <tstep> <tstop> <tm> (start of the measuring window)
 {corner_libs}
 .include {params}
 {netlists}
@@ -34,6 +35,7 @@ RN7 N7 OUT7 10k
 .options method=gear
 .control
 save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddr)
+{extra_save}
 save v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c3p) v(xlo.c4p) v(xlo.xcore1.gp) v(xlo.xcore1.tp) v(xlo.vbg) v(xlo.vbt)
 save l.xlo.xcore1.xl1p.l1#branch l.xlo.xcore1.xl1n.l1#branch l.xlo.xcore2.xl1p.l1#branch l.xlo.xcore2.xl1n.l1#branch
 save l.xlo.xcore3.xl1p.l1#branch l.xlo.xcore3.xl1n.l1#branch l.xlo.xcore4.xl1p.l1#branch l.xlo.xcore4.xl1n.l1#branch
@@ -68,6 +70,7 @@ end
 * gate-tank phase against the drain (G_g/d' is a ratio of in-phase swings)
 meas tran avgc1 avg v(xlo.c1p) from={tm} to={tstop}
 meas tran tc1 when v(xlo.c1p)=$&avgc1 rise=1 td=$&t0
+{extra_control}
 quit
 .endc
 .end

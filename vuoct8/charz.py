@@ -1,0 +1,489 @@
+"""Characterisation of the ring: corners with tuning curves, Monte Carlo, phase noise, stress.
+
+    python -m vuoct8.charz corners [--short] [--jobs N]   corner table + tuning (reports/corners*)
+    python -m vuoct8.charz mc [--samples 40] [--jobs N]    phase error at TT, start-up at the slow
+                                                           corner, per fixed-seed sample (reports/mc*)
+    python -m vuoct8.charz pn                              eq. (26) from the TT swing, an AC run of
+                                                           the tank (Q, R) and the op gm (reports/pn.json)
+    python -m vuoct8.charz area                            area estimate from footprints (reports/area.json)
+
+Each run is one ngspice transient of the ring, single-threaded; runs go side by side, as many
+as --jobs (default: nproc). Each batch prints one progress line.
+"""
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import REPO, design, netlist, ring, spice
+from .theory.phasenoise import eq26_phase_noise_dbc, f_min
+
+REPORTS = REPO / "reports"
+BUILD = REPO / "build/charz"
+
+# corner = MOS section + passive (cap_cmim and rppd together) + temperature + supply.
+# slow: everything that lowers the frequency and the loop gain; fast: the opposite.
+CI_CORNERS = {
+    "tt": dict(mos="tt", pas="typ", temp=27.0, vdd=1.0),
+    "slow": dict(mos="ss", pas="wcs", temp=125.0, vdd=0.9),
+    "fast": dict(mos="ff", pas="bcs", temp=-40.0, vdd=1.1),
+}
+VTUNE_STEPS = [0.3, 0.4, 0.6, 0.7, 0.5]      # the last step is the nominal one, measured fully
+T_FIRST = 120e-9                             # start-up allowance before the first step
+T_STEP = 25e-9
+T_LAST = 35e-9
+CODES = (0, 1, 2, 3)
+MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf sec. 2.1
+
+
+def full_corners():
+    out = {}
+    for mos in ("tt", "ss", "ff", "sf", "fs"):
+        for pas in ("typ", "bcs", "wcs"):
+            for temp in (-40.0, 27.0, 125.0):
+                for vdd in (0.9, 1.0, 1.1):
+                    out[f"{mos}_{pas}_{int(temp)}C_{vdd:.1f}V"] = dict(mos=mos, pas=pas, temp=temp, vdd=vdd)
+    return out
+
+
+def libs(mos, pas, mismatch=False):
+    mm = "_mismatch" if mismatch else ""
+    return (f".lib cornerMOSlv.lib mos_{mos}{mm}\n.lib cornerCAP.lib cap_{pas}{mm}\n"
+            f".lib cornerRES.lib res_{pas}{mm}")
+
+
+def jobs_default():
+    return os.cpu_count() or 2
+
+
+def pmap(fn, items, jobs, label):
+    """Run fn over items in parallel; one progress line per finished batch of `jobs`."""
+    out, t0, done = {}, time.time(), 0
+    with ProcessPoolExecutor(max(1, jobs)) as ex:
+        futs = {ex.submit(fn, it): it for it in items}
+        for f in as_completed(futs):
+            k, v = f.result()
+            out[k] = v
+            done += 1
+            if done % max(1, jobs) == 0 or done == len(items):
+                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
+    return out
+
+
+# ------------------------------------------------------------------------------ tuning runs
+def tuning_timeline():
+    """(pwl string, [(v, t_from, t_to)] measuring windows, t_stop)."""
+    pts, wins, t = [(0.0, VTUNE_STEPS[0])], [], T_FIRST
+    wins.append((VTUNE_STEPS[0], T_FIRST - 15e-9, T_FIRST))
+    for v in VTUNE_STEPS[1:]:
+        dur = T_LAST if v == VTUNE_STEPS[-1] else T_STEP
+        pts += [(t, pts[-1][1]), (t + 0.2e-9, v)]
+        wins.append((v, t + dur - (20e-9 if dur == T_LAST else 12e-9), t + dur))
+        t += dur
+    pwl = "pwl(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in pts) + ")"
+    return pwl, wins, t
+
+
+def window_control(wins):
+    lines = ["let vdiff = v(out0) - v(out4)"]
+    for i, (_v, a, b) in enumerate(wins):
+        lines += [f"meas tran tw{i}a when vdiff=0 rise=1 td={a:.6g}",
+                  f"meas tran tw{i}b when vdiff=0 rise=11 td={a:.6g}",
+                  f"meas tran ppw{i} pp vdiff from={a:.6g} to={b:.6g}"]
+    return "\n".join(lines)
+
+
+def window_freqs(m, wins):
+    out = []
+    for i, (v, _a, _b) in enumerate(wins):
+        ok = f"tw{i}b" in m and m.get(f"ppw{i}", 0) > 0.2
+        out.append(dict(vtune=v, f=(10.0 / (m[f"tw{i}b"] - m[f"tw{i}a"])) if ok else None,
+                        vdiff_pp=m.get(f"ppw{i}")))
+    return out
+
+
+DEVICES = None
+
+
+def devices():
+    global DEVICES
+    if DEVICES is None:
+        subs = netlist.parse_subckts(ring.NETLISTS)
+        top = "XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring".split()
+        DEVICES = netlist.mos_devices(subs, top)
+    return DEVICES
+
+
+def corner_code_run(args):
+    """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress."""
+    name, c, code, root = args
+    pwl, wins, tstop = tuning_timeline()
+    nominal = code == design.load_design()["code_nominal"]
+    save, stress = netlist.stress_control(devices()) if nominal else ("", "")
+    extra = window_control(wins) + ("\n" + stress if stress else "")
+    t0 = time.time()
+    try:
+        d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"],
+                      code=code, vtune=pwl, tstop=tstop, tm=wins[-1][1], extra_save=save,
+                      extra_control=extra)
+        m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_tune", threads=1)
+    except spice.SimError as e:
+        return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
+    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0)
+    if nominal:
+        fig = ring.figures(m)
+        fig.pop("raw", None)
+        r["figures"] = fig
+        st = netlist.stress_summary(devices(), m)
+        r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
+        r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
+        r["stress"] = st
+    return (name, code), r
+
+
+def coverage(per_code, band=(2.22e9, 2.33e9)):
+    """Band covered by the union of the codes' ranges (VTUNE 0.3-0.7), adjacent codes overlapping."""
+    ranges = []
+    for code in CODES:
+        fs = [w["f"] for w in per_code.get(code, {}).get("windows", []) if w["f"]]
+        if len(fs) < len(VTUNE_STEPS):
+            return False, ranges
+        ranges.append((code, min(fs), max(fs)))
+    rs = sorted(ranges, key=lambda x: x[1])
+    overlap = all(rs[i][2] >= rs[i + 1][1] for i in range(len(rs) - 1))
+    covered = rs[0][1] <= band[0] and rs[-1][2] >= band[1] and overlap
+    return covered, ranges
+
+
+def kvco(windows):
+    pts = [(w["vtune"], w["f"]) for w in windows if w["f"]]
+    if len(pts) < 2:
+        return None
+    v, f = np.array(pts).T
+    return float(np.polyfit(v, f, 1)[0])
+
+
+def corner_summary(name, c, per_code):
+    nom = design.load_design()["code_nominal"]
+    covered, ranges = coverage(per_code)
+    fig = per_code.get(nom, {}).get("figures", {})
+    out = dict(name=name, conditions=dict(corner=name, mos=c["mos"], passive=c["pas"],
+                                          temp=c["temp"], vdd=c["vdd"]),
+               tuning_covered=1 if covered else 0, code_ranges=ranges,
+               kvco={code: kvco(per_code[code]["windows"]) for code in per_code
+                     if "windows" in per_code[code]},
+               curves={code: per_code[code].get("windows") for code in per_code},
+               errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
+               seconds=sum(per_code[k].get("seconds", 0) for k in per_code))
+    if fig.get("oscillating"):
+        out.update(f=fig["f"], i_core_max=fig["i_core_max"], right_mode=1 if fig["right_mode"] else 0,
+                   worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
+                   drain_amp=fig["drain_amp"], gate_max=fig["gate_max"],
+                   stress_max=per_code[nom]["stress_max"], stress_worst=per_code[nom]["stress_worst"])
+    else:
+        out.update(right_mode=0, oscillating=False)
+    return out
+
+
+def run_corners(corners, jobs, root, tag):
+    items = [(n, c, code, root) for n, c in corners.items() for code in CODES]
+    t0 = time.time()
+    res = pmap(corner_code_run, items, jobs, f"corners{tag}")
+    table = {}
+    for n, c in corners.items():
+        table[n] = corner_summary(n, c, {code: res[(n, code)] for code in CODES})
+    wall = time.time() - t0
+    sims = [res[k]["seconds"] for k in res]
+    return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs)
+
+
+def cmd_corners(a):
+    corners = CI_CORNERS if a.short else full_corners()
+    tag = "_short" if a.short else ""
+    table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}", tag)
+    REPORTS.mkdir(exist_ok=True)
+    for n in CI_CORNERS:
+        if n in table or a.short:
+            if n in table:
+                (REPORTS / f"corner_{n}.json").write_text(json.dumps(table[n], indent=1, default=float))
+    if not a.short:
+        for n, c in CI_CORNERS.items():
+            key = f"{c['mos']}_{c['pas']}_{int(c['temp'])}C_{c['vdd']:.1f}V"
+            (REPORTS / f"corner_{n}.json").write_text(json.dumps(table[key], indent=1, default=float))
+    worst = worst_over(table)
+    out = dict(short=a.short, speed=speed, worst=worst, conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
+               table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst")}
+                      for n, t in table.items()})
+    (REPORTS / f"corners{tag}.json").write_text(json.dumps(out, indent=1, default=float))
+    write_corner_md(table, speed, REPORTS / f"corners{tag}.md")
+    plot_tuning(table, REPORTS / f"tuning{tag}.png")
+    print(f"corners{tag}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
+          f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}")
+    return 0
+
+
+def worst_over(table):
+    vals = list(table.values())
+
+    def agg(key, fn):
+        xs = [v.get(key) for v in vals]
+        return None if any(x is None for x in xs) else fn(xs)
+    return dict(tuning_covered=agg("tuning_covered", min), right_mode=agg("right_mode", min),
+                i_core_max=agg("i_core_max", max), worst_adj_err_deg=agg("worst_adj_err_deg", max),
+                stress_max=agg("stress_max", max), f_min=agg("f", min), f_max=agg("f", max))
+
+
+def write_corner_md(table, speed, path):
+    lines = ["# Corner table (nominal code, VTUNE 0.5 V) and tuning coverage", "",
+             f"{speed['runs']} transients, {speed['s_per_run']:.0f} s each (one thread), "
+             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs.", "",
+             "| corner | f GHz | I/core mA | adj err deg | mode | max dev V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for n, t in table.items():
+        rng = " ".join(f"{c}:{lo/1e9:.3f}-{hi/1e9:.3f}" for c, lo, hi in t["code_ranges"])
+        kv = " ".join("-" if t["kvco"].get(c) is None else f"{t['kvco'][c]/1e6:.0f}" for c in CODES)
+        if t.get("f"):
+            lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
+                         f"{'ok' if t['right_mode'] else 'WRONG'} | {t['stress_max']:.3f} | {rng} | {kv} | "
+                         f"{'yes' if t['tuning_covered'] else 'NO'} |")
+        else:
+            lines.append(f"| {n} | no oscillation | | | | | {rng} | {kv} | NO |")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def plot_tuning(table, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    names = list(table)[:3] if len(table) > 3 else list(table)
+    if len(table) > 3:
+        names = [n for n in table if any(n.startswith(p) for p in ("tt_typ_27C_1.0", "ss_wcs_125C_0.9", "ff_bcs_-40C_1.1"))]
+    styles = ["-", "--", ":"]
+    for i, n in enumerate(names):
+        for code, wins in table[n]["curves"].items():
+            pts = sorted((w["vtune"], w["f"]) for w in (wins or []) if w["f"])
+            if pts:
+                v, f = zip(*pts)
+                ax.plot(v, np.array(f) / 1e9, styles[i % 3] + "o", ms=3, color=f"C{code}",
+                        label=f"{n} code {code}")
+    ax.axhspan(2.22, 2.33, color="0.9", zorder=0)
+    ax.set_xlabel("VTUNE (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title("Tuning curves per bank code (band 2.22-2.33 GHz shaded)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=6, ncol=3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------ Monte Carlo
+def mc_phase_run(args):
+    seed, root = args
+    t0 = time.time()
+    try:
+        r = ring.run(Path(root) / f"s{seed}", threads=1, mc_seed=seed, name="lo8_ring_mc",
+                     corner_libs=libs("tt", "typ", mismatch=True), **ring.SHORT)
+    except spice.SimError as e:
+        return seed, dict(error=str(e).splitlines()[0])
+    r.pop("raw", None)
+    return seed, dict(worst_adj_err_deg=r.get("worst_adj_err_deg"), right_mode=r.get("right_mode"),
+                      adj_err_deg=r.get("adj_err_deg"), f=r.get("f"), oscillating=r.get("oscillating"),
+                      seconds=time.time() - t0)
+
+
+STARTUP_T = dict(tstop=300e-9, tm=270e-9)
+
+
+def startup_control():
+    return ("let vdiff = v(out0) - v(out4)\n"
+            "meas tran ppfinal pp vdiff from=280n to=300n\n"
+            "let a90 = 0.9 * ppfinal / 2\n"
+            "meas tran t_su when vdiff=$&a90 rise=1")
+
+
+def mc_startup_run(args):
+    seed, root, slow = args
+    t0 = time.time()
+    try:
+        d = ring.deck(corner_libs=libs(slow["mos"], slow["pas"], mismatch=True), temp=slow["temp"],
+                      vdd=slow["vdd"], extra_control=startup_control(), **STARTUP_T)
+        d = ring.mc_wrap(d, seed, Path(root) / f"s{seed}", "lo8_ring_su")
+        m = spice.run(d, Path(root) / f"s{seed}", "lo8_ring_su", threads=1)
+    except spice.SimError as e:
+        return seed, dict(error=str(e).splitlines()[0])
+    ok = m.get("ppfinal", 0) > 0.2 and "t_su" in m
+    return seed, dict(t_startup=m["t_su"] if ok else None, pp_final=m.get("ppfinal"),
+                      started=ok, seconds=time.time() - t0)
+
+
+def cmd_mc(a):
+    seeds = list(range(1, a.samples + 1))
+    tag = "_short" if a.samples < 40 else ""
+    t0 = time.time()
+    ph = pmap(mc_phase_run, [(s, BUILD / f"mc{tag}/phase") for s in seeds], a.jobs, "mc phase error")
+    t_ph = time.time() - t0
+    su = pmap(mc_startup_run, [(s, BUILD / f"mc{tag}/startup", CI_CORNERS["slow"]) for s in seeds],
+              a.jobs, "mc start-up (slow, 125 C, 0.9 V)")
+    t_su = time.time() - t0 - t_ph
+    errs = [ph[s]["worst_adj_err_deg"] if ph[s].get("oscillating") and ph[s].get("right_mode") else None
+            for s in seeds]
+    tsu = [su[s]["t_startup"] for s in seeds]
+    res_ph = dict(samples=len(seeds), seeds=seeds, worst_adj_err=[e for e in errs],
+                  worst_adj_err_deg=None if None in errs else max(errs),
+                  all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,
+                  per_sample=ph, s_per_sample=t_ph * a.jobs / len(seeds),
+                  conditions=dict(corner="tt MC", temp=27.0, vdd=1.0, samples=len(seeds)))
+    res_su = dict(samples=len(seeds), seeds=seeds, t_startup=tsu,
+                  t_startup_max_ns=None if None in tsu else max(tsu) * 1e9,
+                  all_started=1 if None not in tsu else 0, per_sample=su,
+                  s_per_sample=t_su * a.jobs / len(seeds),
+                  conditions=dict(corner="ss/wcs MC", temp=125.0, vdd=0.9, samples=len(seeds)))
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / f"mc_phase{tag}.json").write_text(json.dumps(res_ph, indent=1, default=float))
+    (REPORTS / f"mc_startup{tag}.json").write_text(json.dumps(res_su, indent=1, default=float))
+    plot_mc(res_ph, res_su, REPORTS / f"mc{tag}.png")
+    print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {res_ph['worst_adj_err_deg']} deg; "
+          f"slowest start-up {res_su['t_startup_max_ns']} ns; {res_ph['s_per_sample']:.0f} + "
+          f"{res_su['s_per_sample']:.0f} s per sample")
+    return 0
+
+
+def plot_mc(ph, su, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.5))
+    e = [x for x in ph["worst_adj_err"] if x is not None]
+    t = [x * 1e9 for x in su["t_startup"] if x is not None]
+    a1.hist(e, bins=min(12, max(3, len(e) // 3)))
+    a1.set_xlabel("worst adjacent-phase error (deg)")
+    a1.set_title(f"TT, {ph['samples']} mismatch samples")
+    a2.hist(t, bins=min(12, max(3, len(t) // 3)), color="C1")
+    a2.set_xlabel("start-up to 90 % swing (ns)")
+    a2.set_title(f"ss/wcs, 125 C, 0.9 V, {su['samples']} samples")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------ phase noise
+TANK_BENCH = REPO / "blocks/lo8_core/benches/lo8_core_tank_ac.spice"
+
+
+def tank_netlist(path):
+    """The core with its gates cut from the tank: C_CC and C_PC end on ground instead of the
+    C nodes, so the devices load the tank (capacitance, output conductance) without feeding
+    it back -- the passive tank as the oscillator sees it."""
+    text = (REPO / "blocks/lo8_core/netlist/lo8_core.spice").read_text()
+    reps = [("XCCP CN GP", "XCCP VSS GP"), ("XCCN CP GN", "XCCN VSS GN"),
+            ("XCFP CN TP", "XCFP VSS TP"), ("XCFN CP TN", "XCFN VSS TN"),
+            (".subckt lo8_core ", ".subckt lo8_core_tank "), (".ends lo8_core\n", ".ends lo8_core_tank\n")]
+    for old, new in reps:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    Path(path).write_text(text)
+    return path
+
+
+def cmd_pn(a):
+    tt = json.loads((REPORTS / "tt.json").read_text())
+    cfg = design.load_design()
+    run_dir = BUILD / "pn"
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tank = tank_netlist(run_dir / "lo8_core_tank.spice")
+    nets = "\n".join(f".include {n}" for n in [ring.NETLISTS[0], tank, ring.NETLISTS[1], ring.NETLISTS[2]])
+    code = cfg["code_nominal"]
+    deck = spice.fill(TANK_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"], params=design.PARAMS,
+                      netlists=nets, vdd=1.0, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
+                      b0=(code & 1) * 1.0, b1=((code >> 1) & 1) * 1.0,
+                      fstart=0.9 * tt["f"], fstop=1.1 * tt["f"])
+    m = spice.run(deck, run_dir, "lo8_core_tank_ac")
+    w = 2 * math.pi * m["f_tank"]
+    q = w / 2 * m["dbdw"] / m["g_tank"]
+    r_side = 0.5 / m["g_tank"]     # differential conductance G = 1/(2 R_side)
+    v = tt["drain_amp"]
+    pn = eq26_phase_noise_dbc(tt["f"], 1e6, r_side, v, q, cfg["M"])
+    out = dict(pn_1mhz_eq26=pn, inputs=dict(f=tt["f"], fm=1e6, R_side=r_side, V=v, Q=q, M=cfg["M"],
+                                            gamma=2 / 3, F=f_min(cfg["M"]), gm_m1=m["gm_m1"],
+                                            f_tank_ac=m["f_tank"]),
+               conditions=dict(corner="tt", temp=27.0, vdd=1.0))
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / "pn.json").write_text(json.dumps(out, indent=1, default=float))
+    print(f"pn: eq. (26) {pn:.1f} dBc/Hz at 1 MHz (V {v:.3f} V measured, tank Q {q:.2f} and R {r_side:.0f} "
+          f"ohm/side from AC, gm(M1) {m['gm_m1']*1e3:.1f} mS at the op)")
+    return 0
+
+
+# ------------------------------------------------------------------------------ area
+def cmd_area(a):
+    """Estimate from footprints until the layout exists: coils with their keep-out, MIMs and
+    devices, times the cell counts of the ring."""
+    s = json.loads(design.REPORT.read_text())
+    p = s["params"]
+    keep = 30.0                                       # um keep-out around a coil, each side
+    coil = 0.0
+    for name in ("tank_l1", "tank_l2"):
+        d_out = s["inductors"][name]["d_out"]
+        coil += 2 * (d_out + 2 * keep) ** 2           # two coils per tank per core
+    mims = 0.0
+    for k in ("c2_w", "c1_w", "c_cc_w", "c_pc_w", "c_f_w", "bank_c0_w", "bank_c1_w"):
+        side = float(p[k].rstrip("u")) + 2.0          # plate plus the MIM enclosure
+        mims += 2 * side ** 2
+    devices_um2 = 2 * 3000.0                          # pairs, tails, varactors, switches with taps
+    core = coil + mims + devices_um2
+    total = (4 * core + 60000.0) * 1e-6               # bias and routing allowance (um^2 -> mm^2)
+    out = dict(area_mm2=total, kind="estimate from footprints (no layout yet)",
+               per_core_mm2=core * 1e-6, coils_mm2=4 * coil * 1e-6, mims_mm2=4 * mims * 1e-6,
+               conditions=dict(corner="estimate"))
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / "area.json").write_text(json.dumps(out, indent=1))
+    print(f"area: {total:.2f} mm2 (estimate: coils {out['coils_mm2']:.2f}, MIMs {out['mims_mm2']:.2f})")
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    c = sub.add_parser("corners")
+    c.add_argument("--short", action="store_true")
+    c.add_argument("--jobs", type=int, default=jobs_default())
+    m = sub.add_parser("mc")
+    m.add_argument("--samples", type=int, default=40)
+    m.add_argument("--jobs", type=int, default=jobs_default())
+    sub.add_parser("pn")
+    sub.add_parser("area")
+    a = ap.parse_args(argv)
+    return dict(corners=cmd_corners, mc=cmd_mc, pn=cmd_pn, area=cmd_area)[a.cmd](a)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+STARTUP_BENCH = REPO / "blocks/lo8_core/benches/lo8_core_startup_ac.spice"
+
+
+def startup_margin(corner, run_dir, params=None):
+    """Small-signal start-up margin of one core at a corner: (G_tank - G_core) / G_tank."""
+    cfg = design.load_design()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    tank = tank_netlist(run_dir / "lo8_core_tank.spice")
+    nets = "\n".join(f".include {n}" for n in [ring.NETLISTS[0], tank, ring.NETLISTS[1], ring.NETLISTS[2]])
+    code = cfg["code_nominal"]
+    deck = spice.fill(STARTUP_BENCH.read_text(), corner_libs=libs(corner["mos"], corner["pas"]),
+                      params=params or design.PARAMS, netlists=nets, temp=corner["temp"],
+                      vdd=corner["vdd"], iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
+                      b0=(code & 1) * corner["vdd"], b1=((code >> 1) & 1) * corner["vdd"],
+                      fstart=1.8e9, fstop=2.8e9)
+    m = spice.run(deck, run_dir, "lo8_core_startup_ac")
+    return dict(margin=(m["g_tank"] - m["g_core"]) / m["g_tank"], g_core=m["g_core"],
+                g_tank=m["g_tank"], f_tank=m["f_tank"], f_core=m.get("f_core"), i_core=m["i_core"])
