@@ -29,6 +29,7 @@ DESIGN = REPO / "blocks/lo8_core/spec/lo8_core_design.yaml"
 PARAMS = REPO / "blocks/lo8_core/netlist/lo8_core_params.spice"
 CPAR_BENCH = REPO / "blocks/lo8_core/benches/lo8_core_cpar.spice"
 BIAS_BENCH = REPO / "blocks/lo8_bias/benches/lo8_bias_op.spice"
+VAR_BENCH = REPO / "blocks/lo8_core/benches/lo8_core_var_ls.spice"
 NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
             REPO / "blocks/lo8_core/netlist/lo8_core.spice",
             REPO / "blocks/lo8_bias/netlist/lo8_bias.spice"]
@@ -149,6 +150,19 @@ def bias_op(p_sized, cfg, run_dir, corner="tt", temp=27.0, vdd=None):
     return spice.run(deck, run_dir, "lo8_bias_op")
 
 
+def varactor_ls(p_sized, cfg, run_dir, vtune=None, corner="tt", temp=27.0):
+    """Large-signal capacitance of one varactor at the design drain amplitude (describing function)."""
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    pfile = Path(run_dir) / "params.spice"
+    write_params(p_sized, pfile)
+    f0 = cfg["f0"]
+    deck = spice.fill(VAR_BENCH.read_text(), corner_libs=CORNER_LIBS[corner], params=pfile,
+                      vdd=cfg["vdd"], amp=cfg["drain_amp"], f0=f0, temp=temp,
+                      vtune=cfg["vtune_mid"] if vtune is None else vtune,
+                      tstep=1 / f0 / 200, tstop=12 / f0, tfrom=2 / f0)
+    return spice.run(deck, run_dir, "lo8_core_var_ls")["c_var_ls"]
+
+
 def size(cfg=None, run_dir=None, verbose=True):
     cfg = cfg or load_design()
     dev, bias = cfg["devices"], cfg["bias"]
@@ -194,6 +208,9 @@ def size(cfg=None, run_dir=None, verbose=True):
         op.update(vbg=b["vbg"], vbt=b["vbt"])
         par = measure_parasitics(p, cfg, op, run_dir / f"pass{it}")
         par = {k: v for k, v in par.items() if k.startswith("c_")}
+        # the varactor swings across its steep C(V): use its describing-function capacitance
+        par["c_var_ss"] = par["c_var"]
+        par["c_var"] = varactor_ls(p, cfg, run_dir / f"pass{it}")
         # ring-mode offset of the tank just sized (eq. 14 generalised, loaded Q of the tank)
         wt = 2 * math.pi * f_tank
         q_it = tank_q(wt, l1["model"]["L"], l1["model"]["R"], t["C1"], l2["model"]["L"],

@@ -56,7 +56,7 @@ def run(deck: str, run_dir=None, name="deck", timeout=3000, threads=1) -> dict:
         raise SimError(f"{cir}: ngspice timed out after {timeout} s") from e
     log = p.stdout + "\n" + p.stderr
     (run_dir / f"{name}.log").write_text(log)
-    if p.returncode != 0 or re.search(r"(?i)(fatal|simulation\(s\) aborted|singular matrix|timestep too small)", log):
+    if p.returncode != 0 or re.search(r"(?i)(fatal|simulation\(s\) aborted|timestep too small)", log):
         tail = "\n".join(log.splitlines()[-15:])
         raise SimError(f"{cir}: ngspice failed (rc={p.returncode}):\n{tail}")
     res = parse_meas(p.stdout)

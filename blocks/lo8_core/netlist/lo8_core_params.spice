@@ -8,8 +8,8 @@
 .param tank_l2_s=2.100u
 .param tank_l2_d=233.100u
 .param tank_l2_nr=2
-.param c2_w=72.409u
-.param c1_w=27.361u
+.param c2_w=74.232u
+.param c1_w=20.728u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48
@@ -19,19 +19,19 @@
 .param c_cc_w=25.767u
 .param c_pc_w=25.767u
 .param r_pc_w=8u
-.param r_pc_l=0.735u
+.param r_pc_l=0.755u
 .param r_s_w=0.5u
 .param r_s_l=5.566u
 .param c_f_w=7.250u
 .param r_b_w=0.5u
 .param r_b_l=11.404u
-.param var_w=20.000u
+.param var_w=360.000u
 .param var_l=0.500u
-.param var_ng=20
-.param bank_c0_w=12.857u
-.param bank_c1_w=18.204u
-.param bank_sw0_w=16.000u
-.param bank_sw1_w=32.000u
+.param var_ng=180
+.param bank_c0_w=19.947u
+.param bank_c1_w=28.231u
+.param bank_sw0_w=120.000u
+.param bank_sw1_w=240.000u
 .param bank_r_l=38.651u
 .param bias_mb0_w=2.000u
 .param bias_mp_w=24.000u

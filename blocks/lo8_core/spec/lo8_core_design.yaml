@@ -1,7 +1,9 @@
 # lo8_core design choices: the inputs of `make size` (vuoct8/design.py).
 # Every capacitor value below is *derived* by the sizing code from eqs. (1)/(2)/(5);
 # only the choices a designer makes by judgement are written here, each with its reason.
-f0: 2.275e9            # band centre of 2.22-2.33 GHz
+f0: 2.23e9             # nominal code (2) at VTUNE 0.5 V: half a bank step below the band
+                       # centre, so that codes 0..3 x VTUNE 0.3-0.7 span the band at every
+                       # cap_cmim corner (+-5 %), see docs/hand-analysis.md#tuning
 f_inductor: 2.3e9      # frequency at which the inductor model's skin resistance is evaluated
 gain_gd: 1.35          # G_g/d' target: gate swing 1.35x the drain swing; higher lifts the gate
                        # peak above the LV rating at the chosen current (docs/hand-analysis.md)
@@ -13,7 +15,7 @@ c_tot: 0.5e-12         # C_CC in series with C_PC, held constant over M (eq. 5)
 vtune_mid: 0.5         # centre of the charge pump's 0.3-0.7 V range
 code_nominal: 2        # bank code (B1 B0 = 1 0) at which the TT bench runs
 vdd: 1.0
-drain_amp: 0.6         # expected drain amplitude per side (for large-signal estimates only)
+drain_amp: 0.55        # expected drain amplitude per side (large-signal varactor C only)
 devices:
   m1_w: 96.0e-6        # cross pair: 2 um fingers, short L for gm and low Cgs per gm
   m1_l: 0.13e-6
@@ -21,14 +23,14 @@ devices:
   tail_w: 64.0e-6      # split tails, longer L than M1 (lower 1/f noise, r_o, eq. 30)
   tail_l: 0.30e-6
   tail_finger: 4.0e-6
-  var_w: 20.0e-6       # LV nmos varactor, D/S on VTUNE
+  var_w: 360.0e-6      # LV nmos varactor, D/S on VTUNE: its 0.3-0.7 V range must exceed a bank step
   var_l: 0.5e-6
-  var_finger: 1.0e-6
+  var_finger: 2.0e-6
   c_f: 0.08e-12        # adaptive feedback coupling into the tail gate
   r_s: 3.0e3           # > 2.8 kohm where the paper's Fig. 19 flattens
   r_b: 6.0e3
-  bank_c0: 0.25e-12    # per side, bit 0 (bit 1 is twice); switch width scaled with the cap
-  bank_sw_w_per_pf: 64.0e-6
+  bank_c0: 0.6e-12     # per side, bit 0 (bit 1 is twice): a step of ~90 MHz
+  bank_sw_w_per_pf: 200.0e-6   # R_on small against 1/(w C): bank Q ~50
   bank_r: 20.0e3       # pull to the inverted bit: RC >> 1/f0, << bank settling (ns)
 bias:
   iref: 150.0e-6       # reference current into the IREF pin

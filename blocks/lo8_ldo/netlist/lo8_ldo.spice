@@ -1,0 +1,57 @@
+* lo8_ldo -- 1.0 V regulator for the eight-phase LO, fed from the 1.2 V rail (issue 4)
+* Pins (docs/ldo.md): VIN (1.08-1.32 V rail), VSS, VOUT (1.0 V, 0-45 mA, on-chip cap only)
+* Kit devices only. Sizes are global parameters in lo8_ldo_params.spice (vuoct8/ldo.py).
+*
+* Reference: sub-1 V current-mode bandgap (Banba): I = Vbe/R1 + dVbe/R2 in each mirror
+* branch, VREF = I*R3 (about 0.6 V), HBT npn13G2 1:8, own 5T OTA, start-up pull-down.
+* Error amplifier: NMOS pair, PMOS mirror load from VIN (the gate follows VIN at high
+* frequency: good PSRR), tail mirrored from the reference current.
+* Pass device: sg13_lv_pmos, L = 0.13 um. Compensation: Miller (cap_cmim CC in series with
+* rppd RZ) from the pass gate to VOUT, plus the on-chip output cap_cmim CO.
+.subckt lo8_ldo VIN VSS VOUT
+* ---------------- bandgap reference (Banba) ----------------
+XMP1 A PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
+XMP2 B PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
+XMP3 VREFU PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
+XQ1 A A VSS VSS npn13G2 Nx=1
+XR2 B E2 VSS rppd w={bg_r_w} l={bg_r2_l} b=0 m=1
+XQ2 E2 E2 VSS VSS npn13G2 Nx=1 m={bg_n}
+XR1A A VSS VSS rppd w={bg_r_w} l={bg_r1_l} b=0 m=1
+XR1B B VSS VSS rppd w={bg_r_w} l={bg_r1_l} b=0 m=1
+XR3 VREFU VSS VSS rppd w={bg_r_w} l={bg_r3_l} b=0 m=1
+* reference OTA: B to the diode side (non-inverting towards PG), A to the output side
+XMB1 BD B BT VSS sg13_lv_nmos w={bo_in_w} l={bo_in_l} ng=1
+XMB2 PG A BT VSS sg13_lv_nmos w={bo_in_w} l={bo_in_l} ng=1
+XMB3 BD BD VIN VIN sg13_lv_pmos w={bo_ld_w} l={bo_ld_l} ng=1
+XMB4 PG BD VIN VIN sg13_lv_pmos w={bo_ld_w} l={bo_ld_l} ng=1
+XMB5 BT NB VSS VSS sg13_lv_nmos w={nb_w} l={nb_l} ng=1
+XCB PG VIN cap_cmim w={bg_cc_w} l={bg_cc_w}
+* bias of both OTA tails: rppd from VIN into an NMOS diode (independent of the reference
+* loop, which would otherwise have a latched high-current state through its own tail)
+XRNB VIN NB VSS rppd w={bg_r_w} l={rnb_l} b=0 m=1
+XMN0 NB NB VSS VSS sg13_lv_nmos w={nb_w} l={nb_l} ng=1
+* start-up: while VREF is low, SU is high and MS1 pulls PG down
+XMS2 SU VSS VIN VIN sg13_lv_pmos w=0.3u l=10u ng=1
+XMS3 SU VREFU VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMS1 PG SU SN VSS sg13_lv_nmos w=0.3u l=2u ng=1
+XMS4 SN SU VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
+* reference filter (PSRR and noise of the reference)
+XRF VREFU VREF VSS rppd w={bg_r_w} l={rf_l} b=0 m=1
+XCF VREF VSS cap_cmim w={cf_w} l={cf_w}
+* ---------------- error amplifier ----------------
+XME1 ED FB ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
+XME2 G VREF ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
+XME3 ED ED VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
+XME4 G ED VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
+XME5 ET NB VSS VSS sg13_lv_nmos w={ea_t_w} l={nb_l} ng={ea_t_ng}
+* ---------------- pass device, divider, compensation ----------------
+XMPASS VOUT G VIN VIN sg13_lv_pmos w={pass_w} l={pass_l} ng={pass_ng} m={pass_m}
+XRT1 VOUT RT VSS rppd w={div_w} l={div_l} b=0 m=1
+XRT2 RT FB VSS rppd w={div_w} l={div_l} b=0 m=1
+XRB1 FB RB1 VSS rppd w={div_w} l={div_l} b=0 m=1
+XRB2 RB1 RB2 VSS rppd w={div_w} l={div_l} b=0 m=1
+XRB3 RB2 VSS VSS rppd w={div_w} l={div_l} b=0 m=1
+XRZ G GZ VSS rppd w={rz_w} l={rz_l} b=0 m=1
+XCC GZ VOUT cap_cmim w={cc_w} l={cc_w}
+XCO VOUT VSS cap_cmim w={co_w} l={co_w} m={co_m}
+.ends lo8_ldo

@@ -1,0 +1,38 @@
+* lo8_ldo_params -- sizes of the 1.0 V regulator, written by vuoct8/ldo.py (python -m vuoct8.ldo params). Do not edit.
+.param bg_mp_w=16u
+.param bg_mp_l=1u
+.param bg_mp_ng=2
+.param bg_r_w=0.5u
+.param bg_r1_l=180u
+.param bg_r2_l=30.8u
+.param bg_r3_l=101.9u
+.param bg_n=8
+.param bo_in_w=8u
+.param bo_in_l=2u
+.param bo_ld_w=6u
+.param bo_ld_l=1u
+.param nb_w=2u
+.param nb_l=2u
+.param bg_cc_w=25u
+.param rf_l=195u
+.param cf_w=115u
+.param rnb_l=97u
+.param ea_in_w=40u
+.param ea_in_l=2u
+.param ea_in_ng=8
+.param ea_ld_w=20u
+.param ea_ld_l=2u
+.param ea_ld_ng=4
+.param ea_t_w=8u
+.param ea_t_ng=2
+.param pass_w=100u
+.param pass_l=0.13u
+.param pass_ng=20
+.param pass_m=120
+.param div_w=2u
+.param div_l=4.88u
+.param rz_w=1u
+.param rz_l=7.5u
+.param cc_w=50u
+.param co_w=129u
+.param co_m=8

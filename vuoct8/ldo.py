@@ -1,0 +1,585 @@
+"""lo8_ldo: the 1.0 V regulator for the LO, fed from the 1.2 V rail (issue 4).
+
+    python -m vuoct8.ldo [--short] [--jobs N]   corners + Monte Carlo -> reports/ldo[_short].json/.md,
+                                                reports/ldo_psrr.png, reports/ldo_mc.png
+    python -m vuoct8.ldo ring [--rail 1.2]      the ring supplied through the regulator at TT
+                                                -> reports/ldo_ring.json (with supply pushing)
+    python -m vuoct8.ldo fault                  compensation capacitor removed -> reports/ldo_fault.json
+    python -m vuoct8.ldo params                 rewrite blocks/lo8_ldo/netlist/lo8_ldo_params.spice
+
+Every ngspice job is single-threaded; at most --jobs (default os.cpu_count(), capped at
+MAX_JOBS) run side by side, one progress line per finished batch.
+"""
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import REPO, spice
+
+BLOCK = REPO / "blocks/lo8_ldo"
+NETLIST = BLOCK / "netlist/lo8_ldo.spice"
+PARAMS = BLOCK / "netlist/lo8_ldo_params.spice"
+BENCH_DC = BLOCK / "benches/lo8_ldo_dc.spice"
+BENCH_AC = BLOCK / "benches/lo8_ldo_ac.spice"
+BENCH_TRAN = BLOCK / "benches/lo8_ldo_tran.spice"
+BENCH_RING = BLOCK / "benches/lo8_ldo_ring_tran.spice"
+REPORTS = REPO / "reports"
+BUILD = REPO / "build/ldo"
+MAX_JOBS = 3           # shared machine: at most three ngspice processes at once
+
+VNOM, VLO, VHI = 1.2, 1.08, 1.32
+IMAX = 45e-3
+VDROP = 0.97           # dropout: VIN - 0.97 V at the input where VOUT falls to 0.97 V (full load)
+AC_LOADS = (0.0, 1e-3, 10e-3, 45e-3)
+
+LIMITS = dict(vout_min=0.97, vout_max=1.03, pm_min_deg=45.0, psrr_1m_db=-30.0,
+              psrr_40m_db=-20.0, dropout_mv=110.0, load_reg_mv=10.0, line_reg_mv=10.0,
+              iq_ma=1.0, startup_peak_v=1.32)
+KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_ok", "dropout_mv",
+        "load_reg_mv", "line_reg_mv", "iq_ma", "startup_peak_v", "mc_vout_mean", "mc_vout_sigma",
+        "mc_samples", "conditions", "per_condition", "seconds")
+
+# sizes (see docs/ldo.md for the reasons); written to lo8_ldo_params.spice by write_params()
+SIZES = dict(
+    # reference: PMOS mirror, 1:8 HBTs, R1 (Vbe/R1), R2 (dVbe/R2), R3 (VREF = I R3)
+    bg_mp_w="16u", bg_mp_l="1u", bg_mp_ng=2, bg_r_w="0.5u", bg_r1_l="180u", bg_r2_l="30.8u",
+    bg_r3_l="101.9u", bg_n=8,
+    bo_in_w="8u", bo_in_l="2u", bo_ld_w="6u", bo_ld_l="1u", nb_w="2u", nb_l="2u", bg_cc_w="25u",
+    rf_l="195u", cf_w="115u", rnb_l="97u",
+    # error amplifier
+    ea_in_w="40u", ea_in_l="2u", ea_in_ng=8, ea_ld_w="20u", ea_ld_l="2u", ea_ld_ng=4,
+    ea_t_w="8u", ea_t_ng=2,
+    # pass device (4 mm), divider (5 equal units, FB = 3/5 VOUT), Miller RZ + CC, output cap
+    pass_w="100u", pass_l="0.13u", pass_ng=20, pass_m=120, div_w="2u", div_l="4.88u",
+    rz_w="1u", rz_l="7.5u", cc_w="50u", co_w="129u", co_m=8,
+)
+
+
+def write_params(sizes=None, path=PARAMS):
+    sizes = SIZES if sizes is None else sizes
+    lines = ["* lo8_ldo_params -- sizes of the 1.0 V regulator, written by vuoct8/ldo.py "
+             "(python -m vuoct8.ldo params). Do not edit."]
+    lines += [f".param {k}={v}" for k, v in sizes.items()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def libs(mos, pas, mismatch=False):
+    """Corner sections: MOS, then cap_cmim, rppd and the HBTs on the passive corner."""
+    mm = "_mismatch" if mismatch else ""
+    return (f".lib cornerMOSlv.lib mos_{mos}{mm}\n.lib cornerCAP.lib cap_{pas}{mm}\n"
+            f".lib cornerRES.lib res_{pas}{mm}\n.lib cornerHBT.lib hbt_{pas}{mm}")
+
+
+def netlist_variant(kind, out_dir):
+    """A copy of the netlist for a bench: 'loop' (FB gate on FBX, VINJ between them: bench-only
+    ideal source for the loop-gain run), 'nocc' (the planted fault: Miller CC removed), or
+    'loop_nocc' (both)."""
+    text = NETLIST.read_text()
+    if "loop" in kind:
+        old = "XME1 ED FB ET VSS"
+        assert text.count(old) == 1
+        text = text.replace(old, "XME1 ED FBX ET VSS")
+        text = text.replace(".ends lo8_ldo", "VINJ FBX FB dc 0 ac 0\n.ends lo8_ldo")
+    if "nocc" in kind:
+        lines = [l for l in text.splitlines() if not l.startswith("XCC ")]
+        assert len(lines) == len(text.splitlines()) - 1
+        text = "\n".join(lines) + "\n"
+    out = Path(out_dir) / f"lo8_ldo_{kind}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+# ------------------------------------------------------------------------------ conditions
+def corners_full():
+    out = {}
+    for mos in ("tt", "ss", "ff", "sf", "fs"):
+        for pas in ("typ", "bcs", "wcs"):
+            for temp in (-40.0, 27.0, 125.0):
+                out[f"{mos}_{pas}_{int(temp)}C"] = dict(mos=mos, pas=pas, temp=temp)
+    return out
+
+
+# slow: weakest pass device and amplifier drive (dropout, load regulation, low-VIN PM);
+# fast: highest gm at no load, coldest (start-up overshoot, PSRR at high VIN)
+SHORT = {"tt": dict(mos="tt", pas="typ", temp=27.0),
+         "slow": dict(mos="ss", pas="wcs", temp=125.0),
+         "fast": dict(mos="ff", pas="bcs", temp=-40.0),
+         # hot-fast: pass-device leakage at no load (12 mm PMOS, ff, 125 C) beats the 0.3 mA
+         # bleed: the truly worst condition for vout_max, load regulation and PM (full run)
+         "hot": dict(mos="ff", pas="bcs", temp=125.0)}
+
+
+def load_block(loads):
+    lines = []
+    for k, il in enumerate(loads):
+        lines += [f"alter il dc = {il:g}", "alter v.xl.vinj ac = 1", "alter vin ac = 0",
+                  "ac dec 20 {fstart} {fstop}",
+                  "let t = -v(xl.fb)/v(xl.fbx)", "let tdb = db(t)", "let tph = 180/pi*cph(t)",
+                  f"meas ac t0db_{k} find tdb at={{fstart}}",
+                  f"meas ac ugf_{k} when tdb=0 cross=1",
+                  f"meas ac ph_{k} find tph when tdb=0 cross=1",
+                  f"wrdata loop_{k}.txt tdb tph"]
+    return "\n".join(lines)
+
+
+FSTART, FSTOP = 10.0, 10e9
+
+
+def run_dc(name, c, root, params=PARAMS, netlist=NETLIST, mismatch=False, seed=None):
+    d = spice.fill(BENCH_DC.read_text(), corner_libs=libs(c["mos"], c["pas"], mismatch),
+                   params=params, netlist=netlist, temp=c["temp"], vin=VNOM, vlo=VLO, vhi=VHI,
+                   imax=IMAX, vdrop=VDROP)
+    rd = Path(root) / name
+    if seed is not None:
+        from .ring import mc_wrap
+        d = mc_wrap(d, seed, rd, "ldo_dc")
+    return spice.run(d, rd, "ldo_dc", timeout=600)
+
+
+def run_ac(name, c, vin, root, kind="loop", loads=AC_LOADS):
+    rd = Path(root) / name
+    nl = netlist_variant(kind, rd)
+    block = load_block(loads).replace("{fstart}", f"{FSTART:g}").replace("{fstop}", f"{FSTOP:g}")
+    d = spice.fill(BENCH_AC.read_text(), corner_libs=libs(c["mos"], c["pas"]), params=PARAMS,
+                   netlist=nl, temp=c["temp"], vin=vin, loop_block="{loop_block}",
+                   imax=IMAX, fstart=f"{FSTART:g}", fstop=f"{FSTOP:g}")
+    d = d.replace("{loop_block}", block)
+    m = spice.run(d, rd, "ldo_ac", timeout=600)
+    return m, rd
+
+
+def pm_of(m, loads=AC_LOADS):
+    """Phase margin per load: 180 + phase of T at |T| = 1 (T > 0 at DC). A loop whose gain
+    never reaches 1 has no crossover: margin reported as 180."""
+    out = []
+    for k, _ in enumerate(loads):
+        if f"ph_{k}" in m:
+            ph = m[f"ph_{k}"]
+            out.append(180.0 + ph)
+        else:
+            out.append(180.0 if m.get(f"t0db_{k}", 1) < 0 else -1.0)
+    return out
+
+
+def run_tran(name, c, root, kind, ramp=None):
+    rd = Path(root) / name
+    if kind == "startup":
+        vin_src = f"pwl(0 0 {ramp:g} {VHI})"
+        tstop = ramp * 3 + 20e-6
+        d = spice.fill(BENCH_TRAN.read_text(), corner_libs=libs(c["mos"], c["pas"]), params=PARAMS,
+                       netlist=NETLIST, temp=c["temp"], vin_src=vin_src, il_src="0",
+                       tstep=f"{min(ramp / 200, 2e-9):g}", tstop=f"{tstop:g}",
+                       t1="0", t2=f"{tstop - 2e-6:g}", extra_control="")
+    else:
+        t1, t2, tstop = 2e-6, 4e-6, 6e-6
+        il = f"pwl(0 0 {t1:g} 0 {t1 + 1e-9:g} {IMAX} {t2:g} {IMAX} {t2 + 1e-9:g} 0)"
+        ex = (f"meas tran vo_pre find v(vout) at={t1 - 1e-9:g}\n"
+              f"meas tran vo_min_step min v(vout) from={t1:g} to={t2:g}\n"
+              f"meas tran vo_full find v(vout) at={t2 - 1e-9:g}\n"
+              f"meas tran vo_max_rel max v(vout) from={t2:g} to={tstop:g}")
+        d = spice.fill(BENCH_TRAN.read_text(), corner_libs=libs(c["mos"], c["pas"]), params=PARAMS,
+                       netlist=NETLIST, temp=c["temp"], vin_src=f"dc {VNOM}", il_src=il,
+                       tstep="0.2n", tstop=f"{tstop:g}", t1=f"{t1:g}", t2=f"{t2:g}", extra_control=ex)
+    return spice.run(d, rd, "ldo_tran", timeout=900)
+
+
+# ------------------------------------------------------------------------------ jobs
+def job(args):
+    """One simulation job (picklable): returns (key, result dict)."""
+    kind, name, c, root = args[:4]
+    t0 = time.time()
+    try:
+        if kind == "dc":
+            m = run_dc(name, c, root)
+            r = dc_summary(m)
+        elif kind == "mc":
+            seed = args[4]
+            m = run_dc(name, SHORT["tt"], root, mismatch=True, seed=seed)
+            r = dict(vout=m["vo_nom_full"], vout_0=m["vo_nom_0"], vout_min=min(m["vo_nom_min"], m["vo_lo_min"], m["vo_hi_min"]),
+                     vout_max=max(m["vo_nom_max"], m["vo_lo_max"], m["vo_hi_max"]))
+        elif kind == "ac":
+            vin, nl = args[4], args[5]
+            m, rd = run_ac(name, c, vin, root, kind=nl)
+            r = dict(pm_deg=pm_of(m), ugf_hz=[m.get(f"ugf_{k}") for k in range(len(AC_LOADS))],
+                     t0_db=[m.get(f"t0db_{k}") for k in range(len(AC_LOADS))],
+                     psrr_1k_db=m.get("psrr_1k"), psrr_1m_db=m.get("psrr_1m"),
+                     psrr_40m_db=m.get("psrr_40m"), psrr_max_db=m.get("psrr_max"),
+                     psrr_file=str(rd / "psrr.txt"), vin=vin, loads=list(AC_LOADS))
+        elif kind == "startup":
+            m = run_tran(name, c, root, "startup", ramp=args[4])
+            r = dict(ramp_s=args[4], peak_v=m["vo_peak"], final_v=m["vo_final"])
+        elif kind == "step":
+            m = run_tran(name, c, root, "step")
+            r = dict(vo_pre=m["vo_pre"], vo_min=m["vo_min_step"], vo_full=m["vo_full"],
+                     vo_max_release=m["vo_max_rel"],
+                     undershoot_mv=(m["vo_pre"] - m["vo_min_step"]) * 1e3,
+                     overshoot_mv=(m["vo_max_rel"] - m["vo_final"]) * 1e3)
+        else:
+            raise ValueError(kind)
+    except (spice.SimError, KeyError) as e:
+        r = dict(error=str(e).splitlines()[0][:300])
+    r["seconds"] = time.time() - t0
+    return (kind, name) + tuple(args[4:5]), r
+
+
+def dc_summary(m):
+    vouts = [m[k] for k in ("vo_lo_min", "vo_lo_max", "vo_hi_min", "vo_hi_max", "vo_nom_min",
+                            "vo_nom_max", "vo_lo_0", "vo_hi_0")]
+    load_reg = max(abs(m["vo_lo_0"] - m["vo_lo_full"]), abs(m["vo_hi_0"] - m["vo_hi_full"]),
+                   abs(m["vo_nom_0"] - m["vo_nom_full"]))
+    if "vin_drop" in m:
+        drop = m["vin_drop"] - VDROP
+    elif m["vo_line_min"] >= VDROP:
+        drop = 0.9 - VDROP          # still regulating at the sweep's lowest input (0.9 V)
+    else:
+        drop = 0.999                # 0.97 V never reached up to 1.32 V: reported as 999 mV
+    return dict(vout_min=min(vouts), vout_max=max(vouts), load_reg_mv=load_reg * 1e3,
+                line_reg_mv=(m["vo_line_max"] - m["vo_line_min"]) * 1e3,
+                line_reg_0_mv=abs(m["vo_hi_0"] - m["vo_lo_0"]) * 1e3,
+                vin_ok=1 if (m["vo_line_min"] >= 0.97 and m["vo_line_max"] <= 1.03) else 0,
+                dropout_mv=None if drop is None else drop * 1e3,
+                iq_ma=max(m["iq_nom"], m["iq_lo"], m["iq_hi"]) * 1e3,
+                vout_nom=m["vo_nom_0"], vout_full_nom=m["vo_nom_full"])
+
+
+def pmap(items, jobs, label):
+    out, t0, done = {}, time.time(), 0
+    jobs = max(1, min(jobs, MAX_JOBS))
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = [ex.submit(job, it) for it in items]
+        for f in as_completed(futs):
+            k, v = f.result()
+            out[k] = v
+            done += 1
+            if done % jobs == 0 or done == len(items):
+                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
+    return out
+
+
+# ------------------------------------------------------------------------------ main run
+def characterise(short, jobs):
+    t0 = time.time()
+    write_params()
+    tag = "_short" if short else ""
+    root = BUILD / f"run{tag}"
+    corners = SHORT if short else corners_full()
+    items = []
+    for n, c in corners.items():
+        items.append(("dc", n, c, root / "dc"))
+        for vin in (VLO, VHI):
+            items.append(("ac", f"{n}_{vin:.2f}V", c, root / "ac", vin, "loop"))
+    for n, c in SHORT.items():
+        items.append(("step", n, c, root / "step"))
+        for ramp in (10e-6, 100e-9):
+            items.append(("startup", f"{n}_{ramp:g}", c, root / "startup", ramp))
+    seeds = list(range(1, (8 if short else 40) + 1))
+    items += [("mc", f"s{s}", SHORT["tt"], root / "mc", s) for s in seeds]
+    res = pmap(items, jobs, f"ldo{tag}")
+    return summarise(res, corners, seeds, short, time.time() - t0)
+
+
+def worst(vals, fn):
+    vals = [v for v in vals if v is not None]
+    return fn(vals) if vals else None
+
+
+def summarise(res, corners, seeds, short, seconds):
+    per = {}
+    errors = {f"{k[0]}:{k[1]}": v["error"] for k, v in res.items() if "error" in v}
+    for n in corners:
+        dc = res.get(("dc", n), {})
+        acs = {vin: res.get(("ac", f"{n}_{vin:.2f}V", c_vin), {}) for vin, c_vin in
+               ((VLO, VLO), (VHI, VHI))}
+        pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
+        per[n] = dict(corner=corners[n], dc={k: v for k, v in dc.items() if k != "seconds"},
+                      pm_min_deg=worst(pms, min),
+                      pm_deg={f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()},
+                      ugf_hz={f"{vin:.2f}V": a.get("ugf_hz") for vin, a in acs.items()},
+                      psrr_1m_db=worst([a.get("psrr_1m_db") for a in acs.values()], max),
+                      psrr_40m_db=worst([a.get("psrr_40m_db") for a in acs.values()], max))
+    for n in SHORT:
+        per.setdefault(n, dict(corner=SHORT[n]))
+        per[n]["startup"] = {f"{r:g}": res.get(("startup", f"{n}_{r:g}", r)) for r in (10e-6, 100e-9)}
+        per[n]["load_step"] = res.get(("step", n))
+    mc = [res.get(("mc", f"s{s}", s), {}) for s in seeds]
+    mcv = [m.get("vout") for m in mc if m.get("vout") is not None]
+    dcs = [p["dc"] for p in per.values() if p.get("dc")]
+
+    def dcw(key, fn):
+        return worst([d.get(key) for d in dcs], fn)
+    ups = [s.get("peak_v") for p in per.values() for s in (p.get("startup") or {}).values() if s]
+    out = dict(
+        vout_min=worst([dcw("vout_min", min)] + [m.get("vout_min") for m in mc], min),
+        vout_max=worst([dcw("vout_max", max)] + [m.get("vout_max") for m in mc], max),
+        pm_min_deg=worst([p.get("pm_min_deg") for p in per.values()], min),
+        psrr_1m_db=worst([p.get("psrr_1m_db") for p in per.values()], max),
+        psrr_40m_db=worst([p.get("psrr_40m_db") for p in per.values()], max),
+        vin_ok=dcw("vin_ok", min), dropout_mv=dcw("dropout_mv", max),
+        load_reg_mv=dcw("load_reg_mv", max), line_reg_mv=dcw("line_reg_mv", max),
+        iq_ma=dcw("iq_ma", max), startup_peak_v=worst(ups, max),
+        mc_vout_mean=float(np.mean(mcv)) if mcv else None,
+        mc_vout_sigma=float(np.std(mcv, ddof=1)) if len(mcv) > 1 else None,
+        mc_samples=len(mcv),
+        conditions=dict(
+            corner="tt/slow/fast/hot" if short else "all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs",
+            temp="27/125/-40" if short else "-40/27/125",
+            vdd=f"VIN {VLO}/{VNOM}/{VHI} V", load=f"0-{IMAX * 1e3:.0f} mA",
+            ac=f"loop gain at VIN {VLO} and {VHI} V, loads {', '.join(f'{l*1e3:g} mA' for l in AC_LOADS)}; "
+               f"PSRR at full load",
+            tran="load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast",
+            slow="ss, wcs, 125 C", fast="ff, bcs, -40 C", hot="ff, bcs, 125 C",
+            mc=f"tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..{len(seeds)}"),
+        per_condition=per,
+        seconds=seconds)
+    out["mc"] = dict(seeds=seeds, vout=[m.get("vout") for m in mc])
+    out["errors"] = errors
+    out["psrr_curves"] = {}
+    full_names = {"tt": "tt_typ_27C", "slow": "ss_wcs_125C", "fast": "ff_bcs_-40C"}
+    for n in ("tt", "slow", "fast"):
+        key = n if short else full_names[n]
+        r = res.get(("ac", f"{key}_{VLO:.2f}V", VLO))
+        if r and r.get("psrr_file") and Path(r["psrr_file"]).exists():
+            out["psrr_curves"][n] = r["psrr_file"]
+    return out
+
+
+def checks(rep):
+    """Row -> pass (bool) against LIMITS."""
+    ok = {}
+    for k, lim in LIMITS.items():
+        v = rep.get(k)
+        if v is None:
+            ok[k] = False
+        elif k in ("vout_min", "pm_min_deg"):
+            ok[k] = v >= lim
+        else:
+            ok[k] = v <= lim
+    ok["vin_ok"] = rep.get("vin_ok") == 1
+    return ok
+
+
+def write_reports(rep, short):
+    tag = "_short" if short else ""
+    REPORTS.mkdir(exist_ok=True)
+    curves = rep.pop("psrr_curves", {})
+    plot_psrr(curves, REPORTS / "ldo_psrr.png")
+    plot_mc(rep["mc"]["vout"], REPORTS / "ldo_mc.png")
+    (REPORTS / f"ldo{tag}.json").write_text(json.dumps(rep, indent=1, default=float))
+    ok = checks(rep)
+    units = dict(vout_min="V", vout_max="V", pm_min_deg="deg", psrr_1m_db="dB", psrr_40m_db="dB",
+                 vin_ok="", dropout_mv="mV", load_reg_mv="mV", line_reg_mv="mV", iq_ma="mA",
+                 startup_peak_v="V")
+    lines = [f"# lo8_ldo {'short (CI)' if short else 'full'} characterisation", "",
+             f"Conditions: {json.dumps(rep['conditions'])}", "",
+             f"{rep['seconds']:.0f} s wall.", "",
+             "| row | worst | limit | pass |", "|---|---|---|---|"]
+    for k in units:
+        v = rep.get(k)
+        lim = LIMITS.get(k, 1)
+        lines.append(f"| {k} | {'-' if v is None else f'{v:.4g}'} {units[k]} | "
+                     f"{'>=' if k in ('vout_min', 'pm_min_deg', 'vin_ok') else '<='} {lim} | "
+                     f"{'yes' if ok[k] else 'NO'} |")
+    lines += ["", f"Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 45 mA): {rep['mc_samples']} samples, mean "
+              f"{rep['mc_vout_mean']} V, sigma {rep['mc_vout_sigma']} V", "",
+              "| condition | Vout min | Vout max | load reg mV | line reg mV | dropout mV | Iq mA | PM min deg | PSRR 1M | PSRR 40M |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for n, p in rep["per_condition"].items():
+        d = p.get("dc") or {}
+
+        def f(x, fmt):
+            return "-" if x is None else format(x, fmt)
+        lines.append(f"| {n} | {f(d.get('vout_min'), '.4f')} | {f(d.get('vout_max'), '.4f')} | "
+                     f"{f(d.get('load_reg_mv'), '.2f')} | {f(d.get('line_reg_mv'), '.2f')} | "
+                     f"{f(d.get('dropout_mv'), '.1f')} | {f(d.get('iq_ma'), '.3f')} | "
+                     f"{f(p.get('pm_min_deg'), '.1f')} | {f(p.get('psrr_1m_db'), '.1f')} | "
+                     f"{f(p.get('psrr_40m_db'), '.1f')} |")
+    lines += ["", "Start-up and load step (tt/slow/fast):", ""]
+    for n in SHORT:
+        p = rep["per_condition"].get(n, {})
+        lines.append(f"- {n}: start-up {json.dumps(p.get('startup'), default=float)}; "
+                     f"load step {json.dumps(p.get('load_step'), default=float)}")
+    if rep.get("errors"):
+        lines += ["", "Errors:", ""] + [f"- {k}: {v}" for k, v in rep["errors"].items()]
+    (REPORTS / f"ldo{tag}.md").write_text("\n".join(lines) + "\n")
+    return ok
+
+
+def read_wrdata(path):
+    a = np.loadtxt(path)
+    return a[:, 0], a[:, 1]
+
+
+def plot_psrr(curves, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.5, 4))
+    for n, p in curves.items():
+        f, db = read_wrdata(p)
+        ax.semilogx(f, db, label=f"{n}, VIN 1.08 V, 45 mA")
+    ax.plot([1e6], [-30], "kv")
+    ax.plot([40e6], [-20], "kv")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("PSRR = Vout/Vin (dB)")
+    ax.set_title("lo8_ldo PSRR (limits: -30 dB at 1 MHz, -20 dB at 40 MHz)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def plot_mc(v, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    v = [x for x in v if x is not None]
+    fig, ax = plt.subplots(figsize=(5.5, 3.5))
+    ax.hist(np.array(v) * 1e3, bins=min(12, max(3, len(v) // 3)))
+    ax.set_xlabel("Vout (mV), tt 27 C, VIN 1.2 V, 45 mA")
+    ax.set_title(f"lo8_ldo mismatch, {len(v)} fixed-seed samples")
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------ fault
+def run_fault(jobs=2):
+    """Planted fault: CC removed (netlist copy). The PM row must fail where the design passes."""
+    write_params()
+    root = BUILD / "fault"
+    items = []
+    for kind in ("loop", "loop_nocc"):
+        for n, c in SHORT.items():
+            for vin in (VLO, VHI):
+                items.append(("ac", f"{kind}_{n}_{vin:.2f}V", c, root, vin, kind))
+    res = pmap(items, jobs, "ldo fault")
+    pm = {}
+    for kind in ("loop", "loop_nocc"):
+        pm[kind] = worst([p for k, v in res.items() if k[1].startswith(kind + "_") and
+                          (kind == "loop_nocc" or "nocc" not in k[1])
+                          for p in v.get("pm_deg", [])], min)
+    caught = (pm["loop_nocc"] is not None and pm["loop_nocc"] < LIMITS["pm_min_deg"]
+              and pm["loop"] is not None and pm["loop"] >= LIMITS["pm_min_deg"])
+    out = dict(name="compensation capacitor CC removed", pm_min_deg=pm["loop_nocc"],
+               pm_min_deg_design=pm["loop"], caught=bool(caught),
+               conditions=dict(corner="tt/slow/fast", vdd=f"VIN {VLO}/{VHI} V",
+                               loads=[l for l in AC_LOADS]))
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / "ldo_fault.json").write_text(json.dumps(out, indent=1, default=float))
+    print(f"ldo fault: PM without CC {pm['loop_nocc']}, design {pm['loop']}, caught {caught}")
+    return out
+
+
+# ------------------------------------------------------------------------------ ring from the LDO
+def ring_deck(rail, ldo=True, vdd_direct=1.0, **kw):
+    from . import ring
+    from .design import CORNER_LIBS, PARAMS as RING_PARAMS, load_design
+    cfg = load_design()
+    span = dict(ring.SHORT)
+    span.update(kw)
+    code = cfg["code_nominal"]
+    tstep = 5e-12
+    if ldo:
+        supply = (f"VRAILR RAILR 0 pwl(0 {0.95 * rail:g} 5n {rail})\nVRAILN RAIL RAILR dc 0 trnoise(1m {tstep:g} 0 0)\n"
+                  f"XLDO RAIL 0 VDD lo8_ldo\n")
+        vsrc = "VRAILR"
+    else:
+        supply = (f"VRAILR VDDR 0 pwl(0 0 5n {vdd_direct})\nVRAILN VDD VDDR dc 0 trnoise(1m {tstep:g} 0 0)\n")
+        vsrc = "VRAILR"
+    return spice.fill(
+        BENCH_RING.read_text(), corner_libs=CORNER_LIBS["tt"] + "\n.lib cornerHBT.lib hbt_typ",
+        params=RING_PARAMS, ldo_params=PARAMS, ldo_netlist=NETLIST, supply=supply, vsrc=vsrc,
+        netlists="\n".join(f".include {n}" for n in ring.NETLISTS), temp=27.0,
+        iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"], b0=0, b1="vdd_b1",
+        noise=0.2, seed=1, tstep=tstep, tstop=span["tstop"], tm=span["tm"])
+
+
+def ring_job(args):
+    name, rail, ldo, vdd = args
+    from . import ring
+    t0 = time.time()
+    try:
+        m = spice.run(ring_deck(rail, ldo, vdd), BUILD / "ring" / name, "lo8_ldo_ring", threads=2,
+                      timeout=3000)
+        fig = ring.figures(m)
+        fig.pop("raw", None)
+        fig["vdd_avg"] = m.get("vdd_avg")
+        fig["i_rail"] = m.get("idd")
+    except spice.SimError as e:
+        fig = dict(error=str(e).splitlines()[0][:300], oscillating=False)
+    fig["seconds"] = time.time() - t0
+    return name, fig
+
+
+def cmd_ring(rail, jobs):
+    write_params()
+    t0 = time.time()
+    runs = [("ldo_nom", rail, True, None), ("ldo_lo", 1.14, True, None), ("ldo_hi", 1.26, True, None),
+            ("free_lo", None, False, 0.97), ("free_hi", None, False, 1.03)]
+    res = {}
+    n_par = max(1, min(jobs // 2, 1)) if jobs < 4 else 1   # 2 threads each; <= 3 ngspice at once
+    with ProcessPoolExecutor(n_par) as ex:
+        for name, fig in ex.map(ring_job, runs):
+            res[name] = fig
+            print(f"ldo ring: {name} done, f {fig.get('f')}, {time.time() - t0:.0f} s", flush=True)
+
+    def slope(a, b, va, vb):
+        fa, fb = res[a].get("f"), res[b].get("f")
+        return None if fa is None or fb is None else (fb - fa) / (vb - va) / 1e6
+    nom = res["ldo_nom"]
+    keys = ("oscillating", "f", "i_core", "i_core_max", "right_mode", "worst_adj_err_deg", "adj_err_deg",
+            "gain_gd", "drain_amp", "ctank_amp", "gate_max", "drain_min", "drain_max", "i_supply",
+            "vdd_avg", "error")
+    out = {k: nom.get(k) for k in keys if k in nom}
+    out.update(pushing_mhz_per_v=slope("ldo_lo", "ldo_hi", 1.14, 1.26),
+               pushing_free_mhz_per_v=slope("free_lo", "free_hi", 0.97, 1.03),
+               runs={k: {kk: v.get(kk) for kk in ("f", "vdd_avg", "i_core_max", "right_mode",
+                                                  "worst_adj_err_deg", "seconds", "error") if kk in v}
+                     for k, v in res.items()},
+               conditions=dict(corner="tt", temp=27.0, vdd=f"rail {rail} V through lo8_ldo",
+                               pushing="rail 1.14/1.26 V with the LDO; ring VDD 0.97/1.03 V without",
+                               **{k: v for k, v in __import__('vuoct8.ring', fromlist=['SHORT']).SHORT.items()}),
+               seconds=time.time() - t0)
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / "ldo_ring.json").write_text(json.dumps(out, indent=1, default=float))
+    print(f"ldo ring: f {out.get('f')}, pushing {out['pushing_mhz_per_v']} MHz/V with the LDO, "
+          f"{out['pushing_free_mhz_per_v']} MHz/V without, {out['seconds']:.0f} s")
+    return 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cmd", nargs="?", default="char", choices=("char", "ring", "fault", "params"))
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--rail", type=float, default=1.2)
+    a = ap.parse_args(argv)
+    if a.cmd == "params":
+        print(write_params())
+        return 0
+    if a.cmd == "ring":
+        return cmd_ring(a.rail, a.jobs)
+    if a.cmd == "fault":
+        r = run_fault(a.jobs)
+        return 0 if r["caught"] else 1
+    rep = characterise(a.short, a.jobs)
+    ok = write_reports(rep, a.short)
+    print(f"ldo{'_short' if a.short else ''}: " + ", ".join(
+        f"{k} {rep[k]:.4g}" if isinstance(rep[k], float) else f"{k} {rep[k]}" for k in LIMITS) +
+        f"; {rep['seconds']:.0f} s; failing rows: {[k for k, v in ok.items() if not v] or 'none'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
