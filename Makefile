@@ -7,7 +7,7 @@ THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] &
 SHARED_REFS := ../shared/references
 PAPER := 000_32ceb345a157f178.txt
 
-.PHONY: all help setup refs size tt tt-short spec inductor trend faults test clean
+.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area ldo ldo-short ldo-ring test clean
 
 all: setup refs size tt spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
@@ -43,6 +43,34 @@ trend: setup ## phase error against M: transient beside the Adler model -> repor
 
 faults: setup ## apply each planted fault and show the row that catches it
 	@$(PY) -m vuoct8.faults --jobs $(NPROC)
+
+corners: setup ## full corner set (MOS x passive x T x VDD) with tuning curves -> reports/corners.*
+	@$(PY) -m vuoct8.charz corners --jobs $(NPROC)
+
+corners-short: setup ## TT and the two extremes, with tuning curves -> reports/corners_short.*
+	@$(PY) -m vuoct8.charz corners --short --jobs $(NPROC)
+
+mc: setup ## 40 fixed-seed mismatch samples: phase error (TT) and start-up (slow, 125 C, 0.9 V)
+	@$(PY) -m vuoct8.charz mc --samples 40 --jobs $(NPROC)
+
+mc-short: setup ## 8 fixed-seed samples of the same
+	@$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC)
+
+pn: setup ## eq. (26) phase noise from the TT swing, an AC run of the tank and the op gm
+	@$(PY) -m vuoct8.charz pn
+
+area: setup ## area estimate from footprints (until the layout exists)
+	@$(PY) -m vuoct8.charz area
+
+ldo: setup ## the regulator: all corners and 40 Monte Carlo samples -> reports/ldo.*
+	@$(PY) -m vuoct8.ldo --jobs $(NPROC)
+
+ldo-short: setup ## the regulator at TT and its extremes, 8 MC samples, and its planted fault
+	@$(PY) -m vuoct8.ldo --short --jobs $(NPROC)
+	@$(PY) -m vuoct8.ldo fault
+
+ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; frequency pushing
+	@$(PY) -m vuoct8.ldo ring
 
 test: setup refs ## the CI command: unit tests, TT short form held against the spec table, faults, trend
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)

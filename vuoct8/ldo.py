@@ -39,9 +39,18 @@ IMAX = 45e-3
 VDROP = 0.97           # dropout: VIN - 0.97 V at the input where VOUT falls to 0.97 V (full load)
 AC_LOADS = (0.0, 1e-3, 10e-3, 45e-3)
 
-LIMITS = dict(vout_min=0.97, vout_max=1.03, pm_min_deg=45.0, psrr_1m_db=-30.0,
-              psrr_40m_db=-20.0, dropout_mv=110.0, load_reg_mv=10.0, line_reg_mv=10.0,
-              iq_ma=1.0, startup_peak_v=1.32)
+def _limits():
+    """The regulator's limits, read from the specification table (the only source of limits)."""
+    from .spec import load_table
+    r = {x["id"]: x["limit"] for x in load_table()}
+    return dict(vout_min=r["ldo_vout"]["min"], vout_max=r["ldo_vout"]["max"],
+                pm_min_deg=r["ldo_pm"]["min"], psrr_1m_db=r["ldo_psrr_1m"]["max"],
+                psrr_40m_db=r["ldo_psrr_40m"]["max"], dropout_mv=r["ldo_dropout"]["max"],
+                load_reg_mv=r["ldo_load_reg"]["max"], line_reg_mv=r["ldo_line_reg"]["max"],
+                iq_ma=r["ldo_iq"]["max"], startup_peak_v=r["ldo_startup_peak"]["max"])
+
+
+LIMITS = _limits()
 KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_ok", "dropout_mv",
         "load_reg_mv", "line_reg_mv", "iq_ma", "startup_peak_v", "mc_vout_mean", "mc_vout_sigma",
         "mc_samples", "conditions", "per_condition", "seconds")
@@ -528,7 +537,7 @@ def cmd_ring(rail, jobs):
     runs = [("ldo_nom", rail, True, None), ("ldo_lo", 1.14, True, None), ("ldo_hi", 1.26, True, None),
             ("free_lo", None, False, 0.97), ("free_hi", None, False, 1.03)]
     res = {}
-    n_par = max(1, min(jobs // 2, 1)) if jobs < 4 else 1   # 2 threads each; <= 3 ngspice at once
+    n_par = max(1, min(MAX_JOBS, jobs // 2))   # 2 threads each; at most 3 ngspice at once
     with ProcessPoolExecutor(n_par) as ex:
         for name, fig in ex.map(ring_job, runs):
             res[name] = fig

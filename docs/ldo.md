@@ -78,7 +78,8 @@ Full form: MOS tt/ss/ff/sf/fs x passive (cap_cmim, rppd and the HBTs together) t
 -40/27/125 C = 45 conditions; each with VIN 1.08/1.2/1.32 V and loads 0-45 mA (DC) and the AC
 runs above; transients (load step 0<->45 mA 1 ns edges, start-up 0->1.32 V in 10 us and 100 ns)
 at tt/slow/fast; 40 fixed-seed mismatch samples (tt, 27 C, VIN 1.2 V, 45 mA).
-Short form: tt; slow = ss, wcs, 125 C (weakest pass device: dropout, load regulation, the
+Short form: tt; hot = ff, bcs, 125 C (added after the full run: the truly worst condition for
+vout_max, load regulation and PM, see below); slow = ss, wcs, 125 C (weakest pass device: dropout, load regulation, the
 lowest Vout); fast = ff, bcs, -40 C (no-load gm highest... and coldest reference); 8 MC
 samples. The DC bench covers both VIN extremes and all loads at each, so each row's worst
 VIN/load is taken inside every condition. Measured worst PM is at no load, VIN 1.32 V.
@@ -99,3 +100,14 @@ VIN/load is taken inside every condition. Measured worst PM is at no load, VIN 1
 See `reports/ldo_short.md` (CI) and `reports/ldo.md` (full). Status at hand-over: Iq, PM,
 dropout, start-up pass; PSRR fails by a large margin (topology), load regulation fails
 (EA gain), Vout min fails through mismatch (MC sigma ~16 mV), line regulation is at the limit.
+
+Found in the full run (not fixed): at 125 C with fast PMOS (ff, sf) the 12 mm pass device's
+sub-threshold leakage at no load exceeds the 0.3 mA bleed, so VOUT floats up to 1.05-1.12 V,
+the amplifier saturates (no valid loop: PM reported as -91 deg) and load regulation reads up
+to 126 mV; the start-up "peak" of 1.105 V in the hot corner is this leakage level, not an
+overshoot. Remedies: a shorter pass device (smaller W at more gate drive), a larger bleed
+within the 1 mA Iq budget, or a leakage-sensing minimum load.
+
+Ring through the regulator (reports/ldo_ring.json, TT, rail 1.2 V): f 2.2672 GHz, right mode,
+worst adjacent error 0.44 deg, VDD 0.987 V, rail current 30.6 mA; pushing -3.2 MHz/V of the
+rail with the regulator against -278 MHz/V of the ring's own VDD.
