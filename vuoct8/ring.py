@@ -1,11 +1,7 @@
 """The four-core ring's transient bench: fill, run, and turn its .meas results into figures.
 
-`python -m vuoct8.ring [--short]` runs the TT bench and writes reports/ring_tt.json.
+The TT job that uses it is vuoct8.tt (`make tt`); corners and Monte Carlo are vuoct8.charz.
 """
-import argparse
-import json
-import math
-import sys
 from pathlib import Path
 
 from . import REPO, spice
@@ -93,30 +89,3 @@ def run(run_dir, threads=1, mc_seed=None, name="lo8_ring_tran", **kw):
     if mc_seed is not None:
         d = mc_wrap(d, mc_seed, run_dir, name)
     return figures(spice.run(d, run_dir, name, threads=threads))
-
-
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("--short", action="store_true", help="CI form: shorter transient")
-    ap.add_argument("--out", default=str(REPO / "reports/ring_tt.json"))
-    a = ap.parse_args(argv)
-    span = SHORT if a.short else LONG
-    try:
-        r = run(REPO / "build/ring_tt", threads=2, **span)
-    except spice.SimError as e:
-        print(f"ring: FAILED: {e}", file=sys.stderr)
-        return 1
-    r["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, **span)
-    Path(a.out).parent.mkdir(exist_ok=True)
-    Path(a.out).write_text(json.dumps(r, indent=1))
-    if r["oscillating"]:
-        print(f"ring TT: f {r['f']/1e9:.4f} GHz, G_g/d' {r['gain_gd']:.3f}, drain amp "
-              f"{r['drain_amp']:.3f} V, worst adjacent error {r['worst_adj_err_deg']:.2f} deg, "
-              f"right mode {r['right_mode']}, I/core {max(r['i_core'])*1e3:.2f} mA")
-    else:
-        print("ring TT: NOT oscillating")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
