@@ -9,7 +9,7 @@ PAPER := 000_32ceb345a157f178.txt
 
 .PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area ldo ldo-short ldo-ring test clean
 
-all: setup refs size tt spec ## default: set up, size the core, simulate the ring at TT, print the spec table
+all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -74,6 +74,7 @@ ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; freq
 
 test: setup refs ## the CI command: unit tests, TT short form held against the spec table, faults, trend
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
+	@$(PY) -m vuoct8.charz area
 	@$(PY) -m vuoct8.spec
 	@$(PY) -m vuoct8.trend --jobs $(NPROC)
 	@$(PY) -m vuoct8.faults --jobs $(NPROC)

@@ -110,7 +110,8 @@ rows:
     customer: "<= 1.71 mm2 (reference design 1.8 x 0.95 mm)"
     limit: {max: 3.0}
     revised: area
-    conditions: layout bounding box (estimate until the layout exists)
+    conditions: layout bounding box (estimate from footprints until the layout exists)
+    measure: area.area_mm2
     by: 3
   - id: tuning
     name: Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping

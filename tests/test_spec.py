@@ -44,3 +44,12 @@ def test_planted_bad_measurement_fails_the_row(tmp_path):
     assert res["i_core"]["status"] == "FAIL"
     assert res["phase_order"]["status"] == "FAIL"
     assert res["i_core"]["value"] == pytest.approx(12.3)
+
+
+def test_area_row_reads_the_estimate(report):
+    a = report("area")
+    assert a["kind"].startswith("estimate")
+    # sixteen coils dominate: the estimate is at least their footprint
+    assert a["area_mm2"] >= a["coils_mm2"] > 0
+    row = {r["id"]: r for r in spec.evaluate()}["area"]
+    assert row["value"] == pytest.approx(a["area_mm2"])
