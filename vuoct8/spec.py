@@ -78,8 +78,12 @@ def evaluate(rows=None, reports=REPORTS):
             value = 1 if value else 0
         if value is not None:
             value = float(value) * r.get("scale", 1.0)
-        corner = (f"{cond.get('corner', '?')} {cond.get('temp', '?')} C {cond.get('vdd', '?')} V"
-                  if cond else r.get("conditions", ""))
+        if cond and "temp" in cond:
+            corner = f"{cond.get('corner', '?')} {cond['temp']:g} C {cond.get('vdd', '?')} V"
+        elif cond:
+            corner = str(cond.get("corner", ""))
+        else:
+            corner = r.get("conditions", "")
         out.append(dict(id=r["id"], name=r["name"], unit=r.get("unit", ""),
                         customer=r["customer"], limit=r["limit"], limit_text=fmt_limit(r["limit"]),
                         value=value, corner=corner, status=judge(r, value), issue=r.get("by")))
