@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from . import REPO, design, netlist, ring, spice
+from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
 
 REPORTS = REPO / "reports"
@@ -50,12 +51,6 @@ def full_corners():
                 for vdd in (0.9, 1.0, 1.1):
                     out[f"{mos}_{pas}_{int(temp)}C_{vdd:.1f}V"] = dict(mos=mos, pas=pas, temp=temp, vdd=vdd)
     return out
-
-
-def libs(mos, pas, mismatch=False):
-    mm = "_mismatch" if mismatch else ""
-    return (f".lib cornerMOSlv.lib mos_{mos}{mm}\n.lib cornerCAP.lib cap_{pas}{mm}\n"
-            f".lib cornerRES.lib res_{pas}{mm}")
 
 
 def jobs_default():
@@ -393,13 +388,18 @@ def tank_netlist(path):
     return path
 
 
+def tank_includes(run_dir):
+    """Include lines for one core and its gates-cut tank copy (no ring, so no coupling)."""
+    tank = tank_netlist(Path(run_dir) / "lo8_core_tank.spice")
+    return "\n".join(f".include {n}" for n in [ring.NETLISTS[0], tank, ring.NETLISTS[1], ring.NETLISTS[2]])
+
+
 def cmd_pn(a):
     tt = json.loads((REPORTS / "tt.json").read_text())
     cfg = design.load_design()
     run_dir = BUILD / "pn"
     run_dir.mkdir(parents=True, exist_ok=True)
-    tank = tank_netlist(run_dir / "lo8_core_tank.spice")
-    nets = "\n".join(f".include {n}" for n in [ring.NETLISTS[0], tank, ring.NETLISTS[1], ring.NETLISTS[2]])
+    nets = tank_includes(run_dir)
     code = cfg["code_nominal"]
     deck = spice.fill(TANK_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"], params=design.PARAMS,
                       netlists=nets, vdd=1.0, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
@@ -476,8 +476,7 @@ def startup_margin(corner, run_dir, params=None):
     cfg = design.load_design()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    tank = tank_netlist(run_dir / "lo8_core_tank.spice")
-    nets = "\n".join(f".include {n}" for n in [ring.NETLISTS[0], tank, ring.NETLISTS[1], ring.NETLISTS[2]])
+    nets = tank_includes(run_dir)
     code = cfg["code_nominal"]
     deck = spice.fill(STARTUP_BENCH.read_text(), corner_libs=libs(corner["mos"], corner["pas"]),
                       params=params or design.PARAMS, netlists=nets, temp=corner["temp"],

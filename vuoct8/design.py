@@ -42,9 +42,14 @@ CMIM_PERIM = 40e-18      # F/um
 RPPD_RSH = 260.0
 RPPD_RZ = 35e-6          # ohm*m, per head, divided by w
 
-CORNER_LIBS = {
-    "tt": ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ",
-}
+def libs(mos="tt", pas="typ", mismatch=False):
+    """Model sections: MOS corner, passive (cap_cmim and rppd together) corner, mismatch."""
+    mm = "_mismatch" if mismatch else ""
+    return (f".lib cornerMOSlv.lib mos_{mos}{mm}\n.lib cornerCAP.lib cap_{pas}{mm}\n"
+            f".lib cornerRES.lib res_{pas}{mm}")
+
+
+CORNER_LIBS = {"tt": libs("tt", "typ")}
 
 
 def cmim_side(c):
