@@ -6,8 +6,16 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
 SHARED_REFS := ../shared/references
 PAPER := 000_32ceb345a157f178.txt
+.DEFAULT_GOAL := all
 
-.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area ldo ldo-short ldo-ring test clean
+# Each block's own targets live in mk/<part>.mk. A fragment adds its CI measurements to
+# CI_MEASURE (run before the spec table) and its planted-fault targets to FAULTS_EXTRA
+# (each must exit non-zero when its fault is not caught).
+CI_MEASURE :=
+FAULTS_EXTRA :=
+-include $(sort $(wildcard mk/*.mk))
+
+.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area test clean
 
 all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
@@ -41,8 +49,7 @@ spec: ## print the specification table (exit 1 if a measured row fails)
 trend: setup ## phase error against M: transient beside the Adler model -> reports/
 	@$(PY) -m vuoct8.trend --jobs $(NPROC)
 
-faults: setup ## apply each planted fault and show the row that catches it
-	@$(PY) -m vuoct8.faults --jobs $(NPROC)
+faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row that catches it
 
 corners: setup ## full corner set (MOS x passive x T x VDD) with tuning curves -> reports/corners.*
 	@$(PY) -m vuoct8.charz corners --jobs $(NPROC)
@@ -62,23 +69,25 @@ pn: setup ## eq. (26) phase noise from the TT swing, an AC run of the tank and t
 area: setup ## area estimate from footprints (until the layout exists)
 	@$(PY) -m vuoct8.charz area
 
-ldo: setup ## the regulator: all corners and 40 Monte Carlo samples -> reports/ldo.*
-	@$(PY) -m vuoct8.ldo --jobs $(NPROC)
-
-ldo-short: setup ## the regulator at TT and its extremes, 8 MC samples, and its planted fault
-	@$(PY) -m vuoct8.ldo --short --jobs $(NPROC)
-	@$(PY) -m vuoct8.ldo fault
-
-ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; frequency pushing
-	@$(PY) -m vuoct8.ldo ring
-
-test: setup refs ## the CI command: unit tests, TT short form held against the spec table, faults, trend
+ci-osc: setup refs
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
 	@$(PY) -m vuoct8.charz area
-	@$(PY) -m vuoct8.spec
 	@$(PY) -m vuoct8.trend --jobs $(NPROC)
+
+faults-osc: setup
 	@$(PY) -m vuoct8.faults --jobs $(NPROC)
-	@$(PY) -m pytest -q tests
+
+test: setup refs ## the CI command: every block's short form, the spec table, all planted faults, unit tests
+	@start=$$(date +%s); \
+	for t in ci-osc $(CI_MEASURE); do \
+	  s=$$(date +%s); echo "== $$t"; $(MAKE) --no-print-directory $$t || exit 1; \
+	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
+	$(PY) -m vuoct8.spec || exit 1; \
+	for t in faults-osc $(FAULTS_EXTRA); do \
+	  s=$$(date +%s); echo "== $$t"; $(MAKE) --no-print-directory $$t || exit 1; \
+	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
+	$(PY) -m pytest -q tests || exit 1; \
+	echo "== make test: total $$(( $$(date +%s) - start )) s"
 
 clean: ## remove built files (runs, venv kept)
 	rm -rf build

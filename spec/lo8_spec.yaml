@@ -5,6 +5,10 @@
 # change no more.
 # measure: <results file in reports/ without .json>.<key>; absent = NOT MEASURED yet
 #   (the issue that will measure it is named in `by`).
+# gating_issues: the issues resolved so far; a FAIL in one of their rows exits `make spec` with 1
+# (CI red). Rows of open issues are measured and printed with PASS/FAIL but do not gate until
+# their issue is resolved and added here.
+gating_issues: [2]
 rows:
   # ---------------------------------------------------------------- oscillator, TT
   - id: f_tt

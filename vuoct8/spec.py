@@ -67,26 +67,57 @@ def fmt_limit(lim):
     return f"<= {lim['max']:g}"
 
 
+def _corner_text(cond, row):
+    if cond and "temp" in cond:
+        return f"{cond.get('corner', '?')} {cond['temp']:g} C {cond.get('vdd', '?')} V"
+    if cond:
+        return str(cond.get("corner", ""))
+    return row.get("conditions", "")
+
+
+def _worst(row, pairs):
+    """Among (value, corner) pairs the one furthest outside (or nearest to) the limit."""
+    lim = row["limit"]
+
+    def badness(v):
+        b = []
+        if "min" in lim:
+            b.append(lim["min"] - v)
+        if "max" in lim:
+            b.append(v - lim["max"])
+        if "equals" in lim:
+            b.append(0.0 if v == lim["equals"] else 1.0)
+        return max(b)
+    return max(pairs, key=lambda p: badness(p[0]))
+
+
 def evaluate(rows=None, reports=REPORTS):
+    """Judge every row. `measure` is one key or a list of keys (one per corner); a row with a
+    list is judged at its worst corner, and the row counts as measured only when every key is
+    present (a missing corner is not a pass)."""
     rows = rows or load_table()
     out = []
     for r in rows:
-        value, cond = (None, None)
-        if r.get("measure"):
-            value, cond = lookup(r["measure"], reports)
-        if isinstance(value, bool):
-            value = 1 if value else 0
-        if value is not None:
-            value = float(value) * r.get("scale", 1.0)
-        if cond and "temp" in cond:
-            corner = f"{cond.get('corner', '?')} {cond['temp']:g} C {cond.get('vdd', '?')} V"
-        elif cond:
-            corner = str(cond.get("corner", ""))
+        keys = r.get("measure") or []
+        keys = [keys] if isinstance(keys, str) else list(keys)
+        pairs, missing = [], []
+        for k in keys:
+            value, cond = lookup(k, reports)
+            if isinstance(value, bool):
+                value = 1 if value else 0
+            if value is None:
+                missing.append(k)
+                continue
+            pairs.append((float(value) * r.get("scale", 1.0), _corner_text(cond, r)))
+        if pairs and not missing:
+            value, corner = _worst(r, pairs)
         else:
-            corner = r.get("conditions", "")
+            value, corner = None, r.get("conditions", "")
+        each = [dict(value=v, corner=c) for v, c in pairs]
         out.append(dict(id=r["id"], name=r["name"], unit=r.get("unit", ""),
                         customer=r["customer"], limit=r["limit"], limit_text=fmt_limit(r["limit"]),
-                        value=value, corner=corner, status=judge(r, value), issue=r.get("by")))
+                        value=value, corner=corner, each=each, missing=missing,
+                        status=judge(r, value), issue=r.get("by")))
     return out
 
 
@@ -97,8 +128,14 @@ def table_text(res):
         v = "-" if r["value"] is None else f"{r['value']:.4g}"
         lines.append(f"{r['id']:16} {r['customer'][:34]:34} {r['limit_text']:14} {v:>12} "
                      f"{r['unit']:7} {r['corner'][:18]:18} {r['status']}"
-                     + (f" (issue {r['issue']})" if r["status"] == "NOT MEASURED" else ""))
+                     + (f" (issue {r['issue']})" if r["status"] != "PASS" else ""))
     return "\n".join(lines)
+
+
+def gating_issues(path=TABLE):
+    """Issues whose rows hold CI: a FAIL there exits 1. Rows of open issues are still measured
+    and printed with their FAIL, but do not stop the landing of unrelated work."""
+    return set(yaml.safe_load(Path(path).read_text()).get("gating_issues", []))
 
 
 def main(argv=None):
@@ -106,9 +143,17 @@ def main(argv=None):
     print(table_text(res))
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "spec.json").write_text(json.dumps(res, indent=1))
-    fails = [r["id"] for r in res if r["status"] == "FAIL"]
-    if fails:
-        print(f"spec: FAIL in {', '.join(fails)}", file=sys.stderr)
+    gate = gating_issues()
+    fails = [r for r in res if r["status"] == "FAIL"]
+    hard = [r["id"] for r in fails if r["issue"] in gate]
+    soft = [f"{r['id']} (issue {r['issue']})" for r in fails if r["issue"] not in gate]
+    n_meas = sum(r["status"] != "NOT MEASURED" for r in res)
+    print(f"spec: {n_meas}/{len(res)} rows measured, "
+          f"{sum(r['status'] == 'PASS' for r in res)} pass, {len(fails)} fail")
+    if soft:
+        print(f"spec: FAIL in rows of open issues (shown, not gating): {', '.join(soft)}")
+    if hard:
+        print(f"spec: FAIL in {', '.join(hard)}", file=sys.stderr)
         return 1
     return 0
 
