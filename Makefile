@@ -20,7 +20,7 @@ FAULTS_EXTRA :=
 all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
 help: ## list the targets
-	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
 
 setup: ## create .venv, install the Python packages, check the kit and tools
 	@bash tools/setup.sh
