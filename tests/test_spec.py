@@ -53,3 +53,27 @@ def test_area_row_reads_the_estimate(report):
     assert a["area_mm2"] >= a["coils_mm2"] > 0
     row = {r["id"]: r for r in spec.evaluate()}["area"]
     assert row["value"] == pytest.approx(a["area_mm2"])
+
+
+def test_row_over_corners_is_judged_at_its_worst_and_needs_every_corner(tmp_path):
+    row = {"id": "x", "name": "x", "customer": "c", "limit": {"max": 1.65},
+           "measure": ["a.v", "b.v", "c.v"]}
+    (tmp_path / "a.json").write_text(json.dumps({"v": 1.2, "conditions": {"corner": "tt"}}))
+    (tmp_path / "b.json").write_text(json.dumps({"v": 1.9, "conditions": {"corner": "ff"}}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)[0]
+    assert res["status"] == "NOT MEASURED" and res["missing"] == ["c.v"]
+    (tmp_path / "c.json").write_text(json.dumps({"v": 1.0, "conditions": {"corner": "ss"}}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)[0]
+    assert res["status"] == "FAIL" and res["value"] == pytest.approx(1.9) and res["corner"] == "ff"
+    (tmp_path / "b.json").write_text(json.dumps({"v": 1.5, "conditions": {"corner": "ff"}}))
+    assert spec.evaluate(rows=[row], reports=tmp_path)[0]["status"] == "PASS"
+
+
+def test_range_row_worst_corner_is_the_one_outside():
+    row = {"limit": {"min": 2.22, "max": 2.33}}
+    assert spec._worst(row, [(2.25, "tt"), (2.35, "ff"), (2.21, "ss")])[1] == "ff"
+    assert spec._worst(row, [(2.25, "tt"), (2.30, "ff"), (2.21, "ss")])[1] == "ss"
+
+
+def test_resolved_issue_gates_ci():
+    assert 2 in spec.gating_issues()
