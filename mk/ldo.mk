@@ -1,14 +1,19 @@
 # The regulator (issue 4): blocks/lo8_ldo, vuoct8/ldo.py
-.PHONY: ldo ldo-short ldo-ring
+.PHONY: ldo ldo-short ldo-ci ldo-ring faults-ldo
 
-ldo: setup ## the regulator: all corners and 40 Monte Carlo samples -> reports/ldo.*
+ldo: setup ## the regulator: all corners and 40 Monte Carlo samples -> reports/ldo.*, ldo_mc_full.json
 	@$(PY) -m vuoct8.ldo --jobs $(NPROC)
 
-ldo-short: setup ## the regulator at TT and its extremes, 8 MC samples, and its planted fault
+ldo-short: setup ## the regulator at TT, slow, fast and hot, 8 MC samples -> reports/ldo_short.*, ldo_<tt|slow|fast|hot|mc>.json
 	@$(PY) -m vuoct8.ldo --short --jobs $(NPROC)
-	@$(PY) -m vuoct8.ldo fault
 
-ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; frequency pushing
-	@$(PY) -m vuoct8.ldo ring
+ldo-ci: ldo-short ## CI short form of the regulator (the spec rows read its reports)
 
+ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; frequency pushing -> reports/ldo_ring.json
+	@$(PY) -m vuoct8.ldo ring --jobs $(NPROC)
 
+faults-ldo: setup ## planted fault: Miller CC removed must flip exactly the ldo_pm row (needs ldo-ci first)
+	@$(PY) -m vuoct8.ldo fault --jobs $(NPROC)
+
+CI_MEASURE += ldo-ci
+FAULTS_EXTRA += faults-ldo

@@ -68,6 +68,7 @@ rows:
     customer: "1.0 V regulated from the 1.2 V rail"
     limit: {min: 0.97, max: 1.03}
     conditions: regulator over corners, temperature and 40 MC samples
+    measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo_ring.vdd_avg]
     by: 4
   - id: i_core
     name: Supply current per core
@@ -131,6 +132,7 @@ rows:
     customer: "1.0 V +-3 %"
     limit: {min: 0.97, max: 1.03}
     conditions: corners, temperature, 40 MC samples, VIN 1.08-1.32 V
+    measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s]
     by: 4
   - id: ldo_pm
     name: Regulator phase margin
@@ -138,6 +140,7 @@ rows:
     customer: ">= 45 deg"
     limit: {min: 45}
     conditions: load 0 to 125 % of the oscillator current, corners
+    measure: [ldo_tt.pm_min_deg, ldo_slow.pm_min_deg, ldo_fast.pm_min_deg, ldo_hot.pm_min_deg]
     by: 4
   - id: ldo_psrr_1m
     name: Regulator PSRR at 1 MHz
@@ -146,6 +149,7 @@ rows:
     limit: {max: -30}
     revised: ldo_psrr
     conditions: full load, TT and both extremes
+    measure: [ldo_tt.psrr_1m_db, ldo_slow.psrr_1m_db, ldo_fast.psrr_1m_db]
     by: 4
   - id: ldo_psrr_40m
     name: Regulator PSRR at 40 MHz
@@ -154,6 +158,7 @@ rows:
     limit: {max: -20}
     revised: ldo_psrr
     conditions: full load, TT and both extremes
+    measure: [ldo_tt.psrr_40m_db, ldo_slow.psrr_40m_db, ldo_fast.psrr_40m_db]
     by: 4
   - id: ldo_vin
     name: Regulator input range in regulation
@@ -161,6 +166,7 @@ rows:
     customer: "1.2 V rail +-10 % (1.08 to 1.32 V)"
     limit: {equals: 1}
     conditions: output within its row over 1.08-1.32 V input
+    measure: [ldo_tt.vin_ok, ldo_slow.vin_ok, ldo_fast.vin_ok, ldo_hot.vin_ok]
     by: 4
   - id: ldo_dropout
     name: Regulator dropout at full load
@@ -169,6 +175,7 @@ rows:
     limit: {max: 110}
     revised: ldo_dropout
     conditions: load 125 % of the oscillator current, slow corner
+    measure: [ldo_tt.dropout_mv, ldo_slow.dropout_mv, ldo_fast.dropout_mv, ldo_hot.dropout_mv]
     by: 4
   - id: ldo_load_reg
     name: Regulator load regulation, 0 to 125 % load
@@ -177,6 +184,7 @@ rows:
     limit: {max: 10}
     revised: ldo_reg
     conditions: TT and both extremes
+    measure: [ldo_tt.load_reg_mv, ldo_slow.load_reg_mv, ldo_fast.load_reg_mv, ldo_hot.load_reg_mv]
     by: 4
   - id: ldo_line_reg
     name: Regulator line regulation, 1.08 to 1.32 V
@@ -185,6 +193,7 @@ rows:
     limit: {max: 10}
     revised: ldo_reg
     conditions: TT and both extremes, full load
+    measure: [ldo_tt.line_reg_mv, ldo_slow.line_reg_mv, ldo_fast.line_reg_mv, ldo_hot.line_reg_mv]
     by: 4
   - id: ldo_iq
     name: Regulator quiescent current
@@ -193,6 +202,7 @@ rows:
     limit: {max: 1.0}
     revised: ldo_iq
     conditions: TT, no load
+    measure: [ldo_tt.iq_ma, ldo_slow.iq_ma, ldo_fast.iq_ma, ldo_hot.iq_ma]
     by: 4
   - id: ldo_startup_peak
     name: Regulator output peak during the rail ramp
@@ -200,6 +210,7 @@ rows:
     customer: "no overshoot beyond the LV devices' rating"
     limit: {max: 1.32}
     conditions: rail ramp 0 to 1.32 V, all corners
+    measure: [ldo_tt.startup_peak_v, ldo_slow.startup_peak_v, ldo_fast.startup_peak_v, ldo_hot.startup_peak_v]
     by: 4
   - id: pushing
     name: Frequency pushing from the 1.2 V rail through the regulator
@@ -208,6 +219,7 @@ rows:
     limit: {max: 10}
     revised: pushing
     conditions: TT, rail 1.08-1.32 V
+    measure: ldo_ring.pushing_abs_mhz_per_v
     by: 4
   # ---------------------------------------------------------------- PLL
   - id: cp_mismatch

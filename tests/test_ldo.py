@@ -1,13 +1,15 @@
 """lo8_ldo: unit tests of the driver's helpers (no ngspice) and checks on the CI reports
-(reports/ldo_short.json and reports/ldo_fault.json, produced by the CI before pytest)."""
+(reports/ldo_short.json, ldo_<condition>.json, ldo_mc.json, ldo_fault.json, produced by
+`make ldo-ci` / `make faults-ldo` before pytest)."""
 import json
 
 import pytest
 
-from vuoct8 import REPO, ldo
+from vuoct8 import REPO, ldo, spec
 
-SHORT = REPO / "reports/ldo_short.json"
-FAULT = REPO / "reports/ldo_fault.json"
+REPORTS = REPO / "reports"
+SHORT = REPORTS / "ldo_short.json"
+FAULT = REPORTS / "ldo_fault.json"
 
 
 def test_params_written(tmp_path):
@@ -17,19 +19,23 @@ def test_params_written(tmp_path):
         assert f".param {k}=" in text
 
 
+def test_committed_params_match_sizes():
+    assert ldo.PARAMS.read_text() == ldo.write_params(path=REPO / "build/ldo_params_check.spice").read_text()
+
+
 def test_netlist_uses_kit_devices_only():
     for line in ldo.NETLIST.read_text().splitlines():
         s = line.strip()
         if not s or s[0] in "*." or s.startswith("+"):
             continue
         assert s[0] == "X", s
-        assert s.split()[-1].split("=")[0] and any(d in s for d in (
+        assert any(d in s.split() for d in (
             "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "npn13G2")), s
 
 
 def test_variants(tmp_path):
     loop = ldo.netlist_variant("loop", tmp_path).read_text()
-    assert "XME1 ED FBX ET" in loop and "VINJ FBX FB" in loop
+    assert "XME2 D2 FBX ET" in loop and "VINJ FBX FB" in loop
     nocc = ldo.netlist_variant("loop_nocc", tmp_path).read_text()
     assert "XCC " not in nocc and "XCC " in ldo.NETLIST.read_text()
 
@@ -48,23 +54,49 @@ def test_checks():
     assert not ldo.checks(rep)["pm_min_deg"]
 
 
-@pytest.fixture(scope="module")
-def short():
-    if not SHORT.exists():
-        pytest.skip("reports/ldo_short.json not produced (run python -m vuoct8.ldo --short)")
-    return json.loads(SHORT.read_text())
+def test_full_load_covers_the_oscillator():
+    """IMAX must be >= 125 % of the ring's measured supply current (reports/tt.json)."""
+    tt = json.loads((REPORTS / "tt.json").read_text())
+    assert ldo.IMAX >= 1.25 * tt["i_supply"]
+    assert max(ldo.AC_LOADS) == ldo.IMAX
 
 
-def test_short_report_keys(short):
-    for k in ldo.KEYS:
-        assert k in short, k
-    for k in ("corner", "temp", "vdd"):
-        assert k in short["conditions"]
-    assert short["mc_samples"] == 8
+def test_mc_report_bounds():
+    rep = {"mc": dict(seeds=[1, 2, 3], vout=[1.0, 1.01, 0.99], vout_0=[1.0] * 3,
+                      vout_min=[0.99, 1.0, 0.98], vout_max=[1.01, 1.02, 1.0])}
+    m = ldo.mc_report(rep)
+    assert m["samples"] == 3 and m["vout_min"] == 0.98 and m["vout_max"] == 1.02
+    assert m["vout_min3s"] == pytest.approx(0.99 - 3 * 0.01)
+    assert m["vout_max3s"] == pytest.approx(1.01 + 3 * 0.01)
+    rep["mc"]["vout_min"][1] = None           # a failed sample: no bound, not a pass
+    assert ldo.mc_report(rep)["vout_min3s"] is None
+
+
+def test_every_regulator_row_is_wired():
+    rows = {r["id"]: r for r in spec.load_table()}
+    for rid, r in rows.items():
+        if r.get("by") == 4:
+            assert r.get("measure"), rid
+    vout = rows["ldo_vout"]["measure"]
+    for c in ldo.SHORT:
+        assert f"ldo_{c}.vout_min" in vout and f"ldo_{c}.vout_max" in vout
+    assert "ldo_mc.vout_min3s" in vout and "ldo_mc.vout_max3s" in vout
+    assert set(vout) <= set(rows["vdd"]["measure"])
+    assert rows["ldo_pm"]["measure"] == [f"ldo_{c}.pm_min_deg" for c in ldo.SHORT]
+
+
+def test_a_bad_phase_margin_fails_the_row(tmp_path):
+    for c in ldo.SHORT:
+        (tmp_path / f"ldo_{c}.json").write_text(json.dumps(dict(pm_min_deg=60.0)))
+    row = [r for r in spec.load_table() if r["id"] == "ldo_pm"]
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "PASS"
+    (tmp_path / "ldo_slow.json").write_text(json.dumps(dict(pm_min_deg=30.0)))
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "FAIL"
+    (tmp_path / "ldo_slow.json").unlink()       # a missing corner is not a pass
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "NOT MEASURED"
 
 
 def test_limits_come_from_the_spec_table():
-    from vuoct8 import spec
     rows = {r["id"]: r["limit"] for r in spec.load_table()}
     assert ldo.LIMITS["vout_min"] == rows["ldo_vout"]["min"]
     assert ldo.LIMITS["vout_max"] == rows["ldo_vout"]["max"]
@@ -73,8 +105,35 @@ def test_limits_come_from_the_spec_table():
     assert ldo.LIMITS["dropout_mv"] == rows["ldo_dropout"]["max"]
 
 
+# ---------------------------------------------------------------- on the CI reports
+@pytest.fixture(scope="module")
+def short():
+    assert SHORT.exists(), "reports/ldo_short.json missing: run `make ldo-ci`"
+    return json.loads(SHORT.read_text())
+
+
+def test_short_report_keys(short):
+    for k in ldo.KEYS:
+        assert k in short, k
+    assert short["mc_samples"] == 8
+    assert not short.get("errors"), short.get("errors")
+
+
+def test_condition_reports_complete(short):
+    for c in ldo.SHORT:
+        d = json.loads((REPORTS / f"ldo_{c}.json").read_text())
+        for k in ldo.ROW_KEYS:
+            assert d.get(k) is not None, (c, k)
+        assert d["conditions"]["psrr_vin"] == ldo.SHORT[c]["vin"]
+        pms = [p for v in d["pm_deg"].values() for p in v]
+        assert len(pms) == len(ldo.AC_VINS) * len(ldo.AC_LOADS)
+        assert d["pm_min_deg"] == min(pms)
+    mc = json.loads((REPORTS / "ldo_mc.json").read_text())
+    assert mc["samples"] == 8 and mc["vout_min3s"] < mc["vout_min"] <= mc["vout_max"] < mc["vout_max3s"]
+
+
 def test_fault_caught():
-    if not FAULT.exists():
-        pytest.skip("reports/ldo_fault.json not produced (run python -m vuoct8.ldo fault)")
+    assert FAULT.exists(), "reports/ldo_fault.json missing: run `make faults-ldo`"
     f = json.loads(FAULT.read_text())
-    assert f["caught"] is True and f["pm_min_deg"] < 45
+    assert f["caught"] is True and f["flipped_rows"] == ["ldo_pm"]
+    assert f["status_design"] == "PASS" and f["status"] == "FAIL" and f["pm_min_deg"] < 45

@@ -281,6 +281,13 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
         bias_mb0_w=um(bias["mb0_w"]), bias_mp_w=um(bias["mp_w"]),
         bias_mbg_w=um(bias["mbg_w"] * mbg_scale), bias_vbg_ratio=int(bias["vbg_ratio"]),
     ))
+    aac = cfg.get("aac")
+    if aac:
+        p.update(dict(
+            aac_rs1_l=um(rppd_len(aac["r_s_top"])), aac_rs2_l=um(rppd_len(aac["r_s_bot"])),
+            aac_md_w=um(aac["md_w"]),
+            aac_rpk_l=um(rppd_len(aac["r_pk"])), aac_cpk_w=f"{cmim_side(aac['c_pk']):.3f}u",
+            aac_ms_w=um(aac["ms_w"]), aac_ms_l=um(aac["ms_l"])))
     return p
 
 

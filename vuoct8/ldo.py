@@ -35,9 +35,9 @@ BUILD = REPO / "build/ldo"
 MAX_JOBS = 3           # shared machine: at most three ngspice processes at once
 
 VNOM, VLO, VHI = 1.2, 1.08, 1.32
-IMAX = 45e-3
+IMAX = 40e-3            # 125 % of the ring supply current (reports/tt.json i_supply 30.6 mA -> 38.3 mA), rounded up
 VDROP = 0.97           # dropout: VIN - 0.97 V at the input where VOUT falls to 0.97 V (full load)
-AC_LOADS = (0.0, 1e-3, 10e-3, 45e-3)
+AC_LOADS = (0.0, 1e-3, 10e-3, 40e-3)
 
 def _limits():
     """The regulator's limits, read from the specification table (the only source of limits)."""
@@ -58,16 +58,18 @@ KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_
 # sizes (see docs/ldo.md for the reasons); written to lo8_ldo_params.spice by write_params()
 SIZES = dict(
     # reference: PMOS mirror, 1:8 HBTs, R1 (Vbe/R1), R2 (dVbe/R2), R3 (VREF = I R3)
-    bg_mp_w="16u", bg_mp_l="1u", bg_mp_ng=2, bg_r_w="0.5u", bg_r1_l="180u", bg_r2_l="30.8u",
-    bg_r3_l="101.9u", bg_n=8,
+    bg_mp_w="32u", bg_mp_l="2u", bg_mp_ng=4, bg_r_w="0.5u", bg_r1_l="180u", bg_r2_l="29u",
+    bg_r3_l="101u", bg_n=8,
     bo_in_w="8u", bo_in_l="2u", bo_ld_w="6u", bo_ld_l="1u", nb_w="2u", nb_l="2u", bg_cc_w="25u",
     rf_l="195u", cf_w="115u", rnb_l="97u",
-    # error amplifier
-    ea_in_w="40u", ea_in_l="2u", ea_in_ng=8, ea_ld_w="20u", ea_ld_l="2u", ea_ld_ng=4,
-    ea_t_w="8u", ea_t_ng=2,
-    # pass device (4 mm), divider (5 equal units, FB = 3/5 VOUT), Miller RZ + CC, output cap
-    pass_w="100u", pass_l="0.13u", pass_ng=20, pass_m=120, div_w="2u", div_l="4.88u",
-    rz_w="1u", rz_l="7.5u", cc_w="50u", co_w="129u", co_m=8,
+    # error amplifier: symmetrical OTA, NMOS pair (weak inversion), wide PMOS diodes/mirrors
+    # (small |Vds,sat|: G reaches VIN), NMOS mirror, output ratio ea_b
+    ea_in_w="80u", ea_in_l="2u", ea_in_ng=16, ea_ld_w="80u", ea_ld_l="3u", ea_ld_ng=8,
+    ea_mn_w="20u", ea_mn_l="4u", ea_mn_ng=2, ea_b=2, ea_t_w="8u", ea_t_ng=1,
+    # pass device (8 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.42 mA bleed),
+    # Miller RZ + CC, output cap
+    pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=80, div_w="2u", div_l="3.4u",
+    rz_w="1u", rz_l="4u", cc_w="130u", co_w="129u", co_m=8,
 )
 
 
@@ -94,9 +96,9 @@ def netlist_variant(kind, out_dir):
     'loop_nocc' (both)."""
     text = NETLIST.read_text()
     if "loop" in kind:
-        old = "XME1 ED FB ET VSS"
+        old = "XME2 D2 FB ET VSS"
         assert text.count(old) == 1
-        text = text.replace(old, "XME1 ED FBX ET VSS")
+        text = text.replace(old, "XME2 D2 FBX ET VSS")
         text = text.replace(".ends lo8_ldo", "VINJ FBX FB dc 0 ac 0\n.ends lo8_ldo")
     if "nocc" in kind:
         lines = [l for l in text.splitlines() if not l.startswith("XCC ")]
@@ -114,18 +116,23 @@ def corners_full():
     for mos in ("tt", "ss", "ff", "sf", "fs"):
         for pas in ("typ", "bcs", "wcs"):
             for temp in (-40.0, 27.0, 125.0):
-                out[f"{mos}_{pas}_{int(temp)}C"] = dict(mos=mos, pas=pas, temp=temp)
+                out[f"{mos}_{pas}_{int(temp)}C"] = dict(mos=mos, pas=pas, temp=temp, vin=VNOM)
     return out
 
 
-# slow: weakest pass device and amplifier drive (dropout, load regulation, low-VIN PM);
-# fast: highest gm at no load, coldest (start-up overshoot, PSRR at high VIN)
-SHORT = {"tt": dict(mos="tt", pas="typ", temp=27.0),
-         "slow": dict(mos="ss", pas="wcs", temp=125.0),
-         "fast": dict(mos="ff", pas="bcs", temp=-40.0),
-         # hot-fast: pass-device leakage at no load (12 mm PMOS, ff, 125 C) beats the 0.3 mA
-         # bleed: the truly worst condition for vout_max, load regulation and PM (full run)
-         "hot": dict(mos="ff", pas="bcs", temp=125.0)}
+# The short form: TT and the two extremes of the brief (slow: weakest pass device, lowest rail;
+# fast: coldest, highest rail), and "hot" (ff, 125 C, highest rail): the pass device's
+# sub-threshold leakage at no load, the worst case for Vout max (found in the full run).
+# Every condition runs DC at all three rails and the loop gain at all three rails; `vin` is the
+# rail at which that condition's PSRR is reported (the extreme's own rail).
+SHORT = {"tt": dict(mos="tt", pas="typ", temp=27.0, vin=VNOM),
+         "slow": dict(mos="ss", pas="wcs", temp=125.0, vin=VLO),
+         "fast": dict(mos="ff", pas="bcs", temp=-40.0, vin=VHI),
+         "hot": dict(mos="ff", pas="bcs", temp=125.0, vin=VHI)}
+AC_VINS = (VLO, VNOM, VHI)
+# the keys each per-condition report (reports/ldo_<condition>.json) carries: the spec rows
+ROW_KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_ok",
+            "dropout_mv", "load_reg_mv", "line_reg_mv", "iq_ma", "startup_peak_v")
 
 
 def load_block(loads):
@@ -285,7 +292,7 @@ def characterise(short, jobs):
     items = []
     for n, c in corners.items():
         items.append(("dc", n, c, root / "dc"))
-        for vin in (VLO, VHI):
+        for vin in AC_VINS:
             items.append(("ac", f"{n}_{vin:.2f}V", c, root / "ac", vin, "loop"))
     for n, c in SHORT.items():
         items.append(("step", n, c, root / "step"))
@@ -307,15 +314,17 @@ def summarise(res, corners, seeds, short, seconds):
     errors = {f"{k[0]}:{k[1]}": v["error"] for k, v in res.items() if "error" in v}
     for n in corners:
         dc = res.get(("dc", n), {})
-        acs = {vin: res.get(("ac", f"{n}_{vin:.2f}V", c_vin), {}) for vin, c_vin in
-               ((VLO, VLO), (VHI, VHI))}
+        acs = {vin: res.get(("ac", f"{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
         pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
+        own = acs.get(corners[n]["vin"], {})
         per[n] = dict(corner=corners[n], dc={k: v for k, v in dc.items() if k != "seconds"},
-                      pm_min_deg=worst(pms, min),
+                      pm_min_deg=worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None,
                       pm_deg={f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()},
                       ugf_hz={f"{vin:.2f}V": a.get("ugf_hz") for vin, a in acs.items()},
-                      psrr_1m_db=worst([a.get("psrr_1m_db") for a in acs.values()], max),
-                      psrr_40m_db=worst([a.get("psrr_40m_db") for a in acs.values()], max))
+                      t0_db={f"{vin:.2f}V": a.get("t0_db") for vin, a in acs.items()},
+                      psrr_1m_db=own.get("psrr_1m_db"), psrr_40m_db=own.get("psrr_40m_db"),
+                      psrr_1m_db_all_vin=worst([a.get("psrr_1m_db") for a in acs.values()], max),
+                      psrr_40m_db_all_vin=worst([a.get("psrr_40m_db") for a in acs.values()], max))
     for n in SHORT:
         per.setdefault(n, dict(corner=SHORT[n]))
         per[n]["startup"] = {f"{r:g}": res.get(("startup", f"{n}_{r:g}", r)) for r in (10e-6, 100e-9)}
@@ -343,20 +352,23 @@ def summarise(res, corners, seeds, short, seconds):
             corner="tt/slow/fast/hot" if short else "all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs",
             temp="27/125/-40" if short else "-40/27/125",
             vdd=f"VIN {VLO}/{VNOM}/{VHI} V", load=f"0-{IMAX * 1e3:.0f} mA",
-            ac=f"loop gain at VIN {VLO} and {VHI} V, loads {', '.join(f'{l*1e3:g} mA' for l in AC_LOADS)}; "
-               f"PSRR at full load",
+            ac=f"loop gain at VIN {VLO}, {VNOM} and {VHI} V, loads {', '.join(f'{l*1e3:g} mA' for l in AC_LOADS)}; "
+               f"PSRR at full load at the condition's own VIN (tt 1.2, slow 1.08, fast and hot 1.32 V)",
             tran="load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast",
-            slow="ss, wcs, 125 C", fast="ff, bcs, -40 C", hot="ff, bcs, 125 C",
+            slow="ss, wcs, 125 C, VIN 1.08 V", fast="ff, bcs, -40 C, VIN 1.32 V",
+            hot="ff, bcs, 125 C, VIN 1.32 V",
             mc=f"tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..{len(seeds)}"),
         per_condition=per,
         seconds=seconds)
-    out["mc"] = dict(seeds=seeds, vout=[m.get("vout") for m in mc])
+    out["mc"] = dict(seeds=seeds, vout=[m.get("vout") for m in mc],
+                     vout_0=[m.get("vout_0") for m in mc], vout_min=[m.get("vout_min") for m in mc],
+                     vout_max=[m.get("vout_max") for m in mc])
     out["errors"] = errors
     out["psrr_curves"] = {}
     full_names = {"tt": "tt_typ_27C", "slow": "ss_wcs_125C", "fast": "ff_bcs_-40C"}
     for n in ("tt", "slow", "fast"):
         key = n if short else full_names[n]
-        r = res.get(("ac", f"{key}_{VLO:.2f}V", VLO))
+        r = res.get(("ac", f"{key}_{VNOM:.2f}V", VNOM))
         if r and r.get("psrr_file") and Path(r["psrr_file"]).exists():
             out["psrr_curves"][n] = r["psrr_file"]
     return out
@@ -384,6 +396,8 @@ def write_reports(rep, short):
     plot_psrr(curves, REPORTS / "ldo_psrr.png")
     plot_mc(rep["mc"]["vout"], REPORTS / "ldo_mc.png")
     (REPORTS / f"ldo{tag}.json").write_text(json.dumps(rep, indent=1, default=float))
+    for name, data in split_reports(rep, short).items():
+        (REPORTS / f"{name}.json").write_text(json.dumps(data, indent=1, default=float))
     ok = checks(rep)
     units = dict(vout_min="V", vout_max="V", pm_min_deg="deg", psrr_1m_db="dB", psrr_40m_db="dB",
                  vin_ok="", dropout_mv="mV", load_reg_mv="mV", line_reg_mv="mV", iq_ma="mA",
@@ -421,6 +435,57 @@ def write_reports(rep, short):
         lines += ["", "Errors:", ""] + [f"- {k}: {v}" for k, v in rep["errors"].items()]
     (REPORTS / f"ldo{tag}.md").write_text("\n".join(lines) + "\n")
     return ok
+
+
+def condition_report(p):
+    """One condition's rows (the keys the spec table reads) from its per_condition entry."""
+    d = p.get("dc") or {}
+    c = p["corner"]
+    ups = [s.get("peak_v") for s in (p.get("startup") or {}).values() if s and "peak_v" in s]
+    out = {k: d.get(k) for k in ("vout_min", "vout_max", "vin_ok", "dropout_mv", "load_reg_mv",
+                                 "line_reg_mv", "iq_ma")}
+    out.update(pm_min_deg=p.get("pm_min_deg"), psrr_1m_db=p.get("psrr_1m_db"),
+               psrr_40m_db=p.get("psrr_40m_db"),
+               startup_peak_v=max(ups) if len(ups) == 2 else None,
+               psrr_1m_db_all_vin=p.get("psrr_1m_db_all_vin"),
+               psrr_40m_db_all_vin=p.get("psrr_40m_db_all_vin"),
+               pm_deg=p.get("pm_deg"), ugf_hz=p.get("ugf_hz"), t0_db=p.get("t0_db"),
+               load_step=p.get("load_step"), startup=p.get("startup"),
+               conditions=dict(corner=f"{c['mos']}/{c['pas']}", temp=c["temp"],
+                               vdd=f"{VLO}-{VHI}", psrr_vin=c["vin"],
+                               load=f"0-{IMAX * 1e3:g} mA", loads_ac=list(AC_LOADS)))
+    return out
+
+
+def mc_report(rep):
+    """Monte Carlo spread of the output (each sample: worst over VIN 1.08/1.2/1.32 V and
+    loads 0-IMAX) and its 3-sigma bounds."""
+    mc = rep["mc"]
+    lo = np.array([v for v in mc["vout_min"] if v is not None])
+    hi = np.array([v for v in mc["vout_max"] if v is not None])
+    v = np.array([x for x in mc["vout"] if x is not None])
+    n = len(v)
+    ok = n > 1 and len(lo) == len(hi) == n == len(mc["seeds"])
+    return dict(samples=n, seeds=mc["seeds"], vout=mc["vout"],
+                vout_mean=float(v.mean()) if n else None,
+                vout_sigma=float(v.std(ddof=1)) if n > 1 else None,
+                vout_min=float(lo.min()) if ok else None, vout_max=float(hi.max()) if ok else None,
+                vout_min3s=float(lo.mean() - 3 * lo.std(ddof=1)) if ok else None,
+                vout_max3s=float(hi.mean() + 3 * hi.std(ddof=1)) if ok else None,
+                conditions=dict(corner="tt + mismatch", temp=27.0, vdd="1.08-1.32",
+                                load=f"0-{IMAX * 1e3:g} mA", seeds=f"1..{len(mc['seeds'])}",
+                                bound="mean -/+ 3 sigma of each sample's worst Vout"))
+
+
+def split_reports(rep, short):
+    """The files the spec table reads: reports/ldo_<condition>.json (short form) and
+    reports/ldo_mc.json (short form) or reports/ldo_mc_full.json (40 samples)."""
+    out = {}
+    if short:
+        for n in SHORT:
+            out[f"ldo_{n}"] = condition_report(rep["per_condition"][n])
+    out["ldo_mc" if short else "ldo_mc_full"] = mc_report(rep)
+    return out
 
 
 def read_wrdata(path):
@@ -464,29 +529,54 @@ def plot_mc(v, path):
 
 # ------------------------------------------------------------------------------ fault
 def run_fault(jobs=2):
-    """Planted fault: CC removed (netlist copy). The PM row must fail where the design passes."""
+    """Planted fault: the Miller capacitor CC removed (netlist copy). Only the loop-gain/PSRR
+    bench is rerun (a capacitor changes no DC result); its figures replace those of the CI's
+    per-condition reports in a copy of reports/, and the spec table is judged on the copy.
+    Caught when exactly one row changes status, ldo_pm, from PASS to FAIL."""
+    from . import spec
+    import shutil
     write_params()
     root = BUILD / "fault"
-    items = []
-    for kind in ("loop", "loop_nocc"):
-        for n, c in SHORT.items():
-            for vin in (VLO, VHI):
-                items.append(("ac", f"{kind}_{n}_{vin:.2f}V", c, root, vin, kind))
+    items = [("ac", f"nocc_{n}_{vin:.2f}V", c, root, vin, "loop_nocc")
+             for n, c in SHORT.items() for vin in AC_VINS]
     res = pmap(items, jobs, "ldo fault")
+    rep_dir = root / "reports"
+    if rep_dir.exists():
+        shutil.rmtree(rep_dir)
+    rep_dir.mkdir(parents=True)
+    for f in REPORTS.glob("*.json"):
+        shutil.copy(f, rep_dir / f.name)
+    missing = [n for n in SHORT if not (REPORTS / f"ldo_{n}.json").is_file()]
     pm = {}
-    for kind in ("loop", "loop_nocc"):
-        pm[kind] = worst([p for k, v in res.items() if k[1].startswith(kind + "_") and
-                          (kind == "loop_nocc" or "nocc" not in k[1])
-                          for p in v.get("pm_deg", [])], min)
-    caught = (pm["loop_nocc"] is not None and pm["loop_nocc"] < LIMITS["pm_min_deg"]
-              and pm["loop"] is not None and pm["loop"] >= LIMITS["pm_min_deg"])
-    out = dict(name="compensation capacitor CC removed", pm_min_deg=pm["loop_nocc"],
-               pm_min_deg_design=pm["loop"], caught=bool(caught),
-               conditions=dict(corner="tt/slow/fast", vdd=f"VIN {VLO}/{VHI} V",
-                               loads=[l for l in AC_LOADS]))
+    for n, c in SHORT.items():
+        if n in missing:
+            continue
+        acs = {vin: res.get(("ac", f"nocc_{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
+        pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
+        d = json.loads((REPORTS / f"ldo_{n}.json").read_text())
+        d["pm_min_deg"] = worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None
+        d["psrr_1m_db"] = acs[c["vin"]].get("psrr_1m_db")
+        d["psrr_40m_db"] = acs[c["vin"]].get("psrr_40m_db")
+        d["pm_deg"] = {f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()}
+        pm[n] = d["pm_min_deg"]
+        (rep_dir / f"ldo_{n}.json").write_text(json.dumps(d, indent=1, default=float))
+    before = {r["id"]: r["status"] for r in spec.evaluate(reports=REPORTS)}
+    after = {r["id"]: r["status"] for r in spec.evaluate(reports=rep_dir)}
+    flipped = sorted(k for k in before if before[k] != after[k])
+    caught = (not missing and flipped == ["ldo_pm"] and before["ldo_pm"] == "PASS"
+              and after["ldo_pm"] == "FAIL")
+    out = dict(name="compensation capacitor CC removed", must_fail="ldo_pm",
+               status_design=before.get("ldo_pm"), status=after.get("ldo_pm"),
+               flipped_rows=flipped, pm_min_deg=worst(list(pm.values()), min), pm_min_deg_per_condition=pm,
+               missing_reports=missing, caught=bool(caught),
+               conditions=dict(corner="tt/slow/fast/hot", vdd=f"VIN {VLO}/{VNOM}/{VHI} V",
+                               loads=list(AC_LOADS)))
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "ldo_fault.json").write_text(json.dumps(out, indent=1, default=float))
-    print(f"ldo fault: PM without CC {pm['loop_nocc']}, design {pm['loop']}, caught {caught}")
+    print(f"ldo fault (CC removed): ldo_pm {before.get('ldo_pm')} -> {after.get('ldo_pm')}, "
+          f"PM without CC {out['pm_min_deg']}, rows changed: {flipped or 'none'} -> "
+          f"{'CAUGHT' if caught else 'NOT CAUGHT'}"
+          + (f" (missing CI reports: {missing}; run the short form first)" if missing else ""))
     return out
 
 
@@ -534,7 +624,7 @@ def ring_job(args):
 def cmd_ring(rail, jobs):
     write_params()
     t0 = time.time()
-    runs = [("ldo_nom", rail, True, None), ("ldo_lo", 1.14, True, None), ("ldo_hi", 1.26, True, None),
+    runs = [("ldo_nom", rail, True, None), ("ldo_lo", VLO, True, None), ("ldo_hi", VHI, True, None),
             ("free_lo", None, False, 0.97), ("free_hi", None, False, 1.03)]
     res = {}
     n_par = max(1, min(MAX_JOBS, jobs // 2))   # 2 threads each; at most 3 ngspice at once
@@ -551,13 +641,14 @@ def cmd_ring(rail, jobs):
             "gain_gd", "drain_amp", "ctank_amp", "gate_max", "drain_min", "drain_max", "i_supply",
             "vdd_avg", "error")
     out = {k: nom.get(k) for k in keys if k in nom}
-    out.update(pushing_mhz_per_v=slope("ldo_lo", "ldo_hi", 1.14, 1.26),
+    push = slope("ldo_lo", "ldo_hi", VLO, VHI)
+    out.update(pushing_mhz_per_v=push, pushing_abs_mhz_per_v=None if push is None else abs(push),
                pushing_free_mhz_per_v=slope("free_lo", "free_hi", 0.97, 1.03),
                runs={k: {kk: v.get(kk) for kk in ("f", "vdd_avg", "i_core_max", "right_mode",
                                                   "worst_adj_err_deg", "seconds", "error") if kk in v}
                      for k, v in res.items()},
                conditions=dict(corner="tt", temp=27.0, vdd=f"rail {rail} V through lo8_ldo",
-                               pushing="rail 1.14/1.26 V with the LDO; ring VDD 0.97/1.03 V without",
+                               pushing=f"rail {VLO}/{VHI} V with the LDO; ring VDD 0.97/1.03 V without",
                                **{k: v for k, v in __import__('vuoct8.ring', fromlist=['SHORT']).SHORT.items()}),
                seconds=time.time() - t0)
     REPORTS.mkdir(exist_ok=True)

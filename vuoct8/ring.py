@@ -11,6 +11,7 @@ BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_tran.spice"
 NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
             REPO / "blocks/lo8_core/netlist/lo8_core.spice",
             REPO / "blocks/lo8_bias/netlist/lo8_bias.spice",
+            REPO / "blocks/lo8_aac/netlist/lo8_aac.spice",
             REPO / "blocks/lo8_ring/netlist/lo8_ring.spice"]
 PHASE_STEP = 45.0      # degrees between adjacent outputs
 # each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode

@@ -4,8 +4,8 @@
 *
 * Reference: sub-1 V current-mode bandgap (Banba): I = Vbe/R1 + dVbe/R2 in each mirror
 * branch, VREF = I*R3 (about 0.6 V), HBT npn13G2 1:8, own 5T OTA, start-up pull-down.
-* Error amplifier: NMOS pair, PMOS mirror load from VIN (the gate follows VIN at high
-* frequency: good PSRR), tail mirrored from the reference current.
+* Error amplifier: symmetrical (current-mirror) OTA, NMOS pair, rail-to-rail output at the
+* pass gate G, tail from the bias diode NB.
 * Pass device: sg13_lv_pmos, L = 0.13 um. Compensation: Miller (cap_cmim CC in series with
 * rppd RZ) from the pass gate to VOUT, plus the on-chip output cap_cmim CO.
 .subckt lo8_ldo VIN VSS VOUT
@@ -38,11 +38,18 @@ XMS4 SN SU VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 * reference filter (PSRR and noise of the reference)
 XRF VREFU VREF VSS rppd w={bg_r_w} l={rf_l} b=0 m=1
 XCF VREF VSS cap_cmim w={cf_w} l={cf_w}
-* ---------------- error amplifier ----------------
-XME1 ED FB ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
-XME2 G VREF ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
-XME3 ED ED VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
-XME4 G ED VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
+* ---------------- error amplifier (symmetrical current-mirror OTA) ----------------
+* NMOS pair into PMOS diodes D1/D2; D2 mirrored (x ea_b) to G as the pull-up, D1 mirrored
+* (x ea_b) through the NMOS diode N1 to G as the pull-down. G is the only high-impedance
+* node and swings from VSS to VIN: the pass device can be driven fully on and fully off.
+XME1 D1 VREF ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
+XME2 D2 FB ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
+XME3 D1 D1 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
+XME4 D2 D2 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
+XME6 G D2 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng} m={ea_b}
+XME7 N1 D1 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng} m={ea_b}
+XME8 N1 N1 VSS VSS sg13_lv_nmos w={ea_mn_w} l={ea_mn_l} ng={ea_mn_ng}
+XME9 G N1 VSS VSS sg13_lv_nmos w={ea_mn_w} l={ea_mn_l} ng={ea_mn_ng}
 XME5 ET NB VSS VSS sg13_lv_nmos w={ea_t_w} l={nb_l} ng={ea_t_ng}
 * ---------------- pass device, divider, compensation ----------------
 XMPASS VOUT G VIN VIN sg13_lv_pmos w={pass_w} l={pass_l} ng={pass_ng} m={pass_m}

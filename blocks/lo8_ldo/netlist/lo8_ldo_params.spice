@@ -1,11 +1,11 @@
 * lo8_ldo_params -- sizes of the 1.0 V regulator, written by vuoct8/ldo.py (python -m vuoct8.ldo params). Do not edit.
-.param bg_mp_w=16u
-.param bg_mp_l=1u
-.param bg_mp_ng=2
+.param bg_mp_w=32u
+.param bg_mp_l=2u
+.param bg_mp_ng=4
 .param bg_r_w=0.5u
 .param bg_r1_l=180u
-.param bg_r2_l=30.8u
-.param bg_r3_l=101.9u
+.param bg_r2_l=29u
+.param bg_r3_l=101u
 .param bg_n=8
 .param bo_in_w=8u
 .param bo_in_l=2u
@@ -17,22 +17,26 @@
 .param rf_l=195u
 .param cf_w=115u
 .param rnb_l=97u
-.param ea_in_w=40u
+.param ea_in_w=80u
 .param ea_in_l=2u
-.param ea_in_ng=8
-.param ea_ld_w=20u
-.param ea_ld_l=2u
-.param ea_ld_ng=4
+.param ea_in_ng=16
+.param ea_ld_w=80u
+.param ea_ld_l=3u
+.param ea_ld_ng=8
+.param ea_mn_w=20u
+.param ea_mn_l=4u
+.param ea_mn_ng=2
+.param ea_b=2
 .param ea_t_w=8u
-.param ea_t_ng=2
+.param ea_t_ng=1
 .param pass_w=100u
-.param pass_l=0.13u
+.param pass_l=0.2u
 .param pass_ng=20
-.param pass_m=120
+.param pass_m=80
 .param div_w=2u
-.param div_l=4.88u
+.param div_l=3.4u
 .param rz_w=1u
-.param rz_l=7.5u
-.param cc_w=50u
+.param rz_l=4u
+.param cc_w=130u
 .param co_w=129u
 .param co_m=8

@@ -5,6 +5,8 @@
 *   OUT4..7 = DN of cores 1..4.
 .subckt lo8_ring VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7
 XBIAS VDD VSS IREF VBG VBT lo8_bias
+* amplitude loop: senses core 1's drains, trims the shared tail bias VBT (blocks/lo8_aac)
+XAAC VDD VSS OUT0 OUT4 VBG VBT lo8_aac
 * core j: DP DN CP CN IP IN ; IP/IN take the previous core's CN/CP (in phase) ...
 XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4P C4N VBG VBT VTUNE B0 B1 lo8_core
 XCORE2 VDD VSS OUT1 OUT5 C2P C2N C1N C1P VBG VBT VTUNE B0 B1 lo8_core

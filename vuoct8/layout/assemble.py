@@ -1,0 +1,146 @@
+"""Blocks from a flat device list, placed on shelves and routed: lo8_core, lo8_bias, lo8_ring.
+
+Everything derives from vuoct8.layout.cdl.flatten (the simulation netlists and their sizes):
+identical MOS pairs become common-centroid rows (A B B A, dummies, guard ring), the rest of the
+MOS share rows by type and length, every cmim / rppd / inductor2 is its own block. Pins get
+labels (Metal4 pin purpose) on one terminal of their net.
+"""
+from collections import OrderedDict
+
+from . import blocks as B, router as R
+from .canvas import Box, Canvas
+
+SPACE = 8000       # between blocks on a shelf (nm): room for routing
+
+
+def mos_groups(devs):
+    """[(cell suffix, kind, units, cc)] from the flat MOS devices."""
+    mos = [d for d in devs if d[0] in ("sg13_lv_nmos", "sg13_lv_pmos")]
+    used, groups = set(), []
+    key = lambda d: (d[0], round(d[3]["w"], 12), round(d[3]["l"], 12), int(d[3].get("ng", 1)))  # noqa: E731
+    for i, a in enumerate(mos):
+        if a[1] in used:
+            continue
+        for b in mos[i + 1:]:
+            if b[1] in used or key(a) != key(b) or int(a[3].get("ng", 1)) % 2:
+                continue
+            used |= {a[1], b[1]}
+            groups.append((a, b))
+            break
+    rest = OrderedDict()
+    for d in mos:
+        if d[1] not in used:
+            rest.setdefault((d[0], round(d[3]["l"], 12)), []).append(d)
+    return groups, list(rest.values())
+
+
+def _nets(d):
+    dn, g, s, _ = d[2]
+    return (dn, g, s)
+
+
+def build_blocks(prefix, devs):
+    blocks = []
+    groups, rest = mos_groups(devs)
+    for k, (a, b) in enumerate(groups):
+        p = a[3]
+        ng = int(p.get("ng", 1))
+        wh, lu = p["w"] * 1e6 / 2, p["l"] * 1e6
+        A, Bn = _nets(a), _nets(b)
+        is_pair = {a[1].split("/")[-1], b[1].split("/")[-1]} == {"M1", "M2"}
+        name = f"lo8_ccpair_{prefix}" if is_pair else f"{prefix}_cc{k}"
+        units = [(A, wh, lu, ng // 2), (Bn, wh, lu, ng // 2), (Bn, wh, lu, ng // 2), (A, wh, lu, ng // 2)]
+        kind = a[0].split("_")[-1]
+        blocks.append(B.mos_block(name, units, kind=kind, dummies=(kind == "nmos")))
+    for k, ds in enumerate(rest):
+        kind = ds[0][0].split("_")[-1]
+        units = [(_nets(d), d[3]["w"] * 1e6, d[3]["l"] * 1e6, int(d[3].get("ng", 1))) for d in ds]
+        blocks.append(B.mos_block(f"{prefix}_row{k}", units, kind=kind, dummies=(kind == "nmos")))
+    for d in devs:
+        kind, name, nets, p = d
+        cell = f"{prefix}_{name.replace('/', '_').lower()}"
+        if kind == "cap_cmim":
+            blocks.append(B.cmim_block(cell, nets[0], nets[1], p["w"], p["l"]))
+        elif kind == "rppd":
+            blocks.append(B.rppd_block(cell, nets[0], nets[1], p["w"], p["l"]))
+    inds = [B.inductor_block(f"{prefix}_{d[1].replace('/', '_').lower()}", d[2][0], d[2][1],
+                             d[3]["w"], d[3]["s"], d[3]["d"], d[3]["nr_r"])
+            for d in devs if d[0] == "inductor2"]
+    return blocks, inds
+
+
+def shelf(blocks, width, x0=0, y0=0):
+    """Place blocks in rows (tallest first) no wider than `width`; returns [(block, dx, dy)], top y."""
+    out = []
+    order = sorted(blocks, key=lambda b: -b.box.h)
+    x, y, rowh = x0, y0, 0
+    for b in order:
+        if x > x0 and x + b.box.w > x0 + width:
+            x, y, rowh = x0, y + rowh + SPACE, 0
+        dx = B.up(x - b.box.x0)
+        dy = B.up(y - b.box.y0)
+        out.append((b, dx, dy))
+        x = b.box.x1 + dx + SPACE
+        rowh = max(rowh, b.box.y1 + dy - y)
+    return out, y + rowh
+
+
+def route_all(cv, placed, pins, extra_obst=()):
+    area = None
+    for b, dx, dy in placed:
+        bb = b.box.moved(dx, dy)
+        area = bb if area is None else area.union(bb)
+    area = area.grown(40000)
+    r = R.Router(area)
+    for b, dx, dy in placed:
+        for layer, box, net in b.obst:
+            r.block(layer, box.moved(dx, dy), net)
+    for layer, box, net in extra_obst:
+        r.block(layer, box, net)
+    for b, dx, dy in placed:
+        for net, x, y in b.terms:
+            r.terminal(net, x + dx, y + dy)
+    nets = sorted(r.terms, key=lambda n: _hpwl(r.terms[n]))
+    total = {}
+    for net in nets:
+        total[net] = r.route(net, cv)
+    # pin labels on the first terminal of each pin net
+    for p in pins:
+        if p not in r.terms:
+            raise R.RouteError(f"pin {p} has no terminal")
+        _, i, j = r.terms[p][0]
+        x, y = (i + r.i0) * R.P, (j + r.j0) * R.P
+        cv.label("Metal4", Box(x - R.W // 2, y - R.W // 2, x + R.W // 2, y + R.W // 2), p)
+    return r, total
+
+
+def _hpwl(ts):
+    i = [t[1] for t in ts]
+    j = [t[2] for t in ts]
+    return (max(i) - min(i)) + (max(j) - min(j))
+
+
+def core(name="lo8_core", devs=None, pins=None):
+    from . import cdl
+    if devs is None:
+        pins, devs = cdl.flatten("lo8_core")
+    blocks, inds = build_blocks("c", devs)
+    cv = Canvas(name)
+    # inductors: two columns, drain tanks (L1) on the bottom row, gate tanks (L2) above
+    placed = []
+    iw = max(b.box.w for b in inds)
+    ih = max(b.box.h for b in inds)
+    circ, ytop = shelf(blocks, 2 * iw + 20000)
+    y = B.up(ytop + 30000)
+    for k, b in enumerate(inds):
+        c, r_ = k % 2, k // 2
+        dx = B.up(c * (iw + 20000) - b.box.x0)
+        dy = B.up(y + r_ * (ih + 20000) - b.box.y0)
+        placed.append((b, dx, dy))
+    placed = circ + placed
+    for b, dx, dy in placed:
+        cv.sub(b.cv, dx, dy)
+    r, total = route_all(cv, placed, pins)
+    cv.meta = dict(placed=placed, router=r, lengths=total,
+                   dummies=[d for b, _, _ in placed for d in b.dummies])
+    return cv

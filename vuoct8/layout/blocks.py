@@ -1,0 +1,181 @@
+"""Placeable blocks with routing terminals on the router's grid.
+
+A Block is a Canvas (its own GDS cell) whose routing terminals are Metal4 points on the
+routing grid (multiples of router.P in the block's coordinates) and whose obstacles on the
+routing layers (Metal3/Metal4) are listed with their nets. Blocks are placed at multiples of
+router.P, so their terminals stay on the grid.
+"""
+from dataclasses import dataclass, field
+
+from . import router as R, templates as T
+from .canvas import Box, Canvas, probe
+
+P, W = R.P, R.W
+
+
+def um(v):
+    """PCell parameter string of a length in metres, exact to the nm."""
+    return f"{round(v * 1e9) / 1000:g}u"
+
+
+def up(v):
+    return -(-v // P) * P
+
+
+def down(v):
+    return v // P * P
+
+
+@dataclass
+class Block:
+    cv: Canvas
+    box: Box
+    terms: list = field(default_factory=list)       # (net, x, y)
+    obst: list = field(default_factory=list)        # (layer, Box, net or None)
+    dummies: list = field(default_factory=list)     # LVS dummy devices
+    meta: dict = field(default_factory=dict)
+
+
+def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
+    """Via stack from `lo` up to Metal4 at grid point (x, y) with pads; a terminal."""
+    b = Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+    if lo != "Metal4":
+        cv.via(lo, "Metal4", b, net=net)
+    else:
+        cv.rect("Metal4", b, net=net)
+    for m in ("Metal3", "Metal4"):
+        blk.obst.append((m, b, net))
+    blk.terms.append((net, x, y))
+
+
+def mos_block(name, units, kind="nmos", dummies=True, exits="right"):
+    """A row of MOS units (list of (nets(d,g,s), w_um, l_um, ng)) with a dummy at each end, the
+    channels above/below, a closed guard ring (p+ for nmos, n+ in NWell for pmos) and each bus
+    led out to a Metal4 terminal right of the ring; the ring's own terminal on the left."""
+    cv = Canvas(name)
+    tie = "VSS" if kind == "nmos" else "VDD"
+    x, placed = 0, []
+    l_um = units[0][2]
+    wf = units[0][1] / units[0][3]
+    if dummies:
+        du = T.mos_unit(cv, x, 0, kind, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="left")
+        placed.append(("dummy", du))
+        x = du.box.x1 + 1500
+    for nets, w, l, ng in units:
+        u = T.mos_unit(cv, x, 0, kind, w, l, ng, nets)
+        placed.append((nets, u))
+        x = u.box.x1 + 1500
+    if dummies:
+        du = T.mos_unit(cv, x, 0, kind, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="right")
+        placed.append(("dummy", du))
+    row = placed[0][1].box
+    for _, u in placed:
+        row = row.union(u.box)
+    stubs = [s for _, u in placed for s in u.stubs]
+    upn = list(dict.fromkeys(s.net for s in stubs if s.side == "up"))
+    dnn = list(dict.fromkeys(s.net for s in stubs if s.side == "down"))
+    wide = {n: 2 for n in upn + dnn}
+    ups, ytop = T.channel(cv, [s for s in stubs if s.side == "up"], "up", row.y1, upn, widths=wide)
+    dns, ybot = T.channel(cv, [s for s in stubs if s.side == "down"], "down", row.y0, dnn, widths=wide)
+    inner = Box(row.x0 - 1000, ybot - 1000, row.x1 + 1000, ytop + 1000)
+    outer = T.ring(cv, inner, ntype=(kind == "pmos"))
+    blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer))
+    blk.obst += [("Metal3", outer, None), ("Metal4", outer, None)]
+    # bus exits: each bus (net) extended right to its own grid column, Metal4 strap to a grid y
+    col = up(outer.x1 + 2000)
+    buses = list(ups.items()) + list(dns.items())
+    for net, b in buses:
+        yc = b.cy
+        yg = round(yc / P) * P
+        cv.rect("Metal3", Box(b.x1 - 10, b.y0, col + W // 2, b.y1), net=net)
+        cv.via("Metal3", "Metal4", Box(col - W // 2, b.y0, col + W // 2, b.y1), net=net)
+        cv.rect("Metal4", Box(col - W // 2, min(yc, yg) - W // 2, col + W // 2, max(yc, yg) + W // 2), net=net)
+        blk.obst += [("Metal3", Box(outer.x1, b.y0, col + W // 2, b.y1), net),
+                     ("Metal4", Box(col - W // 2, min(yc, yg) - W // 2, col + W // 2, max(yc, yg) + W // 2), net)]
+        blk.terms.append((net, col, yg))
+        col += 2 * P
+    # ring terminal: a Metal1 tab left of the ring to a grid point, stacked up to Metal4
+    xg = down(outer.x0 - 3000)
+    yg = round(outer.cy / P) * P
+    cv.rect("Metal1", Box(xg - W // 2, yg - W // 2, outer.x0 + 10, yg + W // 2), net=tie)
+    _stack(cv, blk, tie, xg, yg, lo="Metal1")
+    if dummies:
+        for n, u in placed:
+            if n == "dummy":
+                t = u.tie
+                if t.cx < row.cx:
+                    cv.rect("Metal1", Box(inner.x0 - 10, t.y0, t.x1, t.y0 + 600))
+                else:
+                    cv.rect("Metal1", Box(t.x0, t.y0, inner.x1 + 10, t.y0 + 600))
+                blk.dummies.append((f"sg13_lv_{kind}", f"{name.upper()}_DUM{len(blk.dummies)}",
+                                    [tie] * 4, dict(w=2 * wf * 1e-6, l=l_um * 1e-6, ng=2)))
+    blk.box = Box(xg - W, outer.y0, col, outer.y1)
+    return blk
+
+
+def rppd_block(name, net_a, net_b, w, l):
+    """A kit rppd (vertical) with each end led by Metal2 to a grid terminal beyond it."""
+    cv = Canvas(name)
+    ws, ls = um(w), um(l)
+    bb, sh = probe("rppd", w=ws, l=ls)
+    pins = sorted(sh[("Metal1", "pin")], key=lambda b: b.y0)
+    # place so that the resistor's centre x is at 0
+    cx = (pins[0].x0 + pins[0].x1) // 2
+    x0 = -cx
+    cv.pcell("rppd", x0, 0, w=ws, l=ls)
+    blk = Block(cv=cv, box=Box(bb.x0 + x0, bb.y0, bb.x1 + x0, bb.y1))
+    for pin, net, sgn in ((pins[0], net_a, -1), (pins[1], net_b, 1)):
+        pb = pin.moved(x0, 0)
+        cv.rect("Via1", Box(pb.cx - 95, pb.cy - 95, pb.cx + 95, pb.cy + 95))
+        yg = down(pb.y0 - 2500) if sgn < 0 else up(pb.y1 + 2500)
+        cv.rect("Metal2", Box(pb.cx - 150, min(pb.cy - 145, yg), pb.cx + 150, max(pb.cy + 145, yg)), net=net)
+        _stack(cv, blk, net, 0, yg, lo="Metal2")
+        blk.box = blk.box.union(Box(-W, yg - W, W, yg + W))
+    return blk
+
+
+def cmim_block(name, net_top, net_bot, w, l):
+    """A kit cmim: bottom plate (Metal5) tab to a terminal on the left, top plate (TopMetal1)
+    tab through TopVia1 to a terminal on the right."""
+    cv = Canvas(name)
+    ws, ls = um(w), um(l)
+    bb, sh = probe("cmim", w=ws, l=ls)
+    cv.pcell("cmim", 0, 0, w=ws, l=ls)
+    m5 = sh[("Metal5", "drawing")][0]
+    tm1 = sh[("TopMetal1", "drawing")][0]
+    yg = round(m5.cy / P) * P
+    xl = down(m5.x0 - 3000)
+    cv.rect("Metal5", Box(xl - W // 2, yg - W // 2, m5.x0 + 10, yg + W // 2), net=net_bot)
+    cv.via("Metal4", "Metal5", Box(xl - W // 2, yg - W // 2, xl + W // 2, yg + W // 2), net=net_bot)
+    blk = Block(cv=cv, box=bb)
+    _stack(cv, blk, net_bot, xl, yg, lo="Metal4")
+    xr = up(m5.x1 + 3000)
+    cv.rect("TopMetal1", Box(tm1.x1 - 10, yg - 1100, xr + 1100, yg + 1100), net=net_top)
+    cv.via("Metal5", "TopMetal1", Box(xr - 1100, yg - 1100, xr + 1100, yg + 1100), net=net_top)
+    cv.via("Metal4", "Metal5", Box(xr - W // 2, yg - W // 2, xr + W // 2, yg + W // 2), net=net_top)
+    _stack(cv, blk, net_top, xr, yg, lo="Metal4")
+    blk.box = Box(xl - W, bb.y0, xr + 1200, bb.y1)
+    return blk
+
+
+def inductor_block(name, net_a, net_b, w, s, d, nr):
+    """A kit inductor2 (origin: centre of its lead edge) with its TopMetal1 leads extended
+    down to TopVia1 -> Metal5 -> Metal4 terminals. Routing keeps out of its IND area."""
+    cv = Canvas(name)
+    p = dict(w=um(w), s=um(s), d=um(d), nr_r=int(nr))
+    bb, sh = probe("inductor2", **p)
+    cv.pcell("inductor2", 0, 0, **p)
+    pins = sorted(sh[("TopMetal1", "pin")], key=lambda b: b.x0)      # LA (left), LB (right)
+    yg = -8000
+    blk = Block(cv=cv, box=bb)
+    pad = 3800
+    for pin, net in ((pins[0], net_a), (pins[1], net_b)):
+        cv.rect("TopMetal1", Box(pin.x0, yg - pad // 2 - 500, pin.x1, pin.y0 + 10), net=net)
+        xg = round(pin.cx / P) * P
+        b = Box(xg - pad // 2, yg - pad // 2, xg + pad // 2, yg + pad // 2)
+        cv.via("Metal4", "TopMetal1", b, net=net)
+        blk.obst.append(("Metal4", b, net))
+        _stack(cv, blk, net, xg, yg, lo="Metal3")
+    blk.obst += [("Metal3", bb.grown(2000), None), ("Metal4", bb.grown(2000), None)]
+    blk.box = bb.union(Box(bb.x0, yg - pad, bb.x1, bb.y1))
+    return blk

@@ -1,0 +1,163 @@
+"""Grid router on Metal3/Metal4 (our routing grid: pitch tech.RPITCH, wire tech.RWIRE).
+
+Every grid point of each layer has an owner: free, blocked, or one net (points near a shape
+of that net). A net is routed as a Steiner-ish tree: Dijkstra from the tree to the nearest
+remaining terminal, repeated. Wires are drawn as rectangles of width RWIRE between grid
+points; layer changes are Via3 arrays. Connectivity and spacing hold by construction; DRC
+and LVS check them anyway.
+"""
+import heapq
+
+import numpy as np
+
+from .canvas import Box
+
+P = 2000           # routing pitch (nm)
+W = 1400           # wire width (nm)
+S = 600            # clearance kept to foreign shapes (nm): >= the wide-metal space rules
+LAYERS = ("Metal3", "Metal4")
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+class Router:
+    def __init__(self, area):
+        """area: Box (nm) of the routing region; grid points at multiples of P inside it."""
+        self.i0, self.j0 = -(-area.x0 // P), -(-area.y0 // P)
+        self.ni, self.nj = area.x1 // P - self.i0 + 1, area.y1 // P - self.j0 + 1
+        self.own = np.zeros((2, self.ni, self.nj), dtype=np.int32)
+        self.nets = {}
+        self.terms = {}
+
+    def nid(self, net):
+        if net not in self.nets:
+            self.nets[net] = len(self.nets) + 1
+        return self.nets[net]
+
+    def _span(self, lo, hi, o):
+        a = max(0, -(-(lo) // P) - o)
+        b = min((self.ni if o == self.i0 else self.nj) - 1, hi // P - o)
+        return a, b
+
+    def block(self, layer, box, net=None):
+        """A shape on `layer` (Metal3/Metal4): points whose wire could come within S of it
+        become the shape's net's (or blocked, for net None or a second net)."""
+        li = LAYERS.index(layer)
+        k = self.nid(net) if net else -1
+        # a point's wire occupies its cross: x +- P/2 by y +- W/2 and x +- W/2 by y +- P/2
+        for hx, hy in ((P // 2, W // 2), (W // 2, P // 2)):
+            i_a, i_b = self._span(box.x0 - S - hx + 1, box.x1 + S + hx - 1, self.i0)
+            j_a, j_b = self._span(box.y0 - S - hy + 1, box.y1 + S + hy - 1, self.j0)
+            if i_a > i_b or j_a > j_b:
+                continue
+            sub = self.own[li, i_a:i_b + 1, j_a:j_b + 1]
+            if k == -1:
+                sub[:] = -1
+            else:
+                sub[(sub != 0) & (sub != k)] = -1
+                sub[sub == 0] = k
+
+    def terminal(self, net, x, y):
+        if x % P or y % P:
+            raise RouteError(f"terminal {net} at ({x},{y}) is off the routing grid")
+        i, j = x // P - self.i0, y // P - self.j0
+        k = self.nid(net)
+        for li in (0, 1):
+            if self.own[li, i, j] not in (0, k):
+                if li == 1:
+                    raise RouteError(f"terminal {net} at ({x/1e3},{y/1e3}) um sits on a foreign shape")
+        self.own[1, i, j] = k
+        self.terms.setdefault(net, []).append((1, i, j))
+
+    def route(self, net, cv, margin=80):
+        terms = list(dict.fromkeys(self.terms.get(net, [])))
+        if len(terms) < 2:
+            return 0
+        k = self.nid(net)
+        tree = {terms[0]}
+        todo = set(terms[1:])
+        length = 0
+        while todo:
+            path = self._search(tree, todo, k, margin)
+            if path is None:
+                path = self._search(tree, todo, k, None)
+            if path is None:
+                raise RouteError(f"net {net}: no path to {len(todo)} terminal(s), e.g. "
+                                 f"{[(LAYERS[l], (i + self.i0) * P / 1e3, (j + self.j0) * P / 1e3) for l, i, j in list(todo)[:2]]}")
+            for n in path:
+                tree.add(n)
+                todo.discard(n)
+                self.own[n] = k
+            length += self._draw(path, cv, net)
+        return length
+
+    def _search(self, tree, todo, k, margin):
+        pts = list(tree) + list(todo)
+        if margin is not None:
+            ia = max(0, min(p[1] for p in pts) - margin)
+            ib = min(self.ni - 1, max(p[1] for p in pts) + margin)
+            ja = max(0, min(p[2] for p in pts) - margin)
+            jb = min(self.nj - 1, max(p[2] for p in pts) + margin)
+        else:
+            ia, ib, ja, jb = 0, self.ni - 1, 0, self.nj - 1
+        own = self.own
+        dist = {}
+        prev = {}
+        h = []
+        for n in tree:
+            dist[n] = 0
+            heapq.heappush(h, (0, n))
+        while h:
+            d, n = heapq.heappop(h)
+            if d > dist.get(n, 1e18):
+                continue
+            if n in todo:
+                path = [n]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path[::-1]
+            l, i, j = n
+            # Metal3 prefers horizontal moves, Metal4 vertical
+            cand = ((l, i + 1, j, 1 if l == 0 else 3), (l, i - 1, j, 1 if l == 0 else 3),
+                    (l, i, j + 1, 1 if l == 1 else 3), (l, i, j - 1, 1 if l == 1 else 3),
+                    (1 - l, i, j, 4))
+            for nl, ni, nj, c in cand:
+                if ni < ia or ni > ib or nj < ja or nj > jb:
+                    continue
+                o = own[nl, ni, nj]
+                if o != 0 and o != k:
+                    continue
+                if nl != l and own[l, i, j] not in (0, k):
+                    continue
+                m = (nl, ni, nj)
+                nd = d + c
+                if nd < dist.get(m, 1e18):
+                    dist[m] = nd
+                    prev[m] = n
+                    heapq.heappush(h, (nd, m))
+        return None
+
+    def _xy(self, n):
+        return (n[1] + self.i0) * P, (n[2] + self.j0) * P
+
+    def _draw(self, path, cv, net):
+        length = 0
+        run = [path[0]]
+        for n in path[1:] + [None]:
+            if n is not None and n[0] == run[-1][0] and (len(run) == 1 or
+               (n[1] == run[-1][1]) == (run[1][1] == run[0][1])):
+                run.append(n)
+                continue
+            a, b = self._xy(run[0]), self._xy(run[-1])
+            cv.rect(LAYERS[run[0][0]], Box(min(a[0], b[0]) - W // 2, min(a[1], b[1]) - W // 2,
+                                           max(a[0], b[0]) + W // 2, max(a[1], b[1]) + W // 2), net=net)
+            length += abs(a[0] - b[0]) + abs(a[1] - b[1])
+            if n is not None and n[0] != run[-1][0]:
+                x, y = self._xy(n)
+                cv.via("Metal3", "Metal4", Box(x - W // 2, y - W // 2, x + W // 2, y + W // 2), net=net)
+                run = [n]
+            elif n is not None:
+                run = [run[-1], n]
+        return length

@@ -1,0 +1,203 @@
+"""lo8_cp: charge-pump up/down matching over corners and fixed-seed Monte Carlo (issue 5).
+
+    python -m vuoct8.pll_cp [--samples N] [--short] [--jobs J]  -> reports/pll_cp[_short].json
+    python -m vuoct8.pll_cp fault [--samples N]                 one CP PMOS mis-sized: the
+                                                  cp_mismatch row must FAIL -> reports/pll_cp_fault.json
+
+Mismatch at each control voltage v in 0.3-0.7 V: (I_up(v) - I_dn(v)) / ((I_up + I_dn)/2), from a
+DC sweep of the output (bench source) with UP only, then DN only. A sample's figure is the
+worst |mismatch| over the range; the row takes the worst over all samples and corners.
+"""
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import REPO, spice
+from .ring import mc_wrap
+
+BLOCK = REPO / "blocks/lo8_cp"
+NETLIST = BLOCK / "netlist/lo8_cp.spice"
+BENCH = BLOCK / "benches/lo8_cp_dc.spice"
+REPORTS = REPO / "reports"
+BUILD = REPO / "build/pll/cp"
+MAX_JOBS = 3
+VDD = 1.2             # the PLL's digital/charge-pump supply (docs/pll.md)
+IBIAS = 10e-6         # bench bias current into IBN (x10 in the pump: Icp = 100 uA)
+VLO, VHI = 0.3, 0.7
+
+# corners: MOS x temperature x supply (passives do not enter the DC currents: cap only)
+CORNERS = {f"{m}_{int(t)}C_{v:.2f}V": dict(mos=m, temp=t, vdd=v)
+           for m in ("tt", "ss", "ff", "sf", "fs") for t in (-40.0, 27.0, 125.0)
+           for v in (1.08, 1.2, 1.32)}
+SHORT_CORNERS = {k: CORNERS[k] for k in ("tt_27C_1.20V", "ss_125C_1.08V", "ff_-40C_1.32V",
+                                          "sf_125C_1.08V", "fs_-40C_1.08V")}
+
+# the planted fault: the main up-current PMOS one finger-group too wide (8 -> 9, +12.5 %)
+FAULT = dict(name="cp_pmos_missized",
+             what="main charge-pump PMOS source XMPS m=8 -> m=9 (12.5 % too wide)",
+             old="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=8",
+             new="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=9",
+             must_fail="cp_mismatch")
+
+
+def libs(mos, mismatch=False):
+    return f".lib cornerMOSlv.lib mos_{mos}{'_mismatch' if mismatch else ''}\n.lib cornerCAP.lib cap_typ"
+
+
+def _read(path):
+    a = np.loadtxt(path)
+    return a[:, 0], a[:, 1]
+
+
+def run_one(name, c, root, seed=None, netlist=NETLIST):
+    """One DC job: returns the worst mismatch (%) and the currents."""
+    rd = Path(root) / name
+    d = spice.fill(BENCH.read_text(), corner_libs=libs(c["mos"], seed is not None),
+                   netlist=netlist, temp=c["temp"], vdd=c["vdd"], ibias=IBIAS, vlo=VLO, vhi=VHI)
+    if seed is not None:
+        d = mc_wrap(d, seed, rd, "cp_dc")
+    m = spice.run(d, rd, "cp_dc", timeout=600)
+    v, iup = _read(rd / "cp_up.txt")
+    _, idn = _read(rd / "cp_dn.txt")
+    _, inet = _read(rd / "cp_both.txt")
+    _, ileak = _read(rd / "cp_off.txt")
+    mis = (iup - idn) / ((iup + idn) / 2) * 100
+    k = int(np.argmax(np.abs(mis)))
+    return dict(mismatch_pct=float(abs(mis[k])), mismatch_signed_pct=float(mis[k]),
+                at_v=float(v[k]), iup_ua=[float(iup.min() * 1e6), float(iup.max() * 1e6)],
+                idn_ua=[float(idn.min() * 1e6), float(idn.max() * 1e6)],
+                inet_max_ua=float(np.abs(inet).max() * 1e6),
+                ileak_max_na=float(np.abs(ileak).max() * 1e9),
+                idd_ua=float(m.get("idd", float("nan")) * 1e6))
+
+
+def job(args):
+    kind, name, c, root, seed, netlist = args
+    t0 = time.time()
+    try:
+        r = run_one(name, c, root, seed, netlist)
+    except (spice.SimError, OSError, ValueError) as e:
+        r = dict(error=str(e).splitlines()[0][:300])
+    r["seconds"] = time.time() - t0
+    return (kind, name), r
+
+
+def pmap(items, jobs, label):
+    out, t0, done = {}, time.time(), 0
+    jobs = max(1, min(jobs, MAX_JOBS))
+    batch = max(jobs, len(items) // 8)
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = [ex.submit(job, it) for it in items]
+        for f in as_completed(futs):
+            k, v = f.result()
+            out[k] = v
+            done += 1
+            if done % batch == 0 or done == len(items):
+                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
+    return out
+
+
+def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
+    t0 = time.time()
+    root = BUILD / f"run{tag}"
+    items = [("corner", n, c, root / "corner", None, netlist) for n, c in corners.items()]
+    seeds = list(range(1, samples + 1))
+    # Monte Carlo at TT 27 C 1.2 V and at the worst-headroom corner (ss, 125 C, 1.08 V)
+    mc_conds = {"tt": CORNERS["tt_27C_1.20V"], "ss": CORNERS["ss_125C_1.08V"]}
+    for cn, c in mc_conds.items():
+        items += [("mc", f"{cn}_s{s}", c, root / "mc", s, netlist) for s in seeds]
+    res = pmap(items, jobs, f"pll_cp{tag}")
+    corner = {n: res[("corner", n)] for n in corners}
+    mc = {cn: [res[("mc", f"{cn}_s{s}")] for s in seeds] for cn in mc_conds}
+    errors = {f"{k[0]}:{k[1]}": v["error"] for k, v in res.items() if "error" in v}
+
+    def worst(rs):
+        vals = [r.get("mismatch_pct") for r in rs]
+        return None if (not vals or any(v is None for v in vals)) else max(vals)
+    mc_vals = {cn: [r.get("mismatch_pct") for r in rs] for cn, rs in mc.items()}
+    out = dict(
+        mismatch_corners_pct=worst(corner.values()),
+        mismatch_mc_pct=worst([r for rs in mc.values() for r in rs]),
+        mc_samples=samples, n_corners=len(corners),
+        mc_mean_pct={cn: float(np.mean([abs(r["mismatch_signed_pct"]) for r in rs if "mismatch_pct" in r]))
+                     for cn, rs in mc.items()},
+        mc_sigma_signed_pct={cn: float(np.std([r["mismatch_signed_pct"] for r in rs if "mismatch_pct" in r], ddof=1))
+                             if samples > 1 else None for cn, rs in mc.items()},
+        per_corner=corner, mc=mc_vals, mc_detail=mc, errors=errors, seconds=time.time() - t0,
+        conditions=dict(corner=f"{len(corners)} corners + {samples} MC x (tt 27C 1.2V, ss 125C 1.08V)",
+                        vctrl=f"{VLO}-{VHI} V", icp="100 uA (10 uA x 10)",
+                        mc=f"mismatch sections, setseed 1..{samples}"))
+    vals = [out["mismatch_corners_pct"], out["mismatch_mc_pct"]]
+    out["mismatch_pct"] = None if any(v is None for v in vals) else max(vals)
+    tt = corner.get("tt_27C_1.20V", {})
+    out["icp_ua_tt"] = tt.get("iup_ua")
+    out["idd_ua_tt"] = tt.get("idd_ua")
+    return out
+
+
+def write(rep, name):
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
+
+
+def fault(samples, jobs):
+    """Mis-size the main PMOS in a copy of the netlist and judge cp_mismatch from its report."""
+    from . import spec
+    text = NETLIST.read_text()
+    if text.count(FAULT["old"]) != 1:
+        raise RuntimeError("fault line not unique in lo8_cp.spice")
+    folder = REPO / "build/faults" / FAULT["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    nl = folder / "lo8_cp.spice"
+    nl.write_text(text.replace(FAULT["old"], FAULT["new"]))
+    rep = characterise(samples, {"tt_27C_1.20V": CORNERS["tt_27C_1.20V"]}, jobs, netlist=nl,
+                       tag="_fault")
+    rdir = folder / "reports"
+    rdir.mkdir(exist_ok=True)
+    # the fault's report stands in for every pll_cp report the spec rows read
+    for stem in ("pll_cp", "pll_cp_short"):
+        (rdir / f"{stem}.json").write_text(json.dumps(rep, default=float))
+    for f in REPORTS.glob("*.json"):
+        if not f.name.startswith("pll_cp") and not (rdir / f.name).exists():
+            (rdir / f.name).write_text(f.read_text())
+    rows = {r["id"]: r["status"] for r in spec.evaluate(reports=rdir)}
+    base = {r["id"]: r["status"] for r in spec.evaluate()}
+    flipped = sorted(k for k in rows if rows[k] != base[k])
+    res = dict(FAULT, status=rows[FAULT["must_fail"]], baseline=base[FAULT["must_fail"]],
+               flipped_rows=flipped, mismatch_pct=rep["mismatch_pct"],
+               caught=rows[FAULT["must_fail"]] == "FAIL" and flipped == [FAULT["must_fail"]])
+    write(res, "pll_cp_fault")
+    print(f"fault {FAULT['name']}: mismatch {rep['mismatch_pct']:.2f} %, row cp_mismatch "
+          f"{base['cp_mismatch']} -> {rows['cp_mismatch']}, rows flipped {flipped} -> "
+          f"{'CAUGHT' if res['caught'] else 'NOT CAUGHT'}")
+    return 0 if res["caught"] else 1
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("what", nargs="?", default="run", choices=("run", "fault"))
+    ap.add_argument("--samples", type=int, default=40)
+    ap.add_argument("--short", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    if a.what == "fault":
+        return fault(a.samples, a.jobs)
+    corners = SHORT_CORNERS if a.short else CORNERS
+    rep = characterise(a.samples, corners, a.jobs, tag="_short" if a.short else "")
+    name = "pll_cp_short" if a.short else "pll_cp"
+    write(rep, name)
+    mc = rep["mismatch_mc_pct"]
+    print(f"{name}: worst mismatch {rep['mismatch_pct']}% (corners {rep['mismatch_corners_pct']}, "
+          f"MC {mc}, {a.samples} samples); Icp TT {rep['icp_ua_tt']} uA; {rep['seconds']:.0f} s")
+    if rep["errors"]:
+        print(f"{name}: {len(rep['errors'])} jobs failed: {list(rep['errors'])[:5]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,249 @@
+"""Phase noise of the ring from a transient with noise sources sized by a .noise run.
+
+    python -m vuoct8.pn_trnoise [--short] [--threads N]   -> reports/pn_trnoise{,_ci}.json (+ .png)
+
+Method (docs/pn_trnoise.md):
+ 1. .noise of one unit core at its operating point with its gates cut from the tank
+    (blocks/lo8_ring/benches/lo8_ring_noise_core.spice, the same gates-cut core as `make pn`):
+    the output noise v(DP,DN) referred to a differential test current across the tank gives
+    the equivalent parallel noise current density S_i = v_n^2/|Z|^2 (A^2/Hz), averaged over
+    f0 +- 5 %. It holds the tank loss, the resistors and the MOS channel noise at the op.
+ 2. The ring transient (lo8_ring_trnoise.spice) with one white trnoise current source of that
+    density across each core (OUTk-OUTk+4), rms sqrt(S_i/(2 dt)) at sample interval dt.
+ 3. Rising zero crossings of each differential output -> excess phase per cycle -> Welch
+    PSD S_phi (one-sided, rad^2/Hz) -> L(f) = S_phi/2; L(1 MHz) from a least-squares fit of
+    S_phi = a/f^2 over the 1/f^2 band around 1 MHz. Reported beside eq. (26) (reports/pn.json).
+"""
+import argparse
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import REPO, charz, design, ring, spice
+from .pdk import SetupError
+from .theory.phasenoise import eq26_phase_noise_dbc
+
+REPORTS = REPO / "reports"
+BUILD = REPO / "build/pn_trnoise"
+NOISE_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_noise_core.spice"
+TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
+
+# long form: 8 us kept after 0.3 us of start-up; CI form: 1.6 us (wider tolerance)
+LONG = dict(tstop=8.3e-6, tm=0.3e-6, band=(0.5e6, 4e6), nseg=2)
+SHORT = dict(tstop=1.9e-6, tm=0.3e-6, band=(2e6, 10e6), nseg=4)
+DT = 5e-12          # trnoise sample interval and max time step (f0 x dt = 0.011)
+
+
+# ------------------------------------------------------------------------ 1: .noise sizing
+def read_wrdata(path):
+    d = np.loadtxt(path)
+    return d[:, 0], d[:, 1], d[:, 3]
+
+
+def noise_density(f0, run_dir, temp=27.0, vdd=1.0):
+    """Equivalent differential noise current density at the tank (A^2/Hz) from .noise."""
+    cfg = design.load_design()
+    code = cfg["code_nominal"]
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck = spice.fill(NOISE_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"],
+                      params=design.PARAMS, netlists=charz.tank_includes(run_dir), temp=temp,
+                      vdd=vdd, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
+                      b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
+                      fstart=0.95 * f0, fstop=1.05 * f0)
+    spice.run(deck, run_dir, "lo8_ring_noise_core")
+    f, i_n, v_n = read_wrdata(run_dir / "noise_f0.txt")
+    flf, ilf, _ = read_wrdata(run_dir / "noise_lf.txt")
+    s_i = float(np.mean(i_n ** 2))
+    return dict(s_i=s_i, i_n_f0=float(np.interp(f0, f, i_n)), v_n_f0=float(np.interp(f0, f, v_n)),
+                z_f0=float(np.interp(f0, f, v_n / i_n)), s_i_spread=float(np.ptp(i_n ** 2) / s_i),
+                i_n_lf={f"{x:.0e}": float(y) for x, y in zip(flf, ilf) if x in (1e4, 1e5, 1e6, 1e7)})
+
+
+# ------------------------------------------------------------------------ 2: the transient
+def read_raw(path):
+    """Minimal reader for ngspice binary raw files (real data): dict name -> array."""
+    data = Path(path).read_bytes()
+    k = data.index(b"Binary:\n")
+    head = data[:k].decode("latin-1").splitlines()
+    nvar = npts = None
+    names = []
+    for i, line in enumerate(head):
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            names = [head[i + 1 + j].split()[1].lower() for j in range(nvar)]
+    arr = np.frombuffer(data[k + 8:], dtype="<f8", count=nvar * npts).reshape(npts, nvar)
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+def tran_deck(ina, tstop, tm, seed=1, dt=DT, temp=27.0, vdd=1.0):
+    cfg = design.load_design()
+    code = cfg["code_nominal"]
+    return spice.fill(TRAN_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"],
+                      params=design.PARAMS, netlists="\n".join(f".include {n}" for n in ring.NETLISTS),
+                      temp=temp, vdd=vdd, t_ramp=5e-9, iref=cfg["bias"]["iref"],
+                      vtune=cfg["vtune_mid"], b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
+                      ina=ina, tnoise=dt, tmax=dt, tstop=tstop, tm=tm, seed=seed)
+
+
+# ------------------------------------------------------------------------ 3: extraction
+def crossings(t, v):
+    """Times of the rising crossings of v through its mean (linear interpolation)."""
+    v = v - np.mean(v)
+    i = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def excess_phase(tc):
+    """Excess phase (rad) at each crossing against the best-fit constant frequency."""
+    k = np.arange(len(tc))
+    p = np.polyfit(k, tc, 1)                  # tc = k T + t0
+    period = p[0]
+    return -2 * np.pi * (tc - np.polyval(p, k)) / period, 1.0 / period
+
+
+def phase_psd(phi, fs, nseg):
+    """One-sided Welch PSD of the excess phase (rad^2/Hz), segments = len/nseg, 50 % overlap."""
+    from scipy.signal import welch
+    n = len(phi) // nseg
+    f, s = welch(phi, fs=fs, window="hann", nperseg=n, noverlap=n // 2, detrend="linear")
+    return f[1:], s[1:]
+
+
+def fit_l(f, s, band, fm=1e6):
+    """L(fm) in dBc/Hz from S_phi = a/f^2 fitted (in log, least squares) over band."""
+    sel = (f >= band[0]) & (f <= band[1])
+    if sel.sum() < 3:
+        raise ValueError(f"fewer than 3 PSD bins in {band}")
+    loga = np.mean(np.log(s[sel] * f[sel] ** 2))
+    # the log of a chi^2 variable with 2K dof is biased low by psi(K) - ln K; Welch with
+    # K ~ averages: correct with the exponential-mean instead (mean of a, not of log a)
+    a = np.mean(s[sel] * f[sel] ** 2)
+    slope = np.polyfit(np.log10(f[sel]), np.log10(s[sel]), 1)[0]
+    return dict(L_dbc=10 * np.log10(a / fm ** 2 / 2), L_logfit_dbc=10 * np.log10(math.exp(loga) / fm ** 2 / 2),
+                slope_db_per_dec=10 * slope, bins=int(sel.sum()))
+
+
+def analyse(t, signals, band, nseg):
+    out = {}
+    spectra = []
+    for name, v in signals.items():
+        tc = crossings(t, v)
+        phi, f0 = excess_phase(tc)
+        f, s = phase_psd(phi, f0, nseg)
+        r = fit_l(f, s, band)
+        r.update(f=f0, cycles=len(tc))
+        out[name] = r
+        spectra.append(s)
+    s_mean = np.mean(spectra, axis=0)
+    return out, f, s_mean
+
+
+# ------------------------------------------------------------------------ driver
+def plot(f, s, fit, eq26, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    ax.semilogx(f, 10 * np.log10(s / 2), lw=0.8, label="transient noise, mean of 4 outputs")
+    ff = np.logspace(np.log10(f[0]), np.log10(f[-1]), 50)
+    ax.semilogx(ff, fit["L_dbc"] - 20 * np.log10(ff / 1e6), "k--", lw=1,
+                label=f"1/f^2 fit: {fit['L_dbc']:.1f} dBc/Hz at 1 MHz")
+    if eq26 is not None:
+        ax.semilogx(ff, eq26 - 20 * np.log10(ff / 1e6), "r:", lw=1.2,
+                    label=f"eq. (26): {eq26:.1f} dBc/Hz at 1 MHz")
+    ax.axvspan(*fit["band"], color="0.9")
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--short", action="store_true", help="CI form: shorter transient, wider band")
+    ap.add_argument("--threads", type=int, default=2)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--noise-scale", type=float, default=1.0,
+                    help="multiply the noise power (a check: L must move by 10 log10 of it)")
+    a = ap.parse_args(argv)
+    span = SHORT if a.short else LONG
+    tag = "_ci" if a.short else ""
+    if a.noise_scale != 1.0:
+        tag += f"_x{a.noise_scale:g}"
+    t_start = time.time()
+    try:
+        pn = json.loads((REPORTS / "pn.json").read_text()) if (REPORTS / "pn.json").is_file() else None
+        tt = json.loads((REPORTS / "tt.json").read_text())
+        f_nom = tt["f"]
+        nz = noise_density(f_nom, BUILD / "noise")
+        s_i = nz["s_i"] * a.noise_scale
+        ina = math.sqrt(s_i / (2 * DT))
+        print(f"pn-trnoise: .noise S_i {nz['s_i']:.3g} A^2/Hz at the tank (|Z| {nz['z_f0']:.0f} ohm diff.) "
+              f"-> trnoise {ina*1e6:.1f} uA rms at {DT*1e12:.0f} ps; transient "
+              f"{span['tstop']*1e6:.1f} us, {a.threads} threads ...", flush=True)
+        run_dir = BUILD / f"tran{tag}"
+        deck = tran_deck(ina, span["tstop"], span["tm"], seed=a.seed)
+        t0 = time.time()
+        spice.run(deck, run_dir, "lo8_ring_trnoise", threads=a.threads, timeout=6 * 3600)
+        t_sim = time.time() - t0
+        raw = read_raw(run_dir / "trnoise.raw")
+    except (SetupError, spice.SimError, ValueError, OSError) as e:
+        print(f"pn-trnoise: FAILED: {e}", file=sys.stderr)
+        return 1
+    t = raw["time"]
+    sig = {f"vd{k}": raw[f"vd{k}"] for k in range(1, 5)}
+    if np.ptp(sig["vd1"]) < 0.2:
+        print("pn-trnoise: FAILED: the ring did not oscillate", file=sys.stderr)
+        return 1
+    per, f, s_mean = analyse(t, sig, span["band"], span["nseg"])
+    fit = fit_l(f, s_mean, span["band"])
+    fit["band"] = list(span["band"])
+    eq26 = pn["pn_1mhz_eq26"] if pn else None
+    # eq. (26) with the tank noise replaced by the .noise density actually injected:
+    # F_eff = S_i R_d / (4 k T) with R_d = 2 R_side
+    f_eff = None
+    if pn:
+        r_d = 2 * pn["inputs"]["R_side"]
+        f_eff = s_i * r_d / (4 * 1.380649e-23 * 300.15)
+    res = dict(
+        pn_1mhz_trnoise=fit["L_dbc"], pn_1mhz_eq26=eq26,
+        delta_db=(fit["L_dbc"] - eq26) if eq26 is not None else None,
+        fit=fit, per_output=per,
+        sizing=dict(s_i_a2_hz=s_i, s_i_noise_run=nz["s_i"], noise_scale=a.noise_scale,
+                    trnoise_rms_a=ina, dt=DT, z_diff_f0=nz["z_f0"], v_n_f0=nz["v_n_f0"],
+                    s_i_spread_over_band=nz["s_i_spread"], i_n_lowfreq_a_rthz=nz["i_n_lf"],
+                    f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
+        eq26_inputs=pn["inputs"] if pn else None,
+        tran=dict(tstop=span["tstop"], tm=span["tm"], record=span["tstop"] - span["tm"],
+                  segments=span["nseg"], seed=a.seed, threads=a.threads, sim_seconds=t_sim,
+                  points=len(t), f=float(np.mean([p["f"] for p in per.values()]))),
+        conditions=dict(corner="tt", temp=27.0, vdd=1.0),
+        seconds=time.time() - t_start)
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / f"pn_trnoise{tag}.json").write_text(json.dumps(res, indent=1, default=float))
+    plot(f, s_mean, fit, eq26, REPORTS / f"pn_trnoise{tag}.png",
+         f"lo8_ring TT 27 C: transient noise ({res['tran']['record']*1e6:.1f} us) vs eq. (26)")
+    spread = [p["L_dbc"] for p in per.values()]
+    print(f"pn-trnoise: L(1 MHz) {fit['L_dbc']:.1f} dBc/Hz from the transient (outputs "
+          f"{min(spread):.1f} .. {max(spread):.1f}, slope {fit['slope_db_per_dec']:.1f} dB/dec over "
+          f"{fit['band'][0]/1e6:g}-{fit['band'][1]/1e6:g} MHz) beside eq. (26) "
+          + (f"{eq26:.1f} dBc/Hz (V {pn['inputs']['V']:.3f} V, Q {pn['inputs']['Q']:.2f}, "
+             f"gm {pn['inputs']['gm_m1']*1e3:.1f} mS)" if pn else "(reports/pn.json missing: run make pn)")
+          + f"; {t_sim:.0f} s simulation", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
