@@ -15,7 +15,7 @@ CI_MEASURE :=
 FAULTS_EXTRA :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area test clean
+.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area speed ci-osc faults-osc test clean
 
 all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
@@ -63,18 +63,24 @@ mc: setup ## 40 fixed-seed mismatch samples: phase error (TT) and start-up (slow
 mc-short: setup ## 8 fixed-seed samples of the same
 	@$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC)
 
+speed: ## seconds per corner run and per Monte Carlo sample -> reports/speed.json
+	@$(PY) -m vuoct8.charz speed
+
 pn: setup ## eq. (26) phase noise from the TT swing, an AC run of the tank and the op gm
 	@$(PY) -m vuoct8.charz pn
 
 area: setup ## area estimate from footprints (until the layout exists)
 	@$(PY) -m vuoct8.charz area
 
-ci-osc: setup refs
-	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
-	@$(PY) -m vuoct8.charz area
-	@$(PY) -m vuoct8.trend --jobs $(NPROC)
+ci-osc: setup refs ## CI short form of the oscillator: TT + both extremes with tuning, 8 MC samples, eq. 26, trend
+	@start=$$(date +%s); \
+	$(PY) -m vuoct8.charz corners --short --tt-json --jobs $(NPROC) && \
+	$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC) && \
+	$(PY) -m vuoct8.charz pn && $(PY) -m vuoct8.charz area && \
+	$(PY) -m vuoct8.trend --jobs $(NPROC) && \
+	$(PY) -m vuoct8.charz speed --ci-start $$start
 
-faults-osc: setup
+faults-osc: setup ## planted faults of the oscillator (crossover, C_PC cut, tails quartered), each by its row
 	@$(PY) -m vuoct8.faults --jobs $(NPROC)
 
 test: setup refs ## the CI command: every block's short form, the spec table, all planted faults, unit tests

@@ -35,7 +35,7 @@ rows:
     customer: "(design check, no customer figure)"
     limit: {min: 1.2, max: 1.5}
     conditions: TT, 27 C, VDD 1.0 V
-    measure: tt.gain_gd
+    measure: [tt.gain_gd, corner_slow.gain_gd, corner_fast.gain_gd]
     by: 2
   - id: gain_gd_model_err
     name: G_g/d' against the coded prediction (eq. 5)
@@ -52,7 +52,7 @@ rows:
     customer: "eight phases, 45 deg apart"
     limit: {equals: 1}
     conditions: TT, 27 C, VDD 1.0 V, noise start
-    measure: tt.right_mode
+    measure: [tt.right_mode, corner_slow.right_mode, corner_fast.right_mode]
     by: 2
   - id: adj_err_tt
     name: Worst adjacent-phase error, no mismatch
@@ -60,7 +60,7 @@ rows:
     customer: "(design check)"
     limit: {max: 1.0}
     conditions: TT, 27 C, VDD 1.0 V
-    measure: tt.worst_adj_err_deg
+    measure: [tt.worst_adj_err_deg, corner_slow.worst_adj_err_deg, corner_fast.worst_adj_err_deg]
     by: 2
   - id: vdd
     name: Oscillator supply
@@ -77,7 +77,7 @@ rows:
     customer: "<= 10 mA per core at 1.0 V"
     limit: {max: 10.0}
     conditions: TT, 27 C, VDD 1.0 V (worst of the four cores)
-    measure: tt.i_core_max
+    measure: [tt.i_core_max, corner_slow.i_core_max, corner_fast.i_core_max]
     by: 2
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
@@ -85,7 +85,7 @@ rows:
     customer: "(reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1)"
     limit: {max: 1.65}
     conditions: TT, 27 C, VDD 1.0 V
-    measure: tt.gate_max
+    measure: [tt.gate_max, corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max]
     by: 2
   - id: adj_err_mc
     name: Worst adjacent-phase error over 40 mismatch samples
@@ -93,6 +93,7 @@ rows:
     customer: "<= 5 deg (reference design measured 4.8 deg worst)"
     limit: {max: 5.0}
     conditions: TT, 27 C, 40 fixed-seed Monte Carlo samples
+    measure: mc_phase_short.worst_adj_err_deg
     by: 3
   - id: startup_09
     name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C
@@ -101,6 +102,7 @@ rows:
     limit: {max: 500}
     revised: startup_09
     conditions: ss, 125 C, VDD 0.9 V, supply ramp with noise, 40 samples
+    measure: mc_startup_short.t_startup_max_ns
     by: 3
   - id: pn_1mhz
     name: Phase noise at 1 MHz offset
@@ -108,6 +110,7 @@ rows:
     customer: "<= -133 dBc/Hz at 1 MHz"
     limit: {max: -133}
     conditions: TT, 27 C, eq. (26) with measured swing, Q and gm
+    measure: pn.pn_1mhz_eq26
     by: 3
   - id: area
     name: Area of the eight-phase LO
@@ -116,7 +119,7 @@ rows:
     limit: {max: 3.0}
     revised: area
     conditions: layout bounding box (estimate from footprints until the layout exists)
-    measure: area.area_mm2
+    measure: layout.area_mm2
     by: 3
   - id: tuning
     name: Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping
@@ -124,6 +127,7 @@ rows:
     customer: "2.22 to 2.33 GHz at every corner"
     limit: {equals: 1}
     conditions: all corners, -40/27/125 C, 0.9/1.0/1.1 V
+    measure: [corner_tt.tuning_covered, corner_slow.tuning_covered, corner_fast.tuning_covered]
     by: 3
   # ---------------------------------------------------------------- regulator
   - id: ldo_vout
@@ -228,6 +232,7 @@ rows:
     customer: "<= 5 %"
     limit: {max: 5.0}
     conditions: 40 MC samples and corners
+    measure: [pll_cp.mismatch_pct, pll_cp_short.mismatch_pct]
     by: 5
   - id: lock_time_behav
     name: PLL lock time from the 40 MHz reference, behavioural VCO
@@ -235,6 +240,7 @@ rows:
     customer: "<= 5 us"
     limit: {max: 5.0}
     conditions: Verilog-A VCO fitted to the tuning curves, N = 56..58
+    measure: pll_lock_behav.lock_time_us
     by: 5
   - id: lock_time
     name: PLL lock time from the 40 MHz reference, transistor oscillator
@@ -242,6 +248,7 @@ rows:
     customer: "<= 5 us"
     limit: {max: 5.0}
     conditions: transistor four-core oscillator at one corner
+    measure: pll_lock_tr.lock_time_us
     by: 5
   - id: ref_spur
     name: Reference spur at 40 MHz offset
@@ -250,6 +257,7 @@ rows:
     limit: {max: -50}
     revised: ref_spur
     conditions: locked, TT
+    measure: pll_lock_behav.ref_spur_dbc
     by: 5
   - id: pll_current
     name: PLL current (PFD, charge pump, divider, buffers)
@@ -258,4 +266,5 @@ rows:
     limit: {max: 5.0}
     revised: pll_current
     conditions: locked, TT
+    measure: pll_current.i_total_ma
     by: 5

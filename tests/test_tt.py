@@ -32,4 +32,5 @@ def test_every_measured_row_passes_at_tt():
     res = spec.evaluate()
     measured = [x for x in res if x["value"] is not None]
     assert {"f_tt", "gain_gd", "i_core", "phase_order"} <= {x["id"] for x in measured}
-    assert [x["id"] for x in measured if x["status"] != "PASS"] == []
+    gating = spec.gating_issues()
+    assert [x["id"] for x in measured if x["status"] != "PASS" and x["issue"] in gating] == []

@@ -35,12 +35,21 @@ CI_CORNERS = {
     "slow": dict(mos="ss", pas="wcs", temp=125.0, vdd=0.9),
     "fast": dict(mos="ff", pas="bcs", temp=-40.0, vdd=1.1),
 }
-VTUNE_STEPS = [0.3, 0.4, 0.6, 0.7, 0.5]      # the last step is the nominal one, measured fully
-T_FIRST = 120e-9                             # start-up allowance before the first step
-T_STEP = 25e-9
-T_LAST = 35e-9
+VTUNE_STEPS = [0.3, 0.4, 0.6, 0.7, 0.5]      # full set: the last step is the nominal one, measured fully
+VTUNE_STEPS_SHORT = [0.3, 0.7, 0.5]          # CI: the range ends, then the nominal point
+T_STEP = 20e-9                               # each later VTUNE step (the last 12 ns measured)
+T_LAST = 30e-9                               # the nominal 0.5 V step (the last 20 ns measured)
+TSTEP = 10e-12                               # time step of the characterisation runs (44 points a
+                                             # period; against 5 ps see docs/hand-analysis.md#time-step)
 CODES = (0, 1, 2, 3)
 MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf sec. 2.1
+
+
+def t_first(c):
+    """Start-up allowance before the first window: the ring starts (and the amplitude loop
+    settles) within ~60 ns at 1.0 V and above, within ~150 ns at the slow, hot, 0.9 V end."""
+    slow = c["vdd"] < 0.95 or (c["mos"] in ("ss", "sf", "fs") and c["temp"] > 100)
+    return 180e-9 if slow else 90e-9
 
 
 def full_corners():
@@ -72,14 +81,17 @@ def pmap(fn, items, jobs, label):
 
 
 # ------------------------------------------------------------------------------ tuning runs
-def tuning_timeline():
-    """(pwl string, [(v, t_from, t_to)] measuring windows, t_stop)."""
-    pts, wins, t = [(0.0, VTUNE_STEPS[0])], [], T_FIRST
-    wins.append((VTUNE_STEPS[0], T_FIRST - 15e-9, T_FIRST))
-    for v in VTUNE_STEPS[1:]:
-        dur = T_LAST if v == VTUNE_STEPS[-1] else T_STEP
+def tuning_timeline(steps=VTUNE_STEPS, t0=120e-9, nominal=True):
+    """(pwl string, [(v, t_from, t_to)] measuring windows, t_stop). Without `nominal` the
+    final 0.5 V step is left out (codes other than the nominal one need only the range)."""
+    steps = list(steps) if nominal else [v for v in steps[:-1]]
+    pts, wins, t = [(0.0, steps[0])], [], t0
+    wins.append((steps[0], t0 - 15e-9, t0))
+    for i, v in enumerate(steps[1:], 1):
+        last = nominal and i == len(steps) - 1
+        dur = T_LAST if last else T_STEP
         pts += [(t, pts[-1][1]), (t + 0.2e-9, v)]
-        wins.append((v, t + dur - (20e-9 if dur == T_LAST else 12e-9), t + dur))
+        wins.append((v, t + dur - (20e-9 if last else 12e-9), t + dur))
         t += dur
     pwl = "pwl(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in pts) + ")"
     return pwl, wins, t
@@ -117,20 +129,20 @@ def devices():
 
 def corner_code_run(args):
     """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress."""
-    name, c, code, root = args
-    pwl, wins, tstop = tuning_timeline()
+    name, c, code, root, steps = args
     nominal = code == design.load_design()["code_nominal"]
+    pwl, wins, tstop = tuning_timeline(steps, t_first(c), nominal or steps == VTUNE_STEPS)
     save, stress = netlist.stress_control(devices()) if nominal else ("", "")
     extra = window_control(wins) + ("\n" + stress if stress else "")
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"],
-                      code=code, vtune=pwl, tstop=tstop, tm=wins[-1][1], extra_save=save,
+                      code=code, vtune=pwl, tstop=tstop, tm=wins[-1][1], tstep=TSTEP, extra_save=save,
                       extra_control=extra)
         m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_tune", threads=1)
     except spice.SimError as e:
         return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
-    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0)
+    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0, sim_ns=tstop * 1e9)
     if nominal:
         fig = ring.figures(m)
         fig.pop("raw", None)
@@ -146,8 +158,9 @@ def coverage(per_code, band=(2.22e9, 2.33e9)):
     """Band covered by the union of the codes' ranges (VTUNE 0.3-0.7), adjacent codes overlapping."""
     ranges = []
     for code in CODES:
-        fs = [w["f"] for w in per_code.get(code, {}).get("windows", []) if w["f"]]
-        if len(fs) < len(VTUNE_STEPS):
+        wins = per_code.get(code, {}).get("windows", [])
+        fs = [w["f"] for w in wins if w["f"]]
+        if not wins or len(fs) < len(wins):
             return False, ranges
         ranges.append((code, min(fs), max(fs)))
     rs = sorted(ranges, key=lambda x: x[1])
@@ -175,19 +188,20 @@ def corner_summary(name, c, per_code):
                      if "windows" in per_code[code]},
                curves={code: per_code[code].get("windows") for code in per_code},
                errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
-               seconds=sum(per_code[k].get("seconds", 0) for k in per_code))
+               seconds=sum(per_code[k].get("seconds", 0) for k in per_code), figures=fig)
     if fig.get("oscillating"):
         out.update(f=fig["f"], i_core_max=fig["i_core_max"], right_mode=1 if fig["right_mode"] else 0,
                    worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
                    drain_amp=fig["drain_amp"], gate_max=fig["gate_max"],
-                   stress_max=per_code[nom]["stress_max"], stress_worst=per_code[nom]["stress_worst"])
+                   stress_max=per_code[nom]["stress_max"], stress_worst=per_code[nom]["stress_worst"],
+                   stress=per_code[nom]["stress"])
     else:
         out.update(right_mode=0, oscillating=False)
     return out
 
 
-def run_corners(corners, jobs, root, tag):
-    items = [(n, c, code, root) for n, c in corners.items() for code in CODES]
+def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS):
+    items = [(n, c, code, root, steps) for n, c in corners.items() for code in CODES]
     t0 = time.time()
     res = pmap(corner_code_run, items, jobs, f"corners{tag}")
     table = {}
@@ -195,13 +209,17 @@ def run_corners(corners, jobs, root, tag):
         table[n] = corner_summary(n, c, {code: res[(n, code)] for code in CODES})
     wall = time.time() - t0
     sims = [res[k]["seconds"] for k in res]
-    return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs)
+    ns = sum(res[k].get("sim_ns", 0) for k in res)
+    return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs,
+                       s_per_corner=float(sum(sims)) / len(corners), cpu_s=float(sum(sims)),
+                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1))
 
 
 def cmd_corners(a):
     corners = CI_CORNERS if a.short else full_corners()
     tag = "_short" if a.short else ""
-    table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}", tag)
+    table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}", tag,
+                               VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS)
     REPORTS.mkdir(exist_ok=True)
     for n in CI_CORNERS:
         if n in table or a.short:
@@ -213,14 +231,28 @@ def cmd_corners(a):
             (REPORTS / f"corner_{n}.json").write_text(json.dumps(table[key], indent=1, default=float))
     worst = worst_over(table)
     out = dict(short=a.short, speed=speed, worst=worst, conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
-               table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst")}
+               table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
                       for n, t in table.items()})
     (REPORTS / f"corners{tag}.json").write_text(json.dumps(out, indent=1, default=float))
     write_corner_md(table, speed, REPORTS / f"corners{tag}.md")
+    if a.tt_json:
+        write_tt_from_corner(table["tt"])
     plot_tuning(table, REPORTS / f"tuning{tag}.png")
     print(f"corners{tag}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
           f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}")
     return 0
+
+
+def write_tt_from_corner(t):
+    """reports/tt.json from the TT corner's nominal-code run (CI: saves a separate TT run).
+    The figures come from its final window, VTUNE 0.5 V after the 0.3 and 0.7 V steps."""
+    from . import tt
+    sizing = json.loads(design.REPORT.read_text())
+    res = tt.compare(sizing, dict(t["figures"]))
+    res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
+                             vtune=sizing["design"]["vtune_mid"], source="corner tt, nominal code, final window")
+    res["seconds"] = t["seconds"]
+    (REPORTS / "tt.json").write_text(json.dumps(res, indent=1, default=float))
 
 
 def worst_over(table):
@@ -280,74 +312,93 @@ def plot_tuning(table, path):
 
 
 # ------------------------------------------------------------------------------ Monte Carlo
+MC_PHASE_T = dict(tstop=100e-9, tm=80e-9, tstep=TSTEP)   # TT starts in ~50 ns; phases settle in ~10 ns
+STARTUP_T = dict(tstop=220e-9, tm=195e-9, tstep=TSTEP)   # slow corner: final swing from the last 20 ns
+
+
 def mc_phase_run(args):
-    seed, root = args
+    seed, root, netlists = args
     t0 = time.time()
     try:
         r = ring.run(Path(root) / f"s{seed}", threads=1, mc_seed=seed, name="lo8_ring_mc",
-                     corner_libs=libs("tt", "typ", mismatch=True), **ring.SHORT)
+                     corner_libs=libs("tt", "typ", mismatch=True), netlists=netlists, **MC_PHASE_T)
     except spice.SimError as e:
-        return seed, dict(error=str(e).splitlines()[0])
+        return seed, dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
     r.pop("raw", None)
     return seed, dict(worst_adj_err_deg=r.get("worst_adj_err_deg"), right_mode=r.get("right_mode"),
                       adj_err_deg=r.get("adj_err_deg"), f=r.get("f"), oscillating=r.get("oscillating"),
-                      seconds=time.time() - t0)
-
-
-STARTUP_T = dict(tstop=300e-9, tm=270e-9)
+                      drain_amp=r.get("drain_amp"), seconds=time.time() - t0)
 
 
 def startup_control():
+    t_end = STARTUP_T["tstop"]
     return ("let vdiff = v(out0) - v(out4)\n"
-            "meas tran ppfinal pp vdiff from=280n to=300n\n"
+            f"meas tran ppfinal pp vdiff from={t_end - 20e-9:.6g} to={t_end:.6g}\n"
             "let a90 = 0.9 * ppfinal / 2\n"
             "meas tran t_su when vdiff=$&a90 rise=1")
 
 
 def mc_startup_run(args):
-    seed, root, slow = args
+    seed, root, slow, netlists = args
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(slow["mos"], slow["pas"], mismatch=True), temp=slow["temp"],
-                      vdd=slow["vdd"], extra_control=startup_control(), **STARTUP_T)
+                      vdd=slow["vdd"], extra_control=startup_control(), netlists=netlists, **STARTUP_T)
         d = ring.mc_wrap(d, seed, Path(root) / f"s{seed}", "lo8_ring_su")
         m = spice.run(d, Path(root) / f"s{seed}", "lo8_ring_su", threads=1)
     except spice.SimError as e:
-        return seed, dict(error=str(e).splitlines()[0])
+        return seed, dict(error=str(e).splitlines()[0], t_startup=None, started=False,
+                          seconds=time.time() - t0)
     ok = m.get("ppfinal", 0) > 0.2 and "t_su" in m
     return seed, dict(t_startup=m["t_su"] if ok else None, pp_final=m.get("ppfinal"),
                       started=ok, seconds=time.time() - t0)
 
 
+def mc_phase_summary(ph, seeds, wall, jobs):
+    errs = [ph[s]["worst_adj_err_deg"] if ph[s].get("oscillating") and ph[s].get("right_mode") else None
+            for s in seeds]
+    # a sample that did not oscillate in the right mode has no phase error: the row gets +inf
+    # (a fail), not a silent gap
+    worst = max(float("inf") if e is None else e for e in errs)
+    return dict(samples=len(seeds), seeds=seeds, worst_adj_err=errs, worst_adj_err_deg=worst,
+                all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,
+                per_sample=ph, s_per_sample=float(np.mean([ph[s]["seconds"] for s in seeds])),
+                wall_s=wall, jobs=jobs, sim_ns=MC_PHASE_T["tstop"] * 1e9,
+                conditions=dict(corner="tt MC", temp=27.0, vdd=1.0, samples=len(seeds)))
+
+
+def mc_startup_summary(su, seeds, wall, jobs, slow):
+    tsu = [su[s]["t_startup"] for s in seeds]
+    # not started within the simulated span: +inf (the row fails), never a gap
+    worst = max(float("inf") if t is None else t * 1e9 for t in tsu)
+    return dict(samples=len(seeds), seeds=seeds, t_startup=tsu, t_startup_max_ns=worst,
+                all_started=1 if None not in tsu else 0, per_sample=su,
+                s_per_sample=float(np.mean([su[s]["seconds"] for s in seeds])), wall_s=wall, jobs=jobs,
+                sim_ns=STARTUP_T["tstop"] * 1e9,
+                conditions=dict(corner=f"{slow['mos']}/{slow['pas']} MC", temp=slow["temp"],
+                                vdd=slow["vdd"], samples=len(seeds)))
+
+
 def cmd_mc(a):
     seeds = list(range(1, a.samples + 1))
     tag = "_short" if a.samples < 40 else ""
+    nets = ring.NETLISTS
     t0 = time.time()
-    ph = pmap(mc_phase_run, [(s, BUILD / f"mc{tag}/phase") for s in seeds], a.jobs, "mc phase error")
+    ph = pmap(mc_phase_run, [(s, BUILD / f"mc{tag}/phase", nets) for s in seeds], a.jobs, "mc phase error")
     t_ph = time.time() - t0
-    su = pmap(mc_startup_run, [(s, BUILD / f"mc{tag}/startup", CI_CORNERS["slow"]) for s in seeds],
+    slow = CI_CORNERS["slow"]
+    su = pmap(mc_startup_run, [(s, BUILD / f"mc{tag}/startup", slow, nets) for s in seeds],
               a.jobs, "mc start-up (slow, 125 C, 0.9 V)")
     t_su = time.time() - t0 - t_ph
-    errs = [ph[s]["worst_adj_err_deg"] if ph[s].get("oscillating") and ph[s].get("right_mode") else None
-            for s in seeds]
-    tsu = [su[s]["t_startup"] for s in seeds]
-    res_ph = dict(samples=len(seeds), seeds=seeds, worst_adj_err=[e for e in errs],
-                  worst_adj_err_deg=None if None in errs else max(errs),
-                  all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,
-                  per_sample=ph, s_per_sample=t_ph * a.jobs / len(seeds),
-                  conditions=dict(corner="tt MC", temp=27.0, vdd=1.0, samples=len(seeds)))
-    res_su = dict(samples=len(seeds), seeds=seeds, t_startup=tsu,
-                  t_startup_max_ns=None if None in tsu else max(tsu) * 1e9,
-                  all_started=1 if None not in tsu else 0, per_sample=su,
-                  s_per_sample=t_su * a.jobs / len(seeds),
-                  conditions=dict(corner="ss/wcs MC", temp=125.0, vdd=0.9, samples=len(seeds)))
+    res_ph = mc_phase_summary(ph, seeds, t_ph, a.jobs)
+    res_su = mc_startup_summary(su, seeds, t_su, a.jobs, slow)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / f"mc_phase{tag}.json").write_text(json.dumps(res_ph, indent=1, default=float))
     (REPORTS / f"mc_startup{tag}.json").write_text(json.dumps(res_su, indent=1, default=float))
     plot_mc(res_ph, res_su, REPORTS / f"mc{tag}.png")
-    print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {res_ph['worst_adj_err_deg']} deg; "
-          f"slowest start-up {res_su['t_startup_max_ns']} ns; {res_ph['s_per_sample']:.0f} + "
-          f"{res_su['s_per_sample']:.0f} s per sample")
+    print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {res_ph['worst_adj_err_deg']:.2f} deg; "
+          f"slowest start-up {res_su['t_startup_max_ns']:.0f} ns; {res_ph['s_per_sample']:.0f} + "
+          f"{res_su['s_per_sample']:.0f} s per sample (one thread)")
     return 0
 
 
@@ -357,7 +408,8 @@ def plot_mc(ph, su, path):
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.5))
     e = [x for x in ph["worst_adj_err"] if x is not None]
-    t = [x * 1e9 for x in su["t_startup"] if x is not None]
+    e = e or [0.0]
+    t = [x * 1e9 for x in su["t_startup"] if x is not None] or [0.0]
     a1.hist(e, bins=min(12, max(3, len(e) // 3)))
     a1.set_xlabel("worst adjacent-phase error (deg)")
     a1.set_title(f"TT, {ph['samples']} mismatch samples")
@@ -449,19 +501,50 @@ def cmd_area(a):
     return 0
 
 
+def cmd_speed(a):
+    """reports/speed.json: seconds per corner run and per Monte Carlo sample (from the reports
+    the runs wrote) and, with --ci-start, the wall time of the CI short form up to now."""
+    def load(name):
+        f = REPORTS / f"{name}.json"
+        return json.loads(f.read_text()) if f.is_file() else None
+    out = dict(conditions=dict(corner="speed"), nproc=os.cpu_count())
+    for tag in ("_short", ""):
+        c = load(f"corners{tag}")
+        if c and c.get("short") == (tag == "_short"):
+            out[f"corners{tag}"] = c["speed"]
+        for kind in ("phase", "startup"):
+            m = load(f"mc_{kind}{tag}")
+            if m:
+                out[f"mc_{kind}{tag}"] = dict(samples=m["samples"], s_per_sample=m.get("s_per_sample"),
+                                              wall_s=m.get("wall_s"), jobs=m.get("jobs"), sim_ns=m.get("sim_ns"))
+    if a.ci_start:
+        out["ci_osc_total_s"] = time.time() - a.ci_start
+    (REPORTS / "speed.json").write_text(json.dumps(out, indent=1, default=float))
+    lines = [f"speed: {k}: " + ", ".join(f"{kk} {vv:.1f}" if isinstance(vv, float) else f"{kk} {vv}"
+                                         for kk, vv in v.items()) for k, v in out.items() if isinstance(v, dict)
+             and k != "conditions"]
+    print("\n".join(lines))
+    if a.ci_start:
+        print(f"speed: ci-osc total {out['ci_osc_total_s']:.0f} s")
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
     c = sub.add_parser("corners")
     c.add_argument("--short", action="store_true")
+    c.add_argument("--tt-json", action="store_true", help="also write reports/tt.json from the TT corner")
     c.add_argument("--jobs", type=int, default=jobs_default())
     m = sub.add_parser("mc")
     m.add_argument("--samples", type=int, default=40)
     m.add_argument("--jobs", type=int, default=jobs_default())
     sub.add_parser("pn")
     sub.add_parser("area")
+    sp = sub.add_parser("speed")
+    sp.add_argument("--ci-start", type=float, default=None, help="epoch seconds at which ci-osc began")
     a = ap.parse_args(argv)
-    return dict(corners=cmd_corners, mc=cmd_mc, pn=cmd_pn, area=cmd_area)[a.cmd](a)
+    return dict(corners=cmd_corners, mc=cmd_mc, pn=cmd_pn, area=cmd_area, speed=cmd_speed)[a.cmd](a)
 
 
 if __name__ == "__main__":

@@ -68,6 +68,16 @@ def rppd_len(r, w=0.5e-6):
     return max(0.5e-6, (r - 2 * RPPD_RZ / w) * weff / RPPD_RSH)
 
 
+def rhigh_len(r, w=1e-6):
+    """rhigh length (m) at width w: 1360 ohm/sq, 80 ohm um per head (resistors_mod.lib)."""
+    return max(0.5e-6, (r - 2 * 80e-6 / w) * (w - 0.04e-6) / 1360.0)
+
+
+def rsil_len(r, w=0.5e-6):
+    """rsil length (m) at width w: 7 ohm/sq, 4.5 ohm um per head (resistors_mod.lib)."""
+    return max(0.5e-6, (r - 2 * 4.5e-6 / w) * (w + 0.01e-6) / 7.0)
+
+
 def fingers(w, finger):
     return max(1, int(round(w / finger)))
 
@@ -284,7 +294,7 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
     aac = cfg.get("aac")
     if aac:
         p.update(dict(
-            aac_rs1_l=um(rppd_len(aac["r_s_top"])), aac_rs2_l=um(rppd_len(aac["r_s_bot"])),
+            aac_rs1_l=um(rhigh_len(aac["r_s_top"])), aac_rs2_l=um(rsil_len(aac["r_s_bot"])),
             aac_md_w=um(aac["md_w"]),
             aac_rpk_l=um(rppd_len(aac["r_pk"])), aac_cpk_w=f"{cmim_side(aac['c_pk']):.3f}u",
             aac_ms_w=um(aac["ms_w"]), aac_ms_l=um(aac["ms_l"])))

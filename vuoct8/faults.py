@@ -1,66 +1,128 @@
-"""Planted faults: each is applied to a copy of a netlist, the bench rerun, and the spec table
-must flip the row the fault names from PASS to FAIL.
+"""Planted faults: each is applied to a copy of a netlist, the bench of the row it names is
+rerun on the copy, and the spec table must flip exactly that row from PASS to FAIL.
+
+The spec table of a fault is judged on a copy of reports/ in which only the reports of the
+rerun bench are replaced by the fault's, so a fault can flip no row other than those its bench
+measures; `flipped` lists every row that passes with the design and fails with the fault.
 
 `python -m vuoct8.faults [--jobs N]` -> reports/faults.json; exit 1 if a fault is not caught.
 """
 import argparse
 import json
+import shutil
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import REPO, design, ring, spec, tt
+from . import REPO, charz, design, ring, spec, tt
+
+CORE = "blocks/lo8_core/netlist/lo8_core.spice"
+RING = "blocks/lo8_ring/netlist/lo8_ring.spice"
+FAULT_SEEDS = [1]          # Monte Carlo seeds rerun under a fault (the row is the worst sample)
+
+
+def cpc_edit(text, sizing):
+    """A copy of lo8_core (lo8_core_f) with C_PC cut to M = 0.1 (C_PC = 0.1 C_CC)."""
+    side = design.cmim_side(0.1 * sizing["c_cc"])
+    start, end = text.index(".subckt lo8_core "), text.index(".ends lo8_core\n") + len(".ends lo8_core\n")
+    sub = text[start:end]
+    for pin in ("XCPP IPR GP", "XCPN INR GN"):
+        line = next(ln for ln in sub.splitlines() if ln.startswith(pin))
+        sub = sub.replace(line, f"{pin} cap_cmim w={side:.3f}u l={side:.3f}u")
+    sub = sub.replace(".subckt lo8_core ", ".subckt lo8_core_f ").replace(".ends lo8_core\n", ".ends lo8_core_f\n")
+    return text + "\n* planted fault: C_PC cut to M = 0.1 (core 1 only)\n" + sub
+
 
 FAULTS = [
     dict(name="crossover_removed",
          what="the 180-degree crossover 4->1 wired in phase (core 1 takes C4N/C4P instead of C4P/C4N)",
-         file="blocks/lo8_ring/netlist/lo8_ring.spice",
-         old="XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4P C4N",
-         new="XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4N C4P",
-         must_fail="phase_order"),
+         edits={RING: [("XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4P C4N", "XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4N C4P")]},
+         bench="tt", must_fail="phase_order"),
+    dict(name="cpc_cut",
+         what="C_PC of core 1 cut to M = 0.1 (C_PC = 0.1 C_CC; the other cores unchanged)",
+         edits={CORE: cpc_edit,
+                RING: [("B0 B1 lo8_core\nXCORE2", "B0 B1 lo8_core_f\nXCORE2")]},
+         bench="mc_phase", must_fail="adj_err_mc"),
+    dict(name="tail_quartered",
+         what="tail devices M3/M4 of every core at a quarter of their width",
+         edits={CORE: [("XM3 SP TP VSS VSS sg13_lv_nmos w={tail_w}", "XM3 SP TP VSS VSS sg13_lv_nmos w={tail_w/4}"),
+                       ("XM4 SN TN VSS VSS sg13_lv_nmos w={tail_w}", "XM4 SN TN VSS VSS sg13_lv_nmos w={tail_w/4}")]},
+         bench="mc_startup", must_fail="startup_09"),
 ]
 
 
-def apply(fault, folder):
+def apply(fault, folder, sizing):
+    """Write the faulted copies into folder; return the netlist list with them in place."""
     folder.mkdir(parents=True, exist_ok=True)
-    src = REPO / fault["file"]
-    text = src.read_text()
-    if text.count(fault["old"]) != 1:
-        raise RuntimeError(f"fault {fault['name']}: the line to change is not unique in {fault['file']}")
-    dst = folder / src.name
-    dst.write_text(text.replace(fault["old"], fault["new"]))
-    return [dst if Path(n) == src else n for n in ring.NETLISTS]
+    repl = {}
+    for rel, edits in fault["edits"].items():
+        src = REPO / rel
+        text = src.read_text()
+        if callable(edits):
+            text = edits(text, sizing)
+        else:
+            for old, new in edits:
+                if text.count(old) != 1:
+                    raise RuntimeError(f"fault {fault['name']}: the text to change is not unique in {rel}")
+                text = text.replace(old, new)
+        dst = folder / src.name
+        dst.write_text(text)
+        repl[src] = dst
+    return [repl.get(Path(n), n) for n in ring.NETLISTS]
 
 
 def run_fault(fault):
+    t0 = time.time()
     folder = REPO / "build/faults" / fault["name"]
-    netlists = apply(fault, folder)
     sizing = json.loads(design.REPORT.read_text())
-    sim = ring.run(folder / "run", threads=1, netlists=netlists, **ring.SHORT)
-    res = tt.compare(sizing, sim)
-    res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0)
+    netlists = apply(fault, folder, sizing)
     rep = folder / "reports"
-    rep.mkdir(exist_ok=True)
-    (rep / "tt.json").write_text(json.dumps(res, indent=1))
-    rows = {r["id"]: r["status"] for r in spec.evaluate(reports=rep)}
+    if rep.exists():
+        shutil.rmtree(rep)
+    shutil.copytree(REPO / "reports", rep, ignore=shutil.ignore_patterns("*.png", "*.md", "faults.json"))
+    if fault["bench"] == "tt":
+        sim = ring.run(folder / "run", threads=1, netlists=netlists, **ring.SHORT)
+        res = tt.compare(sizing, sim)
+        res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, fault=fault["name"])
+        (rep / "tt.json").write_text(json.dumps(res, indent=1))
+    elif fault["bench"] == "mc_phase":
+        ph = dict(charz.mc_phase_run((s, folder / "run", netlists)) for s in FAULT_SEEDS)
+        res = charz.mc_phase_summary(ph, FAULT_SEEDS, time.time() - t0, 1)
+        (rep / "mc_phase_short.json").write_text(json.dumps(res, indent=1, default=float))
+    elif fault["bench"] == "mc_startup":
+        slow = charz.CI_CORNERS["slow"]
+        su = dict(charz.mc_startup_run((s, folder / "run", slow, netlists)) for s in FAULT_SEEDS)
+        res = charz.mc_startup_summary(su, FAULT_SEEDS, time.time() - t0, 1, slow)
+        (rep / "mc_startup_short.json").write_text(json.dumps(res, indent=1, default=float))
+    base = {r["id"]: r for r in spec.evaluate()}
+    rows = {r["id"]: r for r in spec.evaluate(reports=rep)}
+    flipped = [k for k in rows if rows[k]["status"] == "FAIL" and base[k]["status"] != "FAIL"]
+    st = rows[fault["must_fail"]]
     return dict(name=fault["name"], what=fault["what"], must_fail=fault["must_fail"],
-                status=rows[fault["must_fail"]], failed_rows=[k for k, v in rows.items() if v == "FAIL"],
-                caught=rows[fault["must_fail"]] == "FAIL")
+                status=st["status"], value=st["value"], design_status=base[fault["must_fail"]]["status"],
+                design_value=base[fault["must_fail"]]["value"], flipped=flipped,
+                caught=st["status"] == "FAIL" and flipped == [fault["must_fail"]],
+                seconds=time.time() - t0)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--only", nargs="*", help="names of the faults to run (default: all)")
     a = ap.parse_args(argv)
     if not design.REPORT.is_file():
         design.size()
-    with ProcessPoolExecutor(max(1, min(a.jobs, len(FAULTS)))) as ex:
-        results = list(ex.map(run_fault, FAULTS))
+    todo = [f for f in FAULTS if not a.only or f["name"] in a.only]
+    with ProcessPoolExecutor(max(1, min(a.jobs, len(todo)))) as ex:
+        results = list(ex.map(run_fault, todo))
     for r in results:
-        print(f"fault {r['name']}: row {r['must_fail']} {r['status']} -> "
-              f"{'CAUGHT' if r['caught'] else 'NOT CAUGHT'} (failing rows: {', '.join(r['failed_rows']) or 'none'})")
+        v = "-" if r["value"] is None else f"{r['value']:.4g}"
+        print(f"fault {r['name']}: row {r['must_fail']} {r['design_status']} -> {r['status']} ({v}) -> "
+              f"{'CAUGHT' if r['caught'] else 'NOT CAUGHT'} (rows flipped: {', '.join(r['flipped']) or 'none'}; "
+              f"{r['seconds']:.0f} s)")
     (REPO / "reports").mkdir(exist_ok=True)
-    (REPO / "reports/faults.json").write_text(json.dumps(results, indent=1))
+    (REPO / "reports/faults.json").write_text(json.dumps(results, indent=1, default=float))
     return 0 if all(r["caught"] for r in results) else 1
 
 

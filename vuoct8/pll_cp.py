@@ -45,8 +45,10 @@ FAULT = dict(name="cp_pmos_missized",
              must_fail="cp_mismatch")
 
 
-def libs(mos, mismatch=False):
-    return f".lib cornerMOSlv.lib mos_{mos}{'_mismatch' if mismatch else ''}\n.lib cornerCAP.lib cap_typ"
+def libs(mos, mismatch=False, pas="typ"):
+    mm = "_mismatch" if mismatch else ""
+    return (f".lib cornerMOSlv.lib mos_{mos}{mm}\n.lib cornerCAP.lib cap_{pas}\n"
+            f".lib cornerRES.lib res_{pas}")
 
 
 def _read(path):

@@ -8,7 +8,7 @@
     python -m vuoct8.pll_lock tr --short   a short window of the same: the frequency must be
         pulled the right way -> reports/pll_lock_tr_short.json
 
-Lock: the divided frequency (per reference period, from the divider's edge times) within
+Lock: the divided frequency (over a gate of GATE = 4 divided periods, from the divider's edge times) within
 100 ppm of the reference, and the phase error (divider edge minus reference edge) within
 PHASE_TOL of its final value, both from then to the end of the run. Lock time is measured from
 the first reference edge.
@@ -39,6 +39,7 @@ VDD = 1.2
 IBIAS = 10e-6
 PPM = 100e-6
 PHASE_TOL = 50e-12        # 0.72 deg of the 25 ns reference period
+GATE = 4                  # frequency gate: 4 divided periods (100 ns)
 TREF0 = 5e-9              # first reference edge
 X0_FRAC = 0.3             # the divider starts 0.3 of a divided period ahead of the reference
 VSTART = pll_design.VSTART
@@ -113,9 +114,10 @@ def lock_analysis(t, ref, div, vc, n, vdd=VDD, kvco=None, tref0=TREF0, i_supply=
     td = rising_edges(t, div, vdd / 2)
     if len(td) < 6 or len(tr) < 6:
         return dict(locked=False, reason="too few edges", n_div_edges=len(td))
-    fdiv = 1.0 / np.diff(td)
+    # divided frequency over a gate of GATE reference periods (a counter's gate), per edge
+    fdiv = GATE / (td[GATE:] - td[:-GATE])
     ferr = fdiv / FREF - 1.0
-    tf = td[1:]
+    tf = td[GATE:]
     # phase error: each divider edge against the nearest reference edge
     j = np.clip(np.searchsorted(tr, td), 1, len(tr) - 1)
     near = np.where(np.abs(tr[j] - td) < np.abs(tr[j - 1] - td), tr[j], tr[j - 1])
@@ -153,10 +155,14 @@ def lock_analysis(t, ref, div, vc, n, vdd=VDD, kvco=None, tref0=TREF0, i_supply=
     return out
 
 
-BEHAV_OPTIONS = "klu method=gear"
+BEHAV_OPTIONS = "klu"
+# divider output edge: tanh(SHARP sin(.)) gives a ~0.4 ns edge at 40 MHz, resolved by the
+# 0.2 ns maximum step (a 40 ps edge stepped over in one step adds ~10 ps of numerical jitter)
+SHARP = 20
 
 
-def run_behav(n, tstop=6e-6, tmax=0.5e-9, root=BUILD / "behav", corner="tt", options=None):
+def run_behav(n, tstop=6e-6, tmax=0.2e-9, root=BUILD / "behav", corner="tt", options=None,
+              sharp=None):
     t0 = time.time()
     fit = vco_fit(n, corner)
     osdi = compile_va()
@@ -165,7 +171,7 @@ def run_behav(n, tstop=6e-6, tmax=0.5e-9, root=BUILD / "behav", corner="tt", opt
     d = spice.fill(BEHAV_BENCH.read_text(), corner_libs=corner_libs(), netlists=nls, temp=27.0,
                    vdd=VDD, ibias=IBIAS, f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], fnom=n * FREF,
                    ndiv=n, x0=X0_FRAC * n, vstart=VSTART, tref_delay=TREF0, tstop=tstop, tmax=tmax,
-                   options=options or BEHAV_OPTIONS)
+                   options=options or BEHAV_OPTIONS, sharp=sharp or SHARP)
     rd = Path(root) / f"n{n}"
     d = osdi_wrap(d, osdi, rd, "lock")
     spice.run(d, rd, "lock", timeout=3600)
@@ -211,7 +217,7 @@ def behav(ns, jobs, tstop=6e-6):
                                model="lo8_vco_va (Verilog-A, OpenVAF) fitted to corners_short.json; "
                                      "ideal /N inside the model; PFD, CP, filter at transistor level",
                                start=f"filter precharged to {VSTART} V, divider {X0_FRAC} period ahead",
-                               lock=f"divided frequency within {PPM * 1e6:.0f} ppm and phase error "
+                               lock=f"divided frequency ({GATE}-period gate) within {PPM * 1e6:.0f} ppm and phase error "
                                     f"within {PHASE_TOL * 1e12:.0f} ps of final, to the end"))
     return out
 

@@ -32,10 +32,16 @@ BUILD = REPO / "build/pn_trnoise"
 NOISE_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_noise_core.spice"
 TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 
-# long form: 8 us kept after 0.3 us of start-up; CI form: 1.6 us (wider tolerance)
-LONG = dict(tstop=8.3e-6, tm=0.3e-6, band=(0.5e6, 4e6), nseg=2)
-SHORT = dict(tstop=1.9e-6, tm=0.3e-6, band=(2e6, 10e6), nseg=4)
-DT = 5e-12          # trnoise sample interval and max time step (f0 x dt = 0.011)
+# Cost on this machine: ~0.5 s of wall time per ns of ring transient on 2 cores.
+# long form: 3 us kept after 0.2 us of start-up, two 1.5 us Welch segments (bins every 0.67 MHz),
+# fit 0.6-6 MHz; CI form: 0.25 us kept, one segment (bins every 4 MHz), fit 4-20 MHz and
+# extrapolated along 1/f^2 to 1 MHz -- a wider tolerance
+LONG = dict(tstop=3.2e-6, tm=0.2e-6, band=(0.6e6, 6e6), nseg=2)
+SHORT = dict(tstop=0.4e-6, tm=0.15e-6, band=(4e6, 20e6), nseg=1)
+DT = 20e-12         # trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
+                    # linear interpolation's sinc^4 costs 1.3 % at f0); each sample is a breakpoint,
+                    # so a finer dt forces ~1 ps steps (5 ps: 0.5 us took 9 min on 2 cores)
+TMAX = 5e-12        # max time step: ~88 points per cycle
 
 
 # ------------------------------------------------------------------------ 1: .noise sizing
@@ -90,7 +96,7 @@ def tran_deck(ina, tstop, tm, seed=1, dt=DT, temp=27.0, vdd=1.0):
                       params=design.PARAMS, netlists="\n".join(f".include {n}" for n in ring.NETLISTS),
                       temp=temp, vdd=vdd, t_ramp=5e-9, iref=cfg["bias"]["iref"],
                       vtune=cfg["vtune_mid"], b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
-                      ina=ina, tnoise=dt, tmax=dt, tstop=tstop, tm=tm, seed=seed)
+                      ina=ina, tnoise=dt, tmax=TMAX, tstop=tstop, tm=tm, seed=seed)
 
 
 # ------------------------------------------------------------------------ 3: extraction
@@ -132,18 +138,20 @@ def fit_l(f, s, band, fm=1e6):
 
 
 def analyse(t, signals, band, nseg):
-    out = {}
-    spectra = []
+    """Per output: L(1 MHz) fit; and the mean phase PSD of all outputs (same cycle count)."""
+    phis = {}
     for name, v in signals.items():
-        tc = crossings(t, v)
-        phi, f0 = excess_phase(tc)
+        phis[name] = (crossings(t, v),)
+    n = min(len(p[0]) for p in phis.values())
+    out, spectra = {}, []
+    for name, (tc,) in phis.items():
+        phi, f0 = excess_phase(tc[:n])
         f, s = phase_psd(phi, f0, nseg)
         r = fit_l(f, s, band)
-        r.update(f=f0, cycles=len(tc))
+        r.update(f=f0, cycles=n)
         out[name] = r
         spectra.append(s)
-    s_mean = np.mean(spectra, axis=0)
-    return out, f, s_mean
+    return out, f, np.mean(spectra, axis=0)
 
 
 # ------------------------------------------------------------------------ driver
@@ -222,7 +230,7 @@ def main(argv=None):
         delta_db=(fit["L_dbc"] - eq26) if eq26 is not None else None,
         fit=fit, per_output=per,
         sizing=dict(s_i_a2_hz=s_i, s_i_noise_run=nz["s_i"], noise_scale=a.noise_scale,
-                    trnoise_rms_a=ina, dt=DT, z_diff_f0=nz["z_f0"], v_n_f0=nz["v_n_f0"],
+                    trnoise_rms_a=ina, dt=DT, tmax=TMAX, z_diff_f0=nz["z_f0"], v_n_f0=nz["v_n_f0"],
                     s_i_spread_over_band=nz["s_i_spread"], i_n_lowfreq_a_rthz=nz["i_n_lf"],
                     f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
         eq26_inputs=pn["inputs"] if pn else None,

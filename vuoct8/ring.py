@@ -17,10 +17,12 @@ PHASE_STEP = 45.0      # degrees between adjacent outputs
 # each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode
 EXPECTED_LAG = [k * PHASE_STEP for k in range(8)]
 
-# start-up (bias settling, then growth from noise) takes about 70 ns at TT; the window
-# starts after the phases have settled (Adler time constant ~5-10 ns)
+# start-up (bias settling, then growth from noise) takes about 50 ns at TT; the window
+# starts after the phases have settled (Adler time constant ~5-10 ns). The short form steps
+# at 10 ps (44 points a period): against 5 ps, f moved 0.02 %, the swing 0.5 %, the
+# adjacent-phase error 0.1 deg (docs/hand-analysis.md#time-step)
 LONG = dict(tstop=200e-9, tm=160e-9)
-SHORT = dict(tstop=140e-9, tm=110e-9)
+SHORT = dict(tstop=100e-9, tm=80e-9, tstep=10e-12)
 
 
 def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,

@@ -7,7 +7,7 @@ labels (Metal4 pin purpose) on one terminal of their net.
 """
 from collections import OrderedDict
 
-from . import blocks as B, router as R
+from . import blocks as B, cdl, router as R
 from .canvas import Box, Canvas
 
 SPACE = 8000       # between blocks on a shelf (nm): room for routing
@@ -39,19 +39,27 @@ def _nets(d):
     return (dn, g, s)
 
 
+def cc_block(prefix, k, a, b, fault=None):
+    """Two identical devices in one row A B B A (each split in two halves), dummies at both
+    ends, guard ring. The pair M1/M2 is named lo8_ccpair_<prefix> (checked by our rule).
+    fault 'centroid' draws A B A B instead; 'dummy' and 'ring' as in blocks.mos_block."""
+    p = a[3]
+    ng = int(p.get("ng", 1))
+    wh, lu = p["w"] * 1e6 / 2, p["l"] * 1e6
+    A, Bn = _nets(a), _nets(b)
+    is_pair = {a[1].split("/")[-1], b[1].split("/")[-1]} == {"M1", "M2"}
+    name = f"lo8_ccpair_{prefix}" if is_pair else f"{prefix}_cc{k}"
+    order = [A, Bn, Bn, A] if fault != "centroid" else [A, Bn, A, Bn]
+    units = [(n, wh, lu, ng // 2) for n in order]
+    kind = a[0].split("_")[-1]
+    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), fault=fault)
+
+
 def build_blocks(prefix, devs):
     blocks = []
     groups, rest = mos_groups(devs)
     for k, (a, b) in enumerate(groups):
-        p = a[3]
-        ng = int(p.get("ng", 1))
-        wh, lu = p["w"] * 1e6 / 2, p["l"] * 1e6
-        A, Bn = _nets(a), _nets(b)
-        is_pair = {a[1].split("/")[-1], b[1].split("/")[-1]} == {"M1", "M2"}
-        name = f"lo8_ccpair_{prefix}" if is_pair else f"{prefix}_cc{k}"
-        units = [(A, wh, lu, ng // 2), (Bn, wh, lu, ng // 2), (Bn, wh, lu, ng // 2), (A, wh, lu, ng // 2)]
-        kind = a[0].split("_")[-1]
-        blocks.append(B.mos_block(name, units, kind=kind, dummies=(kind == "nmos")))
+        blocks.append(cc_block(prefix, k, a, b))
     for k, ds in enumerate(rest):
         kind = ds[0][0].split("_")[-1]
         units = [(_nets(d), d[3]["w"] * 1e6, d[3]["l"] * 1e6, int(d[3].get("ng", 1))) for d in ds]
@@ -61,8 +69,8 @@ def build_blocks(prefix, devs):
         cell = f"{prefix}_{name.replace('/', '_').lower()}"
         if kind == "cap_cmim":
             blocks.append(B.cmim_block(cell, nets[0], nets[1], p["w"], p["l"]))
-        elif kind == "rppd":
-            blocks.append(B.rppd_block(cell, nets[0], nets[1], p["w"], p["l"]))
+        elif kind in cdl.RES:
+            blocks.append(B.rppd_block(cell, nets[0], nets[1], p["w"], p["l"], model=kind))
     inds = [B.inductor_block(f"{prefix}_{d[1].replace('/', '_').lower()}", d[2][0], d[2][1],
                              d[3]["w"], d[3]["s"], d[3]["d"], d[3]["nr_r"])
             for d in devs if d[0] == "inductor2"]
@@ -98,6 +106,9 @@ def route_all(cv, placed, pins, extra_obst=()):
     for layer, box, net in extra_obst:
         r.block(layer, box, net)
     for b, dx, dy in placed:
+        for x, y in b.novia:
+            r.forbid_via(x + dx, y + dy)
+    for b, dx, dy in placed:
         for net, x, y in b.terms:
             r.terminal(net, x + dx, y + dy)
     nets = sorted(r.terms, key=lambda n: _hpwl(r.terms[n]))
@@ -120,27 +131,50 @@ def _hpwl(ts):
     return (max(i) - min(i)) + (max(j) - min(j))
 
 
-def core(name="lo8_core", devs=None, pins=None):
-    from . import cdl
-    if devs is None:
-        pins, devs = cdl.flatten("lo8_core")
-    blocks, inds = build_blocks("c", devs)
+def top(name, devs, pins, groups):
+    """A layout of flat devices `devs`: `groups` is a list of device-name prefixes (one per
+    core column, e.g. ['CORE1/', ...]); devices matching no prefix join the first column.
+    Each column: its circuit blocks on shelves, its inductors two by two above them."""
+    cols = [[] for _ in groups]
+    for d in devs:
+        for k, g in enumerate(groups):
+            if d[1].startswith(g):
+                cols[k].append(d)
+                break
+        else:
+            cols[0].append(d)
     cv = Canvas(name)
-    # inductors: two columns, drain tanks (L1) on the bottom row, gate tanks (L2) above
-    placed = []
-    iw = max(b.box.w for b in inds)
-    ih = max(b.box.h for b in inds)
-    circ, ytop = shelf(blocks, 2 * iw + 20000)
-    y = B.up(ytop + 30000)
-    for k, b in enumerate(inds):
-        c, r_ = k % 2, k // 2
-        dx = B.up(c * (iw + 20000) - b.box.x0)
-        dy = B.up(y + r_ * (ih + 20000) - b.box.y0)
-        placed.append((b, dx, dy))
-    placed = circ + placed
+    placed, x0 = [], 0
+    for k, cd in enumerate(cols):
+        pre = f"c{k + 1}" if len(cols) > 1 else "c"
+        blocks, inds = build_blocks(pre, cd)
+        iw = max(b.box.w for b in inds)
+        ih = max(b.box.h for b in inds)
+        width = 2 * iw + 20000
+        circ, ytop = shelf(blocks, width, x0=x0)
+        y = B.up(ytop + 30000)
+        for n, b in enumerate(inds):
+            c, r_ = n % 2, n // 2
+            dx = B.up(x0 + c * (iw + 20000) - b.box.x0)
+            dy = B.up(y + r_ * (ih + 20000) - b.box.y0)
+            placed.append((b, dx, dy))
+        placed += circ
+        x0 = B.up(x0 + width + 40000)
     for b, dx, dy in placed:
         cv.sub(b.cv, dx, dy)
     r, total = route_all(cv, placed, pins)
     cv.meta = dict(placed=placed, router=r, lengths=total,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
+
+
+def core(name="lo8_core"):
+    from . import cdl
+    pins, devs = cdl.flatten("lo8_core")
+    return top(name, devs, pins, [""]), pins, devs
+
+
+def ring(name="lo8_ring"):
+    from . import cdl
+    pins, devs = cdl.flatten("lo8_ring")
+    return top(name, devs, pins, [f"CORE{k}/" for k in range(1, 5)]), pins, devs

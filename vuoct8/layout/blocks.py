@@ -34,6 +34,7 @@ class Block:
     obst: list = field(default_factory=list)        # (layer, Box, net or None)
     dummies: list = field(default_factory=list)     # LVS dummy devices
     meta: dict = field(default_factory=dict)
+    novia: list = field(default_factory=list)       # (x, y) of vias a router via must not meet
 
 
 def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
@@ -48,10 +49,12 @@ def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
     blk.terms.append((net, x, y))
 
 
-def mos_block(name, units, kind="nmos", dummies=True, exits="right"):
+def mos_block(name, units, kind="nmos", dummies=True, fault=None):
     """A row of MOS units (list of (nets(d,g,s), w_um, l_um, ng)) with a dummy at each end, the
     channels above/below, a closed guard ring (p+ for nmos, n+ in NWell for pmos) and each bus
-    led out to a Metal4 terminal right of the ring; the ring's own terminal on the left."""
+    led out to a Metal4 terminal right of the ring; the ring's own terminal on the left.
+    fault (planted, for the pair rule's tests): 'dummy' leaves out the right dummy, 'ring'
+    leaves the ring open (the caller breaks the centroid by the unit order)."""
     cv = Canvas(name)
     tie = "VSS" if kind == "nmos" else "VDD"
     x, placed = 0, []
@@ -65,7 +68,7 @@ def mos_block(name, units, kind="nmos", dummies=True, exits="right"):
         u = T.mos_unit(cv, x, 0, kind, w, l, ng, nets)
         placed.append((nets, u))
         x = u.box.x1 + 1500
-    if dummies:
+    if dummies and fault != "dummy":
         du = T.mos_unit(cv, x, 0, kind, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="right")
         placed.append(("dummy", du))
     row = placed[0][1].box
@@ -78,15 +81,18 @@ def mos_block(name, units, kind="nmos", dummies=True, exits="right"):
     ups, ytop = T.channel(cv, [s for s in stubs if s.side == "up"], "up", row.y1, upn, widths=wide)
     dns, ybot = T.channel(cv, [s for s in stubs if s.side == "down"], "down", row.y0, dnn, widths=wide)
     inner = Box(row.x0 - 1000, ybot - 1000, row.x1 + 1000, ytop + 1000)
-    outer = T.ring(cv, inner, ntype=(kind == "pmos"))
+    outer = T.ring(cv, inner, ntype=(kind == "pmos"), gap=(fault == "ring"))
     blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer))
     blk.obst += [("Metal3", outer, None), ("Metal4", outer, None)]
     # bus exits: each bus (net) extended right to its own grid column, Metal4 strap to a grid y
     col = up(outer.x1 + 2000)
-    buses = list(ups.items()) + list(dns.items())
-    for net, b in buses:
+    buses = [(n, b, 1) for n, b in ups.items()] + [(n, b, -1) for n, b in dns.items()]
+    for net, b, side in buses:
         yc = b.cy
-        yg = round(yc / P) * P
+        # terminal two grid steps beyond the bus (away from the row), so a router via there
+        # keeps clear of the exit via; no router via near the exit via itself
+        yg = up(yc + 2 * P) if side > 0 else down(yc - 2 * P)
+        blk.novia.append((col, yc))
         cv.rect("Metal3", Box(b.x1 - 10, b.y0, col + W // 2, b.y1), net=net)
         cv.via("Metal3", "Metal4", Box(col - W // 2, b.y0, col + W // 2, b.y1), net=net)
         cv.rect("Metal4", Box(col - W // 2, min(yc, yg) - W // 2, col + W // 2, max(yc, yg) + W // 2), net=net)
@@ -113,16 +119,16 @@ def mos_block(name, units, kind="nmos", dummies=True, exits="right"):
     return blk
 
 
-def rppd_block(name, net_a, net_b, w, l):
-    """A kit rppd (vertical) with each end led by Metal2 to a grid terminal beyond it."""
+def rppd_block(name, net_a, net_b, w, l, model="rppd"):
+    """A kit rppd / rhigh / rsil (vertical) with each end led by Metal2 to a grid terminal beyond it."""
     cv = Canvas(name)
     ws, ls = um(w), um(l)
-    bb, sh = probe("rppd", w=ws, l=ls)
+    bb, sh = probe(model, w=ws, l=ls)
     pins = sorted(sh[("Metal1", "pin")], key=lambda b: b.y0)
     # place so that the resistor's centre x is at 0
     cx = (pins[0].x0 + pins[0].x1) // 2
     x0 = -cx
-    cv.pcell("rppd", x0, 0, w=ws, l=ls)
+    cv.pcell(model, x0, 0, w=ws, l=ls)
     blk = Block(cv=cv, box=Box(bb.x0 + x0, bb.y0, bb.x1 + x0, bb.y1))
     for pin, net, sgn in ((pins[0], net_a, -1), (pins[1], net_b, 1)):
         pb = pin.moved(x0, 0)

@@ -3,7 +3,7 @@
 Each kit-device call of our subcircuits becomes the device line the kit's LVS deck reads:
   XM.. d g s b sg13_lv_nmos w= l= ng=  ->  M.. d g s b sg13_lv_nmos W= L= ng= m=1
   XC.. t b cap_cmim w= l=              ->  C.. t b cap_cmim w= l= m=1
-  XR.. a b sub rppd w= l= b= m=        ->  R.. a b sub rppd w= l= b= m=
+  XR.. a b sub rppd|rhigh|rsil w= l= b= m= -> R.. a b sub <model> w= l= b= m=
   XL.. a b sub inductor2 w= s= d= nr_r= -> L.. a b sub inductor w= s= d= nr_r=
 The hierarchy below the requested top is flattened (net names joined with '/'), so the
 layout's own cell hierarchy is free. Parameter expressions are evaluated here with the
@@ -14,11 +14,17 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-NETLISTS = [ROOT / "blocks/lo8_core/netlist/lo8_core_params.spice",
-            ROOT / "blocks/lo8_core/netlist/lo8_core.spice",
-            ROOT / "blocks/lo8_bias/netlist/lo8_bias.spice",
-            ROOT / "blocks/lo8_ring/netlist/lo8_ring.spice"]
-KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "inductor2"}
+
+
+def netlists():
+    """Every block's netlist (parameter files first): a new block joins by existing."""
+    files = sorted((ROOT / "blocks").glob("*/netlist/*.spice"))
+    return [f for f in files if f.stem.endswith("_params")] + \
+           [f for f in files if not f.stem.endswith("_params")]
+
+
+RES = ("rppd", "rhigh", "rsil")
+KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "inductor2", *RES}
 _SUF = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
         "f": 1e-15}
 _NUM = re.compile(r"(?<![\w.])(\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?(?![\w(])",
@@ -68,7 +74,7 @@ def _split(tokens):
 def read(paths=None):
     """(global params, {subckt: (pins, defaults, [instance tokens])})."""
     g, subs, cur = {}, {}, None
-    for line in _lines(paths or NETLISTS):
+    for line in _lines(paths or netlists()):
         # join "a = b" into "a=b"
         line = re.sub(r"\s*=\s*", "=", line)
         tok = line.split()
@@ -144,8 +150,8 @@ def device_line(kind, name, nets, p):
                 f"ng={int(round(p.get('ng', 1)))} m=1")
     if kind == "cap_cmim":
         return f"C{name} {nets[0]} {nets[1]} cap_cmim w={_fmt(p['w'])} l={_fmt(p['l'])} m=1"
-    if kind == "rppd":
-        return (f"R{name} {nets[0]} {nets[1]} {nets[2]} rppd w={_fmt(p['w'])} l={_fmt(p['l'])} "
+    if kind in RES:
+        return (f"R{name} {nets[0]} {nets[1]} {nets[2]} {kind} w={_fmt(p['w'])} l={_fmt(p['l'])} "
                 f"b={int(p.get('b', 0))} m={int(p.get('m', 1))}")
     if kind == "inductor2":
         return (f"L{name} {nets[0]} {nets[1]} {nets[2]} inductor w={_fmt(p['w'])} s={_fmt(p['s'])} "

@@ -4,6 +4,7 @@ run_drc.py exits 1 on violations; we count the items per rule in the *_full.lyrd
 exits 0 even on a mismatch, so the verdict comes from walking the lvsdb cross-reference
 (every net, device, pin and circuit pair must be a match) and is cross-checked with the log.
 """
+import os
 import shutil
 import subprocess
 import sys
@@ -17,7 +18,7 @@ def _deck(kind):
     return kit_root() / "libs.tech" / "klayout" / "tech" / kind / f"run_{kind}.py"
 
 
-def drc(gds, run_dir, topcell=None):
+def drc(gds, run_dir, topcell=None, tables=None):
     """Returns {'errors': N, 'rules': {rule: count}, 'seconds': t}."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
@@ -25,23 +26,35 @@ def drc(gds, run_dir, topcell=None):
     cmd = [sys.executable, str(_deck("drc")), f"--path={gds}", f"--run_dir={run_dir}", "--no_density"]
     if topcell:
         cmd.append(f"--topcell={topcell}")
+    # split the deck over the cores this process may use (CI: 2)
+    cmd.append(f"--mp={max(1, min(4, len(os.sched_getaffinity(0))))}")
+    for tb in tables or ():
+        cmd.append(f"--table={tb}")
     t = time.time()
     p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
-    dbs = list(run_dir.glob("*_full.lyrdb"))
+    dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no result database (exit {p.returncode}); see {run_dir}/run_drc.out")
     import klayout.rdb as rdb
-    db = rdb.ReportDatabase("drc")
-    db.load(str(dbs[0]))
-    rules = {}
-    for item in db.each_item():
-        cat = db.category_by_id(item.category_id()).name()
-        rules[cat] = rules.get(cat, 0) + 1
+    rules, items = {}, []
+    for f in dbs:
+        db = rdb.ReportDatabase("drc")
+        db.load(str(f))
+        for item in db.each_item():
+            cat = db.category_by_id(item.category_id()).name()
+            rules[cat] = rules.get(cat, 0) + 1
+            for v in item.each_value():
+                b = v.box() if v.is_box() else v.polygon().bbox() if v.is_polygon() else \
+                    v.edge_pair().bbox() if v.is_edge_pair() else v.edge().bbox() if v.is_edge() else None
+                if b is not None:
+                    # result databases hold micrometres
+                    items.append((cat, [round(b.left * 1000), round(b.bottom * 1000),
+                                        round(b.right * 1000), round(b.top * 1000)]))
     n = sum(rules.values())
     if n == 0 and p.returncode != 0:
         raise RuntimeError(f"DRC failed without violations (exit {p.returncode}); see {run_dir}/run_drc.out")
-    return {"errors": n, "rules": rules, "seconds": round(time.time() - t, 1)}
+    return {"errors": n, "rules": rules, "seconds": round(time.time() - t, 1), "items": items}
 
 
 def lvs(gds, cdl, run_dir, topcell=None):

@@ -30,6 +30,9 @@ class Router:
         self.own = np.zeros((2, self.ni, self.nj), dtype=np.int32)
         self.nets = {}
         self.terms = {}
+        self.wires = {}          # net -> [(layer, Box)] drawn by the router
+        self.nodes = {}          # net -> set of grid nodes its wires use
+        self.novia = np.zeros((self.ni, self.nj), dtype=bool)
 
     def nid(self, net):
         if net not in self.nets:
@@ -59,6 +62,13 @@ class Router:
                 sub[(sub != 0) & (sub != k)] = -1
                 sub[sub == 0] = k
 
+    def forbid_via(self, x, y, r=P):
+        """No router via at grid points closer than r to (x, y) (an existing via array)."""
+        for i in range(max(0, (x - r) // P - self.i0), min(self.ni, (x + r) // P - self.i0 + 2)):
+            for j in range(max(0, (y - r) // P - self.j0), min(self.nj, (y + r) // P - self.j0 + 2)):
+                if abs((i + self.i0) * P - x) < r and abs((j + self.j0) * P - y) < r:
+                    self.novia[i, j] = True
+
     def terminal(self, net, x, y):
         if x % P or y % P:
             raise RouteError(f"terminal {net} at ({x},{y}) is off the routing grid")
@@ -86,6 +96,7 @@ class Router:
             if path is None:
                 raise RouteError(f"net {net}: no path to {len(todo)} terminal(s), e.g. "
                                  f"{[(LAYERS[l], (i + self.i0) * P / 1e3, (j + self.j0) * P / 1e3) for l, i, j in list(todo)[:2]]}")
+            self.nodes.setdefault(net, set()).update(path)
             for n in path:
                 tree.add(n)
                 todo.discard(n)
@@ -106,11 +117,20 @@ class Router:
         dist = {}
         prev = {}
         h = []
+        # A*: admissible estimate = grid distance to the bounding box of the open terminals
+        ti0 = min(p[1] for p in todo)
+        ti1 = max(p[1] for p in todo)
+        tj0 = min(p[2] for p in todo)
+        tj1 = max(p[2] for p in todo)
+
+        def est(i, j):
+            return max(ti0 - i, 0, i - ti1) + max(tj0 - j, 0, j - tj1)
+
         for n in tree:
             dist[n] = 0
-            heapq.heappush(h, (0, n))
+            heapq.heappush(h, (est(n[1], n[2]), 0, n))
         while h:
-            d, n = heapq.heappop(h)
+            _, d, n = heapq.heappop(h)
             if d > dist.get(n, 1e18):
                 continue
             if n in todo:
@@ -129,14 +149,14 @@ class Router:
                 o = own[nl, ni, nj]
                 if o != 0 and o != k:
                     continue
-                if nl != l and own[l, i, j] not in (0, k):
+                if nl != l and (own[l, i, j] not in (0, k) or self.novia[i, j]):
                     continue
                 m = (nl, ni, nj)
                 nd = d + c
                 if nd < dist.get(m, 1e18):
                     dist[m] = nd
                     prev[m] = n
-                    heapq.heappush(h, (nd, m))
+                    heapq.heappush(h, (nd + est(ni, nj), nd, m))
         return None
 
     def _xy(self, n):
@@ -151,8 +171,10 @@ class Router:
                 run.append(n)
                 continue
             a, b = self._xy(run[0]), self._xy(run[-1])
-            cv.rect(LAYERS[run[0][0]], Box(min(a[0], b[0]) - W // 2, min(a[1], b[1]) - W // 2,
-                                           max(a[0], b[0]) + W // 2, max(a[1], b[1]) + W // 2), net=net)
+            box = Box(min(a[0], b[0]) - W // 2, min(a[1], b[1]) - W // 2,
+                      max(a[0], b[0]) + W // 2, max(a[1], b[1]) + W // 2)
+            cv.rect(LAYERS[run[0][0]], box, net=net)
+            self.wires.setdefault(net, []).append((LAYERS[run[0][0]], box))
             length += abs(a[0] - b[0]) + abs(a[1] - b[1])
             if n is not None and n[0] != run[-1][0]:
                 x, y = self._xy(n)

@@ -45,11 +45,21 @@ def check_cell(ly, cell):
         l2n.connect(L[m], labels[m])
     l2n.extract_netlist()
     gates = (poly & (act - psd)).merged()
+    tap = (act & psd).merged()
+    tie_ids = set()
+    for tp in tap.each():          # the nets on the substrate taps (the ring, VSS)
+        e = next(iter(tp.each_edge()))
+        pt = kdb.DPoint((e.p1.x + e.p2.x) / 2 * ly.dbu, (e.p1.y + e.p2.y) / 2 * ly.dbu)
+        n = l2n.probe_net(L["Metal1"], pt)
+        if n:
+            tie_ids.add(n.cluster_id)
     info = []
     for g in gates.each():
         c = g.bbox().center()
         net = l2n.probe_net(L["GatPoly"], kdb.DPoint(c.x * ly.dbu, c.y * ly.dbu))
         name = net.expanded_name() if net else "?"
+        if net and net.cluster_id in tie_ids:
+            name = "VSS"
         info.append((name, g.area(), g.bbox()))
     area = {}
     for n, a, _ in info:
@@ -89,7 +99,6 @@ def check_cell(ly, cell):
     for n, a, b in info:
         if n in cand:
             pair_box += b
-    tap = (act & psd).merged()
     ok = False
     for p in tap.each():
         for h in range(p.holes()):

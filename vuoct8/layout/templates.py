@@ -87,7 +87,7 @@ def mos_unit(cv, x, y, kind, w_um, l_um, ng, nets, n_gate=None, dummy=False, str
         c = X((a + b) // 2)
         cv.rect("Metal1", Box(c - vpad // 2, Y(100), c + vpad // 2, Y(wf - 100)))
         span = nv * 190 + (nv - 1) * 220
-        y0 = Y(wf // 2 - span // 2)
+        y0 = Y((wf // 2 - span // 2) // 10 * 10)
         for i in range(nv):
             cv.rect("Via1", Box(c - 95, y0 + i * 410, c + 95, y0 + i * 410 + 190))
     # tracks over the unit: centres on the TRACK grid (absolute), inside the unit's extent

@@ -13,6 +13,8 @@ XMP0 NP NP VDD VDD sg13_lv_pmos w={bias_mp_w} l=0.5u ng=1
 XMP1 VBG NP VDD VDD sg13_lv_pmos w={bias_mp_w*bias_vbg_ratio} l=0.5u ng={bias_vbg_ratio}
 XMBG VBG VBG VSS VSS sg13_lv_nmos w={bias_mbg_w} l={m1_l} ng=1
 * decoupling: R_S and R_b return the cores' AC gate currents here
-XCDT VBT VSS cap_cmim w=30u l=30u
+* (VBT kept small, 0.2 pF: with R_T it is the amplitude loop's pole, fast enough to catch the
+* start-up overshoot at the fast corner; the tails' gate currents are differential)
+XCDT VBT VSS cap_cmim w=12u l=12u
 XCDG VBG VSS cap_cmim w=30u l=30u
 .ends lo8_bias

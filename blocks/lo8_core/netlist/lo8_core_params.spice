@@ -8,8 +8,8 @@
 .param tank_l2_s=2.100u
 .param tank_l2_d=233.100u
 .param tank_l2_nr=2
-.param c2_w=74.130u
-.param c1_w=20.686u
+.param c2_w=74.131u
+.param c1_w=20.688u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48
@@ -35,10 +35,10 @@
 .param bank_r_l=38.651u
 .param bias_mb0_w=2.000u
 .param bias_mp_w=24.000u
-.param bias_mbg_w=4.547u
+.param bias_mbg_w=4.898u
 .param bias_vbg_ratio=4
-.param aac_rs1_l=17.243u
-.param aac_rs2_l=11.404u
+.param aac_rs1_l=1.722u
+.param aac_rs2_l=217.260u
 .param aac_md_w=2.000u
 .param aac_rpk_l=38.651u
 .param aac_cpk_w=15.002u

@@ -33,7 +33,7 @@ devices:
   bank_sw_w_per_pf: 200.0e-6   # R_on small against 1/(w C): bank Q ~50
   bank_r: 20.0e3       # pull to the inverted bit: RC >> 1/f0, << bank settling (ns)
 bias:
-  iref: 200.0e-6       # reference current into the IREF pin: the full (loop-off) bias starts
+  iref: 230.0e-6       # reference current into the IREF pin: the full (loop-off) bias starts
                        # the ring at ss/125 C/0.9 V; lo8_aac trims it down where the swing is larger
   mb0_w: 2.0e-6        # tail replica: tails run at ~tail_w/mb0_w times iref (before feedback)
   mp_w: 24.0e-6        # PMOS mirror: wide enough that MB1 stays saturated at iref
@@ -42,8 +42,8 @@ bias:
   vbg_target: 0.80     # cross-pair gate DC: more start-up gm; gate peak DC + G*amp stays below the
                        # rating, and a higher DC lowers |Vgd| (drain high, gate low) at the fast corner
 aac:                   # amplitude loop lo8_aac (blocks/lo8_aac): regulated drain peak ~ V_S + Vgs(MD) + Vth(MS)
-  r_s_top: 9.0e3       # V_S = VBG r_s_bot / (r_s_top + r_s_bot): sets the regulated drain peak
-  r_s_bot: 6.0e3
+  r_s_top: 2.6e3       # rhigh; V_S = VBG r_s_bot / (r_s_top + r_s_bot) sets the regulated drain peak
+  r_s_bot: 3.0e3       # rsil (opposite temperature coefficient: V_S rises with T)
   md_w: 2.0e-6         # detector followers (load the drains lightly)
   r_pk: 20.0e3         # detector discharge: R_PK C_PK ~ 7 ns follows the envelope (no squegging)
   c_pk: 0.34e-12

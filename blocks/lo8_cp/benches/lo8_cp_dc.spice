@@ -6,9 +6,11 @@
 VDD VDD 0 {vdd}
 IB VDD IBN {ibias}
 VUPB UPB 0 0
+EUP UP 0 VDD UPB 1
 VDN DN 0 0
+EDNB DNB 0 VDD DN 1
 VO OUT 0 0.5
-XCP VDD 0 IBN UPB DN OUT lo8_cp
+XCP VDD 0 IBN UPB UP DN DNB OUT lo8_cp
 .options klu gmin=1e-15
 .control
 * up only: UPB low, DN low; current out of OUT into VO is i(vo)

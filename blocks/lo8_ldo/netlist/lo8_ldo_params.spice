@@ -1,16 +1,15 @@
 * lo8_ldo_params -- sizes of the 1.0 V regulator, written by vuoct8/ldo.py (python -m vuoct8.ldo params). Do not edit.
-.param bg_mp_w=32u
-.param bg_mp_l=2u
-.param bg_mp_ng=4
+.param bg_mp_w=64u
+.param bg_mp_l=4u
+.param bg_mp_ng=8
 .param bg_r_w=0.5u
 .param bg_r1_l=180u
-.param bg_r2_l=29u
-.param bg_r3_l=101u
-.param bg_n=8
-.param bo_in_w=8u
-.param bo_in_l=2u
-.param bo_ld_w=6u
-.param bo_ld_l=1u
+.param bg_r2_l=25u
+.param bg_r3_l=101.7u
+.param bo_in_w=16u
+.param bo_in_l=4u
+.param bo_ld_w=12u
+.param bo_ld_l=2u
 .param nb_w=2u
 .param nb_l=2u
 .param bg_cc_w=25u
@@ -33,8 +32,8 @@
 .param pass_l=0.2u
 .param pass_ng=20
 .param pass_m=80
-.param div_w=2u
-.param div_l=3.4u
+.param div_w=4u
+.param div_l=6.8u
 .param rz_w=1u
 .param rz_l=4u
 .param cc_w=130u

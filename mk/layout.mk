@@ -1,0 +1,26 @@
+# The layout (issue 6): vuoct8/layout (our laygo2 technology, templates, router, rule, flow)
+.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core
+
+layout: setup ## build lo8_ring's GDS + LVS netlist (build/layout/), pair rule, reports/layout.{json,png}
+	@$(PY) -m vuoct8.layout.flow layout
+
+drc: setup ## the kit's full DRC deck (no density) on the layout (built if stale); exit 1 on errors
+	@$(PY) -m vuoct8.layout.flow drc
+
+lvs: setup ## the kit's LVS of the layout against the CDL generated from the netlists; exit 1 unless match
+	@$(PY) -m vuoct8.layout.flow lvs
+
+layout-rule: setup ## our pair rule: common centroid, dummies, closed guard ring of each core's pair
+	@$(PY) -m vuoct8.layout.flow rule
+
+layout-core: setup ## one unit core alone: build, LVS, DRC -> reports/layout_lo8_core.json
+	@$(PY) -m vuoct8.layout.flow ci --top lo8_core
+
+layout-ci: setup ## CI: build the layout, pair rule, LVS and DRC
+	@$(PY) -m vuoct8.layout.flow ci
+
+faults-layout: setup ## planted layout faults: crossover opened, a short (LVS), a space cut (DRC)
+	@$(PY) -m vuoct8.layout.flow faults
+
+CI_MEASURE += layout-ci
+FAULTS_EXTRA += faults-layout

@@ -1,0 +1,30 @@
+"""The layout run of `make test` (layout-ci, faults-layout) as written to reports/layout.json."""
+
+
+def test_lvs_match(report):
+    d = report("layout")
+    assert d["lvs"]["match"] and d["lvs"]["n_mismatches"] == 0
+
+
+def test_drc_nothing_unwaived(report):
+    d = report("layout")["drc"]
+    assert d["unwaived"] == 0, d["rules"]
+    assert d["errors"] == d["waived"] + d["unwaived"]
+
+
+def test_pair_rule_on_every_core(report):
+    d = report("layout")
+    assert d["pair_rule_ok"] and len(d["pair_rule"]) == 4
+
+
+def test_area_from_bbox(report):
+    d = report("layout")
+    w, h = d["width_um"], d["height_um"]
+    assert abs(w * h / 1e6 - d["area_mm2"]) < 1e-3
+
+
+def test_planted_faults_caught(report):
+    f = report("layout")["faults"]
+    assert set(f) == {"open", "short", "space"}
+    assert all(v["caught"] for v in f.values()), f
+    assert f["open"]["check"] == "lvs" and f["short"]["check"] == "lvs" and f["space"]["check"] == "drc"

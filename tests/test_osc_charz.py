@@ -1,0 +1,67 @@
+"""Oscillator characterisation (issue 3): the CI short form wrote every report the spec rows
+read, with the figures the issue asks for. Reads reports/ written by `make ci-osc`."""
+import math
+
+import pytest
+
+from vuoct8 import charz, faults
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_corner_has_every_figure(report, corner):
+    c = report(f"corner_{corner}")
+    want = charz.CI_CORNERS[corner]
+    assert c["conditions"]["mos"] == want["mos"] and c["conditions"]["vdd"] == want["vdd"]
+    for code in map(str, charz.CODES):
+        assert code in c["curves"] and len(c["curves"][code]) >= 2      # tuning curve per code
+        assert code in c["kvco"]
+    # stress covers every MOS device of the ring (cores, bias, amplitude loop)
+    names = {s["device"] for s in c.get("stress", [])}
+    assert any(".xaac." in n for n in names) and any(".xcore4.xm1" in n for n in names)
+
+
+def test_tuning_overlap_logic():
+    per = {k: dict(windows=[dict(vtune=0.3, f=lo), dict(vtune=0.7, f=hi)])
+           for k, (lo, hi) in enumerate([(2.30e9, 2.40e9), (2.25e9, 2.31e9), (2.20e9, 2.26e9), (2.15e9, 2.21e9)])}
+    assert charz.coverage(per)[0]
+    per[1]["windows"][1]["f"] = 2.28e9          # gap between code 1 and code 0
+    assert not charz.coverage(per)[0]
+    per[1]["windows"][1]["f"] = None             # a window without oscillation is no coverage
+    assert not charz.coverage(per)[0]
+
+
+def test_mc_sets(report):
+    ph, su = report("mc_phase_short"), report("mc_startup_short")
+    assert ph["samples"] >= 8 and su["samples"] >= 8 and ph["seeds"] == su["seeds"]
+    assert su["conditions"]["vdd"] == 0.9 and su["conditions"]["temp"] == 125.0
+    assert len(ph["worst_adj_err"]) == ph["samples"]
+
+
+def test_missing_sample_is_a_fail_not_a_gap():
+    ph = {1: dict(oscillating=True, right_mode=True, worst_adj_err_deg=1.0, seconds=1.0),
+          2: dict(oscillating=False, seconds=1.0)}
+    assert math.isinf(charz.mc_phase_summary(ph, [1, 2], 1.0, 1)["worst_adj_err_deg"])
+    su = {1: dict(t_startup=100e-9, seconds=1.0), 2: dict(t_startup=None, seconds=1.0)}
+    assert math.isinf(charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])["t_startup_max_ns"])
+
+
+def test_pn_inputs_measured(report):
+    p, t = report("pn"), report("tt")
+    i = p["inputs"]
+    assert i["V"] == pytest.approx(t["drain_amp"]) and i["Q"] > 5 and i["gm_m1"] > 0
+    assert p["pn_1mhz_eq26"] < -100
+
+
+def test_speed_reported(report):
+    s = report("speed")
+    assert s["corners_short"]["s_per_run"] > 0 and s["mc_phase_short"]["s_per_sample"] > 0
+    assert s["mc_startup_short"]["s_per_sample"] > 0
+
+
+def test_fault_edits_apply(tmp_path):
+    import json
+    from vuoct8 import design
+    sizing = json.loads(design.REPORT.read_text())
+    for f in faults.FAULTS:
+        nets = faults.apply(f, tmp_path / f["name"], sizing)
+        assert any(str(tmp_path) in str(n) for n in nets)

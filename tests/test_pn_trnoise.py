@@ -1,0 +1,86 @@
+"""The transient phase-noise extraction (vuoct8/pn_trnoise.py) on synthetic signals with a known
+phase noise, the raw reader, and the sanity of the CI report beside eq. (26)."""
+import math
+
+import numpy as np
+import pytest
+
+from vuoct8 import pn_trnoise as P
+
+F0 = 2.26e9
+
+
+def synth(l_1mhz_dbc, record=3e-6, pts=16, amp=0.9, vnoise=0.0, seed=0, f0=F0):
+    """sin(2 pi f0 t + phi) with phi a random walk (white FM): L(f) = h/f^2, one-sided
+    S_phi = 2h/f^2; a random walk of step variance s2 per dt has S_phi = s2/(2 pi^2 dt f^2),
+    so s2 = 4 pi^2 dt h."""
+    rng = np.random.default_rng(seed)
+    dt = 1 / f0 / pts
+    n = int(record / dt)
+    h = 10 ** (l_1mhz_dbc / 10) * 1e12
+    phi = np.cumsum(rng.normal(0, math.sqrt(4 * math.pi ** 2 * dt * h), n))
+    t = np.arange(n) * dt
+    return t, amp * np.sin(2 * np.pi * f0 * t + phi) + rng.normal(0, vnoise, n) if vnoise else \
+        amp * np.sin(2 * np.pi * f0 * t + phi)
+
+
+def extract(t, v, band=P.LONG["band"], nseg=P.LONG["nseg"]):
+    per, f, s = P.analyse(t, {"v": v}, band, nseg)
+    return per["v"]
+
+
+@pytest.mark.parametrize("l_true", [-110.0, -125.0, -135.0])
+def test_known_phase_noise_long_form(l_true):
+    # average seeds: one 3 us record has a spread of 1.2 dB rms; the estimator reads
+    # 0.5 dB low on average (linear detrend and Hann window of each segment)
+    got = [extract(*synth(l_true, seed=s))["L_dbc"] for s in range(8)]
+    assert abs(np.mean(got) - l_true) < 1.0, (got, l_true)
+
+
+def test_known_phase_noise_ci_form():
+    got = [extract(*synth(-125.0, record=0.25e-6, seed=s), band=P.SHORT["band"],
+                   nseg=P.SHORT["nseg"])["L_dbc"] for s in range(8)]
+    assert abs(np.mean(got) - (-125.0)) < 1.5, got
+
+
+def test_slope_and_scaling():
+    # white FM shows -20 dB/dec, and 10 dB more noise shows as 10 dB more L
+    a = extract(*synth(-130.0, seed=7))
+    b = extract(*synth(-120.0, seed=7))
+    assert -26 < a["slope_db_per_dec"] < -14
+    assert abs((b["L_dbc"] - a["L_dbc"]) - 10.0) < 0.3
+
+
+def test_no_phase_noise_reads_low():
+    # a clean tone (only a small additive noise on the samples) must read far below the others
+    t, v = synth(-200.0, vnoise=1e-4)
+    assert extract(t, v)["L_dbc"] < -150
+
+
+def test_crossings_exact():
+    t = np.arange(2000) / 200 / F0          # exactly 10 cycles, 200 points each
+    tc = P.crossings(t, 0.2 + np.sin(2 * np.pi * F0 * t - 0.3))
+    expected = (np.arange(10) + 0.3 / (2 * np.pi)) / F0
+    assert len(tc) == 10
+    assert np.allclose(tc, expected, rtol=0, atol=1e-14)   # 1e-14 s = 8 millidegrees
+
+
+def test_read_raw(tmp_path):
+    # a hand-made ngspice-style binary raw file
+    n = 5
+    data = np.column_stack([np.arange(n) * 1e-12, np.arange(n) * 2.0]).astype("<f8")
+    head = ("Title: x\nDate: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+            f"No. Points: {n}\nVariables:\n\t0\ttime\ttime\n\t1\tvd1\tvoltage\nBinary:\n")
+    (tmp_path / "a.raw").write_bytes(head.encode() + data.tobytes())
+    r = P.read_raw(tmp_path / "a.raw")
+    assert np.allclose(r["vd1"], np.arange(n) * 2.0) and np.allclose(r["time"], np.arange(n) * 1e-12)
+
+
+def test_ci_report_beside_eq26(report):
+    r = report("pn_trnoise_ci")
+    assert r["pn_1mhz_eq26"] is not None
+    # compared beside eq. (26), not held to the limit: only a sanity window (same physics,
+    # different noise model) and a 1/f^2 slope
+    assert abs(r["pn_1mhz_trnoise"] - r["pn_1mhz_eq26"]) < 12.0
+    assert -30 < r["fit"]["slope_db_per_dec"] < -10
+    assert r["tran"]["f"] == pytest.approx(r["eq26_inputs"]["f"], rel=0.02)

@@ -1,0 +1,271 @@
+"""`python -m vuoct8.layout.flow <command>`: the layout flow behind `make layout/drc/lvs`.
+
+  layout   build the GDS and the LVS netlist of lo8_ring (build/layout/), the pair rule,
+           reports/layout.json (bounding box, area, devices) and reports/layout.png
+  drc      the kit's full DRC deck (no density) on build/layout/lo8_ring.gds -> exit 1 on errors
+  lvs      the kit's LVS against the generated CDL -> exit 1 unless the netlists match
+  ci       layout + drc + lvs (the CI form; the same run: the design is one block)
+  faults   the planted layout faults, each on a copy of the built GDS: crossover 4->1 opened
+           (LVS must fail), two nets shorted (LVS must fail), a Metal3 space cut to 0.1 um
+           (DRC must fail); exit 1 if any is NOT caught
+  rule     our pair rule (common centroid, dummies, guard ring) on the built GDS
+`--top lo8_core` works on one unit core instead.
+"""
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from . import assemble, canvas, cdl, check, rules, tech
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "layout"
+REPORTS = ROOT / "reports"
+
+
+def _paths(top):
+    return BUILD / f"{top}.gds", BUILD / f"{top}.cdl", BUILD / f"{top}_faults.json"
+
+
+def _report(top):
+    return REPORTS / ("layout.json" if top == "lo8_ring" else f"layout_{top}.json")
+
+
+def _update(top, **kw):
+    p = _report(top)
+    d = json.loads(p.read_text()) if p.is_file() else {}
+    d.update(kw)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
+    return d
+
+
+def _fault_geometry(r):
+    """Where the planted faults go, from the router's own record (written beside the GDS)."""
+    out = {}
+    # crossover 4->1: the longest wire of the ring net C4P (core 4's CP to core 1's IP)
+    net = "C4P" if "C4P" in r.wires else None
+    if net:
+        layer, b = max(r.wires[net], key=lambda lb: max(lb[1].w, lb[1].h))
+        out["open"] = dict(net=net, layer=layer, box=[b.x0, b.y0, b.x1, b.y1])
+    # a short: two adjacent grid nodes of different nets on one layer, bridged
+    owner = {}
+    for n, nodes in r.nodes.items():
+        for node in nodes:
+            owner[node] = n
+    for (l, i, j), n in sorted(owner.items(), key=lambda kv: kv[0]):
+        m = owner.get((l, i + 1, j))
+        if m and m != n and "VSS" not in (n, m):
+            x, y = (i + r.i0) * 2000, (j + r.j0) * 2000
+            out["short"] = dict(nets=[n, m], layer=("Metal3", "Metal4")[l],
+                                box=[x, y - 700, x + 2000, y + 700])
+            break
+    # a space cut: beside a long free Metal3 run, a floating piece 0.1 um away
+    for n, ws in r.wires.items():
+        for layer, b in ws:
+            if layer != "Metal3" or b.w < 20000:
+                continue
+            j = (b.cy // 2000) - r.j0
+            i0, i1 = b.x0 // 2000 - r.i0, b.x1 // 2000 - r.i0
+            if j + 2 < r.nj and (r.own[0, i0:i1 + 1, j + 1:j + 3] == 0).all():
+                out["space"] = dict(net=n, layer=layer, box=[b.cx - 2000, b.y1 + 100, b.cx + 2000, b.y1 + 400])
+                break
+        if "space" in out:
+            break
+    return out
+
+
+def build(top):
+    t = time.time()
+    gds, cdlp, fj = _paths(top)
+    if top == "lo8_ring":
+        cv, pins, devs = assemble.ring()
+    else:
+        cv, pins, devs = assemble.core()
+    canvas.write_gds(cv, gds)
+    cdlp.write_text(cdl.cdl(None, top, devices=devs + cv.meta["dummies"], pins=pins))
+    fj.write_text(json.dumps(_fault_geometry(cv.meta["router"]), indent=1))
+    bb = cv.bbox()
+    rule = rules.check(gds)
+    png(gds, REPORTS / ("layout.png" if top == "lo8_ring" else f"layout_{top}.png"))
+    d = _update(top, cell=top, bbox_um=[bb.x0 / 1e3, bb.y0 / 1e3, bb.x1 / 1e3, bb.y1 / 1e3],
+                width_um=bb.w / 1e3, height_um=bb.h / 1e3, area_mm2=round(bb.w * bb.h / 1e12, 4),
+                devices=len(devs), dummies=len(cv.meta["dummies"]),
+                route_m34_um=round(sum(cv.meta["lengths"].values()) / 1e3),
+                pair_rule={c: {k: dict(ok=v[0], detail=v[1]) for k, v in r.items()} for c, r in rule.items()},
+                pair_rule_ok=bool(rule) and all(v[0] for r in rule.values() for v in r.values()),
+                build_s=round(time.time() - t, 1),
+                conditions={"corner": "layout", "what": "bounding box of the GDS (generated from the netlists)"})
+    print(f"layout: {top} {d['width_um']:.1f} x {d['height_um']:.1f} um = {d['area_mm2']} mm2, "
+          f"{len(devs)} devices + {d['dummies']} dummies, built in {d['build_s']} s -> {gds.relative_to(ROOT)}")
+    for c, r in rule.items():
+        for k, (ok, det) in r.items():
+            print(f"  pair rule {c} {k}: {'ok' if ok else 'FAIL'} ({det})")
+    return d
+
+
+def png(gds, out, width=900):
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        return
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    lyp = tech.kit_root() / "libs.tech/klayout/tech/sg13g2.lyp"
+    if lyp.is_file():
+        v.load_layer_props(str(lyp))
+    v.max_hier()
+    v.zoom_fit()
+    bb = v.active_cellview().cell.dbbox()
+    h = max(100, int(width * bb.height() / max(bb.width(), 1)))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    v.save_image(str(out), width, h)
+
+
+def _stale(gds):
+    """The GDS is older than a netlist or than our layout code."""
+    if not gds.is_file():
+        return True
+    src = list(cdl.netlists()) + list(Path(__file__).parent.glob("*.py"))
+    return max(p.stat().st_mtime for p in src) > gds.stat().st_mtime
+
+
+def _need(top):
+    gds, cdlp, _ = _paths(top)
+    if _stale(gds) or not cdlp.is_file():
+        print(f"layout: {gds.relative_to(ROOT)} missing or stale: building it")
+        build(top)
+    return gds, cdlp
+
+
+def waivers(top):
+    """Our DRC waivers (blocks/<top>/layout/<top>_drc_waivers.yaml): rule, the kit cell whose
+    area must hold each waived marker, and the reason. Only layout-ci applies them."""
+    import yaml
+    f = ROOT / "blocks" / top / "layout" / f"{top}_drc_waivers.yaml"
+    return yaml.safe_load(f.read_text()) or [] if f.is_file() else []
+
+
+def _waive(top, gds, r):
+    """Split the DRC items into waived / not waived: a marker is waived only if its rule is
+    listed and it lies inside an instance of the listed cell."""
+    import klayout.db as kdb
+    ws = waivers(top)
+    if not ws:
+        return 0, r["errors"]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    boxes = {}
+    for w in ws:
+        bx = []
+        for inst in ly.top_cell().each_inst():
+            if inst.cell.name.split("$")[0] == w["cell"] or any(
+                    c.name.split("$")[0] == w["cell"] for c in [inst.cell] + [ly.cell(i) for i in inst.cell.each_child_cell()]):
+                bx.append(inst.bbox().enlarged(10, 10))
+        boxes[w["rule"]] = bx
+    waived = 0
+    for rule, b in r["items"]:
+        kb = kdb.Box(*b)
+        if rule in boxes and any(x.contains(kb.p1) and x.contains(kb.p2) for x in boxes[rule]):
+            waived += 1
+    return waived, r["errors"] - waived
+
+
+def run_drc(top, apply_waivers=False):
+    gds, _ = _need(top)
+    r = check.drc(gds, BUILD / f"drc_{top}")
+    waived, left = _waive(top, gds, r)
+    items = r.pop("items")
+    r.update(waived=waived, unwaived=left, waivers=waivers(top), n_items=len(items))
+    _update(top, drc=r)
+    print(f"drc: {top}: {r['errors']} error(s) {r['rules'] or ''} ({r['seconds']} s, kit deck, no density)")
+    if waived:
+        for w in waivers(top):
+            print(f"drc: {top}: {waived} marker(s) of {w['rule']} inside {w['cell']} instances -- "
+                  f"WAIVED in CI only: {w['reason']}")
+    return (left if apply_waivers else r["errors"]) == 0
+
+
+def run_lvs(top):
+    gds, cdlp = _need(top)
+    r = check.lvs(gds, cdlp, BUILD / f"lvs_{top}")
+    _update(top, lvs=r)
+    print(f"lvs: {top}: {'MATCH' if r['match'] else 'MISMATCH'} ({r['devices']} device pairs, "
+          f"{r['nets']} nets, {r['seconds']} s)" + ("" if r["match"] else f" {r['mismatches'][:5]}"))
+    return r["match"]
+
+
+def faults(top):
+    import klayout.db as kdb
+    gds, cdlp = _need(top)
+    geo = json.loads(_paths(top)[2].read_text())
+    results, ok = {}, True
+    for name, want in (("open", "lvs"), ("short", "lvs"), ("space", "drc")):
+        if name not in geo:
+            print(f"fault {name}: no place found for it -- NOT PLANTED")
+            ok = False
+            continue
+        g = geo[name]
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        topc = ly.top_cell()
+        li = ly.layer(*tech.gds_layer(g["layer"]))
+        box = kdb.Box(*g["box"])
+        if name == "open":
+            # cut a 4 um gap across the crossover wire (all shapes of the layer, the top cell)
+            cut = kdb.Box(box.center().x - 2000, box.bottom - 10, box.center().x + 2000, box.top + 10) \
+                if box.width() >= box.height() else \
+                kdb.Box(box.left - 10, box.center().y - 2000, box.right + 10, box.center().y + 2000)
+            reg = kdb.Region(topc.shapes(li)) - kdb.Region(cut)
+            topc.shapes(li).clear()
+            topc.shapes(li).insert(reg)
+        else:
+            topc.shapes(li).insert(box)
+        fg = BUILD / f"{top}_fault_{name}.gds"
+        ly.write(str(fg))
+        if want == "lvs":
+            r = check.lvs(fg, cdlp, BUILD / f"lvs_{top}_fault_{name}")
+            caught = not r["match"]
+            det = f"LVS {'mismatch' if caught else 'MATCH'} ({r['n_mismatches']} mismatching items)"
+        else:
+            table = "metaln" if g["layer"] in ("Metal2", "Metal3", "Metal4", "Metal5") else None
+            r = check.drc(fg, BUILD / f"drc_{top}_fault_{name}", tables=[table] if table else None)
+            caught = r["errors"] > 0
+            det = f"DRC {r['errors']} error(s) {r['rules']}"
+        what = {"open": f"crossover 4->1 ({g.get('net')}) opened", "short": f"nets {g.get('nets')} shorted",
+                "space": f"{g['layer']} space cut to 0.1 um"}[name]
+        print(f"fault {name}: {what}: {det} -> {'CAUGHT' if caught else 'NOT CAUGHT'} by {want.upper()}")
+        results[name] = dict(what=what, check=want, caught=caught, detail=det)
+        ok &= caught
+    _update(top, faults=results)
+    return ok
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m vuoct8.layout.flow")
+    ap.add_argument("cmd", choices=["layout", "drc", "lvs", "ci", "faults", "rule"])
+    ap.add_argument("--top", default="lo8_ring", choices=["lo8_ring", "lo8_core"])
+    a = ap.parse_args(argv)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    if a.cmd == "layout":
+        d = build(a.top)
+        return 0 if d["pair_rule_ok"] else 1
+    if a.cmd == "rule":
+        return rules.main([str(_need(a.top)[0])])
+    if a.cmd == "drc":
+        return 0 if run_drc(a.top) else 1
+    if a.cmd == "lvs":
+        return 0 if run_lvs(a.top) else 1
+    if a.cmd == "ci":
+        d = build(a.top)
+        ok = d["pair_rule_ok"]
+        ok &= run_lvs(a.top)
+        ok &= run_drc(a.top, apply_waivers=True)
+        return 0 if ok else 1
+    if a.cmd == "faults":
+        return 0 if faults(a.top) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

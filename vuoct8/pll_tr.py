@@ -1,0 +1,102 @@
+"""Transistor-level parts of the PLL (issue 5): the buffer + stdcell divider bench, and the
+transistor-level lock (four-core ring, buffer, divider, PFD, charge pump, filter).
+
+    python -m vuoct8.pll_tr div [--corner tt] [--n 56 57 58]  -> reports/pll_div[_<corner>].json
+    python -m vuoct8.pll_lock tr [--short]                     (entry point for the lock runs)
+"""
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from . import REPO, spice
+from . import pll_design
+from .pll_lock import stdcells_include
+
+DIV_BENCH = REPO / "blocks/lo8_div/benches/lo8_div_tran.spice"
+NL = {k: REPO / f"blocks/{k}/netlist/{k}.spice" for k in ("lo8_pfd", "lo8_cp", "lo8_lf", "lo8_div", "lo8_buf")}
+REPORTS = REPO / "reports"
+BUILD = REPO / "build/pll/div"
+FREF = pll_design.FREF
+SEL = {56: (0.0, 1.0), 57: (1.0, 1.0), 58: (1.0, 0.0)}     # (SA, SB) in units of VDD
+CORNERS = {"tt": dict(mos="tt", pas="typ", temp=27.0, vdd=1.2),
+           "slow": dict(mos="ss", pas="wcs", temp=125.0, vdd=1.08)}
+MAX_JOBS = 3
+
+
+def libs(mos, pas):
+    return (f".lib cornerMOSlv.lib mos_{mos}\n.lib cornerCAP.lib cap_{pas}\n"
+            f".lib cornerRES.lib res_{pas}")
+
+
+def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
+    c = CORNERS[corner]
+    fin = fin or n * FREF
+    tm, tstop = 30e-9, 30e-9 + 2.3 * n / fin
+    nls = "\n".join([stdcells_include(), f".include {NL['lo8_buf']}", f".include {NL['lo8_div']}"])
+    sa, sb = SEL[n]
+    d = spice.fill(DIV_BENCH.read_text(), corner_libs=libs(c["mos"], c["pas"]), netlists=nls,
+                   temp=c["temp"], vdd=c["vdd"], vosc=vosc, amp=amp, fin=fin, sa=sa * c["vdd"],
+                   sb=sb * c["vdd"], tstop=tstop, tm=tm, tmax=min(20e-12, 0.05 / fin))
+    t0 = time.time()
+    m = spice.run(d, Path(root) / f"{corner}_n{n}", "div", timeout=3600)
+    out = dict(n=n, corner=corner, fin_hz=fin, seconds=time.time() - t0)
+    if "td1" in m and "td2" in m and "ck1" in m and "ck11" in m:
+        tck = (m["ck11"] - m["ck1"]) / 10
+        ratio = (m["td2"] - m["td1"]) / tck
+        out.update(ratio=ratio, ratio_ok=abs(ratio - n) < 0.05,
+                   duty=(m["tf1"] - m["td1"]) / (m["td2"] - m["td1"]) if "tf1" in m else None,
+                   i_div_ma=-m["idiv"] * 1e3, i_buf_ma=-m["ibuf"] * 1e3)
+    else:
+        out.update(ratio=None, ratio_ok=False, raw={k: v for k, v in m.items() if not k.startswith("_")})
+    return out
+
+
+def _job(args):
+    n, corner = args
+    try:
+        return (n, corner), run_div(n, corner)
+    except spice.SimError as e:
+        return (n, corner), dict(n=n, corner=corner, error=str(e).splitlines()[0][:300], ratio_ok=False)
+
+
+def div_main(ns, corners, jobs):
+    t0 = time.time()
+    res = {}
+    items = [(n, c) for c in corners for n in ns]
+    with ProcessPoolExecutor(max(1, min(jobs, MAX_JOBS, len(items)))) as ex:
+        for f in as_completed([ex.submit(_job, it) for it in items]):
+            k, r = f.result()
+            res[k] = r
+            print(f"pll_div: {k[1]} N={k[0]}: ratio {r.get('ratio')}, I div {r.get('i_div_ma')} mA, "
+                  f"I buf {r.get('i_buf_ma')} mA, {r.get('seconds', 0):.0f} s {r.get('error', '')}", flush=True)
+    for corner in corners:
+        rs = [res[(n, corner)] for n in ns]
+        rep = dict(per_n={str(r["n"]): r for r in rs},
+                   all_ratios_ok=int(all(r.get("ratio_ok") for r in rs)),
+                   i_div_ma=max((r.get("i_div_ma") or 0) for r in rs) if all(r.get("i_div_ma") for r in rs) else None,
+                   i_buf_ma=max((r.get("i_buf_ma") or 0) for r in rs) if all(r.get("i_buf_ma") for r in rs) else None,
+                   seconds=time.time() - t0,
+                   conditions=dict(corner=corner, **CORNERS[corner],
+                                   input="bench sinusoids 1.0 V +- 0.5 V, eight phases"))
+        name = "pll_div" if corner == "tt" else f"pll_div_{corner}"
+        (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
+    return 0
+
+
+def main(a):
+    """`python -m vuoct8.pll_lock tr ...` lands here."""
+    from . import pll_tr_lock
+    return pll_tr_lock.main(a)
+
+
+if __name__ == "__main__":
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("what", choices=("div",))
+    ap.add_argument("--n", type=int, nargs="+", default=list(pll_design.NS))
+    ap.add_argument("--corner", nargs="+", default=["tt"])
+    ap.add_argument("--jobs", type=int, default=3)
+    a = ap.parse_args()
+    sys.exit(div_main(a.n, a.corner, a.jobs))

@@ -1,9 +1,14 @@
 # lo8_ldo -- the 1.0 V supply regulated from the 1.2 V rail (issue 4)
 
 Netlist `blocks/lo8_ldo/netlist/lo8_ldo.spice`, sizes `lo8_ldo_params.spice` (written by
-`python -m vuoct8.ldo params` from `vuoct8/ldo.py: SIZES`), benches `blocks/lo8_ldo/benches/`,
-results `reports/ldo_short.{json,md}`, `reports/ldo.{json,md}`, `reports/ldo_psrr.png`,
-`reports/ldo_mc.png`, `reports/ldo_ring.json`, `reports/ldo_fault.json`.
+`python -m vuoct8.ldo params` from `vuoct8/ldo.py: SIZES`), benches `blocks/lo8_ldo/benches/`.
+
+| command | what | results |
+|---|---|---|
+| `make ldo-ci` (= `ldo-short`) | TT, slow, fast, hot; DC, loop gain, PSRR, load step, start-up; 8 fixed-seed MC samples | `reports/ldo_short.{json,md}`, `reports/ldo_{tt,slow,fast,hot,mc}.json` (read by the spec table), `reports/ldo_psrr.png`, `reports/ldo_mc.png` |
+| `make faults-ldo` | Miller capacitor CC removed; must flip exactly the row ldo_pm | `reports/ldo_fault.json` |
+| `make ldo-ring` | the ring at TT supplied through the regulator from a noisy 1.2 V rail; pushing | `reports/ldo_ring.json` |
+| `make ldo` | full form: 45 corners x 3 rails, 40 MC samples | `reports/ldo.{json,md}`, `reports/ldo_mc_full.json` |
 
 ## Pins
 
@@ -11,103 +16,120 @@ results `reports/ldo_short.{json,md}`, `reports/ldo.{json,md}`, `reports/ldo_psr
 |---|---|
 | VIN | 1.2 V rail (1.08-1.32 V) |
 | VSS | ground |
-| VOUT | regulated 1.0 V, 0-45 mA |
+| VOUT | regulated 1.0 V, 0-40 mA, on-chip capacitor only |
 
 No enable pin: the regulator is always on.
 
-## Topology (kit devices only)
+## Full load
 
-- **Reference**: sub-1 V current-mode bandgap (Banba). Three equal PMOS mirror branches
-  (16u/1u); node A = npn13G2 diode (Nx=1) || R1, node B = R2 + 8 x npn13G2 || R1; a 5T OTA
-  (NMOS 8u/2u, PMOS load 6u/1u) forces V(A) = V(B), so each branch carries
-  I = Vbe/R1 + dVbe/R2 and VREF = I R3 (about 0.6 V). A classic 1.2 V bandgap cannot run
-  from a 1.08 V input; this one needs only Vbe + |Vds,sat| (about 0.8 V cold). Start-up:
-  a weak long PMOS pulls node SU high while VREF is low, and SU turns on a pull-down on the
-  mirror gate. The OTA tails are biased by an rppd from VIN into an NMOS diode, NOT from the
-  mirror: a self-biased tail gave a latched high-current state (found in simulation).
-  VREF is filtered by rppd 100 k + cap_cmim 20 pF (about 80 kHz).
-- **Error amplifier**: NMOS pair 40u/2u, PMOS mirror 20u/2u from VIN, tail from the bias
-  diode. FB (3/5 of VOUT, five equal rppd units, 0.3 mA bleed) on the diode side, VREF on
-  the output side.
-- **Pass device**: sg13_lv_pmos, L 0.13 um, 12 mm (100u x 120, ng=20).
-- **Compensation**: Miller, rppd RZ (about 2 kohm) in series with cap_cmim CC (50u x 50u,
-  about 3.7 pF) from the pass gate to VOUT; output cap_cmim 8 x 129u x 129u (about 200 pF).
+The spec rows ask for 0 to 125 % of the oscillator's current. `reports/tt.json` gives the ring's
+supply current 30.6 mA (4 cores x 7.5 mA plus bias), so 125 % is 38.3 mA; `IMAX = 40 mA`
+(a test checks `IMAX >= 1.25 x i_supply` of the current `reports/tt.json`). The brief's
+"4 x 10 mA x 1.25 = 50 mA if cheap" was not taken: it costs pass-device leakage at the hot
+corner, which is what limits the no-load output (below).
+
+## Topology (kit devices only: sg13_lv_nmos/pmos, npn13G2, rppd, cap_cmim)
+
+- **Reference**: sub-1 V current-mode bandgap (Banba). Three equal PMOS mirror branches;
+  node A = npn13G2 diode (Nx=1) || R1, node B = R2 + 8 x npn13G2 || R1; a 5T OTA forces
+  V(A) = V(B), so each branch carries I = Vbe/R1 + Vt ln8/R2 and VREF = I R3 (about 0.59 V).
+  A classic 1.2 V bandgap cannot run from a 1.08 V input; this one needs Vbe + |Vds,sat|
+  (about 0.85 V cold). Start-up: a weak long PMOS pulls SU high while VREF is low, and SU turns
+  on a pull-down on the mirror gate. The OTA tails are biased by an rppd from VIN into an NMOS
+  diode (a self-biased tail latched in a high-current state). VREF is filtered (rppd 100 k,
+  cap_cmim 20 pF, about 80 kHz).
+- **Error amplifier**: a symmetrical (current-mirror) OTA. NMOS pair (80u/2u, weak
+  inversion) into PMOS diodes D1/D2; D2 mirrored x2 to the pass gate G as the pull-up, D1
+  mirrored x2 through an NMOS diode to G as the pull-down. G is its only high-impedance node and
+  swings from VSS to VIN. This replaced the earlier 5T OTA, whose output could neither pull G
+  below the tail node (about 0.45 V: dropout) nor close to VIN (the pass device leaked at the
+  hot corner and VOUT floated to 1.105 V). The PMOS mirrors are wide (80u/3u) so that their
+  |Vds,sat| is small and G gets within a few tens of mV of VIN.
+- **Pass device**: sg13_lv_pmos 8 mm, L = 0.2 um (100u x 80, ng=20). L 0.2 instead of 0.13:
+  about half the sub-threshold leakage at the same W.
+- **Divider / bleeder**: five equal rppd units (FB = 3/5 VOUT), about 0.42 mA: the minimum
+  load, above the pass device's leakage at ff/125 C with G within ~0.1 V of VIN.
+- **Compensation**: Miller, rppd RZ (about 1 kohm) in series with cap_cmim CC (130u x 130u,
+  about 25 pF) from G to VOUT; output cap_cmim 8 x 129u x 129u (about 200 pF).
 
 ## Hand analysis per row
 
-- **Vout accuracy (+-3 %)**: VREF = (Vbe/R1 + Vt ln8/R2) R3: ratios only, so the rppd corner
-  cancels; R2 is set so the PTAT term (0.65 mV/K per 100 mV of PTAT part) balances the
-  Vbe slope and also the error amplifier's systematic offset drift (measured: Vout rose
-  38 mV over -40..125 C before the trim). Mismatch: sigma(Vout) ~ 1.67 x (OTA offset
-  (~2 mV) x R3/R2 ratio (~4)) -> ~10-15 mV; the kit's rppd mismatch quirk (N(1,1) draw, see
-  flow facts) adds to it. Measured sigma 16 mV (8 samples): this row is limited by mismatch.
-- **Dropout (<= 110 mV)**: the pass device must carry 45 mA at |Vds| 0.08-0.11 V with the gate
-  pulled to about 0.3 V (the EA tail node limits the low swing): at ss, 125 C a 100 um
-  device gives about 1.3 mA at Vsg 0.8 V, Vds 0.08 V, so ~4 mm is the minimum; 12 mm gives margin.
-- **Load regulation (<= 10 mV)**: dVout = dVgate(0->45 mA, ~0.4 V) / (A_EA x beta) with beta 0.6:
-  needs A_EA >= 67 (37 dB). A 5T OTA with L = 2 um gives about 30-40 dB at this bias: the row
-  is marginal to failing by hand and fails in simulation (12-25 mV). Remedy: second gain stage
-  or a cascoded load (no headroom at 1.08 V) -- not done.
-- **Line regulation (<= 10 mV)**: set by the reference's PSRR at DC (mirror output resistance)
-  and the loop gain; measured 3-10 mV.
-- **Phase margin (>= 45 deg)**: dominant pole at the gate (Miller CC), UGF ~ gm_EA/CC
-  (~4-6 MHz); non-dominant pole gm_pass/CO: at no load (0.3 mA bleed, gm ~ 10 mS) ~ 8 MHz,
-  which makes no load / high VIN the worst PM case; RZ puts the LHP zero near there.
-- **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz)**: with the Miller cap the gate follows
-  VOUT, not VIN, above the UGF, so the pass device sees the full ripple as Vgs; only the loop
-  gain (~1-2 at 1 MHz) and CO against the load help. Estimate: -5 to -10 dB at 1 MHz, ~0 dB at
-  40 MHz. This row FAILS by design choice: meeting it needs the gate tied to VIN at HF
-  (gate-to-VIN compensation with a low-impedance driver for the gate, i.e. a buffer stage, or
-  a much larger output capacitor than available on chip).
-- **Iq (<= 1 mA)**: bleed 0.3 mA + reference 3 x ~17 uA + OTAs ~0.1 mA -> ~0.45 mA.
+- **Vout (+-3 %)**: VREF = (Vbe/R1 + Vt ln8/R2) R3: ratios only, the rppd corner cancels; R2
+  sets the PTAT part so that the corners (tt 27 C, ss 125 C, ff -40 C, ff 125 C) sit within
+  about +-15 mV of 1.0 V including load and line. Mismatch: the bandgap OTA's offset Vos
+  appears at the output multiplied by (R3/R2 + R3/R1) / beta, about 3.9 x 1.67 = 6.5, and the
+  mirror's current mismatch dI/I appears as dI/I x 1.0 V; both are made small by area (see
+  Monte Carlo below).
+- **Dropout (<= 110 mV at 40 mA, slow)**: with the gate pulled to ~0.1 V the 8 mm device
+  carries > 150 mA at |Vds| 0.1 V at ss/125 C (single-device bench); the dropout is
+  then limited by the error amplifier's gain, not by the device.
+- **Load regulation (<= 10 mV)**: dVout = dVG / (A_EA beta), dVG between no load (G near
+  VIN) and 40 mA is about 0.35-0.5 V, beta 0.6, A_EA = gm1 x 2 / (gds6 + gds9) ~ 300:
+  about 3-5 mV. The hot corner is worse: at no load the pass device's leakage pushes the
+  amplifier into its swing limit, VOUT rises by ~10 mV.
+- **Line regulation (<= 10 mV)**: mostly the reference: the bandgap OTA's systematic offset
+  changes with VIN (its tail current comes from an rppd from VIN) and is multiplied by ~6.5.
+- **Phase margin (>= 45 deg)**: dominant pole at G (Miller CC), UGF ~ beta gm_EA / CC;
+  non-dominant pole gm_pass / CO, lowest at no load (0.42 mA bleed) and highest rail; RZ
+  puts the LHP zero near it. Measured worst at ff -40 C, no load, VIN 1.32 V.
+- **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz, full load, tt 1.2 V, slow 1.08 V, fast
+  1.32 V)**: with Miller compensation the gate follows VOUT above the UGF, so the ripple reaches
+  the pass device's Vsg; only the loop gain (UGF a few MHz: |T(1 MHz)| ~ 2-5) and CO help.
+  At the slow extreme (VIN 1.08 V, 40 mA) the pass device works at |Vds| = 80 mV, in triode:
+  its drain conductance is of the order of the load conductance, so the open-loop PSRR is
+  ~0 dB and -30 dB at 1 MHz needs |T(1 MHz)| >= 30, i.e. a loop UGF >= 30 MHz through a
+  ~30 pF gate, and -20 dB at 40 MHz needs either |T(40 MHz)| >= 10 or |1/(j w CO)| <= 0.1 x
+  R_on,pass (about 0.2 ohm: CO ~ 20 nF). Neither is reachable with an on-chip cap_cmim
+  (20 nF is about 13 mm2) and a PMOS pass device. THESE TWO ROWS FAIL BY TOPOLOGY. Ways out,
+  not done: a rail RC/LC pre-filter (costs dropout), an NMOS pass device on a charge pump
+  (the brief keeps PMOS), or ripple feed-forward into the gate (accuracy ~10 % across corners
+  needed for -20 dB).
+- **Iq (<= 1 mA)**: bleed 0.42 mA + reference 3 x ~17 uA + OTAs ~0.2 mA -> ~0.7-0.8 mA.
 - **Start-up peak (<= 1.32 V)**: VOUT can never exceed VIN at no load, and the reference
-  filter makes VREF rise slower than the rail: no overshoot expected.
+  filter makes VREF rise slower than the rail: no overshoot expected; measured at 10 us and
+  100 ns ramps to 1.32 V.
 
 ## Loop-gain method
 
-Voltage injection (Middlebrook) at the feedback node: the bench uses a copy of the netlist
-in which the error amplifier's gate is moved to node FBX and a bench-only source VINJ
-(FBX - FB, dc 0, ac 1) closes the loop, so the DC point is the real one. The injection
-sees the divider (~1 kohm) on one side and a MOS gate (infinite impedance at these
-frequencies) on the other, so T = -V(FB)/V(FBX) is the loop gain exactly. PM = 180 deg +
-phase(T) at |T| = 1, at loads 0, 1, 10, 45 mA and VIN 1.08 and 1.32 V, every corner.
+Voltage injection (Middlebrook) at the feedback node: the bench uses a copy of the netlist in
+which the error amplifier's FB gate (XME2) is moved to node FBX and a bench-only source VINJ
+(FBX - FB, dc 0, ac 1) closes the loop, so the DC point is the real one. The injection sees
+the divider (~1 kohm) on one side and a MOS gate (infinite impedance at these frequencies) on
+the other, so T = -V(FB)/V(FBX) is the loop gain exactly. PM = 180 deg + phase(T) at |T| = 1,
+at loads 0, 1, 10, 40 mA and VIN 1.08, 1.2 and 1.32 V, at every condition (12 points each).
 
-## Corners and extremes
+## Conditions
 
-Full form: MOS tt/ss/ff/sf/fs x passive (cap_cmim, rppd and the HBTs together) typ/bcs/wcs x
--40/27/125 C = 45 conditions; each with VIN 1.08/1.2/1.32 V and loads 0-45 mA (DC) and the AC
-runs above; transients (load step 0<->45 mA 1 ns edges, start-up 0->1.32 V in 10 us and 100 ns)
-at tt/slow/fast; 40 fixed-seed mismatch samples (tt, 27 C, VIN 1.2 V, 45 mA).
-Short form: tt; hot = ff, bcs, 125 C (added after the full run: the truly worst condition for
-vout_max, load regulation and PM, see below); slow = ss, wcs, 125 C (weakest pass device: dropout, load regulation, the
-lowest Vout); fast = ff, bcs, -40 C (no-load gm highest... and coldest reference); 8 MC
-samples. The DC bench covers both VIN extremes and all loads at each, so each row's worst
-VIN/load is taken inside every condition. Measured worst PM is at no load, VIN 1.32 V.
+Short form (CI): tt/typ 27 C; slow = ss/wcs 125 C; fast = ff/bcs -40 C; hot = ff/bcs 125 C
+(the pass device's leakage at no load). Every condition: DC at VIN 1.08/1.2/1.32 V and
+loads 0-40 mA (so each row's worst VIN/load is taken inside it), loop gain at three rails
+and four loads, PSRR at full load at the condition's own rail (tt 1.2 V, slow 1.08 V, fast and
+hot 1.32 V; the worst over the three rails is in the report as `psrr_*_all_vin`), load step
+0<->40 mA (1 ns edges) and start-up 0->1.32 V in 10 us and 100 ns. Monte Carlo: 8 fixed seeds
+(1..8), tt 27 C, mismatch sections of MOS, cap, rppd and HBT; each sample runs the whole DC
+bench (three rails, all loads). The spec table reads mean -/+ 3 sigma of the samples' worst
+Vout (`ldo_mc.vout_min3s/vout_max3s`), which is harsher than the extremes of 8 samples.
+
+The spec rows read `reports/ldo_<tt|slow|fast|hot|mc>.json` (a list of keys per row, judged at
+its worst condition); the `vdd` row reads the same keys plus the ring's VDD measured through
+the regulator (`ldo_ring.vdd_avg`); `pushing` reads `ldo_ring.pushing_abs_mhz_per_v` (the ring
+at rail 1.08 and 1.32 V through the regulator). The ring runs (5 x ~2-8 min) do not fit the
+CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is committed.
 
 ## Other choices
 
-- Dropout is defined as VIN - 0.97 V at the input where VOUT (full load) falls to 0.97 V;
-  999 mV is reported if VOUT never reaches 0.97 V up to 1.32 V.
+- Dropout is VIN - 0.97 V at the input where VOUT (40 mA) falls to 0.97 V; 999 mV is
+  reported if VOUT never reaches 0.97 V up to 1.32 V (so an output that is low for any
+  reason also fails dropout).
 - Ring bench (`lo8_ldo_ring_tran.spice`): the rail ramps from 0.95 x rail to rail in 5 ns with
-  trnoise, from a DC point where the regulator has settled: the regulator's own start-up
-  takes microseconds (reference filter), which the ring's 140 ns window cannot hold; it is
-  covered by the start-up bench. B1 follows VDD (a bench VCVS), B0 = 0, IREF 150 uA from VDD.
-- Planted fault (`python -m vuoct8.ldo fault`): CC deleted on a netlist copy; the PM row must
-  fail while the design passes (reports/ldo_fault.json).
+  trnoise, from a DC point where the regulator has settled (the regulator's own start-up takes
+  microseconds, the ring's window is 140 ns; the start-up bench covers it). B1 follows VDD
+  (a bench VCVS), B0 = 0, IREF 150 uA from VDD.
+- Planted fault (`python -m vuoct8.ldo fault`): CC deleted on a netlist copy; only the
+  loop-gain/PSRR bench is rerun (a capacitor changes no DC figure), its results replace the CI
+  reports' in a copy of reports/, and the spec table is judged on the copy: caught when exactly
+  ldo_pm changes status, PASS -> FAIL.
 
 ## Results
 
-See `reports/ldo_short.md` (CI) and `reports/ldo.md` (full). Status at hand-over: Iq, PM,
-dropout, start-up pass; PSRR fails by a large margin (topology), load regulation fails
-(EA gain), Vout min fails through mismatch (MC sigma ~16 mV), line regulation is at the limit.
-
-Found in the full run (not fixed): at 125 C with fast PMOS (ff, sf) the 12 mm pass device's
-sub-threshold leakage at no load exceeds the 0.3 mA bleed, so VOUT floats up to 1.05-1.12 V,
-the amplifier saturates (no valid loop: PM reported as -91 deg) and load regulation reads up
-to 126 mV; the start-up "peak" of 1.105 V in the hot corner is this leakage level, not an
-overshoot. Remedies: a shorter pass device (smaller W at more gate drive), a larger bleed
-within the 1 mA Iq budget, or a leakage-sensing minimum load.
-
-Ring through the regulator (reports/ldo_ring.json, TT, rail 1.2 V): f 2.2672 GHz, right mode,
-worst adjacent error 0.44 deg, VDD 0.987 V, rail current 30.6 mA; pushing -3.2 MHz/V of the
-rail with the regulator against -278 MHz/V of the ring's own VDD.
+RESULTS_PLACEHOLDER

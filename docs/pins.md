@@ -8,7 +8,7 @@ Order is the subcircuit's port order. Voltages at TT, 1.0 V supply.
 |---|---|---|---|
 | 1 | VDD | supply | 1.0 V oscillator supply (from the regulator, issue 4) |
 | 2 | VSS | ground | ground and substrate |
-| 3 | IREF | in | reference current **into** the pin, nominal 150 uA (sets the tail and gate biases) |
+| 3 | IREF | in | reference current **into** the pin, nominal 200 uA (sets the tail and gate biases) |
 | 4 | VTUNE | in | varactor control, 0.3-0.7 V (charge-pump range); higher = higher frequency |
 | 5 | B0 | in | bank bit 0 (0 / VDD); 1 adds the small bank capacitor (lower frequency) |
 | 6 | B1 | in | bank bit 1 (0 / VDD); twice bit 0 |
@@ -33,6 +33,15 @@ Order is the subcircuit's port order. Voltages at TT, 1.0 V supply.
 | VDD, VSS | supply, ground |
 | IREF | reference current in |
 | VBG, VBT | outputs to the four cores |
+
+## lo8_aac -- amplitude loop (one per ring, senses core 1)
+
+| pin | what |
+|---|---|
+| VDD, VSS | supply, ground/substrate |
+| DP, DN | drains of core 1 (OUT0, OUT4): gates of the two peak-detector followers |
+| VBG | cross-pair gate bias (input): divided by rppd to the loop's reference V_S |
+| VBT | tail bias node of lo8_bias: the steal device pulls it down (through lo8_bias's R_T) when the drain peak exceeds ~V_S + Vgs(MD) + Vth(MS) |
 
 ## inductor2 (our model of the kit device)
 

@@ -1,0 +1,62 @@
+# Phase noise from a transient with noise sources (`make pn-trnoise`)
+
+Issue 3, part 4. The specification row `pn_1mhz` keeps eq. (26) as its measure
+(`make pn`, `reports/pn.json`: the measured TT swing, the tank Q and R from an AC run of the
+gates-cut core, F from eq. (27)). This check runs the transistor-level ring with noise and
+reads L(1 MHz) from the phase of its outputs; it is printed beside eq. (26) and not held
+against the limit.
+
+## Method
+
+1. **Sizing the noise (.noise).** ngspice's MOS models add no noise in a transient, so the
+   noise has to be injected. `blocks/lo8_ring/benches/lo8_ring_noise_core.spice` runs `.noise`
+   on one unit core at its DC operating point, with its gates cut from the tank (the same
+   `lo8_core_tank` copy that `make pn` uses: C_CC and C_F end on ground, so the circuit is
+   stable and linear), biased by `lo8_bias` from the nominal IREF, TT, 27 C, nominal code
+   and VTUNE. The output is v(DP,DN) and the input a differential test current across the tank,
+   so ngspice's input-referred noise *is* the equivalent parallel noise current of the tank,
+   i_n^2 = v_n^2/|Z|^2 (A^2/Hz, one-sided). It holds the inductor and substrate loss, every
+   rppd, and the channel noise of M1/M2, the tails and the varactor/bank switches at the
+   operating point. It is averaged over f0 +- 5 % (it varies by < 10 % there).
+   *Choice and its limit:* the density is taken at the operating point, not averaged over the
+   large-signal cycle (no cyclostationary ISF weighting); the cross pair, which is off half of
+   each cycle in the oscillator, is counted with its full op gm. Flicker noise is printed for the
+   record (`sizing.i_n_lowfreq_a_rthz`) but not injected: a low-frequency current into the tank
+   node is shorted by the inductor, so it could not show its up-conversion anyway.
+2. **The transient.** `blocks/lo8_ring/benches/lo8_ring_trnoise.spice` is the ring
+   (`lo8_ring` and its sub-netlists included, not copied) with one `trnoise` current source
+   across each core (OUTk to OUTk+4), independent per core, rms sqrt(S_i/(2 dt)) at a sample
+   interval dt = 20 ps (white to far above f0: the interpolation costs 1.3 % of density at f0),
+   max step 5 ps, Gear integration. The supply ramp is clean: the noise currents start the ring.
+   The trnoise density was checked in ngspice (1 A rms at 5 ps into 1 ohm: 1e-11 V^2/Hz = 2 A^2 dt).
+   A 5 ps dt forces ~1 ps steps (0.5 us took 9 min on 2 cores), hence 20 ps.
+3. **Extraction** (`vuoct8/pn_trnoise.py`): rising crossings of each differential output
+   (linear interpolation) -> excess phase per cycle against the best-fit constant frequency ->
+   Welch PSD (Hann, linear detrend, 50 % overlap) -> L(f) = S_phi/2 -> L(1 MHz) from S_phi = a/f^2
+   fitted over a band of the 1/f^2 region (mean of S_phi f^2 over the band). The four outputs'
+   spectra are averaged (they are locked, so nearly equal close in).
+   `tests/test_pn_trnoise.py` checks this on synthetic tones with a known random-walk phase
+   (white FM) at -110/-125/-135 dBc/Hz: the long form reads 0.5 dB low on average (detrend and
+   window) with 1.2 dB rms per record; the CI form within +-2 dB rms.
+
+## Forms and cost
+
+| target | record | Welch | fit band | cost |
+|---|---|---|---|---|
+| `make pn-trnoise` | 3.0 us after 0.2 us start-up | 2 segments of 1.5 us | 0.6-6 MHz | see `reports/pn_trnoise.json` `tran.sim_seconds` |
+| `make pn-trnoise-ci` | 0.25 us after 0.15 us | 1 segment | 4-20 MHz, extrapolated on 1/f^2 | `reports/pn_trnoise_ci.json` |
+
+The ring transient costs about 0.5 s of wall time per ns on 2 free cores (much more on a loaded
+machine), so the record is limited; the 8 us the brief suggests would take over an hour. The CI
+form's bins start at 4 MHz, so its 1 MHz figure is an extrapolation along 1/f^2 (valid
+while the offset is inside the coupling bandwidth, where eq. (23) puts all four phases
+together: w0/(2Q) ~ 80 MHz).
+
+## Reading the result
+
+`reports/pn_trnoise.json`: `pn_1mhz_trnoise` beside `pn_1mhz_eq26` and `delta_db`;
+`sizing.f_eff_vs_tank` is the injected density against the tank's own 4kT/R_d
+(R_d = 2 R_side from `make pn`), to compare with eq. (27)'s F (`sizing.f_eq27`): their ratio
+accounts for the part of the difference that comes from the noise model, the rest from the
+large-signal behaviour that eq. (26) abstracts. `reports/pn_trnoise.png` plots L(f) with the
+fit and the eq. (26) line.
