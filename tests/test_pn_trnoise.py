@@ -10,10 +10,11 @@ from vuoct8 import pn_trnoise as P
 F0 = 2.26e9
 
 
-def synth(l_1mhz_dbc, record=3e-6, pts=16, amp=0.9, vnoise=0.0, seed=0, f0=F0):
+def synth(l_1mhz_dbc, record=None, pts=16, amp=0.9, vnoise=0.0, seed=0, f0=F0):
     """sin(2 pi f0 t + phi) with phi a random walk (white FM): L(f) = h/f^2, one-sided
     S_phi = 2h/f^2; a random walk of step variance s2 per dt has S_phi = s2/(2 pi^2 dt f^2),
     so s2 = 4 pi^2 dt h."""
+    record = LONG_REC if record is None else record
     rng = np.random.default_rng(seed)
     dt = 1 / f0 / pts
     n = int(record / dt)
@@ -24,6 +25,10 @@ def synth(l_1mhz_dbc, record=3e-6, pts=16, amp=0.9, vnoise=0.0, seed=0, f0=F0):
         amp * np.sin(2 * np.pi * f0 * t + phi)
 
 
+LONG_REC = P.LONG["tstop"] - P.LONG["tm"]
+SHORT_REC = P.SHORT["tstop"] - P.SHORT["tm"]
+
+
 def extract(t, v, band=P.LONG["band"], nseg=P.LONG["nseg"]):
     per, f, s = P.analyse(t, {"v": v}, band, nseg)
     return per["v"]
@@ -31,14 +36,14 @@ def extract(t, v, band=P.LONG["band"], nseg=P.LONG["nseg"]):
 
 @pytest.mark.parametrize("l_true", [-110.0, -125.0, -135.0])
 def test_known_phase_noise_long_form(l_true):
-    # average seeds: one 3 us record has a spread of 1.2 dB rms; the estimator reads
-    # 0.5 dB low on average (linear detrend and Hann window of each segment)
-    got = [extract(*synth(l_true, seed=s))["L_dbc"] for s in range(8)]
+    # average records: the estimator's spread per record and its bias (linear detrend and
+    # Hann window) are measured in docs/pn_trnoise.md
+    got = [extract(*synth(l_true, seed=s))["L_dbc"] for s in range(12)]
     assert abs(np.mean(got) - l_true) < 1.0, (got, l_true)
 
 
 def test_known_phase_noise_ci_form():
-    got = [extract(*synth(-125.0, record=0.25e-6, seed=s), band=P.SHORT["band"],
+    got = [extract(*synth(-125.0, record=SHORT_REC, seed=s), band=P.SHORT["band"],
                    nseg=P.SHORT["nseg"])["L_dbc"] for s in range(8)]
     assert abs(np.mean(got) - (-125.0)) < 1.5, got
 

@@ -132,7 +132,7 @@ def corner_code_run(args):
     name, c, code, root, steps = args
     nominal = code == design.load_design()["code_nominal"]
     pwl, wins, tstop = tuning_timeline(steps, t_first(c), nominal or steps == VTUNE_STEPS)
-    save, stress = netlist.stress_control(devices()) if nominal else ("", "")
+    save, stress = netlist.stress_control(devices(), t_settled=wins[0][1]) if nominal else ("", "")
     extra = window_control(wins) + ("\n" + stress if stress else "")
     t0 = time.time()
     try:
@@ -151,6 +151,8 @@ def corner_code_run(args):
         r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
         r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
         r["stress"] = st
+        ss = netlist.stress_summary(devices(), m, prefix="ss")
+        r["stress_settled_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in ss)
     return (name, code), r
 
 
@@ -194,7 +196,7 @@ def corner_summary(name, c, per_code):
                    worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
                    drain_amp=fig["drain_amp"], gate_max=fig["gate_max"],
                    stress_max=per_code[nom]["stress_max"], stress_worst=per_code[nom]["stress_worst"],
-                   stress=per_code[nom]["stress"])
+                   stress=per_code[nom]["stress"], stress_settled_max=per_code[nom]["stress_settled_max"])
     else:
         out.update(right_mode=0, oscillating=False)
     return out
@@ -270,17 +272,19 @@ def write_corner_md(table, speed, path):
     lines = ["# Corner table (nominal code, VTUNE 0.5 V) and tuning coverage", "",
              f"{speed['runs']} transients, {speed['s_per_run']:.0f} s each (one thread), "
              f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs.", "",
-             "| corner | f GHz | I/core mA | adj err deg | mode | max dev V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and",
+             "start-up included); settled: from the first tuning window on.", "",
+             "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n, t in table.items():
         rng = " ".join(f"{c}:{lo/1e9:.3f}-{hi/1e9:.3f}" for c, lo, hi in t["code_ranges"])
         kv = " ".join("-" if t["kvco"].get(c) is None else f"{t['kvco'][c]/1e6:.0f}" for c in CODES)
         if t.get("f"):
-            lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
-                         f"{'ok' if t['right_mode'] else 'WRONG'} | {t['stress_max']:.3f} | {rng} | {kv} | "
+            lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
+                         f"{'ok' if t['right_mode'] else 'WRONG'} | {t['stress_max']:.3f} | {t['stress_settled_max']:.3f} | {rng} | {kv} | "
                          f"{'yes' if t['tuning_covered'] else 'NO'} |")
         else:
-            lines.append(f"| {n} | no oscillation | | | | | {rng} | {kv} | NO |")
+            lines.append(f"| {n} | no oscillation | | | | | | | {rng} | {kv} | NO |")
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -58,18 +58,18 @@ KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_
 # sizes (see docs/ldo.md for the reasons); written to lo8_ldo_params.spice by write_params()
 SIZES = dict(
     # reference: PMOS mirror, 1:8 HBTs, R1 (Vbe/R1), R2 (dVbe/R2), R3 (VREF = I R3)
-    bg_mp_w="64u", bg_mp_l="4u", bg_mp_ng=8, bg_r_w="0.5u", bg_r1_l="180u", bg_r2_l="25u",
-    bg_r3_l="101.7u",
-    bo_in_w="16u", bo_in_l="4u", bo_ld_w="12u", bo_ld_l="2u", nb_w="2u", nb_l="2u", bg_cc_w="25u",
-    rf_l="195u", cf_w="115u", rnb_l="97u",
+    bg_mp_w="64u", bg_mp_l="4u", bg_mp_ng=8, bg_r_w="1u", bg_r1_l="360u", bg_r2_l="50u",
+    bg_r3_l="203.4u",
+    bo_in_w="32u", bo_in_l="8u", bo_ld_w="24u", bo_ld_l="4u", nb_w="2u", nb_l="2u", bg_cc_w="25u",
+    rf_l="390u", cf_w="115u", rnb_l="194u",
     # error amplifier: symmetrical OTA, NMOS pair (weak inversion), wide PMOS diodes/mirrors
     # (small |Vds,sat|: G reaches VIN), NMOS mirror, output ratio ea_b
-    ea_in_w="80u", ea_in_l="2u", ea_in_ng=16, ea_ld_w="80u", ea_ld_l="3u", ea_ld_ng=8,
+    ea_in_w="80u", ea_in_l="2u", ea_in_ng=16, ea_ld_w="240u", ea_ld_l="3u", ea_ld_ng=24,
     ea_mn_w="20u", ea_mn_l="4u", ea_mn_ng=2, ea_b=2, ea_t_w="8u", ea_t_ng=1,
     # pass device (8 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.42 mA bleed),
     # Miller RZ + CC, output cap
-    pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=80, div_w="4u", div_l="6.8u",
-    rz_w="1u", rz_l="4u", cc_w="130u", co_w="129u", co_m=8,
+    pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=60, div_w="4u", div_l="6.8u",
+    rz_w="1u", rz_l="4u", cc_w="150u", co_w="129u", co_m=8,
 )
 
 

@@ -71,9 +71,10 @@ def vec(node):
     return "0" if node in ("0", "gnd") else f"v({node})"
 
 
-def stress_control(devices):
-    """ngspice control lines: max and min of Vgs, Vds, Vgd of each device over the run, and
-    the save statement for the nodes they need."""
+def stress_control(devices, t_settled=None):
+    """ngspice control lines: max and min of Vgs, Vds, Vgd of each device over the run (and,
+    with t_settled, also from that time on: the settled operation after start-up), and the
+    save statement for the nodes they need."""
     nodes = sorted({n for d in devices for n in d[2:5] if n not in ("0", "gnd")})
     save = "save " + " ".join(f"v({n})" for n in nodes)
     lines = []
@@ -82,16 +83,19 @@ def stress_control(devices):
             lines.append(f"let st_{q}_{i} = {vec(a)} - {vec(b)}")
             lines.append(f"meas tran st_{q}_{i}_max max st_{q}_{i}")
             lines.append(f"meas tran st_{q}_{i}_min min st_{q}_{i}")
+            if t_settled is not None:
+                lines.append(f"meas tran ss_{q}_{i}_max max st_{q}_{i} from={t_settled:.6g}")
+                lines.append(f"meas tran ss_{q}_{i}_min min st_{q}_{i} from={t_settled:.6g}")
     return save, "\n".join(lines)
 
 
-def stress_summary(devices, meas):
-    """Per device the largest |Vgs|, |Vds|, |Vgd| over the run."""
+def stress_summary(devices, meas, prefix="st"):
+    """Per device the largest |Vgs|, |Vds|, |Vgd| over the run (prefix "ss": settled part)."""
     rows = []
     for i, (path, typ, *_n) in enumerate(devices):
         r = dict(device=path, type=typ)
         for q in ("gs", "ds", "gd"):
-            hi, lo = meas.get(f"st_{q}_{i}_max"), meas.get(f"st_{q}_{i}_min")
+            hi, lo = meas.get(f"{prefix}_{q}_{i}_max"), meas.get(f"{prefix}_{q}_{i}_min")
             r[f"v{q}"] = None if hi is None else max(abs(hi), abs(lo))
         rows.append(r)
     return rows

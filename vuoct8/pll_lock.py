@@ -122,6 +122,8 @@ def lock_analysis(t, ref, div, vc, n, vdd=VDD, kvco=None, tref0=TREF0, i_supply=
     j = np.clip(np.searchsorted(tr, td), 1, len(tr) - 1)
     near = np.where(np.abs(tr[j] - td) < np.abs(tr[j - 1] - td), tr[j], tr[j - 1])
     pe = td - near
+    tref = float(np.median(np.diff(tr)))
+    pe = (pe + tref / 2) % tref - tref / 2      # edges past the last reference edge wrap too
     bad_f = np.nonzero(np.abs(ferr) > PPM)[0]
     t_f = tf[bad_f[-1] + 1] if len(bad_f) and bad_f[-1] + 1 < len(tf) else (tf[0] if not len(bad_f) else None)
     pe_final = float(np.median(pe[-5:]))
@@ -155,7 +157,7 @@ def lock_analysis(t, ref, div, vc, n, vdd=VDD, kvco=None, tref0=TREF0, i_supply=
     return out
 
 
-BEHAV_OPTIONS = "klu"
+BEHAV_OPTIONS = "klu reltol=1e-4"
 # divider output edge: tanh(SHARP sin(.)) gives a ~0.4 ns edge at 40 MHz, resolved by the
 # 0.2 ns maximum step (a 40 ps edge stepped over in one step adds ~10 ps of numerical jitter)
 SHARP = 20
@@ -173,12 +175,26 @@ def run_behav(n, tstop=6e-6, tmax=0.2e-9, root=BUILD / "behav", corner="tt", opt
                    ndiv=n, x0=X0_FRAC * n, vstart=VSTART, tref_delay=TREF0, tstop=tstop, tmax=tmax,
                    options=options or BEHAV_OPTIONS, sharp=sharp or SHARP)
     rd = Path(root) / f"n{n}"
-    d = osdi_wrap(d, osdi, rd, "lock")
-    spice.run(d, rd, "lock", timeout=3600)
+    used, errs = None, []
+    # solver fall-backs: a stiff edge in a flip-flop occasionally stops a run with "timestep too
+    # small"; the run is repeated with the next settings and the settings used are reported
+    for opts, tm in ((options or BEHAV_OPTIONS, tmax), ("klu method=gear", tmax),
+                     ("klu", tmax / 2)):
+        dd = d.replace(f".options {options or BEHAV_OPTIONS}", f".options {opts}")
+        dd = dd.replace(f"tran 10p {tstop:g} 0 {tmax:g}", f"tran 10p {tstop:g} 0 {tm:g}")
+        try:
+            spice.run(osdi_wrap(dd, osdi, rd, "lock"), rd, "lock", timeout=3600)
+            used = dict(options=opts, tmax=tm)
+            break
+        except spice.SimError as e:
+            errs.append(f"{opts}, tmax {tm:g}: " + str(e).splitlines()[-1][:200])
+    if used is None:
+        raise spice.SimError(f"N={n}: every solver setting failed: {errs}")
     w = read_raw(rd / "lock.raw")
     a = lock_analysis(w["time"], w["v(ref)"], w["v(div)"], w["v(vc)"], n, kvco=fit["kvco"],
                       i_supply={"pfd": w["i(vddp)"], "cp": w["i(vddc)"]})
-    a.update(n=n, fit=fit, seconds=time.time() - t0, points=int(len(w["time"])))
+    a.update(n=n, fit=fit, seconds=time.time() - t0, points=int(len(w["time"])), solver=used,
+             failed_settings=errs)
     return a
 
 
@@ -263,6 +279,8 @@ def main(argv=None):
         (REPORTS / "pll_lock_behav.json").write_text(json.dumps(rep, indent=1, default=float))
         print(f"pll_lock behav: worst lock {rep['lock_time_us']} us, ref spur {rep['ref_spur_dbc']} dBc, "
               f"PFD+CP {rep['i_pfd_cp_ma']} mA, {rep['seconds']:.0f} s")
+        from .pll_tr import current
+        current()
         return 0
     from . import pll_tr
     return pll_tr.main(a)

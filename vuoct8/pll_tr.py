@@ -83,7 +83,25 @@ def div_main(ns, corners, jobs):
                                    input="bench sinusoids 1.0 V +- 0.5 V, eight phases"))
         name = "pll_div" if corner == "tt" else f"pll_div_{corner}"
         (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
-    return 0
+    current()
+    return 0 if all(res[(n, "tt")].get("ratio_ok") for n in ns if (n, "tt") in res) else 1
+
+
+def current():
+    """pll_current.json: PFD + charge pump (locked, from the behavioural lock run) + divider +
+    buffer (transistor bench at the channel frequency), TT, worst channel of each."""
+    try:
+        lock = json.loads((REPORTS / "pll_lock_behav.json").read_text())
+        div = json.loads((REPORTS / "pll_div.json").read_text())
+    except OSError:
+        return None
+    parts = dict(pfd_cp_ma=lock.get("i_pfd_cp_ma"), div_ma=div.get("i_div_ma"), buf_ma=div.get("i_buf_ma"))
+    rep = dict(parts, i_total_ma=None if any(v is None for v in parts.values()) else sum(parts.values()),
+               conditions=dict(corner="tt 27 C, 1.2 V", pfd_cp="locked, last 10 reference periods",
+                               div_buf="bench sinusoid at N x 40 MHz, 8 phases"))
+    (REPORTS / "pll_current.json").write_text(json.dumps(rep, indent=1, default=float))
+    print(f"pll_current: {rep}")
+    return rep
 
 
 def main(a):
@@ -94,9 +112,11 @@ def main(a):
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", choices=("div",))
+    ap.add_argument("what", choices=("div", "current"))
     ap.add_argument("--n", type=int, nargs="+", default=list(pll_design.NS))
     ap.add_argument("--corner", nargs="+", default=["tt"])
     ap.add_argument("--jobs", type=int, default=3)
     a = ap.parse_args()
+    if a.what == "current":
+        sys.exit(0 if current() else 1)
     sys.exit(div_main(a.n, a.corner, a.jobs))

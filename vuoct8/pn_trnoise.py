@@ -32,12 +32,15 @@ BUILD = REPO / "build/pn_trnoise"
 NOISE_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_noise_core.spice"
 TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 
-# Cost on this machine: ~0.5 s of wall time per ns of ring transient on 2 cores.
-# long form: 3 us kept after 0.2 us of start-up, two 1.5 us Welch segments (bins every 0.67 MHz),
-# fit 0.6-6 MHz; CI form: 0.25 us kept, one segment (bins every 4 MHz), fit 4-20 MHz and
-# extrapolated along 1/f^2 to 1 MHz -- a wider tolerance
-LONG = dict(tstop=3.2e-6, tm=0.2e-6, band=(0.6e6, 6e6), nseg=2)
-SHORT = dict(tstop=0.4e-6, tm=0.15e-6, band=(4e6, 20e6), nseg=1)
+# Cost: about 0.5 s of wall time per ns of ring transient on one free core (1.2 s/ns on a loaded
+# machine; OpenMP threads help little and hurt under load). Start-up from the thermal noise
+# alone takes ~0.1 us. Long form: 3 independent seeds side by side, each 1.2 us kept after
+# 0.2 us, one Welch segment each (bins every 0.83 MHz), the 12 spectra (3 seeds x 4 outputs)
+# averaged, fit 1.5-12 MHz (bin 1 reads low after the detrend and
+# window: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz. CI form: one run, 0.18 us kept after 0.12 us (bins every 5.5 MHz),
+# fit 5-25 MHz and extrapolated along 1/f^2 to 1 MHz -- a wider tolerance.
+LONG = dict(tstop=1.4e-6, tm=0.2e-6, band=(1.5e6, 12e6), nseg=1, seeds=3)
+SHORT = dict(tstop=0.3e-6, tm=0.12e-6, band=(5e6, 25e6), nseg=1, seeds=1)
 DT = 20e-12         # trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
                     # linear interpolation's sinc^4 costs 1.3 % at f0); each sample is a breakpoint,
                     # so a finer dt forces ~1 ps steps (5 ps: 0.5 us took 9 min on 2 cores)
@@ -160,14 +163,15 @@ def plot(f, s, fit, eq26, path, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 4.2))
-    ax.semilogx(f, 10 * np.log10(s / 2), lw=0.8, label="transient noise, mean of 4 outputs")
-    ff = np.logspace(np.log10(f[0]), np.log10(f[-1]), 50)
+    ax.semilogx(f, 10 * np.log10(s / 2), lw=0.8, label="transient noise, mean of outputs and seeds")
+    ff = np.logspace(np.log10(min(f[0], 1e6)), np.log10(f[-1]), 50)
     ax.semilogx(ff, fit["L_dbc"] - 20 * np.log10(ff / 1e6), "k--", lw=1,
                 label=f"1/f^2 fit: {fit['L_dbc']:.1f} dBc/Hz at 1 MHz")
     if eq26 is not None:
         ax.semilogx(ff, eq26 - 20 * np.log10(ff / 1e6), "r:", lw=1.2,
                     label=f"eq. (26): {eq26:.1f} dBc/Hz at 1 MHz")
     ax.axvspan(*fit["band"], color="0.9")
+    ax.set_xlim(min(f[0], 1e6), min(f[-1], 200e6))
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) (dBc/Hz)")
     ax.set_title(title, fontsize=9)
@@ -181,10 +185,12 @@ def plot(f, s, fit, eq26, path, title):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--short", action="store_true", help="CI form: shorter transient, wider band")
-    ap.add_argument("--threads", type=int, default=2)
+    ap.add_argument("--threads", type=int, default=1, help="ngspice threads per run")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--noise-scale", type=float, default=1.0,
                     help="multiply the noise power (a check: L must move by 10 log10 of it)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="analyse the transients already in build/pn_trnoise (no simulation)")
     a = ap.parse_args(argv)
     span = SHORT if a.short else LONG
     tag = "_ci" if a.short else ""
@@ -200,22 +206,42 @@ def main(argv=None):
         ina = math.sqrt(s_i / (2 * DT))
         print(f"pn-trnoise: .noise S_i {nz['s_i']:.3g} A^2/Hz at the tank (|Z| {nz['z_f0']:.0f} ohm diff.) "
               f"-> trnoise {ina*1e6:.1f} uA rms at {DT*1e12:.0f} ps; transient "
-              f"{span['tstop']*1e6:.1f} us, {a.threads} threads ...", flush=True)
-        run_dir = BUILD / f"tran{tag}"
-        deck = tran_deck(ina, span["tstop"], span["tm"], seed=a.seed)
+              f"{span['seeds']} x {span['tstop']*1e6:.2f} us, {a.threads} thread(s) each ...", flush=True)
+        jobs = [(sd, BUILD / f"tran{tag}_s{sd}") for sd in range(a.seed, a.seed + span["seeds"])]
         t0 = time.time()
-        spice.run(deck, run_dir, "lo8_ring_trnoise", threads=a.threads, timeout=6 * 3600)
+        if a.reuse:
+            jobs = [j for j in jobs if (j[1] / "trnoise.raw").is_file()]
+            if not jobs:
+                raise ValueError("--reuse: no transient in build/pn_trnoise")
+        else:
+            from concurrent.futures import ThreadPoolExecutor
+            with ThreadPoolExecutor(len(jobs)) as ex:
+                list(ex.map(lambda j: spice.run(tran_deck(ina, span["tstop"], span["tm"], seed=j[0]),
+                                                j[1], "lo8_ring_trnoise", threads=a.threads,
+                                                timeout=6 * 3600), jobs))
         t_sim = time.time() - t0
-        raw = read_raw(run_dir / "trnoise.raw")
+        raws = [read_raw(j[1] / "trnoise.raw") for j in jobs]
     except (SetupError, spice.SimError, ValueError, OSError) as e:
         print(f"pn-trnoise: FAILED: {e}", file=sys.stderr)
         return 1
-    t = raw["time"]
-    sig = {f"vd{k}": raw[f"vd{k}"] for k in range(1, 5)}
-    if np.ptp(sig["vd1"]) < 0.2:
-        print("pn-trnoise: FAILED: the ring did not oscillate", file=sys.stderr)
+    per, spectra, settle = {}, [], []
+    for (sd, _), raw in zip(jobs, raws):
+        t = raw["time"]
+        sig = {f"vd{k}": raw[f"vd{k}"] for k in range(1, 5)}
+        if np.ptp(sig["vd1"]) < 0.2:
+            print(f"pn-trnoise: FAILED: the ring did not oscillate (seed {sd})", file=sys.stderr)
+            return 1
+        # the amplitude must have settled before the record starts
+        n10 = len(t) // 10
+        settle.append(float(np.ptp(sig["vd1"][:n10]) / np.ptp(sig["vd1"][-n10:]) - 1))
+        p_sd, f, s_sd = analyse(t, sig, span["band"], span["nseg"])
+        per.update({f"seed{sd}_{k}": v for k, v in p_sd.items()})
+        spectra.append(s_sd)
+    n = min(len(x) for x in spectra)
+    f, s_mean = f[:n], np.mean([x[:n] for x in spectra], axis=0)
+    if max(abs(x) for x in settle) > 0.02:
+        print(f"pn-trnoise: FAILED: amplitude not settled over the record ({settle})", file=sys.stderr)
         return 1
-    per, f, s_mean = analyse(t, sig, span["band"], span["nseg"])
     fit = fit_l(f, s_mean, span["band"])
     fit["band"] = list(span["band"])
     eq26 = pn["pn_1mhz_eq26"] if pn else None
@@ -234,22 +260,22 @@ def main(argv=None):
                     s_i_spread_over_band=nz["s_i_spread"], i_n_lowfreq_a_rthz=nz["i_n_lf"],
                     f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
         eq26_inputs=pn["inputs"] if pn else None,
-        tran=dict(tstop=span["tstop"], tm=span["tm"], record=span["tstop"] - span["tm"],
-                  segments=span["nseg"], seed=a.seed, threads=a.threads, sim_seconds=t_sim,
-                  points=len(t), f=float(np.mean([p["f"] for p in per.values()]))),
+        tran=dict(tstop=span["tstop"], tm=span["tm"], record=float(t[-1] - t[0]),
+                  segments=span["nseg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, threads=a.threads, sim_seconds=t_sim,
+                  f=float(np.mean([p["f"] for p in per.values()]))),
         conditions=dict(corner="tt", temp=27.0, vdd=1.0),
         seconds=time.time() - t_start)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / f"pn_trnoise{tag}.json").write_text(json.dumps(res, indent=1, default=float))
     plot(f, s_mean, fit, eq26, REPORTS / f"pn_trnoise{tag}.png",
-         f"lo8_ring TT 27 C: transient noise ({res['tran']['record']*1e6:.1f} us) vs eq. (26)")
+         f"lo8_ring TT 27 C: transient noise ({span['seeds']} x {res['tran']['record']*1e6:.2f} us) vs eq. (26)")
     spread = [p["L_dbc"] for p in per.values()]
     print(f"pn-trnoise: L(1 MHz) {fit['L_dbc']:.1f} dBc/Hz from the transient (outputs "
           f"{min(spread):.1f} .. {max(spread):.1f}, slope {fit['slope_db_per_dec']:.1f} dB/dec over "
           f"{fit['band'][0]/1e6:g}-{fit['band'][1]/1e6:g} MHz) beside eq. (26) "
           + (f"{eq26:.1f} dBc/Hz (V {pn['inputs']['V']:.3f} V, Q {pn['inputs']['Q']:.2f}, "
              f"gm {pn['inputs']['gm_m1']*1e3:.1f} mS)" if pn else "(reports/pn.json missing: run make pn)")
-          + f"; {t_sim:.0f} s simulation", flush=True)
+          + f"; {span['seeds']} run(s), {t_sim:.0f} s simulation", flush=True)
     return 0
 
 

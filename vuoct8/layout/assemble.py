@@ -70,7 +70,8 @@ def build_blocks(prefix, devs):
         if kind == "cap_cmim":
             blocks.append(B.cmim_block(cell, nets[0], nets[1], p["w"], p["l"]))
         elif kind in cdl.RES:
-            blocks.append(B.rppd_block(cell, nets[0], nets[1], p["w"], p["l"], model=kind))
+            rb = B.rppd_block(cell, nets[0], nets[1], p["w"], p["l"], model=kind)
+            blocks.append(B.rotated(rb) if rb.box.h > 150000 else rb)
     inds = [B.inductor_block(f"{prefix}_{d[1].replace('/', '_').lower()}", d[2][0], d[2][1],
                              d[3]["w"], d[3]["s"], d[3]["d"], d[3]["nr_r"])
             for d in devs if d[0] == "inductor2"]

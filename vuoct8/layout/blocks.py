@@ -185,3 +185,16 @@ def inductor_block(name, net_a, net_b, w, s, d, nr):
     blk.obst += [("Metal3", bb.grown(2000), None), ("Metal4", bb.grown(2000), None)]
     blk.box = bb.union(Box(bb.x0, yg - pad, bb.x1, bb.y1))
     return blk
+
+
+def rotated(blk):
+    """The block turned by 90 degrees (counter-clockwise) in a wrapper cell: a long resistor
+    lies along a shelf instead of setting its height. Grid points stay grid points."""
+    cv = Canvas(blk.cv.name + "_r90")
+    cv.sub(blk.cv, 0, 0, transform="R90")
+    rot = lambda b: Box(-b.y1, b.x0, -b.y0, b.x1)  # noqa: E731
+    nb = Block(cv=cv, box=rot(blk.box), dummies=blk.dummies, meta=blk.meta)
+    nb.terms = [(n, -y, x) for n, x, y in blk.terms]
+    nb.obst = [(l, rot(b), n) for l, b, n in blk.obst]
+    nb.novia = [(-y, x) for x, y in blk.novia]
+    return nb

@@ -86,6 +86,7 @@ def build(top):
     canvas.write_gds(cv, gds)
     cdlp.write_text(cdl.cdl(None, top, devices=devs + cv.meta["dummies"], pins=pins))
     fj.write_text(json.dumps(_fault_geometry(cv.meta["router"]), indent=1))
+    _FRESH.add(top)
     bb = cv.bbox()
     rule = rules.check(gds)
     png(gds, REPORTS / ("layout.png" if top == "lo8_ring" else f"layout_{top}.png"))
@@ -131,9 +132,12 @@ def _stale(gds):
     return max(p.stat().st_mtime for p in src) > gds.stat().st_mtime
 
 
+_FRESH = set()
+
+
 def _need(top):
     gds, cdlp, _ = _paths(top)
-    if _stale(gds) or not cdlp.is_file():
+    if top not in _FRESH and (_stale(gds) or not cdlp.is_file()):
         print(f"layout: {gds.relative_to(ROOT)} missing or stale: building it")
         build(top)
     return gds, cdlp

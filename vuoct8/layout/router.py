@@ -10,11 +10,12 @@ import heapq
 
 import numpy as np
 
+from . import tech
 from .canvas import Box
 
-P = 2000           # routing pitch (nm)
-W = 1400           # wire width (nm)
-S = 600            # clearance kept to foreign shapes (nm): >= the wide-metal space rules
+P = tech.PITCH["Metal3"]     # routing pitch (nm)
+W = tech.WIRE["Metal3"]      # wire width (nm)
+S = tech.nm(tech.rules()["Mn_f"])   # clearance to foreign shapes: the widest Metal3/4 space rule
 LAYERS = ("Metal3", "Metal4")
 
 

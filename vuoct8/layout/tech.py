@@ -66,10 +66,13 @@ def metal_rules():
     return out
 
 
-# routing pitch per metal (nm): a track holds a min-width wire plus a via landing, so that
-# wires on adjacent tracks keep the space rule with their vias
-PITCH = {"Metal1": 500, "Metal2": 500, "Metal3": 500, "Metal4": 500, "Metal5": 500,
+# routing pitch per metal (nm). Metal2/Metal3 inside the MOS blocks' channels: 600 (a 300 nm
+# wire holding a 290 nm via pad, 300 nm apart). Metal3/Metal4 for the block-to-block router:
+# 2000 with 1400 nm wires (600 nm apart: the wide-metal space rule Mn_f); TopMetal1/2 only in
+# the kit devices and their tabs.
+PITCH = {"Metal1": 600, "Metal2": 600, "Metal3": 2000, "Metal4": 2000, "Metal5": 2000,
          "TopMetal1": 4000, "TopMetal2": 5000}
+WIRE = {"Metal2": 300, "Metal3": 1400, "Metal4": 1400}
 GRID = 10          # placement grid (nm): every instance origin lands on it
 
 

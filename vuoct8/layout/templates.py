@@ -17,8 +17,8 @@ from dataclasses import dataclass, field
 from . import tech
 from .canvas import Box, probe
 
-TRACK = 600          # Metal2/Metal3 routing pitch (nm) in the channels
-WIRE = 300           # wire width on a track (holds a 290 nm via pad)
+TRACK = tech.PITCH["Metal2"]    # Metal2/Metal3 routing pitch (nm) in the channels
+WIRE = tech.WIRE["Metal2"]      # wire width on a track (holds a 290 nm via pad)
 VIA1_PAD = 290
 
 
@@ -82,7 +82,7 @@ def mos_unit(cv, x, y, kind, w_um, l_um, ng, nets, n_gate=None, dummy=False, str
         return Unit(box=ub, kind=kind, tie=Box(x0, Y(-860), x0 + 300, Y(wf + 510)),
                     gate_x=[X(c) for c in gx])
     vpad = VIA1_PAD
-    nv = max(1, (wf - 200 + 220) // (190 + 220))
+    nv = max(1, (wf - 300 + 220) // (190 + 220))
     for a, b in drn:
         c = X((a + b) // 2)
         cv.rect("Metal1", Box(c - vpad // 2, Y(100), c + vpad // 2, Y(wf - 100)))

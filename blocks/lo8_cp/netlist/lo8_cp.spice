@@ -17,6 +17,8 @@
 XMNB IBN IBN VSS VSS sg13_lv_nmos w=9.6u l=2u ng=1 m=1
 XMNB2 PBI IBN VSS VSS sg13_lv_nmos w=9.6u l=2u ng=1 m=1
 XMPBI PBI PBI VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
+* bias decoupling: the sinks' gate line (IBN) against the switching edges
+XCB IBN VSS cap_cmim w=30u l=30u m=1
 * main branch
 XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=8
 XMSWP OUT UPB SP VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1

@@ -12,7 +12,7 @@
 VIN VIN 0 dc {vin} ac 0
 IL VOUT 0 0
 XL VIN 0 VOUT lo8_ldo
-.options klu
+.options klu rshunt=1e12
 .control
 {loop_block}
 alter il dc = {imax}

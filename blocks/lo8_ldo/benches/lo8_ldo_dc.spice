@@ -8,7 +8,7 @@
 VIN VIN 0 {vin}
 IL VOUT 0 0
 XL VIN 0 VOUT lo8_ldo
-.options klu
+.options klu itl1=500 itl6=500 rshunt=1e12
 .control
 * quiescent (ground) current and output at no load, each input extreme
 op

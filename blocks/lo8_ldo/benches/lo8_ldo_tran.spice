@@ -8,7 +8,7 @@
 VIN VIN 0 {vin_src}
 IL VOUT 0 {il_src}
 XL VIN 0 VOUT lo8_ldo
-.options klu method=gear
+.options klu method=gear rshunt=1e12
 .control
 tran {tstep} {tstop} 0
 meas tran vo_peak max v(vout)

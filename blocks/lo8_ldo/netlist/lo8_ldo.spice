@@ -13,81 +13,154 @@
 XMP1 A PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
 XMP2 B PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
 XMP3 VREFU PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
-* Q1: 8 unit HBTs, Q2: 64 unit HBTs (separate instances: the kit draws each unit's emitter
-* area mismatch, 10 % per instance whatever its size, so only separate units average it)
-XQ1_1 A A VSS VSS npn13G2 Nx=1
-XQ1_2 A A VSS VSS npn13G2 Nx=1
-XQ1_3 A A VSS VSS npn13G2 Nx=1
-XQ1_4 A A VSS VSS npn13G2 Nx=1
-XQ1_5 A A VSS VSS npn13G2 Nx=1
-XQ1_6 A A VSS VSS npn13G2 Nx=1
-XQ1_7 A A VSS VSS npn13G2 Nx=1
-XQ1_8 A A VSS VSS npn13G2 Nx=1
+* Q1: 16 unit HBTs, Q2: 128 unit HBTs (separate instances: the kit draws each unit's emitter
+* area mismatch, 10 % per instance whatever its size, so only separate units average it).
+* selft=0: no self-heating node (2 uA per unit; the thermal node gave NaN in the first op)
+XQ1_1 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_2 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_3 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_4 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_5 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_6 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_7 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_8 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_9 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_10 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_11 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_12 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_13 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_14 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_15 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ1_16 A A VSS VSS npn13G2 Nx=1 selft=0
+XQ2_1 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_2 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_3 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_4 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_5 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_6 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_7 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_8 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_9 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_10 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_11 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_12 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_13 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_14 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_15 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_16 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_17 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_18 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_19 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_20 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_21 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_22 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_23 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_24 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_25 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_26 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_27 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_28 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_29 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_30 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_31 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_32 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_33 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_34 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_35 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_36 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_37 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_38 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_39 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_40 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_41 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_42 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_43 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_44 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_45 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_46 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_47 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_48 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_49 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_50 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_51 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_52 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_53 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_54 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_55 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_56 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_57 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_58 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_59 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_60 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_61 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_62 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_63 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_64 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_65 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_66 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_67 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_68 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_69 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_70 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_71 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_72 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_73 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_74 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_75 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_76 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_77 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_78 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_79 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_80 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_81 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_82 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_83 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_84 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_85 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_86 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_87 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_88 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_89 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_90 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_91 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_92 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_93 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_94 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_95 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_96 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_97 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_98 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_99 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_100 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_101 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_102 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_103 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_104 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_105 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_106 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_107 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_108 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_109 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_110 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_111 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_112 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_113 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_114 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_115 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_116 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_117 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_118 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_119 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_120 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_121 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_122 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_123 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_124 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_125 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_126 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_127 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_128 E2 E2 VSS VSS npn13G2 Nx=1 selft=0
 XR2 B E2 VSS rppd w={bg_r_w} l={bg_r2_l} b=0 m=1
-XQ2_1 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_2 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_3 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_4 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_5 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_6 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_7 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_8 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_9 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_10 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_11 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_12 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_13 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_14 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_15 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_16 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_17 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_18 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_19 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_20 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_21 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_22 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_23 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_24 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_25 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_26 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_27 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_28 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_29 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_30 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_31 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_32 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_33 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_34 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_35 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_36 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_37 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_38 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_39 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_40 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_41 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_42 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_43 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_44 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_45 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_46 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_47 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_48 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_49 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_50 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_51 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_52 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_53 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_54 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_55 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_56 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_57 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_58 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_59 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_60 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_61 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_62 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_63 E2 E2 VSS VSS npn13G2 Nx=1
-XQ2_64 E2 E2 VSS VSS npn13G2 Nx=1
 XR1A A VSS VSS rppd w={bg_r_w} l={bg_r1_l} b=0 m=1
 XR1B B VSS VSS rppd w={bg_r_w} l={bg_r1_l} b=0 m=1
 XR3 VREFU VSS VSS rppd w={bg_r_w} l={bg_r3_l} b=0 m=1

@@ -8,8 +8,8 @@
 .param bg_r3_l=101.7u
 .param bo_in_w=16u
 .param bo_in_l=4u
-.param bo_ld_w=12u
-.param bo_ld_l=2u
+.param bo_ld_w=24u
+.param bo_ld_l=4u
 .param nb_w=2u
 .param nb_l=2u
 .param bg_cc_w=25u
@@ -19,9 +19,9 @@
 .param ea_in_w=80u
 .param ea_in_l=2u
 .param ea_in_ng=16
-.param ea_ld_w=80u
+.param ea_ld_w=240u
 .param ea_ld_l=3u
-.param ea_ld_ng=8
+.param ea_ld_ng=24
 .param ea_mn_w=20u
 .param ea_mn_l=4u
 .param ea_mn_ng=2
@@ -31,11 +31,11 @@
 .param pass_w=100u
 .param pass_l=0.2u
 .param pass_ng=20
-.param pass_m=80
+.param pass_m=60
 .param div_w=4u
 .param div_l=6.8u
 .param rz_w=1u
 .param rz_l=4u
-.param cc_w=130u
+.param cc_w=150u
 .param co_w=129u
 .param co_m=8

@@ -1,0 +1,99 @@
+"""PLL (issue 5): the loop-design code, the lock analysis on synthetic edges (no ngspice), the
+charge pump and its planted fault (ngspice, ~2 s each), and the CI reports."""
+import json
+import math
+import re
+
+import numpy as np
+import pytest
+
+from vuoct8 import REPO, pll_cp, pll_design, pll_lock, spec
+
+REPORTS = REPO / "reports"
+KIT_DEV = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|sg13g2_\w+|lo8_\w+)$")
+
+
+def test_filter_meets_its_targets():
+    f = pll_design.design_filter(360e6, 57)
+    m = pll_design.margins(360e6, 57, f["r"], f["c1"], f["c2"])
+    assert m["fc_hz"] == pytest.approx(pll_design.FC, rel=0.02)
+    assert m["pm_deg"] == pytest.approx(pll_design.PM_DEG, abs=0.5)
+
+
+def test_margins_detect_a_bad_filter():
+    f = pll_design.design_filter(360e6, 57)
+    # C2 as large as C1: the zero and pole coincide -> almost no phase margin
+    m = pll_design.margins(360e6, 57, f["r"], f["c1"], f["c1"])
+    assert m["pm_deg"] < 30
+
+
+def test_linear_lock_time_grows_with_error():
+    f = pll_design.design_filter(360e6, 57)
+    a = pll_design.lock_time_linear(360e6, 57, f["r"], f["c1"], f["c2"], 1e-3)
+    b = pll_design.lock_time_linear(360e6, 57, f["r"], f["c1"], f["c2"], 2e-2)
+    assert 0 < a < b < 5e-6
+
+
+def _edges(ferr_of_t, t_end=4e-6, pe0=0.0):
+    t = np.arange(0, t_end, 1e-10)
+    fr = pll_lock.FREF
+    ref = 0.6 + 0.6 * np.tanh(50 * np.sin(2 * math.pi * fr * t))
+    ph = np.cumsum(fr * (1 + ferr_of_t(t))) * 1e-10 + pe0
+    div = 0.6 + 0.6 * np.tanh(50 * np.sin(2 * math.pi * ph))
+    return t, ref, div
+
+
+def test_lock_analysis_finds_settling():
+    tau = 0.3e-6
+    t, ref, div = _edges(lambda t: 1e-2 * np.exp(-t / tau))
+    a = pll_lock.lock_analysis(t, ref, div, np.full_like(t, 0.5), 57, tref0=0.0)
+    assert a["locked"]
+    # frequency error 1e-2 exp(-t/tau) falls below 100 ppm at tau ln(100) (gate adds ~0.1 us)
+    assert tau * math.log(100) - 0.1e-6 < a["lock_time_s"] < tau * math.log(100) + 0.6e-6
+
+
+def test_lock_analysis_rejects_offset():
+    t, ref, div = _edges(lambda t: np.full_like(t, 3e-4))
+    a = pll_lock.lock_analysis(t, ref, div, np.full_like(t, 0.5), 57, tref0=0.0)
+    assert not a["locked"]
+
+
+def test_blocks_use_kit_and_stdcell_devices_only():
+    for blk in ("lo8_cp", "lo8_pfd", "lo8_lf", "lo8_div", "lo8_buf", "lo8_pll"):
+        for line in (REPO / f"blocks/{blk}/netlist/{blk}.spice").read_text().splitlines():
+            s = line.strip()
+            if not s or s[0] in "*." or s.startswith("+"):
+                continue
+            assert s[0] == "X", f"{blk}: not a subcircuit call: {s}"
+            model = [w for w in s.split() if "=" not in w][-1]
+            assert KIT_DEV.match(model), f"{blk}: {model}"
+
+
+def test_fault_line_unique():
+    assert pll_cp.NETLIST.read_text().count(pll_cp.FAULT["old"]) == 1
+
+
+def test_cp_matches_at_tt_and_fault_does_not(tmp_path):
+    c = pll_cp.CORNERS["tt_27C_1.20V"]
+    good = pll_cp.run_one("good", c, tmp_path)
+    assert good["mismatch_pct"] < 5.0
+    assert 90 < good["iup_ua"][0] < 120
+    bad_nl = tmp_path / "bad.spice"
+    bad_nl.write_text(pll_cp.NETLIST.read_text().replace(pll_cp.FAULT["old"], pll_cp.FAULT["new"]))
+    bad = pll_cp.run_one("bad", c, tmp_path, netlist=bad_nl)
+    assert bad["mismatch_pct"] > 5.0
+
+
+def test_spec_rows_wired():
+    rows = {r["id"]: r for r in spec.load_table()}
+    assert rows["cp_mismatch"]["measure"] == ["pll_cp.mismatch_pct", "pll_cp_short.mismatch_pct"]
+    assert rows["lock_time_behav"]["measure"] == "pll_lock_behav.lock_time_us"
+
+
+def test_ci_reports(report):
+    cp = report("pll_cp_short")
+    assert cp["mismatch_pct"] is not None and cp["mc_samples"] >= 8
+    lk = report("pll_lock_behav")
+    assert set(lk["per_n"]) == {"56", "57", "58"}
+    f = report("pll_cp_fault")
+    assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]

@@ -139,6 +139,34 @@ mismatch-times-pulse-width estimate.
 5 mA: stdcell divider at 2.3 GHz (~2 mA at 1.2 V for the first stages), buffers for eight
 phases (~2 mA), charge pump and PFD (<0.5 mA).
 
+## Bias and amplitude over corners (issue 3) {#aac}
+
+A fixed bias spreads the swing about 2x over the corners: at ss/wcs/125 C/0.9 V the ring
+needs ~15 % more gain than one core (the 45-degree mode) and did not start on codes 1-3,
+while at ff/bcs/-40 C/1.1 V a drain swung 0.67 V on 1.1 V and M1 saw |Vgd| 1.98 V. The stress
+of M1 is set by the absolute drain peak Vp = VDD + A: |Vds| = Vp - V(S)min and
+|Vgd| = Vp + G A - VBG. So the loop (blocks/lo8_aac) holds Vp, not A:
+
+- full bias at power-up (IREF 230 uA, VBG 0.8 V): more gm at the slow corner;
+- a full-wave NMOS peak detector on core 1's drains: PK = Vp - Vgs(MD);
+- a steal device MS (gate PK, source V_S) that pulls lo8_bias's VBT down through R_T once
+  PK - V_S > Vth(MS), i.e. Vp > V_S + Vgs(MD) + Vth(MS). With no swing PK = VDD - Vgs(MD)
+  stays below V_S + Vth, so the loop is off until the ring runs (no relaxation at power-up);
+- V_S is VBG divided by rhigh over rsil (-2300 and +3100 ppm/K): it falls ~0.07 V from 27 C to
+  -40 C, cancelling most of the detector's and MS's rise in threshold (measured: Vp 1.46 V at
+  TT, 1.45 V at the fast corner; without it 1.56 and 1.68 V).
+
+Since Vp is held, A falls as VDD rises: 0.56 V per side at TT (eq. 26 needs more than 0.54 V
+with the tank's Q of 13.7), ~0.42 V at the fast corner. At the slow corner the swing (0.3 V)
+stays below the loop's threshold: full bias.
+
+## Time step of the characterisation runs {#time-step}
+
+Corners, Monte Carlo, faults and the CI transient step at 10 ps (44 points a period; the
+trnoise sources step with it). The same TT ring at 5 ps and at 10 ps (build/aacdev, same seed):
+f 2.26706 / 2.26660 GHz (0.02 %), drain amplitude 0.565 / 0.562 V, worst adjacent error
+0.11 / 0.20 deg; 242 s against 165 s on one thread. `make tt` (the long form) keeps 5 ps.
+
 ## Kept as given
 
 f_tt (2.22-2.33 GHz), i_core (10 mA), vdd and ldo_vout (+-3 %), ldo_pm (45 degrees),

@@ -41,16 +41,31 @@ against the limit.
 
 ## Forms and cost
 
-| target | record | Welch | fit band | cost |
+| target | runs | record each | Welch | fit band |
 |---|---|---|---|---|
-| `make pn-trnoise` | 3.0 us after 0.2 us start-up | 2 segments of 1.5 us | 0.6-6 MHz | see `reports/pn_trnoise.json` `tran.sim_seconds` |
-| `make pn-trnoise-ci` | 0.25 us after 0.15 us | 1 segment | 4-20 MHz, extrapolated on 1/f^2 | `reports/pn_trnoise_ci.json` |
+| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.2 us start-up | 1 segment (bins every 0.83 MHz) | 1.5-12 MHz |
+| `make pn-trnoise-ci` | 1, up to 2 threads | 0.18 us after 0.12 us | 1 segment (bins every 5.5 MHz) | 5-25 MHz |
 
-The ring transient costs about 0.5 s of wall time per ns on 2 free cores (much more on a loaded
-machine), so the record is limited; the 8 us the brief suggests would take over an hour. The CI
-form's bins start at 4 MHz, so its 1 MHz figure is an extrapolation along 1/f^2 (valid
-while the offset is inside the coupling bandwidth, where eq. (23) puts all four phases
-together: w0/(2Q) ~ 80 MHz).
+Both extrapolate the fitted 1/f^2 line to 1 MHz; this is valid while the offset is inside the
+cores' coupling bandwidth, where eq. (23) puts all four phases together (w0/(2Q) ~ 80 MHz),
+and above the flicker corner, which these sources do not model. The first Welch bin reads
+about 1 dB low after the linear detrend and the Hann window, so the long form's band starts at
+the second bin. On synthetic tones (tests/test_pn_trnoise.py, 40 records each) the long
+band reads -0.1 dB off with 1.6 dB rms per record and output; the CI band +0.3 dB, 2.8 dB rms.
+The ring's four outputs are locked and so nearly equal close in: averaging them does not
+reduce that spread, the seeds do (long form ~1 dB rms).
+
+The run checks that the amplitude has settled over the record (`tran.amp_settle`, < 2 %)
+and that the ring oscillates; it fails otherwise.
+
+Cost: the ring transient with these sources takes about 0.5 s of wall time per ns on one
+free core and 1.2 s/ns on this shared machine; OpenMP threads gain little and lose under load.
+A 5 ps noise interval forces ~1 ps steps (0.5 us took 9 min on 2 cores), hence 20 ps. The
+8 us record the brief suggests would take over an hour, so the long form uses three
+independent 1.2 us records. Measured times: `tran.sim_seconds` in the reports.
+`python -m vuoct8.pn_trnoise --reuse [--short]` re-analyses the transients left in
+build/pn_trnoise without simulating; `--noise-scale K` multiplies the injected power (L must
+move by 10 log10 K: a check that the result is the injected noise, not numerical jitter).
 
 ## Reading the result
 

@@ -1,0 +1,86 @@
+# Layout (issue 6)
+
+`make layout` builds the eight-phase LO `lo8_ring` (four cores, bias, amplitude loop) as a GDS
+in `build/layout/` (never committed), with its LVS netlist, and writes `reports/layout.json`
+(bounding box, area, device count, our pair rule) and `reports/layout.png`. `make drc` and
+`make lvs` run the kit's own decks on it; `make layout-ci` is the CI form (build, pair rule,
+LVS, DRC); `make faults-layout` plants three layout faults. `make layout-core` does the same for
+one unit core alone (`reports/layout_lo8_core.json`).
+
+## What is generated from what
+
+Nothing in the layout is typed by hand: `vuoct8/layout/cdl.py` reads every
+`blocks/*/netlist/*.spice` (the `*_params.spice` files first), evaluates the parameter
+expressions as ngspice does, flattens the hierarchy below the top and gives the device list.
+The same list makes
+
+* the LVS netlist (`build/layout/<top>.cdl`): `M`/`C`/`R`/`L` device lines in the forms the kit's
+  deck reads (`L... LA LB sub inductor w= s= d= nr_r=`, `R... a b sub rppd|rhigh|rsil`, polarised
+  `cap_cmim` with its top plate first). Lengths are snapped to the kit's 5 nm grid (the deck
+  compares cmim and resistor sizes exactly and the DRC rejects off-grid shapes); the snap moves
+  a size by at most 2.5 nm (e.g. c1_w 20.728 -> 20.730 um). The layout's dummies are added as
+  devices with every terminal on the tie net (the deck does not purge them);
+* the layout (`vuoct8/layout/assemble.py`): two identical MOS devices of even finger count
+  become one common-centroid row A B B A (each split in halves); the other MOS share rows by type
+  and length; each cmim, resistor and inductor2 is its own block. A changed size, a new device
+  or a new block (the amplitude loop `lo8_aac` joined this way) propagates with the next build.
+
+## Technology and templates (`vuoct8/layout/tech.py`, `templates.py`, `blocks.py`)
+
+* Layers, GDS numbers and the pin/label purposes (x/2 shapes, x/25 texts); rule values are read
+  from the kit's PCell rule table `sg13g2_tech.json` (the numbers of `SG13G2_os_layout_rules.pdf`).
+* laygo2 0.6.9 is the layout database: every block is a `laygo2.object.database.Design` of
+  `Rect`, `Text` and `Instance` objects; kit devices are `Instance`s of library `SG13_dev` whose
+  parameters the exporter (`canvas.py`, klayout.db, not gdspy) passes to the kit PCell. Our own
+  grids are laygo2 `OneDimGrid`/`PlacementGrid` objects (placement 10 nm; routing pitches in
+  `tech.PITCH`). laygo2's own place/route API and its `Template` classes are not used: the
+  templates below are Python functions drawing into a Design.
+* MOS unit: the kit `nmos`/`pmos` PCell is the device; finger pitch, stripe and poly positions
+  are read from the PCell. Our straps: a poly gate bar with contacts and a Metal1 bar over the
+  fingers' top ends, source stripes down to a Metal1 bar, Via1 + a Metal2 plate on the drains.
+  Its terminals leave as Metal2 stubs on a 0.6 um track grid into Metal3 channel buses (drains
+  and sources two tracks wide).
+* Dummy: the same PCell, every stripe and the gate tied to the guard ring.
+* Guard ring: closed p+ substrate ring (Activ, pSD, Cont, Metal1) for nmos rows; n+ ring in an
+  NWell for pmos rows (tied to VDD).
+* cmim (bottom plate tab on Metal5, top plate tab on TopMetal1 through TopVia1), rppd/rhigh/rsil
+  (ends led on Metal2; longer than 150 um they lie on their side), inductor2 (TopMetal1 leads
+  extended to a TopVia1/Via4/Via3 stack): kit PCells with our terminals on the router grid.
+
+## Placement and routing
+
+Each core is a column: its circuit blocks on shelves (tallest first), its four inductor2 two by
+two above (drain tanks below the gate tanks); the bias and the amplitude loop join core 1's
+column. A grid router (`router.py`, A* on Metal3/Metal4, 2 um pitch, 1.4 um wires, via arrays,
+keep-outs over every inductor) connects every net, the crossover C4P/C4N from core 4 to core 1
+included. Pins are Metal4 labels on the pin purpose at one terminal of each pin net.
+
+## Checks
+
+* `vuoct8/layout/rules.py` -- our rule on every `lo8_ccpair*` cell: (1) the gate-area centroids
+  of the two pair devices coincide within one placement-grid step; (2) each row holding pair gates
+  starts and ends with a dummy gate (a gate on the tap's net); (3) a closed p+ ring (one polygon
+  with a hole) encloses every pair gate. Connectivity (poly..Metal3) is extracted with
+  klayout.db. `tests/test_layout_rules.py` builds the pair block with each fault planted (A B A B
+  order, no right dummy, a ring side left out) and checks that exactly that item fails.
+* DRC: `run_drc.py --no_density` (the deck split over the available cores); every marker is
+  counted from the result databases.
+* LVS: `run_lvs.py` exits 0 on a mismatch, so the verdict is the lvsdb cross-reference walked
+  (every circuit, net, device, pin pair a match) and the log's "Netlists match" together.
+* Faults (`make faults-layout`), each on a copy of the built GDS: the crossover C4P's longest wire
+  cut (LVS must fail), two adjacent wires of different nets bridged (LVS must fail), a floating
+  Metal3 piece 0.1 um from a wire (DRC must fail; this run uses the deck's `metaln` table only,
+  for time). The target exits 1 if any is not caught.
+
+## Known state
+
+* DRC: the only markers are `GFil.i` (GatPoly:nofill larger than 400 x 400 um). They come from
+  the kit's inductor2 PCell itself at the netlist's size (d = 233.1 um, w = 27 um, two turns:
+  405.3 um outside). `make drc` counts them and fails; `make layout-ci` waives exactly these
+  markers (inside inductor2 instances only, listed in
+  `blocks/lo8_ring/layout/lo8_ring_drc_waivers.yaml`) and fails on anything else. The fix is
+  in the tank sizing (outer size <= 400 um), not in the layout.
+* Area: the bounding box is dominated by the sixteen 405 um inductors (`reports/layout.json`).
+* Current: the router's wires are 1.4 um on Metal3/Metal4 for every net (supplies included), the
+  MOS drains/sources 0.9 um Metal3 buses; no current-density check is run yet.
+* Not laid out: the charge pump and the loop blocks (not part of lo8_ring).
