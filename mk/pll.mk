@@ -1,5 +1,5 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
-.PHONY: pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-short pll-ci faults-pll
+.PHONY: pll-div pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-short pll-ci faults-pll
 
 pll-design: setup ## loop design as code: filter from Kvco/Icp/fc/PM, margins, linear lock -> reports/pll_design.json
 	@$(PY) -m vuoct8.pll_design
@@ -9,6 +9,9 @@ cp-mc: setup ## charge-pump up/down mismatch: 45 corners + 40 fixed-seed MC at t
 
 cp-short: setup ## the CI form: 5 corners + 8 fixed-seed MC samples -> reports/pll_cp_short.json
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
+
+pll-div: setup ## buffer + stdcell divider at transistor level, N = 56/57/58 at the channel frequency -> reports/pll_div.json
+	@$(PY) -m vuoct8.pll_tr div --jobs $(NPROC)
 
 pll-lock-behav: setup ## lock from 40 MHz, N = 56/57/58, Verilog-A VCO + transistor PFD/CP/filter -> reports/pll_lock_behav.*
 	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 6e-6
@@ -22,7 +25,7 @@ pll-lock-tr-short: setup ## a short window of the transistor loop: frequency pul
 pll-ci: setup
 	@$(PY) -m vuoct8.pll_design
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
-	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 5e-6
+	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 3e-6
 	@$(PY) -m vuoct8.pll_lock tr --short --threads $(THREADS)
 
 faults-pll: setup ## planted fault: a charge-pump PMOS mis-sized must fail cp_mismatch

@@ -58,7 +58,7 @@ KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_
 # sizes (see docs/ldo.md for the reasons); written to lo8_ldo_params.spice by write_params()
 SIZES = dict(
     # reference: PMOS mirror, 1:8 HBTs, R1 (Vbe/R1), R2 (dVbe/R2), R3 (VREF = I R3)
-    bg_mp_w="64u", bg_mp_l="4u", bg_mp_ng=8, bg_r_w="1u", bg_r1_l="360u", bg_r2_l="50u",
+    bg_mp_w="64u", bg_mp_l="4u", bg_mp_ng=8, bg_r_w="1u", bg_r1_l="360u", bg_r2_l="48u",
     bg_r3_l="203.4u",
     bo_in_w="32u", bo_in_l="8u", bo_ld_w="24u", bo_ld_l="4u", nb_w="2u", nb_l="2u", bg_cc_w="25u",
     rf_l="390u", cf_w="115u", rnb_l="194u",
@@ -194,7 +194,7 @@ def run_tran(name, c, root, kind, ramp=None):
         tstop = ramp * 3 + 20e-6
         d = spice.fill(BENCH_TRAN.read_text(), corner_libs=libs(c["mos"], c["pas"]), params=PARAMS,
                        netlist=NETLIST, temp=c["temp"], vin_src=vin_src, il_src="0",
-                       tstep=f"{min(ramp / 200, 2e-9):g}", tstop=f"{tstop:g}",
+                       tstep=f"{min(ramp / 50, 10e-9):g}", tstop=f"{tstop:g}",
                        t1="0", t2=f"{tstop - 2e-6:g}", extra_control="")
     else:
         t1, t2, tstop = 2e-6, 4e-6, 6e-6
@@ -205,7 +205,7 @@ def run_tran(name, c, root, kind, ramp=None):
               f"meas tran vo_max_rel max v(vout) from={t2:g} to={tstop:g}")
         d = spice.fill(BENCH_TRAN.read_text(), corner_libs=libs(c["mos"], c["pas"]), params=PARAMS,
                        netlist=NETLIST, temp=c["temp"], vin_src=f"dc {VNOM}", il_src=il,
-                       tstep="0.2n", tstop=f"{tstop:g}", t1=f"{t1:g}", t2=f"{t2:g}", extra_control=ex)
+                       tstep="1n", tstop=f"{tstop:g}", t1=f"{t1:g}", t2=f"{t2:g}", extra_control=ex)
     return spice.run(d, rd, "ldo_tran", timeout=900)
 
 

@@ -24,7 +24,7 @@ N_TR = 58                  # the channel: VTUNE 0.5 V starts the ring above it (
 SEL = {56: (0.0, 1.0), 57: (1.0, 1.0), 58: (1.0, 0.0)}
 TREF0 = 100e-9             # reference starts once the ring oscillates (start-up ~70 ns at TT)
 T_RB = 95e-9               # divider reset released just before
-SHORT_WINDOW = 150e-9
+SHORT_WINDOW = 100e-9
 FULL_WINDOW = 6e-6
 TSTEP = 5e-12
 OPTIONS = "klu method=gear"

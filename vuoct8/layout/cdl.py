@@ -131,6 +131,11 @@ def flatten(top, paths=None):
             here = f"{path}{name[1:].upper()}"
             pv = {k: value(v, {**g, **local}) for k, v in kw.items()}
             if model in KIT:
+                if model.startswith("sg13_") and pv.get("m", 1) != 1:
+                    # m parallel copies = one device of m times the width and fingers
+                    m = int(round(pv.pop("m")))
+                    pv["w"] *= m
+                    pv["ng"] = pv.get("ng", 1) * m
                 devs.append((model, here, nets, snap(model, pv)))
             elif model in subs:
                 spins = subs[model][0]

@@ -2,20 +2,20 @@
 .param bg_mp_w=64u
 .param bg_mp_l=4u
 .param bg_mp_ng=8
-.param bg_r_w=0.5u
-.param bg_r1_l=180u
-.param bg_r2_l=25u
-.param bg_r3_l=101.7u
-.param bo_in_w=16u
-.param bo_in_l=4u
+.param bg_r_w=1u
+.param bg_r1_l=360u
+.param bg_r2_l=48u
+.param bg_r3_l=203.4u
+.param bo_in_w=32u
+.param bo_in_l=8u
 .param bo_ld_w=24u
 .param bo_ld_l=4u
 .param nb_w=2u
 .param nb_l=2u
 .param bg_cc_w=25u
-.param rf_l=195u
+.param rf_l=390u
 .param cf_w=115u
-.param rnb_l=97u
+.param rnb_l=194u
 .param ea_in_w=80u
 .param ea_in_l=2u
 .param ea_in_ng=16
