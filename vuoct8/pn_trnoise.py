@@ -220,6 +220,8 @@ def main(argv=None):
                                                 j[1], "lo8_ring_trnoise", threads=a.threads,
                                                 timeout=6 * 3600), jobs))
         t_sim = time.time() - t0
+        if a.reuse and (REPORTS / f"pn_trnoise{tag}.json").is_file():   # keep the runs' own time
+            t_sim = json.loads((REPORTS / f"pn_trnoise{tag}.json").read_text())["tran"]["sim_seconds"]
         raws = [read_raw(j[1] / "trnoise.raw") for j in jobs]
     except (SetupError, spice.SimError, ValueError, OSError) as e:
         print(f"pn-trnoise: FAILED: {e}", file=sys.stderr)

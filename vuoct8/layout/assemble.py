@@ -145,28 +145,52 @@ def top(name, devs, pins, groups):
         else:
             cols[0].append(d)
     cv = Canvas(name)
-    placed, x0 = [], 0
+    placed, x0, made = [], 0, []
     for k, cd in enumerate(cols):
         pre = f"c{k + 1}" if len(cols) > 1 else "c"
         blocks, inds = build_blocks(pre, cd)
         iw = max(b.box.w for b in inds)
-        ih = max(b.box.h for b in inds)
         width = 2 * iw + 20000
         circ, ytop = shelf(blocks, width, x0=x0)
-        y = B.up(ytop + 30000)
+        made.append((x0, inds, iw))
+        placed += circ
+        x0 = B.up(x0 + width + 40000)
+    # the inductor rows of all columns on one level (a common supply bus below them)
+    y = B.up(max(b.box.y1 + dy for b, _, dy in placed) + 30000)
+    ind_placed = []
+    for x0, inds, iw in made:
+        ih = max(b.box.h for b in inds)
         for n, b in enumerate(inds):
             c, r_ = n % 2, n // 2
             dx = B.up(x0 + c * (iw + 20000) - b.box.x0)
             dy = B.up(y + r_ * (ih + 20000) - b.box.y0)
-            placed.append((b, dx, dy))
-        placed += circ
-        x0 = B.up(x0 + width + 40000)
+            ind_placed.append((b, dx, dy))
+    placed += ind_placed
+    supply_bus(cv, ind_placed, "VDD" if "VDD" in pins else None)
     for b, dx, dy in placed:
         cv.sub(b.cv, dx, dy)
     r, total = route_all(cv, placed, pins)
     cv.meta = dict(placed=placed, router=r, lengths=total,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
+
+
+def supply_bus(cv, ind_placed, net):
+    """The supply into the drain-tank inductors on TopMetal2: a bus just below the lower
+    inductor row, TopVia2 arrays onto every inductor lead of `net` (TopMetal1), and the net's
+    pin on it. It carries the oscillator's whole supply current (docs/layout.md)."""
+    if not net:
+        return None
+    leads = [(lead.moved(dx, dy)) for b, dx, dy in ind_placed for n, lead in b.meta["leads"] if n == net]
+    if not leads:
+        return None
+    y0 = max(l.y0 for l in leads) + 600
+    y1 = min(l.y1 for l in leads) - 600
+    bus = cv.rect("TopMetal2", Box(min(l.x0 for l in leads), y0, max(l.x1 for l in leads), y1), net=net)
+    for l in leads:
+        cv.via("TopMetal1", "TopMetal2", Box(l.x0 + 600, y0, l.x1 - 600, y1), net=net)
+    cv.label("TopMetal2", Box(bus.x0, bus.y0, bus.x0 + 8000, bus.y1), net)
+    return bus
 
 
 def core(name="lo8_core"):

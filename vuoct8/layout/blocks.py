@@ -175,8 +175,10 @@ def inductor_block(name, net_a, net_b, w, s, d, nr):
     yg = -8000
     blk = Block(cv=cv, box=bb)
     pad = 3800
+    blk.meta["leads"] = []
     for pin, net in ((pins[0], net_a), (pins[1], net_b)):
-        cv.rect("TopMetal1", Box(pin.x0, yg - pad // 2 - 500, pin.x1, pin.y0 + 10), net=net)
+        lead = cv.rect("TopMetal1", Box(pin.x0, yg - pad // 2 - 500, pin.x1, pin.y0 + 10), net=net)
+        blk.meta["leads"].append((net, lead))
         xg = round(pin.cx / P) * P
         b = Box(xg - pad // 2, yg - pad // 2, xg + pad // 2, yg + pad // 2)
         cv.via("Metal4", "TopMetal1", b, net=net)

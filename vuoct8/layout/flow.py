@@ -32,9 +32,10 @@ def _report(top):
     return REPORTS / ("layout.json" if top == "lo8_ring" else f"layout_{top}.json")
 
 
-def _update(top, **kw):
+def _update(top, fresh=False, **kw):
+    """Add results to the report; a new build starts it afresh (no results of an older GDS)."""
     p = _report(top)
-    d = json.loads(p.read_text()) if p.is_file() else {}
+    d = json.loads(p.read_text()) if p.is_file() and not fresh else {}
     d.update(kw)
     p.parent.mkdir(parents=True, exist_ok=True)
     p.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
@@ -90,7 +91,7 @@ def build(top):
     bb = cv.bbox()
     rule = rules.check(gds)
     png(gds, REPORTS / ("layout.png" if top == "lo8_ring" else f"layout_{top}.png"))
-    d = _update(top, cell=top, bbox_um=[bb.x0 / 1e3, bb.y0 / 1e3, bb.x1 / 1e3, bb.y1 / 1e3],
+    d = _update(top, fresh=True, cell=top, bbox_um=[bb.x0 / 1e3, bb.y0 / 1e3, bb.x1 / 1e3, bb.y1 / 1e3],
                 width_um=bb.w / 1e3, height_um=bb.h / 1e3, area_mm2=round(bb.w * bb.h / 1e12, 4),
                 devices=len(devs), dummies=len(cv.meta["dummies"]),
                 route_m34_um=round(sum(cv.meta["lengths"].values()) / 1e3),

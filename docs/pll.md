@@ -28,15 +28,15 @@ Chosen values (the code's constants, `vuoct8/pll_design.py`):
 | Icp | 100 uA (10 uA bias x 10) | caps stay under ~15 pF; sink/source overdrive fits 0.3 V headroom |
 | crossover fc | 2 MHz (fref/20) | continuous-time model valid (< fref/10), lock well inside 5 us |
 | phase margin | 60 deg at the design Kvco (median over the channels, 360 MHz/V at TT) | |
-| R, C1, C2 | 21.4 kohm, 13.9 pF, 1.07 pF (b = C1/C2 = 12.9) | from fc and PM, formulas in the module docstring |
+| R, C1, C2 | from fc and PM (b = C1/C2 = 12.9); with the current tuning report (Kvco 316 MHz/V): 24.4 kohm, 12.2 pF, 0.94 pF | formulas in the module docstring; values in reports/pll_design.json `chosen` / `lf_measured` |
 | start | filter precharged to 0.5 V | the bench's initial condition |
 
 The filter is drawn from kit devices (rppd w = 1 um, four cap_cmim squares for C1, one for C2)
 and then **measured** by `blocks/lo8_lf/benches/lo8_lf_ac.spice`; the drawn sizes are corrected
 by the measured ratio until within 0.5 %. Margins are re-evaluated with the measured values at
-every code and corner Kvco of the tuning report: PM >= 54 deg, fc 1.5-4.0 MHz (the fast corner's
-code 0 has the highest Kvco). The channel plan picks for each N the bank code that places it
-nearest VTUNE 0.5 V (TT: N=56, 57 on code 2, N=58 on code 1). Linear-model lock time (frequency
+every code and corner Kvco of the tuning report (`margins_all`, `pm_min_deg`, `fc_range_hz`).
+The channel plan picks for each N the bank code that places it nearest VTUNE 0.5 V (TT: N=56, 57
+on code 2, N=58 on code 1). Linear-model lock time (frequency
 within 100 ppm from the start at 0.5 V, no cycle slips) is about 1 us for the worst channel.
 
 ## Charge pump (`lo8_cp`) and matching (`make cp-mc`, CI `make cp-short`)
@@ -114,6 +114,29 @@ from a noisy supply ramp (as its own bench), divider held in reset until 95 ns, 
 and VC moves the matching way (`pull_ok`). The full run is a benchmark (wall time and settings
 in reports/pll_lock_tr.json).
 
-## Results and open points
+## Results (TT unless stated; the reports are the source, numbers here as of the last run)
 
-See the end of this file (updated with the runs) and `make spec`.
+| what | result | report |
+|---|---|---|
+| loop | fc 2.0 MHz, PM 60 deg at the design Kvco; linear lock <= 1.0 us | pll_design.json |
+| CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
+| CP mismatch, 40 MC x 2 conditions | worst 1.47 % (sigma 0.67 % at TT) -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
+| planted fault (PMOS m 8 -> 9) | 12.7 %, only cp_mismatch flips to FAIL | pll_cp_fault.json |
+| behavioural lock N = 56/57/58 | 1.45 / 1.80 / 1.60 us (6 us run), final error < 30 ppm | pll_lock_behav.json, .png |
+| reference spur (behavioural, from VC ripple) | about -70 dBc | pll_lock_behav.json |
+| divider + buffer | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
+| PLL current | 3.4 mA (PFD+CP 0.40, divider 1.70, buffer 1.32) | pll_current.json |
+
+Open points:
+
+- lock_time (transistor oscillator): NOT MEASURED. The full transistor loop (ring + 29-flop
+  divider + buffer + PFD/CP) runs at the 5 ps step forced by the bench noise sources; from the
+  short window's wall time (reports/pll_lock_tr_short.json) a 6 us run takes hours on this shared
+  machine and was not completed before the deadline. `make pll-lock-tr` runs it and writes the
+  benchmark (wall time, threads, solver settings) and the lock time.
+- ref_spur is from the behavioural run (model VCO, transistor PFD/CP/filter), not the
+  transistor oscillator.
+- The divider is verified at TT only; the slow corner run (`python -m vuoct8.pll_tr div
+  --corner slow`) is still to do, and with it the question of an own first divide stage.
+- The buffer's current (1.3 mA, eight units of which seven are dummies for equal loading) is the
+  largest single item after the divider; its units are not yet sized for minimum power.
