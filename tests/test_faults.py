@@ -8,5 +8,7 @@ def test_every_fault_caught_by_its_row(report):
     for f in FAULTS:
         r = res[f["name"]]
         assert r["must_fail"] == f["must_fail"]
-        assert r["caught"] and r["status"] == "FAIL" and r["flipped"] == [f["must_fail"]]
+        assert r["caught"] and r["status"] == "FAIL" and f["must_fail"] in r["flipped"]
+        if f["exact"]:
+            assert r["flipped"] == [f["must_fail"]]
         assert r["design_status"] == "PASS"      # the row held before the fault

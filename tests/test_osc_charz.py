@@ -65,3 +65,12 @@ def test_fault_edits_apply(tmp_path):
     for f in faults.FAULTS:
         nets = faults.apply(f, tmp_path / f["name"], sizing)
         assert any(str(tmp_path) in str(n) for n in nets)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_settled_stress_within_rating(report, corner):
+    """After start-up every device stays within the LV rating (the whole transient, start-up
+    overshoot included, is the spec row gate_peak)."""
+    c = report(f"corner_{corner}")
+    assert c["stress_settled_max"] <= charz.MAX_RATING
+    assert c["stress_max"] >= c["stress_settled_max"]

@@ -29,8 +29,8 @@ LONG_REC = P.LONG["tstop"] - P.LONG["tm"]
 SHORT_REC = P.SHORT["tstop"] - P.SHORT["tm"]
 
 
-def extract(t, v, band=P.LONG["band"], nseg=P.LONG["nseg"]):
-    per, f, s = P.analyse(t, {"v": v}, band, nseg)
+def extract(t, v, band=P.LONG["band"], nseg=P.LONG["nseg"], deg=P.LONG["deg"]):
+    per, f, s = P.analyse(t, {"v": v}, band, nseg, deg)
     return per["v"]
 
 
@@ -44,7 +44,7 @@ def test_known_phase_noise_long_form(l_true):
 
 def test_known_phase_noise_ci_form():
     got = [extract(*synth(-125.0, record=SHORT_REC, seed=s), band=P.SHORT["band"],
-                   nseg=P.SHORT["nseg"])["L_dbc"] for s in range(8)]
+                   nseg=P.SHORT["nseg"], deg=P.SHORT["deg"])["L_dbc"] for s in range(8)]
     assert abs(np.mean(got) - (-125.0)) < 1.5, got
 
 
@@ -89,3 +89,14 @@ def test_ci_report_beside_eq26(report):
     assert abs(r["pn_1mhz_trnoise"] - r["pn_1mhz_eq26"]) < 12.0
     assert -30 < r["fit"]["slope_db_per_dec"] < -10
     assert r["tran"]["f"] == pytest.approx(r["eq26_inputs"]["f"], rel=0.02)
+
+
+def test_ci_form_removes_a_slow_drift():
+    # a slow frequency drift (the bias settling, ~100 ppm over the record) must not read as
+    # phase noise in the CI form's cubic detrend, and does with a linear one
+    t, _ = synth(-200.0, record=SHORT_REC)
+    f = F0 * (1 + 1e-4 * (1 - np.exp(-t / 200e-9)))
+    v = np.sin(2 * np.pi * np.cumsum(f) * (t[1] - t[0]))
+    cubic = extract(t, v, band=P.SHORT["band"], nseg=1, deg=P.SHORT["deg"])["L_dbc"]
+    linear = extract(t, v, band=P.SHORT["band"], nseg=1, deg=1)["L_dbc"]
+    assert cubic < -145 and linear > cubic + 10, (cubic, linear)

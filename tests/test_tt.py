@@ -32,5 +32,14 @@ def test_every_measured_row_passes_at_tt():
     res = spec.evaluate()
     measured = [x for x in res if x["value"] is not None]
     assert {"f_tt", "gain_gd", "i_core", "phase_order"} <= {x["id"] for x in measured}
+    # rows measured at several corners: judge their TT entries here (the other corners are
+    # the spec table's and tests/test_osc_charz.py's)
     gating = spec.gating_issues()
-    assert [x["id"] for x in measured if x["status"] != "PASS" and x["issue"] in gating] == []
+    bad = []
+    for x in measured:
+        if x["issue"] not in gating:
+            continue
+        tt = [e for e in x["each"] if e["corner"].startswith("tt")] or [dict(value=x["value"])]
+        row = next(r for r in spec.load_table() if r["id"] == x["id"])
+        bad += [x["id"] for e in tt if spec.judge(row, e["value"]) != "PASS"]
+    assert bad == []

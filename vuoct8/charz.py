@@ -359,10 +359,10 @@ def mc_startup_run(args):
 
 
 def mc_phase_summary(ph, seeds, wall, jobs):
-    errs = [ph[s]["worst_adj_err_deg"] if ph[s].get("oscillating") and ph[s].get("right_mode") else None
-            for s in seeds]
-    # a sample that did not oscillate in the right mode has no phase error: the row gets +inf
-    # (a fail), not a silent gap
+    # the error against the 45-degree spacing of the wanted order (a sample in the other mode
+    # shows ~90 deg); a sample that did not oscillate has none: the row gets +inf (a fail),
+    # not a silent gap
+    errs = [ph[s]["worst_adj_err_deg"] if ph[s].get("oscillating") else None for s in seeds]
     worst = max(float("inf") if e is None else e for e in errs)
     return dict(samples=len(seeds), seeds=seeds, worst_adj_err=errs, worst_adj_err_deg=worst,
                 all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,

@@ -1,5 +1,8 @@
 """Planted faults: each is applied to a copy of a netlist, the bench of the row it names is
-rerun on the copy, and the spec table must flip exactly that row from PASS to FAIL.
+rerun on the copy, and the spec table must flip that row from PASS to FAIL: exactly that row
+for the faults of issue 3 (C_PC cut, tails quartered); the crossover fault of issue 2 puts
+the ring in the other mode, so every figure measured in the wrong mode may flip with it
+(its row phase_order must be among them).
 
 The spec table of a fault is judged on a copy of reports/ in which only the reports of the
 rerun bench are replaced by the fault's, so a fault can flip no row other than those its bench
@@ -38,17 +41,17 @@ FAULTS = [
     dict(name="crossover_removed",
          what="the 180-degree crossover 4->1 wired in phase (core 1 takes C4N/C4P instead of C4P/C4N)",
          edits={RING: [("XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4P C4N", "XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4N C4P")]},
-         bench="tt", must_fail="phase_order"),
+         bench="tt", must_fail="phase_order", exact=False),
     dict(name="cpc_cut",
          what="C_PC of core 1 cut to M = 0.1 (C_PC = 0.1 C_CC; the other cores unchanged)",
          edits={CORE: cpc_edit,
                 RING: [("B0 B1 lo8_core\nXCORE2", "B0 B1 lo8_core_f\nXCORE2")]},
-         bench="mc_phase", must_fail="adj_err_mc"),
+         bench="mc_phase", must_fail="adj_err_mc", exact=True),
     dict(name="tail_quartered",
          what="tail devices M3/M4 of every core at a quarter of their width",
          edits={CORE: [("XM3 SP TP VSS VSS sg13_lv_nmos w={tail_w}", "XM3 SP TP VSS VSS sg13_lv_nmos w={tail_w/4}"),
                        ("XM4 SN TN VSS VSS sg13_lv_nmos w={tail_w}", "XM4 SN TN VSS VSS sg13_lv_nmos w={tail_w/4}")]},
-         bench="mc_startup", must_fail="startup_09"),
+         bench="mc_startup", must_fail="startup_09", exact=True),
 ]
 
 
@@ -102,7 +105,9 @@ def run_fault(fault):
     return dict(name=fault["name"], what=fault["what"], must_fail=fault["must_fail"],
                 status=st["status"], value=st["value"], design_status=base[fault["must_fail"]]["status"],
                 design_value=base[fault["must_fail"]]["value"], flipped=flipped,
-                caught=st["status"] == "FAIL" and flipped == [fault["must_fail"]],
+                exact=fault["exact"],
+                caught=st["status"] == "FAIL" and (flipped == [fault["must_fail"]] if fault["exact"]
+                                                   else fault["must_fail"] in flipped),
                 seconds=time.time() - t0)
 
 

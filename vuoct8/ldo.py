@@ -35,9 +35,9 @@ BUILD = REPO / "build/ldo"
 MAX_JOBS = 3           # shared machine: at most three ngspice processes at once
 
 VNOM, VLO, VHI = 1.2, 1.08, 1.32
-IMAX = 40e-3            # 125 % of the ring supply current (reports/tt.json i_supply 30.6 mA -> 38.3 mA), rounded up
+IMAX = 50e-3            # 125 % of the oscillator at its current limit (4 x 10 mA, row i_core); reports/tt.json: 38.5 mA x 1.25 = 48 mA
 VDROP = 0.97           # dropout: VIN - 0.97 V at the input where VOUT falls to 0.97 V (full load)
-AC_LOADS = (0.0, 1e-3, 10e-3, 40e-3)
+AC_LOADS = (0.0, 1e-3, 10e-3, 50e-3)
 
 def _limits():
     """The regulator's limits, read from the specification table (the only source of limits)."""
@@ -68,7 +68,7 @@ SIZES = dict(
     ea_mn_w="20u", ea_mn_l="4u", ea_mn_ng=2, ea_b=2, ea_t_w="8u", ea_t_ng=1,
     # pass device (8 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.42 mA bleed),
     # Miller RZ + CC, output cap
-    pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=60, div_w="4u", div_l="6.8u",
+    pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=70, div_w="4u", div_l="6.8u",
     rz_w="1u", rz_l="4u", cc_w="150u", co_w="129u", co_m=8,
 )
 
@@ -295,7 +295,8 @@ def characterise(short, jobs):
         for vin in AC_VINS:
             items.append(("ac", f"{n}_{vin:.2f}V", c, root / "ac", vin, "loop"))
     for n, c in SHORT.items():
-        items.append(("step", n, c, root / "step"))
+        if n == "tt" or not short:       # the load step has no row: TT only in the short form
+            items.append(("step", n, c, root / "step"))
         for ramp in (10e-6, 100e-9):
             items.append(("startup", f"{n}_{ramp:g}", c, root / "startup", ramp))
     seeds = list(range(1, (8 if short else 40) + 1))
@@ -609,7 +610,7 @@ def ring_job(args):
     from . import ring
     t0 = time.time()
     try:
-        m = spice.run(ring_deck(rail, ldo, vdd), BUILD / "ring" / name, "lo8_ldo_ring", threads=2,
+        m = spice.run(ring_deck(rail, ldo, vdd), BUILD / "ring" / name, "lo8_ldo_ring", threads=1,
                       timeout=3000)
         fig = ring.figures(m)
         fig.pop("raw", None)
@@ -627,7 +628,7 @@ def cmd_ring(rail, jobs):
     runs = [("ldo_nom", rail, True, None), ("ldo_lo", VLO, True, None), ("ldo_hi", VHI, True, None),
             ("free_lo", None, False, 0.97), ("free_hi", None, False, 1.03)]
     res = {}
-    n_par = max(1, min(MAX_JOBS, jobs // 2))   # 2 threads each; at most 3 ngspice at once
+    n_par = max(1, min(MAX_JOBS, jobs))        # single-threaded runs side by side (threads oversubscribe)
     with ProcessPoolExecutor(n_par) as ex:
         for name, fig in ex.map(ring_job, runs):
             res[name] = fig

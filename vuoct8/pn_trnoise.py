@@ -37,10 +37,12 @@ TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 # alone takes ~0.1 us. Long form: 3 independent seeds side by side, each 1.2 us kept after
 # 0.2 us, one Welch segment each (bins every 0.83 MHz), the 12 spectra (3 seeds x 4 outputs)
 # averaged, fit 1.5-12 MHz (bin 1 reads low after the detrend and
-# window: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz. CI form: one run, 0.18 us kept after 0.12 us (bins every 5.5 MHz),
-# fit 5-25 MHz and extrapolated along 1/f^2 to 1 MHz -- a wider tolerance.
-LONG = dict(tstop=1.4e-6, tm=0.2e-6, band=(1.5e6, 12e6), nseg=1, seeds=3)
-SHORT = dict(tstop=0.3e-6, tm=0.12e-6, band=(5e6, 25e6), nseg=1, seeds=1)
+# window: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz. CI form: one run,
+# 0.2 us kept after 0.2 us (bins every 5 MHz), a cubic removed from the phase (the frequency
+# still drifts by ~100 ppm as the bias settles), fit 10-50 MHz and extrapolated along 1/f^2 to
+# 1 MHz -- a wider tolerance: windows at 0.2-0.4 us of the long runs read ~3 dB above 0.6-1.3 us.
+LONG = dict(tstop=1.4e-6, tm=0.2e-6, band=(1.5e6, 12e6), nseg=1, seeds=3, deg=1)
+SHORT = dict(tstop=0.4e-6, tm=0.2e-6, band=(10e6, 50e6), nseg=1, seeds=1, deg=3)
 DT = 20e-12         # trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
                     # linear interpolation's sinc^4 costs 1.3 % at f0); each sample is a breakpoint,
                     # so a finer dt forces ~1 ps steps (5 ps: 0.5 us took 9 min on 2 cores)
@@ -110,11 +112,12 @@ def crossings(t, v):
     return t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def excess_phase(tc):
-    """Excess phase (rad) at each crossing against the best-fit constant frequency."""
+def excess_phase(tc, deg=1):
+    """Excess phase (rad) at each crossing against the best-fit constant frequency
+    (deg 1), or also without a slow drift of it (deg > 1: a polynomial in time removed)."""
     k = np.arange(len(tc))
-    p = np.polyfit(k, tc, 1)                  # tc = k T + t0
-    period = p[0]
+    period = np.polyfit(k, tc, 1)[0]          # tc = k T + t0
+    p = np.polyfit(k, tc, deg)
     return -2 * np.pi * (tc - np.polyval(p, k)) / period, 1.0 / period
 
 
@@ -140,7 +143,7 @@ def fit_l(f, s, band, fm=1e6):
                 slope_db_per_dec=10 * slope, bins=int(sel.sum()))
 
 
-def analyse(t, signals, band, nseg):
+def analyse(t, signals, band, nseg, deg=1):
     """Per output: L(1 MHz) fit; and the mean phase PSD of all outputs (same cycle count)."""
     phis = {}
     for name, v in signals.items():
@@ -148,7 +151,7 @@ def analyse(t, signals, band, nseg):
     n = min(len(p[0]) for p in phis.values())
     out, spectra = {}, []
     for name, (tc,) in phis.items():
-        phi, f0 = excess_phase(tc[:n])
+        phi, f0 = excess_phase(tc[:n], deg)
         f, s = phase_psd(phi, f0, nseg)
         r = fit_l(f, s, band)
         r.update(f=f0, cycles=n)
@@ -236,7 +239,7 @@ def main(argv=None):
         # the amplitude must have settled before the record starts
         n10 = len(t) // 10
         settle.append(float(np.ptp(sig["vd1"][:n10]) / np.ptp(sig["vd1"][-n10:]) - 1))
-        p_sd, f, s_sd = analyse(t, sig, span["band"], span["nseg"])
+        p_sd, f, s_sd = analyse(t, sig, span["band"], span["nseg"], span["deg"])
         per.update({f"seed{sd}_{k}": v for k, v in p_sd.items()})
         spectra.append(s_sd)
     n = min(len(x) for x in spectra)
@@ -263,7 +266,7 @@ def main(argv=None):
                     f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
         eq26_inputs=pn["inputs"] if pn else None,
         tran=dict(tstop=span["tstop"], tm=span["tm"], record=float(t[-1] - t[0]),
-                  segments=span["nseg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, threads=a.threads, sim_seconds=t_sim,
+                  segments=span["nseg"], detrend_deg=span["deg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, threads=a.threads, sim_seconds=t_sim,
                   f=float(np.mean([p["f"] for p in per.values()]))),
         conditions=dict(corner="tt", temp=27.0, vdd=1.0),
         seconds=time.time() - t_start)

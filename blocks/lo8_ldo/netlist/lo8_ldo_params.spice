@@ -31,7 +31,7 @@
 .param pass_w=100u
 .param pass_l=0.2u
 .param pass_ng=20
-.param pass_m=60
+.param pass_m=70
 .param div_w=4u
 .param div_l=6.8u
 .param rz_w=1u

@@ -153,12 +153,21 @@ of M1 is set by the absolute drain peak Vp = VDD + A: |Vds| = Vp - V(S)min and
   PK - V_S > Vth(MS), i.e. Vp > V_S + Vgs(MD) + Vth(MS). With no swing PK = VDD - Vgs(MD)
   stays below V_S + Vth, so the loop is off until the ring runs (no relaxation at power-up);
 - V_S is VBG divided by rhigh over rsil (-2300 and +3100 ppm/K): it falls ~0.07 V from 27 C to
-  -40 C, cancelling most of the detector's and MS's rise in threshold (measured: Vp 1.46 V at
-  TT, 1.45 V at the fast corner; without it 1.56 and 1.68 V).
+  -40 C, cancelling most of the detector's and MS's rise in threshold (development runs: Vp
+  1.46 V at TT and 1.45 V at the fast corner; with an rppd divider 1.48 and 1.71 V).
 
-Since Vp is held, A falls as VDD rises: 0.56 V per side at TT (eq. 26 needs more than 0.54 V
-with the tank's Q of 13.7), ~0.42 V at the fast corner. At the slow corner the swing (0.3 V)
-stays below the loop's threshold: full bias.
+Since Vp is held, A falls as VDD rises. reports/corners_short.md: A = 0.558 V per side at TT
+(eq. 26 needs more than ~0.54 V with the tank's Q of 13.5), 0.431 V at the fast corner,
+0.322 V at the slow corner (below the loop's threshold there: full bias); the settled stress
+is 1.585 / 1.261 / 1.536 V.
+
+**Open: the start-up overshoot at the fast corner.** The ring starts at ff/-40 C/1.1 V from
+full bias and its envelope grows in a few ns, faster than any loop pole we tried (R_T down to
+2.7 kohm, a 2.5x stronger MS, a 2x slower VBG ramp: the first peak stayed at ~0.68 V per
+side). For those ns M1 sees |Vgd| 1.97 V, so the whole-transient stress row fails at the fast
+corner while the settled operation passes. The fix is a full bias that itself falls at cold/
+fast (e.g. VBG from a resistor of positive TC instead of the diode, limited by the 0.9 V
+headroom of the PMOS mirror) so the loop has less to take away.
 
 ## Time step of the characterisation runs {#time-step}
 

@@ -44,14 +44,22 @@ against the limit.
 | target | runs | record each | Welch | fit band |
 |---|---|---|---|---|
 | `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.2 us start-up | 1 segment (bins every 0.83 MHz) | 1.5-12 MHz |
-| `make pn-trnoise-ci` | 1, up to 2 threads | 0.18 us after 0.12 us | 1 segment (bins every 5.5 MHz) | 5-25 MHz |
+| `make pn-trnoise-ci` | 1, up to 2 threads | 0.2 us after 0.2 us, cubic removed from the phase | 1 segment (bins every 5 MHz) | 10-50 MHz |
 
 Both extrapolate the fitted 1/f^2 line to 1 MHz; this is valid while the offset is inside the
 cores' coupling bandwidth, where eq. (23) puts all four phases together (w0/(2Q) ~ 80 MHz),
 and above the flicker corner, which these sources do not model. The first Welch bin reads
 about 1 dB low after the linear detrend and the Hann window, so the long form's band starts at
 the second bin. On synthetic tones (tests/test_pn_trnoise.py, 40 records each) the long
-band reads -0.1 dB off with 1.6 dB rms per record and output; the CI band +0.3 dB, 2.8 dB rms.
+band reads -0.1 dB off with 1.6 dB rms per record and output; the CI form -0.1 dB, 2.0 dB rms.
+
+The ring's frequency still drifts by about 100 ppm during the first few hundred ns (the bias
+settling after the supply ramp): a linear-frequency detrend then reads the drift as close-in
+noise (a first CI window at 0.12-0.3 us read 20 dB high with a -50 dB/dec slope). The CI form
+removes a cubic from the phase (tested: a 100 ppm exponential drift reads below -145 dBc/Hz
+with it, above -120 without); even so, 0.2-0.4 us windows of the long runs read about 3 dB
+above their 0.6-1.3 us windows (-132 against -135.5 dBc/Hz, band 10-50 MHz): the CI figure is
+an indication with a wider tolerance (a few dB high), the long form is the figure.
 The ring's four outputs are locked and so nearly equal close in: averaging them does not
 reduce that spread, the seeds do (long form ~1 dB rms).
 
