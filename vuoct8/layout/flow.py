@@ -136,9 +136,12 @@ def _stale(gds):
 _FRESH = set()
 
 
-def _need(top):
-    gds, cdlp, _ = _paths(top)
-    if top not in _FRESH and (_stale(gds) or not cdlp.is_file()):
+def _need(top, rebuild_stale=True):
+    """The built GDS and CDL; (re)built when missing, or when stale unless told not to (the
+    faults work on whatever consistent GDS + CDL pair layout-ci left)."""
+    gds, cdlp, fj = _paths(top)
+    missing = not (gds.is_file() and cdlp.is_file() and fj.is_file())
+    if top not in _FRESH and (missing or (rebuild_stale and _stale(gds))):
         print(f"layout: {gds.relative_to(ROOT)} missing or stale: building it")
         build(top)
     return gds, cdlp
@@ -203,7 +206,7 @@ def run_lvs(top):
 
 def faults(top):
     import klayout.db as kdb
-    gds, cdlp = _need(top)
+    gds, cdlp = _need(top, rebuild_stale=False)
     geo = json.loads(_paths(top)[2].read_text())
     results, ok = {}, True
     for name, want in (("open", "lvs"), ("short", "lvs"), ("space", "drc")):

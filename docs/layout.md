@@ -53,7 +53,8 @@ Each core is a column: its circuit blocks on shelves (tallest first), its four i
 two above (drain tanks below the gate tanks); the bias and the amplitude loop join core 1's
 column. A grid router (`router.py`, A* on Metal3/Metal4, 2 um pitch, 1.4 um wires, via arrays,
 keep-outs over every inductor) connects every net, the crossover C4P/C4N from core 4 to core 1
-included. Pins are Metal4 labels on the pin purpose at one terminal of each pin net.
+included. Pins are Metal4 labels on the pin purpose at one terminal of each pin net (VDD also
+on the TopMetal2 supply bus).
 
 ## Checks
 
@@ -81,6 +82,10 @@ included. Pins are Metal4 labels on the pin purpose at one terminal of each pin 
   `blocks/lo8_ring/layout/lo8_ring_drc_waivers.yaml`) and fails on anything else. The fix is
   in the tank sizing (outer size <= 400 um), not in the layout.
 * Area: the bounding box is dominated by the sixteen 405 um inductors (`reports/layout.json`).
-* Current: the router's wires are 1.4 um on Metal3/Metal4 for every net (supplies included), the
-  MOS drains/sources 0.9 um Metal3 buses; no current-density check is run yet.
+* Current: the supply into the drain tanks (all of `i_supply`, 38.5 mA at TT in `reports/tt.json`)
+  runs on a TopMetal2 bus (about 8 um wide) below the lower inductor row, with TopVia2 arrays onto
+  every VDD inductor lead, and the VDD pin on it. The return is NOT yet sized: VSS (tails' sources
+  -> rings -> router) and the remaining VDD users run on the router's 1.4 um Metal3/Metal4 wires
+  and the MOS blocks' 0.9 um Metal3 buses, too thin for a core's 9.4 mA; a TopMetal ground bus
+  with stacks onto the tail blocks is the next step. No current-density check is run yet.
 * Not laid out: the charge pump and the loop blocks (not part of lo8_ring).
