@@ -6,10 +6,9 @@ def test_lvs_match(report):
     assert d["lvs"]["match"] and d["lvs"]["n_mismatches"] == 0
 
 
-def test_drc_nothing_unwaived(report):
+def test_drc_clean(report):
     d = report("layout")["drc"]
-    assert d["unwaived"] == 0, d["rules"]
-    assert d["errors"] == d["waived"] + d["unwaived"]
+    assert d["errors"] == 0, d["rules"]
 
 
 def test_pair_rule_on_every_core(report):

@@ -147,52 +147,15 @@ def _need(top, rebuild_stale=True):
     return gds, cdlp
 
 
-def waivers(top):
-    """Our DRC waivers (blocks/<top>/layout/<top>_drc_waivers.yaml): rule, the kit cell whose
-    area must hold each waived marker, and the reason. Only layout-ci applies them."""
-    import yaml
-    f = ROOT / "blocks" / top / "layout" / f"{top}_drc_waivers.yaml"
-    return yaml.safe_load(f.read_text()) or [] if f.is_file() else []
-
-
-def _waive(top, gds, r):
-    """Split the DRC items into waived / not waived: a marker is waived only if its rule is
-    listed and it lies inside an instance of the listed cell."""
-    import klayout.db as kdb
-    ws = waivers(top)
-    if not ws:
-        return 0, r["errors"]
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    boxes = {}
-    for w in ws:
-        bx = []
-        for inst in ly.top_cell().each_inst():
-            if inst.cell.name.split("$")[0] == w["cell"] or any(
-                    c.name.split("$")[0] == w["cell"] for c in [inst.cell] + [ly.cell(i) for i in inst.cell.each_child_cell()]):
-                bx.append(inst.bbox().enlarged(10, 10))
-        boxes[w["rule"]] = bx
-    waived = 0
-    for rule, b in r["items"]:
-        kb = kdb.Box(*b)
-        if rule in boxes and any(x.contains(kb.p1) and x.contains(kb.p2) for x in boxes[rule]):
-            waived += 1
-    return waived, r["errors"] - waived
-
-
-def run_drc(top, apply_waivers=False):
+def run_drc(top):
+    """The kit's full deck (no density). No rule is waived: every marker counts."""
     gds, _ = _need(top)
     r = check.drc(gds, BUILD / f"drc_{top}")
-    waived, left = _waive(top, gds, r)
     items = r.pop("items")
-    r.update(waived=waived, unwaived=left, waivers=waivers(top), n_items=len(items))
+    r.update(n_items=len(items))
     _update(top, drc=r)
     print(f"drc: {top}: {r['errors']} error(s) {r['rules'] or ''} ({r['seconds']} s, kit deck, no density)")
-    if waived:
-        for w in waivers(top):
-            print(f"drc: {top}: {waived} marker(s) of {w['rule']} inside {w['cell']} instances -- "
-                  f"WAIVED in CI only: {w['reason']}")
-    return (left if apply_waivers else r["errors"]) == 0
+    return r["errors"] == 0
 
 
 def run_lvs(top):
@@ -269,7 +232,7 @@ def main(argv=None):
         d = build(a.top)
         ok = d["pair_rule_ok"]
         ok &= run_lvs(a.top)
-        ok &= run_drc(a.top, apply_waivers=True)
+        ok &= run_drc(a.top)
         return 0 if ok else 1
     if a.cmd == "faults":
         return 0 if faults(a.top) else 1

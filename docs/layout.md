@@ -77,9 +77,7 @@ on the TopMetal2 supply bus).
 
 * DRC: the only markers are `GFil.i` (GatPoly:nofill larger than 400 x 400 um). They come from
   the kit's inductor2 PCell itself at the netlist's size (d = 233.1 um, w = 27 um, two turns:
-  405.3 um outside). `make drc` counts them and fails; `make layout-ci` waives exactly these
-  markers (inside inductor2 instances only, listed in
-  `blocks/lo8_ring/layout/lo8_ring_drc_waivers.yaml`) and fails on anything else. The fix is
+  405.3 um outside). `make drc` and `make layout-ci` count them and fail: no DRC rule is waived. The fix is
   in the tank sizing (outer size <= 400 um), not in the layout.
 * Area: the bounding box is dominated by the sixteen 405 um inductors (`reports/layout.json`).
 * Current: the supply into the drain tanks (all of `i_supply`, 38.5 mA at TT in `reports/tt.json`)

@@ -148,4 +148,40 @@ CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is committ
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Short form (`make ldo-ci`, reports/ldo_short.md and reports/ldo_<condition>.json), worst over
+VIN 1.08/1.2/1.32 V and loads 0-50 mA inside each condition:
+
+| row | tt | slow | fast | hot | limit |
+|---|---|---|---|---|---|
+| Vout min / max (V) | 0.9947 / 1.0055 | 0.9942 / 1.0096 | 0.9985 / 1.0047 | 0.9889 / 1.0054 | 0.97 .. 1.03 |
+| PM min (deg, 3 rails x 4 loads) | 66.8 | 70.5 | 59.9 | 63.1 | >= 45 |
+| PSRR 1 MHz / 40 MHz (dB, own rail) | -8.5 / +1.1 | -0.5 / 0.0 | -14.0 / +2.6 | -9.0 / +1.6 | <= -30 / -20 |
+| dropout (mV) | 36.7 | 51.2 | 24.1 | 39.8 | <= 110 |
+| load / line regulation (mV) | 6.3 / 6.6 | 8.8 / 9.7 | 4.9 / 2.9 | 9.3 / 8.1 | <= 10 / 10 |
+| Iq (mA) | 0.72 | 0.63 | 0.82 | 0.77 | <= 1 |
+| start-up peak (V) | 1.006 | 1.019 | 1.005 | 1.082 | <= 1.32 |
+
+Monte Carlo (reports/ldo_mc.json, 8 seeds): mean 1.0008 V, sigma 6.2 mV (at 1.2 V, 50 mA);
+the samples' worst Vout 0.9866 .. 1.0142 V; mean -/+ 3 sigma of the worst: 0.9785 .. 1.0258 V
+(inside +-3 %). Contributions measured one library at a time (8 seeds): MOS 3.8 mV, rppd
+2.7 mV, HBT 3.1 mV.
+
+Planted fault (reports/ldo_fault.json): without CC the worst PM is -49 deg, ldo_pm PASS -> FAIL,
+no other row changes status: caught.
+
+Ring through the regulator (reports/ldo_ring.json, TT, rail 1.2 V, ring as of reports/tt.json
+38.5 mA): f 2.2645 GHz, right mode, worst adjacent error 0.38 deg, VDD 1.008 V, rail current
+39.0 mA, gate peak 1.37 V. Pushing: the row (rail 1.08 and 1.32 V) reads 29.5 MHz/V and FAILS,
+but the 1.08 V point is not a pushing figure: its VDD in the 110-140 ns window is 1.030 V
+against 0.99-1.0 V in DC at that load. The bench starts from the DC point of a ring that does
+not oscillate yet; when it starts (~70 ns) its current changes and the error amplifier, slewing
+the 34 pF CC with ~50 uA (about 1.5 V/us), needs a few hundred ns to recover; at 1.08 V the
+start is from dropout. Between 1.2 and 1.32 V (no dropout) the same runs give -3.2 MHz/V.
+The free-running ring (VDD 0.97/1.03 V) pushes at -338 MHz/V. Fix (not done, ~25 min of
+simulation per run): a ring window after the regulator has settled (tm >= 500 ns), or a
+bench that holds the ring's VDD from an ideal source until it oscillates and then hands over.
+
+Not met: ldo_psrr_1m and ldo_psrr_40m (topology, see the hand analysis), pushing (bench window,
+above). The load step (0 -> 50 mA in 1 ns, TT) dips VOUT to 0.35 V: 200 pF and a loop of a
+few MHz cannot hold a 1-ns step of the full current; no row asks for it, but the oscillator's
+start-up is such a step.
