@@ -26,7 +26,8 @@ pll-ci: setup
 	@$(PY) -m vuoct8.pll_design
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
 	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 3e-6
-	@$(PY) -m vuoct8.pll_lock tr --short --threads $(THREADS)
+# the transistor-level short window (pll-lock-tr-short) is NOT in pll-ci: 100 ns of loop did not
+# finish in 26 min on 2 shared cores (docs/pll.md); it stays a target of its own
 
 faults-pll: setup ## planted fault: a charge-pump PMOS mis-sized must fail cp_mismatch
 	@$(PY) -m vuoct8.pll_cp fault --samples 8 --jobs $(NPROC)

@@ -66,7 +66,7 @@ SIZES = dict(
     # (small |Vds,sat|: G reaches VIN), NMOS mirror, output ratio ea_b
     ea_in_w="80u", ea_in_l="2u", ea_in_ng=16, ea_ld_w="240u", ea_ld_l="3u", ea_ld_ng=24,
     ea_mn_w="20u", ea_mn_l="4u", ea_mn_ng=2, ea_b=2, ea_t_w="8u", ea_t_ng=1,
-    # pass device (8 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.42 mA bleed),
+    # pass device (7 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.45 mA bleed),
     # Miller RZ + CC, output cap
     pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=70, div_w="4u", div_l="6.8u",
     rz_w="1u", rz_l="4u", cc_w="150u", co_w="129u", co_m=8,

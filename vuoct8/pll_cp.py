@@ -160,15 +160,24 @@ def fault(samples, jobs):
     rep = characterise(samples, {"tt_27C_1.20V": CORNERS["tt_27C_1.20V"]}, jobs, netlist=nl,
                        tag="_fault")
     rdir = folder / "reports"
-    rdir.mkdir(exist_ok=True)
+    import shutil
+    shutil.rmtree(rdir, ignore_errors=True)    # a fresh snapshot: other rows read today's reports
+    rdir.mkdir()
     # the fault's report stands in for every pll_cp report the spec rows read
-    for stem in ("pll_cp", "pll_cp_short"):
+    snap_stems = ("pll_cp", "pll_cp_short")
+    snap = {f.name: f.read_text() for f in REPORTS.glob("*.json")}
+    for name, text in snap.items():
+        if not name.startswith("pll_cp"):
+            (rdir / name).write_text(text)
+    bdir = folder / "reports_base"          # the same snapshot with the design's own pll_cp reports
+    shutil.rmtree(bdir, ignore_errors=True)
+    bdir.mkdir()
+    for name, text in snap.items():
+        (bdir / name).write_text(text)
+    for stem in snap_stems:
         (rdir / f"{stem}.json").write_text(json.dumps(rep, default=float))
-    for f in REPORTS.glob("*.json"):
-        if not f.name.startswith("pll_cp") and not (rdir / f.name).exists():
-            (rdir / f.name).write_text(f.read_text())
+    base = {r["id"]: r["status"] for r in spec.evaluate(reports=bdir)}
     rows = {r["id"]: r["status"] for r in spec.evaluate(reports=rdir)}
-    base = {r["id"]: r["status"] for r in spec.evaluate()}
     flipped = sorted(k for k in rows if rows[k] != base[k])
     res = dict(FAULT, status=rows[FAULT["must_fail"]], baseline=base[FAULT["must_fail"]],
                flipped_rows=flipped, mismatch_pct=rep["mismatch_pct"],

@@ -1,12 +1,12 @@
 * lo8_ldo -- 1.0 V regulator for the eight-phase LO, fed from the 1.2 V rail (issue 4)
-* Pins (docs/ldo.md): VIN (1.08-1.32 V rail), VSS, VOUT (1.0 V, 0-45 mA, on-chip cap only)
+* Pins (docs/ldo.md): VIN (1.08-1.32 V rail), VSS, VOUT (1.0 V, 0-50 mA, on-chip cap only)
 * Kit devices only. Sizes are global parameters in lo8_ldo_params.spice (vuoct8/ldo.py).
 *
 * Reference: sub-1 V current-mode bandgap (Banba): I = Vbe/R1 + dVbe/R2 in each mirror
-* branch, VREF = I*R3 (about 0.6 V), HBT npn13G2 1:8, own 5T OTA, start-up pull-down.
+* branch, VREF = I*R3 (about 0.6 V), HBT npn13G2 units 16:128, own 5T OTA, start-up pull-down.
 * Error amplifier: symmetrical (current-mirror) OTA, NMOS pair, rail-to-rail output at the
 * pass gate G, tail from the bias diode NB.
-* Pass device: sg13_lv_pmos, L = 0.13 um. Compensation: Miller (cap_cmim CC in series with
+* Pass device: sg13_lv_pmos, L = 0.2 um (7 mm). Compensation: Miller (cap_cmim CC in series with
 * rppd RZ) from the pass gate to VOUT, plus the on-chip output cap_cmim CO.
 .subckt lo8_ldo VIN VSS VOUT
 * ---------------- bandgap reference (Banba) ----------------

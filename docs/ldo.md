@@ -141,7 +141,7 @@ CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is committ
   trnoise, from a DC point where the regulator has settled (the regulator's own start-up takes
   microseconds, the ring's window is 140 ns; the start-up bench covers it). B1 follows VDD
   (a bench VCVS), B0 = 0, IREF 150 uA from VDD.
-- Planted fault (`python -m vuoct8.ldo fault`): CC deleted on a netlist copy; only the
+- Planted fault (`python -m vuoct8.ldo fault`, `make faults-ldo`): CC deleted on a netlist copy; only the
   loop-gain/PSRR bench is rerun (a capacitor changes no DC figure), its results replace the CI
   reports' in a copy of reports/, and the spec table is judged on the copy: caught when exactly
   ldo_pm changes status, PASS -> FAIL.

@@ -28,7 +28,7 @@ Chosen values (the code's constants, `vuoct8/pll_design.py`):
 | Icp | 100 uA (10 uA bias x 10) | caps stay under ~15 pF; sink/source overdrive fits 0.3 V headroom |
 | crossover fc | 2 MHz (fref/20) | continuous-time model valid (< fref/10), lock well inside 5 us |
 | phase margin | 60 deg at the design Kvco (median over the channels, 360 MHz/V at TT) | |
-| R, C1, C2 | from fc and PM (b = C1/C2 = 12.9); with the current tuning report (Kvco 316 MHz/V): 24.4 kohm, 12.2 pF, 0.94 pF | formulas in the module docstring; values in reports/pll_design.json `chosen` / `lf_measured` |
+| R, C1, C2 | from fc and PM (b = C1/C2 = 12.9); with the tuning report of 16 Dec (Kvco 317 MHz/V): 24.3 kohm, 12.2 pF, 0.94 pF | formulas in the module docstring; values in reports/pll_design.json `chosen` / `lf_measured` |
 | start | filter precharged to 0.5 V | the bench's initial condition |
 
 The filter is drawn from kit devices (rppd w = 1 um, four cap_cmim squares for C1, one for C2)
@@ -91,7 +91,7 @@ Eight identical units, one per phase (equal loading): cap_cmim coupling (8 x 8 u
 self-biased inverter (rppd feedback from output to input), a second inverter, an `inv_4`. Only
 unit 0 drives the divider (through a second `inv_4`); the others drive identical dummy cells.
 
-## Behavioural lock (`make pll-lock-behav`, CI with 5 us)
+## Behavioural lock (`make pll-lock-behav` 6 us, CI `pll-ci` 3 us)
 
 `lo8_vco_va.va` (compiled by OpenVAF into build/pll): `f(v)` = quadratic fitted to the tuning
 report for the channel's code, eight outputs `vcm + amp cos(2 pi phase - k pi/4)`, and the
@@ -121,22 +121,31 @@ in reports/pll_lock_tr.json).
 | loop | fc 2.0 MHz, PM 60 deg at the design Kvco; linear lock <= 1.0 us | pll_design.json |
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
 | CP mismatch, 40 MC x 2 conditions | worst 1.47 % (sigma 0.67 % at TT) -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
-| planted fault (PMOS m 8 -> 9) | 12.7 %, only cp_mismatch flips to FAIL | pll_cp_fault.json |
-| behavioural lock N = 56/57/58 | 1.45 / 1.80 / 1.60 us (6 us run), final error < 30 ppm | pll_lock_behav.json, .png |
+| planted fault (PMOS m 8 -> 9) | 12.65 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
+| behavioural lock N = 56/57/58 | 1.45 / 1.38 / 2.33 us (CI run, 3 us; the 6 us run before the last tuning-report change: 1.45 / 1.80 / 1.60 us); N = 58 keeps a +-50-90 ppm wobble of the 4-period gate after lock, close to the 100 ppm line | pll_lock_behav.json, .png |
 | reference spur (behavioural, from VC ripple) | about -70 dBc | pll_lock_behav.json |
 | divider + buffer | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
 | PLL current | 3.4 mA (PFD+CP 0.40, divider 1.70, buffer 1.32) | pll_current.json |
 
 Open points:
 
-- lock_time (transistor oscillator): NOT MEASURED. The full transistor loop (ring + 29-flop
-  divider + buffer + PFD/CP) runs at the 5 ps step forced by the bench noise sources; from the
-  short window's wall time (reports/pll_lock_tr_short.json) a 6 us run takes hours on this shared
-  machine and was not completed before the deadline. `make pll-lock-tr` runs it and writes the
-  benchmark (wall time, threads, solver settings) and the lock time.
+- lock_time (transistor oscillator): NOT MEASURED. The transistor loop (ring + 29-flop divider
+  + buffer + PFD/CP) runs at the 5 ps step forced by the bench noise sources. The short window
+  (`make pll-lock-tr-short`: 200 ns simulated, 100 ns of loop, one thread) had not finished after
+  26 min on two cores of this shared machine (load 9-13 on 8 cores) and was stopped, so neither
+  the pull direction nor the benchmark exist yet, and the short window is not part of `pll-ci`.
+  Untried speed-ups: noise sources only during start-up (pwl-gated trnoise) so the step can grow
+  once the ring runs, several threads, a lighter divider bench model for the benchmark.
 - ref_spur is from the behavioural run (model VCO, transistor PFD/CP/filter), not the
   transistor oscillator.
 - The divider is verified at TT only; the slow corner run (`python -m vuoct8.pll_tr div
   --corner slow`) is still to do, and with it the question of an own first divide stage.
 - The buffer's current (1.3 mA, eight units of which seven are dummies for equal loading) is the
   largest single item after the divider; its units are not yet sized for minimum power.
+
+## CI cost (taskset -c 0,1 on this shared machine, load 9-13 on 8 cores)
+
+`pll-ci` = pll_design (5 s) + cp-short (25 s) + behavioural lock, three channels, 3 us (719 s);
+`faults-pll` 17 s. About 12.5 min, over the 10 min budget: the behavioural runs take ~220-440 s
+each on a loaded core. If the budget must hold, run one channel in CI (`--n 58`) and the three in
+`make pll-lock-behav`.
