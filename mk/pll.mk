@@ -25,7 +25,8 @@ pll-lock-tr-short: setup ## a short window of the transistor loop: frequency pul
 pll-ci: setup
 	@$(PY) -m vuoct8.pll_design
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
-	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 3e-6
+	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(NPROC) --tstop 3e-6
+# CI locks the slowest channel only (N = 58, 2.3 us of 3 us); `make pll-lock-behav` runs all three
 # the transistor-level short window (pll-lock-tr-short) is NOT in pll-ci: 100 ns of loop did not
 # finish in 26 min on 2 shared cores (docs/pll.md); it stays a target of its own
 
