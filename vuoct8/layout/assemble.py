@@ -17,7 +17,7 @@ def mos_groups(devs):
     """[(cell suffix, kind, units, cc)] from the flat MOS devices."""
     mos = [d for d in devs if d[0] in ("sg13_lv_nmos", "sg13_lv_pmos")]
     used, groups = set(), []
-    key = lambda d: (d[0], round(d[3]["w"], 12), round(d[3]["l"], 12), int(d[3].get("ng", 1)))  # noqa: E731
+    key = lambda d: (d[0], round(d[3]["w"], 12), round(d[3]["l"], 12), int(d[3].get("ng", 1)), d[2][3])  # noqa: E731
     for i, a in enumerate(mos):
         if a[1] in used:
             continue
@@ -30,7 +30,7 @@ def mos_groups(devs):
     rest = OrderedDict()
     for d in mos:
         if d[1] not in used:
-            rest.setdefault((d[0], round(d[3]["l"], 12)), []).append(d)
+            rest.setdefault((d[0], round(d[3]["l"], 12), d[2][3]), []).append(d)
     return groups, list(rest.values())
 
 
@@ -52,7 +52,7 @@ def cc_block(prefix, k, a, b, fault=None):
     order = [A, Bn, Bn, A] if fault != "centroid" else [A, Bn, A, Bn]
     units = [(n, wh, lu, ng // 2) for n in order]
     kind = a[0].split("_")[-1]
-    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), fault=fault)
+    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), fault=fault, tie=a[2][3])
 
 
 def build_blocks(prefix, devs):
@@ -63,7 +63,8 @@ def build_blocks(prefix, devs):
     for k, ds in enumerate(rest):
         kind = ds[0][0].split("_")[-1]
         units = [(_nets(d), d[3]["w"] * 1e6, d[3]["l"] * 1e6, int(d[3].get("ng", 1))) for d in ds]
-        blocks.append(B.mos_block(f"{prefix}_row{k}", units, kind=kind, dummies=(kind == "nmos")))
+        blocks.append(B.mos_block(f"{prefix}_row{k}", units, kind=kind, dummies=(kind == "nmos"),
+                                  tie=ds[0][2][3]))
     for d in devs:
         kind, name, nets, p = d
         cell = f"{prefix}_{name.replace('/', '_').lower()}"
@@ -149,8 +150,10 @@ def top(name, devs, pins, groups):
     for k, cd in enumerate(cols):
         pre = f"c{k + 1}" if len(cols) > 1 else "c"
         blocks, inds = build_blocks(pre, cd)
-        iw = max(b.box.w for b in inds)
-        width = 2 * iw + 20000
+        iw = max((b.box.w for b in inds), default=0)
+        # a column without inductors (e.g. the charge pump): shelves about square
+        width = 2 * iw + 20000 if inds else B.up(max(max(b.box.w for b in blocks),
+                                                         (sum(b.box.w * b.box.h for b in blocks) * 2) ** 0.5))
         circ, ytop = shelf(blocks, width, x0=x0)
         made.append((x0, inds, iw))
         placed += circ
@@ -159,6 +162,8 @@ def top(name, devs, pins, groups):
     y = B.up(max(b.box.y1 + dy for b, _, dy in placed) + 30000)
     ind_placed = []
     for x0, inds, iw in made:
+        if not inds:
+            continue
         ih = max(b.box.h for b in inds)
         for n, b in enumerate(inds):
             c, r_ = n % 2, n // 2
@@ -203,3 +208,11 @@ def ring(name="lo8_ring"):
     from . import cdl
     pins, devs = cdl.flatten("lo8_ring")
     return top(name, devs, pins, [f"CORE{k}/" for k in range(1, 5)]), pins, devs
+
+
+def cp(name="lo8_cp"):
+    """The charge pump alone (blocks/lo8_cp): MOS rows by type, length and bulk (the pmos on
+    the amplifiers' tail nets TL/TB in their own NWells), its cmims and rppd."""
+    from . import cdl
+    pins, devs = cdl.flatten("lo8_cp")
+    return top(name, devs, pins, [""]), pins, devs

@@ -49,14 +49,16 @@ def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
     blk.terms.append((net, x, y))
 
 
-def mos_block(name, units, kind="nmos", dummies=True, fault=None):
+def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None):
     """A row of MOS units (list of (nets(d,g,s), w_um, l_um, ng)) with a dummy at each end, the
     channels above/below, a closed guard ring (p+ for nmos, n+ in NWell for pmos) and each bus
     led out to a Metal4 terminal right of the ring; the ring's own terminal on the left.
     fault (planted, for the pair rule's tests): 'dummy' leaves out the right dummy, 'ring'
     leaves the ring open (the caller breaks the centroid by the unit order)."""
     cv = Canvas(name)
-    tie = "VSS" if kind == "nmos" else "VDD"
+    # the ring (and the dummies) on the devices' bulk net: a pmos bulk other than VDD gets its
+    # own NWell (the ring's), tied to that net
+    tie = tie or ("VSS" if kind == "nmos" else "VDD")
     x, placed = 0, []
     l_um = units[0][2]
     wf = units[0][1] / units[0][3]

@@ -9,7 +9,7 @@
            (LVS must fail), two nets shorted (LVS must fail), a Metal3 space cut to 0.1 um
            (DRC must fail); exit 1 if any is NOT caught
   rule     our pair rule (common centroid, dummies, guard ring) on the built GDS
-`--top lo8_core` works on one unit core instead.
+`--top lo8_core` works on one unit core instead, `--top lo8_cp` on the charge pump.
 """
 import argparse
 import json
@@ -82,6 +82,8 @@ def build(top):
     gds, cdlp, fj = _paths(top)
     if top == "lo8_ring":
         cv, pins, devs = assemble.ring()
+    elif top == "lo8_cp":
+        cv, pins, devs = assemble.cp()
     else:
         cv, pins, devs = assemble.core()
     canvas.write_gds(cv, gds)
@@ -96,7 +98,7 @@ def build(top):
                 devices=len(devs), dummies=len(cv.meta["dummies"]),
                 route_m34_um=round(sum(cv.meta["lengths"].values()) / 1e3),
                 pair_rule={c: {k: dict(ok=v[0], detail=v[1]) for k, v in r.items()} for c, r in rule.items()},
-                pair_rule_ok=bool(rule) and all(v[0] for r in rule.values() for v in r.values()),
+                pair_rule_ok=(bool(rule) or top == "lo8_cp") and all(v[0] for r in rule.values() for v in r.values()),
                 build_s=round(time.time() - t, 1),
                 conditions={"corner": "layout", "what": "bounding box of the GDS (generated from the netlists)"})
     print(f"layout: {top} {d['width_um']:.1f} x {d['height_um']:.1f} um = {d['area_mm2']} mm2, "
@@ -216,7 +218,7 @@ def faults(top):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.layout.flow")
     ap.add_argument("cmd", choices=["layout", "drc", "lvs", "ci", "faults", "rule"])
-    ap.add_argument("--top", default="lo8_ring", choices=["lo8_ring", "lo8_core"])
+    ap.add_argument("--top", default="lo8_ring", choices=["lo8_ring", "lo8_core", "lo8_cp"])
     a = ap.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
     if a.cmd == "layout":

@@ -117,6 +117,10 @@ def mos_unit(cv, x, y, kind, w_um, l_um, ng, nets, n_gate=None, dummy=False, str
         xs = [X((a + b) // 2) for a, b in drn]
         dplate = cv.rect("Metal2", Box(min(xs + dtr) - vpad // 2, Y(100), max(xs + dtr) + vpad // 2, Y(wf - 100)))
     top = Y(wf + 580)
+    if gtr and (min(gtr) - vpad // 2 < gbar.x0 or max(gtr) + vpad // 2 > gbar.x1):
+        # one long gate (e.g. ng=1, l=2u): the gate bar stretched over the gate track(s)
+        gbar = cv.rect("Metal1", Box(min(gbar.x0, min(gtr) - vpad // 2), gbar.y0,
+                                     max(gbar.x1, max(gtr) + vpad // 2), gbar.y1))
     for t in gtr:
         cv.rect("Metal1", Box(t - vpad // 2, gbar.y0, t + vpad // 2, gbar.y1))
         cv.rect("Via1", Box(t - 95, gbar.cy - 95, t + 95, gbar.cy + 95))

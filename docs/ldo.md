@@ -185,3 +185,12 @@ Not met: ldo_psrr_1m and ldo_psrr_40m (topology, see the hand analysis), pushing
 above). The load step (0 -> 50 mA in 1 ns, TT) dips VOUT to 0.35 V: 200 pF and a loop of a
 few MHz cannot hold a 1-ns step of the full current; no row asks for it, but the oscillator's
 start-up is such a step.
+
+Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
+seeds; 480 s on 3 jobs): PM >= 59.9 deg, dropout <= 60 mV, load regulation <= 9.9 mV, Iq <= 0.82 mA
+everywhere; Monte Carlo sigma 7.9 mV over 39 samples (mean 1.0003 V). Found, not fixed:
+fs (slow NMOS, fast PMOS) at -40 C has 17-21 mV of line regulation and Vout up to 1.028 V
+(the bandgap OTA's NMOS/PMOS balance at the cold skewed corner; the short form does not
+cover fs); one condition (fs_typ_-40C) and one Monte Carlo seed (15) failed their operating
+point in ngspice (listed under Errors in reports/ldo.md), so the full form's MC bounds are not
+computed.
