@@ -37,8 +37,20 @@ def test_judge(limit, value, status):
 
 
 def test_planted_bad_measurement_fails_the_row(tmp_path):
-    (tmp_path / "tt.json").write_text(json.dumps(
-        {"f": 2.40e9, "i_core_max": 0.0123, "right_mode": 0, "conditions": {"corner": "tt"}}))
+    """Every key the rows read gets a good value, then one corner of each row a bad one."""
+    rows = spec.load_table()
+    want = {"f_tt": 2.40e9, "i_core": 0.0123, "phase_order": 0}
+    files = {}
+    for r in rows:
+        if r["id"] not in want:
+            continue
+        keys = r["measure"] if isinstance(r["measure"], list) else [r["measure"]]
+        for i, k in enumerate(keys):
+            stem, _, key = k.partition(".")
+            good = {"f_tt": 2.27e9, "i_core": 0.008, "phase_order": 1}[r["id"]]
+            files.setdefault(stem, {"conditions": {"corner": stem}})[key] = want[r["id"]] if i == len(keys) - 1 else good
+    for stem, d in files.items():
+        (tmp_path / f"{stem}.json").write_text(json.dumps(d))
     res = {r["id"]: r for r in spec.evaluate(reports=tmp_path)}
     assert res["f_tt"]["status"] == "FAIL"
     assert res["i_core"]["status"] == "FAIL"
@@ -46,13 +58,13 @@ def test_planted_bad_measurement_fails_the_row(tmp_path):
     assert res["i_core"]["value"] == pytest.approx(12.3)
 
 
-def test_area_row_reads_the_estimate(report):
-    a = report("area")
-    assert a["kind"].startswith("estimate")
-    # sixteen coils dominate: the estimate is at least their footprint
-    assert a["area_mm2"] >= a["coils_mm2"] > 0
+def test_area_row_reads_the_layout_bounding_box(report):
+    a = report("layout")
     row = {r["id"]: r for r in spec.evaluate()}["area"]
     assert row["value"] == pytest.approx(a["area_mm2"])
+    # the estimate (footprints) stays as a cross-check: the drawn box cannot be smaller than the coils
+    est = report("area")
+    assert a["area_mm2"] >= est["coils_mm2"] > 0
 
 
 def test_row_over_corners_is_judged_at_its_worst_and_needs_every_corner(tmp_path):
