@@ -1,5 +1,5 @@
 # The layout (issue 6): vuoct8/layout (our laygo2 technology, templates, router, rule, flow)
-.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core
+.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current
 
 layout: setup ## build lo8_ring's GDS + LVS netlist (build/layout/), pair rule, reports/layout.{json,png}
 	@$(PY) -m vuoct8.layout.flow layout
@@ -16,7 +16,13 @@ layout-rule: setup ## our pair rule: common centroid, dummies, closed guard ring
 layout-core: setup ## one unit core alone: build, LVS, DRC -> reports/layout_lo8_core.json
 	@$(PY) -m vuoct8.layout.flow ci --top lo8_core
 
-layout-ci: setup ## CI: build the layout, pair rule, LVS and DRC
+layout-cp: setup ## the charge pump lo8_cp alone: build, LVS, DRC -> reports/layout_lo8_cp.json
+	@$(PY) -m vuoct8.layout.flow ci --top lo8_cp
+
+layout-current: setup ## our current-density check of the VDD/VSS metal (kit J_max) on lo8_ring
+	@$(PY) -m vuoct8.layout.flow current
+
+layout-ci: setup ## CI: build the layout, pair rule, current density, LVS and DRC
 	@$(PY) -m vuoct8.layout.flow ci
 
 faults-layout: setup ## planted layout faults: crossover opened, a short (LVS), a space cut (DRC)

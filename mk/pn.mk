@@ -9,7 +9,7 @@ PN_THREADS := $(shell n=$(NPROC); [ $$n -gt 2 ] && n=2; echo $$n)
 pn-trnoise: pn ## ring transient with trnoise sized by .noise: L(1 MHz) beside eq. (26) -> reports/pn_trnoise.*
 	@$(PY) -m vuoct8.pn_trnoise --threads 1
 
-pn-trnoise-ci: pn ## CI form of pn-trnoise (0.18 us record, wider tolerance) -> reports/pn_trnoise_ci.*
+pn-trnoise-ci: pn ## CI form of pn-trnoise (0.2 us record, wider tolerance) -> reports/pn_trnoise_ci.*
 	@$(PY) -m vuoct8.pn_trnoise --short --threads $(PN_THREADS)
 
 CI_MEASURE += pn-trnoise-ci

@@ -24,6 +24,13 @@ def test_area_from_bbox(report):
 
 def test_planted_faults_caught(report):
     f = report("layout")["faults"]
-    assert set(f) == {"open", "short", "space"}
+    assert set(f) == {"open", "short", "space", "thin"}
     assert all(v["caught"] for v in f.values()), f
     assert f["open"]["check"] == "lvs" and f["short"]["check"] == "lvs" and f["space"]["check"] == "drc"
+    assert f["thin"]["check"] == "current"
+
+
+def test_supply_current_density(report):
+    d = report("layout")["current_density"]
+    assert d["ok"], d
+    assert len(d["stacks"]) == 4 and all(c["ok"] for s in d["stacks"] for c in s["vias"].values())

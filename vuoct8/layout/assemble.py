@@ -39,7 +39,10 @@ def _nets(d):
     return (dn, g, s)
 
 
-def cc_block(prefix, k, a, b, fault=None):
+VSS_TRACKS = 9     # the tail's VSS bus: 9 Metal3 tracks = 5.1 um (one core's current, docs/layout.md)
+
+
+def cc_block(prefix, k, a, b, fault=None, bus_tracks=None):
     """Two identical devices in one row A B B A (each split in two halves), dummies at both
     ends, guard ring. The pair M1/M2 is named lo8_ccpair_<prefix> (checked by our rule).
     fault 'centroid' draws A B A B instead; 'dummy' and 'ring' as in blocks.mos_block."""
@@ -52,14 +55,22 @@ def cc_block(prefix, k, a, b, fault=None):
     order = [A, Bn, Bn, A] if fault != "centroid" else [A, Bn, A, Bn]
     units = [(n, wh, lu, ng // 2) for n in order]
     kind = a[0].split("_")[-1]
-    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), fault=fault, tie=a[2][3])
+    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), fault=fault, tie=a[2][3],
+                       bus_tracks=bus_tracks)
 
 
 def build_blocks(prefix, devs):
     blocks = []
     groups, rest = mos_groups(devs)
+    # the tails: the pair whose drains are the sources of the cross-coupled pair M1/M2 and whose
+    # sources are on VSS; they carry the core's current (a wide VSS bus and a TopMetal stack)
+    pair_src = {d[2][2] for d in devs if d[1].split("/")[-1] in ("M1", "M2")
+                and d[0].startswith("sg13_lv_")}
     for k, (a, b) in enumerate(groups):
-        blocks.append(cc_block(prefix, k, a, b))
+        tail = {a[2][0], b[2][0]} <= pair_src and a[2][2] == b[2][2] == "VSS" if pair_src else False
+        blk = cc_block(prefix, k, a, b, bus_tracks={"VSS": VSS_TRACKS} if tail else None)
+        blk.meta["tail"] = tail
+        blocks.append(blk)
     for k, ds in enumerate(rest):
         kind = ds[0][0].split("_")[-1]
         units = [(_nets(d), d[3]["w"] * 1e6, d[3]["l"] * 1e6, int(d[3].get("ng", 1))) for d in ds]
@@ -172,10 +183,11 @@ def top(name, devs, pins, groups):
             ind_placed.append((b, dx, dy))
     placed += ind_placed
     supply_bus(cv, ind_placed, "VDD" if "VDD" in pins else None)
+    supply = ground_bus(cv, placed, "VSS" if "VSS" in pins else None)
     for b, dx, dy in placed:
         cv.sub(b.cv, dx, dy)
     r, total = route_all(cv, placed, pins)
-    cv.meta = dict(placed=placed, router=r, lengths=total,
+    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
 
@@ -196,6 +208,32 @@ def supply_bus(cv, ind_placed, net):
         cv.via("TopMetal1", "TopMetal2", Box(l.x0 + 600, y0, l.x1 - 600, y1), net=net)
     cv.label("TopMetal2", Box(bus.x0, bus.y0, bus.x0 + 8000, bus.y1), net)
     return bus
+
+
+def ground_bus(cv, placed, net, strap=10000):
+    """The core currents' return: on each tail block a via stack Metal3 -> TopMetal2 over its
+    whole VSS bus, a TopMetal2 strap from there down to a TopMetal2 bus below all blocks, and
+    the net's pin on it. Returns the regions our current check judges against one core's
+    current: [{'net', 'box' (the tail block's ring), 'what'}]."""
+    tails = [(b, dx, dy) for b, dx, dy in placed if b.meta.get("tail") and net in b.meta.get("buses", {})]
+    if not net or not tails:
+        return []
+    ybus = B.down(min(b.box.y0 + dy for b, _, dy in placed) - 20000)
+    xs, regions = [], []
+    for b, dx, dy in tails:
+        bus = b.meta["buses"][net].moved(dx, dy)
+        cv.via("Metal3", "TopMetal2", bus, net=net)
+        x0 = B.down(bus.cx - strap // 2)
+        cv.rect("TopMetal2", Box(x0, ybus, x0 + strap, bus.y1), net=net)
+        xs += [x0, x0 + strap]
+        regions.append(dict(net=net, what=f"tail block {b.cv.name}", strap=[x0, ybus, x0 + strap, bus.y1],
+                            box=list(b.meta["ring"].moved(dx, dy).as_tuple())
+                            if hasattr(Box, "as_tuple") else
+                            [b.meta["ring"].x0 + dx, b.meta["ring"].y0 + dy,
+                             b.meta["ring"].x1 + dx, b.meta["ring"].y1 + dy]))
+    g = cv.rect("TopMetal2", Box(min(xs), ybus, max(xs), ybus + strap), net=net)
+    cv.label("TopMetal2", Box(g.x0, g.y0, g.x0 + strap, g.y1), net)
+    return regions
 
 
 def core(name="lo8_core"):

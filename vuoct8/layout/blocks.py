@@ -49,12 +49,13 @@ def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
     blk.terms.append((net, x, y))
 
 
-def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None):
+def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_tracks=None):
     """A row of MOS units (list of (nets(d,g,s), w_um, l_um, ng)) with a dummy at each end, the
     channels above/below, a closed guard ring (p+ for nmos, n+ in NWell for pmos) and each bus
     led out to a Metal4 terminal right of the ring; the ring's own terminal on the left.
     fault (planted, for the pair rule's tests): 'dummy' leaves out the right dummy, 'ring'
-    leaves the ring open (the caller breaks the centroid by the unit order)."""
+    leaves the ring open (the caller breaks the centroid by the unit order).
+    bus_tracks: {net: tracks} widens a channel bus (a supply bus sized for its current)."""
     cv = Canvas(name)
     # the ring (and the dummies) on the devices' bulk net: a pmos bulk other than VDD gets its
     # own NWell (the ring's), tied to that net
@@ -80,11 +81,13 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None):
     upn = list(dict.fromkeys(s.net for s in stubs if s.side == "up"))
     dnn = list(dict.fromkeys(s.net for s in stubs if s.side == "down"))
     wide = {n: 2 for n in upn + dnn}
+    wide.update(bus_tracks or {})
     ups, ytop = T.channel(cv, [s for s in stubs if s.side == "up"], "up", row.y1, upn, widths=wide)
     dns, ybot = T.channel(cv, [s for s in stubs if s.side == "down"], "down", row.y0, dnn, widths=wide)
     inner = Box(row.x0 - 1000, ybot - 1000, row.x1 + 1000, ytop + 1000)
     outer = T.ring(cv, inner, ntype=(kind == "pmos"), gap=(fault == "ring"))
-    blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer))
+    blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer,
+                                            buses={**dns, **ups}, tie=tie))
     blk.obst += [("Metal3", outer, None), ("Metal4", outer, None)]
     # bus exits: each bus (net) extended right to its own grid column, Metal4 strap to a grid y
     col = up(outer.x1 + 2000)

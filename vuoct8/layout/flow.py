@@ -7,7 +7,9 @@
   ci       layout + drc + lvs (the CI form; the same run: the design is one block)
   faults   the planted layout faults, each on a copy of the built GDS: crossover 4->1 opened
            (LVS must fail), two nets shorted (LVS must fail), a Metal3 space cut to 0.1 um
-           (DRC must fail); exit 1 if any is NOT caught
+           (DRC must fail), a 1 um neck in a TopMetal2 ground strap (the current check must
+           fail); exit 1 if any is NOT caught
+  current  our current-density check of VDD/VSS (vuoct8/layout/current.py)
   rule     our pair rule (common centroid, dummies, guard ring) on the built GDS
 `--top lo8_core` works on one unit core instead, `--top lo8_cp` on the charge pump.
 """
@@ -17,7 +19,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import assemble, canvas, cdl, check, rules, tech
+from . import assemble, canvas, cdl, check, current, rules, tech
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "layout"
@@ -26,6 +28,10 @@ REPORTS = ROOT / "reports"
 
 def _paths(top):
     return BUILD / f"{top}.gds", BUILD / f"{top}.cdl", BUILD / f"{top}_faults.json"
+
+
+def _supply_path(top):
+    return BUILD / f"{top}_supply.json"
 
 
 def _report(top):
@@ -89,6 +95,7 @@ def build(top):
     canvas.write_gds(cv, gds)
     cdlp.write_text(cdl.cdl(None, top, devices=devs + cv.meta["dummies"], pins=pins))
     fj.write_text(json.dumps(_fault_geometry(cv.meta["router"]), indent=1))
+    _supply_path(top).write_text(json.dumps(cv.meta.get("supply", []), indent=1))
     _FRESH.add(top)
     bb = cv.bbox()
     rule = rules.check(gds)
@@ -169,6 +176,22 @@ def run_lvs(top):
     return r["match"]
 
 
+def run_current(top):
+    """Our current-density check of the supply nets (vuoct8/layout/current.py)."""
+    gds, _ = _need(top)
+    sp = _supply_path(top)
+    r = current.check(gds, regions=json.loads(sp.read_text()) if sp.is_file() else [])
+    _update(top, current_density=r)
+    for net, ls in r["nets"].items():
+        for m, v in ls.items():
+            print(f"current: {top} {net} {m}: I {v['i_mA']} mA needs >= {v['w_min_um']} um "
+                  f"({v['jmax_mA_um']} mA/um): {v['n_too_thin']} too thin -> {'ok' if v['ok'] else 'FAIL'}")
+    for st in r["stacks"]:
+        print(f"current: {top} {st['net']} stack on {st['what']}: " + ", ".join(
+            f"{v} {c['cuts']}/{c['need']}" for v, c in st["vias"].items()) + " cuts (have/need)")
+    return r["ok"]
+
+
 def faults(top):
     import klayout.db as kdb
     gds, cdlp = _need(top, rebuild_stale=False)
@@ -211,13 +234,39 @@ def faults(top):
         print(f"fault {name}: {what}: {det} -> {'CAUGHT' if caught else 'NOT CAUGHT'} by {want.upper()}")
         results[name] = dict(what=what, check=want, caught=caught, detail=det)
         ok &= caught
+    # a supply path made too thin: a neck of 1 um cut into the first tail's TopMetal2 strap
+    sp = _supply_path(top)
+    regs = json.loads(sp.read_text()) if sp.is_file() else []
+    if not regs:
+        print("fault thin: no supply strap found -- NOT PLANTED")
+        ok = False
+    else:
+        x0, y0, x1, y1 = regs[0]["strap"]
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        topc = ly.top_cell()
+        li = ly.layer(*tech.gds_layer("TopMetal2"))
+        yc = y0 + 20000
+        reg = kdb.Region(topc.shapes(li)) - kdb.Region(kdb.Box(x0 - 10, yc - 2000, x1 - 1000, yc + 2000))
+        topc.shapes(li).clear()
+        topc.shapes(li).insert(reg)
+        fg = BUILD / f"{top}_fault_thin.gds"
+        ly.write(str(fg))
+        r = current.check(fg, regions=regs)
+        bad = [f"{n} {m}" for n, ls in r["nets"].items() for m, v in ls.items() if not v["ok"]]
+        caught = not r["ok"] and bad == [f"{regs[0]['net']} TopMetal2"]
+        det = f"current check: too thin: {bad or 'none'}"
+        print(f"fault thin: 1 um neck in the {regs[0]['what']} TopMetal2 strap: {det} -> "
+              f"{'CAUGHT' if caught else 'NOT CAUGHT'} by the current check")
+        results["thin"] = dict(what="supply strap necked to 1 um", check="current", caught=caught, detail=det)
+        ok &= caught
     _update(top, faults=results)
     return ok
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.layout.flow")
-    ap.add_argument("cmd", choices=["layout", "drc", "lvs", "ci", "faults", "rule"])
+    ap.add_argument("cmd", choices=["layout", "drc", "lvs", "ci", "faults", "rule", "current"])
     ap.add_argument("--top", default="lo8_ring", choices=["lo8_ring", "lo8_core", "lo8_cp"])
     a = ap.parse_args(argv)
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -230,9 +279,13 @@ def main(argv=None):
         return 0 if run_drc(a.top) else 1
     if a.cmd == "lvs":
         return 0 if run_lvs(a.top) else 1
+    if a.cmd == "current":
+        return 0 if run_current(a.top) else 1
     if a.cmd == "ci":
         d = build(a.top)
         ok = d["pair_rule_ok"]
+        if a.top != "lo8_cp":       # the pump's own currents are uA: the core currents do not apply
+            ok &= run_current(a.top)
         ok &= run_lvs(a.top)
         ok &= run_drc(a.top)
         return 0 if ok else 1

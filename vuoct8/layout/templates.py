@@ -121,6 +121,9 @@ def mos_unit(cv, x, y, kind, w_um, l_um, ng, nets, n_gate=None, dummy=False, str
         # one long gate (e.g. ng=1, l=2u): the gate bar stretched over the gate track(s)
         gbar = cv.rect("Metal1", Box(min(gbar.x0, min(gtr) - vpad // 2), gbar.y0,
                                      max(gbar.x1, max(gtr) + vpad // 2), gbar.y1))
+    if gbar.x1 - gbar.x0 < 400:
+        # one contact and its pad alone would be below the Metal1 minimum area (M1.d)
+        gbar = cv.rect("Metal1", Box(gbar.cx - 200, gbar.y0, gbar.cx + 200, gbar.y1))
     for t in gtr:
         cv.rect("Metal1", Box(t - vpad // 2, gbar.y0, t + vpad // 2, gbar.y1))
         cv.rect("Via1", Box(t - 95, gbar.cy - 95, t + 95, gbar.cy + 95))

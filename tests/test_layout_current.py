@@ -1,0 +1,45 @@
+"""Our current-density check (vuoct8/layout/current.py) on small hand-made supply paths: a
+TopMetal1 strap wide enough for one core passes; the same path with one Metal3 piece too thin
+for the current fails, and exactly on that layer."""
+import pytest
+
+kdb = pytest.importorskip("klayout.db")
+
+from vuoct8.layout import current, tech  # noqa: E402
+
+
+def _gds(tmp_path, m3_width_um):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("cur")
+    L = lambda n, p="drawing": ly.layer(*tech.gds_layer(n, p))  # noqa: E731
+    # VSS: a TopMetal1 strap 5 um wide, 100 um long, onto a Metal3 piece through a via stack
+    top.shapes(L("TopMetal1")).insert(kdb.Box(0, 0, 100000, 5000))
+    top.shapes(L("TopMetal1", "label")).insert(kdb.Text("VSS", 1000, 2500))
+    w = int(m3_width_um * 1000)
+    top.shapes(L("Metal3")).insert(kdb.Box(90000, 0, 90000 + w, 60000))
+    for lo, hi in (("Metal3", "Metal4"), ("Metal4", "Metal5"), ("Metal5", "TopMetal1")):
+        top.shapes(L(tech.VIAS[(lo, hi)])).insert(kdb.Box(90500, 500, 90500 + 420, 920))
+    for m in ("Metal4", "Metal5"):
+        top.shapes(L(m)).insert(kdb.Box(90000, 0, 90000 + w, 5000))
+    p = tmp_path / f"cur_{m3_width_um}.gds"
+    ly.write(str(p))
+    return p
+
+
+def test_wide_path_passes(tmp_path):
+    r = current.check(_gds(tmp_path, 6.0), i_core=9.4e-3, i_supply=38e-3)
+    assert r["ok"], r
+    assert set(r["nets"]["VSS"]) >= {"Metal3", "TopMetal1"}
+
+
+def test_planted_thin_path_fails(tmp_path):
+    r = current.check(_gds(tmp_path, 1.4), i_core=9.4e-3, i_supply=38e-3)
+    assert not r["ok"]
+    bad = {m for m, v in r["nets"]["VSS"].items() if not v["ok"]}
+    assert "Metal3" in bad and "TopMetal1" not in bad
+    assert r["nets"]["VSS"]["Metal3"]["w_min_um"] == pytest.approx(9.4 / 2.0, abs=1e-3)
+
+
+def test_jmax_from_process_spec():
+    assert current.JMAX_MA_PER_UM["Metal3"] == 2.0 and current.JMAX_MA_PER_UM["TopMetal2"] == 16.0

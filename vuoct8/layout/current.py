@@ -1,0 +1,159 @@
+"""Current-density check of the supply nets (issue 6: supply and ground sized for the current).
+
+The paths that carry a core's current are judged: a supply-net shape must be at least
+  w_min = I / J_max(layer)
+wide, and a via stack must hold at least I / I_max(via) cuts of each via layer.
+  * TopMetal1 / TopMetal2 shapes of VDD and VSS everywhere (the supply buses and straps, the
+    inductor leads): TopMetal2 against the whole supply current `i_supply`, TopMetal1 against
+    one core's current `i_core_max` (reports/tt.json);
+  * inside each region the layout names (build/layout/<top>_supply.json: the ring of each
+    core's tail block, where the core current leaves the tail's sources), every Metal3..Metal5
+    shape of the net and the via counts (Via3, Via4, TopVia1, TopVia2) against `i_core_max`.
+The thin Metal3/Metal4 router wires of VDD/VSS outside these regions (to bias, switches and
+inverters, microamps to a few hundred uA) are not judged; they run in parallel with the
+TopMetal path and carry little of the core current (docs/layout.md). With no regions given
+(a test GDS) every Metal3..TopMetal2 shape of the nets is judged against `i_core`.
+
+J_max: the kit's process specification (libs.doc/doc/SG13G2_os_process_spec.pdf, section
+"Current density" table, JMAXM2..JMAXM7, measured at condition A.v): Metal2..Metal5 2 mA/um,
+Metal1 1 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um.
+The nets are extracted with klayout.db (Metal1..TopMetal2 and their vias) from the pin labels.
+"""
+import json
+import sys
+from pathlib import Path
+
+from . import tech
+
+JMAX_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
+                  "TopMetal1": 15.0, "TopMetal2": 16.0}
+CHECKED = ["Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# mA per cut (same table: JMAXVIA3/4, JMAXTVIA1/2)
+IMAX_VIA_MA = {"Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
+SUPPLY = ("VDD", "VSS")
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def currents():
+    """(i_core, i_supply) in A from the TT run (reports/tt.json)."""
+    d = json.loads((ROOT / "reports" / "tt.json").read_text())
+    return float(d["i_core_max"]), float(d["i_supply"])
+
+
+def extract(gds):
+    """{net name: {layer: Region}} of the supply nets."""
+    import klayout.db as kdb
+    src = kdb.Layout()
+    src.read(str(gds))
+    stop = src.top_cell()
+    # a flat copy without the inductors (their spirals would join the nets they connect: no
+    # devices are extracted here)
+    ind = kdb.Region()
+    it = stop.begin_instances_rec()
+    while not it.at_end():
+        if it.inst_cell().name.startswith("inductor"):
+            ind.insert(it.inst_cell().bbox().transformed(it.trans() * it.inst_trans()))
+        it.next()
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    top = ly.create_cell(stop.name)
+    names = list(tech.METALS) + list(tech.VIAS.values())
+    for n in names:
+        for purpose in ("drawing", "label") if n in tech.METALS else ("drawing",):
+            li_s = src.layer(*tech.gds_layer(n, purpose))
+            li_d = ly.layer(*tech.gds_layer(n, purpose))
+            if purpose == "label":
+                top.shapes(li_d).insert(kdb.Texts(stop.begin_shapes_rec(li_s)))
+            else:
+                top.shapes(li_d).insert(kdb.Region(stop.begin_shapes_rec(li_s)) - ind)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    lay = {}
+    for m in tech.METALS:
+        lay[m] = l2n.make_layer(ly.layer(*tech.gds_layer(m)), m)
+        lab = l2n.make_text_layer(ly.layer(*tech.gds_layer(m, "label")), m + "_lab")
+        l2n.connect(lay[m])
+        l2n.connect(lay[m], lab)
+    for (a, b), v in tech.VIAS.items():
+        vl = l2n.make_layer(ly.layer(*tech.gds_layer(v)), v)
+        l2n.connect(vl)
+        l2n.connect(lay[a], vl)
+        l2n.connect(vl, lay[b])
+    l2n.extract_netlist()
+    c = l2n.netlist().circuit_by_name(top.name)
+    out = {}
+    for name in SUPPLY:
+        n = c.net_by_name(name) if c else None
+        if n is None:
+            continue
+        out[name] = {m: l2n.shapes_of_net(n, lay[m], True) for m in CHECKED}
+    vias = {}
+    for v in IMAX_VIA_MA:
+        vias[v] = kdb.Region()      # a copy (a Region on an iterator would outlive its layout)
+        vias[v].insert(top.begin_shapes_rec(ly.layer(*tech.gds_layer(v))))
+    return out, ly.dbu, vias
+
+
+def check(gds, i_core=None, i_supply=None, regions=None):
+    """{'ok', 'nets': {net: {layer: {...}}}, 'i_core_mA', 'i_supply_mA'}: a layer fails when a
+    part of the net's metal is narrower than I/J_max (I = i_core; i_supply on TopMetal2)."""
+    if i_core is None or i_supply is None:
+        ic, isup = currents()
+        i_core = ic if i_core is None else i_core
+        i_supply = isup if i_supply is None else i_supply
+    import klayout.db as kdb
+    nets, dbu, vias = extract(gds)
+    res, ok = {}, bool(nets)
+    stacks = []
+    for net, layers in nets.items():
+        res[net] = {}
+        mine = [g for g in (regions or []) if g["net"] == net]
+        clip = None
+        if regions:                 # a net without a region: only its TopMetal judged
+            clip = kdb.Region()
+        if mine:
+            clip = kdb.Region()
+            for g in mine:
+                clip.insert(kdb.Box(*g["box"]))
+        for m, reg in layers.items():
+            if clip is not None and m not in ("TopMetal1", "TopMetal2"):
+                reg = reg & clip
+            if reg.is_empty():
+                continue
+            i_ma = (i_supply if m == "TopMetal2" else i_core) * 1e3
+            wmin_um = i_ma / JMAX_MA_PER_UM[m]
+            w = round(wmin_um / dbu)
+            # narrow parts: width check below w_min (projection metrics; the opposite edges of
+            # a segment narrower than required)
+            bad = reg.merged().width_check(w, False, __import__("klayout.db").db.Metrics.Projection)
+            nb = bad.count()
+            res[net][m] = dict(i_mA=round(i_ma, 2), jmax_mA_um=JMAX_MA_PER_UM[m],
+                               w_min_um=round(wmin_um, 3), n_too_thin=nb, ok=nb == 0,
+                               first=[round(v * dbu, 2) for v in (bad.bbox().left, bad.bbox().bottom,
+                                                                   bad.bbox().right, bad.bbox().top)]
+                               if nb else None)
+            ok &= nb == 0
+        for g in mine:
+            # the via stack of each region: cuts of the net's metal inside the region
+            box = kdb.Region(kdb.Box(*g["box"]))
+            metal = layers["Metal3"] & box
+            cnt = {}
+            for v, imax in IMAX_VIA_MA.items():
+                n = vias[v].interacting(metal if v == "Via3" else (layers[
+                    {"Via4": "Metal4", "TopVia1": "Metal5", "TopVia2": "TopMetal1"}[v]] & box)).count()
+                need = -(-i_core * 1e3 // imax)
+                cnt[v] = dict(cuts=n, need=int(need), ok=n >= need)
+                ok &= n >= need
+            stacks.append(dict(net=net, what=g.get("what"), vias=cnt))
+    return dict(ok=ok, nets=res, stacks=stacks, i_core_mA=round(i_core * 1e3, 2), i_supply_mA=round(i_supply * 1e3, 2),
+                source="J_max: SG13G2_os_process_spec.pdf, current density table (JMAXM1..M7)")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    r = check(argv[0])
+    print(json.dumps(r, indent=1))
+    return 0 if r["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

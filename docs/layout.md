@@ -5,7 +5,9 @@ in `build/layout/` (never committed), with its LVS netlist, and writes `reports/
 (bounding box, area, device count, our pair rule) and `reports/layout.png`. `make drc` and
 `make lvs` run the kit's own decks on it; `make layout-ci` is the CI form (build, pair rule,
 LVS, DRC); `make faults-layout` plants three layout faults. `make layout-core` does the same for
-one unit core alone (`reports/layout_lo8_core.json`).
+one unit core alone (`reports/layout_lo8_core.json`), `make layout-cp` for the charge pump
+`lo8_cp` alone (`reports/layout_lo8_cp.json`), `make layout-current` runs our current-density
+check on the ring.
 
 ## What is generated from what
 
@@ -68,10 +70,21 @@ on the TopMetal2 supply bus).
   counted from the result databases.
 * LVS: `run_lvs.py` exits 0 on a mismatch, so the verdict is the lvsdb cross-reference walked
   (every circuit, net, device, pin pair a match) and the log's "Netlists match" together.
+* Current density (`vuoct8/layout/current.py`, part of `layout-ci`): the supply nets are
+  extracted with klayout.db (Metal1..TopMetal2 and vias, from the pin labels, the inductors cut
+  out since no devices are extracted). J_max per layer from the kit's process specification
+  (`libs.doc/doc/SG13G2_os_process_spec.pdf`, current-density table JMAXM1..M7, JMAXVIA..):
+  Metal1 1, Metal2..Metal5 2, TopMetal1 15, TopMetal2 16 mA/um; Via3/Via4 0.4, TopVia1 1.4,
+  TopVia2 10 mA per cut. Judged: every TopMetal2 shape of VDD/VSS against the whole supply
+  current `i_supply` (reports/tt.json), every TopMetal1 shape against one core's `i_core_max`;
+  inside each tail block's ring (where the core current leaves the tails' sources) every
+  Metal3..Metal5 VSS shape against `i_core_max` (w >= I/J_max, a klayout width check) and the
+  via stack's cut count (n >= I/I_max). `tests/test_layout_current.py` plants a too-thin path.
 * Faults (`make faults-layout`), each on a copy of the built GDS: the crossover C4P's longest wire
   cut (LVS must fail), two adjacent wires of different nets bridged (LVS must fail), a floating
   Metal3 piece 0.1 um from a wire (DRC must fail; this run uses the deck's `metaln` table only,
-  for time). The target exits 1 if any is not caught.
+  for time), a 1 um neck cut into a tail's TopMetal2 ground strap (the current check must fail,
+  on VSS TopMetal2 only). The target exits 1 if any is not caught.
 
 ## Known state
 
@@ -82,8 +95,17 @@ on the TopMetal2 supply bus).
 * Area: the bounding box is dominated by the sixteen 405 um inductors (`reports/layout.json`).
 * Current: the supply into the drain tanks (all of `i_supply`, 38.5 mA at TT in `reports/tt.json`)
   runs on a TopMetal2 bus (about 8 um wide) below the lower inductor row, with TopVia2 arrays onto
-  every VDD inductor lead, and the VDD pin on it. The return is NOT yet sized: VSS (tails' sources
-  -> rings -> router) and the remaining VDD users run on the router's 1.4 um Metal3/Metal4 wires
-  and the MOS blocks' 0.9 um Metal3 buses, too thin for a core's 9.4 mA; a TopMetal ground bus
-  with stacks onto the tail blocks is the next step. No current-density check is run yet.
-* Not laid out: the charge pump and the loop blocks (not part of lo8_ring).
+  every VDD inductor lead, and the VDD pin on it. The return: each core's tail block (found from
+  the netlist: the pair whose drains are the sources of M1/M2, sources on VSS) has a 9-track
+  (5.1 um) Metal3 VSS bus, a Metal3 -> TopMetal2 via stack over all of it, a 10 um TopMetal2
+  strap down to a 10 um TopMetal2 ground bus below all blocks, with the VSS pin on it.
+  Not judged (documented limit): the router's 1.4 um Metal3/Metal4 VDD/VSS wires to the bias,
+  switch and inverter blocks (uA to a few hundred uA each); they run in parallel with the
+  TopMetal path, and we do not solve the current division of that mesh.
+* Charge pump `lo8_cp` (`make layout-cp`): generated from `blocks/lo8_cp/netlist/lo8_cp.spice`
+  as the ring is; MOS rows are grouped by type, length AND bulk, so the amplifiers' pmos pairs on
+  TL / TB get their own n+ ring and NWell tied to that net. A MOS unit with one long gate
+  (ng=1, l=2u) gets its gate bar stretched over its gate track, and a single-contact gate bar is
+  widened to 0.4 um (Metal1 minimum area M1.d). No pair rule applies (no lo8_ccpair cell). Not in
+  CI (budget); `tests/test_layout_cp.py` checks the wells from the netlist and the last report.
+* Not laid out: the loop blocks other than the charge pump (not part of lo8_ring).

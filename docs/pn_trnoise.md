@@ -84,7 +84,7 @@ accounts for the part of the difference that comes from the noise model, the res
 large-signal behaviour that eq. (26) abstracts. `reports/pn_trnoise.png` plots L(f) with the
 fit and the eq. (26) line.
 
-## Results at the time of writing (TT, 27 C, code 2, VTUNE 0.5 V; design of 16 Dec, 05:10 UTC)
+## Results at the time of writing (TT, 27 C, code 2, VTUNE 0.5 V; design of 16 Dec, ~05:40 UTC)
 
 Figures from the reports named; the design was changing in parallel (amplitude loop), so
 re-run `make pn pn-trnoise` for current numbers.
@@ -92,12 +92,17 @@ re-run `make pn pn-trnoise` for current numbers.
 - .noise: S_i = 2.08e-22 A^2/Hz differential at the tank, |Z| = 236 ohm; against the tank's own
   4kT/R_d that is F_eff = 3.2 (eq. (27) uses F = 1.95): the op-point channel noise of the
   cross pair (gm 31 mS) counted fully (`reports/pn_trnoise.json`, `sizing`).
-- Long form: L(1 MHz) = -134.5 dBc/Hz, slope -19.3 dB/dec over 1.5-12 MHz, outputs
-  -135.7 .. -133.8; eq. (26) -133.3 dBc/Hz (V 0.558 V, Q 13.54, R 129 ohm/side) --
-  1.2 dB below eq. (26) (`reports/pn_trnoise.json`, `.png`). Three 1.4 us runs: 1020 s side by side.
+- Long form: L(1 MHz) = -136.1 dBc/Hz, slope -25.6 dB/dec over 1.5-12 MHz (outputs
+  -140.0 .. -134.1); eq. (26) -133.3 dBc/Hz (V 0.558 V, Q 13.54, R 129 ohm/side, gm 30.8 mS):
+  2.8 dB below eq. (26) (`reports/pn_trnoise.json`, `.png`); 746 s for three 1.4 us runs side
+  by side. An earlier run of the same form on the design of 05:10 read -134.5 dBc/Hz
+  (1.2 dB below): take about +-1.5 dB as the run-to-run spread.
 - CI form: -135.0 dBc/Hz, slope -32.8 dB/dec over 10-50 MHz (`reports/pn_trnoise_ci.json`);
   170 s wall on one thread of this loaded machine.
 - Noise-scale check: the CI form with 10x the noise power reads -125.4 dBc/Hz, 9.6 dB above
   (`reports/pn_trnoise_ci_x10.json`): the result is the injected noise, not numerical jitter.
-- Deterministic spurs at about 40 MHz and 150 MHz offset show in the long-form spectrum (not
-  investigated; outside the fit band's weight).
+- Deterministic spurs near 40 MHz and 150-170 MHz offset show in the long-form spectra (not
+  investigated).
+- So the transistor-level ring with its op-point noise meets -133 dBc/Hz by 1-3 dB where
+  eq. (26) with the measured inputs sits at the limit; the comparison is beside the row, not
+  against its limit.
