@@ -111,6 +111,9 @@ rows:
     limit: {max: -133}
     conditions: TT, 27 C, eq. (26) with measured swing, Q and gm
     measure: pn.pn_1mhz_eq26
+    show: {"swing V/side": pn.inputs.V, "tank Q (AC)": pn.inputs.Q, "gm M1 S": pn.inputs.gm_m1,
+           "F": pn.inputs.F, "trnoise dBc/Hz (CI form)": pn_trnoise_ci.pn_1mhz_trnoise,
+           "trnoise dBc/Hz (long form)": pn_trnoise.pn_1mhz_trnoise}
     by: 3
   - id: area
     name: Area of the eight-phase LO

@@ -89,3 +89,12 @@ def test_range_row_worst_corner_is_the_one_outside():
 
 def test_resolved_issue_gates_ci():
     assert 2 in spec.gating_issues()
+
+
+def test_shown_values_are_printed_not_judged(tmp_path):
+    row = {"id": "pn", "name": "pn", "customer": "c", "limit": {"max": -133}, "measure": "pn.x",
+           "show": {"Q": "pn.inputs.Q"}}
+    (tmp_path / "pn.json").write_text(json.dumps({"x": -130.0, "inputs": {"Q": 13.5}}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)
+    assert res[0]["status"] == "FAIL" and res[0]["shown"] == {"Q": 13.5}
+    assert "Q 13.5" in spec.table_text(res)

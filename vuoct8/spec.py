@@ -114,9 +114,14 @@ def evaluate(rows=None, reports=REPORTS):
         else:
             value, corner = None, r.get("conditions", "")
         each = [dict(value=v, corner=c) for v, c in pairs]
+        # `show`: values printed beside the row (inputs it used, a cross-check), never judged
+        shown = {}
+        for label, k in (r.get("show") or {}).items():
+            v, _ = lookup(k, reports)
+            shown[label] = v
         out.append(dict(id=r["id"], name=r["name"], unit=r.get("unit", ""),
                         customer=r["customer"], limit=r["limit"], limit_text=fmt_limit(r["limit"]),
-                        value=value, corner=corner, each=each, missing=missing,
+                        value=value, corner=corner, each=each, missing=missing, shown=shown,
                         status=judge(r, value), issue=r.get("by")))
     return out
 
@@ -129,6 +134,9 @@ def table_text(res):
         lines.append(f"{r['id']:16} {r['customer'][:34]:34} {r['limit_text']:14} {v:>12} "
                      f"{r['unit']:7} {r['corner'][:18]:18} {r['status']}"
                      + (f" (issue {r['issue']})" if r["status"] != "PASS" else ""))
+        if r.get("shown"):
+            lines.append(f"{'':16}   beside it: " + ", ".join(
+                f"{k} {'-' if v is None else format(v, '.4g')}" for k, v in r["shown"].items()))
     return "\n".join(lines)
 
 
