@@ -2,7 +2,7 @@
 
 M = C_PC/C_CC is swept with C_tot (their series value) held constant, so the tanks and
 G_g/d' stay put (eq. 5) and only the coupling changes; R_PC keeps the coupling lag of the
-design. Tank 1 carries a 1 % capacitor mismatch: a bench capacitor of 1 % of C1 across core
+design. Tank 1 carries a 2 % capacitor mismatch: a bench capacitor of 2 % of C1 across core
 1's drains (OUT0-OUT4). The Adler model (eqs. 6-13) gets the same tank-1 frequency offset,
 computed from eq. (2) with C1 raised by 1 %.
 
@@ -24,7 +24,8 @@ from .theory.adler import steady_state_phases
 
 OUT = REPO / "reports/trend.json"
 PLOT = REPO / "reports/trend_phase_error.png"
-MISMATCH = 0.01
+MISMATCH = 0.02       # 2 %: with the amplitude loop the error at 1 % (~2 deg) was flat in M within
+                      # the run-to-run scatter (~0.05 deg)
 
 
 def tank1_offset(sizing):
