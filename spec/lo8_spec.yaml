@@ -228,6 +228,41 @@ rows:
     conditions: TT, rail 1.08-1.32 V
     measure: ldo_ring.pushing_abs_mhz_per_v
     by: 4
+  # ---------------------------------------------------------------- layout (issue 6)
+  # rows added with issue 6: the acceptance of the customer's "laid out whole, clean in the
+  # kit's DRC and LVS"; the limits are the checks' own pass conditions, not design choices
+  - id: drc_errors
+    name: DRC errors, the kit's full deck without density, whole oscillator
+    unit: ""
+    customer: "clean in the kit's DRC"
+    limit: {max: 0}
+    conditions: lo8_ring layout, run_drc.py --no_density
+    measure: layout.drc.errors
+    by: 6
+  - id: lvs_match
+    name: LVS of the whole oscillator against the schematic netlists
+    unit: ""
+    customer: "clean in the kit's LVS"
+    limit: {equals: 1}
+    conditions: lo8_ring layout, run_lvs.py, judged from the lvsdb cross-reference
+    measure: layout.lvs.match
+    by: 6
+  - id: layout_pair_rule
+    name: Cross-pair common centroid, dummies at both row ends, closed guard ring (every core)
+    unit: ""
+    customer: "(design rule of ours, issue 6)"
+    limit: {equals: 1}
+    conditions: lo8_ring layout, vuoct8/layout/rules.py
+    measure: layout.pair_rule_ok
+    by: 6
+  - id: layout_current
+    name: Supply metal and vias within the kit's DC current density
+    unit: ""
+    customer: "(supply and ground sized for the current, issue 6)"
+    limit: {equals: 1}
+    conditions: lo8_ring layout, vuoct8/layout/current.py, kit process spec current-density table
+    measure: layout.current_density.ok
+    by: 6
   # ---------------------------------------------------------------- PLL
   - id: cp_mismatch
     name: Charge-pump up/down mismatch, VCTRL 0.3-0.7 V
