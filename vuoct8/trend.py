@@ -4,7 +4,7 @@ M = C_PC/C_CC is swept with C_tot (their series value) held constant, so the tan
 G_g/d' stay put (eq. 5) and only the coupling changes; R_PC keeps the coupling lag of the
 design. Tank 1 carries a 2 % capacitor mismatch: a bench capacitor of 2 % of C1 across core
 1's drains (OUT0-OUT4). The Adler model (eqs. 6-13) gets the same tank-1 frequency offset,
-computed from eq. (2) with C1 raised by 1 %.
+computed from eq. (2) with C1 raised by MISMATCH.
 
 `python -m vuoct8.trend [--jobs N] [--points 5]` -> reports/trend.json, reports/trend_phase_error.png
 """
@@ -116,8 +116,8 @@ def plot(res):
             label="ring transient (ngspice, TT)")
     ax.set_xlabel("coupling strength M = C_PC / C_CC (C_tot constant)")
     ax.set_ylabel("worst adjacent-phase error (deg)")
-    ax.set_title(f"1 % tank-1 capacitor mismatch; Spearman {res['spearman']:.2f}"
-                 if res["spearman"] is not None else "1 % tank-1 capacitor mismatch")
+    ax.set_title(f"{MISMATCH*100:.0f} % tank-1 capacitor mismatch; Spearman {res['spearman']:.2f}"
+                 if res["spearman"] is not None else f"{MISMATCH*100:.0f} % tank-1 capacitor mismatch")
     ax.grid(alpha=0.3)
     ax.legend()
     fig.tight_layout()
