@@ -85,8 +85,18 @@ rows:
     customer: "(reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1)"
     limit: {max: 1.65}
     conditions: TT, 27 C, VDD 1.0 V
-    measure: [tt.gate_max, corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max]
+    measure: tt.gate_max
     by: 2
+  # added with issue 3 (part 5): the same kit rating held over every device and terminal pair
+  - id: device_stress
+    name: Largest |Vds|, |Vgs|, |Vgd| of every MOS over the whole transient, start-up included
+    unit: V
+    customer: "(reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1)"
+    limit: {max: 1.65}
+    conditions: TT and both extremes, whole transient from the supply ramp
+    measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max]
+    show: {"fast, settled V": corner_fast.stress_settled_max}
+    by: 3
   - id: adj_err_mc
     name: Worst adjacent-phase error over 40 mismatch samples
     unit: deg

@@ -26,14 +26,27 @@ says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clon
 
 ## State of the work
 
-- Milestone 1 (the ring sized from the paper's equations, TT transient against the coded
-  model, the specification table) is complete: `make`, `make test`.
-- Characterisation (`make corners`, `make mc`, `make pn`, `make area`) runs, but the design
-  does not yet meet its rows at the extremes: at ss/wcs/125 C/0.9 V the ring does not start at
-  the nominal code, at ff/bcs/-40 C/1.1 V a device sees 1.98 V (rating 1.65 V), and eq. (26)
-  gives -132.0 dBc/Hz against -133. Those rows stay NOT MEASURED in `make spec` until they pass;
-  the reports are in `reports/corners_short.md`, `reports/mc_*_short.json`, `reports/pn.json`.
-  An amplitude loop (`lo8_aac`) that fixes start-up and stress is in progress on the branch
-  `wip-aac`.
-- The regulator (`make ldo-short`, `make ldo-ring`) runs and the ring works from it at TT, but
-  it misses PSRR, load regulation and the hot corner (see `docs/ldo.md`).
+`make spec` prints every row with PASS / FAIL / NOT MEASURED. Rows of resolved issues
+(`gating_issues` in `spec/lo8_spec.yaml`) make `make spec` and CI fail; rows of open issues are
+measured and printed with their FAIL, named by issue, without stopping the other blocks.
+
+- Milestone 1 (issue 2): resolved. The ring sized from the paper's equations, TT against the
+  coded model, the specification table.
+- Oscillator characterisation (issue 3, `make ci-osc`, `corners`, `mc`, `pn`, `pn-trnoise`,
+  `faults-osc`, `speed`): an amplitude loop (`blocks/lo8_aac`) makes TT, slow and fast start, tune
+  2.22-2.33 GHz on overlapping codes and hold the phase rows; 8 fixed-seed MC samples start at
+  0.9 V/125 C and stay within 1 deg; eq. (26) gives -133.3 dBc/Hz (trnoise beside it); three
+  planted faults caught. Open: at ff/-40 C/1.1 V the first swing after start-up puts 1.97 V on
+  M1 (`device_stress`, settled 1.53 V); the area row (now from the layout) is 3.54 mm2 against
+  our 3.0 limit; the full 135-corner and 40-sample runs have not been run.
+- Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `faults-ldo`): output, margin,
+  dropout, regulation, Iq and start-up pass at TT and the extremes; PSRR at 1 and 40 MHz and
+  pushing fail (`docs/ldo.md`).
+- PLL (issue 5, `make pll-ci`, `cp-mc`, `pll-lock-behav`, `pll-lock-tr`, `faults-pll`): CP
+  mismatch over 40 MC and 45 corners, behavioural lock, current and spur pass; the transistor
+  lock (`lock_time`) has not completed a run (`docs/pll.md`).
+- Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `faults-layout`): the
+  whole ring is laid out from the netlists, LVS matches, our pair rule and current-density check
+  pass, four planted layout faults are caught; DRC has 28 GFil.i errors from the kit's inductor2
+  at 405 um outside (the tank coils must shrink to <= 400 um; no rule is waived).
+- Hand-over (issue 7): not started.
