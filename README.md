@@ -8,7 +8,7 @@ says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clon
 ## Two commands
 
     make          # set up (.venv), size the core, simulate the ring at TT, print the spec table
-    make test     # set up, then the CI run: TT short form against the spec table, trend, faults, unit tests
+    make test     # set up, then the CI run: every block's short form, the spec table, all planted faults, unit tests
 
 `make help` lists every target. Parallel runs take their job count from `nproc`.
 
