@@ -16,12 +16,12 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 from . import REPO, design, netlist, ring, spice
+from .parallel import pmap
 from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
 
@@ -64,20 +64,6 @@ def full_corners():
 
 def jobs_default():
     return os.cpu_count() or 2
-
-
-def pmap(fn, items, jobs, label):
-    """Run fn over items in parallel; one progress line per finished batch of `jobs`."""
-    out, t0, done = {}, time.time(), 0
-    with ProcessPoolExecutor(max(1, jobs)) as ex:
-        futs = {ex.submit(fn, it): it for it in items}
-        for f in as_completed(futs):
-            k, v = f.result()
-            out[k] = v
-            done += 1
-            if done % max(1, jobs) == 0 or done == len(items):
-                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
-    return out
 
 
 # ------------------------------------------------------------------------------ tuning runs

@@ -16,12 +16,13 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from . import REPO, spice
+from .parallel import pmap
 
 BLOCK = REPO / "blocks/lo8_ldo"
 NETLIST = BLOCK / "netlist/lo8_ldo.spice"
@@ -268,20 +269,6 @@ def dc_summary(m):
                 vout_nom=m["vo_nom_0"], vout_full_nom=m["vo_nom_full"])
 
 
-def pmap(items, jobs, label):
-    out, t0, done = {}, time.time(), 0
-    jobs = max(1, min(jobs, MAX_JOBS))
-    with ProcessPoolExecutor(jobs) as ex:
-        futs = [ex.submit(job, it) for it in items]
-        for f in as_completed(futs):
-            k, v = f.result()
-            out[k] = v
-            done += 1
-            if done % jobs == 0 or done == len(items):
-                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
-    return out
-
-
 # ------------------------------------------------------------------------------ main run
 def characterise(short, jobs):
     t0 = time.time()
@@ -301,7 +288,7 @@ def characterise(short, jobs):
             items.append(("startup", f"{n}_{ramp:g}", c, root / "startup", ramp))
     seeds = list(range(1, (8 if short else 40) + 1))
     items += [("mc", f"s{s}", SHORT["tt"], root / "mc", s) for s in seeds]
-    res = pmap(items, jobs, f"ldo{tag}")
+    res = pmap(job, items, min(jobs, MAX_JOBS), f"ldo{tag}")
     return summarise(res, corners, seeds, short, time.time() - t0)
 
 
@@ -540,7 +527,7 @@ def run_fault(jobs=2):
     root = BUILD / "fault"
     items = [("ac", f"nocc_{n}_{vin:.2f}V", c, root, vin, "loop_nocc")
              for n, c in SHORT.items() for vin in AC_VINS]
-    res = pmap(items, jobs, "ldo fault")
+    res = pmap(job, items, min(jobs, MAX_JOBS), "ldo fault")
     rep_dir = root / "reports"
     if rep_dir.exists():
         shutil.rmtree(rep_dir)

@@ -12,12 +12,12 @@ import argparse
 import json
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
 
 from . import REPO, spice
+from .parallel import pmap
 from .ring import mc_wrap
 
 BLOCK = REPO / "blocks/lo8_cp"
@@ -89,21 +89,6 @@ def job(args):
     return (kind, name), r
 
 
-def pmap(items, jobs, label):
-    out, t0, done = {}, time.time(), 0
-    jobs = max(1, min(jobs, MAX_JOBS))
-    batch = max(jobs, len(items) // 8)
-    with ProcessPoolExecutor(jobs) as ex:
-        futs = [ex.submit(job, it) for it in items]
-        for f in as_completed(futs):
-            k, v = f.result()
-            out[k] = v
-            done += 1
-            if done % batch == 0 or done == len(items):
-                print(f"{label}: {done}/{len(items)} done, {time.time() - t0:.0f} s", flush=True)
-    return out
-
-
 def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
     t0 = time.time()
     root = BUILD / f"run{tag}"
@@ -113,7 +98,7 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
     mc_conds = {"tt": CORNERS["tt_27C_1.20V"], "ss": CORNERS["ss_125C_1.08V"]}
     for cn, c in mc_conds.items():
         items += [("mc", f"{cn}_s{s}", c, root / "mc", s, netlist) for s in seeds]
-    res = pmap(items, jobs, f"pll_cp{tag}")
+    res = pmap(job, items, min(jobs, MAX_JOBS), f"pll_cp{tag}", batch=max(min(jobs, MAX_JOBS), len(items) // 8))
     corner = {n: res[("corner", n)] for n in corners}
     mc = {cn: [res[("mc", f"{cn}_s{s}")] for s in seeds] for cn in mc_conds}
     errors = {f"{k[0]}:{k[1]}": v["error"] for k, v in res.items() if "error" in v}
