@@ -47,9 +47,11 @@ MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG1
 
 def t_first(c):
     """Start-up allowance before the first window: the ring starts (and the amplitude loop
-    settles) within ~60 ns at 1.0 V and above, within ~150 ns at the slow, hot, 0.9 V end."""
+    settles) within ~60 ns at 1.0 V and above, within ~150 ns at the slow, hot, 0.9 V end on the
+    nominal code; code 3 (the most bank capacitance, least loop gain) was still growing at
+    165-180 ns there in one clean-clone run (0.19 V pp), so the slow end gets 220 ns."""
     slow = c["vdd"] < 0.95 or (c["mos"] in ("ss", "sf", "fs") and c["temp"] > 100)
-    return 180e-9 if slow else 90e-9
+    return 220e-9 if slow else 90e-9
 
 
 def full_corners():

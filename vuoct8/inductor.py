@@ -69,13 +69,21 @@ W_MIN, S_MIN, NR_MIN = 2.0, 2.1, 1
 W_MAX = 30.0           # our own search cap (PCell sets none; slit rules are waived in IND)
 GRID = 0.01            # um, the PCell's turn-pitch increment
 LEAD_OUT = 31.0        # um, PCell leads run from y=-1 to the outermost turn at y=30
+# The PCell (libs.tech/klayout/python/sg13g2_pycell_lib/ihp/inductors_code.py, genLayout) draws
+# PWell:block and the Activ/GatPoly/Metal1-5/TopMetal1-2 nofill layers (plus IND, NoRCX) as one
+# octagon of flat-to-flat size  d_in + 2 nr (w + s + grid) - 2 s + 2*30  =  d_out + 60 + 2 grid,
+# i.e. 30 um beyond the outer turn on every side.  Kit DRC rule GFil.i (5_9_gatpolyfiller.drc,
+# GFil_i = 400 in sg13g2_tech_default.json) flags a GatPoly:nofill shape whose bbox exceeds
+# 400 um x 400 um, so that octagon must stay <= NOFILL_MAX.
+NOFILL_MARGIN = 30.0   # um, nofill octagon beyond the outer turn (PCell: d - 2 s + 2*30)
+NOFILL_MAX = 400.0     # um, GFil.i
 
 # Mohan, Hershenson, Boyd, Lee, JSSC 34(10) 1999, Table: current sheet, octagon
 MOHAN_OCT = (1.07, 2.29, 0.0, 0.19)
 
 DEFAULT_GEOMS = [  # (w, s, d, nr_r) in um; chosen by choose_geometry for ~1 and ~2 nH at 2.3 GHz
-    (18.0, 5.0, 359.3, 1),
-    (27.0, 2.1, 233.18, 2),
+    (13.0, 2.1, 118.38, 2),        # (GFil.i nofill cap; was 18, 5, 359.3, 1: nofill 455 um)
+    (25.5, 2.1, 232.06, 2),        # (was 27, 2.1, 233.18, 2: nofill 405.4 um)
 ]
 
 
@@ -113,7 +121,8 @@ def geometry(w, s, d, nr_r):
     area = (l_turns + 2 * l_lead) * w
     a_ov = 4 * (nr - 1) * w * w                                  # TM1 under TM2 overlaps
     l_adj = 8 * TAN8 * sum(din + w + (2 * k + 1) * p for k in range(nr - 1))
-    return dict(w=w, s=s, d=d, d_in=din, d_out=dout, d_avg=davg, fill=fill, nr_r=nr,
+    d_nofill = dout + 2 * NOFILL_MARGIN + 2 * GRID              # PCell nofill/IND octagon (GFil.i)
+    return dict(w=w, s=s, d=d, d_in=din, d_out=dout, d_nofill=d_nofill, d_avg=davg, fill=fill, nr_r=nr,
                 pitch=p, l_turns=l_turns, l_lead=l_lead, lead_sep=2 * x1, l_tm2=l_tm2,
                 l_tm1=l_tm1, l_total=l_tm2 + l_tm1, n_via_arrays=n_arr, n_via=n_via,
                 area_metal=area, area_overlap=a_ov, l_adjacent=l_adj)
@@ -325,15 +334,18 @@ def characterise_l(w, s, d, nr, f0):
 
 
 def choose_geometry(L_target, f0=2.3e9, w_list=None, s_list=None, nr_list=None,
-                    srf_min_ratio=3.0, tol=0.02, dout_max=400.0):
+                    srf_min_ratio=3.0, tol=0.02, dout_max=None, nofill_max=NOFILL_MAX):
     """Highest single-ended Q geometry on the PCell grid giving L(f0) within tol of L_target.
 
     Searches w (um), s (um), nr_r on the lists given (defaults span the PCell's allowed range),
-    solves d for L, keeps SRF >= srf_min_ratio * f0 and the outer diameter <= dout_max (um;
-    None for no limit: the model has no eddy-current loss, so without an area cap Q keeps
-    rising with size).  Returns dict(w, s, d, nr_r, L, Q, srf, d_out).
+    solves d for L, keeps SRF >= srf_min_ratio * f0, the outer diameter <= dout_max (um;
+    None for no limit) and the PCell's nofill octagon (d_out + 60 um, see NOFILL_MARGIN)
+    <= nofill_max: kit DRC rule GFil.i, GatPoly:nofill <= 400 um x 400 um.  The nofill cap
+    is also the area cap the model needs (it has no eddy-current loss, so without one Q keeps
+    rising with size).  Returns dict(w, s, d, nr_r, L, Q, srf, d_out, d_nofill).
     """
-    w_list = w_list or [float(x) for x in range(2, 31)]
+    # w in 0.5 um steps (on the PCell's 5 nm grid; finer steps gain < 0.5 % Q at the GFil.i cap)
+    w_list = w_list or [x / 2 for x in range(4, 61)]
     s_list = s_list or [2.1, 3.0, 4.0, 5.0]
     nr_list = nr_list or [1, 2, 3, 4, 5]
     best = None
@@ -346,6 +358,8 @@ def choose_geometry(L_target, f0=2.3e9, w_list=None, s_list=None, nr_list=None,
                 m = model(w, s, d, nr, f0)
                 if dout_max is not None and m["geom"]["d_out"] > dout_max:
                     continue
+                if nofill_max is not None and m["geom"]["d_nofill"] > nofill_max:
+                    continue
                 lse, q = _lq(impedances(m, f0)[0], f0)
                 if abs(lse / L_target - 1) > tol:
                     continue
@@ -354,7 +368,8 @@ def choose_geometry(L_target, f0=2.3e9, w_list=None, s_list=None, nr_list=None,
                 fr = srf(w, s, d, nr, f0)
                 if fr < srf_min_ratio * f0:
                     continue
-                best = dict(w=w, s=s, d=d, nr_r=nr, L=lse, Q=q, srf=fr, d_out=m["geom"]["d_out"])
+                best = dict(w=w, s=s, d=d, nr_r=nr, L=lse, Q=q, srf=fr, d_out=m["geom"]["d_out"],
+                            d_nofill=m["geom"]["d_nofill"])
     if best is None:
         raise ValueError(f"no inductor2 geometry gives {L_target:g} H within {tol:.0%}")
     return best

@@ -1,15 +1,15 @@
 * lo8_core_params -- sizes of the eight-phase LO, written by `make size`
 * (vuoct8/design.py from blocks/lo8_core/spec/lo8_core_design.yaml). Do not edit.
-.param tank_l1_w=27.000u
+.param tank_l1_w=25.500u
 .param tank_l1_s=2.100u
-.param tank_l1_d=233.100u
+.param tank_l1_d=232.060u
 .param tank_l1_nr=2
-.param tank_l2_w=27.000u
+.param tank_l2_w=25.500u
 .param tank_l2_s=2.100u
-.param tank_l2_d=233.100u
+.param tank_l2_d=232.060u
 .param tank_l2_nr=2
-.param c2_w=74.131u
-.param c1_w=20.688u
+.param c2_w=74.141u
+.param c1_w=20.693u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48

@@ -4,4 +4,4 @@ Python formulas vs ngspice AC of `blocks/lo8_ind/netlist/lo8_ind.spice`. SE: LA 
 
 | w | s | d | nr_r | d_out um | R_dc ohm | R(f0) ohm | L_se nH py/sp | Q_se py/sp | L_diff nH py/sp | Q_diff py/sp | SRF_se GHz py/sp |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 27.0 | 2.1 | 233.1 | 2 | 345.3 | 0.987 | 1.383 | 2.000 / 2.000 | 16.88 / 16.88 | 1.989 / 1.989 | 18.25 / 18.25 | 13.5 / 13.5 |
+| 25.5 | 2.1 | 232.06 | 2 | 338.3 | 1.024 | 1.436 | 2.000 / 2.000 | 16.53 / 16.53 | 1.990 / 1.990 | 17.76 / 17.76 | 14.0 / 14.0 |
