@@ -1,5 +1,4 @@
 """The layout run of `make test` (layout-ci, faults-layout) as written to reports/layout.json."""
-import pytest
 
 
 def test_lvs_match(report):
@@ -7,8 +6,6 @@ def test_lvs_match(report):
     assert d["lvs"]["match"] and d["lvs"]["n_mismatches"] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="issue 6 open: 28 GFil.i markers from inductor2 at 405 um outside "
-                   "(tank sizing); strict, so this test goes red the day the layout is clean and the mark must go")
 def test_drc_clean(report):
     d = report("layout")["drc"]
     assert d["errors"] == 0, d["rules"]

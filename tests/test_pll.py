@@ -94,6 +94,8 @@ def test_ci_reports(report):
     cp = report("pll_cp_short")
     assert cp["mismatch_pct"] is not None and cp["mc_samples"] >= 8
     lk = report("pll_lock_behav")
-    assert set(lk["per_n"]) == {"56", "57", "58"}
+    # CI locks the slowest channel (N = 58); `make pll-lock-behav` all three: every one run must lock
+    assert "58" in lk["per_n"] and set(lk["per_n"]) <= {"56", "57", "58"}
+    assert all(v.get("lock_time_s") is not None for v in lk["per_n"].values()), lk["per_n"]
     f = report("pll_cp_fault")
     assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]

@@ -2,7 +2,7 @@
 
 Conditions: {"corner": "tt/slow/fast/hot", "temp": "27/125/-40", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-50 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 50 mA; PSRR at full load at the condition's own VIN (tt 1.2, slow 1.08, fast and hot 1.32 V)", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C, VIN 1.08 V", "fast": "ff, bcs, -40 C, VIN 1.32 V", "hot": "ff, bcs, 125 C, VIN 1.32 V", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..8"}
 
-444 s wall.
+55 s wall.
 
 | row | worst | limit | pass |
 |---|---|---|---|
@@ -29,7 +29,7 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 45 mA): 8 samples, mean 1.00077455 V, sig
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005475, "final_v": 1.005474, "seconds": 40.78127884864807}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.00408, "final_v": 1.003506, "seconds": 70.72133827209473}}; load step {"vo_pre": 1.003572, "vo_min": 0.345796, "vo_full": 0.998954, "vo_max_release": 1.198091, "undershoot_mv": 657.776, "overshoot_mv": 183.53200000000004, "seconds": 48.08318734169006}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.00956, "final_v": 1.009558, "seconds": 37.61228156089783}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.018858, "final_v": 1.002928, "seconds": 58.64626479148865}}; load step null
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.004688, "final_v": 1.004688, "seconds": 27.25952124595642}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.004415, "final_v": 1.004266, "seconds": 58.697187423706055}}; load step null
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005435, "final_v": 1.005435, "seconds": 29.204045057296753}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.082202, "final_v": 1.004869, "seconds": 54.73137187957764}}; load step null
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005475, "final_v": 1.005474, "seconds": 5.94113564491272}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.00408, "final_v": 1.003506, "seconds": 11.389352560043335}}; load step {"vo_pre": 1.003572, "vo_min": 0.345796, "vo_full": 0.998954, "vo_max_release": 1.198091, "undershoot_mv": 657.776, "overshoot_mv": 183.53200000000004, "seconds": 7.1954615116119385}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.00956, "final_v": 1.009558, "seconds": 5.665656566619873}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.018858, "final_v": 1.002928, "seconds": 12.319213390350342}}; load step null
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.004688, "final_v": 1.004688, "seconds": 6.164860486984253}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.004415, "final_v": 1.004266, "seconds": 12.381556749343872}}; load step null
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005435, "final_v": 1.005435, "seconds": 5.938127756118774}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.082202, "final_v": 1.004869, "seconds": 10.99316143989563}}; load step null
