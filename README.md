@@ -37,7 +37,7 @@ measured and printed with their FAIL, named by issue, without stopping the other
   2.22-2.33 GHz on overlapping codes and hold the phase rows; 8 fixed-seed MC samples start at
   0.9 V/125 C and stay within 1 deg; eq. (26) gives -133.3 dBc/Hz (trnoise beside it); three
   planted faults caught. Open: at ff/-40 C/1.1 V the first swing after start-up puts 1.97 V on
-  M1 (`device_stress`, settled 1.53 V); the area row (now from the layout) is 3.54 mm2 against
+  M1 (`device_stress`, settled 1.53 V); the area row (now from the layout) is 3.47 mm2 against
   our 3.0 limit; the full 135-corner and 40-sample runs have not been run.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `faults-ldo`): output, margin,
   dropout, regulation, Iq and start-up pass at TT and the extremes; PSRR at 1 and 40 MHz and
@@ -46,7 +46,9 @@ measured and printed with their FAIL, named by issue, without stopping the other
   mismatch over 40 MC and 45 corners, behavioural lock, current and spur pass; the transistor
   lock (`lock_time`) has not completed a run (`docs/pll.md`).
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `faults-layout`): the
-  whole ring is laid out from the netlists, LVS matches, our pair rule and current-density check
-  pass, four planted layout faults are caught; DRC has 28 GFil.i errors from the kit's inductor2
-  at 405 um outside (the tank coils must shrink to <= 400 um; no rule is waived).
+  whole ring is laid out from the netlists: DRC 0 on the kit's full deck (no density), LVS match,
+  our pair rule and current-density check pass, four planted layout faults are caught. Open:
+  placement does not yet run on the laygo2 placement/routing grids and templates that
+  `vuoct8/layout/tech.py` defines (laygo2 is used as the database), the charge pump is laid out
+  but not in CI, and the area (3.47 mm2) is over our 3.0 limit.
 - Hand-over (issue 7): not started.
