@@ -98,3 +98,9 @@ def test_shown_values_are_printed_not_judged(tmp_path):
     res = spec.evaluate(rows=[row], reports=tmp_path)
     assert res[0]["status"] == "FAIL" and res[0]["shown"] == {"Q": 13.5}
     assert "Q 13.5" in spec.table_text(res)
+
+
+def test_committed_reports_hold_no_machine_path():
+    for f in sorted((REPO / "reports").glob("*")):
+        if f.suffix in (".json", ".md"):
+            assert str(REPO) not in f.read_text(), f.name

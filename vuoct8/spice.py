@@ -16,6 +16,15 @@ from .pdk import require_tool, write_spiceinit
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
+def _shown(path):
+    """A run file named by its path in the repo (messages end up in committed reports)."""
+    from . import REPO
+    try:
+        return str(Path(path).resolve().relative_to(REPO.resolve()))
+    except ValueError:
+        return Path(path).name
+
+
 class SimError(RuntimeError):
     pass
 
@@ -53,12 +62,12 @@ def run(deck: str, run_dir=None, name="deck", timeout=3000, threads=1) -> dict:
         p = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, capture_output=True,
                            text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired as e:
-        raise SimError(f"{cir}: ngspice timed out after {timeout} s") from e
+        raise SimError(f"{_shown(cir)}: ngspice timed out after {timeout} s") from e
     log = p.stdout + "\n" + p.stderr
     (run_dir / f"{name}.log").write_text(log)
     if p.returncode != 0 or re.search(r"(?i)(fatal|simulation\(s\) aborted|timestep too small)", log):
         tail = "\n".join(log.splitlines()[-15:])
-        raise SimError(f"{cir}: ngspice failed (rc={p.returncode}):\n{tail}")
+        raise SimError(f"{_shown(cir)}: ngspice failed (rc={p.returncode}):\n{tail}")
     res = parse_meas(p.stdout)
     res["_run_dir"] = str(run_dir)
     return res

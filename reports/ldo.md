@@ -2,7 +2,7 @@
 
 Conditions: {"corner": "all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs", "temp": "-40/27/125", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-50 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 50 mA; PSRR at full load at the condition's own VIN (tt 1.2, slow 1.08, fast and hot 1.32 V)", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C, VIN 1.08 V", "fast": "ff, bcs, -40 C, VIN 1.32 V", "hot": "ff, bcs, 125 C, VIN 1.32 V", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..40"}
 
-479 s wall.
+424 s wall.
 
 | row | worst | limit | pass |
 |---|---|---|---|
@@ -74,12 +74,12 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 45 mA): 39 samples, mean 1.00028111794871
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005475, "final_v": 1.005474, "seconds": 9.209404230117798}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.00408, "final_v": 1.003506, "seconds": 17.5168399810791}}; load step {"vo_pre": 1.003572, "vo_min": 0.345796, "vo_full": 0.998954, "vo_max_release": 1.198091, "undershoot_mv": 657.776, "overshoot_mv": 183.53200000000004, "seconds": 11.32114028930664}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.00956, "final_v": 1.009558, "seconds": 8.801849842071533}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.018858, "final_v": 1.002928, "seconds": 17.617624044418335}}; load step {"vo_pre": 1.006876, "vo_min": 0.2416904, "vo_full": 1.000597, "vo_max_release": 1.198283, "undershoot_mv": 765.1856000000001, "overshoot_mv": 171.09700000000007, "seconds": 11.428518533706665}
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.004688, "final_v": 1.004688, "seconds": 8.677851915359497}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.004415, "final_v": 1.004266, "seconds": 17.56680917739868}}; load step {"vo_pre": 1.003957, "vo_min": 0.4189221, "vo_full": 1.000263, "vo_max_release": 1.197926, "undershoot_mv": 585.0348999999999, "overshoot_mv": 187.24600000000004, "seconds": 10.743013143539429}
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005435, "final_v": 1.005435, "seconds": 8.31974720954895}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.082202, "final_v": 1.004869, "seconds": 17.85881543159485}}; load step {"vo_pre": 1.002364, "vo_min": 0.2376526, "vo_full": 0.9940417, "vo_max_release": 1.19788, "undershoot_mv": 764.7114, "overshoot_mv": 180.84300000000007, "seconds": 10.129552841186523}
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005475, "final_v": 1.005474, "seconds": 5.346107006072998}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.00408, "final_v": 1.003506, "seconds": 12.71682357788086}}; load step {"vo_pre": 1.003572, "vo_min": 0.345796, "vo_full": 0.998954, "vo_max_release": 1.198091, "undershoot_mv": 657.776, "overshoot_mv": 183.53200000000004, "seconds": 7.589142084121704}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.00956, "final_v": 1.009558, "seconds": 7.135834217071533}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.018858, "final_v": 1.002928, "seconds": 15.005046367645264}}; load step {"vo_pre": 1.006876, "vo_min": 0.2416904, "vo_full": 1.000597, "vo_max_release": 1.198283, "undershoot_mv": 765.1856000000001, "overshoot_mv": 171.09700000000007, "seconds": 8.216674327850342}
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.004688, "final_v": 1.004688, "seconds": 6.432454586029053}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.004415, "final_v": 1.004266, "seconds": 15.091872453689575}}; load step {"vo_pre": 1.003957, "vo_min": 0.4189221, "vo_full": 1.000263, "vo_max_release": 1.197926, "undershoot_mv": 585.0348999999999, "overshoot_mv": 187.24600000000004, "seconds": 8.784892559051514}
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.005435, "final_v": 1.005435, "seconds": 7.781743049621582}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.082202, "final_v": 1.004869, "seconds": 16.36064839363098}}; load step {"vo_pre": 1.002364, "vo_min": 0.2376526, "vo_full": 0.9940417, "vo_max_release": 1.19788, "undershoot_mv": 764.7114, "overshoot_mv": 180.84300000000007, "seconds": 9.36797547340393}
 
 Errors:
 
-- dc:fs_typ_-40C: /work/main/build/ldo/run/dc/fs_typ_-40C/ldo_dc.cir: ngspice failed (rc=0):
-- mc:s15: /work/main/build/ldo/run/mc/s15/ldo_dc.cir: ngspice failed (rc=0):
+- dc:fs_typ_-40C: build/ldo/run/dc/fs_typ_-40C/ldo_dc.cir: ngspice failed (rc=0):
+- mc:s15: build/ldo/run/mc/s15/ldo_dc.cir: ngspice failed (rc=0):
