@@ -8,20 +8,25 @@ from pathlib import Path
 MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
+def logical_lines(path):
+    """The SPICE lines of one file: comments dropped, `+` continuations joined."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def parse_subckts(paths):
     """{name: (pins, [instance token lists])} from the .subckt blocks of the files."""
     subs, cur = {}, None
     for p in paths:
-        lines = []
-        for raw in Path(p).read_text().splitlines():
-            line = raw.split(";")[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for line in lines:
+        for line in logical_lines(p):
             tok = line.split()
             key = tok[0].lower()
             if key == ".subckt":

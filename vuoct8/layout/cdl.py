@@ -12,6 +12,7 @@ global .param values, subcircuit defaults and instance overrides, as ngspice doe
 import math
 import re
 from pathlib import Path
+from ..netlist import logical_lines
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -47,17 +48,7 @@ def value(expr, env):
 
 
 def _lines(paths):
-    out = []
-    for p in paths:
-        for raw in Path(p).read_text().splitlines():
-            line = raw.split(";")[0].rstrip()
-            if not line.strip() or line.lstrip().startswith("*"):
-                continue
-            if line.startswith("+") and out:
-                out[-1] += " " + line[1:]
-            else:
-                out.append(line)
-    return out
+    return [line for p in paths for line in logical_lines(p)]
 
 
 def _split(tokens):
