@@ -43,3 +43,54 @@ def test_planted_thin_path_fails(tmp_path):
 
 def test_jmax_from_process_spec():
     assert current.JMAX_MA_PER_UM["Metal3"] == 2.0 and current.JMAX_MA_PER_UM["TopMetal2"] == 16.0
+
+
+def _stack(top, L, x, y, lo="Metal3"):
+    """A via stack lo -> TopMetal2 at (x, y) (nm) with 4 um pads."""
+    ms = tech.METALS[tech.METALS.index(lo):]
+    for m in ms:
+        top.shapes(L(m)).insert(kdb.Box(x - 2000, y - 2000, x + 2000, y + 2000))
+    for a, b in zip(ms, ms[1:]):
+        s = 900 if tech.VIAS[(a, b)] == "TopVia2" else 420
+        top.shapes(L(tech.VIAS[(a, b)])).insert(kdb.Box(x - s // 2, y - s // 2, x + s // 2, y + s // 2))
+
+
+def _thin_gds(tmp_path, second_stack):
+    """A VSS TopMetal2 bus; a 1.4 um Metal3 wire hanging from one attachment stack at x=10 um
+    out to a load; with `second_stack` the wire's far end is also stacked onto the bus (a thin
+    path in parallel with the bus: must fail)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("thin")
+    L = lambda n, p="drawing": ly.layer(*tech.gds_layer(n, p))  # noqa: E731
+    top.shapes(L("TopMetal2")).insert(kdb.Box(0, 0, 200000, 10000))
+    top.shapes(L("TopMetal2", "label")).insert(kdb.Text("VSS", 1000, 5000))
+    _stack(top, L, 10000, 5000)
+    wire = kdb.Box(10000, 4300, 150000, 5700)
+    top.shapes(L("Metal3")).insert(wire)
+    if second_stack:
+        _stack(top, L, 150000, 5000)
+    p = tmp_path / f"thin_{second_stack}.gds"
+    ly.write(str(p))
+    thin = {"VSS": dict(attach=[7000, 2000, 13000, 8000], bus_point=[100000, 9000],
+                        wires=[["Metal3", [80000, 4300, 82000, 5700]]])}
+    return p, thin
+
+
+def test_thin_tree_passes(tmp_path):
+    p, thin = _thin_gds(tmp_path, False)
+    r, ok = current.check_thin(p, thin, [], i_other=1e-3)
+    assert ok, r
+    assert r["VSS"]["wires_in_parallel"] == 0 and r["VSS"]["layers"]["Metal3"]["ok"]
+
+
+def test_planted_thin_parallel_path_fails(tmp_path):
+    p, thin = _thin_gds(tmp_path, True)
+    r, ok = current.check_thin(p, thin, [], i_other=1e-3)
+    assert not ok and r["VSS"]["wires_in_parallel"] == 1
+
+
+def test_thin_wire_too_thin_for_the_other_current_fails(tmp_path):
+    p, thin = _thin_gds(tmp_path, False)
+    r, ok = current.check_thin(p, thin, [], i_other=4e-3)       # needs 2 um of Metal3
+    assert not ok and not r["VSS"]["layers"]["Metal3"]["ok"]

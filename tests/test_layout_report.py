@@ -34,3 +34,9 @@ def test_supply_current_density(report):
     d = report("layout")["current_density"]
     assert d["ok"], d
     assert len(d["stacks"]) == 4 and all(c["ok"] for s in d["stacks"] for c in s["vias"].values())
+
+
+def test_thin_supply_wires_hang_from_one_point(report):
+    d = report("layout")["current_density"]["thin"]
+    assert set(d) == {"VDD", "VSS"}, d
+    assert all(v["ok"] and v["wires"] > 0 and v["wires_in_parallel"] == 0 for v in d.values()), d

@@ -106,24 +106,41 @@ def shelf(blocks, width, x0=0, y0=0):
     return out, y + rowh
 
 
-def route_all(cv, placed, pins, extra_obst=()):
+def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=()):
+    """Route every net over the placed blocks. skip: {(block name, net)} terminals left out
+    (joined by a TopMetal path instead), their shapes then an obstacle to every net; attach:
+    [(net, x, y, [(layer, Box)])] extra terminals (the one point where a supply net's thin
+    wires meet its TopMetal2 bus: the thin wires then form a tree hanging from there)."""
+    skip = set(skip)
     area = None
     for b, dx, dy in placed:
         bb = b.box.moved(dx, dy)
         area = bb if area is None else area.union(bb)
     area = area.grown(40000)
     r = R.Router(area)
+    def skipped(b, net, what):
+        # (block name, net): all of the net's terminals; (block name, net, 'exit'): its bus exit
+        ex = b.meta.get("exits", {}).get(net)
+        return (b.cv.name, net) in skip or ((b.cv.name, net, "exit") in skip and ex is not None
+                                            and what in (ex["term"], *ex["obst"]))
+
     for b, dx, dy in placed:
         for layer, box, net in b.obst:
-            r.block(layer, box.moved(dx, dy), net)
+            r.block(layer, box.moved(dx, dy), None if skipped(b, net, (layer, box, net)) else net)
     for layer, box, net in extra_obst:
         r.block(layer, box, net)
+    for net, x, y, obst in attach:
+        for layer, box in obst:
+            r.block(layer, box, net)
     for b, dx, dy in placed:
         for x, y in b.novia:
             r.forbid_via(x + dx, y + dy)
+    for net, x, y, _ in attach:
+        r.terminal(net, x, y)
     for b, dx, dy in placed:
         for net, x, y in b.terms:
-            r.terminal(net, x + dx, y + dy)
+            if not skipped(b, net, (net, x, y)):
+                r.terminal(net, x + dx, y + dy)
     nets = sorted(r.terms, key=lambda n: _hpwl(r.terms[n]))
     total = {}
     for net in nets:
@@ -157,10 +174,14 @@ def top(name, devs, pins, groups):
         else:
             cols[0].append(d)
     cv = Canvas(name)
-    placed, x0, made = [], 0, []
+    built = []
     for k, cd in enumerate(cols):
         pre = f"c{k + 1}" if len(cols) > 1 else "c"
-        blocks, inds = build_blocks(pre, cd)
+        built.append(build_blocks(pre, cd))
+    if all(len(inds) == 4 for _, inds in built):
+        return tank_top(cv, built, pins)
+    placed, x0, made = [], 0, []
+    for blocks, inds in built:
         iw = max((b.box.w for b in inds), default=0)
         # a column without inductors (e.g. the charge pump): shelves about square
         width = 2 * iw + 20000 if inds else B.up(max(max(b.box.w for b in blocks),
@@ -184,15 +205,28 @@ def top(name, devs, pins, groups):
     placed += ind_placed
     supply_bus(cv, ind_placed, "VDD" if "VDD" in pins else None)
     supply = ground_bus(cv, placed, "VSS" if "VSS" in pins else None)
+    return _finish(cv, placed, pins, supply)
+
+
+def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None):
+    from . import tech
+    pg = tech.placement_grid(B.P)          # laygo2 PlacementGrid at the router's pitch
     for b, dx, dy in placed:
-        cv.sub(b.cv, dx, dy)
-    r, total = route_all(cv, placed, pins)
-    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply,
+        if dx % B.P or dy % B.P:
+            raise ValueError(f"block {b.cv.name} placed off the placement grid ({dx}, {dy})")
+        inst = B.template(b).generate(name=b.cv.name)
+        pg.place(inst, [dx // B.P, dy // B.P])
+        cv.add(inst)
+    r, total = route_all(cv, placed, pins, skip=skip, attach=attach)
+    if thin is not None:
+        for net, t in thin.items():
+            t["wires"] = [[layer, [b.x0, b.y0, b.x1, b.y1]] for layer, b in r.wires.get(net, [])]
+    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply, thin=thin,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
 
 
-def supply_bus(cv, ind_placed, net):
+def supply_bus(cv, ind_placed, net, x_from=None, label=True):
     """The supply into the drain-tank inductors on TopMetal2: a bus just below the lower
     inductor row, TopVia2 arrays onto every inductor lead of `net` (TopMetal1), and the net's
     pin on it. It carries the oscillator's whole supply current (docs/layout.md)."""
@@ -203,14 +237,171 @@ def supply_bus(cv, ind_placed, net):
         return None
     y0 = max(l.y0 for l in leads) + 600
     y1 = min(l.y1 for l in leads) - 600
-    bus = cv.rect("TopMetal2", Box(min(l.x0 for l in leads), y0, max(l.x1 for l in leads), y1), net=net)
+    x0 = min(l.x0 for l in leads) if x_from is None else min(x_from, min(l.x0 for l in leads))
+    bus = cv.rect("TopMetal2", Box(x0, y0, max(l.x1 for l in leads), y1), net=net)
     for l in leads:
         cv.via("TopMetal1", "TopMetal2", Box(l.x0 + 600, y0, l.x1 - 600, y1), net=net)
-    cv.label("TopMetal2", Box(bus.x0, bus.y0, bus.x0 + 8000, bus.y1), net)
+    if label:
+        cv.label("TopMetal2", Box(bus.x0, bus.y0, bus.x0 + 8000, bus.y1), net)
     return bus
 
 
-def ground_bus(cv, placed, net, strap=10000):
+GX = 12000         # between the coils of two columns (nm): their nofill octagons stay apart
+GY = 16000         # between two coils of a column: room for the outer coil's leads and wires
+OCT_KEEP = 3000    # blocks keep this far off a coil's octagon
+LEAD_X, LEAD_Y = 40000, 20000   # blocks keep out of a coil's lead zone (half width, depth)
+SUPPLY_KEEP = 16000             # tail blocks (TopMetal2 ground stack) keep this far off the VDD buses
+
+
+class PackError(RuntimeError):
+    pass
+
+
+def _coil_rows(inds):
+    """The four coils of a core in rows (bottom to top): gate tank (mirrored), drain tank
+    (mirrored) | band | drain tank, gate tank. A drain-tank coil has a lead on VDD."""
+    drain = [b for b in inds if any(n == "VDD" for n, _ in b.meta["leads"])]
+    gate = [b for b in inds if b not in drain]
+    if len(drain) != 2 or len(gate) != 2:
+        drain, gate = inds[:2], inds[2:]
+    return [B.mirrored(gate[1]), B.mirrored(drain[1]), drain[0], gate[0]]
+
+
+def tank_top(cv, built, pins):
+    """Each core a column of its four coils, two above and two below a band that holds every
+    circuit block; the drain-tank leads point into the band, the gate-tank leads into the gap
+    between the two coils of each half. The blocks are packed into the band and into the
+    corners between the octagons (nearest free place to their core's column first), and the
+    band is as low as the packing allows (a bounding box close to the coils' own)."""
+    ob = built[0][1][0].meta["octagon"]
+    D, Wc = ob.h, ob.w
+    pitch = B.up(Wc + GX)
+    xc = [B.up(k * pitch) for k in range(len(built))]          # coil centre of each column
+    dy0 = B.up(D)
+    dy1 = B.up(dy0 + GY + D)
+    rows_of = [_coil_rows(inds) for _, inds in built]
+    blocks = [(b, k) for k, (bl, _) in enumerate(built) for b in bl]
+    last = None
+    for H in range(B.up(60000), B.up(400000), 2 * B.P):
+        dy2 = dy1 + H
+        dy3 = B.up(dy2 + D + GY)
+        ind_placed = []
+        for k, rows in enumerate(rows_of):
+            for b, dy in zip(rows, (dy0, dy1, dy2, dy3)):
+                ind_placed.append((b, xc[k], dy))
+        try:
+            circ = pack(blocks, ind_placed, xc, (dy1, dy2))
+            break
+        except PackError as e:
+            last = e
+    else:
+        raise PackError(f"no band height up to 400 um packs the blocks: {last}")
+    placed = circ + ind_placed
+    upper = [p for p in ind_placed if p[2] == dy2]
+    lower = [p for p in ind_placed if p[2] == dy1]
+    vdd = "VDD" if "VDD" in pins else None
+    x_left = min(b.meta["octagon"].x0 + dx for b, dx, _ in ind_placed)
+    bu = supply_bus(cv, upper, vdd, x_from=x_left)
+    bl = supply_bus(cv, lower, vdd, x_from=x_left, label=False)
+    if bu and bl:
+        # the two VDD buses joined by a TopMetal2 strap at the left edge (no tail block there)
+        cv.rect("TopMetal2", Box(x_left, bl.y0, x_left + 8000, bu.y1), net=vdd)
+    band = circ
+    ybus = B.down((dy1 + dy2) // 2 - 5000)
+    vss = "VSS" if "VSS" in pins else None
+    supply = ground_bus(cv, band, vss, ybus=ybus)
+    print(f"layout: band {H / 1e3:.0f} um high between the coil rows")
+    # the supply currents run on TopMetal: the drain tanks' VDD leads on the VDD buses, the tails'
+    # VSS buses on the ground straps. Those terminals are not routed; the thin Metal3/Metal4
+    # wires of VDD and VSS (bias, switches, inverters, rings) hang from ONE attachment point on
+    # their TopMetal2 bus each, so no core current divides into them (current.py checks it)
+    skip, attach, thin = set(), [], {}
+    if vdd and bu:
+        skip |= {(b.cv.name, vdd) for b, _, _ in upper + lower}
+        at = _attach(cv, vdd, bu, circ, x_from=x_left + 12000)
+        attach.append(at)
+        thin[vdd] = dict(attach=list(at[3][0][1].grown(2000).as_list()), bus_point=[bu.cx, bu.cy])
+    if vss and supply:
+        skip |= {(b.cv.name, vss, "exit") for b, _, _ in band if b.meta.get("tail")}
+        gb = cv.meta_ground
+        at = _attach(cv, vss, gb, circ, x_from=gb.x0)
+        attach.append(at)
+        thin[vss] = dict(attach=list(at[3][0][1].grown(2000).as_list()), bus_point=[gb.cx, gb.cy])
+    return _finish(cv, placed, pins, supply, skip=skip, attach=attach, thin=thin)
+
+
+def _attach(cv, net, bus, blocks, x_from):
+    """A via stack TopMetal2 -> Metal4 at the first routing-grid point on `bus` (from x_from
+    rightwards) whose pad clears every block; returns the router's attachment terminal."""
+    pad = 3800
+    y = round(bus.cy / B.P) * B.P
+    boxes = [b.box.moved(dx, dy).grown(3000) for b, dx, dy in blocks]
+    x = B.up(max(x_from, bus.x0) + pad)
+    while x + pad < bus.x1:
+        pb = Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
+        if pb.y0 >= bus.y0 and pb.y1 <= bus.y1 and not any(
+                pb.x0 < o.x1 and o.x0 < pb.x1 and pb.y0 < o.y1 and o.y0 < pb.y1 for o in boxes):
+            cv.via("Metal4", "TopMetal2", pb, net=net)
+            return (net, x, y, [("Metal4", pb), ("Metal3", pb)])
+        x += B.P
+    raise PackError(f"no free place for the {net} attachment on its bus")
+
+
+def pack(blocks, ind_placed, xc, band):
+    """Place `blocks` [(block, column)] in the free area around the placed coils on a raster of
+    the routing pitch: never on a coil (OCT_KEEP) or its lead zone, SPACE apart, each at the
+    free place nearest its column's centre in the band (largest first). Tail blocks stay in the
+    band itself, clear of the VDD buses and the left edge's VDD strap."""
+    import numpy as np
+    P = B.P
+    boxes = [B.Box(b.box.x0 + dx, b.box.y0 + dy, b.box.x1 + dx, b.box.y1 + dy) for b, dx, dy in ind_placed]
+    X0, Y0 = B.down(min(b.x0 for b in boxes)), B.down(min(b.y0 for b in boxes))
+    X1, Y1 = B.up(max(b.x1 for b in boxes)), B.up(max(b.y1 for b in boxes))
+    ni, nj = (X1 - X0) // P, (Y1 - Y0) // P
+    busy = np.zeros((ni, nj), dtype=bool)
+    ys = Y0 + P * np.arange(nj) + P // 2
+    for b, dx, dy in ind_placed:
+        o = b.meta["octagon"].moved(dx, dy)
+        for j, y in enumerate(ys):
+            if o.y0 - OCT_KEEP <= y <= o.y1 + OCT_KEEP:
+                yy = min(max(y, o.y0), o.y1)
+                hw = B.octagon_halfwidth(o, yy) + OCT_KEEP * 1.42 + P
+                busy[max(0, (int(o.cx - hw) - X0) // P):max(0, (int(o.cx + hw) - X0) // P + 1), j] = True
+        for _, lead in b.meta["leads"]:
+            lz = lead.moved(dx, dy)
+            yc = o.y0 if lz.cy < o.cy else o.y1
+            y_a, y_b = (yc - LEAD_Y, yc) if lz.cy < o.cy else (yc, yc + LEAD_Y)
+            busy[max(0, (o.cx - LEAD_X - X0) // P):(o.cx + LEAD_X - X0) // P + 1,
+                 max(0, (y_a - Y0) // P):(y_b - Y0) // P + 1] = True
+    ylo, yhi = band
+    ay = (ylo + yhi) // 2
+    tail_ok = np.zeros_like(busy)
+    tail_ok[(20000 // P):, max(0, (ylo + SUPPLY_KEEP - Y0) // P):max(0, (yhi - SUPPLY_KEEP - Y0) // P)] = True
+    out = []
+    sp = -(-SPACE // P)
+    order = sorted(blocks, key=lambda bk: (not bk[0].meta.get("tail"), -bk[0].box.w * bk[0].box.h))
+    for b, k in order:
+        bx0, by0 = B.down(b.box.x0), B.down(b.box.y0)
+        w, h = -(-(b.box.x1 - bx0) // P), -(-(b.box.y1 - by0) // P)
+        if w > ni or h > nj:
+            raise PackError(f"block {b.cv.name} larger than the layout")
+        blocked = busy | (~tail_ok if b.meta.get("tail") else False)
+        sat = np.zeros((ni + 1, nj + 1), dtype=np.int32)
+        sat[1:, 1:] = blocked.cumsum(0).cumsum(1)
+        win = sat[w:, h:] - sat[:-w, h:] - sat[w:, :-h] + sat[:-w, :-h]     # (ni-w+1, nj-h+1)
+        free = np.argwhere(win == 0)
+        if not len(free):
+            raise PackError(f"no room for block {b.cv.name} ({b.box.w / 1e3} x {b.box.h / 1e3} um)")
+        cx = X0 + free[:, 0] * P + w * P // 2
+        cy = Y0 + free[:, 1] * P + h * P // 2
+        cost = np.abs(cx - xc[k]) + np.abs(cy - ay)
+        i, j = free[int(np.argmin(cost))]
+        busy[max(0, i - sp):i + w + sp, max(0, j - sp):j + h + sp] = True
+        out.append((b, int(X0 + i * P - bx0), int(Y0 + j * P - by0)))
+    return out
+
+
+def ground_bus(cv, placed, net, strap=10000, ybus=None):
     """The core currents' return: on each tail block a via stack Metal3 -> TopMetal2 over its
     whole VSS bus, a TopMetal2 strap from there down to a TopMetal2 bus below all blocks, and
     the net's pin on it. Returns the regions our current check judges against one core's
@@ -218,20 +409,26 @@ def ground_bus(cv, placed, net, strap=10000):
     tails = [(b, dx, dy) for b, dx, dy in placed if b.meta.get("tail") and net in b.meta.get("buses", {})]
     if not net or not tails:
         return []
-    ybus = B.down(min(b.box.y0 + dy for b, _, dy in placed) - 20000)
+    if ybus is None:
+        ybus = B.down(min(b.box.y0 + dy for b, _, dy in placed) - 20000)
     xs, regions = [], []
     for b, dx, dy in tails:
         bus = b.meta["buses"][net].moved(dx, dy)
         cv.via("Metal3", "TopMetal2", bus, net=net)
         x0 = B.down(bus.cx - strap // 2)
-        cv.rect("TopMetal2", Box(x0, ybus, x0 + strap, bus.y1), net=net)
+        sb = Box(x0, min(ybus, bus.y0), x0 + strap, max(ybus + strap, bus.y1))
+        cv.rect("TopMetal2", sb, net=net)
         xs += [x0, x0 + strap]
-        regions.append(dict(net=net, what=f"tail block {b.cv.name}", strap=[x0, ybus, x0 + strap, bus.y1],
+        # where a neck would cut the strap between the bus and the tail (the planted fault)
+        free = (ybus + strap, bus.y0) if bus.y0 > ybus + strap else (bus.y1, ybus)
+        regions.append(dict(net=net, what=f"tail block {b.cv.name}", strap=[sb.x0, sb.y0, sb.x1, sb.y1],
+                            free=list(free),
                             box=list(b.meta["ring"].moved(dx, dy).as_tuple())
                             if hasattr(Box, "as_tuple") else
                             [b.meta["ring"].x0 + dx, b.meta["ring"].y0 + dy,
                              b.meta["ring"].x1 + dx, b.meta["ring"].y1 + dy]))
     g = cv.rect("TopMetal2", Box(min(xs), ybus, max(xs), ybus + strap), net=net)
+    cv.meta_ground = g
     cv.label("TopMetal2", Box(g.x0, g.y0, g.x0 + strap, g.y1), net)
     return regions
 

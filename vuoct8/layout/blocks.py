@@ -37,6 +37,48 @@ class Block:
     novia: list = field(default_factory=list)       # (x, y) of vias a router via must not meet
 
 
+class BlockTemplate:
+    """Factory of the laygo2 template of a Block (laygo2.object.template.UserDefinedTemplate):
+    bbox = the block's extent, pins = its routing terminals (Metal4 squares on the router grid,
+    laygo2 Pins with their nets), generate() = a laygo2 VirtualInstance holding the block's
+    drawing (exported once as its own cell). The kinds (our SG13G2 template set): 'nmos_row',
+    'pmos_row' (MOS rows with dummies and tap ring), 'cmim', 'rppd', 'inductor2' (the kit
+    PCells with our terminals)."""
+
+    @staticmethod
+    def make(blk, kind):
+        import numpy as np
+        import laygo2.object.physical as lp
+        import laygo2.object.template as lt
+        cv = blk.cv
+
+        def bbox(params=None):
+            return np.array([[blk.box.x0, blk.box.y0], [blk.box.x1, blk.box.y1]])
+
+        def pins(params=None):
+            out = {}
+            for k, (net, x, y) in enumerate(blk.terms):
+                out[f"{net}_{k}"] = lp.Pin(xy=np.array([[x - W // 2, y - W // 2], [x + W // 2, y + W // 2]]),
+                                           layer=["Metal4", "pin"], netname=net)
+            return out
+
+        def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+            return lp.VirtualInstance(xy=np.array([0, 0]), libname="vuoct8", cellname=cv.name,
+                                      native_elements=dict(cv.design.items()),
+                                      unit_size=np.array([blk.box.w, blk.box.h]), pins=pins(),
+                                      transform=transform, name=name, params={"canvas": cv, "kind": kind})
+        t = lt.UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=cv.name)
+        t.kind = kind
+        return t
+
+
+def template(blk):
+    """The block's laygo2 template (made once)."""
+    if "template" not in blk.meta:
+        blk.meta["template"] = BlockTemplate.make(blk, blk.meta.get("kind", "block"))
+    return blk.meta["template"]
+
+
 def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
     """Via stack from `lo` up to Metal4 at grid point (x, y) with pads; a terminal."""
     b = Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
@@ -64,15 +106,15 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_
     l_um = units[0][2]
     wf = units[0][1] / units[0][3]
     if dummies:
-        du = T.mos_unit(cv, x, 0, kind, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="left")
+        du = T.MOS[kind].place(cv, x, 0, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="left")
         placed.append(("dummy", du))
         x = du.box.x1 + 1500
     for nets, w, l, ng in units:
-        u = T.mos_unit(cv, x, 0, kind, w, l, ng, nets)
+        u = T.MOS[kind].place(cv, x, 0, w, l, ng, nets)
         placed.append((nets, u))
         x = u.box.x1 + 1500
     if dummies and fault != "dummy":
-        du = T.mos_unit(cv, x, 0, kind, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="right")
+        du = T.MOS[kind].place(cv, x, 0, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="right")
         placed.append(("dummy", du))
     row = placed[0][1].box
     for _, u in placed:
@@ -87,7 +129,7 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_
     inner = Box(row.x0 - 1000, ybot - 1000, row.x1 + 1000, ytop + 1000)
     outer = T.ring(cv, inner, ntype=(kind == "pmos"), gap=(fault == "ring"))
     blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer,
-                                            buses={**dns, **ups}, tie=tie))
+                                            buses={**dns, **ups}, tie=tie, kind=f"{kind}_row"))
     blk.obst += [("Metal3", outer, None), ("Metal4", outer, None)]
     # bus exits: each bus (net) extended right to its own grid column, Metal4 strap to a grid y
     col = up(outer.x1 + 2000)
@@ -97,13 +139,16 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_
         # terminal two grid steps beyond the bus (away from the row), so a router via there
         # keeps clear of the exit via; no router via near the exit via itself
         yg = up(yc + 2 * P) if side > 0 else down(yc - 2 * P)
-        blk.novia.append((col, yc))
+        # (the exit via array spans the bus height: a wide supply bus is several tracks tall)
+        blk.novia += [(col, yc), (col, b.y0), (col, b.y1)]
         cv.rect("Metal3", Box(b.x1 - 10, b.y0, col + W // 2, b.y1), net=net)
         cv.via("Metal3", "Metal4", Box(col - W // 2, b.y0, col + W // 2, b.y1), net=net)
         cv.rect("Metal4", Box(col - W // 2, min(yc, yg) - W // 2, col + W // 2, max(yc, yg) + W // 2), net=net)
-        blk.obst += [("Metal3", Box(outer.x1, b.y0, col + W // 2, b.y1), net),
-                     ("Metal4", Box(col - W // 2, min(yc, yg) - W // 2, col + W // 2, max(yc, yg) + W // 2), net)]
+        ob = [("Metal3", Box(outer.x1, b.y0, col + W // 2, b.y1), net),
+              ("Metal4", Box(col - W // 2, min(yc, yg) - W // 2, col + W // 2, max(yc, yg) + W // 2), net)]
+        blk.obst += ob
         blk.terms.append((net, col, yg))
+        blk.meta.setdefault("exits", {})[net] = dict(term=(net, col, yg), obst=ob)
         col += 2 * P
     # ring terminal: a Metal1 tab left of the ring to a grid point, stacked up to Metal4
     xg = down(outer.x0 - 3000)
@@ -134,7 +179,7 @@ def rppd_block(name, net_a, net_b, w, l, model="rppd"):
     cx = (pins[0].x0 + pins[0].x1) // 2
     x0 = -cx
     cv.pcell(model, x0, 0, w=ws, l=ls)
-    blk = Block(cv=cv, box=Box(bb.x0 + x0, bb.y0, bb.x1 + x0, bb.y1))
+    blk = Block(cv=cv, box=Box(bb.x0 + x0, bb.y0, bb.x1 + x0, bb.y1), meta=dict(kind=model))
     for pin, net, sgn in ((pins[0], net_a, -1), (pins[1], net_b, 1)):
         pb = pin.moved(x0, 0)
         cv.rect("Via1", Box(pb.cx - 95, pb.cy - 95, pb.cx + 95, pb.cy + 95))
@@ -158,7 +203,7 @@ def cmim_block(name, net_top, net_bot, w, l):
     xl = down(m5.x0 - 3000)
     cv.rect("Metal5", Box(xl - W // 2, yg - W // 2, m5.x0 + 10, yg + W // 2), net=net_bot)
     cv.via("Metal4", "Metal5", Box(xl - W // 2, yg - W // 2, xl + W // 2, yg + W // 2), net=net_bot)
-    blk = Block(cv=cv, box=bb)
+    blk = Block(cv=cv, box=bb, meta=dict(kind="cmim"))
     _stack(cv, blk, net_bot, xl, yg, lo="Metal4")
     xr = up(m5.x1 + 3000)
     cv.rect("TopMetal1", Box(tm1.x1 - 10, yg - 1100, xr + 1100, yg + 1100), net=net_top)
@@ -178,7 +223,7 @@ def inductor_block(name, net_a, net_b, w, s, d, nr):
     cv.pcell("inductor2", 0, 0, **p)
     pins = sorted(sh[("TopMetal1", "pin")], key=lambda b: b.x0)      # LA (left), LB (right)
     yg = -8000
-    blk = Block(cv=cv, box=bb)
+    blk = Block(cv=cv, box=bb, meta=dict(kind="inductor2"))
     pad = 3800
     blk.meta["leads"] = []
     for pin, net in ((pins[0], net_a), (pins[1], net_b)):
@@ -189,9 +234,36 @@ def inductor_block(name, net_a, net_b, w, s, d, nr):
         cv.via("Metal4", "TopMetal1", b, net=net)
         blk.obst.append(("Metal4", b, net))
         _stack(cv, blk, net, xg, yg, lo="Metal3")
-    blk.obst += [("Metal3", bb.grown(2000), None), ("Metal4", bb.grown(2000), None)]
+    # the router keeps 2 um off the coil itself (its octagon, as the kit's IND shape), so the
+    # corners between coils stay open for wires and blocks
+    ob = Box(bb.x0, 0, bb.x1, bb.y1)
+    blk.meta["octagon"] = ob
+    for box in octagon_boxes(ob, 2000):
+        blk.obst += [("Metal3", box, None), ("Metal4", box, None)]
     blk.box = bb.union(Box(bb.x0, yg - pad, bb.x1, bb.y1))
     return blk
+
+
+def octagon_halfwidth(ob, y):
+    """Half width at height y of the regular octagon inscribed in the square `ob` (the kit's
+    inductor2 outline: corner cut = side / (2 + sqrt 2))."""
+    c = ob.h / (2 + 2 ** 0.5)
+    t = max(0.0, c - (y - ob.y0), (y - ob.y0) - (ob.h - c))
+    return ob.w / 2 - t
+
+
+def octagon_boxes(ob, margin, step=P):
+    """The octagon `ob` grown by `margin`, as a staircase of horizontal slabs `step` high
+    (each as wide as the grown octagon anywhere in its slab)."""
+    out = []
+    y = ob.y0 - margin
+    while y < ob.y1 + margin:
+        y1 = min(y + step, ob.y1 + margin)
+        yy = min(max(min(max(ob.cy, y), y1), ob.y0), ob.y1)     # the slab's widest point
+        hw = octagon_halfwidth(ob, yy) + margin * 1.42          # margin also across the 45 deg edges
+        out.append(Box(ob.cx - int(hw), y, ob.cx + int(hw), y1))
+        y = y1
+    return out
 
 
 def rotated(blk):
@@ -200,8 +272,27 @@ def rotated(blk):
     cv = Canvas(blk.cv.name + "_r90")
     cv.sub(blk.cv, 0, 0, transform="R90")
     rot = lambda b: Box(-b.y1, b.x0, -b.y0, b.x1)  # noqa: E731
-    nb = Block(cv=cv, box=rot(blk.box), dummies=blk.dummies, meta=blk.meta)
+    nb = Block(cv=cv, box=rot(blk.box), dummies=blk.dummies,
+               meta={k: v for k, v in blk.meta.items() if k != "template"})
     nb.terms = [(n, -y, x) for n, x, y in blk.terms]
     nb.obst = [(l, rot(b), n) for l, b, n in blk.obst]
     nb.novia = [(-y, x) for x, y in blk.novia]
+    return nb
+
+
+def mirrored(blk):
+    """The block mirrored about the x axis (y -> -y) in a wrapper cell: an inductor of the lower
+    half with its leads pointing up. Grid points stay grid points."""
+    cv = Canvas(blk.cv.name + "_mx")
+    cv.sub(blk.cv, 0, 0, transform="MX")
+    mir = lambda b: Box(b.x0, -b.y1, b.x1, -b.y0)  # noqa: E731
+    meta = {k: v for k, v in blk.meta.items() if k != "template"}
+    if "leads" in meta:
+        meta["leads"] = [(n, mir(b)) for n, b in meta["leads"]]
+    if "octagon" in meta:
+        meta["octagon"] = mir(meta["octagon"])
+    nb = Block(cv=cv, box=mir(blk.box), dummies=blk.dummies, meta=meta)
+    nb.terms = [(n, x, -y) for n, x, y in blk.terms]
+    nb.obst = [(l, mir(b), n) for l, b, n in blk.obst]
+    nb.novia = [(x, -y) for x, y in blk.novia]
     return nb

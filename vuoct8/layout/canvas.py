@@ -48,6 +48,9 @@ class Box:
     def union(self, o):
         return Box(min(self.x0, o.x0), min(self.y0, o.y0), max(self.x1, o.x1), max(self.y1, o.y1))
 
+    def as_list(self):
+        return [self.x0, self.y0, self.x1, self.y1]
+
     def __repr__(self):
         return f"Box({self.x0},{self.y0},{self.x1},{self.y1})"
 
@@ -103,6 +106,13 @@ class Canvas:
                            transform=transform, name=self._nm("I"), params={"pcell": params})
         self.design.append(inst)
         return inst
+
+    def add(self, obj):
+        """Append a laygo2 object made elsewhere (a routing grid's wire or via, a placed
+        template instance)."""
+        obj.name = self._nm("o")
+        self.design.append(obj)
+        return obj
 
     def sub(self, canvas, x, y, transform="R0"):
         """Place another Canvas as a hierarchical instance."""
@@ -172,7 +182,10 @@ def export_cell(canvas, ly, cache=None, bbox_only=False):
         if isinstance(obj, lp.Rect):
             lay = ly.layer(*tech.gds_layer(obj.layer[0], obj.layer[1]))
             xy = np.asarray(obj.xy)
-            cell.shapes(lay).insert(kdb.Box(int(xy[0][0]), int(xy[0][1]), int(xy[1][0]), int(xy[1][1])))
+            # a laygo2 routing wire is its centre line plus extensions (half its width across)
+            hx, vx = int(obj.hextension or 0), int(obj.vextension or 0)
+            cell.shapes(lay).insert(kdb.Box(int(xy[:, 0].min()) - hx, int(xy[:, 1].min()) - vx,
+                                            int(xy[:, 0].max()) + hx, int(xy[:, 1].max()) + vx))
         elif isinstance(obj, lp.Text):
             lay = ly.layer(*tech.gds_layer(obj.layer[0], obj.layer[1]))
             x, y = (int(v) for v in np.asarray(obj.xy))

@@ -40,20 +40,18 @@ def currents():
     return float(d["i_core_max"]), float(d["i_supply"])
 
 
-def extract(gds):
-    """{net name: {layer: Region}} of the supply nets."""
+def extract(gds, cut=(), l2n_out=None):
+    """{net name: {layer: Region}} of the supply nets. cut: boxes (nm) in which every via cut
+    is removed first (an attachment stack taken out); l2n_out: a list that receives the
+    LayoutToNetlist object and the metal layers (for probing)."""
     import klayout.db as kdb
     src = kdb.Layout()
     src.read(str(gds))
     stop = src.top_cell()
     # a flat copy without the inductors (their spirals would join the nets they connect: no
     # devices are extracted here)
-    ind = kdb.Region()
-    it = stop.begin_instances_rec()
-    while not it.at_end():
-        if it.inst_cell().name.startswith("inductor"):
-            ind.insert(it.inst_cell().bbox().transformed(it.trans() * it.inst_trans()))
-        it.next()
+    # (the coil's own outline, the kit's IND shape: blocks may sit in the corners between coils)
+    ind = kdb.Region(stop.begin_shapes_rec(src.layer(27, 0)))
     ly = kdb.Layout()
     ly.dbu = src.dbu
     top = ly.create_cell(stop.name)
@@ -65,7 +63,11 @@ def extract(gds):
             if purpose == "label":
                 top.shapes(li_d).insert(kdb.Texts(stop.begin_shapes_rec(li_s)))
             else:
-                top.shapes(li_d).insert(kdb.Region(stop.begin_shapes_rec(li_s)) - ind)
+                reg = kdb.Region(stop.begin_shapes_rec(li_s)) - ind
+                if n in tech.VIAS.values():
+                    for b in cut:
+                        reg -= kdb.Region(kdb.Box(*b))
+                top.shapes(li_d).insert(reg)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
     lay = {}
     for m in tech.METALS:
@@ -79,6 +81,8 @@ def extract(gds):
         l2n.connect(lay[a], vl)
         l2n.connect(vl, lay[b])
     l2n.extract_netlist()
+    if l2n_out is not None:
+        l2n_out += [l2n, lay, ly, top]
     c = l2n.netlist().circuit_by_name(top.name)
     out = {}
     for name in SUPPLY:
@@ -93,7 +97,60 @@ def extract(gds):
     return out, ly.dbu, vias
 
 
-def check(gds, i_core=None, i_supply=None, regions=None):
+def currents_other():
+    """The supply current that does not run through the four drain tanks (bias, amplitude loop,
+    switch drivers): i_supply - sum(i_core) of the TT run (A)."""
+    d = json.loads((ROOT / "reports" / "tt.json").read_text())
+    return max(0.0, float(d["i_supply"]) - sum(float(v) for v in d["i_core"]))
+
+
+def check_thin(gds, thin, regions, i_other=None):
+    """The thin Metal3..Metal5 VDD/VSS wires (router wires to the bias, switch, inverter blocks
+    and the guard rings). By construction they hang from ONE attachment stack on their TopMetal2
+    bus; checked here: with that stack's cuts removed, no router wire of the net is still joined
+    to the bus (else a parallel path could carry core current). Then each branch carries at
+    most the current of the blocks it feeds, at most i_other = i_supply - sum(i_core), and every
+    Metal3..Metal5 shape of the net outside the tail regions must be >= i_other / J_max wide.
+    Returns {net: {...}}, ok."""
+    import klayout.db as kdb
+    i_other = currents_other() if i_other is None else i_other
+    out, ok = {}, True
+    nets, dbu, _ = extract(gds)
+    for net, t in thin.items():
+        cut_l2n = []
+        extract(gds, cut=[t["attach"]], l2n_out=cut_l2n)
+        l2n, lay = cut_l2n[0], cut_l2n[1]
+        bx, by = t["bus_point"]
+        bus_net = l2n.probe_net(lay["TopMetal2"], kdb.Point(int(bx), int(by)))
+        parallel = 0
+        for layer, b in t.get("wires", []):
+            pt = kdb.Point((b[0] + b[2]) // 2, (b[1] + b[3]) // 2)
+            n = l2n.probe_net(lay[layer], pt)
+            if n is not None and bus_net is not None and n.cluster_id == bus_net.cluster_id:
+                parallel += 1
+        res = dict(i_mA=round(i_other * 1e3, 3), wires=len(t.get("wires", [])),
+                   wires_in_parallel=parallel, attach_um=[v / 1e3 for v in t["attach"]], layers={})
+        good = parallel == 0 and bus_net is not None and net in nets
+        clip = kdb.Region()
+        for g in regions or []:
+            if g["net"] == net:
+                clip.insert(kdb.Box(*g["box"]))
+        for m in ("Metal3", "Metal4", "Metal5"):
+            reg = nets.get(net, {}).get(m, kdb.Region()) - clip
+            if reg.is_empty():
+                continue
+            wmin_um = i_other * 1e3 / JMAX_MA_PER_UM[m]
+            w = max(1, round(wmin_um / dbu))
+            bad = reg.merged().width_check(w, False, kdb.Metrics.Projection)
+            res["layers"][m] = dict(w_min_um=round(wmin_um, 3), n_too_thin=bad.count(), ok=bad.count() == 0)
+            good &= bad.count() == 0
+        res["ok"] = good
+        out[net] = res
+        ok &= good
+    return out, ok
+
+
+def check(gds, i_core=None, i_supply=None, regions=None, thin=None):
     """{'ok', 'nets': {net: {layer: {...}}}, 'i_core_mA', 'i_supply_mA'}: a layer fails when a
     part of the net's metal is narrower than I/J_max (I = i_core; i_supply on TopMetal2)."""
     if i_core is None or i_supply is None:
@@ -144,7 +201,11 @@ def check(gds, i_core=None, i_supply=None, regions=None):
                 cnt[v] = dict(cuts=n, need=int(need), ok=n >= need)
                 ok &= n >= need
             stacks.append(dict(net=net, what=g.get("what"), vias=cnt))
-    return dict(ok=ok, nets=res, stacks=stacks, i_core_mA=round(i_core * 1e3, 2), i_supply_mA=round(i_supply * 1e3, 2),
+    thin_res = None
+    if thin:
+        thin_res, tok = check_thin(gds, thin, regions)
+        ok &= tok
+    return dict(ok=ok, nets=res, stacks=stacks, thin=thin_res, i_core_mA=round(i_core * 1e3, 2), i_supply_mA=round(i_supply * 1e3, 2),
                 source="J_max: SG13G2_os_process_spec.pdf, current density table (JMAXM1..M7)")
 
 

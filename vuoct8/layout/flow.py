@@ -34,6 +34,15 @@ def _supply_path(top):
     return BUILD / f"{top}_supply.json"
 
 
+def _thin_path(top):
+    return BUILD / f"{top}_thin.json"
+
+
+def _thin(top):
+    p = _thin_path(top)
+    return json.loads(p.read_text()) if p.is_file() else {}
+
+
 def _report(top):
     return REPORTS / ("layout.json" if top == "lo8_ring" else f"layout_{top}.json")
 
@@ -96,6 +105,7 @@ def build(top):
     cdlp.write_text(cdl.cdl(None, top, devices=devs + cv.meta["dummies"], pins=pins))
     fj.write_text(json.dumps(_fault_geometry(cv.meta["router"]), indent=1))
     _supply_path(top).write_text(json.dumps(cv.meta.get("supply", []), indent=1))
+    _thin_path(top).write_text(json.dumps(cv.meta.get("thin") or {}, indent=1))
     _FRESH.add(top)
     bb = cv.bbox()
     rule = rules.check(gds)
@@ -180,12 +190,17 @@ def run_current(top):
     """Our current-density check of the supply nets (vuoct8/layout/current.py)."""
     gds, _ = _need(top)
     sp = _supply_path(top)
-    r = current.check(gds, regions=json.loads(sp.read_text()) if sp.is_file() else [])
+    r = current.check(gds, regions=json.loads(sp.read_text()) if sp.is_file() else [], thin=_thin(top))
     _update(top, current_density=r)
     for net, ls in r["nets"].items():
         for m, v in ls.items():
             print(f"current: {top} {net} {m}: I {v['i_mA']} mA needs >= {v['w_min_um']} um "
                   f"({v['jmax_mA_um']} mA/um): {v['n_too_thin']} too thin -> {'ok' if v['ok'] else 'FAIL'}")
+    for net, t in (r.get("thin") or {}).items():
+        print(f"current: {top} {net} thin wires (<= {t['i_mA']} mA, hung from one stack): "
+              f"{t['wires']} router wires, {t['wires_in_parallel']} in parallel with the bus, "
+              + ", ".join(f"{m} >= {v['w_min_um']} um: {v['n_too_thin']} too thin" for m, v in t["layers"].items())
+              + f" -> {'ok' if t['ok'] else 'FAIL'}")
     for st in r["stacks"]:
         print(f"current: {top} {st['net']} stack on {st['what']}: " + ", ".join(
             f"{v} {c['cuts']}/{c['need']}" for v, c in st["vias"].items()) + " cuts (have/need)")
@@ -241,12 +256,14 @@ def faults(top):
         print("fault thin: no supply strap found -- NOT PLANTED")
         ok = False
     else:
-        x0, y0, x1, y1 = regs[0]["strap"]
+        # the tail whose strap runs longest between its bus and the ground bus
+        reg0 = max(regs, key=lambda g: (g["free"][1] - g["free"][0]) if "free" in g else 0)
+        x0, y0, x1, y1 = reg0["strap"]
         ly = kdb.Layout()
         ly.read(str(gds))
         topc = ly.top_cell()
         li = ly.layer(*tech.gds_layer("TopMetal2"))
-        yc = y0 + 20000
+        yc = (reg0["free"][0] + reg0["free"][1]) // 2 if "free" in reg0 else y0 + 20000
         reg = kdb.Region(topc.shapes(li)) - kdb.Region(kdb.Box(x0 - 10, yc - 2000, x1 - 1000, yc + 2000))
         topc.shapes(li).clear()
         topc.shapes(li).insert(reg)
@@ -254,9 +271,9 @@ def faults(top):
         ly.write(str(fg))
         r = current.check(fg, regions=regs)
         bad = [f"{n} {m}" for n, ls in r["nets"].items() for m, v in ls.items() if not v["ok"]]
-        caught = not r["ok"] and bad == [f"{regs[0]['net']} TopMetal2"]
+        caught = not r["ok"] and bad == [f"{reg0['net']} TopMetal2"]
         det = f"current check: too thin: {bad or 'none'}"
-        print(f"fault thin: 1 um neck in the {regs[0]['what']} TopMetal2 strap: {det} -> "
+        print(f"fault thin: 1 um neck in the {reg0['what']} TopMetal2 strap: {det} -> "
               f"{'CAUGHT' if caught else 'NOT CAUGHT'} by the current check")
         results["thin"] = dict(what="supply strap necked to 1 um", check="current", caught=caught, detail=det)
         ok &= caught

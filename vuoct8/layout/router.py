@@ -17,6 +17,8 @@ P = tech.PITCH["Metal3"]     # routing pitch (nm)
 W = tech.WIRE["Metal3"]      # wire width (nm)
 S = tech.nm(tech.rules()["Mn_f"])   # clearance to foreign shapes: the widest Metal3/4 space rule
 LAYERS = ("Metal3", "Metal4")
+GRID = tech.routing_grid("Metal3", "Metal4")                   # laygo2 RoutingGrid, via map Via3
+GRID_SWAPPED = tech.routing_grid("Metal3", "Metal4", swapped=True)
 
 
 class RouteError(RuntimeError):
@@ -174,12 +176,26 @@ class Router:
             a, b = self._xy(run[0]), self._xy(run[-1])
             box = Box(min(a[0], b[0]) - W // 2, min(a[1], b[1]) - W // 2,
                       max(a[0], b[0]) + W // 2, max(a[1], b[1]) + W // 2)
-            cv.rect(LAYERS[run[0][0]], box, net=net)
-            self.wires.setdefault(net, []).append((LAYERS[run[0][0]], box))
+            layer = LAYERS[run[0][0]]
+            if len(run) > 1:
+                # the wire from laygo2's routing grid, in grid coordinates (a wire against its
+                # layer's preferred direction on the same grid with the roles swapped)
+                horiz = a[1] == b[1]
+                g = GRID if (layer == "Metal3") == horiz else GRID_SWAPPED
+                mn = [[a[0] // P, a[1] // P], [b[0] // P, b[1] // P]]
+                w = g.route(mn=mn, direction="horizontal" if horiz else "vertical")
+                for obj in (w if isinstance(w, list) else [w]):
+                    obj.netname = net
+                    cv.add(obj)
+            else:
+                # one grid point alone: its pad (a via pad covers it, but drawn for sure)
+                cv.rect(layer, box, net=net)
+            self.wires.setdefault(net, []).append((layer, box))
             length += abs(a[0] - b[0]) + abs(a[1] - b[1])
             if n is not None and n[0] != run[-1][0]:
                 x, y = self._xy(n)
-                cv.via("Metal3", "Metal4", Box(x - W // 2, y - W // 2, x + W // 2, y + W // 2), net=net)
+                v = GRID.via(mn=[x // P, y // P])          # the grid's via map: Via3 array + pads
+                cv.add(v)
                 run = [n]
             elif n is not None:
                 run = [run[-1], n]

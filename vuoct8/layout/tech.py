@@ -76,22 +76,68 @@ WIRE = {"Metal2": 300, "Metal3": 1400, "Metal4": 1400}
 GRID = 10          # placement grid (nm): every instance origin lands on it
 
 
-def routing_grids():
-    """laygo2 routing grids: for each pair of adjacent metals (lower horizontal on odd layers,
-    vertical on even), the track pitch, wire widths and the via that joins them."""
-    import laygo2.object.grid as lg
+def horizontal(metal):
+    """Preferred direction: Metal1, Metal3, Metal5, TopMetal2 horizontal; the others vertical."""
+    return METALS.index(metal) % 2 == 0
+
+
+@lru_cache(None)
+def via_template(lo, hi, pad):
+    """laygo2 template of the via joining adjacent metals lo/hi at a grid point: a pad x pad
+    square on both metals holding the cut array at the kit's size, space and enclosure
+    (canvas.Canvas.via). Its instances are laygo2 VirtualInstances; the exporter writes each
+    variant once as a cell."""
     import laygo2.object.template as lt
-    grids = {}
-    pairs = list(VIAS.items())
-    for (lo, hi), via in pairs:
-        p = max(PITCH[lo], PITCH[hi])
-        vg = lg.OneDimGrid(name=f"{hi}_v", scope=[0, p], elements=[0])
-        hg = lg.OneDimGrid(name=f"{lo}_h", scope=[0, p], elements=[0])
-        mr = metal_rules()
-        grids[f"route_{lo}_{hi}"] = dict(
-            vgrid=vg, hgrid=hg, pitch=p, via=via, layers=(lo, hi),
-            width=(max(mr[lo]["width"], via_pad(via, lo)), max(mr[hi]["width"], via_pad(via, hi))))
-    return grids
+    import laygo2.object.physical as lp
+    from .canvas import Box, Canvas
+    cv = Canvas(f"via_{lo}_{hi}_{pad}")
+    cv.via(lo, hi, Box(-pad // 2, -pad // 2, pad // 2, pad // 2))
+
+    def bbox(params=None):
+        return np.array([[-pad // 2, -pad // 2], [pad // 2, pad // 2]])
+
+    def pins(params=None):
+        return {}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return lp.VirtualInstance(xy=np.array([0, 0]), libname="vuoct8", cellname=cv.name,
+                                  native_elements=dict(cv.design.items()), unit_size=np.array([pad, pad]),
+                                  pins={}, transform=transform, name=name, params={"canvas": cv})
+    return lt.UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=cv.name)
+
+
+@lru_cache(None)
+def routing_grid(lo, hi, pitch=None, width=None, swapped=False):
+    """laygo2 RoutingGrid for the adjacent metals lo/hi: tracks every `pitch` nm (PITCH of
+    the pair), wires `width` wide (WIRE, or the larger via pad) with half-width end extensions,
+    the pair's via template at every crossing (the via map). The horizontal layer is the one
+    whose preferred direction is horizontal; `swapped` gives the same grid with the roles turned
+    (a wire against its layer's preferred direction)."""
+    import laygo2.object.grid as lg
+    CM, CMA = lg.CircularMapping, lg.CircularMappingArray
+    via = VIAS[(lo, hi)]
+    p = pitch or max(PITCH[lo], PITCH[hi])
+    mr = metal_rules()
+    w = width or max(WIRE.get(lo, mr[lo]["width"]), WIRE.get(hi, mr[hi]["width"]),
+                     via_pad(via, lo), via_pad(via, hi))
+    h, v = (lo, hi) if horizontal(lo) else (hi, lo)
+    if swapped:
+        h, v = v, h
+    tv = via_template(lo, hi, w)
+    return lg.RoutingGrid(
+        name=f"route_{h}h_{v}v_{p}", vgrid=lg.OneDimGrid(name=f"{v}_x", scope=[0, p], elements=[0]),
+        hgrid=lg.OneDimGrid(name=f"{h}_y", scope=[0, p], elements=[0]),
+        vwidth=CM([w]), hwidth=CM([w]), vextension=CM([w // 2]), hextension=CM([w // 2]),
+        vextension0=CM([w // 2]), hextension0=CM([w // 2]),
+        vlayer=CM([[v, "drawing"]], dtype=object), hlayer=CM([[h, "drawing"]], dtype=object),
+        pin_vlayer=CM([[v, "pin"]], dtype=object), pin_hlayer=CM([[h, "pin"]], dtype=object),
+        viamap=CMA(elements=np.array([[tv]], dtype=object), dtype=object),
+        xcolor=CM([None], dtype=object), ycolor=CM([None], dtype=object), primary_grid="horizontal")
+
+
+def routing_grids():
+    """The laygo2 routing grids of every adjacent metal pair Metal1..TopMetal2, each with its via map."""
+    return {(lo, hi): routing_grid(lo, hi) for (lo, hi) in VIAS}
 
 
 def via_pad(via, metal):
@@ -99,10 +145,13 @@ def via_pad(via, metal):
     return v["size"] + 2 * v["enc"]
 
 
-def placement_grid():
+@lru_cache(None)
+def placement_grid(pitch=GRID):
+    """laygo2 PlacementGrid: GRID (10 nm) inside the templates; the block placement uses the
+    router's pitch (tech.PITCH['Metal3']) so that every block terminal lands on a routing track."""
     import laygo2.object.grid as lg
-    return lg.PlacementGrid(name="placement", vgrid=lg.OneDimGrid(name="pv", scope=[0, GRID], elements=[0]),
-                            hgrid=lg.OneDimGrid(name="ph", scope=[0, GRID], elements=[0]))
+    return lg.PlacementGrid(name=f"placement_{pitch}", vgrid=lg.OneDimGrid(name="pv", scope=[0, pitch], elements=[0]),
+                            hgrid=lg.OneDimGrid(name="ph", scope=[0, pitch], elements=[0]))
 
 
 def pcell_env():

@@ -208,3 +208,91 @@ def ring(cv, inner, width=600, cont=True, gap=False, ntype=False):
                 for i in range(n):
                     cv.rect("Cont", Box(b.cx // 10 * 10 - 80, y0 + i * p, b.cx // 10 * 10 + 80, y0 + i * p + c))
     return o
+
+
+# ---- laygo2 templates -----------------------------------------------------------------------
+
+def _vinst(cv, box, pins, transform="R0", name=None, kind=None):
+    import numpy as np
+    import laygo2.object.physical as lp
+    return lp.VirtualInstance(xy=np.array([0, 0]), libname="vuoct8", cellname=cv.name,
+                              native_elements=dict(cv.design.items()), unit_size=np.array([box.w, box.h]),
+                              pins=pins, transform=transform, name=name, params={"canvas": cv, "kind": kind})
+
+
+class MOSTemplate:
+    """Our laygo2 template of one SG13G2 LV MOS unit (NMOSTemplate / PMOSTemplate): the kit's
+    MOS PCell with our straps (mos_unit). Finger pitch, stripe and poly positions come from the
+    PCell; spacings from the kit's rule table. One cell per (w, l, ng, dummy side); units sit on
+    the channel-track placement grid (TRACK), so every stub lands on a Metal2/Metal3 track.
+    Pins: the gate, drain and source stubs (Metal2) named 'G', 'D', 'S'; `place` maps them to
+    the nets of the device."""
+    kind = None
+    _cells = {}
+
+    def __init__(self):
+        import laygo2.object.template as lt
+        self.template = lt.UserDefinedTemplate(bbox_func=self.bbox, pins_func=self.pins,
+                                               generate_func=self.generate, name=f"{self.kind}_unit")
+
+    @staticmethod
+    def _key(params):
+        return (round(params["w"], 6), round(params["l"], 6), int(params["ng"]),
+                bool(params.get("dummy")), params.get("strap", "left"))
+
+    def _cell(self, params):
+        key = (self.kind,) + self._key(params)
+        if key not in MOSTemplate._cells:
+            from .canvas import Canvas
+            w, l, ng, dummy, strap = self._key(params)
+            name = f"{self.kind}_w{w:g}_l{l:g}_ng{ng}" + (f"_dum_{strap}" if dummy else "")
+            name = name.replace(".", "p")
+            cv = Canvas(name)
+            u = mos_unit(cv, 0, 0, self.kind, w, l, ng, ("D", "G", "S"), dummy=dummy, strap=strap)
+            MOSTemplate._cells[key] = (cv, u)
+        return MOSTemplate._cells[key]
+
+    def bbox(self, params=None):
+        import numpy as np
+        u = self._cell(params)[1]
+        return np.array([[u.box.x0, u.box.y0], [u.box.x1, u.box.y1]])
+
+    def pins(self, params=None):
+        import numpy as np
+        import laygo2.object.physical as lp
+        u = self._cell(params)[1]
+        return {f"{s.net}{k}": lp.Pin(xy=np.array([[s.x - WIRE // 2, s.y0 - 145], [s.x + WIRE // 2, s.y0 + 145]]),
+                                      layer=["Metal2", "pin"], netname=s.net) for k, s in enumerate(u.stubs)}
+
+    def generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        cv, u = self._cell(params)
+        return _vinst(cv, u.box, self.pins(params), transform, name, kind=self.kind)
+
+    def place(self, cv, x, y, w, l, ng, nets, dummy=False, strap="left"):
+        """Place a unit whose PCell origin is at (x, y) (snapped up to the track grid in x)
+        into canvas `cv`: a laygo2 VirtualInstance placed on the PlacementGrid. Returns the
+        Unit in cv's coordinates with the stubs on `nets` (d, g, s)."""
+        from . import tech
+        pg = tech.placement_grid(TRACK)
+        params = dict(w=w, l=l, ng=ng, dummy=dummy, strap=strap)
+        inst = self.template.generate(name=None, params=params)
+        m, n = -(-x // TRACK), -(-y // TRACK)
+        pg.place(inst, [m, n])
+        cv.add(inst)
+        ox, oy = m * TRACK, n * TRACK
+        _, u = self._cell(params)
+        mp = dict(zip(("D", "G", "S"), nets))
+        mv = lambda b: b.moved(ox, oy) if b is not None else None  # noqa: E731
+        return Unit(box=mv(u.box), kind=u.kind, gate_x=[g + ox for g in u.gate_x], tie=mv(u.tie),
+                    stubs=[Stub(mp[s.net], s.x + ox, s.y0 + oy, s.side) for s in u.stubs])
+
+
+class NMOSTemplate(MOSTemplate):
+    kind = "nmos"
+
+
+class PMOSTemplate(MOSTemplate):
+    kind = "pmos"
+
+
+MOS = {"nmos": NMOSTemplate(), "pmos": PMOSTemplate()}

@@ -31,12 +31,28 @@ The same list makes
 
 * Layers, GDS numbers and the pin/label purposes (x/2 shapes, x/25 texts); rule values are read
   from the kit's PCell rule table `sg13g2_tech.json` (the numbers of `SG13G2_os_layout_rules.pdf`).
-* laygo2 0.6.9 is the layout database: every block is a `laygo2.object.database.Design` of
-  `Rect`, `Text` and `Instance` objects; kit devices are `Instance`s of library `SG13_dev` whose
-  parameters the exporter (`canvas.py`, klayout.db, not gdspy) passes to the kit PCell. Our own
-  grids are laygo2 `OneDimGrid`/`PlacementGrid` objects (placement 10 nm; routing pitches in
-  `tech.PITCH`). laygo2's own place/route API and its `Template` classes are not used: the
-  templates below are Python functions drawing into a Design.
+* laygo2 0.6.9 is the layout database: every cell is a `laygo2.object.database.Design` of
+  `Rect`, `Text`, `Instance` and `VirtualInstance` objects; kit devices are `Instance`s of library
+  `SG13_dev` whose parameters the exporter (`canvas.py`, klayout.db, not gdspy) passes to the kit
+  PCell; a `VirtualInstance` (a template's instance) becomes one cell per variant; a routing
+  wire is its centre line plus laygo2's extensions.
+* Grids (`tech.py`): laygo2 `PlacementGrid`s (10 nm inside the templates; 0.6 um for the MOS
+  units in a row, the channel-track pitch; 2 um for the blocks, the router pitch, so every block
+  terminal lands on a routing track) and one laygo2 `RoutingGrid` per adjacent metal pair
+  Metal1/Metal2 .. TopMetal1/TopMetal2 (`tech.routing_grids()`: pitch `tech.PITCH`, wire width
+  the larger of `tech.WIRE` and the via pad, half-width extensions, the preferred direction of
+  each metal: Metal1/3/5 and TopMetal2 horizontal) whose via map holds our via template of that
+  pair (`tech.via_template`: the cut array at the kit's size, space, the 3x3-array space and
+  enclosure, with both pads).
+* Templates (laygo2 `UserDefinedTemplate`s: bbox, pins, generate -> `VirtualInstance`):
+  `templates.NMOSTemplate` / `PMOSTemplate` (the MOS unit below, one cell per w/l/ng/dummy side,
+  pins G/D/S on its Metal2 stubs, placed with `PlacementGrid.place` on the track grid) and, per
+  block, `blocks.BlockTemplate` of kind `nmos_row` / `pmos_row` (a row of MOS units with dummies,
+  channels and its tap ring), `cmim`, `rppd` (and `rhigh`/`rsil`), `inductor2` (the kit PCell
+  with our leads); pins are the block's Metal4 terminals on the router grid. The top places each
+  block's template instance with `PlacementGrid.place` at grid coordinates; the router draws its
+  wires with `RoutingGrid.route` and its layer changes with `RoutingGrid.via` (the Metal3/Metal4
+  grid; a wire against its layer's preferred direction on the same grid with the roles swapped).
 * MOS unit: the kit `nmos`/`pmos` PCell is the device; finger pitch, stripe and poly positions
   are read from the PCell. Our straps: a poly gate bar with contacts and a Metal1 bar over the
   fingers' top ends, source stripes down to a Metal1 bar, Via1 + a Metal2 plate on the drains.
@@ -51,13 +67,30 @@ The same list makes
 
 ## Placement and routing
 
-Each core is a column: its circuit blocks on shelves (tallest first), its four inductor2 two by
-two above (drain tanks below the gate tanks); the bias and the amplitude loop join core 1's
-column. A grid router (`router.py`, A* on Metal3/Metal4, 2 um pitch, 1.4 um wires, via arrays,
-keep-outs over every inductor) connects every net, the crossover C4P/C4N from core 4 to core 1
-included. Pins are Metal4 labels on the pin purpose at one terminal of each pin net (VDD also
-on the TopMetal2 supply bus).
+The ring (and a unit core) is a floorplan of coil columns (`assemble.tank_top`): each core is a
+column of its four inductor2 coils, two above and two below one horizontal band; the drain-tank
+coils (a lead on VDD) sit next to the band with their leads pointing into it (the lower one
+mirrored), the gate-tank coils outside them with their leads in the 16 um gap between the two
+coils of each half. Columns are 412 um apart (the 398.3 um octagons 13.7 um apart, so their
+nofill regions never merge: GFil.i allows 400 um); the coils' geometry is the netlist's.
+Every circuit block (cores, banks, bias, amplitude loop) is packed (`assemble.pack`, a raster at
+the 2 um router pitch) into the free area: the band and the corners between the octagons, off
+every octagon by 3 um and out of every lead zone, 8 um apart, largest first, each at the free
+place nearest its core's column centre; tail blocks stay in the band clear of the VDD buses.
+The band is the lowest (2 um steps) that packs all blocks: 164 um for lo8_ring, giving about
+1.65 x 1.79 mm (`reports/layout.json`; a 4 x 4 coil array alone is 1.63 x 1.63 mm).
+A grid router (`router.py`, A* on Metal3/Metal4, 2 um pitch, 1.4 um wires, via arrays, keep-outs
+over every coil's octagon, so wires use the corners and the gaps) connects every net, the
+crossover C4P/C4N from core 4 to core 1 included. Pins are Metal4 labels on the pin purpose at one
+terminal of each pin net (VDD also on a TopMetal2 supply bus, VSS on the TopMetal2 ground bus).
 
+Supply: the drain tanks' VDD leads land with TopVia2 arrays on two TopMetal2 buses (one per
+row, along the band's edges, about 8 um wide), joined by an 8 um TopMetal2 strap at the left
+edge. Each tail block has a 9-track Metal3 VSS bus, a Metal3 -> TopMetal2 via stack over all of
+it and a 10 um TopMetal2 strap to a 10 um TopMetal2 ground bus across the band. These coil leads
+and tail buses are NOT routed by the router; every other VDD/VSS terminal (bias, switches,
+inverters, rings) is routed as one tree per net that hangs from a single Metal4 -> TopMetal2
+attachment stack on its bus, so no core current divides into the thin wires.
 ## Checks
 
 * `vuoct8/layout/rules.py` -- our rule on every `lo8_ccpair*` cell: (1) the gate-area centroids
@@ -71,15 +104,22 @@ on the TopMetal2 supply bus).
 * LVS: `run_lvs.py` exits 0 on a mismatch, so the verdict is the lvsdb cross-reference walked
   (every circuit, net, device, pin pair a match) and the log's "Netlists match" together.
 * Current density (`vuoct8/layout/current.py`, part of `layout-ci`): the supply nets are
-  extracted with klayout.db (Metal1..TopMetal2 and vias, from the pin labels, the inductors cut
-  out since no devices are extracted). J_max per layer from the kit's process specification
-  (`libs.doc/doc/SG13G2_os_process_spec.pdf`, current-density table JMAXM1..M7, JMAXVIA..):
-  Metal1 1, Metal2..Metal5 2, TopMetal1 15, TopMetal2 16 mA/um; Via3/Via4 0.4, TopVia1 1.4,
-  TopVia2 10 mA per cut. Judged: every TopMetal2 shape of VDD/VSS against the whole supply
-  current `i_supply` (reports/tt.json), every TopMetal1 shape against one core's `i_core_max`;
-  inside each tail block's ring (where the core current leaves the tails' sources) every
-  Metal3..Metal5 VSS shape against `i_core_max` (w >= I/J_max, a klayout width check) and the
-  via stack's cut count (n >= I/I_max). `tests/test_layout_current.py` plants a too-thin path.
+  extracted with klayout.db (Metal1..TopMetal2 and vias, from the pin labels, each coil's own
+  IND outline cut out since no devices are extracted). J_max per layer from the kit's process
+  specification (`libs.doc/doc/SG13G2_os_process_spec.pdf`, current-density table JMAXM1..M7,
+  JMAXVIA..): Metal1 1, Metal2..Metal5 2, TopMetal1 15, TopMetal2 16 mA/um; Via3/Via4 0.4,
+  TopVia1 1.4, TopVia2 10 mA per cut. Judged: every TopMetal2 shape of VDD/VSS against the whole
+  supply current `i_supply` (reports/tt.json), every TopMetal1 shape against one core's
+  `i_core_max`; inside each tail block's ring every Metal3..Metal5 VSS shape against
+  `i_core_max` (w >= I/J_max, a klayout width check) and the via stack's cut count
+  (n >= I/I_max). The thin wires (router wires of VDD/VSS to the bias, switch, inverter blocks
+  and rings): first checked to hang from their one attachment stack (with that stack's cuts
+  removed, no router wire of the net may still be joined to the TopMetal2 bus; else a path in
+  parallel with the bus could carry core current); then each branch carries at most the current
+  that does not flow through the drain tanks, `i_other = i_supply - sum(i_core)` (1.03 mA at TT),
+  and every Metal3..Metal5 VDD/VSS shape outside the tail rings must be >= i_other / J_max wide
+  (0.52 um; the wires are 1.4 um). `tests/test_layout_current.py` plants a too-thin path, a thin
+  wire stacked onto the bus at a second point (parallel path) and a too-high current.
 * Faults (`make faults-layout`), each on a copy of the built GDS: the crossover C4P's longest wire
   cut (LVS must fail), two adjacent wires of different nets bridged (LVS must fail), a floating
   Metal3 piece 0.1 um from a wire (DRC must fail; this run uses the deck's `metaln` table only,
