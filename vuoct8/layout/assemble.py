@@ -316,35 +316,60 @@ def tank_top(cv, built, pins):
     # wires of VDD and VSS (bias, switches, inverters, rings) hang from ONE attachment point on
     # their TopMetal2 bus each, so no core current divides into them (current.py checks it)
     skip, attach, thin = set(), [], {}
+    x_right = max(b.meta["octagon"].x1 + dx for b, dx, _ in ind_placed)
+    gb = getattr(cv, "meta_ground", None)
+    vdd_tm2 = [b for b in (bu, bl) if b] + ([Box(x_left, bl.y0, x_left + 8000, bu.y1)] if bu and bl else [])
+    vss_tm2 = ([gb] if gb else []) + [Box(*g["strap"]) for g in supply] + \
+        [b.box.moved(dx, dy) for b, dx, dy in band if b.meta.get("tail")]
     if vdd and bu:
         skip |= {(b.cv.name, vdd) for b, _, _ in upper + lower}
-        at = _attach(cv, vdd, bu, circ, x_from=x_left + 12000)
+        at = _attach(cv, vdd, bu, circ, Box(x_left + 12000, (gb.y1 if gb else dy1) + 6000, x_right, bu.y1),
+                     vss_tm2)
         attach.append(at)
         thin[vdd] = dict(attach=list(at[3][0][1].grown(2000).as_list()), bus_point=[bu.cx, bu.cy])
     if vss and supply:
         skip |= {(b.cv.name, vss, "exit") for b, _, _ in band if b.meta.get("tail")}
-        gb = cv.meta_ground
-        at = _attach(cv, vss, gb, circ, x_from=gb.x0)
+        at = _attach(cv, vss, gb, circ, Box(x_left + 20000, dy1 + SUPPLY_KEEP, x_right, dy2 - SUPPLY_KEEP),
+                     vdd_tm2)
         attach.append(at)
         thin[vss] = dict(attach=list(at[3][0][1].grown(2000).as_list()), bus_point=[gb.cx, gb.cy])
     return _finish(cv, placed, pins, supply, skip=skip, attach=attach, thin=thin)
 
 
-def _attach(cv, net, bus, blocks, x_from):
-    """A via stack TopMetal2 -> Metal4 at the first routing-grid point on `bus` (from x_from
-    rightwards) whose pad clears every block; returns the router's attachment terminal."""
+def _attach(cv, net, bus, blocks, area, avoid):
+    """A via stack TopMetal2 -> Metal4 at the routing-grid point of `area` (a Box) nearest the
+    `bus` whose pad clears every block, with a TopMetal2 spur from the bus to it when it is off
+    the bus; neither may touch the TopMetal2 boxes `avoid` (the other supply net's).
+    Returns the router's attachment terminal."""
     pad = 3800
-    y = round(bus.cy / B.P) * B.P
     boxes = [b.box.moved(dx, dy).grown(3000) for b, dx, dy in blocks]
-    x = B.up(max(x_from, bus.x0) + pad)
-    while x + pad < bus.x1:
+    hit = lambda a, o: a.x0 < o.x1 and o.x0 < a.x1 and a.y0 < o.y1 and o.y0 < a.y1  # noqa: E731
+    cands = [(x, y) for x in range(B.up(area.x0 + pad), B.down(area.x1 - pad) + 1, B.P)
+             for y in range(B.up(area.y0 + pad), B.down(area.y1 - pad) + 1, B.P)]
+
+    def dist(p):
+        x, y = p
+        return max(bus.x0 - x, 0, x - bus.x1) + max(bus.y0 - y, 0, y - bus.y1), abs(x - bus.x0)
+    for x, y in sorted(cands, key=dist):
         pb = Box(x - pad // 2, y - pad // 2, x + pad // 2, y + pad // 2)
-        if pb.y0 >= bus.y0 and pb.y1 <= bus.y1 and not any(
-                pb.x0 < o.x1 and o.x0 < pb.x1 and pb.y0 < o.y1 and o.y0 < pb.y1 for o in boxes):
-            cv.via("Metal4", "TopMetal2", pb, net=net)
-            return (net, x, y, [("Metal4", pb), ("Metal3", pb)])
-        x += B.P
-    raise PackError(f"no free place for the {net} attachment on its bus")
+        if any(hit(pb, o) for o in boxes):
+            continue
+        spur = None
+        if not (bus.x0 <= pb.x0 and pb.x1 <= bus.x1 and bus.y0 <= pb.y0 and pb.y1 <= bus.y1):
+            # an L of TopMetal2: along the bus's row to x, then across to the pad
+            xb = min(max(x, bus.x0 + pad // 2), bus.x1 - pad // 2)
+            spur = [Box(min(xb, x) - pad // 2, bus.y0, max(xb, x) + pad // 2, bus.y1) if x != xb else None,
+                    Box(x - pad // 2, min(pb.y0, bus.y0), x + pad // 2, max(pb.y1, bus.y1))]
+            spur = [b for b in spur if b is not None]
+            if any(hit(b.grown(4000), o) for b in spur for o in avoid):
+                continue
+        if any(hit(pb.grown(4000), o) for o in avoid):
+            continue
+        for b in spur or ():
+            cv.rect("TopMetal2", b, net=net)
+        cv.via("Metal4", "TopMetal2", pb, net=net)
+        return (net, x, y, [("Metal4", pb), ("Metal3", pb)])
+    raise PackError(f"no free place for the {net} attachment near its bus")
 
 
 def pack(blocks, ind_placed, xc, band):

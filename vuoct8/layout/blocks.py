@@ -127,7 +127,7 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_
     ups, ytop = T.channel(cv, [s for s in stubs if s.side == "up"], "up", row.y1, upn, widths=wide)
     dns, ybot = T.channel(cv, [s for s in stubs if s.side == "down"], "down", row.y0, dnn, widths=wide)
     inner = Box(row.x0 - 1000, ybot - 1000, row.x1 + 1000, ytop + 1000)
-    outer = T.ring(cv, inner, ntype=(kind == "pmos"), gap=(fault == "ring"))
+    outer = T.TAP_RING.place(cv, inner, ntype=(kind == "pmos"), gap=(fault == "ring"))
     blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer,
                                             buses={**dns, **ups}, tie=tie, kind=f"{kind}_row"))
     blk.obst += [("Metal3", outer, None), ("Metal4", outer, None)]

@@ -296,3 +296,52 @@ class PMOSTemplate(MOSTemplate):
 
 
 MOS = {"nmos": NMOSTemplate(), "pmos": PMOSTemplate()}
+
+
+class TapRingTemplate:
+    """Our laygo2 template of a closed tap ring (substrate tap: p+ Activ + pSD + Cont + Metal1;
+    well tap: n+ ring in an NWell that also covers the pmos inside) around an inner box of a
+    given size; one cell per (size, type, width). `place` puts it on the 10 nm PlacementGrid
+    around an inner Box of the caller's canvas and returns the outer Box (ring())."""
+    _cells = {}
+
+    def __init__(self):
+        import laygo2.object.template as lt
+        self.template = lt.UserDefinedTemplate(bbox_func=self.bbox, pins_func=self.pins,
+                                               generate_func=self.generate, name="tap_ring")
+
+    def _cell(self, params):
+        key = (params["w"], params["h"], bool(params.get("ntype")), bool(params.get("gap")))
+        if key not in TapRingTemplate._cells:
+            from .canvas import Canvas
+            w, h, nt, gap = key
+            cv = Canvas(f"{'ntap' if nt else 'ptap'}_ring_{w}x{h}" + ("_open" if gap else ""))
+            outer = ring(cv, Box(0, 0, w, h), ntype=nt, gap=gap)
+            TapRingTemplate._cells[key] = (cv, outer)
+        return TapRingTemplate._cells[key]
+
+    def bbox(self, params=None):
+        import numpy as np
+        o = self._cell(params)[1]
+        return np.array([[o.x0, o.y0], [o.x1, o.y1]])
+
+    def pins(self, params=None):
+        return {}
+
+    def generate(self, name=None, shape=None, pitch=None, transform="R0", params=None):
+        cv, o = self._cell(params)
+        return _vinst(cv, o, {}, transform, name, kind="tap_ring")
+
+    def place(self, cv, inner, ntype=False, gap=False):
+        from . import tech
+        params = dict(w=inner.w, h=inner.h, ntype=ntype, gap=gap)
+        inst = self.template.generate(params=params)
+        pg = tech.placement_grid()
+        if inner.x0 % tech.GRID or inner.y0 % tech.GRID:
+            raise ValueError(f"tap ring inner box {inner} off the {tech.GRID} nm placement grid")
+        pg.place(inst, [inner.x0 // tech.GRID, inner.y0 // tech.GRID])
+        cv.add(inst)
+        return self._cell(params)[1].moved(inner.x0, inner.y0)
+
+
+TAP_RING = TapRingTemplate()

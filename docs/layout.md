@@ -4,7 +4,7 @@
 in `build/layout/` (never committed), with its LVS netlist, and writes `reports/layout.json`
 (bounding box, area, device count, our pair rule) and `reports/layout.png`. `make drc` and
 `make lvs` run the kit's own decks on it; `make layout-ci` is the CI form (build, pair rule,
-LVS, DRC); `make faults-layout` plants three layout faults. `make layout-core` does the same for
+LVS, current density, DRC); `make faults-layout` plants four layout faults. `make layout-core` does the same for
 one unit core alone (`reports/layout_lo8_core.json`), `make layout-cp` for the charge pump
 `lo8_cp` alone (`reports/layout_lo8_cp.json`), `make layout-current` runs our current-density
 check on the ring.
@@ -128,24 +128,29 @@ attachment stack on its bus, so no core current divides into the thin wires.
 
 ## Known state
 
-* DRC: the only markers are `GFil.i` (GatPoly:nofill larger than 400 x 400 um). They come from
-  the kit's inductor2 PCell itself at the netlist's size (d = 233.1 um, w = 27 um, two turns:
-  405.3 um outside). `make drc` and `make layout-ci` count them and fail: no DRC rule is waived. The fix is
-  in the tank sizing (outer size <= 400 um), not in the layout.
-* Area: the bounding box is dominated by the sixteen 405 um inductors (`reports/layout.json`).
-* Current: the supply into the drain tanks (all of `i_supply`, 38.5 mA at TT in `reports/tt.json`)
-  runs on a TopMetal2 bus (about 8 um wide) below the lower inductor row, with TopVia2 arrays onto
-  every VDD inductor lead, and the VDD pin on it. The return: each core's tail block (found from
-  the netlist: the pair whose drains are the sources of M1/M2, sources on VSS) has a 9-track
-  (5.1 um) Metal3 VSS bus, a Metal3 -> TopMetal2 via stack over all of it, a 10 um TopMetal2
-  strap down to a 10 um TopMetal2 ground bus below all blocks, with the VSS pin on it.
-  Not judged (documented limit): the router's 1.4 um Metal3/Metal4 VDD/VSS wires to the bias,
-  switch and inverter blocks (uA to a few hundred uA each); they run in parallel with the
-  TopMetal path, and we do not solve the current division of that mesh.
+* DRC 0 on the kit's full deck (no density), LVS match (179 device pairs), pair rule, current
+  density (TopMetal paths, tail stacks, thin wires) pass; four planted layout faults caught
+  (`reports/layout.json`).
+* Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1792.6 um = 2.95 mm2. Hand estimate: sixteen
+  398.3 um coil boxes are 2.54 mm2; with the 13.7 um column gaps and 16 um gaps a 4 x 4 array
+  is 1.63 x 1.63 mm = 2.65 mm2, leaving about 0.35 mm2 (a band of about 200 um) for every
+  circuit block (0.14 mm2 of block area, plus 8 um routing space each). The packer needs a
+  164 um band; the width grows by 5.6 um for one router wire round the left coil column.
+* The coils' nofill octagons (398.3 um) stay separate (13.7 um and 16 um apart), so GFil.i
+  (max 400 x 400 um merged GatPoly:nofill) holds without a waiver.
+* Current: the supply into the drain tanks (all of `i_supply`, 38.65 mA at TT in `reports/tt.json`)
+  runs on the two TopMetal2 VDD buses along the band with TopVia2 arrays onto every VDD coil
+  lead; the return through each tail's stack and TopMetal2 strap to the ground bus (VSS pin).
+  The thin VDD/VSS router trees hang from one attachment stack each and carry at most
+  i_supply - sum(i_core) = 1.03 mA (checked, see Checks). Not judged: Metal1/Metal2 inside the
+  blocks (each carries its block's own current only).
 * Charge pump `lo8_cp` (`make layout-cp`): generated from `blocks/lo8_cp/netlist/lo8_cp.spice`
-  as the ring is; MOS rows are grouped by type, length AND bulk, so the amplifiers' pmos pairs on
-  TL / TB get their own n+ ring and NWell tied to that net. A MOS unit with one long gate
-  (ng=1, l=2u) gets its gate bar stretched over its gate track, and a single-contact gate bar is
-  widened to 0.4 um (Metal1 minimum area M1.d). No pair rule applies (no lo8_ccpair cell). Not in
-  CI (budget); `tests/test_layout_cp.py` checks the wells from the netlist and the last report.
+  as the ring is, on the same templates (MOS units, tap rings, rows, cmim, rppd; shelf
+  placement on the 2 um PlacementGrid, no coils); MOS rows are grouped by type, length AND
+  bulk, so the amplifiers' pmos pairs on TL / TB get their own n+ ring and NWell tied to that
+  net. A MOS unit with one long gate (ng=1, l=2u) gets its gate bar stretched over its gate
+  track, and a single-contact gate bar is widened to 0.4 um (Metal1 minimum area M1.d). No pair
+  rule applies (no lo8_ccpair cell). 181 x 203 um, LVS match (39), DRC 0. Not in CI: a run takes
+  about 3.4 min on two cores (build 6 s, LVS 18 s, DRC 174 s, mostly the deck's fixed cost);
+  `tests/test_layout_cp.py` checks the wells from the netlist and the last report.
 * Not laid out: the loop blocks other than the charge pump (not part of lo8_ring).
