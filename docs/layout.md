@@ -53,6 +53,9 @@ The same list makes
   block's template instance with `PlacementGrid.place` at grid coordinates; the router draws its
   wires with `RoutingGrid.route` and its layer changes with `RoutingGrid.via` (the Metal3/Metal4
   grid; a wire against its layer's preferred direction on the same grid with the roles swapped).
+  Not through laygo2: inside a MOS row the Metal2 stubs and the (multi-track) Metal3 channel
+  buses are drawn directly on the 0.6 um track grid, and the supply via stacks (tail stacks,
+  coil leads, TopMetal2 attachments) are `Canvas.via` arrays over a box.
 * MOS unit: the kit `nmos`/`pmos` PCell is the device; finger pitch, stripe and poly positions
   are read from the PCell. Our straps: a poly gate bar with contacts and a Metal1 bar over the
   fingers' top ends, source stripes down to a Metal1 bar, Via1 + a Metal2 plate on the drains.
