@@ -8,7 +8,8 @@
   faults   the planted layout faults, each on a copy of the built GDS: crossover 4->1 opened
            (LVS must fail), two nets shorted (LVS must fail), a Metal3 space cut to 0.1 um
            (DRC must fail), a 1 um neck in a TopMetal2 ground strap (the current check must
-           fail); exit 1 if any is NOT caught
+           fail), a thin VSS wire stacked onto a VSS TopMetal2 shape at a second point (the
+           thin-wire check must fail); exit 1 if any is NOT caught
   current  our current-density check of VDD/VSS (vuoct8/layout/current.py)
   rule     our pair rule (common centroid, dummies, guard ring) on the built GDS
 `--top lo8_core` works on one unit core instead, `--top lo8_cp` on the charge pump.
@@ -207,6 +208,35 @@ def run_current(top):
     return r["ok"]
 
 
+def _parallel_spot(gds, thin):
+    """A point of a VSS router wire (Metal3/Metal4) under a VSS TopMetal2 shape, away from the
+    attachment stack, and free of every other net's Metal4..TopMetal1 there."""
+    if not thin:
+        return None
+    import klayout.db as kdb
+    nets, _, _ = current.extract(gds)
+    tm2 = nets["VSS"]["TopMetal2"]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    other = kdb.Region()
+    for m in ("Metal4", "Metal5", "TopMetal1"):
+        other += kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*tech.gds_layer(m))))
+        other -= nets["VSS"][m] if m in nets["VSS"] else kdb.Region()
+    att = kdb.Box(*thin["attach"]).enlarged(20000, 20000)
+    for layer, b in thin.get("wires", []):
+        wb = kdb.Box(*b)
+        if wb.width() < 3000 and wb.height() < 3000:
+            continue
+        for x, y in ((wb.center().x, wb.center().y), (b[0] + 1000, b[1] + 700), (b[2] - 1000, b[3] - 700)):
+            x, y = x // 10 * 10, y // 10 * 10
+            pb = kdb.Box(x - 2000, y - 2000, x + 2000, y + 2000)
+            if att.contains(kdb.Point(x, y)) or not (tm2 & kdb.Region(pb)).area() == pb.area():
+                continue
+            if (other & kdb.Region(pb)).is_empty():
+                return layer, (x, y)
+    return None
+
+
 def faults(top):
     import klayout.db as kdb
     gds, cdlp = _need(top, rebuild_stale=False)
@@ -276,6 +306,38 @@ def faults(top):
         print(f"fault thin: 1 um neck in the {reg0['what']} TopMetal2 strap: {det} -> "
               f"{'CAUGHT' if caught else 'NOT CAUGHT'} by the current check")
         results["thin"] = dict(what="supply strap necked to 1 um", check="current", caught=caught, detail=det)
+        ok &= caught
+    # a thin VSS router wire stacked up onto a TopMetal2 VSS shape at a second point: a thin
+    # path in parallel with the ground bus (the thin-wire check must fail, on VSS only)
+    thin = _thin(top)
+    spot = _parallel_spot(gds, thin.get("VSS"))
+    if spot is None:
+        print("fault parallel: no VSS router wire under a VSS TopMetal2 shape -- NOT PLANTED")
+        ok = False
+    else:
+        layer, (x, y) = spot
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        topc = ly.top_cell()
+        ms = tech.METALS[tech.METALS.index(layer):]
+        for m in ms:
+            topc.shapes(ly.layer(*tech.gds_layer(m))).insert(kdb.Box(x - 600, y - 600, x + 600, y + 600))
+        for a, b in zip(ms, ms[1:]):
+            v = tech.metal_rules()["vias"][tech.VIAS[(a, b)]]["size"]
+            topc.shapes(ly.layer(*tech.gds_layer(tech.VIAS[(a, b)]))).insert(
+                kdb.Box(x - v // 2, y - v // 2, x + v // 2, y + v // 2))
+        fg = BUILD / f"{top}_fault_parallel.gds"
+        ly.write(str(fg))
+        r = current.check(fg, regions=regs, thin=thin)
+        t = r.get("thin") or {}
+        bad = [n for n, v in t.items() if not v["ok"]]
+        caught = bad == ["VSS"] and t["VSS"]["wires_in_parallel"] > 0
+        det = (f"thin-wire check: failing {bad or 'none'}, VSS wires in parallel with the bus: "
+               f"{t.get('VSS', {}).get('wires_in_parallel')}")
+        print(f"fault parallel: a VSS router wire stacked onto TopMetal2 at ({x / 1e3}, {y / 1e3}) um: {det} -> "
+              f"{'CAUGHT' if caught else 'NOT CAUGHT'} by the current check")
+        results["parallel"] = dict(what="thin VSS wire joined to the ground bus at a second point",
+                                   check="current", caught=caught, detail=det)
         ok &= caught
     _update(top, faults=results)
     return ok

@@ -4,7 +4,7 @@
 in `build/layout/` (never committed), with its LVS netlist, and writes `reports/layout.json`
 (bounding box, area, device count, our pair rule) and `reports/layout.png`. `make drc` and
 `make lvs` run the kit's own decks on it; `make layout-ci` is the CI form (build, pair rule,
-LVS, current density, DRC); `make faults-layout` plants four layout faults. `make layout-core` does the same for
+LVS, current density, DRC); `make faults-layout` plants five layout faults. `make layout-core` does the same for
 one unit core alone (`reports/layout_lo8_core.json`), `make layout-cp` for the charge pump
 `lo8_cp` alone (`reports/layout_lo8_cp.json`), `make layout-current` runs our current-density
 check on the ring.
@@ -127,12 +127,13 @@ attachment stack on its bus, so no core current divides into the thin wires.
   cut (LVS must fail), two adjacent wires of different nets bridged (LVS must fail), a floating
   Metal3 piece 0.1 um from a wire (DRC must fail; this run uses the deck's `metaln` table only,
   for time), a 1 um neck cut into a tail's TopMetal2 ground strap (the current check must fail,
-  on VSS TopMetal2 only). The target exits 1 if any is not caught.
+  on VSS TopMetal2 only), a VSS router wire stacked up onto a VSS TopMetal2 shape at a second
+  point (the thin-wire check must fail: a thin path in parallel with the ground bus). The target exits 1 if any is not caught.
 
 ## Known state
 
 * DRC 0 on the kit's full deck (no density), LVS match (179 device pairs), pair rule, current
-  density (TopMetal paths, tail stacks, thin wires) pass; four planted layout faults caught
+  density (TopMetal paths, tail stacks, thin wires) pass; five planted layout faults caught
   (`reports/layout.json`).
 * Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1792.6 um = 2.95 mm2. Hand estimate: sixteen
   398.3 um coil boxes are 2.54 mm2; with the 13.7 um column gaps and 16 um gaps a 4 x 4 array
