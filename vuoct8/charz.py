@@ -109,7 +109,7 @@ DEVICES = None
 def devices():
     global DEVICES
     if DEVICES is None:
-        subs = netlist.parse_subckts(ring.NETLISTS)
+        subs = netlist.parse_subckts(ring.netlists_in_use())
         top = "XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring".split()
         DEVICES = netlist.mos_devices(subs, top)
     return DEVICES

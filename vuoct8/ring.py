@@ -2,6 +2,8 @@
 
 The TT job that uses it is vuoct8.tt (`make tt`); corners and Monte Carlo are vuoct8.charz.
 """
+import os
+import re
 from pathlib import Path
 
 from . import REPO, spice
@@ -13,6 +15,47 @@ NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
             REPO / "blocks/lo8_bias/netlist/lo8_bias.spice",
             REPO / "blocks/lo8_aac/netlist/lo8_aac.spice",
             REPO / "blocks/lo8_ring/netlist/lo8_ring.spice"]
+# `--netlist extracted` (vuoct8.tt, vuoct8.charz): the ring is the extracted netlist of the
+# layout (make pex, vuoct8/pex.py) with our coil model; the choice travels in the environment
+# so that worker processes see it. Reports of such runs carry the suffix "_pex".
+PEX_NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice", REPO / "build/pex/lo8_ring_pex.spice"]
+NETLIST_ENV = "VUOCT8_NETLIST"
+
+
+def set_netlist(kind):
+    """'schematic' (default) or 'extracted'."""
+    if kind not in ("schematic", "extracted"):
+        raise ValueError(f"netlist: schematic or extracted, not {kind}")
+    if kind == "extracted" and not PEX_NETLISTS[1].is_file():
+        raise ValueError("netlist extracted: build/pex/lo8_ring_pex.spice is missing: run `make pex`")
+    os.environ[NETLIST_ENV] = kind
+
+
+def extracted():
+    return os.environ.get(NETLIST_ENV, "schematic") == "extracted"
+
+
+def suffix():
+    """Report-name suffix of the netlist in use."""
+    return "_pex" if extracted() else ""
+
+
+def netlists_in_use():
+    return PEX_NETLISTS if extracted() else NETLISTS
+
+
+def pex_names(text):
+    """Schematic node / branch names of the bench -> the extracted (flat) netlist's names:
+    xlo.xcore1.gp -> xlo.core1_gp, l.xlo.xcore1.xl1p.l1#branch -> l.xlo.xlcore1_l1p.l1#branch."""
+    text = re.sub(r"\bl\.xlo\.xcore(\d)\.xl(\d)([pn])\.l1#branch", r"l.xlo.xlcore\1_l\2\3.l1#branch", text)
+    return re.sub(r"\bxlo\.xcore(\d)\.(\w+)", r"xlo.core\1_\2", text)
+
+
+def schematic_names(meas):
+    """The measurement names back in the schematic's form (figures() reads those)."""
+    return {re.sub(r"xlo\.core(\d)_(\w+)", r"xlo.xcore\1.\2", k): v for k, v in meas.items()}
+
+
 PHASE_STEP = 45.0      # degrees between adjacent outputs
 # each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode
 EXPECTED_LAG = [k * PHASE_STEP for k in range(8)]
@@ -32,7 +75,10 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
     (or pass corner_libs text directly, e.g. the mismatch sections for Monte Carlo)."""
     cfg = load_design()
     code = cfg["code_nominal"] if code is None else code
-    return spice.fill(
+    pex = extracted()
+    if pex and netlists is NETLISTS:
+        netlists = PEX_NETLISTS
+    text = spice.fill(
         BENCH.read_text(), corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
         extra_save=extra_save, extra_control=extra_control,
         netlists="\n".join(f".include {n}" for n in netlists), temp=temp, vdd=vdd,
@@ -40,6 +86,7 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
         vtune=cfg["vtune_mid"] if vtune is None else vtune,
         b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1), noise=noise, seed=seed, tstep=tstep,
         tstop=tstop, tm=tm)
+    return pex_names(text) if pex else text
 
 
 def wrap180(x):
@@ -48,6 +95,8 @@ def wrap180(x):
 
 def figures(m):
     """Derived figures from the raw measurements (all from the simulator's .meas)."""
+    if extracted():
+        m = schematic_names(m)
     if "t0_20" not in m or "t0" not in m or m.get("pp_out0", 0) < 0.1:
         return dict(oscillating=False, raw=m)
     period = (m["t0_20"] - m["t0"]) / 20.0

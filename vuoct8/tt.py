@@ -32,22 +32,27 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--short", action="store_true", help="CI form of the transient")
     ap.add_argument("--threads", type=int, default=2)
+    ap.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
+                    help="extracted: the ring from `make pex` -> reports/tt_pex.json")
     a = ap.parse_args(argv)
+    out_path = OUT
     try:
+        ring.set_netlist(a.netlist)
+        out_path = OUT.with_name(f"tt{ring.suffix()}.json")
         t0 = time.time()
         sizing = design.size()
         span = ring.SHORT if a.short else ring.LONG
         print(f"tt: ring transient ({span['tstop']*1e9:.0f} ns, {a.threads} threads) ...", flush=True)
-        sim = ring.run(REPO / "build/tt", threads=a.threads, **span)
+        sim = ring.run(REPO / f"build/tt{ring.suffix()}", threads=a.threads, **span)
     except (SetupError, spice.SimError, ValueError) as e:
         print(f"tt: FAILED: {e}", file=sys.stderr)
         return 1
     res = compare(sizing, sim)
     res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
-                             vtune=sizing["design"]["vtune_mid"], **span)
+                             vtune=sizing["design"]["vtune_mid"], netlist=a.netlist, **span)
     res["seconds"] = time.time() - t0
-    OUT.parent.mkdir(exist_ok=True)
-    OUT.write_text(json.dumps(res, indent=1))
+    out_path.parent.mkdir(exist_ok=True)
+    out_path.write_text(json.dumps(res, indent=1))
     if res.get("oscillating"):
         print(f"tt: f {res['f']/1e9:.4f} GHz (coded {res['f_pred']/1e9:.4f}, "
               f"{res['f_err_pred']*100:+.2f} %), G_g/d' {res['gain_gd']:.3f} (coded "

@@ -96,6 +96,9 @@ def build(top):
     cdlp.write_text(cdl.cdl(None, top, devices=devs + cv.meta["dummies"], pins=pins))
     fj.write_text(json.dumps(_fault_geometry(cv.meta["router"]), indent=1))
     _supply_path(top).write_text(json.dumps(cv.meta.get("supply", []), indent=1))
+    # one point per routed net (layer, x, y in nm): the extraction (vuoct8/pex.py) labels the nets
+    BUILD.joinpath(f"{top}_nets.json").write_text(json.dumps(
+        {n: [ws[0][0], ws[0][1].cx, ws[0][1].cy] for n, ws in cv.meta["router"].wires.items() if ws}, indent=0))
     _FRESH.add(top)
     bb = cv.bbox()
     rule = rules.check(gds)

@@ -1,0 +1,32 @@
+# Hand-over (issue 7): extraction (vuoct8/pex.py), LEF (vuoct8/lef.py), the Verilog-A model of
+# the LO (vuoct8/lo_model.py, blocks/lo8_lo_va) and the datasheet (vuoct8/datasheet.py).
+.PHONY: pex pex-tt pex-corners pex-mc pex-pn lef lo-model datasheet
+
+# ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
+PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
+
+pex: setup ## Magic extraction of the ring layout (coils as our pi model) -> build/pex/lo8_ring_pex.spice, reports/pex.json
+	@test -f build/layout/lo8_ring.gds -a -f build/layout/lo8_ring_nets.json || $(PY) -m vuoct8.layout.flow layout
+	@$(PY) -m vuoct8.pex
+
+pex-tt: setup ## TT transient of the extracted ring (short form) -> reports/tt_pex.json
+	@$(PY) -m vuoct8.tt --short --netlist extracted --threads $(THREADS)
+
+pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> reports/corner_*_pex.json
+	@$(PY) -m vuoct8.charz corners --short --netlist extracted --jobs $(PEX_JOBS)
+
+pex-mc: setup ## 8 fixed-seed MC samples (phase error, start-up) on the extracted ring -> reports/mc_*_pex.json
+	@$(PY) -m vuoct8.charz mc --samples 8 --netlist extracted --jobs $(PEX_JOBS)
+
+pex-pn: setup ## eq. (26) phase noise from the extracted TT swing -> reports/pn_pex.json
+	@$(PY) -m vuoct8.charz pn --netlist extracted
+
+lef: setup ## LEF abstract of lo8_ring by Magic (lef write -hide) -> blocks/lo8_ring/layout/lo8_ring.lef
+	@test -f build/layout/lo8_ring.gds || $(PY) -m vuoct8.layout.flow layout
+	@$(PY) -m vuoct8.lef
+
+lo-model: setup ## fit the Verilog-A LO model to the characterisation JSON -> blocks/lo8_lo_va/, reports/lo_model.json
+	@$(PY) -m vuoct8.lo_model fit
+
+datasheet: ## generate docs/lo8_datasheet.md (+ plots in docs/datasheet/) from the JSON results
+	@$(PY) -m vuoct8.datasheet
