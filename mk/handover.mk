@@ -12,8 +12,8 @@ pex: setup ## Magic extraction of the ring layout (coils as our pi model) -> bui
 pex-tt: setup ## TT transient of the extracted ring (short form) -> reports/tt_pex.json
 	@$(PY) -m vuoct8.tt --short --netlist extracted --threads $(THREADS)
 
-pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> reports/corner_*_pex.json
-	@$(PY) -m vuoct8.charz corners --short --netlist extracted --jobs $(PEX_JOBS)
+pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> reports/corner_*_pex.json, tt_pex.json
+	@$(PY) -m vuoct8.charz corners --short --tt-json --netlist extracted --jobs $(PEX_JOBS)
 
 pex-mc: setup ## 8 fixed-seed MC samples (phase error, start-up) on the extracted ring -> reports/mc_*_pex.json
 	@$(PY) -m vuoct8.charz mc --samples 8 --netlist extracted --jobs $(PEX_JOBS)

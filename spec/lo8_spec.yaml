@@ -5,6 +5,9 @@
 # change no more.
 # measure: <results file in reports/ without .json>.<key>; absent = NOT MEASURED yet
 #   (the issue that will measure it is named in `by`).
+# measure_pex: the same figure from the runs on the extracted netlist (issue 7, make pex and
+#   the pex-* targets; reports/*_pex.json), judged against the same limit in its own column.
+#   Rows without it (regulator alone, layout checks, area) have no extracted figure.
 # gating_issues: the issues resolved so far; a FAIL in one of their rows exits `make spec` with 1
 # (CI red). Rows of open issues are measured and printed with PASS/FAIL but do not gate until
 # their issue is resolved and added here.
@@ -19,6 +22,7 @@ rows:
     limit: {min: 2.22, max: 2.33}
     conditions: TT, 27 C, VDD 1.0 V, code 2
     measure: tt.f
+    measure_pex: tt_pex.f
     by: 2
   - id: f_model_err
     name: Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics)
@@ -28,6 +32,7 @@ rows:
     limit: {min: -3.0, max: 3.0}
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.f_err_pred
+    measure_pex: tt_pex.f_err_pred
     by: 2
   - id: gain_gd
     name: G_g/d' (gate-tank over drain amplitude)
@@ -36,6 +41,7 @@ rows:
     limit: {min: 1.2, max: 1.5}
     conditions: TT, 27 C, VDD 1.0 V
     measure: [tt.gain_gd, corner_slow.gain_gd, corner_fast.gain_gd]
+    measure_pex: [tt_pex.gain_gd, corner_slow_pex.gain_gd, corner_fast_pex.gain_gd]
     by: 2
   - id: gain_gd_model_err
     name: G_g/d' against the coded prediction (eq. 5)
@@ -45,6 +51,7 @@ rows:
     limit: {min: -10.0, max: 10.0}
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.gain_gd_err_pred
+    measure_pex: tt_pex.gain_gd_err_pred
     by: 2
   - id: phase_order
     name: Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode)
@@ -53,6 +60,7 @@ rows:
     limit: {equals: 1}
     conditions: TT, 27 C, VDD 1.0 V, noise start
     measure: [tt.right_mode, corner_slow.right_mode, corner_fast.right_mode]
+    measure_pex: [tt_pex.right_mode, corner_slow_pex.right_mode, corner_fast_pex.right_mode]
     by: 2
   - id: adj_err_tt
     name: Worst adjacent-phase error, no mismatch
@@ -61,6 +69,7 @@ rows:
     limit: {max: 1.0}
     conditions: TT, 27 C, VDD 1.0 V
     measure: [tt.worst_adj_err_deg, corner_slow.worst_adj_err_deg, corner_fast.worst_adj_err_deg]
+    measure_pex: [tt_pex.worst_adj_err_deg, corner_slow_pex.worst_adj_err_deg, corner_fast_pex.worst_adj_err_deg]
     by: 2
   - id: vdd
     name: Oscillator supply
@@ -78,6 +87,7 @@ rows:
     limit: {max: 10.0}
     conditions: TT, 27 C, VDD 1.0 V (worst of the four cores)
     measure: [tt.i_core_max, corner_slow.i_core_max, corner_fast.i_core_max]
+    measure_pex: [tt_pex.i_core_max, corner_slow_pex.i_core_max, corner_fast_pex.i_core_max]
     by: 2
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
@@ -86,6 +96,7 @@ rows:
     limit: {max: 1.65}
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.gate_max
+    measure_pex: tt_pex.gate_max
     by: 2
   # added with issue 3 (part 5): the same kit rating held over every device and terminal pair
   - id: device_stress
@@ -95,6 +106,7 @@ rows:
     limit: {max: 1.65}
     conditions: TT and both extremes, whole transient from the supply ramp
     measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max]
+    measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
     by: 3
   - id: adj_err_mc
@@ -104,6 +116,7 @@ rows:
     limit: {max: 5.0}
     conditions: TT, 27 C, 40 fixed-seed Monte Carlo samples
     measure: mc_phase_short.worst_adj_err_deg
+    measure_pex: mc_phase_short_pex.worst_adj_err_deg
     by: 3
   - id: startup_09
     name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C
@@ -113,6 +126,7 @@ rows:
     revised: startup_09
     conditions: ss, 125 C, VDD 0.9 V, supply ramp with noise, 40 samples
     measure: mc_startup_short.t_startup_max_ns
+    measure_pex: mc_startup_short_pex.t_startup_max_ns
     by: 3
   - id: pn_1mhz
     name: Phase noise at 1 MHz offset
@@ -121,6 +135,7 @@ rows:
     limit: {max: -133}
     conditions: TT, 27 C, eq. (26) with measured swing, Q and gm
     measure: pn.pn_1mhz_eq26
+    measure_pex: pn_pex.pn_1mhz_eq26
     show: {"swing V/side": pn.inputs.V, "tank Q (AC)": pn.inputs.Q, "gm M1 S": pn.inputs.gm_m1,
            "F": pn.inputs.F, "trnoise dBc/Hz (CI form)": pn_trnoise_ci.pn_1mhz_trnoise,
            "trnoise dBc/Hz (long form)": pn_trnoise.pn_1mhz_trnoise}
@@ -141,6 +156,7 @@ rows:
     limit: {equals: 1}
     conditions: all corners, -40/27/125 C, 0.9/1.0/1.1 V
     measure: [corner_tt.tuning_covered, corner_slow.tuning_covered, corner_fast.tuning_covered]
+    measure_pex: [corner_tt_pex.tuning_covered, corner_slow_pex.tuning_covered, corner_fast_pex.tuning_covered]
     by: 3
   # ---------------------------------------------------------------- regulator
   - id: ldo_vout
@@ -237,6 +253,7 @@ rows:
     revised: pushing
     conditions: TT, rail 1.08-1.32 V
     measure: ldo_ring.pushing_abs_mhz_per_v
+    measure_pex: ldo_ring_pex.pushing_abs_mhz_per_v
     by: 4
   # ---------------------------------------------------------------- layout (issue 6)
   # rows added with issue 6: the acceptance of the customer's "laid out whole, clean in the
@@ -281,6 +298,7 @@ rows:
     limit: {max: 5.0}
     conditions: 40 MC samples and corners
     measure: [pll_cp.mismatch_pct, pll_cp_short.mismatch_pct]
+    measure_pex: [pll_cp_pex.mismatch_pct]
     by: 5
   - id: lock_time_behav
     name: PLL lock time from the 40 MHz reference, behavioural VCO
@@ -289,6 +307,7 @@ rows:
     limit: {max: 5.0}
     conditions: Verilog-A VCO fitted to the tuning curves, N = 56..58
     measure: pll_lock_behav.lock_time_us
+    measure_pex: pll_lock_behav_pex.lock_time_us
     by: 5
   - id: lock_time
     name: PLL lock time from the 40 MHz reference, transistor oscillator
@@ -297,6 +316,7 @@ rows:
     limit: {max: 5.0}
     conditions: transistor four-core oscillator at one corner
     measure: pll_lock_tr.lock_time_us
+    measure_pex: pll_lock_tr_pex.lock_time_us
     by: 5
   - id: ref_spur
     name: Reference spur at 40 MHz offset
@@ -306,6 +326,7 @@ rows:
     revised: ref_spur
     conditions: locked, TT
     measure: pll_lock_behav.ref_spur_dbc
+    measure_pex: pll_lock_behav_pex.ref_spur_dbc
     by: 5
   - id: pll_current
     name: PLL current (PFD, charge pump, divider, buffers)
@@ -315,4 +336,5 @@ rows:
     revised: pll_current
     conditions: locked, TT
     measure: pll_current.i_total_ma
+    measure_pex: pll_current_pex.i_total_ma
     by: 5

@@ -104,3 +104,42 @@ def test_committed_reports_hold_no_machine_path():
     for f in sorted((REPO / "reports").glob("*")):
         if f.suffix in (".json", ".md"):
             assert str(REPO) not in f.read_text(), f.name
+
+
+# ---------------------------------------------------------------- extracted column (issue 7)
+OSC_PLL_ROWS = {"f_tt", "f_model_err", "gain_gd", "gain_gd_model_err", "phase_order", "adj_err_tt", "i_core",
+                "gate_peak", "device_stress", "adj_err_mc", "startup_09", "pn_1mhz", "tuning",
+                "cp_mismatch", "lock_time_behav", "lock_time", "ref_spur", "pll_current"}
+
+
+def test_every_oscillator_and_pll_row_has_an_extracted_measure():
+    rows = {r["id"]: r for r in spec.load_table()}
+    for i in OSC_PLL_ROWS:
+        assert rows[i].get("measure_pex"), i
+        keys = rows[i]["measure_pex"]
+        keys = [keys] if isinstance(keys, str) else keys
+        assert all(k.split(".")[0].endswith("_pex") for k in keys), i
+
+
+def test_extracted_column_is_judged_on_its_own(tmp_path):
+    row = {"id": "f", "name": "f", "customer": "c", "limit": {"min": 2.22, "max": 2.33}, "scale": 1e-9,
+           "measure": "tt.f", "measure_pex": ["tt_pex.f", "corner_slow_pex.f"]}
+    (tmp_path / "tt.json").write_text(json.dumps({"f": 2.27e9}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)[0]
+    assert res["status"] == "PASS" and res["pex"]["status"] == "NOT MEASURED"
+    (tmp_path / "tt_pex.json").write_text(json.dumps({"f": 2.25e9}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)[0]
+    assert res["pex"]["status"] == "NOT MEASURED" and res["pex"]["missing"] == ["corner_slow_pex.f"]
+    (tmp_path / "corner_slow_pex.json").write_text(json.dumps({"f": 2.10e9, "conditions": {"corner": "slow"}}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)[0]
+    assert res["status"] == "PASS" and res["pex"]["status"] == "FAIL"
+    assert res["pex"]["value"] == pytest.approx(2.10) and res["pex"]["corner"] == "slow"
+    text = spec.table_text([res])
+    assert "2.27" in text and "2.1 FAIL" in " ".join(text.split()) and "extracted" in text
+
+
+def test_row_without_extracted_measure_shows_na(tmp_path):
+    row = {"id": "v", "name": "v", "customer": "c", "limit": {"max": 1.0}, "measure": "a.v"}
+    (tmp_path / "a.json").write_text(json.dumps({"v": 0.5}))
+    res = spec.evaluate(rows=[row], reports=tmp_path)
+    assert res[0]["pex"] is None and "n/a" in spec.table_text(res)

@@ -208,27 +208,29 @@ def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS):
 def cmd_corners(a):
     corners = CI_CORNERS if a.short else full_corners()
     tag = "_short" if a.short else ""
-    table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}", tag,
+    sfx = ring.suffix()
+    table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}{sfx}", tag + sfx,
                                VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS)
     REPORTS.mkdir(exist_ok=True)
     for n in CI_CORNERS:
         if n in table or a.short:
             if n in table:
-                (REPORTS / f"corner_{n}.json").write_text(json.dumps(table[n], indent=1, default=float))
+                (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[n], indent=1, default=float))
     if not a.short:
         for n, c in CI_CORNERS.items():
             key = f"{c['mos']}_{c['pas']}_{int(c['temp'])}C_{c['vdd']:.1f}V"
-            (REPORTS / f"corner_{n}.json").write_text(json.dumps(table[key], indent=1, default=float))
+            (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[key], indent=1, default=float))
     worst = worst_over(table)
-    out = dict(short=a.short, speed=speed, worst=worst, conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
+    out = dict(short=a.short, speed=speed, worst=worst, netlist="extracted" if sfx else "schematic",
+               conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
                table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
                       for n, t in table.items()})
-    (REPORTS / f"corners{tag}.json").write_text(json.dumps(out, indent=1, default=float))
-    write_corner_md(table, speed, REPORTS / f"corners{tag}.md")
+    (REPORTS / f"corners{tag}{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
+    write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md")
     if a.tt_json:
         write_tt_from_corner(table["tt"])
-    plot_tuning(table, REPORTS / f"tuning{tag}.png")
-    print(f"corners{tag}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
+    plot_tuning(table, REPORTS / f"tuning{tag}{sfx}.png")
+    print(f"corners{tag}{sfx}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
           f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}")
     return 0
 
@@ -240,9 +242,10 @@ def write_tt_from_corner(t):
     sizing = json.loads(design.REPORT.read_text())
     res = tt.compare(sizing, dict(t["figures"]))
     res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
-                             vtune=sizing["design"]["vtune_mid"], source="corner tt, nominal code, final window")
+                             vtune=sizing["design"]["vtune_mid"], source="corner tt, nominal code, final window",
+                             netlist="extracted" if ring.extracted() else "schematic")
     res["seconds"] = t["seconds"]
-    (REPORTS / "tt.json").write_text(json.dumps(res, indent=1, default=float))
+    (REPORTS / f"tt{ring.suffix()}.json").write_text(json.dumps(res, indent=1, default=float))
 
 
 def worst_over(table):
@@ -373,7 +376,7 @@ def mc_startup_summary(su, seeds, wall, jobs, slow):
 
 def cmd_mc(a):
     seeds = list(range(1, a.samples + 1))
-    tag = "_short" if a.samples < 40 else ""
+    tag = ("_short" if a.samples < 40 else "") + ring.suffix()
     nets = ring.NETLISTS
     t0 = time.time()
     ph = pmap(mc_phase_run, [(s, BUILD / f"mc{tag}/phase", nets) for s in seeds], a.jobs, "mc phase error")
@@ -439,7 +442,8 @@ def tank_includes(run_dir):
 
 
 def cmd_pn(a):
-    tt = json.loads((REPORTS / "tt.json").read_text())
+    sfx = ring.suffix()
+    tt = json.loads((REPORTS / f"tt{sfx}.json").read_text())
     cfg = design.load_design()
     run_dir = BUILD / "pn"
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -458,9 +462,14 @@ def cmd_pn(a):
     out = dict(pn_1mhz_eq26=pn, inputs=dict(f=tt["f"], fm=1e6, R_side=r_side, V=v, Q=q, M=cfg["M"],
                                             gamma=2 / 3, F=f_min(cfg["M"]), gm_m1=m["gm_m1"],
                                             f_tank_ac=m["f_tank"]),
-               conditions=dict(corner="tt", temp=27.0, vdd=1.0))
+               conditions=dict(corner="tt", temp=27.0, vdd=1.0),
+               netlist="extracted" if sfx else "schematic")
+    if sfx:
+        # the tank AC bench cuts one schematic core's gates from its tank: Q and R stay the
+        # schematic's; f and the swing V are the extracted ring's
+        out["note"] = "f and V from the extracted ring (reports/tt_pex.json); tank Q and R from the schematic core's AC"
     REPORTS.mkdir(exist_ok=True)
-    (REPORTS / "pn.json").write_text(json.dumps(out, indent=1, default=float))
+    (REPORTS / f"pn{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
     print(f"pn: eq. (26) {pn:.1f} dBc/Hz at 1 MHz (V {v:.3f} V measured, tank Q {q:.2f} and R {r_side:.0f} "
           f"ohm/side from AC, gm(M1) {m['gm_m1']*1e3:.1f} mS at the op)")
     return 0
@@ -531,11 +540,19 @@ def main(argv=None):
     m = sub.add_parser("mc")
     m.add_argument("--samples", type=int, default=40)
     m.add_argument("--jobs", type=int, default=jobs_default())
-    sub.add_parser("pn")
+    pn = sub.add_parser("pn")
     sub.add_parser("area")
     sp = sub.add_parser("speed")
     sp.add_argument("--ci-start", type=float, default=None, help="epoch seconds at which ci-osc began")
+    for p in (c, m, pn):
+        p.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
+                       help="extracted: the ring from `make pex`; reports get the suffix _pex")
     a = ap.parse_args(argv)
+    try:
+        ring.set_netlist(getattr(a, "netlist", "schematic"))
+    except ValueError as e:
+        print(f"charz: {e}", file=sys.stderr)
+        return 2
     return dict(corners=cmd_corners, mc=cmd_mc, pn=cmd_pn, area=cmd_area, speed=cmd_speed)[a.cmd](a)
 
 
