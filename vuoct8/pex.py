@@ -215,6 +215,51 @@ def netlist(raw_text, inds, float_r=1e9):
     return "\n".join(hdr + out + [f".ends {TOP}", ""]), caps, stats
 
 
+def device_totals_cdl(cdl_text):
+    """{(kind, model, l): total} from the LVS netlist: MOS total W*m, and per model the count of
+    cap_cmim / resistors (the layout's dummies are in it, as in the layout)."""
+    tot = {}
+    for ln in cdl_text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith(("*", ".")):
+            continue
+        prm = {k.lower(): v for k, v in (x.split("=", 1) for x in t if "=" in x)}
+        if t[0][0] == "M":
+            key = ("mos", t[5], round(_val(prm["l"]) * 1e9))
+            tot[key] = tot.get(key, 0) + _val(prm["w"]) * float(prm.get("m", 1))
+        elif t[0][0] in "CR":
+            model = t[3] if t[0][0] == "C" else t[4]
+            tot[("n", model, 0)] = tot.get(("n", model, 0), 0) + 1
+    return tot
+
+
+def device_totals_pex(text):
+    tot = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or not t[0].startswith(("XM", "XD")):
+            continue
+        prm = dict(x.split("=", 1) for x in t if "=" in x)
+        model = next(x for x in t[1:] if "=" not in x and (x in MOS or x.startswith(("cap_", "rppd", "rsil", "rhigh"))))
+        if model in MOS:
+            key = ("mos", model, round(_val(prm["l"]) * 1e9))
+            tot[key] = tot.get(key, 0) + _val(prm["w"])
+        else:
+            tot[("n", model, 0)] = tot.get(("n", model, 0), 0) + 1
+    return tot
+
+
+def compare_devices(cdl_text, pex_text, rel=1e-6):
+    """Differences between the schematic's (LVS netlist) and the extraction's device totals."""
+    a, b = device_totals_cdl(cdl_text), device_totals_pex(pex_text)
+    bad = []
+    for k in sorted(set(a) | set(b)):
+        x, y = a.get(k, 0), b.get(k, 0)
+        if abs(x - y) > rel * max(abs(x), abs(y), 1e-12):
+            bad.append(f"{k[1]}{' L=%d nm' % k[2] if k[0] == 'mos' else ''}: schematic {x:.6g}, extracted {y:.6g}")
+    return bad
+
+
 def net_caps(caps, names):
     """Total extracted C (F) on each named net: to ground plus every coupling."""
     tot = {n: 0.0 for n in names}
@@ -228,6 +273,9 @@ def net_caps(caps, names):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.pex")
     ap.add_argument("--cthresh", type=float, default=0.0, help="fF: smaller C dropped by Magic")
+    ap.add_argument("--drop-caps", action="store_true",
+                    help="diagnostic: write the extracted devices and coils WITHOUT the wiring C (the "
+                         "benches on it must reproduce the schematic; the report says so)")
     a = ap.parse_args(argv)
     t0 = time.time()
     gds_in = LAYOUT / f"{TOP}.gds"
@@ -242,7 +290,14 @@ def main(argv=None):
     raw = run_magic(BUILD / f"{TOP}_pex.gds", BUILD, cthresh=a.cthresh)
     print(f"pex: Magic done ({time.time()-t0:.0f} s) -> {raw.relative_to(REPO)}")
     text, caps, stats = netlist(raw.read_text(), inds)
+    if a.drop_caps:
+        text = "\n".join(ln for ln in text.splitlines() if not ln.startswith(("CP", "RFL"))) + "\n"
+        text = text.replace("* coils:", "* DIAGNOSTIC: wiring capacitance dropped (--drop-caps)\n* coils:", 1)
+        stats["caps_dropped"] = True
     PEX_NETLIST.write_text(text)
+    dev_diff = compare_devices(cdl_path.read_text(), text)
+    stats["devices_match_schematic"] = not dev_diff
+    stats["device_differences"] = dev_diff
     named = PINS + ["C1P", "C1N", "C2P", "C2N", "C3P", "C3N", "C4P", "C4N", "VBG", "VBT",
                     "CORE1_GP", "CORE1_GN", "CORE1_SP", "CORE1_SN", "CORE1_TP", "CORE1_TN"]
     nc = net_caps(caps, named)
@@ -252,10 +307,14 @@ def main(argv=None):
                                      sorted(caps, key=lambda x: -x[2])[:12]],
                coils=[dict(device=d["device"], nets=[d["net_a"], d["net_b"]]) for d in inds],
                conditions=dict(corner="layout", what="Magic extraction of build/layout/lo8_ring.gds, coils as pi model"))
-    REPORT.write_text(json.dumps(rep, indent=1) + "\n")
+    (REPORT.with_name("pex_nocap.json") if a.drop_caps else REPORT).write_text(json.dumps(rep, indent=1) + "\n")
     print(f"pex: {stats['mos']} MOS ({stats['fingers']} fingers), {stats['other']} other devices, "
           f"{stats['inductors']} pi-model coils, {stats['caps']} C ({stats['c_total_fF']} fF in all), "
           f"{stats['floating_nodes']} floating nodes -> {PEX_NETLIST.relative_to(REPO)}")
+    if dev_diff:
+        print("pex: FAIL: extracted devices differ from the schematic: " + "; ".join(dev_diff), file=sys.stderr)
+        return 1
+    print("pex: devices (MOS W per model and L, MIM and resistor counts) match the schematic")
     print("pex: C per net (fF): " + ", ".join(f"{n} {v*1e15:.0f}" for n, v in nc.items() if n.startswith(("OUT", "C"))))
     return 0
 

@@ -46,8 +46,12 @@ RPPD_W = 1.0            # um
 RPPD_SQ = 264.6         # ohm per square at w = 1 um, end resistance included (3 k = 11.34 um)
 
 
-def tuning(corner="tt", path=TUNING):
-    """{code: (f(v) callable, kvco)} from the oscillator's report."""
+def tuning(corner="tt", path=None):
+    """{code: (f(v) callable, kvco)} from the oscillator's report (by default the one of the
+    netlist in use: corners_short_pex.json with `--netlist extracted`, vuoct8.ring)."""
+    if path is None:
+        from . import ring
+        path = REPORTS / f"corners_short{ring.suffix()}.json"
     d = json.loads(Path(path).read_text())
     t = d["table"][corner]
     out = {}

@@ -16,6 +16,7 @@ the first reference edge.
 import argparse
 import json
 import math
+import os
 import subprocess
 import sys
 import time
@@ -270,13 +271,29 @@ def main(argv=None):
     ap.add_argument("--tstop", type=float, default=None)
     ap.add_argument("--threads", type=int, default=4)
     ap.add_argument("--short", action="store_true")
+    ap.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
+                    help="behav: the VCO fitted to the extracted ring's tuning (corners_short_pex.json) "
+                         "-> reports/pll_lock_behav_pex.*")
     a = ap.parse_args(argv)
     REPORTS.mkdir(exist_ok=True)
     if a.what == "behav":
+        from . import ring
+        if a.netlist == "extracted":
+            if not (REPORTS / "corners_short_pex.json").is_file():
+                print("pll_lock behav: reports/corners_short_pex.json missing: run `make pex-corners`", file=sys.stderr)
+                return 2
+            os.environ[ring.NETLIST_ENV] = "extracted"
+        sfx = ring.suffix()
         rep = behav(a.n, a.jobs, a.tstop or 6e-6)
-        plot_behav(rep, REPORTS / "pll_lock_behav.png")
+        rep["conditions"]["netlist"] = a.netlist
+        if sfx:
+            rep["conditions"]["model"] = rep["conditions"]["model"].replace("corners_short.json", "corners_short_pex.json")
+        plot_behav(rep, REPORTS / f"pll_lock_behav{sfx}.png")
         rep.pop("traces")
-        (REPORTS / "pll_lock_behav.json").write_text(json.dumps(rep, indent=1, default=float))
+        (REPORTS / f"pll_lock_behav{sfx}.json").write_text(json.dumps(rep, indent=1, default=float))
+        if sfx:
+            print(f"pll_lock behav (extracted): worst lock {rep['lock_time_us']} us, ref spur {rep['ref_spur_dbc']} dBc")
+            return 0
         print(f"pll_lock behav: worst lock {rep['lock_time_us']} us, ref spur {rep['ref_spur_dbc']} dBc, "
               f"PFD+CP {rep['i_pfd_cp_ma']} mA, {rep['seconds']:.0f} s")
         from .pll_tr import current
