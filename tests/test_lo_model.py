@@ -29,13 +29,16 @@ def test_committed_card_matches(corner):
     assert ok, bad
 
 
-@pytest.mark.parametrize("wrong", [dict(a1=0.0), dict(a2=0.0), dict(a0_scale=1.02), dict(idd_scale=0.9)])
+@pytest.mark.parametrize("wrong", [dict(a1=0.0), dict(a2=0.0), dict(a0_scale=1.02), dict(idd_scale=0.9),
+                                   dict(lag3_shift=5.0)])
 def test_a_wrong_fit_fails(corner, wrong):
     p = lo_model.fit(corner)
     if "a0_scale" in wrong:
         p["a0"] *= wrong["a0_scale"]
     elif "idd_scale" in wrong:
         p["idd"] *= wrong["idd_scale"]
+    elif "lag3_shift" in wrong:
+        p["lag3"] += wrong["lag3_shift"]
     else:
         p.update(wrong)
     ok, _res, bad = lo_model.run_check(p, corner)

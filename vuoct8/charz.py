@@ -444,6 +444,8 @@ def tank_includes(run_dir):
 def cmd_pn(a):
     sfx = ring.suffix()
     tt = json.loads((REPORTS / f"tt{sfx}.json").read_text())
+    # the AC sweep brackets the (schematic) tank's resonance: the tank bench is the schematic core
+    f_ac = json.loads((REPORTS / "tt.json").read_text())["f"] if sfx else tt["f"]
     cfg = design.load_design()
     run_dir = BUILD / "pn"
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -452,7 +454,7 @@ def cmd_pn(a):
     deck = spice.fill(TANK_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"], params=design.PARAMS,
                       netlists=nets, vdd=1.0, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
                       b0=(code & 1) * 1.0, b1=((code >> 1) & 1) * 1.0,
-                      fstart=0.9 * tt["f"], fstop=1.1 * tt["f"])
+                      fstart=0.9 * f_ac, fstop=1.1 * f_ac)
     m = spice.run(deck, run_dir, "lo8_core_tank_ac")
     w = 2 * math.pi * m["f_tank"]
     q = w / 2 * m["dbdw"] / m["g_tank"]

@@ -11,9 +11,9 @@ reports/corner_tt.json (schematic); `--source` picks one. What is fitted and com
   * the tuning windows (every bank code, VTUNE 0.3 / 0.7 and the nominal 0.5 V): frequency,
     1/f^2 linear in code and quadratic in VTUNE - 0.5 (an LC tank), least squares;
   * the supply current i_supply, the drain common mode and amplitude (nominal code, 0.5 V);
-  * the eight phases: OUTk lags OUT0 by k x 45 deg (the model's construction; the check measures it).
+  * the eight phases: each OUTk's lag behind OUT0 as characterised (nominal code, 0.5 V).
 The check runs ONE ngspice transient with one model instance per tuning point and compares each
-measured frequency within F_TOL, the supply current within I_TOL, the phase steps within PH_TOL_DEG.
+measured frequency within F_TOL, the supply current within I_TOL, each output's lag within PH_TOL_DEG.
 """
 import argparse
 import json
@@ -33,8 +33,9 @@ REPORT = REPO / "reports/lo_model.json"
 REPORTS = REPO / "reports"
 F_TOL = 0.005          # relative frequency error allowed at every characterised point
 I_TOL = 0.01           # relative supply-current error
-PH_TOL_DEG = 0.5       # each adjacent phase step against 45 deg
-PARAMS = ("a0", "a1", "a2", "a3", "fnom", "vmin", "vmax", "vcm", "amp", "idd", "vdd_nom")
+PH_TOL_DEG = 0.5       # each output's lag behind OUT0 against the characterised lag
+PARAMS = ("a0", "a1", "a2", "a3", "fnom", "vmin", "vmax", "vcm", "amp", "idd", "vdd_nom",
+          "lag1", "lag2", "lag3", "lag4", "lag5", "lag6", "lag7")
 
 
 def source_report(source=None):
@@ -63,7 +64,8 @@ def fit(corner):
     return dict(a0=float(x[0]), a1=float(x[1]), a2=float(x[2]), a3=float(x[3]), fnom=float(fig["f"]),
                 vmin=float(v.min()), vmax=float(v.max()),
                 vcm=float((fig["drain_max"] + fig["drain_min"]) / 2), amp=float(fig["drain_amp"]),
-                idd=float(fig["i_supply"]) - iref(), vdd_nom=float(cond["vdd"]))
+                idd=float(fig["i_supply"]) - iref(), vdd_nom=float(cond["vdd"]),
+                **{f"lag{k}": float(fig["lags_deg"][k]) for k in range(1, 8)})
 
 
 def iref():
@@ -112,10 +114,10 @@ def bench(p, pts, vdd):
                   f"NLO{i} d{i} 0 r{i} t{i} p{i} q{i} {outs} lofit"]
         ctl += [f"meas tran ta{i} when v(o{i}_0)={p['vcm']:.6g} rise=2",
                 f"meas tran tb{i} when v(o{i}_0)={p['vcm']:.6g} rise=12",
-                f"meas tran idd{i} avg i(vdd{i}) from=1n to=5n"]
+                f"meas tran idd{i} avg i(vdd{i}) from=1n to=7n"]
     for k in range(1, 8):
         ctl.append(f"meas tran tp{k} when v(o0_{k})={p['vcm']:.6g} rise=1 td=$&ta0")
-    lines += [".control", "tran 2p 6n 0 2p", *ctl, "quit", ".endc", ".end"]
+    lines += [".control", "tran 2p 8n 0 2p", *ctl, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -151,11 +153,15 @@ def compare(corner, sim, lags):
     i_err = sim[0]["idd"] / fig["i_supply"] - 1
     if not abs(i_err) <= I_TOL:
         bad.append(f"supply current {sim[0]['idd']:.4g} A, characterised {fig['i_supply']:.4g} A")
-    steps = [((lags[(k + 1) % 8] - lags[k]) % 360) for k in range(8)] if lags else []
-    ph_err = max((abs(s - 45) for s in steps), default=float("inf"))
+    # each output's lag behind OUT0 against the characterised one (the ring's own phases,
+    # errors included: a ring in the wrong mode is modelled as it is)
+    want_lags = fig["lags_deg"]
+    ph_errs = [abs((lags[k] - want_lags[k] + 180) % 360 - 180) for k in range(1, 8)] if lags else []
+    ph_err = max(ph_errs, default=float("inf"))
     if not ph_err <= PH_TOL_DEG:
-        bad.append(f"adjacent phase steps {steps}")
-    return not bad, dict(points=rows, i_err=i_err, phase_steps_deg=steps, worst_phase_err_deg=ph_err), bad
+        bad.append(f"phases {[round(x, 2) for x in lags]} deg, characterised {[round(x, 2) for x in want_lags]}")
+    return not bad, dict(points=rows, i_err=i_err, lags_deg=lags, lags_char_deg=want_lags,
+                         worst_phase_err_deg=ph_err), bad
 
 
 def run_check(p, corner):
@@ -185,7 +191,7 @@ def main(argv=None):
     REPORT.write_text(json.dumps(rep, indent=1, default=float) + "\n")
     print(f"lo_model: fitted to reports/{path.name} ({source}); worst frequency error "
           f"{worst*100:.3f} % over {len(res['points'])} points (tol {F_TOL*100:.1f} %), supply current "
-          f"{res['i_err']*100:+.2f} %, phase steps within {res['worst_phase_err_deg']:.3f} deg: "
+          f"{res['i_err']*100:+.2f} %, phases within {res['worst_phase_err_deg']:.3f} deg: "
           f"{'ok' if ok else 'FAIL: ' + '; '.join(bad)}")
     return 0 if ok else 1
 

@@ -8,7 +8,8 @@
 //   1/f^2  = a0 + a1 code + a2 (v - 0.5) + a3 (v - 0.5)^2,  v = VTUNE clamped to [vmin, vmax]
 //            (an LC tank: 1/f^2 = 4 pi^2 L (C_fixed + code C_bank + C_var(v)))
 //   phase  = fnom t + x, dx/dt = f - fnom (cycles; as blocks/lo8_vco_va: x stays small)
-//   OUTk   = vcm + amp cos(2 pi phase - k pi/4)   (OUTk lags OUT0 by k x 45 deg)
+//   OUTk   = vcm + amp cos(2 pi phase - lagk)    (lagk: OUTk's lag behind OUT0 as characterised;
+//            the wanted order is k x 45 deg, the default)
 //   I(VDD -> VSS) = idd V(VDD,VSS)/vdd_nom (idd: the block supply without the IREF current); IREF: a resistor riref to VSS (a DC path; not fitted)
 //
 // Not modelled: start-up, amplitude against supply or corner, the phase noise (jitter).
@@ -33,6 +34,13 @@ module lo8_ring_va(vdd, vss, iref, vtune, b0, b1, out0, out1, out2, out3, out4, 
   parameter real vdd_nom = 1.0;
   parameter real vbit = 0.5;
   parameter real riref = 3.5e3;
+  parameter real lag1 = 45;         // deg, OUT1 behind OUT0
+  parameter real lag2 = 90;
+  parameter real lag3 = 135;
+  parameter real lag4 = 180;
+  parameter real lag5 = 225;
+  parameter real lag6 = 270;
+  parameter real lag7 = 315;
   real v, c, f, ph, run, s0, s1;
   analog begin
     v = V(vtune, vss);
@@ -48,12 +56,12 @@ module lo8_ring_va(vdd, vss, iref, vtune, b0, b1, out0, out1, out2, out3, out4, 
     I(vdd, vss) <+ idd * V(vdd, vss) / vdd_nom;
     I(iref, vss) <+ V(iref, vss) / riref;
     V(out0, vss) <+ vcm + amp * cos(2 * `M_PI * ph);
-    V(out1, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 1 * `M_PI / 4);
-    V(out2, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 2 * `M_PI / 4);
-    V(out3, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 3 * `M_PI / 4);
-    V(out4, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 4 * `M_PI / 4);
-    V(out5, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 5 * `M_PI / 4);
-    V(out6, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 6 * `M_PI / 4);
-    V(out7, vss) <+ vcm + amp * cos(2 * `M_PI * ph - 7 * `M_PI / 4);
+    V(out1, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag1 * `M_PI / 180);
+    V(out2, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag2 * `M_PI / 180);
+    V(out3, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag3 * `M_PI / 180);
+    V(out4, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag4 * `M_PI / 180);
+    V(out5, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag5 * `M_PI / 180);
+    V(out6, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag6 * `M_PI / 180);
+    V(out7, vss) <+ vcm + amp * cos(2 * `M_PI * ph - lag7 * `M_PI / 180);
   end
 endmodule
