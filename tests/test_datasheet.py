@@ -36,6 +36,17 @@ def test_datasheet_numbers_are_the_reports(tmp_path):
     assert f"{tt['f'] / 1e9:.4f} GHz" in text
     rows = spec.evaluate()
     for r in rows:                                  # every spec row, with the customer's figure
-        assert f"| {r['id']} | " in text and r["customer"] in text
+        assert f"| {r['id']} | " in text and r["customer"].replace("|", "\\|") in text
     for p in ("VDD", "VSS", "IREF", "VTUNE", "B0", "B1", "OUT7"):
         assert f"| {p} |" in text
+
+
+def test_datasheet_tables_are_well_formed(tmp_path):
+    text, _ = _build(tmp_path)
+    block = []
+    for ln in text.splitlines() + [""]:
+        if ln.startswith("|"):
+            block.append(len(re.findall(r"(?<!\\)\|", ln)))
+        elif block:
+            assert len(set(block)) == 1, block        # every row of a table has the header's cells
+            block = []

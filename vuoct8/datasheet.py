@@ -145,7 +145,8 @@ def spec_section(res):
         p = r.get("pex")
         pv = "n/a" if p is None else ("-" if p["value"] is None else f"{p['value']:.4g} {r['unit']}".strip())
         ps = "n/a" if p is None else p["status"]
-        lines.append(f"| {r['id']} | {r['name']} | {r['customer']} | {r['limit_text']} | {v} | "
+        esc = lambda x: str(x).replace("|", "\\|")  # noqa: E731  (a table cell holds no bare pipe)
+        lines.append(f"| {r['id']} | {esc(r['name'])} | {esc(r['customer'])} | {r['limit_text']} | {v} | "
                      f"{r['corner']} | {pv} | {r['status']} / {ps} |")
     return "\n".join(lines)
 
