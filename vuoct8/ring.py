@@ -76,7 +76,7 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
     cfg = load_design()
     code = cfg["code_nominal"] if code is None else code
     pex = extracted()
-    if pex and netlists is NETLISTS:
+    if pex and [str(n) for n in netlists] == [str(n) for n in NETLISTS]:   # (a copy in a worker too)
         netlists = PEX_NETLISTS
     text = spice.fill(
         BENCH.read_text(), corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
