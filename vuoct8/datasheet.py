@@ -257,9 +257,11 @@ def build(out=OUT, figs=FIGS):
     for sfx, lab in (("", "schematic"), ("_pex", "extracted")):
         ph, su = load(f"mc_phase_short{sfx}"), load(f"mc_startup_short{sfx}")
         if ph and su:
+            nst = sum(t is not None for t in su["t_startup"])
+            st = (f"slowest start-up {su['t_startup_max_ns']:.0f} ns" if su["all_started"] else
+                  f"{su['samples'] - nst} of {su['samples']} samples did not start within {su['sim_ns']:.0f} ns")
             a(f"- {lab}: {ph['samples']} fixed-seed samples; worst adjacent-phase error {ph['worst_adj_err_deg']:.2f} deg "
-              f"(TT); slowest start-up {su['t_startup_max_ns']:.0f} ns (ss/wcs, 125 C, 0.9 V); all started: "
-              f"{'yes' if su['all_started'] else 'no'}.")
+              f"(TT); {st} (ss/wcs, 125 C, 0.9 V).")
         else:
             a(f"- {lab}: not measured.")
     a("")

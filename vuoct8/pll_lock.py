@@ -286,6 +286,11 @@ def main(argv=None):
         sfx = ring.suffix()
         rep = behav(a.n, a.jobs, a.tstop or 6e-6)
         rep["conditions"]["netlist"] = a.netlist
+        unreachable = [n for n, r in rep["per_n"].items() if "no bank code reaches" in (r.get("error") or "")]
+        if sfx and unreachable:
+            # a channel the oscillator cannot reach never locks: +inf (the row fails), not a gap
+            rep["lock_time_us"] = float("inf")
+            rep["unreachable_channels"] = unreachable
         if sfx:
             rep["conditions"]["model"] = rep["conditions"]["model"].replace("corners_short.json", "corners_short_pex.json")
         plot_behav(rep, REPORTS / f"pll_lock_behav{sfx}.png")

@@ -15,7 +15,7 @@ result reads "not measured".
 | phase noise at 1 MHz, eq. (26) | -133.1 dBc/Hz | -131.3 dBc/Hz |
 | area (layout bounding box) | 3.470 mm2 | |
 
-Specification rows: 29 of 35 pass on the schematic; failing: device_stress, area, ldo_psrr_1m, ldo_psrr_40m, pushing. Extracted column: 7 rows measured, failing: f_tt, f_model_err, phase_order, pn_1mhz, tuning.
+Specification rows: 29 of 35 pass on the schematic; failing: device_stress, area, ldo_psrr_1m, ldo_psrr_40m, pushing. Extracted column: 10 rows measured, failing: f_tt, f_model_err, phase_order, adj_err_mc, startup_09, pn_1mhz, tuning, lock_time_behav.
 
 Extraction (reports/pex.json): Magic, 59 MOS (2771 fingers), 104 other kit devices, 16 coils as our pi model, 1335 wiring capacitances (13.06 pF in all); resistance extracted: no.
 
@@ -69,8 +69,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.414 mA | tt 27 C 1.0 V | - | PASS / NOT MEASURED |
 | gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.352 V | tt 27 C 1.0 V | 1.155 V | PASS / PASS |
 | device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.971 V | fast -40 C 1.1 V | - | FAIL / NOT MEASURED |
-| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 0.7024 deg | tt MC 27 C 1.0 V | - | PASS / NOT MEASURED |
-| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 145.8 ns | ss/wcs MC 125 C 0.9 V | - | PASS / NOT MEASURED |
+| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 0.7024 deg | tt MC 27 C 1.0 V | 24.62 deg | PASS / FAIL |
+| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 145.8 ns | ss/wcs MC 125 C 0.9 V | inf ns | PASS / FAIL |
 | pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.1 dBc/Hz | tt 27 C 1.0 V | -131.3 dBc/Hz | PASS / FAIL |
 | area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 3.47 mm2 | layout | n/a | FAIL / n/a |
 | tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 1 | tt 27 C 1.0 V | 0 | PASS / FAIL |
@@ -90,7 +90,7 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | (design rule of ours, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (supply and ground sized for the current, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | <= 5 % | <= 5 | 1.468 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT MEASURED |
-| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.65 us | tt 27 C, PFD/CP 1.2 V | - | PASS / NOT MEASURED |
+| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.65 us | tt 27 C, PFD/CP 1.2 V | inf us | PASS / FAIL |
 | lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | <= 5 us | <= 5 | - | transistor four-core oscillator at one corner | - | NOT MEASURED / NOT MEASURED |
 | ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -70.09 dBc | tt 27 C, PFD/CP 1.2 V | - | PASS / NOT MEASURED |
 | pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 3.416 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
@@ -110,8 +110,8 @@ transient with noise sources (reports/pn_trnoise.json, its fit band).
 
 ## Monte Carlo
 
-- schematic: 8 fixed-seed samples; worst adjacent-phase error 0.70 deg (TT); slowest start-up 146 ns (ss/wcs, 125 C, 0.9 V); all started: yes.
-- extracted: not measured.
+- schematic: 8 fixed-seed samples; worst adjacent-phase error 0.70 deg (TT); slowest start-up 146 ns (ss/wcs, 125 C, 0.9 V).
+- extracted: 8 fixed-seed samples; worst adjacent-phase error 24.62 deg (TT); 8 of 8 samples did not start within 220 ns (ss/wcs, 125 C, 0.9 V).
 
 ![mc](datasheet/mc.png)
 
