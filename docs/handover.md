@@ -16,7 +16,8 @@ extracted` of `vuoct8.tt`, `vuoct8.charz corners|mc|pn`, `vuoct8.pll_lock behav`
     make spec datasheet    # the table with both columns; docs/lo8_datasheet.md
 
 Cost on this machine (shared, 2 jobs): `make pex` 20 s; `pex-corners` 19 min (188 s per run
-against 84 s for the schematic: the extracted ring has 1335 more capacitors and 44 more nodes).
+against 84 s for the schematic: the extracted ring has 1335 more capacitors and 44 more nodes);
+`pex-mc` 27 min (146 + 256 s per sample); `pex-pn`, `pex-pll` seconds.
 
 ## Extraction (`vuoct8/pex.py`)
 
@@ -62,6 +63,12 @@ The drain tank resonates its 1.94 nH with about 2.5 pF per side, so 0.45-0.52 pF
 | tt | 2.0332 (schematic 2.2673) | 29.7 | wrong | no (codes 1.941-2.221 GHz) |
 | slow | codes 1-3 do not oscillate | | | no |
 | fast | 2.0395 | 26.2 | wrong | no |
+
+Monte Carlo on the extracted ring (8 fixed seeds, `make pex-mc`): worst adjacent-phase error
+22.8-24.6 deg in every sample (TT); at ss/wcs, 125 C, 0.9 V none of the 8 samples starts within
+220 ns. Eq. (26) with the extracted swing (0.40 V/side against 0.55): -131.3 dBc/Hz. The
+behavioural PLL lock (`make pex-pll`): no bank code reaches the channels 2.24-2.32 GHz, so no
+channel locks (lock time +inf, reports/pll_lock_behav_pex.json).
 
 Two separate causes, both for the layout/sizing owners (issues 3 and 6):
 1. frequency: the sizing (`vuoct8/design.py`, "with measured parasitics") does not yet include
