@@ -45,8 +45,10 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
   (report `reports/pex_nocap.json`); `make pex-tt` on it gave 2.2691 GHz and 0.40 deg (schematic
   short TT: 2.2673 GHz, 0.30 deg): the extracted devices and the coil substitution reproduce
   the schematic; everything below is the wiring.
-* Resistance: NOT extracted yet (Magic `extresist` on the flat 3.4 mm2 cell was tried and did
-  not finish in the time given; see "Open" below).
+* Resistance: NOT extracted yet. Tried: Magic `extresist` (tolerance 0.001, `include` of VDD,
+  VSS, the eight drains, the gate-tank nodes and the tail sources) on the prepared flat cell: it
+  runs in 1 min but returns one net only, VDD (1203 resistors, the n-wells included); the other
+  named nets are not extracted. Not wired into the flow; see "Open" below.
 
 ## What the extraction shows (reports/pex.json, corners_short_pex.md)
 
@@ -115,7 +117,9 @@ layout picture, how to instantiate the block, its extracted netlist and the Veri
 
 ## Open
 
-* Resistance extraction (supply, tank, tail wiring).
+* Resistance extraction (supply, tank, tail wiring): Magic's `extresist` gives VDD only (above);
+  next tries: klayout-pex `--mode RC` (needs its own Python 3.12 venv, `build/kpex-venv` was
+  used by hand for a capacitance cross-check), or `extresist` per net with `extresist box`.
 * Phase noise on the extracted ring: `pn_pex` uses the extracted swing and frequency with the
   schematic core's tank Q and R (the tank AC bench cuts one schematic core); a tank bench on the
   extracted netlist is not written.
