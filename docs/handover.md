@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction, LEF, Verilog-A view, datasheet
 
-Targets (mk/handover.mk): `make pex`, `pex-tt`, `pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`,
+Targets (mk/handover.mk): `make pex`, `pex-kpex`, `pex-tt`, `pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`,
 `lef`, `lo-model`, `datasheet`. Code: `vuoct8/pex.py`, `vuoct8/lef.py`, `vuoct8/lo_model.py`,
 `vuoct8/datasheet.py`; the extracted-netlist option lives in `vuoct8/ring.py` (`--netlist
 extracted` of `vuoct8.tt`, `vuoct8.charz corners|mc|pn`, `vuoct8.pll_lock behav`).
@@ -45,6 +45,11 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
   (report `reports/pex_nocap.json`); `make pex-tt` on it gave 2.2691 GHz and 0.40 deg (schematic
   short TT: 2.2673 GHz, 0.30 deg): the extracted devices and the coil substitution reproduce
   the schematic; everything below is the wiring.
+* Cross-check (`make pex-kpex`, reports/pex_kpex.json): klayout-pex 0.6.12, 2.5D engine, on
+  the same prepared GDS (its own Python 3.12 venv in build/; 21 min on one thread). Per tank
+  node it finds 0.75-1.00 of Magic's C (drains 340-395 fF against 445-521; C4P/C4N again the
+  largest, 431/499 fF), total 12.2 pF against 13.1 pF. With kpex's numbers the drain tanks
+  still get about +14 % C (about -7 % in frequency): the conclusions below hold with either tool.
 * Resistance: NOT extracted yet. Tried: Magic `extresist` (tolerance 0.001, `include` of VDD,
   VSS, the eight drains, the gate-tank nodes and the tail sources) on the prepared flat cell: it
   runs in 1 min but returns one net only, VDD (1203 resistors, the n-wells included); the other
@@ -125,4 +130,3 @@ layout picture, how to instantiate the block, its extracted netlist and the Veri
   extracted netlist is not written.
 * The transistor-level PLL lock with the extracted ring, the CP on its own extracted layout
   (`pll_cp_pex`), `pll_current_pex`, `ldo_ring_pex`: not run (rows show NOT MEASURED).
-* A cross-check of Magic's capacitances with a second extractor (klayout-pex, Python 3.12).
