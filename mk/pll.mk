@@ -1,5 +1,5 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
-.PHONY: pll-div pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-short pll-ci faults-pll
+.PHONY: pll-div pll-div-slow pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-short pll-ci faults-pll
 
 pll-design: setup ## loop design as code: filter from Kvco/Icp/fc/PM, margins, linear lock -> reports/pll_design.json
 	@$(PY) -m vuoct8.pll_design
@@ -13,22 +13,31 @@ cp-short: setup ## the CI form: 5 corners + 8 fixed-seed MC samples -> reports/p
 pll-div: setup ## buffer + stdcell divider at transistor level, N = 56/57/58 at the channel frequency -> reports/pll_div.json
 	@$(PY) -m vuoct8.pll_tr div --jobs $(NPROC)
 
+pll-div-slow: setup ## the divider at the slow corner (ss, 125 C, 1.08 V), N = 58 at 2.32 GHz -> reports/pll_div_slow.json
+	@$(PY) -m vuoct8.pll_tr div --corner slow --n 58 --jobs 1
+
 pll-lock-behav: setup ## lock from 40 MHz, N = 56/57/58, Verilog-A VCO + transistor PFD/CP/filter -> reports/pll_lock_behav.*
 	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 6e-6
 
-pll-lock-tr: setup ## transistor four-core ring + buffer + stdcell divider in the loop, benchmarked -> reports/pll_lock_tr.json
-	@$(PY) -m vuoct8.pll_lock tr --threads $(THREADS)
+pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.2 ns and 0.1 ns: how robust the lock is (margin to 100 ppm, phase spread) -> reports/pll_lock_behav_58{,_fine}.json
+	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --report pll_lock_behav_58
+	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --tmax 0.1e-9 --report pll_lock_behav_58_fine
 
-pll-lock-tr-short: setup ## a short window of the transistor loop: frequency pulled the right way -> reports/pll_lock_tr_short.json
-	@$(PY) -m vuoct8.pll_lock tr --short --threads $(THREADS)
+# TIMEOUT (seconds, optional): stop ngspice then and report the run so far as partial
+pll-lock-tr: setup ## transistor four-core ring + buffer + stdcell divider in the loop, 3 us, benchmarked (hours) -> reports/pll_lock_tr.json, .png
+	@$(PY) -m vuoct8.pll_lock tr --threads $(THREADS) $(if $(TIMEOUT),--timeout $(TIMEOUT))
+
+pll-lock-tr-short: setup ## a short window of the transistor loop, from above and below (two jobs): frequency pulled the right way -> reports/pll_lock_tr_short.json
+	@$(PY) -m vuoct8.pll_lock tr --short
 
 pll-ci: setup
 	@$(PY) -m vuoct8.pll_design
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(NPROC) --tstop 3e-6
-# CI locks the slowest channel only (N = 58, 2.3 us of 3 us); `make pll-lock-behav` runs all three
-# the transistor-level short window (pll-lock-tr-short) is NOT in pll-ci: 100 ns of loop did not
-# finish in 26 min on 2 shared cores (docs/pll.md); it stays a target of its own
+	@$(PY) -m vuoct8.pll_lock tr --short
+# CI locks the slowest channel only (N = 58, 3 us); `make pll-lock-behav` runs all three.
+# The transistor-level short window: two single-thread ngspice jobs side by side (above / below),
+# 111 ns each; fails (exit 1) unless the loop pulls the ring toward 58 x 40 MHz from both sides.
 
 faults-pll: setup ## planted fault: a charge-pump PMOS mis-sized must fail cp_mismatch
 	@$(PY) -m vuoct8.pll_cp fault --samples 8 --jobs $(NPROC)

@@ -298,6 +298,14 @@ rows:
     conditions: transistor four-core oscillator at one corner
     measure: pll_lock_tr.lock_time_us
     by: 5
+  - id: lock_pull_tr
+    name: Transistor-level loop pulls the frequency toward N x fref, from above and below (short window)
+    unit: ""
+    customer: "(CI form of the transistor lock, issue 5)"
+    limit: {equals: 1}
+    conditions: TT, N = 58, plan code (above) and next code (below), 80 ns of loop
+    measure: pll_lock_tr_short.pull_ok
+    by: 5
   - id: ref_spur
     name: Reference spur at 40 MHz offset
     unit: dBc

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from vuoct8 import REPO, pll_cp, pll_design, pll_lock, spec
+from vuoct8 import REPO, pll_cp, pll_design, pll_lock, pll_tr_lock, spec
 
 REPORTS = REPO / "reports"
 KIT_DEV = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|sg13g2_\w+|lo8_\w+)$")
@@ -58,6 +58,30 @@ def test_lock_analysis_rejects_offset():
     assert not a["locked"]
 
 
+def _pull_waves(f0, f1, v0, v1, n=58):
+    """A synthetic short window: ring at f0 then f1 (after the reference starts), VC v0 -> v1."""
+    L = pll_tr_lock
+    t = np.arange(0, L.TREF0 + L.SHORT_WINDOW, 2e-12)
+    f = np.where(t < L.TREF0 + 10e-9, f0, f1)
+    out0 = 1 + 0.5 * np.sin(2 * math.pi * np.cumsum(f) * 2e-12)
+    vc = np.where(t < L.TREF0 + 10e-9, v0, v1) + 0.05 * np.sin(2 * math.pi * f * t)   # RF ripple
+    return t, {"v(out0)": out0, "v(vc)": vc}
+
+
+@pytest.mark.parametrize("f0, f1, v0, v1, ok", [
+    (2.35e9, 2.34e9, 0.50, 0.47, 1),      # above, pulled down, VC down: right
+    (2.35e9, 2.36e9, 0.50, 0.53, 0),      # above, pushed further up: wrong
+    (2.26e9, 2.27e9, 0.50, 0.53, 1),      # below, pulled up: right
+    (2.26e9, 2.27e9, 0.50, 0.47, 0),      # frequency closer but VC moved the wrong way
+    (2.26e9, 2.25e9, 0.50, 0.47, 0),      # below, pushed down: wrong
+])
+def test_pull_check_can_fail(f0, f1, v0, v1, ok):
+    t, w = _pull_waves(f0, f1, v0, v1)
+    r = pll_tr_lock.pull(t, w, 58, t[-1])
+    assert r["f_start_hz"] == pytest.approx(f0, rel=2e-3)
+    assert r["pull_ok"] == ok
+
+
 def test_blocks_use_kit_and_stdcell_devices_only():
     for blk in ("lo8_cp", "lo8_pfd", "lo8_lf", "lo8_div", "lo8_buf", "lo8_pll"):
         for line in (REPO / f"blocks/{blk}/netlist/{blk}.spice").read_text().splitlines():
@@ -88,6 +112,8 @@ def test_spec_rows_wired():
     rows = {r["id"]: r for r in spec.load_table()}
     assert rows["cp_mismatch"]["measure"] == ["pll_cp.mismatch_pct", "pll_cp_short.mismatch_pct"]
     assert rows["lock_time_behav"]["measure"] == "pll_lock_behav.lock_time_us"
+    assert rows["lock_time"]["measure"] == "pll_lock_tr.lock_time_us"
+    assert rows["lock_pull_tr"]["measure"] == "pll_lock_tr_short.pull_ok"
 
 
 def test_ci_reports(report):
@@ -97,5 +123,12 @@ def test_ci_reports(report):
     # CI locks the slowest channel (N = 58); `make pll-lock-behav` all three: every one run must lock
     assert "58" in lk["per_n"] and set(lk["per_n"]) <= {"56", "57", "58"}
     assert all(v.get("lock_time_s") is not None for v in lk["per_n"].values()), lk["per_n"]
+    tr = report("pll_lock_tr_short")
+    # the transistor loop (ring + buffer + stdcell divider + PFD/CP/filter), both sides
+    assert set(tr["sides"]) == {"above", "below"}
+    for side, r in tr["sides"].items():
+        assert r["complete"] and r["side"] == side, (side, r)
+        assert r["pull_ok"] == 1, (side, r)
+    assert tr["pull_ok"] == 1
     f = report("pll_cp_fault")
     assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]

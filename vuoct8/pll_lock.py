@@ -2,7 +2,7 @@
 
     python -m vuoct8.pll_lock behav [--n 56 57 58] [--jobs J]  Verilog-A oscillator + divider
         (bench model) around the transistor PFD / charge pump / filter -> reports/pll_lock_behav.json
-    python -m vuoct8.pll_lock tr [--tstop 6e-6] [--threads T]  the transistor four-core ring,
+    python -m vuoct8.pll_lock tr [--tstop WINDOW] [--threads T] [--timeout S]  the transistor four-core ring,
         buffer and stdcell divider in the loop -> reports/pll_lock_tr.json (benchmark: wall time,
         solver settings)
     python -m vuoct8.pll_lock tr --short   a short window of the same: the frequency must be
@@ -141,6 +141,21 @@ def lock_analysis(t, ref, div, vc, n, vdd=VDD, kvco=None, tref0=TREF0, i_supply=
                n_div_edges=int(len(td)),
                ferr_trace=[[float(a), float(b)] for a, b in zip(tf[::1], ferr * 1e6)],
                pe_trace_ps=[[float(a), float(b) * 1e12] for a, b in zip(td, pe)])
+    if locked:
+        # how robust the lock is: after the lock point, the largest 4-period frequency reading
+        # (its margin to the 100 ppm line), the phase error's spread, and the mean frequency
+        # error over the whole locked tail (a bounded phase error means an exact lock: the
+        # 4-period readings then are phase wobble divided by the gate, not a frequency offset)
+        tl = max(t_f, t_p)
+        mf = tf >= tl
+        mp = td >= tl
+        out["ferr_after_lock_max_ppm"] = float(np.max(np.abs(ferr[mf])) * 1e6)
+        out["ferr_after_lock_rms_ppm"] = float(np.sqrt(np.mean(ferr[mf] ** 2)) * 1e6)
+        out["pe_after_lock_pp_ps"] = float((np.max(pe[mp]) - np.min(pe[mp])) * 1e12)
+        tdl = td[mp]
+        out["ferr_locked_tail_mean_ppm"] = float(((len(tdl) - 1) / (tdl[-1] - tdl[0]) / FREF - 1) * 1e6) \
+            if len(tdl) > 2 else None
+        out["locked_tail_s"] = float(t[-1] - tl)
     # reference spur from the control-voltage ripple at 40 MHz over the last 20 periods
     if kvco and locked:
         t1 = t[-1] - 20 / FREF
@@ -199,18 +214,18 @@ def run_behav(n, tstop=6e-6, tmax=0.2e-9, root=BUILD / "behav", corner="tt", opt
 
 
 def _behav_job(args):
-    n, tstop = args
+    n, tstop, root, tmax = args
     try:
-        return n, run_behav(n, tstop)
+        return n, run_behav(n, tstop, root=root, tmax=tmax)
     except (spice.SimError, RuntimeError, OSError, KeyError) as e:
         return n, dict(n=n, error=str(e).splitlines()[0][:300])
 
 
-def behav(ns, jobs, tstop=6e-6):
+def behav(ns, jobs, tstop=6e-6, root=BUILD / "behav", tmax=0.2e-9):
     t0 = time.time()
     res = {}
     with ProcessPoolExecutor(max(1, min(jobs, MAX_JOBS, len(ns)))) as ex:
-        futs = [ex.submit(_behav_job, (n, tstop)) for n in ns]
+        futs = [ex.submit(_behav_job, (n, tstop, root, tmax)) for n in ns]
         for f in as_completed(futs):
             n, r = f.result()
             res[n] = r
@@ -270,17 +285,22 @@ def main(argv=None):
     ap.add_argument("--tstop", type=float, default=None)
     ap.add_argument("--threads", type=int, default=4)
     ap.add_argument("--short", action="store_true")
+    ap.add_argument("--tmax", type=float, default=0.2e-9, help="behav: maximum time step")
+    ap.add_argument("--report", default="pll_lock_behav", help="behav: report name (reports/NAME.json, .png)")
+    ap.add_argument("--timeout", type=float, default=None,
+                    help="tr: stop ngspice after this many seconds and report the run so far (partial)")
     a = ap.parse_args(argv)
     REPORTS.mkdir(exist_ok=True)
     if a.what == "behav":
-        rep = behav(a.n, a.jobs, a.tstop or 6e-6)
-        plot_behav(rep, REPORTS / "pll_lock_behav.png")
+        rep = behav(a.n, a.jobs, a.tstop or 6e-6, root=BUILD / a.report, tmax=a.tmax)
+        plot_behav(rep, REPORTS / f"{a.report}.png")
         rep.pop("traces")
-        (REPORTS / "pll_lock_behav.json").write_text(json.dumps(rep, indent=1, default=float))
+        (REPORTS / f"{a.report}.json").write_text(json.dumps(rep, indent=1, default=float))
         print(f"pll_lock behav: worst lock {rep['lock_time_us']} us, ref spur {rep['ref_spur_dbc']} dBc, "
               f"PFD+CP {rep['i_pfd_cp_ma']} mA, {rep['seconds']:.0f} s")
-        from .pll_tr import current
-        current()
+        if a.report == "pll_lock_behav":
+            from .pll_tr import current
+            current()
         return 0
     from . import pll_tr
     return pll_tr.main(a)

@@ -39,7 +39,8 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
     sa, sb = SEL[n]
     d = spice.fill(DIV_BENCH.read_text(), corner_libs=libs(c["mos"], c["pas"]), netlists=nls,
                    temp=c["temp"], vdd=c["vdd"], vosc=vosc, amp=amp, fin=fin, sa=sa * c["vdd"],
-                   sb=sb * c["vdd"], tstop=tstop, tm=tm, tmax=min(20e-12, 0.05 / fin))
+                   sb=sb * c["vdd"], tstop=tstop, tm=tm, tmax=min(20e-12, 0.05 / fin),
+                   vhalf=c["vdd"] / 2)
     t0 = time.time()
     m = spice.run(d, Path(root) / f"{corner}_n{n}", "div", timeout=3600)
     out = dict(n=n, corner=corner, fin_hz=fin, seconds=time.time() - t0)
@@ -51,6 +52,14 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
                    i_div_ma=-m["idiv"] * 1e3, i_buf_ma=-m["ibuf"] * 1e3)
     else:
         out.update(ratio=None, ratio_ok=False, raw={k: v for k, v in m.items() if not k.startswith("_")})
+        if "tf1" in m and "td1" in m and "ck1" in m and "ck11" in m:
+            # no second divider edge in the window: the ratio from the high time (duty ~50 %)
+            out["ratio_from_high_time"] = 2 * (m["tf1"] - m["td1"]) / ((m["ck11"] - m["ck1"]) / 10)
+    if "tq0" in m and "tq1" in m and "ck1" in m and "ck11" in m:
+        # a Johnson counter shifts once per clock: Q0 -> Q1 takes one clock period when the
+        # stdcell flip-flop keeps up with the clock, two (or more) when it does not
+        out["stage_clocks"] = (m["tq1"] - m["tq0"]) / ((m["ck11"] - m["ck1"]) / 10)
+        out["flop_keeps_up"] = bool(abs(out["stage_clocks"] - 1.0) < 0.5)
     return out
 
 

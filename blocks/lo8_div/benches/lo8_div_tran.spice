@@ -1,7 +1,7 @@
 * lo8_div_tran -- buffer + divider at transistor level from a bench sinusoid at the channel
 * frequency (the oscillator's drain swing): ratio, duty, current.
 * Placeholders: <corner_libs> <netlists> <temp> <vdd> <vosc> (oscillator supply) <amp> <fin>
-*   <sa> <sb> <tstop> <tm> (start of the measuring window) <tmax>
+*   <sa> <sb> <tstop> <tm> (start of the measuring window) <tmax> <vhalf> (logic threshold, VDD/2)
 {corner_libs}
 {netlists}
 .temp {temp}
@@ -27,11 +27,14 @@ tran 5p {tstop} 0 {tmax}
 meas tran idiv avg i(vddd) from={tm} to={tstop}
 meas tran ibuf avg i(vddb) from={tm} to={tstop}
 meas tran iin avg i(v0) from={tm} to={tstop}
-meas tran td1 when v(div)=0.6 rise=1 td={tm}
-meas tran td2 when v(div)=0.6 rise=2 td={tm}
-meas tran tf1 when v(div)=0.6 fall=1 td=$&td1
-meas tran ck1 when v(ck)=0.6 rise=1 td={tm}
-meas tran ck11 when v(ck)=0.6 rise=11 td={tm}
+meas tran td1 when v(div)={vhalf} rise=1 td={tm}
+meas tran td2 when v(div)={vhalf} rise=2 td={tm}
+meas tran tf1 when v(div)={vhalf} fall=1 td=$&td1
+meas tran ck1 when v(ck)={vhalf} rise=1 td={tm}
+meas tran ck11 when v(ck)={vhalf} rise=11 td={tm}
+* one shift of the counter: Q0 -> Q1 should take one clock period
+meas tran tq0 when v(xdiv.q0)={vhalf} rise=1 td={tm}
+meas tran tq1 when v(xdiv.q1)={vhalf} rise=1 td=$&tq0
 quit
 .endc
 .end

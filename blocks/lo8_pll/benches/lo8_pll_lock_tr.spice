@@ -1,15 +1,19 @@
 * lo8_pll_lock_tr -- the whole PLL at transistor level: four-core ring, buffer, stdcell divider,
-* PFD, charge pump, filter. The ring starts from a noisy supply ramp (as lo8_ring_tran); the
-* divider is held in reset and the reference starts once the ring oscillates.
+* PFD, charge pump, filter (TT).
+* Start: the supplies are on; the ring's tanks start charged to the wanted eight-phase pattern
+* (.ic OUTk = VDD + A cos(k 45 deg), A = <ic_amp>): the ring oscillates at full amplitude after
+* ~5 ns, without the noisy supply ramp of lo8_ring_tran whose trnoise sources bound every step to
+* 5 ps (no start-up time is claimed here). The loop filter starts precharged to <vstart>.
+* The divider is held in reset until <t_rb>; the reference starts at <tref0>, about when the
+* divider's first edge comes, so the first phase errors come from the frequency error.
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <vddd> <iref> <ibias> <b0> <b1>
-*   <sa> <sb> <vstart> <t_ramp> <tstep> <noise> <seed> <t_rb> <t_rb2> (divider reset release)
-*   <tref0> (first reference edge) <tstop> <tmax> <options>
+*   <sa> <sb> <vstart> <ic_amp> <ic> (the .ic list) <t_rb> <t_rb2> <tref0> <tstep> <tstop> <tmax>
+*   <options> <snapshots> (stop/write/resume lines: partial results while a long run goes on)
 {corner_libs}
 .include {params}
 {netlists}
 .temp {temp}
-VDDR VDDR 0 pwl(0 0 {t_ramp} {vdd})
-VDDN VDD VDDR dc 0 trnoise(1m {tstep} 0 0)
+VDDR VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 IREF VDD IREF {iref}
 IB VDDD IBN {ibias}
@@ -20,23 +24,16 @@ VSB SB 0 {sb}
 VRB RB 0 pwl(0 0 {t_rb} 0 {t_rb2} {vddd})
 VREF REF 0 pulse(0 {vddd} {tref0} 30p 30p 12.47n 25n)
 XPLL VDD VDDD 0 IREF IBN REF RB B0 B1 SA SB VC OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DIV lo8_pll
-* bench noise at the outputs (the symmetric ring leaves its balance point; see lo8_ring_tran)
-VN0 N0 0 dc 0 trnoise({noise} {tstep} 0 0)
-RN0 N0 OUT0 10k
-VN1 N1 0 dc 0 trnoise({noise} {tstep} 0 0)
-RN1 N1 OUT1 10k
-VN2 N2 0 dc 0 trnoise({noise} {tstep} 0 0)
-RN2 N2 OUT2 10k
-VN3 N3 0 dc 0 trnoise({noise} {tstep} 0 0)
-RN3 N3 OUT3 10k
-.ic v(vc)={vstart} v(xpll.xlf.vz)={vstart}
+.ic {ic} v(vc)={vstart} v(xpll.xlf.vz)={vstart}
 .options {options}
 .control
-setseed {seed}
-save v(ref) v(div) v(vc) v(out0) v(xpll.ck) i(vddd) i(vddr) v(xpll.upb) v(xpll.dn)
-tran {tstep} {tstop} 0 {tmax}
 set filetype=binary
-write lock_tr.raw v(ref) v(div) v(vc) v(out0) v(xpll.ck) i(vddd) i(vddr) v(xpll.upb) v(xpll.dn)
+save v(ref) v(div) v(vc) v(out0) i(vddd) i(vddr)
+{snapshots}
+tran {tstep} {tstop} 0 {tmax}
+{resumes}
+rusage all
+write lock_tr.raw v(ref) v(div) v(vc) v(out0) i(vddd) i(vddr)
 quit
 .endc
 .end
