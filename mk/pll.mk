@@ -1,5 +1,5 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
-.PHONY: pll-div pll-div-slow pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-short pll-ci faults-pll
+.PHONY: pll-div pll-div-slow pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci faults-pll
 
 pll-design: setup ## loop design as code: filter from Kvco/Icp/fc/PM, margins, linear lock -> reports/pll_design.json
 	@$(PY) -m vuoct8.pll_design
@@ -26,6 +26,9 @@ pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.2 ns and 0.1 ns: 
 # TIMEOUT (seconds, optional): stop ngspice then and report the run so far as partial
 pll-lock-tr: setup ## transistor four-core ring + buffer + stdcell divider in the loop, 3 us, benchmarked (hours) -> reports/pll_lock_tr.json, .png
 	@$(PY) -m vuoct8.pll_lock tr --threads $(THREADS) $(if $(TIMEOUT),--timeout $(TIMEOUT))
+
+pll-lock-tr-report: setup ## the last pll-lock-tr run analysed as it stands on disk (finished, or stopped after a snapshot) -> reports/pll_lock_tr.json, .png
+	@$(PY) -m vuoct8.pll_lock tr --reanalyse --threads $(THREADS)
 
 pll-lock-tr-short: setup ## a short window of the transistor loop, from above and below (two jobs): frequency pulled the right way -> reports/pll_lock_tr_short.json
 	@$(PY) -m vuoct8.pll_lock tr --short

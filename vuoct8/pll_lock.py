@@ -156,6 +156,11 @@ def lock_analysis(t, ref, div, vc, n, vdd=VDD, kvco=None, tref0=TREF0, i_supply=
         out["ferr_locked_tail_mean_ppm"] = float(((len(tdl) - 1) / (tdl[-1] - tdl[0]) / FREF - 1) * 1e6) \
             if len(tdl) > 2 else None
         out["locked_tail_s"] = float(t[-1] - tl)
+        # the last microsecond of the run: what the 4-period reading does long after lock
+        ml = tf >= t[-1] - 1e-6
+        if ml.any() and t[-1] - 1e-6 > tl:
+            out["ferr_last_us_max_ppm"] = float(np.max(np.abs(ferr[ml])) * 1e6)
+            out["ferr_last_us_rms_ppm"] = float(np.sqrt(np.mean(ferr[ml] ** 2)) * 1e6)
     # reference spur from the control-voltage ripple at 40 MHz over the last 20 periods
     if kvco and locked:
         t1 = t[-1] - 20 / FREF
@@ -285,6 +290,8 @@ def main(argv=None):
     ap.add_argument("--tstop", type=float, default=None)
     ap.add_argument("--threads", type=int, default=4)
     ap.add_argument("--short", action="store_true")
+    ap.add_argument("--reanalyse", action="store_true",
+                    help="tr: analyse the last full run as it stands on disk (no new simulation)")
     ap.add_argument("--tmax", type=float, default=0.2e-9, help="behav: maximum time step")
     ap.add_argument("--report", default="pll_lock_behav", help="behav: report name (reports/NAME.json, .png)")
     ap.add_argument("--timeout", type=float, default=None,

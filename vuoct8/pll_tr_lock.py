@@ -7,7 +7,8 @@ reference starts; lock time as in vuoct8.pll_lock (divided frequency within 100 
 It is a benchmark: wall time, simulated time, solver settings and ngspice's own counts (time
 points, iterations, load time) go into reports/pll_lock_tr.json with a plot. ngspice writes the
 waveforms so far every SNAP_EVERY of simulated time (stop/write/resume), so a run that is stopped
-at --timeout is still analysed and reported as partial (complete = 0, no lock time).
+at --timeout is still analysed, up to its last snapshot, with the same lock criterion (including
+the settled tail), and reported as partial (complete = 0, t_end_s).
 
 Short run (CI, make pll-lock-tr-short): two runs side by side, N = 58 from both sides: one bank
 code below the plan's (the ring starts ~5 % ABOVE 58 x 40 MHz) and one above it (~3 % BELOW).
@@ -102,12 +103,12 @@ def rusage(log):
     return out
 
 
-def settings(short):
+def settings(short, t_rb=T_RB, tref0=TREF0):
     return dict(method="trapezoidal", options=OPTIONS, tstep=TSTEP, tmax=TMAX, trtol=20,
                 reltol="1e-3 (default)", noise_sources=0,
                 start=f"tanks .ic to the eight-phase pattern, amplitude {IC_AMP} V, supplies DC; "
-                      f"filter precharged to {VSTART} V; divider reset until {T_RB * 1e9:.1f} ns, "
-                      f"reference from {TREF0 * 1e9:.2f} ns",
+                      f"filter precharged to {VSTART} V; divider reset until {t_rb * 1e9:.1f} ns, "
+                      f"reference from {tref0 * 1e9:.2f} ns",
                 save="REF, DIV, VC, OUT0, two supply currents")
 
 
@@ -178,32 +179,64 @@ def short(threads=1):
                                      "below (plan code + 1)"))
 
 
-def full(threads, timeout, window=FULL_WINDOW):
+def from_disk(rd, threads):
+    """The last full run as it stands on disk (finished, or stopped after a snapshot): wall time
+    from the deck's write to the waveform file's last write (ngspice writes the snapshot as it
+    reaches it), counts from the log when ngspice finished."""
+    rd = Path(rd)
+    cir = rd / "lock_tr.cir"
+    raw = rd / "lock_tr.raw" if (rd / "lock_tr.raw").exists() else rd / "lock_tr_part.raw"
+    log = (rd / "lock_tr.log").read_text() if (rd / "lock_tr.log").exists() else ""
+    code = int(re.search(r"^VB0 B0 0 ([0-9.]+)", cir.read_text(), re.M).group(1) == "1.0") + \
+        2 * int(re.search(r"^VB1 B1 0 ([0-9.]+)", cir.read_text(), re.M).group(1) == "1.0")
+    w = read_raw(raw)
+    complete = raw.name == "lock_tr.raw"
+    txt = cir.read_text()
+    tref0 = float(re.search(r"^VREF REF 0 pulse\(0 \S+ (\S+) ", txt, re.M).group(1))
+    t_rb = float(re.search(r"^VRB RB 0 pwl\(0 0 (\S+) ", txt, re.M).group(1))
+    tstop = float(re.search(r"^tran \S+ (\S+)", txt, re.M).group(1))
+    return dict(tref0_s=tref0, t_rb_s=t_rb, tstop_deck_s=tstop,n=N_TR, code=code, f_target_hz=N_TR * FREF, wall_s=raw.stat().st_mtime - cir.stat().st_mtime,
+                threads=threads, error=None if complete else "stopped after the last snapshot",
+                ngspice=rusage(log), fit_f_at_vstart_hz=vco_fit(N_TR)["f0"], waves=w,
+                t_end_s=float(w["time"][-1]), complete=int(complete), from_disk=1)
+
+
+def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
     n = N_TR
     tstop = TREF0 + window
-    r = run_one(n, None, tstop, BUILD / "full", threads=threads, timeout=timeout,
-                snap_every=SNAP_EVERY)
+    if reanalyse:
+        r = from_disk(BUILD / "full", threads)
+    else:
+        r = run_one(n, None, tstop, BUILD / "full", threads=threads, timeout=timeout,
+                    snap_every=SNAP_EVERY)
     w = r.pop("waves", None)
-    out = dict(r, window_s=window, tstop_s=tstop, short=False, solver=settings(False),
+    tref0 = r.get("tref0_s", TREF0)
+    if "tstop_deck_s" in r:
+        tstop = r.pop("tstop_deck_s")
+        window = tstop - tref0
+    out = dict(r, window_s=window, tstop_s=tstop, short=False,
+               solver=settings(False, r.get("t_rb_s", T_RB), tref0),
                conditions=dict(corner="tt 27 C, ring 1.0 V, PLL 1.2 V", n=n, code=r["code"]))
     if w is not None:
         t = w["time"]
         sim_ns = (t[-1]) * 1e9
         out["simulated_ns"] = sim_ns
         out["s_per_simulated_ns"] = r["wall_s"] / sim_ns
-        a = lock_analysis(t, w["v(ref)"], w["v(div)"], w["v(vc)"], n, tref0=TREF0)
+        a = lock_analysis(t, w["v(ref)"], w["v(div)"], w["v(vc)"], n, tref0=tref0)
         traces = dict(ferr_ppm=a.pop("ferr_trace", None), pe_ps=a.pop("pe_trace_ps", None))
         if not r["complete"]:
-            a["locked"] = False
-            a["lock_time_s"] = None
-            a["note"] = "partial run (stopped at the timeout): no lock time is claimed"
+            # the same criterion on what was simulated: lock only if it holds, with its settled
+            # tail of 10 reference periods, up to the last snapshot (a shorter run, not a guess)
+            a["note"] = (f"partial run: stopped at the timeout, analysed up to the last snapshot "
+                         f"({t[-1] * 1e6:.3f} us)")
         out.update(a)
         if a.get("lock_time_s") is not None:
             out["lock_time_us"] = a["lock_time_s"] * 1e6
         # VC averaged per reference period, for the plot and the report
-        k = np.arange(int((t[-1] - TREF0) * FREF))
-        vc = [vavg(t, w["v(vc)"], TREF0 + i / FREF, TREF0 + (i + 1) / FREF) for i in k]
+        k = np.arange(int((t[-1] - tref0) * FREF))
+        vc = [vavg(t, w["v(vc)"], tref0 + i / FREF, tref0 + (i + 1) / FREF) for i in k]
         out["vc_per_period"] = [float(v) for v in vc]
+        out["tref0"] = tref0
         plot_full(out, traces, REPORTS / "pll_lock_tr.png")
     return out
 
@@ -218,14 +251,14 @@ def plot_full(rep, traces, path):
     ax[0].set_ylabel("VC, per-period mean (V)")
     if traces.get("ferr_ppm"):
         a = np.array(traces["ferr_ppm"])
-        ax[1].plot((a[:, 0] - TREF0) * 1e6, a[:, 1])
+        ax[1].plot((a[:, 0] - rep["tref0"]) * 1e6, a[:, 1])
         ax[1].set_yscale("symlog", linthresh=100)
         ax[1].axhline(100, color="r", lw=0.5)
         ax[1].axhline(-100, color="r", lw=0.5)
     ax[1].set_ylabel("divided f error (ppm)")
     if traces.get("pe_ps"):
         b = np.array(traces["pe_ps"])
-        ax[2].plot((b[:, 0] - TREF0) * 1e6, b[:, 1], ".", ms=3)
+        ax[2].plot((b[:, 0] - rep["tref0"]) * 1e6, b[:, 1], ".", ms=3)
     ax[2].set_ylabel("phase error (ps)")
     ax[2].set_xlabel("time from the first reference edge (us)")
     lt = rep.get("lock_time_us")
@@ -248,7 +281,7 @@ def main(a):
         print(f"pll_lock_tr_short: pulled the right way from both sides: {rep['pull_ok']} "
               f"({rep['wall_s']:.0f} s)")
         return 0 if rep["pull_ok"] else 1
-    rep = full(a.threads, a.timeout or 6 * 3600, a.tstop or FULL_WINDOW)
+    rep = full(a.threads, a.timeout or 6 * 3600, a.tstop or FULL_WINDOW, reanalyse=a.reanalyse)
     (REPORTS / "pll_lock_tr.json").write_text(json.dumps(rep, indent=1, default=float))
     print(f"pll_lock_tr: N={rep['n']} complete {rep['complete']}, simulated to "
           f"{rep.get('t_end_s', 0) * 1e6:.2f} us, lock {rep.get('lock_time_us')} us, final f error "
