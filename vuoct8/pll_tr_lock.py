@@ -46,7 +46,7 @@ T_RB = 36e-9               # divider reset released once the ring and VC have se
 T_RB_EDGE = 0.3e-9
 TREF0 = T_RB + 1.0e-9      # the divider's first edge comes 0.7-1.0 ns after the release begins
 SHORT_WINDOW = 55e-9       # two reference edges after the first, 5 ns after the second
-FULL_WINDOW = 2.5e-6       # lock (behavioural N = 58: 1.6-2.3 us) + a settled tail
+FULL_WINDOW = 3.5e-6       # the transistor loop rings (VTUNE capacitance, docs/pll.md): lock ~2.7 us + a settled tail
 SNAP_EVERY = 250e-9
 TSTEP = 5e-12
 TMAX = 20e-12
