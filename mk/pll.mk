@@ -24,7 +24,7 @@ pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.2 ns and 0.1 ns: 
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --tmax 0.1e-9 --report pll_lock_behav_58_fine
 
 # TIMEOUT (seconds, optional): stop ngspice then and report the run so far as partial
-pll-lock-tr: setup ## transistor four-core ring + buffer + stdcell divider in the loop, 3.5 us, benchmarked (~4 h single-thread) -> reports/pll_lock_tr.json, .png
+pll-lock-tr: setup ## transistor four-core ring + buffer + stdcell divider in the loop, 5.3 us, benchmarked (~6 h single-thread here) -> reports/pll_lock_tr.json, .png
 	@$(PY) -m vuoct8.pll_lock tr --threads $(THREADS) $(if $(TIMEOUT),--timeout $(TIMEOUT))
 
 pll-lock-tr-report: setup ## the last pll-lock-tr run analysed as it stands on disk (finished, or stopped after a snapshot) -> reports/pll_lock_tr.json, .png

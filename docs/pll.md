@@ -83,7 +83,28 @@ stage is one `a22oi_1`: `D0 = NOT((Q28 AND SA) OR (Q27 AND SB))` gives /56 (SA=0
 at f/N, the only logic in a 2.3 GHz path is one gate. The first version had `mux2 + nor2` in
 that path: at 2.28 GHz, TT, it divided by 58 instead of 57 (its logic was right: 57.007 at
 500 MHz), which is why the feedback is a single complex gate. No divider stage of our own was
-needed at TT; the slow corner is not yet run (`python -m vuoct8.pll_tr div --corner slow`).
+needed at TT.
+
+### Slow corner (`make pll-div-slow` -> reports/pll_div_slow.json): the stdcell flip-flop fails
+
+ss, 125 C, 1.08 V (cap/res wcs), N = 58 at the top channel frequency 2.32 GHz, the same bench
+(buffer from eight bench sinusoids). The buffer still delivers the clock (CK at 2.32 GHz), but the
+counter does not divide by 58: the divided output's high time is 61 clock periods (ratio read from
+the high time ~122, `ratio_from_high_time`), and one shift of the Johnson counter, Q0 rising to Q1
+rising, takes 2.1 clock periods (`stage_clocks`, 1.0 when the flip-flop keeps up). That is the
+`sg13g2_dfrbp_1` itself: in a Johnson counter every stage is the flip-flop's own clk->Q plus the
+next one's setup, with no logic between (only stage 0 has the a22oi), so at this corner clk->Q +
+setup exceeds the 431 ps period and each stage catches its input every second clock.
+`flop_keeps_up = false` is the report's flag; the bench measures it on every run (TT: 1.0).
+
+The issue allows a first divide stage of our own design in this case. It is NOT built yet. What
+it has to be: the ratios 56/57/58 include an odd one, so a plain /2 in front of the counter is not
+enough; the usual answer is a dual-modulus prescaler of our own (TSPC flip-flops from kit
+devices, /4/5 or /2/3 with the modulus gate merged into the first TSPC stage) in front of a stdcell
+program/swallow counter (N = 4 P + S: P = 14, S = 0/1/2), so the stdcell flip-flops run at
+<= 580 MHz, where their ~0.9 ns shift time at the slow corner fits. Its cost in the simulator
+also drops: 29 flip-flops at the full rate are 986 PSP devices, 95 % of the transistor loop's
+devices (next section).
 
 ## Buffer (`lo8_buf`)
 
@@ -106,13 +127,124 @@ ngspice stops with "timestep too small" and records the settings used.
 The reference spur is estimated from the 40 MHz component of VC in lock (narrow-band FM:
 `20 log10(Kvco Vm / (2 fref))`).
 
-## Transistor-level lock (`make pll-lock-tr`, CI `make pll-lock-tr-short`)
+### Is the N = 58 lock robust? (`make pll-lock-behav-58` -> reports/pll_lock_behav_58{,_fine}.json)
 
-`lo8_pll` with the four-core ring at TT (N = 58, code from the channel plan), the ring started
-from a noisy supply ramp (as its own bench), divider held in reset until 95 ns, reference from
-100 ns. The short form runs 150 ns of loop and checks that the frequency moves toward N x fref
-and VC moves the matching way (`pull_ok`). The full run is a benchmark (wall time and settings
-in reports/pll_lock_tr.json).
+The CI reading for N = 58 (1.50 us) is set by the frequency criterion: the phase error has
+settled (within 50 ps of its final value) from 1.15 us on, but the 4-period gate keeps reading up
+to ~98 ppm for a while after. N = 58 alone over 6 us, at the CI's maximum step (0.2 ns) and at
+half of it (0.1 ns); figures from `lock_analysis` (after the lock point / the last microsecond):
+
+| max step | lock (phase settled) | 4-period reading after lock, rms | last us, max / rms | phase error p-p after lock | mean f error, 4.5 us locked tail |
+|---|---|---|---|---|---|
+| 0.2 ns | 1.50 us (1.15 us) | 35 ppm | 78 / 35 ppm | 15 ps | 1.8 ppm |
+| 0.1 ns | 1.35 us (1.15 us) | 19 ppm | 17 / 7 ppm | 24 ps | 4.8 ppm |
+
+It is a robust lock: the phase error stays bounded (15-24 ps p-p over 4.5 us, against the 50 ps
+tolerance), so the mean frequency error over the tail is a few ppm. The 4-period readings near
+the 100 ppm line are phase wobble divided by the 100 ns gate (10 ps / 100 ns = 100 ppm), and most
+of that wobble is numerical: halving the step brings the last microsecond from 78 to 17 ppm (max).
+So the lock-time reading carries about +-0.15 us of solver uncertainty (1.35-1.50 us), far from
+the 5 us limit. The CI keeps 0.2 ns (cost); the row is judged on its reading.
+
+## Transistor-level lock (`make pll-lock-tr`, CI `make pll-lock-tr-short` in `pll-ci`)
+
+`lo8_pll` with the four-core ring at TT 27 C (ring 1.0 V, the rest 1.2 V), N = 58; bench
+`blocks/lo8_pll/benches/lo8_pll_lock_tr.spice`, driver `vuoct8/pll_tr_lock.py`.
+
+Start (stated, not a start-up claim): supplies DC from t = 0; the ring's tanks start charged to
+the wanted eight-phase pattern (`.ic` OUTk = 1.0 V + 0.4 V cos(k 45 deg)); the loop filter
+precharged to 0.5 V (both plates of C1 and C2, the middle of the 0.3-0.7 V control range, as in
+the behavioural lock). The ring runs at full amplitude after ~5 ns, but VC is disturbed by the
+ring's start (it couples through the varactors: 0.68 V average in the first 3 ns, then back near
+0.5 V and a slow +30 mV drift that settles by ~35 ns), so the divider is held in reset until
+36 ns and the reference starts 1.0 ns later, at the divider's first edge: the first phase error
+is near zero and the following ones come from the frequency error. (The earlier bench started the
+ring like lo8_ring_tran, from a supply ramp with trnoise: the ramp alone pumped VC up to ~1 V.)
+
+### Benchmark: why it was slow, what the settings are
+
+Measured with ngspice's `rusage` (counts do not depend on the machine's load; seconds do: this
+machine was shared, load 8-11 on 8 cores):
+
+| run | simulated | wall | time points accepted / rejected | Newton iterations | s per simulated ns |
+|---|---|---|---|---|---|
+| old bench: trnoise (5 ps) in the supply and at four outputs, gear, max step 5 ps | 20 ns | stopped | (step forced to 5 ps) | - | - |
+| supply ramp with a 15 ns pwl noise kick instead, gear, max step 20 ps | 40 ns | 265 s | 7941 rows | - | 6.6 |
+| .ic start, gear-2, max step 20 ps | 8 ns | 91 s | 1013 / 454 | 6286 | 11 |
+| .ic start, trapezoidal, max step 20 ps | 8 ns | 51 s | 515 / 132 | 3455 | 6 |
+| trapezoidal, trtol 7 (default), divider from 30 ns | 45 ns | 245 s | 2537 / 442 | 14855 | 5.4 |
+| same, trtol 20 (the setting now) | 45 ns | 209 s | 2284 / 6 | 12486 | 4.6 |
+| the full run, trtol 20, one thread | 2031 ns (partial) | 7372 s | - | - | 3.6 |
+
+(The 8 ns rows include the first ~5 ns of the .ic start, which is violent; s per ns there is not
+the steady figure.)
+
+Why it is slow: 92-95 % of the time is the matrix load (device evaluation, ~14 ms per Newton
+iteration for the whole circuit, 5-6 iterations per time point), and 986 of the devices are the
+29 `dfrbp_1` of the divider, all clocked at 2.3 GHz (the ring alone runs at ~0.5 s/ns). The time
+step is set by the oscillator and the clock edges (~17 ps average, 20 ps maximum); the trnoise
+sources of the old bench forced 5 ps throughout, gear-2 rejected 31 % of its points. Settings now:
+trapezoidal, KLU, `trtol=20`, tstep 5 ps, maximum step 20 ps, reltol 1e-3 (default), only REF,
+DIV, VC, OUT0 and two supply currents saved, no noise source. Still at transistor level
+throughout (ring, buffer, stdcell divider, PFD, CP, filter). Threads: single-thread here (the
+CPU budget of this work was two cores, the other one ran the CI checks); `make pll-lock-tr` uses
+THREADS. ngspice writes the waveforms so far every 250 ns (stop/write/resume), and
+`TIMEOUT=seconds` ends the run and reports it as partial (complete = 0, no lock time).
+
+### Result of the full run (reports/pll_lock_tr.json, .png): lock NOT reached in the time there was
+
+`make pll-lock-tr THREADS=1 TIMEOUT=7600` (this run: window 2.5 us, divider released at 30 ns,
+reference from 30.65 ns; the bench now waits until 36 ns) was stopped at its timeout and analysed
+up to its last snapshot (`make pll-lock-tr-report`): simulated to 2.03 us in 7372 s of wall time (3.6 s per simulated ns, one thread; the driver's TIMEOUT of 7600 s ended ngspice 4 min after its last snapshot). Not locked: 4-period frequency error -530 ppm, phase error +300 ps and still swinging at the end.
+
+The loop pulls the ring the right way from the start (divided frequency +12000 ppm, through
+zero at ~0.35 us) but rings: the phase error swings -1.94 ns (0.30 us), +0.98 ns (0.85 us),
+-0.63 ns (1.37 us), +0.31 ns (1.92 us): a decay of only 0.5-0.65 per half-period (ratios 0.50, 0.64, 0.48) of ~0.53 us, far less
+damped than the designed 60 deg phase margin (the behavioural N = 58 has its phase settled at
+1.15 us). Continued at that rate (an extrapolation, not a measurement) the phase error would be
+inside 50 ps somewhere between 3 and 4.5 us: whether this loop locks within 5 us is open. The
+target now runs the 5 us of the limit plus the settled tail (FULL_WINDOW = 5.3 us, ~6 h
+single-thread on this machine). lock_time stays NOT MEASURED.
+
+Why it rings (found here, not fixed): the oscillator's tuning port is a large capacitor. VTUNE
+is the drain/source of eight LV-nmos varactors (w 360 um, l 0.5 um, ng 180 each); one of them
+measures 2.4 / 2.3 / 2.1 / 1.6 / 0.6 pF small-signal at VTUNE 0.3 / 0.4 / 0.5 / 0.6 / 0.7 V
+(gate at 1.0 V, ac at 1 MHz), so the ring puts ~15-19 pF on VC near the lock point, in parallel
+with C2 = 0.94 pF and larger than C1 = 12.2 pF. The filter (and the Verilog-A model, which has
+no input capacitance) was designed without it: at the 2 MHz crossover that capacitance (~5 kohm)
+shunts R = 24 kohm and takes the zero's phase lead away. An exploratory behavioural run (not a
+make target) with 16 pF added at VC rings the same way and does not lock within 3 us; a series
+400 ohm between the filter and the varactors does not help (the capacitance is still in parallel
+at 2 MHz). The fix belongs in the loop design: count the tuning-port capacitance in C2 (measured,
+like the filter), which at b = C1/C2 = 12.9 and the same fc means ~200 pF and ~1.7 mA of pump
+current, or a lower crossover, or less varactor capacitance on VTUNE; then the behavioural model
+should carry that capacitance too.
+
+### CI: `pll-lock-tr-short` (in `pll-ci`)
+
+Two single-thread runs side by side, N = 58, 55 ns of loop each (92 ns simulated): the bank
+code one below the plan's (ring ~5 % above 58 x 40 MHz) and one above (~3 % below). For each the
+ring frequency (OUT0 crossings) and VC (averaged over 3 ns, which removes the ring's ripple on VC)
+are taken just before the reference starts and at the end; a side passes when the frequency error
+shrank AND VC moved the way that corrects it (down from above, up from below), and the side
+matches its expectation. Exit 1 otherwise (pll-ci fails); row `lock_pull_tr` (= 1) reads
+`pll_lock_tr_short.pull_ok`, and tests/test_pll.py checks the report and, on synthetic
+waveforms, that the check fails when the frequency or VC goes the wrong way.
+
+Result (reports/pll_lock_tr_short.json, TT, N = 58, target 2.320 GHz):
+
+| side | code | ring before the reference | at the end (55 ns later) | VC |
+|---|---|---|---|---|
+| above | 0 | 2.4530 GHz (+57300 ppm) | 2.4373 GHz (+50600 ppm) | 0.524 -> 0.487 V |
+| below | 2 | 2.2586 GHz (-26500 ppm) | 2.2627 GHz (-24700 ppm) | 0.523 -> 0.534 V |
+
+Cost: each side 92 ns simulated, ~25000 Newton iterations, ~4700 time points; 714-718 s wall with
+both sides sharing ONE core of this loaded machine (so ~6 min on two cores here; a quiet 2-core
+CI machine should be near 5 min). A first form (divider released at 8 ns, the plan's code as the
+"above" side, only ~1 % above) failed from above: VC still drifted up by ~30 mV from the start for
+~30 ns, more than the first PFD pulses moved it; hence the 36 ns wait and the codes with a larger
+error.
+
 
 ## Results (TT unless stated; the reports are the source, numbers here as of the last run)
 
@@ -122,30 +254,32 @@ in reports/pll_lock_tr.json).
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
 | CP mismatch, 40 MC x 2 conditions | worst 1.47 % (sigma 0.67 % at TT) -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
 | planted fault (PMOS m 8 -> 9) | 12.65 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
-| behavioural lock N = 56/57/58 | 1.45 / 1.38 / 2.33 us (CI run, 3 us; the 6 us run before the last tuning-report change: 1.45 / 1.80 / 1.60 us); N = 58 keeps a +-50-90 ppm wobble of the 4-period gate after lock, close to the 100 ppm line | pll_lock_behav.json, .png |
+| behavioural lock N = 58 (CI, 3 us) | 1.50 us (phase settled 1.15 us); robust: last-us 4-period reading 78 ppm max at 0.2 ns step, 17 ppm at 0.1 ns | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
 | reference spur (behavioural, from VC ripple) | about -70 dBc | pll_lock_behav.json |
-| divider + buffer | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
+| divider + buffer, TT | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
+| divider, slow corner (ss 125 C 1.08 V), 2.32 GHz | FAILS: one counter shift takes 2.1 clocks, ratio ~122 | pll_div_slow.json |
+| transistor loop, short window (CI) | pulled the right way from above (+57300 -> +50600 ppm) and below (-26500 -> -24700 ppm) | pll_lock_tr_short.json |
+| transistor loop, full | not locked by the end of the partial run (2.03 us); rings, see above | pll_lock_tr.json, .png |
 | PLL current | 3.4 mA (PFD+CP 0.40, divider 1.70, buffer 1.32) | pll_current.json |
 
 Open points:
 
-- lock_time (transistor oscillator): NOT MEASURED. The transistor loop (ring + 29-flop divider
-  + buffer + PFD/CP) runs at the 5 ps step forced by the bench noise sources. The short window
-  (`make pll-lock-tr-short`: 200 ns simulated, 100 ns of loop, one thread) had not finished after
-  26 min on two cores of this shared machine (load 9-13 on 8 cores) and was stopped, so neither
-  the pull direction nor the benchmark exist yet, and the short window is not part of `pll-ci`.
-  Untried speed-ups: noise sources only during start-up (pwl-gated trnoise) so the step can grow
-  once the ring runs, several threads, a lighter divider bench model for the benchmark.
+- lock_time (transistor oscillator): NOT MEASURED. The transistor loop pulls in but rings (the
+  ring's ~16 pF tuning-port capacitance is not in the loop design); the partial run ended before
+  lock. Needed: the loop filter redesigned with that capacitance, then `make pll-lock-tr`
+  (5.3 us, ~6 h on one thread of this machine; THREADS=2 if the cores are free).
+- The slow-corner divider fails with stdcell flip-flops at 2.32 GHz: the own first stage
+  (dual-modulus prescaler) is designed on paper only (section Divider).
 - ref_spur is from the behavioural run (model VCO, transistor PFD/CP/filter), not the
-  transistor oscillator.
-- The divider is verified at TT only; the slow corner run (`python -m vuoct8.pll_tr div
-  --corner slow`) is still to do, and with it the question of an own first divide stage.
+  transistor oscillator; with the tuning-port capacitance on VC the ripple will be lower.
 - The buffer's current (1.3 mA, eight units of which seven are dummies for equal loading) is the
   largest single item after the divider; its units are not yet sized for minimum power.
 
-## CI cost (taskset -c 0,1 on this shared machine, load 9-13 on 8 cores)
+## CI cost (one core of this shared machine, load 8-11 on 8 cores)
 
-`pll-ci` = pll_design (5 s) + cp-short (25 s) + behavioural lock, three channels, 3 us (719 s);
-`faults-pll` 17 s. About 12.5 min, over the 10 min budget: the behavioural runs take ~220-440 s
-each on a loaded core. If the budget must hold, run one channel in CI (`--n 58`) and the three in
-`make pll-lock-behav`.
+`pll-ci` = pll_design (5 s) + cp-short (28 s) + behavioural lock N = 58, 3 us (~175-240 s) +
+the transistor short window, two sides (714-718 s with both on ONE core; ~6 min on two cores).
+`make pll-ci NPROC=2` pinned to one core: 14.5 min (of which the short window 659 s). On two cores expect about 10 min here,
+perhaps 7-8 min on a quiet machine: the transistor short window adds ~6 min to CI, over the
+5 min target. Where to cut if needed: the 36 ns wait before the divider starts (VC drift after
+the .ic start) is 40 % of each run. `faults-pll` 17 s (unchanged).
