@@ -2,7 +2,10 @@
 
 The TT job that uses it is vuoct8.tt (`make tt`); corners and Monte Carlo are vuoct8.charz.
 """
+import os
 from pathlib import Path
+
+import numpy as np
 
 from . import REPO, spice
 from .design import CORNER_LIBS, PARAMS, load_design
@@ -25,6 +28,29 @@ LONG = dict(tstop=200e-9, tm=160e-9)
 SHORT = dict(tstop=100e-9, tm=80e-9, tstep=10e-12)
 
 
+NOISE_DIR = REPO / "build/noise"
+NOISE_SOURCES = 9      # the supply (column 1) and the eight outputs
+
+
+def noise_file(seed, tstep, tstop):
+    """The bench noise of one run: unit-normal samples every tstep from 0 to past tstop, one
+    column per source, drawn by numpy from `seed` (the same seed gives the same file, in any
+    process and any order). ngspice 45's trnoise draws from a generator that `setseed` does
+    not reach (three runs of one deck with `setseed 1` gave three sequences), which is why
+    two identical Monte Carlo runs differed (worst adjacent error 0.67 against 0.75 deg)."""
+    n = int(round(tstop / tstep)) + 3
+    path = NOISE_DIR / f"noise_s{int(seed)}_{tstep:.4g}_{n}.txt"
+    if not path.is_file():
+        rng = np.random.default_rng([int(seed), 0x6C6F38])
+        cols = rng.standard_normal((n, NOISE_SOURCES))
+        data = np.column_stack([np.arange(n) * tstep, cols])
+        NOISE_DIR.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        np.savetxt(tmp, data, fmt="%.6g")
+        tmp.replace(path)          # atomic: parallel runs may write the same file
+    return path
+
+
 def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,
          tstop=200e-9, tm=170e-9, noise=0.2, seed=1, t_ramp=5e-9, params=PARAMS, netlists=NETLISTS,
          extra_save="", extra_control="", corner_libs=None):
@@ -39,7 +65,7 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
         t_ramp=t_ramp, iref=cfg["bias"]["iref"] if iref is None else iref,
         vtune=cfg["vtune_mid"] if vtune is None else vtune,
         b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1), noise=noise, seed=seed, tstep=tstep,
-        tstop=tstop, tm=tm)
+        tstop=tstop, tm=tm, noise_file=noise_file(seed, tstep, tstop))
 
 
 def wrap180(x):

@@ -1,36 +1,36 @@
 * lo8_ring_tran -- the eight-phase LO started from a noisy supply ramp (no ideal kick).
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <t_ramp> <iref> <vtune> <b0> <b1>
 *   <extra_save> <extra_control> (more saves and measurements, e.g. tuning windows, device stress)
-*   <seed> (noise seed) <noise> (V rms of each bench noise source) <tstep> <tstop> <tm> (start of the measuring window)
+*   <noise_file> (unit-normal samples every <tstep>, one column per noise source, drawn by
+*   vuoct8/ring.py from a fixed seed) <noise> (V rms of each output's noise source) <seed>
+*   <tstep> <tstop> <tm> (start of the measuring window)
 {corner_libs}
 .include {params}
 {netlists}
 .temp {temp}
 * supply: ramp plus white noise (two sources in series: one source cannot carry both)
 VDDR VDDR 0 pwl(0 0 {t_ramp} {vdd})
-VDDN VDD VDDR dc 0 trnoise(1m {tstep} 0 0)
 IREF VDD IREF {iref}
 VTUNE VTUNE 0 {vtune}
 VB0 B0 0 {b0}
 VB1 B1 0 {b1}
 XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
 * bench noise at every output, independent per node: stands in for the device noise that
-* the transient models do not generate, so the symmetric ring leaves its balance point
-VN0 N0 0 dc 0 trnoise({noise} {tstep} 0 0)
+* the transient models do not generate, so the symmetric ring leaves its balance point.
+* Supply noise (1 mV rms, in series with the ramp) and output noise come from one XSPICE
+* filesource (linear between samples, like trnoise) whose samples vuoct8/ring.py draws with
+* numpy from <seed>: ngspice 45's trnoise ignores setseed, so a trnoise bench did not repeat
+ANOISE [%vd(VDD VDDR) %vd(N0 0) %vd(N1 0) %vd(N2 0) %vd(N3 0) %vd(N4 0) %vd(N5 0) %vd(N6 0) %vd(N7 0)] benchnoise
+.model benchnoise filesource (file="{noise_file}" amploffset=[0 0 0 0 0 0 0 0 0]
++ amplscale=[0.001 {noise} {noise} {noise} {noise} {noise} {noise} {noise} {noise}]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
 RN0 N0 OUT0 10k
-VN1 N1 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN1 N1 OUT1 10k
-VN2 N2 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN2 N2 OUT2 10k
-VN3 N3 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN3 N3 OUT3 10k
-VN4 N4 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN4 N4 OUT4 10k
-VN5 N5 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN5 N5 OUT5 10k
-VN6 N6 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN6 N6 OUT6 10k
-VN7 N7 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN7 N7 OUT7 10k
 .options method=gear
 .control
