@@ -103,7 +103,10 @@ rows:
     customer: "<= 5 deg (reference design measured 4.8 deg worst)"
     limit: {max: 5.0}
     conditions: TT, 27 C, 40 fixed-seed Monte Carlo samples
-    measure: mc_phase_short.worst_adj_err_deg
+    # judged at the worse of the 40-sample run (`make mc`) and the CI set (8 of the same seeds,
+    # rerun by every `make test`): both must be present and both must pass
+    measure: [mc_phase.worst_adj_err_deg, mc_phase_short.worst_adj_err_deg]
+    show: {"40 samples": mc_phase.worst_adj_err_deg, "CI set (8)": mc_phase_short.worst_adj_err_deg}
     by: 3
   - id: startup_09
     name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C
@@ -112,7 +115,9 @@ rows:
     limit: {max: 500}
     revised: startup_09
     conditions: ss, 125 C, VDD 0.9 V, supply ramp with noise, 40 samples
-    measure: mc_startup_short.t_startup_max_ns
+    # as adj_err_mc: the worse of the 40-sample run and the CI set
+    measure: [mc_startup.t_startup_max_ns, mc_startup_short.t_startup_max_ns]
+    show: {"40 samples": mc_startup.t_startup_max_ns, "CI set (8)": mc_startup_short.t_startup_max_ns}
     by: 3
   - id: pn_1mhz
     name: Phase noise at 1 MHz offset

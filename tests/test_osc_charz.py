@@ -74,3 +74,13 @@ def test_settled_stress_within_rating(report, corner):
     c = report(f"corner_{corner}")
     assert c["stress_settled_max"] <= charz.MAX_RATING
     assert c["stress_max"] >= c["stress_settled_max"]
+
+
+@pytest.mark.parametrize("name", ["mc_phase", "mc_startup"])
+def test_mc_40_is_of_this_design(report, name):
+    """The spec rows read the 40-sample run (`make mc`, committed) beside the CI set: it must
+    hold 40 samples and have been run on the netlists, sizes and bench in the tree now."""
+    d = report(name)
+    assert d["samples"] >= 40
+    assert d.get("design_digest") == charz.design_digest(), \
+        f"reports/{name}.json is from another design: rerun `make mc`"

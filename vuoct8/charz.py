@@ -46,12 +46,13 @@ MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG1
 
 
 def t_first(c):
-    """Start-up allowance before the first window: the ring starts (and the amplitude loop
-    settles) within ~60 ns at 1.0 V and above, within ~150 ns at the slow, hot, 0.9 V end on the
-    nominal code; code 3 (the most bank capacitance, least loop gain) was still growing at
-    165-180 ns there in one clean-clone run (0.19 V pp), so the slow end gets 220 ns."""
+    """Start-up allowance before the first window. With the soft start of lo8_bias (docs/aac.md)
+    the tail bias rises with tau ~50 ns once VBG is up: the ring starts at ~100-120 ns at 1.0 V
+    and above and its swing follows VBT's approach for a few tens of ns more, so the first window
+    ends at 200 ns; at the slow, hot, 0.9 V end it starts at ~180 ns on the nominal code (code 3,
+    the most bank capacitance, later), so 280 ns there."""
     slow = c["vdd"] < 0.95 or (c["mos"] in ("ss", "sf", "fs") and c["temp"] > 100)
-    return 220e-9 if slow else 90e-9
+    return 280e-9 if slow else 200e-9
 
 
 def full_corners():
@@ -304,15 +305,15 @@ def plot_tuning(table, path):
 
 
 # ------------------------------------------------------------------------------ Monte Carlo
-MC_PHASE_T = dict(tstop=100e-9, tm=80e-9, tstep=TSTEP)   # TT starts in ~50 ns; phases settle in ~10 ns
-STARTUP_T = dict(tstop=220e-9, tm=195e-9, tstep=TSTEP)   # slow corner: final swing from the last 20 ns
+MC_PHASE_T = dict(tstop=180e-9, tm=160e-9, tstep=TSTEP)  # TT starts at ~110 ns (soft start, docs/aac.md)
+STARTUP_T = dict(tstop=320e-9, tm=295e-9, tstep=TSTEP)   # slow corner: final swing from the last 20 ns
 
 
 def mc_phase_run(args):
     seed, root, netlists = args
     t0 = time.time()
     try:
-        r = ring.run(Path(root) / f"s{seed}", threads=1, mc_seed=seed, name="lo8_ring_mc",
+        r = ring.run(Path(root) / f"s{seed}", threads=1, mc_seed=seed, name="lo8_ring_mc", seed=seed,
                      corner_libs=libs("tt", "typ", mismatch=True), netlists=netlists, **MC_PHASE_T)
     except spice.SimError as e:
         return seed, dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
@@ -335,7 +336,8 @@ def mc_startup_run(args):
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(slow["mos"], slow["pas"], mismatch=True), temp=slow["temp"],
-                      vdd=slow["vdd"], extra_control=startup_control(), netlists=netlists, **STARTUP_T)
+                      vdd=slow["vdd"], extra_control=startup_control(), netlists=netlists, seed=seed,
+                      **STARTUP_T)
         d = ring.mc_wrap(d, seed, Path(root) / f"s{seed}", "lo8_ring_su")
         m = spice.run(d, Path(root) / f"s{seed}", "lo8_ring_su", threads=1)
     except spice.SimError as e:
@@ -344,6 +346,16 @@ def mc_startup_run(args):
     ok = m.get("ppfinal", 0) > 0.2 and "t_su" in m
     return seed, dict(t_startup=m["t_su"] if ok else None, pp_final=m.get("ppfinal"),
                       started=ok, seconds=time.time() - t0)
+
+
+def design_digest(netlists=None):
+    """sha256 over what a ring transient simulates (netlists, sizes, bench): a committed
+    Monte Carlo report carries it, so a report left from an earlier design can be told apart."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in list(netlists or ring.NETLISTS) + [design.PARAMS, ring.BENCH]:
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()[:16]
 
 
 def mc_phase_summary(ph, seeds, wall, jobs):
@@ -356,7 +368,7 @@ def mc_phase_summary(ph, seeds, wall, jobs):
                 all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,
                 per_sample=ph, s_per_sample=float(np.mean([ph[s]["seconds"] for s in seeds])),
                 wall_s=wall, jobs=jobs, sim_ns=MC_PHASE_T["tstop"] * 1e9,
-                conditions=dict(corner="tt MC", temp=27.0, vdd=1.0, samples=len(seeds)))
+                conditions=dict(corner=f"tt MC x{len(seeds)}", temp=27.0, vdd=1.0, samples=len(seeds)))
 
 
 def mc_startup_summary(su, seeds, wall, jobs, slow):
@@ -367,7 +379,7 @@ def mc_startup_summary(su, seeds, wall, jobs, slow):
                 all_started=1 if None not in tsu else 0, per_sample=su,
                 s_per_sample=float(np.mean([su[s]["seconds"] for s in seeds])), wall_s=wall, jobs=jobs,
                 sim_ns=STARTUP_T["tstop"] * 1e9,
-                conditions=dict(corner=f"{slow['mos']}/{slow['pas']} MC", temp=slow["temp"],
+                conditions=dict(corner=f"{slow['mos']}/{slow['pas']} MC x{len(seeds)}", temp=slow["temp"],
                                 vdd=slow["vdd"], samples=len(seeds)))
 
 
@@ -384,6 +396,7 @@ def cmd_mc(a):
     t_su = time.time() - t0 - t_ph
     res_ph = mc_phase_summary(ph, seeds, t_ph, a.jobs)
     res_su = mc_startup_summary(su, seeds, t_su, a.jobs, slow)
+    res_ph["design_digest"] = res_su["design_digest"] = design_digest(nets)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / f"mc_phase{tag}.json").write_text(json.dumps(res_ph, indent=1, default=float))
     (REPORTS / f"mc_startup{tag}.json").write_text(json.dumps(res_su, indent=1, default=float))

@@ -20,12 +20,13 @@ PHASE_STEP = 45.0      # degrees between adjacent outputs
 # each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode
 EXPECTED_LAG = [k * PHASE_STEP for k in range(8)]
 
-# start-up (bias settling, then growth from noise) takes about 50 ns at TT; the window
-# starts after the phases have settled (Adler time constant ~5-10 ns). The short form steps
-# at 10 ps (44 points a period): against 5 ps, f moved 0.02 %, the swing 0.5 %, the
-# adjacent-phase error 0.1 deg (docs/hand-analysis.md#time-step)
-LONG = dict(tstop=200e-9, tm=160e-9)
-SHORT = dict(tstop=100e-9, tm=80e-9, tstep=10e-12)
+# start-up (VBG slewing, the soft start of the tail bias, then growth from noise) takes about
+# 105 ns at TT and the swing is settled by ~150 ns (docs/aac.md); the window starts after the
+# phases have settled (Adler time constant ~5-10 ns). The short form steps at 10 ps (44 points
+# a period): against 5 ps, f moved 0.02 %, the swing 0.5 %, the adjacent-phase error 0.1 deg
+# (docs/hand-analysis.md#time-step)
+LONG = dict(tstop=260e-9, tm=220e-9)
+SHORT = dict(tstop=180e-9, tm=160e-9, tstep=10e-12)
 
 
 NOISE_DIR = REPO / "build/noise"

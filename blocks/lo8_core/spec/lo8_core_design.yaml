@@ -26,14 +26,17 @@ devices:
   var_w: 360.0e-6      # LV nmos varactor, D/S on VTUNE: its 0.3-0.7 V range must exceed a bank step
   var_l: 0.5e-6
   var_finger: 2.0e-6
-  c_f: 0.08e-12        # adaptive feedback coupling into the tail gate
+  c_f: 0.025e-12       # adaptive feedback coupling into the tail gate; 0.08 pF before: its class-C
+                       # boost makes start-up need more tail bias than the swing needs, so the
+                       # fast corner jumped to 0.64 V per side at start-up (docs/aac.md)
   r_s: 3.0e3           # > 2.8 kohm where the paper's Fig. 19 flattens
   r_b: 6.0e3
   bank_c0: 0.6e-12     # per side, bit 0 (bit 1 is twice): a step of ~90 MHz
   bank_sw_w_per_pf: 200.0e-6   # R_on small against 1/(w C): bank Q ~50
   bank_r: 20.0e3       # pull to the inverted bit: RC >> 1/f0, << bank settling (ns)
 bias:
-  iref: 230.0e-6       # reference current into the IREF pin: the full (loop-off) bias starts
+  iref: 280.0e-6       # reference current into the IREF pin (230 uA before C_F was cut, docs/aac.md):
+                       # the full (loop-off) bias starts
                        # the ring at ss/125 C/0.9 V; lo8_aac trims it down where the swing is larger
   mb0_w: 2.0e-6        # tail replica: tails run at ~tail_w/mb0_w times iref (before feedback)
   mp_w: 24.0e-6        # PMOS mirror: wide enough that MB1 stays saturated at iref
@@ -42,7 +45,8 @@ bias:
   vbg_target: 0.80     # cross-pair gate DC: more start-up gm; gate peak DC + G*amp stays below the
                        # rating, and a higher DC lowers |Vgd| (drain high, gate low) at the fast corner
 aac:                   # amplitude loop lo8_aac (blocks/lo8_aac): regulated drain peak ~ V_S + Vgs(MD) + Vth(MS)
-  r_s_top: 2.6e3       # rhigh; V_S = VBG r_s_bot / (r_s_top + r_s_bot) sets the regulated drain peak
+  r_s_top: 1.75e3      # rhigh (2.6 kohm before C_F was cut: the TT swing for eq. 26, docs/aac.md);
+                       # V_S = VBG r_s_bot / (r_s_top + r_s_bot) sets the regulated drain peak
   r_s_bot: 3.0e3       # rsil (opposite temperature coefficient: V_S rises with T)
   md_w: 2.0e-6         # detector followers (load the drains lightly)
   r_pk: 20.0e3         # detector discharge: R_PK C_PK ~ 7 ns follows the envelope (no squegging)

@@ -147,7 +147,7 @@ while at ff/bcs/-40 C/1.1 V a drain swung 0.67 V on 1.1 V and M1 saw |Vgd| 1.98 
 of M1 is set by the absolute drain peak Vp = VDD + A: |Vds| = Vp - V(S)min and
 |Vgd| = Vp + G A - VBG. So the loop (blocks/lo8_aac) holds Vp, not A:
 
-- full bias at power-up (IREF 230 uA, VBG 0.8 V): more gm at the slow corner;
+- full bias once the soft start has let go (IREF 260 uA, VBG 0.8 V; docs/aac.md): more gm at the slow corner;
 - a full-wave NMOS peak detector on core 1's drains: PK = Vp - Vgs(MD);
 - a steal device MS (gate PK, source V_S) that pulls lo8_bias's VBT down through R_T once
   PK - V_S > Vth(MS), i.e. Vp > V_S + Vgs(MD) + Vth(MS). With no swing PK = VDD - Vgs(MD)
@@ -161,13 +161,10 @@ Since Vp is held, A falls as VDD rises. reports/corners_short.md: A = 0.558 V pe
 0.322 V at the slow corner (below the loop's threshold there: full bias); the settled stress
 is 1.585 / 1.261 / 1.536 V.
 
-**Open: the start-up overshoot at the fast corner.** The ring starts at ff/-40 C/1.1 V from
-full bias and its envelope grows in a few ns, faster than any loop pole we tried (R_T down to
-2.7 kohm, a 2.5x stronger MS, a 2x slower VBG ramp: the first peak stayed at ~0.68 V per
-side). For those ns M1 sees |Vgd| 1.97 V, so the whole-transient stress row fails at the fast
-corner while the settled operation passes. The fix is a full bias that itself falls at cold/
-fast (e.g. VBG from a resistor of positive TC instead of the diode, limited by the 0.9 V
-headroom of the PMOS mirror) so the loop has less to take away.
+**Start-up at the fast corner.** The first swing after start-up, not the settled one, set the
+stress there (1.97 V against the settled 1.53 V). Its mechanism, what was tried and the fix
+(a soft start of the tail bias in lo8_bias, C_F halved, a slower, stiffer VBT node) are in
+docs/aac.md; the limit itself (the kit's 1.65 V) is unchanged.
 
 ## Time step of the characterisation runs {#time-step}
 
