@@ -58,37 +58,59 @@ The start/run gap is the lever: dev runs with the clamp, VBT tau 23 ns, IREF 230
 | ~0 (2 um plate) | 1.51 V | 1.40 V | - |
 | 40 fF, no clamp | 1.73 V | 1.42 V | - |
 
-So both are needed: the soft start removes the full-bias start (item 1-2), the smaller C_F
-shrinks the jump at the start threshold (item 3).
+So both are needed: the soft start removes the full-bias start (items 1-2), a smaller C_F
+shrinks the jump at the start threshold (item 3). What is left is a three-way trade at TT and
+the fast corner: a smaller C_F or a slower ramp lowers the first swing, but the smaller C_F
+also lowers the TT swing per mA (less class-C), eq. (26) needs >= 0.552 V per side at TT for
+-133 dBc/Hz, the current row allows 10 mA per core, and a slower ramp lengthens every start-up.
+
+## Tuning (corner bench, nominal code)
+
+| C_F | R_T | C_DT | IREF | V_S top | fast whole | fast settled | TT swing | TT I/core |
+|---|---|---|---|---|---|---|---|---|
+| 40 fF | 10.4 k | 2 pF | 260 uA | 2.2 k | 1.693 V | 1.576 V | 0.554 V | 9.54 mA |
+| 40 fF | 15.6 k | 2 pF | 260 uA | 2.2 k | 1.639 V | 1.556 V | 0.546 V | 9.4 mA |
+| 40 fF | 20.8 k | 2 pF | 260 uA | 1.9 k | 1.609 V | 1.570 V | 0.534 V (*) | - |
+| 40 fF | 20.8 k | 0.2 pF | 260 uA | 1.9 k | 1.662 V | 1.571 V | 0.558 V | 9.62 mA |
+| 20 fF | 20.8 k | 0.2 pF | 260 uA | 1.9 k | 1.586 V | 1.557 V | 0.532 V | 9.30 mA |
+| 20 fF | 20.8 k | 0.2 pF | 285 uA | 1.9 k | 1.605 V | 1.574 V | 0.552 V | 9.71 mA |
+| 30 fF | 20.8 k | 0.2 pF | 280 uA | 1.6 k | 1.674 V | 1.612 V | 0.570 V | 9.95 mA |
+| **25 fF** | **20.8 k** | **0.2 pF** | **280 uA** | **1.75 k** | **1.627 V** | **1.592 V** | **0.560 V** | **9.80 mA** |
+
+(*) tau ~87 ns: the TT swing was still rising at the window and the slow corner's code 3 had
+not started by 280 ns. Also tried and dropped: VBG 0.86 V instead of 0.80 V (fast 1.675 V, TT
+10.3 mA per core); holding VBT at a diode voltage (~0.5 V) instead of 0 V during the clamp, to
+shorten the ramp (fast 1.90 V: not analysed further).
 
 ## What the design does now
 
-- **Soft start in lo8_bias** (three small devices): an inverter of VBG (MPCL/MNCL, 1 um) drives
-  a clamp MCL (2 um) on VBT. During the supply ramp VBG is ~0 V, CL follows VDD and MCL holds
-  VBT near 0 V; once VBG passes about VDD/2 (~12 ns at TT) CL falls and VBT rises through R_T
-  into C_DT (2.0 pF) and the tail gates (~2.2 pF). In operation VBG (0.72-0.80 V) leaves the
-  inverter's PMOS at |Vgs| <= 0.2 V: CL = 0 V, the clamp off. The clamp works with IREF
-  present from t = 0 (item 1), which a plain RC on VBT cannot.
+- **Soft start in lo8_bias** (three minimum devices): an inverter of VBG (MPCL/MNCL, 1 um)
+  drives a clamp MCL (2 um) on VBT. During the supply ramp VBG is ~0 V, CL follows VDD and MCL
+  holds VBT near 0 V; once VBG passes about VDD/2 (~12 ns at TT) CL falls and VBT rises through
+  R_T into C_DT and the tail gates. In operation VBG (0.72-0.80 V) leaves the inverter's PMOS
+  at |Vgs| <= 0.2 V: CL = 0 V, the clamp off. The clamp works with IREF present from t = 0
+  (item 1), which a plain RC on VBT cannot.
 - **R_T 10.4 -> 20.8 kohm** (rppd 0.5 x 40 um): the ramp's tau becomes
-  20.8 kohm x 4.2 pF ~ 87 ns, so VBT crosses the fast corner's start threshold (~0.65 V of
-  0.75 V) at ~1.2 mV/ns instead of ~3.5 mV/ns; the loop's DC gain doubles (steal current x R_T),
-  its crossover (gm(MS) over the VBT capacitance) does not move: no squegging.
-- **C_F 80 -> 40 fF** (`devices.c_f` in blocks/lo8_core/spec/lo8_core_design.yaml; `make size`
+  20.8 kohm x (0.2 + ~2.2) pF ~ 50 ns, and the loop's DC gain (steal current x R_T) doubles
+  while its crossover (gm(MS) over the VBT capacitance) stays: no squegging.
+- **C_F 80 -> 25 fF** (`devices.c_f` in blocks/lo8_core/spec/lo8_core_design.yaml; `make size`
   recomputes C1 and C2 for the changed gate-side capacitance).
-- **TT swing restored for eq. (26)**: the smaller C_F and the stiffer loop lowered the TT swing
-  (0.519 V); IREF 230 -> 260 uA and V_S's divider top 2.6 -> 1.9 kohm (V_S from 0.43 to
-  0.49 x VBG) bring it back. Eq. (26) is about -133 dBc/Hz at 0.554 V per side.
+- **TT swing for eq. (26)**: IREF 230 -> 280 uA (bias.iref) and V_S's divider top
+  2.6 -> 1.75 kohm (aac.r_s_top: V_S from 0.54 to 0.63 x VBG).
 
-Results: reports/corners_short.md (whole transient and settled per corner) and the spec row
-`device_stress`. The start-up row (slow corner, 0.9 V, 125 C) pays for the soft start: the
-ring waits for VBT to reach full bias there (see reports/mc_startup*.json).
+Margins at the nominal corners are thin and are stated as such: 23 mV on the fast corner's
+stress, ~0.1 dB on eq. (26), 0.2 mA on the current per core (reports/corners_short.md,
+reports/pn.json, reports/spec.json after `make ci-osc`). The 135-corner set has not been run
+with this design.
 
 ## Cost
 
-- Start-up: TT starts at ~105 ns (was ~50), the slow corner later too; the benches' windows
-  moved (`charz.t_first`, `MC_PHASE_T`, `STARTUP_T`, `ring.SHORT`), so every CI transient is
-  longer; the noise-source change (below) more than pays for it.
-- Three minimum devices, C_DT 36 x 36 um instead of 12 x 12 um, R_T twice as long.
+- Start-up: the ring starts at ~110 ns at TT (was ~50 ns) and at ~180 ns at the slow corner
+  (0.9 V, 125 C; the start-up row's limit is 500 ns); the benches' windows moved
+  (`charz.t_first` 90 -> 200 ns and 220 -> 280 ns, `MC_PHASE_T` 100 -> 180 ns, `STARTUP_T`
+  220 -> 320 ns, `ring.SHORT` 100 -> 180 ns), so every CI transient is longer; the noise-source
+  change (below) pays for part of it.
+- Three minimum devices in lo8_bias, R_T twice as long; C_F smaller.
 
 ## Repeatable noise (MC runs differed)
 
