@@ -121,6 +121,16 @@ gave three sequences; `set rndseed`, `.options seed` and seeding before `source`
 either). The ring bench now takes its nine noise sources from one XSPICE `filesource` whose
 samples (every time step, linear in between, as trnoise) `vuoct8/ring.py` draws with numpy from
 the run's seed; Monte Carlo sample k uses seed k for both mismatch and noise. Two runs of
-sample 3 now agree to the last digit, and a run is ~35 % faster (no breakpoint at every noise
+sample 3 now agree to the last digit (and the 8-sample CI set of `make ci-osc` and seeds 1-8 of
+the 40-sample run, two separate runs, give identical errors, reports/mc_phase*.json), and a run is ~35 % faster (no breakpoint at every noise
 sample). The other benches with trnoise (regulator ring, PLL transistor lock, pn-trnoise) are
 left as they were: their owners' call.
+
+## Monte Carlo with this design
+
+40 fixed-seed samples at TT (reports/mc_phase.json, histogram reports/mc.png): worst adjacent
+error 0.90 deg, all in the wanted mode (limit 5 deg). The 40-sample start-up run at the slow
+corner did not finish before the deadline (the run was stopped in its start-up half; its phase
+half was summarised from its logs, see the report's `note`); the CI set of 8 (slowest start-up
+195 ns against 500 ns) is what the start-up row reads until `make mc` has been rerun (~55 min
+with 3 jobs on a loaded machine).

@@ -156,10 +156,10 @@ of M1 is set by the absolute drain peak Vp = VDD + A: |Vds| = Vp - V(S)min and
   -40 C, cancelling most of the detector's and MS's rise in threshold (development runs: Vp
   1.46 V at TT and 1.45 V at the fast corner; with an rppd divider 1.48 and 1.71 V).
 
-Since Vp is held, A falls as VDD rises. reports/corners_short.md: A = 0.558 V per side at TT
-(eq. 26 needs more than ~0.54 V with the tank's Q of 13.5), 0.431 V at the fast corner,
-0.322 V at the slow corner (below the loop's threshold there: full bias); the settled stress
-is 1.585 / 1.261 / 1.536 V.
+Since Vp is held, A falls as VDD rises. reports/corners_short.md: A = 0.560 V per side at TT
+(eq. 26 needs more than ~0.552 V with the tank's Q of 13.1), 0.493 V at the fast corner,
+0.336 V at the slow corner (below the loop's threshold there: full bias); the settled stress
+is 1.563 / 1.267 / 1.592 V.
 
 **Start-up at the fast corner.** The first swing after start-up, not the settled one, set the
 stress there (1.97 V against the settled 1.53 V). Its mechanism, what was tried and the fix
