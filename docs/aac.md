@@ -134,3 +134,14 @@ corner did not finish before the deadline (the run was stopped in its start-up h
 half was summarised from its logs, see the report's `note`); the CI set of 8 (slowest start-up
 195 ns against 500 ns) is what the start-up row reads until `make mc` has been rerun (~55 min
 with 3 jobs on a loaded machine).
+
+## Open after this change
+
+- `pn-trnoise-ci` moved from -132.5 to -119.7 dBc/Hz (slope -25 dB/dec over 10-50 MHz) beside
+  eq. (26)'s -133.1, so its 12 dB cross-check (tests/test_pn_trnoise.py) fails. Not traced:
+  candidates are the record (0.2-0.4 us) now overlapping the soft start's settling (VBT tau
+  ~50 ns from ~15 ns) and a lightly damped amplitude-loop mode excited by the noise (the dev
+  runs showed the loop ringing with a ~30 ns period at the fast corner).
+- The ring's TT supply is now 40.4 mA (4 x 9.80 mA + bias, IREF 280 uA and its 4x VBG branch);
+  1.25 x that exceeds the regulator's IMAX of 50 mA (tests/test_ldo.py). Either the regulator's
+  full load moves to >= 50.5 mA (its characterisation rerun) or the ring's current falls.
