@@ -6,6 +6,8 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
+
 from . import REPO, spice
 from .design import CORNER_LIBS, PARAMS, load_design
 
@@ -60,12 +62,36 @@ PHASE_STEP = 45.0      # degrees between adjacent outputs
 # each OUTk lags OUT0 by k*45 degrees in the wanted (upper, eq. 14) mode
 EXPECTED_LAG = [k * PHASE_STEP for k in range(8)]
 
-# start-up (bias settling, then growth from noise) takes about 50 ns at TT; the window
-# starts after the phases have settled (Adler time constant ~5-10 ns). The short form steps
-# at 10 ps (44 points a period): against 5 ps, f moved 0.02 %, the swing 0.5 %, the
-# adjacent-phase error 0.1 deg (docs/hand-analysis.md#time-step)
-LONG = dict(tstop=200e-9, tm=160e-9)
-SHORT = dict(tstop=100e-9, tm=80e-9, tstep=10e-12)
+# start-up (VBG slewing, the soft start of the tail bias, then growth from noise) takes about
+# 105 ns at TT and the swing is settled by ~150 ns (docs/aac.md); the window starts after the
+# phases have settled (Adler time constant ~5-10 ns). The short form steps at 10 ps (44 points
+# a period): against 5 ps, f moved 0.02 %, the swing 0.5 %, the adjacent-phase error 0.1 deg
+# (docs/hand-analysis.md#time-step)
+LONG = dict(tstop=260e-9, tm=220e-9)
+SHORT = dict(tstop=180e-9, tm=160e-9, tstep=10e-12)
+
+
+NOISE_DIR = REPO / "build/noise"
+NOISE_SOURCES = 9      # the supply (column 1) and the eight outputs
+
+
+def noise_file(seed, tstep, tstop):
+    """The bench noise of one run: unit-normal samples every tstep from 0 to past tstop, one
+    column per source, drawn by numpy from `seed` (the same seed gives the same file, in any
+    process and any order). ngspice 45's trnoise draws from a generator that `setseed` does
+    not reach (three runs of one deck with `setseed 1` gave three sequences), which is why
+    two identical Monte Carlo runs differed (worst adjacent error 0.67 against 0.75 deg)."""
+    n = int(round(tstop / tstep)) + 3
+    path = NOISE_DIR / f"noise_s{int(seed)}_{tstep:.4g}_{n}.txt"
+    if not path.is_file():
+        rng = np.random.default_rng([int(seed), 0x6C6F38])
+        cols = rng.standard_normal((n, NOISE_SOURCES))
+        data = np.column_stack([np.arange(n) * tstep, cols])
+        NOISE_DIR.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_suffix(f".{os.getpid()}.tmp")
+        np.savetxt(tmp, data, fmt="%.6g")
+        tmp.replace(path)          # atomic: parallel runs may write the same file
+    return path
 
 
 def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,
@@ -85,7 +111,7 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
         t_ramp=t_ramp, iref=cfg["bias"]["iref"] if iref is None else iref,
         vtune=cfg["vtune_mid"] if vtune is None else vtune,
         b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1), noise=noise, seed=seed, tstep=tstep,
-        tstop=tstop, tm=tm)
+        tstop=tstop, tm=tm, noise_file=noise_file(seed, tstep, tstop))
     return pex_names(text) if pex else text
 
 

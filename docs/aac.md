@@ -1,0 +1,147 @@
+# Bias start-up and the amplitude loop (issue 3)
+
+The amplitude loop `blocks/lo8_aac` and its reasons at steady state are in
+docs/hand-analysis.md#aac. This page is the start-up: why the fast corner (ff, bcs, -40 C,
+1.1 V) put 1.97 V on M1 during the first swing, what was tried, and what the design does now.
+Numbers marked "dev" are single runs of the ring bench (build/dev, seed 1, VTUNE 0.5 V);
+numbers marked "corner" are the corner bench of `make corners-short` (VTUNE 0.3 V during
+start-up, then 0.7 and 0.5 V).
+
+## The limit in terms of the swing
+
+M1's worst pair is gate-drain, drain high while the gate is low:
+
+    |Vgd|max = (VDD + A) - (VBG - G A) = VDD + (1 + G) A - VBG
+
+At the fast corner VDD = 1.1 V, G = G_g/d' = 1.36, VBG = 0.77 V, so the kit's 1.65 V allows
+
+    A <= (1.65 - 1.1 + 0.77) / 2.36 = 0.56 V per side
+
+at any time, the first swing included. Settled, the loop holds the drain peak near
+V_S + Vgs(MD) + Vth(MS) ~ 1.5 V, i.e. A ~ 0.43 V at 1.1 V: the settled operation has room, the
+first swing did not (0.70 V per side: 1.1 + 2.36 x 0.70 - 0.77 = 1.98 V).
+
+## Why the first swing was 0.70 V
+
+Traced in a dev run of the old design (1.88 V whole transient, 1.54 V settled):
+
+1. **The tail bias is full before the ring can start.** IREF is a current into a diode (MB0)
+   and R_T connects VBT to it; the operating point at t = 0 already has VBT = 0.73 V, with the
+   supply still at 0 V. No capacitor on VBT changes that (C_DT 0.2 -> 3 pF: 1.90 V).
+2. **VBG gates the start.** VBG is slewed by its 4 x IREF branch into the ~20 pF of coupling
+   capacitors on the eight gates: it reaches the ~0.73 V the ring needs at ~26 ns. At that
+   moment the tails are at full bias, so the envelope grows from 0.03 to 1.24 V pp (differential)
+   in 6 ns and peaks at 1.40 V pp (0.70 V per side) at 38 ns.
+3. **The loop is slow against that.** MS pulls VBT through R_T, and VBT carries the eight tail
+   gates behind R_b (6 kohm / 8) -- about 2.2 pF with C_DT. With R_T = 10.4 kohm that is
+   tau ~ 23 ns; VBT took ~10 ns to fall 0.73 -> 0.55 V, after the peak.
+
+## Why a soft start alone does not do it: hard excitation
+
+A VBT held low until VBG is up (the clamp below), then released through R_T: dev 1.79 V. The
+ring started when VBT reached ~0.65 V, but settles with the loop at VBT = 0.56 V: it needs
+more tail bias to *start* than to *run*. The adaptive bias (C_F from the gate tank onto the
+tail gate, Fig. 8 of the paper) is the reason: with swing, the tail gate swings too (C_F over
+C_F + C_gs,tail ~ 0.24 of the gate swing with C_F = 80 fF) and the tail conducts class-C,
+more current per volt of bias. So at the start threshold the ring jumps to the large-swing
+branch (0.64 V per side at 0.65 V of VBT) before any loop can follow: the envelope e-folds in
+~2.5 ns there. A stronger loop (MS 4x, C_PK / 3) caught the first swing (0.55 V, 1.65 V) but
+then over-corrected below the run bias, the ring collapsed to 0.1 V and restarted: squegging
+with a ~30 ns period (worst adjacent error 2.5-5 deg, i_core 4.5 mA). Rejected.
+
+The start/run gap is the lever: dev runs with the clamp, VBT tau 23 ns, IREF 230 uA:
+
+| C_F | whole transient | settled | TT swing |
+|---|---|---|---|
+| 80 fF | 1.79 V | 1.49 V | 0.560 V |
+| 40 fF | 1.60 V | 1.43 V | 0.519 V |
+| ~0 (2 um plate) | 1.51 V | 1.40 V | - |
+| 40 fF, no clamp | 1.73 V | 1.42 V | - |
+
+So both are needed: the soft start removes the full-bias start (items 1-2), a smaller C_F
+shrinks the jump at the start threshold (item 3). What is left is a three-way trade at TT and
+the fast corner: a smaller C_F or a slower ramp lowers the first swing, but the smaller C_F
+also lowers the TT swing per mA (less class-C), eq. (26) needs >= 0.552 V per side at TT for
+-133 dBc/Hz, the current row allows 10 mA per core, and a slower ramp lengthens every start-up.
+
+## Tuning (corner bench, nominal code)
+
+| C_F | R_T | C_DT | IREF | V_S top | fast whole | fast settled | TT swing | TT I/core |
+|---|---|---|---|---|---|---|---|---|
+| 40 fF | 10.4 k | 2 pF | 260 uA | 2.2 k | 1.693 V | 1.576 V | 0.554 V | 9.54 mA |
+| 40 fF | 15.6 k | 2 pF | 260 uA | 2.2 k | 1.639 V | 1.556 V | 0.546 V | 9.4 mA |
+| 40 fF | 20.8 k | 2 pF | 260 uA | 1.9 k | 1.609 V | 1.570 V | 0.534 V (*) | - |
+| 40 fF | 20.8 k | 0.2 pF | 260 uA | 1.9 k | 1.662 V | 1.571 V | 0.558 V | 9.62 mA |
+| 20 fF | 20.8 k | 0.2 pF | 260 uA | 1.9 k | 1.586 V | 1.557 V | 0.532 V | 9.30 mA |
+| 20 fF | 20.8 k | 0.2 pF | 285 uA | 1.9 k | 1.605 V | 1.574 V | 0.552 V | 9.71 mA |
+| 30 fF | 20.8 k | 0.2 pF | 280 uA | 1.6 k | 1.674 V | 1.612 V | 0.570 V | 9.95 mA |
+| **25 fF** | **20.8 k** | **0.2 pF** | **280 uA** | **1.75 k** | **1.627 V** | **1.592 V** | **0.560 V** | **9.80 mA** |
+
+(*) tau ~87 ns: the TT swing was still rising at the window and the slow corner's code 3 had
+not started by 280 ns. Also tried and dropped: VBG 0.86 V instead of 0.80 V (fast 1.675 V, TT
+10.3 mA per core); holding VBT at a diode voltage (~0.5 V) instead of 0 V during the clamp, to
+shorten the ramp (fast 1.90 V: not analysed further).
+
+## What the design does now
+
+- **Soft start in lo8_bias** (three minimum devices): an inverter of VBG (MPCL/MNCL, 1 um)
+  drives a clamp MCL (2 um) on VBT. During the supply ramp VBG is ~0 V, CL follows VDD and MCL
+  holds VBT near 0 V; once VBG passes about VDD/2 (~12 ns at TT) CL falls and VBT rises through
+  R_T into C_DT and the tail gates. In operation VBG (0.72-0.80 V) leaves the inverter's PMOS
+  at |Vgs| <= 0.2 V: CL = 0 V, the clamp off. The clamp works with IREF present from t = 0
+  (item 1), which a plain RC on VBT cannot.
+- **R_T 10.4 -> 20.8 kohm** (rppd 0.5 x 40 um): the ramp's tau becomes
+  20.8 kohm x (0.2 + ~2.2) pF ~ 50 ns, and the loop's DC gain (steal current x R_T) doubles
+  while its crossover (gm(MS) over the VBT capacitance) stays: no squegging.
+- **C_F 80 -> 25 fF** (`devices.c_f` in blocks/lo8_core/spec/lo8_core_design.yaml; `make size`
+  recomputes C1 and C2 for the changed gate-side capacitance).
+- **TT swing for eq. (26)**: IREF 230 -> 280 uA (bias.iref) and V_S's divider top
+  2.6 -> 1.75 kohm (aac.r_s_top: V_S from 0.54 to 0.63 x VBG).
+
+Margins at the nominal corners are thin and are stated as such: 23 mV on the fast corner's
+stress, ~0.1 dB on eq. (26), 0.2 mA on the current per core (reports/corners_short.md,
+reports/pn.json, reports/spec.json after `make ci-osc`). The 135-corner set has not been run
+with this design.
+
+## Cost
+
+- Start-up: the ring starts at ~110 ns at TT (was ~50 ns) and at ~180 ns at the slow corner
+  (0.9 V, 125 C; the start-up row's limit is 500 ns); the benches' windows moved
+  (`charz.t_first` 90 -> 200 ns and 220 -> 280 ns, `MC_PHASE_T` 100 -> 180 ns, `STARTUP_T`
+  220 -> 320 ns, `ring.SHORT` 100 -> 180 ns), so every CI transient is longer; the noise-source
+  change (below) pays for part of it.
+- Three minimum devices in lo8_bias, R_T twice as long; C_F smaller.
+
+## Repeatable noise (MC runs differed)
+
+Two identical `make mc-short` runs gave different worst adjacent errors (0.67 / 0.75 deg).
+The mismatch draws were identical (same frequency to 10 digits); the bench noise was not:
+ngspice 45's `trnoise` ignores `setseed` (three batch runs of a two-line deck with `setseed 1`
+gave three sequences; `set rndseed`, `.options seed` and seeding before `source` did not help
+either). The ring bench now takes its nine noise sources from one XSPICE `filesource` whose
+samples (every time step, linear in between, as trnoise) `vuoct8/ring.py` draws with numpy from
+the run's seed; Monte Carlo sample k uses seed k for both mismatch and noise. Two runs of
+sample 3 now agree to the last digit (and the 8-sample CI set of `make ci-osc` and seeds 1-8 of
+the 40-sample run, two separate runs, give identical errors, reports/mc_phase*.json), and a run is ~35 % faster (no breakpoint at every noise
+sample). The other benches with trnoise (regulator ring, PLL transistor lock, pn-trnoise) are
+left as they were: their owners' call.
+
+## Monte Carlo with this design
+
+40 fixed-seed samples at TT (reports/mc_phase.json, histogram reports/mc.png): worst adjacent
+error 0.90 deg, all in the wanted mode (limit 5 deg). The 40-sample start-up run at the slow
+corner did not finish before the deadline (the run was stopped in its start-up half; its phase
+half was summarised from its logs, see the report's `note`); the CI set of 8 (slowest start-up
+195 ns against 500 ns) is what the start-up row reads until `make mc` has been rerun (~55 min
+with 3 jobs on a loaded machine).
+
+## Open after this change
+
+- `pn-trnoise-ci` moved from -132.5 to -119.7 dBc/Hz (slope -25 dB/dec over 10-50 MHz) beside
+  eq. (26)'s -133.1, so its 12 dB cross-check (tests/test_pn_trnoise.py) fails. Not traced:
+  candidates are the record (0.2-0.4 us) now overlapping the soft start's settling (VBT tau
+  ~50 ns from ~15 ns) and a lightly damped amplitude-loop mode excited by the noise (the dev
+  runs showed the loop ringing with a ~30 ns period at the fast corner).
+- The ring's TT supply is now 40.4 mA (4 x 9.80 mA + bias, IREF 280 uA and its 4x VBG branch);
+  1.25 x that exceeds the regulator's IMAX of 50 mA (tests/test_ldo.py). Either the regulator's
+  full load moves to >= 50.5 mA (its characterisation rerun) or the ring's current falls.
