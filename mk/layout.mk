@@ -1,5 +1,5 @@
 # The layout (issue 6): vuoct8/layout (our laygo2 technology, templates, router, rule, flow)
-.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current
+.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current layout-trim pex-balance
 
 layout: setup ## build lo8_ring's GDS + LVS netlist (build/layout/), pair rule, reports/layout.{json,png}
 	@$(PY) -m vuoct8.layout.flow layout
@@ -30,3 +30,10 @@ faults-layout: setup ## planted layout faults: crossover opened, a short (LVS), 
 
 CI_MEASURE += layout-ci
 FAULTS_EXTRA += faults-layout
+
+layout-trim: setup ## equal tank-node wiring C: build + extract + dummy-wire table, iterated -> blocks/lo8_ring/layout/tank_trim.json
+	@$(PY) -m vuoct8.layout.trim
+
+pex-balance: setup ## wiring C per tank node of the extracted ring and its core-to-core / P-N spread -> reports/pex_balance.json
+	@test -f build/pex/lo8_ring_pex.spice || $(MAKE) --no-print-directory pex
+	@$(PY) -m vuoct8.layout.balance

@@ -106,7 +106,7 @@ def shelf(blocks, width, x0=0, y0=0):
     return out, y + rowh
 
 
-def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=()):
+def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=(), windows=None, late=None):
     """Route every net over the placed blocks. skip: {(block name, net)} terminals left out
     (joined by a TopMetal path instead), their shapes then an obstacle to every net; attach:
     [(net, x, y, [(layer, Box)])] extra terminals (the one point where a supply net's thin
@@ -140,11 +140,20 @@ def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=()):
     for b, dx, dy in placed:
         for net, x, y in b.terms:
             if not skipped(b, net, (net, x, y)):
-                r.terminal(net, x + dx, y + dy)
-    nets = sorted(r.terms, key=lambda n: _hpwl(r.terms[n]))
+                r.terminal(net, x + dx, y + dy, late=(b.cv.name, net) in (late or ()))
+    # the nets of one core alone first, each inside its core's slice (windows: net -> (x0, x1)),
+    # in the same order in every core, so every core gets the same routes; then the others
+    windows = windows or {}
+    rank = {n: k for k, n in enumerate(r.terms)}
+    nets = sorted(r.terms, key=lambda n: (n not in windows, _hpwl(r.terms[n]), rank[n]))
     total = {}
     for net in nets:
-        total[net] = r.route(net, cv)
+        total[net] = r.route(net, cv, window=windows.get(net))
+    # the late terminals (a core's net reaching another core's or a shared block): from the
+    # net's home tree, shortest first
+    for net in sorted(r.late, key=lambda n: _hpwl(r.terms.get(n, []) + r.late[n])):
+        r.add_late(net)
+        total[net] = total.get(net, 0) + r.route(net, cv)
     # pin labels on the first terminal of each pin net
     for p in pins:
         if p not in r.terms:
@@ -161,25 +170,31 @@ def _hpwl(ts):
     return (max(i) - min(i)) + (max(j) - min(j))
 
 
-def top(name, devs, pins, groups):
+def top(name, devs, pins, groups, trim=None):
     """A layout of flat devices `devs`: `groups` is a list of device-name prefixes (one per
     core column, e.g. ['CORE1/', ...]); devices matching no prefix join the first column.
     Each column: its circuit blocks on shelves, its inductors two by two above them."""
     cols = [[] for _ in groups]
+    shared = []
     for d in devs:
         for k, g in enumerate(groups):
             if d[1].startswith(g):
                 cols[k].append(d)
                 break
         else:
-            cols[0].append(d)
+            # devices of no core (bias, amplitude loop): their own blocks when there are several
+            # cores, so every core's column is built from the same device list (identical blocks)
+            (shared if len(groups) > 1 else cols[0]).append(d)
     cv = Canvas(name)
     built = []
     for k, cd in enumerate(cols):
         pre = f"c{k + 1}" if len(cols) > 1 else "c"
         built.append(build_blocks(pre, cd))
     if all(len(inds) == 4 for _, inds in built):
-        return tank_top(cv, built, pins)
+        sh = build_blocks("c0", shared)[0] if shared else []
+        return tank_top(cv, built, pins, shared=sh, trim=trim)
+    if shared:
+        built[0] = (built[0][0] + build_blocks("c0", shared)[0], built[0][1])
     placed, x0, made = [], 0, []
     for blocks, inds in built:
         iw = max((b.box.w for b in inds), default=0)
@@ -208,7 +223,7 @@ def top(name, devs, pins, groups):
     return _finish(cv, placed, pins, supply)
 
 
-def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None):
+def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None, windows=None, late=None, trim=None):
     from . import tech
     pg = tech.placement_grid(B.P)          # laygo2 PlacementGrid at the router's pitch
     for b, dx, dy in placed:
@@ -217,11 +232,20 @@ def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None):
         inst = B.template(b).generate(name=b.cv.name)
         pg.place(inst, [dx // B.P, dy // B.P])
         cv.add(inst)
-    r, total = route_all(cv, placed, pins, skip=skip, attach=attach)
+    r, total = route_all(cv, placed, pins, skip=skip, attach=attach, windows=windows, late=late)
+    stubs = {}
+    outline = None
+    for b, dx, dy in placed:
+        bb = b.box.moved(dx, dy)
+        outline = bb if outline is None else outline.union(bb)
+    for net, um in sorted((trim or {}).items()):
+        # dummy wire on a tank node (vuoct8/layout/trim.py): equal wiring C on the nodes of one kind
+        if net in r.wires and um >= 2 * R.P / 1e3:
+            stubs[net] = R.stub(r, net, cv, int(um * 1e3), inside=outline)
     if thin is not None:
         for net, t in thin.items():
             t["wires"] = [[layer, [b.x0, b.y0, b.x1, b.y1]] for layer, b in r.wires.get(net, [])]
-    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply, thin=thin,
+    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply, thin=thin, stubs=stubs,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
 
@@ -267,7 +291,21 @@ def _coil_rows(inds):
     return [B.mirrored(gate[1]), B.mirrored(drain[1]), drain[0], gate[0]]
 
 
-def tank_top(cv, built, pins):
+def ring_order(n):
+    """The core of each column, left to right, so that a ring of n cores (k -> k+1, n-1 -> 0)
+    folds onto a line with no link longer than two column pitches: 0, 1, n-1, 2, n-2, ...
+    (n = 4: 0 1 3 2; links 1, 2, 1, 2 pitches instead of 1, 1, 1, 3)."""
+    line, lo, hi = [0], 1, n - 1
+    while lo <= hi:
+        line.append(lo)
+        lo += 1
+        if lo <= hi:
+            line.append(hi)
+            hi -= 1
+    return line
+
+
+def tank_top(cv, built, pins, shared=(), trim=None):
     """Each core a column of its four coils, two above and two below a band that holds every
     circuit block; the drain-tank leads point into the band, the gate-tank leads into the gap
     between the two coils of each half. The blocks are packed into the band and into the
@@ -276,11 +314,12 @@ def tank_top(cv, built, pins):
     ob = built[0][1][0].meta["octagon"]
     D, Wc = ob.h, ob.w
     pitch = B.up(Wc + GX)
-    xc = [B.up(k * pitch) for k in range(len(built))]          # coil centre of each column
+    line = ring_order(len(built))
+    xc = [B.up(line.index(k) * pitch) for k in range(len(built))]   # coil centre of each core's column
     dy0 = B.up(D)
     dy1 = B.up(dy0 + GY + D)
     rows_of = [_coil_rows(inds) for _, inds in built]
-    blocks = [(b, k) for k, (bl, _) in enumerate(built) for b in bl]
+    blocks = [[b for b in bl] for bl, _ in built]
     last = None
     for H in range(B.up(60000), B.up(400000), 2 * B.P):
         dy2 = dy1 + H
@@ -290,7 +329,7 @@ def tank_top(cv, built, pins):
             for b, dy in zip(rows, (dy0, dy1, dy2, dy3)):
                 ind_placed.append((b, xc[k], dy))
         try:
-            circ = pack(blocks, ind_placed, xc, (dy1, dy2))
+            circ = pack(blocks, ind_placed, xc, (dy1, dy2), shared=shared)
             break
         except PackError as e:
             last = e
@@ -333,7 +372,31 @@ def tank_top(cv, built, pins):
                      vdd_tm2)
         attach.append(at)
         thin[vss] = dict(attach=list(at[3][0][1].grown(2000).as_list()), bus_point=[gb.cx, gb.cy])
-    return _finish(cv, placed, pins, supply, skip=skip, attach=attach, thin=thin)
+    # each core's own nets route inside its slice first, the same in every core: a net on the
+    # blocks of one core (its home) and at most two blocks elsewhere (the ring link C<k> to the
+    # next core's R_PC, OUT0/OUT4 to the amplitude loop) routes its home part inside the slice,
+    # the rest later from there
+    owner = {}
+    for k, (bl, inds) in enumerate(built):
+        for b in list(bl) + list(inds):
+            for net in {t[0] for t in b.terms}:
+                owner.setdefault(net, []).append((k, b.cv.name))
+    for b in shared:
+        for net in {t[0] for t in b.terms}:
+            owner.setdefault(net, []).append((-1, b.cv.name))
+    half = pitch // 2 - B.P
+    windows, late = {}, set()
+    for n, obs in owner.items():
+        cnt = {}
+        for k, _ in obs:
+            cnt[k] = cnt.get(k, 0) + 1
+        home = max((k for k in cnt if k >= 0), key=lambda k: cnt[k], default=None)
+        if home is None or cnt[home] < 2 or len(obs) - cnt[home] > 2:
+            continue
+        windows[n] = (xc[home] - half, xc[home] + half)
+        late |= {(name, n) for k, name in obs if k != home}
+    return _finish(cv, placed, pins, supply, skip=skip, attach=attach, thin=thin, windows=windows,
+                   late=late, trim=trim)
 
 
 def _attach(cv, net, bus, blocks, area, avoid):
@@ -372,11 +435,14 @@ def _attach(cv, net, bus, blocks, area, avoid):
     raise PackError(f"no free place for the {net} attachment near its bus")
 
 
-def pack(blocks, ind_placed, xc, band):
-    """Place `blocks` [(block, column)] in the free area around the placed coils on a raster of
-    the routing pitch: never on a coil (OCT_KEEP) or its lead zone, SPACE apart, each at the
-    free place nearest its column's centre in the band (largest first). Tail blocks stay in the
-    band itself, clear of the VDD buses and the left edge's VDD strap."""
+def pack(cores, ind_placed, xc, band, shared=()):
+    """Place the circuit blocks in the free area around the placed coils on a raster of the
+    routing pitch: never on a coil (OCT_KEEP) or its lead zone, SPACE apart, largest first.
+    cores: one list of blocks per core (built from the same device list, so block i of every
+    core is the same block): each core's block i at the same place relative to its column (free
+    in every column at once), the place nearest the column centre in the band; so every core's
+    tank nodes see the same layout. Then `shared` (bias, amplitude loop) nearest core 0's column.
+    Tail blocks stay in the band itself, clear of the VDD buses and the left edge's VDD strap."""
     import numpy as np
     P = B.P
     boxes = [B.Box(b.box.x0 + dx, b.box.y0 + dy, b.box.x1 + dx, b.box.y1 + dy) for b, dx, dy in ind_placed]
@@ -404,13 +470,23 @@ def pack(blocks, ind_placed, xc, band):
     tail_ok[(20000 // P):, max(0, (ylo + SUPPLY_KEEP - Y0) // P):max(0, (yhi - SUPPLY_KEEP - Y0) // P)] = True
     out = []
     sp = -(-SPACE // P)
-    order = sorted(blocks, key=lambda bk: (not bk[0].meta.get("tail"), -bk[0].box.w * bk[0].box.h))
-    for b, k in order:
+    # the columns' offsets from core 0's (raster steps); a block of core 0 at raster i is at i + s_k in core k
+    shifts = [(x - xc[0]) // P for x in xc]
+
+    def shifted(m, s):
+        # m seen from core 0's raster: r[i] = m[i + s] (outside the layout: blocked)
+        r = np.ones_like(m)
+        if s >= 0:
+            r[:ni - s] = m[s:]
+        else:
+            r[-s:] = m[:ni + s]
+        return r
+
+    def place(b, blocked, xcen, cols):
         bx0, by0 = B.down(b.box.x0), B.down(b.box.y0)
         w, h = -(-(b.box.x1 - bx0) // P), -(-(b.box.y1 - by0) // P)
         if w > ni or h > nj:
             raise PackError(f"block {b.cv.name} larger than the layout")
-        blocked = busy | (~tail_ok if b.meta.get("tail") else False)
         sat = np.zeros((ni + 1, nj + 1), dtype=np.int32)
         sat[1:, 1:] = blocked.cumsum(0).cumsum(1)
         win = sat[w:, h:] - sat[:-w, h:] - sat[w:, :-h] + sat[:-w, :-h]     # (ni-w+1, nj-h+1)
@@ -419,9 +495,29 @@ def pack(blocks, ind_placed, xc, band):
             raise PackError(f"no room for block {b.cv.name} ({b.box.w / 1e3} x {b.box.h / 1e3} um)")
         cx = X0 + free[:, 0] * P + w * P // 2
         cy = Y0 + free[:, 1] * P + h * P // 2
-        cost = np.abs(cx - xc[k]) + np.abs(cy - ay)
+        cost = np.abs(cx - xcen) + np.abs(cy - ay)
         i, j = free[int(np.argmin(cost))]
-        busy[max(0, i - sp):i + w + sp, max(0, j - sp):j + h + sp] = True
+        for s in cols:
+            busy[max(0, i + s - sp):i + s + w + sp, max(0, j - sp):j + h + sp] = True
+        return i, j, bx0, by0
+
+    first = lambda bl: sorted(range(len(bl)), key=lambda n: (not bl[n].meta.get("tail"),  # noqa: E731
+                                                               -bl[n].box.w * bl[n].box.h))
+    for n in first(cores[0]):
+        same = [bl[n] for bl in cores]
+        if any((c.box.w, c.box.h, c.meta.get("tail")) != (same[0].box.w, same[0].box.h, same[0].meta.get("tail"))
+               for c in same):
+            raise ValueError(f"cores differ in block {n}: {[c.cv.name for c in same]}")
+        b = same[0]
+        blocked = busy | (~tail_ok if b.meta.get("tail") else False)
+        blocked = np.logical_or.reduce([shifted(blocked, s) for s in shifts])
+        i, j, bx0, by0 = place(b, blocked, xc[0], shifts)
+        for c, s in zip(same, shifts):
+            out.append((c, int(X0 + (i + s) * P - bx0), int(Y0 + j * P - by0)))
+    for n in first(list(shared)):
+        b = shared[n]
+        blocked = busy | (~tail_ok if b.meta.get("tail") else False)
+        i, j, bx0, by0 = place(b, blocked, xc[0], [0])
         out.append((b, int(X0 + i * P - bx0), int(Y0 + j * P - by0)))
     return out
 
@@ -458,6 +554,14 @@ def ground_bus(cv, placed, net, strap=10000, ybus=None):
     return regions
 
 
+def trim_table(top):
+    """{net: dummy wire um} of blocks/<top>/layout/tank_trim.json (written by `make layout-trim`)."""
+    import json
+    from pathlib import Path
+    p = Path(__file__).resolve().parents[2] / "blocks" / top / "layout" / "tank_trim.json"
+    return json.loads(p.read_text())["stub_um"] if p.is_file() else {}
+
+
 def core(name="lo8_core"):
     from . import cdl
     pins, devs = cdl.flatten("lo8_core")
@@ -467,7 +571,7 @@ def core(name="lo8_core"):
 def ring(name="lo8_ring"):
     from . import cdl
     pins, devs = cdl.flatten("lo8_ring")
-    return top(name, devs, pins, [f"CORE{k}/" for k in range(1, 5)]), pins, devs
+    return top(name, devs, pins, [f"CORE{k}/" for k in range(1, 5)], trim=trim_table(name)), pins, devs
 
 
 def cp(name="lo8_cp"):

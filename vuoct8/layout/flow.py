@@ -107,6 +107,9 @@ def build(top):
     fj.write_text(json.dumps(_fault_geometry(cv.meta["router"]), indent=1))
     _supply_path(top).write_text(json.dumps(cv.meta.get("supply", []), indent=1))
     _thin_path(top).write_text(json.dumps(cv.meta.get("thin") or {}, indent=1))
+    # the dummy wire drawn per tank node (um; vuoct8/layout/trim.py asks for it, the room decides)
+    BUILD.joinpath(f"{top}_stubs.json").write_text(json.dumps(
+        {n: round(v / 1e3, 1) for n, v in (cv.meta.get("stubs") or {}).items()}, indent=0))
     # one point per routed net (layer, x, y in nm): the extraction (vuoct8/pex.py) labels the nets
     BUILD.joinpath(f"{top}_nets.json").write_text(json.dumps(
         {n: [ws[0][0], ws[0][1].cx, ws[0][1].cy] for n, ws in cv.meta["router"].wires.items() if ws}, indent=0))
@@ -152,7 +155,8 @@ def _stale(gds):
     """The GDS is older than a netlist or than our layout code."""
     if not gds.is_file():
         return True
-    src = list(cdl.netlists()) + list(Path(__file__).parent.glob("*.py"))
+    src = list(cdl.netlists()) + list(Path(__file__).parent.glob("*.py")) + \
+        list(ROOT.glob("blocks/*/layout/tank_trim.json"))
     return max(p.stat().st_mtime for p in src) > gds.stat().st_mtime
 
 

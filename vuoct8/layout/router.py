@@ -36,6 +36,8 @@ class Router:
         self.wires = {}          # net -> [(layer, Box)] drawn by the router
         self.nodes = {}          # net -> set of grid nodes its wires use
         self.novia = np.zeros((self.ni, self.nj), dtype=bool)
+        self.late = {}           # net -> terminals routed in a second pass
+        self.stubs = {}          # net -> [(layer, Box)] dummy wire (open ends, vuoct8.layout.trim)
 
     def nid(self, net):
         if net not in self.nets:
@@ -72,7 +74,8 @@ class Router:
                 if abs((i + self.i0) * P - x) < r and abs((j + self.j0) * P - y) < r:
                     self.novia[i, j] = True
 
-    def terminal(self, net, x, y):
+    def terminal(self, net, x, y, late=False):
+        """late: the terminal joins the net's terms only with add_late() (after the home part)."""
         if x % P or y % P:
             raise RouteError(f"terminal {net} at ({x},{y}) is off the routing grid")
         i, j = x // P - self.i0, y // P - self.j0
@@ -82,19 +85,35 @@ class Router:
                 if li == 1:
                     raise RouteError(f"terminal {net} at ({x/1e3},{y/1e3}) um sits on a foreign shape")
         self.own[1, i, j] = k
-        self.terms.setdefault(net, []).append((1, i, j))
+        if late:
+            self.late.setdefault(net, []).append((1, i, j))
+        else:
+            self.terms.setdefault(net, []).append((1, i, j))
 
-    def route(self, net, cv, margin=80):
+    def add_late(self, net):
+        self.terms.setdefault(net, []).extend(self.late.pop(net, []))
+
+    def route(self, net, cv, margin=80, window=None):
+        """window: (x0, x1) in nm, the only columns of grid points the net's search may use
+        (a core's own slice: the same route in every core); if no path is found inside it,
+        the search runs without it."""
         terms = list(dict.fromkeys(self.terms.get(net, [])))
+        self.window = None if window is None else (max(0, -(-window[0] // P) - self.i0),
+                                                   min(self.ni - 1, window[1] // P - self.i0))
         if len(terms) < 2:
             return 0
         k = self.nid(net)
-        tree = {terms[0]}
-        todo = set(terms[1:])
+        # a net routed before (its home part) grows from its wires
+        tree = {terms[0]} | self.nodes.get(net, set())
+        todo = set(terms) - tree
         length = 0
         while todo:
             path = self._search(tree, todo, k, margin)
             if path is None:
+                path = self._search(tree, todo, k, None)
+            if path is None and self.window is not None:
+                print(f"route: net {net} left its window")
+                self.window = None
                 path = self._search(tree, todo, k, None)
             if path is None:
                 raise RouteError(f"net {net}: no path to {len(todo)} terminal(s), e.g. "
@@ -116,6 +135,8 @@ class Router:
             jb = min(self.nj - 1, max(p[2] for p in pts) + margin)
         else:
             ia, ib, ja, jb = 0, self.ni - 1, 0, self.nj - 1
+        if getattr(self, "window", None) is not None:
+            ia, ib = max(ia, self.window[0]), min(ib, self.window[1])
         own = self.own
         dist = {}
         prev = {}
@@ -200,3 +221,54 @@ class Router:
             elif n is not None:
                 run = [run[-1], n]
         return length
+
+
+def wire_length(r, net):
+    """The routed length of a net (nm): the centre lines of its runs."""
+    return sum(max(b.w, b.h) - W for _, b in r.wires.get(net, []))
+
+
+def stub(r, net, cv, length, max_stubs=40, inside=None):
+    """Dummy wire of about `length` nm on `net`: straight runs over free grid points whose two side
+    neighbours are free too (one empty track to any other net: little coupling, mostly C to the
+    substrate), each from a node of the net's tree on the same layer (an open end). Returns the
+    length drawn."""
+    k = r.nid(net)
+    need = -(-length // P)
+    # grid points a stub may use: inside the box `inside` (nm) only (the layout's outline stays)
+    ia, ib, ja, jb = 0, r.ni - 1, 0, r.nj - 1
+    if inside is not None:
+        ia, ib = max(ia, -(-(inside.x0 + W) // P) - r.i0), min(ib, (inside.x1 - W) // P - r.i0)
+        ja, jb = max(ja, -(-(inside.y0 + W) // P) - r.j0), min(jb, (inside.y1 - W) // P - r.j0)
+    done = 0
+    for _ in range(max_stubs):
+        if need <= 0:
+            break
+        best = None
+        for n in sorted(r.nodes.get(net, ())):
+            l, i, j = n
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                run = []
+                ii, jj = i + di, j + dj
+                while (len(run) < need and ia + 1 <= ii <= ib - 1 and ja + 1 <= jj <= jb - 1
+                       and r.own[l, ii, jj] == 0
+                       and r.own[l, ii + dj, jj + di] in (0, k) and r.own[l, ii - dj, jj - di] in (0, k)):
+                    run.append((l, ii, jj))
+                    ii, jj = ii + di, jj + dj
+                if run and (best is None or len(run) > len(best[1])):
+                    best = (n, run)
+            if best and len(best[1]) >= need:
+                break
+        if not best:
+            break
+        n, run = best
+        for m in run:
+            r.own[m] = k
+        r.nodes.setdefault(net, set()).update(run)
+        keep = list(r.wires.get(net, []))
+        done += r._draw([n] + run, cv, net)
+        # a stub is no connection: kept apart from the net's wires (the planted open cuts a wire)
+        r.stubs.setdefault(net, []).extend(r.wires[net][len(keep):])
+        r.wires[net] = keep
+        need -= len(run)
+    return done

@@ -80,11 +80,41 @@ Every circuit block (cores, banks, bias, amplitude loop) is packed (`assemble.pa
 the 2 um router pitch) into the free area: the band and the corners between the octagons, off
 every octagon by 3 um and out of every lead zone, 8 um apart, largest first, each at the free
 place nearest its core's column centre; tail blocks stay in the band clear of the VDD buses.
-The band is the lowest (2 um steps) that packs all blocks: 164 um for lo8_ring, giving about
-1.65 x 1.79 mm (`reports/layout.json`; a 4 x 4 coil array alone is 1.63 x 1.63 mm).
+The band is the lowest (2 um steps) that packs all blocks: 156 um for lo8_ring, giving about
+1.65 x 1.78 mm (`reports/layout.json`; a 4 x 4 coil array alone is 1.63 x 1.63 mm).
 A grid router (`router.py`, A* on Metal3/Metal4, 2 um pitch, 1.4 um wires, via arrays, keep-outs
 over every coil's octagon, so wires use the corners and the gaps) connects every net, the
-crossover C4P/C4N from core 4 to core 1 included. Pins are Metal4 labels on the pin purpose at one
+crossover C4P/C4N from core 4 to core 1 included.
+
+### Symmetry for the N-phase ring (equal loading of the tank nodes)
+
+The phases are only right if the four cores are tuned alike; the wiring C on their tank nodes
+(drains OUT<k>, gate-tank nodes C<k>P/N, pair gates) is part of the tuning. So:
+
+* Column order (`assemble.ring_order`): the ring 1 -> 2 -> 3 -> 4 -> 1 is folded onto the line
+  of columns as 1 2 4 3, so the links are 1, 2, 1, 2 column pitches long (was 1, 1, 1, 3: the
+  4 -> 1 crossover was three pitches).
+* The same block places in every core: the shared blocks (bias, amplitude loop) are built apart
+  from the cores, so each core's column is built from the same device list; block i of every
+  core is packed at the same place relative to its column (the raster position must be free in
+  all four columns at once), then the shared blocks.
+* The same routes in every core: a net of one core (plus at most two blocks elsewhere: the link
+  C<k> to the next core's R_PC, OUT0/OUT4 to the amplitude loop) is routed first inside its core's
+  column slice (the router's search window), in the same order in every core; the part that
+  leaves the core (the link, the amplitude loop's input) is added afterwards from that tree.
+  Every core's own wiring is then identical (reports/layout.json, `route_m34_um`).
+* What still differs (the links' length, the global nets B0/B1/VTUNE/VBG/VBT/VDD/VSS running
+  past P and N differently, the amplitude loop on OUT0/OUT4, P blocks against N blocks) is
+  trimmed with dummy wire: open-ended stubs on the routing grid (`router.stub`, inside the
+  layout's outline) on the lighter nodes of each kind, with the extraction in the loop
+  (`make layout-trim`, `vuoct8/layout/trim.py`: build, Magic, C per node, stub length
+  += (target - C) / g with g the measured fF per um of stub, target the largest C a node of
+  that kind has without its stub). The table is `blocks/lo8_ring/layout/tank_trim.json` (a
+  generated design input, read by every build); the stubs are kept out of the router's net
+  record, so the planted open still cuts a real wire of C4P.
+* `make pex-balance` (`vuoct8/layout/balance.py`) writes the per-node C (ground + coupling) of
+  the extraction, its spread across the eight nodes of a kind and the P/N difference of each
+  core to `reports/pex_balance.json`. Pins are Metal4 labels on the pin purpose at one
 terminal of each pin net (VDD also on a TopMetal2 supply bus, VSS on the TopMetal2 ground bus).
 
 Supply: the drain tanks' VDD leads land with TopVia2 arrays on two TopMetal2 buses (one per
@@ -135,11 +165,32 @@ attachment stack on its bus, so no core current divides into the thin wires.
 * DRC 0 on the kit's full deck (no density), LVS match (179 device pairs), pair rule, current
   density (TopMetal paths, tail stacks, thin wires) pass; five planted layout faults caught
   (`reports/layout.json`).
-* Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1792.6 um = 2.95 mm2. Hand estimate: sixteen
+* Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1784.6 um = 2.94 mm2 (band 156 um; the
+  stubs stay inside the outline of the placed blocks). Hand estimate: sixteen
   398.3 um coil boxes are 2.54 mm2; with the 13.7 um column gaps and 16 um gaps a 4 x 4 array
   is 1.63 x 1.63 mm = 2.65 mm2, leaving about 0.35 mm2 (a band of about 200 um) for every
   circuit block (0.14 mm2 of block area, plus 8 um routing space each). The packer needs a
   164 um band; the width grows by 5.6 um for one router wire round the left coil column.
+* Tank-node balance (`make pex` + `make pex-balance`, `reports/pex_balance.json`; TT transient of
+  the extracted ring `make pex-tt`, `reports/tt_pex.json`). NOT yet at the target (2 % and well
+  under 1 deg):
+
+  | layout | drain C fF | gate-tank C fF | pex-tt f / adjacent error |
+  |---|---|---|---|
+  | old (handover) | 444-521 | 297-634 | 2.033 GHz, 29.7 deg, wrong mode |
+  | laygo2 floorplan as merged | 406-510 | 290-394 | 2.067 GHz, 6.7 deg |
+  | + cyclic order, same places and routes per core | 386-477 | 280-376 | 2.066 GHz, 7.4 deg |
+  | + stubs on the tank nodes only (drain 0.4 %, gate tank 0.9 %, pair gate 6 % spread) | 479-481 | 396-400 | 2.045 GHz, 5.5 deg |
+  | + stubs on the inner nodes too, one free track to other nets (committed table) | see pex_balance.json | | see tt_pex.json |
+
+  Diagnostics on the tank-only-trimmed extraction (hand-edited copies of the netlist, not a
+  target): every coupling C moved to ground (same C per node) gave 2.8 deg; all wiring C
+  dropped (as `python -m vuoct8.pex --drop-caps`) 2.269 GHz and 0.49 deg. So the remaining error
+  is the wiring: the couplings between nodes of different phases (about half) and the C
+  imbalance of the small inner nodes (pair gates, tail gates, IPR/INR, bank nodes) that the
+  trim loop does not yet bring within 2 % (it oscillates: a stub moves its neighbours' C).
+  The equal wiring C (about 490 fF per drain node, 410 fF per gate-tank node, 170 fF per pair
+  gate) lowers the frequency by about 9 %: a sizing matter for the oscillator (issue 3).
 * The coils' nofill octagons (398.3 um) stay separate (13.7 um and 16 um apart), so GFil.i
   (max 400 x 400 um merged GatPoly:nofill) holds without a waiver.
 * Current: the supply into the drain tanks (all of `i_supply`, 38.65 mA at TT in `reports/tt.json`)
