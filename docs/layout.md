@@ -162,7 +162,7 @@ attachment stack on its bus, so no core current divides into the thin wires.
 
 ## Known state
 
-* DRC 0 on the kit's full deck (no density), LVS match (179 device pairs), pair rule, current
+* DRC 0 on the kit's full deck (no density), LVS match (179 device pairs, stubs included), pair rule, current
   density (TopMetal paths, tail stacks, thin wires) pass; five planted layout faults caught
   (`reports/layout.json`).
 * Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1784.6 um = 2.94 mm2 (band 156 um; the
@@ -181,7 +181,13 @@ attachment stack on its bus, so no core current divides into the thin wires.
   | laygo2 floorplan as merged | 406-510 | 290-394 | 2.067 GHz, 6.7 deg |
   | + cyclic order, same places and routes per core | 386-477 | 280-376 | 2.066 GHz, 7.4 deg |
   | + stubs on the tank nodes only (drain 0.4 %, gate tank 0.9 %, pair gate 6 % spread) | 479-481 | 396-400 | 2.045 GHz, 5.5 deg |
-  | + stubs on the inner nodes too, one free track to other nets (committed table) | see pex_balance.json | | see tt_pex.json |
+  | + stubs on the inner nodes too, one free track to other nets (committed table, 6 loop runs) | 485-495 (2.0 %) | 386-423 (9.1 %) | 2.036 GHz, 3.4 deg |
+
+  Committed state, spread across the eight nodes of a kind / worst P-N difference of a core:
+  drain 2.0 / 1.9 %, gate tank 9.1 / 5.5 %, pair gate 9.6 / 8.0 %, sources 2.0 / 1.9 %, tail
+  gates 12.1 / 8.1 %, IPR/INR 3.8 / 3.0 %, bank nodes 2.5-3.5 %. The loop did not converge in
+  6 runs (gate tank 17.8 -> 9.1 %); more runs or a stub placement that changes less from run to
+  run (stubs in fixed per-node reserved tracks) are the next step.
 
   Diagnostics on the tank-only-trimmed extraction (hand-edited copies of the netlist, not a
   target): every coupling C moved to ground (same C per node) gave 2.8 deg; all wiring C
