@@ -46,6 +46,7 @@ def main(argv=None):
     ap.add_argument("--iter", type=int, default=6)
     ap.add_argument("--tol", type=float, default=2.0, help="% spread of a kind's C to stop at")
     ap.add_argument("--fresh", action="store_true", help="start from no stubs")
+    ap.add_argument("--damp", type=float, default=0.8, help="fraction of the computed step taken")
     a = ap.parse_args(argv)
     table = {} if a.fresh else assemble.trim_table(TOP)
     g = 0.18
@@ -86,9 +87,9 @@ def main(argv=None):
             base = {n: c[n] - g * table.get(n, 0) for n in nodes}
             target = max(base.values())
             for n in nodes:
-                # damped (0.8): a stub also changes its neighbours' C
+                # damped: a stub also changes its neighbours' C
                 t = table.get(n, 0)
-                new[n] = max(0.0, t + 0.8 * ((target - base[n]) / g - t))
+                new[n] = max(0.0, t + a.damp * ((target - base[n]) / g - t))
         table = {k: v for k, v in new.items() if v >= 4}
     else:
         print(f"trim: not within {a.tol} % after {a.iter} iterations; the table holds the last built stubs")

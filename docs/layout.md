@@ -181,13 +181,15 @@ attachment stack on its bus, so no core current divides into the thin wires.
   | laygo2 floorplan as merged | 406-510 | 290-394 | 2.067 GHz, 6.7 deg |
   | + cyclic order, same places and routes per core | 386-477 | 280-376 | 2.066 GHz, 7.4 deg |
   | + stubs on the tank nodes only (drain 0.4 %, gate tank 0.9 %, pair gate 6 % spread) | 479-481 | 396-400 | 2.045 GHz, 5.5 deg |
-  | + stubs on the inner nodes too, one free track to other nets (committed table, 6 loop runs) | 485-495 (2.0 %) | 386-423 (9.1 %) | 2.036 GHz, 3.4 deg |
+  | + stubs on the inner nodes too, one free track to other nets (6 loop runs, damping 0.8) | 485-495 (2.0 %) | 386-423 (9.1 %) | 2.036 GHz, 3.4 deg |
+  | + 3 more loop runs, damping 0.5 (committed table) | 482-494 (2.3 %) | 394-425 (7.5 %) | 2.035 GHz, 2.0 deg, right mode |
 
   Committed state, spread across the eight nodes of a kind / worst P-N difference of a core:
-  drain 2.0 / 1.9 %, gate tank 9.1 / 5.5 %, pair gate 9.6 / 8.0 %, sources 2.0 / 1.9 %, tail
-  gates 12.1 / 8.1 %, IPR/INR 3.8 / 3.0 %, bank nodes 2.5-3.5 %. The loop did not converge in
-  6 runs (gate tank 17.8 -> 9.1 %); more runs or a stub placement that changes less from run to
-  run (stubs in fixed per-node reserved tracks) are the next step.
+  drain 2.3 / 2.2 %, gate tank 7.5 / 7.0 % (C1N 394 fF the light one, C2N/C3P 425 fF), pair
+  gate 6.8 / 6.8 % (CORE1_GN 181 fF), sources 1.8 / 1.2 %, tail gates 15.1 / 9.5 %, IPR/INR
+  12.9 / 10.3 % (CORE2_INR), bank nodes 0.1-5.5 %. The loop does not converge (a stub moves its
+  neighbours' C and the next run places the stubs elsewhere); stubs in fixed reserved tracks
+  per node, so a length change does not move them, are the next step.
 
   Diagnostics on the tank-only-trimmed extraction (hand-edited copies of the netlist, not a
   target): every coupling C moved to ground (same C per node) gave 2.8 deg; all wiring C
