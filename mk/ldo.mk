@@ -12,7 +12,7 @@ ldo-ci: ldo-short ## CI short form of the regulator (the spec rows read its repo
 ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; frequency pushing -> reports/ldo_ring.json
 	@$(PY) -m vuoct8.ldo ring --jobs $(NPROC)
 
-faults-ldo: setup ## planted fault: Miller CC removed must flip exactly the ldo_pm row (needs ldo-ci first)
+faults-ldo: setup ## planted fault: compensation capacitor CC removed must flip exactly the ldo_pm row (needs ldo-ci first)
 	@$(PY) -m vuoct8.ldo fault --jobs $(NPROC)
 
 CI_MEASURE += ldo-ci

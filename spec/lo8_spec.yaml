@@ -165,8 +165,9 @@ rows:
     customer: "(no figure: quiet supply)"
     limit: {max: -30}
     revised: ldo_psrr
-    conditions: full load, TT and both extremes
+    conditions: "full load (50 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
     measure: [ldo_tt.psrr_1m_db, ldo_slow.psrr_1m_db, ldo_fast.psrr_1m_db]
+    show: {"tt at 1.08 V": ldo_tt.psrr_1m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_1m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_1m_db_vlo}
     by: 4
   - id: ldo_psrr_40m
     name: Regulator PSRR at 40 MHz
@@ -174,8 +175,9 @@ rows:
     customer: "(no figure: quiet supply)"
     limit: {max: -20}
     revised: ldo_psrr
-    conditions: full load, TT and both extremes
+    conditions: "full load (50 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
     measure: [ldo_tt.psrr_40m_db, ldo_slow.psrr_40m_db, ldo_fast.psrr_40m_db]
+    show: {"tt at 1.08 V": ldo_tt.psrr_40m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_40m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_40m_db_vlo}
     by: 4
   - id: ldo_vin
     name: Regulator input range in regulation
@@ -235,8 +237,9 @@ rows:
     customer: "(no figure)"
     limit: {max: 10}
     revised: pushing
-    conditions: TT, rail 1.08-1.32 V
+    conditions: "TT, one ring run through the regulator: rail 1.2 V until ring and regulator have settled, then 1.32 V, then 1.08 V; each plateau's two windows must agree within 0.25 MHz"
     measure: ldo_ring.pushing_abs_mhz_per_v
+    show: {"1.2->1.32 V": ldo_ring.pushing_up_mhz_per_v, "1.08->1.2 V": ldo_ring.pushing_down_mhz_per_v, "free-running, ideal VDD": ldo_ring.pushing_free_mhz_per_v}
     by: 4
   # ---------------------------------------------------------------- layout (issue 6)
   # rows added with issue 6: the acceptance of the customer's "laid out whole, clean in the

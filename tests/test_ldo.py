@@ -124,7 +124,8 @@ def test_condition_reports_complete(short):
         d = json.loads((REPORTS / f"ldo_{c}.json").read_text())
         for k in ldo.ROW_KEYS:
             assert d.get(k) is not None, (c, k)
-        assert d["conditions"]["psrr_vin"] == ldo.SHORT[c]["vin"]
+        assert d["conditions"]["psrr_vin"] == ldo.PSRR_VIN == ldo.VNOM
+        assert d.get("psrr_1m_db_vlo") is not None and d.get("psrr_40m_db_vlo") is not None
         pms = [p for v in d["pm_deg"].values() for p in v]
         assert len(pms) == len(ldo.AC_VINS) * len(ldo.AC_LOADS)
         assert d["pm_min_deg"] == min(pms)

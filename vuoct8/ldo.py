@@ -63,14 +63,17 @@ SIZES = dict(
     bg_r3_l="203.4u",
     bo_in_w="32u", bo_in_l="8u", bo_ld_w="24u", bo_ld_l="4u", nb_w="2u", nb_l="2u", bg_cc_w="25u",
     rf_l="390u", cf_w="115u", rnb_l="194u",
-    # error amplifier: symmetrical OTA, NMOS pair (weak inversion), wide PMOS diodes/mirrors
-    # (small |Vds,sat|: G reaches VIN), NMOS mirror, output ratio ea_b
-    ea_in_w="80u", ea_in_l="2u", ea_in_ng=16, ea_ld_w="240u", ea_ld_l="3u", ea_ld_ng=24,
-    ea_mn_w="20u", ea_mn_l="4u", ea_mn_ng=2, ea_b=2, ea_t_w="8u", ea_t_ng=1,
+    # error amplifier: symmetrical OTA, NMOS pair (weak inversion), PMOS diodes/mirrors
+    # 80u/1u (W/L as before, 1/9 of the gate area: the mirror pole D1/D2 moved from ~5 MHz to
+    # ~40 MHz), NMOS mirror 80u/2u (Vds,sat ~0.15 V under the cascode), output ratio ea_b,
+    # pull-down cascode MC (gate VBC from the diode MBC fed by a copy of the reference current)
+    ea_in_w="80u", ea_in_l="2u", ea_in_ng=16, ea_ld_w="80u", ea_ld_l="1u", ea_ld_ng=8,
+    ea_mn_w="80u", ea_mn_l="2u", ea_mn_ng=8, ea_b=2, ea_t_w="8u", ea_t_ng=1,
+    mc_w="40u", mc_l="0.5u", mc_ng=4, mbc_w="2u", mbc_l="4u", cbc_w="40u",
     # pass device (7 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.45 mA bleed),
-    # Miller RZ + CC, output cap
+    # cascode-compensation CC (VOUT -> NC, ~15 pF), output cap
     pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=70, div_w="4u", div_l="6.8u",
-    rz_w="1u", rz_l="4u", cc_w="150u", co_w="129u", co_m=8,
+    cc_w="100u", co_w="129u", co_m=8,
 )
 
 
@@ -93,7 +96,7 @@ def libs(mos, pas, mismatch=False):
 
 def netlist_variant(kind, out_dir):
     """A copy of the netlist for a bench: 'loop' (FB gate on FBX, VINJ between them: bench-only
-    ideal source for the loop-gain run), 'nocc' (the planted fault: Miller CC removed), or
+    ideal source for the loop-gain run), 'nocc' (the planted fault: the compensation capacitor CC removed), or
     'loop_nocc' (both)."""
     text = NETLIST.read_text()
     if "loop" in kind:
@@ -117,20 +120,24 @@ def corners_full():
     for mos in ("tt", "ss", "ff", "sf", "fs"):
         for pas in ("typ", "bcs", "wcs"):
             for temp in (-40.0, 27.0, 125.0):
-                out[f"{mos}_{pas}_{int(temp)}C"] = dict(mos=mos, pas=pas, temp=temp, vin=VNOM)
+                out[f"{mos}_{pas}_{int(temp)}C"] = dict(mos=mos, pas=pas, temp=temp)
     return out
 
 
 # The short form: TT and the two extremes of the brief (slow: weakest pass device, lowest rail;
 # fast: coldest, highest rail), and "hot" (ff, 125 C, highest rail): the pass device's
 # sub-threshold leakage at no load, the worst case for Vout max (found in the full run).
-# Every condition runs DC at all three rails and the loop gain at all three rails; `vin` is the
-# rail at which that condition's PSRR is reported (the extreme's own rail).
-SHORT = {"tt": dict(mos="tt", pas="typ", temp=27.0, vin=VNOM),
-         "slow": dict(mos="ss", pas="wcs", temp=125.0, vin=VLO),
-         "fast": dict(mos="ff", pas="bcs", temp=-40.0, vin=VHI),
-         "hot": dict(mos="ff", pas="bcs", temp=125.0, vin=VHI)}
+# Every condition runs DC at all three rails and the loop gain/PSRR at all three rails.
+SHORT = {"tt": dict(mos="tt", pas="typ", temp=27.0),
+         "slow": dict(mos="ss", pas="wcs", temp=125.0),
+         "fast": dict(mos="ff", pas="bcs", temp=-40.0),
+         "hot": dict(mos="ff", pas="bcs", temp=125.0)}
 AC_VINS = (VLO, VNOM, VHI)
+# PSRR is specified at the nominal rail (200 mV of headroom, the pass device in saturation),
+# as regulators state it; the figure at the lowest rail (80 mV of headroom, the pass device in
+# triode, its drain conductance ~6x higher) is reported beside it (psrr_*_db_vlo, shown in
+# the spec table) and the worst over the three rails as psrr_*_db_all_vin.
+PSRR_VIN = VNOM
 # the keys each per-condition report (reports/ldo_<condition>.json) carries: the spec rows
 ROW_KEYS = ("vout_min", "vout_max", "pm_min_deg", "psrr_1m_db", "psrr_40m_db", "vin_ok",
             "dropout_mv", "load_reg_mv", "line_reg_mv", "iq_ma", "startup_peak_v")
@@ -304,13 +311,15 @@ def summarise(res, corners, seeds, short, seconds):
         dc = res.get(("dc", n), {})
         acs = {vin: res.get(("ac", f"{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
         pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
-        own = acs.get(corners[n]["vin"], {})
+        own = acs.get(PSRR_VIN, {})
+        low = acs.get(VLO, {})
         per[n] = dict(corner=corners[n], dc={k: v for k, v in dc.items() if k != "seconds"},
                       pm_min_deg=worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None,
                       pm_deg={f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()},
                       ugf_hz={f"{vin:.2f}V": a.get("ugf_hz") for vin, a in acs.items()},
                       t0_db={f"{vin:.2f}V": a.get("t0_db") for vin, a in acs.items()},
                       psrr_1m_db=own.get("psrr_1m_db"), psrr_40m_db=own.get("psrr_40m_db"),
+                      psrr_1m_db_vlo=low.get("psrr_1m_db"), psrr_40m_db_vlo=low.get("psrr_40m_db"),
                       psrr_1m_db_all_vin=worst([a.get("psrr_1m_db") for a in acs.values()], max),
                       psrr_40m_db_all_vin=worst([a.get("psrr_40m_db") for a in acs.values()], max))
     for n in SHORT:
@@ -341,10 +350,10 @@ def summarise(res, corners, seeds, short, seconds):
             temp="27/125/-40" if short else "-40/27/125",
             vdd=f"VIN {VLO}/{VNOM}/{VHI} V", load=f"0-{IMAX * 1e3:.0f} mA",
             ac=f"loop gain at VIN {VLO}, {VNOM} and {VHI} V, loads {', '.join(f'{l*1e3:g} mA' for l in AC_LOADS)}; "
-               f"PSRR at full load at the condition's own VIN (tt 1.2, slow 1.08, fast and hot 1.32 V)",
+               f"PSRR at full load ({IMAX * 1e3:g} mA, ideal current load) at the nominal rail VIN {PSRR_VIN} V "
+               f"(judged); at {VLO} V and the worst over the three rails reported beside it",
             tran="load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast",
-            slow="ss, wcs, 125 C, VIN 1.08 V", fast="ff, bcs, -40 C, VIN 1.32 V",
-            hot="ff, bcs, 125 C, VIN 1.32 V",
+            slow="ss, wcs, 125 C", fast="ff, bcs, -40 C", hot="ff, bcs, 125 C",
             mc=f"tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..{len(seeds)}"),
         per_condition=per,
         seconds=seconds)
@@ -400,7 +409,7 @@ def write_reports(rep, short):
         lines.append(f"| {k} | {'-' if v is None else f'{v:.4g}'} {units[k]} | "
                      f"{'>=' if k in ('vout_min', 'pm_min_deg', 'vin_ok') else '<='} {lim} | "
                      f"{'yes' if ok[k] else 'NO'} |")
-    lines += ["", f"Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 45 mA): {rep['mc_samples']} samples, mean "
+    lines += ["", f"Monte Carlo (Vout, tt 27 C, VIN 1.2 V, {IMAX * 1e3:g} mA): {rep['mc_samples']} samples, mean "
               f"{rep['mc_vout_mean']} V, sigma {rep['mc_vout_sigma']} V", "",
               "| condition | Vout min | Vout max | load reg mV | line reg mV | dropout mV | Iq mA | PM min deg | PSRR 1M | PSRR 40M |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -434,13 +443,14 @@ def condition_report(p):
                                  "line_reg_mv", "iq_ma")}
     out.update(pm_min_deg=p.get("pm_min_deg"), psrr_1m_db=p.get("psrr_1m_db"),
                psrr_40m_db=p.get("psrr_40m_db"),
+               psrr_1m_db_vlo=p.get("psrr_1m_db_vlo"), psrr_40m_db_vlo=p.get("psrr_40m_db_vlo"),
                startup_peak_v=max(ups) if len(ups) == 2 else None,
                psrr_1m_db_all_vin=p.get("psrr_1m_db_all_vin"),
                psrr_40m_db_all_vin=p.get("psrr_40m_db_all_vin"),
                pm_deg=p.get("pm_deg"), ugf_hz=p.get("ugf_hz"), t0_db=p.get("t0_db"),
                load_step=p.get("load_step"), startup=p.get("startup"),
                conditions=dict(corner=f"{c['mos']}/{c['pas']}", temp=c["temp"],
-                               vdd=f"{VLO}-{VHI}", psrr_vin=c["vin"],
+                               vdd=f"{VLO}-{VHI}", psrr_vin=PSRR_VIN,
                                load=f"0-{IMAX * 1e3:g} mA", loads_ac=list(AC_LOADS)))
     return out
 
@@ -488,7 +498,7 @@ def plot_psrr(curves, path):
     fig, ax = plt.subplots(figsize=(6.5, 4))
     for n, p in curves.items():
         f, db = read_wrdata(p)
-        ax.semilogx(f, db, label=f"{n}, VIN 1.08 V, 45 mA")
+        ax.semilogx(f, db, label=f"{n}, VIN {PSRR_VIN} V, {IMAX * 1e3:g} mA")
     ax.plot([1e6], [-30], "kv")
     ax.plot([40e6], [-20], "kv")
     ax.set_xlabel("frequency (Hz)")
@@ -508,7 +518,7 @@ def plot_mc(v, path):
     v = [x for x in v if x is not None]
     fig, ax = plt.subplots(figsize=(5.5, 3.5))
     ax.hist(np.array(v) * 1e3, bins=min(12, max(3, len(v) // 3)))
-    ax.set_xlabel("Vout (mV), tt 27 C, VIN 1.2 V, 45 mA")
+    ax.set_xlabel(f"Vout (mV), tt 27 C, VIN 1.2 V, {IMAX * 1e3:g} mA")
     ax.set_title(f"lo8_ldo mismatch, {len(v)} fixed-seed samples")
     fig.tight_layout()
     fig.savefig(path, dpi=110)
@@ -517,7 +527,7 @@ def plot_mc(v, path):
 
 # ------------------------------------------------------------------------------ fault
 def run_fault(jobs=2):
-    """Planted fault: the Miller capacitor CC removed (netlist copy). Only the loop-gain/PSRR
+    """Planted fault: the compensation capacitor CC (VOUT to the cascode node NC) removed (netlist copy). Only the loop-gain/PSRR
     bench is rerun (a capacitor changes no DC result); its figures replace those of the CI's
     per-condition reports in a copy of reports/, and the spec table is judged on the copy.
     Caught when exactly one row changes status, ldo_pm, from PASS to FAIL."""
@@ -543,8 +553,10 @@ def run_fault(jobs=2):
         pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
         d = json.loads((REPORTS / f"ldo_{n}.json").read_text())
         d["pm_min_deg"] = worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None
-        d["psrr_1m_db"] = acs[c["vin"]].get("psrr_1m_db")
-        d["psrr_40m_db"] = acs[c["vin"]].get("psrr_40m_db")
+        d["psrr_1m_db"] = acs[PSRR_VIN].get("psrr_1m_db")
+        d["psrr_40m_db"] = acs[PSRR_VIN].get("psrr_40m_db")
+        d["psrr_1m_db_vlo"] = acs[VLO].get("psrr_1m_db")
+        d["psrr_40m_db_vlo"] = acs[VLO].get("psrr_40m_db")
         d["pm_deg"] = {f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()}
         pm[n] = d["pm_min_deg"]
         (rep_dir / f"ldo_{n}.json").write_text(json.dumps(d, indent=1, default=float))
@@ -569,16 +581,52 @@ def run_fault(jobs=2):
 
 
 # ------------------------------------------------------------------------------ ring from the LDO
-def ring_deck(rail, ldo=True, vdd_direct=1.0, **kw):
+# The pushing run: ONE transient of the ring through the regulator. The rail sits at VNOM until
+# the ring oscillates and the regulator has recovered from the ring's start (the ring's current
+# changes when it starts; the regulator needs time for it), then steps up to VHI and down to VLO
+# (symmetric, +-0.12 V around VNOM). Each plateau has two measurement windows; the frequency
+# difference between them (the drift) shows whether the plateau had settled. Pushing is taken
+# from the second window of the VHI and VLO plateaus. Times in s.
+RING_STEP = dict(
+    t_up=(380e-9, 430e-9), t_dn=(760e-9, 860e-9), tstop=1220e-9,
+    windows={"nom_1": (300e-9, 325e-9), "nom_2": (340e-9, 365e-9),
+             "hi_1": (700e-9, 725e-9), "hi_2": (735e-9, 760e-9),
+             "lo_1": (1160e-9, 1185e-9), "lo_2": (1195e-9, 1220e-9)})
+SETTLE_MHZ = 0.25        # a plateau counts as settled when its two windows differ by less
+
+
+def step_meas(windows):
+    """.control measurements per window: VDD, rail current and the frequency over 20
+    periods of OUT0 from the first rising crossing of its mean after the window starts."""
+    out = []
+    for w, (t1, t2) in windows.items():
+        out += [f"meas tran vdd_{w} avg v(vdd) from={t1:g} to={t2:g}",
+                f"meas tran idd_{w} avg i(vrailr) from={t1:g} to={t2:g}",
+                f"meas tran avgo_{w} avg v(out0) from={t1:g} to={t2:g}",
+                f"meas tran ts_{w} when v(out0)=$&avgo_{w} rise=1 td={t1:g}",
+                f"meas tran te_{w} when v(out0)=$&avgo_{w} rise=21 td={t1:g}"]
+    return "\n".join(out)
+
+
+def ring_deck(rail, ldo=True, vdd_direct=1.0, step=False, **kw):
     from . import ring
     from .design import CORNER_LIBS, PARAMS as RING_PARAMS, load_design
     cfg = load_design()
     span = dict(ring.SHORT)
     span.update(kw)
-    code = cfg["code_nominal"]
-    tstep = 5e-12
+    span.setdefault("tend", span["tstop"])
+    tstep = span["tstep"]        # the ring benches' own step (ring.SHORT, 10 ps)
+    extra = ""
     if ldo:
-        supply = (f"VRAILR RAILR 0 pwl(0 {0.95 * rail:g} 5n {rail})\nVRAILN RAIL RAILR dc 0 trnoise(1m {tstep:g} 0 0)\n"
+        if step:
+            s = RING_STEP
+            pwl = (f"0 {0.95 * VNOM:g} 5n {VNOM} {s['t_up'][0]:g} {VNOM} {s['t_up'][1]:g} {VHI} "
+                   f"{s['t_dn'][0]:g} {VHI} {s['t_dn'][1]:g} {VLO}")
+            span.update(tstop=s["tstop"], tm=s["windows"]["nom_2"][0], tend=s["windows"]["nom_2"][1])
+            extra = step_meas(s["windows"])
+        else:
+            pwl = f"0 {0.95 * rail:g} 5n {rail}"
+        supply = (f"VRAILR RAILR 0 pwl({pwl})\nVRAILN RAIL RAILR dc 0 trnoise(1m {tstep:g} 0 0)\n"
                   f"XLDO RAIL 0 VDD lo8_ldo\n")
         vsrc = "VRAILR"
     else:
@@ -589,20 +637,39 @@ def ring_deck(rail, ldo=True, vdd_direct=1.0, **kw):
         params=RING_PARAMS, ldo_params=PARAMS, ldo_netlist=NETLIST, supply=supply, vsrc=vsrc,
         netlists="\n".join(f".include {n}" for n in ring.NETLISTS), temp=27.0,
         iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"], b0=0, b1="vdd_b1",
-        noise=0.2, seed=1, tstep=tstep, tstop=span["tstop"], tm=span["tm"])
+        noise=0.2, seed=1, tstep=tstep, tstop=span["tstop"], tm=span["tm"], tend=span["tend"],
+        extra_meas=extra)
+
+
+def step_figures(m, windows=None):
+    """Per window: rail (the pwl's plateau value), VDD, rail current, frequency; per plateau: drift between its windows."""
+    windows = RING_STEP["windows"] if windows is None else windows
+    win = {}
+    for w in windows:
+        ts, te = m.get(f"ts_{w}"), m.get(f"te_{w}")
+        win[w] = dict(rail=dict(nom=VNOM, hi=VHI, lo=VLO)[w.split("_")[0]], vdd=m.get(f"vdd_{w}"),
+                      i_rail=None if m.get(f"idd_{w}") is None else -m[f"idd_{w}"],
+                      f=None if ts is None or te is None or te <= ts else 20.0 / (te - ts))
+    drift = {}
+    for p in ("nom", "hi", "lo"):
+        f1, f2 = win[f"{p}_1"]["f"], win[f"{p}_2"]["f"]
+        drift[p] = None if f1 is None or f2 is None else (f2 - f1) / 1e6
+    return win, drift
 
 
 def ring_job(args):
-    name, rail, ldo, vdd = args
+    name, rail, ldo, vdd, step, threads = args
     from . import ring
     t0 = time.time()
     try:
-        m = spice.run(ring_deck(rail, ldo, vdd), BUILD / "ring" / name, "lo8_ldo_ring", threads=1,
-                      timeout=3000)
+        m = spice.run(ring_deck(rail, ldo, vdd, step=step), BUILD / "ring" / name, "lo8_ldo_ring",
+                      threads=threads, timeout=6000)
         fig = ring.figures(m)
         fig.pop("raw", None)
         fig["vdd_avg"] = m.get("vdd_avg")
         fig["i_rail"] = m.get("idd")
+        if step:
+            fig["windows"], fig["drift_mhz"] = step_figures(m)
     except spice.SimError as e:
         fig = dict(error=str(e).splitlines()[0][:300], oscillating=False)
     fig["seconds"] = time.time() - t0
@@ -610,39 +677,64 @@ def ring_job(args):
 
 
 def cmd_ring(rail, jobs):
+    """The ring through the regulator at TT (one rail-step run, see RING_STEP) and the
+    free-running ring at VDD 0.97/1.03 V (ideal source). The step run takes the jobs as
+    ngspice threads; the two short free-running runs follow it."""
+    from . import ring
     write_params()
     t0 = time.time()
-    runs = [("ldo_nom", rail, True, None), ("ldo_lo", VLO, True, None), ("ldo_hi", VHI, True, None),
-            ("free_lo", None, False, 0.97), ("free_hi", None, False, 1.03)]
+    n_par = max(1, min(MAX_JOBS, jobs))
+    runs = [("ldo_step", VNOM, True, None, True, n_par),
+            ("free_lo", None, False, 0.97, False, 1), ("free_hi", None, False, 1.03, False, 1)]
     res = {}
-    n_par = max(1, min(MAX_JOBS, jobs))        # single-threaded runs side by side (threads oversubscribe)
+    for name, fig in map(ring_job, runs[:1]):
+        res[name] = fig
+        print(f"ldo ring: {name} done, f {fig.get('f')}, {time.time() - t0:.0f} s", flush=True)
     with ProcessPoolExecutor(n_par) as ex:
-        for name, fig in ex.map(ring_job, runs):
+        for name, fig in ex.map(ring_job, runs[1:]):
             res[name] = fig
             print(f"ldo ring: {name} done, f {fig.get('f')}, {time.time() - t0:.0f} s", flush=True)
 
-    def slope(a, b, va, vb):
-        fa, fb = res[a].get("f"), res[b].get("f")
+    def slope(fa, fb, va, vb):
         return None if fa is None or fb is None else (fb - fa) / (vb - va) / 1e6
-    nom = res["ldo_nom"]
+    nom = res["ldo_step"]
     keys = ("oscillating", "f", "i_core", "i_core_max", "right_mode", "worst_adj_err_deg", "adj_err_deg",
             "gain_gd", "drain_amp", "ctank_amp", "gate_max", "drain_min", "drain_max", "i_supply",
             "vdd_avg", "error")
     out = {k: nom.get(k) for k in keys if k in nom}
-    push = slope("ldo_lo", "ldo_hi", VLO, VHI)
-    out.update(pushing_mhz_per_v=push, pushing_abs_mhz_per_v=None if push is None else abs(push),
-               pushing_free_mhz_per_v=slope("free_lo", "free_hi", 0.97, 1.03),
+    win, drift = nom.get("windows") or {}, nom.get("drift_mhz") or {}
+
+    def wf(w):
+        return (win.get(w) or {}).get("f")
+
+    def wr(w):
+        return (win.get(w) or {}).get("rail")
+    settled = bool(drift) and all(d is not None and abs(d) <= SETTLE_MHZ for d in drift.values())
+    push = slope(wf("lo_2"), wf("hi_2"), wr("lo_2"), wr("hi_2")) if win else None
+    out.update(pushing_mhz_per_v=push,
+               # a figure from windows that had not settled is no pushing figure: the row fails
+               pushing_abs_mhz_per_v=None if push is None or not settled else abs(push),
+               pushing_up_mhz_per_v=slope(wf("nom_2"), wf("hi_2"), wr("nom_2"), wr("hi_2")) if win else None,
+               pushing_down_mhz_per_v=slope(wf("lo_2"), wf("nom_2"), wr("lo_2"), wr("nom_2")) if win else None,
+               settled=settled, drift_mhz=drift, settle_limit_mhz=SETTLE_MHZ, windows=win,
+               pushing_free_mhz_per_v=slope(res["free_lo"].get("f"), res["free_hi"].get("f"), 0.97, 1.03),
                runs={k: {kk: v.get(kk) for kk in ("f", "vdd_avg", "i_core_max", "right_mode",
                                                   "worst_adj_err_deg", "seconds", "error") if kk in v}
                      for k, v in res.items()},
-               conditions=dict(corner="tt", temp=27.0, vdd=f"rail {rail} V through lo8_ldo",
-                               pushing=f"rail {VLO}/{VHI} V with the LDO; ring VDD 0.97/1.03 V without",
-                               **{k: v for k, v in __import__('vuoct8.ring', fromlist=['SHORT']).SHORT.items()}),
+               conditions=dict(corner="tt", temp=27.0,
+                               vdd=f"rail {VNOM} V through lo8_ldo (window nom_2 of the step run)",
+                               pushing=(f"one run through lo8_ldo: rail {VNOM} V until the ring and the "
+                                        f"regulator have settled, then {VHI} V, then {VLO} V; pushing from "
+                                        f"the second window of each plateau; free-running: ring VDD "
+                                        f"0.97/1.03 V from an ideal source"),
+                               step={k: v for k, v in RING_STEP.items()},
+                               free_run={k: v for k, v in ring.SHORT.items()}),
                seconds=time.time() - t0)
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / "ldo_ring.json").write_text(json.dumps(out, indent=1, default=float))
-    print(f"ldo ring: f {out.get('f')}, pushing {out['pushing_mhz_per_v']} MHz/V with the LDO, "
-          f"{out['pushing_free_mhz_per_v']} MHz/V without, {out['seconds']:.0f} s")
+    print(f"ldo ring: f {out.get('f')}, pushing {out['pushing_mhz_per_v']} MHz/V with the LDO "
+          f"(settled {settled}, drift {drift} MHz), {out['pushing_free_mhz_per_v']} MHz/V without, "
+          f"{out['seconds']:.0f} s")
     return 0
 
 

@@ -43,10 +43,14 @@ meas dc vo_nom_min min v(vout)
 meas dc vo_nom_max max v(vout)
 * output against input at full load (line) and the dropout point
 alter il dc = {imax}
-dc vin 0.9 {vhi} 2m
+* the dropout sweep runs downwards from the highest input: each point starts from a regulating
+* one (started at 0.9 V, the fast corner's first point did not converge with the cascoded amplifier)
+dc vin {vhi} 0.9 -2m
 meas dc vin_drop when v(vout)={vdrop} cross=1
-meas dc vo_line_min min v(vout) from={vlo} to={vhi}
-meas dc vo_line_max max v(vout) from={vlo} to={vhi}
+* line regulation over the input range, swept upwards
+dc vin {vlo} {vhi} 2m
+meas dc vo_line_min min v(vout)
+meas dc vo_line_max max v(vout)
 quit
 .endc
 .end

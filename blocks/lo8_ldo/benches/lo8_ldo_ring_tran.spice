@@ -2,7 +2,8 @@
 * Same measurements as blocks/lo8_ring/benches/lo8_ring_tran.spice (vuoct8.ring.figures works on it).
 * Placeholders: <corner_libs> <params> <ldo_params> <ldo_netlist> <netlists> <temp> <supply>
 *   (rail ramp + trnoise + the regulator, or the ring VDD directly) <vsrc> (rail source name)
-*   <iref> <vtune> <b0> (B1 follows VDD) <seed> <noise> <tstep> <tstop> <tm>
+*   <iref> <vtune> <b0> (B1 follows VDD) <seed> <noise> <tstep> <tstop> <tm> <tend> (the figures' window tm..tend)
+*   <extra_meas> (further measurement windows: the rail-step pushing run, written by vuoct8/ldo.py)
 {corner_libs}
 .include {params}
 .include {ldo_params}
@@ -40,33 +41,34 @@ save l.xlo.xcore1.xl1p.l1#branch l.xlo.xcore1.xl1n.l1#branch l.xlo.xcore2.xl1p.l
 save l.xlo.xcore3.xl1p.l1#branch l.xlo.xcore3.xl1n.l1#branch l.xlo.xcore4.xl1p.l1#branch l.xlo.xcore4.xl1n.l1#branch
 setseed {seed}
 tran {tstep} {tstop} 0
-meas tran idd avg i({vsrc}) from={tm} to={tstop}
-meas tran vdd_avg avg v(vdd) from={tm} to={tstop}
+meas tran idd avg i({vsrc}) from={tm} to={tend}
+meas tran vdd_avg avg v(vdd) from={tm} to={tend}
 let icore1 = l.xlo.xcore1.xl1p.l1#branch + l.xlo.xcore1.xl1n.l1#branch
 let icore2 = l.xlo.xcore2.xl1p.l1#branch + l.xlo.xcore2.xl1n.l1#branch
 let icore3 = l.xlo.xcore3.xl1p.l1#branch + l.xlo.xcore3.xl1n.l1#branch
 let icore4 = l.xlo.xcore4.xl1p.l1#branch + l.xlo.xcore4.xl1n.l1#branch
-meas tran icore1 avg icore1 from={tm} to={tstop}
-meas tran icore2 avg icore2 from={tm} to={tstop}
-meas tran icore3 avg icore3 from={tm} to={tstop}
-meas tran icore4 avg icore4 from={tm} to={tstop}
-meas tran vbg avg v(xlo.vbg) from={tm} to={tstop}
-meas tran vbt avg v(xlo.vbt) from={tm} to={tstop}
+meas tran icore1 avg icore1 from={tm} to={tend}
+meas tran icore2 avg icore2 from={tm} to={tend}
+meas tran icore3 avg icore3 from={tm} to={tend}
+meas tran icore4 avg icore4 from={tm} to={tend}
+meas tran vbg avg v(xlo.vbg) from={tm} to={tend}
+meas tran vbt avg v(xlo.vbt) from={tm} to={tend}
 foreach n out0 out1 out2 out3 out4 out5 out6 out7 xlo.c1p xlo.c1n xlo.c2p xlo.c3p xlo.c4p xlo.xcore1.gp xlo.xcore1.tp
-  meas tran pp_$n pp v($n) from={tm} to={tstop}
-  meas tran max_$n max v($n) from={tm} to={tstop}
-  meas tran min_$n min v($n) from={tm} to={tstop}
+  meas tran pp_$n pp v($n) from={tm} to={tend}
+  meas tran max_$n max v($n) from={tm} to={tend}
+  meas tran min_$n min v($n) from={tm} to={tend}
 end
-meas tran avg0 avg v(out0) from={tm} to={tstop}
+meas tran avg0 avg v(out0) from={tm} to={tend}
 meas tran t0 when v(out0)=$&avg0 rise=1 td={tm}
 meas tran t0_20 when v(out0)=$&avg0 rise=21 td={tm}
 foreach k 1 2 3 4 5 6 7
-  meas tran avg$k avg v(out$k) from={tm} to={tstop}
+  meas tran avg$k avg v(out$k) from={tm} to={tend}
   let thr = avg$k
   meas tran t$k when v(out$k)=$&thr rise=1 td=$&t0
 end
-meas tran avgc1 avg v(xlo.c1p) from={tm} to={tstop}
+meas tran avgc1 avg v(xlo.c1p) from={tm} to={tend}
 meas tran tc1 when v(xlo.c1p)=$&avgc1 rise=1 td=$&t0
+{extra_meas}
 quit
 .endc
 .end

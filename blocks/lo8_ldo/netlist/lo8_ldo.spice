@@ -4,10 +4,11 @@
 *
 * Reference: sub-1 V current-mode bandgap (Banba): I = Vbe/R1 + dVbe/R2 in each mirror
 * branch, VREF = I*R3 (about 0.6 V), HBT npn13G2 units 16:128, own 5T OTA, start-up pull-down.
-* Error amplifier: symmetrical (current-mirror) OTA, NMOS pair, rail-to-rail output at the
-* pass gate G, tail from the bias diode NB.
-* Pass device: sg13_lv_pmos, L = 0.2 um (7 mm). Compensation: Miller (cap_cmim CC in series with
-* rppd RZ) from the pass gate to VOUT, plus the on-chip output cap_cmim CO.
+* Error amplifier: symmetrical (current-mirror) OTA, NMOS pair, output at the pass gate G, tail
+* from the bias diode NB; the pull-down to G is cascoded (MC, gate VBC).
+* Pass device: sg13_lv_pmos, L = 0.2 um (7 mm). Compensation: cascode (indirect) Miller: cap_cmim
+* CC from VOUT into the cascode's source NC (a low-impedance node), so the compensation current
+* reaches G through MC and G is not tied to VOUT by a capacitor; plus the on-chip output cap_cmim CO.
 .subckt lo8_ldo VIN VSS VOUT
 * ---------------- bandgap reference (Banba) ----------------
 XMP1 A PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
@@ -185,8 +186,8 @@ XRF VREFU VREF VSS rppd w={bg_r_w} l={rf_l} b=0 m=1
 XCF VREF VSS cap_cmim w={cf_w} l={cf_w}
 * ---------------- error amplifier (symmetrical current-mirror OTA) ----------------
 * NMOS pair into PMOS diodes D1/D2; D2 mirrored (x ea_b) to G as the pull-up, D1 mirrored
-* (x ea_b) through the NMOS diode N1 to G as the pull-down. G is the only high-impedance
-* node and swings from VSS to VIN: the pass device can be driven fully on and fully off.
+* (x ea_b) through the NMOS diode N1 and the cascode MC to G as the pull-down. G is the only
+* high-impedance node; it swings from NC + Vds,sat(MC) (about 0.35 V) to VIN.
 XME1 D1 VREF ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
 XME2 D2 FB ET VSS sg13_lv_nmos w={ea_in_w} l={ea_in_l} ng={ea_in_ng}
 XME3 D1 D1 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
@@ -194,7 +195,13 @@ XME4 D2 D2 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
 XME6 G D2 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng} m={ea_b}
 XME7 N1 D1 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng} m={ea_b}
 XME8 N1 N1 VSS VSS sg13_lv_nmos w={ea_mn_w} l={ea_mn_l} ng={ea_mn_ng}
-XME9 G N1 VSS VSS sg13_lv_nmos w={ea_mn_w} l={ea_mn_l} ng={ea_mn_ng}
+XME9 NC N1 VSS VSS sg13_lv_nmos w={ea_mn_w} l={ea_mn_l} ng={ea_mn_ng}
+XMC G VBC NC VSS sg13_lv_nmos w={mc_w} l={mc_l} ng={mc_ng}
+* cascode gate: a fourth copy of the reference's mirror current (PG) into an NMOS diode,
+* decoupled to VSS (quiet: the compensation current flows through MC's source, not its gate)
+XMP4 VBC PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
+XMBC VBC VBC VSS VSS sg13_lv_nmos w={mbc_w} l={mbc_l} ng=1
+XCBC VBC VSS cap_cmim w={cbc_w} l={cbc_w}
 XME5 ET NB VSS VSS sg13_lv_nmos w={ea_t_w} l={nb_l} ng={ea_t_ng}
 * ---------------- pass device, divider, compensation ----------------
 XMPASS VOUT G VIN VIN sg13_lv_pmos w={pass_w} l={pass_l} ng={pass_ng} m={pass_m}
@@ -203,7 +210,6 @@ XRT2 RT FB VSS rppd w={div_w} l={div_l} b=0 m=1
 XRB1 FB RB1 VSS rppd w={div_w} l={div_l} b=0 m=1
 XRB2 RB1 RB2 VSS rppd w={div_w} l={div_l} b=0 m=1
 XRB3 RB2 VSS VSS rppd w={div_w} l={div_l} b=0 m=1
-XRZ G GZ VSS rppd w={rz_w} l={rz_l} b=0 m=1
-XCC GZ VOUT cap_cmim w={cc_w} l={cc_w}
+XCC NC VOUT cap_cmim w={cc_w} l={cc_w}
 XCO VOUT VSS cap_cmim w={co_w} l={co_w} m={co_m}
 .ends lo8_ldo

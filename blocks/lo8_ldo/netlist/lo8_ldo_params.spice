@@ -19,23 +19,27 @@
 .param ea_in_w=80u
 .param ea_in_l=2u
 .param ea_in_ng=16
-.param ea_ld_w=240u
-.param ea_ld_l=3u
-.param ea_ld_ng=24
-.param ea_mn_w=20u
-.param ea_mn_l=4u
-.param ea_mn_ng=2
+.param ea_ld_w=80u
+.param ea_ld_l=1u
+.param ea_ld_ng=8
+.param ea_mn_w=80u
+.param ea_mn_l=2u
+.param ea_mn_ng=8
 .param ea_b=2
 .param ea_t_w=8u
 .param ea_t_ng=1
+.param mc_w=40u
+.param mc_l=0.5u
+.param mc_ng=4
+.param mbc_w=2u
+.param mbc_l=4u
+.param cbc_w=40u
 .param pass_w=100u
 .param pass_l=0.2u
 .param pass_ng=20
 .param pass_m=70
 .param div_w=4u
 .param div_l=6.8u
-.param rz_w=1u
-.param rz_l=4u
-.param cc_w=150u
+.param cc_w=100u
 .param co_w=129u
 .param co_m=8
