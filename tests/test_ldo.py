@@ -138,3 +138,38 @@ def test_fault_caught():
     f = json.loads(FAULT.read_text())
     assert f["caught"] is True and f["flipped_rows"] == ["ldo_pm"]
     assert f["status_design"] == "PASS" and f["status"] == "FAIL" and f["pm_min_deg"] < 45
+
+
+# ---------------------------------------------------------------- the ring through the regulator
+def test_step_deck_and_figures():
+    """The pushing run's deck steps the rail VNOM -> VHI -> VLO and measures every window;
+    step_figures turns the crossings into frequencies and per-plateau drifts."""
+    d = ldo.ring_deck(ldo.VNOM, True, None, step=True)
+    s = ldo.RING_STEP
+    assert f"{s['t_up'][1]:g} {ldo.VHI}" in d and f"{s['t_dn'][1]:g} {ldo.VLO}" in d
+    for w in s["windows"]:
+        assert f"meas tran te_{w} " in d and f"meas tran vdd_{w} " in d
+    # windows lie on their plateaus, after the ramps, in order
+    assert s["t_up"][1] < s["windows"]["hi_1"][0] and s["windows"]["hi_2"][1] <= s["t_dn"][0]
+    assert s["t_dn"][1] < s["windows"]["lo_1"][0] and s["windows"]["lo_2"][1] <= s["tstop"]
+    assert s["windows"]["nom_2"][1] <= s["t_up"][0]
+    period = 1 / 2.25e9
+    m = {}
+    for w, (t1, _) in s["windows"].items():
+        p = period * (1.001 if w == "lo_2" else 1.0)
+        m[f"ts_{w}"], m[f"te_{w}"] = t1, t1 + 20 * p
+    win, drift = ldo.step_figures(m)
+    assert abs(win["nom_1"]["f"] - 2.25e9) < 1.0 and win["hi_2"]["rail"] == ldo.VHI
+    assert abs(drift["lo"] + 2.25e9 * (1 - 1 / 1.001) / 1e6) < 1e-3 and drift["nom"] == 0.0
+
+
+def test_ring_report_settled_pushing():
+    """reports/ldo_ring.json (make ldo-ring): every plateau settled, pushing from its windows."""
+    r = json.loads((REPORTS / "ldo_ring.json").read_text())
+    assert r["settled"] is True
+    assert all(abs(v) <= ldo.SETTLE_MHZ for v in r["drift_mhz"].values())
+    w = r["windows"]
+    push = (w["hi_2"]["f"] - w["lo_2"]["f"]) / (w["hi_2"]["rail"] - w["lo_2"]["rail"]) / 1e6
+    assert r["pushing_mhz_per_v"] == pytest.approx(push)
+    assert r["pushing_abs_mhz_per_v"] == pytest.approx(abs(push))
+    assert r["right_mode"] is True
