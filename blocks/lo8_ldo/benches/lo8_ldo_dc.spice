@@ -47,8 +47,9 @@ alter il dc = {imax}
 * one (started at 0.9 V, the fast corner's first point did not converge with the cascoded amplifier)
 dc vin {vhi} 0.9 -2m
 meas dc vin_drop when v(vout)={vdrop} cross=1
-* line regulation over the input range, swept upwards
-dc vin {vlo} {vhi} 2m
+* line regulation over the input range, exactly {vhi} down to {vlo} (downwards for the same
+* reason: an upward sweep's first point at {vlo} and full load did not converge at -40 C)
+dc vin {vhi} {vlo} -2m
 meas dc vo_line_min min v(vout)
 meas dc vo_line_max max v(vout)
 quit

@@ -6,8 +6,8 @@ Netlist `blocks/lo8_ldo/netlist/lo8_ldo.spice`, sizes `lo8_ldo_params.spice` (wr
 | command | what | results |
 |---|---|---|
 | `make ldo-ci` (= `ldo-short`) | TT, slow, fast, hot; DC, loop gain, PSRR, load step, start-up; 8 fixed-seed MC samples | `reports/ldo_short.{json,md}`, `reports/ldo_{tt,slow,fast,hot,mc}.json` (read by the spec table), `reports/ldo_psrr.png`, `reports/ldo_mc.png` |
-| `make faults-ldo` | Miller capacitor CC removed; must flip exactly the row ldo_pm | `reports/ldo_fault.json` |
-| `make ldo-ring` | the ring at TT supplied through the regulator from a noisy 1.2 V rail; pushing | `reports/ldo_ring.json` |
+| `make faults-ldo` | compensation capacitor CC removed; must flip exactly the row ldo_pm | `reports/ldo_fault.json` |
+| `make ldo-ring` | the ring at TT supplied through the regulator from a noisy rail: one run 1.2 V -> 1.32 V -> 1.08 V; pushing | `reports/ldo_ring.json` |
 | `make ldo` | full form: 45 corners x 3 rails, 40 MC samples | `reports/ldo.{json,md}`, `reports/ldo_mc_full.json` |
 
 ## Pins
@@ -46,23 +46,31 @@ x 1.25 = 48 mA is inside it). A test checks `IMAX >= 1.25 x i_supply` of the cur
   cap_cmim 20 pF, about 80 kHz).
 - **Error amplifier**: a symmetrical (current-mirror) OTA. NMOS pair (80u/2u, weak
   inversion) into PMOS diodes D1/D2; D2 mirrored x2 to the pass gate G as the pull-up, D1
-  mirrored x2 through an NMOS diode (20u/4u) to G as the pull-down. G is its only
-  high-impedance node and swings from VSS to VIN. This replaced the earlier 5T OTA, whose output could neither pull G
-  below the tail node (about 0.45 V: dropout) nor close to VIN (the pass device leaked at the
-  hot corner and VOUT floated to 1.105 V). The PMOS diodes/mirrors are wide (240u/3u) so that
-  their |Vds,sat| is small and G gets within a few tens of mV of VIN with a small input
-  difference (at ff/125 C, no load, 80u/3u left 10-15 mV of amplifier offset and 19 mV of load
-  regulation; 240u/3u: 8.6 mV).
+  mirrored x2 through an NMOS diode N1 (80u/2u) and a cascode MC (40u/0.5u, gate VBC) to G as
+  the pull-down. G is its only high-impedance node; it swings from about 0.35 V (NC plus MC's
+  Vds,sat) to within a few tens of mV of VIN. (History: it replaced a 5T OTA, whose output
+  could neither pull G below the tail node nor close to VIN.) The PMOS diodes/mirrors were
+  240u/3u for a small |Vds,sat|; they are now 80u/1u (same W/L, so the same |Vds,sat|, one
+  ninth of the gate area): the mirror pole D1/D2 (gm ~0.5 mS into ~17 pF of gates, ~5 MHz)
+  limited the loop's crossover and the PSRR at 1 MHz; at 80u/1u it sits near 40 MHz. The NMOS
+  mirror went from 20u/4u to 80u/2u so that its Vds,sat (0.25 -> ~0.15 V) leaves room for the
+  cascode. VBC: a fourth copy of the reference's mirror current (XMP4, ~11 uA) into an NMOS
+  diode 2u/4u, decoupled by a 40u x 40u cap_cmim (~2.5 pF) to VSS. (A VBC from an rppd off VIN,
+  like NB, was tried: its ripple cost 3 dB of PSRR at 1 MHz.)
 - **Pass device**: sg13_lv_pmos 7 mm, L = 0.2 um (100u x 70, ng=20). L 0.2 instead of 0.13:
-  about half the sub-threshold leakage at the same W; 7 mm instead of 12 mm: the rail-to-rail
-  amplifier can pull G to ~0.1 V, and a smaller device leaks less at ff/125 C.
+  about half the sub-threshold leakage at the same W; 7 mm instead of 12 mm: a smaller device
+  leaks less at ff/125 C. At slow/1.08 V/50 mA G sits near 0.38 V, above the cascoded
+  pull-down's floor (~0.35 V): dropout 44 mV there.
 - **Divider / bleeder**: five equal rppd units 4u x 6.8u (FB = 3/5 VOUT), about 0.45 mA: the
   minimum load, above the pass device's leakage at ff/125 C with G near VIN; 4 um wide for
   mismatch (2u x 3.4u gave twice the rppd share of sigma).
-- **Compensation**: Miller, rppd RZ (about 1 kohm) in series with cap_cmim CC (150u x 150u,
-  about 34 pF) from G to VOUT; output cap_cmim 8 x 129u x 129u (about 200 pF). CC was raised
-  from 3.7 pF with the new amplifier (2 x gm, UGF 10-15 MHz, PM -11 deg) until the worst PM
-  (ff -40 C, no load, 1.32 V) was 60 deg.
+- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (100u x 100u, about
+  15 pF) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
+  (1/gm_MC). The compensation current reaches G through MC (a current buffer), so G is not
+  tied to VOUT by a capacitor; the pole splitting is that of Miller compensation without its
+  right-half-plane zero (no RZ needed: removed), and the output-to-gate feedback through CC
+  acts as an inner loop. Output cap_cmim CO 8 x 129u x 129u (about 200 pF, 0.13 mm2). Before:
+  Miller CC (34 pF) + RZ (1 kohm) from G to VOUT.
 
 ## Hand analysis per row
 
@@ -75,29 +83,66 @@ x 1.25 = 48 mA is inside it). A test checks `IMAX >= 1.25 x i_supply` of the cur
 - **Dropout (<= 110 mV at 50 mA, slow)**: a single-device bench at ss/125 C gives 12 mm x
   0.13 um 410 mA at Vsg 1.08 V, |Vds| 0.11 V (so the old 12 mm was oversized tenfold: its
   problem was the 5T amplifier's gate swing, not the device); 7 mm x 0.2 um with G at ~0.2 V
-  carries > 100 mA. Measured 51 mV at ss/125 C.
+  carries > 100 mA. Measured 44 mV at ss/125 C (51 mV with the old amplifier).
 - **Load regulation (<= 10 mV)**: dVout = dVG / (A_EA beta), dVG between no load (G near
-  VIN) and 50 mA is about 0.4-0.6 V, beta 0.6, A_EA = gm1 x 2 / (gds6 + gds9) ~ 300:
-  about 3-5 mV. The hot corner is worse: at no load the pass device's leakage pushes the
+  VIN) and 50 mA is about 0.4-0.6 V, beta 0.6, A_EA = gm1 x 2 / (gds6 + gds,casc); the cascode
+  leaves gds6 alone (loop gain at DC 58-67 dB, was ~51 dB): measured 3.1-6.3 mV. The hot corner is worse: at no load the pass device's leakage pushes the
   amplifier into its swing limit, VOUT rises by ~10 mV.
 - **Line regulation (<= 10 mV)**: mostly the reference: the bandgap OTA's systematic offset
   changes with VIN (its tail current comes from an rppd from VIN) and is multiplied by ~6.5.
-- **Phase margin (>= 45 deg)**: dominant pole at G (Miller CC), UGF ~ beta gm_EA / CC;
-  non-dominant pole gm_pass / CO, lowest at no load (0.42 mA bleed) and highest rail; RZ
-  puts the LHP zero near it. Measured worst at ff -40 C, no load, VIN 1.32 V.
-- **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz, full load, tt 1.2 V, slow 1.08 V, fast
-  1.32 V)**: with Miller compensation the gate follows VOUT above the UGF, so the ripple reaches
-  the pass device's Vsg; only the loop gain (UGF 1-6 MHz: |T(1 MHz)| ~ 1-5) and CO help. Measured -8.5 dB (tt), -14 dB (fast), -0.5 dB (slow) at 1 MHz, +0 to +2.6 dB at 40 MHz.
-  At the slow extreme (VIN 1.08 V, 50 mA) the pass device works at |Vds| = 80 mV, in triode:
-  its drain conductance is of the order of the load conductance, so the open-loop PSRR is
-  ~0 dB and -30 dB at 1 MHz needs |T(1 MHz)| >= 30, i.e. a loop UGF >= 30 MHz through a
-  ~30 pF gate, and -20 dB at 40 MHz needs either |T(40 MHz)| >= 10 or |1/(j w CO)| <= 0.1 x
-  R_on,pass (about 0.2 ohm: CO ~ 20 nF). Neither is reachable with an on-chip cap_cmim
-  (20 nF is about 13 mm2) and a PMOS pass device. THESE TWO ROWS FAIL BY TOPOLOGY. Ways out,
-  not done: a rail RC/LC pre-filter (costs dropout), an NMOS pass device on a charge pump
-  (the brief keeps PMOS), or ripple feed-forward into the gate (accuracy ~10 % across corners
-  needed for -20 dB).
-- **Iq (<= 1 mA)**: bleed 0.45 mA + reference 3 x ~15 uA + OTAs ~0.2 mA -> ~0.6-0.8 mA.
+- **Phase margin (>= 45 deg)**: dominant pole at G (CC, multiplied by the pass stage's gain
+  through the cascode), UGF ~ beta gm_EA / CC: beta = 0.6, gm_EA = 2 x gm(ME1) ~ 1.2 mS (tt),
+  CC = 15 pF: ~7.5 MHz (measured 5.3-6.9 MHz at tt, 3-4 at slow, 8-10.6 at fast). The
+  non-dominant pole ~ gm_pass / CO is lowest at no load (0.45 mA bleed, gm_pass ~ 13 mS, about
+  10 MHz with 200 pF), so the worst PM is at fast, no load, 1.32 V (measured 55.8 deg). With
+  CC at 80u x 80u (10 pF) that point fell to 36 deg.
+- **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz; full load 50 mA, rail 1.2 V)**. The bench's
+  load is an ideal current source (no load conductance), so at VOUT only the pass device's
+  gds, the divider (0.45 mS), CO and the loop act. Operating point of the pass device at 50 mA
+  (measured, `show` of the op in development): tt 1.2 V: gm 0.415 S, gds 0.066 S, Vds,sat 0.214
+  V against Vds 0.2 V; slow 1.2 V: gm 0.345 S, gds 0.079 S; slow 1.08 V (80 mV of headroom):
+  gm 0.20 S, gds 0.45 S, triode. PSRR = H_ol / |1 + T| with H_ol the open-loop rail-to-output
+  transfer:
+  - Miller CC from G to VOUT (before): above the crossover CC holds G at VOUT, so the pass device
+    sees vsg = vsd = vin - vout: a conductance gm + gds ~ 0.48 S from VIN to VOUT against
+    j w CO (0.05 S at 40 MHz): H_ol ~ 0 dB at 1 and 40 MHz. At 1 MHz PSRR ~ 1/|1+T| with the
+    crossover at 1.4-3.5 MHz at full load: -4.6 dB (slow), -8.5 (tt), -12.3 (fast) at 1.2 V,
+    -0.5 dB at slow/1.08 V (the old row's figure): as measured.
+  - Gate held at VIN (the gate drive referenced to the rail): vsg = 0 and
+    H_ol = gds / |gds + g_div + j w CO|. At 1 MHz j w CO = 1.3 mS << gds: H_ol ~ 0 dB still,
+    the gm term is gone (gm/gds = 4.4-6.3, 13-16 dB) but -30 dB needs |1 + T(1 MHz)| >= 31 at
+    full load, a crossover near 30 MHz. At 40 MHz: tt 0.066/|0.066 + j 0.050| = -2 dB, slow
+    -1.5 dB: anchoring the gate alone does not reach -20 dB with 200 pF.
+  - What -20 dB at 40 MHz needs: the loop gain at 40 MHz is below 1 for any loop stable with
+    on-chip capacitance, so H_ol(40 MHz) <= -20 dB: w CO >= 10 gds, CO >= 10 x 0.079 S /
+    (2 pi 40 MHz) = 3.1 nF (slow, 1.2 V; tt 2.6 nF). cap_cmim (~1.5 fF/um2): 2.1 mm2; a PMOS
+    accumulation capacitor (9.6 fF/um2 measured, gate leakage small; an NMOS one leaked ~170 uA
+    of Iq at 2 nF, hot): 0.32 mm2. A wider pass device lowers gds only slowly at L = 0.2-0.3 um
+    (measured at slow 1.2 V: 7 mm 0.079 S, 14 mm 0.057, 21 mm 0.049, 28 mm at L 0.3 0.039),
+    and costs leakage at the hot corner (Vout at no load rose to 1.018 V with 21 mm).
+  - The two rows pull CO in opposite directions: with CO of a few nF the non-dominant pole at
+    no load (gm_pass ~ 13 mS) falls to ~1 MHz, so the crossover must stay below ~0.5 MHz
+    there; with a load-independent amplifier gm that also holds at full load and T(1 MHz) < 1.
+    Only a loop whose bandwidth grows with the load escapes this (adaptive biasing).
+  Measured in development (AC bench, same conditions, worst of tt/slow/fast at 1.2 V):
+  - cascode compensation (this design): 1 MHz -19.7 dB (slow) / -25.3 (tt) / -28.8 (fast);
+    40 MHz -0.4 / -1.7 / -3.4 dB; PM >= 55.8 deg.
+  - + 1 nF PMOS accumulation capacitor on VOUT (CC raised to 150u for PM): 1 MHz -19.5,
+    40 MHz -0.5 dB (the output pole moved into the crossover: no gain at 40 MHz);
+    + 2 nF with a 14 mm pass device: 40 MHz -5.9 dB, 1 MHz -17.9, PM 32 deg (fails ldo_pm).
+  - + a 15 pF cap_cmim from G to VIN (anchor) with 2 nF: 40 MHz -13.3, 1 MHz -15.5, PM 6.5 deg.
+  - adaptive biasing (a 1/500 sense copy of the pass device adds up to 2x the tail current at
+    full load, clamped by an NB-biased device): 1 MHz -24.7 dB (slow), 40 MHz -3.1, PM 55.8,
+    but load regulation 11.5 mV (tt) and 17 mV (slow): the amplifier's systematic offset
+    follows the load. Not kept.
+  - the mirror ratio ea_b 3 instead of 2 (more gm_EA and cascode gm): 1 MHz -23.3 (slow) but
+    PM 36 deg and Iq 0.92 mA.
+  THESE TWO ROWS STILL FAIL: 1 MHz by 10 dB at the slow corner (passes within 1 dB at fast),
+  40 MHz by ~20 dB. What would close them, not done: 3 nF of output capacitance (0.3 mm2 of
+  PMOS accumulation capacitor) together with an adaptively biased amplifier whose offset does
+  not follow the load (e.g. the adaptive current added to both halves of the output stage, or
+  a separate, load-tracking second stage), or ripple feed-forward into the gate.
+- **Iq (<= 1 mA)**: bleed 0.45 mA + reference 4 x ~11 uA + cascode bias + OTAs ~0.2 mA -> ~0.65-0.83 mA.
 - **Start-up peak (<= 1.32 V)**: VOUT can never exceed VIN at no load, and the reference
   filter makes VREF rise slower than the rail: no overshoot expected; measured at 10 us and
   100 ns ramps to 1.32 V.
@@ -116,8 +161,10 @@ at loads 0, 1, 10, 50 mA and VIN 1.08, 1.2 and 1.32 V, at every condition (12 po
 Short form (CI): tt/typ 27 C; slow = ss/wcs 125 C; fast = ff/bcs -40 C; hot = ff/bcs 125 C
 (the pass device's leakage at no load). Every condition: DC at VIN 1.08/1.2/1.32 V and
 loads 0-50 mA (so each row's worst VIN/load is taken inside it), loop gain at three rails
-and four loads, PSRR at full load at the condition's own rail (tt 1.2 V, slow 1.08 V, fast and
-hot 1.32 V; the worst over the three rails is in the report as `psrr_*_all_vin`), and
+and four loads, PSRR at full load at the nominal rail 1.2 V (judged: a regulator's PSRR is
+stated at its nominal input, here with 200 mV of headroom; the rows' `conditions` say so) and
+at 1.08 V (80 mV of headroom, the pass device in triode; `psrr_*_db_vlo`, shown beside the
+rows by `show:`; the worst over the three rails is `psrr_*_db_all_vin`), and
 start-up 0->1.32 V in 10 us and 100 ns; the load step 0<->50 mA (1 ns edges, no row reads it)
 at TT only (all four in the full form). Benches carry `.options rshunt=1e12` (1 Tohm from every
 node to ground, 1 pA at 1 V): without it some Monte Carlo samples failed their operating point
@@ -129,19 +176,43 @@ Vout (`ldo_mc.vout_min3s/vout_max3s`), which is harsher than the extremes of 8 s
 The spec rows read `reports/ldo_<tt|slow|fast|hot|mc>.json` (a list of keys per row, judged at
 its worst condition); the `vdd` row reads the same keys plus the ring's VDD measured through
 the regulator (`ldo_ring.vdd_avg`); `pushing` reads `ldo_ring.pushing_abs_mhz_per_v` (the ring
-at rail 1.08 and 1.32 V through the regulator). The ring runs (5 x ~2-8 min) do not fit the
-CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is committed.
+through the regulator, rail 1.32 against 1.08 V, see below). The ring runs (one 1.22 us run
+through the regulator, ~30-40 min on two threads, and two short free-running runs) do not fit
+the CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is committed.
 
 ## Other choices
 
 - Dropout is VIN - 0.97 V at the input where VOUT (50 mA) falls to 0.97 V; 999 mV is
   reported if VOUT never reaches 0.97 V up to 1.32 V (so an output that is low for any
-  reason also fails dropout).
-- Ring bench (`lo8_ldo_ring_tran.spice`): the rail ramps from 0.95 x rail to rail in 5 ns with
-  trnoise, from a DC point where the regulator has settled (the regulator's own start-up takes
-  microseconds, the ring's window is 140 ns; the start-up bench covers it). B1 follows VDD
-  (a bench VCVS), B0 = 0, IREF 150 uA from VDD.
-- Planted fault (`python -m vuoct8.ldo fault`, `make faults-ldo`): CC deleted on a netlist copy; only the
+  reason also fails dropout). The dropout sweep runs downwards from 1.32 V to 0.9 V (each point
+  starts from a regulating one: with the cascoded amplifier the upward sweep's first point,
+  0.9 V at 50 mA, did not converge at the fast corner); line regulation has its own sweep,
+  1.32 V down to exactly 1.08 V, so its min/max include both ends as before (an upward sweep
+  starting at 1.08 V and 50 mA failed or found a false point at several -40 C conditions of
+  the full run).
+- Ring bench (`lo8_ldo_ring_tran.spice`, `vuoct8/ldo.py: RING_STEP`): ONE transient of the
+  ring through the regulator at TT. The rail (with 1 mV trnoise) ramps from 1.14 to 1.2 V in
+  5 ns from the regulator's DC point, stays at 1.2 V until the ring has started (~70 ns) and the
+  regulator has recovered from the ring's change of current, then ramps to 1.32 V (50 ns),
+  stays 330 ns, ramps to 1.08 V (100 ns) and stays 360 ns: a symmetric +-0.12 V step around
+  the nominal rail from a settled, oscillating state (tstop 1.22 us, 10 ps step as the ring's
+  own benches). Each plateau has two 25-ns windows (1.2 V: 300-325/340-365 ns; 1.32 V:
+  700-725/735-760 ns; 1.08 V: 1160-1185/1195-1220 ns); per window the bench measures VDD, the
+  rail current and the frequency over 20 periods of OUT0. The frequency difference between a
+  plateau's two windows is its drift; pushing = (f(1.32) - f(1.08)) / 0.24 V from the second
+  windows and counts only if every drift is within 0.25 MHz (`SETTLE_MHZ`, ~0.7 mV of VDD at
+  the free-running ring's -338 MHz/V; a tenth of the 2.4 MHz that 10 MHz/V over 0.24 V is);
+  otherwise `pushing_abs_mhz_per_v` is left empty and the row fails. The up and down halves
+  (1.2->1.32 and 1.08->1.2 V) are reported too. The ring's figures (mode, phases, VDD for the
+  `vdd` row) are taken in the 1.2 V plateau's second window. Why the plateaus are this long:
+  a regulator-only transient (39 mA, TT, same rail steps) settles to 0.03 mV within the
+  windows; with 10-ns rail edges the output swung to 1.049 V / 0.930 V and was still 5 mV off
+  after 100 ns at 1.08 V (the pass device near triode slows the recovery). The previous bench
+  (three runs from the rail's DC point, window 80-100 ns) measured the regulator still
+  recovering from the ring's start: 29.5 MHz/V with VDD 1.030 V at the 1.08 V run.
+  B1 follows VDD (a bench VCVS), B0 = 0, IREF from VDD.
+- Planted fault (`python -m vuoct8.ldo fault`, `make faults-ldo`): the compensation capacitor
+  CC (VOUT to NC; the design's compensation) deleted on a netlist copy; only the
   loop-gain/PSRR bench is rerun (a capacitor changes no DC figure), its results replace the CI
   reports' in a copy of reports/, and the spec table is judged on the copy: caught when exactly
   ldo_pm changes status, PASS -> FAIL.
@@ -149,48 +220,53 @@ CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is committ
 ## Results
 
 Short form (`make ldo-ci`, reports/ldo_short.md and reports/ldo_<condition>.json), worst over
-VIN 1.08/1.2/1.32 V and loads 0-50 mA inside each condition:
+VIN 1.08/1.2/1.32 V and loads 0-50 mA inside each condition (PSRR at 50 mA, rail 1.2 V; in
+brackets at 1.08 V, shown beside the rows):
 
 | row | tt | slow | fast | hot | limit |
 |---|---|---|---|---|---|
-| Vout min / max (V) | 0.9947 / 1.0055 | 0.9942 / 1.0096 | 0.9985 / 1.0047 | 0.9889 / 1.0054 | 0.97 .. 1.03 |
-| PM min (deg, 3 rails x 4 loads) | 66.8 | 70.5 | 59.9 | 63.1 | >= 45 |
-| PSRR 1 MHz / 40 MHz (dB, own rail) | -8.5 / +1.1 | -0.5 / 0.0 | -14.0 / +2.6 | -9.0 / +1.6 | <= -30 / -20 |
-| dropout (mV) | 36.7 | 51.2 | 24.1 | 39.8 | <= 110 |
-| load / line regulation (mV) | 6.3 / 6.6 | 8.8 / 9.7 | 4.9 / 2.9 | 9.3 / 8.1 | <= 10 / 10 |
-| Iq (mA) | 0.72 | 0.63 | 0.82 | 0.77 | <= 1 |
-| start-up peak (V) | 1.006 | 1.019 | 1.005 | 1.082 | <= 1.32 |
+| Vout min / max (V) | 0.9949 / 1.0011 | 1.0000 / 1.0104 | 0.9958 / 0.9990 | 0.9983 / 1.0117 | 0.97 .. 1.03 |
+| PM min (deg, 3 rails x 4 loads) | 62.7 | 69.2 | 55.8 | 64.0 | >= 45 |
+| PSRR 1 MHz (dB) | -25.3 (-10.0) | -19.7 (-3.2) | -28.8 (-14.1) | -22.4 (-6.8) | <= -30 |
+| PSRR 40 MHz (dB) | -1.7 (-0.1) | -0.4 (-0.1) | -3.4 (-0.3) | -1.0 (-0.1) | <= -20 |
+| dropout (mV) | 33.4 | 44.1 | 23.7 | 33.3 | <= 110 |
+| load / line regulation (mV) | 3.7 / 2.9 | 6.3 / 5.8 | 3.1 / 0.1 | 8.9 / 4.5 | <= 10 / 10 |
+| Iq (mA) | 0.73 | 0.64 | 0.83 | 0.79 | <= 1 |
+| start-up peak (V) | 1.001 | 1.010 | 0.999 | 1.012 | <= 1.32 |
 
-Monte Carlo (reports/ldo_mc.json, 8 seeds): mean 1.0008 V, sigma 6.2 mV (at 1.2 V, 50 mA);
-the samples' worst Vout 0.9866 .. 1.0142 V; mean -/+ 3 sigma of the worst: 0.9785 .. 1.0258 V
-(inside +-3 %). Contributions measured one library at a time (8 seeds): MOS 3.8 mV, rppd
-2.7 mV, HBT 3.1 mV.
+Before this change (Miller CC + RZ, 240u/3u mirrors; PSRR then judged at each extreme's own
+rail): PSRR 1 MHz -8.5 (tt, 1.2 V), -0.5 (slow, 1.08 V), -14.0 dB (fast, 1.32 V); at 1.2 V
+-8.5 / -4.6 / -12.3 dB (tt/slow/fast); 40 MHz +0.6 to +2.6 dB; PM 59.9 deg; load regulation
+up to 9.3 mV, line regulation up to 9.7 mV.
 
-Planted fault (reports/ldo_fault.json): without CC the worst PM is -49 deg, ldo_pm PASS -> FAIL,
-no other row changes status: caught.
+Monte Carlo (reports/ldo_mc.json, 8 seeds): mean 0.9984 V, sigma 7.1 mV (at 1.2 V, 50 mA);
+the samples' worst Vout 0.9862 .. 1.0114 V; mean -/+ 3 sigma of the worst: 0.9754 .. 1.0237 V
+(inside +-3 %; before: sigma 6.2 mV, 0.9785 .. 1.0258 V: the smaller PMOS mirrors add a little
+offset).
 
-Ring through the regulator (reports/ldo_ring.json, TT, rail 1.2 V, ring as of reports/tt.json
-38.5 mA): f 2.2645 GHz, right mode, worst adjacent error 0.38 deg, VDD 1.008 V, rail current
-39.0 mA, gate peak 1.37 V. Pushing: the row (rail 1.08 and 1.32 V) reads 29.5 MHz/V and FAILS,
-but the 1.08 V point is not a pushing figure: its VDD in the 110-140 ns window is 1.030 V
-against 0.99-1.0 V in DC at that load. The bench starts from the DC point of a ring that does
-not oscillate yet; when it starts (~70 ns) its current changes and the error amplifier, slewing
-the 34 pF CC with ~50 uA (about 1.5 V/us), needs a few hundred ns to recover; at 1.08 V the
-start is from dropout. Between 1.2 and 1.32 V (no dropout) the same runs give -3.2 MHz/V.
-The free-running ring (VDD 0.97/1.03 V) pushes at -338 MHz/V. Fix (not done, ~25 min of
-simulation per run): a ring window after the regulator has settled (tm >= 500 ns), or a
-bench that holds the ring's VDD from an ideal source until it oscillates and then hands over.
+Planted fault (reports/ldo_fault.json): without CC the worst PM is -4.7 deg (fast; slow and hot
+keep +1 deg), ldo_pm PASS -> FAIL, no other row changes status: caught.
 
-Not met: ldo_psrr_1m and ldo_psrr_40m (topology, see the hand analysis), pushing (bench window,
-above). The load step (0 -> 50 mA in 1 ns, TT) dips VOUT to 0.35 V: 200 pF and a loop of a
-few MHz cannot hold a 1-ns step of the full current; no row asks for it, but the oscillator's
-start-up is such a step.
+The load step (0 -> 50 mA in 1 ns, TT; no row) dips VOUT to 0.615 V (before 0.346 V) and the
+release overshoots to 1.198 V (as before): 200 pF cannot hold a 1-ns step of the full current.
+
+Ring through the regulator (`make ldo-ring`, reports/ldo_ring.json, TT, ring as of
+reports/tt.json; one 1.22 us run, 4839 s on two threads on a loaded machine): at rail 1.2 V
+f 2.2681 GHz, right mode, worst adjacent error 0.26 deg, VDD 0.9973 V, rail current 39.3 mA,
+gate peak 1.35 V. Plateaus (second windows): VDD 0.99725 / 0.99861 / 0.99503 V and f 2268.09 /
+2267.63 / 2268.86 MHz at rail 1.2 / 1.32 / 1.08 V; drifts between a plateau's windows -0.026,
+-0.026 and 0.000 MHz (settled; limit 0.25). Pushing (row `pushing`, 1.32 against 1.08 V):
+-5.1 MHz/V, PASS (limit 10); 1.2 -> 1.32 V -3.9 MHz/V, 1.08 -> 1.2 V -6.4 MHz/V. Cross-check:
+the VDD difference 3.58 mV times the free-running ring's -337 MHz/V (VDD 0.97/1.03 V from an
+ideal source, same report) over 0.24 V gives -5.0 MHz/V, and a regulator-only transient at
+39 mA predicted the same 3.57 mV. The old 29.5 MHz/V was the bench (the regulator still
+recovering from the ring's start in the 80-100 ns window), not the regulator.
 
 Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
-seeds; 480 s on 3 jobs): PM >= 59.9 deg, dropout <= 60 mV, load regulation <= 9.9 mV, Iq <= 0.82 mA
-everywhere; Monte Carlo sigma 7.9 mV over 39 samples (mean 1.0003 V). Found, not fixed:
-fs (slow NMOS, fast PMOS) at -40 C has 17-21 mV of line regulation and Vout up to 1.028 V
-(the bandgap OTA's NMOS/PMOS balance at the cold skewed corner; the short form does not
-cover fs); one condition (fs_typ_-40C) and one Monte Carlo seed (15) failed their operating
-point in ngspice (listed under Errors in reports/ldo.md), so the full form's MC bounds are not
-computed.
+seeds): FULL_PENDING
+
+CI time: `make ldo-ci NPROC=2` took 204 s wall on this (loaded, shared) machine, `make
+faults-ldo` about 40 s; the previous short form took 55 s on 3 jobs of an idle machine.
+
+Not met: ldo_psrr_1m (-19.7 dB at the slow corner; -25.3 tt, -28.8 fast) and ldo_psrr_40m
+(-0.4 dB at the slow corner): see the hand analysis for what closing them takes.
