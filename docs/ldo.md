@@ -263,7 +263,14 @@ ideal source, same report) over 0.24 V gives -5.0 MHz/V, and a regulator-only tr
 recovering from the ring's start in the 80-100 ns window), not the regulator.
 
 Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
-seeds): FULL_PENDING
+seeds; 910 s on 2 jobs of a loaded machine): PM >= 55.8 deg, dropout <= 48 mV, load regulation
+<= 9.1 mV, Iq <= 0.83 mA, Vout 0.977-1.024 V everywhere; PSRR at 1.2 V: 1 MHz -19.7 .. -28.8 dB,
+40 MHz -0.4 .. -3.4 dB (fail, as in the short form). Monte Carlo: all 40 seeds ran (before: seed
+15 failed), mean 0.9978 V, sigma 8.0 mV, mean -/+ 3 sigma of the worst 0.9722 .. 1.0262 V.
+Still found, not fixed (it predates this change: 17-21 mV before): fs (slow NMOS, fast PMOS)
+at -40 C has 19-24 mV of line regulation (the bandgap OTA's balance at the cold skewed
+corner; the short form does not cover fs). One condition, ss_wcs_-40C, failed its DC
+operating point in ngspice (listed under Errors in reports/ldo.md; before: fs_typ_-40C).
 
 CI time: `make ldo-ci NPROC=2` took 204 s wall on this (loaded, shared) machine, `make
 faults-ldo` about 40 s; the previous short form took 55 s on 3 jobs of an idle machine.
