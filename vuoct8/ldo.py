@@ -36,9 +36,9 @@ BUILD = REPO / "build/ldo"
 MAX_JOBS = 3           # shared machine: at most three ngspice processes at once
 
 VNOM, VLO, VHI = 1.2, 1.08, 1.32
-IMAX = 50e-3            # 125 % of the oscillator at its current limit (4 x 10 mA, row i_core); reports/tt.json: 38.5 mA x 1.25 = 48 mA
+IMAX = 55e-3            # 125 % of the oscillator at its limit: 4 x 10 mA (row i_core) + ~1 mA bias/loop = 41 mA x 1.25 = 51 mA, rounded up; reports/tt.json: 40.4 mA x 1.25 = 50.5 mA
 VDROP = 0.97           # dropout: VIN - 0.97 V at the input where VOUT falls to 0.97 V (full load)
-AC_LOADS = (0.0, 1e-3, 10e-3, 50e-3)
+AC_LOADS = (0.0, 1e-3, 10e-3, IMAX)
 
 def _limits():
     """The regulator's limits, read from the specification table (the only source of limits)."""

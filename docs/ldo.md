@@ -16,16 +16,17 @@ Netlist `blocks/lo8_ldo/netlist/lo8_ldo.spice`, sizes `lo8_ldo_params.spice` (wr
 |---|---|
 | VIN | 1.2 V rail (1.08-1.32 V) |
 | VSS | ground |
-| VOUT | regulated 1.0 V, 0-50 mA, on-chip capacitor only |
+| VOUT | regulated 1.0 V, 0-55 mA, on-chip capacitor only |
 
 No enable pin: the regulator is always on.
 
 ## Full load
 
 The spec rows ask for 0 to 125 % of the oscillator's current. The oscillator's row i_core
-allows 10 mA per core, and `reports/tt.json` now measures 38.5 mA for the ring (it was 30.6 mA
-at hand-over): 125 % of the limit, 4 x 10 mA x 1.25, gives `IMAX = 50 mA` (the measured 38.5 mA
-x 1.25 = 48 mA is inside it). A test checks `IMAX >= 1.25 x i_supply` of the current
+allows 10 mA per core, and `reports/tt.json` now measures 40.4 mA for the ring (38.5 mA before
+the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and amplitude loop,
+(4 x 10 + ~1) mA x 1.25 = 51 mA, rounded up to `IMAX = 55 mA` (the measured 40.4 mA x 1.25 =
+50.5 mA is inside it; 50 mA no longer was). A test checks `IMAX >= 1.25 x i_supply` of the current
 `reports/tt.json`, so a future increase of the ring's current fails CI here.
 
 ## Topology (kit devices only: sg13_lv_nmos/pmos, npn13G2, rppd, cap_cmim)
