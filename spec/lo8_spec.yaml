@@ -233,8 +233,9 @@ rows:
     customer: "(no figure)"
     limit: {max: 10}
     revised: ldo_reg
-    conditions: TT and both extremes, full load
+    conditions: "TT and both extremes, full load (beside it the full corner run, where fs/-40 C is worse: docs/ldo.md)"
     measure: [ldo_tt.line_reg_mv, ldo_slow.line_reg_mv, ldo_fast.line_reg_mv, ldo_hot.line_reg_mv]
+    show: {"full corner run (make ldo), worst mV": ldo.line_reg_mv}
     by: 4
   - id: ldo_iq
     name: Regulator quiescent current

@@ -1,12 +1,12 @@
 # Corner table (nominal code, VTUNE 0.5 V) and tuning coverage
 
-12 transients, 188 s each (one thread), 1134 s wall with 2 jobs.
+12 transients, 98 s each (one thread), 597 s wall with 2 jobs.
 
 max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and
 start-up included); settled: from the first tuning window on.
 
 | corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.0332 | 0.402 | 9.07 | 29.66 | WRONG | 1.528 | 1.528 | 0:2.095-2.221 1:2.044-2.158 2:1.982-2.091 3:1.941-2.044 | 315 285 273 258 | NO |
-| slow | no oscillation | | | | | | | 0:2.060-2.209 | 373 - - - | NO |
-| fast | 2.0395 | 0.301 | 7.51 | 26.15 | WRONG | 1.769 | 1.467 | 0:2.098-2.235 1:2.067-2.178 2:2.002-2.118 3:1.970-2.074 | 343 277 289 261 | NO |
+| tt | 2.0311 | 0.452 | 9.09 | 12.90 | ok | 1.432 | 1.432 | 0:2.082-2.209 1:2.022-2.151 2:1.967-2.090 | 317 320 307 - | NO |
+| slow | no oscillation | | | | | | |  | - - - - | NO |
+| fast | 2.0472 | 0.440 | 8.97 | 19.94 | ok | 1.624 | 1.600 | 0:2.094-2.225 1:2.050-2.172 2:2.003-2.115 3:1.968-2.071 | 328 303 279 259 | NO |
