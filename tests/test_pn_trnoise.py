@@ -1,5 +1,6 @@
 """The transient phase-noise extraction (vuoct8/pn_trnoise.py) on synthetic signals with a known
 phase noise, the raw reader, and the sanity of the CI report beside eq. (26)."""
+import json
 import math
 
 import numpy as np
@@ -100,3 +101,21 @@ def test_ci_form_removes_a_slow_drift():
     cubic = extract(t, v, band=P.SHORT["band"], nseg=1, deg=P.SHORT["deg"])["L_dbc"]
     linear = extract(t, v, band=P.SHORT["band"], nseg=1, deg=1)["L_dbc"]
     assert cubic < -145 and linear > cubic + 10, (cubic, linear)
+
+
+def grid_beat(f0, h):
+    """Lowest beat (Hz) of a time grid of step h with the harmonics of f0."""
+    r = 1.0 / (f0 * h)
+    return f0 * abs(r - round(r))
+
+
+def test_time_grid_not_commensurate_with_the_carrier():
+    # a max step or trnoise interval near a whole number of steps per cycle makes the
+    # integration error repeat at the beat: a deterministic phase modulation read as noise
+    # (5 ps at the soft-start ring's 2.2729 GHz: 14.2 MHz, a -121 dBc/Hz floor with no noise)
+    f_tt = json.loads((P.REPORTS / "tt.json").read_text())["f"]
+    assert grid_beat(2.2729e9, 5e-12) < 20e6           # the old grid: fails this check
+    for f0 in (f_tt * 0.998, f_tt, f_tt * 1.002):      # the ring's f vs tt.json: ~2e-4
+        dt, tmax = P.time_grid(f_tt)
+        for h in (dt, tmax):
+            assert grid_beat(f0, h) > 2 * P.SHORT["band"][1], (f0, h, grid_beat(f0, h))

@@ -34,19 +34,35 @@ TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 
 # Cost: about 0.5 s of wall time per ns of ring transient on one free core (1.2 s/ns on a loaded
 # machine; OpenMP threads help little and hurt under load). Start-up from the thermal noise
-# alone takes ~0.1 us. Long form: 3 independent seeds side by side, each 1.2 us kept after
-# 0.2 us, one Welch segment each (bins every 0.83 MHz), the 12 spectra (3 seeds x 4 outputs)
+# alone takes ~0.1 us; with the soft-start tail bias the frequency settles (to 5 ppm) by
+# ~0.35 us, so both records start at 0.4 us (docs/pn_trnoise.md). Long form: 3 independent
+# seeds side by side, each 1.2 us kept after 0.4 us, one Welch segment each (bins every 0.83 MHz), the 12 spectra (3 seeds x 4 outputs)
 # averaged, fit 1.5-12 MHz (bin 1 reads low after the detrend and
 # window: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz. CI form: one run,
-# 0.2 us kept after 0.2 us (bins every 5 MHz), a cubic removed from the phase (the frequency
-# still drifts by ~100 ppm as the bias settles), fit 10-50 MHz and extrapolated along 1/f^2 to
+# 0.2 us kept after 0.4 us (bins every 5 MHz), a cubic removed from the phase (any residual
+# slow drift), fit 10-50 MHz and extrapolated along 1/f^2 to
 # 1 MHz -- a wider tolerance: windows at 0.2-0.4 us of the long runs read ~3 dB above 0.6-1.3 us.
-LONG = dict(tstop=1.4e-6, tm=0.2e-6, band=(1.5e6, 12e6), nseg=1, seeds=3, deg=1)
-SHORT = dict(tstop=0.4e-6, tm=0.2e-6, band=(10e6, 50e6), nseg=1, seeds=1, deg=3)
-DT = 20e-12         # trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
+LONG = dict(tstop=1.6e-6, tm=0.4e-6, band=(1.5e6, 12e6), nseg=1, seeds=3, deg=1)
+SHORT = dict(tstop=0.6e-6, tm=0.4e-6, band=(10e6, 50e6), nseg=1, seeds=1, deg=3)
+DT = 20e-12         # nominal trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
                     # linear interpolation's sinc^4 costs 1.3 % at f0); each sample is a breakpoint,
                     # so a finer dt forces ~1 ps steps (5 ps: 0.5 us took 9 min on 2 cores)
-TMAX = 5e-12        # max time step: ~88 points per cycle
+TMAX = 5e-12        # nominal max time step: ~88 points per cycle
+# The time grid (max step, trnoise breakpoints) must not be near-commensurate with the carrier:
+# the integration error then repeats at the beat of the two, a deterministic phase modulation
+# that reads as phase noise. With TMAX = 5 ps and f0 = 2.2729 GHz (the soft-start ring),
+# 1/(f0 TMAX) = 87.99: a comb at 14.2 MHz and harmonics (and 3.6 MHz from the 20 ps grid),
+# which put a flat floor of about -121 dBc/Hz (as L(1 MHz) of the 10-50 MHz band) on settled
+# records, with or without noise. So the grid is set from the TT f0 of reports/tt.json:
+# GRID_STEPS_PER_CYCLE = 88.5 steps of TMAX per cycle (the beat at f0/2, out of every band)
+# and DT = 4 TMAX (f0 DT = 1/22.125: the beat at 0.125 f0 = 284 MHz, above the bands).
+GRID_STEPS_PER_CYCLE = 88.5
+
+
+def time_grid(f0):
+    """(dt, tmax) for a carrier f0: the grid's beats with f0 fall outside the fit bands."""
+    tmax = 1.0 / (f0 * GRID_STEPS_PER_CYCLE)
+    return 4 * tmax, tmax
 
 
 # ------------------------------------------------------------------------ 1: .noise sizing
@@ -94,14 +110,14 @@ def read_raw(path):
     return {n: arr[:, j] for j, n in enumerate(names)}
 
 
-def tran_deck(ina, tstop, tm, seed=1, dt=DT, temp=27.0, vdd=1.0):
+def tran_deck(ina, tstop, tm, seed=1, dt=DT, tmax=TMAX, temp=27.0, vdd=1.0):
     cfg = design.load_design()
     code = cfg["code_nominal"]
     return spice.fill(TRAN_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"],
                       params=design.PARAMS, netlists="\n".join(f".include {n}" for n in ring.NETLISTS),
                       temp=temp, vdd=vdd, t_ramp=5e-9, iref=cfg["bias"]["iref"],
                       vtune=cfg["vtune_mid"], b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
-                      ina=ina, tnoise=dt, tmax=TMAX, tstop=tstop, tm=tm, seed=seed)
+                      ina=ina, tnoise=dt, tmax=tmax, tstop=tstop, tm=tm, seed=seed)
 
 
 # ------------------------------------------------------------------------ 3: extraction
@@ -206,9 +222,10 @@ def main(argv=None):
         f_nom = tt["f"]
         nz = noise_density(f_nom, BUILD / "noise")
         s_i = nz["s_i"] * a.noise_scale
-        ina = math.sqrt(s_i / (2 * DT))
+        dt, tmax = time_grid(f_nom)
+        ina = math.sqrt(s_i / (2 * dt))
         print(f"pn-trnoise: .noise S_i {nz['s_i']:.3g} A^2/Hz at the tank (|Z| {nz['z_f0']:.0f} ohm diff.) "
-              f"-> trnoise {ina*1e6:.1f} uA rms at {DT*1e12:.0f} ps; transient "
+              f"-> trnoise {ina*1e6:.1f} uA rms at {dt*1e12:.2f} ps (max step {tmax*1e12:.2f} ps); transient "
               f"{span['seeds']} x {span['tstop']*1e6:.2f} us, {a.threads} thread(s) each ...", flush=True)
         jobs = [(sd, BUILD / f"tran{tag}_s{sd}") for sd in range(a.seed, a.seed + span["seeds"])]
         t0 = time.time()
@@ -219,7 +236,7 @@ def main(argv=None):
         else:
             from concurrent.futures import ThreadPoolExecutor
             with ThreadPoolExecutor(len(jobs)) as ex:
-                list(ex.map(lambda j: spice.run(tran_deck(ina, span["tstop"], span["tm"], seed=j[0]),
+                list(ex.map(lambda j: spice.run(tran_deck(ina, span["tstop"], span["tm"], seed=j[0], dt=dt, tmax=tmax),
                                                 j[1], "lo8_ring_trnoise", threads=a.threads,
                                                 timeout=6 * 3600), jobs))
         t_sim = time.time() - t0
@@ -261,7 +278,7 @@ def main(argv=None):
         delta_db=(fit["L_dbc"] - eq26) if eq26 is not None else None,
         fit=fit, per_output=per,
         sizing=dict(s_i_a2_hz=s_i, s_i_noise_run=nz["s_i"], noise_scale=a.noise_scale,
-                    trnoise_rms_a=ina, dt=DT, tmax=TMAX, z_diff_f0=nz["z_f0"], v_n_f0=nz["v_n_f0"],
+                    trnoise_rms_a=ina, dt=dt, tmax=tmax, z_diff_f0=nz["z_f0"], v_n_f0=nz["v_n_f0"],
                     s_i_spread_over_band=nz["s_i_spread"], i_n_lowfreq_a_rthz=nz["i_n_lf"],
                     f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
         eq26_inputs=pn["inputs"] if pn else None,

@@ -26,8 +26,9 @@ against the limit.
 2. **The transient.** `blocks/lo8_ring/benches/lo8_ring_trnoise.spice` is the ring
    (`lo8_ring` and its sub-netlists included, not copied) with one `trnoise` current source
    across each core (OUTk to OUTk+4), independent per core, rms sqrt(S_i/(2 dt)) at a sample
-   interval dt = 20 ps (white to far above f0: the interpolation costs 1.3 % of density at f0),
-   max step 5 ps, Gear integration. The supply ramp is clean: the noise currents start the ring.
+   interval dt ~ 20 ps (white to far above f0: the interpolation costs 1.3 % of density at f0),
+   max step ~ 5 ps, Gear integration; both set from the TT f0 so that the time grid is not
+   commensurate with the carrier (next section). The supply ramp is clean: the noise currents start the ring.
    The trnoise density was checked in ngspice (1 A rms at 5 ps into 1 ohm: 1e-11 V^2/Hz = 2 A^2 dt).
    A 5 ps dt forces ~1 ps steps (0.5 us took 9 min on 2 cores), hence 20 ps.
 3. **Extraction** (`vuoct8/pn_trnoise.py`): rising crossings of each differential output
@@ -43,8 +44,8 @@ against the limit.
 
 | target | runs | record each | Welch | fit band |
 |---|---|---|---|---|
-| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.2 us start-up | 1 segment (bins every 0.83 MHz) | 1.5-12 MHz |
-| `make pn-trnoise-ci` | 1, up to 2 threads | 0.2 us after 0.2 us, cubic removed from the phase | 1 segment (bins every 5 MHz) | 10-50 MHz |
+| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.4 us start-up | 1 segment (bins every 0.83 MHz) | 1.5-12 MHz |
+| `make pn-trnoise-ci` | 1, up to 2 threads | 0.2 us after 0.4 us, cubic removed from the phase | 1 segment (bins every 5 MHz) | 10-50 MHz |
 
 Both extrapolate the fitted 1/f^2 line to 1 MHz; this is valid while the offset is inside the
 cores' coupling bandwidth, where eq. (23) puts all four phases together (w0/(2Q) ~ 80 MHz),
@@ -52,6 +53,42 @@ and above the flicker corner, which these sources do not model. The first Welch 
 about 1 dB low after the linear detrend and the Hann window, so the long form's band starts at
 the second bin. On synthetic tones (tests/test_pn_trnoise.py, 40 records each) the long
 band reads -0.1 dB off with 1.6 dB rms per record and output; the CI form -0.1 dB, 2.0 dB rms.
+
+## The time grid and the start-up window (soft-start regression, issue 3 part 4)
+
+After the soft start of the tail bias the CI form read -119.7 dBc/Hz (13.5 dB above eq. (26)).
+Two causes, both of the bench, neither of the design (measured on one seed, TT, from
+diagnostic transients of the same deck):
+
+1. **The time grid beat with the carrier.** The ring now runs at 2.2729 GHz, and the fixed
+   5 ps max step is 87.99 steps per cycle (the 20 ps trnoise breakpoints 21.998): the
+   integration error then repeats at the beat, 14.2 MHz (and 3.6 MHz) with harmonics -- a
+   deterministic phase modulation that the extraction reads as phase noise. The spectrum of a
+   settled record (0.4-0.9 us) showed that comb at 14/28/42/56/70 MHz, 15-20 dB above
+   eq. (26); the 0.4-0.6 us window read -121.3 dBc/Hz (flat, -1 dB/dec), and **with the
+   injected noise scaled by 0.01 it still read -120.8**: numerical, not noise. (Before the
+   soft start f0 was 2.2653 GHz, 87.7 steps per cycle: the beat sat near 0.3 f0, outside
+   the bands.) A cubic instead of a linear crossing interpolation changed nothing (< 0.1 dB):
+   the error is in the simulated waveform, not in the extraction. Fix: the grid follows the
+   TT f0 of reports/tt.json (`time_grid`): 88.5 max steps per cycle (beat at f0/2) and
+   dt = 4 max steps (f0 dt = 1/22.125, beat at 284 MHz), both outside the fit bands for a
+   ring frequency within +-0.2 % of tt.json's (`tests/test_pn_trnoise.py` checks it, and that
+   the old grid would fail). Same window 0.4-0.6 us on that grid: -135.5 dBc/Hz.
+2. **The record overlapped the soft-start settling.** The ring starts at ~0.1 us and its
+   frequency settles later than before: 2.27264 GHz at 0.2 us, 2.27288 at 0.35 us, then
+   within 5 ppm (amplitude 2.228 -> 2.236 V pp over 0.2-0.35 us). On the new grid the
+   0.2-0.4 us window read -121.6 dBc/Hz with a -50 dB/dec slope (the drift, beyond what the
+   cubic removes). Both forms' records now start at 0.4 us (CI 0.4-0.6 us, long 0.4-1.6 us):
+   a record of the steady state. This costs the CI form 0.2 us more transient (see
+   `tran.sim_seconds`).
+
+A real design cause was considered and is not needed to explain the numbers: the transient's
+only noise is the tank-injected trnoise (the .noise density at f0 +- 5 %), so the low-frequency
+thermal noise of R_T (20.8 kohm on the tail gate, 4kTR ~ 19 nV/rtHz) is *not* in it and could
+not have moved it. Its AM-PM contribution at 1 MHz (needs the ring's df/dVBT and a .noise of
+VBT at 1 MHz) is not measured here: open.
+
+## Settling and the cubic detrend (before the soft start)
 
 The ring's frequency still drifts by about 100 ppm during the first few hundred ns (the bias
 settling after the supply ramp): a linear-frequency detrend then reads the drift as close-in
