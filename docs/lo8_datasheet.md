@@ -8,16 +8,16 @@ result reads "not measured".
 
 | figure | schematic | extracted layout |
 |---|---|---|
-| frequency, TT, code 2, VTUNE 0.5 V | 2.2673 GHz | 2.0332 GHz |
-| supply current, TT (incl. 200 uA IREF) | 38.65 mA | 34.23 mA |
-| drain swing per side, TT | 0.554 V | 0.402 V |
-| worst adjacent-phase error, TT | 0.30 deg | 29.66 deg |
-| phase noise at 1 MHz, eq. (26) | -133.1 dBc/Hz | -131.3 dBc/Hz |
-| area (layout bounding box) | 3.470 mm2 | |
+| frequency, TT, code 2, VTUNE 0.5 V | 2.2724 GHz | 2.0311 GHz |
+| supply current, TT (incl. 200 uA IREF) | 40.37 mA | 36.20 mA |
+| drain swing per side, TT | 0.560 V | 0.452 V |
+| worst adjacent-phase error, TT | 0.50 deg | 12.90 deg |
+| phase noise at 1 MHz, eq. (26) | -133.1 dBc/Hz | -132.3 dBc/Hz |
+| area (layout bounding box) | 2.936 mm2 | |
 
-Specification rows: 29 of 35 pass on the schematic; failing: device_stress, area, ldo_psrr_1m, ldo_psrr_40m, pushing. Extracted column: 10 rows measured, failing: f_tt, f_model_err, phase_order, adj_err_mc, startup_09, pn_1mhz, tuning, lock_time_behav.
+Specification rows: 33 of 36 pass on the schematic; failing: ldo_psrr_1m, ldo_psrr_40m. Extracted column: 10 rows measured, failing: f_tt, f_model_err, phase_order, adj_err_mc, startup_09, pn_1mhz, tuning, lock_time_behav.
 
-Extraction (reports/pex.json): Magic, 59 MOS (2771 fingers), 104 other kit devices, 16 coils as our pi model, 1335 wiring capacitances (13.06 pF in all); resistance extracted: no.
+Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1624 wiring capacitances (13.24 pF in all); resistance extracted: no.
 
 ## Pinout
 
@@ -27,30 +27,30 @@ From docs/pins.md (the one pin list every view uses); subcircuit port order = pi
 |---|---|---|---|
 | 1 | VDD | supply | 1.0 V oscillator supply (from the regulator, issue 4) |
 | 2 | VSS | ground | ground and substrate |
-| 3 | IREF | in | reference current **into** the pin, nominal 200 uA (sets the tail and gate biases) |
+| 3 | IREF | in | reference current **into** the pin, nominal 260 uA (sets the tail and gate biases) |
 | 4 | VTUNE | in | varactor control, 0.3-0.7 V (charge-pump range); higher = higher frequency |
 | 5 | B0 | in | bank bit 0 (0 / VDD); 1 adds the small bank capacitor (lower frequency) |
 | 6 | B1 | in | bank bit 1 (0 / VDD); twice bit 0 |
 | 7-14 | OUT0 .. OUT7 | out | the eight phases, drains of the four cores; OUTk lags OUT0 by k x 45 deg. OUT0..3 = DP of cores 1..4, OUT4..7 = DN of cores 1..4. DC level VDD, swing ~0.6 V per side |
 
-LEF abstract (blocks/lo8_ring/layout/lo8_ring.lef, `make lef`): macro 3401.4 x 1020.3 um, CLASS BLOCK; obstructions on every metal; pin shapes:
+LEF abstract (blocks/lo8_ring/layout/lo8_ring.lef, `make lef`): macro 1645.4 x 1784.6 um, CLASS BLOCK; obstructions on every metal; pin shapes:
 
 | pin | layers | centre (x, y) um |
 |---|---|---|
-| VDD | Metal4, TopMetal2 | 177.4, 166.3 |
-| VSS | Metal4, TopMetal2 | 211.0, 34.3 |
-| IREF | Metal4 | 340.0, 2.0 |
-| VTUNE | Metal4 | 346.0, 132.0 |
-| B0 | Metal4 | 778.0, 51.3 |
-| B1 | Metal4 | 790.0, 52.1 |
-| OUT0 | Metal4 | 84.0, 40.0 |
-| OUT1 | Metal4 | 942.0, 40.0 |
-| OUT2 | Metal4 | 1800.0, 40.0 |
-| OUT3 | Metal4 | 2658.0, 40.0 |
-| OUT4 | Metal4 | 178.0, 40.0 |
-| OUT5 | Metal4 | 1036.0, 40.0 |
-| OUT6 | Metal4 | 1894.0, 40.0 |
-| OUT7 | Metal4 | 2752.0, 40.0 |
+| VDD | Metal4, TopMetal2 | -150.1, 966.3 |
+| VSS | Metal4, TopMetal2 | -11.0, 893.0 |
+| IREF | Metal4 | -152.0, 870.0 |
+| VTUNE | Metal4 | 166.0, 951.7 |
+| B0 | Metal4 | -76.0, 885.5 |
+| B1 | Metal4 | -64.0, 845.3 |
+| OUT0 | Metal4 | 128.0, 894.0 |
+| OUT1 | Metal4 | 540.0, 894.0 |
+| OUT2 | Metal4 | 1364.0, 894.0 |
+| OUT3 | Metal4 | 952.0, 894.0 |
+| OUT4 | Metal4 | -46.0, 894.0 |
+| OUT5 | Metal4 | 366.0, 894.0 |
+| OUT6 | Metal4 | 1190.0, 894.0 |
+| OUT7 | Metal4 | 778.0, 894.0 |
 
 ## Specification table
 
@@ -59,41 +59,42 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 
 | row | what | customer | our limit | schematic | corner | extracted | status (schematic / extracted) |
 |---|---|---|---|---|---|---|---|
-| f_tt | Oscillation frequency, nominal code, VTUNE 0.5 V | 2.22 to 2.33 GHz | 2.22 .. 2.33 | 2.267 GHz | tt 27 C 1.0 V | 2.033 GHz | PASS / FAIL |
-| f_model_err | Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics) | (design check, no customer figure) | -3 .. 3 | 1.66 % | tt 27 C 1.0 V | -8.835 % | PASS / FAIL |
-| gain_gd | G_g/d' (gate-tank over drain amplitude) | (design check, no customer figure) | 1.2 .. 1.5 | 1.291 | slow 125 C 0.9 V | - | PASS / NOT MEASURED |
-| gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | (design check, no customer figure) | -10 .. 10 | -2.647 % | tt 27 C 1.0 V | -2.714 % | PASS / PASS |
+| f_tt | Oscillation frequency, nominal code, VTUNE 0.5 V | 2.22 to 2.33 GHz | 2.22 .. 2.33 | 2.272 GHz | tt 27 C 1.0 V | 2.031 GHz | PASS / FAIL |
+| f_model_err | Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics) | (design check, no customer figure) | -3 .. 3 | 1.89 % | tt 27 C 1.0 V | -8.928 % | PASS / FAIL |
+| gain_gd | G_g/d' (gate-tank over drain amplitude) | (design check, no customer figure) | 1.2 .. 1.5 | 1.287 | slow 125 C 0.9 V | - | PASS / NOT MEASURED |
+| gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | (design check, no customer figure) | -10 .. 10 | -3.007 % | tt 27 C 1.0 V | -2.113 % | PASS / PASS |
 | phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | eight phases, 45 deg apart | = yes | 1 | tt 27 C 1.0 V | 0 | PASS / FAIL |
-| adj_err_tt | Worst adjacent-phase error, no mismatch | (design check) | <= 1 | 0.6197 deg | fast -40 C 1.1 V | - | PASS / NOT MEASURED |
-| vdd | Oscillator supply | 1.0 V regulated from the 1.2 V rail | 0.97 .. 1.03 | 1.026 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.414 mA | tt 27 C 1.0 V | - | PASS / NOT MEASURED |
-| gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.352 V | tt 27 C 1.0 V | 1.155 V | PASS / PASS |
-| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.971 V | fast -40 C 1.1 V | - | FAIL / NOT MEASURED |
-| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 0.7024 deg | tt MC 27 C 1.0 V | 24.62 deg | PASS / FAIL |
-| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 145.8 ns | ss/wcs MC 125 C 0.9 V | inf ns | PASS / FAIL |
-| pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.1 dBc/Hz | tt 27 C 1.0 V | -131.3 dBc/Hz | PASS / FAIL |
-| area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 3.47 mm2 | layout | n/a | FAIL / n/a |
+| adj_err_tt | Worst adjacent-phase error, no mismatch | (design check) | <= 1 | 0.498 deg | tt 27 C 1.0 V | - | PASS / NOT MEASURED |
+| vdd | Oscillator supply | 1.0 V regulated from the 1.2 V rail | 0.97 .. 1.03 | 0.9753 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
+| i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.802 mA | tt 27 C 1.0 V | - | PASS / NOT MEASURED |
+| gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.356 V | tt 27 C 1.0 V | 1.214 V | PASS / PASS |
+| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.627 V | fast -40 C 1.1 V | - | PASS / NOT MEASURED |
+| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 0.898 deg | tt MC x40 27 C 1.0 V | inf deg | PASS / FAIL |
+| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 195.1 ns | ss/wcs MC x8 125 C 0.9 V | inf ns | PASS / FAIL |
+| pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.1 dBc/Hz | tt 27 C 1.0 V | -132.3 dBc/Hz | PASS / FAIL |
+| area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 2.936 mm2 | layout | n/a | PASS / n/a |
 | tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 1 | tt 27 C 1.0 V | 0 | PASS / FAIL |
-| ldo_vout | Regulator output | 1.0 V +-3 % | 0.97 .. 1.03 | 1.026 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_pm | Regulator phase margin | >= 45 deg | >= 45 | 59.87 deg | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_psrr_1m | Regulator PSRR at 1 MHz | (no figure: quiet supply) | <= -30 | -0.5235 dB | ss/wcs 125 C 1.08-1.32 V | n/a | FAIL / n/a |
-| ldo_psrr_40m | Regulator PSRR at 40 MHz | (no figure: quiet supply) | <= -20 | 2.64 dB | ff/bcs -40 C 1.08-1.32 V | n/a | FAIL / n/a |
+| ldo_vout | Regulator output | 1.0 V +-3 % | 0.97 .. 1.03 | 0.9753 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_pm | Regulator phase margin | >= 45 deg | >= 45 | 55.78 deg | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_psrr_1m | Regulator PSRR at 1 MHz | (no figure: quiet supply) | <= -30 | -19.12 dB | ss/wcs 125 C 1.08-1.32 V | n/a | FAIL / n/a |
+| ldo_psrr_40m | Regulator PSRR at 40 MHz | (no figure: quiet supply) | <= -20 | -0.3337 dB | ss/wcs 125 C 1.08-1.32 V | n/a | FAIL / n/a |
 | ldo_vin | Regulator input range in regulation | 1.2 V rail +-10 % (1.08 to 1.32 V) | = yes | 1 | tt/typ 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_dropout | Regulator dropout at full load | (follows from the input range) | <= 110 | 51.22 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (no figure) | <= 10 | 9.278 mV | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (no figure) | <= 10 | 9.664 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.8191 mA | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_startup_peak | Regulator output peak during the rail ramp | no overshoot beyond the LV devices' rating | <= 1.32 | 1.082 V | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 29.52 MHz/V | tt 27 C rail 1.2 V through lo8_ldo V | - | FAIL / NOT MEASURED |
+| ldo_dropout | Regulator dropout at full load | (follows from the input range) | <= 110 | 48.36 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (no figure) | <= 10 | 9.054 mV | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (no figure) | <= 10 | 6.473 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.8307 mA | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_startup_peak | Regulator output peak during the rail ramp | no overshoot beyond the LV devices' rating | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 5.145 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
 | drc_errors | DRC errors, the kit's full deck without density, whole oscillator | clean in the kit's DRC | <= 0 | 0 | layout | n/a | PASS / n/a |
 | lvs_match | LVS of the whole oscillator against the schematic netlists | clean in the kit's LVS | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | (design rule of ours, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (supply and ground sized for the current, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | <= 5 % | <= 5 | 1.468 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT MEASURED |
-| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.65 us | tt 27 C, PFD/CP 1.2 V | inf us | PASS / FAIL |
+| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.5 us | tt 27 C, PFD/CP 1.2 V | inf us | PASS / FAIL |
 | lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | <= 5 us | <= 5 | - | transistor four-core oscillator at one corner | - | NOT MEASURED / NOT MEASURED |
-| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -70.09 dBc | tt 27 C, PFD/CP 1.2 V | - | PASS / NOT MEASURED |
-| pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 3.416 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
+| lock_pull_tr | Transistor-level loop pulls the frequency toward N x fref, from above and below (short window) | (CI form of the transistor lock, issue 5) | = yes | 1 | tt 27 C, ring 1.0 V, PLL 1.2 V | n/a | PASS / n/a |
+| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -70.52 dBc | tt 27 C, PFD/CP 1.2 V | - | PASS / NOT MEASURED |
+| pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 3.414 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
 
 ## Tuning curves
 
@@ -110,8 +111,8 @@ transient with noise sources (reports/pn_trnoise.json, its fit band).
 
 ## Monte Carlo
 
-- schematic: 8 fixed-seed samples; worst adjacent-phase error 0.70 deg (TT); slowest start-up 146 ns (ss/wcs, 125 C, 0.9 V).
-- extracted: 8 fixed-seed samples; worst adjacent-phase error 24.62 deg (TT); 8 of 8 samples did not start within 220 ns (ss/wcs, 125 C, 0.9 V).
+- schematic: 8 fixed-seed samples; worst adjacent-phase error 0.80 deg (TT); slowest start-up 195 ns (ss/wcs, 125 C, 0.9 V).
+- extracted: 8 fixed-seed samples; worst adjacent-phase error inf deg (TT); 8 of 8 samples did not start within 320 ns (ss/wcs, 125 C, 0.9 V).
 
 ![mc](datasheet/mc.png)
 
@@ -121,16 +122,16 @@ Nominal code, VTUNE 0.5 V; tuning covered = the four codes over VTUNE 0.3-0.7 V 
 
 | corner | netlist | f GHz | A V/side | I/core mA | adj err deg | mode | tuning covered |
 |---|---|---|---|---|---|---|---|
-| tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2673 | 0.554 | 9.41 | 0.30 | ok | yes |
-| tt (tt/typ, 27 C, 1.0 V) | extracted | 2.0332 | 0.402 | 9.07 | 29.66 | WRONG | no |
-| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2276 | 0.311 | 6.19 | 0.39 | ok | yes |
+| tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2724 | 0.560 | 9.80 | 0.50 | ok | yes |
+| tt (tt/typ, 27 C, 1.0 V) | extracted | 2.0311 | 0.452 | 9.09 | 12.90 | ok | no |
+| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2272 | 0.336 | 6.47 | 0.42 | ok | yes |
 | slow (ss/wcs, 125 C, 0.9 V) | extracted | not measured | not measured | not measured | not measured | WRONG | no |
-| fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2745 | 0.428 | 6.35 | 0.62 | ok | yes |
-| fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.0395 | 0.301 | 7.51 | 26.15 | WRONG | no |
+| fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2928 | 0.493 | 7.95 | 0.35 | ok | yes |
+| fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.0472 | 0.440 | 8.97 | 19.94 | ok | no |
 
 ## Layout
 
-3401 x 1020 um = 3.470 mm2 (reports/layout.json); DRC and LVS: `make drc`, `make lvs`.
+1645 x 1785 um = 2.936 mm2 (reports/layout.json); DRC and LVS: `make drc`, `make lvs`.
 
 ![layout](../reports/layout.png)
 
@@ -160,6 +161,6 @@ Behavioural view (Verilog-A, same pins; `make lo-model` fits it, OpenVAF compile
 NLO VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring_va_fit
 ```
 
-Fitted to reports/corner_tt_pex.json (extracted): worst frequency error 0.290 % over 9 tuning points (tolerance 0.5 %), supply current +0.00 %, check passed (reports/lo_model.json).
+Fitted to reports/corner_tt_pex.json (extracted): worst frequency error 0.499 % over 8 tuning points (tolerance 0.5 %), supply current +0.00 %, check passed (reports/lo_model.json).
 
 Place and route: the LEF above (read after the kit's sg13g2_tech.lef); the layout's GDS from `make layout`.
