@@ -44,8 +44,8 @@ measured and printed with their FAIL, named by issue, without stopping the other
   9.80 of 10 mA, eq. (26) -133.1 of -133 dBc/Hz). Bench noise is drawn by numpy from a fixed
   seed (ngspice's trnoise ignores `setseed`), so Monte Carlo repeats. 40-sample phase MC:
   0.90 deg. Open: the 40-sample start-up run and the full corner set (`make corners`, ~7 h on 3
-  jobs) have not been run; the trnoise cross-check (`pn-trnoise-ci`) moved away from eq. (26)
-  after the soft start.
+  jobs) have not been run. The trnoise cross-check (`pn-trnoise-ci`) runs on a time grid kept
+  off the carrier's harmonics (`docs/pn_trnoise.md`); its long form predates the soft start.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `faults-ldo`): cascode-compensated,
   full load 55 mA; every row passes except PSRR (judged at the nominal 1.2 V rail, 1.08 V
   beside): about -19 dB at 1 MHz and -0.3 dB at 40 MHz against -30/-20 (`docs/ldo.md`: needs
