@@ -57,6 +57,17 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
 
 ## What the extraction shows (reports/pex.json, corners_short_pex.md)
 
+**Now (merged design: soft-start bias, cyclic column order, trimmed stubs; `make pex`,
+`pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`, `pex-balance` rerun on it):** drains 481-510 fF,
+gate-tank nodes 328-484 fF (C3P 328 against C2P 484: the stub table `tank_trim.json` was
+trimmed on the layout before the soft-start devices widened the band, so the balance it bought
+is gone and has to be trimmed again, `make layout-trim`). TT 2.031 GHz in the right mode but
+12.9 deg adjacent error; fast 2.047 GHz, 19.9 deg; slow does not oscillate; no corner covers the
+band; the 8 MC samples at TT are not all in the right mode and none starts at the slow corner;
+eq. (26) -132.3 dBc/Hz (swing 0.45 V); no bank code reaches the PLL channels. The earlier
+figures below are of the first layout and stay for the record.
+
+
 Wiring C per tank node (fF): drains OUT0..OUT7 445-521; gate-tank nodes C1P 297, C1N 354,
 C2P 362, C2N 438, C3P 363, C3N 425, C4P 534, C4N 634. Largest partners of OUT0: VTUNE 157 fF
 (the varactor's gate fingers over its VTUNE diffusion straps), VSS 137 fF. C4P-C4N couple
