@@ -16,8 +16,13 @@ if [ ! -x .venv/bin/python ]; then
 fi
 if ! .venv/bin/python -c 'import numpy, scipy, matplotlib, spicelib, pytest, yaml, klayout, laygo2' >/dev/null 2>&1; then
   echo "setup: installing Python packages into .venv (requirements.txt) ..."
-  .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt >.venv/pip.log 2>&1 \
-    || { echo "SETUP: pip could not install requirements.txt (see .venv/pip.log): check access to PyPI"; exit 2; }
+  # three tries: a clean-clone CI run once failed here on a passing registry hiccup
+  ok=0
+  for try in 1 2 3; do
+    if .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt >>.venv/pip.log 2>&1; then ok=1; break; fi
+    echo "setup: pip try $try failed, retrying" >&2; sleep 10
+  done
+  [ $ok -eq 1 ] || { echo "SETUP: pip could not install requirements.txt (see .venv/pip.log): check access to PyPI"; exit 2; }
 fi
 for tool in ngspice; do
   command -v "$tool" >/dev/null 2>&1 || { echo "SETUP: '$tool' is not on PATH: install it (Debian package '$tool' or the IIC-OSIC tools)"; fail=1; }
