@@ -2,7 +2,7 @@
 
 Conditions: {"corner": "tt/slow/fast/hot", "temp": "27/125/-40", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-55 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 55 mA; PSRR at full load (55 mA, ideal current load) at the nominal rail VIN 1.2 V (judged); at 1.08 V and the worst over the three rails reported beside it", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C", "fast": "ff, bcs, -40 C", "hot": "ff, bcs, 125 C", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..8"}
 
-128 s wall.
+150 s wall.
 
 | row | worst | limit | pass |
 |---|---|---|---|
@@ -29,7 +29,7 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 55 mA): 8 samples, mean 0.998252675 V, si
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001065, "final_v": 1.001065, "seconds": 11.061869382858276}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996695, "final_v": 0.9990954, "seconds": 23.784602165222168}}; load step {"vo_pre": 1.000116, "vo_min": 0.5965081, "vo_full": 0.9967478, "vo_max_release": 1.198406, "undershoot_mv": 403.60790000000003, "overshoot_mv": 193.0400000000001, "seconds": 11.56123423576355}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010382, "final_v": 1.01038, "seconds": 11.623191833496094}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005353, "final_v": 1.00375, "seconds": 23.723609447479248}}; load step null
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9984754, "final_v": 0.9984754, "seconds": 11.991107940673828}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982044, "final_v": 0.9980568, "seconds": 22.918010711669922}}; load step null
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.011704, "final_v": 1.011704, "seconds": 12.256234407424927}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011328, "final_v": 1.011133, "seconds": 23.269740104675293}}; load step null
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001065, "final_v": 1.001065, "seconds": 14.002313137054443}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996695, "final_v": 0.9990954, "seconds": 26.93118643760681}}; load step {"vo_pre": 1.000116, "vo_min": 0.5965081, "vo_full": 0.9967478, "vo_max_release": 1.198406, "undershoot_mv": 403.60790000000003, "overshoot_mv": 193.0400000000001, "seconds": 16.798843145370483}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010382, "final_v": 1.01038, "seconds": 14.72899580001831}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005353, "final_v": 1.00375, "seconds": 26.262569427490234}}; load step null
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9984754, "final_v": 0.9984754, "seconds": 12.908060550689697}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982044, "final_v": 0.9980568, "seconds": 25.632189750671387}}; load step null
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.011704, "final_v": 1.011704, "seconds": 13.573076248168945}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011328, "final_v": 1.011133, "seconds": 25.7422297000885}}; load step null
