@@ -16,7 +16,7 @@ if [ ! -x .venv/bin/python ]; then
 fi
 if ! .venv/bin/python -c 'import numpy, scipy, matplotlib, spicelib, pytest, yaml, klayout, laygo2' >/dev/null 2>&1; then
   echo "setup: installing Python packages into .venv (requirements.txt) ..."
-  # three tries: a clean-clone CI run once failed here on a passing registry hiccup
+  # three tries, against a passing network failure while fetching from the registry
   ok=0
   for try in 1 2 3; do
     if .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt >>.venv/pip.log 2>&1; then ok=1; break; fi
