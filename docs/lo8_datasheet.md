@@ -90,10 +90,10 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | (design rule of ours, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (supply and ground sized for the current, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | <= 5 % | <= 5 | 1.468 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT MEASURED |
-| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.5 us | tt 27 C, PFD/CP 1.2 V | inf us | PASS / FAIL |
+| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.425 us | tt 27 C, PFD/CP 1.2 V | inf us | PASS / FAIL |
 | lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | <= 5 us | <= 5 | - | transistor four-core oscillator at one corner | - | NOT MEASURED / NOT MEASURED |
 | lock_pull_tr | Transistor-level loop pulls the frequency toward N x fref, from above and below (short window) | (CI form of the transistor lock, issue 5) | = yes | 1 | tt 27 C, ring 1.0 V, PLL 1.2 V | n/a | PASS / n/a |
-| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -70.52 dBc | tt 27 C, PFD/CP 1.2 V | - | PASS / NOT MEASURED |
+| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -71.17 dBc | tt 27 C, PFD/CP 1.2 V | - | PASS / NOT MEASURED |
 | pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 3.414 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
 
 ## Tuning curves
