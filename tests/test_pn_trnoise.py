@@ -30,8 +30,8 @@ LONG_REC = P.LONG["tstop"] - P.LONG["tm"]
 SHORT_REC = P.SHORT["tstop"] - P.SHORT["tm"]
 
 
-def extract(t, v, band=P.LONG["band"], nseg=P.LONG["nseg"], deg=P.LONG["deg"]):
-    per, f, s = P.analyse(t, {"v": v}, band, nseg, deg)
+def extract(t, v, band=P.LONG["band"], tapers=P.LONG["tapers"], deg=P.LONG["deg"]):
+    per, f, s = P.analyse(t, {"v": v}, band, tapers, deg)
     return per["v"]
 
 
@@ -45,8 +45,27 @@ def test_known_phase_noise_long_form(l_true):
 
 def test_known_phase_noise_ci_form():
     got = [extract(*synth(-125.0, record=SHORT_REC, seed=s), band=P.SHORT["band"],
-                   nseg=P.SHORT["nseg"], deg=P.SHORT["deg"])["L_dbc"] for s in range(8)]
+                   tapers=P.SHORT["tapers"], deg=P.SHORT["deg"])["L_dbc"] for s in range(8)]
     assert abs(np.mean(got) - (-125.0)) < 1.5, got
+
+
+def test_ci_form_slope_is_a_usable_statistic():
+    # the CI report's slope check (-40..-12 dB/dec) needs an estimator whose spread is well
+    # inside that window: one record, one taper, 10-50 MHz gave 12 dB/dec rms (a CI run read
+    # +8.6); the CI form (seeds x sine tapers over its band) must stay near 2.5
+    slopes, levels = [], []
+    for trial in range(30):
+        spectra = []
+        for sd in range(P.SHORT["seeds"]):
+            t, v = synth(-133.0, record=SHORT_REC, seed=100 * trial + sd)
+            _, f, s = P.analyse(t, {"v": v}, P.SHORT["band"], P.SHORT["tapers"], P.SHORT["deg"])
+            spectra.append(s)
+        n = min(len(x) for x in spectra)
+        r = P.fit_l(f[:n], np.mean([x[:n] for x in spectra], axis=0), P.SHORT["band"])
+        slopes.append(r["slope_db_per_dec"])
+        levels.append(r["L_dbc"])
+    assert abs(np.mean(slopes) + 20) < 2.5 and np.std(slopes) < 4.0, (np.mean(slopes), np.std(slopes))
+    assert abs(np.mean(levels) + 133) < 1.0 and np.std(levels) < 1.2, (np.mean(levels), np.std(levels))
 
 
 def test_slope_and_scaling():
@@ -88,7 +107,7 @@ def test_ci_report_beside_eq26(report):
     # compared beside eq. (26), not held to the limit: only a sanity window (same physics,
     # different noise model) and a 1/f^2 slope
     assert abs(r["pn_1mhz_trnoise"] - r["pn_1mhz_eq26"]) < 12.0
-    assert -40 < r["fit"]["slope_db_per_dec"] < -12   # CI form: -29..-33 seen (residual drift)
+    assert -40 < r["fit"]["slope_db_per_dec"] < -12   # estimator spread: test above
     assert r["tran"]["f"] == pytest.approx(r["eq26_inputs"]["f"], rel=0.02)
 
 
@@ -98,8 +117,8 @@ def test_ci_form_removes_a_slow_drift():
     t, _ = synth(-200.0, record=SHORT_REC)
     f = F0 * (1 + 1e-4 * (1 - np.exp(-t / 200e-9)))
     v = np.sin(2 * np.pi * np.cumsum(f) * (t[1] - t[0]))
-    cubic = extract(t, v, band=P.SHORT["band"], nseg=1, deg=P.SHORT["deg"])["L_dbc"]
-    linear = extract(t, v, band=P.SHORT["band"], nseg=1, deg=1)["L_dbc"]
+    cubic = extract(t, v, band=P.SHORT["band"], tapers=P.SHORT["tapers"], deg=P.SHORT["deg"])["L_dbc"]
+    linear = extract(t, v, band=P.SHORT["band"], tapers=P.SHORT["tapers"], deg=1)["L_dbc"]
     assert cubic < -145 and linear > cubic + 10, (cubic, linear)
 
 
@@ -110,7 +129,7 @@ def grid_beat(f0, h):
 
 
 def test_time_grid_not_commensurate_with_the_carrier():
-    # a max step or trnoise interval near a whole number of steps per cycle makes the
+    # a max step or noise sample interval near a whole number of steps per cycle makes the
     # integration error repeat at the beat: a deterministic phase modulation read as noise
     # (5 ps at the soft-start ring's 2.2729 GHz: 14.2 MHz, a -121 dBc/Hz floor with no noise)
     f_tt = json.loads((P.REPORTS / "tt.json").read_text())["f"]

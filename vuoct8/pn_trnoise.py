@@ -8,10 +8,11 @@ Method (docs/pn_trnoise.md):
     the output noise v(DP,DN) referred to a differential test current across the tank gives
     the equivalent parallel noise current density S_i = v_n^2/|Z|^2 (A^2/Hz), averaged over
     f0 +- 5 %. It holds the tank loss, the resistors and the MOS channel noise at the op.
- 2. The ring transient (lo8_ring_trnoise.spice) with one white trnoise current source of that
-    density across each core (OUTk-OUTk+4), rms sqrt(S_i/(2 dt)) at sample interval dt.
- 3. Rising zero crossings of each differential output -> excess phase per cycle -> Welch
-    PSD S_phi (one-sided, rad^2/Hz) -> L(f) = S_phi/2; L(1 MHz) from a least-squares fit of
+ 2. The ring transient (lo8_ring_trnoise.spice) with one white noise current source of that
+    density across each core (OUTk-OUTk+4), rms sqrt(S_i/(2 dt)) at sample interval dt,
+    linear between samples as trnoise is, drawn by numpy from a fixed seed (filesource).
+ 3. Rising zero crossings of each differential output -> excess phase per cycle -> sine
+    multitaper PSD S_phi (one-sided, rad^2/Hz) -> L(f) = S_phi/2; L(1 MHz) from a least-squares fit of
     S_phi = a/f^2 over the 1/f^2 band around 1 MHz. Reported beside eq. (26) (reports/pn.json).
 """
 import argparse
@@ -36,14 +37,18 @@ TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 # machine; OpenMP threads help little and hurt under load). Start-up from the thermal noise
 # alone takes ~0.1 us; with the soft-start tail bias the frequency settles (to 5 ppm) by
 # ~0.35 us, so both records start at 0.4 us (docs/pn_trnoise.md). Long form: 3 independent
-# seeds side by side, each 1.2 us kept after 0.4 us, one Welch segment each (bins every 0.83 MHz), the 12 spectra (3 seeds x 4 outputs)
-# averaged, fit 1.5-12 MHz (bin 1 reads low after the detrend and
-# window: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz. CI form: one run,
-# 0.2 us kept after 0.4 us (bins every 5 MHz), a cubic removed from the phase (any residual
-# slow drift), fit 10-50 MHz and extrapolated along 1/f^2 to
-# 1 MHz -- a wider tolerance: windows at 0.2-0.4 us of the long runs read ~3 dB above 0.6-1.3 us.
-LONG = dict(tstop=1.6e-6, tm=0.4e-6, band=(1.5e6, 12e6), nseg=1, seeds=3, deg=1)
-SHORT = dict(tstop=0.6e-6, tm=0.4e-6, band=(10e6, 50e6), nseg=1, seeds=1, deg=3)
+# seeds side by side, each 1.2 us kept after 0.4 us (bins every 0.83 MHz), the 12 spectra
+# (3 seeds x 4 outputs) averaged, fit 1.5-12 MHz (bin 1 reads low after the detrend and
+# taper: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz.
+# CI form: two seeds side by side, 0.2 us kept after 0.4 us (bins every 5 MHz), a cubic
+# removed from the phase (any residual slow drift), three sine tapers, fit 10-120 MHz (the
+# settled records stay on 1/f^2 up to ~250 MHz, where the time grid's beat sits) and
+# extrapolated along 1/f^2 to 1 MHz. Why so: one 0.2 us record with one taper over 10-50 MHz
+# (8 bins of 2 degrees of freedom) gives a slope with a 12 dB/dec standard deviation on
+# synthetic white FM (+8.6 dB/dec came out of one CI run); two seeds x three tapers over
+# 29 bins bring it to ~2.5 dB/dec and L to ~0.7 dB (tests/test_pn_trnoise.py measures both).
+LONG = dict(tstop=1.6e-6, tm=0.4e-6, band=(1.5e6, 12e6), tapers=1, seeds=3, deg=1)
+SHORT = dict(tstop=0.6e-6, tm=0.4e-6, band=(10e6, 120e6), tapers=3, seeds=2, deg=3)
 DT = 20e-12         # nominal trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
                     # linear interpolation's sinc^4 costs 1.3 % at f0); each sample is a breakpoint,
                     # so a finer dt forces ~1 ps steps (5 ps: 0.5 us took 9 min on 2 cores)
@@ -55,14 +60,16 @@ TMAX = 5e-12        # nominal max time step: ~88 points per cycle
 # which put a flat floor of about -121 dBc/Hz (as L(1 MHz) of the 10-50 MHz band) on settled
 # records, with or without noise. So the grid is set from the TT f0 of reports/tt.json:
 # GRID_STEPS_PER_CYCLE = 88.5 steps of TMAX per cycle (the beat at f0/2, out of every band)
-# and DT = 4 TMAX (f0 DT = 1/22.125: the beat at 0.125 f0 = 284 MHz, above the bands).
+# and DT = 2 TMAX (f0 DT = 1/44.25: the beat at 0.25 f0 = 569 MHz; with f0 0.2 % off
+# tt.json it stays above 360 MHz, beyond twice the CI band's 120 MHz. 4 TMAX put it at
+# 284 MHz, and at 184 MHz 0.2 % off).
 GRID_STEPS_PER_CYCLE = 88.5
 
 
 def time_grid(f0):
     """(dt, tmax) for a carrier f0: the grid's beats with f0 fall outside the fit bands."""
     tmax = 1.0 / (f0 * GRID_STEPS_PER_CYCLE)
-    return 4 * tmax, tmax
+    return 2 * tmax, tmax
 
 
 # ------------------------------------------------------------------------ 1: .noise sizing
@@ -110,14 +117,28 @@ def read_raw(path):
     return {n: arr[:, j] for j, n in enumerate(names)}
 
 
-def tran_deck(ina, tstop, tm, seed=1, dt=DT, tmax=TMAX, temp=27.0, vdd=1.0):
+def noise_file(seed, dt, tstop, run_dir):
+    """Unit-normal samples every dt from 0 to past tstop, one column per core, drawn by numpy
+    from `seed`: the same seed gives the same noise in any run, process and machine."""
+    n = int(round(tstop / dt)) + 3
+    rng = np.random.default_rng([int(seed), 0x706E74])
+    data = np.column_stack([np.arange(n) * dt, rng.standard_normal((n, 4))])
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    path = run_dir / "tank_noise.txt"
+    np.savetxt(path, data, fmt="%.9g")
+    return path
+
+
+def tran_deck(ina, tstop, tm, seed=1, dt=DT, tmax=TMAX, temp=27.0, vdd=1.0, run_dir=None):
     cfg = design.load_design()
     code = cfg["code_nominal"]
     return spice.fill(TRAN_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"],
                       params=design.PARAMS, netlists="\n".join(f".include {n}" for n in ring.NETLISTS),
                       temp=temp, vdd=vdd, t_ramp=5e-9, iref=cfg["bias"]["iref"],
                       vtune=cfg["vtune_mid"], b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
-                      ina=ina, tnoise=dt, tmax=tmax, tstop=tstop, tm=tm, seed=seed)
+                      ina=ina, tnoise=dt, tmax=tmax, tstop=tstop, tm=tm, seed=seed,
+                      noise_file=noise_file(seed, dt, tstop, run_dir).name)
 
 
 # ------------------------------------------------------------------------ 3: extraction
@@ -137,11 +158,17 @@ def excess_phase(tc, deg=1):
     return -2 * np.pi * (tc - np.polyval(p, k)) / period, 1.0 / period
 
 
-def phase_psd(phi, fs, nseg):
-    """One-sided Welch PSD of the excess phase (rad^2/Hz), segments = len/nseg, 50 % overlap."""
-    from scipy.signal import welch
-    n = len(phi) // nseg
-    f, s = welch(phi, fs=fs, window="hann", nperseg=n, noverlap=n // 2, detrend="linear")
+def phase_psd(phi, fs, tapers=1):
+    """One-sided PSD of the excess phase (rad^2/Hz): the mean of `tapers` sine-taper
+    periodograms (Riedel-Sidorenko multitaper; 2 x tapers degrees of freedom per bin, at a
+    smoothing of +-(tapers+1)/(2 T)), after a linear detrend."""
+    n = len(phi)
+    k = np.arange(n)
+    phi = phi - np.polyval(np.polyfit(k, phi, 1), k)
+    j = np.arange(1, tapers + 1)[:, None]
+    taper = math.sqrt(2.0 / (n + 1)) * np.sin(np.pi * j * (k[None, :] + 1) / (n + 1))
+    s = np.mean(np.abs(np.fft.rfft(taper * phi, axis=1)) ** 2, axis=0) * 2.0 / fs
+    f = np.fft.rfftfreq(n, 1.0 / fs)
     return f[1:], s[1:]
 
 
@@ -151,15 +178,15 @@ def fit_l(f, s, band, fm=1e6):
     if sel.sum() < 3:
         raise ValueError(f"fewer than 3 PSD bins in {band}")
     loga = np.mean(np.log(s[sel] * f[sel] ** 2))
-    # the log of a chi^2 variable with 2K dof is biased low by psi(K) - ln K; Welch with
-    # K ~ averages: correct with the exponential-mean instead (mean of a, not of log a)
+    # the log of a chi^2 variable with 2K dof is biased low by psi(K) - ln K: the level is
+    # the mean of a, not of log a
     a = np.mean(s[sel] * f[sel] ** 2)
     slope = np.polyfit(np.log10(f[sel]), np.log10(s[sel]), 1)[0]
     return dict(L_dbc=10 * np.log10(a / fm ** 2 / 2), L_logfit_dbc=10 * np.log10(math.exp(loga) / fm ** 2 / 2),
                 slope_db_per_dec=10 * slope, bins=int(sel.sum()))
 
 
-def analyse(t, signals, band, nseg, deg=1):
+def analyse(t, signals, band, tapers=1, deg=1):
     """Per output: L(1 MHz) fit; and the mean phase PSD of all outputs (same cycle count)."""
     phis = {}
     for name, v in signals.items():
@@ -168,7 +195,7 @@ def analyse(t, signals, band, nseg, deg=1):
     out, spectra = {}, []
     for name, (tc,) in phis.items():
         phi, f0 = excess_phase(tc[:n], deg)
-        f, s = phase_psd(phi, f0, nseg)
+        f, s = phase_psd(phi, f0, tapers)
         r = fit_l(f, s, band)
         r.update(f=f0, cycles=n)
         out[name] = r
@@ -206,6 +233,7 @@ def main(argv=None):
     ap.add_argument("--short", action="store_true", help="CI form: shorter transient, wider band")
     ap.add_argument("--threads", type=int, default=1, help="ngspice threads per run")
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--jobs", type=int, default=3, help="transients run side by side")
     ap.add_argument("--noise-scale", type=float, default=1.0,
                     help="multiply the noise power (a check: L must move by 10 log10 of it)")
     ap.add_argument("--reuse", action="store_true",
@@ -225,7 +253,7 @@ def main(argv=None):
         dt, tmax = time_grid(f_nom)
         ina = math.sqrt(s_i / (2 * dt))
         print(f"pn-trnoise: .noise S_i {nz['s_i']:.3g} A^2/Hz at the tank (|Z| {nz['z_f0']:.0f} ohm diff.) "
-              f"-> trnoise {ina*1e6:.1f} uA rms at {dt*1e12:.2f} ps (max step {tmax*1e12:.2f} ps); transient "
+              f"-> noise {ina*1e6:.1f} uA rms at {dt*1e12:.2f} ps (max step {tmax*1e12:.2f} ps); transient "
               f"{span['seeds']} x {span['tstop']*1e6:.2f} us, {a.threads} thread(s) each ...", flush=True)
         jobs = [(sd, BUILD / f"tran{tag}_s{sd}") for sd in range(a.seed, a.seed + span["seeds"])]
         t0 = time.time()
@@ -235,8 +263,9 @@ def main(argv=None):
                 raise ValueError("--reuse: no transient in build/pn_trnoise")
         else:
             from concurrent.futures import ThreadPoolExecutor
-            with ThreadPoolExecutor(len(jobs)) as ex:
-                list(ex.map(lambda j: spice.run(tran_deck(ina, span["tstop"], span["tm"], seed=j[0], dt=dt, tmax=tmax),
+            with ThreadPoolExecutor(min(len(jobs), a.jobs)) as ex:
+                list(ex.map(lambda j: spice.run(tran_deck(ina, span["tstop"], span["tm"], seed=j[0], dt=dt,
+                                                          tmax=tmax, run_dir=j[1]),
                                                 j[1], "lo8_ring_trnoise", threads=a.threads,
                                                 timeout=6 * 3600), jobs))
         t_sim = time.time() - t0
@@ -256,7 +285,7 @@ def main(argv=None):
         # the amplitude must have settled before the record starts
         n10 = len(t) // 10
         settle.append(float(np.ptp(sig["vd1"][:n10]) / np.ptp(sig["vd1"][-n10:]) - 1))
-        p_sd, f, s_sd = analyse(t, sig, span["band"], span["nseg"], span["deg"])
+        p_sd, f, s_sd = analyse(t, sig, span["band"], span["tapers"], span["deg"])
         per.update({f"seed{sd}_{k}": v for k, v in p_sd.items()})
         spectra.append(s_sd)
     n = min(len(x) for x in spectra)
@@ -283,7 +312,7 @@ def main(argv=None):
                     f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
         eq26_inputs=pn["inputs"] if pn else None,
         tran=dict(tstop=span["tstop"], tm=span["tm"], record=float(t[-1] - t[0]),
-                  segments=span["nseg"], detrend_deg=span["deg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, threads=a.threads, sim_seconds=t_sim,
+                  tapers=span["tapers"], detrend_deg=span["deg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, threads=a.threads, sim_seconds=t_sim,
                   f=float(np.mean([p["f"] for p in per.values()]))),
         conditions=dict(corner="tt", temp=27.0, vdd=1.0),
         seconds=time.time() - t_start)

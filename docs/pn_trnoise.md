@@ -24,16 +24,21 @@ against the limit.
    record (`sizing.i_n_lowfreq_a_rthz`) but not injected: a low-frequency current into the tank
    node is shorted by the inductor, so it could not show its up-conversion anyway.
 2. **The transient.** `blocks/lo8_ring/benches/lo8_ring_trnoise.spice` is the ring
-   (`lo8_ring` and its sub-netlists included, not copied) with one `trnoise` current source
+   (`lo8_ring` and its sub-netlists included, not copied) with one white-noise current source
    across each core (OUTk to OUTk+4), independent per core, rms sqrt(S_i/(2 dt)) at a sample
-   interval dt ~ 20 ps (white to far above f0: the interpolation costs 1.3 % of density at f0),
+   interval dt ~ 10 ps, linear between samples (what `trnoise` makes; white to far above f0).
+   The samples are drawn by numpy from a fixed seed and played by an XSPICE `filesource`
+   (`%id` outputs), as the oscillator's Monte Carlo bench does: ngspice 45's `trnoise` ignores
+   `setseed`, so two CI runs of the same deck gave different records (below, "CI slope").
    max step ~ 5 ps, Gear integration; both set from the TT f0 so that the time grid is not
    commensurate with the carrier (next section). The supply ramp is clean: the noise currents start the ring.
-   The trnoise density was checked in ngspice (1 A rms at 5 ps into 1 ohm: 1e-11 V^2/Hz = 2 A^2 dt).
-   A 5 ps dt forces ~1 ps steps (0.5 us took 9 min on 2 cores), hence 20 ps.
+   The density rule was checked in ngspice with trnoise (1 A rms at 5 ps into 1 ohm: 1e-11
+   V^2/Hz = 2 A^2 dt); the filesource interpolates the same way. A trnoise dt of 5 ps forced
+   ~1 ps steps (each sample a breakpoint); the filesource's samples are not breakpoints, so dt
+   is set by the grid rule below (2 max steps).
 3. **Extraction** (`vuoct8/pn_trnoise.py`): rising crossings of each differential output
    (linear interpolation) -> excess phase per cycle against the best-fit constant frequency ->
-   Welch PSD (Hann, linear detrend, 50 % overlap) -> L(f) = S_phi/2 -> L(1 MHz) from S_phi = a/f^2
+   sine-multitaper PSD (linear detrend; 1 taper in the long form, 3 in the CI form) -> L(f) = S_phi/2 -> L(1 MHz) from S_phi = a/f^2
    fitted over a band of the 1/f^2 region (mean of S_phi f^2 over the band). The four outputs'
    spectra are averaged (they are locked, so nearly equal close in).
    `tests/test_pn_trnoise.py` checks this on synthetic tones with a known random-walk phase
@@ -42,10 +47,10 @@ against the limit.
 
 ## Forms and cost
 
-| target | runs | record each | Welch | fit band |
+| target | runs | record each | PSD | fit band |
 |---|---|---|---|---|
-| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.4 us start-up | 1 segment (bins every 0.83 MHz) | 1.5-12 MHz |
-| `make pn-trnoise-ci` | 1, up to 2 threads | 0.2 us after 0.4 us, cubic removed from the phase | 1 segment (bins every 5 MHz) | 10-50 MHz |
+| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.4 us start-up | 1 sine taper (bins every 0.83 MHz) | 1.5-12 MHz |
+| `make pn-trnoise-ci` | 2 seeds side by side, 1 thread each | 0.2 us after 0.4 us, cubic removed from the phase | 3 sine tapers (bins every 5 MHz) | 10-120 MHz |
 
 Both extrapolate the fitted 1/f^2 line to 1 MHz; this is valid while the offset is inside the
 cores' coupling bandwidth, where eq. (23) puts all four phases together (w0/(2Q) ~ 80 MHz),
@@ -53,6 +58,22 @@ and above the flicker corner, which these sources do not model. The first Welch 
 about 1 dB low after the linear detrend and the Hann window, so the long form's band starts at
 the second bin. On synthetic tones (tests/test_pn_trnoise.py, 40 records each) the long
 band reads -0.1 dB off with 1.6 dB rms per record and output; the CI form -0.1 dB, 2.0 dB rms.
+
+## CI slope (16 Dec, second session of the day)
+
+A clean-clone CI run failed `test_ci_report_beside_eq26`: the CI form's slope read
++8.6 dB/dec (window -40..-12) where the previous runs had read -21 and -28. Nothing in the
+design had changed: the estimator was too noisy for the check. One 0.2 us record, one
+window, 8 bins over 10-50 MHz, each bin a chi-square of 2 degrees of freedom: on synthetic
+white FM at -133 dBc/Hz its slope has a 12 dB/dec standard deviation (the four outputs do
+not help, their close-in phase is common), so the check failed about one run in four; and
+trnoise's unseedable generator made every run a new draw. Fixed by
+(a) seeded noise (filesource, above): a run repeats; (b) two seeds side by side (same wall
+time on two cores), three sine tapers each, and the band widened to 10-120 MHz: the settled
+records stay on 1/f^2 up to ~250 MHz (the grid beat), measured on the failing design's CI
+records. On synthetic white FM the CI form's slope is now -19.3 +- 2.7 dB/dec and its level
+-132.8 +- 0.7 dB for -133 true (100 records; `tests/test_pn_trnoise.py` holds 30 of them to
+sd < 4 dB/dec). The dt grid went from 4 to 2 max steps to keep its beat above twice the band.
 
 ## The time grid and the start-up window (soft-start regression, issue 3 part 4)
 
