@@ -37,9 +37,11 @@ TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 # machine; OpenMP threads help little and hurt under load). Start-up from the thermal noise
 # alone takes ~0.1 us; with the soft-start tail bias the frequency settles (to 5 ppm) by
 # ~0.35 us, so both records start at 0.4 us (docs/pn_trnoise.md). Long form: 3 independent
-# seeds side by side, each 1.2 us kept after 0.4 us (bins every 0.83 MHz), the 12 spectra
-# (3 seeds x 4 outputs) averaged, fit 1.5-12 MHz (bin 1 reads low after the detrend and
-# taper: tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz.
+# seeds side by side, each 1.2 us kept after 0.4 us (bins every 0.83 MHz), three sine tapers,
+# the 12 spectra (3 seeds x 4 outputs) averaged, fit 1.5-12 MHz (bin 1 reads low after the
+# detrend and taper; above ~12 MHz an additive floor would bias the fit:
+# tests/test_pn_trnoise.py) and extrapolated along 1/f^2 to 1 MHz. One taper read -137.0 with
+# a -13.9 dB/dec slope on the same records: too few degrees of freedom per bin.
 # CI form: two seeds side by side, 0.2 us kept after 0.4 us (bins every 5 MHz), a cubic
 # removed from the phase (any residual slow drift), three sine tapers, fit 10-120 MHz (the
 # settled records stay on 1/f^2 up to ~250 MHz, where the time grid's beat sits) and
@@ -47,7 +49,7 @@ TRAN_BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_trnoise.spice"
 # (8 bins of 2 degrees of freedom) gives a slope with a 12 dB/dec standard deviation on
 # synthetic white FM (+8.6 dB/dec came out of one CI run); two seeds x three tapers over
 # 29 bins bring it to ~2.5 dB/dec and L to ~0.7 dB (tests/test_pn_trnoise.py measures both).
-LONG = dict(tstop=1.6e-6, tm=0.4e-6, band=(1.5e6, 12e6), tapers=1, seeds=3, deg=1)
+LONG = dict(tstop=1.6e-6, tm=0.4e-6, band=(1.5e6, 12e6), tapers=3, seeds=3, deg=1)
 SHORT = dict(tstop=0.6e-6, tm=0.4e-6, band=(10e6, 120e6), tapers=3, seeds=2, deg=3)
 DT = 20e-12         # nominal trnoise sample interval: white to well above f0 (f0 x dt = 0.045, the
                     # linear interpolation's sinc^4 costs 1.3 % at f0); each sample is a breakpoint,

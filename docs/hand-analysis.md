@@ -173,6 +173,10 @@ trnoise sources step with it). The same TT ring at 5 ps and at 10 ps (build/aacd
 f 2.26706 / 2.26660 GHz (0.02 %), drain amplitude 0.565 / 0.562 V, worst adjacent error
 0.11 / 0.20 deg; 242 s against 165 s on one thread. `make tt` (the long form) keeps 5 ps.
 
+KLU instead of ngspice's default Sparse 1.3 was tried on the ring bench (16 Dec): the same
+time points (150 ns of the TT ring at 10 ps: 26691 against 26604 accepted) and, run side by
+side on the same load, 109 against 112 s: no gain, so the ring benches keep the default.
+
 ## Kept as given
 
 f_tt (2.22-2.33 GHz), i_core (10 mA), vdd and ldo_vout (+-3 %), ldo_pm (45 degrees),

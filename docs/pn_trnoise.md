@@ -38,7 +38,7 @@ against the limit.
    is set by the grid rule below (2 max steps).
 3. **Extraction** (`vuoct8/pn_trnoise.py`): rising crossings of each differential output
    (linear interpolation) -> excess phase per cycle against the best-fit constant frequency ->
-   sine-multitaper PSD (linear detrend; 1 taper in the long form, 3 in the CI form) -> L(f) = S_phi/2 -> L(1 MHz) from S_phi = a/f^2
+   sine-multitaper PSD (linear detrend, 3 tapers) -> L(f) = S_phi/2 -> L(1 MHz) from S_phi = a/f^2
    fitted over a band of the 1/f^2 region (mean of S_phi f^2 over the band). The four outputs'
    spectra are averaged (they are locked, so nearly equal close in).
    `tests/test_pn_trnoise.py` checks this on synthetic tones with a known random-walk phase
@@ -49,7 +49,7 @@ against the limit.
 
 | target | runs | record each | PSD | fit band |
 |---|---|---|---|---|
-| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.4 us start-up | 1 sine taper (bins every 0.83 MHz) | 1.5-12 MHz |
+| `make pn-trnoise` | 3 seeds side by side, 1 thread each | 1.2 us after 0.4 us start-up | 3 sine tapers (bins every 0.83 MHz) | 1.5-12 MHz |
 | `make pn-trnoise-ci` | 2 seeds side by side, 1 thread each | 0.2 us after 0.4 us, cubic removed from the phase | 3 sine tapers (bins every 5 MHz) | 10-120 MHz |
 
 Both extrapolate the fitted 1/f^2 line to 1 MHz; this is valid while the offset is inside the
@@ -142,25 +142,17 @@ accounts for the part of the difference that comes from the noise model, the res
 large-signal behaviour that eq. (26) abstracts. `reports/pn_trnoise.png` plots L(f) with the
 fit and the eq. (26) line.
 
-## Results at the time of writing (TT, 27 C, code 2, VTUNE 0.5 V; design of 16 Dec, ~05:40 UTC)
+## Results (TT, 27 C, nominal code, VTUNE 0.5 V; soft-start design; seeded noise, 16 Dec)
 
-Figures from the reports named; the design was changing in parallel (amplitude loop), so
-re-run `make pn pn-trnoise` for current numbers.
-
-- .noise: S_i = 2.08e-22 A^2/Hz differential at the tank, |Z| = 236 ohm; against the tank's own
-  4kT/R_d that is F_eff = 3.2 (eq. (27) uses F = 1.95): the op-point channel noise of the
-  cross pair (gm 31 mS) counted fully (`reports/pn_trnoise.json`, `sizing`).
-- Long form: L(1 MHz) = -136.1 dBc/Hz, slope -25.6 dB/dec over 1.5-12 MHz (outputs
-  -140.0 .. -134.1); eq. (26) -133.3 dBc/Hz (V 0.558 V, Q 13.54, R 129 ohm/side, gm 30.8 mS):
-  2.8 dB below eq. (26) (`reports/pn_trnoise.json`, `.png`); 746 s for three 1.4 us runs side
-  by side. An earlier run of the same form on the design of 05:10 read -134.5 dBc/Hz
-  (1.2 dB below): take about +-1.5 dB as the run-to-run spread.
-- CI form: -135.0 dBc/Hz, slope -32.8 dB/dec over 10-50 MHz (`reports/pn_trnoise_ci.json`);
-  170 s wall on one thread of this loaded machine.
-- Noise-scale check: the CI form with 10x the noise power reads -125.4 dBc/Hz, 9.6 dB above
-  (`reports/pn_trnoise_ci_x10.json`): the result is the injected noise, not numerical jitter.
-- Deterministic spurs near 40 MHz and 150-170 MHz offset show in the long-form spectra (not
-  investigated).
-- So the transistor-level ring with its op-point noise meets -133 dBc/Hz by 1-3 dB where
-  eq. (26) with the measured inputs sits at the limit; the comparison is beside the row, not
-  against its limit.
+- .noise: S_i = 2.21e-22 A^2/Hz differential at the tank, |Z| = 243 ohm: 3.3 uA rms per
+  source at 9.95 ps samples (`reports/pn_trnoise*.json`, `sizing`).
+- Long form (`reports/pn_trnoise.json`, `.png`): L(1 MHz) = -136.3 dBc/Hz, slope -18.4 dB/dec
+  over 1.5-12 MHz (outputs -138.0 .. -135.1), beside eq. (26) -133.1 dBc/Hz (V 0.560 V, Q 13.08,
+  gm 32.2 mS); three 1.6 us runs side by side, 2084 s on a loaded machine. The same records
+  with one taper read -137.0 at -13.9 dB/dec (the reason for three).
+- CI form (`reports/pn_trnoise_ci.json`): -134.7 dBc/Hz, slope -17.3 dB/dec over 10-120 MHz.
+- Noise-scale check (`reports/pn_trnoise_ci_x10.json`): the CI form with 10x the noise power
+  reads -124.0 dBc/Hz, 10.7 dB above: the result is the injected noise, not numerical jitter.
+- So the transistor-level ring with its op-point noise sits 1.6-3.2 dB below eq. (26) with the
+  measured inputs; eq. (26) itself is at the limit (-133.1 against -133). The comparison is
+  beside the row, not against its limit.
