@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction (vuoct8/pex.py), LEF (vuoct8/lef.py), the Verilog-A model of
 # the LO (vuoct8/lo_model.py, blocks/lo8_lo_va) and the datasheet (vuoct8/datasheet.py).
-.PHONY: pex pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
+.PHONY: pex pex-rc pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
 
 # ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
 PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
@@ -8,6 +8,10 @@ PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
 pex: setup ## Magic extraction of the ring layout (coils as our pi model) -> build/pex/lo8_ring_pex.spice, reports/pex.json
 	@test -f build/layout/lo8_ring.gds -a -f build/layout/lo8_ring_nets.json || $(PY) -m vuoct8.layout.flow layout
 	@$(PY) -m vuoct8.pex
+
+pex-rc: setup ## wiring resistance (Magic extresist) reduced to the tank series R and its Q cost -> reports/pex_rc.json
+	@test -f build/pex/lo8_ring_pex.gds || $(MAKE) --no-print-directory pex
+	@$(PY) -m vuoct8.pex_rc
 
 pex-tt: setup ## TT transient of the extracted ring (short form) -> reports/tt_pex.json
 	@$(PY) -m vuoct8.tt --short --netlist extracted --threads $(THREADS)

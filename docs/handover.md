@@ -50,10 +50,24 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
   node it finds 0.75-1.00 of Magic's C (drains 340-395 fF against 445-521; C4P/C4N again the
   largest, 431/499 fF), total 12.2 pF against 13.1 pF. With kpex's numbers the drain tanks
   still get about +14 % C (about -7 % in frequency): the conclusions below hold with either tool.
-* Resistance: NOT extracted yet. Tried: Magic `extresist` (tolerance 0.001, `include` of VDD,
-  VSS, the eight drains, the gate-tank nodes and the tail sources) on the prepared flat cell: it
-  runs in 1 min but returns one net only, VDD (1203 resistors, the n-wells included); the other
-  named nets are not extracted. Not wired into the flow; see "Open" below.
+* Resistance (`make pex-rc`, `vuoct8/pex_rc.py`, reports/pex_rc.json): Magic's `extresist`
+  works when it is fed as its manual says: `extract do resistance`, `extract all`, `ext2sim`,
+  then `extresist all` and `ext2spice extresist on` (the earlier try skipped ext2sim and got VDD
+  only). It resolves 84 nets into 50 k resistors (the kit's Via1-4 at 9 ohm per cut, Metal1-5
+  88-110 mohm/sq, TopMetal1/2 18/11 mohm/sq). Too big to simulate with the ring (every MOS
+  finger lands on its own node, so 2771 fingers no longer merge), it is reduced by linear
+  algebra to what the LC ring feels: the series resistance from each removed coil's lead to the
+  net's device terminals shorted together (a lower bound of what the circulating current sees).
+  On the merged layout: drain tanks 1.16-1.39 ohm against w0 L = 27.7 ohm, gate tanks
+  0.98-2.39 ohm (the P sides about 2.4, the N sides 1.0). As a parallel loss beside the
+  loaded tank (R_side 124 ohm) that takes Q from 13.1 to 10.7 on the worst drain: eq. (26)
+  +1.8 dB, which the row (-133.1 against -133) cannot absorb. Where it goes: the largest
+  single drops are via stacks of two to four cuts (4.5-9 ohm resistors) at the points where a
+  tank route changes layer, and a 0.6 ohm strap to the MIM bank plate: the layout's RF paths
+  need via arrays sized for the tank current, and the P-side gate-tank routes are 2.4x the
+  N-side ones. Not yet folded into the extracted netlist the benches run (a lumped series R
+  per coil lead would be the first step); the supply IR drop is not reduced (Magic resolves
+  VDD only partly: no network node within 36-93 um of two coil supply leads).
 
 ## What the extraction shows (reports/pex.json, corners_short_pex.md)
 
@@ -133,9 +147,8 @@ layout picture, how to instantiate the block, its extracted netlist and the Veri
 
 ## Open
 
-* Resistance extraction (supply, tank, tail wiring): Magic's `extresist` gives VDD only (above);
-  next tries: klayout-pex `--mode RC` (needs its own Python 3.12 venv, `build/kpex-venv` was
-  used by hand for a capacitance cross-check), or `extresist` per net with `extresist box`.
+* Resistance: extracted and reduced to the tank series R (`make pex-rc`, above), not yet in
+  the netlist the extracted benches run, and the supply IR drop not reduced.
 * Phase noise on the extracted ring: `pn_pex` uses the extracted swing and frequency with the
   schematic core's tank Q and R (the tank AC bench cuts one schematic core); a tank bench on the
   extracted netlist is not written.
