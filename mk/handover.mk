@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction (vuoct8/pex.py), LEF (vuoct8/lef.py), the Verilog-A model of
 # the LO (vuoct8/lo_model.py, blocks/lo8_lo_va) and the datasheet (vuoct8/datasheet.py).
-.PHONY: pex pex-rc pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
+.PHONY: pex pex-rc pex-rc-margin pex-rc-tt pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
 
 # ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
 PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
@@ -13,8 +13,16 @@ pex-rc: setup ## wiring resistance (Magic extresist) reduced to the tank series 
 	@test -f build/pex/lo8_ring_pex.gds || $(MAKE) --no-print-directory pex
 	@$(PY) -m vuoct8.pex_rc
 
-pex-tt: setup ## TT transient of the extracted ring (short form) -> reports/tt_pex.json
-	@$(PY) -m vuoct8.tt --short --netlist extracted --threads $(THREADS)
+pex-rc-margin: setup ## does the extracted ring start at TT with the lumped lead R x 0.1/0.5/1 (300 ns each) -> reports/pex_rc.json
+	@test -f build/pex/lo8_ring_pex.gds || $(MAKE) --no-print-directory pex
+	@$(PY) -m vuoct8.pex_rc --margin --jobs 3
+
+pex-rc-tt: pex-rc ## TT transient of the extracted ring with each tank coil behind its lumped lead R -> reports/tt_pexr.json
+	@$(PY) -m vuoct8.pex_rc --reuse --write-netlist
+	@VUOCT8_PEX_NETLIST=build/pex/lo8_ring_pex_r.spice $(PY) -m vuoct8.tt --netlist extracted --threads $(THREADS)
+
+pex-tt: setup ## TT transient of the extracted ring (260 ns: the 180 ns short form ends before the soft-started extracted ring oscillates) -> reports/tt_pex.json
+	@$(PY) -m vuoct8.tt --netlist extracted --threads $(THREADS)
 
 pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> reports/corner_*_pex.json, tt_pex.json
 	@$(PY) -m vuoct8.charz corners --short --tt-json --netlist extracted --jobs $(PEX_JOBS)

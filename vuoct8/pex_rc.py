@@ -261,6 +261,13 @@ def analyse(res, devs, rnodes, leads, f0, l_coil, q_tank, r_side, i_core):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.pex_rc")
     ap.add_argument("--reuse", action="store_true", help="reduce the network already in build/pex_rc")
+    ap.add_argument("--margin", action="store_true",
+                    help="TT transients (300 ns) of the extracted ring with the lead R x 0.1, 0.5 and 1 "
+                         "-> reports/pex_rc.json 'startup_margin'")
+    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--write-netlist", action="store_true",
+                    help="also write build/pex/lo8_ring_pex_r.spice: make pex's netlist with each tank "
+                         "coil lead behind its lumped series R (the benches run it with VUOCT8_PEX_NETLIST)")
     a = ap.parse_args(argv)
     t0 = time.time()
     gds = PEX_BUILD / f"{TOP}_pex.gds"
@@ -296,7 +303,27 @@ def main(argv=None):
         worst_tank=dict(net=next(k for k, v in tanks.items() if v is worst), **worst) if worst else None,
         seconds=dict(magic=t_magic, total=time.time() - t0),
         conditions=dict(corner="layout", note="lumped: R from each coil lead to the net's device terminals shorted"))
+    if a.margin:
+        if not (PEX_BUILD / f"{TOP}_pex.spice").is_file():
+            print("pex-rc: build/pex/lo8_ring_pex.spice missing: run `make pex`", file=sys.stderr)
+            return 2
+        print(f"pex-rc: TT start-up with the lead R x {', '.join(f'{x:g}' for x in MARGIN_SCALES)} "
+              f"({MARGIN_T['tstop']*1e9:.0f} ns each) ...", flush=True)
+        rep["startup_margin"] = margin(tanks, a.jobs)
+        rep["startup_margin_conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, **MARGIN_T)
+        for m in rep["startup_margin"]:
+            print(f"pex-rc:   lead R x {m['scale']:g}: " + (f"oscillates, f {m['f']/1e9:.4f} GHz, drain amp "
+                  f"{m['drain_amp']:.3f} V, adjacent error {m['worst_adj_err_deg']:.1f} deg"
+                  if m["oscillating"] else "does not oscillate") + f" ({m['seconds']:.0f} s)")
+    elif REPORT.is_file():    # keep an earlier margin run's result beside a re-reduction
+        old = json.loads(REPORT.read_text())
+        for k in ("startup_margin", "startup_margin_conditions"):
+            if k in old:
+                rep[k] = old[k]
     REPORT.write_text(json.dumps(rep, indent=1, default=float))
+    if a.write_netlist:
+        n = write_r_netlist(tanks)
+        print(f"pex-rc: {n} lumped lead resistors -> {R_NETLIST.relative_to(REPO)}")
     if worst:
         rg = [v["r_all_ohm"] or 0 for k, v in tanks.items() if not k.startswith("OUT")]
         print(f"pex-rc: {len(res)} resistors on {rep['nets_with_r']} nets; drain-tank series R (coil lead to "
@@ -306,6 +333,60 @@ def main(argv=None):
               f"Q {q_tank:.2f} -> {worst['q_with_r']:.2f} worst ({rep['worst_tank']['net']}), eq. (26) "
               f"+{worst['pn_penalty_db']:.2f} dB -> {REPORT.relative_to(REPO)}")
     return 0
+
+
+R_NETLIST = PEX_BUILD / f"{TOP}_pex_r.spice"
+
+
+def write_r_netlist(tanks, scale=1.0, path=None):
+    """make pex's netlist with every tank coil terminal moved to NET_coil and NET_coil joined to
+    NET by the lead-to-devices resistance (a lumped, optimistic stand-in for the network)."""
+    src = (PEX_BUILD / f"{TOP}_pex.spice").read_text().splitlines()
+    out, added = [], []
+    for ln in src:
+        t = ln.split()
+        if t and t[0].startswith("XL") and "inductor2" in t:
+            for k in (1, 2):
+                if t[k] in tanks and tanks[t[k]]["r_all_ohm"]:
+                    added.append(f"RLEAD_{t[k]} {t[k]}_coil {t[k]} {scale * tanks[t[k]]['r_all_ohm']:.6g}")
+                    t[k] = f"{t[k]}_coil"
+            ln = " ".join(t)
+        if ln.startswith(".ends"):
+            out += [f"* tank coil leads to their devices: lumped series R from make pex-rc (x {scale:g})"] + added
+        out.append(ln)
+    (path or R_NETLIST).write_text("\n".join(out) + "\n")
+    return len(added)
+
+
+MARGIN_SCALES = (0.1, 0.5, 1.0)
+MARGIN_T = dict(tstop=300e-9, tm=260e-9, tstep=10e-12)
+
+
+def margin_run(args):
+    """One TT transient of the extracted ring with the lead R scaled (own process: the
+    netlist choice travels in the environment)."""
+    scale, path = args
+    os.environ["VUOCT8_PEX_NETLIST"] = str(path.relative_to(REPO))
+    from . import ring
+    ring.PEX_NETLISTS[1] = path
+    ring.set_netlist("extracted")
+    t0 = time.time()
+    r = ring.run(BUILD / f"margin_x{scale:g}", threads=1, **MARGIN_T)
+    return dict(scale=scale, oscillating=bool(r.get("oscillating")), f=r.get("f"),
+                drain_amp=r.get("drain_amp"), worst_adj_err_deg=r.get("worst_adj_err_deg"),
+                seconds=time.time() - t0)
+
+
+def margin(tanks, jobs):
+    """Does the extracted ring still start at TT with the lead R x 0.1, 0.5, 1?"""
+    from concurrent.futures import ProcessPoolExecutor
+    items = []
+    for sc in MARGIN_SCALES:
+        path = PEX_BUILD / f"{TOP}_pex_r_x{sc:g}.spice"
+        write_r_netlist(tanks, sc, path)
+        items.append((sc, path))
+    with ProcessPoolExecutor(max(1, min(jobs, len(items)))) as ex:
+        return list(ex.map(margin_run, items))
 
 
 def coil_l(f0):

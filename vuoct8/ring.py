@@ -20,7 +20,11 @@ NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
 # `--netlist extracted` (vuoct8.tt, vuoct8.charz): the ring is the extracted netlist of the
 # layout (make pex, vuoct8/pex.py) with our coil model; the choice travels in the environment
 # so that worker processes see it. Reports of such runs carry the suffix "_pex".
-PEX_NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice", REPO / "build/pex/lo8_ring_pex.spice"]
+# VUOCT8_PEX_NETLIST names another extracted netlist (make pex-rc-tt: the same one with each
+# tank coil behind its lumped lead-to-devices resistance, vuoct8/pex_rc.py); reports "_pexr".
+PEX_R_ENV = "VUOCT8_PEX_NETLIST"
+PEX_NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
+                REPO / os.environ.get(PEX_R_ENV, "build/pex/lo8_ring_pex.spice")]
 NETLIST_ENV = "VUOCT8_NETLIST"
 
 
@@ -39,7 +43,9 @@ def extracted():
 
 def suffix():
     """Report-name suffix of the netlist in use."""
-    return "_pex" if extracted() else ""
+    if not extracted():
+        return ""
+    return "_pexr" if os.environ.get(PEX_R_ENV) else "_pex"
 
 
 def netlists_in_use():
