@@ -1,8 +1,8 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
 .PHONY: pll-div pll-div-slow pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci faults-pll
 
-pll-design: setup ## loop design as code: filter from Kvco/Icp/fc/PM, margins, linear lock -> reports/pll_design.json
-	@$(PY) -m vuoct8.pll_design
+pll-design: setup ## loop design as code: the ring's tuning-port C measured (NPROC jobs, ~1 min), filter from Kvco/Icp/Cvar/PM, margins, linear lock -> reports/pll_design.json
+	@NPROC=$(NPROC) $(PY) -m vuoct8.pll_design
 
 cp-mc: setup ## charge-pump up/down mismatch: 45 corners + 40 fixed-seed MC at two corners -> reports/pll_cp.json
 	@$(PY) -m vuoct8.pll_cp --samples 40 --jobs $(NPROC)
@@ -10,7 +10,7 @@ cp-mc: setup ## charge-pump up/down mismatch: 45 corners + 40 fixed-seed MC at t
 cp-short: setup ## the CI form: 5 corners + 8 fixed-seed MC samples -> reports/pll_cp_short.json
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
 
-pll-div: setup ## buffer + stdcell divider at transistor level, N = 56/57/58 at the channel frequency -> reports/pll_div.json
+pll-div: setup ## buffer + divider (own /4/5 prescaler + stdcell counter) at transistor level, N = 56/57/58 at the channel frequency -> reports/pll_div.json
 	@$(PY) -m vuoct8.pll_tr div --jobs $(NPROC)
 
 pll-div-slow: setup ## the divider at the slow corner (ss, 125 C, 1.08 V), N = 58 at 2.32 GHz -> reports/pll_div_slow.json
@@ -24,7 +24,7 @@ pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.2 ns and 0.1 ns: 
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --tmax 0.1e-9 --report pll_lock_behav_58_fine
 
 # TIMEOUT (seconds, optional): stop ngspice then and report the run so far as partial
-pll-lock-tr: setup ## transistor four-core ring + buffer + stdcell divider in the loop, 5.3 us, benchmarked (~6 h single-thread here) -> reports/pll_lock_tr.json, .png
+pll-lock-tr: setup ## transistor four-core ring + buffer + divider + PFD/CP/filter in the loop, 5.3 us, benchmarked (~1.5 h single-thread here) -> reports/pll_lock_tr.json, .png
 	@$(PY) -m vuoct8.pll_lock tr --threads $(THREADS) $(if $(TIMEOUT),--timeout $(TIMEOUT))
 
 pll-lock-tr-report: setup ## the last pll-lock-tr run analysed as it stands on disk (finished, or stopped after a snapshot) -> reports/pll_lock_tr.json, .png
@@ -34,7 +34,7 @@ pll-lock-tr-short: setup ## a short window of the transistor loop, from above an
 	@$(PY) -m vuoct8.pll_lock tr --short
 
 pll-ci: setup
-	@$(PY) -m vuoct8.pll_design
+	@NPROC=$(NPROC) $(PY) -m vuoct8.pll_design
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(NPROC) --tstop 3e-6
 	@$(PY) -m vuoct8.pll_lock tr --short

@@ -14,10 +14,23 @@ KIT_DEV = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|sg13g2_\w+|lo8_
 
 
 def test_filter_meets_its_targets():
+    # no tuning-port capacitance: the crossover is the cap FC_MAX
     f = pll_design.design_filter(360e6, 57)
     m = pll_design.margins(360e6, 57, f["r"], f["c1"], f["c2"])
-    assert m["fc_hz"] == pytest.approx(pll_design.FC, rel=0.02)
+    assert m["fc_hz"] == pytest.approx(pll_design.FC_MAX, rel=0.02)
     assert m["pm_deg"] == pytest.approx(pll_design.PM_DEG, abs=0.5)
+
+
+def test_filter_counts_the_tuning_port_capacitance():
+    cvar = 14e-12
+    f = pll_design.design_filter(360e6, 57, cvar)
+    assert f["c2"] == pytest.approx(pll_design.C2_MIN, rel=1e-6)
+    m = pll_design.margins(360e6, 57, f["r"], f["c1"], f["c2"] + cvar)
+    assert m["fc_hz"] == pytest.approx(f["fc_hz"], rel=0.02)
+    assert m["pm_deg"] == pytest.approx(pll_design.PM_DEG, abs=0.5)
+    # the earlier design (Cvar left out) with that capacitance on VC: little phase margin left
+    g = pll_design.design_filter(360e6, 57, icp=100e-6)
+    assert pll_design.margins(360e6, 57, g["r"], g["c1"], g["c2"] + cvar, icp=100e-6)["pm_deg"] < 30
 
 
 def test_margins_detect_a_bad_filter():

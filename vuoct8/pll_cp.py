@@ -27,7 +27,7 @@ REPORTS = REPO / "reports"
 BUILD = REPO / "build/pll/cp"
 MAX_JOBS = 3
 VDD = 1.2             # the PLL's digital/charge-pump supply (docs/pll.md)
-IBIAS = 10e-6         # bench bias current into IBN (x10 in the pump: Icp = 100 uA)
+IBIAS = 10e-6         # bench bias current into IBN (x40 in the pump: Icp = 400 uA)
 VLO, VHI = 0.3, 0.7
 
 # corners: MOS x temperature x supply (passives do not enter the DC currents: cap only)
@@ -37,11 +37,11 @@ CORNERS = {f"{m}_{int(t)}C_{v:.2f}V": dict(mos=m, temp=t, vdd=v)
 SHORT_CORNERS = {k: CORNERS[k] for k in ("tt_27C_1.20V", "ss_125C_1.08V", "ff_-40C_1.32V",
                                           "sf_125C_1.08V", "fs_-40C_1.08V")}
 
-# the planted fault: the main up-current PMOS one finger-group too wide (8 -> 9, +12.5 %)
+# the planted fault: the main up-current PMOS 12.5 % too wide (m 32 -> 36)
 FAULT = dict(name="cp_pmos_missized",
-             what="main charge-pump PMOS source XMPS m=8 -> m=9 (12.5 % too wide)",
-             old="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=8",
-             new="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=9",
+             what="main charge-pump PMOS source XMPS m=32 -> m=36 (12.5 % too wide)",
+             old="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=32",
+             new="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=36",
              must_fail="cp_mismatch")
 
 
@@ -117,7 +117,7 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
                              if samples > 1 else None for cn, rs in mc.items()},
         per_corner=corner, mc=mc_vals, mc_detail=mc, errors=errors, seconds=time.time() - t0,
         conditions=dict(corner=f"{len(corners)} corners + {samples} MC x (tt 27C 1.2V, ss 125C 1.08V)",
-                        vctrl=f"{VLO}-{VHI} V", icp="100 uA (10 uA x 10)",
+                        vctrl=f"{VLO}-{VHI} V", icp="400 uA (10 uA x 40)",
                         mc=f"mismatch sections, setseed 1..{samples}"))
     vals = [out["mismatch_corners_pct"], out["mismatch_mc_pct"]]
     out["mismatch_pct"] = None if any(v is None for v in vals) else max(vals)

@@ -78,8 +78,12 @@ def vco_fit(n, corner="tt"):
     vs = np.linspace(0.3, 0.7, 9)
     fs = np.array([t["f"](v) for v in vs])
     c = np.polyfit(vs - 0.5, fs, 2)
+    # the tuning port's capacitance, as pll_design measured it (reports/pll_design.json)
+    cv = json.loads((REPORTS / "pll_design.json").read_text()).get("vtune_cap", {}).get("fit_c0_c1_c2")
+    if cv is None:
+        raise RuntimeError("reports/pll_design.json has no vtune_cap: run `make pll-design`")
     return dict(code=plan["code"], f0=float(c[2]), k1=float(c[1]), k2=float(c[0]),
-                kvco=t["kvco"], vtune_lock_pred=plan["vtune"])
+                kvco=t["kvco"], vtune_lock_pred=plan["vtune"], cv=[float(x) for x in cv])
 
 
 def stdcells_include():
@@ -193,7 +197,7 @@ def run_behav(n, tstop=6e-6, tmax=0.2e-9, root=BUILD / "behav", corner="tt", opt
     # initial phase: divider edge X0_FRAC of a divided period after time 0 + reference delay
     d = spice.fill(BEHAV_BENCH.read_text(), corner_libs=corner_libs(), netlists=nls, temp=27.0,
                    vdd=VDD, ibias=IBIAS, f0=fit["f0"], k1=fit["k1"], k2=fit["k2"], fnom=n * FREF,
-                   ndiv=n, x0=X0_FRAC * n, vstart=VSTART, tref_delay=TREF0, tstop=tstop, tmax=tmax,
+                   ndiv=n, x0=X0_FRAC * n, cv0=fit["cv"][0], cv1=fit["cv"][1], cv2=fit["cv"][2], vstart=VSTART, tref_delay=TREF0, tstop=tstop, tmax=tmax,
                    options=options or BEHAV_OPTIONS, sharp=sharp or SHARP)
     rd = Path(root) / f"n{n}"
     used, errs = None, []

@@ -56,10 +56,13 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
             # no second divider edge in the window: the ratio from the high time (duty ~50 %)
             out["ratio_from_high_time"] = 2 * (m["tf1"] - m["td1"]) / ((m["ck11"] - m["ck1"]) / 10)
     if "tq0" in m and "tq1" in m and "ck1" in m and "ck11" in m:
-        # a Johnson counter shifts once per clock: Q0 -> Q1 takes one clock period when the
-        # stdcell flip-flop keeps up with the clock, two (or more) when it does not
+        # the program counter shifts once per prescaler cycle: J0 -> J1 (its state s1) takes
+        # 5 clock periods when MC was 1 in s0 (S >= 1: N = 57, 58; the prescaler's extra state
+        # comes after Q2 falls, i.e. in the counter's next state), else 4
+        exp = 5.0 if n in (57, 58) else 4.0
         out["stage_clocks"] = (m["tq1"] - m["tq0"]) / ((m["ck11"] - m["ck1"]) / 10)
-        out["flop_keeps_up"] = bool(abs(out["stage_clocks"] - 1.0) < 0.5)
+        out["stage_clocks_expected"] = exp
+        out["counter_keeps_up"] = bool(abs(out["stage_clocks"] - exp) < 0.5)
     return out
 
 
@@ -93,7 +96,8 @@ def div_main(ns, corners, jobs):
         name = "pll_div" if corner == "tt" else f"pll_div_{corner}"
         (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
     current()
-    return 0 if all(res[(n, "tt")].get("ratio_ok") for n in ns if (n, "tt") in res) else 1
+    # every corner run must divide right (pll-div at TT, pll-div-slow at the slow corner)
+    return 0 if all(r.get("ratio_ok") for r in res.values()) else 1
 
 
 def current():

@@ -49,7 +49,9 @@ SHORT_WINDOW = 55e-9       # two reference edges after the first, 5 ns after the
 FULL_WINDOW = 5.3e-6       # the transistor loop rings (VTUNE capacitance, docs/pll.md): the 5 us limit + a settled tail
 SNAP_EVERY = 250e-9
 TSTEP = 5e-12
-TMAX = 20e-12
+TMAX = 20e-12              # short window (CI)
+TMAX_FULL = 40e-12         # full run: 20 ps took 4.4 s/ns (5.4 iterations per point, every point at
+                           # tmax), 50 ps 3.2 s/ns with 19 % of its points rejected (50 ns benches, TT)
 OPTIONS = "klu trtol=20"    # trapezoidal, default reltol 1e-3; trtol 20: 15 % faster, 0.2 % of points rejected (7: 15 %)
 F_WIN = 3e-9               # ring frequency / VC windows of the short run
 
@@ -103,8 +105,8 @@ def rusage(log):
     return out
 
 
-def settings(short, t_rb=T_RB, tref0=TREF0):
-    return dict(method="trapezoidal", options=OPTIONS, tstep=TSTEP, tmax=TMAX, trtol=20,
+def settings(short, t_rb=T_RB, tref0=TREF0, tmax=TMAX):
+    return dict(method="trapezoidal", options=OPTIONS, tstep=TSTEP, tmax=tmax, trtol=20,
                 reltol="1e-3 (default)", noise_sources=0,
                 start=f"tanks .ic to the eight-phase pattern, amplitude {IC_AMP} V, supplies DC; "
                       f"filter precharged to {VSTART} V; divider reset until {t_rb * 1e9:.1f} ns, "
@@ -126,8 +128,8 @@ def pull(t, w, n, tstop):
                 side=None if not f0 else ("above" if f0 > ft else "below"), pull_ok=ok)
 
 
-def run_one(n, code, tstop, rd, threads=1, timeout=6 * 3600, snap_every=None):
-    d, fit = deck(n, tstop, code=code, snap_every=snap_every)
+def run_one(n, code, tstop, rd, threads=1, timeout=6 * 3600, snap_every=None, tmax=TMAX):
+    d, fit = deck(n, tstop, code=code, snap_every=snap_every, tmax=tmax)
     rd = Path(rd)
     for f in ("lock_tr.raw", "lock_tr_part.raw"):
         (rd / f).unlink(missing_ok=True)
@@ -195,7 +197,8 @@ def from_disk(rd, threads):
     tref0 = float(re.search(r"^VREF REF 0 pulse\(0 \S+ (\S+) ", txt, re.M).group(1))
     t_rb = float(re.search(r"^VRB RB 0 pwl\(0 0 (\S+) ", txt, re.M).group(1))
     tstop = float(re.search(r"^tran \S+ (\S+)", txt, re.M).group(1))
-    return dict(tref0_s=tref0, t_rb_s=t_rb, tstop_deck_s=tstop,n=N_TR, code=code, f_target_hz=N_TR * FREF, wall_s=raw.stat().st_mtime - cir.stat().st_mtime,
+    tmax = float(re.search(r"^tran \S+ \S+ \S+ (\S+)", txt, re.M).group(1))
+    return dict(tref0_s=tref0, t_rb_s=t_rb, tstop_deck_s=tstop, tmax_s=tmax, n=N_TR, code=code, f_target_hz=N_TR * FREF, wall_s=raw.stat().st_mtime - cir.stat().st_mtime,
                 threads=threads, error=None if complete else "stopped after the last snapshot",
                 ngspice=rusage(log), fit_f_at_vstart_hz=vco_fit(N_TR)["f0"], waves=w,
                 t_end_s=float(w["time"][-1]), complete=int(complete), from_disk=1)
@@ -208,14 +211,14 @@ def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
         r = from_disk(BUILD / "full", threads)
     else:
         r = run_one(n, None, tstop, BUILD / "full", threads=threads, timeout=timeout,
-                    snap_every=SNAP_EVERY)
+                    snap_every=SNAP_EVERY, tmax=TMAX_FULL)
     w = r.pop("waves", None)
     tref0 = r.get("tref0_s", TREF0)
     if "tstop_deck_s" in r:
         tstop = r.pop("tstop_deck_s")
         window = tstop - tref0
     out = dict(r, window_s=window, tstop_s=tstop, short=False,
-               solver=settings(False, r.get("t_rb_s", T_RB), tref0),
+               solver=settings(False, r.get("t_rb_s", T_RB), tref0, r.get("tmax_s", TMAX_FULL)),
                conditions=dict(corner="tt 27 C, ring 1.0 V, PLL 1.2 V", n=n, code=r["code"]))
     if w is not None:
         t = w["time"]
@@ -232,6 +235,9 @@ def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
         out.update(a)
         if a.get("lock_time_s") is not None:
             out["lock_time_us"] = a["lock_time_s"] * 1e6
+        elif r["complete"]:
+            # the whole window ran and the loop did not lock in it: the row must FAIL
+            out["lock_time_us"] = float("inf")
         # VC averaged per reference period, for the plot and the report
         k = np.arange(int((t[-1] - tref0) * FREF))
         vc = [vavg(t, w["v(vc)"], tref0 + i / FREF, tref0 + (i + 1) / FREF) for i in k]

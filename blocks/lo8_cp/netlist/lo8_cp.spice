@@ -1,6 +1,7 @@
 * lo8_cp -- charge pump with replica-biased matching (issue 5). Supply 1.2 V (docs/pll.md).
 * Pins: VDD VSS IBN UPB UP DN DNB OUT
-*   IBN  bias current INTO the pin (nominal 10 uA), mirrored x10 into the pump sources
+*   IBN  bias current INTO the pin (nominal 10 uA), mirrored x40 into the pump sources (Icp 400 uA;
+*        the replica branch carries x10: main devices are 4 x the replica's)
 *   UPB/UP  up command and its complement (UPB = 0: source current into OUT)
 *   DN/DNB  down command and its complement (DN = 1: sink current from OUT)
 *   OUT  the control voltage node (loop filter), 0.3-0.7 V
@@ -8,7 +9,7 @@
 *   current steering: when a command is off its current flows through MSWPD / MSWND into DUM,
 *   which a unity-gain buffer holds at OUT's voltage, so SP and SN never collapse (no charge
 *   sharing onto OUT, no kick coupled into PB or NB at each reference edge)
-* Replica branch: VDD - MPSR (PB) - SPR - MSWPR (on) - REP - MSWNR (on) - SNR - MNSR (NB) - VSS
+* Replica branch (1/4 of the main branch's size and current): VDD - MPSR (PB) - SPR - MSWPR (on) - REP - MSWNR (on) - SNR - MNSR (NB) - VSS
 * The amplifier (PMOS pair MA1 at REP, MA2 at OUT) drives PB until REP = OUT: the replica's
 * PMOS then sinks exactly the NMOS current at the output's voltage, so the main up current
 * equals the main down current at every control voltage.
@@ -20,12 +21,12 @@ XMPBI PBI PBI VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
 * bias decoupling: the sinks' gate line (IBN) against the switching edges
 XCB IBN VSS cap_cmim w=30u l=30u m=1
 * main branch
-XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=8
-XMSWP OUT UPB SP VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMSWN OUT DN SN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-XMNS SN IBN VSS VSS sg13_lv_nmos w=9.6u l=2u ng=1 m=10
-XMSWPD DUM UP SP VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-XMSWND DUM DNB SN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=32
+XMSWP OUT UPB SP VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=4
+XMSWN OUT DN SN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=4
+XMNS SN IBN VSS VSS sg13_lv_nmos w=9.6u l=2u ng=1 m=40
+XMSWPD DUM UP SP VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=4
+XMSWND DUM DNB SN VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=4
 * replica branch (switches held on)
 XMPSR SPR PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=8
 XMSWPR REP VSS SPR VDD sg13_lv_pmos w=8u l=0.13u ng=2 m=1
@@ -51,9 +52,9 @@ XMB2 E2 OUT TB TB sg13_lv_pmos w=10u l=1u ng=4 m=2
 XMBD1 E1 E1 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 XMBD2 E2 E2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 XMBO1 Y E1 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=4
-XMBO2 DUM E2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=4
+XMBO2 DUM E2 VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=16
 XMBPY Y Y VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMBPO DUM Y VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=4
+XMBPO DUM Y VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=16
 XCD DUM VSS cap_cmim w=36u l=36u m=1
 * compensation of the replica loop (amplifier -> PB -> PMOS -> REP): PB is the dominant pole
 * (gate capacitance of the PMOS sources plus CC); REP, a high-impedance node, would add a second

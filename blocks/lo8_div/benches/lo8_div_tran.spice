@@ -32,9 +32,10 @@ meas tran td2 when v(div)={vhalf} rise=2 td={tm}
 meas tran tf1 when v(div)={vhalf} fall=1 td=$&td1
 meas tran ck1 when v(ck)={vhalf} rise=1 td={tm}
 meas tran ck11 when v(ck)={vhalf} rise=11 td={tm}
-* one shift of the counter: Q0 -> Q1 should take one clock period
-meas tran tq0 when v(xdiv.q0)={vhalf} rise=1 td={tm}
-meas tran tq1 when v(xdiv.q1)={vhalf} rise=1 td=$&tq0
+* one shift of the program counter: J0 -> J1 rising is the counter's state s1, one prescaler
+* cycle: 5 clock periods when MC was 1 in s0 (N = 57, 58), else 4
+meas tran tq0 when v(xdiv.j0)={vhalf} rise=1 td={tm}
+meas tran tq1 when v(xdiv.j1)={vhalf} rise=1 td=$&tq0
 quit
 .endc
 .end

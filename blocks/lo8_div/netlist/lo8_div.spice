@@ -1,47 +1,74 @@
-* lo8_div -- programmable divider N = 56 / 57 / 58 from sg13g2_stdcell cells (issue 5), 1.2 V.
+* lo8_div -- programmable divider N = 56 / 57 / 58 (issue 5), 1.2 V: a /4/5 dual-modulus
+* prescaler of our own (TSPC flip-flops and static gates from kit devices) in front of a
+* sg13g2_stdcell program/swallow counter, N = 4 P + S with P = 14, S = 0 / 1 / 2.
 * Pins: VDD VSS CLK RESET_B SA SB DIV
 *   CLK      the buffered oscillator (lo8_buf), up to 2.33 GHz
-*   RESET_B  active-low reset (all flip-flops to 0: a legal state of the counter)
+*   RESET_B  active-low reset of the counter (all flip-flops to 0: state s0)
 *   SA, SB   ratio select: N=56: SA=0 SB=1;  N=57: SA=1 SB=1;  N=58: SA=1 SB=0
 *   DIV      CLK / N, duty ~50 %, to lo8_pfd
-* A Johnson (twisted-ring) counter of dfrbp flip-flops Q0..Q28 clocked together:
-*   D0 = NOT((Q28 AND SA) OR (Q27 AND SB))   (one a22oi cell)
-*   N=56: D0 = NOT Q27 (28 stages: /56);  N=58: D0 = NOT Q28 (29 stages: /58);
-*   N=57: D0 = NOR(Q28, Q27) (29 stages, one state skipped: /57).
-* Every flip-flop sees the full clock; the only logic in a 2.3 GHz path is one a22oi before Q0.
-* (A first version with mux2 + nor2 in that path divided by 58 instead of 57 at 2.28 GHz, TT:
-* docs/pll.md.) The clock is distributed by a buf_16.
+* Prescaler (full rate, only the three TSPC flip-flops and two gates see CLK):
+*   Q1' = NOR(Q2, Q3), Q2' = Q1, Q3' = Q2 AND MC:  /4 (000 100 110 010) with MC = 0,
+*   /5 (000 100 110 011 001) with MC = 1. Every state converges into the cycle: no reset.
+*   A TSPC stage gives the complement of its input: FF1 takes NOR(Q2,Q3) and gives Q1B,
+*   FF2 takes Q1B and gives Q2, FF3 takes NAND(Q2,MC) and gives Q3: one gate per loop path.
+* Counter (f/4 or f/5, <= 583 MHz): a 7-stage Johnson counter J0..J6 of dfrbp_1 (14 states),
+*   clocked on Q2 FALLING (then the next modulus decision, which FF3 takes when Q2 = 1, comes
+*   3 CLK periods later: the counter's clk->Q and the decode have that long).
+*   MC = SA (s0 + NOT SB s1),  s0 = NOT J0 NOT J6,  s1 = J0 NOT J1:  S = 0 (56), 1 (57), 2 (58)
+*   prescaler cycles of the 14 are /5 (the extra CLK period falls after Q2's fall, i.e. in the
+*   counter state after the one that set MC).  DIV = J0 (7 of 14 states high).
 .subckt lo8_div VDD VSS CLK RESET_B SA SB DIV
-XCB CK CLK VDD VSS sg13g2_buf_16
-XAO D0 Q28 SA Q27 SB VDD VSS sg13g2_a22oi_1
-XF0 Q0 QN0 CK D0 RESET_B VDD VSS sg13g2_dfrbp_1
-XF1 Q1 QN1 CK Q0 RESET_B VDD VSS sg13g2_dfrbp_1
-XF2 Q2 QN2 CK Q1 RESET_B VDD VSS sg13g2_dfrbp_1
-XF3 Q3 QN3 CK Q2 RESET_B VDD VSS sg13g2_dfrbp_1
-XF4 Q4 QN4 CK Q3 RESET_B VDD VSS sg13g2_dfrbp_1
-XF5 Q5 QN5 CK Q4 RESET_B VDD VSS sg13g2_dfrbp_1
-XF6 Q6 QN6 CK Q5 RESET_B VDD VSS sg13g2_dfrbp_1
-XF7 Q7 QN7 CK Q6 RESET_B VDD VSS sg13g2_dfrbp_1
-XF8 Q8 QN8 CK Q7 RESET_B VDD VSS sg13g2_dfrbp_1
-XF9 Q9 QN9 CK Q8 RESET_B VDD VSS sg13g2_dfrbp_1
-XF10 Q10 QN10 CK Q9 RESET_B VDD VSS sg13g2_dfrbp_1
-XF11 Q11 QN11 CK Q10 RESET_B VDD VSS sg13g2_dfrbp_1
-XF12 Q12 QN12 CK Q11 RESET_B VDD VSS sg13g2_dfrbp_1
-XF13 Q13 QN13 CK Q12 RESET_B VDD VSS sg13g2_dfrbp_1
-XF14 Q14 QN14 CK Q13 RESET_B VDD VSS sg13g2_dfrbp_1
-XF15 Q15 QN15 CK Q14 RESET_B VDD VSS sg13g2_dfrbp_1
-XF16 Q16 QN16 CK Q15 RESET_B VDD VSS sg13g2_dfrbp_1
-XF17 Q17 QN17 CK Q16 RESET_B VDD VSS sg13g2_dfrbp_1
-XF18 Q18 QN18 CK Q17 RESET_B VDD VSS sg13g2_dfrbp_1
-XF19 Q19 QN19 CK Q18 RESET_B VDD VSS sg13g2_dfrbp_1
-XF20 Q20 QN20 CK Q19 RESET_B VDD VSS sg13g2_dfrbp_1
-XF21 Q21 QN21 CK Q20 RESET_B VDD VSS sg13g2_dfrbp_1
-XF22 Q22 QN22 CK Q21 RESET_B VDD VSS sg13g2_dfrbp_1
-XF23 Q23 QN23 CK Q22 RESET_B VDD VSS sg13g2_dfrbp_1
-XF24 Q24 QN24 CK Q23 RESET_B VDD VSS sg13g2_dfrbp_1
-XF25 Q25 QN25 CK Q24 RESET_B VDD VSS sg13g2_dfrbp_1
-XF26 Q26 QN26 CK Q25 RESET_B VDD VSS sg13g2_dfrbp_1
-XF27 Q27 QN27 CK Q26 RESET_B VDD VSS sg13g2_dfrbp_1
-XF28 Q28 QN28 CK Q27 RESET_B VDD VSS sg13g2_dfrbp_1
-XOB DIV Q0 VDD VSS sg13g2_buf_2
+* --- prescaler
+XG1 D1 Q2 Q3 VDD VSS lo8_div_nor2
+XF1 VDD VSS CLK D1 Q1B lo8_div_tspc
+XF2 VDD VSS CLK Q1B Q2 lo8_div_tspc
+XG3 D3 Q2 MC VDD VSS lo8_div_nand2
+XF3 VDD VSS CLK D3 Q3 lo8_div_tspc
+* --- counter clock: Q2 falling -> CKC rising
+XCI CKN Q2 VDD VSS sg13g2_inv_1
+XCB CKC CKN VDD VSS sg13g2_buf_4
+* --- program counter (Johnson, 7 stages)
+XJ0 J0 JN0 CKC JN6 RESET_B VDD VSS sg13g2_dfrbp_1
+XJ1 J1 JN1 CKC J0 RESET_B VDD VSS sg13g2_dfrbp_1
+XJ2 J2 JN2 CKC J1 RESET_B VDD VSS sg13g2_dfrbp_1
+XJ3 J3 JN3 CKC J2 RESET_B VDD VSS sg13g2_dfrbp_1
+XJ4 J4 JN4 CKC J3 RESET_B VDD VSS sg13g2_dfrbp_1
+XJ5 J5 JN5 CKC J4 RESET_B VDD VSS sg13g2_dfrbp_1
+XJ6 J6 JN6 CKC J5 RESET_B VDD VSS sg13g2_dfrbp_1
+* --- swallow decode: MC
+XS0 S0 JN0 JN6 VDD VSS sg13g2_and2_1
+XS1 S1 J0 JN1 VDD VSS sg13g2_and2_1
+XSAB SAB SB SA VDD VSS sg13g2_nor2b_1
+XMCB MCB S0 SA S1 SAB VDD VSS sg13g2_a22oi_1
+XMC MC MCB VDD VSS sg13g2_inv_1
+XOB DIV J0 VDD VSS sg13g2_buf_2
 .ends lo8_div
+
+* TSPC positive-edge flip-flop (Yuan-Svensson, 9 transistors): QB = NOT D at the rising CLK edge
+* (dynamic: held by charge for half a period, fine at >= 500 MHz). Stage 2 is sized stronger than
+* stage 3 so that the precharged Y falls before QB can dip at a rising edge.
+.subckt lo8_div_tspc VDD VSS CLK D QB
+XP1 A D VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XP2 X CLK A VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XN1 X D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XP3 Y CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XN2 Y X B VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XN3 B CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1
+XP4 QB Y VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XN4 QB CLK C VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XN5 C Y VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+.ends lo8_div_tspc
+
+.subckt lo8_div_nor2 Y A B VDD VSS
+XPA PA A VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XPB Y B PA VDD sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+XNA Y A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XNB Y B VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends lo8_div_nor2
+
+.subckt lo8_div_nand2 Y A B VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XPB Y B VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XNA Y A NA VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XNB NA B VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+.ends lo8_div_nand2

@@ -2,11 +2,12 @@
 * filter (kit devices) around the Verilog-A bench model of the oscillator and divider.
 * The Verilog-A model is loaded (osdi) by vuoct8/pll_lock.py before this circuit is sourced.
 * Placeholders: <corner_libs> <netlists> <temp> <vdd> <ibias> <f0> <k1> <k2> <fnom> <ndiv> <sharp> (divider edge steepness)
+*   <cv0> <cv1> <cv2> (the tuning port's capacitance C(v), measured by vuoct8/pll_design.py)
 *   <x0> (initial phase, cycles) <vstart> (filter precharge) <tref_delay> <tstop> <tmax> (max step) <options> (solver options)
 {corner_libs}
 {netlists}
 .temp {temp}
-.model vcomod lo8_vco_va f0={f0} k1={k1} k2={k2} fnom={fnom} ndiv={ndiv} x0={x0} vdig={vdd} sharp={sharp}
+.model vcomod lo8_vco_va f0={f0} k1={k1} k2={k2} fnom={fnom} ndiv={ndiv} x0={x0} vdig={vdd} sharp={sharp} cv0={cv0} cv1={cv1} cv2={cv2}
 VDDP VDDP 0 {vdd}
 VDDC VDDC 0 {vdd}
 IB VDDC IBN {ibias}

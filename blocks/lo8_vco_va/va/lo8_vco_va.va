@@ -7,6 +7,9 @@
 //            its precision: the absolute phase of a 2.3 GHz source grows by 2.3e3 per us)
 //   OUTk   = vcm + amp cos(2 pi phase - k pi/4)      (OUTk lags OUT0 by k x 45 deg)
 //   DIV    = vdig/2 (1 + tanh(sharp sin(2 pi phase / ndiv)))   rising when phase crosses k ndiv
+//   I(vtune) = ddt(Q(v)), Q = cv0 u + cv1 u^2 / 2 + cv2 u^3 / 3, u = V(vtune) - 0.5: the tuning
+//            port's capacitance C(v) = cv0 + cv1 u + cv2 u^2 (eight MOS varactors, 13-19 pF),
+//            fitted by vuoct8/pll_design.py to the ring's measured large-signal capacitance
 //   X      = x (cycles; held at 0 in the operating point; for the bench to read the frequency error without resolving 2.3 GHz)
 //
 // Why the divider is inside: OpenVAF has no analog events (@cross, static state), so a counter
@@ -32,9 +35,14 @@ module lo8_vco_va(vtune, out0, out1, out2, out3, out4, out5, out6, out7, div, x)
   parameter real ndiv = 57;
   parameter real sharp = 100;
   parameter real x0 = 0.0;          // initial phase offset (cycles)
-  real v, f, ph, run;
+  parameter real cv0 = 0.0;         // tuning-port capacitance at 0.5 V (F)
+  parameter real cv1 = 0.0;         // F/V
+  parameter real cv2 = 0.0;         // F/V^2
+  real v, f, ph, run, u;
   analog begin
     v = V(vtune);
+    u = V(vtune) - 0.5;
+    I(vtune) <+ ddt(cv0 * u + cv1 * u * u / 2 + cv2 * u * u * u / 3);
     if (v < vmin) v = vmin;
     if (v > vmax) v = vmax;
     f = f0 + k1 * (v - 0.5) + k2 * (v - 0.5) * (v - 0.5);
