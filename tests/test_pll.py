@@ -114,7 +114,8 @@ def test_cp_matches_at_tt_and_fault_does_not(tmp_path):
     c = pll_cp.CORNERS["tt_27C_1.20V"]
     good = pll_cp.run_one("good", c, tmp_path)
     assert good["mismatch_pct"] < 5.0
-    assert 90 < good["iup_ua"][0] < 120
+    icp_ua = pll_design.ICP * 1e6      # the design's pump current (400 uA): the same -10/+20 % band
+    assert 0.9 * icp_ua < good["iup_ua"][0] < 1.2 * icp_ua
     bad_nl = tmp_path / "bad.spice"
     bad_nl.write_text(pll_cp.NETLIST.read_text().replace(pll_cp.FAULT["old"], pll_cp.FAULT["new"]))
     bad = pll_cp.run_one("bad", c, tmp_path, netlist=bad_nl)
