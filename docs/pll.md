@@ -25,24 +25,46 @@ Chosen values (the code's constants, `vuoct8/pll_design.py`):
 |---|---|---|
 | fref | 40 MHz | customer |
 | N | 56 / 57 / 58 (2.24 / 2.28 / 2.32 GHz) | channels in 2.22-2.33 GHz |
-| Icp | 100 uA (10 uA bias x 10) | caps stay under ~15 pF; sink/source overdrive fits 0.3 V headroom |
-| crossover fc | 2 MHz (fref/20) | continuous-time model valid (< fref/10), lock well inside 5 us |
-| phase margin | 60 deg at the design Kvco (median over the channels, 360 MHz/V at TT) | |
-| R, C1, C2 | from fc and PM (b = C1/C2 = 12.9); with the tuning report of 16 Dec (Kvco 317 MHz/V): 24.3 kohm, 12.2 pF, 0.94 pF | formulas in the module docstring; values in reports/pll_design.json `chosen` / `lf_measured` |
-| start | filter precharged to 0.5 V | the bench's initial condition |
+| Icp | 400 uA (10 uA bias x 40) | the tuning port's capacitance (below) sets C2; 100 uA only afforded fc ~0.6 MHz and ~2.3 us linear lock |
+| Cvar | MEASURED at run time: the ring's tuning-port capacitance, large signal (TT, code of N = 58): 14.5 / 13.7 / 12.4 pF at VTUNE 0.35 / 0.45 / 0.55 V; 14.2 pF at the channels' lock voltages | `vtune_cap()`, reports/pll_design.json `vtune_cap` |
+| C2 | drawn 1.0 pF (C2_MIN) + Cvar = C2_eff | |
+| phase margin | 50 deg at the design Kvco (median over the channels) | 45-50 deg gave the fastest linear settling with C2_eff this large; 60 deg needs C1 ~ 230 pF |
+| crossover fc | what Icp affords with C2_eff fixed: `wc = sqrt(Icp Kvco x / (N (b+1) C2_eff))`, capped at 2 MHz (fref/20); now 1.19 MHz | |
+| R, C1 | with the tuning report of 16 Dec (Kvco 331 MHz/V): 3.69 kohm, 99.8 pF (20 cap_cmim squares of ~5 pF) | values in reports/pll_design.json `chosen` / `lf_measured` |
+| start | filter precharged to 0.5 V | the benches' initial condition |
 
-The filter is drawn from kit devices (rppd w = 1 um, four cap_cmim squares for C1, one for C2)
-and then **measured** by `blocks/lo8_lf/benches/lo8_lf_ac.spice`; the drawn sizes are corrected
-by the measured ratio until within 0.5 %. Margins are re-evaluated with the measured values at
-every code and corner Kvco of the tuning report (`margins_all`, `pm_min_deg`, `fc_range_hz`).
-The channel plan picks for each N the bank code that places it nearest VTUNE 0.5 V (TT: N=56, 57
-on code 2, N=58 on code 1). Linear-model lock time (frequency
-within 100 ppm from the start at 0.5 V, no cycle slips) is about 1 us for the worst channel.
+**The tuning port is part of the filter.** VTUNE is the drain/source of eight LV-nmos varactors
+(w 360 um, l 0.5 um, ng 180 each); the previous design (Icp 100 uA, fc 2 MHz, PM 60, C2 0.98 pF,
+C1 12.7 pF, R 25.1 k) left them out, and with ~14 pF in parallel with C2 its phase margin was
+gone (tests/test_pll.py: the old filter with 14 pF on VC has PM < 30 deg): the transistor loop
+rang (decay 0.5-0.65 per half-period) and did not lock within 2 us. Now `pll_design` measures
+that capacitance on every run, from the ring's netlist in use (so it follows a resized tank):
+
+- large signal (the design number): bench `blocks/lo8_pll/benches/lo8_vtune_cap_tran.spice`,
+  the ring oscillating (tanks started by `.ic`, as in the lock bench), VTUNE a bench source with
+  10 mV at 20 MHz added; C = quadrature current / (2 pi fm va), projected over 50-150 ns (two
+  sine periods; the ring's own ripple current averages out). Three VTUNE points (0.35, 0.45,
+  0.55 V), a quadratic fit C(v) for the design and for the behavioural model. ~30 s each, run
+  as NPROC jobs.
+- small signal, for comparison (`lo8_vtune_cap_ac.spice`, AC 1 MHz at the DC operating point,
+  ring not oscillating): 19.2 / 18.3 / 16.6 / 12.1 / 4.8 pF at 0.3 / 0.4 / 0.5 / 0.6 / 0.7 V.
+  The oscillating tank sweeps each varactor through its C-V curve every cycle, so the charge
+  the loop sees per volt is the average: 13.7 pF at 0.45 V instead of 17.6 pF.
+
+The filter is drawn from kit devices (rppd w = 1 um, cap_cmim squares of at most 5 pF for C1,
+one for C2) and then **measured** by `blocks/lo8_lf/benches/lo8_lf_ac.spice`; the drawn sizes are
+corrected by the measured ratio until within 0.5 %. Margins are re-evaluated with the measured
+values plus Cvar (lowest, 11.6 pF, and highest, 14.7 pF, over the range) at every code and corner
+Kvco of the tuning report (`margins_all`): PM >= 47.5 deg, fc 1.07-1.81 MHz. The channel plan
+picks for each N the bank code that places it nearest VTUNE 0.5 V (TT: N=56, 57 on code 2, N=58
+on code 1). Linear-model lock time (frequency within 100 ppm from the start at 0.5 V, no cycle
+slips): 1.10 / 0.78 / 1.18 us for N = 56 / 57 / 58.
 
 ## Charge pump (`lo8_cp`) and matching (`make cp-mc`, CI `make cp-short`)
 
-Main branch: PMOS source (PB) - PMOS switch - OUT - NMOS switch - NMOS sink (mirror of IBN).
-Replica branch: the same devices with the switches held on; its node REP is forced to OUT's
+Main branch: PMOS source (PB) - PMOS switch - OUT - NMOS switch - NMOS sink (mirror of IBN, x40:
+Icp = 400 uA). Replica branch: the same devices at a quarter of the size (x10 current) with the
+switches held on; its node REP is forced to OUT's
 voltage by a symmetrical OTA (PMOS pair, works over the whole 0.3-0.7 V input range; output
 swings near both rails, which the first five-transistor version could not: at 0.3 V its output
 stopped near 0.6 V and the mismatch reached 6.7 % at ff/-40 C/1.32 V). The OTA sets PB so that
@@ -57,13 +79,20 @@ every control voltage. Two details learned from the lock transients:
   with CR so the loop crosses over with one integrator. Without it the loop rang at a few MHz.
   A cap_cmim on IBN filters the bias line.
 
+Icp 400 uA (16 Dec, for the tuning port's capacitance): the main branch's devices are four times
+the replica's (PMOS source m 32, switches and dummy switches m 4, NMOS sink m 40), the replica
+and its amplifier unchanged (the replica sets the current density, the ratio is by device count);
+the DUM buffer's output pair (XMBO2, XMBPO) is four times wider too, since it carries a full
+pump current whenever only one command is on. Measured: Icp 395-434 uA over 0.3-0.7 V at TT;
+mismatch 45 corners <= 0.16 %, 40 MC x 2 conditions 1.35 % (was 1.47 % at 100 uA).
+
 Mismatch figure: DC sweep of OUT 0.3-0.7 V (bench source), up only and down only,
 `(Iup - Idn) / ((Iup + Idn)/2)`, worst |.| over the range. Full run: 45 corners (MOS
 tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V) and 40 fixed-seed mismatch samples (setseed
 1..40) at two conditions (tt 27 C 1.2 V; ss 125 C 1.08 V). CI: 5 corners and 8 samples.
 The row `cp_mismatch` reads both reports and is judged at the worst.
 
-Planted fault (`make faults-pll`): the main PMOS source XMPS m = 8 -> 9 (12.5 % too wide) in a
+Planted fault (`make faults-pll`): the main PMOS source XMPS m = 32 -> 36 (12.5 % too wide) in a
 copy of the netlist; the fault's report replaces both pll_cp reports in a copy of reports/ and
 the spec is evaluated: cp_mismatch must go FAIL and no other row may change.
 
@@ -75,36 +104,43 @@ ps at zero phase error, so a phase error smaller than the switches' turn-on time
 net charge: no dead zone. Outputs UPB/UP and DN/DNB through `buf_2` cells (the steering needs
 both polarities).
 
-## Divider (`lo8_div`, `python -m vuoct8.pll_tr div` -> reports/pll_div.json)
+## Divider (`lo8_div`, `make pll-div` -> reports/pll_div.json, `make pll-div-slow` -> reports/pll_div_slow.json)
 
-A Johnson counter of 29 `dfrbp_1` clocked together by one `buf_16`; the feedback into the first
-stage is one `a22oi_1`: `D0 = NOT((Q28 AND SA) OR (Q27 AND SB))` gives /56 (SA=0, SB=1), /57
-(1, 1: the NOR of the last two stages skips one state) and /58 (1, 0). Every flip-flop toggles
-at f/N, the only logic in a 2.3 GHz path is one gate. The first version had `mux2 + nor2` in
-that path: at 2.28 GHz, TT, it divided by 58 instead of 57 (its logic was right: 57.007 at
-500 MHz), which is why the feedback is a single complex gate. No divider stage of our own was
-needed at TT.
+A /4/5 dual-modulus prescaler of our own in front of a stdcell program/swallow counter:
+N = 4 P + S, P = 14, S = 0 / 1 / 2 for N = 56 / 57 / 58 (pins SA, SB as before: 56 = 0 1,
+57 = 1 1, 58 = 1 0).
 
-### Slow corner (`make pll-div-slow` -> reports/pll_div_slow.json): the stdcell flip-flop fails
+- Prescaler (the only part at 2.3 GHz): three TSPC flip-flops (Yuan-Svensson, 9 kit
+  transistors each, l = 0.13 um) and two static gates of kit devices. Q1' = NOR(Q2, Q3),
+  Q2' = Q1, Q3' = Q2 AND MC: /4 through 000 100 110 010, /5 through 000 100 110 011 001. A TSPC
+  stage gives the complement of its input, so FF1 takes NOR(Q2, Q3) and gives Q1B, FF2 takes
+  Q1B and gives Q2, FF3 takes NAND(Q2, MC) and gives Q3: one gate in every loop path. All eight
+  states run into the cycle, so the prescaler needs no reset.
+- Program counter: a 7-stage Johnson counter of `dfrbp_1` (14 states) clocked on Q2 falling
+  (inv_1 + buf_4), at <= 583 MHz. The modulus decision (FF3 sampling MC while Q2 = 1) comes
+  three clock periods after Q2 falls, so the counter's clk->Q and the decode have ~1.3 ns.
+- Swallow decode (stdcells): MC = SA (s0 + NOT SB s1), s0 = NOT J0 NOT J6, s1 = J0 NOT J1
+  (and2, and2, nor2b, a22oi, inv). The extra clock period of a /5 cycle falls after Q2's fall,
+  i.e. in the counter state after the one that set MC; the count per 14 states is 4 x 14 + S.
+  DIV = J0 (buf_2), 7 of 14 states high.
 
-ss, 125 C, 1.08 V (cap/res wcs), N = 58 at the top channel frequency 2.32 GHz, the same bench
-(buffer from eight bench sinusoids). The buffer still delivers the clock (CK at 2.32 GHz), but the
-counter does not divide by 58: the divided output's high time is 61 clock periods (ratio read from
-the high time ~122, `ratio_from_high_time`), and one shift of the Johnson counter, Q0 rising to Q1
-rising, takes 2.1 clock periods (`stage_clocks`, 1.0 when the flip-flop keeps up). That is the
-`sg13g2_dfrbp_1` itself: in a Johnson counter every stage is the flip-flop's own clk->Q plus the
-next one's setup, with no logic between (only stage 0 has the a22oi), so at this corner clk->Q +
-setup exceeds the 431 ps period and each stage catches its input every second clock.
-`flop_keeps_up = false` is the report's flag; the bench measures it on every run (TT: 1.0).
+Bench `blocks/lo8_div/benches/lo8_div_tran.spice` (buffer driven by eight bench sinusoids at
+N x 40 MHz, the oscillator's swing): ratio from two DIV edges (must be within 0.05 of N), duty,
+currents, and one shift of the counter (J0 -> J1, 4 or 5 clock periods as expected: the counter
+keeps up). `make pll-div` and `make pll-div-slow` exit 1 if any ratio is wrong.
 
-The issue allows a first divide stage of our own design in this case. It is NOT built yet. What
-it has to be: the ratios 56/57/58 include an odd one, so a plain /2 in front of the counter is not
-enough; the usual answer is a dual-modulus prescaler of our own (TSPC flip-flops from kit
-devices, /4/5 or /2/3 with the modulus gate merged into the first TSPC stage) in front of a stdcell
-program/swallow counter (N = 4 P + S: P = 14, S = 0/1/2), so the stdcell flip-flops run at
-<= 580 MHz, where their ~0.9 ns shift time at the slow corner fits. Its cost in the simulator
-also drops: 29 flip-flops at the full rate are 986 PSP devices, 95 % of the transistor loop's
-devices (next section).
+| corner, clock | N | ratio | duty | counter shift, clocks (expected) | divider current |
+|---|---|---|---|---|---|
+| TT 27 C 1.2 V, 2.24 GHz | 56 | 55.993 | 0.499 | 3.97 (4) | 0.208 mA |
+| TT 27 C 1.2 V, 2.28 GHz | 57 | 56.986 | 0.507 | 4.94 (5) | 0.213 mA |
+| TT 27 C 1.2 V, 2.32 GHz | 58 | 58.013 | 0.516 | 4.97 (5) | 0.217 mA |
+| ss 125 C 1.08 V (cap/res wcs), 2.32 GHz | 58 | 58.004 | 0.515 | 4.95 (5) | 0.188 mA |
+
+The stdcell divider it replaces (a 29-stage Johnson counter of `dfrbp_1`, all at the full clock,
+with an `a22oi` feedback) divided right at TT but failed at the slow corner: one shift took 2.1
+clock periods (clk->Q + setup of `dfrbp_1` > 431 ps), the ratio came out ~122. It was also 986 of
+the transistor loop's ~1400 devices and 1.7 mA; the prescaler version is ~300 devices, 0.2 mA,
+and made the transistor loop 2.3 times faster to simulate (below).
 
 ## Buffer (`lo8_buf`)
 
@@ -253,7 +289,7 @@ error.
 | loop | fc 2.0 MHz, PM 60 deg at the design Kvco; linear lock <= 1.0 us | pll_design.json |
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
 | CP mismatch, 40 MC x 2 conditions | worst 1.47 % (sigma 0.67 % at TT) -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
-| planted fault (PMOS m 8 -> 9) | 12.65 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
+| planted fault (PMOS m 32 -> 36) | 12.41 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
 | behavioural lock N = 58 (CI, 3 us) | 1.50 us (phase settled 1.15 us); robust: last-us 4-period reading 78 ppm max at 0.2 ns step, 17 ppm at 0.1 ns | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
 | reference spur (behavioural, from VC ripple) | about -70 dBc | pll_lock_behav.json |
 | divider + buffer, TT | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
