@@ -146,3 +146,37 @@ def test_ci_reports(report):
     assert tr["pull_ok"] == 1
     f = report("pll_cp_fault")
     assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]
+
+
+def test_lock_time_row_fails_when_not_locked():
+    # a complete transistor run that did not lock reports lock_time_us = inf (pll_tr_lock.full)
+    row = {r["id"]: r for r in spec.load_table()}["lock_time"]
+    assert spec.judge(row, float("inf")) == "FAIL"
+    assert spec.judge(row, 1.0) == "PASS"
+
+
+def _divider_logic(sa, sb, clocks=58 * 40):
+    """Cycle model of lo8_div (prescaler /4/5 + Johnson program counter + swallow decode), from
+    the equations in its netlist; returns the DIV (J0) rising-edge clock indices."""
+    q1 = q2 = q3 = 0
+    j = [0] * 7
+    edges = []
+    for k in range(clocks):
+        s0 = (not j[0]) and (not j[6])
+        s1 = j[0] and not j[1]
+        mc = sa and (s0 or ((not sb) and s1))
+        q1n, q2n, q3n = int(not (q2 or q3)), q1, int(q2 and mc)
+        if q2 and not q2n:                 # counter clocked on Q2 falling
+            j0_old = j[0]
+            j = [int(not j[6])] + j[:6]
+            if j[0] and not j0_old:
+                edges.append(k)
+        q1, q2, q3 = q1n, q2n, q3n
+    return edges
+
+
+@pytest.mark.parametrize("n", [56, 57, 58])
+def test_divider_logic_divides_by_n(n):
+    sa, sb = pll_tr_lock.SEL[n]
+    e = np.diff(_divider_logic(bool(sa), bool(sb)))
+    assert len(e) > 10 and set(e[2:]) == {n}

@@ -211,21 +211,31 @@ machine was shared, load 8-11 on 8 cores):
 | trapezoidal, trtol 7 (default), divider from 30 ns | 45 ns | 245 s | 2537 / 442 | 14855 | 5.4 |
 | same, trtol 20 (the setting now) | 45 ns | 209 s | 2284 / 6 | 12486 | 4.6 |
 | the full run, trtol 20, one thread | 2031 ns (partial) | 7372 s | - | - | 3.6 |
+| 16 Dec, stdcell divider, trtol 20, max step 20 ps (the setting until then) | 50 ns | 219 s | 2535 / 3 | 13803 | 4.4 |
+| same, max step 50 ps | 50 ns | 161 s | 1209 / 275 | 10173 | 3.2 |
+| full run with the new loop, stdcell divider, max step 40 ps, one thread (stopped) | 287 ns | 11 min | - | - | 2.3 |
+| full run, prescaler divider (now), max step 40 ps, one thread | see the result below | | | | ~1.0-1.3 |
 
 (The 8 ns rows include the first ~5 ns of the .ic start, which is violent; s per ns there is not
 the steady figure.)
 
-Why it is slow: 92-95 % of the time is the matrix load (device evaluation, ~14 ms per Newton
-iteration for the whole circuit, 5-6 iterations per time point), and 986 of the devices are the
-29 `dfrbp_1` of the divider, all clocked at 2.3 GHz (the ring alone runs at ~0.5 s/ns). The time
-step is set by the oscillator and the clock edges (~17 ps average, 20 ps maximum); the trnoise
-sources of the old bench forced 5 ps throughout, gear-2 rejected 31 % of its points. Settings now:
-trapezoidal, KLU, `trtol=20`, tstep 5 ps, maximum step 20 ps, reltol 1e-3 (default), only REF,
-DIV, VC, OUT0 and two supply currents saved, no noise source. Still at transistor level
-throughout (ring, buffer, stdcell divider, PFD, CP, filter). Threads: single-thread here (the
-CPU budget of this work was two cores, the other one ran the CI checks); `make pll-lock-tr` uses
-THREADS. ngspice writes the waveforms so far every 250 ns (stop/write/resume), and
-`TIMEOUT=seconds` ends the run and reports it as partial (complete = 0, no lock time).
+Why it was slow: 92-95 % of the time is the matrix load (device evaluation, ~14 ms per Newton
+iteration for the whole circuit, 5-6 iterations per time point), and 986 of the ~1400 devices
+were the 29 `dfrbp_1` of the stdcell divider, all clocked at 2.3 GHz (the ring alone runs at
+~0.5 s/ns). The time step is set by the oscillator and the clock edges; the trnoise sources of
+the first bench forced 5 ps throughout, gear-2 rejected 31 % of its points. What changed on 16
+Dec: (1) the divider is now the /4/5 prescaler (three TSPC flip-flops at the full rate) plus a
+7-stage stdcell counter at f/4: ~300 devices instead of ~1000, 2.3 times faster per simulated ns
+(first snapshot 287 ns: 4.8 min against 11 min, same machine, same settings); (2) the full run's
+maximum step is 40 ps (20 ps: every point at the maximum; 50 ps: 19 % of the points rejected), the
+CI short window keeps 20 ps. Settings: trapezoidal, KLU, `trtol=20`, tstep 5 ps, reltol 1e-3
+(default), only REF, DIV, VC, OUT0 and two supply currents saved, no noise source (the ring is
+started by `.ic`, not by noise). Still at transistor level throughout (ring, buffer, prescaler
+and stdcell counter, PFD, CP, filter). Single-thread (the CPU budget of this work was two
+cores); `make pll-lock-tr` uses THREADS. ngspice writes the waveforms so far every 250 ns
+(stop/write/resume), and `TIMEOUT=seconds` ends the run and reports it as partial (complete =
+0; a lock time only if the criterion, with its settled tail, holds up to the last snapshot). A
+complete run that does not lock reports lock_time_us = inf, so the `lock_time` row FAILs.
 
 ### Result of the full run (reports/pll_lock_tr.json, .png): lock NOT reached in the time there was
 
