@@ -67,17 +67,17 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
 
 
 def _job(args):
-    n, corner = args
+    n, corner, fin = args
     try:
-        return (n, corner), run_div(n, corner)
+        return (n, corner), run_div(n, corner, fin=fin)
     except spice.SimError as e:
         return (n, corner), dict(n=n, corner=corner, error=str(e).splitlines()[0][:300], ratio_ok=False)
 
 
-def div_main(ns, corners, jobs):
+def div_main(ns, corners, jobs, fin=None, report=None):
     t0 = time.time()
     res = {}
-    items = [(n, c) for c in corners for n in ns]
+    items = [(n, c, fin) for c in corners for n in ns]
     with ProcessPoolExecutor(max(1, min(jobs, MAX_JOBS, len(items)))) as ex:
         for f in as_completed([ex.submit(_job, it) for it in items]):
             k, r = f.result()
@@ -92,8 +92,9 @@ def div_main(ns, corners, jobs):
                    i_buf_ma=max((r.get("i_buf_ma") or 0) for r in rs) if all(r.get("i_buf_ma") for r in rs) else None,
                    seconds=time.time() - t0,
                    conditions=dict(corner=corner, **CORNERS[corner],
-                                   input="bench sinusoids 1.0 V +- 0.5 V, eight phases"))
-        name = "pll_div" if corner == "tt" else f"pll_div_{corner}"
+                                   input="bench sinusoids 1.0 V +- 0.5 V, eight phases",
+                                   fin_hz=fin or "N x 40 MHz"))
+        name = report or ("pll_div" if corner == "tt" else f"pll_div_{corner}")
         (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
     current()
     # every corner run must divide right (pll-div at TT, pll-div-slow at the slow corner)
@@ -129,7 +130,9 @@ if __name__ == "__main__":
     ap.add_argument("--n", type=int, nargs="+", default=list(pll_design.NS))
     ap.add_argument("--corner", nargs="+", default=["tt"])
     ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--fin", type=float, default=None, help="clock frequency instead of N x 40 MHz (margin runs)")
+    ap.add_argument("--report", default=None, help="report name (default pll_div[_<corner>])")
     a = ap.parse_args()
     if a.what == "current":
         sys.exit(0 if current() else 1)
-    sys.exit(div_main(a.n, a.corner, a.jobs))
+    sys.exit(div_main(a.n, a.corner, a.jobs, fin=a.fin, report=a.report))
