@@ -50,8 +50,10 @@ FULL_WINDOW = 5.3e-6       # the transistor loop rings (VTUNE capacitance, docs/
 SNAP_EVERY = 250e-9
 TSTEP = 5e-12
 TMAX = 20e-12              # short window (CI)
-TMAX_FULL = 40e-12         # full run: 20 ps took 4.4 s/ns (5.4 iterations per point, every point at
-                           # tmax), 50 ps 3.2 s/ns with 19 % of its points rejected (50 ns benches, TT)
+TMAX_FULL = 20e-12         # full run, as the CI window: every point at the maximum step, so the ring's
+                           # numerical phase error per cycle is the same everywhere and the loop absorbs
+                           # it. A run at 40 ps (16 Dec, docs/pll.md) let the step vary between edges and
+                           # the 4-period frequency reading wandered +-300 ppm around lock.
 OPTIONS = "klu trtol=20"    # trapezoidal, default reltol 1e-3; trtol 20: 15 % faster, 0.2 % of points rejected (7: 15 %)
 F_WIN = 3e-9               # ring frequency / VC windows of the short run
 

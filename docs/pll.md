@@ -165,22 +165,24 @@ The reference spur is estimated from the 40 MHz component of VC in lock (narrow-
 
 ### Is the N = 58 lock robust? (`make pll-lock-behav-58` -> reports/pll_lock_behav_58{,_fine}.json)
 
-The CI reading for N = 58 (1.50 us) is set by the frequency criterion: the phase error has
-settled (within 50 ps of its final value) from 1.15 us on, but the 4-period gate keeps reading up
-to ~98 ppm for a while after. N = 58 alone over 6 us, at the CI's maximum step (0.2 ns) and at
-half of it (0.1 ns); figures from `lock_analysis` (after the lock point / the last microsecond):
+N = 58 alone over 6 us, at the CI's maximum step (0.2 ns) and at half of it (0.1 ns); figures
+from `lock_analysis` (after the lock point / the last microsecond). With the loop of 16 Dec
+(Icp 400 uA, Cvar in C2 and in the model):
 
-| max step | lock (phase settled) | 4-period reading after lock, rms | last us, max / rms | phase error p-p after lock | mean f error, 4.5 us locked tail |
+| max step | lock (phase settled) | 4-period reading after lock, rms | last us, max / rms | phase error p-p after lock | mean f error, locked tail |
 |---|---|---|---|---|---|
-| 0.2 ns | 1.50 us (1.15 us) | 35 ppm | 78 / 35 ppm | 15 ps | 1.8 ppm |
-| 0.1 ns | 1.35 us (1.15 us) | 19 ppm | 17 / 7 ppm | 24 ps | 4.8 ppm |
+| 0.2 ns | 1.425 us (1.22 us) | 14 ppm | 18 / 5 ppm | 16 ps | 2.5 ppm |
+| 0.1 ns | 1.425 us (1.22 us) | 11 ppm | 17 / 6 ppm | 11 ps | 2.3 ppm |
 
-It is a robust lock: the phase error stays bounded (15-24 ps p-p over 4.5 us, against the 50 ps
-tolerance), so the mean frequency error over the tail is a few ppm. The 4-period readings near
-the 100 ppm line are phase wobble divided by the 100 ns gate (10 ps / 100 ns = 100 ppm), and most
-of that wobble is numerical: halving the step brings the last microsecond from 78 to 17 ppm (max).
-So the lock-time reading carries about +-0.15 us of solver uncertainty (1.35-1.50 us), far from
-the 5 us limit. The CI keeps 0.2 ns (cost); the row is judged on its reading.
+The lock time no longer depends on the step (the earlier loop read 1.50 / 1.35 us at 0.2 / 0.1 ns,
+its 4-period readings sat near the 100 ppm line); the 1.3 s of wall per simulated us is the same.
+
+All three channels (`make pll-lock-behav`, 6 us): 1.50 / 1.53 / 1.43 us for N = 56 / 57 / 58,
+reference spur -86.5 dBc (worst), PFD + CP 0.93 mA locked. The model now carries the tuning
+port's capacitance C(v) (quadratic fit to the measured large-signal values, `cv0..cv2` in
+`lo8_vco_va.va`, read from reports/pll_design.json by `vco_fit`), so the behavioural loop is the
+transistor loop's loop: before, the model had no input capacitance and predicted a well-damped
+1.43 us lock while the transistor loop rang.
 
 ## Transistor-level lock (`make pll-lock-tr`, CI `make pll-lock-tr-short` in `pll-ci`)
 
