@@ -232,8 +232,8 @@ def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
         if not r["complete"]:
             # the same criterion on what was simulated: lock only if it holds, with its settled
             # tail of 10 reference periods, up to the last snapshot (a shorter run, not a guess)
-            a["note"] = (f"partial run: stopped at the timeout, analysed up to the last snapshot "
-                         f"({t[-1] * 1e6:.3f} us)")
+            a["note"] = (f"partial run: stopped (at the timeout, or by hand: make pll-lock-tr-report), "
+                         f"analysed up to the last snapshot ({t[-1] * 1e6:.3f} us)")
         out.update(a)
         if a.get("lock_time_s") is not None:
             out["lock_time_us"] = a["lock_time_s"] * 1e6

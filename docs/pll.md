@@ -239,34 +239,41 @@ cores); `make pll-lock-tr` uses THREADS. ngspice writes the waveforms so far eve
 0; a lock time only if the criterion, with its settled tail, holds up to the last snapshot). A
 complete run that does not lock reports lock_time_us = inf, so the `lock_time` row FAILs.
 
-### Result of the full run (reports/pll_lock_tr.json, .png): lock NOT reached in the time there was
+### Result of the full run (reports/pll_lock_tr.json, .png): lock 1.13 us (TT, N = 58)
 
-`make pll-lock-tr THREADS=1 TIMEOUT=7600` (this run: window 2.5 us, divider released at 30 ns,
-reference from 30.65 ns; the bench now waits until 36 ns) was stopped at its timeout and analysed
-up to its last snapshot (`make pll-lock-tr-report`): simulated to 2.03 us in 7372 s of wall time (3.6 s per simulated ns, one thread; the driver's TIMEOUT of 7600 s ended ngspice 4 min after its last snapshot). Not locked: 4-period frequency error -530 ppm, phase error +300 ps and still swinging at the end.
+`make pll-lock-tr THREADS=1 TIMEOUT=5900` (16 Dec: loop with the tuning port's capacitance in C2,
+Icp 400 uA, prescaler divider, max step 20 ps, one thread), stopped by hand after its 3.037 us
+snapshot to leave time for the CI checks, analysed from disk by `make pll-lock-tr-report` with the
+same criterion as a complete run (lock only if it holds, with a settled tail of at least 10
+reference periods, to the last snapshot): simulated 3.04 us in 4040 s of wall (1.33 s per
+simulated ns, on a shared machine, load 8-11).
 
-The loop pulls the ring the right way from the start (divided frequency +12000 ppm, through
-zero at ~0.35 us) but rings: the phase error swings -1.94 ns (0.30 us), +0.98 ns (0.85 us),
--0.63 ns (1.37 us), +0.31 ns (1.92 us): a decay of only 0.5-0.65 per half-period (ratios 0.50, 0.64, 0.48) of ~0.53 us, far less
-damped than the designed 60 deg phase margin (the behavioural N = 58 has its phase settled at
-1.15 us). Continued at that rate (an extrapolation, not a measurement) the phase error would be
-inside 50 ps somewhere between 3 and 4.5 us: whether this loop locks within 5 us is open. The
-target now runs the 5 us of the limit plus the settled tail (FULL_WINDOW = 5.3 us, ~6 h
-single-thread on this machine). lock_time stays NOT MEASURED.
+| what | value |
+|---|---|
+| start | filter precharged to 0.5 V; tanks `.ic` (0.4 V eight-phase pattern); divider released at 36 ns, reference from 37 ns; code 1 |
+| ring before the reference (VC 0.5 V) | divided frequency ~ +10000 ppm (above 58 x 40 MHz) |
+| phase error | down to -1.5 ns at 0.25 us, then settles without overshoot beyond the 50 ps band (phase settled from 0.87 us) |
+| lock time (4-period frequency within 100 ppm and phase within 50 ps of its final value, to the end) | **1.125 us** from the first reference edge (row `lock_time`, limit 5 us: PASS) |
+| after lock (1.9 us of tail) | 4-period reading max 66 ppm, rms 25 ppm; phase error -18 ps static, 16 ps p-p; mean frequency error over the tail 7 ppm |
+| VC in lock | 0.419 V (plan from the tuning report: 0.370 V) |
+| behavioural prediction, same channel | 1.425 us (pll_lock_behav.json): the model with Cvar now predicts the transistor loop (same shape: one undershoot of the frequency, no ringing) |
 
-Why it rings (found here, not fixed): the oscillator's tuning port is a large capacitor. VTUNE
-is the drain/source of eight LV-nmos varactors (w 360 um, l 0.5 um, ng 180 each); one of them
-measures 2.4 / 2.3 / 2.1 / 1.6 / 0.6 pF small-signal at VTUNE 0.3 / 0.4 / 0.5 / 0.6 / 0.7 V
-(gate at 1.0 V, ac at 1 MHz), so the ring puts ~15-19 pF on VC near the lock point, in parallel
-with C2 = 0.94 pF and larger than C1 = 12.2 pF. The filter (and the Verilog-A model, which has
-no input capacitance) was designed without it: at the 2 MHz crossover that capacitance (~5 kohm)
-shunts R = 24 kohm and takes the zero's phase lead away. An exploratory behavioural run (not a
-make target) with 16 pF added at VC rings the same way and does not lock within 3 us; a series
-400 ohm between the filter and the varactors does not help (the capacitance is still in parallel
-at 2 MHz). The fix belongs in the loop design: count the tuning-port capacitance in C2 (measured,
-like the filter), which at b = C1/C2 = 12.9 and the same fc means ~200 pF and ~1.7 mA of pump
-current, or a lower crossover, or less varactor capacitance on VTUNE; then the behavioural model
-should carry that capacitance too.
+The VC offset (+49 mV, about 0.8 % of frequency) is the transistor ring running lower in the PLL
+than in its tuning report: partly the buffer's load on the eight outputs (not in the ring bench),
+partly numerical: the ring's simulated frequency depends on the maximum step (trapezoidal: with
+the step forced to 20 ps the ring runs slower than at the ring benches' 5 ps). A first attempt
+of this run at 40 ps maximum step (stopped at 2.04 us, not kept as a report) showed both effects:
+its ring started ~4000 ppm BELOW the target at the same VC (20 ps: ~10000 ppm above), and since
+the step then varied between the clock edges, the ring's numerical phase error varied too: the
+4-period reading wandered +-300 ppm around lock (not locked by the criterion at 2.04 us). Hence
+20 ps for the full run, as in the CI window (every point at the maximum step).
+
+History (15 Dec, the loop before): Icp 100 uA, fc 2 MHz, PM 60 deg, C1 12.7 pF, C2 0.98 pF, the
+tuning port left out. The partial run (2.03 us, stdcell divider, 3.6 s per simulated ns) pulled
+in but rang: phase error -1.94, +0.98, -0.63, +0.31 ns at 0.30 / 0.85 / 1.37 / 1.92 us, decay
+0.5-0.65 per half-period. The ~14 pF of the varactors in parallel with C2 = 0.98 pF took the
+zero's phase lead away (tests/test_pll.py checks that this old filter with 14 pF on VC has less
+than 30 deg of margin).
 
 ### CI: `pll-lock-tr-short` (in `pll-ci`)
 
@@ -283,51 +290,53 @@ Result (reports/pll_lock_tr_short.json, TT, N = 58, target 2.320 GHz):
 
 | side | code | ring before the reference | at the end (55 ns later) | VC |
 |---|---|---|---|---|
-| above | 0 | 2.4530 GHz (+57300 ppm) | 2.4373 GHz (+50600 ppm) | 0.524 -> 0.487 V |
-| below | 2 | 2.2586 GHz (-26500 ppm) | 2.2627 GHz (-24700 ppm) | 0.523 -> 0.534 V |
+| above | 0 | 2.4553 GHz (+58300 ppm) | 2.4367 GHz (+50300 ppm) | 0.505 -> 0.458 V |
+| below | 2 | 2.2606 GHz (-25600 ppm) | 2.2873 GHz (-14100 ppm) | 0.508 -> 0.583 V |
 
-Cost: each side 92 ns simulated, ~25000 Newton iterations, ~4700 time points; 714-718 s wall with
-both sides sharing ONE core of this loaded machine (so ~6 min on two cores here; a quiet 2-core
-CI machine should be near 5 min). A first form (divider released at 8 ns, the plan's code as the
-"above" side, only ~1 % above) failed from above: VC still drifted up by ~30 mV from the start for
-~30 ns, more than the first PFD pulses moved it; hence the 36 ns wait and the codes with a larger
-error.
+(16 Dec: Icp 400 uA, the new filter, the prescaler divider; the 15 Dec loop moved VC by 37 /
+11 mV in the same window.)
+
+Cost: each side 92 ns simulated; 16 Dec, prescaler divider: 128-132 s wall with both sides
+side by side (two single-thread jobs) on this loaded machine; 303 s with the stdcell divider
+the same day, 714-718 s on 15 Dec with both sides on one core.
 
 
 ## Results (TT unless stated; the reports are the source, numbers here as of the last run)
 
 | what | result | report |
 |---|---|---|
-| loop | fc 2.0 MHz, PM 60 deg at the design Kvco; linear lock <= 1.0 us | pll_design.json |
+| tuning port (8 varactors) on VC | 14.5 / 13.7 / 12.4 pF large signal at 0.35 / 0.45 / 0.55 V (small signal at the DC point 18.8 / 17.6 / 15.0 pF) | pll_design.json `vtune_cap` |
+| loop | Icp 400 uA, R 3.69 k, C1 99.8 pF, C2 1.0 pF + Cvar 14.2 pF; fc 1.19 MHz, PM 50 deg at the design Kvco; over all codes/corners and Cvar 11.6-14.7 pF: PM >= 47.5 deg, fc 1.07-1.81 MHz; linear lock <= 1.18 us | pll_design.json |
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
-| CP mismatch, 40 MC x 2 conditions | worst 1.47 % (sigma 0.67 % at TT) -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
+| CP mismatch, 40 MC x 2 conditions | worst 1.35 % -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
 | planted fault (PMOS m 32 -> 36) | 12.41 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
-| behavioural lock N = 58 (CI, 3 us) | 1.50 us (phase settled 1.15 us); robust: last-us 4-period reading 78 ppm max at 0.2 ns step, 17 ppm at 0.1 ns | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
-| reference spur (behavioural, from VC ripple) | about -70 dBc | pll_lock_behav.json |
-| divider + buffer, TT | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
-| divider, slow corner (ss 125 C 1.08 V), 2.32 GHz | FAILS: one counter shift takes 2.1 clocks, ratio ~122 | pll_div_slow.json |
-| transistor loop, short window (CI) | pulled the right way from above (+57300 -> +50600 ppm) and below (-26500 -> -24700 ppm) | pll_lock_tr_short.json |
-| transistor loop, full | not locked by the end of the partial run (2.03 us); rings, see above | pll_lock_tr.json, .png |
-| PLL current | 3.4 mA (PFD+CP 0.40, divider 1.70, buffer 1.32) | pll_current.json |
+| behavioural lock (model with Cvar), 6 us | 1.50 / 1.53 / 1.43 us for N = 56 / 57 / 58; N = 58 at 0.2 and 0.1 ns step both 1.425 us, last-us reading <= 18 ppm | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
+| reference spur (behavioural, from VC ripple) | -86.5 dBc (worst channel) | pll_lock_behav.json |
+| divider + buffer, TT | /55.993, /56.986, /58.013 at 2.24/2.28/2.32 GHz (one divided period each); 0.21 mA + 1.37 mA | pll_div.json |
+| divider, slow corner (ss 125 C 1.08 V, cap/res wcs) | /58.004 at 2.32 GHz; /57.992 at 2.6 GHz (margin) | pll_div_slow.json, pll_div_slow_margin.json |
+| transistor loop, short window (CI) | see the CI section | pll_lock_tr_short.json |
+| transistor loop, full (ring + buffer + prescaler divider + PFD/CP/filter) | **lock 1.125 us** (partial run to 3.04 us, 1.9 us locked tail); 1.33 s per simulated ns | pll_lock_tr.json, .png |
+| PLL current | 2.53 mA (PFD+CP 0.93, divider 0.22, buffer 1.37) | pll_current.json |
 
 Open points:
 
-- lock_time (transistor oscillator): NOT MEASURED. The transistor loop pulls in but rings (the
-  ring's ~16 pF tuning-port capacitance is not in the loop design); the partial run ended before
-  lock. Needed: the loop filter redesigned with that capacitance, then `make pll-lock-tr`
-  (5.3 us, ~6 h on one thread of this machine; THREADS=2 if the cores are free).
-- The slow-corner divider fails with stdcell flip-flops at 2.32 GHz: the own first stage
-  (dual-modulus prescaler) is designed on paper only (section Divider).
-- ref_spur is from the behavioural run (model VCO, transistor PFD/CP/filter), not the
-  transistor oscillator; with the tuning-port capacitance on VC the ripple will be lower.
-- The buffer's current (1.3 mA, eight units of which seven are dummies for equal loading) is the
-  largest single item after the divider; its units are not yet sized for minimum power.
+- The transistor lock is at TT only, one channel (N = 58, the slowest behavioural one) and one
+  start (filter at 0.5 V). The channel plan comes from the ring's own tuning report: in the PLL
+  the ring locks 49 mV higher on VC than planned (buffer load, and the simulator's step), well
+  inside 0.3-0.7 V; the plan could take the buffer's load from a loaded tuning run.
+- ref_spur is from the behavioural run (model VCO with Cvar, transistor PFD/CP/filter), not from
+  the transistor oscillator.
+- The extracted column (`make pex-pll`): the extracted ring reaches none of the channels (issue 7,
+  ~9 % low), so lock_time_behav (extracted) stays inf; the behavioural model there takes Cvar from
+  the schematic ring's measurement.
+- C1 is now 99.8 pF of cap_cmim (20 squares of 57.6 um, ~0.07 mm2): the filter has no layout yet.
+- The buffer's current (1.37 mA, eight units of which seven are dummies for equal loading) is now
+  the largest item; its units are not yet sized for minimum power.
 
-## CI cost (one core of this shared machine, load 8-11 on 8 cores)
+## CI cost (this shared machine, load 8-11 on 8 cores)
 
-`pll-ci` = pll_design (5 s) + cp-short (28 s) + behavioural lock N = 58, 3 us (~175-240 s) +
-the transistor short window, two sides (714-718 s with both on ONE core; ~6 min on two cores).
-`make pll-ci NPROC=2` pinned to one core: 14.5 min (of which the short window 659 s). On two cores expect about 10 min here,
-perhaps 7-8 min on a quiet machine: the transistor short window adds ~6 min to CI, over the
-5 min target. Where to cut if needed: the 36 ns wait before the divider starts (VC drift after
-the .ic start) is 40 % of each run. `faults-pll` 17 s (unchanged).
+`make pll-ci NPROC=2` on 16 Dec: ~9 min of wall (14:47-14:56), of which pll_design 36 s (it now
+measures the tuning port: three ring transients of 150 ns on NPROC jobs, +30 s), cp-short 8 s,
+behavioural lock N = 58 3 us 125 s, the transistor short window 132 s (both sides side by side;
+303 s with the stdcell divider: the prescaler divider has ~700 fewer devices). Net: the PLL's CI
+part is faster than before (short window -170 s, design +30 s). `faults-pll` 17 s (unchanged).
