@@ -3,7 +3,7 @@
     python -m vuoct8.pll_lock behav [--n 56 57 58] [--jobs J]  Verilog-A oscillator + divider
         (bench model) around the transistor PFD / charge pump / filter -> reports/pll_lock_behav.json
     python -m vuoct8.pll_lock tr [--tstop WINDOW] [--threads T] [--timeout S]  the transistor four-core ring,
-        buffer and stdcell divider in the loop -> reports/pll_lock_tr.json (benchmark: wall time,
+        buffer and divider (prescaler + stdcell counter) in the loop -> reports/pll_lock_tr.json (benchmark: wall time,
         solver settings)
     python -m vuoct8.pll_lock tr --short   a short window of the same: the frequency must be
         pulled the right way -> reports/pll_lock_tr_short.json

@@ -1,4 +1,4 @@
-"""The PLL at transistor level (issue 5): lo8_pll = four-core ring + buffer + stdcell divider +
+"""The PLL at transistor level (issue 5): lo8_pll = four-core ring + buffer + divider (own prescaler + stdcell counter) +
 PFD + charge pump + filter, TT 27 C. Entry: `python -m vuoct8.pll_lock tr [--short]`.
 
 Full run (make pll-lock-tr): N = 58 on the channel plan's bank code, FULL_WINDOW after the

@@ -1,4 +1,4 @@
-* lo8_pll_lock_tr -- the whole PLL at transistor level: four-core ring, buffer, stdcell divider,
+* lo8_pll_lock_tr -- the whole PLL at transistor level: four-core ring, buffer, divider (own /4/5 prescaler + stdcell counter),
 * PFD, charge pump, filter (TT).
 * Start: the supplies are on; the ring's tanks start charged to the wanted eight-phase pattern
 * (.ic OUTk = VDD + A cos(k 45 deg), A = <ic_amp>): the ring oscillates at full amplitude after
