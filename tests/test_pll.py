@@ -14,10 +14,23 @@ KIT_DEV = re.compile(r"^(sg13_lv_nmos|sg13_lv_pmos|cap_cmim|rppd|sg13g2_\w+|lo8_
 
 
 def test_filter_meets_its_targets():
+    # no tuning-port capacitance: the crossover is the cap FC_MAX
     f = pll_design.design_filter(360e6, 57)
     m = pll_design.margins(360e6, 57, f["r"], f["c1"], f["c2"])
-    assert m["fc_hz"] == pytest.approx(pll_design.FC, rel=0.02)
+    assert m["fc_hz"] == pytest.approx(pll_design.FC_MAX, rel=0.02)
     assert m["pm_deg"] == pytest.approx(pll_design.PM_DEG, abs=0.5)
+
+
+def test_filter_counts_the_tuning_port_capacitance():
+    cvar = 14e-12
+    f = pll_design.design_filter(360e6, 57, cvar)
+    assert f["c2"] == pytest.approx(pll_design.C2_MIN, rel=1e-6)
+    m = pll_design.margins(360e6, 57, f["r"], f["c1"], f["c2"] + cvar)
+    assert m["fc_hz"] == pytest.approx(f["fc_hz"], rel=0.02)
+    assert m["pm_deg"] == pytest.approx(pll_design.PM_DEG, abs=0.5)
+    # the earlier design (Cvar left out) with that capacitance on VC: little phase margin left
+    g = pll_design.design_filter(360e6, 57, icp=100e-6)
+    assert pll_design.margins(360e6, 57, g["r"], g["c1"], g["c2"] + cvar, icp=100e-6)["pm_deg"] < 30
 
 
 def test_margins_detect_a_bad_filter():
@@ -101,7 +114,8 @@ def test_cp_matches_at_tt_and_fault_does_not(tmp_path):
     c = pll_cp.CORNERS["tt_27C_1.20V"]
     good = pll_cp.run_one("good", c, tmp_path)
     assert good["mismatch_pct"] < 5.0
-    assert 90 < good["iup_ua"][0] < 120
+    icp_ua = pll_design.ICP * 1e6      # the design's pump current (400 uA): the same -10/+20 % band
+    assert 0.9 * icp_ua < good["iup_ua"][0] < 1.2 * icp_ua
     bad_nl = tmp_path / "bad.spice"
     bad_nl.write_text(pll_cp.NETLIST.read_text().replace(pll_cp.FAULT["old"], pll_cp.FAULT["new"]))
     bad = pll_cp.run_one("bad", c, tmp_path, netlist=bad_nl)
@@ -132,3 +146,37 @@ def test_ci_reports(report):
     assert tr["pull_ok"] == 1
     f = report("pll_cp_fault")
     assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]
+
+
+def test_lock_time_row_fails_when_not_locked():
+    # a complete transistor run that did not lock reports lock_time_us = inf (pll_tr_lock.full)
+    row = {r["id"]: r for r in spec.load_table()}["lock_time"]
+    assert spec.judge(row, float("inf")) == "FAIL"
+    assert spec.judge(row, 1.0) == "PASS"
+
+
+def _divider_logic(sa, sb, clocks=58 * 40):
+    """Cycle model of lo8_div (prescaler /4/5 + Johnson program counter + swallow decode), from
+    the equations in its netlist; returns the DIV (J0) rising-edge clock indices."""
+    q1 = q2 = q3 = 0
+    j = [0] * 7
+    edges = []
+    for k in range(clocks):
+        s0 = (not j[0]) and (not j[6])
+        s1 = j[0] and not j[1]
+        mc = sa and (s0 or ((not sb) and s1))
+        q1n, q2n, q3n = int(not (q2 or q3)), q1, int(q2 and mc)
+        if q2 and not q2n:                 # counter clocked on Q2 falling
+            j0_old = j[0]
+            j = [int(not j[6])] + j[:6]
+            if j[0] and not j0_old:
+                edges.append(k)
+        q1, q2, q3 = q1n, q2n, q3n
+    return edges
+
+
+@pytest.mark.parametrize("n", [56, 57, 58])
+def test_divider_logic_divides_by_n(n):
+    sa, sb = pll_tr_lock.SEL[n]
+    e = np.diff(_divider_logic(bool(sa), bool(sb)))
+    assert len(e) > 10 and set(e[2:]) == {n}

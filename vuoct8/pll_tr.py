@@ -56,25 +56,28 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
             # no second divider edge in the window: the ratio from the high time (duty ~50 %)
             out["ratio_from_high_time"] = 2 * (m["tf1"] - m["td1"]) / ((m["ck11"] - m["ck1"]) / 10)
     if "tq0" in m and "tq1" in m and "ck1" in m and "ck11" in m:
-        # a Johnson counter shifts once per clock: Q0 -> Q1 takes one clock period when the
-        # stdcell flip-flop keeps up with the clock, two (or more) when it does not
+        # the program counter shifts once per prescaler cycle: J0 -> J1 (its state s1) takes
+        # 5 clock periods when MC was 1 in s0 (S >= 1: N = 57, 58; the prescaler's extra state
+        # comes after Q2 falls, i.e. in the counter's next state), else 4
+        exp = 5.0 if n in (57, 58) else 4.0
         out["stage_clocks"] = (m["tq1"] - m["tq0"]) / ((m["ck11"] - m["ck1"]) / 10)
-        out["flop_keeps_up"] = bool(abs(out["stage_clocks"] - 1.0) < 0.5)
+        out["stage_clocks_expected"] = exp
+        out["counter_keeps_up"] = bool(abs(out["stage_clocks"] - exp) < 0.5)
     return out
 
 
 def _job(args):
-    n, corner = args
+    n, corner, fin = args
     try:
-        return (n, corner), run_div(n, corner)
+        return (n, corner), run_div(n, corner, fin=fin)
     except spice.SimError as e:
         return (n, corner), dict(n=n, corner=corner, error=str(e).splitlines()[0][:300], ratio_ok=False)
 
 
-def div_main(ns, corners, jobs):
+def div_main(ns, corners, jobs, fin=None, report=None):
     t0 = time.time()
     res = {}
-    items = [(n, c) for c in corners for n in ns]
+    items = [(n, c, fin) for c in corners for n in ns]
     with ProcessPoolExecutor(max(1, min(jobs, MAX_JOBS, len(items)))) as ex:
         for f in as_completed([ex.submit(_job, it) for it in items]):
             k, r = f.result()
@@ -89,11 +92,13 @@ def div_main(ns, corners, jobs):
                    i_buf_ma=max((r.get("i_buf_ma") or 0) for r in rs) if all(r.get("i_buf_ma") for r in rs) else None,
                    seconds=time.time() - t0,
                    conditions=dict(corner=corner, **CORNERS[corner],
-                                   input="bench sinusoids 1.0 V +- 0.5 V, eight phases"))
-        name = "pll_div" if corner == "tt" else f"pll_div_{corner}"
+                                   input="bench sinusoids 1.0 V +- 0.5 V, eight phases",
+                                   fin_hz=fin or "N x 40 MHz"))
+        name = report or ("pll_div" if corner == "tt" else f"pll_div_{corner}")
         (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
     current()
-    return 0 if all(res[(n, "tt")].get("ratio_ok") for n in ns if (n, "tt") in res) else 1
+    # every corner run must divide right (pll-div at TT, pll-div-slow at the slow corner)
+    return 0 if all(r.get("ratio_ok") for r in res.values()) else 1
 
 
 def current():
@@ -125,7 +130,9 @@ if __name__ == "__main__":
     ap.add_argument("--n", type=int, nargs="+", default=list(pll_design.NS))
     ap.add_argument("--corner", nargs="+", default=["tt"])
     ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--fin", type=float, default=None, help="clock frequency instead of N x 40 MHz (margin runs)")
+    ap.add_argument("--report", default=None, help="report name (default pll_div[_<corner>])")
     a = ap.parse_args()
     if a.what == "current":
         sys.exit(0 if current() else 1)
-    sys.exit(div_main(a.n, a.corner, a.jobs))
+    sys.exit(div_main(a.n, a.corner, a.jobs, fin=a.fin, report=a.report))

@@ -25,24 +25,46 @@ Chosen values (the code's constants, `vuoct8/pll_design.py`):
 |---|---|---|
 | fref | 40 MHz | customer |
 | N | 56 / 57 / 58 (2.24 / 2.28 / 2.32 GHz) | channels in 2.22-2.33 GHz |
-| Icp | 100 uA (10 uA bias x 10) | caps stay under ~15 pF; sink/source overdrive fits 0.3 V headroom |
-| crossover fc | 2 MHz (fref/20) | continuous-time model valid (< fref/10), lock well inside 5 us |
-| phase margin | 60 deg at the design Kvco (median over the channels, 360 MHz/V at TT) | |
-| R, C1, C2 | from fc and PM (b = C1/C2 = 12.9); with the tuning report of 16 Dec (Kvco 317 MHz/V): 24.3 kohm, 12.2 pF, 0.94 pF | formulas in the module docstring; values in reports/pll_design.json `chosen` / `lf_measured` |
-| start | filter precharged to 0.5 V | the bench's initial condition |
+| Icp | 400 uA (10 uA bias x 40) | the tuning port's capacitance (below) sets C2; 100 uA only afforded fc ~0.6 MHz and ~2.3 us linear lock |
+| Cvar | MEASURED at run time: the ring's tuning-port capacitance, large signal (TT, code of N = 58): 14.5 / 13.7 / 12.4 pF at VTUNE 0.35 / 0.45 / 0.55 V; 14.2 pF at the channels' lock voltages | `vtune_cap()`, reports/pll_design.json `vtune_cap` |
+| C2 | drawn 1.0 pF (C2_MIN) + Cvar = C2_eff | |
+| phase margin | 50 deg at the design Kvco (median over the channels) | 45-50 deg gave the fastest linear settling with C2_eff this large; 60 deg needs C1 ~ 230 pF |
+| crossover fc | what Icp affords with C2_eff fixed: `wc = sqrt(Icp Kvco x / (N (b+1) C2_eff))`, capped at 2 MHz (fref/20); now 1.19 MHz | |
+| R, C1 | with the tuning report of 16 Dec (Kvco 331 MHz/V): 3.69 kohm, 99.8 pF (20 cap_cmim squares of ~5 pF) | values in reports/pll_design.json `chosen` / `lf_measured` |
+| start | filter precharged to 0.5 V | the benches' initial condition |
 
-The filter is drawn from kit devices (rppd w = 1 um, four cap_cmim squares for C1, one for C2)
-and then **measured** by `blocks/lo8_lf/benches/lo8_lf_ac.spice`; the drawn sizes are corrected
-by the measured ratio until within 0.5 %. Margins are re-evaluated with the measured values at
-every code and corner Kvco of the tuning report (`margins_all`, `pm_min_deg`, `fc_range_hz`).
-The channel plan picks for each N the bank code that places it nearest VTUNE 0.5 V (TT: N=56, 57
-on code 2, N=58 on code 1). Linear-model lock time (frequency
-within 100 ppm from the start at 0.5 V, no cycle slips) is about 1 us for the worst channel.
+**The tuning port is part of the filter.** VTUNE is the drain/source of eight LV-nmos varactors
+(w 360 um, l 0.5 um, ng 180 each); the previous design (Icp 100 uA, fc 2 MHz, PM 60, C2 0.98 pF,
+C1 12.7 pF, R 25.1 k) left them out, and with ~14 pF in parallel with C2 its phase margin was
+gone (tests/test_pll.py: the old filter with 14 pF on VC has PM < 30 deg): the transistor loop
+rang (decay 0.5-0.65 per half-period) and did not lock within 2 us. Now `pll_design` measures
+that capacitance on every run, from the ring's netlist in use (so it follows a resized tank):
+
+- large signal (the design number): bench `blocks/lo8_pll/benches/lo8_vtune_cap_tran.spice`,
+  the ring oscillating (tanks started by `.ic`, as in the lock bench), VTUNE a bench source with
+  10 mV at 20 MHz added; C = quadrature current / (2 pi fm va), projected over 50-150 ns (two
+  sine periods; the ring's own ripple current averages out). Three VTUNE points (0.35, 0.45,
+  0.55 V), a quadratic fit C(v) for the design and for the behavioural model. ~30 s each, run
+  as NPROC jobs.
+- small signal, for comparison (`lo8_vtune_cap_ac.spice`, AC 1 MHz at the DC operating point,
+  ring not oscillating): 19.2 / 18.3 / 16.6 / 12.1 / 4.8 pF at 0.3 / 0.4 / 0.5 / 0.6 / 0.7 V.
+  The oscillating tank sweeps each varactor through its C-V curve every cycle, so the charge
+  the loop sees per volt is the average: 13.7 pF at 0.45 V instead of 17.6 pF.
+
+The filter is drawn from kit devices (rppd w = 1 um, cap_cmim squares of at most 5 pF for C1,
+one for C2) and then **measured** by `blocks/lo8_lf/benches/lo8_lf_ac.spice`; the drawn sizes are
+corrected by the measured ratio until within 0.5 %. Margins are re-evaluated with the measured
+values plus Cvar (lowest, 11.6 pF, and highest, 14.7 pF, over the range) at every code and corner
+Kvco of the tuning report (`margins_all`): PM >= 47.5 deg, fc 1.07-1.81 MHz. The channel plan
+picks for each N the bank code that places it nearest VTUNE 0.5 V (TT: N=56, 57 on code 2, N=58
+on code 1). Linear-model lock time (frequency within 100 ppm from the start at 0.5 V, no cycle
+slips): 1.10 / 0.78 / 1.18 us for N = 56 / 57 / 58.
 
 ## Charge pump (`lo8_cp`) and matching (`make cp-mc`, CI `make cp-short`)
 
-Main branch: PMOS source (PB) - PMOS switch - OUT - NMOS switch - NMOS sink (mirror of IBN).
-Replica branch: the same devices with the switches held on; its node REP is forced to OUT's
+Main branch: PMOS source (PB) - PMOS switch - OUT - NMOS switch - NMOS sink (mirror of IBN, x40:
+Icp = 400 uA). Replica branch: the same devices at a quarter of the size (x10 current) with the
+switches held on; its node REP is forced to OUT's
 voltage by a symmetrical OTA (PMOS pair, works over the whole 0.3-0.7 V input range; output
 swings near both rails, which the first five-transistor version could not: at 0.3 V its output
 stopped near 0.6 V and the mismatch reached 6.7 % at ff/-40 C/1.32 V). The OTA sets PB so that
@@ -57,13 +79,20 @@ every control voltage. Two details learned from the lock transients:
   with CR so the loop crosses over with one integrator. Without it the loop rang at a few MHz.
   A cap_cmim on IBN filters the bias line.
 
+Icp 400 uA (16 Dec, for the tuning port's capacitance): the main branch's devices are four times
+the replica's (PMOS source m 32, switches and dummy switches m 4, NMOS sink m 40), the replica
+and its amplifier unchanged (the replica sets the current density, the ratio is by device count);
+the DUM buffer's output pair (XMBO2, XMBPO) is four times wider too, since it carries a full
+pump current whenever only one command is on. Measured: Icp 395-434 uA over 0.3-0.7 V at TT;
+mismatch 45 corners <= 0.16 %, 40 MC x 2 conditions 1.35 % (was 1.47 % at 100 uA).
+
 Mismatch figure: DC sweep of OUT 0.3-0.7 V (bench source), up only and down only,
 `(Iup - Idn) / ((Iup + Idn)/2)`, worst |.| over the range. Full run: 45 corners (MOS
 tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V) and 40 fixed-seed mismatch samples (setseed
 1..40) at two conditions (tt 27 C 1.2 V; ss 125 C 1.08 V). CI: 5 corners and 8 samples.
 The row `cp_mismatch` reads both reports and is judged at the worst.
 
-Planted fault (`make faults-pll`): the main PMOS source XMPS m = 8 -> 9 (12.5 % too wide) in a
+Planted fault (`make faults-pll`): the main PMOS source XMPS m = 32 -> 36 (12.5 % too wide) in a
 copy of the netlist; the fault's report replaces both pll_cp reports in a copy of reports/ and
 the spec is evaluated: cp_mismatch must go FAIL and no other row may change.
 
@@ -75,36 +104,43 @@ ps at zero phase error, so a phase error smaller than the switches' turn-on time
 net charge: no dead zone. Outputs UPB/UP and DN/DNB through `buf_2` cells (the steering needs
 both polarities).
 
-## Divider (`lo8_div`, `python -m vuoct8.pll_tr div` -> reports/pll_div.json)
+## Divider (`lo8_div`, `make pll-div` -> reports/pll_div.json, `make pll-div-slow` -> reports/pll_div_slow.json)
 
-A Johnson counter of 29 `dfrbp_1` clocked together by one `buf_16`; the feedback into the first
-stage is one `a22oi_1`: `D0 = NOT((Q28 AND SA) OR (Q27 AND SB))` gives /56 (SA=0, SB=1), /57
-(1, 1: the NOR of the last two stages skips one state) and /58 (1, 0). Every flip-flop toggles
-at f/N, the only logic in a 2.3 GHz path is one gate. The first version had `mux2 + nor2` in
-that path: at 2.28 GHz, TT, it divided by 58 instead of 57 (its logic was right: 57.007 at
-500 MHz), which is why the feedback is a single complex gate. No divider stage of our own was
-needed at TT.
+A /4/5 dual-modulus prescaler of our own in front of a stdcell program/swallow counter:
+N = 4 P + S, P = 14, S = 0 / 1 / 2 for N = 56 / 57 / 58 (pins SA, SB as before: 56 = 0 1,
+57 = 1 1, 58 = 1 0).
 
-### Slow corner (`make pll-div-slow` -> reports/pll_div_slow.json): the stdcell flip-flop fails
+- Prescaler (the only part at 2.3 GHz): three TSPC flip-flops (Yuan-Svensson, 9 kit
+  transistors each, l = 0.13 um) and two static gates of kit devices. Q1' = NOR(Q2, Q3),
+  Q2' = Q1, Q3' = Q2 AND MC: /4 through 000 100 110 010, /5 through 000 100 110 011 001. A TSPC
+  stage gives the complement of its input, so FF1 takes NOR(Q2, Q3) and gives Q1B, FF2 takes
+  Q1B and gives Q2, FF3 takes NAND(Q2, MC) and gives Q3: one gate in every loop path. All eight
+  states run into the cycle, so the prescaler needs no reset.
+- Program counter: a 7-stage Johnson counter of `dfrbp_1` (14 states) clocked on Q2 falling
+  (inv_1 + buf_4), at <= 583 MHz. The modulus decision (FF3 sampling MC while Q2 = 1) comes
+  three clock periods after Q2 falls, so the counter's clk->Q and the decode have ~1.3 ns.
+- Swallow decode (stdcells): MC = SA (s0 + NOT SB s1), s0 = NOT J0 NOT J6, s1 = J0 NOT J1
+  (and2, and2, nor2b, a22oi, inv). The extra clock period of a /5 cycle falls after Q2's fall,
+  i.e. in the counter state after the one that set MC; the count per 14 states is 4 x 14 + S.
+  DIV = J0 (buf_2), 7 of 14 states high.
 
-ss, 125 C, 1.08 V (cap/res wcs), N = 58 at the top channel frequency 2.32 GHz, the same bench
-(buffer from eight bench sinusoids). The buffer still delivers the clock (CK at 2.32 GHz), but the
-counter does not divide by 58: the divided output's high time is 61 clock periods (ratio read from
-the high time ~122, `ratio_from_high_time`), and one shift of the Johnson counter, Q0 rising to Q1
-rising, takes 2.1 clock periods (`stage_clocks`, 1.0 when the flip-flop keeps up). That is the
-`sg13g2_dfrbp_1` itself: in a Johnson counter every stage is the flip-flop's own clk->Q plus the
-next one's setup, with no logic between (only stage 0 has the a22oi), so at this corner clk->Q +
-setup exceeds the 431 ps period and each stage catches its input every second clock.
-`flop_keeps_up = false` is the report's flag; the bench measures it on every run (TT: 1.0).
+Bench `blocks/lo8_div/benches/lo8_div_tran.spice` (buffer driven by eight bench sinusoids at
+N x 40 MHz, the oscillator's swing): ratio from two DIV edges (must be within 0.05 of N), duty,
+currents, and one shift of the counter (J0 -> J1, 4 or 5 clock periods as expected: the counter
+keeps up). `make pll-div` and `make pll-div-slow` exit 1 if any ratio is wrong.
 
-The issue allows a first divide stage of our own design in this case. It is NOT built yet. What
-it has to be: the ratios 56/57/58 include an odd one, so a plain /2 in front of the counter is not
-enough; the usual answer is a dual-modulus prescaler of our own (TSPC flip-flops from kit
-devices, /4/5 or /2/3 with the modulus gate merged into the first TSPC stage) in front of a stdcell
-program/swallow counter (N = 4 P + S: P = 14, S = 0/1/2), so the stdcell flip-flops run at
-<= 580 MHz, where their ~0.9 ns shift time at the slow corner fits. Its cost in the simulator
-also drops: 29 flip-flops at the full rate are 986 PSP devices, 95 % of the transistor loop's
-devices (next section).
+| corner, clock | N | ratio | duty | counter shift, clocks (expected) | divider current |
+|---|---|---|---|---|---|
+| TT 27 C 1.2 V, 2.24 GHz | 56 | 55.993 | 0.499 | 3.97 (4) | 0.208 mA |
+| TT 27 C 1.2 V, 2.28 GHz | 57 | 56.986 | 0.507 | 4.94 (5) | 0.213 mA |
+| TT 27 C 1.2 V, 2.32 GHz | 58 | 58.013 | 0.516 | 4.97 (5) | 0.217 mA |
+| ss 125 C 1.08 V (cap/res wcs), 2.32 GHz | 58 | 58.004 | 0.515 | 4.95 (5) | 0.188 mA |
+
+The stdcell divider it replaces (a 29-stage Johnson counter of `dfrbp_1`, all at the full clock,
+with an `a22oi` feedback) divided right at TT but failed at the slow corner: one shift took 2.1
+clock periods (clk->Q + setup of `dfrbp_1` > 431 ps), the ratio came out ~122. It was also 986 of
+the transistor loop's ~1400 devices and 1.7 mA; the prescaler version is ~300 devices, 0.2 mA,
+and made the transistor loop 2.3 times faster to simulate (below).
 
 ## Buffer (`lo8_buf`)
 
@@ -129,22 +165,24 @@ The reference spur is estimated from the 40 MHz component of VC in lock (narrow-
 
 ### Is the N = 58 lock robust? (`make pll-lock-behav-58` -> reports/pll_lock_behav_58{,_fine}.json)
 
-The CI reading for N = 58 (1.50 us) is set by the frequency criterion: the phase error has
-settled (within 50 ps of its final value) from 1.15 us on, but the 4-period gate keeps reading up
-to ~98 ppm for a while after. N = 58 alone over 6 us, at the CI's maximum step (0.2 ns) and at
-half of it (0.1 ns); figures from `lock_analysis` (after the lock point / the last microsecond):
+N = 58 alone over 6 us, at the CI's maximum step (0.2 ns) and at half of it (0.1 ns); figures
+from `lock_analysis` (after the lock point / the last microsecond). With the loop of 16 Dec
+(Icp 400 uA, Cvar in C2 and in the model):
 
-| max step | lock (phase settled) | 4-period reading after lock, rms | last us, max / rms | phase error p-p after lock | mean f error, 4.5 us locked tail |
+| max step | lock (phase settled) | 4-period reading after lock, rms | last us, max / rms | phase error p-p after lock | mean f error, locked tail |
 |---|---|---|---|---|---|
-| 0.2 ns | 1.50 us (1.15 us) | 35 ppm | 78 / 35 ppm | 15 ps | 1.8 ppm |
-| 0.1 ns | 1.35 us (1.15 us) | 19 ppm | 17 / 7 ppm | 24 ps | 4.8 ppm |
+| 0.2 ns | 1.425 us (1.22 us) | 14 ppm | 18 / 5 ppm | 16 ps | 2.5 ppm |
+| 0.1 ns | 1.425 us (1.22 us) | 11 ppm | 17 / 6 ppm | 11 ps | 2.3 ppm |
 
-It is a robust lock: the phase error stays bounded (15-24 ps p-p over 4.5 us, against the 50 ps
-tolerance), so the mean frequency error over the tail is a few ppm. The 4-period readings near
-the 100 ppm line are phase wobble divided by the 100 ns gate (10 ps / 100 ns = 100 ppm), and most
-of that wobble is numerical: halving the step brings the last microsecond from 78 to 17 ppm (max).
-So the lock-time reading carries about +-0.15 us of solver uncertainty (1.35-1.50 us), far from
-the 5 us limit. The CI keeps 0.2 ns (cost); the row is judged on its reading.
+The lock time no longer depends on the step (the earlier loop read 1.50 / 1.35 us at 0.2 / 0.1 ns,
+its 4-period readings sat near the 100 ppm line); the 1.3 s of wall per simulated us is the same.
+
+All three channels (`make pll-lock-behav`, 6 us): 1.50 / 1.53 / 1.43 us for N = 56 / 57 / 58,
+reference spur -86.5 dBc (worst), PFD + CP 0.93 mA locked. The model now carries the tuning
+port's capacitance C(v) (quadratic fit to the measured large-signal values, `cv0..cv2` in
+`lo8_vco_va.va`, read from reports/pll_design.json by `vco_fit`), so the behavioural loop is the
+transistor loop's loop: before, the model had no input capacitance and predicted a well-damped
+1.43 us lock while the transistor loop rang.
 
 ## Transistor-level lock (`make pll-lock-tr`, CI `make pll-lock-tr-short` in `pll-ci`)
 
@@ -175,50 +213,67 @@ machine was shared, load 8-11 on 8 cores):
 | trapezoidal, trtol 7 (default), divider from 30 ns | 45 ns | 245 s | 2537 / 442 | 14855 | 5.4 |
 | same, trtol 20 (the setting now) | 45 ns | 209 s | 2284 / 6 | 12486 | 4.6 |
 | the full run, trtol 20, one thread | 2031 ns (partial) | 7372 s | - | - | 3.6 |
+| 16 Dec, stdcell divider, trtol 20, max step 20 ps (the setting until then) | 50 ns | 219 s | 2535 / 3 | 13803 | 4.4 |
+| same, max step 50 ps | 50 ns | 161 s | 1209 / 275 | 10173 | 3.2 |
+| full run with the new loop, stdcell divider, max step 40 ps, one thread (stopped) | 287 ns | 11 min | - | - | 2.3 |
+| full run, prescaler divider (now), max step 40 ps, one thread | see the result below | | | | ~1.0-1.3 |
 
 (The 8 ns rows include the first ~5 ns of the .ic start, which is violent; s per ns there is not
 the steady figure.)
 
-Why it is slow: 92-95 % of the time is the matrix load (device evaluation, ~14 ms per Newton
-iteration for the whole circuit, 5-6 iterations per time point), and 986 of the devices are the
-29 `dfrbp_1` of the divider, all clocked at 2.3 GHz (the ring alone runs at ~0.5 s/ns). The time
-step is set by the oscillator and the clock edges (~17 ps average, 20 ps maximum); the trnoise
-sources of the old bench forced 5 ps throughout, gear-2 rejected 31 % of its points. Settings now:
-trapezoidal, KLU, `trtol=20`, tstep 5 ps, maximum step 20 ps, reltol 1e-3 (default), only REF,
-DIV, VC, OUT0 and two supply currents saved, no noise source. Still at transistor level
-throughout (ring, buffer, stdcell divider, PFD, CP, filter). Threads: single-thread here (the
-CPU budget of this work was two cores, the other one ran the CI checks); `make pll-lock-tr` uses
-THREADS. ngspice writes the waveforms so far every 250 ns (stop/write/resume), and
-`TIMEOUT=seconds` ends the run and reports it as partial (complete = 0, no lock time).
+Why it was slow: 92-95 % of the time is the matrix load (device evaluation, ~14 ms per Newton
+iteration for the whole circuit, 5-6 iterations per time point), and 986 of the ~1400 devices
+were the 29 `dfrbp_1` of the stdcell divider, all clocked at 2.3 GHz (the ring alone runs at
+~0.5 s/ns). The time step is set by the oscillator and the clock edges; the trnoise sources of
+the first bench forced 5 ps throughout, gear-2 rejected 31 % of its points. What changed on 16
+Dec: (1) the divider is now the /4/5 prescaler (three TSPC flip-flops at the full rate) plus a
+7-stage stdcell counter at f/4: ~300 devices instead of ~1000, 2.3 times faster per simulated ns
+(first snapshot 287 ns: 4.8 min against 11 min, same machine, same settings); (2) the full run's
+maximum step is 40 ps (20 ps: every point at the maximum; 50 ps: 19 % of the points rejected), the
+CI short window keeps 20 ps. Settings: trapezoidal, KLU, `trtol=20`, tstep 5 ps, reltol 1e-3
+(default), only REF, DIV, VC, OUT0 and two supply currents saved, no noise source (the ring is
+started by `.ic`, not by noise). Still at transistor level throughout (ring, buffer, prescaler
+and stdcell counter, PFD, CP, filter). Single-thread (the CPU budget of this work was two
+cores); `make pll-lock-tr` uses THREADS. ngspice writes the waveforms so far every 250 ns
+(stop/write/resume), and `TIMEOUT=seconds` ends the run and reports it as partial (complete =
+0; a lock time only if the criterion, with its settled tail, holds up to the last snapshot). A
+complete run that does not lock reports lock_time_us = inf, so the `lock_time` row FAILs.
 
-### Result of the full run (reports/pll_lock_tr.json, .png): lock NOT reached in the time there was
+### Result of the full run (reports/pll_lock_tr.json, .png): lock 1.13 us (TT, N = 58)
 
-`make pll-lock-tr THREADS=1 TIMEOUT=7600` (this run: window 2.5 us, divider released at 30 ns,
-reference from 30.65 ns; the bench now waits until 36 ns) was stopped at its timeout and analysed
-up to its last snapshot (`make pll-lock-tr-report`): simulated to 2.03 us in 7372 s of wall time (3.6 s per simulated ns, one thread; the driver's TIMEOUT of 7600 s ended ngspice 4 min after its last snapshot). Not locked: 4-period frequency error -530 ppm, phase error +300 ps and still swinging at the end.
+`make pll-lock-tr THREADS=1 TIMEOUT=5900` (16 Dec: loop with the tuning port's capacitance in C2,
+Icp 400 uA, prescaler divider, max step 20 ps, one thread), stopped by hand after its 3.037 us
+snapshot to leave time for the CI checks, analysed from disk by `make pll-lock-tr-report` with the
+same criterion as a complete run (lock only if it holds, with a settled tail of at least 10
+reference periods, to the last snapshot): simulated 3.04 us in 4040 s of wall (1.33 s per
+simulated ns, on a shared machine, load 8-11).
 
-The loop pulls the ring the right way from the start (divided frequency +12000 ppm, through
-zero at ~0.35 us) but rings: the phase error swings -1.94 ns (0.30 us), +0.98 ns (0.85 us),
--0.63 ns (1.37 us), +0.31 ns (1.92 us): a decay of only 0.5-0.65 per half-period (ratios 0.50, 0.64, 0.48) of ~0.53 us, far less
-damped than the designed 60 deg phase margin (the behavioural N = 58 has its phase settled at
-1.15 us). Continued at that rate (an extrapolation, not a measurement) the phase error would be
-inside 50 ps somewhere between 3 and 4.5 us: whether this loop locks within 5 us is open. The
-target now runs the 5 us of the limit plus the settled tail (FULL_WINDOW = 5.3 us, ~6 h
-single-thread on this machine). lock_time stays NOT MEASURED.
+| what | value |
+|---|---|
+| start | filter precharged to 0.5 V; tanks `.ic` (0.4 V eight-phase pattern); divider released at 36 ns, reference from 37 ns; code 1 |
+| ring before the reference (VC 0.5 V) | divided frequency ~ +10000 ppm (above 58 x 40 MHz) |
+| phase error | down to -1.5 ns at 0.25 us, then settles without overshoot beyond the 50 ps band (phase settled from 0.87 us) |
+| lock time (4-period frequency within 100 ppm and phase within 50 ps of its final value, to the end) | **1.125 us** from the first reference edge (row `lock_time`, limit 5 us: PASS) |
+| after lock (1.9 us of tail) | 4-period reading max 66 ppm, rms 25 ppm; phase error -18 ps static, 16 ps p-p; mean frequency error over the tail 7 ppm |
+| VC in lock | 0.419 V (plan from the tuning report: 0.370 V) |
+| behavioural prediction, same channel | 1.425 us (pll_lock_behav.json): the model with Cvar now predicts the transistor loop (same shape: one undershoot of the frequency, no ringing) |
 
-Why it rings (found here, not fixed): the oscillator's tuning port is a large capacitor. VTUNE
-is the drain/source of eight LV-nmos varactors (w 360 um, l 0.5 um, ng 180 each); one of them
-measures 2.4 / 2.3 / 2.1 / 1.6 / 0.6 pF small-signal at VTUNE 0.3 / 0.4 / 0.5 / 0.6 / 0.7 V
-(gate at 1.0 V, ac at 1 MHz), so the ring puts ~15-19 pF on VC near the lock point, in parallel
-with C2 = 0.94 pF and larger than C1 = 12.2 pF. The filter (and the Verilog-A model, which has
-no input capacitance) was designed without it: at the 2 MHz crossover that capacitance (~5 kohm)
-shunts R = 24 kohm and takes the zero's phase lead away. An exploratory behavioural run (not a
-make target) with 16 pF added at VC rings the same way and does not lock within 3 us; a series
-400 ohm between the filter and the varactors does not help (the capacitance is still in parallel
-at 2 MHz). The fix belongs in the loop design: count the tuning-port capacitance in C2 (measured,
-like the filter), which at b = C1/C2 = 12.9 and the same fc means ~200 pF and ~1.7 mA of pump
-current, or a lower crossover, or less varactor capacitance on VTUNE; then the behavioural model
-should carry that capacitance too.
+The VC offset (+49 mV, about 0.8 % of frequency) is the transistor ring running lower in the PLL
+than in its tuning report: partly the buffer's load on the eight outputs (not in the ring bench),
+partly numerical: the ring's simulated frequency depends on the maximum step (trapezoidal: with
+the step forced to 20 ps the ring runs slower than at the ring benches' 5 ps). A first attempt
+of this run at 40 ps maximum step (stopped at 2.04 us, not kept as a report) showed both effects:
+its ring started ~4000 ppm BELOW the target at the same VC (20 ps: ~10000 ppm above), and since
+the step then varied between the clock edges, the ring's numerical phase error varied too: the
+4-period reading wandered +-300 ppm around lock (not locked by the criterion at 2.04 us). Hence
+20 ps for the full run, as in the CI window (every point at the maximum step).
+
+History (15 Dec, the loop before): Icp 100 uA, fc 2 MHz, PM 60 deg, C1 12.7 pF, C2 0.98 pF, the
+tuning port left out. The partial run (2.03 us, stdcell divider, 3.6 s per simulated ns) pulled
+in but rang: phase error -1.94, +0.98, -0.63, +0.31 ns at 0.30 / 0.85 / 1.37 / 1.92 us, decay
+0.5-0.65 per half-period. The ~14 pF of the varactors in parallel with C2 = 0.98 pF took the
+zero's phase lead away (tests/test_pll.py checks that this old filter with 14 pF on VC has less
+than 30 deg of margin).
 
 ### CI: `pll-lock-tr-short` (in `pll-ci`)
 
@@ -235,51 +290,53 @@ Result (reports/pll_lock_tr_short.json, TT, N = 58, target 2.320 GHz):
 
 | side | code | ring before the reference | at the end (55 ns later) | VC |
 |---|---|---|---|---|
-| above | 0 | 2.4530 GHz (+57300 ppm) | 2.4373 GHz (+50600 ppm) | 0.524 -> 0.487 V |
-| below | 2 | 2.2586 GHz (-26500 ppm) | 2.2627 GHz (-24700 ppm) | 0.523 -> 0.534 V |
+| above | 0 | 2.4553 GHz (+58300 ppm) | 2.4367 GHz (+50300 ppm) | 0.505 -> 0.458 V |
+| below | 2 | 2.2606 GHz (-25600 ppm) | 2.2873 GHz (-14100 ppm) | 0.508 -> 0.583 V |
 
-Cost: each side 92 ns simulated, ~25000 Newton iterations, ~4700 time points; 714-718 s wall with
-both sides sharing ONE core of this loaded machine (so ~6 min on two cores here; a quiet 2-core
-CI machine should be near 5 min). A first form (divider released at 8 ns, the plan's code as the
-"above" side, only ~1 % above) failed from above: VC still drifted up by ~30 mV from the start for
-~30 ns, more than the first PFD pulses moved it; hence the 36 ns wait and the codes with a larger
-error.
+(16 Dec: Icp 400 uA, the new filter, the prescaler divider; the 15 Dec loop moved VC by 37 /
+11 mV in the same window.)
+
+Cost: each side 92 ns simulated; 16 Dec, prescaler divider: 128-132 s wall with both sides
+side by side (two single-thread jobs) on this loaded machine; 303 s with the stdcell divider
+the same day, 714-718 s on 15 Dec with both sides on one core.
 
 
 ## Results (TT unless stated; the reports are the source, numbers here as of the last run)
 
 | what | result | report |
 |---|---|---|
-| loop | fc 2.0 MHz, PM 60 deg at the design Kvco; linear lock <= 1.0 us | pll_design.json |
+| tuning port (8 varactors) on VC | 14.5 / 13.7 / 12.4 pF large signal at 0.35 / 0.45 / 0.55 V (small signal at the DC point 18.8 / 17.6 / 15.0 pF) | pll_design.json `vtune_cap` |
+| loop | Icp 400 uA, R 3.69 k, C1 99.8 pF, C2 1.0 pF + Cvar 14.2 pF; fc 1.19 MHz, PM 50 deg at the design Kvco; over all codes/corners and Cvar 11.6-14.7 pF: PM >= 47.5 deg, fc 1.07-1.81 MHz; linear lock <= 1.18 us | pll_design.json |
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
-| CP mismatch, 40 MC x 2 conditions | worst 1.47 % (sigma 0.67 % at TT) -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
-| planted fault (PMOS m 8 -> 9) | 12.65 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
-| behavioural lock N = 58 (CI, 3 us) | 1.50 us (phase settled 1.15 us); robust: last-us 4-period reading 78 ppm max at 0.2 ns step, 17 ppm at 0.1 ns | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
-| reference spur (behavioural, from VC ripple) | about -70 dBc | pll_lock_behav.json |
-| divider + buffer, TT | /56.000, /57.007, /58.000 at 2.24/2.28/2.32 GHz; 1.7 mA + 1.3 mA | pll_div.json |
-| divider, slow corner (ss 125 C 1.08 V), 2.32 GHz | FAILS: one counter shift takes 2.1 clocks, ratio ~122 | pll_div_slow.json |
-| transistor loop, short window (CI) | pulled the right way from above (+57300 -> +50600 ppm) and below (-26500 -> -24700 ppm) | pll_lock_tr_short.json |
-| transistor loop, full | not locked by the end of the partial run (2.03 us); rings, see above | pll_lock_tr.json, .png |
-| PLL current | 3.4 mA (PFD+CP 0.40, divider 1.70, buffer 1.32) | pll_current.json |
+| CP mismatch, 40 MC x 2 conditions | worst 1.35 % -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
+| planted fault (PMOS m 32 -> 36) | 12.41 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
+| behavioural lock (model with Cvar), 6 us | 1.50 / 1.53 / 1.43 us for N = 56 / 57 / 58; N = 58 at 0.2 and 0.1 ns step both 1.425 us, last-us reading <= 18 ppm | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
+| reference spur (behavioural, from VC ripple) | -86.5 dBc (worst channel) | pll_lock_behav.json |
+| divider + buffer, TT | /55.993, /56.986, /58.013 at 2.24/2.28/2.32 GHz (one divided period each); 0.21 mA + 1.37 mA | pll_div.json |
+| divider, slow corner (ss 125 C 1.08 V, cap/res wcs) | /58.004 at 2.32 GHz; /57.992 at 2.6 GHz (margin) | pll_div_slow.json, pll_div_slow_margin.json |
+| transistor loop, short window (CI) | see the CI section | pll_lock_tr_short.json |
+| transistor loop, full (ring + buffer + prescaler divider + PFD/CP/filter) | **lock 1.125 us** (partial run to 3.04 us, 1.9 us locked tail); 1.33 s per simulated ns | pll_lock_tr.json, .png |
+| PLL current | 2.53 mA (PFD+CP 0.93, divider 0.22, buffer 1.37) | pll_current.json |
 
 Open points:
 
-- lock_time (transistor oscillator): NOT MEASURED. The transistor loop pulls in but rings (the
-  ring's ~16 pF tuning-port capacitance is not in the loop design); the partial run ended before
-  lock. Needed: the loop filter redesigned with that capacitance, then `make pll-lock-tr`
-  (5.3 us, ~6 h on one thread of this machine; THREADS=2 if the cores are free).
-- The slow-corner divider fails with stdcell flip-flops at 2.32 GHz: the own first stage
-  (dual-modulus prescaler) is designed on paper only (section Divider).
-- ref_spur is from the behavioural run (model VCO, transistor PFD/CP/filter), not the
-  transistor oscillator; with the tuning-port capacitance on VC the ripple will be lower.
-- The buffer's current (1.3 mA, eight units of which seven are dummies for equal loading) is the
-  largest single item after the divider; its units are not yet sized for minimum power.
+- The transistor lock is at TT only, one channel (N = 58, the slowest behavioural one) and one
+  start (filter at 0.5 V). The channel plan comes from the ring's own tuning report: in the PLL
+  the ring locks 49 mV higher on VC than planned (buffer load, and the simulator's step), well
+  inside 0.3-0.7 V; the plan could take the buffer's load from a loaded tuning run.
+- ref_spur is from the behavioural run (model VCO with Cvar, transistor PFD/CP/filter), not from
+  the transistor oscillator.
+- The extracted column (`make pex-pll`): the extracted ring reaches none of the channels (issue 7,
+  ~9 % low), so lock_time_behav (extracted) stays inf; the behavioural model there takes Cvar from
+  the schematic ring's measurement.
+- C1 is now 99.8 pF of cap_cmim (20 squares of 57.6 um, ~0.07 mm2): the filter has no layout yet.
+- The buffer's current (1.37 mA, eight units of which seven are dummies for equal loading) is now
+  the largest item; its units are not yet sized for minimum power.
 
-## CI cost (one core of this shared machine, load 8-11 on 8 cores)
+## CI cost (this shared machine, load 8-11 on 8 cores)
 
-`pll-ci` = pll_design (5 s) + cp-short (28 s) + behavioural lock N = 58, 3 us (~175-240 s) +
-the transistor short window, two sides (714-718 s with both on ONE core; ~6 min on two cores).
-`make pll-ci NPROC=2` pinned to one core: 14.5 min (of which the short window 659 s). On two cores expect about 10 min here,
-perhaps 7-8 min on a quiet machine: the transistor short window adds ~6 min to CI, over the
-5 min target. Where to cut if needed: the 36 ns wait before the divider starts (VC drift after
-the .ic start) is 40 % of each run. `faults-pll` 17 s (unchanged).
+`make pll-ci NPROC=2` on 16 Dec: ~9 min of wall (14:47-14:56), of which pll_design 36 s (it now
+measures the tuning port: three ring transients of 150 ns on NPROC jobs, +30 s), cp-short 8 s,
+behavioural lock N = 58 3 us 125 s, the transistor short window 132 s (both sides side by side;
+303 s with the stdcell divider: the prescaler divider has ~700 fewer devices). Net: the PLL's CI
+part is faster than before (short window -170 s, design +30 s). `faults-pll` 17 s (unchanged).
