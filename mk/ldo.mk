@@ -1,5 +1,5 @@
 # The regulator (issue 4): blocks/lo8_ldo, vuoct8/ldo.py
-.PHONY: ldo ldo-short ldo-ci ldo-ring faults-ldo
+.PHONY: ldo ldo-short ldo-ci ldo-ring faults-ldo ldo-options
 
 ldo: setup ## the regulator: all corners and 40 Monte Carlo samples -> reports/ldo.*, ldo_mc_full.json
 	@$(PY) -m vuoct8.ldo --jobs $(NPROC)
@@ -17,3 +17,6 @@ faults-ldo: setup ## planted fault: compensation capacitor CC removed must flip 
 
 CI_MEASURE += ldo-ci
 FAULTS_EXTRA += faults-ldo
+
+ldo-options: setup ## what the PSRR rows would take: decap, gate anchor, load-adaptive amplifier, (ideal) ripple feed-forward, simulated -> reports/ldo_psrr_options.{json,md}
+	@$(PY) -m vuoct8.ldo_options --jobs $(NPROC)

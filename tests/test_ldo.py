@@ -173,3 +173,15 @@ def test_ring_report_settled_pushing():
     assert r["pushing_mhz_per_v"] == pytest.approx(push)
     assert r["pushing_abs_mhz_per_v"] == pytest.approx(abs(push))
     assert r["right_mode"] is True
+
+
+def test_psrr_options_apply_and_mark_ideal_elements(tmp_path):
+    """Every option of `make ldo-options` still patches the committed netlist, and only the
+    options marked ideal carry a non-kit element (they size what-ifs, no row reads them)."""
+    from vuoct8 import ldo_options
+    for name, opt in ldo_options.OPTIONS.items():
+        net, params = ldo_options.variant(name, tmp_path / name)
+        ideal = any(l.strip()[:1] in ("E", "R", "C", "V", "L")
+                    for l in net.read_text().splitlines() if l.strip())
+        assert ideal == opt[2], name
+        assert params.exists()
