@@ -30,7 +30,7 @@ def test_netlist_uses_kit_devices_only():
             continue
         assert s[0] == "X", s
         assert any(d in s.split() for d in (
-            "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "npn13G2")), s
+            "sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rsil", "rhigh", "npn13G2")), s
 
 
 def test_variants(tmp_path):

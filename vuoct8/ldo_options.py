@@ -29,13 +29,32 @@ DC_CONDS = ("tt", "slow", "fast", "hot")
 VIN = ldo.VNOM
 
 END = ".ends lo8_ldo"
-# PMOS accumulation capacitor on VOUT (gate VOUT, n-well/source/drain VSS): 10u x 10u units
-DECAP = "XDC VSS VOUT VSS VSS sg13_lv_pmos w=10u l=10u ng=1 m={dc_m}\n"
+FF_HEAD = "* ---------------- ripple feed-forward into the pass gate"
+FF_LAST = "XCFF X G cap_cmim w={cff_w} l={cff_w}\n"
+DECAP_LINE = "XCD VSS VOUT VSS VSS sg13_lv_pmos w=10u l=10u ng=1 m={dc_m}\n"
+
+
+def no_ff(text):
+    """The design without its ripple feed-forward (everything from its header to CFF)."""
+    i, j = text.index(FF_HEAD), text.index(FF_LAST) + len(FF_LAST)
+    return text[:i] + text[j:]
+
+
+def no_decap(text):
+    assert text.count(DECAP_LINE) == 1
+    return text.replace(DECAP_LINE, "")
+
+
+# the design before the PSRR work: no feed-forward, no decap, CC 100u x 100u (~15 pF)
+BEFORE = [no_ff, no_decap]
+BEFORE_SIZES = dict(cc_w="100u")
+# PMOS accumulation capacitor on VOUT added to the old design (10u x 10u units)
+DECAP = "XDC VSS VOUT VSS VSS sg13_lv_pmos w=10u l=10u ng=1 m={xdc_m}\n"
 # cap_cmim from the pass gate G to VIN: anchors G to the rail at high frequency
 ANCHOR = "XCX G VIN cap_cmim w={cx_w} l={cx_w}\n"
 # ideal what-if: VIN x a into a capacitor on G (flat), or through a 10 MHz pole
-FF_FLAT = "EX X 0 VIN 0 {ffa}\nCFF X G {cff}\n"
-FF_POLE = "EX X0 0 VIN 0 {ffa}\nRXP X0 X 1k\nCXP X 0 16p\nCFF X G {cff}\n"
+FF_FLAT = "EX XI 0 VIN 0 {ffa}\nCFFI XI G {cffi}\n"
+FF_POLE = "EX XI0 0 VIN 0 {ffa}\nRXP XI0 XI 1k\nCXP XI 0 16p\nCFFI XI G {cffi}\n"
 # load-adaptive error amplifier: a 20 um sense copy of the pass device (gate G) into an NMOS
 # diode mirrored (x ad_m) into the tail; the NMOS mirror under the pull-down cascode becomes a
 # low-voltage cascode mirror (MCA = MC in the N1 branch) so that NC tracks N1 at every current;
@@ -54,39 +73,53 @@ ADAPT = [("XME7 N1 D1 VIN VIN sg13_lv_pmos w={ea_ld_w} l={ea_ld_l} ng={ea_ld_ng}
          (END, "XMSNS SA G VIN VIN sg13_lv_pmos w={sn_w} l=0.2u ng=2\n"
                "XMA1 SA SA VSS VSS sg13_lv_nmos w=2u l=2u ng=1\n"
                "XMA2 ET SA VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m={ad_m}\n" + END)]
-AD = dict(sn_w="20u", tail_m=6)
+AD = dict(BEFORE_SIZES, sn_w="20u", tail_m=6)
+
+
+def add(s):
+    return [(END, s + END)]
+
 
 # name -> (patches, size overrides, ideal, run DC, what it is)
 OPTIONS = {
-    "base": ([], {}, False, False, "the committed design"),
-    "co_half": ([], dict(co_m=4), False, False, "output cap_cmim halved (100 pF)"),
-    "decap_1n3": ([(END, DECAP + END)], dict(dc_m=1330), False, False,
-                  "+ 0.133 mm2 PMOS accumulation decap on VOUT (the footprint of CO: stackable under its MIM)"),
-    "decap_anchor": ([(END, DECAP + ANCHOR + END)], dict(dc_m=1330, cx_w="200u"), False, False,
-                     "+ decap as above + 200u x 200u cap_cmim (~60 pF) from G to VIN"),
-    "decap_3n_anchor": ([(END, DECAP + ANCHOR + END)], dict(dc_m=3100, cx_w="200u"), False, False,
-                        "+ 0.31 mm2 decap (~3 nF, the hand analysis' figure) + G-VIN anchor"),
-    "ff_ideal_a2": ([(END, FF_FLAT + END)], dict(ffa=2, cff="10p"), True, False,
-                    "IDEAL what-if: G driven with 2 x the rail ripple through 10 pF (flat)"),
-    "ff_ideal_a1.5": ([(END, FF_FLAT + END)], dict(ffa=1.5, cff="10p"), True, False,
-                      "IDEAL what-if: 1.5 x the rail ripple through 10 pF (flat)"),
-    "ff_ideal_a2.5": ([(END, FF_FLAT + END)], dict(ffa=2.5, cff="10p"), True, False,
-                      "IDEAL what-if: 2.5 x the rail ripple through 10 pF (flat)"),
-    "ff_ideal_a2_10MHz": ([(END, FF_POLE + END)], dict(ffa=2, cff="10p"), True, False,
-                          "IDEAL what-if: 2 x the rail ripple with a 10 MHz pole (a low-power gain stage)"),
-    "adaptive_x3": (ADAPT, dict(AD, ad_m=3), False, True,
-                    "load-adaptive tail (x3 sense mirror) + low-voltage cascode NMOS mirror + reference-copy tail"),
-    "adaptive_x3_wide": (ADAPT, dict(AD, ad_m=3, ea_in_w="320u", ea_ld_w="160u"), False, True,
-                         "as adaptive_x3 with a 4x wider input pair and 2x wider PMOS mirrors (pair stays in weak inversion)"),
-    "adaptive_x6_wide_cc": (ADAPT, dict(AD, ad_m=6, tail_m=4, ea_in_w="320u", ea_ld_w="160u", cc_w="110u"), False, True,
-                            "x6 sense mirror, smaller fixed tail, CC 110u x 110u"),
+    "design": ([], {}, False, False, "the committed design: decap + feed-forward + CC 200u"),
+    "ff_gain_-10%": ([], dict(rl_l="49u", rp_l="0.45u"), False, False,
+                     "the design with RL 10 % lower (feed-forward gain -10 %)"),
+    "ff_gain_+10%": ([], dict(rl_l="61u", rp_l="0.55u"), False, False,
+                     "the design with RL 10 % higher (feed-forward gain +10 %)"),
+    "rl_rppd_only": ([("XRL1 X XM VSS rsil w={rl_w} l={rl_l} b=0 m=1", "XRL1 X XM VSS rppd w={rl_w} l={rl_l} b=0 m=1")],
+                     dict(rl_l="1.9u"), False, False,
+                     "RL all rppd (no positive temperature coefficient), same RL at tt"),
+    "no_ff": ([no_ff], {}, False, False, "the design without the feed-forward (decap + CC 200u only)"),
+    "no_decap": ([no_decap], {}, False, False, "the design without the decap (feed-forward with 200 pF)"),
+    "before": (BEFORE, BEFORE_SIZES, False, True, "the design before this work (no decap, no feed-forward, CC 100u)"),
+    "before+decap_1n3": (BEFORE + add(DECAP), dict(BEFORE_SIZES, xdc_m=1330), False, False,
+                         "before + 1.3 nF decap, compensation unchanged"),
+    "before+decap_3n_anchor": (BEFORE + add(DECAP + ANCHOR), dict(BEFORE_SIZES, xdc_m=3100, cx_w="200u"), False, False,
+                               "before + ~3 nF decap + 200u x 200u cap_cmim G-VIN anchor"),
+    "before+ff_ideal_a2": (BEFORE + add(FF_FLAT), dict(BEFORE_SIZES, ffa=2, cffi="10p"), True, False,
+                           "IDEAL what-if: before + G driven with 2 x the rail ripple through 10 pF"),
+    "no_ff+ff_ideal_a1.8": ([no_ff] + add(FF_FLAT), dict(dc_m=1330, ffa=1.8, cffi="10p"), True, False,
+                            "IDEAL what-if: 1.3 nF decap, CC 200u, a fixed 1.8 x rail ripple through 10 pF"),
+    "no_ff+ff_ideal_a2": ([no_ff] + add(FF_FLAT), dict(dc_m=1330, ffa=2, cffi="10p"), True, False,
+                          "IDEAL what-if: as above with 2 x"),
+    "no_ff+ff_ideal_a2_10MHz": ([no_ff] + add(FF_POLE), dict(dc_m=1330, ffa=2, cffi="10p"), True, False,
+                                "IDEAL what-if: as above, 2 x with a 10 MHz pole (a ~60 uA gain stage)"),
+    "before+adaptive_x3": (BEFORE + ADAPT, dict(AD, ad_m=3), False, True,
+                           "before + load-adaptive tail (x3) + low-voltage cascode NMOS mirror + reference-copy tail"),
+    "before+adaptive_x3_wide": (BEFORE + ADAPT, dict(AD, ad_m=3, ea_in_w="320u", ea_ld_w="160u"), False, True,
+                                "as above with a 4x wider input pair and 2x wider PMOS mirrors"),
 }
 
 
 def variant(name, out_dir):
     patches, sizes, _, _, _ = OPTIONS[name]
     text = ldo.NETLIST.read_text()
-    for old, new in patches:
+    for p in patches:
+        if callable(p):
+            text = p(text)
+            continue
+        old, new = p
         assert text.count(old) == 1, f"option {name}: patch no longer applies to the netlist"
         text = text.replace(old, new)
     out_dir = Path(out_dir)
@@ -129,7 +162,7 @@ def job(args):
 def run(jobs):
     t0 = time.time()
     items = [("ac", n, c) for n in OPTIONS for c in CONDS]
-    items += [("dc", n, c) for n, o in OPTIONS.items() if o[3] or n == "base" for c in DC_CONDS]
+    items += [("dc", n, c) for n, o in OPTIONS.items() if o[3] or n == "design" for c in DC_CONDS]
     res = pmap(job, items, min(jobs, ldo.MAX_JOBS), "ldo-options")
     out = {}
     for n, (_, sizes, ideal, _, what) in OPTIONS.items():
@@ -165,7 +198,7 @@ def write(rep):
 
     def f(x, fmt=".1f"):
         return "-" if x is None else format(x, fmt)
-    lines = ["# lo8_ldo: what the PSRR rows would take (development options, not the design)", "",
+    lines = ["# lo8_ldo: PSRR options around the design (development figures; the rows read the design's own reports)", "",
              f"AC: {rep['conditions']['ac']}. DC: {rep['conditions']['dc']}. "
              f"{rep['seconds']:.0f} s wall. Generated by `make ldo-options` (vuoct8/ldo_options.py); "
              "IDEAL rows contain a bench-only VCVS (sizing what-ifs, not circuits).", "",

@@ -8,7 +8,8 @@
 * from the bias diode NB; the pull-down to G is cascoded (MC, gate VBC).
 * Pass device: sg13_lv_pmos, L = 0.2 um (7 mm). Compensation: cascode (indirect) Miller: cap_cmim
 * CC from VOUT into the cascode's source NC (a low-impedance node), so the compensation current
-* reaches G through MC and G is not tied to VOUT by a capacitor; plus the on-chip output cap_cmim CO.
+* reaches G through MC and G is not tied to VOUT by a capacitor; plus the on-chip output cap_cmim CO,
+* a PMOS accumulation decap and a load-adaptive ripple feed-forward into G (PSRR).
 .subckt lo8_ldo VIN VSS VOUT
 * ---------------- bandgap reference (Banba) ----------------
 XMP1 A PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
@@ -212,4 +213,24 @@ XRB2 RB1 RB2 VSS rppd w={div_w} l={div_l} b=0 m=1
 XRB3 RB2 VSS VSS rppd w={div_w} l={div_l} b=0 m=1
 XCC NC VOUT cap_cmim w={cc_w} l={cc_w}
 XCO VOUT VSS cap_cmim w={co_w} l={co_w} m={co_m}
+* output decoupling: PMOS accumulation capacitor (gate VOUT, n-well/source/drain VSS), dc_m units
+* 10u x 10u, about 2.4 nF (40 MHz: w CO >> gds of the pass device, docs/ldo.md)
+XCD VSS VOUT VSS VSS sg13_lv_pmos w=10u l=10u ng=1 m={dc_m}
+* ---------------- ripple feed-forward into the pass gate (PSRR, docs/ldo.md) ----------------
+* The pass device injects gm (vin - vg) + gds vin into VOUT; it is nulled for vg = vin (1 + gds/gm).
+* MFF, a common-gate PMOS (source VIN, gate FBF held quiet by rhigh x CBF, ~30 kHz), turns the rail
+* ripple into a current through RL (rsil + rppd to VSS): X carries a x vin, coupled into G by CFF.
+* Its bias is load-adaptive: a sense copy of the pass device (MFS, gate G) -> NMOS mirror MF1/MF2 ->
+* PMOS diode MFD, mirrored x ff_m by MFF (about 1 mA at full load, ~0 at no load: Iq unchanged).
+* RL's rsil part (positive temperature coefficient) raises a at 125 C, where gds/gm is largest.
+XMFS FA G VIN VIN sg13_lv_pmos w={fs_w} l={pass_l} ng=2
+XMF1 FA FA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMF2 FD FA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMFD FD FD VIN VIN sg13_lv_pmos w={fd_w} l={ff_l} ng={fd_ng}
+XRBF FD FBF VSS rhigh w=0.5u l={rbf_l} b=0 m=1
+XCBF FBF VSS cap_cmim w={cbf_w} l={cbf_w}
+XMFF X FBF VIN VIN sg13_lv_pmos w={fd_w} l={ff_l} ng={fd_ng} m={ff_m}
+XRL1 X XM VSS rsil w={rl_w} l={rl_l} b=0 m=1
+XRL2 XM VSS VSS rppd w={rl_w} l={rp_l} b=0 m=1
+XCFF X G cap_cmim w={cff_w} l={cff_w}
 .ends lo8_ldo

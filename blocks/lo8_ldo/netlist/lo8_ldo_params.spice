@@ -40,6 +40,18 @@
 .param pass_m=70
 .param div_w=4u
 .param div_l=6.8u
-.param cc_w=100u
+.param cc_w=200u
 .param co_w=129u
 .param co_m=8
+.param dc_m=2400
+.param fs_w=10u
+.param fd_w=80u
+.param fd_ng=8
+.param ff_l=0.3u
+.param ff_m=10
+.param rbf_l=500u
+.param cbf_w=150u
+.param rl_w=4u
+.param rl_l=55u
+.param rp_l=0.5u
+.param cff_w=65u
