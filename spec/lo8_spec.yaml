@@ -187,9 +187,9 @@ rows:
     customer: "(no figure: quiet supply)"
     limit: {max: -30}
     revised: ldo_psrr
-    conditions: "full load (50 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
+    conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
     measure: [ldo_tt.psrr_1m_db, ldo_slow.psrr_1m_db, ldo_fast.psrr_1m_db]
-    show: {"tt at 1.08 V": ldo_tt.psrr_1m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_1m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_1m_db_vlo}
+    show: {"tt at 1.08 V": ldo_tt.psrr_1m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_1m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_1m_db_vlo, "hot (ff 125 C) at 1.2 V": ldo_hot.psrr_1m_db, "full corner run (make ldo), worst at 1.2 V": ldo.psrr_1m_db}
     by: 4
   - id: ldo_psrr_40m
     name: Regulator PSRR at 40 MHz
@@ -197,9 +197,9 @@ rows:
     customer: "(no figure: quiet supply)"
     limit: {max: -20}
     revised: ldo_psrr
-    conditions: "full load (50 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
+    conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
     measure: [ldo_tt.psrr_40m_db, ldo_slow.psrr_40m_db, ldo_fast.psrr_40m_db]
-    show: {"tt at 1.08 V": ldo_tt.psrr_40m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_40m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_40m_db_vlo}
+    show: {"tt at 1.08 V": ldo_tt.psrr_40m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_40m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_40m_db_vlo, "hot (ff 125 C) at 1.2 V": ldo_hot.psrr_40m_db, "full corner run (make ldo), worst at 1.2 V": ldo.psrr_40m_db}
     by: 4
   - id: ldo_vin
     name: Regulator input range in regulation

@@ -1,4 +1,4 @@
-"""What the regulator's two PSRR rows would take: the options of docs/ldo.md, simulated.
+"""PSRR alternatives around the regulator's design (docs/ldo.md "PSRR"), simulated.
 
     python -m vuoct8.ldo_options [--jobs N]    -> reports/ldo_psrr_options.{json,md}   (make ldo-options)
 
@@ -8,10 +8,11 @@ SIZES. Every option runs the loop-gain/PSRR bench (blocks/lo8_ldo/benches/lo8_ld
 at tt, slow and fast, rail 1.2 V, loads 0/1/10/55 mA; the options that change DC behaviour
 also run the DC bench (load/line regulation, Iq, dropout) at tt, slow, fast and hot.
 
-These are development figures, not the design: the spec rows read reports/ldo_<condition>.json
-of the committed design only. Two options contain bench-only ideal elements (a VCVS that
-copies the rail with gain, marked ideal=True): they size what a ripple feed-forward path would
-have to deliver; they are not circuits of kit devices and no row may read them.
+These are development figures: the spec rows read reports/ldo_<condition>.json of the
+committed design only ("design" here is the same netlist through the same AC bench). The
+options marked ideal=True contain a bench-only VCVS that copies the rail with gain: they size
+what a ripple feed-forward path has to deliver; they are not circuits of kit devices and no
+row may read them.
 """
 import argparse
 import json

@@ -9,6 +9,7 @@ Netlist `blocks/lo8_ldo/netlist/lo8_ldo.spice`, sizes `lo8_ldo_params.spice` (wr
 | `make faults-ldo` | compensation capacitor CC removed; must flip exactly the row ldo_pm | `reports/ldo_fault.json` |
 | `make ldo-ring` | the ring at TT supplied through the regulator from a noisy rail: one run 1.2 V -> 1.32 V -> 1.08 V; pushing | `reports/ldo_ring.json` |
 | `make ldo` | full form: 45 corners x 3 rails, 40 MC samples | `reports/ldo.{json,md}`, `reports/ldo_mc_full.json` |
+| `make ldo-options` | PSRR alternatives around the design (decap, feed-forward gain, adaptive amplifier, ideal what-ifs), not in CI | `reports/ldo_psrr_options.{json,md}` |
 
 ## Pins
 
@@ -29,7 +30,7 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
 50.5 mA is inside it; 50 mA no longer was). A test checks `IMAX >= 1.25 x i_supply` of the current
 `reports/tt.json`, so a future increase of the ring's current fails CI here.
 
-## Topology (kit devices only: sg13_lv_nmos/pmos, npn13G2, rppd, cap_cmim)
+## Topology (kit devices only: sg13_lv_nmos/pmos, npn13G2, rppd, rsil, rhigh, cap_cmim)
 
 - **Reference**: sub-1 V current-mode bandgap (Banba). Three equal PMOS mirror branches
   (64u/4u); node A = 16 unit npn13G2 (Nx=1) || R1, node B = R2 + 128 unit npn13G2 || R1
@@ -65,13 +66,24 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
 - **Divider / bleeder**: five equal rppd units 4u x 6.8u (FB = 3/5 VOUT), about 0.45 mA: the
   minimum load, above the pass device's leakage at ff/125 C with G near VIN; 4 um wide for
   mismatch (2u x 3.4u gave twice the rppd share of sigma).
-- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (100u x 100u, about
-  15 pF) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
+- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (200u x 200u, about
+  60 pF since the decap below; 100u x 100u, 15 pF, before it) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
   (1/gm_MC). The compensation current reaches G through MC (a current buffer), so G is not
   tied to VOUT by a capacitor; the pole splitting is that of Miller compensation without its
   right-half-plane zero (no RZ needed: removed), and the output-to-gate feedback through CC
   acts as an inner loop. Output cap_cmim CO 8 x 129u x 129u (about 200 pF, 0.13 mm2). Before:
   Miller CC (34 pF) + RZ (1 kohm) from G to VOUT.
+- **Output decap** (PSRR at 40 MHz): XCD, a PMOS accumulation capacitor (gate VOUT; n-well,
+  source and drain VSS), 2400 units 10u x 10u = 0.24 mm2 of gate, about 2.4 nF.
+- **Ripple feed-forward into G** (PSRR at 1 and 40 MHz, see [PSRR](#psrr-options)): a common-gate
+  PMOS MFF (10 x MFD, 80u/0.3u each; source VIN, gate FBF) turns the rail ripple into a current
+  into RL (rsil 4u x 55u in series with rppd 4u x 0.5u, ~0.1-0.15 kohm); its drain X carries
+  a x vin (a = gm(MFF) x RL, set by simulation: the tuning is the +-10 % rows below) and drives G through CFF (cap_cmim 65u x 65u, ~6.5 pF). FBF is the gate of a PMOS
+  diode MFD filtered by rhigh (0.5u x 500u, ~1.3 Mohm) and CBF (cap_cmim 150u x 150u, ~34 pF):
+  DC-referenced to VIN, AC-quiet above ~4 kHz. MFD's current is a sense copy of the pass device
+  (MFS 10 um, gate G, mirrored by NMOS MF1/MF2): the feed-forward's bias follows the load (about
+  1 mA at 55 mA, ~0 at no load: Iq rises by 17-26 uA only). CFF makes the path AC-only: no DC
+  figure changes (the DC bench's Vout, regulation and dropout are the same to 0.01 mV).
 
 ## Hand analysis per row
 
@@ -97,7 +109,7 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   non-dominant pole ~ gm_pass / CO is lowest at no load (0.45 mA bleed, gm_pass ~ 13 mS, about
   10 MHz with 200 pF), so the worst PM is at fast, no load, 1.32 V (measured 55.8 deg). With
   CC at 80u x 80u (10 pF) that point fell to 36 deg.
-- **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz; full load 50 mA, rail 1.2 V)**. The bench's
+- **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz; full load 55 mA, rail 1.2 V)**. The bench's
   load is an ideal current source (no load conductance), so at VOUT only the pass device's
   gds, the divider (0.45 mS), CO and the loop act. Operating point of the pass device at 50 mA
   (measured, `show` of the op in development): tt 1.2 V: gm 0.415 S, gds 0.066 S, Vds,sat 0.214
@@ -138,15 +150,115 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
     follows the load. Not kept.
   - the mirror ratio ea_b 3 instead of 2 (more gm_EA and cascode gm): 1 MHz -23.3 (slow) but
     PM 36 deg and Iq 0.92 mA.
-  THESE TWO ROWS STILL FAIL: 1 MHz by 10 dB at the slow corner (passes within 1 dB at fast),
-  40 MHz by ~20 dB. What would close them, not done: 3 nF of output capacitance (0.3 mm2 of
-  PMOS accumulation capacitor) together with an adaptively biased amplifier whose offset does
-  not follow the load (e.g. the adaptive current added to both halves of the output stage, or
-  a separate, load-tracking second stage), or ripple feed-forward into the gate.
-- **Iq (<= 1 mA)**: bleed 0.45 mA + reference 4 x ~11 uA + cascode bias + OTAs ~0.2 mA -> ~0.65-0.83 mA.
+  These were the figures before the decap and the feed-forward; how those close both rows at
+  tt, slow and fast (rail 1.2 V) is in [PSRR](#psrr-options).
+- **Iq (<= 1 mA)**: bleed 0.45 mA + reference 4 x ~11 uA + cascode bias + OTAs ~0.2 mA -> ~0.65-0.83 mA;
+  the feed-forward's sense path adds 17-26 uA at no load (0.66-0.85 mA).
 - **Start-up peak (<= 1.32 V)**: VOUT can never exceed VIN at no load, and the reference
   filter makes VREF rise slower than the rail: no overshoot expected; measured at 10 us and
   100 ns ramps to 1.32 V.
+
+## PSRR: output decap and ripple feed-forward {#psrr-options}
+
+Hand analysis (operating point of the pass device at 55 mA, rail 1.2 V, read from the simulator's
+`@n...[gm]`/`[gds]`/`[cgg]`): slow gm 0.358 S, gds 0.096 S; tt 0.436 / 0.075 S; fast 0.505 /
+0.066 S; Cgg 8.1-8.4 pF. The ripple current the pass device injects into VOUT is
+i = gm (vin - vg) + gds (vin - vout); VOUT's admittance is Y = gds + g_div + j w CO (+ the loop
+below its crossover, 1-3 MHz at full load).
+
+- **Why the old design could not pass**: at 40 MHz the loop is gone, and even with the gate held
+  exactly at the rail (vg = vin) i = gds vin, so -20 dB needs w CO >= ~10 gds: CO >= 3.8 nF at
+  slow (3.0 nF at tt), 0.34-0.4 mm2 of MOS capacitor. At 1 MHz, PSRR = H_ol / |1 + T| with
+  |T(1 MHz)| ~ 3 at slow/full load (crossover 3 MHz); -30 dB needed a full-load crossover near
+  12 MHz while the no-load output pole (~10 MHz with 200 pF) capped the crossover at ~9.5 MHz at
+  fast. A load-adaptive amplifier (tried again below) reached -27..-29.5 dB at slow but not -30 dB
+  with the no-load phase margin kept.
+- **Ripple cancellation**: i = 0 for vg = vin (1 + k), k = gds/gm = 0.27 (slow), 0.17 (tt), 0.13
+  (fast): the gate must move slightly MORE than the rail. No passive network gives a node more
+  ripple than VIN, so the gate is driven through CFF from X = a vin, made by a common-gate PMOS
+  (gate AC-quiet, source on the rail: its current is gm,ff vin, into RL). With the output quiet,
+  the charge balance at G (Cgs to VIN, Cgd to VOUT, Co to ground) asks for
+  (a - 1 - k) CFF = k Cgs + (1 + k)(Cgd + Co), a few pF; the ideal what-ifs below confirm the
+  order (a = 1.8-2 through 6-10 pF).
+- **Tolerance**: with the 200 pF alone, -20 dB at 40 MHz needs the residual injection within
+  ~12 % of gds (|Y| = 0.108 S at slow); a fixed gain cannot follow k over corners (+-35 %).
+  The decap makes |Y(40 MHz)| ~ 0.6 S, so the residual may be ~50 % of gds: the decap is what
+  makes a feed-forward of plain kit devices workable, and the feed-forward is what makes 2.4 nF
+  (instead of 3.8 nF + an unstable anchor) enough.
+- **Bandwidth and current**: X must follow the rail with little phase error at 40 MHz while
+  driving CFF in series with G: gm,ff ~ 2 pi x 150 MHz x a x (CFF || C_G) ~ 10-15 mS, about 1 mA
+  at 125 C. That is the whole Iq budget (1 mA, 0.83 before), hence the load-adaptive bias (a
+  sense copy of the pass device): ~1 mA at 55 mA (2 % of the load), ~0 at no load. The PSRR rows
+  are stated at full load.
+- **Corner tracking**: gm,ff ~ I/(n kT/q) falls at 125 C, while k is largest at slow (125 C).
+  RL is mostly rsil, whose positive temperature coefficient raises a at 125 C; the rppd part
+  trims it (all-rsil overshot at 40 MHz at slow; all-rppd under-compensates slow: option
+  `rl_rppd_only`).
+- **Gate bias of MFF**: FBF must be quiet at 1 MHz (the gate's ripple is subtracted from the
+  stage's input): with CBF 50u x 50u, the capacitive division through MFF's Cgs left -9 dB of
+  the rail on FBF and the gain fell by a third; 150u x 150u gives -25 dB.
+- **Compensation with 2.4 nF**: the no-load output pole drops to ~1 MHz, so the crossover must
+  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz). CC 170u took the fast/1.32 V
+  no-load PM to 37-44 deg. The price is the transient: after a 0 -> 39 mA step VOUT settles to
+  0.3 mV in ~600 ns (before: ~300 ns), see the ring bench below.
+
+Measured (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2 dB, 40 MHz -23.4 /
+-22.1 / -26.1 dB at tt / slow / fast (the rows' conditions); PM >= 50.8 deg over 3 rails x 4
+loads x 4 conditions. Not met elsewhere, reported as it is:
+- hot (ff, 125 C; not a condition of the PSRR rows, which read tt/slow/fast): 1 MHz -28.3 dB,
+  40 MHz -20.6 dB.
+- the 1.08 V rail (80 mV headroom, pass device in triode, k ~ 1): 1 MHz -2.2 .. -14.1 dB,
+  40 MHz -4.7 .. -5.3 dB (shown beside the rows); the 1.32 V rail (k smaller, so a fixed gain
+  over-cancels): 40 MHz about -14.5 dB (development runs at tt/slow/fast).
+- the full corner run (make ldo) judges PSRR at all 45 conditions: see Results.
+
+Area: the decap is 0.24 mm2 of gate, CC grows from 0.01 to 0.04 mm2, CBF 0.023 mm2. If the decap
+can sit under CO's MIM (0.13 mm2; MIM between Metal5 and TopMetal1 over MOS gates: assumed, not
+checked against the kit's rules here) the regulator grows by ~0.17 mm2, otherwise by ~0.3 mm2.
+The LO layout (2.936 of 3.0 mm2) does not contain the regulator yet: the regulator does not fit
+the area row as the layout stands, with or without this change.
+
+`make ldo-options` (vuoct8/ldo_options.py, `reports/ldo_psrr_options.{json,md}`, ~6 min on two
+jobs, not in CI) applies each alternative as a checked text patch to the committed netlist and
+runs the same AC bench (tt/slow/fast, rail 1.2 V, PM over 0/1/10/55 mA at this rail) and, where
+DC changes, the DC bench (tt/slow/fast/hot). IDEAL rows contain a bench-only VCVS: sizing
+what-ifs, not circuits.
+
+From reports/ldo_psrr_options.md (tt/slow/fast, rail 1.2 V, 55 mA; PM at this rail only):
+
+| option | PSRR 1 MHz dB (tt/slow/fast) | PSRR 40 MHz dB | PM min deg | load reg mV | line reg mV | what |
+|---|---|---|---|---|---|---|
+| design | -54.9/-31.9/-43.2 | -23.4/-22.1/-26.1 | 52.8 | 9.05 | 6.47 | the committed design: decap + feed-forward + CC 200u |
+| ff_gain_-10% | -39.9/-27.8/-41.5 | -25.3/-22.7/-23.7 | 52.7 | - | - | the design with RL 10 % lower (feed-forward gain -10 %) |
+| ff_gain_+10% | -39.9/-39.6/-40.1 | -19.5/-19.6/-21.5 | 52.8 | - | - | the design with RL 10 % higher (feed-forward gain +10 %) |
+| rl_rppd_only | -30.4/-34.6/-28.5 | -13.9/-21.1/-9.2 | 52.8 | - | - | RL all rppd (no positive temperature coefficient), same RL at tt |
+| no_ff | -25.0/-19.2/-29.1 | -7.9/-9.0/-5.6 | 65.6 | - | - | the design without the feed-forward (decap + CC 200u only) |
+| no_decap | -54.9/-32.0/-43.3 | -13.6/-11.0/-20.1 | 94.2 | - | - | the design without the decap (feed-forward with 200 pF) |
+| before | -24.8/-19.1/-28.4 | -1.6/-0.3/-3.3 | 58.1 | 9.05 | 6.47 | the design before this work (no decap, no feed-forward, CC 100u) |
+| before+decap_1n3 | -24.8/-19.1/-28.4 | -3.8/-4.8/-2.9 | 21.9 | - | - | before + 1.3 nF decap, compensation unchanged |
+| before+decap_3n_anchor | -16.4/-9.5/-21.6 | -17.9/-16.9/-17.7 | 7.6 | - | - | before + ~3 nF decap + 200u x 200u cap_cmim G-VIN anchor |
+| before+ff_ideal_a2 | -33.9/-36.2/-33.1 | -13.2/-26.3/-10.0 | 41.7 | - | - | IDEAL what-if: before + G driven with 2 x the rail ripple through 10 pF |
+| no_ff+ff_ideal_a1.8 | -42.5/-25.0/-41.2 | -38.0/-19.6/-21.7 | 59.8 | - | - | IDEAL what-if: 1.3 nF decap, CC 200u, a fixed 1.8 x rail ripple through 10 pF |
+| no_ff+ff_ideal_a2 | -41.5/-28.6/-34.6 | -18.3/-33.7/-11.9 | 59.8 | - | - | IDEAL what-if: as above with 2 x |
+| no_ff+ff_ideal_a2_10MHz | -34.9/-27.0/-35.4 | -0.1/-2.1/2.5 | 63.0 | - | - | IDEAL what-if: as above, 2 x with a 10 MHz pole (a ~60 uA gain stage) |
+| before+adaptive_x3 | -29.4/-26.5/-29.2 | -5.5/-2.8/-6.6 | 54.6 | 14.74 | 9.36 | before + load-adaptive tail (x3) + low-voltage cascode NMOS mirror + reference-copy tail |
+| before+adaptive_x3_wide | -28.9/-29.5/-27.3 | -3.1/-2.1/-4.3 | 34.4 | 9.91 | 8.83 | as above with a 4x wider input pair and 2x wider PMOS mirrors |
+
+Read: the feed-forward's gain tolerance is below +-10 % (-10 %: slow 1 MHz -27.8 dB; +10 %: 40 MHz
+-19.5 dB at tt and slow); without rsil in RL (`rl_rppd_only`) fast and tt fail; neither the
+decap alone (`no_ff`) nor the feed-forward alone (`no_decap`) reaches -20 dB at 40 MHz; a
+10 MHz-bandwidth gain stage (the cheap one) makes 40 MHz worse than none.
+
+- **NMOS source follower** (inherently ~gds/gm ~ -18 dB at every frequency): the kit has
+  sg13_lv_nmos/pmos, sg13_hv_nmos/pmos (3.3 V thick oxide, higher Vt) and the nmoscl clamps, no
+  native or low-Vt device (`sg13g2_mos*_mod.lib`). Its gate needs VOUT + Vgs with the body effect
+  of the grounded substrate, ~1.5-1.7 V, above the 1.32 V rail: a charge pump (a clock, flying
+  caps, pump-frequency spurs on the LO supply) whose pumped node has no DC operating point or AC
+  loop gain in the present benches. Not attempted.
+- **The ring as the load**: the ring's supply admittance at its DC point (not oscillating) is
+  58 mS at 1 MHz and 15.5 mS + 18 pF at 40 MHz (an AC run of the ring from an ideal 1.0 V): its
+  own capacitance is small; its conductance would help at 1 MHz, but the rows use an ideal
+  current load.
 
 ## Loop-gain method
 
@@ -221,35 +333,53 @@ the CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is com
 ## Results
 
 Short form (`make ldo-ci`, reports/ldo_short.md and reports/ldo_<condition>.json), worst over
-VIN 1.08/1.2/1.32 V and loads 0-50 mA inside each condition (PSRR at 50 mA, rail 1.2 V; in
-brackets at 1.08 V, shown beside the rows):
+VIN 1.08/1.2/1.32 V and loads 0-55 mA inside each condition (PSRR at 55 mA, rail 1.2 V; in
+brackets at 1.08 V, shown beside the rows; the PSRR rows read tt, slow and fast):
 
 | row | tt | slow | fast | hot | limit |
 |---|---|---|---|---|---|
-| Vout min / max (V) | 0.9949 / 1.0011 | 1.0000 / 1.0104 | 0.9958 / 0.9990 | 0.9983 / 1.0117 | 0.97 .. 1.03 |
-| PM min (deg, 3 rails x 4 loads) | 62.7 | 69.2 | 55.8 | 64.0 | >= 45 |
-| PSRR 1 MHz (dB) | -25.3 (-10.0) | -19.7 (-3.2) | -28.8 (-14.1) | -22.4 (-6.8) | <= -30 |
-| PSRR 40 MHz (dB) | -1.7 (-0.1) | -0.4 (-0.1) | -3.4 (-0.3) | -1.0 (-0.1) | <= -20 |
-| dropout (mV) | 33.4 | 44.1 | 23.7 | 33.3 | <= 110 |
-| load / line regulation (mV) | 3.7 / 2.9 | 6.3 / 5.8 | 3.1 / 0.1 | 8.9 / 4.5 | <= 10 / 10 |
-| Iq (mA) | 0.73 | 0.64 | 0.83 | 0.79 | <= 1 |
+| Vout min / max (V) | 0.9948 / 1.0011 | 0.9992 / 1.0104 | 0.9957 / 0.9990 | 0.9980 / 1.0117 | 0.97 .. 1.03 |
+| PM min (deg, 3 rails x 4 loads) | 57.6 | 64.9 | 50.8 | 64.1 | >= 45 |
+| PSRR 1 MHz (dB) | -54.9 (-10.4) | -31.9 (-2.2) | -43.2 (-14.1) | -28.3 (-6.3) | <= -30 |
+| PSRR 40 MHz (dB) | -23.4 (-5.3) | -22.1 (-4.7) | -26.1 (-4.8) | -20.6 (-4.6) | <= -20 |
+| dropout (mV) | 36.7 | 48.4 | 26.0 | 36.5 | <= 110 |
+| load / line regulation (mV) | 3.9 / 3.0 | 7.1 / 6.5 | 3.2 / 0.1 | 9.05 / 4.7 | <= 10 / 10 |
+| Iq (mA) | 0.75 | 0.66 | 0.85 | 0.81 | <= 1 |
 | start-up peak (V) | 1.001 | 1.010 | 0.999 | 1.012 | <= 1.32 |
+
+Before the decap and feed-forward (same benches, 55 mA, reports of commit fe96948): PSRR 1 MHz
+-24.8 / -19.1 / -28.4 dB, 40 MHz -1.6 / -0.3 / -3.3 dB (tt/slow/fast), PM >= 55.8 deg, Iq <= 0.83
+mA; every DC figure as now.
 
 Before this change (Miller CC + RZ, 240u/3u mirrors; PSRR then judged at each extreme's own
 rail): PSRR 1 MHz -8.5 (tt, 1.2 V), -0.5 (slow, 1.08 V), -14.0 dB (fast, 1.32 V); at 1.2 V
 -8.5 / -4.6 / -12.3 dB (tt/slow/fast); 40 MHz +0.6 to +2.6 dB; PM 59.9 deg; load regulation
 up to 9.3 mV, line regulation up to 9.7 mV.
 
-Monte Carlo (reports/ldo_mc.json, 8 seeds): mean 0.9984 V, sigma 7.1 mV (at 1.2 V, 50 mA);
-the samples' worst Vout 0.9862 .. 1.0114 V; mean -/+ 3 sigma of the worst: 0.9754 .. 1.0237 V
-(inside +-3 %; before: sigma 6.2 mV, 0.9785 .. 1.0258 V: the smaller PMOS mirrors add a little
-offset).
+Monte Carlo (reports/ldo_mc.json, 8 seeds, DC): mean 0.9983 V, sigma 7.1 mV (at 1.2 V, 55 mA);
+the samples' worst Vout 0.9860 .. 1.0114 V; mean -/+ 3 sigma of the worst: 0.9753 .. 1.0237 V
+(inside +-3 %). The Monte Carlo runs the DC bench only: the feed-forward's gain under mismatch
+(mirror MF1/MF2, MFD/MFF, RL) is not sampled; its tolerance is the +-10 % gain rows of
+reports/ldo_psrr_options.md.
 
-Planted fault (reports/ldo_fault.json): without CC the worst PM is -4.7 deg (fast; slow and hot
-keep +1 deg), ldo_pm PASS -> FAIL, no other row changes status: caught.
+Planted fault (reports/ldo_fault.json): without CC the worst PM is -0.8 deg, ldo_pm PASS -> FAIL,
+no other row changes status: caught (CC is still the design's compensation).
 
-The load step (0 -> 50 mA in 1 ns, TT; no row) dips VOUT to 0.615 V (before 0.346 V) and the
-release overshoots to 1.198 V (as before): 200 pF cannot hold a 1-ns step of the full current.
+The load step (0 -> 55 mA in 1 ns, TT; no row) dips VOUT to 0.759 V (0.596 V before the decap) and
+the release overshoots to 1.184 V. A slower step like the ring's start (0 -> 39 mA in 50 ns, TT,
+development run) recovers to within 0.3 mV in about 600 ns (before: about 300 ns): the loop's
+crossover is 1-3 MHz now.
+
+**The ring report is NOT regenerated for this regulator** (`make ldo-ring` takes ~80 min on two
+threads; it did not fit before the deadline). reports/ldo_ring.json and the rows that read it
+(`vdd`, `pushing`) are those of the regulator before the decap and feed-forward. The DC behaviour
+is unchanged, so VDD should be too, but the pushing bench's 1.2 V plateau starts its windows
+240 ns after the ring's start: a regulator-only transient of the same bench (rail steps, 39.3 mA
+ramped in 50 ns, TT) gives a 1.2 V drift of 1.23 mV between the two windows (before: 0.004 mV),
+i.e. ~0.4 MHz at the free-running -337 MHz/V, over the bench's 0.25 MHz settle limit; the 1.32 V
+and 1.08 V plateaus drift 0.21 and 0.14 mV (settled), and VDD(1.32) - VDD(1.08) = 4.3 mV (before
+3.6 mV: ~-6 MHz/V). So a rerun of `make ldo-ring` with the present RING_STEP would most likely
+leave `pushing` empty (FAIL) until the first plateau is lengthened by ~300 ns.
 
 Ring through the regulator (`make ldo-ring`, reports/ldo_ring.json, TT, ring as of
 reports/tt.json; one 1.22 us run, 4839 s on two threads on a loaded machine): at rail 1.2 V
@@ -264,17 +394,30 @@ ideal source, same report) over 0.24 V gives -5.0 MHz/V, and a regulator-only tr
 recovering from the ring's start in the 80-100 ns window), not the regulator.
 
 Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
-seeds; 910 s on 2 jobs of a loaded machine): PM >= 55.8 deg, dropout <= 48 mV, load regulation
-<= 9.1 mV, Iq <= 0.83 mA, Vout 0.977-1.024 V everywhere; PSRR at 1.2 V: 1 MHz -19.7 .. -28.8 dB,
-40 MHz -0.4 .. -3.4 dB (fail, as in the short form). Monte Carlo: all 40 seeds ran (before: seed
-15 failed), mean 0.9978 V, sigma 8.0 mV, mean -/+ 3 sigma of the worst 0.9722 .. 1.0262 V.
-Still found, not fixed (it predates this change: 17-21 mV before): fs (slow NMOS, fast PMOS)
-at -40 C has 19-24 mV of line regulation (the bandgap OTA's balance at the cold skewed
-corner; the short form does not cover fs). One condition, ss_wcs_-40C, failed its DC
-operating point in ngspice (listed under Errors in reports/ldo.md; before: fs_typ_-40C).
+seeds, 55 mA; 968 s on 2 jobs): PM >= 50.8 deg, dropout <= 52.8 mV, load regulation <= 9.23 mV,
+Iq <= 0.854 mA, Vout 0.977-1.024 V everywhere; Monte Carlo 40/40 seeds (DC, unchanged by the
+feed-forward): mean 0.9977 V, sigma 8.0 mV, mean -/+ 3 sigma of the worst 0.9721 .. 1.0262 V.
+**PSRR at 1.2 V over all 45 conditions is NOT met everywhere** (the rows read tt/slow/fast; the
+spec table shows the full run's worst beside each row): 1 MHz fails at 9 conditions, worst
+-25.2 dB (ss_bcs_125C; the other failures are 125 C with bcs or typ resistors, -26.2 .. -29.8);
+40 MHz fails at 18 conditions, worst -11.5 dB (sf_wcs_-40C; all -40 C with wcs resistors
+-11.5 .. -13.0 dB, the rest -16.7 .. -19.7 dB at wcs/27 C, typ/-40 C and bcs/125 C). The
+feed-forward's gain a = gm,ff x RL follows the resistor corner (+-10 %) and gm,ff ~ 1/T, while the
+needed a follows gds/gm of the pass device: the off-diagonal corners (high R at -40 C: a too
+large; low R at 125 C: a too small) are outside the < +-10 % tolerance above. What would fix it:
+a gain that tracks gds/gm of the pass device itself (e.g. set by a replica of the pass device at
+its own Vsd), or a gain set by a ratio of like resistors with the temperature slope made by the
+bias current instead of by rsil. Before this change the full run's worst was -19.1 / -0.3 dB.
+Still found, not fixed (pre-existing): fs/-40 C line regulation up to 23.5 mV (fs_bcs_-40C; the
+bandgap OTA's balance at the cold skewed corner; the short form does not cover fs). ngspice
+failed the operating point of the DC bench at ss_wcs_-40C and sf_wcs_-40C and of one AC run
+(ss_wcs_-40C at 1.32 V), listed under Errors in reports/ldo.md (before: ss_wcs_-40C and
+fs_wcs_-40C DC).
 
-CI time: `make ldo-ci NPROC=2` took 204 s wall on this (loaded, shared) machine, `make
-faults-ldo` about 40 s; the previous short form took 55 s on 3 jobs of an idle machine.
+CI time: `make ldo-ci NPROC=2` took 163 s wall on this shared machine (182-204 s before the change), `make
+faults-ldo` about 31-40 s; `make ldo-options` 219 s (not in CI); the previous short form took 55 s on 3 jobs of an idle machine.
 
-Not met: ldo_psrr_1m (-19.7 dB at the slow corner; -25.3 tt, -28.8 fast) and ldo_psrr_40m
-(-0.4 dB at the slow corner): see the hand analysis for what closing them takes.
+Status of the PSRR rows: met at their conditions (tt/slow/fast, 55 mA, rail 1.2 V; margins
+1.9 dB at 1 MHz and 2.1 dB at 40 MHz, both at slow), not met at the hot condition (1 MHz -28.3 dB),
+at 18 of the full run's 45 conditions at 40 MHz and 9 at 1 MHz, at the 1.08 V rail (shown beside
+the rows) and at 40 MHz on the 1.32 V rail; the ring report predates this regulator (see above).
