@@ -198,8 +198,8 @@ below its crossover, 1-3 MHz at full load).
   stage's input): with CBF 50u x 50u, the capacitive division through MFF's Cgs left -9 dB of
   the rail on FBF and the gain fell by a third; 150u x 150u gives -25 dB.
 - **Compensation with 2.4 nF**: the no-load output pole drops to ~1 MHz, so the crossover must
-  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz). CC 170u took the fast/1.32 V
-  no-load PM to 37-44 deg. The price is the transient: after a 0 -> 39 mA step VOUT settles to
+  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz). CC 170u took the no-load PM
+  to 37-44 deg (development runs at 1.2 V); CC 180u to 41 deg (fast, 1.32 V). The price is the transient: after a 0 -> 39 mA step VOUT settles to
   0.3 mV in ~600 ns (before: ~300 ns), see the ring bench below.
 
 Measured (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2 dB, 40 MHz -23.4 /
