@@ -200,7 +200,7 @@ below its crossover, 1-3 MHz at full load).
 - **Compensation with 2.4 nF**: the no-load output pole drops to ~1 MHz, so the crossover must
   stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz). CC 170u took the no-load PM
   to 37-44 deg (development runs at 1.2 V); CC 180u to 41 deg (fast, 1.32 V). The price is the transient: after a 0 -> 39 mA step VOUT settles to
-  0.3 mV in ~600 ns (before: ~300 ns), see the ring bench below.
+  0.3 mV in ~600 ns (before: ~300 ns); the ring bench's plateaus still settle (Results).
 
 Measured (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2 dB, 40 MHz -23.4 /
 -22.1 / -26.1 dB at tt / slow / fast (the rows' conditions); PM >= 50.8 deg over 3 rails x 4
@@ -370,28 +370,23 @@ the release overshoots to 1.184 V. A slower step like the ring's start (0 -> 39 
 development run) recovers to within 0.3 mV in about 600 ns (before: about 300 ns): the loop's
 crossover is 1-3 MHz now.
 
-**The ring report is NOT regenerated for this regulator** (`make ldo-ring` takes ~80 min on two
-threads; it did not fit before the deadline). reports/ldo_ring.json and the rows that read it
-(`vdd`, `pushing`) are those of the regulator before the decap and feed-forward. The DC behaviour
-is unchanged, so VDD should be too, but the pushing bench's 1.2 V plateau starts its windows
-240 ns after the ring's start: a regulator-only transient of the same bench (rail steps, 39.3 mA
-ramped in 50 ns, TT) gives a 1.2 V drift of 1.23 mV between the two windows (before: 0.004 mV),
-i.e. ~0.4 MHz at the free-running -337 MHz/V, over the bench's 0.25 MHz settle limit; the 1.32 V
-and 1.08 V plateaus drift 0.21 and 0.14 mV (settled), and VDD(1.32) - VDD(1.08) = 4.3 mV (before
-3.6 mV: ~-6 MHz/V). So a rerun of `make ldo-ring` with the present RING_STEP would most likely
-leave `pushing` empty (FAIL) until the first plateau is lengthened by ~300 ns.
-
 Ring through the regulator (`make ldo-ring`, reports/ldo_ring.json, TT, ring as of
-reports/tt.json; one 1.22 us run, 4839 s on two threads on a loaded machine): at rail 1.2 V
-f 2.2681 GHz, right mode, worst adjacent error 0.26 deg, VDD 0.9973 V, rail current 39.3 mA,
-gate peak 1.35 V. Plateaus (second windows): VDD 0.99725 / 0.99861 / 0.99503 V and f 2268.09 /
-2267.63 / 2268.86 MHz at rail 1.2 / 1.32 / 1.08 V; drifts between a plateau's windows -0.026,
--0.026 and 0.000 MHz (settled; limit 0.25). Pushing (row `pushing`, 1.32 against 1.08 V):
--5.1 MHz/V, PASS (limit 10); 1.2 -> 1.32 V -3.9 MHz/V, 1.08 -> 1.2 V -6.4 MHz/V. Cross-check:
-the VDD difference 3.58 mV times the free-running ring's -337 MHz/V (VDD 0.97/1.03 V from an
-ideal source, same report) over 0.24 V gives -5.0 MHz/V, and a regulator-only transient at
-39 mA predicted the same 3.57 mV. The old 29.5 MHz/V was the bench (the regulator still
-recovering from the ring's start in the 80-100 ns window), not the regulator.
+reports/tt.json; one 1.22 us run, 2774 s on two threads; regenerated with the decap and
+feed-forward): at rail 1.2 V f 2.2755 GHz, right mode, worst adjacent error 0.22 deg, VDD
+0.99674 V, rail current 43.2 mA, gate peak 1.35 V. Plateaus (second windows): VDD 0.99674 /
+0.99789 / 0.99542 V and f 2275.55 / 2275.18 / 2275.83 MHz at rail 1.2 / 1.32 / 1.08 V; drifts
+between a plateau's windows -0.13, -0.18 and 0.00 MHz (settled; limit 0.25). Pushing (row
+`pushing`, 1.32 against 1.08 V): -2.7 MHz/V, PASS (limit 10); 1.2 -> 1.32 V -3.0 MHz/V,
+1.08 -> 1.2 V -2.4 MHz/V; the free-running ring (ideal VDD 0.97/1.03 V) -300 MHz/V. Cross-check:
+VDD(1.32) - VDD(1.08) = 2.47 mV x -300 MHz/V / 0.24 V = -3.1 MHz/V. A regulator-only transient of
+the same rail steps with a 0 -> 39.3 mA ramp had predicted a 1.2 V drift of 1.2 mV (~0.4 MHz):
+the ring's own start is gentler than that ramp, and the run settled.
+The previous run (regulator before the decap and feed-forward, and the ring of that time: f
+2.2681 GHz, 39.3 mA, free-running -337 MHz/V) gave -5.1 MHz/V with drifts within 0.03 MHz.
+Seen in this run: the rail current follows the rail steps (41.7 / 43.2 / 46.5 mA at 1.08 / 1.2 /
+1.32 V) because MFF's gate filter (rhigh x CBF, ~44 us) holds FBF while the rail steps, so MFF's
+Vsg takes the whole step for tens of us (a transient of the feed-forward's bias, ~ +-3 mA; it
+returns to ~1 mA at DC). No row reads the rail current; the plateaus settled regardless.
 
 Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
 seeds, 55 mA; 968 s on 2 jobs): PM >= 50.8 deg, dropout <= 52.8 mV, load regulation <= 9.23 mV,
@@ -420,4 +415,4 @@ faults-ldo` about 31-40 s; `make ldo-options` 219 s (not in CI); the previous sh
 Status of the PSRR rows: met at their conditions (tt/slow/fast, 55 mA, rail 1.2 V; margins
 1.9 dB at 1 MHz and 2.1 dB at 40 MHz, both at slow), not met at the hot condition (1 MHz -28.3 dB),
 at 18 of the full run's 45 conditions at 40 MHz and 9 at 1 MHz, at the 1.08 V rail (shown beside
-the rows) and at 40 MHz on the 1.32 V rail; the ring report predates this regulator (see above).
+the rows) and at 40 MHz on the 1.32 V rail.
