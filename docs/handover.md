@@ -65,8 +65,14 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
   single drops are via stacks of two to four cuts (4.5-9 ohm resistors) at the points where a
   tank route changes layer, and a 0.6 ohm strap to the MIM bank plate: the layout's RF paths
   need via arrays sized for the tank current, and the P-side gate-tank routes are 2.4x the
-  N-side ones. Not yet folded into the extracted netlist the benches run (a lumped series R
-  per coil lead would be the first step); the supply IR drop is not reduced (Magic resolves
+  N-side ones. Folded in as one lumped series R per coil lead (`python -m vuoct8.pex_rc
+  --write-netlist` -> build/pex/lo8_ring_pex_r.spice; `make pex-rc-tt`, `make pex-rc-margin`,
+  the choice travels in VUOCT8_PEX_NETLIST): at TT the C-only extracted ring oscillates
+  (2.031 GHz, 260 ns form), with the lead R it does not (260 ns; and 300 ns at x 1 and x 0.5),
+  with x 0.1 it does (2.031 GHz, drain 0.42 V): the extracted ring's start-up margin is smaller
+  than half of the lead R it has. So before any resizing for the wiring C can hold, the tank
+  routes need via arrays and widths sized for the tank current, and the start-up margin
+  (gm against the loaded tank) must be re-checked with the extracted R. The supply IR drop is not reduced (Magic resolves
   VDD only partly: no network node within 36-93 um of two coil supply leads).
 
 ## What the extraction shows (reports/pex.json, corners_short_pex.md)
