@@ -42,20 +42,24 @@ measured and printed with their FAIL, named by issue, without stopping the other
   `speed`): a soft start of the tail bias (`docs/aac.md`) brings the fast-corner start-up
   stress to 1.627 V (rating 1.65 V); TT, slow and fast meet their rows with thin margins (i_core
   9.80 of 10 mA, eq. (26) -133.1 of -133 dBc/Hz). Bench noise is drawn by numpy from a fixed
-  seed (ngspice's trnoise ignores `setseed`), so Monte Carlo repeats. 40-sample phase MC:
-  0.90 deg. Open: the 40-sample start-up run and the full corner set (`make corners`, ~7 h on 3
-  jobs) have not been run. The trnoise cross-check (`pn-trnoise-ci`) runs on a time grid kept
-  off the carrier's harmonics (`docs/pn_trnoise.md`); its long form predates the soft start.
-- Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `faults-ldo`): cascode-compensated,
-  full load 55 mA; every row passes except PSRR (judged at the nominal 1.2 V rail, 1.08 V
-  beside): about -19 dB at 1 MHz and -0.3 dB at 40 MHz against -30/-20 (`docs/ldo.md`: needs
-  nF of output capacitance or a load-adaptive loop). Pushing through the regulator -5.1 MHz/V.
+  seed (ngspice's trnoise ignores `setseed`), so Monte Carlo and the transient phase noise
+  repeat. Transient phase noise (`docs/pn_trnoise.md`): -136.3 dBc/Hz (long form) and -134.7
+  (CI form: two seeds, three sine tapers) beside eq. (26). Open: the full corner set
+  (`make corners`, 540 runs, ~22 CPU-hours) has not been run.
+- Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
+  compensation, a load-adaptive ripple feed-forward into the pass gate and 2.4 nF of MOS
+  decoupling; every row passes at TT, slow and fast (PSRR -31.9 dB at 1 MHz and -22.1 dB at
+  40 MHz worst, 1.2 V rail). Open: the full 45-condition run still fails PSRR at 9 (1 MHz) and
+  18 (40 MHz) conditions, worst -11.5 dB at sf/-40 C: the feed-forward gain follows the
+  resistor corner, not the pass device's gds/gm (`docs/ldo.md`); the decoupling costs
+  0.17-0.3 mm2 that the area row has no room for.
 - PLL (issue 5, `make pll-ci`, `cp-mc`, `pll-lock-behav`, `pll-lock-behav-58`, `pll-lock-tr`,
-  `pll-lock-tr-report`, `pll-div-slow`, `faults-pll`): CP mismatch, behavioural lock, spur and
-  current pass; CI runs a transistor-level short window that must pull the frequency the right
-  way from both sides. Open: the full transistor lock ran 2.03 us (still ringing: the
-  varactors put ~16 pF on VC that the loop design leaves out, `docs/pll.md`), and the stdcell
-  divider fails at the slow corner (divides by ~122, not 58).
+  `pll-lock-tr-report`, `pll-div`, `pll-div-slow`, `faults-pll`): the loop is designed with the
+  varactors' capacitance on VC measured from the oscillating ring (12-15 pF; pump 400 uA, R 3.69
+  k, C1 100 pF); a divider of our own (TSPC /4/5 prescaler in front of a stdcell counter)
+  divides right at ss/125 C/1.08 V; the transistor-level loop (ring, buffer, divider, PFD, CP,
+  filter) locks in 1.125 us at TT (`reports/pll_lock_tr.json`; the run was stopped at 3.04 us,
+  1.9 us after lock). CI runs a transistor short window from both sides.
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
   `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
   column order, identical routes per core, trimmed dummy stubs; 2.94 mm2; DRC 0 (full deck, no
