@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction (vuoct8/pex.py), LEF (vuoct8/lef.py), the Verilog-A model of
 # the LO (vuoct8/lo_model.py, blocks/lo8_lo_va) and the datasheet (vuoct8/datasheet.py).
-.PHONY: pex pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
+.PHONY: wiring wiring-check pex pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
 
 # ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
 PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
@@ -36,3 +36,9 @@ pex-pll: setup ## behavioural PLL lock (N = 56/57/58) with the VCO fitted to the
 
 pex-kpex: setup ## cross-check: klayout-pex 2.5D (own Python 3.12 venv in build/) on the same GDS, C per net beside Magic's -> reports/pex_kpex.json
 	@$(PY) -m vuoct8.pex_kpex
+
+wiring: setup ## the layout's wiring C per kind of node (from reports/pex_balance.json) -> blocks/lo8_core/spec/lo8_core_wiring.json (then make size)
+	@$(PY) -m vuoct8.wiring write
+
+wiring-check: setup ## exit 1 if the sizing's wiring estimate differs from the last extraction (reports/pex_balance.json) by > 5 %
+	@$(PY) -m vuoct8.wiring check

@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, design, netlist, ring, spice
+from . import REPO, design, netlist, ring, spice, wiring
 from .parallel import pmap
 from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
@@ -50,9 +50,13 @@ def t_first(c):
     the tail bias rises with tau ~50 ns once VBG is up: the ring starts at ~100-120 ns at 1.0 V
     and above and its swing follows VBT's approach for a few tens of ns more, so the first window
     ends at 200 ns; at the slow, hot, 0.9 V end it starts at ~180 ns on the nominal code (code 3,
-    the most bank capacitance, later), so 280 ns there."""
+    the most bank capacitance, later). With the layout's wiring C in the bench (vuoct8/wiring.py:
+    the pair and tail gates carry ~0.2 and ~0.1 pF more, less loop gain) code 3 there reaches
+    its swing at ~330 ns at VTUNE 0.5 V and later at 0.3 V (the most C, the lowest Rp: at 360 ns
+    it was still growing, 0.09 V pp) (ss/wcs, 125 C, 0.9 V), so 460 ns there (280 ns before;
+    the start-up row's limit is 500 ns)."""
     slow = c["vdd"] < 0.95 or (c["mos"] in ("ss", "sf", "fs") and c["temp"] > 100)
-    return 280e-9 if slow else 200e-9
+    return 460e-9 if slow else 200e-9
 
 
 def full_corners():
@@ -309,7 +313,9 @@ def plot_tuning(table, path):
 
 # ------------------------------------------------------------------------------ Monte Carlo
 MC_PHASE_T = dict(tstop=180e-9, tm=160e-9, tstep=TSTEP)  # TT starts at ~110 ns (soft start, docs/aac.md)
-STARTUP_T = dict(tstop=320e-9, tm=295e-9, tstep=TSTEP)   # slow corner: final swing from the last 20 ns
+# slow corner: final swing from the last 20 ns; 320 ns before the layout's wiring C went into the
+# bench (vuoct8/wiring.py): the ring there now starts later (t_first)
+STARTUP_T = dict(tstop=400e-9, tm=375e-9, tstep=TSTEP)
 
 
 def mc_phase_run(args):
@@ -356,7 +362,7 @@ def design_digest(netlists=None):
     Monte Carlo report carries it, so a report left from an earlier design can be told apart."""
     import hashlib
     h = hashlib.sha256()
-    for f in list(netlists or ring.NETLISTS) + [design.PARAMS, ring.BENCH]:
+    for f in list(netlists or ring.NETLISTS) + [design.PARAMS, ring.BENCH, wiring.WIRING]:
         h.update(Path(f).read_bytes())
     return h.hexdigest()[:16]
 
@@ -467,7 +473,8 @@ def cmd_pn(a):
     deck = spice.fill(TANK_BENCH.read_text(), corner_libs=design.CORNER_LIBS["tt"], params=design.PARAMS,
                       netlists=nets, vdd=1.0, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
                       b0=(code & 1) * 1.0, b1=((code >> 1) & 1) * 1.0,
-                      fstart=0.9 * f_ac, fstop=1.1 * f_ac)
+                      fstart=0.9 * f_ac, fstop=1.1 * f_ac,
+                      wire_caps=wiring.bench_caps(wiring.core_nodes("xt", dict(DP="DP", DN="DN", CP="CP", CN="CN"))))
     m = spice.run(deck, run_dir, "lo8_core_tank_ac")
     w = 2 * math.pi * m["f_tank"]
     q = w / 2 * m["dbdw"] / m["g_tank"]
@@ -482,7 +489,8 @@ def cmd_pn(a):
     if sfx:
         # the tank AC bench cuts one schematic core's gates from its tank: Q and R stay the
         # schematic's; f and the swing V are the extracted ring's
-        out["note"] = "f and V from the extracted ring (reports/tt_pex.json); tank Q and R from the schematic core's AC"
+        out["note"] = ("f and V from the extracted ring (reports/tt_pex.json); tank Q and R from the schematic "
+                       "core's AC with the bench-side wiring estimate (vuoct8/wiring.py)")
     REPORTS.mkdir(exist_ok=True)
     (REPORTS / f"pn{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
     print(f"pn: eq. (26) {pn:.1f} dBc/Hz at 1 MHz (V {v:.3f} V measured, tank Q {q:.2f} and R {r_side:.0f} "
@@ -589,7 +597,11 @@ def startup_margin(corner, run_dir, params=None):
                       params=params or design.PARAMS, netlists=nets, temp=corner["temp"],
                       vdd=corner["vdd"], iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
                       b0=(code & 1) * corner["vdd"], b1=((code >> 1) & 1) * corner["vdd"],
-                      fstart=1.8e9, fstop=2.8e9)
+                      fstart=1.8e9, fstop=2.8e9,
+                      wire_caps="\n".join([
+                          wiring.bench_caps(wiring.core_nodes("xc", dict(DP="DP", DN="DN", CP="CP", CN="CN")), tag="CWC"),
+                          wiring.bench_caps(wiring.core_nodes("xt", dict(DP="TDP", DN="TDN", CP="TCP", CN="TCN")),
+                                            tag="CWT")]))
     m = spice.run(deck, run_dir, "lo8_core_startup_ac")
     return dict(margin=(m["g_tank"] - m["g_core"]) / m["g_tank"], g_core=m["g_core"],
                 g_tank=m["g_tank"], f_tank=m["f_tank"], f_core=m.get("f_core"), i_core=m["i_core"])

@@ -10,6 +10,11 @@ parasitics included: device, varactor and bank capacitances come from an ngspice
 of each part at its DC operating point (benches/lo8_core_cpar.spice), the inductor's
 own capacitances from its pi model. The fixed MIM part of C1 is whatever the tank needs
 beyond them. Three passes settle the loop (the parasitics depend on the sizes).
+
+The layout's wiring C (blocks/lo8_core/spec/lo8_core_wiring.json, `make wiring` from the
+extraction's reports/pex_balance.json, vuoct8/wiring.py) is a parasitic like the others: on the
+drain it takes its share of C1 from the fixed MIM, on the gate-tank node it adds to Cx (so C2
+is solved for it), on the pair gates it adds to the gate C of the coupling network.
 """
 import json
 import math
@@ -22,6 +27,7 @@ import yaml
 from . import REPO
 from . import inductor as ind
 from . import spice
+from . import wiring as wiring_mod
 from .theory import dualtank
 from .theory.adler import ring_mode_freq
 
@@ -151,7 +157,10 @@ def measure_parasitics(p_sized, cfg, op, run_dir):
     deck = spice.fill(CPAR_BENCH.read_text(), corner_libs=CORNER_LIBS["tt"], params=pfile,
                       netlists=netlist_includes(), f0=cfg["f0"], vdd=cfg["vdd"],
                       vbg=op["vbg"], vbt=op["vbt"], vs=op["vs"], vtune=cfg["vtune_mid"],
-                      b0=cfg["vdd"] * (code & 1), b1=cfg["vdd"] * ((code >> 1) & 1))
+                      b0=cfg["vdd"] * (code & 1), b1=cfg["vdd"] * ((code >> 1) & 1),
+                      wire_caps=wiring_mod.bench_caps(
+                          {k: [f"xbk{k[4]}.{n}" for n in (("na", "nb") if k in ("bank0", "bank1") else ("bn",))]
+                           for k in ("bank0", "bank1", "bank0_bn", "bank1_bn")}))
     return spice.run(deck, run_dir, "lo8_core_cpar")
 
 
@@ -201,14 +210,17 @@ def size(cfg=None, run_dir=None, verbose=True):
     c1_fix = 1e-12
     c2_side = cmim_side(4e-12)
     mbg_scale = 1.0
+    wire = wiring_mod.load()
+    w_d, w_c, w_g = (wire.get(k, 0.0) for k in ("drain", "gate_tank", "pair_gate"))
     f_tank = f0      # the tank is tuned so that the selected ring mode (eq. 14) lands on f0
     for it in range(3):
         l1, l2 = geo["tank_l1"], geo["tank_l2"]
-        cx = (gate_loading(c_cc, c_pc, par["c_m1_g"], lag=lag) + par["c_f_load"] + l2["c_end"])
+        cx = (gate_loading(c_cc, c_pc, par["c_m1_g"] + w_g, lag=lag) + par["c_f_load"] + l2["c_end"]
+              + w_c)
         # drain side: M1 drain, Miller on Cgd (gate swings against the drain by about G),
-        # varactor, bank, the L1 end; the fixed MIM makes up the rest
+        # varactor, bank, the L1 end, the layout's wiring; the fixed MIM makes up the rest
         c_d_par = (par["c_m1_d"] + cfg["gain_gd"] * par["c_m1_gd"] + par["c_var"]
-                   + par["c_bank"] + l1["c_end"])
+                   + par["c_bank"] + l1["c_end"] + w_d)
         t = dualtank.design_tank(f_tank, cfg["gain_gd"], l1["model"]["L"], l2["model"]["L"], cx)
         c1_fix = t["C1"] - c_d_par           # per side; drawn as a differential pair of C/4 each
         if c1_fix <= 0:
@@ -234,9 +246,10 @@ def size(cfg=None, run_dir=None, verbose=True):
     # the coded prediction, from the values actually drawn (quantised MIMs, measured parts)
     l1m, l2m = geo["tank_l1"]["model"], geo["tank_l2"]["model"]
     c1_tot = (par["c_c1fix"] + par["c_m1_d"] + cfg["gain_gd"] * par["c_m1_gd"] + par["c_var"]
-              + par["c_bank"] + geo["tank_l1"]["c_end"])
+              + par["c_bank"] + geo["tank_l1"]["c_end"] + w_d)
     c2 = par["c_c2"]
-    cx = gate_loading(c_cc, c_pc, par["c_m1_g"], lag=lag) + par["c_f_load"] + geo["tank_l2"]["c_end"]
+    cx = (gate_loading(c_cc, c_pc, par["c_m1_g"] + w_g, lag=lag) + par["c_f_load"] + geo["tank_l2"]["c_end"]
+          + w_c)
     w_lo, w_hi = dualtank.resonances(l1m["L"], c1_tot, l2m["L"], c2, cx)
     g_pred = dualtank.gain_gd(w_hi, l2m["L"], c2, cx)
     q_t, rp_side = tank_q(w_hi, l1m["L"], l1m["R"], c1_tot, l2m["L"], l2m["R"], c2, cx)
@@ -248,6 +261,8 @@ def size(cfg=None, run_dir=None, verbose=True):
                prediction=dict(f_tank=w_hi / 2 / math.pi, f_low_mode=w_lo / 2 / math.pi,
                                f_ring=w_ring / 2 / math.pi, f_other_mode=w_other / 2 / math.pi,
                                gain_gd=g_pred, q_tank=q_t, rp_side=rp_side),
+               wiring=dict(drain=w_d, gate_tank=w_c, pair_gate=w_g,
+                           source=str(wiring_mod.WIRING.relative_to(REPO))),
                bias_op=op, params=p)
     write_params(p)
     REPORT.parent.mkdir(exist_ok=True)
@@ -288,6 +303,7 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
         bank_sw0_w=um(dev["bank_sw_w_per_pf"] * dev["bank_c0"] * 1e12),
         bank_sw1_w=um(dev["bank_sw_w_per_pf"] * bank_c1 * 1e12),
         bank_r_l=um(rppd_len(dev["bank_r"])),
+        bias_rt_l=um(rppd_len(bias["r_t"])),
         bias_mb0_w=um(bias["mb0_w"]), bias_mp_w=um(bias["mp_w"]),
         bias_mbg_w=um(bias["mbg_w"] * mbg_scale), bias_vbg_ratio=int(bias["vbg_ratio"]),
     ))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, spice
+from . import REPO, spice, wiring
 from .design import CORNER_LIBS, PARAMS, load_design
 
 BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_tran.spice"
@@ -96,17 +96,21 @@ def noise_file(seed, tstep, tstop):
 
 def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,
          tstop=200e-9, tm=170e-9, noise=0.2, seed=1, t_ramp=5e-9, params=PARAMS, netlists=NETLISTS,
-         extra_save="", extra_control="", corner_libs=None):
+         extra_save="", extra_control="", corner_libs=None, wire=None):
     """The filled bench. vtune: a voltage, or a PWL string; corner: a key of CORNER_LIBS
-    (or pass corner_libs text directly, e.g. the mismatch sections for Monte Carlo)."""
+    (or pass corner_libs text directly, e.g. the mismatch sections for Monte Carlo).
+    wire: {kind: F} bench-side wiring estimate of the schematic netlist (default: the committed
+    blocks/lo8_core/spec/lo8_core_wiring.json); the extracted netlist gets none."""
     cfg = load_design()
     code = cfg["code_nominal"] if code is None else code
     pex = extracted()
     if pex and [str(n) for n in netlists] == [str(n) for n in NETLISTS]:   # (a copy in a worker too)
         netlists = PEX_NETLISTS
+    wire_caps = ("* extracted netlist: its own wiring C, no bench-side estimate" if pex
+                 else wiring.bench_caps(wiring.ring_nodes(), wire))
     text = spice.fill(
         BENCH.read_text(), corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
-        extra_save=extra_save, extra_control=extra_control,
+        extra_save=extra_save, extra_control=extra_control, wire_caps=wire_caps,
         netlists="\n".join(f".include {n}" for n in netlists), temp=temp, vdd=vdd,
         t_ramp=t_ramp, iref=cfg["bias"]["iref"] if iref is None else iref,
         vtune=cfg["vtune_mid"] if vtune is None else vtune,

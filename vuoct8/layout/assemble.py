@@ -242,12 +242,51 @@ def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None, windows=Non
         # dummy wire on a tank node (vuoct8/layout/trim.py): equal wiring C on the nodes of one kind
         if net in r.wires and um >= 2 * R.P / 1e3:
             stubs[net] = R.stub(r, net, cv, int(um * 1e3), inside=outline)
+    fills = gap_fill(cv, r, placed)
     if thin is not None:
         for net, t in thin.items():
             t["wires"] = [[layer, [b.x0, b.y0, b.x1, b.y1]] for layer, b in r.wires.get(net, [])]
-    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply, thin=thin, stubs=stubs,
+    cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply, thin=thin, stubs=stubs, fills=fills,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
+
+
+def gap_fill(cv, r, placed, cell=20000):
+    """Close a same-net gap narrower than the Metal3/Metal4 space between a router wire (or stub)
+    and a block's terminal shape: the router lets a net's wire run next to its own shape, which
+    sits off the 2 um grid by a few nm in some blocks (a 30 nm gap, M3.b). The filler spans the
+    gap over the two shapes' common length; same net, so connectivity is unchanged."""
+    shapes = {}
+    for b, dx, dy in placed:
+        for layer, box, net in b.obst:
+            if net:
+                bb = box.moved(dx, dy)
+                for i in range(bb.x0 // cell, bb.x1 // cell + 1):
+                    for j in range(bb.y0 // cell, bb.y1 // cell + 1):
+                        shapes.setdefault((layer, net, i, j), []).append(bb)
+    n = 0
+    for d in (r.wires, r.stubs):
+        for net, ws in d.items():
+            for layer, w in ws:
+                seen = set()
+                for i in range(w.x0 // cell - 1, w.x1 // cell + 2):
+                    for j in range(w.y0 // cell - 1, w.y1 // cell + 2):
+                        for bb in shapes.get((layer, net, i, j), ()):
+                            key = (bb.x0, bb.y0, bb.x1, bb.y1)
+                            if key in seen:
+                                continue
+                            seen.add(key)
+                            ox = min(w.x1, bb.x1) - max(w.x0, bb.x0)    # common length (x)
+                            oy = min(w.y1, bb.y1) - max(w.y0, bb.y0)
+                            if ox > 0 and -R.S < oy < 0:                 # vertical gap
+                                cv.rect(layer, Box(max(w.x0, bb.x0), min(w.y1, bb.y1), min(w.x1, bb.x1),
+                                                   max(w.y0, bb.y0)), net=net)
+                                n += 1
+                            elif oy > 0 and -R.S < ox < 0:               # horizontal gap
+                                cv.rect(layer, Box(min(w.x1, bb.x1), max(w.y0, bb.y0), max(w.x0, bb.x0),
+                                                   min(w.y1, bb.y1)), net=net)
+                                n += 1
+    return n
 
 
 def supply_bus(cv, ind_placed, net, x_from=None, label=True):

@@ -8,8 +8,9 @@ extracted C of all eight nodes of a kind is the same. This loop does it with the
 the loop:
 
   build (make layout) -> Magic (make pex) -> C per tank node (vuoct8/layout/balance.py)
-  -> stub length per node += 0.8 (target - C) / g, target = the largest C a node of that kind
-     has without its stub, g = fF per um of stub (measured between iterations, 0.18 at first)
+  -> stub length per node += damp (target - C) / g_n, target = the largest C a node of that kind
+     has without its stub, g_n = fF per um of THAT node's stub: measured per node between
+     iterations (secant: its C change over its stub change), 0.07 fF/um until measured
 
 until every kind's spread is below --tol % (or --iter runs). The table is written to
 blocks/lo8_ring/layout/tank_trim.json (a design input the build reads, like the sizing's
@@ -49,13 +50,19 @@ def main(argv=None):
     ap.add_argument("--damp", type=float, default=0.8, help="fraction of the computed step taken")
     a = ap.parse_args(argv)
     table = {} if a.fresh else assemble.trim_table(TOP)
-    g = 0.18
+    G0, G_MIN, G_MAX = 0.07, 0.04, 0.2
+    # fF per um of stub, per node: a stub's C depends on where it lies (layer, neighbours); one
+    # global figure fitted across all nodes (before) came out 0.15-0.26 while single nodes
+    # measured 0.03-0.11, so the loop took a fifth of the step it needed and did not converge
+    gn = {}
     prev = None
+    best = None          # (score, table): the loop can overshoot (stubs move their neighbours' C)
     for it in range(a.iter):
         t0 = time.time()
         TABLE.parent.mkdir(parents=True, exist_ok=True)
-        TABLE.write_text(json.dumps(dict(g_fF_per_um=round(g, 4), stub_um={k: round(v, 1) for k, v in
-                                                                           sorted(table.items())}), indent=1) + "\n")
+        g_mean = sum(gn.values()) / len(gn) if gn else G0
+        TABLE.write_text(json.dumps(dict(g_fF_per_um=round(g_mean, 4), stub_um={k: round(v, 1) for k, v in
+                                                                                sorted(table.items())}), indent=1) + "\n")
         flow.build(TOP)
         # what was drawn (a stub stops where the room ends)
         drawn = json.loads((flow.BUILD / f"{TOP}_stubs.json").read_text())
@@ -72,27 +79,40 @@ def main(argv=None):
                                                         for k, v in b["kinds"].items())
               + f" ({time.time() - t0:.0f} s)", flush=True)
         if prev is not None:
-            dt = [table.get(n, 0) - prev[1].get(n, 0) for n in c]
-            dc = [c[n] - prev[0][n] for n in c]
-            num = sum(x for x, t in zip(dc, dt) if abs(t) > 20)
-            den = sum(t for t in dt if abs(t) > 20)
-            if den and 0.05 < num / den < 0.5:
-                g = num / den
+            for n in c:
+                dt = table.get(n, 0) - prev[1].get(n, 0)
+                if abs(dt) > 20:
+                    gn[n] = min(G_MAX, max(G_MIN, (c[n] - prev[0][n]) / dt))
+        score = max(b["kinds"][k]["spread_pct"] for k in ("drain", "gate_tank"))
+        if best is None or score < best[0]:
+            best = (score, dict(table), it + 1)
         if worst <= a.tol:
             break
         prev = (c, dict(table))
         new = dict(table)
         for kind, rows in balance.kinds().items():
             nodes = [schem(x) for _, p, q in rows for x in (p, q) if x]
-            base = {n: c[n] - g * table.get(n, 0) for n in nodes}
+            base = {n: c[n] - gn.get(n, G0) * table.get(n, 0) for n in nodes}
             target = max(base.values())
             for n in nodes:
                 # damped: a stub also changes its neighbours' C
                 t = table.get(n, 0)
-                new[n] = max(0.0, t + a.damp * ((target - base[n]) / g - t))
+                new[n] = max(0.0, t + a.damp * ((target - base[n]) / gn.get(n, G0) - t))
         table = {k: v for k, v in new.items() if v >= 4}
     else:
-        print(f"trim: not within {a.tol} % after {a.iter} iterations; the table holds the last built stubs")
+        print(f"trim: not within {a.tol} % after {a.iter} iterations")
+        if best and best[2] != a.iter:
+            # back to the best table (drain and gate-tank spread), rebuilt and measured
+            table = best[1]
+            TABLE.write_text(json.dumps(dict(g_fF_per_um=round(sum(gn.values()) / len(gn) if gn else G0, 4),
+                                             stub_um={k: round(v, 1) for k, v in sorted(table.items())}),
+                                        indent=1) + "\n")
+            flow.build(TOP)
+            b = measure()
+            (ROOT / "reports" / "pex_balance.json").write_text(json.dumps(b, indent=1) + "\n")
+            print(f"trim: back to iteration {best[2]}'s table: " + ", ".join(
+                f"{k} spread {v['spread_pct']:.1f} %" for k, v in b["kinds"].items()), flush=True)
+        print("trim: the table holds the last built stubs")
     return 0
 
 

@@ -2,6 +2,8 @@
 * DC operating points, for the coded tank model (vuoct8/design.py). AC at f0; each element is
 * alone, its other terminals held at their DC (AC ground) so each current is one capacitance.
 * Placeholders: <corner_libs> <params> <netlists> <f0> <vdd> <vbg> <vbt> <vs> <vtune> <b0> <b1>
+*   <wire_caps> the layout's wiring C on the bank's inner nodes (bench-side estimate,
+*   blocks/lo8_core/spec/lo8_core_wiring.json, vuoct8/wiring.py): part of the bank's C
 {corner_libs}
 .include {params}
 {netlists}
@@ -26,6 +28,7 @@ VT4 VT4 0 dc {vtune}
 * bank (both bits) and the fixed C1 pair, driven differentially: per-side capacitance
 XBK0 NV 0 NP5 NN5 NB0 lo8_capbit cw={{bank_c0_w}} sw_w={{bank_sw0_w}}
 XBK1 NV 0 NP5 NN5 NB1 lo8_capbit cw={{bank_c1_w}} sw_w={{bank_sw1_w}}
+{wire_caps}
 VP5 NP5 0 dc {vdd} ac 1
 VN5 NN5 0 dc {vdd} ac 1 180
 XC1A NP6 NN6 cap_cmim w={{c1_w}} l={{c1_w}}

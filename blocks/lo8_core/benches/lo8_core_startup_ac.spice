@@ -4,6 +4,8 @@
 * (the oscillation frequency) a negative real part means the core starts; the gates-cut tank
 * (lo8_core_tank) gives the loss it must beat. Margin = (G_tank - G_core) / G_tank ... > 0 starts.
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <iref> <vtune> <b0> <b1> <fstart> <fstop>
+*   <wire_caps> the layout's wiring C as a BENCH-SIDE estimate on the core's nodes (capacitors
+*   to ground, blocks/lo8_core/spec/lo8_core_wiring.json, vuoct8/wiring.py), as in the ring bench
 {corner_libs}
 .include {params}
 {netlists}
@@ -16,6 +18,7 @@ VB1 B1 0 {b1}
 XB VDD 0 IREF VBG VBT lo8_bias
 XC VDD 0 DP DN CP CN CN CP VBG VBT VTUNE B0 B1 lo8_core
 XT VDD 0 TDP TDN TCP TCN 0 0 VBG VBT VTUNE B0 B1 lo8_core_tank
+{wire_caps}
 IAC DN DP dc 0 ac 1
 IACT TDN TDP dc 0 ac 1
 .control

@@ -8,8 +8,8 @@
 .param tank_l2_s=2.100u
 .param tank_l2_d=232.060u
 .param tank_l2_nr=2
-.param c2_w=74.776u
-.param c1_w=20.892u
+.param c2_w=64.353u
+.param c1_w=14.631u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48
@@ -22,7 +22,7 @@
 .param r_pc_l=0.755u
 .param r_s_w=0.5u
 .param r_s_l=5.566u
-.param c_f_w=4.029u
+.param c_f_w=4.846u
 .param r_b_w=0.5u
 .param r_b_l=11.404u
 .param var_w=360.000u
@@ -33,9 +33,10 @@
 .param bank_sw0_w=120.000u
 .param bank_sw1_w=240.000u
 .param bank_r_l=38.651u
+.param bias_rt_l=25.028u
 .param bias_mb0_w=2.000u
 .param bias_mp_w=24.000u
-.param bias_mbg_w=5.359u
+.param bias_mbg_w=5.510u
 .param bias_vbg_ratio=4
 .param aac_rs1_l=1.122u
 .param aac_rs2_l=217.260u

@@ -26,18 +26,23 @@ devices:
   var_w: 360.0e-6      # LV nmos varactor, D/S on VTUNE: its 0.3-0.7 V range must exceed a bank step
   var_l: 0.5e-6
   var_finger: 2.0e-6
-  c_f: 0.025e-12       # adaptive feedback coupling into the tail gate; 0.08 pF before: its class-C
+  c_f: 0.036e-12       # adaptive feedback coupling into the tail gate; 0.08 pF before: its class-C
                        # boost makes start-up need more tail bias than the swing needs, so the
-                       # fast corner jumped to 0.64 V per side at start-up (docs/aac.md)
+                       # fast corner jumped to 0.64 V per side at start-up (docs/aac.md). 25 fF
+                       # before the layout's wiring on the tail gate (~0.1 pF, lo8_core_wiring.json)
+                       # was counted: 36 fF keeps the coupling ratio C_F/(C_F + C_gs + C_wire)
   r_s: 3.0e3           # > 2.8 kohm where the paper's Fig. 19 flattens
   r_b: 6.0e3
   bank_c0: 0.6e-12     # per side, bit 0 (bit 1 is twice): a step of ~90 MHz
   bank_sw_w_per_pf: 200.0e-6   # R_on small against 1/(w C): bank Q ~50
   bank_r: 20.0e3       # pull to the inverted bit: RC >> 1/f0, << bank settling (ns)
 bias:
-  iref: 280.0e-6       # reference current into the IREF pin (230 uA before C_F was cut, docs/aac.md):
+  iref: 300.0e-6       # reference current into the IREF pin (230 uA before C_F was cut, 280 uA before the
+                       # layout's wiring C was counted, docs/aac.md, docs/handover.md):
                        # the full (loop-off) bias starts
                        # the ring at ss/125 C/0.9 V; lo8_aac trims it down where the swing is larger
+  r_t: 13.0e3          # R_T (rppd) of the soft-start ramp into C_DT and the tail gates: 20.8 kohm
+                       # before the tail gates' wiring C (8 x ~0.1 pF behind R_b) lengthened the ramp
   mb0_w: 2.0e-6        # tail replica: tails run at ~tail_w/mb0_w times iref (before feedback)
   mp_w: 24.0e-6        # PMOS mirror: wide enough that MB1 stays saturated at iref
   vbg_ratio: 4         # VBG branch current / iref: slews the gates' coupling caps in ~20 ns

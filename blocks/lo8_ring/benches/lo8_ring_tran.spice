@@ -4,6 +4,10 @@
 *   <noise_file> (unit-normal samples every <tstep>, one column per noise source, drawn by
 *   vuoct8/ring.py from a fixed seed) <noise> (V rms of each output's noise source) <seed>
 *   <tstep> <tstop> <tm> (start of the measuring window)
+*   <wire_caps> the layout's wiring C as a BENCH-SIDE estimate (schematic netlist only; empty
+*   for the extracted netlist, which holds the real wiring): capacitors to ground on the tank
+*   and inner nodes of the ring, one value per kind of node from
+*   blocks/lo8_core/spec/lo8_core_wiring.json (vuoct8/wiring.py, make wiring)
 {corner_libs}
 .include {params}
 {netlists}
@@ -15,6 +19,7 @@ VTUNE VTUNE 0 {vtune}
 VB0 B0 0 {b0}
 VB1 B1 0 {b1}
 XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
+{wire_caps}
 * bench noise at every output, independent per node: stands in for the device noise that
 * the transient models do not generate, so the symmetric ring leaves its balance point.
 * Supply noise (1 mV rms, in series with the ramp) and output noise come from one XSPICE

@@ -98,6 +98,12 @@ shorten the ramp (fast 1.90 V: not analysed further).
 - **TT swing for eq. (26)**: IREF 230 -> 280 uA (bias.iref) and V_S's divider top
   2.6 -> 1.75 kohm (aac.r_s_top: V_S from 0.54 to 0.63 x VBG).
 
+- **With the layout's wiring C in the benches** (docs/handover.md, vuoct8/wiring.py: ~0.1 pF
+  on each tail gate, ~0.19 pF on each pair gate): C_F 25 -> 36 fF (the same C_F/(C_F + C_gs +
+  C_wire)), IREF 280 -> 300 uA, R_T 20.8 -> 13 kohm (`bias.r_t`; the tail gates' wiring lengthened
+  the ramp). Schematic short corners with the estimate: TT 0.563 V at 9.61 mA, eq. (26)
+  -133.4 dBc/Hz; the figures in the table above and below are from before that change.
+
 Margins at the nominal corners are thin and are stated as such: 23 mV on the fast corner's
 stress, ~0.1 dB on eq. (26), 0.2 mA on the current per core (reports/corners_short.md,
 reports/pn.json, reports/spec.json after `make ci-osc`). The 135-corner set has not been run

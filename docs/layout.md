@@ -84,7 +84,11 @@ The band is the lowest (2 um steps) that packs all blocks: 156 um for lo8_ring, 
 1.65 x 1.78 mm (`reports/layout.json`; a 4 x 4 coil array alone is 1.63 x 1.63 mm).
 A grid router (`router.py`, A* on Metal3/Metal4, 2 um pitch, 1.4 um wires, via arrays, keep-outs
 over every coil's octagon, so wires use the corners and the gaps) connects every net, the
-crossover C4P/C4N from core 4 to core 1 included.
+crossover C4P/C4N from core 4 to core 1 included. A router wire may run beside a block terminal
+of its own net that sits a few nm off the 2 um grid (seen: B0 along a bank row's Metal3 bus,
+a 30 nm gap, M3.b, once the tank MIMs shrank and the packing changed); `assemble.gap_fill`
+closes such same-net gaps narrower than the Metal3/4 space with a filler over the common
+length after routing.
 
 ### Symmetry for the N-phase ring (equal loading of the tank nodes)
 
@@ -108,8 +112,11 @@ The phases are only right if the four cores are tuned alike; the wiring C on the
   trimmed with dummy wire: open-ended stubs on the routing grid (`router.stub`, inside the
   layout's outline) on the lighter nodes of each kind, with the extraction in the loop
   (`make layout-trim`, `vuoct8/layout/trim.py`: build, Magic, C per node, stub length
-  += (target - C) / g with g the measured fF per um of stub, target the largest C a node of
-  that kind has without its stub). The table is `blocks/lo8_ring/layout/tank_trim.json` (a
+  += damp (target - C) / g_n with g_n the measured fF per um of that node's stub (secant between
+  iterations, 0.04-0.2, 0.07 until measured; one global g fitted over all nodes came out
+  0.15-0.26 where single nodes measured 0.03-0.11, so the loop under-stepped), target the
+  largest C a node of that kind has without its stub; the loop keeps the best table, by the
+  drain and gate-tank spread, when it does not converge). The table is `blocks/lo8_ring/layout/tank_trim.json` (a
   generated design input, read by every build); the stubs are kept out of the router's net
   record, so the planted open still cuts a real wire of C4P.
 * `make pex-balance` (`vuoct8/layout/balance.py`) writes the per-node C (ground + coupling) of
@@ -165,7 +172,8 @@ attachment stack on its bus, so no core current divides into the thin wires.
 * DRC 0 on the kit's full deck (no density), LVS match (179 device pairs, stubs included), pair rule, current
   density (TopMetal paths, tail stacks, thin wires) pass; five planted layout faults caught
   (`reports/layout.json`).
-* Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1784.6 um = 2.94 mm2 (band 156 um; the
+* Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1776.6 um = 2.92 mm2 (band 148 um since the
+  resize for the wiring C shrank C1/C2; 1645.4 x 1784.6 um, 2.94 mm2, with the 156 um band; the
   stubs stay inside the outline of the placed blocks). Hand estimate: sixteen
   398.3 um coil boxes are 2.54 mm2; with the 13.7 um column gaps and 16 um gaps a 4 x 4 array
   is 1.63 x 1.63 mm = 2.65 mm2, leaving about 0.35 mm2 (a band of about 200 um) for every
@@ -183,11 +191,15 @@ attachment stack on its bus, so no core current divides into the thin wires.
   | + stubs on the tank nodes only (drain 0.4 %, gate tank 0.9 %, pair gate 6 % spread) | 479-481 | 396-400 | 2.045 GHz, 5.5 deg |
   | + stubs on the inner nodes too, one free track to other nets (6 loop runs, damping 0.8) | 485-495 (2.0 %) | 386-423 (9.1 %) | 2.036 GHz, 3.4 deg |
   | + 3 more loop runs, damping 0.5 (committed table) | 482-494 (2.3 %) | 394-425 (7.5 %) | 2.035 GHz, 2.0 deg, right mode |
+  | resized for the wiring C (smaller C1/C2 MIMs, band 148 um, new packing), trim redone from no stubs, per-node stub gain, best of 6 runs (committed table) | 517-564 (8.8 %) | 395-455 (13.9 %) | 2.223 GHz, 7.6 deg, right mode (pex-corners TT) |
 
-  Committed state, spread across the eight nodes of a kind / worst P-N difference of a core:
-  drain 2.3 / 2.2 %, gate tank 7.5 / 7.0 % (C1N 394 fF the light one, C2N/C3P 425 fF), pair
-  gate 6.8 / 6.8 % (CORE1_GN 181 fF), sources 1.8 / 1.2 %, tail gates 15.1 / 9.5 %, IPR/INR
-  12.9 / 10.3 % (CORE2_INR), bank nodes 0.1-5.5 %. The loop does not converge (a stub moves its
+  Committed state (after the resize for the wiring C, docs/handover.md): drain 8.8 / 4.0 %, gate
+  tank 13.9 / 9.7 % (C3P 395 fF the light one, C4P 455 fF), pair gate 6.9 / 3.3 % (reports/
+  pex_balance.json). The resize changed every MIM block, so the packer placed the blocks anew and
+  the earlier table (2.3 / 7.5 %) no longer fitted; six loop runs from no stubs reached 9-14 % and
+  then swung (runs 4 and 7 of the tries went to 29-70 %: stubs of one node take the room and the
+  neighbourhood of the next). Before the resize: drain 2.3 / 2.2 %, gate tank 7.5 / 7.0 %. The
+  loop does not converge (a stub moves its
   neighbours' C and the next run places the stubs elsewhere); stubs in fixed reserved tracks
   per node, so a length change does not move them, are the next step.
 
