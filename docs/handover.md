@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction, LEF, Verilog-A view, datasheet
 
-Targets (mk/handover.mk): `make pex`, `pex-kpex`, `pex-tt`, `pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`,
+Targets (mk/handover.mk): `make wiring`, `wiring-check`, `make pex`, `pex-kpex`, `pex-tt`, `pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`,
 `lef`, `lo-model`, `datasheet`. Code: `vuoct8/pex.py`, `vuoct8/lef.py`, `vuoct8/lo_model.py`,
 `vuoct8/datasheet.py`; the extracted-netlist option lives in `vuoct8/ring.py` (`--netlist
 extracted` of `vuoct8.tt`, `vuoct8.charz corners|mc|pn`, `vuoct8.pll_lock behav`).
@@ -11,6 +11,8 @@ extracted` of `vuoct8.tt`, `vuoct8.charz corners|mc|pn`, `vuoct8.pll_lock behav`
     make pex               # Magic -> build/pex/lo8_ring_pex.spice, reports/pex.json
     make pex-corners       # TT + both extremes with tuning -> reports/corner_*_pex.json, tt_pex.json
     make pex-mc pex-pn     # 8 fixed-seed MC samples, eq. (26) -> reports/mc_*_short_pex.json, pn_pex.json
+    make pex-balance wiring-check   # C per tank node; is the sizing's wiring estimate still the layout's?
+                           # (if not: make wiring size, then layout-trim and the runs above again)
     make pex-pll           # behavioural lock with the VCO fitted to the extracted tuning
     make lef lo-model      # blocks/lo8_ring/layout/lo8_ring.lef, blocks/lo8_lo_va/lo8_ring_va_params.spice
     make spec datasheet    # the table with both columns; docs/lo8_datasheet.md
@@ -57,16 +59,77 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
 
 ## What the extraction shows (reports/pex.json, corners_short_pex.md)
 
-**Now (merged design: soft-start bias, cyclic column order, trimmed stubs; `make pex`,
-`pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`, `pex-balance` rerun on it):** drains 481-510 fF,
-gate-tank nodes 328-484 fF (C3P 328 against C2P 484: the stub table `tank_trim.json` was
-trimmed on the layout before the soft-start devices widened the band, so the balance it bought
-is gone and has to be trimmed again, `make layout-trim`). TT 2.031 GHz in the right mode but
-12.9 deg adjacent error; fast 2.047 GHz, 19.9 deg; slow does not oscillate; no corner covers the
-band; the 8 MC samples at TT are not all in the right mode and none starts at the slow corner;
-eq. (26) -132.3 dBc/Hz (swing 0.45 V); no bank code reaches the PLL channels. The earlier
-figures below are of the first layout and stay for the record.
+**Now: sized with the layout's wiring C (issue 7's blocking finding).** The layout's wiring C
+is a design input: `make wiring` (vuoct8/wiring.py) takes the per-kind MEAN C of the extraction
+(`reports/pex_balance.json`, `make pex-balance`: ground and coupling summed) into
+`blocks/lo8_core/spec/lo8_core_wiring.json` (generated, committed, like `tank_trim.json`), and
 
+* `make size` (vuoct8/design.py) counts it as a parasitic: drain wiring takes its share of C1
+  from the fixed MIM, gate-tank wiring adds to Cx (C2 is solved for it), pair-gate wiring adds to
+  the gate C of the coupling network; the bank nodes' wiring is in the bank's measured C (the
+  cpar bench). Result: Cx 0.47 -> 1.03 pF, C2 8.40 -> 6.22 pF, the fixed C1 2.63 -> 1.29 pF per
+  side (c2_w 74.8 -> 64.4 um, c1_w 20.9 -> 14.6 um); the coded model now lands within 0.1-1 % of
+  the simulation (it was +1.9 % off without the wiring);
+* the SCHEMATIC benches (ring transient, the core's tank-AC and start-up benches) put the same
+  figures as bench-side capacitors to ground on the drains, gate-tank nodes, pair and tail
+  gates, sources, R_PC's far side and the bank nodes (`{wire_caps}` in the bench, never an
+  element of a block netlist; the extracted benches get none), so the schematic column carries
+  the layout's load. Couplings between phases stay in the extracted column only.
+
+What the wiring did to the oscillator besides the frequency (schematic with the estimate, before
+any change): the tail-gate wiring (~0.1 pF each, behind R_b) lengthened the soft-start ramp and
+cut the C_F class-C boost, the pair-gate wiring (~0.19 pF) the gate swing: TT swing 0.46 V at
+180 ns (still rising; 0.52 V settled at 9.1 mA), eq. (26) short by ~0.8 dB, and the slow corner's
+code 3 started at ~330 ns. Changed to hold the rows (docs/aac.md trade, tried on the TT bench with
+a 360 ns envelope, `r_s_top` showed no effect since the loop is not active at TT): C_F 25 -> 36 fF
+(the old C_F/(C_F + C_gs + C_wire) ratio), IREF 280 -> 300 uA, R_T 20.8 -> 13 kohm (a design
+parameter now, `bias.r_t`). The slow corner's first tuning window moved 280 -> 460 ns and the MC
+start-up bench 320 -> 400 ns (`charz.t_first`, `STARTUP_T`): code 3 at VTUNE 0.3 V (the most C)
+was still growing at 360 ns.
+
+Layout after the resize: the smaller MIM blocks changed the packing (band 148 um, 2.92 mm2), so
+the stub table was trimmed again (`make layout-trim`, per-node stub gain, best of six runs):
+drain 517-564 fF (8.8 %), gate tank 395-455 fF (13.9 %), pair gate 191-205 fF (6.9 %). DRC 0
+(after a same-net gap filler, docs/layout.md), LVS match, pair rule, current density, five
+planted layout faults caught. The layout's drain mean (543 fF) is 13 % above the estimate the
+sizing used (480 fF: the trim's stubs add to it); `make wiring-check` says so (exit 1). Another
+size -> layout -> trim round was not run: each resize re-packs the blocks and the trim starts
+over (see below).
+
+| | schematic + estimate (corners_short.md) | extracted (corners_short_pex.md) |
+|---|---|---|
+| TT f (code 2, 0.5 V) | 2.2505 GHz | 2.2234 GHz (was 2.031) |
+| TT adjacent error | 0.20 deg | 7.6 deg, right mode (was 12.9) |
+| TT swing, I/core | 0.563 V, 9.61 mA | 0.534 V, 9.60 mA |
+| eq. (26) | -133.4 dBc/Hz | -133.1 dBc/Hz (was -132.3) |
+| fast: f, error, stress whole/settled | 2.2508 GHz, 0.28 deg, 1.631 / 1.607 V | 2.2198 GHz, 11.9 deg, 1.676 / 1.635 V |
+| slow: f, error | 2.2290 GHz, 0.34 deg, all four codes | 2.1973 GHz, 8.2 deg; code 3 does not start by 460 ns |
+| tuning covered tt / slow / fast | yes / yes / yes | yes / NO / yes |
+| MC, 8 samples: worst adjacent error / slowest start-up (slow corner) | 0.60 deg / 251 ns | 8.1 deg (6.7-8.1 in every sample) / 307 ns, all start |
+
+Still failing in the extracted column: the adjacent-phase error (MC row, limit 5 deg; TT 7.6 deg:
+the tank nodes' C spread of 9-14 % that the trim leaves), the slow corner's code 3 (tuning row),
+and the fast corner's start-up stress (1.676 V against 1.65 V, settled 1.635 V; schematic
+1.631 V). `make spec`, extracted column: f_tt, f_model_err,
+gain_gd, phase_order, i_core, gate_peak, startup_09, pn_1mhz and lock_time_behav (`make
+pex-pll`: N = 56/57/58 lock in 1.80/1.53/1.73 us with the VCO fitted to the extracted tuning)
+pass; adj_err_tt (worst corner
+11.9 deg), adj_err_mc (8.1 deg), tuning (slow code 3) and device_stress (1.676 V) fail. The
+schematic column passes every oscillator row with the wiring estimate in its benches.
+
+Next for the phase error (the extracted one is the layout's imbalance: with all wiring C dropped
+the extracted ring gave 0.49 deg, `--drop-caps` above): a trim that converges (stubs in fixed
+reserved tracks per node, so a length change moves nothing else), and less wiring on the drains
+and gate-tank nodes to trim against: the varactor's gate fingers over its VTUNE straps (~155 fF
+of each drain's ~540 fF), the gate-tank routes to the next core (~190-225 fF to VSS each).
+Neither was done here.
+
+The figures of the earlier layouts stay below for the record.
+
+**Before (merged design: soft-start bias, cyclic column order, trimmed stubs):** drains 481-510
+fF, gate-tank nodes 328-484 fF. TT 2.031 GHz in the right mode but 12.9 deg adjacent error; fast
+2.047 GHz, 19.9 deg; slow does not oscillate; no corner covers the band; eq. (26) -132.3 dBc/Hz
+(swing 0.45 V); no bank code reaches the PLL channels.
 
 Wiring C per tank node (fF): drains OUT0..OUT7 445-521; gate-tank nodes C1P 297, C1N 354,
 C2P 362, C2N 438, C3P 363, C3N 425, C4P 534, C4N 634. Largest partners of OUT0: VTUNE 157 fF

@@ -1,12 +1,12 @@
 # Corner table (nominal code, VTUNE 0.5 V) and tuning coverage
 
-12 transients, 112 s each (one thread), 228 s wall with 8 jobs.
+12 transients, 96 s each (one thread), 1155 s wall with 1 jobs.
 
 max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and
 start-up included); settled: from the first tuning window on.
 
 | corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.2724 | 0.560 | 9.80 | 0.50 | ok | 1.563 | 1.563 | 0:2.391-2.561 1:2.294-2.443 2:2.211-2.343 3:2.138-2.258 | 426 372 331 299 | yes |
-| slow | 2.2272 | 0.336 | 6.47 | 0.42 | ok | 1.267 | 1.267 | 0:2.354-2.532 1:2.245-2.409 2:2.148-2.306 3:2.063-2.217 | 445 411 396 384 | yes |
-| fast | 2.2928 | 0.493 | 7.95 | 0.35 | ok | 1.627 | 1.592 | 0:2.373-2.582 1:2.291-2.473 2:2.220-2.379 3:2.158-2.299 | 522 454 399 353 | yes |
+| tt | 2.2505 | 0.563 | 9.61 | 0.20 | ok | 1.558 | 1.558 | 0:2.341-2.498 1:2.264-2.404 2:2.191-2.318 3:2.130-2.248 | 392 351 318 295 | yes |
+| slow | 2.2290 | 0.315 | 6.15 | 0.34 | ok | 1.228 | 1.228 | 0:2.330-2.509 1:2.233-2.407 2:2.138-2.315 3:2.072-2.246 | 446 436 444 434 | yes |
+| fast | 2.2508 | 0.494 | 8.50 | 0.28 | ok | 1.631 | 1.607 | 0:2.309-2.490 1:2.246-2.408 2:2.186-2.331 3:2.138-2.269 | 453 405 361 328 | yes |
