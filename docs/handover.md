@@ -106,6 +106,7 @@ over (see below).
 | slow: f, error | 2.2290 GHz, 0.34 deg, all four codes | 2.1973 GHz, 8.2 deg; code 3 does not start by 460 ns |
 | tuning covered tt / slow / fast | yes / yes / yes | yes / NO / yes |
 | MC, 8 samples: worst adjacent error / slowest start-up (slow corner) | 0.60 deg / 251 ns | 8.1 deg (6.7-8.1 in every sample) / 307 ns, all start |
+| MC, 40 samples (phase only, `reports/mc_phase.json`) | 1.11 deg | not run |
 
 Still failing in the extracted column: the adjacent-phase error (MC row, limit 5 deg; TT 7.6 deg:
 the tank nodes' C spread of 9-14 % that the trim leaves), the slow corner's code 3 (tuning row),
