@@ -644,7 +644,7 @@ def ring_deck(rail, ldo=True, vdd_direct=1.0, step=False, **kw):
         netlists="\n".join(f".include {n}" for n in ring.NETLISTS), temp=27.0,
         iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"], b0=0, b1="vdd_b1",
         noise=0.2, seed=1, tstep=tstep, tstop=span["tstop"], tm=span["tm"], tend=span["tend"],
-        extra_meas=extra)
+        extra_meas=extra, wire_caps=ring.bench_wire_caps())
 
 
 def step_figures(m, windows=None):

@@ -207,7 +207,7 @@ def _vtune_tran_job(args):
     d = spice.fill(VAR_TRAN.read_text(), corner_libs=CORNER_LIBS["tt"], params=PARAMS, netlists=nls,
                    temp=27.0, vdd=1.0, iref=cfg["bias"]["iref"], b0=1.0 * (code & 1),
                    b1=1.0 * ((code >> 1) & 1), vt=vt, va=VAR_VA, fm=VAR_FM, ic=ic_list(),
-                   tstep=5e-12, tstop=150e-9, tmax=20e-12, tm=50e-9)
+                   tstep=5e-12, tstop=150e-9, tmax=20e-12, tm=50e-9, wire_caps=ring.bench_wire_caps())
     if ring.extracted():
         d = ring.pex_names(d)
     m = spice.run(d, rd, "vtune_cap", timeout=1800)
@@ -233,7 +233,7 @@ def vtune_cap(code, jobs=None):
     nls = "\n".join(f".include {p}" for p in ring.netlists_in_use())
     d = spice.fill(VAR_AC.read_text(), corner_libs=CORNER_LIBS["tt"], params=PARAMS, netlists=nls,
                    temp=27.0, vdd=1.0, iref=cfg["bias"]["iref"], b0=1.0 * (code & 1),
-                   b1=1.0 * ((code >> 1) & 1), fac=1e6, alters=alters)
+                   b1=1.0 * ((code >> 1) & 1), fac=1e6, alters=alters, wire_caps=ring.bench_wire_caps())
     if ring.extracted():
         d = ring.pex_names(d)
     m = spice.run(d, BUILD / "vtune_cap_ac", "vtune_cap_ac", timeout=600)

@@ -80,7 +80,8 @@ def deck(n, tstop, code=None, options=OPTIONS, tmax=TMAX, snap_every=None):
                    ibias=IBIAS, b0=1.0 * (code & 1), b1=1.0 * ((code >> 1) & 1), sa=sa * VDD,
                    sb=sb * VDD, vstart=VSTART, ic_amp=IC_AMP, ic=ic_list(), t_rb=T_RB,
                    t_rb2=T_RB + T_RB_EDGE, tref0=TREF0, tstep=TSTEP, tstop=tstop, tmax=tmax,
-                   options=options, snapshots=stops, resumes=resumes)
+                   options=options, snapshots=stops, resumes=resumes,
+                   wire_caps=ring.bench_wire_caps("xpll.xlo"))
     return d, dict(fit, code=code)
 
 

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, charz, design, ring, spice
+from . import REPO, charz, design, ring, spice, wiring
 from .pdk import SetupError
 from .theory.phasenoise import eq26_phase_noise_dbc
 
@@ -90,7 +90,8 @@ def noise_density(f0, run_dir, temp=27.0, vdd=1.0):
                       params=design.PARAMS, netlists=charz.tank_includes(run_dir), temp=temp,
                       vdd=vdd, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
                       b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
-                      fstart=0.95 * f0, fstop=1.05 * f0)
+                      fstart=0.95 * f0, fstop=1.05 * f0,
+                      wire_caps=wiring.bench_caps(wiring.core_nodes("xt", dict(DP="DP", DN="DN", CP="CP", CN="CN"))))
     spice.run(deck, run_dir, "lo8_ring_noise_core")
     f, i_n, v_n = read_wrdata(run_dir / "noise_f0.txt")
     flf, ilf, _ = read_wrdata(run_dir / "noise_lf.txt")
@@ -140,7 +141,7 @@ def tran_deck(ina, tstop, tm, seed=1, dt=DT, tmax=TMAX, temp=27.0, vdd=1.0, run_
                       temp=temp, vdd=vdd, t_ramp=5e-9, iref=cfg["bias"]["iref"],
                       vtune=cfg["vtune_mid"], b0=vdd * (code & 1), b1=vdd * ((code >> 1) & 1),
                       ina=ina, tnoise=dt, tmax=tmax, tstop=tstop, tm=tm, seed=seed,
-                      noise_file=noise_file(seed, dt, tstop, run_dir).name)
+                      noise_file=noise_file(seed, dt, tstop, run_dir).name, wire_caps=ring.bench_wire_caps())
 
 
 # ------------------------------------------------------------------------ 3: extraction

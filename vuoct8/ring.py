@@ -52,6 +52,14 @@ def netlists_in_use():
     return PEX_NETLISTS if extracted() else NETLISTS
 
 
+def bench_wire_caps(inst="xlo", wire=None):
+    """The bench-side wiring estimate for a bench holding the ring as `inst` (schematic netlist;
+    the extracted one carries its own wiring and gets none)."""
+    if extracted():
+        return "* extracted netlist: its own wiring C, no bench-side estimate"
+    return wiring.bench_caps(wiring.ring_nodes(inst=inst), wire)
+
+
 def pex_names(text):
     """Schematic node / branch names of the bench -> the extracted (flat) netlist's names:
     xlo.xcore1.gp -> xlo.core1_gp, l.xlo.xcore1.xl1p.l1#branch -> l.xlo.xlcore1_l1p.l1#branch."""
@@ -112,8 +120,7 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
     pex = extracted()
     if pex and [str(n) for n in netlists] == [str(n) for n in NETLISTS]:   # (a copy in a worker too)
         netlists = PEX_NETLISTS
-    wire_caps = ("* extracted netlist: its own wiring C, no bench-side estimate" if pex
-                 else wiring.bench_caps(wiring.ring_nodes(), wire))
+    wire_caps = bench_wire_caps(wire=wire)
     text = spice.fill(
         BENCH.read_text(), corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
         extra_save=extra_save, extra_control=extra_control, wire_caps=wire_caps,

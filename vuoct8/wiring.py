@@ -55,9 +55,10 @@ def load(path=WIRING):
     return {k: v * 1e-15 for k, v in json.loads(p.read_text())["c_fF"].items()}
 
 
-def ring_nodes(n=N):
-    """{kind: [bench node of the ring bench]}: the ring's instance is XLO (lo8_ring_tran.spice);
-    the drains are its pins OUT0..OUT7, the gate-tank nodes the ring's C<k>P/N."""
+def ring_nodes(n=N, inst="xlo"):
+    """{kind: [bench node of the ring bench]}: the ring's instance is `inst` (XLO in the ring
+    benches, xpll.xlo in the PLL's); the drains are its pins, bench nodes OUT0..OUT7, the
+    gate-tank nodes the ring's C<k>P/N."""
     d = {}
     for kind, (p, q) in CORE_NODES.items():
         nodes = []
@@ -65,9 +66,9 @@ def ring_nodes(n=N):
             if kind == "drain":
                 nodes += [f"OUT{k - 1}", f"OUT{k - 1 + n}"]
             elif kind == "gate_tank":
-                nodes += [f"xlo.c{k}p", f"xlo.c{k}n"]
+                nodes += [f"{inst}.c{k}p", f"{inst}.c{k}n"]
             else:
-                nodes += [f"xlo.xcore{k}.{x.lower()}" for x in (p, q) if x]
+                nodes += [f"{inst}.xcore{k}.{x.lower()}" for x in (p, q) if x]
         d[kind] = nodes
     return d
 

@@ -4,6 +4,7 @@
 *   (rail ramp + trnoise + the regulator, or the ring VDD directly) <vsrc> (rail source name)
 *   <iref> <vtune> <b0> (B1 follows VDD) <seed> <noise> <tstep> <tstop> <tm> <tend> (the figures' window tm..tend)
 *   <extra_meas> (further measurement windows: the rail-step pushing run, written by vuoct8/ldo.py)
+* <wire_caps>: the layout's wiring C as a BENCH-SIDE estimate (vuoct8/wiring.py; schematic only)
 {corner_libs}
 .include {params}
 .include {ldo_params}
@@ -17,6 +18,7 @@ VTUNE VTUNE 0 {vtune}
 VB0 B0 0 {b0}
 EB1 B1 0 VDD 0 1
 XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
+{wire_caps}
 VN0 N0 0 dc 0 trnoise({noise} {tstep} 0 0)
 RN0 N0 OUT0 10k
 VN1 N1 0 dc 0 trnoise({noise} {tstep} 0 0)

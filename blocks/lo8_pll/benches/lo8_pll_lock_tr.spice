@@ -9,6 +9,7 @@
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <vddd> <iref> <ibias> <b0> <b1>
 *   <sa> <sb> <vstart> <ic_amp> <ic> (the .ic list) <t_rb> <t_rb2> <tref0> <tstep> <tstop> <tmax>
 *   <options> <snapshots> (stop/write/resume lines: partial results while a long run goes on)
+* <wire_caps>: the layout's wiring C as a BENCH-SIDE estimate (vuoct8/wiring.py; schematic only)
 {corner_libs}
 .include {params}
 {netlists}
@@ -24,6 +25,7 @@ VSB SB 0 {sb}
 VRB RB 0 pwl(0 0 {t_rb} 0 {t_rb2} {vddd})
 VREF REF 0 pulse(0 {vddd} {tref0} 30p 30p 12.47n 25n)
 XPLL VDD VDDD 0 IREF IBN REF RB B0 B1 SA SB VC OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 DIV lo8_pll
+{wire_caps}
 .ic {ic} v(vc)={vstart} v(xpll.xlf.vz)={vstart}
 .options {options}
 .control

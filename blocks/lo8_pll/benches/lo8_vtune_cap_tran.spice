@@ -6,6 +6,7 @@
 * own ripple current on VTUNE (2 f0 and up) averages out of the projection.
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <iref> <b0> <b1> <vt> <va> <fm>
 *   <ic> <tstep> <tstop> <tmax> <tm> (start of the projection window)
+* <wire_caps>: the layout's wiring C as a BENCH-SIDE estimate (vuoct8/wiring.py; schematic only)
 {corner_libs}
 .include {params}
 {netlists}
@@ -16,6 +17,7 @@ VB0 B0 0 {b0}
 VB1 B1 0 {b1}
 VTUNE VTUNE 0 sin({vt} {va} {fm} 0 0 0)
 XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
+{wire_caps}
 .ic {ic}
 .options klu
 .control

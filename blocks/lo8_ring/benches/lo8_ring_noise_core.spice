@@ -6,6 +6,7 @@
 * vuoct8/pn_trnoise.py turns into trnoise current sources across each core of the ring.
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <iref> <vtune> <b0> <b1> <fstart> <fstop>
 * Results: noise_f0.txt and noise_lf.txt (columns: f, inoise A/rtHz, f, onoise V/rtHz)
+* <wire_caps>: the layout's wiring C as a BENCH-SIDE estimate (vuoct8/wiring.py; schematic only)
 {corner_libs}
 .include {params}
 {netlists}
@@ -17,6 +18,7 @@ VB0 B0 0 {b0}
 VB1 B1 0 {b1}
 XB VDD 0 IREF VBG VBT lo8_bias
 XT VDD 0 DP DN CP CN 0 0 VBG VBT VTUNE B0 B1 lo8_core_tank
+{wire_caps}
 * differential test current into DP (out of DN): the input the noise is referred to
 IAC DN DP dc 0 ac 1
 .control

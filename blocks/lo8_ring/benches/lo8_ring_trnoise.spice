@@ -12,6 +12,7 @@
 *   (start of the written window) <seed> <noise_file> (unit-normal samples every <tnoise>,
 *   one column per core)
 * Result: trnoise.raw (binary) with vd1..vd4 = v(OUTk) - v(OUTk+4) from <tm> to <tstop>.
+* <wire_caps>: the layout's wiring C as a BENCH-SIDE estimate (vuoct8/wiring.py; schematic only)
 {corner_libs}
 .include {params}
 {netlists}
@@ -22,6 +23,7 @@ VTUNE VTUNE 0 {vtune}
 VB0 B0 0 {b0}
 VB1 B1 0 {b1}
 XLO VDD 0 IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
+{wire_caps}
 * the tank-referred device and tank noise of each core, independent per core
 ANOISE [%id(OUT0 OUT4) %id(OUT1 OUT5) %id(OUT2 OUT6) %id(OUT3 OUT7)] tanknoise
 .model tanknoise filesource (file="{noise_file}" amploffset=[0 0 0 0]
