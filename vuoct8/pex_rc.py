@@ -41,7 +41,10 @@ from .pex import BUILD as PEX_BUILD, TOP, TXT, net_name
 
 BUILD = REPO / "build/pex_rc"
 REPORT = REPO / "reports/pex_rc.json"
-MAGIC_UNIT_NM = 5.0      # rnode coordinates: the kit's magicrc reads the GDS at 5 nm per unit
+MAGIC_UNIT_NM = 5.0
+# a coil lead whose nearest network node lies farther than this is not resolved by Magic there
+# (it lumps part of a net): no figure for that tank, never a number from the wrong place
+SNAP_MAX_NM = 5000.0      # rnode coordinates: the kit's magicrc reads the GDS at 5 nm per unit
 
 MAGIC_RC_TCL = """
 gds readonly false
@@ -232,6 +235,10 @@ def analyse(res, devs, rnodes, leads, f0, l_coil, q_tank, r_side, i_core):
         dist, lead = nearest(rnodes, net, (x, y))
         if lead is None or net not in by_net:
             continue
+        if dist > SNAP_MAX_NM:
+            tanks[net] = dict(lead_node=lead, lead_snap_nm=round(dist, 1), resolved=False,
+                              r_all_ohm=None, q_with_r=None, pn_penalty_db=None)
+            continue
         g = NetGraph(by_net[net])
         t = terms.get(net, {})
         allt = sorted({n for v in t.values() for n in v})
@@ -246,7 +253,7 @@ def analyse(res, devs, rnodes, leads, f0, l_coil, q_tank, r_side, i_core):
         if not net.startswith("OUT"):   # reports/pn.json's Q and R_side are the drain tank's
             q_new = None
         top = g.top_drops([lead], allt) if allt else []
-        tanks[net] = dict(lead_node=lead, lead_snap_nm=round(dist, 1), terminals=len(allt),
+        tanks[net] = dict(lead_node=lead, lead_snap_nm=round(dist, 1), resolved=True, terminals=len(allt),
                           r_all_ohm=r_all, r_varactor_ohm=r_var, r_drains_ohm=r_drn, r_mim_ohm=r_cap,
                           q_tank=q_tank if q_new else None, q_with_r=q_new,
                           pn_penalty_db=20 * math.log10(q_tank / q_new) if q_new else None,
@@ -293,10 +300,11 @@ def main(argv=None):
     i_core = tt.get("i_core_max") or tt.get("i_core") or 0.0
     leads = coil_leads(gds)
     tanks, ir = analyse(res, devs, rnodes, leads, f0, l_coil, q_tank, pn["inputs"]["R_side"], i_core)
-    drains = {k: v for k, v in tanks.items() if v["q_with_r"]}
+    drains = {k: v for k, v in tanks.items() if v.get("q_with_r")}
     worst = max(drains.values(), key=lambda d: d["pn_penalty_db"]) if drains else None
     rep = dict(
         tool="Magic extresist (tolerance 1) on build/pex/lo8_ring_pex.gds",
+        unresolved_leads=sorted(k for k, v in tanks.items() if not v["resolved"]),
         resistors=len(res), devices=len(devs), nets_with_r=len({base(a) for a, _, _ in res}),
         coil_leads=len(leads), f0=f0, l_coil=l_coil, q_tank=q_tank, i_core=i_core,
         tanks=tanks, supply=ir,
@@ -325,11 +333,12 @@ def main(argv=None):
         n = write_r_netlist(tanks)
         print(f"pex-rc: {n} lumped lead resistors -> {R_NETLIST.relative_to(REPO)}")
     if worst:
-        rg = [v["r_all_ohm"] or 0 for k, v in tanks.items() if not k.startswith("OUT")]
+        rg = [v["r_all_ohm"] for k, v in tanks.items() if not k.startswith("OUT") and v["r_all_ohm"]]
+        unres = ", ".join(sorted(k for k, v in tanks.items() if not v["resolved"])) or "none"
         print(f"pex-rc: {len(res)} resistors on {rep['nets_with_r']} nets; drain-tank series R (coil lead to "
               f"all terminals) {min(v['r_all_ohm'] for v in drains.values()):.3f} .. "
               f"{max(v['r_all_ohm'] for v in drains.values()):.3f} ohm (w0 L {2*math.pi*f0*l_coil:.1f} ohm), "
-              f"gate tanks {min(rg):.3f} .. {max(rg):.3f} ohm: "
+              f"gate tanks {min(rg):.3f} .. {max(rg):.3f} ohm (leads not resolved: {unres}): "
               f"Q {q_tank:.2f} -> {worst['q_with_r']:.2f} worst ({rep['worst_tank']['net']}), eq. (26) "
               f"+{worst['pn_penalty_db']:.2f} dB -> {REPORT.relative_to(REPO)}")
     return 0

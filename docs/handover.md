@@ -52,30 +52,32 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
   node it finds 0.75-1.00 of Magic's C (drains 340-395 fF against 445-521; C4P/C4N again the
   largest, 431/499 fF), total 12.2 pF against 13.1 pF. With kpex's numbers the drain tanks
   still get about +14 % C (about -7 % in frequency): the conclusions below hold with either tool.
-* Resistance (`make pex-rc`, `vuoct8/pex_rc.py`, reports/pex_rc.json): Magic's `extresist`
-  works when it is fed as its manual says: `extract do resistance`, `extract all`, `ext2sim`,
-  then `extresist all` and `ext2spice extresist on` (the earlier try skipped ext2sim and got VDD
-  only). It resolves 84 nets into 50 k resistors (the kit's Via1-4 at 9 ohm per cut, Metal1-5
-  88-110 mohm/sq, TopMetal1/2 18/11 mohm/sq). Too big to simulate with the ring (every MOS
-  finger lands on its own node, so 2771 fingers no longer merge), it is reduced by linear
-  algebra to what the LC ring feels: the series resistance from each removed coil's lead to the
-  net's device terminals shorted together (a lower bound of what the circulating current sees).
-  On the merged layout: drain tanks 1.16-1.39 ohm against w0 L = 27.7 ohm, gate tanks
-  0.98-2.39 ohm (the P sides about 2.4, the N sides 1.0). As a parallel loss beside the
-  loaded tank (R_side 124 ohm) that takes Q from 13.1 to 10.7 on the worst drain: eq. (26)
-  +1.8 dB, which the row (-133.1 against -133) cannot absorb. Where it goes: the largest
-  single drops are via stacks of two to four cuts (4.5-9 ohm resistors) at the points where a
-  tank route changes layer, and a 0.6 ohm strap to the MIM bank plate: the layout's RF paths
-  need via arrays sized for the tank current, and the P-side gate-tank routes are 2.4x the
-  N-side ones. Folded in as one lumped series R per coil lead (`python -m vuoct8.pex_rc
-  --write-netlist` -> build/pex/lo8_ring_pex_r.spice; `make pex-rc-tt`, `make pex-rc-margin`,
-  the choice travels in VUOCT8_PEX_NETLIST): at TT the C-only extracted ring oscillates
-  (2.031 GHz, 260 ns form), with the lead R it does not (260 ns; and 300 ns at x 1 and x 0.5),
-  with x 0.1 it does (2.031 GHz, drain 0.42 V): the extracted ring's start-up margin is smaller
-  than half of the lead R it has. So before any resizing for the wiring C can hold, the tank
-  routes need via arrays and widths sized for the tank current, and the start-up margin
-  (gm against the loaded tank) must be re-checked with the extracted R. The supply IR drop is not reduced (Magic resolves
-  VDD only partly: no network node within 36-93 um of two coil supply leads).
+* Resistance (`make pex-rc`, `make pex-rc-margin`, `vuoct8/pex_rc.py`, reports/pex_rc.json):
+  Magic's `extresist` works when it is fed as its manual says: `extract do resistance`,
+  `extract all`, `ext2sim`, then `extresist all` and `ext2spice extresist on` (the earlier try
+  skipped ext2sim and got VDD only). It resolves 84 nets into 47058 resistors (the kit's
+  Via1-4 at 9 ohm per cut, Metal1-5 88-110 mohm/sq, TopMetal1/2 18/11 mohm/sq). Too big to
+  simulate with the ring (every MOS finger lands on its own node, so the 2771 fingers no longer
+  merge), it is reduced by linear algebra to what the LC ring feels: the series resistance from
+  each removed coil's lead to the net's device terminals shorted together (a lower bound of what
+  the circulating current sees). A lead whose nearest network node is more than 5 um away is
+  reported as not resolved (Magic lumps part of the net there) and gets no figure: now
+  C1N, C1P, C2N.
+  On the resized layout: drain tanks 1.15-1.31 ohm against w0 L = 27.5 ohm, resolved gate
+  tanks 0.98-2.08 ohm. As a parallel loss beside the loaded tank that takes the worst drain's Q
+  from 13.3 to 10.9: eq. (26) +1.7 dB, which the row (-133.1 extracted against -133)
+  cannot absorb. The largest single drops are a 0.59 ohm strap to the MIM bank plate and via
+  stacks of two to four cuts (4.5-9 ohm resistors) where tank routes change layer.
+  Folded back as one lumped series R per resolved coil lead (`--write-netlist` ->
+  build/pex/lo8_ring_pex_r.spice; VUOCT8_PEX_NETLIST selects it, reports `_pexr`), TT, 300 ns:
+  lead R x 0.1: 2.2241 GHz, drain 0.519 V, 7.7 deg; x 0.5: 2.2232 GHz, 0.432 V,
+  10.0 deg; x 1: 2.1993 GHz, 0.284 V, 12.5 deg (C-only extraction: 2.2234 GHz,
+  0.534 V, 7.6 deg). The wiring R roughly halves the swing and costs 1 % of frequency: the tank
+  routes need via arrays and straps sized for the tank current before the extracted rows can
+  hold, and the start-up margin has to be re-checked with the R. On the layout before the
+  resize three gate-tank leads were resolved with ~2.4 ohm and the lumped-R ring did not start
+  at TT (an earlier run of this target). The supply IR drop is not reduced (Magic resolves VDD
+  only partly: no network node within 36-93 um of two coil supply leads).
 
 ## What the extraction shows (reports/pex.json, corners_short_pex.md)
 
