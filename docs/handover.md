@@ -219,8 +219,9 @@ layout picture, how to instantiate the block, its extracted netlist and the Veri
 
 ## Open
 
-* Resistance: extracted and reduced to the tank series R (`make pex-rc`, above), not yet in
-  the netlist the extracted benches run, and the supply IR drop not reduced.
+* Resistance: extracted and reduced to the tank series R (`make pex-rc`, above) and folded
+  back only as one lumped R per coil lead (`make pex-rc-margin`); the supply IR drop is not
+  reduced, and the extracted column of the spec table is still C-only.
 * Phase noise on the extracted ring: `pn_pex` uses the extracted swing and frequency with the
   schematic core's tank Q and R (the tank AC bench cuts one schematic core); a tank bench on the
   extracted netlist is not written.
