@@ -66,9 +66,14 @@ measured and printed with their FAIL, named by issue, without stopping the other
   density), LVS match (182 devices), pair rule and current density (thin wires included) pass;
   five planted faults caught. The charge-pump layout (`make layout-cp`, LVS match, DRC 0) is
   not in CI (3.5 min).
-- Hand-over (issue 7, `make pex`, `pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`, `pex-balance`,
-  `lef`, `lo-model`, `datasheet`; `docs/handover.md`): Magic extraction with the coils as our pi
-  model, the extracted column in the spec table, LEF read back by OpenROAD, Verilog-A LO model
-  checked against the characterisation, generated datasheet. The extracted ring runs about 9 %
-  low (about 0.48 pF of wiring per drain node) and misses its phase and tuning rows: the sizing
-  has to take the wiring C (`reports/pex_balance.json`).
+- Hand-over (issue 7, `make wiring`, `pex`, `pex-rc`, `pex-rc-margin`, `pex-corners`, `pex-mc`,
+  `pex-pn`, `pex-pll`, `pex-balance`, `lef`, `lo-model`, `datasheet`; `docs/handover.md`): Magic
+  extraction with the coils as our pi model, the extracted column in the spec table, LEF read
+  back by OpenROAD, Verilog-A LO model, generated datasheet. The tank is now sized with the
+  layout's wiring C (`blocks/lo8_core/spec/lo8_core_wiring.json`, from the extraction; the
+  schematic benches carry it as a bench-side estimate): the extracted ring runs at 2.223 GHz
+  (was 2.031) and passes f, phase order, start-up and eq. (26), but not the phase-error rows
+  (7.6 deg at TT: the trim leaves the tank nodes unequal), the slow corner's tuning and the
+  fast corner's stress (1.676 V). Resistance extraction (`make pex-rc`): 1.15-1.31 ohm between
+  each drain coil's lead and its devices, which, folded back as a lumped R, halves the
+  extracted swing: the tank routes' via stacks must grow.
