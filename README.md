@@ -39,13 +39,15 @@ measured and printed with their FAIL, named by issue, without stopping the other
 
 - Milestone 1 (issue 2): resolved.
 - Oscillator (issue 3, `make ci-osc`, `corners`, `mc`, `pn`, `pn-trnoise`, `faults-osc`,
-  `speed`): a soft start of the tail bias (`docs/aac.md`) brings the fast-corner start-up
-  stress to 1.627 V (rating 1.65 V); TT, slow and fast meet their rows with thin margins (i_core
-  9.80 of 10 mA, eq. (26) -133.1 of -133 dBc/Hz). Bench noise is drawn by numpy from a fixed
-  seed (ngspice's trnoise ignores `setseed`), so Monte Carlo and the transient phase noise
-  repeat. Transient phase noise (`docs/pn_trnoise.md`): -136.3 dBc/Hz (long form) and -134.7
-  (CI form: two seeds, three sine tapers) beside eq. (26). Open: the full corner set
-  (`make corners`, 540 runs, ~22 CPU-hours) has not been run.
+  `speed`): sized with the layout's wiring C (bench-side estimate in the schematic benches); a
+  soft start of the tail bias (`docs/aac.md`) keeps the fast-corner stress at 1.631 V (rating
+  1.65 V); TT, slow and fast meet their rows with thin margins (i_core 9.61 of 10 mA, eq. (26)
+  -133.4 of -133 dBc/Hz). Bench noise is drawn by numpy from a fixed seed (ngspice's trnoise
+  ignores `setseed`), so Monte Carlo and the transient phase noise repeat. 40-sample MC:
+  1.11 deg worst adjacent error, slowest start-up 275 ns at ss/125 C/0.9 V. Transient phase
+  noise (`docs/pn_trnoise.md`) 1.5-3 dB below eq. (26). Open: the full corner set
+  (`make corners`, 540 runs, ~22 CPU-hours) has not been run, so tuning "at every corner" is
+  shown at TT and the two extremes only.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
   compensation, a load-adaptive ripple feed-forward into the pass gate and 2.4 nF of MOS
   decoupling; every row passes at TT, slow and fast (PSRR -31.9 dB at 1 MHz and -22.1 dB at
@@ -62,7 +64,7 @@ measured and printed with their FAIL, named by issue, without stopping the other
   1.9 us after lock). CI runs a transistor short window from both sides.
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
   `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
-  column order, identical routes per core, trimmed dummy stubs; 2.94 mm2; DRC 0 (full deck, no
+  column order, identical routes per core, trimmed dummy stubs; 2.92 mm2; DRC 0 (full deck, no
   density), LVS match (182 devices), pair rule and current density (thin wires included) pass;
   five planted faults caught. The charge-pump layout (`make layout-cp`, LVS match, DRC 0) is
   not in CI (3.5 min).
