@@ -416,3 +416,14 @@ Status of the PSRR rows: met at their conditions (tt/slow/fast, 55 mA, rail 1.2 
 1.9 dB at 1 MHz and 2.1 dB at 40 MHz, both at slow), not met at the hot condition (1 MHz -28.3 dB),
 at 18 of the full run's 45 conditions at 40 MHz and 9 at 1 MHz, at the 1.08 V rail (shown beside
 the rows) and at 40 MHz on the 1.32 V rail.
+
+## Ring through the regulator after the tank resize (16 Dec, open)
+
+`reports/ldo_ring.json` is the run on the ring BEFORE the tank was resized for the layout's
+wiring C (issue 7). `make ldo-ring` rerun on the resized ring (3675 s on a loaded machine):
+f 2.2544 GHz, VDD 0.9968 V, pushing -2.75 MHz/V through the regulator (-289 MHz/V without),
+but the 1.08 V plateau drifted 0.254 MHz between its two windows (settling limit 0.25 MHz;
+nominal -0.10, 1.32 V -0.15), so the run counts as not settled and its report was not
+committed (the row would read no figure). The regulator settles more slowly since the
+feed-forward (about 600 ns after the ring's start): the step bench's 1.08 V plateau
+(`RING_STEP` in vuoct8/ldo.py, 300 ns after the down-ramp) needs to be longer. Not done.

@@ -2,7 +2,7 @@
 
 Conditions: {"corner": "tt/slow/fast/hot", "temp": "27/125/-40", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-55 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 55 mA; PSRR at full load (55 mA, ideal current load) at the nominal rail VIN 1.2 V (judged); at 1.08 V and the worst over the three rails reported beside it", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C", "fast": "ff, bcs, -40 C", "hot": "ff, bcs, 125 C", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..8"}
 
-163 s wall.
+160 s wall.
 
 | row | worst | limit | pass |
 |---|---|---|---|
@@ -29,7 +29,7 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 55 mA): 8 samples, mean 0.998252675 V, si
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001108, "final_v": 1.001104, "seconds": 9.401169776916504}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996548, "final_v": 0.9990691, "seconds": 17.384243488311768}}; load step {"vo_pre": 1.000116, "vo_min": 0.7589828, "vo_full": 0.9967534, "vo_max_release": 1.183606, "undershoot_mv": 241.13320000000004, "overshoot_mv": 133.073, "seconds": 12.918806552886963}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010439, "final_v": 1.010433, "seconds": 9.144620895385742}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005232, "final_v": 1.003583, "seconds": 16.67154836654663}}; load step null
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9985885, "final_v": 0.9985697, "seconds": 8.9945228099823}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982116, "final_v": 0.9980613, "seconds": 16.58509373664856}}; load step null
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012269, "final_v": 1.011998, "seconds": 8.446969270706177}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011373, "final_v": 1.011164, "seconds": 17.14837074279785}}; load step null
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001108, "final_v": 1.001104, "seconds": 13.37487530708313}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996548, "final_v": 0.9990691, "seconds": 23.35927152633667}}; load step {"vo_pre": 1.000116, "vo_min": 0.7589828, "vo_full": 0.9967534, "vo_max_release": 1.183606, "undershoot_mv": 241.13320000000004, "overshoot_mv": 133.073, "seconds": 18.397695064544678}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010439, "final_v": 1.010433, "seconds": 11.143106460571289}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005232, "final_v": 1.003583, "seconds": 22.349923610687256}}; load step null
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9985885, "final_v": 0.9985697, "seconds": 10.039453029632568}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982116, "final_v": 0.9980613, "seconds": 23.208057403564453}}; load step null
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012269, "final_v": 1.011998, "seconds": 10.255129098892212}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011373, "final_v": 1.011164, "seconds": 31.053314208984375}}; load step null
