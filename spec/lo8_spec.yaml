@@ -11,7 +11,7 @@
 # gating_issues: the issues resolved so far; a FAIL in one of their rows exits `make spec` with 1
 # (CI red). Rows of open issues are measured and printed with PASS/FAIL but do not gate until
 # their issue is resolved and added here.
-gating_issues: [2, 6]
+gating_issues: [2, 5, 6]
 rows:
   # ---------------------------------------------------------------- oscillator, TT
   - id: f_tt

@@ -57,11 +57,11 @@ measured and printed with their FAIL, named by issue, without stopping the other
   0.17-0.3 mm2 that the area row has no room for.
 - PLL (issue 5, `make pll-ci`, `cp-mc`, `pll-lock-behav`, `pll-lock-behav-58`, `pll-lock-tr`,
   `pll-lock-tr-report`, `pll-div`, `pll-div-slow`, `faults-pll`): the loop is designed with the
-  varactors' capacitance on VC measured from the oscillating ring (12-15 pF; pump 400 uA, R 3.69
-  k, C1 100 pF); a divider of our own (TSPC /4/5 prescaler in front of a stdcell counter)
+  varactors' capacitance on VC measured from the oscillating ring (12.3 pF; pump 400 uA, R
+  4.04 k, C1 87 pF); a divider of our own (TSPC /4/5 prescaler in front of a stdcell counter)
   divides right at ss/125 C/1.08 V; the transistor-level loop (ring, buffer, divider, PFD, CP,
-  filter) locks in 1.125 us at TT (`reports/pll_lock_tr.json`; the run was stopped at 3.04 us,
-  1.9 us after lock). CI runs a transistor short window from both sides.
+  filter) locks in 0.60 us at TT, N = 58 (`reports/pll_lock_tr.json`, `make pll-lock-tr`).
+  CI runs a transistor short window from both sides.
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
   `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
   column order, identical routes per core, trimmed dummy stubs; 2.92 mm2; DRC 0 (full deck, no
