@@ -22,9 +22,9 @@ pll-lock-behav: setup ## lock from 40 MHz, N = 56/57/58, Verilog-A VCO + transis
 pll-div-slow-margin: setup ## the divider at the slow corner, N = 58 clocked at 2.6 GHz (12 % above the top channel): speed margin -> reports/pll_div_slow_margin.json
 	@$(PY) -m vuoct8.pll_tr div --corner slow --n 58 --jobs 1 --fin 2.6e9 --report pll_div_slow_margin
 
-pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.2 ns and 0.1 ns: how robust the lock is (margin to 100 ppm, phase spread) -> reports/pll_lock_behav_58{,_fine}.json
+pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.1 ns and 0.05 ns: how robust the lock is (margin to 100 ppm, phase spread) -> reports/pll_lock_behav_58{,_fine}.json
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --report pll_lock_behav_58
-	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --tmax 0.1e-9 --report pll_lock_behav_58_fine
+	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --tmax 0.05e-9 --report pll_lock_behav_58_fine
 
 # TIMEOUT (seconds, optional): stop ngspice then and report the run so far as partial
 pll-lock-tr: setup ## transistor four-core ring + buffer + divider + PFD/CP/filter in the loop, 5.3 us, benchmarked (~1.5 h single-thread here) -> reports/pll_lock_tr.json, .png
@@ -39,9 +39,11 @@ pll-lock-tr-short: setup ## a short window of the transistor loop, from above an
 pll-ci: setup
 	@NPROC=$(NPROC) $(PY) -m vuoct8.pll_design
 	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
-	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(NPROC) --tstop 3e-6
+	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(NPROC) --tstop 3e-6 --report pll_lock_behav_ci
 	@$(PY) -m vuoct8.pll_lock tr --short
-# CI locks the slowest channel only (N = 58, 3 us); `make pll-lock-behav` runs all three.
+# CI locks the slowest channel only (N = 58, 3 us) into its own report (pll_lock_behav_ci), so
+# the full form's report (`make pll-lock-behav`: all three channels, 6 us) is never overwritten;
+# the rows lock_time_behav and ref_spur are judged at the worst of the two.
 # The transistor-level short window: two single-thread ngspice jobs side by side (above / below),
 # 111 ns each; fails (exit 1) unless the loop pulls the ring toward 58 x 40 MHz from both sides.
 

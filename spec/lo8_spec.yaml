@@ -316,7 +316,7 @@ rows:
     customer: "<= 5 us"
     limit: {max: 5.0}
     conditions: Verilog-A VCO fitted to the tuning curves, N = 56..58
-    measure: pll_lock_behav.lock_time_us
+    measure: [pll_lock_behav.lock_time_us, pll_lock_behav_ci.lock_time_us]
     measure_pex: pll_lock_behav_pex.lock_time_us
     by: 5
   - id: lock_time
@@ -343,7 +343,7 @@ rows:
     limit: {max: -50}
     revised: ref_spur
     conditions: locked, TT
-    measure: pll_lock_behav.ref_spur_dbc
+    measure: [pll_lock_behav.ref_spur_dbc, pll_lock_behav_ci.ref_spur_dbc]
     measure_pex: pll_lock_behav_pex.ref_spur_dbc
     by: 5
   - id: pll_current

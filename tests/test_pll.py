@@ -125,7 +125,8 @@ def test_cp_matches_at_tt_and_fault_does_not(tmp_path):
 def test_spec_rows_wired():
     rows = {r["id"]: r for r in spec.load_table()}
     assert rows["cp_mismatch"]["measure"] == ["pll_cp.mismatch_pct", "pll_cp_short.mismatch_pct"]
-    assert rows["lock_time_behav"]["measure"] == "pll_lock_behav.lock_time_us"
+    assert rows["lock_time_behav"]["measure"] == ["pll_lock_behav.lock_time_us", "pll_lock_behav_ci.lock_time_us"]
+    assert rows["ref_spur"]["measure"] == ["pll_lock_behav.ref_spur_dbc", "pll_lock_behav_ci.ref_spur_dbc"]
     assert rows["lock_time"]["measure"] == "pll_lock_tr.lock_time_us"
     assert rows["lock_pull_tr"]["measure"] == "pll_lock_tr_short.pull_ok"
 
@@ -133,10 +134,14 @@ def test_spec_rows_wired():
 def test_ci_reports(report):
     cp = report("pll_cp_short")
     assert cp["mismatch_pct"] is not None and cp["mc_samples"] >= 8
-    lk = report("pll_lock_behav")
-    # CI locks the slowest channel (N = 58); `make pll-lock-behav` all three: every one run must lock
-    assert "58" in lk["per_n"] and set(lk["per_n"]) <= {"56", "57", "58"}
-    assert all(v.get("lock_time_s") is not None for v in lk["per_n"].values()), lk["per_n"]
+    # CI locks the slowest channel (N = 58) into its own report; the full form (`make
+    # pll-lock-behav`, committed) holds all three channels: every one must lock
+    ci = report("pll_lock_behav_ci")
+    assert set(ci["per_n"]) == {"58"}
+    full = report("pll_lock_behav")
+    assert set(full["per_n"]) == {"56", "57", "58"}
+    for lk in (ci, full):
+        assert all(v.get("lock_time_s") is not None for v in lk["per_n"].values()), lk["per_n"]
     tr = report("pll_lock_tr_short")
     # the transistor loop (ring + buffer + stdcell divider + PFD/CP/filter), both sides
     assert set(tr["sides"]) == {"above", "below"}

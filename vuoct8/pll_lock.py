@@ -45,15 +45,25 @@ TREF0 = 5e-9              # first reference edge
 X0_FRAC = 0.3             # the divider starts 0.3 of a divided period ahead of the reference
 VSTART = pll_design.VSTART
 MAX_JOBS = 3
+# maximum time step of the behavioural lock. The model's DIV edge is ~0.4 ns wide (SHARP); at 0.2 ns the
+# interpolated edge times carried ~10 ps of numerical jitter, i.e. +-100 ppm in the 4-period
+# frequency reading: N = 57 (VC 0.58 V) read "locked" only at 3.6 us although its phase had
+# settled at ~1.3 us. N = 57 at 0.1 / 0.05 ns: 1.450 / 1.475 us (converged), at the same cost.
+TMAX_BEHAV = 0.1e-9
 
 
 def compile_va(out=OSDI):
     out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists() and out.stat().st_mtime > VA.stat().st_mtime:
         return out
-    p = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
-    if p.returncode != 0 or not out.exists():
+    # each process compiles into its own file and renames it into place: the channels run as
+    # parallel jobs, and two openvaf runs writing one output had made every channel fail
+    tmp = out.with_name(f"{out.stem}.{os.getpid()}.tmp.osdi")
+    p = subprocess.run(["openvaf", str(VA), "-o", str(tmp)], capture_output=True, text=True)
+    if p.returncode != 0 or not tmp.exists():
+        tmp.unlink(missing_ok=True)
         raise RuntimeError(f"openvaf failed on {VA}:\n{p.stdout}\n{p.stderr}")
+    os.replace(tmp, out)
     return out
 
 
@@ -188,7 +198,7 @@ BEHAV_OPTIONS = "klu reltol=1e-4"
 SHARP = 20
 
 
-def run_behav(n, tstop=6e-6, tmax=0.2e-9, root=BUILD / "behav", corner="tt", options=None,
+def run_behav(n, tstop=6e-6, tmax=TMAX_BEHAV, root=BUILD / "behav", corner="tt", options=None,
               sharp=None):
     t0 = time.time()
     fit = vco_fit(n, corner)
@@ -231,7 +241,7 @@ def _behav_job(args):
         return n, dict(n=n, error=str(e).splitlines()[0][:300])
 
 
-def behav(ns, jobs, tstop=6e-6, root=BUILD / "behav", tmax=0.2e-9):
+def behav(ns, jobs, tstop=6e-6, root=BUILD / "behav", tmax=TMAX_BEHAV):
     t0 = time.time()
     res = {}
     with ProcessPoolExecutor(max(1, min(jobs, MAX_JOBS, len(ns)))) as ex:
@@ -300,7 +310,7 @@ def main(argv=None):
                          "-> reports/<report>_pex.*")
     ap.add_argument("--reanalyse", action="store_true",
                     help="tr: analyse the last full run as it stands on disk (no new simulation)")
-    ap.add_argument("--tmax", type=float, default=0.2e-9, help="behav: maximum time step")
+    ap.add_argument("--tmax", type=float, default=TMAX_BEHAV, help="behav: maximum time step")
     ap.add_argument("--report", default="pll_lock_behav", help="behav: report name (reports/NAME.json, .png)")
     ap.add_argument("--timeout", type=float, default=None,
                     help="tr: stop ngspice after this many seconds and report the run so far (partial)")

@@ -135,7 +135,7 @@ the tank nodes' C spread of 9-14 % that the trim leaves), the slow corner's code
 and the fast corner's start-up stress (1.676 V against 1.65 V, settled 1.635 V; schematic
 1.631 V). `make spec`, extracted column: f_tt, f_model_err,
 gain_gd, phase_order, i_core, gate_peak, startup_09, pn_1mhz and lock_time_behav (`make
-pex-pll`: N = 56/57/58 lock in 1.80/1.53/1.73 us with the VCO fitted to the extracted tuning)
+pex-pll`: N = 56/57/58 lock in 1.475/1.400/1.525 us with the VCO fitted to the extracted tuning, max step 0.1 ns)
 pass; adj_err_tt (worst corner
 11.9 deg), adj_err_mc (8.1 deg), tuning (slow code 3) and device_stress (1.676 V) fail. The
 schematic column passes every oscillator row with the wiring estimate in its benches.
@@ -185,7 +185,7 @@ Two separate causes, both for the layout/sizing owners (issues 3 and 6):
 
 Magic `lef write -hide` on the built GDS after the 14 pin labels are made ports in the
 schematic's order with direction and use from docs/pins.md. Committed:
-`blocks/lo8_ring/layout/lo8_ring.lef` (3401.4 x 1020.3 um, CLASS BLOCK, pins on Metal4 and
+`blocks/lo8_ring/layout/lo8_ring.lef` (1645.4 x 1776.6 um, CLASS BLOCK, pins on Metal4 and
 TopMetal2, obstructions on GatPoly..TopMetal2). `tests/test_lef.py` reads it into OpenROAD after
 the kit's `sg13g2_tech.lef` and checks macro, size (against reports/layout.json), pins, their
 direction/use and layers, obstructions; and that a LEF with a pin removed, a wrong direction or

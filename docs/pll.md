@@ -26,11 +26,11 @@ Chosen values (the code's constants, `vuoct8/pll_design.py`):
 | fref | 40 MHz | customer |
 | N | 56 / 57 / 58 (2.24 / 2.28 / 2.32 GHz) | channels in 2.22-2.33 GHz |
 | Icp | 400 uA (10 uA bias x 40) | the tuning port's capacitance (below) sets C2; 100 uA only afforded fc ~0.6 MHz and ~2.3 us linear lock |
-| Cvar | MEASURED at run time: the ring's tuning-port capacitance, large signal (TT, code of N = 58): 14.5 / 13.7 / 12.4 pF at VTUNE 0.35 / 0.45 / 0.55 V; 14.2 pF at the channels' lock voltages | `vtune_cap()`, reports/pll_design.json `vtune_cap` |
+| Cvar | MEASURED at run time: the ring's tuning-port capacitance, large signal (TT, code of N = 58): 14.4 / 12.4 / 11.6 pF at VTUNE 0.35 / 0.45 / 0.55 V; 12.3 pF at the channels' lock voltages | `vtune_cap()`, reports/pll_design.json `vtune_cap` |
 | C2 | drawn 1.0 pF (C2_MIN) + Cvar = C2_eff | |
 | phase margin | 50 deg at the design Kvco (median over the channels) | 45-50 deg gave the fastest linear settling with C2_eff this large; 60 deg needs C1 ~ 230 pF |
-| crossover fc | what Icp affords with C2_eff fixed: `wc = sqrt(Icp Kvco x / (N (b+1) C2_eff))`, capped at 2 MHz (fref/20); now 1.19 MHz | |
-| R, C1 | with the tuning report of 16 Dec (Kvco 331 MHz/V): 3.69 kohm, 99.8 pF (20 cap_cmim squares of ~5 pF) | values in reports/pll_design.json `chosen` / `lf_measured` |
+| crossover fc | what Icp affords with C2_eff fixed: `wc = sqrt(Icp Kvco x / (N (b+1) C2_eff))`, capped at 2 MHz (fref/20); now 1.24 MHz | |
+| R, C1 | with the tuning report of the resized ring (design Kvco 318 MHz/V): 4.04 kohm, 87.0 pF (18 cap_cmim squares of 56.7 um, ~4.8 pF each) | values in reports/pll_design.json `chosen` / `lf_measured` |
 | start | filter precharged to 0.5 V | the benches' initial condition |
 
 **The tuning port is part of the filter.** VTUNE is the drain/source of eight LV-nmos varactors
@@ -54,11 +54,12 @@ that capacitance on every run, from the ring's netlist in use (so it follows a r
 The filter is drawn from kit devices (rppd w = 1 um, cap_cmim squares of at most 5 pF for C1,
 one for C2) and then **measured** by `blocks/lo8_lf/benches/lo8_lf_ac.spice`; the drawn sizes are
 corrected by the measured ratio until within 0.5 %. Margins are re-evaluated with the measured
-values plus Cvar (lowest, 11.6 pF, and highest, 14.7 pF, over the range) at every code and corner
-Kvco of the tuning report (`margins_all`): PM >= 47.5 deg, fc 1.07-1.81 MHz. The channel plan
+values plus Cvar (lowest, 11.6 pF, and highest, 15.8 pF, over the range) at every code and corner
+Kvco of the tuning report (`margins_all`): PM >= 44.5 deg (fast corner, code 0, the highest
+Kvco with the highest Cvar), fc 1.10-1.70 MHz. The channel plan
 picks for each N the bank code that places it nearest VTUNE 0.5 V (TT: N=56, 57 on code 2, N=58
 on code 1). Linear-model lock time (frequency within 100 ppm from the start at 0.5 V, no cycle
-slips): 1.10 / 0.78 / 1.18 us for N = 56 / 57 / 58.
+slips): 0.94 / 1.02 / 0.91 us for N = 56 / 57 / 58.
 
 ## Charge pump (`lo8_cp`) and matching (`make cp-mc`, CI `make cp-short`)
 
@@ -157,28 +158,30 @@ is not possible: OpenVAF has no analog events). The phase is kept as an offset f
 `fnom t` so the simulator keeps its precision. PFD, charge pump and filter are transistor level.
 Lock criterion (vuoct8/pll_lock.py): divided frequency over a 4-period gate within 100 ppm of
 40 MHz and the phase error within 50 ps of its final value, both to the end of the run, time
-measured from the first reference edge. Solver: KLU, trapezoidal, reltol 1e-4 (at the default 1e-3 the charge on C2 is accurate to ~0.4 mV, i.e. ~70 ppm of frequency per cycle: lock looked like +-400 ppm bursts), max step 0.2 ns (the divider
-edge is ~0.4 ns wide, `sharp` = 20); the driver falls back to gear and then half the step if
+measured from the first reference edge. Solver: KLU, trapezoidal, reltol 1e-4 (at the default 1e-3 the charge on C2 is accurate to ~0.4 mV, i.e. ~70 ppm of frequency per cycle: lock looked like +-400 ppm bursts), max step 0.1 ns (the divider
+edge is ~0.4 ns wide, `sharp` = 20; at 0.2 ns its interpolated edge times carried ~10 ps of
+numerical jitter, +-100 ppm in the 4-period reading: N = 57 read locked only at 3.6 us though
+its phase had settled by 1.3 us; at 0.1 / 0.05 ns 1.450 / 1.475 us, at the same cost); the driver falls back to gear and then half the step if
 ngspice stops with "timestep too small" and records the settings used.
 The reference spur is estimated from the 40 MHz component of VC in lock (narrow-band FM:
 `20 log10(Kvco Vm / (2 fref))`).
 
 ### Is the N = 58 lock robust? (`make pll-lock-behav-58` -> reports/pll_lock_behav_58{,_fine}.json)
 
-N = 58 alone over 6 us, at the CI's maximum step (0.2 ns) and at half of it (0.1 ns); figures
-from `lock_analysis` (after the lock point / the last microsecond). With the loop of 16 Dec
-(Icp 400 uA, Cvar in C2 and in the model):
+N = 58 alone over 6 us, at the runs' maximum step (0.1 ns) and at half of it (0.05 ns); figures
+from `lock_analysis` (after the lock point / the last microsecond), loop of the resized ring
+(R 4.04 k, C1 87.0 pF, Cvar in C2 and in the model):
 
 | max step | lock (phase settled) | 4-period reading after lock, rms | last us, max / rms | phase error p-p after lock | mean f error, locked tail |
 |---|---|---|---|---|---|
-| 0.2 ns | 1.425 us (1.22 us) | 14 ppm | 18 / 5 ppm | 16 ps | 2.5 ppm |
-| 0.1 ns | 1.425 us (1.22 us) | 11 ppm | 17 / 6 ppm | 11 ps | 2.3 ppm |
+| 0.1 ns | 1.425 us (1.20 us) | 12 ppm | 0.1 / 0.0 ppm | 10 ps | 2.1 ppm |
+| 0.05 ns | 1.450 us (1.23 us) | 12 ppm | 2.4 / 0.8 ppm | 10 ps | 2.2 ppm |
 
-The lock time no longer depends on the step (the earlier loop read 1.50 / 1.35 us at 0.2 / 0.1 ns,
-its 4-period readings sat near the 100 ppm line); the 1.3 s of wall per simulated us is the same.
-
-All three channels (`make pll-lock-behav`, 6 us): 1.50 / 1.53 / 1.43 us for N = 56 / 57 / 58,
-reference spur -86.5 dBc (worst), PFD + CP 0.93 mA locked. The model now carries the tuning
+All three channels (`make pll-lock-behav`, 6 us, 0.1 ns): 1.400 / 1.450 / 1.425 us for
+N = 56 / 57 / 58 (phase settled 1.18 / 1.23 / 1.20 us), reference spur -83.9 dBc (worst, N = 57
+at VC 0.58 V), PFD + CP 0.94 mA locked. CI (`pll-ci`) locks N = 58 over 3 us into its own
+report, reports/pll_lock_behav_ci.json (1.425 us), so the all-channel report above is not
+overwritten; the rows lock_time_behav and ref_spur take the worst of the two. The model now carries the tuning
 port's capacitance C(v) (quadratic fit to the measured large-signal values, `cv0..cv2` in
 `lo8_vco_va.va`, read from reports/pll_design.json by `vco_fit`), so the behavioural loop is the
 transistor loop's loop: before, the model had no input capacitance and predicted a well-damped
@@ -239,24 +242,27 @@ cores); `make pll-lock-tr` uses THREADS. ngspice writes the waveforms so far eve
 0; a lock time only if the criterion, with its settled tail, holds up to the last snapshot). A
 complete run that does not lock reports lock_time_us = inf, so the `lock_time` row FAILs.
 
-### Result of the full run (reports/pll_lock_tr.json, .png): lock 1.13 us (TT, N = 58)
+### Result of the full run (reports/pll_lock_tr.json, .png): lock 0.60 us (TT, N = 58)
 
-`make pll-lock-tr THREADS=1 TIMEOUT=5900` (16 Dec: loop with the tuning port's capacitance in C2,
-Icp 400 uA, prescaler divider, max step 20 ps, one thread), stopped by hand after its 3.037 us
-snapshot to leave time for the CI checks, analysed from disk by `make pll-lock-tr-report` with the
-same criterion as a complete run (lock only if it holds, with a settled tail of at least 10
-reference periods, to the last snapshot): simulated 3.04 us in 4040 s of wall (1.33 s per
-simulated ns, on a shared machine, load 8-11).
+On the ring resized for the layout's wiring C (docs/handover.md) and the loop designed from its
+measured tuning port (R 4.04 k, C1 87.0 pF, Cvar 12.3 pF): `make pll-lock-tr THREADS=4`, max step
+20 ps, stopped after its 2.537 us snapshot (the session that ran it ended), analysed from disk by
+`make pll-lock-tr-report` with the same criterion as a complete run (lock only if it holds, with a
+settled tail of at least 10 reference periods, to the last snapshot): simulated 2.54 us in 3842 s
+of wall (1.51 s per simulated ns, four threads, on a shared machine).
 
 | what | value |
 |---|---|
 | start | filter precharged to 0.5 V; tanks `.ic` (0.4 V eight-phase pattern); divider released at 36 ns, reference from 37 ns; code 1 |
-| ring before the reference (VC 0.5 V) | divided frequency ~ +10000 ppm (above 58 x 40 MHz) |
-| phase error | down to -1.5 ns at 0.25 us, then settles without overshoot beyond the 50 ps band (phase settled from 0.87 us) |
-| lock time (4-period frequency within 100 ppm and phase within 50 ps of its final value, to the end) | **1.125 us** from the first reference edge (row `lock_time`, limit 5 us: PASS) |
-| after lock (1.9 us of tail) | 4-period reading max 66 ppm, rms 25 ppm; phase error -18 ps static, 16 ps p-p; mean frequency error over the tail 7 ppm |
-| VC in lock | 0.419 V (plan from the tuning report: 0.370 V) |
-| behavioural prediction, same channel | 1.425 us (pll_lock_behav.json): the model with Cvar now predicts the transistor loop (same shape: one undershoot of the frequency, no ringing) |
+| ring before the reference (VC 0.5 V, tuning fit) | 2.334 GHz, +6040 ppm above 58 x 40 MHz |
+| phase error | settled within 50 ps of its final value from 0.375 us |
+| lock time (4-period frequency within 100 ppm and phase within 50 ps of its final value, to the end) | **0.600 us** from the first reference edge (row `lock_time`, limit 5 us: PASS) |
+| after lock (1.9 us of tail) | 4-period reading max 88 ppm, rms 15 ppm (last us: max 21 ppm, rms 7 ppm); phase error -4.8 ps static, 5.8 ps p-p; mean frequency error over the tail +2.6 ppm |
+| VC in lock | 0.509 V (plan from the tuning report: 0.460 V) |
+| behavioural prediction, same channel | see pll_lock_behav.json (`make pll-lock-behav`, N = 58) |
+
+The run before the resize (stdcell-counter divider, R 3.69 k, C1 99.8 pF, one thread, 3.04 us
+snapshot) locked in 1.125 us with the VC 49 mV above its plan as well.
 
 The VC offset (+49 mV, about 0.8 % of frequency) is the transistor ring running lower in the PLL
 than in its tuning report: partly the buffer's load on the eight outputs (not in the ring bench),
@@ -306,30 +312,32 @@ the same day, 714-718 s on 15 Dec with both sides on one core.
 | what | result | report |
 |---|---|---|
 | tuning port (8 varactors) on VC | 14.5 / 13.7 / 12.4 pF large signal at 0.35 / 0.45 / 0.55 V (small signal at the DC point 18.8 / 17.6 / 15.0 pF) | pll_design.json `vtune_cap` |
-| loop | Icp 400 uA, R 3.69 k, C1 99.8 pF, C2 1.0 pF + Cvar 14.2 pF; fc 1.19 MHz, PM 50 deg at the design Kvco; over all codes/corners and Cvar 11.6-14.7 pF: PM >= 47.5 deg, fc 1.07-1.81 MHz; linear lock <= 1.18 us | pll_design.json |
+| loop | Icp 400 uA, R 4.04 k, C1 87.0 pF, C2 1.0 pF + Cvar 12.3 pF; fc 1.24 MHz, PM 50 deg at the design Kvco; over all codes/corners and Cvar 11.6-15.8 pF: PM >= 44.5 deg, fc 1.10-1.70 MHz; linear lock <= 1.02 us | pll_design.json |
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
 | CP mismatch, 40 MC x 2 conditions | worst 1.35 % -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
 | planted fault (PMOS m 32 -> 36) | 12.41 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
-| behavioural lock (model with Cvar), 6 us | 1.50 / 1.53 / 1.43 us for N = 56 / 57 / 58; N = 58 at 0.2 and 0.1 ns step both 1.425 us, last-us reading <= 18 ppm | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json |
-| reference spur (behavioural, from VC ripple) | -86.5 dBc (worst channel) | pll_lock_behav.json |
+| behavioural lock (model with Cvar), 6 us, max step 0.1 ns | 1.400 / 1.450 / 1.425 us for N = 56 / 57 / 58; N = 58 at 0.1 and 0.05 ns step 1.425 / 1.450 us; CI (N = 58, 3 us) 1.425 us | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json, pll_lock_behav_ci.json |
+| reference spur (behavioural, from VC ripple) | -83.9 dBc (worst channel, N = 57) | pll_lock_behav.json |
 | divider + buffer, TT | /55.993, /56.986, /58.013 at 2.24/2.28/2.32 GHz (one divided period each); 0.21 mA + 1.37 mA | pll_div.json |
 | divider, slow corner (ss 125 C 1.08 V, cap/res wcs) | /58.004 at 2.32 GHz; /57.992 at 2.6 GHz (margin) | pll_div_slow.json, pll_div_slow_margin.json |
 | transistor loop, short window (CI) | see the CI section | pll_lock_tr_short.json |
-| transistor loop, full (ring + buffer + prescaler divider + PFD/CP/filter) | **lock 1.125 us** (partial run to 3.04 us, 1.9 us locked tail); 1.33 s per simulated ns | pll_lock_tr.json, .png |
+| transistor loop, full (ring + buffer + prescaler divider + PFD/CP/filter) | **lock 0.600 us** (partial run to 2.54 us, 1.9 us locked tail); 1.51 s per simulated ns (four threads) | pll_lock_tr.json, .png |
 | PLL current | 2.53 mA (PFD+CP 0.93, divider 0.22, buffer 1.37) | pll_current.json |
 
 Open points:
 
-- The transistor lock is at TT only, one channel (N = 58, the slowest behavioural one) and one
-  start (filter at 0.5 V). The channel plan comes from the ring's own tuning report: in the PLL
-  the ring locks 49 mV higher on VC than planned (buffer load, and the simulator's step), well
-  inside 0.3-0.7 V; the plan could take the buffer's load from a loaded tuning run.
+- The transistor lock is at TT only, one channel (N = 58) and one start (filter at 0.5 V). The
+  channel plan comes from the ring's own tuning report: in the PLL the ring locks 49 mV higher
+  on VC than planned (buffer load, and the simulator's step), well inside 0.3-0.7 V; the plan
+  could take the buffer's load from a loaded tuning run.
 - ref_spur is from the behavioural run (model VCO with Cvar, transistor PFD/CP/filter), not from
   the transistor oscillator.
-- The extracted column (`make pex-pll`): the extracted ring reaches none of the channels (issue 7,
-  ~9 % low), so lock_time_behav (extracted) stays inf; the behavioural model there takes Cvar from
-  the schematic ring's measurement.
-- C1 is now 99.8 pF of cap_cmim (20 squares of 57.6 um, ~0.07 mm2): the filter has no layout yet.
+- The extracted column (`make pex-pll`, 0.1 ns): with the VCO fitted to the extracted ring's
+  tuning every channel locks, 1.475 / 1.400 / 1.525 us for N = 56 / 57 / 58 (the extracted ring
+  puts N = 56 and 58 on other codes: VC 0.54 / 0.44 / 0.55 V); the behavioural model there takes
+  Cvar from the schematic ring's measurement. The transistor lock with the extracted ring is
+  not run (issue 7).
+- C1 is 87.0 pF of cap_cmim (18 squares of 56.7 um, ~0.06 mm2): the filter has no layout yet.
 - The buffer's current (1.37 mA, eight units of which seven are dummies for equal loading) is now
   the largest item; its units are not yet sized for minimum power.
 
