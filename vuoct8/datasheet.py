@@ -196,7 +196,10 @@ def build(out=OUT, figs=FIGS):
     a("|---|---|---|")
     a(f"| frequency, TT, code 2, VTUNE 0.5 V | {fmt(tt and tt.get('f') and tt['f'] / 1e9, '.4f', 'GHz')} | "
       f"{fmt(ttp and ttp.get('f') and ttp['f'] / 1e9, '.4f', 'GHz')} |")
-    a(f"| supply current, TT (incl. 200 uA IREF) | {fmt(tt and tt.get('i_supply') and tt['i_supply'] * 1e3, '.2f', 'mA')} | "
+    sizing = load("sizing")
+    iref_ua = sizing and sizing.get("design", {}).get("bias", {}).get("iref")
+    iref_txt = f"{iref_ua * 1e6:.0f} uA" if iref_ua else "the"
+    a(f"| supply current, TT (incl. {iref_txt} IREF) | {fmt(tt and tt.get('i_supply') and tt['i_supply'] * 1e3, '.2f', 'mA')} | "
       f"{fmt(ttp and ttp.get('i_supply') and ttp['i_supply'] * 1e3, '.2f', 'mA')} |")
     a(f"| drain swing per side, TT | {fmt(tt and tt.get('drain_amp'), '.3f', 'V')} | {fmt(ttp and ttp.get('drain_amp'), '.3f', 'V')} |")
     a(f"| worst adjacent-phase error, TT | {fmt(tt and tt.get('worst_adj_err_deg'), '.2f', 'deg')} | "
@@ -293,7 +296,7 @@ def build(out=OUT, figs=FIGS):
     for b in ("lo8_core", "lo8_bias", "lo8_aac", "lo8_ring"):
         a(f".include blocks/{b}/netlist/{b}.spice")
     a("XLO VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring")
-    a("* IREF: 200 uA into the pin; VTUNE 0.3-0.7 V; B0/B1 0 or VDD (code = B0 + 2 B1)")
+    a(f"* IREF: {iref_txt} into the pin; VTUNE 0.3-0.7 V; B0/B1 0 or VDD (code = B0 + 2 B1)")
     a("```")
     a("")
     a("After `make pex`, `build/pex/lo8_ring_pex.spice` is the same subcircuit with the layout's wiring capacitance")
