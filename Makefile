@@ -15,12 +15,12 @@ CI_MEASURE :=
 FAULTS_EXTRA :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area speed ci-osc faults-osc test clean
+.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area speed ci-osc faults-osc test ci-2core clean
 
 all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
 help: ## list the targets
-	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
+	@grep -hE '^[a-zA-Z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
 
 setup: ## create .venv, install the Python packages, check the kit and tools
 	@bash tools/setup.sh
@@ -94,6 +94,9 @@ test: setup refs ## the CI command: every block's short form, the spec table, al
 	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
 	$(PY) -m pytest -q tests || exit 1; \
 	echo "== make test: total $$(( $$(date +%s) - start )) s"
+
+ci-2core: setup ## the CI timed on two cores: clean clone of HEAD, .ci/run under taskset -c 0,1 -> reports/ci_2core.json
+	@$(PY) tools/ci_2core.py run
 
 clean: ## remove built files (runs, venv kept)
 	rm -rf build
