@@ -15,7 +15,7 @@ CI_MEASURE :=
 FAULTS_EXTRA :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short mc mc-short pn area speed ci-osc faults-osc test clean
+.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test clean
 
 all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
@@ -51,8 +51,11 @@ trend: setup ## phase error against M: transient beside the Adler model -> repor
 
 faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row that catches it
 
-corners: setup ## full corner set (MOS x passive x T x VDD) with tuning curves -> reports/corners.*
+corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png
 	@$(PY) -m vuoct8.charz corners --jobs $(NPROC)
+
+corners-startcheck: setup ## the full set's cheap start against the noisy start at the CI corners -> reports/corners_start_check.*
+	@$(PY) -m vuoct8.charz startcheck --jobs $(NPROC)
 
 corners-short: setup ## TT and the two extremes, with tuning curves -> reports/corners_short.*
 	@$(PY) -m vuoct8.charz corners --short --jobs $(NPROC)

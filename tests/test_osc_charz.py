@@ -84,3 +84,45 @@ def test_mc_40_is_of_this_design(report, name):
     assert d["samples"] >= 40
     assert d.get("design_digest") == charz.design_digest(), \
         f"reports/{name}.json is from another design: rerun `make mc`"
+
+
+def test_cheap_start_leaves_the_ci_bench_alone():
+    """The full set's cheap start is its own bench (DC supply, OP start, eight-phase drive);
+    the CI short form and the start-up benches keep the noisy supply ramp of lo8_ring_tran."""
+    from vuoct8 import ring
+    noisy = ring.deck(tstop=20e-9, tm=10e-9, tstep=10e-12)
+    cheap = ring.deck(tstop=20e-9, tm=10e-9, tstep=10e-12, start=charz.cheap_start())
+    assert "VDDR VDDR 0 pwl(0 0" in noisy and "BKICK" not in noisy
+    assert "VDDR VDDR 0 1.0\n" in cheap and cheap.count("\nBKICK") == 4
+    tran = [l for l in cheap.splitlines() if l.startswith("tran ")]
+    assert len(tran) == 1 and "uic" not in tran[0]          # from the DC operating point
+    assert charz.first_window_end(charz.CI_CORNERS["slow"], "ramp") == charz.t_first(charz.CI_CORNERS["slow"])
+    assert charz.first_window_end(charz.CI_CORNERS["slow"], "op") == charz.T_FIRST_OP
+
+
+def test_coverage_margins():
+    r = [(0, 2.30e9, 2.40e9), (1, 2.25e9, 2.31e9), (2, 2.20e9, 2.26e9), (3, 2.15e9, 2.21e9)]
+    m = charz.coverage_margins(r)
+    assert m["low"] == pytest.approx(0.07e9) and m["high"] == pytest.approx(0.07e9)
+    assert m["overlap_min"] == pytest.approx(0.01e9)
+    assert charz.coverage_margins(r[:3])["low"] is None
+
+
+def test_cheap_start_validated(report):
+    """reports/corners_start_check.json (`make corners-startcheck`): at the CI corners and all
+    codes, every tuning window of the cheap start within 0.1 % of the noisy start's."""
+    r = report("corners_start_check")
+    assert abs(r["worst_rel_diff"]) < 1e-3
+    for n, e in r["corners"].items():
+        assert e["covered_ramp"] == e["covered_op"], n
+        assert e["nominal_figures"]["right_mode"]["op"] == 1, n
+        for code, ce in e["codes"].items():
+            assert all(w["f_op"] and w["f_ramp"] for w in ce["windows"]), (n, code)
+
+
+def test_full_corner_set(report):
+    """reports/corners.json (`make corners`): all 135 corners with the cheap start."""
+    r = report("corners")
+    assert r["short"] is False and len(r["table"]) == 135 == len(charz.full_corners())
+    assert "operating point" in r["start"] and r["speed"]["runs"] == 540
+    assert r["worst"]["corners_covered"] + len(r["worst"]["not_covered"]) == 135

@@ -1,6 +1,8 @@
 """Characterisation of the ring: corners with tuning curves, Monte Carlo, phase noise, stress.
 
     python -m vuoct8.charz corners [--short] [--jobs N]   corner table + tuning (reports/corners*)
+    python -m vuoct8.charz startcheck [--jobs N]           the full set's cheap start against the noisy
+                                                           start at the CI corners (reports/corners_start_check.*)
     python -m vuoct8.charz mc [--samples 40] [--jobs N]    phase error at TT, start-up at the slow
                                                            corner, per fixed-seed sample (reports/mc*)
     python -m vuoct8.charz pn                              eq. (26) from the TT swing, an AC run of
@@ -37,6 +39,10 @@ CI_CORNERS = {
 }
 VTUNE_STEPS = [0.3, 0.4, 0.6, 0.7, 0.5]      # full set: the last step is the nominal one, measured fully
 VTUNE_STEPS_SHORT = [0.3, 0.7, 0.5]          # CI: the range ends, then the nominal point
+# the full set (cheap start): the CI form's steps, so each window is the one `charz startcheck`
+# compares against the noisy start; 0.4 and 0.6 V cost 40 ns more per run (540 runs: ~1 h wall
+# with 5 jobs), left out to finish the 135 corners (Kvco from the range ends, as the CI form)
+VTUNE_STEPS_FULL = VTUNE_STEPS_SHORT
 T_STEP = 20e-9                               # each later VTUNE step (the last 12 ns measured)
 T_LAST = 30e-9                               # the nominal 0.5 V step (the last 20 ns measured)
 TSTEP = 10e-12                               # time step of the characterisation runs (44 points a
@@ -57,6 +63,49 @@ def t_first(c):
     the start-up row's limit is 500 ns)."""
     slow = c["vdd"] < 0.95 or (c["mos"] in ("ss", "sf", "fs") and c["temp"] > 100)
     return 460e-9 if slow else 200e-9
+
+
+# ------------------------------------------------------------------------------ the cheap start
+# The full set's tuning runs (`make corners`, 135 corners x 4 codes) start from the DC operating
+# point instead of the noisy supply ramp (bench lo8_ring_tune_op, docs/aac.md#cheap-start): the
+# supply is DC, the bias is fully up in the OP (VBG, the soft start's clamp off, VBT at its
+# no-swing value, the amplitude loop idle), and a bench-side current drive across each core's
+# tank gives the ring the wanted eight-phase state: I_j = I_KICK sin(2 pi F_KICK t - j 45 deg)
+# into OUTj (out of OUTj+4), tapered linearly to zero at T_KICK. After it the drive is gone
+# (a zero current source); the ring's own loop gain and amplitude loop take the swing to their
+# steady state, or a ring that cannot sustain oscillation decays and fails the window check
+# (vdiff pp > 0.2 V). A tuning measurement, not a start-up claim: start-up from noise is
+# measured by the CI short form and the Monte Carlo start-up bench (noisy ramp, unchanged).
+# The first window ends at T_FIRST_OP (15 ns long, as the noisy form's first window); what
+# settles by then and how far, against the noisy start, is `charz startcheck`
+# (reports/corners_start_check.*).
+I_KICK = 4e-3
+F_KICK = 2.27e9
+T_KICK = 3e-9
+T_FIRST_OP = 40e-9
+START_OP_TEXT = (f"DC supply, transient from the operating point; tanks driven by an eight-phase current "
+                 f"{I_KICK * 1e3:.0f} mA sin(2 pi {F_KICK / 1e9:.2f} GHz t - j 45 deg) tapered to 0 at "
+                 f"{T_KICK * 1e9:.0f} ns; first window {T_FIRST_OP * 1e9 - 15:.0f}-{T_FIRST_OP * 1e9:.0f} ns")
+
+
+def cheap_start(i0=I_KICK, f0=F_KICK, tk=T_KICK):
+    """Bench lines of the cheap start: one B current source per core, from OUTj+4 (DN) into
+    OUTj (DP), the wanted mode's pattern (OUTk lags OUT0 by k 45 deg). At t = 0 (the OP) it
+    carries i0 sin(-j 45 deg): the tanks' inductors start with that current."""
+    lines = [f"* cheap start (vuoct8.charz.cheap_start): {START_OP_TEXT}"]
+    for j in range(4):
+        lines.append(f"BKICK{j} OUT{j + 4} OUT{j} I={i0:g}*sin({2 * math.pi * f0:.8g}*time-{j * math.pi / 4:.8f})"
+                     f"*max(0,1-time/{tk:g})")
+    return "\n".join(lines)
+
+
+STRESS_NOTE = ("full set (cheap start): the stress is the settled one, from the first tuning window on; "
+               "the whole-transient stress including start-up is the CI short form's, at its three "
+               "extremes (reports/corner_tt/slow/fast.json, reports/corners_short.md)")
+
+
+def first_window_end(c, start):
+    return t_first(c) if start == "ramp" else T_FIRST_OP
 
 
 def full_corners():
@@ -121,31 +170,38 @@ def devices():
 
 
 def corner_code_run(args):
-    """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress."""
-    name, c, code, root, steps = args
+    """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress.
+    start: "ramp" (the noisy supply ramp, lo8_ring_tran: the CI short form) or "op" (the cheap
+    start of the full set, lo8_ring_tune_op). With "op" the whole-transient stress holds the
+    bench's drive, so only the settled stress (from the first window on) is kept."""
+    name, c, code, root, steps, start = args
     nominal = code == design.load_design()["code_nominal"]
-    pwl, wins, tstop = tuning_timeline(steps, t_first(c), nominal or steps == VTUNE_STEPS)
+    pwl, wins, tstop = tuning_timeline(steps, first_window_end(c, start), nominal or steps == VTUNE_STEPS)
     save, stress = netlist.stress_control(devices(), t_settled=wins[0][1]) if nominal else ("", "")
     extra = window_control(wins) + ("\n" + stress if stress else "")
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"],
                       code=code, vtune=pwl, tstop=tstop, tm=wins[-1][1], tstep=TSTEP, extra_save=save,
-                      extra_control=extra)
+                      extra_control=extra, start=None if start == "ramp" else cheap_start())
         m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_tune", threads=1)
     except spice.SimError as e:
         return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
-    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0, sim_ns=tstop * 1e9)
+    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0, sim_ns=tstop * 1e9, start=start)
     if nominal:
         fig = ring.figures(m)
         fig.pop("raw", None)
         r["figures"] = fig
-        st = netlist.stress_summary(devices(), m)
-        r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
-        r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
-        r["stress"] = st
         ss = netlist.stress_summary(devices(), m, prefix="ss")
         r["stress_settled_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in ss)
+        if start == "ramp":
+            st = netlist.stress_summary(devices(), m)
+            r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
+        else:       # the whole transient holds the bench's drive: settled stress only
+            st = ss
+            r["stress_max"] = None
+        r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
+        r["stress"] = st
     return (name, code), r
 
 
@@ -172,13 +228,23 @@ def kvco(windows):
     return float(np.polyfit(v, f, 1)[0])
 
 
+def coverage_margins(ranges, band=(2.22e9, 2.33e9)):
+    """Hz by which the codes' union reaches past the band's ends (low, high) and the smallest
+    overlap of adjacent codes (negative: a gap); None where a code has no range."""
+    if len(ranges) < len(CODES):
+        return dict(low=None, high=None, overlap_min=None)
+    rs = sorted(ranges, key=lambda x: x[1])
+    return dict(low=band[0] - rs[0][1], high=rs[-1][2] - band[1],
+                overlap_min=min(rs[i][2] - rs[i + 1][1] for i in range(len(rs) - 1)))
+
+
 def corner_summary(name, c, per_code):
     nom = design.load_design()["code_nominal"]
     covered, ranges = coverage(per_code)
     fig = per_code.get(nom, {}).get("figures", {})
     out = dict(name=name, conditions=dict(corner=name, mos=c["mos"], passive=c["pas"],
                                           temp=c["temp"], vdd=c["vdd"]),
-               tuning_covered=1 if covered else 0, code_ranges=ranges,
+               tuning_covered=1 if covered else 0, code_ranges=ranges, margins=coverage_margins(ranges),
                kvco={code: kvco(per_code[code]["windows"]) for code in per_code
                      if "windows" in per_code[code]},
                curves={code: per_code[code].get("windows") for code in per_code},
@@ -195,8 +261,8 @@ def corner_summary(name, c, per_code):
     return out
 
 
-def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS):
-    items = [(n, c, code, root, steps) for n, c in corners.items() for code in CODES]
+def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS, start="ramp"):
+    items = [(n, c, code, root, steps, start) for n, c in corners.items() for code in CODES]
     t0 = time.time()
     res = pmap(corner_code_run, items, jobs, f"corners{tag}")
     table = {}
@@ -207,36 +273,40 @@ def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS):
     ns = sum(res[k].get("sim_ns", 0) for k in res)
     return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs,
                        s_per_corner=float(sum(sims)) / len(corners), cpu_s=float(sum(sims)),
-                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1))
+                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1), start=start)
 
 
 def cmd_corners(a):
     corners = CI_CORNERS if a.short else full_corners()
     tag = "_short" if a.short else ""
     sfx = ring.suffix()
+    # the CI short form: noisy supply ramp (start-up and whole-transient stress); the full set:
+    # the cheap start from the operating point (tuning and settled figures; docs/aac.md#cheap-start)
+    start = "ramp" if a.short else "op"
     table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}{sfx}", tag + sfx,
-                               VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS)
+                               VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS_FULL, start)
     REPORTS.mkdir(exist_ok=True)
-    for n in CI_CORNERS:
-        if n in table or a.short:
+    # reports/corner_{tt,slow,fast}.json (read by the spec table) come from the short form only:
+    # its noisy start gives the start-up and whole-transient stress the rows need
+    if a.short:
+        for n in CI_CORNERS:
             if n in table:
                 (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[n], indent=1, default=float))
-    if not a.short:
-        for n, c in CI_CORNERS.items():
-            key = f"{c['mos']}_{c['pas']}_{int(c['temp'])}C_{c['vdd']:.1f}V"
-            (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[key], indent=1, default=float))
     worst = worst_over(table)
     out = dict(short=a.short, speed=speed, worst=worst, netlist="extracted" if sfx else "schematic",
+               start="noisy supply ramp (lo8_ring_tran)" if a.short else START_OP_TEXT + " (lo8_ring_tune_op)",
+               stress_note=None if a.short else STRESS_NOTE,
                conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
                table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
                       for n, t in table.items()})
     (REPORTS / f"corners{tag}{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
-    write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md")
+    write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md", worst=None if a.short else worst)
     if a.tt_json:
         write_tt_from_corner(table["tt"])
     plot_tuning(table, REPORTS / f"tuning{tag}{sfx}.png")
     print(f"corners{tag}{sfx}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
-          f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}")
+          f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}"
+          + ("" if a.short else f" ({worst['corners_covered']}/{len(table)} corners covered)"))
     return 0
 
 
@@ -259,22 +329,67 @@ def worst_over(table):
     def agg(key, fn):
         xs = [v.get(key) for v in vals]
         return None if any(x is None for x in xs) else fn(xs)
+    kv = {c: [v["kvco"].get(c) for v in vals] for c in CODES}
+    kv_spread = {c: dict(min=min(x), max=max(x), ratio=max(x) / min(x)) if all(x) and min(x) > 0 else None
+                 for c, x in kv.items()}
+    margins = [v.get("margins") or {} for v in vals]
     return dict(tuning_covered=agg("tuning_covered", min), right_mode=agg("right_mode", min),
+                corners_covered=sum(1 for v in vals if v.get("tuning_covered")),
+                not_covered=[v["name"] for v in vals if not v.get("tuning_covered")],
                 i_core_max=agg("i_core_max", max), worst_adj_err_deg=agg("worst_adj_err_deg", max),
-                stress_max=agg("stress_max", max), f_min=agg("f", min), f_max=agg("f", max))
+                stress_max=agg("stress_max", max), stress_settled_max=agg("stress_settled_max", max),
+                f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
+                margin_low_min=min((m["low"] for m in margins if m.get("low") is not None), default=None),
+                margin_high_min=min((m["high"] for m in margins if m.get("high") is not None), default=None),
+                overlap_min=min((m["overlap_min"] for m in margins if m.get("overlap_min") is not None),
+                                default=None))
 
 
-def write_corner_md(table, speed, path):
+def write_corner_md(table, speed, path, worst=None):
+    """The corner table; `worst` given: the full set (cheap start), with its method, coverage
+    margins and Kvco spread in front and the settled stress only."""
+    full = worst is not None
     lines = ["# Corner table (nominal code, VTUNE 0.5 V) and tuning coverage", "",
              f"{speed['runs']} transients, {speed['s_per_run']:.0f} s each (one thread), "
-             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs.", "",
-             "max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and",
-             "start-up included); settled: from the first tuning window on.", "",
-             "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs.", ""]
+    if full:
+        mhz = lambda x: "-" if x is None else f"{x / 1e6:.1f}"
+        lines += ["Start of every run: " + START_OP_TEXT + " (bench lo8_ring_tune_op, vuoct8.charz.cheap_start;",
+                  "docs/aac.md#cheap-start). A tuning measurement, not a start-up claim; the cheap start against",
+                  "the noisy supply ramp at the CI corners: reports/corners_start_check.md.", "",
+                  f"Tuning covered (2.22-2.33 GHz, VTUNE 0.3-0.7 V, adjacent codes overlapping): "
+                  f"**{worst['corners_covered']} of {len(table)} corners**"
+                  + (f"; not covered: {', '.join(worst['not_covered'])}." if worst["not_covered"] else "."),
+                  f"Smallest margins over all corners: below 2.22 GHz {mhz(worst['margin_low_min'])} MHz, "
+                  f"above 2.33 GHz {mhz(worst['margin_high_min'])} MHz, overlap of adjacent codes "
+                  f"{mhz(worst['overlap_min'])} MHz (negative: short of the band / a gap).", "",
+                  "Kvco over the corners (slope of the VTUNE 0.3 and 0.7 V windows, nominal code with 0.5 V too):", ""]
+        lines += [f"- code {c}: " + ("-" if v is None else f"{v['min'] / 1e6:.0f} to {v['max'] / 1e6:.0f} MHz/V "
+                                     f"(max/min {v['ratio']:.2f})") for c, v in worst["kvco_spread"].items()]
+        lines += ["", f"Settled device stress: largest |Vgs|, |Vds|, |Vgd| of any MOS from the first tuning window on, "
+                  f"worst {worst['stress_settled_max']:.3f} V (kit rating {MAX_RATING} V). " + STRESS_NOTE + ".", "",
+                  "margins MHz: low = 2.22 GHz minus the lowest code's f at 0.3-0.7 V, high = highest f minus "
+                  "2.33 GHz, ovl = smallest overlap of adjacent codes.", "",
+                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | margins MHz low/high/ovl | covered |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines += ["max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and",
+                  "start-up included); settled: from the first tuning window on.", "",
+                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n, t in table.items():
         rng = " ".join(f"{c}:{lo/1e9:.3f}-{hi/1e9:.3f}" for c, lo, hi in t["code_ranges"])
         kv = " ".join("-" if t["kvco"].get(c) is None else f"{t['kvco'][c]/1e6:.0f}" for c in CODES)
+        if full:
+            m = t.get("margins") or {}
+            mg = "/".join("-" if m.get(k) is None else f"{m[k] / 1e6:.0f}" for k in ("low", "high", "overlap_min"))
+            if t.get("f"):
+                lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | "
+                             f"{t['worst_adj_err_deg']:.2f} | {'ok' if t['right_mode'] else 'WRONG'} | "
+                             f"{t['stress_settled_max']:.3f} | {rng} | {kv} | {mg} | {'yes' if t['tuning_covered'] else 'NO'} |")
+            else:
+                lines.append(f"| {n} | no oscillation | | | | | | {rng} | {kv} | {mg} | NO |")
+            continue
         if t.get("f"):
             lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
                          f"{'ok' if t['right_mode'] else 'WRONG'} | {t['stress_max']:.3f} | {t['stress_settled_max']:.3f} | {rng} | {kv} | "
@@ -288,7 +403,11 @@ def plot_tuning(table, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(7, 4.5))
+    full = len(table) > 3
+    if full:     # the three extremes' curves, and below every corner's code ranges
+        fig, (ax, ax2) = plt.subplots(2, 1, figsize=(11, 8), gridspec_kw=dict(height_ratios=[1, 1.1]))
+    else:
+        fig, ax = plt.subplots(figsize=(7, 4.5))
     names = list(table)[:3] if len(table) > 3 else list(table)
     if len(table) > 3:
         names = [n for n in table if any(n.startswith(p) for p in ("tt_typ_27C_1.0", "ss_wcs_125C_0.9", "ff_bcs_-40C_1.1"))]
@@ -306,9 +425,220 @@ def plot_tuning(table, path):
     ax.set_title("Tuning curves per bank code (band 2.22-2.33 GHz shaded)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=3)
+    if full:
+        for i, (n, t) in enumerate(table.items()):
+            for code, lo, hi in t["code_ranges"]:
+                ax2.plot([i + (code - 1.5) * 0.18] * 2, [lo / 1e9, hi / 1e9], color=f"C{code}", lw=1.2,
+                         label=f"code {code}" if i == 0 else None)
+        bad = [i for i, t in enumerate(table.values()) if not t["tuning_covered"]]
+        if bad:
+            ax2.plot(bad, [2.05] * len(bad), "rx", ms=5, label="not covered")
+        ax2.axhspan(2.22, 2.33, color="0.85", zorder=0)
+        ax2.set_xlim(-1, len(table))
+        ax2.set_xlabel("corner (MOS tt/ss/ff/sf/fs x passive typ/bcs/wcs x -40/27/125 C x 0.9/1.0/1.1 V, in that order)")
+        ax2.set_ylabel("f at VTUNE 0.3-0.7 V (GHz)")
+        cov = sum(1 for t in table.values() if t["tuning_covered"])
+        ax2.set_title(f"Each corner's code ranges (cheap start): {cov} of {len(table)} corners cover 2.22-2.33 GHz")
+        for k in range(1, 5):
+            ax2.axvline(27 * k - 0.5, color="0.5", lw=0.6)
+        ax2.grid(alpha=0.3, axis="y")
+        ax2.legend(fontsize=7, ncol=5, loc="upper right")
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
+
+
+# ------------------------------------------------------------------------------ cheap-start check
+SETTLE_HOLD = 120e-9       # settling runs: the cheap start with VTUNE held at 0.3 V this long
+SETTLE_BLOCK = 5e-9        # f (8 periods) and vdiff pp per block
+START_CHECK = REPORTS / "corners_start_check"
+
+
+def settle_control(tstop, blk=SETTLE_BLOCK):
+    lines = ["let vdiff = v(out0) - v(out4)"]
+    for i in range(int(round(tstop / blk))):
+        a = i * blk
+        lines += [f"meas tran sa{i} when vdiff=0 rise=1 td={a:.6g}",
+                  f"meas tran sb{i} when vdiff=0 rise=9 td={a:.6g}",
+                  f"meas tran sp{i} pp vdiff from={a:.6g} to={a + blk:.6g}",
+                  f"meas tran sv{i} avg v(xlo.vbt) from={a:.6g} to={a + blk:.6g}"]
+    return "\n".join(lines)
+
+
+def settle_run(args):
+    """The cheap start with VTUNE held at 0.3 V (the first window's value) for SETTLE_HOLD:
+    f, swing and VBT per block, and the first tuning window (T_FIRST_OP - 15 ns to T_FIRST_OP)
+    against the same window length at the end of the hold."""
+    name, c, code, root = args
+    wins = [(0.3, T_FIRST_OP - 15e-9, T_FIRST_OP), (0.3, SETTLE_HOLD - 15e-9, SETTLE_HOLD)]
+    t0 = time.time()
+    try:
+        d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"], code=code, vtune=0.3,
+                      tstop=SETTLE_HOLD, tm=SETTLE_HOLD - 20e-9, tstep=TSTEP, start=cheap_start(),
+                      extra_control=window_control(wins) + "\n" + settle_control(SETTLE_HOLD))
+        m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_settle", threads=1)
+    except spice.SimError as e:
+        return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
+    blocks = []
+    for i in range(int(round(SETTLE_HOLD / SETTLE_BLOCK))):
+        ok = f"sa{i}" in m and f"sb{i}" in m and m.get(f"sp{i}", 0) > 0.2
+        blocks.append(dict(t_ns=i * SETTLE_BLOCK * 1e9, f=8.0 / (m[f"sb{i}"] - m[f"sa{i}"]) if ok else None,
+                           vdiff_pp=m.get(f"sp{i}"), vbt=m.get(f"sv{i}")))
+    w = window_freqs(m, wins)
+    return (name, code), dict(first_window=w[0], late_window=w[1], blocks=blocks,
+                              seconds=time.time() - t0, sim_ns=SETTLE_HOLD * 1e9)
+
+
+def start_check_run(args):
+    kind, rest = args[0], args[1:]
+    key, r = (settle_run if kind == "settle" else corner_code_run)(rest)
+    return (kind,) + key, r
+
+
+def rel(a, b):
+    return None if a is None or b is None else (a - b) / b
+
+
+def cmd_startcheck(a):
+    """The full set's cheap start against the CI form's noisy start, at the three CI corners and
+    all four codes (the same VTUNE steps, so window by window), plus the settling runs."""
+    root = BUILD / "startcheck"
+    nom = design.load_design()["code_nominal"]
+    items = ([("ramp", n, c, code, root / "ramp", VTUNE_STEPS_FULL, "ramp") for n, c in CI_CORNERS.items()
+              for code in CODES] +
+             [("settle", n, c, code, root / "settle") for n, c in CI_CORNERS.items() for code in CODES] +
+             [("op", n, c, code, root / "op", VTUNE_STEPS_FULL, "op") for n, c in CI_CORNERS.items() for code in CODES])
+    items.sort(key=lambda it: 0 if it[0] == "ramp" and t_first(it[2]) > 300e-9 else 1)   # the longest first
+    t0 = time.time()
+    res = pmap(start_check_run, items, a.jobs, "startcheck")
+    wall = time.time() - t0
+    corners, rows, worst = {}, [], (0.0, None)
+    for n, c in CI_CORNERS.items():
+        per = {s: {code: res[(s, n, code)] for code in CODES} for s in ("ramp", "op")}
+        entry = dict(conditions=dict(mos=c["mos"], passive=c["pas"], temp=c["temp"], vdd=c["vdd"]), codes={})
+        for s in ("ramp", "op"):
+            cov, ranges = coverage(per[s])
+            entry[f"covered_{s}"] = 1 if cov else 0
+            entry[f"code_ranges_{s}"] = ranges
+            entry[f"margins_{s}"] = coverage_margins(ranges)
+        for code in CODES:
+            wr, wo = per["ramp"][code].get("windows", []), per["op"][code].get("windows", [])
+            wins = []
+            for x, y in zip(wr, wo):
+                d = rel(y["f"], x["f"])
+                wins.append(dict(vtune=x["vtune"], f_ramp=x["f"], f_op=y["f"], rel_diff=d,
+                                 vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
+                rows.append(d)
+                if d is None or abs(d) > abs(worst[0]):
+                    worst = (float("inf") if d is None else d, f"{n} code {code} VTUNE {x['vtune']} V")
+            sr = res[("settle", n, code)]
+            entry["codes"][code] = dict(
+                windows=wins, error={s: per[s][code].get("error") for s in ("ramp", "op") if per[s][code].get("error")},
+                seconds=dict(ramp=per["ramp"][code].get("seconds"), op=per["op"][code].get("seconds")),
+                sim_ns=dict(ramp=per["ramp"][code].get("sim_ns"), op=per["op"][code].get("sim_ns")),
+                settle=dict(first_window=sr.get("first_window"), late_window=sr.get("late_window"),
+                            first_vs_late=rel((sr.get("first_window") or {}).get("f"),
+                                              (sr.get("late_window") or {}).get("f")),
+                            blocks=sr.get("blocks"), error=sr.get("error")))
+        fr = per["ramp"][nom].get("figures", {})
+        fo = per["op"][nom].get("figures", {})
+        keys = ("f", "drain_amp", "i_core_max", "worst_adj_err_deg", "right_mode", "gain_gd", "vbt")
+        entry["nominal_figures"] = {k: dict(ramp=fr.get(k), op=fo.get(k)) for k in keys}
+        entry["nominal_figures"]["stress_settled_max"] = dict(ramp=per["ramp"][nom].get("stress_settled_max"),
+                                                              op=per["op"][nom].get("stress_settled_max"))
+        corners[n] = entry
+    sec = {s: [res[k]["seconds"] for k in res if k[0] == s] for s in ("ramp", "op", "settle")}
+    ns = {s: [res[k].get("sim_ns", 0) for k in res if k[0] == s] for s in ("ramp", "op", "settle")}
+    settle_worst = max(abs(corners[n]["codes"][code]["settle"]["first_vs_late"] or float("inf"))
+                       for n in corners for code in CODES)
+    margins = [corners[n][f"margins_ramp"][k] for n in corners for k in ("low", "high", "overlap_min")]
+    out = dict(conditions=dict(corner="tt/slow/fast, codes 0-3"), start_op=START_OP_TEXT,
+               start_ramp="noisy supply ramp (lo8_ring_tran), first window ending at charz.t_first",
+               vtune_steps=VTUNE_STEPS_FULL, worst_rel_diff=worst[0], worst_at=worst[1],
+               worst_rel_diff_pct=worst[0] * 100, settle_hold_ns=SETTLE_HOLD * 1e9,
+               settle_first_vs_late_worst_pct=settle_worst * 100,
+               smallest_coverage_margin_ramp_mhz=min(x for x in margins if x is not None) / 1e6 if None not in margins else None,
+               cost=dict({s: dict(s_per_run=float(np.mean(sec[s])), sim_ns_per_run=float(np.mean(ns[s])),
+                                  s_per_sim_ns=float(sum(sec[s]) / max(sum(ns[s]), 1))) for s in sec},
+                         wall_s=wall, jobs=a.jobs),
+               corners=corners)
+    REPORTS.mkdir(exist_ok=True)
+    START_CHECK.with_suffix(".json").write_text(json.dumps(out, indent=1, default=float))
+    write_start_check_md(out, START_CHECK.with_suffix(".md"))
+    print(f"startcheck: worst cheap-vs-noisy window difference {worst[0] * 100:+.4f} % ({worst[1]}); "
+          f"settling (first window vs {SETTLE_HOLD * 1e9:.0f} ns) worst {settle_worst * 100:.4f} %; "
+          f"{out['cost']['op']['s_per_run']:.0f} s per cheap run against {out['cost']['ramp']['s_per_run']:.0f} s; "
+          f"{wall:.0f} s wall")
+    return 0
+
+
+def write_start_check_md(r, path):
+    pct = lambda x: "-" if x is None else f"{x * 100:+.4f}"
+    ghz = lambda x: "-" if x is None else f"{x / 1e9:.5f}"
+    L = ["# The full corner set's cheap start against the noisy start (CI corners, all codes)", "",
+         "Generated by `make corners-startcheck` (vuoct8.charz startcheck); method in docs/aac.md#cheap-start.", "",
+         f"- cheap start (the full set, `make corners`): {r['start_op']}",
+         f"- noisy start (the CI short form, unchanged): {r['start_ramp']}",
+         f"- the same VTUNE steps after either start: {r['vtune_steps']} V (0.5 V on the nominal code only)", "",
+         f"**Worst window difference, cheap against noisy: {r['worst_rel_diff_pct']:+.4f} %** ({r['worst_at']}); "
+         f"smallest coverage margin at these corners (noisy start): "
+         + ("-" if r["smallest_coverage_margin_ramp_mhz"] is None else f"{r['smallest_coverage_margin_ramp_mhz']:.1f}")
+         + " MHz.",
+         f"Settling of the cheap start (VTUNE 0.3 V held {r['settle_hold_ns']:.0f} ns): the first window against the "
+         f"same window at the end of the hold, worst {r['settle_first_vs_late_worst_pct']:.4f} %.", "",
+         f"Cost: cheap {r['cost']['op']['s_per_run']:.0f} s per run ({r['cost']['op']['sim_ns_per_run']:.0f} ns simulated), "
+         f"noisy {r['cost']['ramp']['s_per_run']:.0f} s per run ({r['cost']['ramp']['sim_ns_per_run']:.0f} ns); "
+         f"{r['cost']['op']['s_per_sim_ns']:.2f} and {r['cost']['ramp']['s_per_sim_ns']:.2f} s per simulated ns "
+         f"(one thread, {r['cost']['jobs']} jobs side by side, shared machine).", "",
+         "## Tuning windows", "",
+         "| corner | code | VTUNE V | f noisy GHz | f cheap GHz | cheap - noisy % | vdiff pp noisy / cheap V |",
+         "|---|---|---|---|---|---|---|"]
+    for n, e in r["corners"].items():
+        for code, ce in e["codes"].items():
+            for w in ce["windows"]:
+                pp = "/".join("-" if w[k] is None else f"{w[k]:.3f}" for k in ("vdiff_pp_ramp", "vdiff_pp_op"))
+                L.append(f"| {n} | {code} | {w['vtune']} | {ghz(w['f_ramp'])} | {ghz(w['f_op'])} | {pct(w['rel_diff'])} | {pp} |")
+    L += ["", "## Coverage at these corners", "",
+          "| corner | start | covered | margins MHz low / high / overlap | code ranges GHz |", "|---|---|---|---|---|"]
+    for n, e in r["corners"].items():
+        for s, lab in (("ramp", "noisy"), ("op", "cheap")):
+            m = e[f"margins_{s}"]
+            mg = " / ".join("-" if m[k] is None else f"{m[k] / 1e6:.1f}" for k in ("low", "high", "overlap_min"))
+            rg = " ".join(f"{c}:{lo / 1e9:.4f}-{hi / 1e9:.4f}" for c, lo, hi in e[f"code_ranges_{s}"])
+            L.append(f"| {n} | {lab} | {'yes' if e[f'covered_{s}'] else 'NO'} | {mg} | {rg} |")
+    L += ["", "## Nominal code, final window (VTUNE 0.5 V): noisy / cheap", "",
+          "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | VBT V | settled stress V |",
+          "|---|---|---|---|---|---|---|---|"]
+    for n, e in r["corners"].items():
+        f = e["nominal_figures"]
+        def two(k, fmt, scale=1.0):
+            return " / ".join("-" if f[k][s] is None else format(f[k][s] * scale, fmt) for s in ("ramp", "op"))
+        L.append(f"| {n} | {two('f', '.5f', 1e-9)} | {two('drain_amp', '.3f')} | {two('i_core_max', '.2f', 1e3)} | "
+                 f"{two('worst_adj_err_deg', '.2f')} | {two('right_mode', '.0f')} | {two('vbt', '.4f')} | "
+                 f"{two('stress_settled_max', '.3f')} |")
+    L += ["", f"## Settling of the cheap start (VTUNE 0.3 V held, f per {SETTLE_BLOCK * 1e9:.0f} ns block against "
+          f"the last block)", "",
+          "f deviation in % at the block starting at t ns; pp: vdiff peak to peak (V) in that block.", ""]
+    ts = [0, 5, 10, 15, 20, 25, 30, 35, 40, 60, 80, 100, 115]
+    L += ["| corner | code | " + " | ".join(f"{t}" for t in ts) + " | first window vs end % |",
+          "|---|---|" + "---|" * len(ts) + "---|"]
+    for n, e in r["corners"].items():
+        for code, ce in e["codes"].items():
+            b = ce["settle"]["blocks"] or []
+            if not b:
+                L.append(f"| {n} | {code} | {ce['settle'].get('error')} |")
+                continue
+            fe = b[-1]["f"]
+            cells = []
+            for t in ts:
+                x = next((y for y in b if abs(y["t_ns"] - t) < 1e-6), None)
+                if x is None:
+                    cells.append("")
+                else:
+                    dv = "-" if x["f"] is None or fe is None else f"{(x['f'] - fe) / fe * 100:+.3f}"
+                    cells.append(f"{dv} ({x['vdiff_pp']:.2f})")
+            L.append(f"| {n} | {code} | " + " | ".join(cells) + f" | {pct(ce['settle']['first_vs_late'])} |")
+    path.write_text("\n".join(L) + "\n")
 
 
 # ------------------------------------------------------------------------------ Monte Carlo
@@ -560,6 +890,8 @@ def main(argv=None):
     c.add_argument("--short", action="store_true")
     c.add_argument("--tt-json", action="store_true", help="also write reports/tt.json from the TT corner")
     c.add_argument("--jobs", type=int, default=jobs_default())
+    sc = sub.add_parser("startcheck")
+    sc.add_argument("--jobs", type=int, default=jobs_default())
     m = sub.add_parser("mc")
     m.add_argument("--samples", type=int, default=40)
     m.add_argument("--jobs", type=int, default=jobs_default())
@@ -576,7 +908,8 @@ def main(argv=None):
     except ValueError as e:
         print(f"charz: {e}", file=sys.stderr)
         return 2
-    return dict(corners=cmd_corners, mc=cmd_mc, pn=cmd_pn, area=cmd_area, speed=cmd_speed)[a.cmd](a)
+    return dict(corners=cmd_corners, startcheck=cmd_startcheck, mc=cmd_mc, pn=cmd_pn, area=cmd_area,
+                speed=cmd_speed)[a.cmd](a)
 
 
 if __name__ == "__main__":

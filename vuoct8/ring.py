@@ -12,6 +12,9 @@ from . import REPO, spice, wiring
 from .design import CORNER_LIBS, PARAMS, load_design
 
 BENCH = REPO / "blocks/lo8_ring/benches/lo8_ring_tran.spice"
+# the full corner set's tuning runs start from the DC operating point with the tanks given the
+# eight-phase state (vuoct8.charz.cheap_start, docs/aac.md#cheap-start); not a start-up bench
+BENCH_OP = REPO / "blocks/lo8_ring/benches/lo8_ring_tune_op.spice"
 NETLISTS = [REPO / "blocks/lo8_ind/netlist/lo8_ind.spice",
             REPO / "blocks/lo8_core/netlist/lo8_core.spice",
             REPO / "blocks/lo8_bias/netlist/lo8_bias.spice",
@@ -110,7 +113,7 @@ def noise_file(seed, tstep, tstop):
 
 def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tstep=5e-12,
          tstop=200e-9, tm=170e-9, noise=0.2, seed=1, t_ramp=5e-9, params=PARAMS, netlists=NETLISTS,
-         extra_save="", extra_control="", corner_libs=None, wire=None):
+         extra_save="", extra_control="", corner_libs=None, wire=None, start=None):
     """The filled bench. vtune: a voltage, or a PWL string; corner: a key of CORNER_LIBS
     (or pass corner_libs text directly, e.g. the mismatch sections for Monte Carlo).
     wire: {kind: F} bench-side wiring estimate of the schematic netlist (default: the committed
@@ -122,7 +125,7 @@ def deck(corner="tt", temp=27.0, vdd=1.0, code=None, vtune=None, iref=None, tste
         netlists = PEX_NETLISTS
     wire_caps = bench_wire_caps(wire=wire)
     text = spice.fill(
-        BENCH.read_text(), corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
+        (BENCH if start is None else BENCH_OP).read_text(), start=start or "", corner_libs=corner_libs or CORNER_LIBS[corner], params=params,
         extra_save=extra_save, extra_control=extra_control, wire_caps=wire_caps,
         netlists="\n".join(f".include {n}" for n in netlists), temp=temp, vdd=vdd,
         t_ramp=t_ramp, iref=cfg["bias"]["iref"] if iref is None else iref,
