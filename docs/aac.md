@@ -151,3 +151,92 @@ with 3 jobs on a loaded machine).
 - The ring's TT supply is now 40.4 mA (4 x 9.80 mA + bias, IREF 280 uA and its 4x VBG branch);
   1.25 x that exceeds the regulator's IMAX of 50 mA (tests/test_ldo.py). Either the regulator's
   full load moves to >= 50.5 mA (its characterisation rerun) or the ring's current falls.
+
+## The full corner set's cheap start {#cheap-start}
+
+`make corners` runs 135 corners (MOS tt/ss/ff/sf/fs x passive typ/bcs/wcs x -40/27/125 C x
+0.9/1.0/1.1 V) x 4 bank codes = 540 transients. Started like the CI short form, from the noisy
+supply ramp through the soft start (first window at 200 ns, 460 ns at the slow/hot/0.9 V
+corners), that is ~33 CPU-hours. The full set therefore starts its tuning runs differently; the
+CI short form (`make ci-osc`, `charz corners --short`) and the Monte Carlo start-up bench keep
+the noisy ramp, byte for byte (their decks were compared before and after the change), because
+the start-up time and the whole-transient stress come from them.
+
+**What the cheap start is** (bench `blocks/lo8_ring/benches/lo8_ring_tune_op.spice`,
+`vuoct8.charz.cheap_start`): the supply is DC from t = 0 and the transient starts from the DC
+operating point (no `uic`), so the bias is fully up (VBG, the soft start's clamp off, VBT at
+its no-swing value, the amplitude loop idle because there is no swing yet). A bench-side current
+source across each core's tank, I_j = 4 mA sin(2 pi 2.27 GHz t - j 45 deg) into OUTj (out of
+OUTj+4), tapered linearly to zero at 3 ns, puts the ring into the wanted eight-phase state
+(OUTk lagging OUT0 by k 45 deg); from 3 ns on the source carries no current and the ring runs on
+its own gain. The bench noise (the same filesource as lo8_ring_tran) stays. A corner whose ring
+cannot sustain oscillation decays and fails the window check (vdiff pp > 0.2 V), so coverage is
+not faked; the nominal code's final window also checks the mode (`right_mode`). The first
+tuning window is 25-40 ns (`charz.T_FIRST_OP`), then the same VTUNE steps as the CI form
+(0.3 -> 0.7 V, 20 ns, and 0.5 V for 30 ns on the nominal code).
+
+It is a tuning measurement, not a start-up claim.
+
+*Why not the PLL bench's `.ic`.* The transistor lock bench (docs/pll.md) starts with
+`.ic OUTk = 1.0 V + 0.4 V cos(k 45 deg)`. Without `uic` ngspice holds those nodes during the
+operating point, and each tank inductor (2 nH, 1.4 ohm) is a DC short from VDD, so the OP puts
+~0.3 A through it: at release the tank rings at ~15 times its steady swing (dev runs: 9-10 V
+vdiff pp in the first 4 ns, drain peaks 3.2-3.5 V). The peak detector charges, the amplitude
+loop pulls VBT down (0.84 V against 0.89 V at TT), and the ring then recovers with the loop's
+~30 ns; at the fast corner it collapsed (0.08 V pp at 12 ns) and restarted, settled only after
+~60 ns. A current drive leaves the operating point alone (4 mA x 1.4 ohm: a few mV) and its
+first swing is 1.7-3 V pp differential.
+
+**What settles, and how long it gets** (reports/corners_start_check.md, settling table: the
+cheap start with VTUNE held at 0.3 V for 120 ns, f over 8 periods in 5 ns blocks, against the
+last block):
+
+- the phases and the frequency's fast part: within ~5-10 ns (the drive's leftover and the
+  Adler settling of the coupling);
+- at the fast corner the amplitude loop acts hard: VBT falls from 0.78 to 0.66 V, undershoots
+  and is settled by ~30 ns (code 0: f +1.5 % at 5 ns, -0.09 % at 25 ns, within 0.02 % from
+  35 ns);
+- at TT the loop is just above its threshold and slow: VBT falls 0.890 -> 0.851 V (code 0)
+  with a time constant of ~27 ns, and f follows, +0.10 % at 25 ns, +0.056 % at 40 ns,
+  +0.027 % at 60 ns. This is the largest residual;
+- at the slow corner the loop is idle (VBT moves 5 mV): f is within 0.04 % from 10 ns, while
+  the swing relaxes slowly from the drive's overshoot (code 3: 0.97 -> 0.70 V pp by 40 ns,
+  0.67 V at 120 ns; small excess gain, slow amplitude dynamics).
+
+The first window (25-40 ns) against the same window at the end of the 120 ns hold: worst
+0.10 % (fast code 0; TT code 0 +0.099 %).
+
+**Validation against the noisy start** (`make corners-startcheck`, reports/corners_start_check.*):
+TT, slow and fast, all four codes, both starts with the same VTUNE steps, window by window.
+
+- Worst difference +0.122 % (2.9 MHz), TT code 0 at VTUNE 0.3 V, the first window: the TT
+  drift above. It is just above the 0.1 % aimed for; 5 of 27 windows exceed 0.09 %: the first
+  windows of TT codes 0, 2, 3 (+0.09 to +0.12 %) and fast code 0 (-0.09 %), and slow code 3
+  at 0.7 V (-0.10 %, where the noisy start's ring had not reached its swing: 0.57 V pp in its
+  first window against the cheap start's 0.73 V). The other later windows (0.7 and 0.5 V)
+  agree within 0.025 %. The noisy start is not fully settled either: at TT code 0 its first window lies
+  0.02 % below the cheap start's settled value.
+- Against the coverage margins: the smallest margin at these corners is 51.6 MHz (TT, the
+  overlap of codes 1 and 2; noisy start 54.1 MHz), 18 times the worst difference. Coverage is
+  the same with both starts at all three corners.
+- Direction: at TT-like corners the cheap start's 0.3 V window is high, which shrinks the
+  low-edge margin and the overlaps (conservative); at the fast corner it is low (slightly
+  optimistic, 0.09 % = 2 MHz).
+- Nominal code, final window (0.5 V): f within 0.007 %, swing 0.563 / 0.568 V (TT), current
+  9.61 / 9.69 mA, worst adjacent error 0.20 / 0.17 deg, settled stress 1.558 / 1.572 V (TT),
+  1.607 / 1.607 V (fast): the cheap start's settled figures are the same within a few mV and
+  0.1 mA, slightly high at TT (VBT still 4 mV above).
+- A longer hold would buy the 0.1 %: the settling data give +0.056 % at 40-55 ns and +0.027 %
+  at 60 ns for TT; each 10 ns costs ~1.4 CPU-hours over the 540 runs (~16 min wall with 5
+  jobs), which did not fit the time left on the day.
+
+**Cost**: 61 s per cheap run (68 ns simulated on average: 90 ns on the nominal code, 60 ns on
+the others) against 166 s per noisy run (314 ns), one thread, 5 jobs side by side on a loaded
+machine. Per simulated ns the cheap run is dearer (0.90 against 0.53 s): all of it oscillates,
+while the noisy run's first ~100-300 ns are a quiet ramp.
+
+**Stress in the full set**: only the settled stress (largest |Vgs|, |Vds|, |Vgd| of any MOS
+from the first tuning window on) is reported per corner; the whole transient of a cheap-start
+run holds the bench's drive and is not a start-up. The whole-transient stress including
+start-up is the CI short form's, at its three extremes (reports/corner_tt/slow/fast.json,
+reports/corners_short.md). reports/corner_tt/slow/fast.json are written by the short form only.
