@@ -54,8 +54,8 @@ faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row 
 corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png
 	@$(PY) -m vuoct8.charz corners --jobs $(NPROC)
 
-corners-startcheck: setup ## the full set's cheap start against the noisy start at the CI corners -> reports/corners_start_check.*
-	@$(PY) -m vuoct8.charz startcheck --jobs $(NPROC)
+corners-startcheck: setup ## the full set's cheap start against the noisy start (CI + marginal corners) -> reports/corners_start_check.* (REUSE=1: read back identical runs)
+	@$(PY) -m vuoct8.charz startcheck --jobs $(NPROC) $(if $(REUSE),--reuse)
 
 corners-short: setup ## TT and the two extremes, with tuning curves -> reports/corners_short.*
 	@$(PY) -m vuoct8.charz corners --short --jobs $(NPROC)

@@ -47,6 +47,12 @@ T_STEP = 20e-9                               # each later VTUNE step (the last 1
 T_LAST = 30e-9                               # the nominal 0.5 V step (the last 20 ns measured)
 TSTEP = 10e-12                               # time step of the characterisation runs (44 points a
                                              # period; against 5 ps see docs/hand-analysis.md#time-step)
+# (first window length, step, its window, last step, its window): the noisy start's (the CI
+# form) and the cheap start's. Each window's f is 10 periods from the window's start (<= 11
+# periods, 5.5 ns at 2.0 GHz), so the cheap start's windows keep where f is measured -- 25 ns
+# after the start, 8 ns after a VTUNE step, 10 ns into the nominal 0.5 V step -- and end
+# sooner: the first after 6 ns (the VTUNE step follows at 31 ns), a step's after 6 ns
+WINDOWS = dict(ramp=(15e-9, T_STEP, 12e-9, T_LAST, 20e-9), op=(6e-9, 14e-9, 6e-9, 25e-9, 15e-9))
 CODES = (0, 1, 2, 3)
 MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf sec. 2.1
 
@@ -82,10 +88,10 @@ def t_first(c):
 I_KICK = 4e-3
 F_KICK = 2.27e9
 T_KICK = 3e-9
-T_FIRST_OP = 40e-9
+T_FIRST_OP = 31e-9
 START_OP_TEXT = (f"DC supply, transient from the operating point; tanks driven by an eight-phase current "
                  f"{I_KICK * 1e3:.0f} mA sin(2 pi {F_KICK / 1e9:.2f} GHz t - j 45 deg) tapered to 0 at "
-                 f"{T_KICK * 1e9:.0f} ns; first window {T_FIRST_OP * 1e9 - 15:.0f}-{T_FIRST_OP * 1e9:.0f} ns")
+                 f"{T_KICK * 1e9:.0f} ns; first window {(T_FIRST_OP - WINDOWS['op'][0]) * 1e9:.0f}-{T_FIRST_OP * 1e9:.0f} ns")
 
 
 def cheap_start(i0=I_KICK, f0=F_KICK, tk=T_KICK):
@@ -123,17 +129,19 @@ def jobs_default():
 
 
 # ------------------------------------------------------------------------------ tuning runs
-def tuning_timeline(steps=VTUNE_STEPS, t0=120e-9, nominal=True):
+def tuning_timeline(steps=VTUNE_STEPS, t0=120e-9, nominal=True, windows=WINDOWS["ramp"]):
     """(pwl string, [(v, t_from, t_to)] measuring windows, t_stop). Without `nominal` the
-    final 0.5 V step is left out (codes other than the nominal one need only the range)."""
+    final 0.5 V step is left out (codes other than the nominal one need only the range).
+    t0: the end of the first window; windows: see WINDOWS."""
+    first, t_step, w_step, t_last, w_last = windows
     steps = list(steps) if nominal else [v for v in steps[:-1]]
     pts, wins, t = [(0.0, steps[0])], [], t0
-    wins.append((steps[0], t0 - 15e-9, t0))
+    wins.append((steps[0], t0 - first, t0))
     for i, v in enumerate(steps[1:], 1):
         last = nominal and i == len(steps) - 1
-        dur = T_LAST if last else T_STEP
+        dur = t_last if last else t_step
         pts += [(t, pts[-1][1]), (t + 0.2e-9, v)]
-        wins.append((v, t + dur - (20e-9 if last else 12e-9), t + dur))
+        wins.append((v, t + dur - (w_last if last else w_step), t + dur))
         t += dur
     pwl = "pwl(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in pts) + ")"
     return pwl, wins, t
@@ -150,11 +158,40 @@ def window_control(wins):
 
 def window_freqs(m, wins):
     out = []
-    for i, (v, _a, _b) in enumerate(wins):
-        ok = f"tw{i}b" in m and m.get(f"ppw{i}", 0) > 0.2
+    for i, (v, _a, b) in enumerate(wins):
+        # the 10 periods must end inside the window (before the next VTUNE step)
+        ok = f"tw{i}b" in m and m.get(f"ppw{i}", 0) > 0.2 and m[f"tw{i}b"] <= b + 0.25e-9
         out.append(dict(vtune=v, f=(10.0 / (m[f"tw{i}b"] - m[f"tw{i}a"])) if ok else None,
                         vdiff_pp=m.get(f"ppw{i}")))
     return out
+
+
+REUSE_ENV = "VUOCT8_REUSE_RUNS"
+
+
+def run_deck(deck, run_dir, name):
+    """spice.run, and the run's seconds beside its log (<name>.seconds). With the environment's
+    VUOCT8_REUSE_RUNS=1 (`--reuse`) a run whose stored deck is identical to this one (comment
+    lines aside) and
+    whose log is complete is read back instead of simulated again (e.g. `charz startcheck`
+    reading the full set's runs at the CI corners); its seconds are the stored ones (None when
+    that run left none). Returns (measurements, seconds, reused)."""
+    run_dir = Path(run_dir)
+    cir, log, sec = run_dir / f"{name}.cir", run_dir / f"{name}.log", run_dir / f"{name}.seconds"
+    def body(text):          # the deck without its comment lines (they do not simulate)
+        return [ln for ln in text.splitlines() if not ln.lstrip().startswith("*")]
+    if os.environ.get(REUSE_ENV) == "1" and cir.is_file() and log.is_file() and body(cir.read_text()) == body(deck):
+        text = log.read_text()
+        if "ngspice-45 done" in text and not any(
+                w in text.lower() for w in ("fatal", "simulation(s) aborted", "timestep too small")):
+            m = spice.parse_meas(text)
+            m["_run_dir"] = str(run_dir)
+            return m, float(sec.read_text()) if sec.is_file() else None, True
+    t0 = time.time()
+    m = spice.run(deck, run_dir, name, threads=1)
+    seconds = time.time() - t0
+    sec.write_text(f"{seconds:.3f}\n")
+    return m, seconds, False
 
 
 DEVICES = None
@@ -176,7 +213,8 @@ def corner_code_run(args):
     bench's drive, so only the settled stress (from the first window on) is kept."""
     name, c, code, root, steps, start = args
     nominal = code == design.load_design()["code_nominal"]
-    pwl, wins, tstop = tuning_timeline(steps, first_window_end(c, start), nominal or steps == VTUNE_STEPS)
+    pwl, wins, tstop = tuning_timeline(steps, first_window_end(c, start), nominal or steps == VTUNE_STEPS,
+                                       WINDOWS[start])
     save, stress = netlist.stress_control(devices(), t_settled=wins[0][1]) if nominal else ("", "")
     extra = window_control(wins) + ("\n" + stress if stress else "")
     t0 = time.time()
@@ -184,10 +222,12 @@ def corner_code_run(args):
         d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"],
                       code=code, vtune=pwl, tstop=tstop, tm=wins[-1][1], tstep=TSTEP, extra_save=save,
                       extra_control=extra, start=None if start == "ramp" else cheap_start())
-        m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_tune", threads=1)
+        m, seconds, reused = run_deck(d, Path(root) / name / f"code{code}", "lo8_ring_tune")
     except spice.SimError as e:
         return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
-    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0, sim_ns=tstop * 1e9, start=start)
+    r = dict(windows=window_freqs(m, wins), seconds=seconds, sim_ns=tstop * 1e9, start=start)
+    if reused:
+        r["reused"] = True
     if nominal:
         fig = ring.figures(m)
         fig.pop("raw", None)
@@ -249,7 +289,7 @@ def corner_summary(name, c, per_code):
                      if "windows" in per_code[code]},
                curves={code: per_code[code].get("windows") for code in per_code},
                errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
-               seconds=sum(per_code[k].get("seconds", 0) for k in per_code), figures=fig)
+               seconds=sum(per_code[k].get("seconds") or 0 for k in per_code), figures=fig)
     if fig.get("oscillating"):
         out.update(f=fig["f"], i_core_max=fig["i_core_max"], right_mode=1 if fig["right_mode"] else 0,
                    worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
@@ -269,7 +309,7 @@ def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS, start="ramp"):
     for n, c in corners.items():
         table[n] = corner_summary(n, c, {code: res[(n, code)] for code in CODES})
     wall = time.time() - t0
-    sims = [res[k]["seconds"] for k in res]
+    sims = [res[k]["seconds"] for k in res if res[k].get("seconds") is not None]
     ns = sum(res[k].get("sim_ns", 0) for k in res)
     return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs,
                        s_per_corner=float(sum(sims)) / len(corners), cpu_s=float(sum(sims)),
@@ -339,6 +379,11 @@ def worst_over(table):
                 i_core_max=agg("i_core_max", max), worst_adj_err_deg=agg("worst_adj_err_deg", max),
                 stress_max=agg("stress_max", max), stress_settled_max=agg("stress_settled_max", max),
                 f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
+                stress_settled_over_rating=[v["name"] for v in vals
+                                            if (v.get("stress_settled_max") or 0) > MAX_RATING],
+                stress_settled_worst=max(((v["stress_settled_max"], v["name"], v.get("stress_worst"))
+                                          for v in vals if v.get("stress_settled_max") is not None),
+                                         key=lambda x: x[0], default=None),
                 margin_low_min=min((m["low"] for m in margins if m.get("low") is not None), default=None),
                 margin_high_min=min((m["high"] for m in margins if m.get("high") is not None), default=None),
                 overlap_min=min((m["overlap_min"] for m in margins if m.get("overlap_min") is not None),
@@ -366,8 +411,14 @@ def write_corner_md(table, speed, path, worst=None):
                   "Kvco over the corners (slope of the VTUNE 0.3 and 0.7 V windows, nominal code with 0.5 V too):", ""]
         lines += [f"- code {c}: " + ("-" if v is None else f"{v['min'] / 1e6:.0f} to {v['max'] / 1e6:.0f} MHz/V "
                                      f"(max/min {v['ratio']:.2f})") for c, v in worst["kvco_spread"].items()]
+        sw = worst.get("stress_settled_worst")
+        over = worst.get("stress_settled_over_rating") or []
         lines += ["", f"Settled device stress: largest |Vgs|, |Vds|, |Vgd| of any MOS from the first tuning window on, "
-                  f"worst {worst['stress_settled_max']:.3f} V (kit rating {MAX_RATING} V). " + STRESS_NOTE + ".", "",
+                  f"worst {worst['stress_settled_max']:.3f} V (kit rating {MAX_RATING} V)"
+                  + (f" at {sw[1]}, {sw[2]['device']} (|Vgs| {sw[2]['vgs']:.3f}, |Vds| {sw[2]['vds']:.3f}, "
+                     f"|Vgd| {sw[2]['vgd']:.3f} V)" if sw and sw[2] else "")
+                  + f"; above the rating at {len(over)} of {len(table)} corners"
+                  + (f": {', '.join(over)}" if over else "") + ". " + STRESS_NOTE + ".", "",
                   "margins MHz: low = 2.22 GHz minus the lowest code's f at 0.3-0.7 V, high = highest f minus "
                   "2.33 GHz, ovl = smallest overlap of adjacent codes.", "",
                   "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | margins MHz low/high/ovl | covered |",
@@ -467,16 +518,17 @@ def settle_control(tstop, blk=SETTLE_BLOCK):
 
 def settle_run(args):
     """The cheap start with VTUNE held at 0.3 V (the first window's value) for SETTLE_HOLD:
-    f, swing and VBT per block, and the first tuning window (T_FIRST_OP - 15 ns to T_FIRST_OP)
-    against the same window length at the end of the hold."""
+    f, swing and VBT per block, and f where the tuning runs' first window measures it (10
+    periods from 25 ns) against the same at the end of the hold (from SETTLE_HOLD - 15 ns)."""
     name, c, code, root = args
-    wins = [(0.3, T_FIRST_OP - 15e-9, T_FIRST_OP), (0.3, SETTLE_HOLD - 15e-9, SETTLE_HOLD)]
+    t_a = T_FIRST_OP - WINDOWS["op"][0]      # where the tuning runs' first window measures f
+    wins = [(0.3, t_a, t_a + 15e-9), (0.3, SETTLE_HOLD - 15e-9, SETTLE_HOLD)]
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"], code=code, vtune=0.3,
                       tstop=SETTLE_HOLD, tm=SETTLE_HOLD - 20e-9, tstep=TSTEP, start=cheap_start(),
                       extra_control=window_control(wins) + "\n" + settle_control(SETTLE_HOLD))
-        m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_settle", threads=1)
+        m, seconds, reused = run_deck(d, Path(root) / name / f"code{code}", "lo8_ring_settle")
     except spice.SimError as e:
         return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
     blocks = []
@@ -485,35 +537,66 @@ def settle_run(args):
         blocks.append(dict(t_ns=i * SETTLE_BLOCK * 1e9, f=8.0 / (m[f"sb{i}"] - m[f"sa{i}"]) if ok else None,
                            vdiff_pp=m.get(f"sp{i}"), vbt=m.get(f"sv{i}")))
     w = window_freqs(m, wins)
-    return (name, code), dict(first_window=w[0], late_window=w[1], blocks=blocks,
-                              seconds=time.time() - t0, sim_ns=SETTLE_HOLD * 1e9)
+    return (name, code), dict(first_window=w[0], late_window=w[1], blocks=blocks, reused=reused,
+                              seconds=seconds, sim_ns=SETTLE_HOLD * 1e9)
 
 
 def start_check_run(args):
-    kind, rest = args[0], args[1:]
-    key, r = (settle_run if kind == "settle" else corner_code_run)(rest)
-    return (kind,) + key, r
+    kind, label, rest = args[0], args[1], args[2:]
+    (_name, code), r = (settle_run if kind == "settle" else corner_code_run)(rest)
+    return (kind, label, code), r
+
+
+def corner_key(c):
+    """The full set's name of a corner (its run folder)."""
+    return f"{c['mos']}_{c['pas']}_{int(c['temp'])}C_{c['vdd']:.1f}V"
 
 
 def rel(a, b):
     return None if a is None or b is None else (a - b) / b
 
 
+def startcheck_extra():
+    """Once the full set has run (reports/corners.json): its corners that do not cover the band,
+    those with the smallest low-edge, high-edge and overlap margins and the one with the highest
+    settled stress, checked like the CI corners (both starts, all codes)."""
+    f = REPORTS / "corners.json"
+    if not f.is_file():
+        return {}
+    table = json.loads(f.read_text())["table"]
+    full = full_corners()
+    pick = [n for n, t in table.items() if not t.get("tuning_covered")]
+    for k in ("low", "high", "overlap_min"):
+        have = [(t["margins"][k], n) for n, t in table.items() if (t.get("margins") or {}).get(k) is not None]
+        if have:
+            pick.append(min(have)[1])
+    st = [(t["stress_settled_max"], n) for n, t in table.items() if t.get("stress_settled_max") is not None]
+    if st:          # the highest settled stress: its noisy start gives the whole-transient stress there
+        pick.append(max(st)[1])
+    ci = {corner_key(c) for c in CI_CORNERS.values()}
+    return {n: full[n] for n in dict.fromkeys(pick) if n not in ci}
+
+
 def cmd_startcheck(a):
     """The full set's cheap start against the CI form's noisy start, at the three CI corners and
-    all four codes (the same VTUNE steps, so window by window), plus the settling runs."""
+    all four codes (the same VTUNE steps, so window by window), plus the settling runs; once the
+    full set has run, also at its not-covered and smallest-margin corners (startcheck_extra)."""
     root = BUILD / "startcheck"
     nom = design.load_design()["code_nominal"]
-    items = ([("ramp", n, c, code, root / "ramp", VTUNE_STEPS_FULL, "ramp") for n, c in CI_CORNERS.items()
+    check = dict(CI_CORNERS, **startcheck_extra())
+    # the cheap runs are the full set's own (same folders, same decks): with --reuse, a finished
+    # `make corners` is read back, not simulated again
+    items = ([("ramp", n, n, c, code, root / "ramp", VTUNE_STEPS_FULL, "ramp") for n, c in check.items()
               for code in CODES] +
-             [("settle", n, c, code, root / "settle") for n, c in CI_CORNERS.items() for code in CODES] +
-             [("op", n, c, code, root / "op", VTUNE_STEPS_FULL, "op") for n, c in CI_CORNERS.items() for code in CODES])
-    items.sort(key=lambda it: 0 if it[0] == "ramp" and t_first(it[2]) > 300e-9 else 1)   # the longest first
+             [("settle", n, n, c, code, root / "settle") for n, c in check.items() for code in CODES] +
+             [("op", n, corner_key(c), c, code, BUILD / "corners", VTUNE_STEPS_FULL, "op")
+              for n, c in check.items() for code in CODES])
+    items.sort(key=lambda it: 0 if it[0] == "ramp" and t_first(it[3]) > 300e-9 else 1)   # the longest first
     t0 = time.time()
     res = pmap(start_check_run, items, a.jobs, "startcheck")
     wall = time.time() - t0
-    corners, rows, worst = {}, [], (0.0, None)
-    for n, c in CI_CORNERS.items():
+    corners, rows, worst, worst_ci = {}, [], (0.0, None), (0.0, None)
+    for n, c in check.items():
         per = {s: {code: res[(s, n, code)] for code in CODES} for s in ("ramp", "op")}
         entry = dict(conditions=dict(mos=c["mos"], passive=c["pas"], temp=c["temp"], vdd=c["vdd"]), codes={})
         for s in ("ramp", "op"):
@@ -531,6 +614,8 @@ def cmd_startcheck(a):
                 rows.append(d)
                 if d is None or abs(d) > abs(worst[0]):
                     worst = (float("inf") if d is None else d, f"{n} code {code} VTUNE {x['vtune']} V")
+                if n in CI_CORNERS and (d is None or abs(d) > abs(worst_ci[0])):
+                    worst_ci = (float("inf") if d is None else d, f"{n} code {code} VTUNE {x['vtune']} V")
             sr = res[("settle", n, code)]
             entry["codes"][code] = dict(
                 windows=wins, error={s: per[s][code].get("error") for s in ("ramp", "op") if per[s][code].get("error")},
@@ -546,50 +631,67 @@ def cmd_startcheck(a):
         entry["nominal_figures"] = {k: dict(ramp=fr.get(k), op=fo.get(k)) for k in keys}
         entry["nominal_figures"]["stress_settled_max"] = dict(ramp=per["ramp"][nom].get("stress_settled_max"),
                                                               op=per["op"][nom].get("stress_settled_max"))
+        entry["nominal_figures"]["stress_whole_noisy"] = per["ramp"][nom].get("stress_max")
         corners[n] = entry
-    sec = {s: [res[k]["seconds"] for k in res if k[0] == s] for s in ("ramp", "op", "settle")}
-    ns = {s: [res[k].get("sim_ns", 0) for k in res if k[0] == s] for s in ("ramp", "op", "settle")}
-    settle_worst = max(abs(corners[n]["codes"][code]["settle"]["first_vs_late"] or float("inf"))
-                       for n in corners for code in CODES)
-    margins = [corners[n][f"margins_ramp"][k] for n in corners for k in ("low", "high", "overlap_min")]
-    out = dict(conditions=dict(corner="tt/slow/fast, codes 0-3"), start_op=START_OP_TEXT,
+    timed = [k for k in res if res[k].get("seconds") is not None]
+    sec = {s: [res[k]["seconds"] for k in timed if k[0] == s] for s in ("ramp", "op", "settle")}
+    ns = {s: [res[k].get("sim_ns", 0) for k in timed if k[0] == s] for s in ("ramp", "op", "settle")}
+    fvl = [corners[n]["codes"][code]["settle"]["first_vs_late"] for n in corners for code in CODES]
+    settle_worst = max(float("inf") if x is None else abs(x) for x in fvl)
+    margins = [corners[n][f"margins_ramp"][k] for n in CI_CORNERS for k in ("low", "high", "overlap_min")]
+    for n, e in corners.items():     # the low edge with the 0.3 V windows settled for 120 ns
+        late = [(e["codes"][code]["settle"]["late_window"] or {}).get("f") for code in CODES]
+        e["low_margin_settled"] = None if None in late else 2.22e9 - min(late)
+    out = dict(conditions=dict(corner="tt/slow/fast" + "".join(f"/{n}" for n in check if n not in CI_CORNERS)
+                               + ", codes 0-3"), start_op=START_OP_TEXT,
                start_ramp="noisy supply ramp (lo8_ring_tran), first window ending at charz.t_first",
                vtune_steps=VTUNE_STEPS_FULL, worst_rel_diff=worst[0], worst_at=worst[1],
+               worst_rel_diff_ci=worst_ci[0], worst_at_ci=worst_ci[1],
                worst_rel_diff_pct=worst[0] * 100, settle_hold_ns=SETTLE_HOLD * 1e9,
                settle_first_vs_late_worst_pct=settle_worst * 100,
                smallest_coverage_margin_ramp_mhz=min(x for x in margins if x is not None) / 1e6 if None not in margins else None,
                cost=dict({s: dict(s_per_run=float(np.mean(sec[s])), sim_ns_per_run=float(np.mean(ns[s])),
-                                  s_per_sim_ns=float(sum(sec[s]) / max(sum(ns[s]), 1))) for s in sec},
-                         wall_s=wall, jobs=a.jobs),
+                                  s_per_sim_ns=float(sum(sec[s]) / max(sum(ns[s]), 1)), timed_runs=len(sec[s]))
+                          for s in sec if sec[s]},
+                         wall_s=wall, jobs=a.jobs,
+                         reused_runs=sum(1 for k in res if res[k].get("reused"))),
                corners=corners)
+    full = REPORTS / "corners.json"
+    if "op" not in out["cost"] and full.is_file():      # the cheap runs were the full set's, read back
+        sp = json.loads(full.read_text())["speed"]
+        out["cost"]["op"] = dict(s_per_run=sp["s_per_run"], sim_ns_per_run=sp["simulated_ns"] / sp["runs"],
+                                 s_per_sim_ns=sp["s_per_simulated_ns"], source="make corners (reports/corners.json)")
     REPORTS.mkdir(exist_ok=True)
     START_CHECK.with_suffix(".json").write_text(json.dumps(out, indent=1, default=float))
     write_start_check_md(out, START_CHECK.with_suffix(".md"))
     print(f"startcheck: worst cheap-vs-noisy window difference {worst[0] * 100:+.4f} % ({worst[1]}); "
-          f"settling (first window vs {SETTLE_HOLD * 1e9:.0f} ns) worst {settle_worst * 100:.4f} %; "
-          f"{out['cost']['op']['s_per_run']:.0f} s per cheap run against {out['cost']['ramp']['s_per_run']:.0f} s; "
-          f"{wall:.0f} s wall")
+          f"settling (first window vs {SETTLE_HOLD * 1e9:.0f} ns) worst {settle_worst * 100:.4f} %; {wall:.0f} s wall")
     return 0
 
 
 def write_start_check_md(r, path):
     pct = lambda x: "-" if x is None else f"{x * 100:+.4f}"
     ghz = lambda x: "-" if x is None else f"{x / 1e9:.5f}"
-    L = ["# The full corner set's cheap start against the noisy start (CI corners, all codes)", "",
+    L = ["# The full corner set's cheap start against the noisy start", "",
+         f"Corners: {r['conditions']['corner']} (the CI corners and, once `make corners` has run, its corners "
+         "that do not cover the band, those with the smallest margins and the one with the highest settled stress).", "",
          "Generated by `make corners-startcheck` (vuoct8.charz startcheck); method in docs/aac.md#cheap-start.", "",
          f"- cheap start (the full set, `make corners`): {r['start_op']}",
          f"- noisy start (the CI short form, unchanged): {r['start_ramp']}",
          f"- the same VTUNE steps after either start: {r['vtune_steps']} V (0.5 V on the nominal code only)", "",
          f"**Worst window difference, cheap against noisy: {r['worst_rel_diff_pct']:+.4f} %** ({r['worst_at']}); "
-         f"smallest coverage margin at these corners (noisy start): "
+         f"at the CI corners {r['worst_rel_diff_ci'] * 100:+.4f} % ({r['worst_at_ci']}); "
+         f"smallest coverage margin at the CI corners (noisy start): "
          + ("-" if r["smallest_coverage_margin_ramp_mhz"] is None else f"{r['smallest_coverage_margin_ramp_mhz']:.1f}")
          + " MHz.",
-         f"Settling of the cheap start (VTUNE 0.3 V held {r['settle_hold_ns']:.0f} ns): the first window against the "
-         f"same window at the end of the hold, worst {r['settle_first_vs_late_worst_pct']:.4f} %.", "",
-         f"Cost: cheap {r['cost']['op']['s_per_run']:.0f} s per run ({r['cost']['op']['sim_ns_per_run']:.0f} ns simulated), "
-         f"noisy {r['cost']['ramp']['s_per_run']:.0f} s per run ({r['cost']['ramp']['sim_ns_per_run']:.0f} ns); "
-         f"{r['cost']['op']['s_per_sim_ns']:.2f} and {r['cost']['ramp']['s_per_sim_ns']:.2f} s per simulated ns "
-         f"(one thread, {r['cost']['jobs']} jobs side by side, shared machine).", "",
+         f"Settling of the cheap start (VTUNE 0.3 V held {r['settle_hold_ns']:.0f} ns): f where the tuning runs' first "
+         f"window measures it (10 periods from 25 ns) against f at the end of the hold, worst "
+         f"{r['settle_first_vs_late_worst_pct']:.4f} %.", "",
+         "Cost (one thread per run, runs side by side on a shared machine): " + "; ".join(
+             f"{lab} {r['cost'][k]['s_per_run']:.0f} s per run ({r['cost'][k]['sim_ns_per_run']:.0f} ns simulated, "
+             f"{r['cost'][k]['s_per_sim_ns']:.2f} s per ns" + (f", from {r['cost'][k]['source']}" if r['cost'][k].get('source') else "")
+             + ")" for k, lab in (("op", "cheap"), ("ramp", "noisy"), ("settle", "settling")) if k in r["cost"]) + ".",
+         f"{r['cost'].get('reused_runs', 0)} runs were read back from earlier identical decks (`--reuse`).", "",
          "## Tuning windows", "",
          "| corner | code | VTUNE V | f noisy GHz | f cheap GHz | cheap - noisy % | vdiff pp noisy / cheap V |",
          "|---|---|---|---|---|---|---|"]
@@ -599,23 +701,28 @@ def write_start_check_md(r, path):
                 pp = "/".join("-" if w[k] is None else f"{w[k]:.3f}" for k in ("vdiff_pp_ramp", "vdiff_pp_op"))
                 L.append(f"| {n} | {code} | {w['vtune']} | {ghz(w['f_ramp'])} | {ghz(w['f_op'])} | {pct(w['rel_diff'])} | {pp} |")
     L += ["", "## Coverage at these corners", "",
-          "| corner | start | covered | margins MHz low / high / overlap | code ranges GHz |", "|---|---|---|---|---|"]
+          "low settled: 2.22 GHz minus the lowest f of the four codes at VTUNE 0.3 V held for "
+          f"{r['settle_hold_ns']:.0f} ns (the cheap start's settling runs, last 15 ns).", "",
+          "| corner | start | covered | margins MHz low / high / overlap | low settled MHz | code ranges GHz |",
+          "|---|---|---|---|---|---|"]
     for n, e in r["corners"].items():
         for s, lab in (("ramp", "noisy"), ("op", "cheap")):
             m = e[f"margins_{s}"]
             mg = " / ".join("-" if m[k] is None else f"{m[k] / 1e6:.1f}" for k in ("low", "high", "overlap_min"))
             rg = " ".join(f"{c}:{lo / 1e9:.4f}-{hi / 1e9:.4f}" for c, lo, hi in e[f"code_ranges_{s}"])
-            L.append(f"| {n} | {lab} | {'yes' if e[f'covered_{s}'] else 'NO'} | {mg} | {rg} |")
+            ls = "" if s == "ramp" or e.get("low_margin_settled") is None else f"{e['low_margin_settled'] / 1e6:.1f}"
+            L.append(f"| {n} | {lab} | {'yes' if e[f'covered_{s}'] else 'NO'} | {mg} | {ls} | {rg} |")
     L += ["", "## Nominal code, final window (VTUNE 0.5 V): noisy / cheap", "",
-          "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | VBT V | settled stress V |",
-          "|---|---|---|---|---|---|---|---|"]
+          "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | VBT V | settled stress V | whole-transient stress V (noisy) |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for n, e in r["corners"].items():
         f = e["nominal_figures"]
         def two(k, fmt, scale=1.0):
             return " / ".join("-" if f[k][s] is None else format(f[k][s] * scale, fmt) for s in ("ramp", "op"))
         L.append(f"| {n} | {two('f', '.5f', 1e-9)} | {two('drain_amp', '.3f')} | {two('i_core_max', '.2f', 1e3)} | "
                  f"{two('worst_adj_err_deg', '.2f')} | {two('right_mode', '.0f')} | {two('vbt', '.4f')} | "
-                 f"{two('stress_settled_max', '.3f')} |")
+                 f"{two('stress_settled_max', '.3f')} | "
+                 + ("-" if f.get("stress_whole_noisy") is None else f"{f['stress_whole_noisy']:.3f}") + " |")
     L += ["", f"## Settling of the cheap start (VTUNE 0.3 V held, f per {SETTLE_BLOCK * 1e9:.0f} ns block against "
           f"the last block)", "",
           "f deviation in % at the block starting at t ns; pp: vdiff peak to peak (V) in that block.", ""]
@@ -892,6 +999,9 @@ def main(argv=None):
     c.add_argument("--jobs", type=int, default=jobs_default())
     sc = sub.add_parser("startcheck")
     sc.add_argument("--jobs", type=int, default=jobs_default())
+    for p in (c, sc):
+        p.add_argument("--reuse", action="store_true",
+                       help="read back runs whose stored deck is identical, comments aside (and whose log is complete)")
     m = sub.add_parser("mc")
     m.add_argument("--samples", type=int, default=40)
     m.add_argument("--jobs", type=int, default=jobs_default())
@@ -903,6 +1013,8 @@ def main(argv=None):
         p.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
                        help="extracted: the ring from `make pex`; reports get the suffix _pex")
     a = ap.parse_args(argv)
+    if getattr(a, "reuse", False):
+        os.environ[REUSE_ENV] = "1"
     try:
         ring.set_netlist(getattr(a, "netlist", "schematic"))
     except ValueError as e:

@@ -171,9 +171,13 @@ OUTj+4), tapered linearly to zero at 3 ns, puts the ring into the wanted eight-p
 (OUTk lagging OUT0 by k 45 deg); from 3 ns on the source carries no current and the ring runs on
 its own gain. The bench noise (the same filesource as lo8_ring_tran) stays. A corner whose ring
 cannot sustain oscillation decays and fails the window check (vdiff pp > 0.2 V), so coverage is
-not faked; the nominal code's final window also checks the mode (`right_mode`). The first
-tuning window is 25-40 ns (`charz.T_FIRST_OP`), then the same VTUNE steps as the CI form
-(0.3 -> 0.7 V, 20 ns, and 0.5 V for 30 ns on the nominal code).
+not faked; the nominal code's final window also checks the mode (`right_mode`). The VTUNE
+steps are the CI form's (0.3 V, 0.7 V, and 0.5 V on the nominal code), and each window's f is
+measured where the CI form measures it relative to its step (10 periods from the window's
+start), but the windows end sooner (`charz.WINDOWS`): f at 0.3 V from 25 ns (window 25-31 ns,
+`charz.T_FIRST_OP`), at 0.7 V from 8 ns after the step (window 6 ns), at 0.5 V from 10 ns into
+a 25 ns step (window 15 ns, the nominal code's figures and phases). A window's f counts only if
+its 10 periods end inside the window. A run is 45 ns (70 ns on the nominal code).
 
 It is a tuning measurement, not a start-up claim.
 
