@@ -51,8 +51,8 @@ trend: setup ## phase error against M: transient beside the Adler model -> repor
 
 faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row that catches it
 
-corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png
-	@$(PY) -m vuoct8.charz corners --jobs $(NPROC)
+corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png (REUSE=1: read back identical runs)
+	@$(PY) -m vuoct8.charz corners --jobs $(NPROC) $(if $(REUSE),--reuse)
 
 corners-startcheck: setup ## the full set's cheap start against the noisy start (CI + marginal corners) -> reports/corners_start_check.* (REUSE=1: read back identical runs)
 	@$(PY) -m vuoct8.charz startcheck --jobs $(NPROC) $(if $(REUSE),--reuse)

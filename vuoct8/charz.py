@@ -186,11 +186,16 @@ def run_deck(deck, run_dir, name):
                 w in text.lower() for w in ("fatal", "simulation(s) aborted", "timestep too small")):
             m = spice.parse_meas(text)
             m["_run_dir"] = str(run_dir)
-            return m, float(sec.read_text()) if sec.is_file() else None, True
+            # a run without its .seconds (runs before this file was kept): the simulator's wall
+            # time from the deck written to the log written
+            t_a, t_b = cir.stat().st_mtime, log.stat().st_mtime
+            m["_span"] = (t_a, t_b)
+            return m, float(sec.read_text()) if sec.is_file() else t_b - t_a, True
     t0 = time.time()
     m = spice.run(deck, run_dir, name, threads=1)
     seconds = time.time() - t0
     sec.write_text(f"{seconds:.3f}\n")
+    m["_span"] = (t0, time.time())
     return m, seconds, False
 
 
@@ -225,7 +230,7 @@ def corner_code_run(args):
         m, seconds, reused = run_deck(d, Path(root) / name / f"code{code}", "lo8_ring_tune")
     except spice.SimError as e:
         return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
-    r = dict(windows=window_freqs(m, wins), seconds=seconds, sim_ns=tstop * 1e9, start=start)
+    r = dict(windows=window_freqs(m, wins), seconds=seconds, sim_ns=tstop * 1e9, start=start, span=m.get("_span"))
     if reused:
         r["reused"] = True
     if nominal:
@@ -309,11 +314,16 @@ def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS, start="ramp"):
     for n, c in corners.items():
         table[n] = corner_summary(n, c, {code: res[(n, code)] for code in CODES})
     wall = time.time() - t0
+    reused = sum(1 for k in res if res[k].get("reused"))
+    spans = [res[k]["span"] for k in res if res[k].get("span")]
+    if reused and spans:     # runs read back (--reuse): the wall time is that of the runs themselves
+        wall = max(b for _a, b in spans) - min(a for a, _b in spans)
     sims = [res[k]["seconds"] for k in res if res[k].get("seconds") is not None]
     ns = sum(res[k].get("sim_ns", 0) for k in res)
     return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs,
                        s_per_corner=float(sum(sims)) / len(corners), cpu_s=float(sum(sims)),
-                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1), start=start)
+                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1), start=start,
+                       reused_runs=reused)
 
 
 def cmd_corners(a):
@@ -396,7 +406,9 @@ def write_corner_md(table, speed, path, worst=None):
     full = worst is not None
     lines = ["# Corner table (nominal code, VTUNE 0.5 V) and tuning coverage", "",
              f"{speed['runs']} transients, {speed['s_per_run']:.0f} s each (one thread), "
-             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs.", ""]
+             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs."
+             + (f" Written from {speed['reused_runs']} runs read back (`--reuse`, identical decks); the times are "
+                "those of the runs themselves." if speed.get("reused_runs") else ""), ""]
     if full:
         mhz = lambda x: "-" if x is None else f"{x / 1e6:.1f}"
         lines += ["Start of every run: " + START_OP_TEXT + " (bench lo8_ring_tune_op, vuoct8.charz.cheap_start;",
@@ -476,24 +488,30 @@ def plot_tuning(table, path):
     ax.set_title("Tuning curves per bank code (band 2.22-2.33 GHz shaded)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=3)
-    if full:
-        for i, (n, t) in enumerate(table.items()):
-            for code, lo, hi in t["code_ranges"]:
-                ax2.plot([i + (code - 1.5) * 0.18] * 2, [lo / 1e9, hi / 1e9], color=f"C{code}", lw=1.2,
-                         label=f"code {code}" if i == 0 else None)
-        bad = [i for i, t in enumerate(table.values()) if not t["tuning_covered"]]
+    if full:     # per corner: how far the codes' union reaches past each band edge, and the overlaps
+        names_all = list(table)
+        x = np.arange(len(names_all))
+        for key, lab, col in (("low", "below 2.22 GHz (lowest f at 0.3 V)", "C3"),
+                              ("high", "above 2.33 GHz (highest f at 0.7 V)", "C0"),
+                              ("overlap_min", "smallest overlap of adjacent codes", "C2")):
+            y = [np.nan if (table[n].get("margins") or {}).get(key) is None else table[n]["margins"][key] / 1e6
+                 for n in names_all]
+            ax2.plot(x, y, ".-", lw=0.8, ms=4, color=col, label=lab)
+        ax2.axhline(0, color="k", lw=0.8)
+        bad = [i for i, n in enumerate(names_all) if not table[n]["tuning_covered"]]
         if bad:
-            ax2.plot(bad, [2.05] * len(bad), "rx", ms=5, label="not covered")
-        ax2.axhspan(2.22, 2.33, color="0.85", zorder=0)
+            ax2.plot(bad, [-45] * len(bad), "rx", ms=6, label="not covered")
         ax2.set_xlim(-1, len(table))
         ax2.set_xlabel("corner (MOS tt/ss/ff/sf/fs x passive typ/bcs/wcs x -40/27/125 C x 0.9/1.0/1.1 V, in that order)")
-        ax2.set_ylabel("f at VTUNE 0.3-0.7 V (GHz)")
+        ax2.set_ylabel("margin (MHz)")
         cov = sum(1 for t in table.values() if t["tuning_covered"])
-        ax2.set_title(f"Each corner's code ranges (cheap start): {cov} of {len(table)} corners cover 2.22-2.33 GHz")
+        ax2.set_title(f"Coverage margins per corner (cheap start): {cov} of {len(table)} corners cover 2.22-2.33 GHz")
         for k in range(1, 5):
             ax2.axvline(27 * k - 0.5, color="0.5", lw=0.6)
+        for k, mos in enumerate(("tt", "ss", "ff", "sf", "fs")):
+            ax2.text(27 * k + 13, ax2.get_ylim()[0] + 3, f"MOS {mos}", ha="center", va="bottom", fontsize=8)
         ax2.grid(alpha=0.3, axis="y")
-        ax2.legend(fontsize=7, ncol=5, loc="upper right")
+        ax2.legend(fontsize=7, ncol=2, loc="upper right")
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
@@ -557,15 +575,18 @@ def rel(a, b):
 
 
 def startcheck_extra():
-    """Once the full set has run (reports/corners.json): its corners that do not cover the band,
-    those with the smallest low-edge, high-edge and overlap margins and the one with the highest
-    settled stress, checked like the CI corners (both starts, all codes)."""
+    """Once the full set has run (reports/corners.json): of its corners that do not cover the
+    band the worst and the one nearest to covering, those with the smallest low-edge, high-edge
+    and overlap margins and the one with the highest settled stress, checked like the CI
+    corners (both starts, all codes)."""
     f = REPORTS / "corners.json"
     if not f.is_file():
         return {}
     table = json.loads(f.read_text())["table"]
     full = full_corners()
-    pick = [n for n, t in table.items() if not t.get("tuning_covered")]
+    miss = sorted(((t.get("margins") or {}).get("low") or -1e12, n) for n, t in table.items()
+                  if not t.get("tuning_covered"))
+    pick = [miss[0][1], miss[-1][1]] if miss else []       # the worst and the nearest to covering
     for k in ("low", "high", "overlap_min"):
         have = [(t["margins"][k], n) for n, t in table.items() if (t.get("margins") or {}).get(k) is not None]
         if have:
@@ -674,7 +695,8 @@ def write_start_check_md(r, path):
     ghz = lambda x: "-" if x is None else f"{x / 1e9:.5f}"
     L = ["# The full corner set's cheap start against the noisy start", "",
          f"Corners: {r['conditions']['corner']} (the CI corners and, once `make corners` has run, its corners "
-         "that do not cover the band, those with the smallest margins and the one with the highest settled stress).", "",
+         "that do not cover the band (the worst and the nearest to covering), those with the smallest margins and the one "
+         "with the highest settled stress).", "",
          "Generated by `make corners-startcheck` (vuoct8.charz startcheck); method in docs/aac.md#cheap-start.", "",
          f"- cheap start (the full set, `make corners`): {r['start_op']}",
          f"- noisy start (the CI short form, unchanged): {r['start_ramp']}",
