@@ -40,8 +40,8 @@ CI_CORNERS = {
 VTUNE_STEPS = [0.3, 0.4, 0.6, 0.7, 0.5]      # full set: the last step is the nominal one, measured fully
 VTUNE_STEPS_SHORT = [0.3, 0.7, 0.5]          # CI: the range ends, then the nominal point
 # the full set (cheap start): the CI form's steps, so each window is the one `charz startcheck`
-# compares against the noisy start; 0.4 and 0.6 V cost 40 ns more per run (540 runs: ~1 h wall
-# with 5 jobs), left out to finish the 135 corners (Kvco from the range ends, as the CI form)
+# compares against the noisy start; 0.4 and 0.6 V would cost 28 ns more per run (~+55 %), left
+# out to finish the 135 corners on the day (Kvco from the range ends, as the CI form)
 VTUNE_STEPS_FULL = VTUNE_STEPS_SHORT
 T_STEP = 20e-9                               # each later VTUNE step (the last 12 ns measured)
 T_LAST = 30e-9                               # the nominal 0.5 V step (the last 20 ns measured)
@@ -82,7 +82,7 @@ def t_first(c):
 # steady state, or a ring that cannot sustain oscillation decays and fails the window check
 # (vdiff pp > 0.2 V). A tuning measurement, not a start-up claim: start-up from noise is
 # measured by the CI short form and the Monte Carlo start-up bench (noisy ramp, unchanged).
-# The first window ends at T_FIRST_OP (15 ns long, as the noisy form's first window); what
+# f is first measured from 25 ns (the first window ends at T_FIRST_OP, WINDOWS["op"]); what
 # settles by then and how far, against the noisy start, is `charz startcheck`
 # (reports/corners_start_check.*).
 I_KICK = 4e-3
@@ -172,10 +172,9 @@ REUSE_ENV = "VUOCT8_REUSE_RUNS"
 def run_deck(deck, run_dir, name):
     """spice.run, and the run's seconds beside its log (<name>.seconds). With the environment's
     VUOCT8_REUSE_RUNS=1 (`--reuse`) a run whose stored deck is identical to this one (comment
-    lines aside) and
-    whose log is complete is read back instead of simulated again (e.g. `charz startcheck`
-    reading the full set's runs at the CI corners); its seconds are the stored ones (None when
-    that run left none). Returns (measurements, seconds, reused)."""
+    lines aside) and whose log is complete is read back instead of simulated again (e.g.
+    `charz startcheck` reading the full set's runs); its seconds are the stored ones, or the
+    time from its deck's to its log's writing. Returns (measurements, seconds, reused)."""
     run_dir = Path(run_dir)
     cir, log, sec = run_dir / f"{name}.cir", run_dir / f"{name}.log", run_dir / f"{name}.seconds"
     def body(text):          # the deck without its comment lines (they do not simulate)
@@ -598,6 +597,9 @@ def startcheck_extra():
     return {n: full[n] for n in dict.fromkeys(pick) if n not in ci}
 
 
+GROWING = 0.8     # a window whose noisy-start swing is below this fraction of the cheap start's
+
+
 def cmd_startcheck(a):
     """The full set's cheap start against the CI form's noisy start, at the three CI corners and
     all four codes (the same VTUNE steps, so window by window), plus the settling runs; once the
@@ -616,7 +618,7 @@ def cmd_startcheck(a):
     t0 = time.time()
     res = pmap(start_check_run, items, a.jobs, "startcheck")
     wall = time.time() - t0
-    corners, rows, worst, worst_ci = {}, [], (0.0, None), (0.0, None)
+    corners, rows, worst, worst_ci, missing, growing, worst_grown = {}, [], (0.0, None), (0.0, None), [], [], (0.0, None)
     for n, c in check.items():
         per = {s: {code: res[(s, n, code)] for code in CODES} for s in ("ramp", "op")}
         entry = dict(conditions=dict(mos=c["mos"], passive=c["pas"], temp=c["temp"], vdd=c["vdd"]), codes={})
@@ -633,10 +635,22 @@ def cmd_startcheck(a):
                 wins.append(dict(vtune=x["vtune"], f_ramp=x["f"], f_op=y["f"], rel_diff=d,
                                  vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
                 rows.append(d)
-                if d is None or abs(d) > abs(worst[0]):
-                    worst = (float("inf") if d is None else d, f"{n} code {code} VTUNE {x['vtune']} V")
-                if n in CI_CORNERS and (d is None or abs(d) > abs(worst_ci[0])):
-                    worst_ci = (float("inf") if d is None else d, f"{n} code {code} VTUNE {x['vtune']} V")
+                at = f"{n} code {code} VTUNE {x['vtune']} V"
+                if d is None:       # a start without oscillation in that window: listed, not a number
+                    missing.append(dict(at=at, noisy=x["f"] is not None, cheap=y["f"] is not None,
+                                        vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
+                    if n in CI_CORNERS:
+                        worst_ci = (float("inf"), at)
+                    continue
+                if abs(d) > abs(worst[0]):
+                    worst = (d, at)
+                if n in CI_CORNERS and abs(d) > abs(worst_ci[0]):
+                    worst_ci = (d, at)
+                # the noisy start's ring still growing there (swing below GROWING of the cheap start's)
+                if x["vdiff_pp"] < GROWING * y["vdiff_pp"]:
+                    growing.append(dict(at=at, rel_diff=d, vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
+                elif abs(d) > abs(worst_grown[0]):
+                    worst_grown = (d, at)
             sr = res[("settle", n, code)]
             entry["codes"][code] = dict(
                 windows=wins, error={s: per[s][code].get("error") for s in ("ramp", "op") if per[s][code].get("error")},
@@ -667,14 +681,15 @@ def cmd_startcheck(a):
                                + ", codes 0-3"), start_op=START_OP_TEXT,
                start_ramp="noisy supply ramp (lo8_ring_tran), first window ending at charz.t_first",
                vtune_steps=VTUNE_STEPS_FULL, worst_rel_diff=worst[0], worst_at=worst[1],
-               worst_rel_diff_ci=worst_ci[0], worst_at_ci=worst_ci[1],
+               worst_rel_diff_ci=worst_ci[0], worst_at_ci=worst_ci[1], windows_without_oscillation=missing,
+               noisy_still_growing=growing, worst_rel_diff_grown=worst_grown[0], worst_at_grown=worst_grown[1],
                worst_rel_diff_pct=worst[0] * 100, settle_hold_ns=SETTLE_HOLD * 1e9,
                settle_first_vs_late_worst_pct=settle_worst * 100,
                smallest_coverage_margin_ramp_mhz=min(x for x in margins if x is not None) / 1e6 if None not in margins else None,
                cost=dict({s: dict(s_per_run=float(np.mean(sec[s])), sim_ns_per_run=float(np.mean(ns[s])),
                                   s_per_sim_ns=float(sum(sec[s]) / max(sum(ns[s]), 1)), timed_runs=len(sec[s]))
                           for s in sec if sec[s]},
-                         wall_s=wall, jobs=a.jobs,
+                         wall_s_this_invocation=wall, jobs=a.jobs,
                          reused_runs=sum(1 for k in res if res[k].get("reused"))),
                corners=corners)
     full = REPORTS / "corners.json"
@@ -705,7 +720,16 @@ def write_start_check_md(r, path):
          f"at the CI corners {r['worst_rel_diff_ci'] * 100:+.4f} % ({r['worst_at_ci']}); "
          f"smallest coverage margin at the CI corners (noisy start): "
          + ("-" if r["smallest_coverage_margin_ramp_mhz"] is None else f"{r['smallest_coverage_margin_ramp_mhz']:.1f}")
-         + " MHz.",
+         + " MHz." + "".join(
+             f" Not compared: {w['at']}, where the {'cheap' if w['noisy'] else 'noisy'} start had no oscillation "
+             f"in the window (vdiff pp noisy {w['vdiff_pp_ramp']:.3f} V, cheap {w['vdiff_pp_op']:.3f} V)."
+             for w in r["windows_without_oscillation"]),
+         "",
+         f"Windows where the noisy start's ring was still growing (its vdiff pp below {GROWING:.0%} of the cheap "
+         "start's): " + ("; ".join(f"{w['at']} ({w['vdiff_pp_ramp']:.3f} against {w['vdiff_pp_op']:.3f} V, "
+                                   f"{w['rel_diff'] * 100:+.3f} %)" for w in r["noisy_still_growing"]) or "none")
+         + f". Worst difference where both rings had their swing: **{r['worst_rel_diff_grown'] * 100:+.4f} %** "
+         f"({r['worst_at_grown']}).",
          f"Settling of the cheap start (VTUNE 0.3 V held {r['settle_hold_ns']:.0f} ns): f where the tuning runs' first "
          f"window measures it (10 periods from 25 ns) against f at the end of the hold, worst "
          f"{r['settle_first_vs_late_worst_pct']:.4f} %.", "",

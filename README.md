@@ -45,9 +45,15 @@ measured and printed with their FAIL, named by issue, without stopping the other
   -133.4 of -133 dBc/Hz). Bench noise is drawn by numpy from a fixed seed (ngspice's trnoise
   ignores `setseed`), so Monte Carlo and the transient phase noise repeat. 40-sample MC:
   1.11 deg worst adjacent error, slowest start-up 275 ns at ss/125 C/0.9 V. Transient phase
-  noise (`docs/pn_trnoise.md`) 1.5-3 dB below eq. (26). Open: the full corner set
-  (`make corners`, 540 runs, ~22 CPU-hours) has not been run, so tuning "at every corner" is
-  shown at TT and the two extremes only.
+  noise (`docs/pn_trnoise.md`) 1.5-3 dB below eq. (26). Full corner set (`make corners`, 135
+  corners x 4 codes, ~1.5 h wall with 5 jobs): its tuning runs start from the DC operating
+  point with an eight-phase drive of the tanks (not a start-up claim; checked against the
+  noisy start by `make corners-startcheck`, `docs/aac.md#cheap-start`). Tuning covers the band
+  at 129 of 135 corners; the six others (bcs MIMs, slow/typical NMOS, 0.9-1.0 V) miss 2.22 GHz
+  by 2.3-23.8 MHz, while the settled M1 stress exceeds 1.65 V at 22 corners at 1.1 V (worst
+  1.79 V) and the current per core exceeds 10 mA at 25 (9 of them at 1.0 V, all -40 C; worst
+  11.5 mA): open, with the fixes
+  named in `docs/aac.md`. The spec rows still read the CI form's three corners.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
   compensation, a load-adaptive ripple feed-forward into the pass gate and 2.4 nF of MOS
   decoupling; every row passes at TT, slow and fast (PSRR -31.9 dB at 1 MHz and -22.1 dB at

@@ -106,8 +106,9 @@ shorten the ramp (fast 1.90 V: not analysed further).
 
 Margins at the nominal corners are thin and are stated as such: 23 mV on the fast corner's
 stress, ~0.1 dB on eq. (26), 0.2 mA on the current per core (reports/corners_short.md,
-reports/pn.json, reports/spec.json after `make ci-osc`). The 135-corner set has not been run
-with this design.
+reports/pn.json, reports/spec.json after `make ci-osc`). The 135-corner set (cheap start,
+below: #cheap-start) shows those margins gone at other corners: tuning at 6 corners, the
+settled stress at 22 and the current per core at 25.
 
 ## Cost
 
@@ -193,54 +194,125 @@ first swing is 1.7-3 V pp differential.
 
 **What settles, and how long it gets** (reports/corners_start_check.md, settling table: the
 cheap start with VTUNE held at 0.3 V for 120 ns, f over 8 periods in 5 ns blocks, against the
-last block):
+last block; at the CI corners and at five of the full set's corners):
 
 - the phases and the frequency's fast part: within ~5-10 ns (the drive's leftover and the
   Adler settling of the coupling);
 - at the fast corner the amplitude loop acts hard: VBT falls from 0.78 to 0.66 V, undershoots
   and is settled by ~30 ns (code 0: f +1.5 % at 5 ns, -0.09 % at 25 ns, within 0.02 % from
   35 ns);
-- at TT the loop is just above its threshold and slow: VBT falls 0.890 -> 0.851 V (code 0)
-  with a time constant of ~27 ns, and f follows, +0.10 % at 25 ns, +0.056 % at 40 ns,
-  +0.027 % at 60 ns. This is the largest residual;
+- where the loop is just above its threshold it is slow: VBT falls 0.890 -> 0.851 V at TT
+  (code 0) with a time constant of ~27 ns, and f follows, +0.10 % at 25 ns, +0.056 % at 40 ns,
+  +0.027 % at 60 ns. The slowest seen is ss_wcs_-40C_1.1V (+0.16 % at 25 ns, +0.07 % at 40 ns);
 - at the slow corner the loop is idle (VBT moves 5 mV): f is within 0.04 % from 10 ns, while
   the swing relaxes slowly from the drive's overshoot (code 3: 0.97 -> 0.70 V pp by 40 ns,
   0.67 V at 120 ns; small excess gain, slow amplitude dynamics).
 
-The first window (25-40 ns) against the same window at the end of the 120 ns hold: worst
-0.10 % (fast code 0; TT code 0 +0.099 %).
+So the runs measure f at 0.3 V from 25 ns, knowing it reads up to ~0.16 % high where the loop
+is slow: f where the tuning runs measure it against the end of the 120 ns hold, worst +0.156 %
+(ss_wcs_-40C_1.1V code 0), at the CI corners 0.10 %. The reading is high, never low, except at
+the fast corner's undershoot (-0.10 %).
 
 **Validation against the noisy start** (`make corners-startcheck`, reports/corners_start_check.*):
-TT, slow and fast, all four codes, both starts with the same VTUNE steps, window by window.
+TT, slow and fast, all four codes, both starts with the same VTUNE steps, window by window; and
+the same at five corners of the full set picked by rule from reports/corners.json (the worst
+and the nearest-to-covering of the not-covered corners, the smallest high-edge margin, the
+smallest overlap, the highest settled stress). The cheap runs are the full set's own, read
+back (`--reuse`: identical decks, comment lines aside).
 
-- Worst difference +0.122 % (2.9 MHz), TT code 0 at VTUNE 0.3 V, the first window: the TT
-  drift above. It is just above the 0.1 % aimed for; 5 of 27 windows exceed 0.09 %: the first
-  windows of TT codes 0, 2, 3 (+0.09 to +0.12 %) and fast code 0 (-0.09 %), and slow code 3
-  at 0.7 V (-0.10 %, where the noisy start's ring had not reached its swing: 0.57 V pp in its
-  first window against the cheap start's 0.73 V). The other later windows (0.7 and 0.5 V)
-  agree within 0.025 %. The noisy start is not fully settled either: at TT code 0 its first window lies
-  0.02 % below the cheap start's settled value.
-- Against the coverage margins: the smallest margin at these corners is 51.6 MHz (TT, the
-  overlap of codes 1 and 2; noisy start 54.1 MHz), 18 times the worst difference. Coverage is
-  the same with both starts at all three corners.
-- Direction: at TT-like corners the cheap start's 0.3 V window is high, which shrinks the
-  low-edge margin and the overlaps (conservative); at the fast corner it is low (slightly
-  optimistic, 0.09 % = 2 MHz).
-- Nominal code, final window (0.5 V): f within 0.007 %, swing 0.563 / 0.568 V (TT), current
-  9.61 / 9.69 mA, worst adjacent error 0.20 / 0.17 deg, settled stress 1.558 / 1.572 V (TT),
-  1.607 / 1.607 V (fast): the cheap start's settled figures are the same within a few mV and
-  0.1 mA, slightly high at TT (VBT still 4 mV above).
-- A longer hold would buy the 0.1 %: the settling data give +0.056 % at 40-55 ns and +0.027 %
-  at 60 ns for TT; each 10 ns costs ~1.4 CPU-hours over the 540 runs (~16 min wall with 5
-  jobs), which did not fit the time left on the day.
+- **CI corners: worst -0.127 % (2.9 MHz)**, slow code 3 at 0.7 V, where the noisy start's ring
+  had not reached its swing yet (0.57 V pp in its first window against the cheap start's
+  0.73 V); next the first windows at TT (+0.09 to +0.12 %, the loop's drift above) and fast
+  (-0.08 to -0.09 %). The other 0.7 and 0.5 V windows agree within 0.025 %. This is above the
+  0.1 % aimed for; the smallest coverage margin at these corners is 54.1 MHz (TT, overlap of
+  codes 1 and 2), 19 times the worst difference, and coverage is the same with both starts.
+- **Full-set corners**: where both rings had their swing the worst is -0.167 %
+  (ff_wcs_125C_1.1V code 2 at 0.3 V: the cheap start is settled there, within 0.006 % of its
+  120 ns value, so the difference is the noisy start's, whose ring started late at that
+  corner). At ss_wcs_-40C_1.1V the first windows read +0.13 to +0.17 % high (the slow loop).
+  At ff_wcs_125C_1.1V code 3 the noisy start had **not started** by its first window
+  (0.13 V pp at 185-200 ns) and was still growing at 0.7 V (1.03 against 1.42 V pp, f 1.3 %
+  low): the CI form's 200 ns allowance (`charz.t_first`) is too short at that corner, and the
+  noisy form would have called it not covered. The start-up row covers ss/wcs/125 C/0.9 V only:
+  this corner's start-up time is open.
+- **The not-covered corners are not an artefact of the start**: ss_bcs_-40C_0.9V misses 2.22 GHz
+  by 23.3 MHz with the noisy start (cheap 23.8, settled 23.4), ss_bcs_-40C_1.0V by 0.8 MHz with
+  the noisy start (cheap 2.3, settled 1.7).
+- Direction: where the loop is slow the cheap start's 0.3 V windows read high, which shrinks
+  the low-edge margin and the overlaps (conservative); at fast corners they can read low by
+  up to 0.1 % (2 MHz, slightly optimistic).
+- Nominal code, final window (0.5 V), noisy / cheap: f within 0.015 %; TT swing 0.563 /
+  0.569 V, current 9.61 / 9.73 mA, settled stress 1.558 / 1.573 V; fast 1.607 / 1.602 V; at
+  ss_bcs_-40C_1.1V 1.778 / 1.792 V (the noisy start's whole transient, start-up included, is
+  also 1.778 V) and 11.18 / 11.27 mA; at ss_wcs_-40C_1.1V 11.32 / 11.46 mA. The cheap start
+  reads the settled swing, current and stress slightly high (up to +24 mV, +0.14 mA) where the
+  loop has not finished pulling VBT down by the last window. The one lower reading is
+  ff_wcs_125C_1.1V (1.531 / 1.482 V), where the noisy run's "settled" part still held its late
+  start-up. The corners checked that exceed the rating or 10 mA do so with both starts.
+- A longer hold would buy the 0.1 %: +0.056 % at 40 ns and +0.027 % at 60 ns for TT. Each 10 ns
+  costs ~1.4 CPU-hours over the 540 runs; with the machine shared (load 10-15 on 8 cores) the
+  set only fitted the day with f measured from 25 ns.
 
-**Cost**: 61 s per cheap run (68 ns simulated on average: 90 ns on the nominal code, 60 ns on
-the others) against 166 s per noisy run (314 ns), one thread, 5 jobs side by side on a loaded
-machine. Per simulated ns the cheap run is dearer (0.90 against 0.53 s): all of it oscillates,
-while the noisy run's first ~100-300 ns are a quiet ramp.
+**Cost**: the full set took 48 s per run on one thread (45 ns simulated, 70 ns on the nominal
+code), 5175 s wall with 5 jobs, ~7.2 CPU-hours (reports/corners.json). A noisy-start run at the
+CI corners took 152 s (292 ns simulated). Per simulated ns a cheap run is dearer (0.93 against
+0.52 s): all of it oscillates, while the noisy run's first 100-300 ns are a quiet ramp.
 
 **Stress in the full set**: only the settled stress (largest |Vgs|, |Vds|, |Vgd| of any MOS
 from the first tuning window on) is reported per corner; the whole transient of a cheap-start
 run holds the bench's drive and is not a start-up. The whole-transient stress including
 start-up is the CI short form's, at its three extremes (reports/corner_tt/slow/fast.json,
 reports/corners_short.md). reports/corner_tt/slow/fast.json are written by the short form only.
+
+### Results of the full set (reports/corners.md, reports/tuning.png)
+
+540 cheap-start runs, 48 s each on one thread (45 ns simulated, 70 ns on the nominal code),
+5175 s wall with 5 jobs on the shared machine (~7.2 CPU-hours; the noisy start would have been
+~33). Every corner oscillates in the wanted mode at every window; worst adjacent-phase error
+0.66 deg (nominal code, 0.5 V).
+
+- **Tuning covered at 129 of 135 corners.** Not covered, all at the low band edge, all bcs
+  (MIM capacitance low) with a slow or typical NMOS at 0.9-1.0 V: code 3 (the most bank C) at
+  VTUNE 0.3 V stays above 2.22 GHz by 23.8 MHz (ss_bcs_-40C_0.9V), 13.7 (sf_bcs_-40C_0.9V),
+  11.1 (ss_bcs_27C_0.9V), 3.1 (tt_bcs_-40C_0.9V), 2.4 (sf_bcs_27C_0.9V) and 2.3 MHz
+  (ss_bcs_-40C_1.0V). The varactor is an LV NMOS with Vgs = V(drain) - VTUNE: a high threshold
+  (slow NMOS, cold) and a low supply leave it with less capacitance at VTUNE 0.3 V, on top of
+  the low MIMs, so every code moves up. With the noisy start (the check above) ss_bcs_-40C_0.9V
+  misses by 23.3 MHz and ss_bcs_-40C_1.0V by 0.8 MHz; tt_bcs_-40C_0.9V and sf_bcs_27C_0.9V
+  (3.1 and 2.4 MHz) were not rerun, and their 0.3 V windows may read up to ~0.1 % (2.2 MHz)
+  high, so they are marginal fails; the other two are clear.
+- The other edges: the smallest high-edge margin is 37.5 MHz (ff_wcs_125C_1.1V: wcs MIMs, fast
+  NMOS, hot, 1.1 V, the opposite end), the smallest overlap of adjacent codes 24.9 MHz
+  (ss_wcs_-40C_1.1V, codes 1/2).
+- **What would fix it** (not done today; limits unchanged): the band sits too high in the
+  tuning range at the bcs/slow/cold/low-VDD end and too low at the wcs/fast/hot/1.1 V end. A
+  uniform shift of the whole range down must be more than 23.8 MHz and less than 37.5 MHz:
+  about 30 MHz (1.3 %, i.e. ~2.7 % more tank capacitance, e.g. C1 in `make size`) would cover
+  every corner with only ~7 MHz at both edges. The robust fix is more span, not only a shift:
+  each corner's slack (its range beyond the band, low plus high edge) is 206-325 MHz, but the
+  range's low end moves by 216 MHz over the corners (2.027-2.244 GHz) and its high end by
+  252 MHz (2.367-2.620 GHz), mostly through the MIMs (±10 %) and the varactor's threshold and
+  bias; a third bank bit (or a larger MSB with the varactor grown to keep the
+  overlaps above ~25 MHz) would give the margin, or a varactor biased so that its capacitance
+  depends less on Vth at the range ends.
+- **Kvco** (slope between the 0.3 and 0.7 V windows): code 0 330-472 MHz/V (1.43:1), code 1
+  289-440 (1.52:1), code 2 244-442 (1.81:1), code 3 210-446 MHz/V (2.13:1 between
+  ff_wcs_125C_1.1V and ss_bcs_125C_0.9V). The PLL's loop design (docs/pll.md) reads the CI
+  corners' Kvco; the full spread is ~2:1 on code 3.
+- **Settled stress above the LV rating at 22 corners, all at 1.1 V**: worst 1.792 V
+  (ss_bcs_-40C_1.1V, M1 of core 4, |Vgd|; |Vds| 1.763 V), then sf_bcs_-40C_1.1V 1.776 V and
+  ss_typ_-40C_1.1V 1.770 V; at 1.0 V the worst is 1.640 V, at 0.9 V 1.482 V. The CI corners'
+  1.1 V extreme is ff (1.607 V settled), but the amplitude loop holds the drain peak near
+  V_S + Vgs(MD) + Vth(MS), and with slow NMOS and cold both thresholds are high: the peak rises
+  (A = 0.70 V per side at ss_bcs_-40C_1.1V against 0.49 V at ff_bcs_-40C_1.1V). The loop's
+  reference V_S compensates temperature (rhigh over rsil) but not the process. A fix would
+  take the threshold out of the regulated peak (V_S from a replica of MD and MS) or lower V_S
+  for slow NMOS. With the noisy start this corner shows 1.778 V, settled and over the whole
+  transient with its start-up (reports/corners_start_check.md).
+- **Current per core above 10 mA at 25 corners** (cold and/or 1.1 V with slow NMOS), worst
+  11.46 mA (ss_wcs_-40C_1.1V), same cause (a larger regulated swing). The customer's 10 mA is
+  stated at 1.0 V: 9 corners at 1.0 V exceed it, all at -40 C (tt/ss/sf), worst 10.91 mA
+  (sf_wcs_-40C_1.0V). The cheap start reads the current up to 0.14 mA above the noisy start
+  (checked at eight corners), and ss_bcs_-40C_1.0V and ss_wcs_-40C_1.1V exceed 10 mA with the
+  noisy start too (10.15 and 11.32 mA), so these are not an artefact of the start. The spec rows read the
+  three CI corners only (reports/corner_tt/slow/fast.json, unchanged by the full set).

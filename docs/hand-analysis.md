@@ -58,7 +58,10 @@ coupling lag, `ring_mode_freq`). The band 2.22-2.33 GHz is +-2.4 %; MIM corners 
 the area capacitance) move C1 and C2 together, which alone moves f by about +-5 %: the
 2-bit bank steps must cover +-5 % plus the band, and the varactor must bridge one step over
 0.3-0.7 V. That is the characterisation issue's work; the customer's "2.22-2.33 GHz at every
-corner" is **kept** unchanged.
+corner" is **kept** unchanged. The full 135-corner set (`make corners`, reports/corners.md,
+docs/aac.md#cheap-start) covers it at 129 corners: at bcs with slow NMOS and 0.9-1.0 V the
+range sits up to 23.8 MHz too high, at wcs/ff/125 C/1.1 V only 37.5 MHz reaches above
+2.33 GHz, so a shift alone has a 24-37 MHz window and the span needs to grow.
 
 ## Supply {#vdd}
 
