@@ -1,6 +1,8 @@
 """Characterisation of the ring: corners with tuning curves, Monte Carlo, phase noise, stress.
 
     python -m vuoct8.charz corners [--short] [--jobs N]   corner table + tuning (reports/corners*)
+    python -m vuoct8.charz startcheck [--jobs N]           the full set's cheap start against the noisy
+                                                           start at the CI corners (reports/corners_start_check.*)
     python -m vuoct8.charz mc [--samples 40] [--jobs N]    phase error at TT, start-up at the slow
                                                            corner, per fixed-seed sample (reports/mc*)
     python -m vuoct8.charz pn                              eq. (26) from the TT swing, an AC run of
@@ -37,10 +39,20 @@ CI_CORNERS = {
 }
 VTUNE_STEPS = [0.3, 0.4, 0.6, 0.7, 0.5]      # full set: the last step is the nominal one, measured fully
 VTUNE_STEPS_SHORT = [0.3, 0.7, 0.5]          # CI: the range ends, then the nominal point
+# the full set (cheap start): the CI form's steps, so each window is the one `charz startcheck`
+# compares against the noisy start; 0.4 and 0.6 V would cost 28 ns more per run (~+55 %), left
+# out to finish the 135 corners on the day (Kvco from the range ends, as the CI form)
+VTUNE_STEPS_FULL = VTUNE_STEPS_SHORT
 T_STEP = 20e-9                               # each later VTUNE step (the last 12 ns measured)
 T_LAST = 30e-9                               # the nominal 0.5 V step (the last 20 ns measured)
 TSTEP = 10e-12                               # time step of the characterisation runs (44 points a
                                              # period; against 5 ps see docs/hand-analysis.md#time-step)
+# (first window length, step, its window, last step, its window): the noisy start's (the CI
+# form) and the cheap start's. Each window's f is 10 periods from the window's start (<= 11
+# periods, 5.5 ns at 2.0 GHz), so the cheap start's windows keep where f is measured -- 25 ns
+# after the start, 8 ns after a VTUNE step, 10 ns into the nominal 0.5 V step -- and end
+# sooner: the first after 6 ns (the VTUNE step follows at 31 ns), a step's after 6 ns
+WINDOWS = dict(ramp=(15e-9, T_STEP, 12e-9, T_LAST, 20e-9), op=(6e-9, 14e-9, 6e-9, 25e-9, 15e-9))
 CODES = (0, 1, 2, 3)
 MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf sec. 2.1
 
@@ -59,6 +71,49 @@ def t_first(c):
     return 460e-9 if slow else 200e-9
 
 
+# ------------------------------------------------------------------------------ the cheap start
+# The full set's tuning runs (`make corners`, 135 corners x 4 codes) start from the DC operating
+# point instead of the noisy supply ramp (bench lo8_ring_tune_op, docs/aac.md#cheap-start): the
+# supply is DC, the bias is fully up in the OP (VBG, the soft start's clamp off, VBT at its
+# no-swing value, the amplitude loop idle), and a bench-side current drive across each core's
+# tank gives the ring the wanted eight-phase state: I_j = I_KICK sin(2 pi F_KICK t - j 45 deg)
+# into OUTj (out of OUTj+4), tapered linearly to zero at T_KICK. After it the drive is gone
+# (a zero current source); the ring's own loop gain and amplitude loop take the swing to their
+# steady state, or a ring that cannot sustain oscillation decays and fails the window check
+# (vdiff pp > 0.2 V). A tuning measurement, not a start-up claim: start-up from noise is
+# measured by the CI short form and the Monte Carlo start-up bench (noisy ramp, unchanged).
+# f is first measured from 25 ns (the first window ends at T_FIRST_OP, WINDOWS["op"]); what
+# settles by then and how far, against the noisy start, is `charz startcheck`
+# (reports/corners_start_check.*).
+I_KICK = 4e-3
+F_KICK = 2.27e9
+T_KICK = 3e-9
+T_FIRST_OP = 31e-9
+START_OP_TEXT = (f"DC supply, transient from the operating point; tanks driven by an eight-phase current "
+                 f"{I_KICK * 1e3:.0f} mA sin(2 pi {F_KICK / 1e9:.2f} GHz t - j 45 deg) tapered to 0 at "
+                 f"{T_KICK * 1e9:.0f} ns; first window {(T_FIRST_OP - WINDOWS['op'][0]) * 1e9:.0f}-{T_FIRST_OP * 1e9:.0f} ns")
+
+
+def cheap_start(i0=I_KICK, f0=F_KICK, tk=T_KICK):
+    """Bench lines of the cheap start: one B current source per core, from OUTj+4 (DN) into
+    OUTj (DP), the wanted mode's pattern (OUTk lags OUT0 by k 45 deg). At t = 0 (the OP) it
+    carries i0 sin(-j 45 deg): the tanks' inductors start with that current."""
+    lines = [f"* cheap start (vuoct8.charz.cheap_start): {START_OP_TEXT}"]
+    for j in range(4):
+        lines.append(f"BKICK{j} OUT{j + 4} OUT{j} I={i0:g}*sin({2 * math.pi * f0:.8g}*time-{j * math.pi / 4:.8f})"
+                     f"*max(0,1-time/{tk:g})")
+    return "\n".join(lines)
+
+
+STRESS_NOTE = ("full set (cheap start): the stress is the settled one, from the first tuning window on; "
+               "the whole-transient stress including start-up is the CI short form's, at its three "
+               "extremes (reports/corner_tt/slow/fast.json, reports/corners_short.md)")
+
+
+def first_window_end(c, start):
+    return t_first(c) if start == "ramp" else T_FIRST_OP
+
+
 def full_corners():
     out = {}
     for mos in ("tt", "ss", "ff", "sf", "fs"):
@@ -74,17 +129,19 @@ def jobs_default():
 
 
 # ------------------------------------------------------------------------------ tuning runs
-def tuning_timeline(steps=VTUNE_STEPS, t0=120e-9, nominal=True):
+def tuning_timeline(steps=VTUNE_STEPS, t0=120e-9, nominal=True, windows=WINDOWS["ramp"]):
     """(pwl string, [(v, t_from, t_to)] measuring windows, t_stop). Without `nominal` the
-    final 0.5 V step is left out (codes other than the nominal one need only the range)."""
+    final 0.5 V step is left out (codes other than the nominal one need only the range).
+    t0: the end of the first window; windows: see WINDOWS."""
+    first, t_step, w_step, t_last, w_last = windows
     steps = list(steps) if nominal else [v for v in steps[:-1]]
     pts, wins, t = [(0.0, steps[0])], [], t0
-    wins.append((steps[0], t0 - 15e-9, t0))
+    wins.append((steps[0], t0 - first, t0))
     for i, v in enumerate(steps[1:], 1):
         last = nominal and i == len(steps) - 1
-        dur = T_LAST if last else T_STEP
+        dur = t_last if last else t_step
         pts += [(t, pts[-1][1]), (t + 0.2e-9, v)]
-        wins.append((v, t + dur - (20e-9 if last else 12e-9), t + dur))
+        wins.append((v, t + dur - (w_last if last else w_step), t + dur))
         t += dur
     pwl = "pwl(" + " ".join(f"{a:.4g} {b:.4g}" for a, b in pts) + ")"
     return pwl, wins, t
@@ -101,11 +158,44 @@ def window_control(wins):
 
 def window_freqs(m, wins):
     out = []
-    for i, (v, _a, _b) in enumerate(wins):
-        ok = f"tw{i}b" in m and m.get(f"ppw{i}", 0) > 0.2
+    for i, (v, _a, b) in enumerate(wins):
+        # the 10 periods must end inside the window (before the next VTUNE step)
+        ok = f"tw{i}b" in m and m.get(f"ppw{i}", 0) > 0.2 and m[f"tw{i}b"] <= b + 0.25e-9
         out.append(dict(vtune=v, f=(10.0 / (m[f"tw{i}b"] - m[f"tw{i}a"])) if ok else None,
                         vdiff_pp=m.get(f"ppw{i}")))
     return out
+
+
+REUSE_ENV = "VUOCT8_REUSE_RUNS"
+
+
+def run_deck(deck, run_dir, name):
+    """spice.run, and the run's seconds beside its log (<name>.seconds). With the environment's
+    VUOCT8_REUSE_RUNS=1 (`--reuse`) a run whose stored deck is identical to this one (comment
+    lines aside) and whose log is complete is read back instead of simulated again (e.g.
+    `charz startcheck` reading the full set's runs); its seconds are the stored ones, or the
+    time from its deck's to its log's writing. Returns (measurements, seconds, reused)."""
+    run_dir = Path(run_dir)
+    cir, log, sec = run_dir / f"{name}.cir", run_dir / f"{name}.log", run_dir / f"{name}.seconds"
+    def body(text):          # the deck without its comment lines (they do not simulate)
+        return [ln for ln in text.splitlines() if not ln.lstrip().startswith("*")]
+    if os.environ.get(REUSE_ENV) == "1" and cir.is_file() and log.is_file() and body(cir.read_text()) == body(deck):
+        text = log.read_text()
+        if "ngspice-45 done" in text and not any(
+                w in text.lower() for w in ("fatal", "simulation(s) aborted", "timestep too small")):
+            m = spice.parse_meas(text)
+            m["_run_dir"] = str(run_dir)
+            # a run without its .seconds (runs before this file was kept): the simulator's wall
+            # time from the deck written to the log written
+            t_a, t_b = cir.stat().st_mtime, log.stat().st_mtime
+            m["_span"] = (t_a, t_b)
+            return m, float(sec.read_text()) if sec.is_file() else t_b - t_a, True
+    t0 = time.time()
+    m = spice.run(deck, run_dir, name, threads=1)
+    seconds = time.time() - t0
+    sec.write_text(f"{seconds:.3f}\n")
+    m["_span"] = (t0, time.time())
+    return m, seconds, False
 
 
 DEVICES = None
@@ -121,31 +211,41 @@ def devices():
 
 
 def corner_code_run(args):
-    """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress."""
-    name, c, code, root, steps = args
+    """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress.
+    start: "ramp" (the noisy supply ramp, lo8_ring_tran: the CI short form) or "op" (the cheap
+    start of the full set, lo8_ring_tune_op). With "op" the whole-transient stress holds the
+    bench's drive, so only the settled stress (from the first window on) is kept."""
+    name, c, code, root, steps, start = args
     nominal = code == design.load_design()["code_nominal"]
-    pwl, wins, tstop = tuning_timeline(steps, t_first(c), nominal or steps == VTUNE_STEPS)
+    pwl, wins, tstop = tuning_timeline(steps, first_window_end(c, start), nominal or steps == VTUNE_STEPS,
+                                       WINDOWS[start])
     save, stress = netlist.stress_control(devices(), t_settled=wins[0][1]) if nominal else ("", "")
     extra = window_control(wins) + ("\n" + stress if stress else "")
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"],
                       code=code, vtune=pwl, tstop=tstop, tm=wins[-1][1], tstep=TSTEP, extra_save=save,
-                      extra_control=extra)
-        m = spice.run(d, Path(root) / name / f"code{code}", "lo8_ring_tune", threads=1)
+                      extra_control=extra, start=None if start == "ramp" else cheap_start())
+        m, seconds, reused = run_deck(d, Path(root) / name / f"code{code}", "lo8_ring_tune")
     except spice.SimError as e:
         return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
-    r = dict(windows=window_freqs(m, wins), seconds=time.time() - t0, sim_ns=tstop * 1e9)
+    r = dict(windows=window_freqs(m, wins), seconds=seconds, sim_ns=tstop * 1e9, start=start, span=m.get("_span"))
+    if reused:
+        r["reused"] = True
     if nominal:
         fig = ring.figures(m)
         fig.pop("raw", None)
         r["figures"] = fig
-        st = netlist.stress_summary(devices(), m)
-        r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
-        r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
-        r["stress"] = st
         ss = netlist.stress_summary(devices(), m, prefix="ss")
         r["stress_settled_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in ss)
+        if start == "ramp":
+            st = netlist.stress_summary(devices(), m)
+            r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
+        else:       # the whole transient holds the bench's drive: settled stress only
+            st = ss
+            r["stress_max"] = None
+        r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
+        r["stress"] = st
     return (name, code), r
 
 
@@ -172,18 +272,28 @@ def kvco(windows):
     return float(np.polyfit(v, f, 1)[0])
 
 
+def coverage_margins(ranges, band=(2.22e9, 2.33e9)):
+    """Hz by which the codes' union reaches past the band's ends (low, high) and the smallest
+    overlap of adjacent codes (negative: a gap); None where a code has no range."""
+    if len(ranges) < len(CODES):
+        return dict(low=None, high=None, overlap_min=None)
+    rs = sorted(ranges, key=lambda x: x[1])
+    return dict(low=band[0] - rs[0][1], high=rs[-1][2] - band[1],
+                overlap_min=min(rs[i][2] - rs[i + 1][1] for i in range(len(rs) - 1)))
+
+
 def corner_summary(name, c, per_code):
     nom = design.load_design()["code_nominal"]
     covered, ranges = coverage(per_code)
     fig = per_code.get(nom, {}).get("figures", {})
     out = dict(name=name, conditions=dict(corner=name, mos=c["mos"], passive=c["pas"],
                                           temp=c["temp"], vdd=c["vdd"]),
-               tuning_covered=1 if covered else 0, code_ranges=ranges,
+               tuning_covered=1 if covered else 0, code_ranges=ranges, margins=coverage_margins(ranges),
                kvco={code: kvco(per_code[code]["windows"]) for code in per_code
                      if "windows" in per_code[code]},
                curves={code: per_code[code].get("windows") for code in per_code},
                errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
-               seconds=sum(per_code[k].get("seconds", 0) for k in per_code), figures=fig)
+               seconds=sum(per_code[k].get("seconds") or 0 for k in per_code), figures=fig)
     if fig.get("oscillating"):
         out.update(f=fig["f"], i_core_max=fig["i_core_max"], right_mode=1 if fig["right_mode"] else 0,
                    worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
@@ -195,48 +305,57 @@ def corner_summary(name, c, per_code):
     return out
 
 
-def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS):
-    items = [(n, c, code, root, steps) for n, c in corners.items() for code in CODES]
+def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS, start="ramp"):
+    items = [(n, c, code, root, steps, start) for n, c in corners.items() for code in CODES]
     t0 = time.time()
     res = pmap(corner_code_run, items, jobs, f"corners{tag}")
     table = {}
     for n, c in corners.items():
         table[n] = corner_summary(n, c, {code: res[(n, code)] for code in CODES})
     wall = time.time() - t0
-    sims = [res[k]["seconds"] for k in res]
+    reused = sum(1 for k in res if res[k].get("reused"))
+    spans = [res[k]["span"] for k in res if res[k].get("span")]
+    if reused and spans:     # runs read back (--reuse): the wall time is that of the runs themselves
+        wall = max(b for _a, b in spans) - min(a for a, _b in spans)
+    sims = [res[k]["seconds"] for k in res if res[k].get("seconds") is not None]
     ns = sum(res[k].get("sim_ns", 0) for k in res)
     return table, dict(wall_s=wall, runs=len(items), s_per_run=float(np.mean(sims)), jobs=jobs,
                        s_per_corner=float(sum(sims)) / len(corners), cpu_s=float(sum(sims)),
-                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1))
+                       simulated_ns=ns, s_per_simulated_ns=float(sum(sims)) / max(ns, 1), start=start,
+                       reused_runs=reused)
 
 
 def cmd_corners(a):
     corners = CI_CORNERS if a.short else full_corners()
     tag = "_short" if a.short else ""
     sfx = ring.suffix()
+    # the CI short form: noisy supply ramp (start-up and whole-transient stress); the full set:
+    # the cheap start from the operating point (tuning and settled figures; docs/aac.md#cheap-start)
+    start = "ramp" if a.short else "op"
     table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}{sfx}", tag + sfx,
-                               VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS)
+                               VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS_FULL, start)
     REPORTS.mkdir(exist_ok=True)
-    for n in CI_CORNERS:
-        if n in table or a.short:
+    # reports/corner_{tt,slow,fast}.json (read by the spec table) come from the short form only:
+    # its noisy start gives the start-up and whole-transient stress the rows need
+    if a.short:
+        for n in CI_CORNERS:
             if n in table:
                 (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[n], indent=1, default=float))
-    if not a.short:
-        for n, c in CI_CORNERS.items():
-            key = f"{c['mos']}_{c['pas']}_{int(c['temp'])}C_{c['vdd']:.1f}V"
-            (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[key], indent=1, default=float))
     worst = worst_over(table)
     out = dict(short=a.short, speed=speed, worst=worst, netlist="extracted" if sfx else "schematic",
+               start="noisy supply ramp (lo8_ring_tran)" if a.short else START_OP_TEXT + " (lo8_ring_tune_op)",
+               stress_note=None if a.short else STRESS_NOTE,
                conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
                table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
                       for n, t in table.items()})
     (REPORTS / f"corners{tag}{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
-    write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md")
+    write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md", worst=None if a.short else worst)
     if a.tt_json:
         write_tt_from_corner(table["tt"])
     plot_tuning(table, REPORTS / f"tuning{tag}{sfx}.png")
     print(f"corners{tag}{sfx}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
-          f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}")
+          f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}"
+          + ("" if a.short else f" ({worst['corners_covered']}/{len(table)} corners covered)"))
     return 0
 
 
@@ -259,22 +378,80 @@ def worst_over(table):
     def agg(key, fn):
         xs = [v.get(key) for v in vals]
         return None if any(x is None for x in xs) else fn(xs)
+    kv = {c: [v["kvco"].get(c) for v in vals] for c in CODES}
+    kv_spread = {c: dict(min=min(x), max=max(x), ratio=max(x) / min(x)) if all(x) and min(x) > 0 else None
+                 for c, x in kv.items()}
+    margins = [v.get("margins") or {} for v in vals]
     return dict(tuning_covered=agg("tuning_covered", min), right_mode=agg("right_mode", min),
+                corners_covered=sum(1 for v in vals if v.get("tuning_covered")),
+                not_covered=[v["name"] for v in vals if not v.get("tuning_covered")],
                 i_core_max=agg("i_core_max", max), worst_adj_err_deg=agg("worst_adj_err_deg", max),
-                stress_max=agg("stress_max", max), f_min=agg("f", min), f_max=agg("f", max))
+                stress_max=agg("stress_max", max), stress_settled_max=agg("stress_settled_max", max),
+                f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
+                stress_settled_over_rating=[v["name"] for v in vals
+                                            if (v.get("stress_settled_max") or 0) > MAX_RATING],
+                stress_settled_worst=max(((v["stress_settled_max"], v["name"], v.get("stress_worst"))
+                                          for v in vals if v.get("stress_settled_max") is not None),
+                                         key=lambda x: x[0], default=None),
+                margin_low_min=min((m["low"] for m in margins if m.get("low") is not None), default=None),
+                margin_high_min=min((m["high"] for m in margins if m.get("high") is not None), default=None),
+                overlap_min=min((m["overlap_min"] for m in margins if m.get("overlap_min") is not None),
+                                default=None))
 
 
-def write_corner_md(table, speed, path):
+def write_corner_md(table, speed, path, worst=None):
+    """The corner table; `worst` given: the full set (cheap start), with its method, coverage
+    margins and Kvco spread in front and the settled stress only."""
+    full = worst is not None
     lines = ["# Corner table (nominal code, VTUNE 0.5 V) and tuning coverage", "",
              f"{speed['runs']} transients, {speed['s_per_run']:.0f} s each (one thread), "
-             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs.", "",
-             "max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and",
-             "start-up included); settled: from the first tuning window on.", "",
-             "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             f"{speed['wall_s']:.0f} s wall with {speed['jobs']} jobs."
+             + (f" Written from {speed['reused_runs']} runs read back (`--reuse`, identical decks); the times are "
+                "those of the runs themselves." if speed.get("reused_runs") else ""), ""]
+    if full:
+        mhz = lambda x: "-" if x is None else f"{x / 1e6:.1f}"
+        lines += ["Start of every run: " + START_OP_TEXT + " (bench lo8_ring_tune_op, vuoct8.charz.cheap_start;",
+                  "docs/aac.md#cheap-start). A tuning measurement, not a start-up claim; the cheap start against",
+                  "the noisy supply ramp at the CI corners: reports/corners_start_check.md.", "",
+                  f"Tuning covered (2.22-2.33 GHz, VTUNE 0.3-0.7 V, adjacent codes overlapping): "
+                  f"**{worst['corners_covered']} of {len(table)} corners**"
+                  + (f"; not covered: {', '.join(worst['not_covered'])}." if worst["not_covered"] else "."),
+                  f"Smallest margins over all corners: below 2.22 GHz {mhz(worst['margin_low_min'])} MHz, "
+                  f"above 2.33 GHz {mhz(worst['margin_high_min'])} MHz, overlap of adjacent codes "
+                  f"{mhz(worst['overlap_min'])} MHz (negative: short of the band / a gap).", "",
+                  "Kvco over the corners (slope of the VTUNE 0.3 and 0.7 V windows, nominal code with 0.5 V too):", ""]
+        lines += [f"- code {c}: " + ("-" if v is None else f"{v['min'] / 1e6:.0f} to {v['max'] / 1e6:.0f} MHz/V "
+                                     f"(max/min {v['ratio']:.2f})") for c, v in worst["kvco_spread"].items()]
+        sw = worst.get("stress_settled_worst")
+        over = worst.get("stress_settled_over_rating") or []
+        lines += ["", f"Settled device stress: largest |Vgs|, |Vds|, |Vgd| of any MOS from the first tuning window on, "
+                  f"worst {worst['stress_settled_max']:.3f} V (kit rating {MAX_RATING} V)"
+                  + (f" at {sw[1]}, {sw[2]['device']} (|Vgs| {sw[2]['vgs']:.3f}, |Vds| {sw[2]['vds']:.3f}, "
+                     f"|Vgd| {sw[2]['vgd']:.3f} V)" if sw and sw[2] else "")
+                  + f"; above the rating at {len(over)} of {len(table)} corners"
+                  + (f": {', '.join(over)}" if over else "") + ". " + STRESS_NOTE + ".", "",
+                  "margins MHz: low = 2.22 GHz minus the lowest code's f at 0.3-0.7 V, high = highest f minus "
+                  "2.33 GHz, ovl = smallest overlap of adjacent codes.", "",
+                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | margins MHz low/high/ovl | covered |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+    else:
+        lines += ["max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and",
+                  "start-up included); settled: from the first tuning window on.", "",
+                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n, t in table.items():
         rng = " ".join(f"{c}:{lo/1e9:.3f}-{hi/1e9:.3f}" for c, lo, hi in t["code_ranges"])
         kv = " ".join("-" if t["kvco"].get(c) is None else f"{t['kvco'][c]/1e6:.0f}" for c in CODES)
+        if full:
+            m = t.get("margins") or {}
+            mg = "/".join("-" if m.get(k) is None else f"{m[k] / 1e6:.0f}" for k in ("low", "high", "overlap_min"))
+            if t.get("f"):
+                lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | "
+                             f"{t['worst_adj_err_deg']:.2f} | {'ok' if t['right_mode'] else 'WRONG'} | "
+                             f"{t['stress_settled_max']:.3f} | {rng} | {kv} | {mg} | {'yes' if t['tuning_covered'] else 'NO'} |")
+            else:
+                lines.append(f"| {n} | no oscillation | | | | | | {rng} | {kv} | {mg} | NO |")
+            continue
         if t.get("f"):
             lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
                          f"{'ok' if t['right_mode'] else 'WRONG'} | {t['stress_max']:.3f} | {t['stress_settled_max']:.3f} | {rng} | {kv} | "
@@ -288,7 +465,11 @@ def plot_tuning(table, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(7, 4.5))
+    full = len(table) > 3
+    if full:     # the three extremes' curves, and below every corner's code ranges
+        fig, (ax, ax2) = plt.subplots(2, 1, figsize=(11, 8), gridspec_kw=dict(height_ratios=[1, 1.1]))
+    else:
+        fig, ax = plt.subplots(figsize=(7, 4.5))
     names = list(table)[:3] if len(table) > 3 else list(table)
     if len(table) > 3:
         names = [n for n in table if any(n.startswith(p) for p in ("tt_typ_27C_1.0", "ss_wcs_125C_0.9", "ff_bcs_-40C_1.1"))]
@@ -306,9 +487,311 @@ def plot_tuning(table, path):
     ax.set_title("Tuning curves per bank code (band 2.22-2.33 GHz shaded)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=6, ncol=3)
+    if full:     # per corner: how far the codes' union reaches past each band edge, and the overlaps
+        names_all = list(table)
+        x = np.arange(len(names_all))
+        for key, lab, col in (("low", "below 2.22 GHz (lowest f at 0.3 V)", "C3"),
+                              ("high", "above 2.33 GHz (highest f at 0.7 V)", "C0"),
+                              ("overlap_min", "smallest overlap of adjacent codes", "C2")):
+            y = [np.nan if (table[n].get("margins") or {}).get(key) is None else table[n]["margins"][key] / 1e6
+                 for n in names_all]
+            ax2.plot(x, y, ".-", lw=0.8, ms=4, color=col, label=lab)
+        ax2.axhline(0, color="k", lw=0.8)
+        bad = [i for i, n in enumerate(names_all) if not table[n]["tuning_covered"]]
+        if bad:
+            ax2.plot(bad, [-45] * len(bad), "rx", ms=6, label="not covered")
+        ax2.set_xlim(-1, len(table))
+        ax2.set_xlabel("corner (MOS tt/ss/ff/sf/fs x passive typ/bcs/wcs x -40/27/125 C x 0.9/1.0/1.1 V, in that order)")
+        ax2.set_ylabel("margin (MHz)")
+        cov = sum(1 for t in table.values() if t["tuning_covered"])
+        ax2.set_title(f"Coverage margins per corner (cheap start): {cov} of {len(table)} corners cover 2.22-2.33 GHz")
+        for k in range(1, 5):
+            ax2.axvline(27 * k - 0.5, color="0.5", lw=0.6)
+        for k, mos in enumerate(("tt", "ss", "ff", "sf", "fs")):
+            ax2.text(27 * k + 13, ax2.get_ylim()[0] + 3, f"MOS {mos}", ha="center", va="bottom", fontsize=8)
+        ax2.grid(alpha=0.3, axis="y")
+        ax2.legend(fontsize=7, ncol=2, loc="upper right")
     fig.tight_layout()
     fig.savefig(path, dpi=110)
     plt.close(fig)
+
+
+# ------------------------------------------------------------------------------ cheap-start check
+SETTLE_HOLD = 120e-9       # settling runs: the cheap start with VTUNE held at 0.3 V this long
+SETTLE_BLOCK = 5e-9        # f (8 periods) and vdiff pp per block
+START_CHECK = REPORTS / "corners_start_check"
+
+
+def settle_control(tstop, blk=SETTLE_BLOCK):
+    lines = ["let vdiff = v(out0) - v(out4)"]
+    for i in range(int(round(tstop / blk))):
+        a = i * blk
+        lines += [f"meas tran sa{i} when vdiff=0 rise=1 td={a:.6g}",
+                  f"meas tran sb{i} when vdiff=0 rise=9 td={a:.6g}",
+                  f"meas tran sp{i} pp vdiff from={a:.6g} to={a + blk:.6g}",
+                  f"meas tran sv{i} avg v(xlo.vbt) from={a:.6g} to={a + blk:.6g}"]
+    return "\n".join(lines)
+
+
+def settle_run(args):
+    """The cheap start with VTUNE held at 0.3 V (the first window's value) for SETTLE_HOLD:
+    f, swing and VBT per block, and f where the tuning runs' first window measures it (10
+    periods from 25 ns) against the same at the end of the hold (from SETTLE_HOLD - 15 ns)."""
+    name, c, code, root = args
+    t_a = T_FIRST_OP - WINDOWS["op"][0]      # where the tuning runs' first window measures f
+    wins = [(0.3, t_a, t_a + 15e-9), (0.3, SETTLE_HOLD - 15e-9, SETTLE_HOLD)]
+    t0 = time.time()
+    try:
+        d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"], code=code, vtune=0.3,
+                      tstop=SETTLE_HOLD, tm=SETTLE_HOLD - 20e-9, tstep=TSTEP, start=cheap_start(),
+                      extra_control=window_control(wins) + "\n" + settle_control(SETTLE_HOLD))
+        m, seconds, reused = run_deck(d, Path(root) / name / f"code{code}", "lo8_ring_settle")
+    except spice.SimError as e:
+        return (name, code), dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
+    blocks = []
+    for i in range(int(round(SETTLE_HOLD / SETTLE_BLOCK))):
+        ok = f"sa{i}" in m and f"sb{i}" in m and m.get(f"sp{i}", 0) > 0.2
+        blocks.append(dict(t_ns=i * SETTLE_BLOCK * 1e9, f=8.0 / (m[f"sb{i}"] - m[f"sa{i}"]) if ok else None,
+                           vdiff_pp=m.get(f"sp{i}"), vbt=m.get(f"sv{i}")))
+    w = window_freqs(m, wins)
+    return (name, code), dict(first_window=w[0], late_window=w[1], blocks=blocks, reused=reused,
+                              seconds=seconds, sim_ns=SETTLE_HOLD * 1e9)
+
+
+def start_check_run(args):
+    kind, label, rest = args[0], args[1], args[2:]
+    (_name, code), r = (settle_run if kind == "settle" else corner_code_run)(rest)
+    return (kind, label, code), r
+
+
+def corner_key(c):
+    """The full set's name of a corner (its run folder)."""
+    return f"{c['mos']}_{c['pas']}_{int(c['temp'])}C_{c['vdd']:.1f}V"
+
+
+def rel(a, b):
+    return None if a is None or b is None else (a - b) / b
+
+
+def startcheck_extra():
+    """Once the full set has run (reports/corners.json): of its corners that do not cover the
+    band the worst and the one nearest to covering, those with the smallest low-edge, high-edge
+    and overlap margins and the one with the highest settled stress, checked like the CI
+    corners (both starts, all codes)."""
+    f = REPORTS / "corners.json"
+    if not f.is_file():
+        return {}
+    table = json.loads(f.read_text())["table"]
+    full = full_corners()
+    miss = sorted(((t.get("margins") or {}).get("low") or -1e12, n) for n, t in table.items()
+                  if not t.get("tuning_covered"))
+    pick = [miss[0][1], miss[-1][1]] if miss else []       # the worst and the nearest to covering
+    for k in ("low", "high", "overlap_min"):
+        have = [(t["margins"][k], n) for n, t in table.items() if (t.get("margins") or {}).get(k) is not None]
+        if have:
+            pick.append(min(have)[1])
+    st = [(t["stress_settled_max"], n) for n, t in table.items() if t.get("stress_settled_max") is not None]
+    if st:          # the highest settled stress: its noisy start gives the whole-transient stress there
+        pick.append(max(st)[1])
+    ci = {corner_key(c) for c in CI_CORNERS.values()}
+    return {n: full[n] for n in dict.fromkeys(pick) if n not in ci}
+
+
+GROWING = 0.8     # a window whose noisy-start swing is below this fraction of the cheap start's
+
+
+def cmd_startcheck(a):
+    """The full set's cheap start against the CI form's noisy start, at the three CI corners and
+    all four codes (the same VTUNE steps, so window by window), plus the settling runs; once the
+    full set has run, also at its not-covered and smallest-margin corners (startcheck_extra)."""
+    root = BUILD / "startcheck"
+    nom = design.load_design()["code_nominal"]
+    check = dict(CI_CORNERS, **startcheck_extra())
+    # the cheap runs are the full set's own (same folders, same decks): with --reuse, a finished
+    # `make corners` is read back, not simulated again
+    items = ([("ramp", n, n, c, code, root / "ramp", VTUNE_STEPS_FULL, "ramp") for n, c in check.items()
+              for code in CODES] +
+             [("settle", n, n, c, code, root / "settle") for n, c in check.items() for code in CODES] +
+             [("op", n, corner_key(c), c, code, BUILD / "corners", VTUNE_STEPS_FULL, "op")
+              for n, c in check.items() for code in CODES])
+    items.sort(key=lambda it: 0 if it[0] == "ramp" and t_first(it[3]) > 300e-9 else 1)   # the longest first
+    t0 = time.time()
+    res = pmap(start_check_run, items, a.jobs, "startcheck")
+    wall = time.time() - t0
+    corners, rows, worst, worst_ci, missing, growing, worst_grown = {}, [], (0.0, None), (0.0, None), [], [], (0.0, None)
+    for n, c in check.items():
+        per = {s: {code: res[(s, n, code)] for code in CODES} for s in ("ramp", "op")}
+        entry = dict(conditions=dict(mos=c["mos"], passive=c["pas"], temp=c["temp"], vdd=c["vdd"]), codes={})
+        for s in ("ramp", "op"):
+            cov, ranges = coverage(per[s])
+            entry[f"covered_{s}"] = 1 if cov else 0
+            entry[f"code_ranges_{s}"] = ranges
+            entry[f"margins_{s}"] = coverage_margins(ranges)
+        for code in CODES:
+            wr, wo = per["ramp"][code].get("windows", []), per["op"][code].get("windows", [])
+            wins = []
+            for x, y in zip(wr, wo):
+                d = rel(y["f"], x["f"])
+                wins.append(dict(vtune=x["vtune"], f_ramp=x["f"], f_op=y["f"], rel_diff=d,
+                                 vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
+                rows.append(d)
+                at = f"{n} code {code} VTUNE {x['vtune']} V"
+                if d is None:       # a start without oscillation in that window: listed, not a number
+                    missing.append(dict(at=at, noisy=x["f"] is not None, cheap=y["f"] is not None,
+                                        vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
+                    if n in CI_CORNERS:
+                        worst_ci = (float("inf"), at)
+                    continue
+                if abs(d) > abs(worst[0]):
+                    worst = (d, at)
+                if n in CI_CORNERS and abs(d) > abs(worst_ci[0]):
+                    worst_ci = (d, at)
+                # the noisy start's ring still growing there (swing below GROWING of the cheap start's)
+                if x["vdiff_pp"] < GROWING * y["vdiff_pp"]:
+                    growing.append(dict(at=at, rel_diff=d, vdiff_pp_ramp=x["vdiff_pp"], vdiff_pp_op=y["vdiff_pp"]))
+                elif abs(d) > abs(worst_grown[0]):
+                    worst_grown = (d, at)
+            sr = res[("settle", n, code)]
+            entry["codes"][code] = dict(
+                windows=wins, error={s: per[s][code].get("error") for s in ("ramp", "op") if per[s][code].get("error")},
+                seconds=dict(ramp=per["ramp"][code].get("seconds"), op=per["op"][code].get("seconds")),
+                sim_ns=dict(ramp=per["ramp"][code].get("sim_ns"), op=per["op"][code].get("sim_ns")),
+                settle=dict(first_window=sr.get("first_window"), late_window=sr.get("late_window"),
+                            first_vs_late=rel((sr.get("first_window") or {}).get("f"),
+                                              (sr.get("late_window") or {}).get("f")),
+                            blocks=sr.get("blocks"), error=sr.get("error")))
+        fr = per["ramp"][nom].get("figures", {})
+        fo = per["op"][nom].get("figures", {})
+        keys = ("f", "drain_amp", "i_core_max", "worst_adj_err_deg", "right_mode", "gain_gd", "vbt")
+        entry["nominal_figures"] = {k: dict(ramp=fr.get(k), op=fo.get(k)) for k in keys}
+        entry["nominal_figures"]["stress_settled_max"] = dict(ramp=per["ramp"][nom].get("stress_settled_max"),
+                                                              op=per["op"][nom].get("stress_settled_max"))
+        entry["nominal_figures"]["stress_whole_noisy"] = per["ramp"][nom].get("stress_max")
+        corners[n] = entry
+    timed = [k for k in res if res[k].get("seconds") is not None]
+    sec = {s: [res[k]["seconds"] for k in timed if k[0] == s] for s in ("ramp", "op", "settle")}
+    ns = {s: [res[k].get("sim_ns", 0) for k in timed if k[0] == s] for s in ("ramp", "op", "settle")}
+    fvl = [corners[n]["codes"][code]["settle"]["first_vs_late"] for n in corners for code in CODES]
+    settle_worst = max(float("inf") if x is None else abs(x) for x in fvl)
+    margins = [corners[n][f"margins_ramp"][k] for n in CI_CORNERS for k in ("low", "high", "overlap_min")]
+    for n, e in corners.items():     # the low edge with the 0.3 V windows settled for 120 ns
+        late = [(e["codes"][code]["settle"]["late_window"] or {}).get("f") for code in CODES]
+        e["low_margin_settled"] = None if None in late else 2.22e9 - min(late)
+    out = dict(conditions=dict(corner="tt/slow/fast" + "".join(f"/{n}" for n in check if n not in CI_CORNERS)
+                               + ", codes 0-3"), start_op=START_OP_TEXT,
+               start_ramp="noisy supply ramp (lo8_ring_tran), first window ending at charz.t_first",
+               vtune_steps=VTUNE_STEPS_FULL, worst_rel_diff=worst[0], worst_at=worst[1],
+               worst_rel_diff_ci=worst_ci[0], worst_at_ci=worst_ci[1], windows_without_oscillation=missing,
+               noisy_still_growing=growing, worst_rel_diff_grown=worst_grown[0], worst_at_grown=worst_grown[1],
+               worst_rel_diff_pct=worst[0] * 100, settle_hold_ns=SETTLE_HOLD * 1e9,
+               settle_first_vs_late_worst_pct=settle_worst * 100,
+               smallest_coverage_margin_ramp_mhz=min(x for x in margins if x is not None) / 1e6 if None not in margins else None,
+               cost=dict({s: dict(s_per_run=float(np.mean(sec[s])), sim_ns_per_run=float(np.mean(ns[s])),
+                                  s_per_sim_ns=float(sum(sec[s]) / max(sum(ns[s]), 1)), timed_runs=len(sec[s]))
+                          for s in sec if sec[s]},
+                         wall_s_this_invocation=wall, jobs=a.jobs,
+                         reused_runs=sum(1 for k in res if res[k].get("reused"))),
+               corners=corners)
+    full = REPORTS / "corners.json"
+    if "op" not in out["cost"] and full.is_file():      # the cheap runs were the full set's, read back
+        sp = json.loads(full.read_text())["speed"]
+        out["cost"]["op"] = dict(s_per_run=sp["s_per_run"], sim_ns_per_run=sp["simulated_ns"] / sp["runs"],
+                                 s_per_sim_ns=sp["s_per_simulated_ns"], source="make corners (reports/corners.json)")
+    REPORTS.mkdir(exist_ok=True)
+    START_CHECK.with_suffix(".json").write_text(json.dumps(out, indent=1, default=float))
+    write_start_check_md(out, START_CHECK.with_suffix(".md"))
+    print(f"startcheck: worst cheap-vs-noisy window difference {worst[0] * 100:+.4f} % ({worst[1]}); "
+          f"settling (first window vs {SETTLE_HOLD * 1e9:.0f} ns) worst {settle_worst * 100:.4f} %; {wall:.0f} s wall")
+    return 0
+
+
+def write_start_check_md(r, path):
+    pct = lambda x: "-" if x is None else f"{x * 100:+.4f}"
+    ghz = lambda x: "-" if x is None else f"{x / 1e9:.5f}"
+    L = ["# The full corner set's cheap start against the noisy start", "",
+         f"Corners: {r['conditions']['corner']} (the CI corners and, once `make corners` has run, its corners "
+         "that do not cover the band (the worst and the nearest to covering), those with the smallest margins and the one "
+         "with the highest settled stress).", "",
+         "Generated by `make corners-startcheck` (vuoct8.charz startcheck); method in docs/aac.md#cheap-start.", "",
+         f"- cheap start (the full set, `make corners`): {r['start_op']}",
+         f"- noisy start (the CI short form, unchanged): {r['start_ramp']}",
+         f"- the same VTUNE steps after either start: {r['vtune_steps']} V (0.5 V on the nominal code only)", "",
+         f"**Worst window difference, cheap against noisy: {r['worst_rel_diff_pct']:+.4f} %** ({r['worst_at']}); "
+         f"at the CI corners {r['worst_rel_diff_ci'] * 100:+.4f} % ({r['worst_at_ci']}); "
+         f"smallest coverage margin at the CI corners (noisy start): "
+         + ("-" if r["smallest_coverage_margin_ramp_mhz"] is None else f"{r['smallest_coverage_margin_ramp_mhz']:.1f}")
+         + " MHz." + "".join(
+             f" Not compared: {w['at']}, where the {'cheap' if w['noisy'] else 'noisy'} start had no oscillation "
+             f"in the window (vdiff pp noisy {w['vdiff_pp_ramp']:.3f} V, cheap {w['vdiff_pp_op']:.3f} V)."
+             for w in r["windows_without_oscillation"]),
+         "",
+         f"Windows where the noisy start's ring was still growing (its vdiff pp below {GROWING:.0%} of the cheap "
+         "start's): " + ("; ".join(f"{w['at']} ({w['vdiff_pp_ramp']:.3f} against {w['vdiff_pp_op']:.3f} V, "
+                                   f"{w['rel_diff'] * 100:+.3f} %)" for w in r["noisy_still_growing"]) or "none")
+         + f". Worst difference where both rings had their swing: **{r['worst_rel_diff_grown'] * 100:+.4f} %** "
+         f"({r['worst_at_grown']}).",
+         f"Settling of the cheap start (VTUNE 0.3 V held {r['settle_hold_ns']:.0f} ns): f where the tuning runs' first "
+         f"window measures it (10 periods from 25 ns) against f at the end of the hold, worst "
+         f"{r['settle_first_vs_late_worst_pct']:.4f} %.", "",
+         "Cost (one thread per run, runs side by side on a shared machine): " + "; ".join(
+             f"{lab} {r['cost'][k]['s_per_run']:.0f} s per run ({r['cost'][k]['sim_ns_per_run']:.0f} ns simulated, "
+             f"{r['cost'][k]['s_per_sim_ns']:.2f} s per ns" + (f", from {r['cost'][k]['source']}" if r['cost'][k].get('source') else "")
+             + ")" for k, lab in (("op", "cheap"), ("ramp", "noisy"), ("settle", "settling")) if k in r["cost"]) + ".",
+         f"{r['cost'].get('reused_runs', 0)} runs were read back from earlier identical decks (`--reuse`).", "",
+         "## Tuning windows", "",
+         "| corner | code | VTUNE V | f noisy GHz | f cheap GHz | cheap - noisy % | vdiff pp noisy / cheap V |",
+         "|---|---|---|---|---|---|---|"]
+    for n, e in r["corners"].items():
+        for code, ce in e["codes"].items():
+            for w in ce["windows"]:
+                pp = "/".join("-" if w[k] is None else f"{w[k]:.3f}" for k in ("vdiff_pp_ramp", "vdiff_pp_op"))
+                L.append(f"| {n} | {code} | {w['vtune']} | {ghz(w['f_ramp'])} | {ghz(w['f_op'])} | {pct(w['rel_diff'])} | {pp} |")
+    L += ["", "## Coverage at these corners", "",
+          "low settled: 2.22 GHz minus the lowest f of the four codes at VTUNE 0.3 V held for "
+          f"{r['settle_hold_ns']:.0f} ns (the cheap start's settling runs, last 15 ns).", "",
+          "| corner | start | covered | margins MHz low / high / overlap | low settled MHz | code ranges GHz |",
+          "|---|---|---|---|---|---|"]
+    for n, e in r["corners"].items():
+        for s, lab in (("ramp", "noisy"), ("op", "cheap")):
+            m = e[f"margins_{s}"]
+            mg = " / ".join("-" if m[k] is None else f"{m[k] / 1e6:.1f}" for k in ("low", "high", "overlap_min"))
+            rg = " ".join(f"{c}:{lo / 1e9:.4f}-{hi / 1e9:.4f}" for c, lo, hi in e[f"code_ranges_{s}"])
+            ls = "" if s == "ramp" or e.get("low_margin_settled") is None else f"{e['low_margin_settled'] / 1e6:.1f}"
+            L.append(f"| {n} | {lab} | {'yes' if e[f'covered_{s}'] else 'NO'} | {mg} | {ls} | {rg} |")
+    L += ["", "## Nominal code, final window (VTUNE 0.5 V): noisy / cheap", "",
+          "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | VBT V | settled stress V | whole-transient stress V (noisy) |",
+          "|---|---|---|---|---|---|---|---|---|"]
+    for n, e in r["corners"].items():
+        f = e["nominal_figures"]
+        def two(k, fmt, scale=1.0):
+            return " / ".join("-" if f[k][s] is None else format(f[k][s] * scale, fmt) for s in ("ramp", "op"))
+        L.append(f"| {n} | {two('f', '.5f', 1e-9)} | {two('drain_amp', '.3f')} | {two('i_core_max', '.2f', 1e3)} | "
+                 f"{two('worst_adj_err_deg', '.2f')} | {two('right_mode', '.0f')} | {two('vbt', '.4f')} | "
+                 f"{two('stress_settled_max', '.3f')} | "
+                 + ("-" if f.get("stress_whole_noisy") is None else f"{f['stress_whole_noisy']:.3f}") + " |")
+    L += ["", f"## Settling of the cheap start (VTUNE 0.3 V held, f per {SETTLE_BLOCK * 1e9:.0f} ns block against "
+          f"the last block)", "",
+          "f deviation in % at the block starting at t ns; pp: vdiff peak to peak (V) in that block.", ""]
+    ts = [0, 5, 10, 15, 20, 25, 30, 35, 40, 60, 80, 100, 115]
+    L += ["| corner | code | " + " | ".join(f"{t}" for t in ts) + " | first window vs end % |",
+          "|---|---|" + "---|" * len(ts) + "---|"]
+    for n, e in r["corners"].items():
+        for code, ce in e["codes"].items():
+            b = ce["settle"]["blocks"] or []
+            if not b:
+                L.append(f"| {n} | {code} | {ce['settle'].get('error')} |")
+                continue
+            fe = b[-1]["f"]
+            cells = []
+            for t in ts:
+                x = next((y for y in b if abs(y["t_ns"] - t) < 1e-6), None)
+                if x is None:
+                    cells.append("")
+                else:
+                    dv = "-" if x["f"] is None or fe is None else f"{(x['f'] - fe) / fe * 100:+.3f}"
+                    cells.append(f"{dv} ({x['vdiff_pp']:.2f})")
+            L.append(f"| {n} | {code} | " + " | ".join(cells) + f" | {pct(ce['settle']['first_vs_late'])} |")
+    path.write_text("\n".join(L) + "\n")
 
 
 # ------------------------------------------------------------------------------ Monte Carlo
@@ -560,6 +1043,11 @@ def main(argv=None):
     c.add_argument("--short", action="store_true")
     c.add_argument("--tt-json", action="store_true", help="also write reports/tt.json from the TT corner")
     c.add_argument("--jobs", type=int, default=jobs_default())
+    sc = sub.add_parser("startcheck")
+    sc.add_argument("--jobs", type=int, default=jobs_default())
+    for p in (c, sc):
+        p.add_argument("--reuse", action="store_true",
+                       help="read back runs whose stored deck is identical, comments aside (and whose log is complete)")
     m = sub.add_parser("mc")
     m.add_argument("--samples", type=int, default=40)
     m.add_argument("--jobs", type=int, default=jobs_default())
@@ -571,12 +1059,15 @@ def main(argv=None):
         p.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
                        help="extracted: the ring from `make pex`; reports get the suffix _pex")
     a = ap.parse_args(argv)
+    if getattr(a, "reuse", False):
+        os.environ[REUSE_ENV] = "1"
     try:
         ring.set_netlist(getattr(a, "netlist", "schematic"))
     except ValueError as e:
         print(f"charz: {e}", file=sys.stderr)
         return 2
-    return dict(corners=cmd_corners, mc=cmd_mc, pn=cmd_pn, area=cmd_area, speed=cmd_speed)[a.cmd](a)
+    return dict(corners=cmd_corners, startcheck=cmd_startcheck, mc=cmd_mc, pn=cmd_pn, area=cmd_area,
+                speed=cmd_speed)[a.cmd](a)
 
 
 if __name__ == "__main__":
