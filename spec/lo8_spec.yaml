@@ -88,6 +88,8 @@ rows:
     conditions: TT, 27 C, VDD 1.0 V (worst of the four cores)
     measure: [tt.i_core_max, corner_slow.i_core_max, corner_fast.i_core_max]
     measure_pex: [tt_pex.i_core_max, corner_slow_pex.i_core_max, corner_fast_pex.i_core_max]
+    # the full corner set at the customer's 1.0 V (issue 3's characterisation), beside the row
+    show: {"full set, worst at 1.0 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v0, 1000], "full set, worst at 1.1 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
     by: 2
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
@@ -105,7 +107,9 @@ rows:
     customer: "(reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1)"
     limit: {max: 1.65}
     conditions: TT and both extremes, whole transient from the supply ramp
-    measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max]
+    # the full set (make corners) gives the settled stress only, a lower bound of the whole
+    # transient's: above the rating there, the row fails
+    measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners.worst.stress_settled_max]
     measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
     by: 3
@@ -161,7 +165,9 @@ rows:
     customer: "2.22 to 2.33 GHz at every corner"
     limit: {equals: 1}
     conditions: all corners, -40/27/125 C, 0.9/1.0/1.1 V
-    measure: [corner_tt.tuning_covered, corner_slow.tuning_covered, corner_fast.tuning_covered]
+    # the three CI corners (noisy start) and the full 135-corner set (make corners, cheap start)
+    measure: [corner_tt.tuning_covered, corner_slow.tuning_covered, corner_fast.tuning_covered, corners.worst.tuning_covered]
+    show: {"full set, corners covered (of 135)": corners.worst.corners_covered, "full set, low-edge margin MHz": [corners.worst.margin_low_min, 1.0e-6]}
     measure_pex: [corner_tt_pex.tuning_covered, corner_slow_pex.tuning_covered, corner_fast_pex.tuning_covered]
     by: 3
   # ---------------------------------------------------------------- regulator

@@ -385,7 +385,13 @@ def worst_over(table):
     return dict(tuning_covered=agg("tuning_covered", min), right_mode=agg("right_mode", min),
                 corners_covered=sum(1 for v in vals if v.get("tuning_covered")),
                 not_covered=[v["name"] for v in vals if not v.get("tuning_covered")],
-                i_core_max=agg("i_core_max", max), worst_adj_err_deg=agg("worst_adj_err_deg", max),
+                i_core_max=agg("i_core_max", max),
+                # the customer's current figure is per core AT 1.0 V: the worst at each supply
+                i_core_max_by_vdd={"vdd_" + f"{vdd:.1f}".replace(".", "v"): max((v["i_core_max"] for v in vals
+                                                      if v.get("i_core_max") is not None
+                                                      and abs(v["conditions"]["vdd"] - vdd) < 1e-6), default=None)
+                                   for vdd in sorted({v["conditions"]["vdd"] for v in vals})},
+                worst_adj_err_deg=agg("worst_adj_err_deg", max),
                 stress_max=agg("stress_max", max), stress_settled_max=agg("stress_settled_max", max),
                 f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
                 stress_settled_over_rating=[v["name"] for v in vals

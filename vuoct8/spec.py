@@ -131,8 +131,9 @@ def evaluate(rows=None, reports=REPORTS):
         # `show`: values printed beside the row (inputs it used, a cross-check), never judged
         shown = {}
         for label, k in (r.get("show") or {}).items():
+            k, scale = k if isinstance(k, list) else (k, 1.0)     # [key, scale] for other units
             v, _ = lookup(k, reports)
-            shown[label] = v
+            shown[label] = None if v is None else v * scale
         out.append(dict(id=r["id"], name=r["name"], unit=r.get("unit", ""),
                         customer=r["customer"], limit=r["limit"], limit_text=fmt_limit(r["limit"]),
                         value=value, corner=corner, each=each, missing=missing, shown=shown,
