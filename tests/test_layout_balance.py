@@ -56,3 +56,59 @@ def test_balance_spread_and_pn():
     assert dr["max_fF"] == 120.0 and dr["min_fF"] == 110.0
     assert abs(dr["pn_diff_pct"]["core1"] - 100 * -10 / dr["mean_fF"]) < 0.01
     assert dr["pn_diff_pct"]["core2"] == 0.0
+
+
+def _reserved(length, other_length=None):
+    """Two nets A, B side by side, tracks reserved for both, A's stub drawn `length` nm long
+    (and B's `other_length`): A's stub boxes."""
+    r = R.Router(Box(0, 0, 200000, 200000))
+    for net, y in (("A", 100000), ("B", 130000)):
+        r.terminal(net, 60000, y)
+        r.terminal(net, 120000, y)
+    cv = Canvas("t")
+    r.route("A", cv)
+    r.route("B", cv)
+    R.reserve(r, ["A", "B"], {"A": 60000, "B": 60000})
+    R.stub_reserved(r, "A", cv, length)
+    if other_length:
+        R.stub_reserved(r, "B", cv, other_length)
+    return r
+
+
+def test_reserved_stub_grows_along_its_own_tracks():
+    """A longer stub is the shorter one extended (the same tracks), whatever the other net's
+    stub is: a length change moves no other stub (make layout-trim converges)."""
+    short = _reserved(20000)
+    long_ = _reserved(50000, other_length=40000)
+    pts = lambda r: {(layer, x, y) for layer, b in r.stubs["A"]  # noqa: E731
+                     for x in range(b.x0 + R.W // 2, b.x1, R.P) for y in range(b.y0 + R.W // 2, b.y1, R.P)}
+    assert pts(short) < pts(long_)
+    assert 20000 <= sum(max(b.w, b.h) - R.W for _, b in short.stubs["A"]) <= 22000
+    # B's stub never comes next to A's reserved points (one free track between nets)
+    k_a = long_.nid("A")
+    for layer, b in long_.stubs["B"]:
+        li = R.LAYERS.index(layer)
+        for x in range(b.x0 + R.W // 2, b.x1, R.P):
+            for y in range(b.y0 + R.W // 2, b.y1, R.P):
+                i, j = x // R.P - long_.i0, y // R.P - long_.j0
+                assert k_a not in (long_.own[li, i, j + 1], long_.own[li, i, j - 1])
+
+
+def test_reservation_does_not_depend_on_the_stub_lengths():
+    a = _reserved(10000)
+    b = _reserved(58000, other_length=58000)
+    assert a.reserved == b.reserved
+
+
+def test_effective_load_weights_couplings_by_phase():
+    """A P-N coupling (antiphase, same amplitude) loads twice, one to the node's own gate-tank
+    node (in phase, larger swing) less than nothing, one to a supply once; couplings between
+    cores are summed per pair of cores."""
+    lines = ["CA OUT0 VSS 100f", "CB OUT0 OUT4 10f", "CC OUT0 C1P 10f", "CD OUT1 C3N 5f"]
+    d = balance.balance("\n".join(lines).replace("f", "e-15"))
+    a = balance.AMP
+    want = 100 + 10 * 2 + 10 * (1 - a["gate_tank"] / a["drain"])
+    assert abs(d["nodes"]["OUT0"]["c_eff_fF"] - want) < 0.1
+    assert d["nodes"]["OUT0"]["c_fF"] == 120.0
+    assert d["cross_core_fF"] == {"2-3": 5.0}
+    assert balance.phase("CORE2_GP")[0] == 45 + 180 and balance.phase("VDD") is None

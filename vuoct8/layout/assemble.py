@@ -106,11 +106,15 @@ def shelf(blocks, width, x0=0, y0=0):
     return out, y + rowh
 
 
-def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=(), windows=None, late=None):
+def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=(), windows=None, late=None, phantom=(),
+              halo=()):
     """Route every net over the placed blocks. skip: {(block name, net)} terminals left out
     (joined by a TopMetal path instead), their shapes then an obstacle to every net; attach:
     [(net, x, y, [(layer, Box)])] extra terminals (the one point where a supply net's thin
-    wires meet its TopMetal2 bus: the thin wires then form a tree hanging from there)."""
+    wires meet its TopMetal2 bus: the thin wires then form a tree hanging from there);
+    phantom: [(layer, Box)] obstacles only while the cores' own nets route in their windows
+    (the shared blocks' and attachments' shapes copied into every other core's column, so
+    every core's own routes avoid the same places), lifted before the other nets route."""
     skip = set(skip)
     area = None
     for b, dx, dy in placed:
@@ -118,6 +122,8 @@ def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=(), windows=None,
         area = bb if area is None else area.union(bb)
     area = area.grown(40000)
     r = R.Router(area)
+    if halo:
+        r.set_halo(halo)
     def skipped(b, net, what):
         # (block name, net): all of the net's terminals; (block name, net, 'exit'): its bus exit
         ex = b.meta.get("exits", {}).get(net)
@@ -147,7 +153,17 @@ def route_all(cv, placed, pins, extra_obst=(), skip=(), attach=(), windows=None,
     rank = {n: k for k, n in enumerate(r.terms)}
     nets = sorted(r.terms, key=lambda n: (n not in windows, _hpwl(r.terms[n]), rank[n]))
     total = {}
+    before = r.own.copy() if phantom else None
+    for layer, box in phantom:
+        r.block(layer, box, None)
+    lifted = False
     for net in nets:
+        if before is not None and not lifted and net not in windows:
+            # the windowed (core) nets are done: the phantom obstacles go (only the points they
+            # blocked that were not blocked before; the routes drawn so far never use them)
+            ph = (r.own == -1) & (before != -1)
+            r.own[ph] = before[ph]
+            lifted = True
         total[net] = r.route(net, cv, window=windows.get(net))
     # the late terminals (a core's net reaching another core's or a shared block): from the
     # net's home tree, shortest first
@@ -170,7 +186,7 @@ def _hpwl(ts):
     return (max(i) - min(i)) + (max(j) - min(j))
 
 
-def top(name, devs, pins, groups, trim=None):
+def top(name, devs, pins, groups, trim=None, method=None):
     """A layout of flat devices `devs`: `groups` is a list of device-name prefixes (one per
     core column, e.g. ['CORE1/', ...]); devices matching no prefix join the first column.
     Each column: its circuit blocks on shelves, its inductors two by two above them."""
@@ -192,7 +208,7 @@ def top(name, devs, pins, groups, trim=None):
         built.append(build_blocks(pre, cd))
     if all(len(inds) == 4 for _, inds in built):
         sh = build_blocks("c0", shared)[0] if shared else []
-        return tank_top(cv, built, pins, shared=sh, trim=trim)
+        return tank_top(cv, built, pins, shared=sh, trim=trim, method=method)
     if shared:
         built[0] = (built[0][0] + build_blocks("c0", shared)[0], built[0][1])
     placed, x0, made = [], 0, []
@@ -223,7 +239,8 @@ def top(name, devs, pins, groups, trim=None):
     return _finish(cv, placed, pins, supply)
 
 
-def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None, windows=None, late=None, trim=None):
+def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None, windows=None, late=None, trim=None,
+            phantom=(), method=None):
     from . import tech
     pg = tech.placement_grid(B.P)          # laygo2 PlacementGrid at the router's pitch
     for b, dx, dy in placed:
@@ -232,16 +249,32 @@ def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None, windows=Non
         inst = B.template(b).generate(name=b.cv.name)
         pg.place(inst, [dx // B.P, dy // B.P])
         cv.add(inst)
-    r, total = route_all(cv, placed, pins, skip=skip, attach=attach, windows=windows, late=late)
+    halo = [n for n in trim_nets()] if (method or {}).get("halo") else ()
+    r, total = route_all(cv, placed, pins, skip=skip, attach=attach, windows=windows, late=late, phantom=phantom,
+                         halo=halo)
     stubs = {}
     outline = None
     for b, dx, dy in placed:
         bb = b.box.moved(dx, dy)
         outline = bb if outline is None else outline.union(bb)
-    for net, um in sorted((trim or {}).items()):
-        # dummy wire on a tank node (vuoct8/layout/trim.py): equal wiring C on the nodes of one kind
-        if net in r.wires and um >= 2 * R.P / 1e3:
-            stubs[net] = R.stub(r, net, cv, int(um * 1e3), inside=outline)
+    method = method or {}
+    if trim is not None and method.get("stubs") != "reserved":
+        for net, um in sorted(trim.items()):
+            # dummy wire on a tank node (vuoct8/layout/trim.py): equal wiring C on the nodes of one kind
+            if net in r.wires and um >= 2 * R.P / 1e3:
+                stubs[net] = R.stub(r, net, cv, int(um * 1e3), inside=outline)
+    elif trim is not None:
+        # dummy wire on the tank nodes (vuoct8/layout/trim.py --reserved): equal wiring C on the
+        # nodes of one kind. Every trimmed kind's nodes get fixed tracks first (the same whatever
+        # the table says), then each stub is a prefix of its tracks: a length change moves no
+        # other stub
+        nets = trim_nets()
+        blocks = [b.box.moved(dx, dy) for b, dx, dy in placed if "octagon" not in b.meta]
+        R.reserve(r, nets, {n: int(RESERVE_UM[k] * 1e3) for n, k in nets.items()}, inside=outline,
+                  avoid=blocks)
+        for net, um in sorted(trim.items()):
+            if net in r.wires and um >= 2 * R.P / 1e3:
+                stubs[net] = R.stub_reserved(r, net, cv, int(um * 1e3))
     fills = gap_fill(cv, r, placed)
     if thin is not None:
         for net, t in thin.items():
@@ -249,6 +282,23 @@ def _finish(cv, placed, pins, supply, skip=(), attach=(), thin=None, windows=Non
     cv.meta = dict(placed=placed, router=r, lengths=total, supply=supply, thin=thin, stubs=stubs, fills=fills,
                    dummies=[d for b, _, _ in placed for d in b.dummies])
     return cv
+
+
+# dummy-wire tracks reserved per node (um) by kind of node (vuoct8/layout/balance.py kinds)
+RESERVE_UM = {"drain": 2400, "gate_tank": 4500, "pair_gate": 600, "other": 600}
+
+
+def trim_nets():
+    """{schematic net: kind} of every node the trim balances, in a fixed order (drains, gate-tank
+    nodes, pair gates, then the inner nodes; core 1 to 4, P before N)."""
+    from . import balance
+    out = {}
+    for kind, rows in balance.kinds().items():
+        for _, p, q in rows:
+            for x in (p, q) if q else (p,):
+                n = x.replace("_", "/") if x.startswith("CORE") else x
+                out[n] = kind if kind in RESERVE_UM else "other"
+    return out
 
 
 def gap_fill(cv, r, placed, cell=20000):
@@ -344,7 +394,7 @@ def ring_order(n):
     return line
 
 
-def tank_top(cv, built, pins, shared=(), trim=None):
+def tank_top(cv, built, pins, shared=(), trim=None, method=None):
     """Each core a column of its four coils, two above and two below a band that holds every
     circuit block; the drain-tank leads point into the band, the gate-tank leads into the gap
     between the two coils of each half. The blocks are packed into the band and into the
@@ -434,8 +484,27 @@ def tank_top(cv, built, pins, shared=(), trim=None):
             continue
         windows[n] = (xc[home] - half, xc[home] + half)
         late |= {(name, n) for k, name in obs if k != home}
+    # the shared blocks (bias, amplitude loop) and the supply attachments sit in one core's column:
+    # their shapes, copied into the same place of every other column, are obstacles to the cores'
+    # own routes (phantom), so no core's routes bend round something the others do not have
+    phantom = []
+    def copies(x, shapes):
+        c0 = min(range(len(xc)), key=lambda k: abs(xc[k] - x))
+        for k in range(len(xc)):
+            if k != c0:
+                s = xc[k] - xc[c0]
+                phantom.extend((layer, Box(b.x0 + s, b.y0, b.x1 + s, b.y1)) for layer, b in shapes)
+    shared_ids = {id(b) for b in shared}
+    for b, dx, dy in circ:
+        if id(b) in shared_ids:
+            bb = b.box.moved(dx, dy)
+            copies(bb.cx, [(layer, box.moved(dx, dy)) for layer, box, _ in b.obst])
+    for net, x, y, obst in attach:
+        copies(x, obst)
+    if not (method or {}).get("phantom"):
+        phantom = []
     return _finish(cv, placed, pins, supply, skip=skip, attach=attach, thin=thin, windows=windows,
-                   late=late, trim=trim)
+                   late=late, trim=trim, phantom=phantom, method=method)
 
 
 def _attach(cv, net, bus, blocks, area, avoid):
@@ -595,10 +664,22 @@ def ground_bus(cv, placed, net, strap=10000, ybus=None):
 
 def trim_table(top):
     """{net: dummy wire um} of blocks/<top>/layout/tank_trim.json (written by `make layout-trim`)."""
+    return _trim_json(top).get("stub_um", {})
+
+
+def trim_method(top):
+    """How the table's stubs are laid (its "method", written by `make layout-trim`): "phantom"
+    (the shared blocks' obstacles copied into every core's column while the cores route) and
+    "stubs" ("greedy": `router.stub`, each stub wherever the room is at that build; "reserved":
+    `router.reserve` + `router.stub_reserved`, fixed isolated tracks). No method: greedy, plain."""
+    return _trim_json(top).get("method", {})
+
+
+def _trim_json(top):
     import json
     from pathlib import Path
     p = Path(__file__).resolve().parents[2] / "blocks" / top / "layout" / "tank_trim.json"
-    return json.loads(p.read_text())["stub_um"] if p.is_file() else {}
+    return json.loads(p.read_text()) if p.is_file() else {}
 
 
 def core(name="lo8_core"):
@@ -610,7 +691,8 @@ def core(name="lo8_core"):
 def ring(name="lo8_ring"):
     from . import cdl
     pins, devs = cdl.flatten("lo8_ring")
-    return top(name, devs, pins, [f"CORE{k}/" for k in range(1, 5)], trim=trim_table(name)), pins, devs
+    return top(name, devs, pins, [f"CORE{k}/" for k in range(1, 5)], trim=trim_table(name),
+               method=trim_method(name)), pins, devs
 
 
 def cp(name="lo8_cp"):

@@ -37,6 +37,56 @@ def kinds(n=N):
     return d
 
 
+# the tank nodes' phase (deg, P side of core 1 = 0; core k's P side at 45 (k - 1), its N side
+# 180 deg on; the ring's OUT<j> at 45 j) and amplitude (V, extracted TT: reports/tt_pex.json) for
+# the effective load: a capacitor C from node a to node b draws jwC (Va - Vb), so it loads a by
+# C (1 - Ab/Aa cos(phase b - phase a)); to a node of no known phase (supplies, VTUNE, bias,
+# sources, the bank's inner nodes) it loads by C. Same-side couplings in one core (the drain to
+# its own gate-tank node, in phase) load little; P to N couplings load twice.
+AMP = {"drain": 0.54, "gate_tank": 0.71, "pair_gate": 0.575, "tail_gate": 0.15, "link_in": 0.6,
+       "bank": 0.54}
+
+
+def phase(node, n=N):
+    """(phase deg, amplitude V) of a tank node of the ring, or None."""
+    import re
+    if m := re.fullmatch(r"OUT(\d+)", node):
+        return 360.0 * int(m[1]) / (2 * n), AMP["drain"]
+    if m := re.fullmatch(r"C(\d+)([PN])", node):
+        k, side = int(m[1]), m[2]
+        return 360.0 * (k - 1) / (2 * n) + (180 if side == "N" else 0), AMP["gate_tank"]
+    if m := re.fullmatch(r"CORE(\d+)_(.+)", node):
+        k, rest = int(m[1]), m[2]
+        p = 360.0 * (k - 1) / (2 * n)
+        # GP/TP are driven from CN (C_CC, C_F): the N side's phase; IPR/INR: the previous core's
+        # gate-tank node through R_PC; bank NA/NB hang on DP/DN through their caps
+        table = {"GP": (180, "pair_gate"), "GN": (0, "pair_gate"), "TP": (180, "tail_gate"),
+                 "TN": (0, "tail_gate"), "IPR": (-360.0 / (2 * n), "link_in"),
+                 "INR": (180 - 360.0 / (2 * n), "link_in")}
+        if rest in table:
+            d, kind = table[rest]
+            return p + d, AMP[kind]
+        if re.fullmatch(r"BANK\d_NA", rest):
+            return p, AMP["bank"]
+        if re.fullmatch(r"BANK\d_NB", rest):
+            return p + 180, AMP["bank"]
+    return None
+
+
+def c_eff(node, partners, n=N):
+    """The effective load (fF) of a node: each partner's C weighted by 1 - Ab/Aa cos(dphase)."""
+    import math
+    me = phase(node, n)
+    tot = 0.0
+    for other, c in partners.items():
+        ph = phase(other, n)
+        if me is None or ph is None:
+            tot += c
+        else:
+            tot += c * (1 - ph[1] / me[1] * math.cos(math.radians(ph[0] - me[0])))
+    return tot
+
+
 def caps(text):
     """{node: {partner: C fF}} of the extracted capacitors (top-level C lines)."""
     part = defaultdict(lambda: defaultdict(float))
@@ -57,20 +107,45 @@ def balance(text, n=N):
     part = caps(text)
     out = {"nodes": {}, "kinds": {}}
     for kind, rows in kinds(n).items():
-        vals = []
+        vals, effs = [], []
         for k, p, q in rows:
             for node in (p, q) if q else (p,):
                 c = sum(part[node].values())
+                e = c_eff(node, part[node], n)
                 top = sorted(part[node].items(), key=lambda kv: -kv[1])[:5]
-                out["nodes"][node] = dict(c_fF=round(c, 1), partners_fF={a: round(v, 1) for a, v in top})
+                out["nodes"][node] = dict(c_fF=round(c, 1), c_eff_fF=round(e, 1),
+                                          partners_fF={a: round(v, 1) for a, v in top})
                 vals.append(c)
+                effs.append(e)
         mean = sum(vals) / len(vals) or 1.0
+        mean_e = sum(effs) / len(effs) or 1.0
         pn = {f"core{k}": round(100 * (sum(part[p].values()) - sum(part[q].values())) / mean, 2)
               for k, p, q in rows if q}
         out["kinds"][kind] = dict(mean_fF=round(mean, 1), min_fF=round(min(vals), 1), max_fF=round(max(vals), 1),
                                   spread_pct=round(100 * (max(vals) - min(vals)) / mean, 2),
-                                  pn_diff_pct=pn, worst_pn_pct=max((abs(v) for v in pn.values()), default=0.0))
+                                  pn_diff_pct=pn, worst_pn_pct=max((abs(v) for v in pn.values()), default=0.0),
+                                  eff_mean_fF=round(mean_e, 1),
+                                  eff_spread_pct=round(100 * (max(effs) - min(effs)) / mean_e, 2))
+    # coupling between the nodes of different cores (different phases): sum per pair of cores
+    cross = defaultdict(float)
+    for a, d in part.items():
+        for b, v in d.items():
+            pa, pb = phase(a, n), phase(b, n)
+            ka, kb = _core(a, n), _core(b, n)
+            if a < b and pa and pb and ka != kb:
+                cross[f"{min(ka, kb)}-{max(ka, kb)}"] += v
+    out["cross_core_fF"] = {k: round(v, 1) for k, v in sorted(cross.items())}
+    out["cross_core_total_fF"] = round(sum(cross.values()), 1)
     return out
+
+
+def _core(node, n=N):
+    import re
+    if m := re.fullmatch(r"OUT(\d+)", node):
+        return int(m[1]) % n + 1
+    if m := re.fullmatch(r"C(\d+)[PN]|CORE(\d+)_.+", node):
+        return int(m[1] or m[2])
+    return None
 
 
 def main(argv=None):
@@ -87,7 +162,9 @@ def main(argv=None):
     REPORT.write_text(json.dumps(d, indent=1) + "\n")
     for kind, v in d["kinds"].items():
         print(f"balance: {kind:9s}: {v['min_fF']:.0f}..{v['max_fF']:.0f} fF (mean {v['mean_fF']:.0f}), "
-              f"spread {v['spread_pct']:.1f} %, worst P/N {v['worst_pn_pct']:.1f} %")
+              f"spread {v['spread_pct']:.1f} %, worst P/N {v['worst_pn_pct']:.1f} %, "
+              f"effective load spread {v['eff_spread_pct']:.1f} %")
+    print(f"balance: coupling between cores {d['cross_core_total_fF']:.0f} fF {d['cross_core_fF']}")
     return 0
 
 

@@ -38,6 +38,10 @@ class Router:
         self.novia = np.zeros((self.ni, self.nj), dtype=bool)
         self.late = {}           # net -> terminals routed in a second pass
         self.stubs = {}          # net -> [(layer, Box)] dummy wire (open ends, vuoct8.layout.trim)
+        # signal nets kept one free track apart on each layer (halo_nets: their names; halo:
+        # the net id whose wire a point is next to, -1 for two): no two of them side by side
+        self.halo_nets = set()
+        self.halo = np.zeros((2, self.ni, self.nj), dtype=np.int32)
 
     def nid(self, net):
         if net not in self.nets:
@@ -111,10 +115,16 @@ class Router:
             path = self._search(tree, todo, k, margin)
             if path is None:
                 path = self._search(tree, todo, k, None)
+            if path is None and net in self.halo_nets:
+                # inside the window first (the same route in every core), beside another net
+                print(f"route: net {net} needs a track beside another signal net")
+                path = self._search(tree, todo, k, None, use_halo=False)
             if path is None and self.window is not None:
                 print(f"route: net {net} left its window")
                 self.window = None
                 path = self._search(tree, todo, k, None)
+                if path is None and net in self.halo_nets:
+                    path = self._search(tree, todo, k, None, use_halo=False)
             if path is None:
                 raise RouteError(f"net {net}: no path to {len(todo)} terminal(s), e.g. "
                                  f"{[(LAYERS[l], (i + self.i0) * P / 1e3, (j + self.j0) * P / 1e3) for l, i, j in list(todo)[:2]]}")
@@ -123,10 +133,12 @@ class Router:
                 tree.add(n)
                 todo.discard(n)
                 self.own[n] = k
+            if net in self.halo_nets:
+                self._mark_halo(path, k)
             length += self._draw(path, cv, net)
         return length
 
-    def _search(self, tree, todo, k, margin):
+    def _search(self, tree, todo, k, margin, use_halo=True):
         pts = list(tree) + list(todo)
         if margin is not None:
             ia = max(0, min(p[1] for p in pts) - margin)
@@ -138,6 +150,8 @@ class Router:
         if getattr(self, "window", None) is not None:
             ia, ib = max(ia, self.window[0]), min(ib, self.window[1])
         own = self.own
+        halo = self.halo
+        hk = use_halo and k in getattr(self, "halo_ids", ())
         dist = {}
         prev = {}
         h = []
@@ -173,6 +187,8 @@ class Router:
                 o = own[nl, ni, nj]
                 if o != 0 and o != k:
                     continue
+                if hk and halo[nl, ni, nj] not in (0, k) and (nl, ni, nj) not in todo:
+                    continue
                 if nl != l and (own[l, i, j] not in (0, k) or self.novia[i, j]):
                     continue
                 m = (nl, ni, nj)
@@ -182,6 +198,20 @@ class Router:
                     prev[m] = n
                     heapq.heappush(h, (nd + est(ni, nj), nd, m))
         return None
+
+    def _mark_halo(self, path, k):
+        for l, i, j in path:
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                a, b = i + di, j + dj
+                if 0 <= a < self.ni and 0 <= b < self.nj:
+                    h = self.halo[l, a, b]
+                    self.halo[l, a, b] = k if h in (0, k) else -1
+
+    def set_halo(self, nets):
+        """Keep the signal nets `nets` one free track apart from each other (not from the
+        supplies and bias nets, which are AC grounds: beside a tank route they act as shields)."""
+        self.halo_nets = set(nets)
+        self.halo_ids = {self.nid(n) for n in nets}
 
     def _xy(self, n):
         return (n[1] + self.i0) * P, (n[2] + self.j0) * P
@@ -271,4 +301,103 @@ def stub(r, net, cv, length, max_stubs=40, inside=None):
         r.stubs.setdefault(net, []).extend(r.wires[net][len(keep):])
         r.wires[net] = keep
         need -= len(run)
+    return done
+
+
+def _runs(r, net, k, need, box, gap=2, avoid=None):
+    """The longest straight run of free grid points from a node of `net`'s tree: (node,
+    [points]) or None. Every point of the run has `gap` tracks on each side free of other nets
+    (and of the layout's edge) on its layer and no other net on the other layer (it crosses no
+    wire): its C is to the substrate and to its own net, not to another phase."""
+    ia, ib, ja, jb = box
+    best = None
+    own = r.own
+
+    def ok(l, ii, jj, di, dj):
+        if not (ia + gap <= ii <= ib - gap and ja + gap <= jj <= jb - gap) or own[l, ii, jj] != 0:
+            return False
+        if avoid is not None and avoid[ii, jj]:
+            return False
+        if own[1 - l, ii, jj] not in (0, k):
+            return False
+        return all(own[l, ii + s * dj, jj + s * di] in (0, k) for s in range(-gap, gap + 1) if s)
+    for n in sorted(r.nodes.get(net, ())):
+        l, i, j = n
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            run = []
+            ii, jj = i + di, j + dj
+            while len(run) < need and ok(l, ii, jj, di, dj):
+                run.append((l, ii, jj))
+                ii, jj = ii + di, jj + dj
+            if run and (best is None or len(run) > len(best[1])):
+                best = (n, run)
+        if best and len(best[1]) >= need:
+            break
+    return best
+
+
+def reserve(r, nets, cap, inside=None, max_runs=40, min_run=5, avoid=()):
+    """Fixed tracks for the dummy wire of each net in `nets` (in that order, a fixed order),
+    up to cap[net] nm each, chosen before any stub is drawn and independently of how long the
+    stubs will be: r.reserved[net] = [(tree node, [points])]. The points are the net's (no other
+    net's stub or reservation comes next to them), so a stub's length (a prefix of its tracks,
+    `stub_reserved`) moves no other stub: the trim loop (vuoct8/layout/trim.py) then only
+    sees its neighbours' C change smoothly. avoid: Boxes (nm) no track may enter (the circuit
+    blocks: their MIM plates on Metal5/TopMetal1 and their Metal1/Metal2 lie above and below the
+    router's layers, so a stub over a block couples to that block's nets)."""
+    mask = np.zeros((r.ni, r.nj), dtype=bool)
+    for b in avoid:
+        i_a, i_b = max(0, -(-(b.x0 - W) // P) - r.i0), min(r.ni - 1, (b.x1 + W) // P - r.i0)
+        j_a, j_b = max(0, -(-(b.y0 - W) // P) - r.j0), min(r.nj - 1, (b.y1 + W) // P - r.j0)
+        if i_a <= i_b and j_a <= j_b:
+            mask[i_a:i_b + 1, j_a:j_b + 1] = True
+    ia, ib, ja, jb = 0, r.ni - 1, 0, r.nj - 1
+    if inside is not None:
+        ia, ib = max(ia, -(-(inside.x0 + W) // P) - r.i0), min(ib, (inside.x1 - W) // P - r.i0)
+        ja, jb = max(ja, -(-(inside.y0 + W) // P) - r.j0), min(jb, (inside.y1 - W) // P - r.j0)
+    r.reserved = getattr(r, "reserved", {})
+    for net in nets:
+        if net not in r.nodes:
+            continue
+        k = r.nid(net)
+        need = -(-cap[net] // P)
+        runs = r.reserved.setdefault(net, [])
+        # the tree grows by its own reservations: a later run may start from an earlier one's end
+        tree = set(r.nodes[net])
+        for _ in range(max_runs):
+            if need <= 0:
+                break
+            best = _runs(r, net, k, need, (ia, ib, ja, jb), avoid=mask)
+            if not best or len(best[1]) < min_run:
+                break
+            n, run = best
+            for m in run:
+                r.own[m] = k
+            r.nodes[net].update(run)
+            runs.append((n, run))
+            need -= len(run)
+        # reserved points are no wire: the net's tree stays what was routed
+        r.nodes[net] = tree
+    return r.reserved
+
+
+def stub_reserved(r, net, cv, length):
+    """Dummy wire of about `length` nm on `net` along its reserved tracks (`reserve`), in their
+    order, each a prefix of its track from its start node (an open end). A run that starts on
+    an earlier run's point is drawn only if that point is drawn. Returns the length drawn."""
+    need = -(-length // P)
+    drawn = set(r.nodes.get(net, ()))
+    done = 0
+    for n, run in getattr(r, "reserved", {}).get(net, []):
+        if need <= 0:
+            break
+        if n not in drawn:
+            continue
+        take = run[:need]
+        keep = list(r.wires.get(net, []))
+        done += r._draw([n] + take, cv, net)
+        r.stubs.setdefault(net, []).extend(r.wires[net][len(keep):])
+        r.wires[net] = keep
+        drawn.update(take)
+        need -= len(take)
     return done

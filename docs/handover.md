@@ -145,7 +145,11 @@ the extracted ring gave 0.49 deg, `--drop-caps` above): a trim that converges (s
 reserved tracks per node, so a length change moves nothing else), and less wiring on the drains
 and gate-tank nodes to trim against: the varactor's gate fingers over its VTUNE straps (~155 fF
 of each drain's ~540 fF), the gate-tank routes to the next core (~190-225 fF to VSS each).
-Neither was done here.
+The converging trim was since tried (`make layout-trim` options `--reserved --phantom --metric`,
+docs/layout.md "Known state"): it reaches 0.2 % on the drains, but the extracted TT error did
+not drop (8.1-10.7 deg against 7.6); the same layout with every coupling C moved to ground gave
+3.0 deg, so the couplings between signal nodes, which no stub can trim, carry most of the error.
+Shielded tank routes are the next step; the committed layout is unchanged.
 
 The figures of the earlier layouts stay below for the record.
 

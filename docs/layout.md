@@ -106,22 +106,51 @@ The phases are only right if the four cores are tuned alike; the wiring C on the
   C<k> to the next core's R_PC, OUT0/OUT4 to the amplitude loop) is routed first inside its core's
   column slice (the router's search window), in the same order in every core; the part that
   leaves the core (the link, the amplitude loop's input) is added afterwards from that tree.
-  Every core's own wiring is then identical (reports/layout.json, `route_m34_um`).
+  Core 1's own wiring is NOT identical in the committed layout: the shared blocks (bias,
+  amplitude loop) and the two supply attachment stacks sit in core 1's column and its routes
+  detour round them (without stubs CORE1/GN 199 fF against 133-142 fF in the other cores). With
+  `--phantom` (trim option, below) their shapes are also obstacles at the same place of every
+  other column while the cores' own nets route (`route_all(phantom=...)`, lifted before the
+  other nets route), and every core's own wiring is identical, core 1's included (pair gates
+  165-199 fF without stubs; the rest of the spread is the amplitude loop's taps and the links).
 * What still differs (the links' length, the global nets B0/B1/VTUNE/VBG/VBT/VDD/VSS running
   past P and N differently, the amplitude loop on OUT0/OUT4, P blocks against N blocks) is
-  trimmed with dummy wire: open-ended stubs on the routing grid (`router.stub`, inside the
-  layout's outline) on the lighter nodes of each kind, with the extraction in the loop
-  (`make layout-trim`, `vuoct8/layout/trim.py`: build, Magic, C per node, stub length
-  += damp (target - C) / g_n with g_n the measured fF per um of that node's stub (secant between
-  iterations, 0.04-0.2, 0.07 until measured; one global g fitted over all nodes came out
-  0.15-0.26 where single nodes measured 0.03-0.11, so the loop under-stepped), target the
-  largest C a node of that kind has without its stub; the loop keeps the best table, by the
-  drain and gate-tank spread, when it does not converge). The table is `blocks/lo8_ring/layout/tank_trim.json` (a
+  trimmed with dummy wire: open-ended stubs on the routing grid on the lighter nodes of each
+  kind, with the extraction in the loop (`make layout-trim`, `vuoct8/layout/trim.py`: build,
+  Magic, C per node, stub length += damp (target - C) / g_n with g_n the measured fF per um of
+  that node's stub (secant between iterations, 0.04-0.2, 0.07 until measured), target the
+  largest C a node of that kind (or side, below) has without its stub; the loop keeps the best
+  table when it does not converge). The table is `blocks/lo8_ring/layout/tank_trim.json` (a
   generated design input, read by every build); the stubs are kept out of the router's net
   record, so the planted open still cuts a real wire of C4P.
+  - Options of `python -m vuoct8.layout.trim` (written into the table as its `method`, which
+    every build follows; the committed table has none: greedy stubs, no phantom obstacles;
+    the phantom obstacles above are `--phantom`). Measured results: "Known state" below.
+  - Fixed tracks (`--reserved`: `router.reserve`, `router.stub_reserved`): before any stub is drawn, every
+    trimmed node gets its tracks, in a fixed order (drains, gate-tank nodes, pair gates, inner
+    nodes; up to `assemble.RESERVE_UM` per kind), whatever the table says; a stub is a prefix of
+    its node's tracks. A length change therefore moves no other stub (the old loop re-placed
+    every stub on each build and swung). A track keeps two free tracks to any other net on its
+    layer, crosses no other net on the other router layer and stays off every circuit block
+    (their MIM plates on Metal5/TopMetal1 and Metal1/2 lie above and below the router's layers),
+    so a stub's C goes to the substrate, not to another phase. Before that rule stubs ran
+    4 um from other nets and under MIM plates: OUT2 to C3P 59 fF, C3N to OUT3 53 fF (core 3's
+    gate-tank node on core 4's drain), 386 fF of coupling between cores against 275 fF with
+    the isolated tracks.
+  - What is made equal (`--metric`): the sum of C per node (`c`) counts a coupling to a node
+    that swings in phase (a drain and its own gate-tank node, 1 deg apart) as a full load,
+    though it draws almost no current, and a P-N coupling once, though it loads twice. The
+    effective load (`eff`; `balance.c_eff`): each coupling to a node of known phase
+    and amplitude (OUT<j>, C<k>P/N, pair and tail gates, IPR/INR, bank NA/NB) weighted by
+    1 - A_b/A_a cos(phi_b - phi_a), others by 1. By that measure the P and N drains of EVERY
+    core differ alike (the pair gate's wiring couples 28 fF to the P drain, 47 fF to the N drain,
+    both in antiphase), so with `eff` each side is made equal across the cores and the common
+    P/N offset is left.
 * `make pex-balance` (`vuoct8/layout/balance.py`) writes the per-node C (ground + coupling) of
   the extraction, its spread across the eight nodes of a kind and the P/N difference of each
-  core to `reports/pex_balance.json`. Pins are Metal4 labels on the pin purpose at one
+  core to `reports/pex_balance.json`, and beside them the effective load per node and its
+  spread (`c_eff_fF`, `eff_spread_pct`) and the coupling between the nodes of different cores
+  per pair of cores (`cross_core_fF`). Pins are Metal4 labels on the pin purpose at one
 terminal of each pin net (VDD also on a TopMetal2 supply bus, VSS on the TopMetal2 ground bus).
 
 Supply: the drain tanks' VDD leads land with TopVia2 arrays on two TopMetal2 buses (one per
@@ -200,8 +229,10 @@ attachment stack on its bus, so no core current divides into the thin wires.
   then swung (runs 4 and 7 of the tries went to 29-70 %: stubs of one node take the room and the
   neighbourhood of the next). Before the resize: drain 2.3 / 2.2 %, gate tank 7.5 / 7.0 %. The
   loop does not converge (a stub moves its
-  neighbours' C and the next run places the stubs elsewhere); stubs in fixed reserved tracks
-  per node, so a length change does not move them, are the next step.
+  neighbours' C and the next run places the stubs elsewhere). Fixed reserved tracks per node
+  (`make layout-trim` with `--reserved`) make it converge, but they did not lower the phase
+  error (below); the committed table is still the greedy one (no `method` in the table: a build
+  without the options reproduces it exactly, figures unchanged).
 
   Diagnostics on the tank-only-trimmed extraction (hand-edited copies of the netlist, not a
   target): every coupling C moved to ground (same C per node) gave 2.8 deg; all wiring C
@@ -211,6 +242,35 @@ attachment stack on its bus, so no core current divides into the thin wires.
   trim loop does not yet bring within 2 % (it oscillates: a stub moves its neighbours' C).
   The equal wiring C (about 490 fF per drain node, 410 fF per gate-tank node, 170 fF per pair
   gate) lowers the frequency by about 9 %: a sizing matter for the oscillator (issue 3).
+
+  Tried after the resize (trim options `--phantom --reserved --metric`; builds, extractions and
+  TT transients run for this, NOT committed as the layout: none beat the committed 7.6 deg).
+  `pex-tt` figures are one TT transient each (260 ns, `vuoct8.tt --netlist extracted`):
+
+  | variant | C spread drain / gate tank / pair gate (sum of C) | effective load spread per side (P / N): drain, gate tank, pair gate | cross-core coupling | TT f / adjacent error |
+  |---|---|---|---|---|
+  | committed (greedy stubs) | 8.8 / 13.9 / 6.9 % | 5.7 / 9.7, 11.2 / 10.4, 15.9 / 5.5 % | 328 fF | 2.223 GHz, 7.6 deg |
+  | phantom, no stubs | 31.3 / 34.6 / 18.8 % | | | not run |
+  | phantom, reserved tracks one free track from other nets, equal sum of C (8 loop runs) | 0.2 / 6.3 / 2.3 % (C1P short of room) | 23.0 / 7.1, 11.4 / 6.8, 7.2 / 5.4 % | 386 fF | 2.227 GHz, 10.7 deg |
+  | the same netlist, couplings between cores moved to ground | | | 0 | 2.228 GHz, 7.4 deg |
+  | ... and C1P +25 fF to ground (the gate-tank spread closed) | | | 0 | 2.227 GHz, 7.8 deg |
+  | phantom, isolated reserved tracks (two free tracks, no crossing, off every block), equal effective load, iteration 3 of the loop | 12.4 / 15.7 / 10.5 % | 7.7 / 11.2, 7.3 / 9.9, 2.3 / 4.9 % | 275 fF | 2.242 GHz, 8.1 deg |
+  | the same, equal effective load per side (converged at iteration 3: the N drains are short of room) | 13.6 / 8.7 / 15.6 % | 4.9 / 11.1, 2.0 / 4.2, 2.4 / 4.9 % | 275 fF | 2.243 GHz, 9.2 deg |
+  | the same netlist, EVERY coupling C moved to ground (same C per node) | | | 0 | 2.259 GHz, 3.0 deg |
+
+  What this shows: (1) the phantom obstacles make core 1's own routes the same as the other
+  cores' (pair gates 165-199 fF without stubs, before 133-199 fF); (2) stubs on reserved tracks
+  converge (drain 0.2 %); (3) equal C per node, by either measure, does not give equal phases:
+  the same layout with its couplings grounded gives 3.0 deg against 9.2 deg, so the couplings
+  between signal nodes (within a core as much as between cores: grounding only the
+  cross-core ones gave 7.4 deg) set most of the error, and stubs cannot trim a coupling.
+  (4) The stubs that reached equal C ran beside other nets and under MIM plates and added
+  their own couplings (OUT2-C3P 59 fF); isolated tracks remove that but give a stub only about
+  0.02-0.04 fF/um, so the N drains (core 1's OUT4 carries the amplitude loop's taps: OUT0-OUT4
+  43 fF against 17 fF in the other cores) cannot be matched in the room there is.
+  The fix this points to is structural: shields (VSS tracks) between the tank routes of
+  different nodes, and core 1's amplitude-loop taps mirrored by the same wiring on the other
+  cores (or the loop's inputs taken where they do not couple P to N).
 * The coils' nofill octagons (398.3 um) stay separate (13.7 um and 16 um apart), so GFil.i
   (max 400 x 400 um merged GatPoly:nofill) holds without a waiver.
 * Current: the supply into the drain tanks (all of `i_supply`, 38.65 mA at TT in `reports/tt.json`)
