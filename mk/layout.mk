@@ -31,8 +31,8 @@ faults-layout: setup ## planted layout faults: crossover opened, a short (LVS), 
 CI_MEASURE += layout-ci
 FAULTS_EXTRA += faults-layout
 
-layout-trim: setup ## equal tank-node wiring C: build + extract + dummy-wire table, iterated -> blocks/lo8_ring/layout/tank_trim.json
-	@$(PY) -m vuoct8.layout.trim
+layout-trim: setup ## equal tank-node load: build + extract + dummy-wire table, iterated (phantom routes, halo, reserved isolated stubs, effective load) -> blocks/lo8_ring/layout/tank_trim.json
+	@$(PY) -m vuoct8.layout.trim --reserved --phantom --halo --metric eff --damp 0.9
 
 pex-balance: setup ## wiring C per tank node of the extracted ring and its core-to-core / P-N spread -> reports/pex_balance.json
 	@test -f build/pex/lo8_ring_pex.spice || $(MAKE) --no-print-directory pex

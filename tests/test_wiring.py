@@ -49,9 +49,10 @@ def test_sizing_used_the_committed_estimate():
         assert s["wiring"][k] == pytest.approx(est[k], rel=1e-9), k
 
 
-@pytest.mark.xfail(strict=True, reason="known, docs/handover.md: the layout after the resize carries "
-                   "more drain wiring (stubs of the re-trim) than the estimate the sizing used; "
-                   "another size -> layout -> trim round is due (make wiring size layout-trim)")
+@pytest.mark.xfail(strict=True, reason="known, docs/handover.md: the layout re-trimmed for equal effective "
+                   "load (halo, reserved stubs) carries less gate-tank and bank-node wiring than the "
+                   "estimate the sizing used (drain and pair gate within 5 %); another size -> layout "
+                   "-> trim round is due (make wiring size layout-trim)")
 def test_committed_estimate_matches_the_last_extraction():
     """The sizing's estimate and reports/pex_balance.json (make pex-balance) agree within 5 %
     (else `make wiring size` and a new layout are due)."""

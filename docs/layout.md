@@ -106,13 +106,13 @@ The phases are only right if the four cores are tuned alike; the wiring C on the
   C<k> to the next core's R_PC, OUT0/OUT4 to the amplitude loop) is routed first inside its core's
   column slice (the router's search window), in the same order in every core; the part that
   leaves the core (the link, the amplitude loop's input) is added afterwards from that tree.
-  Core 1's own wiring is NOT identical in the committed layout: the shared blocks (bias,
-  amplitude loop) and the two supply attachment stacks sit in core 1's column and its routes
-  detour round them (without stubs CORE1/GN 199 fF against 133-142 fF in the other cores). With
-  `--phantom` (trim option, below) their shapes are also obstacles at the same place of every
-  other column while the cores' own nets route (`route_all(phantom=...)`, lifted before the
-  other nets route), and every core's own wiring is identical, core 1's included (pair gates
-  165-199 fF without stubs; the rest of the spread is the amplitude loop's taps and the links).
+  The shared blocks (bias, amplitude loop) and the two supply attachment stacks sit in core 1's
+  column; without more, core 1's routes detour round them (without stubs CORE1/GN 199 fF
+  against 133-142 fF in the other cores). With `--phantom` (a trim option, below; the committed
+  table uses it) their shapes are also obstacles at the same place of every other column while
+  the cores' own nets route (`route_all(phantom=...)`, lifted before the other nets route), and
+  every core's own wiring is identical, core 1's included (pair gates 165-199 fF without stubs;
+  the rest of the spread is the amplitude loop's taps and the links).
 * What still differs (the links' length, the global nets B0/B1/VTUNE/VBG/VBT/VDD/VSS running
   past P and N differently, the amplitude loop on OUT0/OUT4, P blocks against N blocks) is
   trimmed with dummy wire: open-ended stubs on the routing grid on the lighter nodes of each
@@ -124,8 +124,9 @@ The phases are only right if the four cores are tuned alike; the wiring C on the
   generated design input, read by every build); the stubs are kept out of the router's net
   record, so the planted open still cuts a real wire of C4P.
   - Options of `python -m vuoct8.layout.trim` (written into the table as its `method`, which
-    every build follows; the committed table has none: greedy stubs, no phantom obstacles;
-    the phantom obstacles above are `--phantom`). Measured results: "Known state" below.
+    every build follows; a table without one gets greedy stubs, no phantom obstacles, no halo).
+    The committed table was made with `--fresh --iter 6 --damp 0.9 --reserved --phantom --halo
+    --metric eff`. Measured results: "Known state" below.
   - Fixed tracks (`--reserved`: `router.reserve`, `router.stub_reserved`): before any stub is drawn, every
     trimmed node gets its tracks, in a fixed order (drains, gate-tank nodes, pair gates, inner
     nodes; up to `assemble.RESERVE_UM` per kind), whatever the table says; a stub is a prefix of
@@ -137,6 +138,13 @@ The phases are only right if the four cores are tuned alike; the wiring C on the
     4 um from other nets and under MIM plates: OUT2 to C3P 59 fF, C3N to OUT3 53 fF (core 3's
     gate-tank node on core 4's drain), 386 fF of coupling between cores against 275 fF with
     the isolated tracks.
+  - Signal halo (`--halo`): the router keeps the tank nets (every node `trim_nets` lists) one
+    free track apart from each other on each layer (`Router.set_halo`; the supplies and bias
+    nets may still run beside them, as shields); where no such path exists inside the core's
+    window the net takes a track beside another signal net rather than leave its window
+    (seven gate-tank routes do). Without stubs it lowers the signal-to-signal coupling from
+    1808 to 1582 fF within the cores and from 254 to 194 fF between cores (most of the
+    within-core coupling is inside the blocks, out of the router's reach).
   - What is made equal (`--metric`): the sum of C per node (`c`) counts a coupling to a node
     that swings in phase (a drain and its own gate-tank node, 1 deg apart) as a full load,
     though it draws almost no current, and a P-N coupling once, though it loads twice. The
@@ -201,9 +209,10 @@ attachment stack on its bus, so no core current divides into the thin wires.
 * DRC 0 on the kit's full deck (no density), LVS match (179 device pairs, stubs included), pair rule, current
   density (TopMetal paths, tail stacks, thin wires) pass; five planted layout faults caught
   (`reports/layout.json`).
-* Area (spec row `area`, limit 3.0 mm2): 1645.4 x 1776.6 um = 2.92 mm2 (band 148 um since the
-  resize for the wiring C shrank C1/C2; 1645.4 x 1784.6 um, 2.94 mm2, with the 156 um band; the
-  stubs stay inside the outline of the placed blocks). Hand estimate: sixteen
+* Area (spec row `area`, limit 3.0 mm2): 1639.8 x 1776.6 um = 2.91 mm2 (band 148 um since the
+  resize for the wiring C shrank C1/C2; 1645.4 x 1776.6 um before the phantom routes, 1645.4 x
+  1784.6 um, 2.94 mm2, with the 156 um band; the stubs stay inside the outline of the placed
+  blocks). Hand estimate: sixteen
   398.3 um coil boxes are 2.54 mm2; with the 13.7 um column gaps and 16 um gaps a 4 x 4 array
   is 1.63 x 1.63 mm = 2.65 mm2, leaving about 0.35 mm2 (a band of about 200 um) for every
   circuit block (0.14 mm2 of block area, plus 8 um routing space each). The packer needs a
@@ -220,19 +229,18 @@ attachment stack on its bus, so no core current divides into the thin wires.
   | + stubs on the tank nodes only (drain 0.4 %, gate tank 0.9 %, pair gate 6 % spread) | 479-481 | 396-400 | 2.045 GHz, 5.5 deg |
   | + stubs on the inner nodes too, one free track to other nets (6 loop runs, damping 0.8) | 485-495 (2.0 %) | 386-423 (9.1 %) | 2.036 GHz, 3.4 deg |
   | + 3 more loop runs, damping 0.5 (committed table) | 482-494 (2.3 %) | 394-425 (7.5 %) | 2.035 GHz, 2.0 deg, right mode |
-  | resized for the wiring C (smaller C1/C2 MIMs, band 148 um, new packing), trim redone from no stubs, per-node stub gain, best of 6 runs (committed table) | 517-564 (8.8 %) | 395-455 (13.9 %) | 2.223 GHz, 7.6 deg, right mode (pex-corners TT) |
+  | resized for the wiring C (smaller C1/C2 MIMs, band 148 um, new packing), trim redone from no stubs, per-node stub gain, best of 6 runs | 517-564 (8.8 %) | 395-455 (13.9 %) | 2.223 GHz, 7.6 deg, right mode (pex-corners TT) |
+  | + phantom routes, tank nets one track apart (halo), stubs on fixed isolated tracks, equal effective load per side (committed table; below) | 462-518 (11.4 %) | 367-428 (15.8 %) | 2.2601 GHz, 3.49 deg, right mode (pex-corners TT; fast 6.62, slow 4.53 deg) |
 
-  Committed state (after the resize for the wiring C, docs/handover.md): drain 8.8 / 4.0 %, gate
+  State after the resize for the wiring C, greedy stubs (docs/handover.md): drain 8.8 / 4.0 %, gate
   tank 13.9 / 9.7 % (C3P 395 fF the light one, C4P 455 fF), pair gate 6.9 / 3.3 % (reports/
   pex_balance.json). The resize changed every MIM block, so the packer placed the blocks anew and
   the earlier table (2.3 / 7.5 %) no longer fitted; six loop runs from no stubs reached 9-14 % and
   then swung (runs 4 and 7 of the tries went to 29-70 %: stubs of one node take the room and the
   neighbourhood of the next). Before the resize: drain 2.3 / 2.2 %, gate tank 7.5 / 7.0 %. The
   loop does not converge (a stub moves its
-  neighbours' C and the next run places the stubs elsewhere). Fixed reserved tracks per node
-  (`make layout-trim` with `--reserved`) make it converge, but they did not lower the phase
-  error (below); the committed table is still the greedy one (no `method` in the table: a build
-  without the options reproduces it exactly, figures unchanged).
+  neighbours' C and the next run places the stubs elsewhere). That state is the first row of the
+  table below; the committed layout is now its last row.
 
   Diagnostics on the tank-only-trimmed extraction (hand-edited copies of the netlist, not a
   target): every coupling C moved to ground (same C per node) gave 2.8 deg; all wiring C
@@ -243,13 +251,14 @@ attachment stack on its bus, so no core current divides into the thin wires.
   The equal wiring C (about 490 fF per drain node, 410 fF per gate-tank node, 170 fF per pair
   gate) lowers the frequency by about 9 %: a sizing matter for the oscillator (issue 3).
 
-  Tried after the resize (trim options `--phantom --reserved --metric`; builds, extractions and
-  TT transients run for this, NOT committed as the layout: none beat the committed 7.6 deg).
-  `pex-tt` figures are one TT transient each (260 ns, `vuoct8.tt --netlist extracted`):
+  After the resize, the trim options (`--phantom --reserved --halo --metric`; builds,
+  extractions and TT transients run for this; TT figures one transient each, 260 ns,
+  `vuoct8.tt --netlist extracted`; the last row is the committed layout, its TT figure from
+  `make pex-corners`):
 
   | variant | C spread drain / gate tank / pair gate (sum of C) | effective load spread per side (P / N): drain, gate tank, pair gate | cross-core coupling | TT f / adjacent error |
   |---|---|---|---|---|
-  | committed (greedy stubs) | 8.8 / 13.9 / 6.9 % | 5.7 / 9.7, 11.2 / 10.4, 15.9 / 5.5 % | 328 fF | 2.223 GHz, 7.6 deg |
+  | before (greedy stubs, committed until this table) | 8.8 / 13.9 / 6.9 % | 5.7 / 9.7, 11.2 / 10.4, 15.9 / 5.5 % | 328 fF | 2.223 GHz, 7.6 deg |
   | phantom, no stubs | 31.3 / 34.6 / 18.8 % | | | not run |
   | phantom, reserved tracks one free track from other nets, equal sum of C (8 loop runs) | 0.2 / 6.3 / 2.3 % (C1P short of room) | 23.0 / 7.1, 11.4 / 6.8, 7.2 / 5.4 % | 386 fF | 2.227 GHz, 10.7 deg |
   | the same netlist, couplings between cores moved to ground | | | 0 | 2.228 GHz, 7.4 deg |
@@ -257,6 +266,13 @@ attachment stack on its bus, so no core current divides into the thin wires.
   | phantom, isolated reserved tracks (two free tracks, no crossing, off every block), equal effective load, iteration 3 of the loop | 12.4 / 15.7 / 10.5 % | 7.7 / 11.2, 7.3 / 9.9, 2.3 / 4.9 % | 275 fF | 2.242 GHz, 8.1 deg |
   | the same, equal effective load per side (converged at iteration 3: the N drains are short of room) | 13.6 / 8.7 / 15.6 % | 4.9 / 11.1, 2.0 / 4.2, 2.4 / 4.9 % | 275 fF | 2.243 GHz, 9.2 deg |
   | the same netlist, EVERY coupling C moved to ground (same C per node) | | | 0 | 2.259 GHz, 3.0 deg |
+  | phantom, halo (tank nets one free track apart), isolated reserved tracks, equal effective load per side, 6 loop runs from no stubs (committed table) | 11.4 / 15.8 / 19.6 % | 0.8 / 1.1, 0.6 / 7.7, 9.6 / 15.6 % (C3N and the pair gates short of room) | 222 fF | 2.2612 GHz, 3.60 deg (one transient); pex-corners TT: 2.2601 GHz, 3.49 deg |
+  | the same netlist, every coupling C moved to ground | | | 0 | 2.2607 GHz, 3.10 deg |
+
+  On the layout before (greedy stubs; copies of its netlist, TT, 260 ns): every coupling
+  C moved to ground 5.3 deg; only the couplings between two tank nodes (both of known phase)
+  5.9 deg; only those inside a core 8.1 deg; only those from tank nodes to the shared bias nets
+  (VBG, VBT, IREF, the amplitude loop's and the bias block's nodes) 7.1 deg (all against 7.6).
 
   What this shows: (1) the phantom obstacles make core 1's own routes the same as the other
   cores' (pair gates 165-199 fF without stubs, before 133-199 fF); (2) stubs on reserved tracks
@@ -268,9 +284,15 @@ attachment stack on its bus, so no core current divides into the thin wires.
   their own couplings (OUT2-C3P 59 fF); isolated tracks remove that but give a stub only about
   0.02-0.04 fF/um, so the N drains (core 1's OUT4 carries the amplitude loop's taps: OUT0-OUT4
   43 fF against 17 fF in the other cores) cannot be matched in the room there is.
-  The fix this points to is structural: shields (VSS tracks) between the tank routes of
-  different nodes, and core 1's amplitude-loop taps mirrored by the same wiring on the other
-  cores (or the loop's inputs taken where they do not couple P to N).
+  (5) Keeping the tank routes apart (halo) and every stub off other nets and blocks, with the
+  effective load made equal per side, brought the error from 7.6 to 3.6 deg (3.1 with every
+  coupling grounded: what is left is mostly the pair gates' and C3N's C, short of room, and
+  the inner nodes). The sum-of-C spreads of that layout are LARGER than before (drain 11.4 %
+  against 8.8 %: the N drains carry the pair gate's antiphase coupling, 47 against 28 fF, which
+  the effective load counts twice and the sum once; the P/N offset is the same in every core
+  and left). Next: shields (VSS tracks) between tank routes inside the blocks' reach, room for
+  the pair-gate stubs, and core 1's amplitude-loop taps mirrored on the other cores (OUT0-OUT4
+  43 fF against 17 fF).
 * The coils' nofill octagons (398.3 um) stay separate (13.7 um and 16 um apart), so GFil.i
   (max 400 x 400 um merged GatPoly:nofill) holds without a waiver.
 * Current: the supply into the drain tanks (all of `i_supply`, 38.65 mA at TT in `reports/tt.json`)
