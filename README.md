@@ -64,7 +64,8 @@ measured and printed with their FAIL, named by issue, without stopping the other
   CI runs a transistor short window from both sides.
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
   `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
-  column order, identical routes per core, trimmed dummy stubs; 2.92 mm2; DRC 0 (full deck, no
+  column order, identical routes per core (core 1's too), tank nets one track apart, dummy
+  stubs on fixed isolated tracks trimmed to equal effective load; 2.91 mm2; DRC 0 (full deck, no
   density), LVS match (182 devices), pair rule and current density (thin wires included) pass;
   five planted faults caught. The charge-pump layout (`make layout-cp`, LVS match, DRC 0) is
   not in CI (3.5 min).
@@ -73,9 +74,12 @@ measured and printed with their FAIL, named by issue, without stopping the other
   extraction with the coils as our pi model, the extracted column in the spec table, LEF read
   back by OpenROAD, Verilog-A LO model, generated datasheet. The tank is now sized with the
   layout's wiring C (`blocks/lo8_core/spec/lo8_core_wiring.json`, from the extraction; the
-  schematic benches carry it as a bench-side estimate): the extracted ring runs at 2.223 GHz
-  (was 2.031) and passes f, phase order, start-up and eq. (26), but not the phase-error rows
-  (7.6 deg at TT: the trim leaves the tank nodes unequal), the slow corner's tuning and the
-  fast corner's stress (1.676 V). Resistance extraction (`make pex-rc`): 1.15-1.31 ohm between
-  each drain coil's lead and its devices, which, folded back as a lumped R, halves the
-  extracted swing: the tank routes' via stacks must grow.
+  schematic benches carry it as a bench-side estimate): the extracted ring runs at 2.260 GHz
+  and passes f, phase order, start-up, eq. (26), the tuning at every corner and the MC
+  phase-error row (3.8 deg over 8 samples, limit 5); its adjacent-phase error is 3.5 deg at TT
+  (6.6 deg fast, 4.5 slow; was 7.6 / 11.9 / 8.2 before the re-trim, docs/layout.md), still
+  above the 1 deg design check (the couplings between tank nodes, and the pair gates' C, short
+  of room for stubs), and the fast corner's stress is 1.669 V (1.614 settled). Resistance
+  extraction (`make pex-rc`, on the layout before the re-trim): 1.15-1.31 ohm between each
+  drain coil's lead and its devices, which, folded back as a lumped R, halves the extracted
+  swing: the tank routes' via stacks must grow.

@@ -63,7 +63,9 @@ against 84 s for the schematic: the extracted ring has 1335 more capacitors and 
   the circulating current sees). A lead whose nearest network node is more than 5 um away is
   reported as not resolved (Magic lumps part of the net there) and gets no figure: now
   C1N, C1P, C2N.
-  On the resized layout: drain tanks 1.15-1.31 ohm against w0 L = 27.5 ohm, resolved gate
+  On the resized layout with the greedy stubs (before the re-trim of docs/layout.md; `make
+  pex-rc`, `pex-rc-margin`, reports/pex_rc.json and tt_pexr.json were not rerun on the
+  committed re-trimmed layout): drain tanks 1.15-1.31 ohm against w0 L = 27.5 ohm, resolved gate
   tanks 0.98-2.08 ohm. As a parallel loss beside the loaded tank that takes the worst drain's Q
   from 13.3 to 10.9: eq. (26) +1.7 dB, which the row (-133.1 extracted against -133)
   cannot absorb. The largest single drops are a 0.59 ohm strap to the MIM bank plate and via
@@ -109,47 +111,50 @@ parameter now, `bias.r_t`). The slow corner's first tuning window moved 280 -> 4
 start-up bench 320 -> 400 ns (`charz.t_first`, `STARTUP_T`): code 3 at VTUNE 0.3 V (the most C)
 was still growing at 360 ns.
 
-Layout after the resize: the smaller MIM blocks changed the packing (band 148 um, 2.92 mm2), so
-the stub table was trimmed again (`make layout-trim`, per-node stub gain, best of six runs):
-drain 517-564 fF (8.8 %), gate tank 395-455 fF (13.9 %), pair gate 191-205 fF (6.9 %). DRC 0
-(after a same-net gap filler, docs/layout.md), LVS match, pair rule, current density, five
-planted layout faults caught. The layout's drain mean (543 fF) is 13 % above the estimate the
-sizing used (480 fF: the trim's stubs add to it); `make wiring-check` says so (exit 1). Another
-size -> layout -> trim round was not run: each resize re-packs the blocks and the trim starts
-over (see below).
+Layout after the resize: the smaller MIM blocks changed the packing (band 148 um), so the stub
+table was trimmed again. The greedy trim (stubs wherever the room was, equal sum of C) left
+drain 517-564 fF (8.8 %), gate tank 395-455 fF (13.9 %), pair gate 191-205 fF (6.9 %) and 7.6 deg
+at TT; it is the "before" column below. The committed table (`make layout-trim` with
+`--fresh --iter 6 --damp 0.9 --reserved --phantom --halo --metric eff`, docs/layout.md "Symmetry"
+and "Known state"): every core's own routes identical (core 1's too: the shared blocks are
+obstacles in every column while the cores route), the tank nets one free track apart, stubs on
+fixed isolated tracks (off other nets and blocks), the effective load (couplings weighted by the
+partner's phase) made equal per side across the cores: drain 0.8 / 1.1 %, gate tank 0.6 / 7.7 %,
+pair gate 9.6 / 15.6 % (P / N side; sum of C 11.4 / 15.8 / 19.6 %: the N drains carry the pair
+gate's antiphase coupling in every core alike). 1639.8 x 1776.6 um, 2.91 mm2; DRC 0, LVS match,
+pair rule, current density, five planted layout faults caught. `make wiring-check`: drain mean
+490 fF (+2.0 % on the sizing's 480 fF), pair gate 187 fF (-0.3 %), gate tank 391 fF (-8.5 %), the
+inner nodes 7-25 % below the estimate (bank nodes most: the halo and the isolated stubs leave
+less wiring there): exit 1, another size -> layout -> trim round is due (not run).
 
-| | schematic + estimate (corners_short.md) | extracted (corners_short_pex.md) |
-|---|---|---|
-| TT f (code 2, 0.5 V) | 2.2505 GHz | 2.2234 GHz (was 2.031) |
-| TT adjacent error | 0.20 deg | 7.6 deg, right mode (was 12.9) |
-| TT swing, I/core | 0.563 V, 9.61 mA | 0.534 V, 9.60 mA |
-| eq. (26) | -133.4 dBc/Hz | -133.1 dBc/Hz (was -132.3) |
-| fast: f, error, stress whole/settled | 2.2508 GHz, 0.28 deg, 1.631 / 1.607 V | 2.2198 GHz, 11.9 deg, 1.676 / 1.635 V |
-| slow: f, error | 2.2290 GHz, 0.34 deg, all four codes | 2.1973 GHz, 8.2 deg; code 3 does not start by 460 ns |
-| tuning covered tt / slow / fast | yes / yes / yes | yes / NO / yes |
-| MC, 8 samples: worst adjacent error / slowest start-up (slow corner) | 0.60 deg / 251 ns | 8.1 deg (6.7-8.1 in every sample) / 307 ns, all start |
-| MC, 40 samples (phase only, `reports/mc_phase.json`) | 1.11 deg | not run |
+| | schematic + estimate (corners_short.md) | extracted (corners_short_pex.md) | extracted before the re-trim |
+|---|---|---|---|
+| TT f (code 2, 0.5 V) | 2.2505 GHz | 2.2601 GHz | 2.2234 GHz |
+| TT adjacent error | 0.20 deg | 3.49 deg, right mode | 7.6 deg |
+| TT swing, I/core | 0.563 V, 9.61 mA | 0.554 V, 9.71 mA | 0.534 V, 9.60 mA |
+| eq. (26) | -133.4 dBc/Hz | -133.2 dBc/Hz | -133.1 dBc/Hz |
+| fast: f, error, stress whole/settled | 2.2508 GHz, 0.28 deg, 1.631 / 1.607 V | 2.2583 GHz, 6.62 deg, 1.669 / 1.614 V | 2.2198 GHz, 11.9 deg, 1.676 / 1.635 V |
+| slow: f, error | 2.2290 GHz, 0.34 deg, all four codes | 2.2370 GHz, 4.53 deg, all four codes | 2.1973 GHz, 8.2 deg; code 3 did not start by 460 ns |
+| tuning covered tt / slow / fast | yes / yes / yes | yes / yes / yes | yes / NO / yes |
+| MC, 8 samples: worst adjacent error / slowest start-up (slow corner) | 0.60 deg / 251 ns | 3.82 deg (2.91-3.82 over the 8 samples) / 245 ns, all start | 8.1 deg / 307 ns, all start |
+| MC, 40 samples (phase only, `reports/mc_phase.json`) | 1.11 deg | not run | not run |
 
-Still failing in the extracted column: the adjacent-phase error (MC row, limit 5 deg; TT 7.6 deg:
-the tank nodes' C spread of 9-14 % that the trim leaves), the slow corner's code 3 (tuning row),
-and the fast corner's start-up stress (1.676 V against 1.65 V, settled 1.635 V; schematic
-1.631 V). `make spec`, extracted column: f_tt, f_model_err,
-gain_gd, phase_order, i_core, gate_peak, startup_09, pn_1mhz and lock_time_behav (`make
-pex-pll`: N = 56/57/58 lock in 1.80/1.53/1.73 us with the VCO fitted to the extracted tuning)
-pass; adj_err_tt (worst corner
-11.9 deg), adj_err_mc (8.1 deg), tuning (slow code 3) and device_stress (1.676 V) fail. The
-schematic column passes every oscillator row with the wiring estimate in its benches.
+Still failing in the extracted column: the adjacent-phase error against the 1 deg design check
+(TT 3.49 deg, worst corner fast 6.62 deg; the MC row, limit 5 deg, now passes at 3.82 deg) and
+the fast corner's start-up stress (1.669 V against 1.65 V, settled 1.614 V; schematic 1.631 V).
+`make spec`, extracted column: f_tt, f_model_err, gain_gd, phase_order, i_core, gate_peak,
+adj_err_mc, startup_09, pn_1mhz, tuning and lock_time_behav (`make pex-pll`: N = 56/57/58 lock
+with the VCO fitted to the extracted tuning, 1.35 / 1.75 / 1.35 us) pass; adj_err_tt and device_stress fail.
+The schematic column passes every oscillator row with the wiring estimate in its benches.
 
-Next for the phase error (the extracted one is the layout's imbalance: with all wiring C dropped
-the extracted ring gave 0.49 deg, `--drop-caps` above): a trim that converges (stubs in fixed
-reserved tracks per node, so a length change moves nothing else), and less wiring on the drains
-and gate-tank nodes to trim against: the varactor's gate fingers over its VTUNE straps (~155 fF
-of each drain's ~540 fF), the gate-tank routes to the next core (~190-225 fF to VSS each).
-The converging trim was since tried (`make layout-trim` options `--reserved --phantom --metric`,
-docs/layout.md "Known state"): it reaches 0.2 % on the drains, but the extracted TT error did
-not drop (8.1-10.7 deg against 7.6); the same layout with every coupling C moved to ground gave
-3.0 deg, so the couplings between signal nodes, which no stub can trim, carry most of the error.
-Shielded tank routes are the next step; the committed layout is unchanged.
+Next for the phase error (with all wiring C dropped the extracted ring gave 0.49 deg,
+`--drop-caps` above; the committed layout with every coupling C moved to ground 3.1 deg, with
+its couplings as extracted 3.5-3.6 deg): room for the pair-gate stubs (15.6 % on the N side,
+short of room inside the halo), C3N (7.7 %), the inner nodes (bank1 30 %), shields between tank
+routes where the blocks' own Metal1-3 couple them, and core 1's amplitude-loop taps (OUT0-OUT4
+43 fF against 17 fF in the other cores) mirrored on the other cores. Less wiring on the drains
+and gate-tank nodes would also help: the varactor's gate fingers over its VTUNE straps (~155 fF
+of each drain's ~490 fF).
 
 The figures of the earlier layouts stay below for the record.
 

@@ -8,16 +8,16 @@ result reads "not measured".
 
 | figure | schematic | extracted layout |
 |---|---|---|
-| frequency, TT, code 2, VTUNE 0.5 V | 2.2505 GHz | 2.2234 GHz |
-| supply current, TT (incl. 200 uA IREF) | 39.65 mA | 39.40 mA |
-| drain swing per side, TT | 0.563 V | 0.534 V |
-| worst adjacent-phase error, TT | 0.20 deg | 7.62 deg |
-| phase noise at 1 MHz, eq. (26) | -133.4 dBc/Hz | -133.1 dBc/Hz |
-| area (layout bounding box) | 2.923 mm2 | |
+| frequency, TT, code 2, VTUNE 0.5 V | 2.2505 GHz | 2.2601 GHz |
+| supply current, TT (incl. 200 uA IREF) | 39.65 mA | 39.84 mA |
+| drain swing per side, TT | 0.563 V | 0.554 V |
+| worst adjacent-phase error, TT | 0.20 deg | 3.49 deg |
+| phase noise at 1 MHz, eq. (26) | -133.4 dBc/Hz | -133.2 dBc/Hz |
+| area (layout bounding box) | 2.913 mm2 | |
 
-Specification rows: 33 of 36 pass on the schematic; failing: ldo_psrr_1m, ldo_psrr_40m. Extracted column: 15 rows measured, failing: adj_err_tt, device_stress, adj_err_mc, tuning.
+Specification rows: 36 of 36 pass on the schematic. Extracted column: 15 rows measured, failing: adj_err_tt, device_stress.
 
-Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1662 wiring capacitances (13.70 pF in all); resistance extracted: no.
+Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1621 wiring capacitances (12.82 pF in all); resistance extracted: no.
 
 ## Pinout
 
@@ -33,16 +33,16 @@ From docs/pins.md (the one pin list every view uses); subcircuit port order = pi
 | 6 | B1 | in | bank bit 1 (0 / VDD); twice bit 0 |
 | 7-14 | OUT0 .. OUT7 | out | the eight phases, drains of the four cores; OUTk lags OUT0 by k x 45 deg. OUT0..3 = DP of cores 1..4, OUT4..7 = DN of cores 1..4. DC level VDD, swing ~0.6 V per side |
 
-LEF abstract (blocks/lo8_ring/layout/lo8_ring.lef, `make lef`): macro 1645.4 x 1776.6 um, CLASS BLOCK; obstructions on every metal; pin shapes:
+LEF abstract (blocks/lo8_ring/layout/lo8_ring.lef, `make lef`): macro 1639.8 x 1776.6 um, CLASS BLOCK; obstructions on every metal; pin shapes:
 
 | pin | layers | centre (x, y) um |
 |---|---|---|
 | VDD | Metal4, TopMetal2 | -144.1, 958.3 |
 | VSS | Metal4, TopMetal2 | -11.0, 889.0 |
 | IREF | Metal4 | 212.0, 942.1 |
-| VTUNE | Metal4 | 166.0, 945.6 |
+| VTUNE | Metal4 | 166.0, 943.7 |
 | B0 | Metal4 | -76.0, 876.5 |
-| B1 | Metal4 | -64.0, 879.3 |
+| B1 | Metal4 | -64.0, 883.3 |
 | OUT0 | Metal4 | 116.0, 890.0 |
 | OUT1 | Metal4 | 528.0, 890.0 |
 | OUT2 | Metal4 | 1352.0, 890.0 |
@@ -59,42 +59,42 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 
 | row | what | customer | our limit | schematic | corner | extracted | status (schematic / extracted) |
 |---|---|---|---|---|---|---|---|
-| f_tt | Oscillation frequency, nominal code, VTUNE 0.5 V | 2.22 to 2.33 GHz | 2.22 .. 2.33 | 2.25 GHz | tt 27 C 1.0 V | 2.223 GHz | PASS / PASS |
-| f_model_err | Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics) | (design check, no customer figure) | -3 .. 3 | 0.9095 % | tt 27 C 1.0 V | -0.3054 % | PASS / PASS |
-| gain_gd | G_g/d' (gate-tank over drain amplitude) | (design check, no customer figure) | 1.2 .. 1.5 | 1.273 | slow 125 C 0.9 V | 1.27 | PASS / PASS |
-| gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | (design check, no customer figure) | -10 .. 10 | -3.579 % | tt 27 C 1.0 V | -4.284 % | PASS / PASS |
+| f_tt | Oscillation frequency, nominal code, VTUNE 0.5 V | 2.22 to 2.33 GHz | 2.22 .. 2.33 | 2.25 GHz | tt 27 C 1.0 V | 2.26 GHz | PASS / PASS |
+| f_model_err | Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics) | (design check, no customer figure) | -3 .. 3 | 0.9095 % | tt 27 C 1.0 V | 1.342 % | PASS / PASS |
+| gain_gd | G_g/d' (gate-tank over drain amplitude) | (design check, no customer figure) | 1.2 .. 1.5 | 1.273 | slow 125 C 0.9 V | 1.265 | PASS / PASS |
+| gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | (design check, no customer figure) | -10 .. 10 | -3.579 % | tt 27 C 1.0 V | -4.15 % | PASS / PASS |
 | phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | eight phases, 45 deg apart | = yes | 1 | tt 27 C 1.0 V | 1 | PASS / PASS |
-| adj_err_tt | Worst adjacent-phase error, no mismatch | (design check) | <= 1 | 0.3375 deg | slow 125 C 0.9 V | 11.9 deg | PASS / FAIL |
+| adj_err_tt | Worst adjacent-phase error, no mismatch | (design check) | <= 1 | 0.3375 deg | slow 125 C 0.9 V | 6.625 deg | PASS / FAIL |
 | vdd | Oscillator supply | 1.0 V regulated from the 1.2 V rail | 0.97 .. 1.03 | 0.9753 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.607 mA | tt 27 C 1.0 V | 9.597 mA | PASS / PASS |
-| gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.343 V | tt 27 C 1.0 V | 1.279 V | PASS / PASS |
-| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.631 V | fast -40 C 1.1 V | 1.676 V | PASS / FAIL |
-| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 1.108 deg | tt MC x40 27 C 1.0 V | 8.107 deg | PASS / FAIL |
-| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 250.5 ns | ss/wcs MC x8 125 C 0.9 V | 306.6 ns | PASS / PASS |
-| pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.4 dBc/Hz | tt 27 C 1.0 V | -133.1 dBc/Hz | PASS / PASS |
-| area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 2.923 mm2 | layout | n/a | PASS / n/a |
-| tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 1 | tt 27 C 1.0 V | 0 | PASS / FAIL |
+| i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.607 mA | tt 27 C 1.0 V | 9.714 mA | PASS / PASS |
+| gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.343 V | tt 27 C 1.0 V | 1.323 V | PASS / PASS |
+| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.631 V | fast -40 C 1.1 V | 1.669 V | PASS / FAIL |
+| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 1.108 deg | tt MC x40 27 C 1.0 V | 3.825 deg | PASS / PASS |
+| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 250.5 ns | ss/wcs MC x8 125 C 0.9 V | 244.6 ns | PASS / PASS |
+| pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.4 dBc/Hz | tt 27 C 1.0 V | -133.2 dBc/Hz | PASS / PASS |
+| area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 2.913 mm2 | layout | n/a | PASS / n/a |
+| tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 1 | tt 27 C 1.0 V | 1 | PASS / PASS |
 | ldo_vout | Regulator output | 1.0 V +-3 % | 0.97 .. 1.03 | 0.9753 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_pm | Regulator phase margin | >= 45 deg | >= 45 | 55.78 deg | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_psrr_1m | Regulator PSRR at 1 MHz | (no figure: quiet supply) | <= -30 | -19.12 dB | ss/wcs 125 C 1.08-1.32 V | n/a | FAIL / n/a |
-| ldo_psrr_40m | Regulator PSRR at 40 MHz | (no figure: quiet supply) | <= -20 | -0.3337 dB | ss/wcs 125 C 1.08-1.32 V | n/a | FAIL / n/a |
+| ldo_pm | Regulator phase margin | >= 45 deg | >= 45 | 50.85 deg | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_psrr_1m | Regulator PSRR at 1 MHz | (no figure: quiet supply) | <= -30 | -31.91 dB | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_psrr_40m | Regulator PSRR at 40 MHz | (no figure: quiet supply) | <= -20 | -22.07 dB | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
 | ldo_vin | Regulator input range in regulation | 1.2 V rail +-10 % (1.08 to 1.32 V) | = yes | 1 | tt/typ 27 C 1.08-1.32 V | n/a | PASS / n/a |
 | ldo_dropout | Regulator dropout at full load | (follows from the input range) | <= 110 | 48.36 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (no figure) | <= 10 | 9.054 mV | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (no figure) | <= 10 | 9.049 mV | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
 | ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (no figure) | <= 10 | 6.473 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.8307 mA | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.854 mA | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
 | ldo_startup_peak | Regulator output peak during the rail ramp | no overshoot beyond the LV devices' rating | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 5.145 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
+| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 2.697 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
 | drc_errors | DRC errors, the kit's full deck without density, whole oscillator | clean in the kit's DRC | <= 0 | 0 | layout | n/a | PASS / n/a |
 | lvs_match | LVS of the whole oscillator against the schematic netlists | clean in the kit's LVS | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | (design rule of ours, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (supply and ground sized for the current, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
-| cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | <= 5 % | <= 5 | 1.468 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT MEASURED |
-| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.425 us | tt 27 C, PFD/CP 1.2 V | 1.8 us | PASS / PASS |
-| lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | <= 5 us | <= 5 | - | transistor four-core oscillator at one corner | - | NOT MEASURED / NOT MEASURED |
+| cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | <= 5 % | <= 5 | 1.351 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT MEASURED |
+| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.375 us | tt 27 C, PFD/CP 1.2 V | 1.75 us | PASS / PASS |
+| lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | <= 5 us | <= 5 | 0.6 us | tt 27 C, ring 1.0 V, PLL 1.2 V | - | PASS / NOT MEASURED |
 | lock_pull_tr | Transistor-level loop pulls the frequency toward N x fref, from above and below (short window) | (CI form of the transistor lock, issue 5) | = yes | 1 | tt 27 C, ring 1.0 V, PLL 1.2 V | n/a | PASS / n/a |
-| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -71.17 dBc | tt 27 C, PFD/CP 1.2 V | -69.16 dBc | PASS / PASS |
-| pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 3.414 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
+| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -88.05 dBc | tt 27 C, PFD/CP 1.2 V | -84.38 dBc | PASS / PASS |
+| pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 2.528 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
 
 ## Tuning curves
 
@@ -112,7 +112,7 @@ transient with noise sources (reports/pn_trnoise.json, its fit band).
 ## Monte Carlo
 
 - schematic: 8 fixed-seed samples; worst adjacent-phase error 0.60 deg (TT); slowest start-up 251 ns (ss/wcs, 125 C, 0.9 V).
-- extracted: 8 fixed-seed samples; worst adjacent-phase error 8.11 deg (TT); slowest start-up 307 ns (ss/wcs, 125 C, 0.9 V).
+- extracted: 8 fixed-seed samples; worst adjacent-phase error 3.82 deg (TT); slowest start-up 245 ns (ss/wcs, 125 C, 0.9 V).
 
 ![mc](datasheet/mc.png)
 
@@ -123,15 +123,15 @@ Nominal code, VTUNE 0.5 V; tuning covered = the four codes over VTUNE 0.3-0.7 V 
 | corner | netlist | f GHz | A V/side | I/core mA | adj err deg | mode | tuning covered |
 |---|---|---|---|---|---|---|---|
 | tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2505 | 0.563 | 9.61 | 0.20 | ok | yes |
-| tt (tt/typ, 27 C, 1.0 V) | extracted | 2.2234 | 0.534 | 9.60 | 7.62 | ok | yes |
+| tt (tt/typ, 27 C, 1.0 V) | extracted | 2.2601 | 0.554 | 9.71 | 3.49 | ok | yes |
 | slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2290 | 0.315 | 6.15 | 0.34 | ok | yes |
-| slow (ss/wcs, 125 C, 0.9 V) | extracted | 2.1973 | 0.264 | 5.90 | 8.22 | ok | no |
+| slow (ss/wcs, 125 C, 0.9 V) | extracted | 2.2370 | 0.309 | 6.23 | 4.53 | ok | yes |
 | fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2508 | 0.494 | 8.50 | 0.28 | ok | yes |
-| fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.2198 | 0.454 | 8.60 | 11.90 | ok | yes |
+| fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.2583 | 0.477 | 8.48 | 6.62 | ok | yes |
 
 ## Layout
 
-1645 x 1777 um = 2.923 mm2 (reports/layout.json); DRC and LVS: `make drc`, `make lvs`.
+1640 x 1777 um = 2.913 mm2 (reports/layout.json); DRC and LVS: `make drc`, `make lvs`.
 
 ![layout](../reports/layout.png)
 
@@ -161,6 +161,6 @@ Behavioural view (Verilog-A, same pins; `make lo-model` fits it, OpenVAF compile
 NLO VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring_va_fit
 ```
 
-Fitted to reports/corner_tt_pex.json (extracted): worst frequency error 0.126 % over 9 tuning points (tolerance 0.5 %), supply current +0.00 %, check passed (reports/lo_model.json).
+Fitted to reports/corner_tt_pex.json (extracted): worst frequency error 0.188 % over 9 tuning points (tolerance 0.5 %), supply current +0.00 %, check passed (reports/lo_model.json).
 
 Place and route: the LEF above (read after the kit's sg13g2_tech.lef); the layout's GDS from `make layout`.
