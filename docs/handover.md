@@ -144,7 +144,7 @@ Still failing in the extracted column: the adjacent-phase error against the 1 de
 the fast corner's start-up stress (1.669 V against 1.65 V, settled 1.614 V; schematic 1.631 V).
 `make spec`, extracted column: f_tt, f_model_err, gain_gd, phase_order, i_core, gate_peak,
 adj_err_mc, startup_09, pn_1mhz, tuning and lock_time_behav (`make pex-pll`: N = 56/57/58 lock
-with the VCO fitted to the extracted tuning, 1.35 / 1.75 / 1.35 us) pass; adj_err_tt and device_stress fail.
+with the VCO fitted to the extracted tuning, max step 0.1 ns, 1.375 / 1.475 / 1.400 us) pass; adj_err_tt and device_stress fail.
 The schematic column passes every oscillator row with the wiring estimate in its benches.
 
 Next for the phase error (with all wiring C dropped the extracted ring gave 0.49 deg,

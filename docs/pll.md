@@ -333,10 +333,9 @@ Open points:
 - ref_spur is from the behavioural run (model VCO with Cvar, transistor PFD/CP/filter), not from
   the transistor oscillator.
 - The extracted column (`make pex-pll`, 0.1 ns): with the VCO fitted to the extracted ring's
-  tuning every channel locks, 1.475 / 1.400 / 1.525 us for N = 56 / 57 / 58 (the extracted ring
-  puts N = 56 and 58 on other codes: VC 0.54 / 0.44 / 0.55 V); the behavioural model there takes
-  Cvar from the schematic ring's measurement. The transistor lock with the extracted ring is
-  not run (issue 7).
+  tuning (the re-trimmed layout) every channel locks, 1.375 / 1.475 / 1.400 us for
+  N = 56 / 57 / 58 (VC 0.43 / 0.55 / 0.43 V); the behavioural model there takes Cvar from the
+  schematic ring's measurement. The transistor lock with the extracted ring is not run (issue 7).
 - C1 is 87.0 pF of cap_cmim (18 squares of 56.7 um, ~0.06 mm2): the filter has no layout yet.
 - The buffer's current (1.37 mA, eight units of which seven are dummies for equal loading) is now
   the largest item; its units are not yet sized for minimum power.
