@@ -33,6 +33,10 @@ says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clon
 
 ## State of the work
 
+CI time: `make ci-2core` runs a clean clone of HEAD under `taskset -c 0,1`; on 0e8ac86 (the
+rest of the machine kept off those two CPUs) it took 41:06 of wall, 3685 CPU-s, green
+(`reports/ci_2core.json`; the budget is 45 minutes on two cores).
+
 `make spec` prints every row with PASS / FAIL / NOT MEASURED. Rows of resolved issues
 (`gating_issues` in `spec/lo8_spec.yaml`) make `make spec` and CI fail; rows of open issues are
 measured and printed with their FAIL, named by issue, without stopping the other blocks.
@@ -53,7 +57,9 @@ measured and printed with their FAIL, named by issue, without stopping the other
   by 2.3-23.8 MHz, while the settled M1 stress exceeds 1.65 V at 22 corners at 1.1 V (worst
   1.79 V) and the current per core exceeds 10 mA at 25 (9 of them at 1.0 V, all -40 C; worst
   11.5 mA): open, with the fixes
-  named in `docs/aac.md`. The spec rows still read the CI form's three corners.
+  named in `docs/aac.md`. The rows `tuning` and `device_stress` read the full set too, so
+  both FAIL (issue 3, not gating); `i_core` shows the full set's worst at 1.0 V (10.91 mA,
+  -40 C) beside its TT row.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
   compensation, a load-adaptive ripple feed-forward into the pass gate and 2.4 nF of MOS
   decoupling; every row passes at TT, slow and fast (PSRR -31.9 dB at 1 MHz and -22.1 dB at
@@ -67,7 +73,9 @@ measured and printed with their FAIL, named by issue, without stopping the other
   4.04 k, C1 87 pF); a divider of our own (TSPC /4/5 prescaler in front of a stdcell counter)
   divides right at ss/125 C/1.08 V; the transistor-level loop (ring, buffer, divider, PFD, CP,
   filter) locks in 0.60 us at TT, N = 58 (`reports/pll_lock_tr.json`, `make pll-lock-tr`).
-  CI runs a transistor short window from both sides.
+  Behavioural lock (Verilog-A VCO with the tuning port's C, transistor PFD/CP/filter, 0.1 ns
+  step): 1.400 / 1.450 / 1.425 us for N = 56 / 57 / 58; CI locks N = 58 into its own report
+  and runs a transistor short window from both sides.
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
   `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
   column order, identical routes per core (core 1's too), tank nets one track apart, dummy
