@@ -71,15 +71,22 @@ SIZES = dict(
     ea_mn_w="80u", ea_mn_l="2u", ea_mn_ng=8, ea_b=2, ea_t_w="8u", ea_t_ng=1,
     mc_w="40u", mc_l="0.5u", mc_ng=4, mbc_w="2u", mbc_l="4u", cbc_w="40u",
     # pass device (7 mm, L 0.2 um), divider (5 equal units, FB = 3/5 VOUT, ~0.45 mA bleed),
-    # cascode-compensation CC (VOUT -> NC, ~60 pF: 200u x 200u with the decap), output cap
+    # cascode-compensation CC (VOUT -> NC, ~80 pF: 230u x 230u with the decap and the MOS CFF), output cap
     pass_w="100u", pass_l="0.2u", pass_ng=20, pass_m=70, div_w="4u", div_l="6.8u",
-    cc_w="200u", co_w="129u", co_m=8,
+    cc_w="230u", co_w="129u", co_m=8,
     # output decap (PMOS accumulation, dc_m units 10u x 10u, ~2.4 nF) and the ripple
     # feed-forward into G (docs/ldo.md "PSRR"): sense copy fs_w, mirror diode fd_w/ff_l
     # (fd_ng fingers), common-gate MFF = ff_m diodes, gate filter rhigh rbf_l x cap_cmim cbf_w,
-    # load rsil rl_w x rl_l + rppd rl_w x rp_l, coupling cap_cmim cff_w
+    # load rsil rl_w x rl_l + rppd rl_w x rp_l
     dc_m=2400, fs_w="10u", fd_w="80u", fd_ng=8, ff_l="0.3u", ff_m=10, rbf_l="500u", cbf_w="150u",
-    rl_w="4u", rl_l="55u", rp_l="0.5u", cff_w="65u",
+    rl_w="4u", rl_l="64u", rp_l="0.44u",
+    # feed-forward gain as a resistor ratio (docs/ldo.md "Full-corner PSRR"): constant-gm cell
+    # MB1 (gb_w, L ff_l) / MB2 (gb_k x MB1, source via rppd 1u x rb_l), NMOS mirror MNA/MNB
+    # (nl_w/nl_l); MFD (= 8 x MB1) is pulled by the smaller of the sense path (MF1/MF2, L mf_l,
+    # MF2 = mf2_m x MF1) and MLIM (lim_m x MNA); CFF = cff_m PMOS accumulation units 10u x 10u;
+    # shelf rhigh 1u x sh_l + cap_cmim csh_w; dead zone MDZ dz_w x nl_l
+    gb_w="10u", gb_k=4, rb_l="22u", nl_w="2u", nl_l="8u", lim_m=8, mf_l="4u", mf2_m=16,
+    cff_m=20, sh_l="0.8u", csh_w="115u", dz_w="0.3u",
 )
 
 

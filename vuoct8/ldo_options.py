@@ -31,7 +31,7 @@ VIN = ldo.VNOM
 
 END = ".ends lo8_ldo"
 FF_HEAD = "* ---------------- ripple feed-forward into the pass gate"
-FF_LAST = "XCFF X G cap_cmim w={cff_w} l={cff_w}\n"
+FF_LAST = "XMSU3 PB SU2 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1\n"   # last line of the feed-forward and its constant-gm cell
 DECAP_LINE = "XCD VSS VOUT VSS VSS sg13_lv_pmos w=10u l=10u ng=1 m={dc_m}\n"
 
 
@@ -83,16 +83,16 @@ def add(s):
 
 # name -> (patches, size overrides, ideal, run DC, what it is)
 OPTIONS = {
-    "design": ([], {}, False, False, "the committed design: decap + feed-forward + CC 200u"),
-    "ff_gain_-10%": ([], dict(rl_l="49u", rp_l="0.45u"), False, False,
+    "design": ([], {}, False, False, "the committed design: decap + feed-forward (constant-gm bias, MOS CFF, shelf) + CC 230u"),
+    "ff_gain_-10%": ([], dict(rl_l="57.6u", rp_l="0.396u"), False, False,
                      "the design with RL 10 % lower (feed-forward gain -10 %)"),
-    "ff_gain_+10%": ([], dict(rl_l="61u", rp_l="0.55u"), False, False,
+    "ff_gain_+10%": ([], dict(rl_l="70.4u", rp_l="0.484u"), False, False,
                      "the design with RL 10 % higher (feed-forward gain +10 %)"),
     "rl_rppd_only": ([("XRL1 X XM VSS rsil w={rl_w} l={rl_l} b=0 m=1", "XRL1 X XM VSS rppd w={rl_w} l={rl_l} b=0 m=1")],
-                     dict(rl_l="1.9u"), False, False,
+                     dict(rl_l="1.76u"), False, False,
                      "RL all rppd (no positive temperature coefficient), same RL at tt"),
-    "no_ff": ([no_ff], {}, False, False, "the design without the feed-forward (decap + CC 200u only)"),
-    "no_decap": ([no_decap], {}, False, False, "the design without the decap (feed-forward with 200 pF)"),
+    "no_ff": ([no_ff], {}, False, False, "the design without the feed-forward and its bias cell (decap + CC 230u only)"),
+    "no_decap": ([no_decap], {}, False, False, "the design without the decap (feed-forward with 200 pF, CC 230u)"),
     "before": (BEFORE, BEFORE_SIZES, False, True, "the design before this work (no decap, no feed-forward, CC 100u)"),
     "before+decap_1n3": (BEFORE + add(DECAP), dict(BEFORE_SIZES, xdc_m=1330), False, False,
                          "before + 1.3 nF decap, compensation unchanged"),
@@ -100,11 +100,11 @@ OPTIONS = {
                                "before + ~3 nF decap + 200u x 200u cap_cmim G-VIN anchor"),
     "before+ff_ideal_a2": (BEFORE + add(FF_FLAT), dict(BEFORE_SIZES, ffa=2, cffi="10p"), True, False,
                            "IDEAL what-if: before + G driven with 2 x the rail ripple through 10 pF"),
-    "no_ff+ff_ideal_a1.8": ([no_ff] + add(FF_FLAT), dict(dc_m=1330, ffa=1.8, cffi="10p"), True, False,
+    "no_ff+ff_ideal_a1.8": ([no_ff] + add(FF_FLAT), dict(dc_m=1330, ffa=1.8, cffi="10p", cc_w="200u"), True, False,
                             "IDEAL what-if: 1.3 nF decap, CC 200u, a fixed 1.8 x rail ripple through 10 pF"),
-    "no_ff+ff_ideal_a2": ([no_ff] + add(FF_FLAT), dict(dc_m=1330, ffa=2, cffi="10p"), True, False,
+    "no_ff+ff_ideal_a2": ([no_ff] + add(FF_FLAT), dict(dc_m=1330, ffa=2, cffi="10p", cc_w="200u"), True, False,
                           "IDEAL what-if: as above with 2 x"),
-    "no_ff+ff_ideal_a2_10MHz": ([no_ff] + add(FF_POLE), dict(dc_m=1330, ffa=2, cffi="10p"), True, False,
+    "no_ff+ff_ideal_a2_10MHz": ([no_ff] + add(FF_POLE), dict(dc_m=1330, ffa=2, cffi="10p", cc_w="200u"), True, False,
                                 "IDEAL what-if: as above, 2 x with a 10 MHz pole (a ~60 uA gain stage)"),
     "before+adaptive_x3": (BEFORE + ADAPT, dict(AD, ad_m=3), False, True,
                            "before + load-adaptive tail (x3) + low-voltage cascode NMOS mirror + reference-copy tail"),

@@ -9,7 +9,8 @@
 * Pass device: sg13_lv_pmos, L = 0.2 um (7 mm). Compensation: cascode (indirect) Miller: cap_cmim
 * CC from VOUT into the cascode's source NC (a low-impedance node), so the compensation current
 * reaches G through MC and G is not tied to VOUT by a capacitor; plus the on-chip output cap_cmim CO,
-* a PMOS accumulation decap and a load-adaptive ripple feed-forward into G (PSRR).
+* a PMOS accumulation decap and a load-adaptive ripple feed-forward into G (PSRR) whose gain is a
+* resistor ratio (constant-gm bias at full load).
 .subckt lo8_ldo VIN VSS VOUT
 * ---------------- bandgap reference (Banba) ----------------
 XMP1 A PG VIN VIN sg13_lv_pmos w={bg_mp_w} l={bg_mp_l} ng={bg_mp_ng}
@@ -218,19 +219,46 @@ XCO VOUT VSS cap_cmim w={co_w} l={co_w} m={co_m}
 XCD VSS VOUT VSS VSS sg13_lv_pmos w=10u l=10u ng=1 m={dc_m}
 * ---------------- ripple feed-forward into the pass gate (PSRR, docs/ldo.md) ----------------
 * The pass device injects gm (vin - vg) + gds vin into VOUT; it is nulled for vg = vin (1 + gds/gm).
-* MFF, a common-gate PMOS (source VIN, gate FBF held quiet by rhigh x CBF, ~30 kHz), turns the rail
-* ripple into a current through RL (rsil + rppd to VSS): X carries a x vin, coupled into G by CFF.
-* Its bias is load-adaptive: a sense copy of the pass device (MFS, gate G) -> NMOS mirror MF1/MF2 ->
-* PMOS diode MFD, mirrored x ff_m by MFF (about 1 mA at full load, ~0 at no load: Iq unchanged).
-* RL's rsil part (positive temperature coefficient) raises a at 125 C, where gds/gm is largest.
+* MFF, a common-gate PMOS (source VIN, gate FBF held quiet by rhigh x CBF), turns the rail ripple
+* into a current through RL (rsil + rppd to VSS): X carries a x vin, coupled into G by CFF.
+* a = gm(MFF) x RL. At full load gm(MFF) is set by a constant-gm cell (MB1/MB2/RB, a PMOS beta
+* multiplier: gm(MB1) ~ const/RB, RB rppd), of which MFD (8 x MB1) and MFF (80 x MB1) are copies at
+* the same current density: a ~ RL/RB, a ratio of resistors (the MOS corner and the resistor corner
+* cancel); the rsil part of RL (+3100 ppm/K against rppd's +170 ppm/K) gives a the positive
+* temperature slope that gds/gm of the pass device has (0.13 at -40 C, 0.25 at 125 C).
+* Load-adaptive: MFD's current is the smaller of the sense copy of the pass device (MFS, gate G ->
+* MF1 -> MF2, x16) and the cell's copy (MLIM, 8 x MNA) in series: at full load MLIM limits (MF2
+* overdriven), at low load the sense path does. MDZ (a ~2 uA copy of the cell's current) takes
+* the sense current below ~1.5 mA of load (the bleeder's 0.45 mA would otherwise bias MFF through
+* the x16 overdrive: +0.14 mA of Iq); the cell itself adds ~40 uA of Iq.
+* CFF is a PMOS accumulation capacitor (gate G, n-well X): it tracks the pass device's gate
+* capacitance over the MOS corners instead of following the MIM corner.
+* Shelf RSH (rhigh) + CSH: above ~10 MHz RL is shunted by RSH (a ~8 % lower at 40 MHz than at
+* 1 MHz); rhigh's negative temperature coefficient deepens the shelf when hot, where the 1 MHz
+* null asks for more gain than the 40 MHz null.
 XMFS FA G VIN VIN sg13_lv_pmos w={fs_w} l={pass_l} ng=2
-XMF1 FA FA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMF2 FD FA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMF1 FA FA VSS VSS sg13_lv_nmos w=4u l={mf_l} ng=1
+XMDZ FA NBB VSS VSS sg13_lv_nmos w={dz_w} l={nl_l} ng=1
+XMF2 FD FA FL VSS sg13_lv_nmos w=4u l={mf_l} ng=1 m={mf2_m}
+XMLIM FL NBB VSS VSS sg13_lv_nmos w={nl_w} l={nl_l} ng=1 m={lim_m}
 XMFD FD FD VIN VIN sg13_lv_pmos w={fd_w} l={ff_l} ng={fd_ng}
 XRBF FD FBF VSS rhigh w=0.5u l={rbf_l} b=0 m=1
 XCBF FBF VSS cap_cmim w={cbf_w} l={cbf_w}
 XMFF X FBF VIN VIN sg13_lv_pmos w={fd_w} l={ff_l} ng={fd_ng} m={ff_m}
 XRL1 X XM VSS rsil w={rl_w} l={rl_l} b=0 m=1
 XRL2 XM VSS VSS rppd w={rl_w} l={rp_l} b=0 m=1
-XCFF X G cap_cmim w={cff_w} l={cff_w}
+XRSH X XSH VSS rhigh w=1u l={sh_l} b=0 m=1
+XCSH XSH VSS cap_cmim w={csh_w} l={csh_w}
+XCFF X G X X sg13_lv_pmos w=10u l=10u ng=1 m={cff_m}
+* constant-gm cell: MB1 (diode) and MB2 (gb_k x MB1, source through RB) carry equal currents
+* (NMOS mirror MNA/MNB, long L so that their drain voltages do not matter) -> gm(MB1) RB ~ const;
+* start-up: SU is pulled up weakly while NBB is low and then MSU3 pulls PB down
+XMB1 PB PB VIN VIN sg13_lv_pmos w={gb_w} l={ff_l} ng=1
+XRB VIN RBS VSS rppd w=1u l={rb_l} b=0 m=1
+XMB2 NBB PB RBS RBS sg13_lv_pmos w={gb_w} l={ff_l} ng=1 m={gb_k}
+XMNA NBB NBB VSS VSS sg13_lv_nmos w={nl_w} l={nl_l} ng=1
+XMNB PB NBB VSS VSS sg13_lv_nmos w={nl_w} l={nl_l} ng=1
+XMSU1 SU2 VSS VIN VIN sg13_lv_pmos w=0.3u l=10u ng=1
+XMSU2 SU2 NBB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMSU3 PB SU2 VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 .ends lo8_ldo

@@ -40,7 +40,7 @@
 .param pass_m=70
 .param div_w=4u
 .param div_l=6.8u
-.param cc_w=200u
+.param cc_w=230u
 .param co_w=129u
 .param co_m=8
 .param dc_m=2400
@@ -52,6 +52,17 @@
 .param rbf_l=500u
 .param cbf_w=150u
 .param rl_w=4u
-.param rl_l=55u
-.param rp_l=0.5u
-.param cff_w=65u
+.param rl_l=64u
+.param rp_l=0.44u
+.param gb_w=10u
+.param gb_k=4
+.param rb_l=22u
+.param nl_w=2u
+.param nl_l=8u
+.param lim_m=8
+.param mf_l=4u
+.param mf2_m=16
+.param cff_m=20
+.param sh_l=0.8u
+.param csh_w=115u
+.param dz_w=0.3u

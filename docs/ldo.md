@@ -66,8 +66,9 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
 - **Divider / bleeder**: five equal rppd units 4u x 6.8u (FB = 3/5 VOUT), about 0.45 mA: the
   minimum load, above the pass device's leakage at ff/125 C with G near VIN; 4 um wide for
   mismatch (2u x 3.4u gave twice the rppd share of sigma).
-- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (200u x 200u, about
-  60 pF since the decap below; 100u x 100u, 15 pF, before it) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
+- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (230u x 230u, about
+  80 pF since the MOS coupling capacitor CFF below; 200u x 200u with the decap alone; 100u x 100u,
+  15 pF, before the decap) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
   (1/gm_MC). The compensation current reaches G through MC (a current buffer), so G is not
   tied to VOUT by a capacitor; the pole splitting is that of Miller compensation without its
   right-half-plane zero (no RZ needed: removed), and the output-to-gate feedback through CC
@@ -75,15 +76,24 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   Miller CC (34 pF) + RZ (1 kohm) from G to VOUT.
 - **Output decap** (PSRR at 40 MHz): XCD, a PMOS accumulation capacitor (gate VOUT; n-well,
   source and drain VSS), 2400 units 10u x 10u = 0.24 mm2 of gate, about 2.4 nF.
-- **Ripple feed-forward into G** (PSRR at 1 and 40 MHz, see [PSRR](#psrr-options)): a common-gate
-  PMOS MFF (10 x MFD, 80u/0.3u each; source VIN, gate FBF) turns the rail ripple into a current
-  into RL (rsil 4u x 55u in series with rppd 4u x 0.5u, ~0.1-0.15 kohm); its drain X carries
-  a x vin (a = gm(MFF) x RL, set by simulation: the tuning is the +-10 % rows below) and drives G through CFF (cap_cmim 65u x 65u, ~6.5 pF). FBF is the gate of a PMOS
-  diode MFD filtered by rhigh (0.5u x 500u, ~1.3 Mohm) and CBF (cap_cmim 150u x 150u, ~34 pF):
-  DC-referenced to VIN, AC-quiet above ~4 kHz. MFD's current is a sense copy of the pass device
-  (MFS 10 um, gate G, mirrored by NMOS MF1/MF2): the feed-forward's bias follows the load (about
-  1 mA at 55 mA, ~0 at no load: Iq rises by 17-26 uA only). CFF makes the path AC-only: no DC
-  figure changes (the DC bench's Vout, regulation and dropout are the same to 0.01 mV).
+- **Ripple feed-forward into G** (PSRR at 1 and 40 MHz, see [PSRR](#psrr-options) and
+  [full-corner PSRR](#ff-tracking)): a common-gate PMOS MFF (10 x MFD, 80u/0.3u each; source VIN,
+  gate FBF) turns the rail ripple into a current into RL (rsil 4u x 64u in series with rppd
+  4u x 0.44u, ~0.14 kohm at 27 C); its drain X carries a x vin, a = gm(MFF) x RL, and drives G
+  through CFF, a PMOS accumulation capacitor (20 units 10u x 10u, gate G, n-well X; ~6 pF at full
+  load). FBF is the gate of the PMOS diode MFD filtered by rhigh (0.5u x 500u, ~1.3 Mohm) and CBF
+  (cap_cmim 150u x 150u, ~34 pF): DC-referenced to VIN, AC-quiet above ~4 kHz. At full load MFD's
+  current is set by a constant-gm cell (MB1 10u/0.3u diode, MB2 = 4 x MB1 with its source through
+  RB, rppd 1u x 22u ~5.7 kohm; NMOS mirror MNA/MNB 2u/8u; start-up MSU1-3): MFD = 8 x MB1 and
+  MFF = 80 x MB1 at the same current density, so gm(MFF) ~ 80 gm(MB1) ~ const/RB and a ~ RL/RB,
+  a ratio of resistors. It stays load-adaptive: MFD is pulled by the sense path (a 10 um copy of
+  the pass device, MFS, gate G -> NMOS MF1 -> MF2 = 16 x MF1, L 4 um) in series with MLIM
+  (8 x MNA): the smaller of the two currents flows; at full load MLIM limits (about 1.1 mA in MFF
+  at 27 C, 0.77-1.43 mA over the corners), at low load the sense path does, and MDZ (0.3u/8u, a
+  ~2 uA copy of the cell's current on the sense diode) turns the feed-forward off below ~1.5 mA of
+  load. A shelf (rhigh 1u x 0.8u + cap_cmim 115u x 115u, ~20 pF, from X to VSS) lowers a above
+  ~10 MHz by ~8 % (more when hot). CFF makes the path AC-only: no DC figure changes except Iq
+  (the cell: +10..90 uA).
 
 ## Hand analysis per row
 
@@ -153,7 +163,8 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   These were the figures before the decap and the feed-forward; how those close both rows at
   tt, slow and fast (rail 1.2 V) is in [PSRR](#psrr-options).
 - **Iq (<= 1 mA)**: bleed 0.45 mA + reference 4 x ~11 uA + cascode bias + OTAs ~0.2 mA -> ~0.65-0.83 mA;
-  the feed-forward's sense path adds 17-26 uA at no load (0.66-0.85 mA).
+  the feed-forward's constant-gm cell adds 2 x 15-25 uA (its current rises with temperature) and
+  the sense path's leftover below the dead zone a few uA: measured 0.70-0.90 mA (hot 0.897 mA).
 - **Start-up peak (<= 1.32 V)**: VOUT can never exceed VIN at no load, and the reference
   filter makes VREF rise slower than the rail: no overshoot expected; measured at 10 us and
   100 ns ramps to 1.32 V.
@@ -190,21 +201,24 @@ below its crossover, 1-3 MHz at full load).
   at 125 C. That is the whole Iq budget (1 mA, 0.83 before), hence the load-adaptive bias (a
   sense copy of the pass device): ~1 mA at 55 mA (2 % of the load), ~0 at no load. The PSRR rows
   are stated at full load.
-- **Corner tracking**: gm,ff ~ I/(n kT/q) falls at 125 C, while k is largest at slow (125 C).
-  RL is mostly rsil, whose positive temperature coefficient raises a at 125 C; the rppd part
-  trims it (all-rsil overshot at 40 MHz at slow; all-rppd under-compensates slow: option
-  `rl_rppd_only`).
+- **Corner tracking** (first version): gm,ff ~ I/(n kT/q) falls at 125 C, while k is largest at
+  slow (125 C). RL is mostly rsil, whose positive temperature coefficient raises a at 125 C; the
+  rppd part trims it (all-rsil overshot at 40 MHz at slow; all-rppd under-compensates slow:
+  option `rl_rppd_only`). This held at tt/slow/fast but not over the full corner run (the gain
+  followed the resistor and MIM corners and was flat over temperature): replaced by the
+  constant-gm bias, see [full-corner PSRR](#ff-tracking).
 - **Gate bias of MFF**: FBF must be quiet at 1 MHz (the gate's ripple is subtracted from the
   stage's input): with CBF 50u x 50u, the capacitive division through MFF's Cgs left -9 dB of
   the rail on FBF and the gain fell by a third; 150u x 150u gives -25 dB.
 - **Compensation with 2.4 nF**: the no-load output pole drops to ~1 MHz, so the crossover must
-  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz). CC 170u took the no-load PM
+  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz; 230u x 230u since the MOS CFF). CC 170u took the no-load PM
   to 37-44 deg (development runs at 1.2 V); CC 180u to 41 deg (fast, 1.32 V). The price is the transient: after a 0 -> 39 mA step VOUT settles to
   0.3 mV in ~600 ns (before: ~300 ns); the ring bench's plateaus still settle (Results).
 
-Measured (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2 dB, 40 MHz -23.4 /
--22.1 / -26.1 dB at tt / slow / fast (the rows' conditions); PM >= 50.8 deg over 3 rails x 4
-loads x 4 conditions. Not met elsewhere, reported as it is:
+Measured with this first version (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2
+dB, 40 MHz -23.4 / -22.1 / -26.1 dB at tt / slow / fast (the rows' conditions); PM >= 50.8 deg over
+3 rails x 4 loads x 4 conditions. Not met elsewhere (first version; the present figures are in
+Results):
 - hot (ff, 125 C; not a condition of the PSRR rows, which read tt/slow/fast): 1 MHz -28.3 dB,
   40 MHz -20.6 dB.
 - the 1.08 V rail (80 mV headroom, pass device in triode, k ~ 1): 1 MHz -2.2 .. -14.1 dB,
@@ -259,6 +273,105 @@ decap alone (`no_ff`) nor the feed-forward alone (`no_decap`) reaches -20 dB at 
   58 mS at 1 MHz and 15.5 mS + 18 pF at 40 MHz (an AC run of the ring from an ideal 1.0 V): its
   own capacitance is small; its conductance would help at 1 MHz, but the rows use an ideal
   current load.
+
+## Full-corner PSRR: why the feed-forward missed, and a gain set by a resistor ratio {#ff-tracking}
+
+(wt-ldo5, 16 Dec.) The design above met the PSRR rows at tt/slow/fast but the full corner run
+(45 conditions, rail 1.2 V, 55 mA) failed 1 MHz at 9 conditions (worst -25.2 dB, ss_bcs_125C) and
+40 MHz at 18 (worst -11.5 dB, sf_wcs_-40C).
+
+**Which corners, which way** (the previous reports/ldo.md; G's ripple g = vg/vin and X's a = vx/vin
+at 40 MHz from development AC runs of the same netlist, same models and bench conditions):
+
+- 40 MHz failed at -40 C with typ or wcs passives (10), at 27 C with wcs (5) and at 125 C with bcs
+  (3); 1 MHz failed at 125 C with bcs or typ (8) and at sf_wcs_-40C. The MOS corner hardly mattered.
+- The residual injection of the pass device is i = gm (vin - vg) + gds vin = gm vin (1 + k - g),
+  k = gds/gm; the null is g = 1 + k. Measured k (operating point at 55 mA, 1.2 V): 0.134-0.144 at
+  -40 C, 0.171 at 27 C, 0.23-0.27 at 125 C, and the same for ss and ff within 0.004: the null
+  moves with temperature, not with the MOS corner.
+- What the circuit delivered: at tt_wcs_-40C g = 1.42 against 1 + k = 1.14 (over-cancelled,
+  -12.9 dB at 40 MHz); at tt_bcs_125C g = 1.07 against 1.23 (under-cancelled, -26.7 dB at 1 MHz).
+  a = gm(MFF) RL moved with the passive corner (x40 2.10 / 2.34 / 2.58 at tt, -40 C, bcs/typ/wcs:
+  RL is mostly rsil, +-14 % in the kit's corners, and CFF, a MIM, +-10 % in the same direction,
+  adds to g) and was flat over temperature (2.34 / 2.28 / 2.24 at tt/typ, -40/27/125 C: gm(MFF)
+  at a fixed, load-set current falls as T^-0.6, 20.0 -> 13.9 mS, and rsil's +3100 ppm/K with
+  the rppd part only just made up for it), while the null moves up by ~25 %.
+- Charge balance at G above the loop's crossover (Cgs to VIN, Co to quiet nodes, CFF to X):
+  a = (1 + k)(1 + Co/CFF) + k Cgs/CFF, so the gain the null asks for moves with k more steeply
+  than 1 + k itself (Cgs/CFF > 1 with 6.5 pF). A sweep of RL (x0.8 .. x1.2, tt/typ) gave the
+  windows: at -40 C, 40 MHz <= -20 dB needs x40 <= 2.25; at 125 C, 1 MHz <= -30 dB needs
+  x40 >= 2.25 (tt) and >= 2.29 (ss). No temperature-flat gain fits even at typ resistors. An
+  IDEAL what-if (X = a vin from a bench VCVS through 20 pF) gave the same picture: optimum a 1.40
+  at -40 C, 1.6 (40 MHz) to 1.8 (1 MHz) at 125 C.
+
+So the gain has to (1) not follow the resistor or MIM corner, (2) not follow the MOS corner, and
+(3) rise with temperature by ~+15-25 % between -40 and 125 C, more at 1 MHz than at 40 MHz.
+
+**The change (hand analysis)**:
+
+- *Gain as a resistor ratio*: a PMOS constant-gm cell (beta multiplier: MB1 diode, MB2 = 4 x MB1
+  with RB in its source, equal currents through an NMOS mirror) sets gm(MB1) RB = F, F = 1 in
+  strong inversion and ln 4 = 1.39 in weak inversion (measured 1.09-1.14, moderate inversion).
+  MFD (8 x MB1) and MFF (80 x MB1, same L, same current density) copy it: gm(MFF) ~ 80 F/RB (x ~1.1
+  for MFF's larger Vsd) and a = gm(MFF) RL ~ 88 F RL/RB. RB is rppd 1u x 22u (5.7 kohm), RL rsil
+  4u x 64u + rppd 4u x 0.44u (112 + 29 ohm at 27 C): the rppd share cancels exactly, the rsil share
+  leaves the rsil/rppd corner difference (kit: +-14 % against +-10 %, so about +-4 %), the MOS
+  corner enters only through F (+-2.4 % over ss/tt/ff).
+- *Temperature slope*: RL/RB rises with rsil's +3100 ppm/K on ~80 % of RL (~+40 % from -40 to
+  125 C); F falls by ~8 % (the cell moves towards strong inversion when hot) and MFF/MB1 by ~3 %:
+  x40 at tt/typ 2.05 / 2.21 / 2.30 (-40/27/125 C, +12 %); the 1 MHz gain rises more (shelf below).
+- *The NMOS mirror of the cell* at 8u/2u sat in weak inversion, where the drain-voltage
+  difference of MNA (0.35 V) and MNB (0.72 V) made their currents differ by 10-15 % (DIBL, x
+  1/(n Vt)) and that difference followed the MOS corner: 2u/8u (moderate/strong inversion) gives
+  I(MB1)/I(MB2) = 0.995-1.005.
+- *CFF as a MOS capacitor*: with a MIM CFF the needed a depends on Cgs (MOS) / CFF (MIM); the MIM
+  corner moved g - 1 by +-25-35 % (g40 at 27 C, tt, bcs/typ/wcs: 1.09 / 1.17 / 1.24). A PMOS
+  accumulation capacitor (gate G, n-well X, Vgb ~0.45 V at full load; 20 x 10u x 10u ~6 pF)
+  follows the pass device's Cox instead: 1.14 / 1.19 / 1.22.
+- *Shelf*: rhigh 1u x 0.8u (~1.4 kohm) + ~20 pF from X to VSS lowers a above ~10 MHz by ~8 %, and by
+  more when hot (rhigh -2300 ppm/K): the 125 C null asks for more gain at 1 MHz than at 40 MHz.
+- *Load adaptation kept*: MFD is pulled by the sense path (MF2 = 16 x MF1) and MLIM (8 x MNA) in
+  series; the smaller current flows. The x16 overdrive keeps MF2 in triode at full load so that
+  MLIM (drain ~0.3 V) is saturated and sets the current; it also multiplied the bleeder's
+  no-load sense current (0.8 uA -> ~0.14 mA in MFF: Iq 1.011 mA at fast in a development CI run),
+  hence MDZ, a ~2 uA copy of the cell's current taken from the sense diode (dead zone below
+  ~1.5 mA of load).
+- *Compensation*: the MOS CFF is ~2.5 x larger at no load (Vgb ~1.1 V), which loads G: PM at
+  fast/1.32 V/no load 38.6 deg with CC 200u; CC 230u x 230u (~80 pF) gives 49.8 deg, and the 1 MHz
+  PSRR at slow did not lose (-33.2 dB in CI).
+- *Cost*: the cell and MDZ +10..90 uA of Iq (its current rises with temperature; CI: tt 0.765,
+  slow 0.698, fast 0.862, hot 0.897 mA against 0.748 / 0.657 / 0.854 / 0.812), the feed-forward's
+  full-load current 0.77-1.43 mA over the 45 conditions (was 1.03-1.17 mA; it now rises with
+  temperature), area ~0.01 mm2 more (CSH 0.013 mm2,
+  CC +0.013 mm2; the MOS CFF 0.002 mm2 replaces a 0.004 mm2 MIM).
+
+Development steps (all 45 conditions, rail 1.2 V, 55 mA, the AC bench's PSRR only; conditions
+failing 1 MHz / 40 MHz and the worst figures):
+
+| step | fail 1 MHz | fail 40 MHz | worst 1 MHz / 40 MHz dB |
+|---|---|---|---|
+| design before (reports of the previous commit) | 9 | 18 | -25.2 / -11.5 |
+| RL all rsil (temperature slope only) | 6 | 18 | -25.8 / -15.7 (CI fast/slow 40 MHz -20.4 / -20.3) |
+| constant-gm bias, first cut (K 4, NMOS mirror 8u/2u, MIM CFF) | 4 | 8 | -27.2 / -17.6 |
+| + NMOS mirror 2u/8u, MF2 x16 overdrive, RL retuned | 1 | 7 | -28.8 / -18.7 |
+| + PMOS accumulation CFF | 1 | 1 | -29.8 / -19.8 |
+| + rhigh shelf | 0 | 0 | -32.9 / -21.1 (but PM 38.6 deg, Iq 1.011 mA) |
+| + MDZ, CC 230u, RL 64u, shelf 0.8u (committed) | 0 | 0 | -31.5 / -21.0 |
+
+Tried and not kept (development runs): a weak-inversion NMOS diode as the load of X (nVt/I is
+corner-free and PTAT, and its gm ratio to MFF rose by 13-17 % over temperature, but the diode and
+its current sink load X: G lagged the rail by 8-15 deg at 40 MHz and the sink's conductance
+diluted the slope to ~0; 40 MHz -15.6 .. -19.9 dB); MFF degenerated by rsil (halves the resistor
+sensitivity but cancels rsil's temperature slope too); a larger MIM CFF (10-13 pF, RL scaled):
+worse at 40 MHz; a MIM CFF with the new bias and the shelf: fails at bcs (1 MHz -29.9 dB,
+40 MHz -19.4 dB); MOS + MIM CFF
+(6 + 4.5 pF) with CC 200u: PM 45.5 deg. The error-feedback alternative (a replica of the pass
+device, gate G, drain held at VOUT's level, its residual current fed into X) needs gm ~50 mS (a
+few mA) for a 4x reduction of the error: not tried.
+
+Not covered: the cell's gm RB depends on the matching of MB1/MB2 (about 1-2 mV of Vt offset
+with these sizes is a few % of a); the Monte Carlo runs the DC bench only and does not sample the
+feed-forward. The cell has a zero-current state; MSU1-3 start it (the start-up benches pass).
 
 ## Loop-gain method
 
