@@ -118,7 +118,9 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   CC = 15 pF: ~7.5 MHz (measured 5.3-6.9 MHz at tt, 3-4 at slow, 8-10.6 at fast). The
   non-dominant pole ~ gm_pass / CO is lowest at no load (0.45 mA bleed, gm_pass ~ 13 mS, about
   10 MHz with 200 pF), so the worst PM is at fast, no load, 1.32 V (measured 55.8 deg). With
-  CC at 80u x 80u (10 pF) that point fell to 36 deg.
+  CC at 80u x 80u (10 pF) that point fell to 36 deg. (These are the figures of the design before
+  the decap; with the 2.4 nF decap and the MOS coupling capacitor CFF, CC is 230u x 230u and the
+  worst CI point, fast/no load/1.32 V, is 49.8 deg: see [full-corner PSRR](#ff-tracking).)
 - **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz; full load 55 mA, rail 1.2 V)**. The bench's
   load is an ideal current source (no load conductance), so at VOUT only the pass device's
   gds, the divider (0.45 mS), CO and the loop act. Operating point of the pass device at 50 mA
@@ -307,11 +309,16 @@ at 40 MHz from development AC runs of the same netlist, same models and bench co
 So the gain has to (1) not follow the resistor or MIM corner, (2) not follow the MOS corner, and
 (3) rise with temperature by ~+15-25 % between -40 and 125 C, more at 1 MHz than at 40 MHz.
 
+Development runs: a harness outside the repository ran the AC bench's PSRR at 55 mA / 1.2 V
+(plus node ripples and operating points) over all 45 conditions in ~50 s on 2 jobs; the
+figures below marked as such come from it, the rest from the make targets' reports.
+
 **The change (hand analysis)**:
 
 - *Gain as a resistor ratio*: a PMOS constant-gm cell (beta multiplier: MB1 diode, MB2 = 4 x MB1
   with RB in its source, equal currents through an NMOS mirror) sets gm(MB1) RB = F, F = 1 in
-  strong inversion and ln 4 = 1.39 in weak inversion (measured 1.09-1.14, moderate inversion).
+  strong inversion and ln 4 = 1.39 in weak inversion (measured 1.06-1.15 over corners and
+  temperature, moderate inversion).
   MFD (8 x MB1) and MFF (80 x MB1, same L, same current density) copy it: gm(MFF) ~ 80 F/RB (x ~1.1
   for MFF's larger Vsd) and a = gm(MFF) RL ~ 88 F RL/RB. RB is rppd 1u x 22u (5.7 kohm), RL rsil
   4u x 64u + rppd 4u x 0.44u (112 + 29 ohm at 27 C): the rppd share cancels exactly, the rsil share
@@ -324,15 +331,16 @@ So the gain has to (1) not follow the resistor or MIM corner, (2) not follow the
   difference of MNA (0.35 V) and MNB (0.72 V) made their currents differ by 10-15 % (DIBL, x
   1/(n Vt)) and that difference followed the MOS corner: 2u/8u (moderate/strong inversion) gives
   I(MB1)/I(MB2) = 0.995-1.005.
-- *CFF as a MOS capacitor*: with a MIM CFF the needed a depends on Cgs (MOS) / CFF (MIM); the MIM
-  corner moved g - 1 by +-25-35 % (g40 at 27 C, tt, bcs/typ/wcs: 1.09 / 1.17 / 1.24). A PMOS
+- *CFF as a MOS capacitor*: with a MIM CFF the needed a depends on Cgs (MOS) / CFF (MIM); with the
+  new bias the MIM corner (plus the +-4 % of the resistor ratio) still moved g from 1.09 to 1.24
+  (g40 at 27 C, tt, bcs/typ/wcs: 1.09 / 1.17 / 1.24). A PMOS
   accumulation capacitor (gate G, n-well X, Vgb ~0.45 V at full load; 20 x 10u x 10u ~6 pF)
   follows the pass device's Cox instead: 1.14 / 1.19 / 1.22.
-- *Shelf*: rhigh 1u x 0.8u (~1.4 kohm) + ~20 pF from X to VSS lowers a above ~10 MHz by ~8 %, and by
+- *Shelf*: rhigh 1u x 0.8u (~1.2 kohm) + ~20 pF from X to VSS lowers a above ~7 MHz by ~10 %, and by
   more when hot (rhigh -2300 ppm/K): the 125 C null asks for more gain at 1 MHz than at 40 MHz.
 - *Load adaptation kept*: MFD is pulled by the sense path (MF2 = 16 x MF1) and MLIM (8 x MNA) in
   series; the smaller current flows. The x16 overdrive keeps MF2 in triode at full load so that
-  MLIM (drain ~0.3 V) is saturated and sets the current; it also multiplied the bleeder's
+  MLIM (drain 0.46-0.54 V at tt/slow) is saturated and sets the current; it also multiplied the bleeder's
   no-load sense current (0.8 uA -> ~0.14 mA in MFF: Iq 1.011 mA at fast in a development CI run),
   hence MDZ, a ~2 uA copy of the cell's current taken from the sense diode (dead zone below
   ~1.5 mA of load).
@@ -342,8 +350,8 @@ So the gain has to (1) not follow the resistor or MIM corner, (2) not follow the
 - *Cost*: the cell and MDZ +10..90 uA of Iq (its current rises with temperature; CI: tt 0.765,
   slow 0.698, fast 0.862, hot 0.897 mA against 0.748 / 0.657 / 0.854 / 0.812), the feed-forward's
   full-load current 0.77-1.43 mA over the 45 conditions (was 1.03-1.17 mA; it now rises with
-  temperature), area ~0.01 mm2 more (CSH 0.013 mm2,
-  CC +0.013 mm2; the MOS CFF 0.002 mm2 replaces a 0.004 mm2 MIM).
+  temperature), area ~0.02 mm2 more (CSH 0.013 mm2, CC +0.013 mm2; the MOS CFF 0.002 mm2
+  replaces a 0.004 mm2 MIM).
 
 Development steps (all 45 conditions, rail 1.2 V, 55 mA, the AC bench's PSRR only; conditions
 failing 1 MHz / 40 MHz and the worst figures):
@@ -364,14 +372,18 @@ its current sink load X: G lagged the rail by 8-15 deg at 40 MHz and the sink's 
 diluted the slope to ~0; 40 MHz -15.6 .. -19.9 dB); MFF degenerated by rsil (halves the resistor
 sensitivity but cancels rsil's temperature slope too); a larger MIM CFF (10-13 pF, RL scaled):
 worse at 40 MHz; a MIM CFF with the new bias and the shelf: fails at bcs (1 MHz -29.9 dB,
-40 MHz -19.4 dB); MOS + MIM CFF
-(6 + 4.5 pF) with CC 200u: PM 45.5 deg. The error-feedback alternative (a replica of the pass
+40 MHz -19.4 dB); MOS + MIM CFF (6 + 4.5 pF) with CC 200u: PM 45.5 deg. The error-feedback alternative (a replica of the pass
 device, gate G, drain held at VOUT's level, its residual current fed into X) needs gm ~50 mS (a
 few mA) for a 4x reduction of the error: not tried.
 
 Not covered: the cell's gm RB depends on the matching of MB1/MB2 (about 1-2 mV of Vt offset
 with these sizes is a few % of a); the Monte Carlo runs the DC bench only and does not sample the
-feed-forward. The cell has a zero-current state; MSU1-3 start it (the start-up benches pass).
+feed-forward. The cell has a zero-current state; MSU1-3 start it: a start-up transient (rail
+0 -> 1.2 V in 10 us, 55 mA from 25 us, 600 us; development run at tt and slow) ends in the DC
+operating point (V(NBB) 0.744 / 0.921 V, X 0.174 / 0.242 V). Note that after a rail start the
+feed-forward takes ~0.2 ms to reach its bias: CBF charges through 1.3 Mohm from 0 V, and until
+then MFF's gate is low and it draws several mA (X near 1 V at 80 us); this was so in the first
+version too.
 
 ## Loop-gain method
 
@@ -447,18 +459,26 @@ the CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is com
 
 Short form (`make ldo-ci`, reports/ldo_short.md and reports/ldo_<condition>.json), worst over
 VIN 1.08/1.2/1.32 V and loads 0-55 mA inside each condition (PSRR at 55 mA, rail 1.2 V; in
-brackets at 1.08 V, shown beside the rows; the PSRR rows read tt, slow and fast):
+brackets at 1.08 V, shown beside the rows; the PSRR rows read tt, slow and fast). With the
+resistor-ratio feed-forward (wt-ldo5); the first version's figures follow the table:
 
 | row | tt | slow | fast | hot | limit |
 |---|---|---|---|---|---|
 | Vout min / max (V) | 0.9948 / 1.0011 | 0.9992 / 1.0104 | 0.9957 / 0.9990 | 0.9980 / 1.0117 | 0.97 .. 1.03 |
-| PM min (deg, 3 rails x 4 loads) | 57.6 | 64.9 | 50.8 | 64.1 | >= 45 |
-| PSRR 1 MHz (dB) | -54.9 (-10.4) | -31.9 (-2.2) | -43.2 (-14.1) | -28.3 (-6.3) | <= -30 |
-| PSRR 40 MHz (dB) | -23.4 (-5.3) | -22.1 (-4.7) | -26.1 (-4.8) | -20.6 (-4.6) | <= -20 |
+| PM min (deg, 3 rails x 4 loads) | 56.6 | 63.6 | 49.8 | 57.9 | >= 45 |
+| PSRR 1 MHz (dB) | -49.0 (-10.3) | -33.2 (-2.0) | -43.6 (-13.8) | -47.0 (-6.4) | <= -30 |
+| PSRR 40 MHz (dB) | -23.9 (-4.1) | -22.3 (-3.7) | -24.1 (-3.8) | -22.8 (-4.1) | <= -20 |
 | dropout (mV) | 36.7 | 48.4 | 26.0 | 36.5 | <= 110 |
-| load / line regulation (mV) | 3.9 / 3.0 | 7.1 / 6.5 | 3.2 / 0.1 | 9.05 / 4.7 | <= 10 / 10 |
-| Iq (mA) | 0.75 | 0.66 | 0.85 | 0.81 | <= 1 |
+| load / line regulation (mV) | 3.9 / 3.0 | 7.1 / 6.5 | 3.2 / 0.1 | 9.06 / 4.7 | <= 10 / 10 |
+| Iq (mA) | 0.765 | 0.698 | 0.862 | 0.897 | <= 1 |
 | start-up peak (V) | 1.001 | 1.010 | 0.999 | 1.012 | <= 1.32 |
+
+First version (decap + feed-forward with RL against a load-set bias, CC 200u; reports of commit
+0827f5e): PM 57.6 / 64.9 / 50.8 / 64.1 deg, PSRR 1 MHz -54.9 / -31.9 / -43.2 / -28.3 dB, 40 MHz
+-23.4 / -22.1 / -26.1 / -20.6 dB, Iq 0.75 / 0.66 / 0.85 / 0.81 mA (tt/slow/fast/hot); the DC
+figures are the same to the last digit shown (the feed-forward is AC-coupled; only Iq moved).
+The 1.08 V figures did not change (the pass device is in triode there, k ~ 1: no feed-forward gain
+of this kind can null it).
 
 Before the decap and feed-forward (same benches, 55 mA, reports of commit fe96948): PSRR 1 MHz
 -24.8 / -19.1 / -28.4 dB, 40 MHz -1.6 / -0.3 / -3.3 dB (tt/slow/fast), PM >= 55.8 deg, Iq <= 0.83
@@ -471,15 +491,16 @@ up to 9.3 mV, line regulation up to 9.7 mV.
 
 Monte Carlo (reports/ldo_mc.json, 8 seeds, DC): mean 0.9983 V, sigma 7.1 mV (at 1.2 V, 55 mA);
 the samples' worst Vout 0.9860 .. 1.0114 V; mean -/+ 3 sigma of the worst: 0.9753 .. 1.0237 V
-(inside +-3 %). The Monte Carlo runs the DC bench only: the feed-forward's gain under mismatch
-(mirror MF1/MF2, MFD/MFF, RL) is not sampled; its tolerance is the +-10 % gain rows of
-reports/ldo_psrr_options.md.
+(inside +-3 %; unchanged by this work). The Monte Carlo runs the DC bench only: the
+feed-forward's gain under mismatch (the constant-gm cell MB1/MB2/MNA/MNB, MFD/MFF, RL/RB) is not
+sampled; its tolerance is the +-10 % gain rows of reports/ldo_psrr_options.md (RL -10 %: slow
+1 MHz -29.6 dB, fails; +10 %: every tt/slow/fast figure passes, 40 MHz -21.8 dB at tt).
 
-Planted fault (reports/ldo_fault.json): without CC the worst PM is -0.8 deg, ldo_pm PASS -> FAIL,
-no other row changes status: caught (CC is still the design's compensation).
+Planted fault (reports/ldo_fault.json): without CC the worst PM is 0.9 deg (first version -0.8),
+ldo_pm PASS -> FAIL, no other row changes status: caught (CC is still the design's compensation).
 
-The load step (0 -> 55 mA in 1 ns, TT; no row) dips VOUT to 0.759 V (0.596 V before the decap) and
-the release overshoots to 1.184 V. A slower step like the ring's start (0 -> 39 mA in 50 ns, TT,
+The load step (0 -> 55 mA in 1 ns, TT; no row) dips VOUT to 0.737 V (0.759 V with CC 200u, 0.596 V
+before the decap) and the release overshoots to 1.187 V (1.184 V). A slower step like the ring's start (0 -> 39 mA in 50 ns, TT,
 development run) recovers to within 0.3 mV in about 600 ns (before: about 300 ns): the loop's
 crossover is 1-3 MHz now.
 
@@ -502,33 +523,33 @@ Vsg takes the whole step for tens of us (a transient of the feed-forward's bias,
 returns to ~1 mA at DC). No row reads the rail current; the plateaus settled regardless.
 
 Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
-seeds, 55 mA; 968 s on 2 jobs): PM >= 50.8 deg, dropout <= 52.8 mV, load regulation <= 9.23 mV,
-Iq <= 0.854 mA, Vout 0.977-1.024 V everywhere; Monte Carlo 40/40 seeds (DC, unchanged by the
-feed-forward): mean 0.9977 V, sigma 8.0 mV, mean -/+ 3 sigma of the worst 0.9721 .. 1.0262 V.
-**PSRR at 1.2 V over all 45 conditions is NOT met everywhere** (the rows read tt/slow/fast; the
-spec table shows the full run's worst beside each row): 1 MHz fails at 9 conditions, worst
--25.2 dB (ss_bcs_125C; the other failures are 125 C with bcs or typ resistors, -26.2 .. -29.8);
-40 MHz fails at 18 conditions, worst -11.5 dB (sf_wcs_-40C; all -40 C with wcs resistors
--11.5 .. -13.0 dB, the rest -16.7 .. -19.7 dB at wcs/27 C, typ/-40 C and bcs/125 C). The
-feed-forward's gain a = gm,ff x RL follows the resistor corner (+-10 %) and gm,ff ~ 1/T, while the
-needed a follows gds/gm of the pass device: the off-diagonal corners (high R at -40 C: a too
-large; low R at 125 C: a too small) are outside the < +-10 % tolerance above. What would fix it:
-a gain that tracks gds/gm of the pass device itself (e.g. set by a replica of the pass device at
-its own Vsd), or a gain set by a ratio of like resistors with the temperature slope made by the
-bias current instead of by rsil. Before this change the full run's worst was -19.1 / -0.3 dB.
-Still found, not fixed (pre-existing): fs/-40 C line regulation up to 23.5 mV (fs_bcs_-40C; the
-bandgap OTA's balance at the cold skewed corner; the short form does not cover fs). ngspice
-failed the operating point of the DC bench at ss_wcs_-40C and sf_wcs_-40C and of one AC run
-(ss_wcs_-40C at 1.32 V), listed under Errors in reports/ldo.md (before: ss_wcs_-40C and
-fs_wcs_-40C DC).
+seeds, 55 mA; 1294 s on 2 jobs of a loaded machine): **PSRR at 1.2 V is met at all 45
+conditions**: 1 MHz worst -31.5 dB (ss_bcs_125C; then ss_wcs/ss_typ 125C -33.2/-33.3), 40 MHz
+worst -21.0 dB (ff_wcs_27C; ss_bcs_125C -21.0, ff_wcs_125C -21.1, fs_bcs_125C -21.3,
+ss_bcs_-40C -21.6). Before (first version): 1 MHz failed at 9 conditions (worst -25.2 dB,
+ss_bcs_125C), 40 MHz at 18 (worst -11.5 dB, sf_wcs_-40C). PM >= 48.7 deg (ff_bcs_27C; all 45
+conditions now have their 12 loop-gain points, before one AC run failed its operating point),
+dropout <= 52.8 mV, load regulation <= 9.24 mV, Iq <= 0.897 mA (ff_bcs_125C), Vout 0.977-1.024 V
+everywhere; Monte Carlo 40/40 seeds (DC): mean 0.9977 V, sigma 8.0 mV, mean -/+ 3 sigma of the
+worst 0.9721 .. 1.0262 V (unchanged). At the 1.08 V rail (shown, not judged) the worst is still
+about -2 dB at both frequencies. Still found, not fixed (pre-existing): fs/-40 C line regulation
+up to 23.5 mV (fs_bcs_-40C; the bandgap OTA's balance at the cold skewed corner; the short form
+does not cover fs); ngspice failed the operating point of the DC bench at ss_wcs_-40C (listed
+under Errors in reports/ldo.md; before also sf_wcs_-40C DC and one AC run).
 
-CI time: `make ldo-ci NPROC=2` took 163 s wall on this shared machine (182-204 s before the change), `make
-faults-ldo` about 31-40 s; `make ldo-options` 219 s (not in CI); the previous short form took 55 s on 3 jobs of an idle machine.
+CI time: `make ldo-ci NPROC=2` took 147-170 s wall on this shared, loaded machine with the
+resistor-ratio feed-forward (163 s for the first version, 182-204 s before it), `make faults-ldo`
+about 34 s; `make ldo-options` 196-198 s (not in CI); the previous short form took 55 s on 3 jobs
+of an idle machine.
 
 Status of the PSRR rows: met at their conditions (tt/slow/fast, 55 mA, rail 1.2 V; margins
-1.9 dB at 1 MHz and 2.1 dB at 40 MHz, both at slow), not met at the hot condition (1 MHz -28.3 dB),
-at 18 of the full run's 45 conditions at 40 MHz and 9 at 1 MHz, at the 1.08 V rail (shown beside
-the rows) and at 40 MHz on the 1.32 V rail.
+3.2 dB at 1 MHz and 2.3 dB at 40 MHz, both at slow), at the hot condition, and at all 45
+conditions of the full run (margins 1.5 dB at 1 MHz, 1.0 dB at 40 MHz); not met at the 1.08 V
+rail (shown beside the rows) and on the 1.32 V rail (no row reads it; from the CI run's AC logs
+at 1.32 V: 1 MHz -27.9 / -25.5 / -31.3 / -22.8 dB, 40 MHz -12.8 / -12.9 / -13.0 / -13.2 dB at
+tt/slow/fast/hot; the first version had about -14.5 dB at 40 MHz there, 1 MHz not recorded): k
+depends on the headroom (smaller at 1.32 V, ~1 at 1.08 V), and a gain set for the 1.2 V null
+misses there.
 
 ## Ring through the regulator after the tank resize (16 Dec, open)
 
