@@ -240,16 +240,18 @@ runs the same AC bench (tt/slow/fast, rail 1.2 V, PM over 0/1/10/55 mA at this r
 DC changes, the DC bench (tt/slow/fast/hot). IDEAL rows contain a bench-only VCVS: sizing
 what-ifs, not circuits.
 
-From reports/ldo_psrr_options.md (tt/slow/fast, rail 1.2 V, 55 mA; PM at this rail only):
+From reports/ldo_psrr_options.md (`make ldo-options`, regenerated with the resistor-ratio
+feed-forward; tt/slow/fast, rail 1.2 V, 55 mA; PM at this rail only; the IDEAL no_ff rows keep
+CC 200u so that they are the what-ifs they were):
 
 | option | PSRR 1 MHz dB (tt/slow/fast) | PSRR 40 MHz dB | PM min deg | load reg mV | line reg mV | what |
 |---|---|---|---|---|---|---|
-| design | -54.9/-31.9/-43.2 | -23.4/-22.1/-26.1 | 52.8 | 9.05 | 6.47 | the committed design: decap + feed-forward + CC 200u |
-| ff_gain_-10% | -39.9/-27.8/-41.5 | -25.3/-22.7/-23.7 | 52.7 | - | - | the design with RL 10 % lower (feed-forward gain -10 %) |
-| ff_gain_+10% | -39.9/-39.6/-40.1 | -19.5/-19.6/-21.5 | 52.8 | - | - | the design with RL 10 % higher (feed-forward gain +10 %) |
-| rl_rppd_only | -30.4/-34.6/-28.5 | -13.9/-21.1/-9.2 | 52.8 | - | - | RL all rppd (no positive temperature coefficient), same RL at tt |
-| no_ff | -25.0/-19.2/-29.1 | -7.9/-9.0/-5.6 | 65.6 | - | - | the design without the feed-forward (decap + CC 200u only) |
-| no_decap | -54.9/-32.0/-43.3 | -13.6/-11.0/-20.1 | 94.2 | - | - | the design without the decap (feed-forward with 200 pF) |
+| design | -49.0/-33.2/-43.6 | -23.9/-22.3/-24.1 | 56.9 | 9.06 | 6.47 | the committed design: decap + feed-forward (constant-gm bias, MOS CFF, shelf) + CC 230u |
+| ff_gain_-10% | -44.7/-29.6/-48.0 | -23.8/-21.7/-21.9 | 56.9 | - | - | the design with RL 10 % lower (feed-forward gain -10 %) |
+| ff_gain_+10% | -39.1/-39.0/-38.7 | -21.8/-21.9/-22.5 | 57.0 | - | - | the design with RL 10 % higher (feed-forward gain +10 %) |
+| rl_rppd_only | -37.6/-28.8/-31.0 | -21.1/-21.3/-14.7 | 57.1 | - | - | RL all rppd (no positive temperature coefficient), same RL at tt |
+| no_ff | -25.2/-19.5/-29.5 | -7.8/-9.0/-5.5 | 79.3 | - | - | the design without the feed-forward and its bias cell (decap + CC 230u only) |
+| no_decap | -49.0/-33.3/-43.7 | -14.1/-11.3/-17.8 | 95.9 | - | - | the design without the decap (feed-forward with 200 pF, CC 230u) |
 | before | -24.8/-19.1/-28.4 | -1.6/-0.3/-3.3 | 58.1 | 9.05 | 6.47 | the design before this work (no decap, no feed-forward, CC 100u) |
 | before+decap_1n3 | -24.8/-19.1/-28.4 | -3.8/-4.8/-2.9 | 21.9 | - | - | before + 1.3 nF decap, compensation unchanged |
 | before+decap_3n_anchor | -16.4/-9.5/-21.6 | -17.9/-16.9/-17.7 | 7.6 | - | - | before + ~3 nF decap + 200u x 200u cap_cmim G-VIN anchor |
@@ -260,10 +262,13 @@ From reports/ldo_psrr_options.md (tt/slow/fast, rail 1.2 V, 55 mA; PM at this ra
 | before+adaptive_x3 | -29.4/-26.5/-29.2 | -5.5/-2.8/-6.6 | 54.6 | 14.74 | 9.36 | before + load-adaptive tail (x3) + low-voltage cascode NMOS mirror + reference-copy tail |
 | before+adaptive_x3_wide | -28.9/-29.5/-27.3 | -3.1/-2.1/-4.3 | 34.4 | 9.91 | 8.83 | as above with a 4x wider input pair and 2x wider PMOS mirrors |
 
-Read: the feed-forward's gain tolerance is below +-10 % (-10 %: slow 1 MHz -27.8 dB; +10 %: 40 MHz
--19.5 dB at tt and slow); without rsil in RL (`rl_rppd_only`) fast and tt fail; neither the
-decap alone (`no_ff`) nor the feed-forward alone (`no_decap`) reaches -20 dB at 40 MHz; a
-10 MHz-bandwidth gain stage (the cheap one) makes 40 MHz worse than none.
+Read: with the resistor-ratio bias the design at tt/slow/fast takes RL +10 % (every figure
+passes, 40 MHz -21.8 dB at tt) and fails only just at -10 % (slow 1 MHz -29.6 dB); the
+first version had -27.8 dB (-10 %) and -19.5 dB (+10 %). Without rsil in RL (`rl_rppd_only`, no
+temperature slope) slow fails at 1 MHz and fast at 40 MHz; neither the decap alone (`no_ff`) nor
+the feed-forward alone (`no_decap`) reaches -20 dB at 40 MHz; a 10 MHz-bandwidth gain stage (the
+cheap one) makes 40 MHz worse than none. The full corner run is the real test of the tracking
+(Results).
 
 - **NMOS source follower** (inherently ~gds/gm ~ -18 dB at every frequency): the kit has
   sg13_lv_nmos/pmos, sg13_hv_nmos/pmos (3.3 V thick oxide, higher Vt) and the nmoscl clamps, no
