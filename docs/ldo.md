@@ -228,7 +228,8 @@ Results):
   over-cancels): 40 MHz about -14.5 dB (development runs at tt/slow/fast).
 - the full corner run (make ldo) judges PSRR at all 45 conditions: see Results.
 
-Area: the decap is 0.24 mm2 of gate, CC grows from 0.01 to 0.04 mm2, CBF 0.023 mm2. If the decap
+Area: the decap is 0.24 mm2 of gate, CC grows from 0.01 to 0.04 mm2 (0.053 mm2 at 230u since the
+resistor-ratio feed-forward, which also adds the shelf's CSH 0.013 mm2), CBF 0.023 mm2. If the decap
 can sit under CO's MIM (0.13 mm2; MIM between Metal5 and TopMetal1 over MOS gates: assumed, not
 checked against the kit's rules here) the regulator grows by ~0.17 mm2, otherwise by ~0.3 mm2.
 The LO layout (2.936 of 3.0 mm2) does not contain the regulator yet: the regulator does not fit
