@@ -557,6 +557,25 @@ tt/slow/fast/hot; the first version had about -14.5 dB at 40 MHz there, 1 MHz no
 depends on the headroom (smaller at 1.32 V, ~1 at 1.08 V), and a gain set for the 1.2 V null
 misses there.
 
+## Ring through the regulator with the resistor-ratio feed-forward (16 Dec, wt-ldo5)
+
+`make ldo-ring` on the resized ring and this regulator (1939 s on two threads of a loaded
+machine): f 2.25454 GHz at rail 1.2 V, right mode, worst adjacent error 0.28 deg, VDD 0.99642 V,
+rail current 42.8 mA. Plateaus (second windows): VDD 0.99642 / 0.99738 / 0.99616 V at rail
+1.2 / 1.32 / 1.08 V; drifts between a plateau's windows -0.10 / -0.18 / 0.00 MHz; pushing
+-1.06 MHz/V (row `pushing`, PASS; limit 10), free-running -288 MHz/V. Cross-check from VDD:
+(0.99738 - 0.99616) V x -288 MHz/V / 0.24 V = -1.5 MHz/V.
+
+**Found while reading this run: the frequency of a window is quantised.** ngspice prints a `meas`
+result with 7 significant digits, so ts/te after 1 us (the 1.08 V plateau's windows) carry 1 ps
+of resolution and 20 periods of 0.44 ns give f to 0.254 MHz (before 1 us: 0.1 ps, 0.025 MHz).
+The 1.08 V windows here read exactly the same frequency as each other and as nom_2 (drift 0.000),
+and the earlier unsettled rerun's 0.254 MHz at 1.08 V (below) was one quantum: the settling check
+of that plateau (limit 0.25 MHz) cannot resolve anything below its own limit, and pushing carries
+about +-1 MHz/V of quantisation. VDD in the two 1.08 V windows differs by 0.32 mV (~0.09 MHz at
+-288 MHz/V). The fix is in vuoct8/ldo.py (`step_meas`: the period 20 T = te - ts is formed in
+the .control block and printed with 12 digits), see the next paragraph for its rerun.
+
 ## Ring through the regulator after the tank resize (16 Dec, open)
 
 `reports/ldo_ring.json` is the run on the ring BEFORE the tank was resized for the layout's
