@@ -161,11 +161,6 @@ def test_step_deck_and_figures():
     win, drift = ldo.step_figures(m)
     assert abs(win["nom_1"]["f"] - 2.25e9) < 1.0 and win["hi_2"]["rail"] == ldo.VHI
     assert abs(drift["lo"] + 2.25e9 * (1 - 1 / 1.001) / 1e6) < 1e-3 and drift["nom"] == 0.0
-    # the full-precision period printed by the deck wins over the 7-digit ts/te
-    assert f"let per20_lo_2 = te_lo_2 - ts_lo_2" in d and "set numdgt=12" in d
-    m["per20_lo_1"] = 20 * period * 1.0001
-    win, drift = ldo.step_figures(m)
-    assert abs(win["lo_1"]["f"] - 2.25e9 / 1.0001) < 1.0
 
 
 def test_ring_report_settled_pushing():

@@ -618,11 +618,6 @@ def step_meas(windows):
                 f"meas tran avgo_{w} avg v(out0) from={t1:g} to={t2:g}",
                 f"meas tran ts_{w} when v(out0)=$&avgo_{w} rise=1 td={t1:g}",
                 f"meas tran te_{w} when v(out0)=$&avgo_{w} rise=21 td={t1:g}"]
-    # meas prints 7 significant digits: after 1 us ts/te carry 1 ps, i.e. 0.25 MHz on 20 periods
-    # (the settling limit itself); the period is therefore formed here and printed with 12 digits
-    out.append("set numdgt=12")
-    for w in windows:
-        out += [f"let per20_{w} = te_{w} - ts_{w}", f"print per20_{w}"]
     return "\n".join(out)
 
 
@@ -665,12 +660,9 @@ def step_figures(m, windows=None):
     win = {}
     for w in windows:
         ts, te = m.get(f"ts_{w}"), m.get(f"te_{w}")
-        per = m.get(f"per20_{w}")          # te - ts at full precision (step_meas)
-        if per is None and ts is not None and te is not None:
-            per = te - ts
         win[w] = dict(rail=dict(nom=VNOM, hi=VHI, lo=VLO)[w.split("_")[0]], vdd=m.get(f"vdd_{w}"),
                       i_rail=None if m.get(f"idd_{w}") is None else -m[f"idd_{w}"],
-                      f=None if per is None or per <= 0 else 20.0 / per)
+                      f=None if ts is None or te is None or te <= ts else 20.0 / (te - ts))
     drift = {}
     for p in ("nom", "hi", "lo"):
         f1, f2 = win[f"{p}_1"]["f"], win[f"{p}_2"]["f"]
