@@ -573,10 +573,18 @@ The 1.08 V windows here read exactly the same frequency as each other and as nom
 and the earlier unsettled rerun's 0.254 MHz at 1.08 V (below) was one quantum: the settling check
 of that plateau (limit 0.25 MHz) cannot resolve anything below its own limit, and pushing carries
 about +-1 MHz/V of quantisation. VDD in the two 1.08 V windows differs by 0.32 mV (~0.09 MHz at
--288 MHz/V). The fix is in vuoct8/ldo.py (`step_meas`: the period 20 T = te - ts is formed in
-the .control block and printed with 12 digits), see the next paragraph for its rerun.
+-288 MHz/V). Tried: forming te - ts in the .control block and printing it with 12 digits: the
+meas vectors are themselves rounded, so the difference has the same quantum (a second ring run
+with it, 1811 s, gave the same windows to the last digit; reverted). The fix that works (checked
+on a test deck, a sine at 2.2545 GHz, window at 1.16 us: 8.871001e-9 s against te - ts =
+8.871e-9 s) is one `meas tran per20_<w> trig v(out0) val=$&avgo_<w> rise=1 td=<t1> targ
+v(out0) val=$&avgo_<w> rise=21 td=<t1>` per window (the result is the 20-period time itself,
+7 digits of ~9 ns = 1 fs) and `step_figures` taking f = 20 / per20. Not applied: the ring run
+takes 30 min and there was no time left to regenerate its report with it. Also seen once: the
+first attempt of that second run stopped at 5 ns ("timestep too small", node vtune#branch) and
+ran on the next try with the same deck (two ngspice threads; not reproduced).
 
-## Ring through the regulator after the tank resize (16 Dec, open)
+## Ring through the regulator after the tank resize (16 Dec; superseded by the run above)
 
 `reports/ldo_ring.json` is the run on the ring BEFORE the tank was resized for the layout's
 wiring C (issue 7). `make ldo-ring` rerun on the resized ring (3675 s on a loaded machine):
