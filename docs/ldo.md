@@ -66,8 +66,9 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
 - **Divider / bleeder**: five equal rppd units 4u x 6.8u (FB = 3/5 VOUT), about 0.45 mA: the
   minimum load, above the pass device's leakage at ff/125 C with G near VIN; 4 um wide for
   mismatch (2u x 3.4u gave twice the rppd share of sigma).
-- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (200u x 200u, about
-  60 pF since the decap below; 100u x 100u, 15 pF, before it) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
+- **Compensation**: cascode ("indirect", Ahuja) compensation: cap_cmim CC (230u x 230u, about
+  80 pF since the MOS coupling capacitor CFF below; 200u x 200u with the decap alone; 100u x 100u,
+  15 pF, before the decap) from VOUT into NC, the source of the pull-down cascode MC, a low-impedance node
   (1/gm_MC). The compensation current reaches G through MC (a current buffer), so G is not
   tied to VOUT by a capacitor; the pole splitting is that of Miller compensation without its
   right-half-plane zero (no RZ needed: removed), and the output-to-gate feedback through CC
@@ -75,15 +76,24 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   Miller CC (34 pF) + RZ (1 kohm) from G to VOUT.
 - **Output decap** (PSRR at 40 MHz): XCD, a PMOS accumulation capacitor (gate VOUT; n-well,
   source and drain VSS), 2400 units 10u x 10u = 0.24 mm2 of gate, about 2.4 nF.
-- **Ripple feed-forward into G** (PSRR at 1 and 40 MHz, see [PSRR](#psrr-options)): a common-gate
-  PMOS MFF (10 x MFD, 80u/0.3u each; source VIN, gate FBF) turns the rail ripple into a current
-  into RL (rsil 4u x 55u in series with rppd 4u x 0.5u, ~0.1-0.15 kohm); its drain X carries
-  a x vin (a = gm(MFF) x RL, set by simulation: the tuning is the +-10 % rows below) and drives G through CFF (cap_cmim 65u x 65u, ~6.5 pF). FBF is the gate of a PMOS
-  diode MFD filtered by rhigh (0.5u x 500u, ~1.3 Mohm) and CBF (cap_cmim 150u x 150u, ~34 pF):
-  DC-referenced to VIN, AC-quiet above ~4 kHz. MFD's current is a sense copy of the pass device
-  (MFS 10 um, gate G, mirrored by NMOS MF1/MF2): the feed-forward's bias follows the load (about
-  1 mA at 55 mA, ~0 at no load: Iq rises by 17-26 uA only). CFF makes the path AC-only: no DC
-  figure changes (the DC bench's Vout, regulation and dropout are the same to 0.01 mV).
+- **Ripple feed-forward into G** (PSRR at 1 and 40 MHz, see [PSRR](#psrr-options) and
+  [full-corner PSRR](#ff-tracking)): a common-gate PMOS MFF (10 x MFD, 80u/0.3u each; source VIN,
+  gate FBF) turns the rail ripple into a current into RL (rsil 4u x 64u in series with rppd
+  4u x 0.44u, ~0.14 kohm at 27 C); its drain X carries a x vin, a = gm(MFF) x RL, and drives G
+  through CFF, a PMOS accumulation capacitor (20 units 10u x 10u, gate G, n-well X; ~6 pF at full
+  load). FBF is the gate of the PMOS diode MFD filtered by rhigh (0.5u x 500u, ~1.3 Mohm) and CBF
+  (cap_cmim 150u x 150u, ~34 pF): DC-referenced to VIN, AC-quiet above ~4 kHz. At full load MFD's
+  current is set by a constant-gm cell (MB1 10u/0.3u diode, MB2 = 4 x MB1 with its source through
+  RB, rppd 1u x 22u ~5.7 kohm; NMOS mirror MNA/MNB 2u/8u; start-up MSU1-3): MFD = 8 x MB1 and
+  MFF = 80 x MB1 at the same current density, so gm(MFF) ~ 80 gm(MB1) ~ const/RB and a ~ RL/RB,
+  a ratio of resistors. It stays load-adaptive: MFD is pulled by the sense path (a 10 um copy of
+  the pass device, MFS, gate G -> NMOS MF1 -> MF2 = 16 x MF1, L 4 um) in series with MLIM
+  (8 x MNA): the smaller of the two currents flows; at full load MLIM limits (about 1.1 mA in MFF
+  at 27 C, 0.77-1.43 mA over the corners), at low load the sense path does, and MDZ (0.3u/8u, a
+  ~2 uA copy of the cell's current on the sense diode) turns the feed-forward off below ~1.5 mA of
+  load. A shelf (rhigh 1u x 0.8u + cap_cmim 115u x 115u, ~20 pF, from X to VSS) lowers a above
+  ~10 MHz by ~8 % (more when hot). CFF makes the path AC-only: no DC figure changes except Iq
+  (the cell: +10..90 uA).
 
 ## Hand analysis per row
 
@@ -108,7 +118,9 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   CC = 15 pF: ~7.5 MHz (measured 5.3-6.9 MHz at tt, 3-4 at slow, 8-10.6 at fast). The
   non-dominant pole ~ gm_pass / CO is lowest at no load (0.45 mA bleed, gm_pass ~ 13 mS, about
   10 MHz with 200 pF), so the worst PM is at fast, no load, 1.32 V (measured 55.8 deg). With
-  CC at 80u x 80u (10 pF) that point fell to 36 deg.
+  CC at 80u x 80u (10 pF) that point fell to 36 deg. (These are the figures of the design before
+  the decap; with the 2.4 nF decap and the MOS coupling capacitor CFF, CC is 230u x 230u and the
+  worst CI point, fast/no load/1.32 V, is 49.8 deg: see [full-corner PSRR](#ff-tracking).)
 - **PSRR (<= -30 dB at 1 MHz, <= -20 dB at 40 MHz; full load 55 mA, rail 1.2 V)**. The bench's
   load is an ideal current source (no load conductance), so at VOUT only the pass device's
   gds, the divider (0.45 mS), CO and the loop act. Operating point of the pass device at 50 mA
@@ -153,7 +165,8 @@ the soft start raised IREF to 280 uA): 125 % of the limit plus the bias and ampl
   These were the figures before the decap and the feed-forward; how those close both rows at
   tt, slow and fast (rail 1.2 V) is in [PSRR](#psrr-options).
 - **Iq (<= 1 mA)**: bleed 0.45 mA + reference 4 x ~11 uA + cascode bias + OTAs ~0.2 mA -> ~0.65-0.83 mA;
-  the feed-forward's sense path adds 17-26 uA at no load (0.66-0.85 mA).
+  the feed-forward's constant-gm cell adds 2 x 15-25 uA (its current rises with temperature) and
+  the sense path's leftover below the dead zone a few uA: measured 0.70-0.90 mA (hot 0.897 mA).
 - **Start-up peak (<= 1.32 V)**: VOUT can never exceed VIN at no load, and the reference
   filter makes VREF rise slower than the rail: no overshoot expected; measured at 10 us and
   100 ns ramps to 1.32 V.
@@ -190,21 +203,24 @@ below its crossover, 1-3 MHz at full load).
   at 125 C. That is the whole Iq budget (1 mA, 0.83 before), hence the load-adaptive bias (a
   sense copy of the pass device): ~1 mA at 55 mA (2 % of the load), ~0 at no load. The PSRR rows
   are stated at full load.
-- **Corner tracking**: gm,ff ~ I/(n kT/q) falls at 125 C, while k is largest at slow (125 C).
-  RL is mostly rsil, whose positive temperature coefficient raises a at 125 C; the rppd part
-  trims it (all-rsil overshot at 40 MHz at slow; all-rppd under-compensates slow: option
-  `rl_rppd_only`).
+- **Corner tracking** (first version): gm,ff ~ I/(n kT/q) falls at 125 C, while k is largest at
+  slow (125 C). RL is mostly rsil, whose positive temperature coefficient raises a at 125 C; the
+  rppd part trims it (all-rsil overshot at 40 MHz at slow; all-rppd under-compensates slow:
+  option `rl_rppd_only`). This held at tt/slow/fast but not over the full corner run (the gain
+  followed the resistor and MIM corners and was flat over temperature): replaced by the
+  constant-gm bias, see [full-corner PSRR](#ff-tracking).
 - **Gate bias of MFF**: FBF must be quiet at 1 MHz (the gate's ripple is subtracted from the
   stage's input): with CBF 50u x 50u, the capacitive division through MFF's Cgs left -9 dB of
   the rail on FBF and the gain fell by a third; 150u x 150u gives -25 dB.
 - **Compensation with 2.4 nF**: the no-load output pole drops to ~1 MHz, so the crossover must
-  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz). CC 170u took the no-load PM
+  stay below it: CC 200u x 200u (~60 pF, crossover 1-3 MHz; 230u x 230u since the MOS CFF). CC 170u took the no-load PM
   to 37-44 deg (development runs at 1.2 V); CC 180u to 41 deg (fast, 1.32 V). The price is the transient: after a 0 -> 39 mA step VOUT settles to
   0.3 mV in ~600 ns (before: ~300 ns); the ring bench's plateaus still settle (Results).
 
-Measured (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2 dB, 40 MHz -23.4 /
--22.1 / -26.1 dB at tt / slow / fast (the rows' conditions); PM >= 50.8 deg over 3 rails x 4
-loads x 4 conditions. Not met elsewhere, reported as it is:
+Measured with this first version (`make ldo-ci`, rail 1.2 V, 55 mA): 1 MHz -54.9 / -31.9 / -43.2
+dB, 40 MHz -23.4 / -22.1 / -26.1 dB at tt / slow / fast (the rows' conditions); PM >= 50.8 deg over
+3 rails x 4 loads x 4 conditions. Not met elsewhere (first version; the present figures are in
+Results):
 - hot (ff, 125 C; not a condition of the PSRR rows, which read tt/slow/fast): 1 MHz -28.3 dB,
   40 MHz -20.6 dB.
 - the 1.08 V rail (80 mV headroom, pass device in triode, k ~ 1): 1 MHz -2.2 .. -14.1 dB,
@@ -212,7 +228,8 @@ loads x 4 conditions. Not met elsewhere, reported as it is:
   over-cancels): 40 MHz about -14.5 dB (development runs at tt/slow/fast).
 - the full corner run (make ldo) judges PSRR at all 45 conditions: see Results.
 
-Area: the decap is 0.24 mm2 of gate, CC grows from 0.01 to 0.04 mm2, CBF 0.023 mm2. If the decap
+Area: the decap is 0.24 mm2 of gate, CC grows from 0.01 to 0.04 mm2 (0.053 mm2 at 230u since the
+resistor-ratio feed-forward, which also adds the shelf's CSH 0.013 mm2), CBF 0.023 mm2. If the decap
 can sit under CO's MIM (0.13 mm2; MIM between Metal5 and TopMetal1 over MOS gates: assumed, not
 checked against the kit's rules here) the regulator grows by ~0.17 mm2, otherwise by ~0.3 mm2.
 The LO layout (2.936 of 3.0 mm2) does not contain the regulator yet: the regulator does not fit
@@ -224,16 +241,18 @@ runs the same AC bench (tt/slow/fast, rail 1.2 V, PM over 0/1/10/55 mA at this r
 DC changes, the DC bench (tt/slow/fast/hot). IDEAL rows contain a bench-only VCVS: sizing
 what-ifs, not circuits.
 
-From reports/ldo_psrr_options.md (tt/slow/fast, rail 1.2 V, 55 mA; PM at this rail only):
+From reports/ldo_psrr_options.md (`make ldo-options`, regenerated with the resistor-ratio
+feed-forward; tt/slow/fast, rail 1.2 V, 55 mA; PM at this rail only; the IDEAL no_ff rows keep
+CC 200u so that they are the what-ifs they were):
 
 | option | PSRR 1 MHz dB (tt/slow/fast) | PSRR 40 MHz dB | PM min deg | load reg mV | line reg mV | what |
 |---|---|---|---|---|---|---|
-| design | -54.9/-31.9/-43.2 | -23.4/-22.1/-26.1 | 52.8 | 9.05 | 6.47 | the committed design: decap + feed-forward + CC 200u |
-| ff_gain_-10% | -39.9/-27.8/-41.5 | -25.3/-22.7/-23.7 | 52.7 | - | - | the design with RL 10 % lower (feed-forward gain -10 %) |
-| ff_gain_+10% | -39.9/-39.6/-40.1 | -19.5/-19.6/-21.5 | 52.8 | - | - | the design with RL 10 % higher (feed-forward gain +10 %) |
-| rl_rppd_only | -30.4/-34.6/-28.5 | -13.9/-21.1/-9.2 | 52.8 | - | - | RL all rppd (no positive temperature coefficient), same RL at tt |
-| no_ff | -25.0/-19.2/-29.1 | -7.9/-9.0/-5.6 | 65.6 | - | - | the design without the feed-forward (decap + CC 200u only) |
-| no_decap | -54.9/-32.0/-43.3 | -13.6/-11.0/-20.1 | 94.2 | - | - | the design without the decap (feed-forward with 200 pF) |
+| design | -49.0/-33.2/-43.6 | -23.9/-22.3/-24.1 | 56.9 | 9.06 | 6.47 | the committed design: decap + feed-forward (constant-gm bias, MOS CFF, shelf) + CC 230u |
+| ff_gain_-10% | -44.7/-29.6/-48.0 | -23.8/-21.7/-21.9 | 56.9 | - | - | the design with RL 10 % lower (feed-forward gain -10 %) |
+| ff_gain_+10% | -39.1/-39.0/-38.7 | -21.8/-21.9/-22.5 | 57.0 | - | - | the design with RL 10 % higher (feed-forward gain +10 %) |
+| rl_rppd_only | -37.6/-28.8/-31.0 | -21.1/-21.3/-14.7 | 57.1 | - | - | RL all rppd (no positive temperature coefficient), same RL at tt |
+| no_ff | -25.2/-19.5/-29.5 | -7.8/-9.0/-5.5 | 79.3 | - | - | the design without the feed-forward and its bias cell (decap + CC 230u only) |
+| no_decap | -49.0/-33.3/-43.7 | -14.1/-11.3/-17.8 | 95.9 | - | - | the design without the decap (feed-forward with 200 pF, CC 230u) |
 | before | -24.8/-19.1/-28.4 | -1.6/-0.3/-3.3 | 58.1 | 9.05 | 6.47 | the design before this work (no decap, no feed-forward, CC 100u) |
 | before+decap_1n3 | -24.8/-19.1/-28.4 | -3.8/-4.8/-2.9 | 21.9 | - | - | before + 1.3 nF decap, compensation unchanged |
 | before+decap_3n_anchor | -16.4/-9.5/-21.6 | -17.9/-16.9/-17.7 | 7.6 | - | - | before + ~3 nF decap + 200u x 200u cap_cmim G-VIN anchor |
@@ -244,10 +263,13 @@ From reports/ldo_psrr_options.md (tt/slow/fast, rail 1.2 V, 55 mA; PM at this ra
 | before+adaptive_x3 | -29.4/-26.5/-29.2 | -5.5/-2.8/-6.6 | 54.6 | 14.74 | 9.36 | before + load-adaptive tail (x3) + low-voltage cascode NMOS mirror + reference-copy tail |
 | before+adaptive_x3_wide | -28.9/-29.5/-27.3 | -3.1/-2.1/-4.3 | 34.4 | 9.91 | 8.83 | as above with a 4x wider input pair and 2x wider PMOS mirrors |
 
-Read: the feed-forward's gain tolerance is below +-10 % (-10 %: slow 1 MHz -27.8 dB; +10 %: 40 MHz
--19.5 dB at tt and slow); without rsil in RL (`rl_rppd_only`) fast and tt fail; neither the
-decap alone (`no_ff`) nor the feed-forward alone (`no_decap`) reaches -20 dB at 40 MHz; a
-10 MHz-bandwidth gain stage (the cheap one) makes 40 MHz worse than none.
+Read: with the resistor-ratio bias the design at tt/slow/fast takes RL +10 % (every figure
+passes, 40 MHz -21.8 dB at tt) and fails only just at -10 % (slow 1 MHz -29.6 dB); the
+first version had -27.8 dB (-10 %) and -19.5 dB (+10 %). Without rsil in RL (`rl_rppd_only`, no
+temperature slope) slow fails at 1 MHz and fast at 40 MHz; neither the decap alone (`no_ff`) nor
+the feed-forward alone (`no_decap`) reaches -20 dB at 40 MHz; a 10 MHz-bandwidth gain stage (the
+cheap one) makes 40 MHz worse than none. The full corner run is the real test of the tracking
+(Results).
 
 - **NMOS source follower** (inherently ~gds/gm ~ -18 dB at every frequency): the kit has
   sg13_lv_nmos/pmos, sg13_hv_nmos/pmos (3.3 V thick oxide, higher Vt) and the nmoscl clamps, no
@@ -259,6 +281,115 @@ decap alone (`no_ff`) nor the feed-forward alone (`no_decap`) reaches -20 dB at 
   58 mS at 1 MHz and 15.5 mS + 18 pF at 40 MHz (an AC run of the ring from an ideal 1.0 V): its
   own capacitance is small; its conductance would help at 1 MHz, but the rows use an ideal
   current load.
+
+## Full-corner PSRR: why the feed-forward missed, and a gain set by a resistor ratio {#ff-tracking}
+
+(wt-ldo5, 16 Dec.) The design above met the PSRR rows at tt/slow/fast but the full corner run
+(45 conditions, rail 1.2 V, 55 mA) failed 1 MHz at 9 conditions (worst -25.2 dB, ss_bcs_125C) and
+40 MHz at 18 (worst -11.5 dB, sf_wcs_-40C).
+
+**Which corners, which way** (the previous reports/ldo.md; G's ripple g = vg/vin and X's a = vx/vin
+at 40 MHz from development AC runs of the same netlist, same models and bench conditions):
+
+- 40 MHz failed at -40 C with typ or wcs passives (10), at 27 C with wcs (5) and at 125 C with bcs
+  (3); 1 MHz failed at 125 C with bcs or typ (8) and at sf_wcs_-40C. The MOS corner hardly mattered.
+- The residual injection of the pass device is i = gm (vin - vg) + gds vin = gm vin (1 + k - g),
+  k = gds/gm; the null is g = 1 + k. Measured k (operating point at 55 mA, 1.2 V): 0.134-0.144 at
+  -40 C, 0.171 at 27 C, 0.23-0.27 at 125 C, and the same for ss and ff within 0.004: the null
+  moves with temperature, not with the MOS corner.
+- What the circuit delivered: at tt_wcs_-40C g = 1.42 against 1 + k = 1.14 (over-cancelled,
+  -12.9 dB at 40 MHz); at tt_bcs_125C g = 1.07 against 1.23 (under-cancelled, -26.7 dB at 1 MHz).
+  a = gm(MFF) RL moved with the passive corner (x40 2.10 / 2.34 / 2.58 at tt, -40 C, bcs/typ/wcs:
+  RL is mostly rsil, +-14 % in the kit's corners, and CFF, a MIM, +-10 % in the same direction,
+  adds to g) and was flat over temperature (2.34 / 2.28 / 2.24 at tt/typ, -40/27/125 C: gm(MFF)
+  at a fixed, load-set current falls as T^-0.6, 20.0 -> 13.9 mS, and rsil's +3100 ppm/K with
+  the rppd part only just made up for it), while the null moves up by ~25 %.
+- Charge balance at G above the loop's crossover (Cgs to VIN, Co to quiet nodes, CFF to X):
+  a = (1 + k)(1 + Co/CFF) + k Cgs/CFF, so the gain the null asks for moves with k more steeply
+  than 1 + k itself (Cgs/CFF > 1 with 6.5 pF). A sweep of RL (x0.8 .. x1.2, tt/typ) gave the
+  windows: at -40 C, 40 MHz <= -20 dB needs x40 <= 2.25; at 125 C, 1 MHz <= -30 dB needs
+  x40 >= 2.25 (tt) and >= 2.29 (ss). No temperature-flat gain fits even at typ resistors. An
+  IDEAL what-if (X = a vin from a bench VCVS through 20 pF) gave the same picture: optimum a 1.40
+  at -40 C, 1.6 (40 MHz) to 1.8 (1 MHz) at 125 C.
+
+So the gain has to (1) not follow the resistor or MIM corner, (2) not follow the MOS corner, and
+(3) rise with temperature by ~+15-25 % between -40 and 125 C, more at 1 MHz than at 40 MHz.
+
+Development runs: a harness outside the repository ran the AC bench's PSRR at 55 mA / 1.2 V
+(plus node ripples and operating points) over all 45 conditions in ~50 s on 2 jobs; the
+figures below marked as such come from it, the rest from the make targets' reports.
+
+**The change (hand analysis)**:
+
+- *Gain as a resistor ratio*: a PMOS constant-gm cell (beta multiplier: MB1 diode, MB2 = 4 x MB1
+  with RB in its source, equal currents through an NMOS mirror) sets gm(MB1) RB = F, F = 1 in
+  strong inversion and ln 4 = 1.39 in weak inversion (measured 1.06-1.15 over corners and
+  temperature, moderate inversion).
+  MFD (8 x MB1) and MFF (80 x MB1, same L, same current density) copy it: gm(MFF) ~ 80 F/RB (x ~1.1
+  for MFF's larger Vsd) and a = gm(MFF) RL ~ 88 F RL/RB. RB is rppd 1u x 22u (5.7 kohm), RL rsil
+  4u x 64u + rppd 4u x 0.44u (112 + 29 ohm at 27 C): the rppd share cancels exactly, the rsil share
+  leaves the rsil/rppd corner difference (kit: +-14 % against +-10 %, so about +-4 %), the MOS
+  corner enters only through F (+-2.4 % over ss/tt/ff).
+- *Temperature slope*: RL/RB rises with rsil's +3100 ppm/K on ~80 % of RL (~+40 % from -40 to
+  125 C); F falls by ~8 % (the cell moves towards strong inversion when hot) and MFF/MB1 by ~3 %:
+  x40 at tt/typ 2.05 / 2.21 / 2.30 (-40/27/125 C, +12 %); the 1 MHz gain rises more (shelf below).
+- *The NMOS mirror of the cell* at 8u/2u sat in weak inversion, where the drain-voltage
+  difference of MNA (0.35 V) and MNB (0.72 V) made their currents differ by 10-15 % (DIBL, x
+  1/(n Vt)) and that difference followed the MOS corner: 2u/8u (moderate/strong inversion) gives
+  I(MB1)/I(MB2) = 0.995-1.005.
+- *CFF as a MOS capacitor*: with a MIM CFF the needed a depends on Cgs (MOS) / CFF (MIM); with the
+  new bias the MIM corner (plus the +-4 % of the resistor ratio) still moved g from 1.09 to 1.24
+  (g40 at 27 C, tt, bcs/typ/wcs: 1.09 / 1.17 / 1.24). A PMOS
+  accumulation capacitor (gate G, n-well X, Vgb ~0.45 V at full load; 20 x 10u x 10u ~6 pF)
+  follows the pass device's Cox instead: 1.14 / 1.19 / 1.22.
+- *Shelf*: rhigh 1u x 0.8u (~1.2 kohm) + ~20 pF from X to VSS lowers a above ~7 MHz by ~10 %, and by
+  more when hot (rhigh -2300 ppm/K): the 125 C null asks for more gain at 1 MHz than at 40 MHz.
+- *Load adaptation kept*: MFD is pulled by the sense path (MF2 = 16 x MF1) and MLIM (8 x MNA) in
+  series; the smaller current flows. The x16 overdrive keeps MF2 in triode at full load so that
+  MLIM (drain 0.46-0.54 V at tt/slow) is saturated and sets the current; it also multiplied the bleeder's
+  no-load sense current (0.8 uA -> ~0.14 mA in MFF: Iq 1.011 mA at fast in a development CI run),
+  hence MDZ, a ~2 uA copy of the cell's current taken from the sense diode (dead zone below
+  ~1.5 mA of load).
+- *Compensation*: the MOS CFF is ~2.5 x larger at no load (Vgb ~1.1 V), which loads G: PM at
+  fast/1.32 V/no load 38.6 deg with CC 200u; CC 230u x 230u (~80 pF) gives 49.8 deg, and the 1 MHz
+  PSRR at slow did not lose (-33.2 dB in CI).
+- *Cost*: the cell and MDZ +10..90 uA of Iq (its current rises with temperature; CI: tt 0.765,
+  slow 0.698, fast 0.862, hot 0.897 mA against 0.748 / 0.657 / 0.854 / 0.812), the feed-forward's
+  full-load current 0.77-1.43 mA over the 45 conditions (was 1.03-1.17 mA; it now rises with
+  temperature), area ~0.02 mm2 more (CSH 0.013 mm2, CC +0.013 mm2; the MOS CFF 0.002 mm2
+  replaces a 0.004 mm2 MIM).
+
+Development steps (all 45 conditions, rail 1.2 V, 55 mA, the AC bench's PSRR only; conditions
+failing 1 MHz / 40 MHz and the worst figures):
+
+| step | fail 1 MHz | fail 40 MHz | worst 1 MHz / 40 MHz dB |
+|---|---|---|---|
+| design before (reports of the previous commit) | 9 | 18 | -25.2 / -11.5 |
+| RL all rsil (temperature slope only) | 6 | 18 | -25.8 / -15.7 (CI fast/slow 40 MHz -20.4 / -20.3) |
+| constant-gm bias, first cut (K 4, NMOS mirror 8u/2u, MIM CFF) | 4 | 8 | -27.2 / -17.6 |
+| + NMOS mirror 2u/8u, MF2 x16 overdrive, RL retuned | 1 | 7 | -28.8 / -18.7 |
+| + PMOS accumulation CFF | 1 | 1 | -29.8 / -19.8 |
+| + rhigh shelf | 0 | 0 | -32.9 / -21.1 (but PM 38.6 deg, Iq 1.011 mA) |
+| + MDZ, CC 230u, RL 64u, shelf 0.8u (committed) | 0 | 0 | -31.5 / -21.0 |
+
+Tried and not kept (development runs): a weak-inversion NMOS diode as the load of X (nVt/I is
+corner-free and PTAT, and its gm ratio to MFF rose by 13-17 % over temperature, but the diode and
+its current sink load X: G lagged the rail by 8-15 deg at 40 MHz and the sink's conductance
+diluted the slope to ~0; 40 MHz -15.6 .. -19.9 dB); MFF degenerated by rsil (halves the resistor
+sensitivity but cancels rsil's temperature slope too); a larger MIM CFF (10-13 pF, RL scaled):
+worse at 40 MHz; a MIM CFF with the new bias and the shelf: fails at bcs (1 MHz -29.9 dB,
+40 MHz -19.4 dB); MOS + MIM CFF (6 + 4.5 pF) with CC 200u: PM 45.5 deg. The error-feedback alternative (a replica of the pass
+device, gate G, drain held at VOUT's level, its residual current fed into X) needs gm ~50 mS (a
+few mA) for a 4x reduction of the error: not tried.
+
+Not covered: the cell's gm RB depends on the matching of MB1/MB2 (about 1-2 mV of Vt offset
+with these sizes is a few % of a); the Monte Carlo runs the DC bench only and does not sample the
+feed-forward. The cell has a zero-current state; MSU1-3 start it: a start-up transient (rail
+0 -> 1.2 V in 10 us, 55 mA from 25 us, 600 us; development run at tt and slow) ends in the DC
+operating point (V(NBB) 0.744 / 0.921 V, X 0.174 / 0.242 V). Note that after a rail start the
+feed-forward takes ~0.2 ms to reach its bias: CBF charges through 1.3 Mohm from 0 V, and until
+then MFF's gate is low and it draws several mA (X near 1 V at 80 us); this was so in the first
+version too.
 
 ## Loop-gain method
 
@@ -334,18 +465,26 @@ the CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is com
 
 Short form (`make ldo-ci`, reports/ldo_short.md and reports/ldo_<condition>.json), worst over
 VIN 1.08/1.2/1.32 V and loads 0-55 mA inside each condition (PSRR at 55 mA, rail 1.2 V; in
-brackets at 1.08 V, shown beside the rows; the PSRR rows read tt, slow and fast):
+brackets at 1.08 V, shown beside the rows; the PSRR rows read tt, slow and fast). With the
+resistor-ratio feed-forward (wt-ldo5); the first version's figures follow the table:
 
 | row | tt | slow | fast | hot | limit |
 |---|---|---|---|---|---|
 | Vout min / max (V) | 0.9948 / 1.0011 | 0.9992 / 1.0104 | 0.9957 / 0.9990 | 0.9980 / 1.0117 | 0.97 .. 1.03 |
-| PM min (deg, 3 rails x 4 loads) | 57.6 | 64.9 | 50.8 | 64.1 | >= 45 |
-| PSRR 1 MHz (dB) | -54.9 (-10.4) | -31.9 (-2.2) | -43.2 (-14.1) | -28.3 (-6.3) | <= -30 |
-| PSRR 40 MHz (dB) | -23.4 (-5.3) | -22.1 (-4.7) | -26.1 (-4.8) | -20.6 (-4.6) | <= -20 |
+| PM min (deg, 3 rails x 4 loads) | 56.6 | 63.6 | 49.8 | 57.9 | >= 45 |
+| PSRR 1 MHz (dB) | -49.0 (-10.3) | -33.2 (-2.0) | -43.6 (-13.8) | -47.0 (-6.4) | <= -30 |
+| PSRR 40 MHz (dB) | -23.9 (-4.1) | -22.3 (-3.7) | -24.1 (-3.8) | -22.8 (-4.1) | <= -20 |
 | dropout (mV) | 36.7 | 48.4 | 26.0 | 36.5 | <= 110 |
-| load / line regulation (mV) | 3.9 / 3.0 | 7.1 / 6.5 | 3.2 / 0.1 | 9.05 / 4.7 | <= 10 / 10 |
-| Iq (mA) | 0.75 | 0.66 | 0.85 | 0.81 | <= 1 |
+| load / line regulation (mV) | 3.9 / 3.0 | 7.1 / 6.5 | 3.2 / 0.1 | 9.06 / 4.7 | <= 10 / 10 |
+| Iq (mA) | 0.765 | 0.698 | 0.862 | 0.897 | <= 1 |
 | start-up peak (V) | 1.001 | 1.010 | 0.999 | 1.012 | <= 1.32 |
+
+First version (decap + feed-forward with RL against a load-set bias, CC 200u; reports of commit
+0827f5e): PM 57.6 / 64.9 / 50.8 / 64.1 deg, PSRR 1 MHz -54.9 / -31.9 / -43.2 / -28.3 dB, 40 MHz
+-23.4 / -22.1 / -26.1 / -20.6 dB, Iq 0.75 / 0.66 / 0.85 / 0.81 mA (tt/slow/fast/hot); the DC
+figures are the same to the last digit shown (the feed-forward is AC-coupled; only Iq moved).
+The 1.08 V figures did not change (the pass device is in triode there, k ~ 1: no feed-forward gain
+of this kind can null it).
 
 Before the decap and feed-forward (same benches, 55 mA, reports of commit fe96948): PSRR 1 MHz
 -24.8 / -19.1 / -28.4 dB, 40 MHz -1.6 / -0.3 / -3.3 dB (tt/slow/fast), PM >= 55.8 deg, Iq <= 0.83
@@ -358,15 +497,16 @@ up to 9.3 mV, line regulation up to 9.7 mV.
 
 Monte Carlo (reports/ldo_mc.json, 8 seeds, DC): mean 0.9983 V, sigma 7.1 mV (at 1.2 V, 55 mA);
 the samples' worst Vout 0.9860 .. 1.0114 V; mean -/+ 3 sigma of the worst: 0.9753 .. 1.0237 V
-(inside +-3 %). The Monte Carlo runs the DC bench only: the feed-forward's gain under mismatch
-(mirror MF1/MF2, MFD/MFF, RL) is not sampled; its tolerance is the +-10 % gain rows of
-reports/ldo_psrr_options.md.
+(inside +-3 %; unchanged by this work). The Monte Carlo runs the DC bench only: the
+feed-forward's gain under mismatch (the constant-gm cell MB1/MB2/MNA/MNB, MFD/MFF, RL/RB) is not
+sampled; its tolerance is the +-10 % gain rows of reports/ldo_psrr_options.md (RL -10 %: slow
+1 MHz -29.6 dB, fails; +10 %: every tt/slow/fast figure passes, 40 MHz -21.8 dB at tt).
 
-Planted fault (reports/ldo_fault.json): without CC the worst PM is -0.8 deg, ldo_pm PASS -> FAIL,
-no other row changes status: caught (CC is still the design's compensation).
+Planted fault (reports/ldo_fault.json): without CC the worst PM is 0.9 deg (first version -0.8),
+ldo_pm PASS -> FAIL, no other row changes status: caught (CC is still the design's compensation).
 
-The load step (0 -> 55 mA in 1 ns, TT; no row) dips VOUT to 0.759 V (0.596 V before the decap) and
-the release overshoots to 1.184 V. A slower step like the ring's start (0 -> 39 mA in 50 ns, TT,
+The load step (0 -> 55 mA in 1 ns, TT; no row) dips VOUT to 0.737 V (0.759 V with CC 200u, 0.596 V
+before the decap) and the release overshoots to 1.187 V (1.184 V). A slower step like the ring's start (0 -> 39 mA in 50 ns, TT,
 development run) recovers to within 0.3 mV in about 600 ns (before: about 300 ns): the loop's
 crossover is 1-3 MHz now.
 
@@ -389,35 +529,62 @@ Vsg takes the whole step for tens of us (a transient of the feed-forward's bias,
 returns to ~1 mA at DC). No row reads the rail current; the plateaus settled regardless.
 
 Full form (`make ldo`, reports/ldo.md, reports/ldo_mc_full.json, 45 conditions x 3 rails, 40
-seeds, 55 mA; 968 s on 2 jobs): PM >= 50.8 deg, dropout <= 52.8 mV, load regulation <= 9.23 mV,
-Iq <= 0.854 mA, Vout 0.977-1.024 V everywhere; Monte Carlo 40/40 seeds (DC, unchanged by the
-feed-forward): mean 0.9977 V, sigma 8.0 mV, mean -/+ 3 sigma of the worst 0.9721 .. 1.0262 V.
-**PSRR at 1.2 V over all 45 conditions is NOT met everywhere** (the rows read tt/slow/fast; the
-spec table shows the full run's worst beside each row): 1 MHz fails at 9 conditions, worst
--25.2 dB (ss_bcs_125C; the other failures are 125 C with bcs or typ resistors, -26.2 .. -29.8);
-40 MHz fails at 18 conditions, worst -11.5 dB (sf_wcs_-40C; all -40 C with wcs resistors
--11.5 .. -13.0 dB, the rest -16.7 .. -19.7 dB at wcs/27 C, typ/-40 C and bcs/125 C). The
-feed-forward's gain a = gm,ff x RL follows the resistor corner (+-10 %) and gm,ff ~ 1/T, while the
-needed a follows gds/gm of the pass device: the off-diagonal corners (high R at -40 C: a too
-large; low R at 125 C: a too small) are outside the < +-10 % tolerance above. What would fix it:
-a gain that tracks gds/gm of the pass device itself (e.g. set by a replica of the pass device at
-its own Vsd), or a gain set by a ratio of like resistors with the temperature slope made by the
-bias current instead of by rsil. Before this change the full run's worst was -19.1 / -0.3 dB.
-Still found, not fixed (pre-existing): fs/-40 C line regulation up to 23.5 mV (fs_bcs_-40C; the
-bandgap OTA's balance at the cold skewed corner; the short form does not cover fs). ngspice
-failed the operating point of the DC bench at ss_wcs_-40C and sf_wcs_-40C and of one AC run
-(ss_wcs_-40C at 1.32 V), listed under Errors in reports/ldo.md (before: ss_wcs_-40C and
-fs_wcs_-40C DC).
+seeds, 55 mA; 1294 s on 2 jobs of a loaded machine): **PSRR at 1.2 V is met at all 45
+conditions**: 1 MHz worst -31.5 dB (ss_bcs_125C; then ss_wcs/ss_typ 125C -33.2/-33.3), 40 MHz
+worst -21.0 dB (ff_wcs_27C; ss_bcs_125C -21.0, ff_wcs_125C -21.1, fs_bcs_125C -21.3,
+ss_bcs_-40C -21.6). Before (first version): 1 MHz failed at 9 conditions (worst -25.2 dB,
+ss_bcs_125C), 40 MHz at 18 (worst -11.5 dB, sf_wcs_-40C). PM >= 48.7 deg (ff_bcs_27C; all 45
+conditions now have their 12 loop-gain points, before one AC run failed its operating point),
+dropout <= 52.8 mV, load regulation <= 9.24 mV, Iq <= 0.897 mA (ff_bcs_125C), Vout 0.977-1.024 V
+everywhere; Monte Carlo 40/40 seeds (DC): mean 0.9977 V, sigma 8.0 mV, mean -/+ 3 sigma of the
+worst 0.9721 .. 1.0262 V (unchanged). At the 1.08 V rail (shown, not judged) the worst is still
+about -2 dB at both frequencies. Still found, not fixed (pre-existing): fs/-40 C line regulation
+up to 23.5 mV (fs_bcs_-40C; the bandgap OTA's balance at the cold skewed corner; the short form
+does not cover fs); ngspice failed the operating point of the DC bench at ss_wcs_-40C (listed
+under Errors in reports/ldo.md; before also sf_wcs_-40C DC and one AC run).
 
-CI time: `make ldo-ci NPROC=2` took 163 s wall on this shared machine (182-204 s before the change), `make
-faults-ldo` about 31-40 s; `make ldo-options` 219 s (not in CI); the previous short form took 55 s on 3 jobs of an idle machine.
+CI time: `make ldo-ci NPROC=2` took 147-170 s wall on this shared, loaded machine with the
+resistor-ratio feed-forward (163 s for the first version, 182-204 s before it), `make faults-ldo`
+about 34 s; `make ldo-options` 196-198 s (not in CI); the previous short form took 55 s on 3 jobs
+of an idle machine.
 
 Status of the PSRR rows: met at their conditions (tt/slow/fast, 55 mA, rail 1.2 V; margins
-1.9 dB at 1 MHz and 2.1 dB at 40 MHz, both at slow), not met at the hot condition (1 MHz -28.3 dB),
-at 18 of the full run's 45 conditions at 40 MHz and 9 at 1 MHz, at the 1.08 V rail (shown beside
-the rows) and at 40 MHz on the 1.32 V rail.
+3.2 dB at 1 MHz and 2.3 dB at 40 MHz, both at slow), at the hot condition, and at all 45
+conditions of the full run (margins 1.5 dB at 1 MHz, 1.0 dB at 40 MHz); not met at the 1.08 V
+rail (shown beside the rows) and on the 1.32 V rail (no row reads it; from the CI run's AC logs
+at 1.32 V: 1 MHz -27.9 / -25.5 / -31.3 / -22.8 dB, 40 MHz -12.8 / -12.9 / -13.0 / -13.2 dB at
+tt/slow/fast/hot; the first version had about -14.5 dB at 40 MHz there, 1 MHz not recorded): k
+depends on the headroom (smaller at 1.32 V, ~1 at 1.08 V), and a gain set for the 1.2 V null
+misses there.
 
-## Ring through the regulator after the tank resize (16 Dec, open)
+## Ring through the regulator with the resistor-ratio feed-forward (16 Dec, wt-ldo5)
+
+`make ldo-ring` on the resized ring and this regulator (1939 s on two threads of a loaded
+machine): f 2.25454 GHz at rail 1.2 V, right mode, worst adjacent error 0.28 deg, VDD 0.99642 V,
+rail current 42.8 mA. Plateaus (second windows): VDD 0.99642 / 0.99738 / 0.99616 V at rail
+1.2 / 1.32 / 1.08 V; drifts between a plateau's windows -0.10 / -0.18 / 0.00 MHz; pushing
+-1.06 MHz/V (row `pushing`, PASS; limit 10), free-running -288 MHz/V. Cross-check from VDD:
+(0.99738 - 0.99616) V x -288 MHz/V / 0.24 V = -1.5 MHz/V.
+
+**Found while reading this run: the frequency of a window is quantised.** ngspice prints a `meas`
+result with 7 significant digits, so ts/te after 1 us (the 1.08 V plateau's windows) carry 1 ps
+of resolution and 20 periods of 0.44 ns give f to 0.254 MHz (before 1 us: 0.1 ps, 0.025 MHz).
+The 1.08 V windows here read exactly the same frequency as each other and as nom_2 (drift 0.000),
+and the earlier unsettled rerun's 0.254 MHz at 1.08 V (below) was one quantum: the settling check
+of that plateau (limit 0.25 MHz) cannot resolve anything below its own limit, and pushing carries
+about +-1 MHz/V of quantisation. VDD in the two 1.08 V windows differs by 0.32 mV (~0.09 MHz at
+-288 MHz/V). Tried: forming te - ts in the .control block and printing it with 12 digits: the
+meas vectors are themselves rounded, so the difference has the same quantum (a second ring run
+with it, 1811 s, gave the same windows to the last digit; reverted). The fix that works (checked
+on a test deck, a sine at 2.2545 GHz, window at 1.16 us: 8.871001e-9 s against te - ts =
+8.871e-9 s) is one `meas tran per20_<w> trig v(out0) val=$&avgo_<w> rise=1 td=<t1> targ
+v(out0) val=$&avgo_<w> rise=21 td=<t1>` per window (the result is the 20-period time itself,
+7 digits of ~9 ns = 1 fs) and `step_figures` taking f = 20 / per20. Not applied: the ring run
+takes 30 min and there was no time left to regenerate its report with it. Also seen once: the
+first attempt of that second run stopped at 5 ns ("timestep too small", node vtune#branch) and
+ran on the next try with the same deck (two ngspice threads; not reproduced).
+
+## Ring through the regulator after the tank resize (16 Dec; superseded by the run above)
 
 `reports/ldo_ring.json` is the run on the ring BEFORE the tank was resized for the layout's
 wiring C (issue 7). `make ldo-ring` rerun on the resized ring (3675 s on a loaded machine):
