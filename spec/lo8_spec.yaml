@@ -77,7 +77,7 @@ rows:
     customer: "1.0 V regulated from the 1.2 V rail"
     limit: {min: 0.97, max: 1.03}
     conditions: regulator over corners, temperature and 40 MC samples
-    measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo_ring.vdd_avg]
+    measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo.vout_min, ldo.vout_max, ldo_mc_full.vout_min3s, ldo_mc_full.vout_max3s, ldo_ring.vdd_avg]
     by: 4
   - id: i_core
     name: Supply current per core
@@ -171,13 +171,16 @@ rows:
     measure_pex: [corner_tt_pex.tuning_covered, corner_slow_pex.tuning_covered, corner_fast_pex.tuning_covered]
     by: 3
   # ---------------------------------------------------------------- regulator
+  # The regulator's rows read the CI form (TT, slow, fast, hot, 8 MC samples) AND the committed
+  # full run (make ldo: 45 corners x 3 rails, 40 MC samples, reports/ldo.json, ldo_mc_full.json),
+  # judged at the worst of all.
   - id: ldo_vout
     name: Regulator output
     unit: V
     customer: "1.0 V +-3 %"
     limit: {min: 0.97, max: 1.03}
     conditions: corners, temperature, 40 MC samples, VIN 1.08-1.32 V
-    measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s]
+    measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo.vout_min, ldo.vout_max, ldo_mc_full.vout_min3s, ldo_mc_full.vout_max3s]
     by: 4
   - id: ldo_pm
     name: Regulator phase margin
@@ -185,7 +188,7 @@ rows:
     customer: ">= 45 deg"
     limit: {min: 45}
     conditions: load 0 to 125 % of the oscillator current, corners
-    measure: [ldo_tt.pm_min_deg, ldo_slow.pm_min_deg, ldo_fast.pm_min_deg, ldo_hot.pm_min_deg]
+    measure: [ldo_tt.pm_min_deg, ldo_slow.pm_min_deg, ldo_fast.pm_min_deg, ldo_hot.pm_min_deg, ldo.pm_min_deg]
     by: 4
   - id: ldo_psrr_1m
     name: Regulator PSRR at 1 MHz
@@ -194,7 +197,7 @@ rows:
     limit: {max: -30}
     revised: ldo_psrr
     conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
-    measure: [ldo_tt.psrr_1m_db, ldo_slow.psrr_1m_db, ldo_fast.psrr_1m_db]
+    measure: [ldo_tt.psrr_1m_db, ldo_slow.psrr_1m_db, ldo_fast.psrr_1m_db, ldo.psrr_1m_db]
     show: {"tt at 1.08 V": ldo_tt.psrr_1m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_1m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_1m_db_vlo, "hot (ff 125 C) at 1.2 V": ldo_hot.psrr_1m_db, "full corner run (make ldo), worst at 1.2 V": ldo.psrr_1m_db}
     by: 4
   - id: ldo_psrr_40m
@@ -204,7 +207,7 @@ rows:
     limit: {max: -20}
     revised: ldo_psrr
     conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
-    measure: [ldo_tt.psrr_40m_db, ldo_slow.psrr_40m_db, ldo_fast.psrr_40m_db]
+    measure: [ldo_tt.psrr_40m_db, ldo_slow.psrr_40m_db, ldo_fast.psrr_40m_db, ldo.psrr_40m_db]
     show: {"tt at 1.08 V": ldo_tt.psrr_40m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_40m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_40m_db_vlo, "hot (ff 125 C) at 1.2 V": ldo_hot.psrr_40m_db, "full corner run (make ldo), worst at 1.2 V": ldo.psrr_40m_db}
     by: 4
   - id: ldo_vin
@@ -213,7 +216,7 @@ rows:
     customer: "1.2 V rail +-10 % (1.08 to 1.32 V)"
     limit: {equals: 1}
     conditions: output within its row over 1.08-1.32 V input
-    measure: [ldo_tt.vin_ok, ldo_slow.vin_ok, ldo_fast.vin_ok, ldo_hot.vin_ok]
+    measure: [ldo_tt.vin_ok, ldo_slow.vin_ok, ldo_fast.vin_ok, ldo_hot.vin_ok, ldo.vin_ok]
     by: 4
   - id: ldo_dropout
     name: Regulator dropout at full load
@@ -222,7 +225,7 @@ rows:
     limit: {max: 110}
     revised: ldo_dropout
     conditions: load 125 % of the oscillator current, slow corner
-    measure: [ldo_tt.dropout_mv, ldo_slow.dropout_mv, ldo_fast.dropout_mv, ldo_hot.dropout_mv]
+    measure: [ldo_tt.dropout_mv, ldo_slow.dropout_mv, ldo_fast.dropout_mv, ldo_hot.dropout_mv, ldo.dropout_mv]
     by: 4
   - id: ldo_load_reg
     name: Regulator load regulation, 0 to 125 % load
@@ -231,7 +234,7 @@ rows:
     limit: {max: 10}
     revised: ldo_reg
     conditions: TT and both extremes
-    measure: [ldo_tt.load_reg_mv, ldo_slow.load_reg_mv, ldo_fast.load_reg_mv, ldo_hot.load_reg_mv]
+    measure: [ldo_tt.load_reg_mv, ldo_slow.load_reg_mv, ldo_fast.load_reg_mv, ldo_hot.load_reg_mv, ldo.load_reg_mv]
     by: 4
   - id: ldo_line_reg
     name: Regulator line regulation, 1.08 to 1.32 V
@@ -240,7 +243,7 @@ rows:
     limit: {max: 10}
     revised: ldo_reg
     conditions: "TT and both extremes, full load (beside it the full corner run, where fs/-40 C is worse: docs/ldo.md)"
-    measure: [ldo_tt.line_reg_mv, ldo_slow.line_reg_mv, ldo_fast.line_reg_mv, ldo_hot.line_reg_mv]
+    measure: [ldo_tt.line_reg_mv, ldo_slow.line_reg_mv, ldo_fast.line_reg_mv, ldo_hot.line_reg_mv, ldo.line_reg_mv]
     show: {"full corner run (make ldo), worst mV": ldo.line_reg_mv}
     by: 4
   - id: ldo_iq
@@ -250,7 +253,7 @@ rows:
     limit: {max: 1.0}
     revised: ldo_iq
     conditions: TT, no load
-    measure: [ldo_tt.iq_ma, ldo_slow.iq_ma, ldo_fast.iq_ma, ldo_hot.iq_ma]
+    measure: [ldo_tt.iq_ma, ldo_slow.iq_ma, ldo_fast.iq_ma, ldo_hot.iq_ma, ldo.iq_ma]
     by: 4
   - id: ldo_startup_peak
     name: Regulator output peak during the rail ramp
@@ -258,7 +261,7 @@ rows:
     customer: "no overshoot beyond the LV devices' rating"
     limit: {max: 1.32}
     conditions: rail ramp 0 to 1.32 V, all corners
-    measure: [ldo_tt.startup_peak_v, ldo_slow.startup_peak_v, ldo_fast.startup_peak_v, ldo_hot.startup_peak_v]
+    measure: [ldo_tt.startup_peak_v, ldo_slow.startup_peak_v, ldo_fast.startup_peak_v, ldo_hot.startup_peak_v, ldo.startup_peak_v]
     by: 4
   - id: pushing
     name: Frequency pushing from the 1.2 V rail through the regulator

@@ -81,13 +81,17 @@ def test_every_regulator_row_is_wired():
     for c in ldo.SHORT:
         assert f"ldo_{c}.vout_min" in vout and f"ldo_{c}.vout_max" in vout
     assert "ldo_mc.vout_min3s" in vout and "ldo_mc.vout_max3s" in vout
+    # the committed full run (45 corners x 3 rails, 40 MC samples) is judged with the CI form
+    assert {"ldo.vout_min", "ldo.vout_max", "ldo_mc_full.vout_min3s", "ldo_mc_full.vout_max3s"} <= set(vout)
     assert set(vout) <= set(rows["vdd"]["measure"])
-    assert rows["ldo_pm"]["measure"] == [f"ldo_{c}.pm_min_deg" for c in ldo.SHORT]
+    assert rows["ldo_pm"]["measure"] == [f"ldo_{c}.pm_min_deg" for c in ldo.SHORT] + ["ldo.pm_min_deg"]
+    for rid in ("ldo_psrr_1m", "ldo_psrr_40m", "ldo_line_reg", "ldo_load_reg", "ldo_dropout", "ldo_iq"):
+        assert any(k.startswith("ldo.") for k in rows[rid]["measure"]), rid
 
 
 def test_a_bad_phase_margin_fails_the_row(tmp_path):
-    for c in ldo.SHORT:
-        (tmp_path / f"ldo_{c}.json").write_text(json.dumps(dict(pm_min_deg=60.0)))
+    for c in list(ldo.SHORT) + [""]:
+        (tmp_path / f"ldo{'_' + c if c else ''}.json").write_text(json.dumps(dict(pm_min_deg=60.0)))
     row = [r for r in spec.load_table() if r["id"] == "ldo_pm"]
     assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "PASS"
     (tmp_path / "ldo_slow.json").write_text(json.dumps(dict(pm_min_deg=30.0)))

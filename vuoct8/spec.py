@@ -70,7 +70,9 @@ def fmt_limit(lim):
 
 def _corner_text(cond, row):
     if cond and "temp" in cond:
-        return f"{cond.get('corner', '?')} {cond['temp']:g} C {cond.get('vdd', '?')} V"
+        temp = cond["temp"]       # a number, or a list as text for a whole run ("-40/27/125")
+        temp = format(temp, "g") if isinstance(temp, (int, float)) else temp
+        return f"{cond.get('corner', '?')} {temp} C {cond.get('vdd', '?')} V"
     if cond:
         return str(cond.get("corner", ""))
     return row.get("conditions", "")

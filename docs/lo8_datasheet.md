@@ -9,13 +9,13 @@ result reads "not measured".
 | figure | schematic | extracted layout |
 |---|---|---|
 | frequency, TT, code 2, VTUNE 0.5 V | 2.2505 GHz | 2.2601 GHz |
-| supply current, TT (incl. 200 uA IREF) | 39.65 mA | 39.84 mA |
+| supply current, TT (incl. 300 uA IREF) | 39.65 mA | 39.84 mA |
 | drain swing per side, TT | 0.563 V | 0.554 V |
 | worst adjacent-phase error, TT | 0.20 deg | 3.49 deg |
 | phase noise at 1 MHz, eq. (26) | -133.4 dBc/Hz | -133.2 dBc/Hz |
 | area (layout bounding box) | 2.913 mm2 | |
 
-Specification rows: 36 of 36 pass on the schematic. Extracted column: 15 rows measured, failing: adj_err_tt, device_stress.
+Specification rows: 33 of 36 pass on the schematic; failing: device_stress, tuning, ldo_line_reg. Extracted column: 15 rows measured, failing: adj_err_tt, device_stress.
 
 Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1621 wiring capacitances (12.82 pF in all); resistance extracted: no.
 
@@ -27,7 +27,7 @@ From docs/pins.md (the one pin list every view uses); subcircuit port order = pi
 |---|---|---|---|
 | 1 | VDD | supply | 1.0 V oscillator supply (from the regulator, issue 4) |
 | 2 | VSS | ground | ground and substrate |
-| 3 | IREF | in | reference current **into** the pin, nominal 260 uA (sets the tail and gate biases) |
+| 3 | IREF | in | reference current **into** the pin, nominal 300 uA (`bias.iref` in blocks/lo8_core/spec/lo8_core_design.yaml; sets the tail and gate biases) |
 | 4 | VTUNE | in | varactor control, 0.3-0.7 V (charge-pump range); higher = higher frequency |
 | 5 | B0 | in | bank bit 0 (0 / VDD); 1 adds the small bank capacitor (lower frequency) |
 | 6 | B1 | in | bank bit 1 (0 / VDD); twice bit 0 |
@@ -65,35 +65,35 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | (design check, no customer figure) | -10 .. 10 | -3.579 % | tt 27 C 1.0 V | -4.15 % | PASS / PASS |
 | phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | eight phases, 45 deg apart | = yes | 1 | tt 27 C 1.0 V | 1 | PASS / PASS |
 | adj_err_tt | Worst adjacent-phase error, no mismatch | (design check) | <= 1 | 0.3375 deg | slow 125 C 0.9 V | 6.625 deg | PASS / FAIL |
-| vdd | Oscillator supply | 1.0 V regulated from the 1.2 V rail | 0.97 .. 1.03 | 0.9753 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
+| vdd | Oscillator supply | 1.0 V regulated from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
 | i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.607 mA | tt 27 C 1.0 V | 9.714 mA | PASS / PASS |
 | gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.343 V | tt 27 C 1.0 V | 1.323 V | PASS / PASS |
-| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.631 V | fast -40 C 1.1 V | 1.669 V | PASS / FAIL |
+| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.792 V | all | 1.669 V | FAIL / FAIL |
 | adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 1.108 deg | tt MC x40 27 C 1.0 V | 3.825 deg | PASS / PASS |
 | startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 250.5 ns | ss/wcs MC x8 125 C 0.9 V | 244.6 ns | PASS / PASS |
 | pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.4 dBc/Hz | tt 27 C 1.0 V | -133.2 dBc/Hz | PASS / PASS |
 | area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 2.913 mm2 | layout | n/a | PASS / n/a |
-| tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 1 | tt 27 C 1.0 V | 1 | PASS / PASS |
-| ldo_vout | Regulator output | 1.0 V +-3 % | 0.97 .. 1.03 | 0.9753 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_pm | Regulator phase margin | >= 45 deg | >= 45 | 50.85 deg | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_psrr_1m | Regulator PSRR at 1 MHz | (no figure: quiet supply) | <= -30 | -31.91 dB | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_psrr_40m | Regulator PSRR at 40 MHz | (no figure: quiet supply) | <= -20 | -22.07 dB | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
+| tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 0 | all | 1 | FAIL / PASS |
+| ldo_vout | Regulator output | 1.0 V +-3 % | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_pm | Regulator phase margin | >= 45 deg | >= 45 | 48.67 deg | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | PASS / n/a |
+| ldo_psrr_1m | Regulator PSRR at 1 MHz | (no figure: quiet supply) | <= -30 | -31.49 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | PASS / n/a |
+| ldo_psrr_40m | Regulator PSRR at 40 MHz | (no figure: quiet supply) | <= -20 | -20.99 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | PASS / n/a |
 | ldo_vin | Regulator input range in regulation | 1.2 V rail +-10 % (1.08 to 1.32 V) | = yes | 1 | tt/typ 27 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_dropout | Regulator dropout at full load | (follows from the input range) | <= 110 | 48.36 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (no figure) | <= 10 | 9.049 mV | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (no figure) | <= 10 | 6.473 mV | ss/wcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.854 mA | ff/bcs -40 C 1.08-1.32 V | n/a | PASS / n/a |
+| ldo_dropout | Regulator dropout at full load | (follows from the input range) | <= 110 | 52.79 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | PASS / n/a |
+| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (no figure) | <= 10 | 9.242 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | PASS / n/a |
+| ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (no figure) | <= 10 | 23.49 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | FAIL / n/a |
+| ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.8969 mA | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
 | ldo_startup_peak | Regulator output peak during the rail ramp | no overshoot beyond the LV devices' rating | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 2.697 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
+| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 1.059 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
 | drc_errors | DRC errors, the kit's full deck without density, whole oscillator | clean in the kit's DRC | <= 0 | 0 | layout | n/a | PASS / n/a |
 | lvs_match | LVS of the whole oscillator against the schematic netlists | clean in the kit's LVS | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | (design rule of ours, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (supply and ground sized for the current, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
 | cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | <= 5 % | <= 5 | 1.351 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT MEASURED |
-| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.375 us | tt 27 C, PFD/CP 1.2 V | 1.75 us | PASS / PASS |
+| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | <= 5 us | <= 5 | 1.45 us | tt 27 C, PFD/CP 1.2 V | 1.475 us | PASS / PASS |
 | lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | <= 5 us | <= 5 | 0.6 us | tt 27 C, ring 1.0 V, PLL 1.2 V | - | PASS / NOT MEASURED |
 | lock_pull_tr | Transistor-level loop pulls the frequency toward N x fref, from above and below (short window) | (CI form of the transistor lock, issue 5) | = yes | 1 | tt 27 C, ring 1.0 V, PLL 1.2 V | n/a | PASS / n/a |
-| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -88.05 dBc | tt 27 C, PFD/CP 1.2 V | -84.38 dBc | PASS / PASS |
+| ref_spur | Reference spur at 40 MHz offset | (no figure) | <= -50 | -83.92 dBc | tt 27 C, PFD/CP 1.2 V | -83.7 dBc | PASS / PASS |
 | pll_current | PLL current (PFD, charge pump, divider, buffers) | (no figure) | <= 5 | 2.528 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
 
 ## Tuning curves
@@ -147,7 +147,7 @@ Transistor level (simulation with the kit's models; include the coil model first
 .include blocks/lo8_aac/netlist/lo8_aac.spice
 .include blocks/lo8_ring/netlist/lo8_ring.spice
 XLO VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
-* IREF: 200 uA into the pin; VTUNE 0.3-0.7 V; B0/B1 0 or VDD (code = B0 + 2 B1)
+* IREF: 300 uA into the pin; VTUNE 0.3-0.7 V; B0/B1 0 or VDD (code = B0 + 2 B1)
 ```
 
 After `make pex`, `build/pex/lo8_ring_pex.spice` is the same subcircuit with the layout's wiring capacitance
