@@ -61,12 +61,14 @@ measured and printed with their FAIL, named by issue, without stopping the other
   both FAIL (issue 3, not gating); `i_core` shows the full set's worst at 1.0 V (10.91 mA,
   -40 C) beside its TT row.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
-  compensation, a load-adaptive ripple feed-forward into the pass gate and 2.4 nF of MOS
-  decoupling; every row passes at TT, slow and fast (PSRR -31.9 dB at 1 MHz and -22.1 dB at
-  40 MHz worst, 1.2 V rail). Open: the full 45-condition run still fails PSRR at 9 (1 MHz) and
-  18 (40 MHz) conditions, worst -11.5 dB at sf/-40 C: the feed-forward gain follows the
-  resistor corner, not the pass device's gds/gm (`docs/ldo.md`); the decoupling costs
-  0.17-0.3 mm2 that the area row has no room for.
+  compensation, 2.4 nF of MOS decoupling and a ripple feed-forward into the pass gate whose gain
+  is a resistor ratio (constant-gm bias; `docs/ldo.md`, "Full-corner PSRR"). The rows are judged
+  over the CI form (TT, slow, fast, hot, 8 MC) and the committed full run (45 corners x 3 rails,
+  40 MC): PSRR at the 1.2 V rail now holds at all 45 conditions (worst -31.5 dB at 1 MHz,
+  -21.0 dB at 40 MHz); the ring through the regulator pushes -1.06 MHz/V. Open: line regulation
+  23.5 mV at fs/-40 C (row FAIL), one DC operating point of the full run that does not converge
+  (ss/wcs/-40 C), and the ring bench's window frequency is quantised by ngspice's 7-digit
+  measurement print (0.25 MHz after 1 us, the size of its settling limit; docs/ldo.md).
 - PLL (issue 5, `make pll-ci`, `cp-mc`, `pll-lock-behav`, `pll-lock-behav-58`, `pll-lock-tr`,
   `pll-lock-tr-report`, `pll-div`, `pll-div-slow`, `faults-pll`): the loop is designed with the
   varactors' capacitance on VC measured from the oscillating ring (12.3 pF; pump 400 uA, R
