@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction (vuoct8/pex.py), LEF (vuoct8/lef.py), the Verilog-A model of
 # the LO (vuoct8/lo_model.py, blocks/lo8_lo_va) and the datasheet (vuoct8/datasheet.py).
-.PHONY: wiring wiring-check pex pex-rc pex-rc-margin pex-rc-tt pex-kpex pex-tt pex-corners pex-mc pex-pn pex-pll lef lo-model datasheet
+.PHONY: wiring wiring-check pex pex-rc pex-rc-margin pex-rc-tt pex-kpex pex-tt pex-corners pex-mc pex-mc40 pex-pn pex-pll lef lo-model datasheet
 
 # ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
 PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
@@ -29,6 +29,9 @@ pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> 
 
 pex-mc: setup ## 8 fixed-seed MC samples (phase error, start-up) on the extracted ring -> reports/mc_*_pex.json
 	@$(PY) -m vuoct8.charz mc --samples 8 --netlist extracted --jobs $(PEX_JOBS)
+
+pex-mc40: setup ## 40 fixed-seed MC samples (phase error, start-up) on the extracted ring, NPROC jobs (~35 min on 6) -> reports/mc_phase_pex.json, mc_startup_pex.json
+	@$(PY) -m vuoct8.charz mc --samples 40 --netlist extracted --jobs $(NPROC)
 
 pex-pn: setup ## eq. (26) phase noise from the extracted TT swing -> reports/pn_pex.json
 	@$(PY) -m vuoct8.charz pn --netlist extracted

@@ -122,7 +122,7 @@ rows:
     # judged at the worse of the 40-sample run (`make mc`) and the CI set (8 of the same seeds,
     # rerun by every `make test`): both must be present and both must pass
     measure: [mc_phase.worst_adj_err_deg, mc_phase_short.worst_adj_err_deg]
-    measure_pex: mc_phase_short_pex.worst_adj_err_deg
+    measure_pex: [mc_phase_pex.worst_adj_err_deg, mc_phase_short_pex.worst_adj_err_deg]
     show: {"40 samples": mc_phase.worst_adj_err_deg, "CI set (8)": mc_phase_short.worst_adj_err_deg}
     by: 3
   - id: startup_09
@@ -132,10 +132,10 @@ rows:
     limit: {max: 500}
     revised: startup_09
     conditions: ss, 125 C, VDD 0.9 V, supply ramp with noise, 40 samples
-    # the 40-sample start-up run (`make mc`, reports/mc_startup.json) has not completed with
-    # the current design: the row reads the CI set; when it exists, measure both as adj_err_mc
-    measure: mc_startup_short.t_startup_max_ns
-    measure_pex: mc_startup_short_pex.t_startup_max_ns
+    # judged at the worse of the 40-sample run (`make mc`, reports/mc_startup.json) and the CI
+    # set (8 of the same seeds, rerun by every `make test`), as adj_err_mc
+    measure: [mc_startup.t_startup_max_ns, mc_startup_short.t_startup_max_ns]
+    measure_pex: [mc_startup_pex.t_startup_max_ns, mc_startup_short_pex.t_startup_max_ns]
     show: {"40 samples": mc_startup.t_startup_max_ns, "CI set (8)": mc_startup_short.t_startup_max_ns}
     by: 3
   - id: pn_1mhz

@@ -137,7 +137,7 @@ less wiring there): exit 1, another size -> layout -> trim round is due (not run
 | slow: f, error | 2.2290 GHz, 0.34 deg, all four codes | 2.2370 GHz, 4.53 deg, all four codes | 2.1973 GHz, 8.2 deg; code 3 did not start by 460 ns |
 | tuning covered tt / slow / fast | yes / yes / yes | yes / yes / yes | yes / NO / yes |
 | MC, 8 samples: worst adjacent error / slowest start-up (slow corner) | 0.60 deg / 251 ns | 3.82 deg (2.91-3.82 over the 8 samples) / 245 ns, all start | 8.1 deg / 307 ns, all start |
-| MC, 40 samples (phase only, `reports/mc_phase.json`) | 1.11 deg | not run | not run |
+| MC, 40 samples (`make mc`; extracted: `make pex-mc40`, reports/mc_phase_pex.json, mc_startup_pex.json) | 1.11 deg / 275 ns | 4.14 deg / 271 ns, all start | not run |
 
 Still failing in the extracted column: the adjacent-phase error against the 1 deg design check
 (TT 3.49 deg, worst corner fast 6.62 deg; the MC row, limit 5 deg, now passes at 3.82 deg) and

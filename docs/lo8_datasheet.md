@@ -69,8 +69,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | i_core | Supply current per core | <= 10 mA per core at 1.0 V | <= 10 | 9.607 mA | tt 27 C 1.0 V | 9.714 mA | PASS / PASS |
 | gate_peak | Cross-pair gate peak voltage (LV device stress) | (reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.343 V | tt 27 C 1.0 V | 1.323 V | PASS / PASS |
 | device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.792 V | all | 1.669 V | FAIL / FAIL |
-| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 1.108 deg | tt MC x40 27 C 1.0 V | 3.825 deg | PASS / PASS |
-| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 250.5 ns | ss/wcs MC x8 125 C 0.9 V | 244.6 ns | PASS / PASS |
+| adj_err_mc | Worst adjacent-phase error over 40 mismatch samples | <= 5 deg (reference design measured 4.8 deg worst) | <= 5 | 1.108 deg | tt MC x40 27 C 1.0 V | 4.143 deg | PASS / PASS |
+| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C | starts at 0.9 V in every Monte Carlo sample | <= 500 | 275.2 ns | ss/wcs MC x40 125 C 0.9 V | 270.9 ns | PASS / PASS |
 | pn_1mhz | Phase noise at 1 MHz offset | <= -133 dBc/Hz at 1 MHz | <= -133 | -133.4 dBc/Hz | tt 27 C 1.0 V | -133.2 dBc/Hz | PASS / PASS |
 | area | Area of the eight-phase LO | <= 1.71 mm2 (reference design 1.8 x 0.95 mm) | <= 3 | 2.913 mm2 | layout | n/a | PASS / n/a |
 | tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | 2.22 to 2.33 GHz at every corner | = yes | 0 | all | 1 | FAIL / PASS |
