@@ -91,9 +91,9 @@ measured and printed with their FAIL, named by issue, without stopping the other
   back by OpenROAD, Verilog-A LO model, generated datasheet. The tank is now sized with the
   layout's wiring C (`blocks/lo8_core/spec/lo8_core_wiring.json`, from the extraction; the
   schematic benches carry it as a bench-side estimate): the extracted ring runs at 2.260 GHz
-  and passes f, phase order, start-up, eq. (26), the tuning at every corner and the MC
-  phase-error row (3.8 deg over 8 samples, limit 5); its adjacent-phase error is 3.5 deg at TT
-  (6.6 deg fast, 4.5 slow; was 7.6 / 11.9 / 8.2 before the re-trim, docs/layout.md), still
+  and passes f, phase order, start-up, eq. (26), the tuning at the three CI corners and the
+  MC phase-error row (4.14 deg worst over 40 fixed-seed samples, `make pex-mc40`; limit 5);
+  its adjacent-phase error is 3.5 deg at TT (6.6 deg fast, 4.5 slow; was 7.6 / 11.9 / 8.2 before the re-trim, docs/layout.md), still
   above the 1 deg design check (the couplings between tank nodes, and the pair gates' C, short
   of room for stubs), and the fast corner's stress is 1.669 V (1.614 settled). Resistance
   extraction (`make pex-rc`, on the layout before the re-trim): 1.15-1.31 ohm between each
