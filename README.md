@@ -33,9 +33,10 @@ says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clon
 
 ## State of the work
 
-CI time: `make ci-2core` runs a clean clone of HEAD under `taskset -c 0,1`; on 0e8ac86 (the
-rest of the machine kept off those two CPUs) it took 41:06 of wall, 3685 CPU-s, green
-(`reports/ci_2core.json`; the budget is 45 minutes on two cores).
+CI time: `make ci-2core` runs a clean clone of HEAD under `taskset -c 0,1`; on 168f95f (all
+helpers' work merged) it took 30:58 of wall, 3241 CPU-s, green (`reports/ci_2core.json`; the
+budget is 45 minutes on two cores). An earlier run on 0e8ac86, while other jobs loaded the
+rest of the machine (kept off those two CPUs), took 41:06.
 
 `make spec` prints every row with PASS / FAIL / NOT MEASURED. Rows of resolved issues
 (`gating_issues` in `spec/lo8_spec.yaml`) make `make spec` and CI fail; rows of open issues are
