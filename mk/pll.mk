@@ -1,5 +1,5 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
-.PHONY: pll-div pll-div-slow pll-div-slow-margin pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci faults-pll
+.PHONY: pll-div pll-div-slow pll-div-stdcell-slow pll-div-slow-margin pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci faults-pll
 
 pll-design: setup ## loop design as code: the ring's tuning-port C measured (NPROC jobs, ~1 min), filter from Kvco/Icp/Cvar/PM, margins, linear lock -> reports/pll_design.json
 	@NPROC=$(NPROC) $(PY) -m vuoct8.pll_design
@@ -18,6 +18,9 @@ pll-div-slow: setup ## the divider at the slow corner (ss, 125 C, 1.08 V), N = 5
 
 pll-lock-behav: setup ## lock from 40 MHz, N = 56/57/58, Verilog-A VCO + transistor PFD/CP/filter -> reports/pll_lock_behav.*
 	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 6e-6
+
+pll-div-stdcell-slow: setup ## why lo8_div has a prescaler of our own: the stdcell-only divider it replaced (blocks/lo8_div/benches/lo8_div_stdcell_ref.spice), slow corner, N = 58 at 2.32 GHz -> reports/pll_div_stdcell_slow.json
+	@$(PY) -m vuoct8.pll_tr div --corner slow --n 58 --jobs 1 --div-netlist blocks/lo8_div/benches/lo8_div_stdcell_ref.spice --report pll_div_stdcell_slow
 
 pll-div-slow-margin: setup ## the divider at the slow corner, N = 58 clocked at 2.6 GHz (12 % above the top channel): speed margin -> reports/pll_div_slow_margin.json
 	@$(PY) -m vuoct8.pll_tr div --corner slow --n 58 --jobs 1 --fin 2.6e9 --report pll_div_slow_margin

@@ -185,3 +185,17 @@ def test_divider_logic_divides_by_n(n):
     sa, sb = pll_tr_lock.SEL[n]
     e = np.diff(_divider_logic(bool(sa), bool(sb)))
     assert len(e) > 10 and set(e[2:]) == {n}
+
+
+def test_stdcell_only_divider_fails_at_the_slow_corner(report):
+    # the justification for lo8_div's own /4/5 prescaler (issue 5): the stdcell-only divider it
+    # replaced does not divide by 58 at ss/wcs/125 C/1.08 V (`make pll-div-stdcell-slow`), while
+    # lo8_div does (`make pll-div-slow`)
+    ref = report("pll_div_stdcell_slow")
+    assert ref["conditions"]["divider"].endswith("lo8_div_stdcell_ref.spice")
+    r = ref["per_n"]["58"]
+    assert not r["ratio_ok"]
+    assert r.get("ratio") is None or abs(r["ratio"] - 58) > 1
+    assert r.get("ratio_from_high_time") is None or abs(r["ratio_from_high_time"] - 58) > 5
+    ours = report("pll_div_slow")["per_n"]["58"]
+    assert ours["ratio_ok"] and abs(ours["ratio"] - 58) < 0.05

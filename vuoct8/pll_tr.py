@@ -31,11 +31,11 @@ def libs(mos, pas):
             f".lib cornerRES.lib res_{pas}")
 
 
-def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
+def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None, div_netlist=None):
     c = CORNERS[corner]
     fin = fin or n * FREF
     tm, tstop = 30e-9, 30e-9 + 2.3 * n / fin
-    nls = "\n".join([stdcells_include(), f".include {NL['lo8_buf']}", f".include {NL['lo8_div']}"])
+    nls = "\n".join([stdcells_include(), f".include {NL['lo8_buf']}", f".include {div_netlist or NL['lo8_div']}"])
     sa, sb = SEL[n]
     d = spice.fill(DIV_BENCH.read_text(), corner_libs=libs(c["mos"], c["pas"]), netlists=nls,
                    temp=c["temp"], vdd=c["vdd"], vosc=vosc, amp=amp, fin=fin, sa=sa * c["vdd"],
@@ -67,17 +67,17 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None):
 
 
 def _job(args):
-    n, corner, fin = args
+    n, corner, fin, div_netlist = args
     try:
-        return (n, corner), run_div(n, corner, fin=fin)
+        return (n, corner), run_div(n, corner, fin=fin, div_netlist=div_netlist)
     except spice.SimError as e:
         return (n, corner), dict(n=n, corner=corner, error=str(e).splitlines()[0][:300], ratio_ok=False)
 
 
-def div_main(ns, corners, jobs, fin=None, report=None):
+def div_main(ns, corners, jobs, fin=None, report=None, div_netlist=None, check=True):
     t0 = time.time()
     res = {}
-    items = [(n, c, fin) for c in corners for n in ns]
+    items = [(n, c, fin, div_netlist) for c in corners for n in ns]
     with ProcessPoolExecutor(max(1, min(jobs, MAX_JOBS, len(items)))) as ex:
         for f in as_completed([ex.submit(_job, it) for it in items]):
             k, r = f.result()
@@ -93,10 +93,14 @@ def div_main(ns, corners, jobs, fin=None, report=None):
                    seconds=time.time() - t0,
                    conditions=dict(corner=corner, **CORNERS[corner],
                                    input="bench sinusoids 1.0 V +- 0.5 V, eight phases",
-                                   fin_hz=fin or "N x 40 MHz"))
+                                   fin_hz=fin or "N x 40 MHz",
+                                   divider=str(Path(div_netlist or NL["lo8_div"]).relative_to(REPO))))
         name = report or ("pll_div" if corner == "tt" else f"pll_div_{corner}")
         (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
-    current()
+    if div_netlist is None:
+        current()
+    if not check:       # a reference run (the rejected divider): its report is the result
+        return 0
     # every corner run must divide right (pll-div at TT, pll-div-slow at the slow corner)
     return 0 if all(r.get("ratio_ok") for r in res.values()) else 1
 
@@ -132,7 +136,10 @@ if __name__ == "__main__":
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--fin", type=float, default=None, help="clock frequency instead of N x 40 MHz (margin runs)")
     ap.add_argument("--report", default=None, help="report name (default pll_div[_<corner>])")
+    ap.add_argument("--div-netlist", default=None, help="another divider netlist (a reference circuit); "
+                    "its run is reported, not checked")
     a = ap.parse_args()
     if a.what == "current":
         sys.exit(0 if current() else 1)
-    sys.exit(div_main(a.n, a.corner, a.jobs, fin=a.fin, report=a.report))
+    dn = (REPO / a.div_netlist) if a.div_netlist else None
+    sys.exit(div_main(a.n, a.corner, a.jobs, fin=a.fin, report=a.report, div_netlist=dn, check=dn is None))

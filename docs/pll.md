@@ -138,7 +138,9 @@ keeps up). `make pll-div` and `make pll-div-slow` exit 1 if any ratio is wrong.
 | ss 125 C 1.08 V (cap/res wcs), 2.32 GHz | 58 | 58.004 | 0.515 | 4.95 (5) | 0.188 mA |
 
 The stdcell divider it replaces (a 29-stage Johnson counter of `dfrbp_1`, all at the full clock,
-with an `a22oi` feedback) divided right at TT but failed at the slow corner: one shift took 2.1
+with an `a22oi` feedback; kept as the reference circuit `blocks/lo8_div/benches/lo8_div_stdcell_ref.spice`,
+rerun by `make pll-div-stdcell-slow` -> reports/pll_div_stdcell_slow.json: ratio 122 from its high
+time at 2.32 GHz, 100 s) divided right at TT but failed at the slow corner: one shift took 2.1
 clock periods (clk->Q + setup of `dfrbp_1` > 431 ps), the ratio came out ~122. It was also 986 of
 the transistor loop's ~1400 devices and 1.7 mA; the prescaler version is ~300 devices, 0.2 mA,
 and made the transistor loop 2.3 times faster to simulate (below).
