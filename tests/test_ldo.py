@@ -152,7 +152,7 @@ def test_step_deck_and_figures():
     s = ldo.RING_STEP
     assert f"{s['t_up'][1]:g} {ldo.VHI}" in d and f"{s['t_dn'][1]:g} {ldo.VLO}" in d
     for w in s["windows"]:
-        assert f"meas tran te_{w} " in d and f"meas tran vdd_{w} " in d
+        assert f"meas tran te_{w} " in d and f"meas tran vdd_{w} " in d and f"meas tran tp20_{w} trig" in d
     # windows lie on their plateaus, after the ramps, in order
     assert s["t_up"][1] < s["windows"]["hi_1"][0] and s["windows"]["hi_2"][1] <= s["t_dn"][0]
     assert s["t_dn"][1] < s["windows"]["lo_1"][0] and s["windows"]["lo_2"][1] <= s["tstop"]
@@ -165,6 +165,10 @@ def test_step_deck_and_figures():
     win, drift = ldo.step_figures(m)
     assert abs(win["nom_1"]["f"] - 2.25e9) < 1.0 and win["hi_2"]["rail"] == ldo.VHI
     assert abs(drift["lo"] + 2.25e9 * (1 - 1 / 1.001) / 1e6) < 1e-3 and drift["nom"] == 0.0
+    # the trig/targ interval, when measured, is the one used (the absolute times print coarser)
+    m["tp20_lo_2"] = 20 * period
+    win, drift = ldo.step_figures(m)
+    assert abs(win["lo_2"]["f"] - 2.25e9) < 1.0 and abs(drift["lo"]) < 1e-6
 
 
 def test_ring_report_settled_pushing():

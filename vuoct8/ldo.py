@@ -617,7 +617,12 @@ def step_meas(windows):
                 f"meas tran idd_{w} avg i(vrailr) from={t1:g} to={t2:g}",
                 f"meas tran avgo_{w} avg v(out0) from={t1:g} to={t2:g}",
                 f"meas tran ts_{w} when v(out0)=$&avgo_{w} rise=1 td={t1:g}",
-                f"meas tran te_{w} when v(out0)=$&avgo_{w} rise=21 td={t1:g}"]
+                f"meas tran te_{w} when v(out0)=$&avgo_{w} rise=21 td={t1:g}",
+                # the 20 periods as one trig/targ interval: meas prints 7 digits, so the two
+                # absolute times above resolve only ~1 ps after 1 us (a 0.25 MHz step in f,
+                # the size of the settling limit); the interval itself (~9 ns) resolves ~1 fs
+                f"meas tran tp20_{w} trig v(out0) val=$&avgo_{w} rise=1 td={t1:g} "
+                f"targ v(out0) val=$&avgo_{w} rise=21 td={t1:g}"]
     return "\n".join(out)
 
 
@@ -659,10 +664,12 @@ def step_figures(m, windows=None):
     windows = RING_STEP["windows"] if windows is None else windows
     win = {}
     for w in windows:
-        ts, te = m.get(f"ts_{w}"), m.get(f"te_{w}")
+        ts, te, tp = m.get(f"ts_{w}"), m.get(f"te_{w}"), m.get(f"tp20_{w}")
+        if tp is None and ts is not None and te is not None:
+            tp = te - ts                 # a run without the interval measurement
         win[w] = dict(rail=dict(nom=VNOM, hi=VHI, lo=VLO)[w.split("_")[0]], vdd=m.get(f"vdd_{w}"),
                       i_rail=None if m.get(f"idd_{w}") is None else -m[f"idd_{w}"],
-                      f=None if ts is None or te is None or te <= ts else 20.0 / (te - ts))
+                      f=None if tp is None or tp <= 0 else 20.0 / tp)
     drift = {}
     for p in ("nom", "hi", "lo"):
         f1, f2 = win[f"{p}_1"]["f"], win[f"{p}_2"]["f"]
