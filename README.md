@@ -66,10 +66,10 @@ measured and printed with their FAIL, named by issue, without stopping the other
   is a resistor ratio (constant-gm bias; `docs/ldo.md`, "Full-corner PSRR"). The rows are judged
   over the CI form (TT, slow, fast, hot, 8 MC) and the committed full run (45 corners x 3 rails,
   40 MC): PSRR at the 1.2 V rail now holds at all 45 conditions (worst -31.5 dB at 1 MHz,
-  -21.0 dB at 40 MHz); the ring through the regulator pushes -1.06 MHz/V. Open: line regulation
+  -21.0 dB at 40 MHz); the ring through the regulator pushes -1.09 MHz/V, settled by a check that
+  now resolves below its limit. Open: line regulation
   23.5 mV at fs/-40 C (row FAIL), one DC operating point of the full run that does not converge
-  (ss/wcs/-40 C), and the ring bench's window frequency is quantised by ngspice's 7-digit
-  measurement print (0.25 MHz after 1 us, the size of its settling limit; docs/ldo.md).
+  (ss/wcs/-40 C).
 - PLL (issue 5, `make pll-ci`, `cp-mc`, `pll-lock-behav`, `pll-lock-behav-58`, `pll-lock-tr`,
   `pll-lock-tr-report`, `pll-div`, `pll-div-slow`, `faults-pll`): the loop is designed with the
   varactors' capacitance on VC measured from the oscillating ring (12.3 pF; pump 400 uA, R

@@ -584,6 +584,18 @@ takes 30 min and there was no time left to regenerate its report with it. Also s
 first attempt of that second run stopped at 5 ns ("timestep too small", node vtune#branch) and
 ran on the next try with the same deck (two ngspice threads; not reproduced).
 
+### Rerun with the trig/targ window (`make ldo-ring`, 16 Dec, after the merge)
+
+`step_meas` now also measures each window's 20 periods as one `meas tran tp20_<w> trig ... targ
+...` interval (7 digits of ~8.9 ns: ~1 fs) and `step_figures` takes f = 20 / tp20 (the absolute
+ts/te stay in the deck as a fallback; tests/test_ldo.py checks both). Rerun on two pinned CPUs,
+1464 s: f 2.25456 GHz at rail 1.2 V, worst adjacent error 0.36 deg, VDD 0.99640 V, rail current
+42.8 mA. Second windows: 2.254560 / 2.254295 / 2.254558 GHz at 1.2 / 1.32 / 1.08 V (VDD 0.99640 /
+0.99736 / 0.99616 V). Drifts -0.104 / -0.153 / +0.087 MHz: the 1.08 V plateau now resolves
+(it read exactly 0.000 before) and is within the 0.25 MHz limit, so the run is settled by a
+check that can fail. Pushing -1.09 MHz/V (1.2 -> 1.32 V: -2.21, 1.08 -> 1.2 V: +0.02);
+free-running -288 MHz/V.
+
 ## Ring through the regulator after the tank resize (16 Dec; superseded by the run above)
 
 `reports/ldo_ring.json` is the run on the ring BEFORE the tank was resized for the layout's

@@ -84,7 +84,7 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (no figure) | <= 10 | 23.49 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V V | n/a | FAIL / n/a |
 | ldo_iq | Regulator quiescent current | (no figure) | <= 1 | 0.8969 mA | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
 | ldo_startup_peak | Regulator output peak during the rail ramp | no overshoot beyond the LV devices' rating | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | PASS / n/a |
-| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 1.059 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
+| pushing | Frequency pushing from the 1.2 V rail through the regulator | (no figure) | <= 10 | 1.094 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | PASS / NOT MEASURED |
 | drc_errors | DRC errors, the kit's full deck without density, whole oscillator | clean in the kit's DRC | <= 0 | 0 | layout | n/a | PASS / n/a |
 | lvs_match | LVS of the whole oscillator against the schematic netlists | clean in the kit's LVS | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | (design rule of ours, issue 6) | = yes | 1 | layout | n/a | PASS / n/a |
