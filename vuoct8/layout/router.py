@@ -274,21 +274,8 @@ def stub(r, net, cv, length, max_stubs=40, inside=None):
     for _ in range(max_stubs):
         if need <= 0:
             break
-        best = None
-        for n in sorted(r.nodes.get(net, ())):
-            l, i, j = n
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                run = []
-                ii, jj = i + di, j + dj
-                while (len(run) < need and ia + 1 <= ii <= ib - 1 and ja + 1 <= jj <= jb - 1
-                       and r.own[l, ii, jj] == 0
-                       and r.own[l, ii + dj, jj + di] in (0, k) and r.own[l, ii - dj, jj - di] in (0, k)):
-                    run.append((l, ii, jj))
-                    ii, jj = ii + di, jj + dj
-                if run and (best is None or len(run) > len(best[1])):
-                    best = (n, run)
-            if best and len(best[1]) >= need:
-                break
+        # one free track each side, crossings on the other layer allowed
+        best = _runs(r, net, k, need, (ia, ib, ja, jb), gap=1, cross=True)
         if not best:
             break
         n, run = best
@@ -304,11 +291,12 @@ def stub(r, net, cv, length, max_stubs=40, inside=None):
     return done
 
 
-def _runs(r, net, k, need, box, gap=2, avoid=None):
+def _runs(r, net, k, need, box, gap=2, avoid=None, cross=False):
     """The longest straight run of free grid points from a node of `net`'s tree: (node,
     [points]) or None. Every point of the run has `gap` tracks on each side free of other nets
-    (and of the layout's edge) on its layer and no other net on the other layer (it crosses no
-    wire): its C is to the substrate and to its own net, not to another phase."""
+    (and of the layout's edge) on its layer and, unless `cross`, no other net on the other
+    layer (it crosses no wire): its C is to the substrate and to its own net, not to another
+    phase."""
     ia, ib, ja, jb = box
     best = None
     own = r.own
@@ -318,7 +306,7 @@ def _runs(r, net, k, need, box, gap=2, avoid=None):
             return False
         if avoid is not None and avoid[ii, jj]:
             return False
-        if own[1 - l, ii, jj] not in (0, k):
+        if not cross and own[1 - l, ii, jj] not in (0, k):
             return False
         return all(own[l, ii + s * dj, jj + s * di] in (0, k) for s in range(-gap, gap + 1) if s)
     for n in sorted(r.nodes.get(net, ())):
