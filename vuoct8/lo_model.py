@@ -17,7 +17,6 @@ measured frequency within F_TOL, the supply current within I_TOL, each output's 
 """
 import argparse
 import json
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -93,12 +92,7 @@ def read_card(path=CARD):
 
 
 def compile_va(out=None):
-    out = out or BUILD / "lo8_ring_va.osdi"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["openvaf", str(VA), "-o", str(out)], capture_output=True, text=True)
-    if p.returncode != 0 or not out.is_file():
-        raise RuntimeError(f"openvaf failed on {VA.relative_to(REPO)}:\n{p.stdout}\n{p.stderr}")
-    return out
+    return spice.compile_va(VA, out or BUILD / "lo8_ring_va.osdi")
 
 
 def bench(p, pts, vdd):

@@ -17,7 +17,6 @@ import argparse
 import json
 import math
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -53,18 +52,9 @@ TMAX_BEHAV = 0.1e-9
 
 
 def compile_va(out=OSDI):
-    out.parent.mkdir(parents=True, exist_ok=True)
     if out.exists() and out.stat().st_mtime > VA.stat().st_mtime:
         return out
-    # each process compiles into its own file and renames it into place: the channels run as
-    # parallel jobs, and two openvaf runs writing one output had made every channel fail
-    tmp = out.with_name(f"{out.stem}.{os.getpid()}.tmp.osdi")
-    p = subprocess.run(["openvaf", str(VA), "-o", str(tmp)], capture_output=True, text=True)
-    if p.returncode != 0 or not tmp.exists():
-        tmp.unlink(missing_ok=True)
-        raise RuntimeError(f"openvaf failed on {VA}:\n{p.stdout}\n{p.stderr}")
-    os.replace(tmp, out)
-    return out
+    return spice.compile_va(VA, out)
 
 
 def osdi_wrap(deck_text, osdi, run_dir, name):

@@ -29,6 +29,21 @@ class SimError(RuntimeError):
     pass
 
 
+def compile_va(va, out):
+    """OpenVAF: a Verilog-A file -> OSDI `out`. Each process compiles into its own file and
+    renames it into place, so parallel jobs never load a half-written model (two openvaf runs
+    writing one output had made every parallel PLL channel fail)."""
+    va, out = Path(va), Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(f"{out.stem}.{os.getpid()}.tmp.osdi")
+    p = subprocess.run(["openvaf", str(va), "-o", str(tmp)], capture_output=True, text=True)
+    if p.returncode != 0 or not tmp.is_file():
+        tmp.unlink(missing_ok=True)
+        raise RuntimeError(f"openvaf failed on {_shown(va)}:\n{p.stdout}\n{p.stderr}")
+    os.replace(tmp, out)
+    return out
+
+
 def fill(template: str, **values) -> str:
     """Fill ``{name}`` placeholders; SPICE braces are written ``{{ }}`` in templates."""
     return template.format(**values)
