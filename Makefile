@@ -4,18 +4,23 @@ PY    := .venv/bin/python
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 # ngspice threads for the one big ring transient: half the machine, at least 1, at most 4
 THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
+# one id for every report written by this invocation of make (and its sub-makes): the spec
+# table says "this run" for them, "report <name>.json" for the committed ones (vuoct8/report.py)
+VUOCT8_RUN ?= $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$$$)
+export VUOCT8_RUN
 SHARED_REFS := ../shared/references
 PAPER := 000_32ceb345a157f178.txt
 .DEFAULT_GOAL := all
 
 # Each block's own targets live in mk/<part>.mk. A fragment adds its CI measurements to
-# CI_MEASURE (run before the spec table) and its planted-fault targets to FAULTS_EXTRA
-# (each must exit non-zero when its fault is not caught).
+# CI_MEASURE, its planted-fault targets to FAULTS_EXTRA (each must exit non-zero when its
+# fault is not caught) and the checks that read the measurements (hand-over) to CI_AFTER.
 CI_MEASURE :=
 FAULTS_EXTRA :=
+CI_AFTER :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all help setup refs size tt tt-short spec inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test ci-2core clean
+.PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test ci-2core clean
 
 all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
 
@@ -43,8 +48,14 @@ tt: setup ## size + four-core ring transient at TT (long form) -> reports/tt.jso
 tt-short: setup ## the CI form of the TT transient
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
 
-spec: ## print the specification table (exit 1 if a measured row fails)
+spec: setup ## judge every row in both columns, print the table and the unmet list -> reports/spec.json (exit 1 only on a judging error)
 	@$(PY) -m vuoct8.spec
+
+unmet: setup ## print the unmet list alone: every row and column not met, stale, not measured or not built
+	@$(PY) -m vuoct8.spec --unmet
+
+release: setup ## refuse (exit 1) while the unmet list holds a row
+	@$(PY) -m vuoct8.spec --release
 
 trend: setup ## phase error against M: transient beside the Adler model -> reports/
 	@$(PY) -m vuoct8.trend --jobs $(NPROC)
@@ -66,7 +77,7 @@ mc: setup ## 40 fixed-seed mismatch samples: phase error (TT) and start-up (slow
 mc-short: setup ## 8 fixed-seed samples of the same
 	@$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC)
 
-speed: ## seconds per corner run and per Monte Carlo sample -> reports/speed.json
+speed: setup ## seconds per corner run and per Monte Carlo sample -> reports/speed.json
 	@$(PY) -m vuoct8.charz speed
 
 pn: setup ## eq. (26) phase noise from the TT swing, an AC run of the tank and the op gm
@@ -86,17 +97,25 @@ ci-osc: setup refs ## CI short form of the oscillator: TT + both extremes with t
 faults-osc: setup ## planted faults of the oscillator (crossover, C_PC cut, tails quartered), each by its row
 	@$(PY) -m vuoct8.faults --jobs $(NPROC)
 
-test: setup refs ## the CI command: every block's short form, the spec table, all planted faults, unit tests
+# The CI command. The measurements first, then the planted faults (each judged against the
+# measurements just made; a fault not caught stops CI), the hand-over checks, the unit tests,
+# and last the spec table with the unmet list (which does not stop CI: `make release` does).
+test: setup refs ## the CI command: every block's short form, all planted faults, hand-over checks, unit tests, then the spec table and the unmet list
 	@start=$$(date +%s); \
-	for t in ci-osc $(CI_MEASURE); do \
+	for t in ci-osc $(CI_MEASURE) faults-osc $(FAULTS_EXTRA) $(CI_AFTER); do \
 	  s=$$(date +%s); echo "== $$t"; $(MAKE) --no-print-directory $$t || exit 1; \
 	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
-	$(PY) -m vuoct8.spec || exit 1; \
-	for t in faults-osc $(FAULTS_EXTRA); do \
-	  s=$$(date +%s); echo "== $$t"; $(MAKE) --no-print-directory $$t || exit 1; \
-	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
-	$(PY) -m pytest -q tests || exit 1; \
-	echo "== make test: total $$(( $$(date +%s) - start )) s"
+	mkdir -p build; \
+	$(PY) -m vuoct8.spec > build/spec_table.txt || { cat build/spec_table.txt; exit 1; }; \
+	$(PY) -m pytest -q tests 2>&1 | tee build/pytest.txt; rc=$${PIPESTATUS[0]}; \
+	summary=$$(grep -E '[0-9]+ (passed|failed)' build/pytest.txt | tail -1); \
+	passed=$$(echo "$$summary" | grep -oE '[0-9]+ passed' | grep -oE '[0-9]+'); \
+	failed=$$(echo "$$summary" | grep -oE '[0-9]+ failed' | grep -oE '[0-9]+'); \
+	echo "tests: $${passed:-0} passed, $${failed:-0} failed"; \
+	echo "== make test: total $$(( $$(date +%s) - start )) s"; \
+	echo "== the specification table (reports/spec.json), ending with the unmet list"; \
+	cat build/spec_table.txt; \
+	exit $$rc
 
 ci-2core: setup ## the CI timed on two cores: clean clone of HEAD, .ci/run under taskset -c 0,1 -> reports/ci_2core.json
 	@$(PY) tools/ci_2core.py run

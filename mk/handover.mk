@@ -1,6 +1,6 @@
 # Hand-over (issue 7): extraction (vuoct8/pex.py), LEF (vuoct8/lef.py), the Verilog-A model of
 # the LO (vuoct8/lo_model.py, blocks/lo8_lo_va) and the datasheet (vuoct8/datasheet.py).
-.PHONY: wiring wiring-check pex pex-rc pex-rc-margin pex-rc-tt pex-kpex pex-tt pex-corners pex-mc pex-mc40 pex-pn pex-pll lef lo-model datasheet
+.PHONY: handover-ci wiring-report lef-check lo-model-check wiring wiring-check pex pex-rc pex-rc-margin pex-rc-tt pex-kpex pex-tt pex-corners pex-mc pex-mc40 pex-pn pex-pll lef lo-model datasheet
 
 # ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
 PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
@@ -43,7 +43,7 @@ lef: setup ## LEF abstract of lo8_ring by Magic (lef write -hide) -> blocks/lo8_
 lo-model: setup ## fit the Verilog-A LO model to the characterisation JSON -> blocks/lo8_lo_va/, reports/lo_model.json
 	@$(PY) -m vuoct8.lo_model fit
 
-datasheet: ## generate docs/lo8_datasheet.md (+ plots in docs/datasheet/) from the JSON results
+datasheet: setup ## generate docs/lo8_datasheet.md (+ plots in docs/datasheet/) from the JSON results
 	@$(PY) -m vuoct8.datasheet
 
 pex-pll: setup ## behavioural PLL lock (N = 56/57/58) with the VCO fitted to the extracted ring -> reports/pll_lock_behav_pex.*
@@ -57,3 +57,18 @@ wiring: setup ## the layout's wiring C per kind of node (from reports/pex_balanc
 
 wiring-check: setup ## exit 1 if the sizing's wiring estimate differs from the last extraction (reports/pex_balance.json) by > 5 %
 	@$(PY) -m vuoct8.wiring check
+
+wiring-report: setup ## the sizing's wiring estimate against the last extraction -> reports/wiring_check.json (row wiring_estimate)
+	@$(PY) -m vuoct8.wiring report
+
+lef-check: setup ## read the committed LEF back into OpenROAD after the kit's tech LEF -> reports/lef.json (row lef_read_back)
+	@$(PY) -m vuoct8.lef check
+
+lo-model-check: setup ## compile the committed Verilog-A LO model (OpenVAF) and check it in ngspice -> reports/lo_model.json (row va_model)
+	@$(PY) -m vuoct8.lo_model check
+
+# CI: the hand-over checks, after the layout and the measurements; the datasheet last
+handover-ci: lef-check lo-model-check wiring-report
+	@$(MAKE) --no-print-directory datasheet
+
+CI_AFTER += handover-ci

@@ -1,17 +1,23 @@
-# vuoct8 specification table -- the ONLY source of limits (milestone 1, issue 2).
-# Every row of the customer's table stays; `customer` is always printed beside `limit`.
-# A limit differs from the customer's figure only where docs/hand-analysis.md gives the
-# engineering reason (`revised:` names the section). Limits were fixed at milestone 1 and
-# change no more.
-# measure: <results file in reports/ without .json>.<key>; absent = NOT MEASURED yet
-#   (the issue that will measure it is named in `by`).
-# measure_pex: the same figure from the runs on the extracted netlist (issue 7, make pex and
-#   the pex-* targets; reports/*_pex.json), judged against the same limit in its own column.
-#   Rows without it (regulator alone, layout checks, area) have no extracted figure.
-# gating_issues: the issues resolved so far; a FAIL in one of their rows exits `make spec` with 1
-# (CI red). Rows of open issues are measured and printed with PASS/FAIL but do not gate until
-# their issue is resolved and added here.
-gating_issues: [2, 5, 6]
+# vuoct8 specification table -- the ONLY source of limits.
+#
+# A row either carries a figure of the customer's brief (../shared/brief/customer-brief.md):
+#   customer: the brief's words, verbatim (tests/test_brief.py finds them in the brief),
+#   brief:    the name of the figure in the brief (tests/test_brief.py parses the brief and
+#             holds the row's limit, unit and `at` conditions to it: a limit never changes),
+#   at:       the conditions the figure holds at (supply, corner, temperature, samples);
+# or is a design check of ours:
+#   ours:     why we check it (a tighter figure of ours, a rating, a model's acceptance);
+#             `customer` may still name the brief's line the check serves.
+# limit: min / max (a range: both) or equals; kind: value (default), count (an integer: one
+#   count past the limit fails), flag (1 = yes, limit equals: 1).
+# measure: <report in reports/ without .json>.<key>, a list of them (one per corner or run,
+#   judged at the worst; every one must be there, fresh and finite), or "not built".
+# measure_pex: the same figure on the extracted netlist (reports/*_pex.json), its own column.
+#   Rows without it (the regulator alone, the layout checks, area, CI) have no extracted figure.
+# show: values printed beside the row, never judged ([key, scale] for another unit).
+# revised: a section of docs/hand-analysis.md giving the reason of a limit of ours.
+# by: the issue that measures the row (or will build it).
+# `make spec` judges every row in both columns and ends with the unmet list (vuoct8/spec.py).
 rows:
   # ---------------------------------------------------------------- oscillator, TT
   - id: f_tt
@@ -19,6 +25,8 @@ rows:
     unit: GHz
     scale: 1.0e-9
     customer: "2.22 to 2.33 GHz"
+    brief: band
+    at: {corner: tt}
     limit: {min: 2.22, max: 2.33}
     conditions: TT, 27 C, VDD 1.0 V, code 2
     measure: tt.f
@@ -28,7 +36,8 @@ rows:
     name: Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics)
     unit: "%"
     scale: 100
-    customer: "(design check, no customer figure)"
+    customer: "an ngspice transient at TT agrees with the coded frequency and G_g/d'"
+    ours: "the brief's 'agrees' made a figure: within 3 % (hand-analysis, design checks)"
     limit: {min: -3.0, max: 3.0}
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.f_err_pred
@@ -37,9 +46,9 @@ rows:
   - id: gain_gd
     name: G_g/d' (gate-tank over drain amplitude)
     unit: ""
-    customer: "(design check, no customer figure)"
+    ours: "the sizing's G_g/d' window: gate peak under the LV rating, start-up margin (hand-analysis)"
     limit: {min: 1.2, max: 1.5}
-    conditions: TT, 27 C, VDD 1.0 V
+    conditions: TT and both extremes
     measure: [tt.gain_gd, corner_slow.gain_gd, corner_fast.gain_gd]
     measure_pex: [tt_pex.gain_gd, corner_slow_pex.gain_gd, corner_fast_pex.gain_gd]
     by: 2
@@ -47,137 +56,158 @@ rows:
     name: G_g/d' against the coded prediction (eq. 5)
     unit: "%"
     scale: 100
-    customer: "(design check, no customer figure)"
+    customer: "an ngspice transient at TT agrees with the coded frequency and G_g/d'"
+    ours: "the brief's 'agrees' made a figure: within 10 % (hand-analysis, design checks)"
     limit: {min: -10.0, max: 10.0}
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.gain_gd_err_pred
     measure_pex: tt_pex.gain_gd_err_pred
     by: 2
+  - id: trend_agree
+    name: Phase error against M, transient beside the Adler model (Spearman rank correlation)
+    unit: ""
+    customer: "A scipy integration of the Adler equations (6)-(10) shows the same phase error trend as the transient over M from 0.4 to 1.6."
+    ours: "'the same trend' made a figure: rank correlation at least 0.8 over M = 0.4..1.6"
+    limit: {min: 0.8}
+    conditions: TT, 27 C, 1 % tank-1 mismatch, M from 0.4 to 1.6
+    measure: trend.spearman
+    by: 2
   - id: phase_order
     name: Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode)
     unit: ""
-    customer: "eight phases, 45 deg apart"
+    kind: flag
+    customer: "I need an eight-phase LO that I can drop into any SG13G2 tile."
+    brief: eight_phase
+    at: {phases: 8}
     limit: {equals: 1}
-    conditions: TT, 27 C, VDD 1.0 V, noise start
+    conditions: TT and both extremes, noise start
     measure: [tt.right_mode, corner_slow.right_mode, corner_fast.right_mode]
     measure_pex: [tt_pex.right_mode, corner_slow_pex.right_mode, corner_fast_pex.right_mode]
     by: 2
   - id: adj_err_tt
     name: Worst adjacent-phase error, no mismatch
     unit: deg
-    customer: "(design check)"
+    ours: "systematic error budget: at most half of the customer's 2 deg before mismatch"
     limit: {max: 1.0}
-    conditions: TT, 27 C, VDD 1.0 V
+    conditions: TT and both extremes, no mismatch
     measure: [tt.worst_adj_err_deg, corner_slow.worst_adj_err_deg, corner_fast.worst_adj_err_deg]
     measure_pex: [tt_pex.worst_adj_err_deg, corner_slow_pex.worst_adj_err_deg, corner_fast_pex.worst_adj_err_deg]
     by: 2
   - id: vdd
     name: Oscillator supply
     unit: V
-    customer: "1.0 V regulated from the 1.2 V rail"
+    customer: "run from a reduced 1.0 V supply taken from the 1.2 V rail"
+    brief: supply
+    at: {vdd: 1.0, rail: 1.2}
+    ours: "the brief's 1.0 V held within +-3 % over corners, temperature and mismatch"
     limit: {min: 0.97, max: 1.03}
     conditions: regulator over corners, temperature and 40 MC samples
     measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo.vout_min, ldo.vout_max, ldo_mc_full.vout_min3s, ldo_mc_full.vout_max3s, ldo_ring.vdd_avg]
     by: 4
   - id: i_core
-    name: Supply current per core
+    name: Supply current per core at 1.0 V, worst corner and temperature
     unit: mA
     scale: 1000
-    customer: "<= 10 mA per core at 1.0 V"
-    limit: {max: 10.0}
-    conditions: TT, 27 C, VDD 1.0 V (worst of the four cores)
-    measure: [tt.i_core_max, corner_slow.i_core_max, corner_fast.i_core_max]
-    measure_pex: [tt_pex.i_core_max, corner_slow_pex.i_core_max, corner_fast_pex.i_core_max]
-    # the full corner set at the customer's 1.0 V (issue 3's characterisation), beside the row
-    show: {"full set, worst at 1.0 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v0, 1000], "full set, worst at 1.1 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
-    by: 2
+    customer: "1.0 V supply, at most 8 mA per core"
+    brief: current
+    at: {vdd: 1.0, corners: every, temps: [-40, 27, 125]}
+    limit: {max: 8.0}
+    conditions: VDD 1.0 V; TT and the full corner set at 1.0 V (5 MOS x 3 passive x -40/27/125 C), worst of the four cores
+    measure: [tt.i_core_max, corner_tt.i_core_max, corners.worst.i_core_max_by_vdd.vdd_1v0]
+    measure_pex: [tt_pex.i_core_max, corner_tt_pex.i_core_max, corners_pex.worst.i_core_max_by_vdd.vdd_1v0]
+    show: {"slow (0.9 V), mA": [corner_slow.i_core_max, 1000], "fast (1.1 V), mA": [corner_fast.i_core_max, 1000], "full set, worst at 1.1 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
+    by: 17
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
     unit: V
-    customer: "(reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1)"
+    ours: "reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1"
     limit: {max: 1.65}
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.gate_max
     measure_pex: tt_pex.gate_max
     by: 2
-  # added with issue 3 (part 5): the same kit rating held over every device and terminal pair
   - id: device_stress
     name: Largest |Vds|, |Vgs|, |Vgd| of every MOS over the whole transient, start-up included
     unit: V
-    customer: "(reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1)"
+    ours: "reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1"
     limit: {max: 1.65}
-    conditions: TT and both extremes, whole transient from the supply ramp
+    conditions: TT and both extremes, whole transient from the supply ramp; the full set settled
     # the full set (make corners) gives the settled stress only, a lower bound of the whole
     # transient's: above the rating there, the row fails
     measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners.worst.stress_settled_max]
     measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
-    by: 3
+    by: 17
   - id: adj_err_mc
-    name: Worst adjacent-phase error over 40 mismatch samples
+    name: Worst adjacent-phase error over 40 fixed-seed mismatch samples
     unit: deg
-    customer: "<= 5 deg (reference design measured 4.8 deg worst)"
-    limit: {max: 5.0}
-    conditions: TT, 27 C, 40 fixed-seed Monte Carlo samples
-    # judged at the worse of the 40-sample run (`make mc`) and the CI set (8 of the same seeds,
-    # rerun by every `make test`): both must be present and both must pass
+    customer: "adjacent-phase error at most 2 degrees over 40 fixed-seed MOS/cap_cmim/rppd mismatch samples"
+    brief: phase_error
+    at: {samples: 40, seeds: fixed, mismatch: [MOS, cap_cmim, rppd]}
+    limit: {max: 2.0}
+    conditions: TT, 27 C, VDD 1.0 V, 40 fixed-seed Monte Carlo samples (the CI set, 8 of the same seeds, beside)
     measure: [mc_phase.worst_adj_err_deg, mc_phase_short.worst_adj_err_deg]
     measure_pex: [mc_phase_pex.worst_adj_err_deg, mc_phase_short_pex.worst_adj_err_deg]
     show: {"40 samples": mc_phase.worst_adj_err_deg, "CI set (8)": mc_phase_short.worst_adj_err_deg}
-    by: 3
+    by: 17
   - id: startup_09
-    name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C
+    name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample
     unit: ns
-    customer: "starts at 0.9 V in every Monte Carlo sample"
-    limit: {max: 500}
-    revised: startup_09
-    conditions: ss, 125 C, VDD 0.9 V, supply ramp with noise, 40 samples
-    # judged at the worse of the 40-sample run (`make mc`, reports/mc_startup.json) and the CI
-    # set (8 of the same seeds, rerun by every `make test`), as adj_err_mc
+    customer: "start-up to 90% swing within 200 ns at 0.9 V, slow corner, 125 C, in every sample"
+    brief: startup
+    at: {vdd: 0.9, corner: slow, temp: 125, swing_pct: 90, samples: every}
+    limit: {max: 200}
+    conditions: ss/wcs, 125 C, VDD 0.9 V, supply ramp with noise, 40 fixed-seed samples (the CI set of 8 beside)
     measure: [mc_startup.t_startup_max_ns, mc_startup_short.t_startup_max_ns]
     measure_pex: [mc_startup_pex.t_startup_max_ns, mc_startup_short_pex.t_startup_max_ns]
     show: {"40 samples": mc_startup.t_startup_max_ns, "CI set (8)": mc_startup_short.t_startup_max_ns}
-    by: 3
+    by: 17
   - id: pn_1mhz
     name: Phase noise at 1 MHz offset
     unit: dBc/Hz
-    customer: "<= -133 dBc/Hz at 1 MHz"
-    limit: {max: -133}
+    customer: "phase noise at most -115 dBc/Hz at 1 MHz"
+    brief: phase_noise
+    at: {offset_hz: 1.0e+6}
+    limit: {max: -115}
     conditions: TT, 27 C, eq. (26) with measured swing, Q and gm
     measure: pn.pn_1mhz_eq26
     measure_pex: pn_pex.pn_1mhz_eq26
     show: {"swing V/side": pn.inputs.V, "tank Q (AC)": pn.inputs.Q, "gm M1 S": pn.inputs.gm_m1,
            "F": pn.inputs.F, "trnoise dBc/Hz (CI form)": pn_trnoise_ci.pn_1mhz_trnoise,
            "trnoise dBc/Hz (long form)": pn_trnoise.pn_1mhz_trnoise}
-    by: 3
+    by: 17
   - id: area
     name: Area of the eight-phase LO
     unit: mm2
-    customer: "<= 1.71 mm2 (reference design 1.8 x 0.95 mm)"
-    limit: {max: 3.0}
-    revised: area
-    conditions: layout bounding box (estimate from footprints until the layout exists)
+    customer: "area at most 2.0 mm2"
+    brief: area
+    at: {}
+    limit: {max: 2.0}
+    conditions: lo8_ring layout bounding box
     measure: layout.area_mm2
-    by: 3
+    by: 19
   - id: tuning
     name: Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping
     unit: ""
-    customer: "2.22 to 2.33 GHz at every corner"
+    kind: flag
+    customer: "The 2-bit bank plus varactor must cover 2.22 to 2.33 GHz at every corner."
+    brief: band_every_corner
+    # the band the coverage is judged against (vuoct8/charz.py reads it from here)
+    at: {corners: every, band_ghz: [2.22, 2.33]}
     limit: {equals: 1}
-    conditions: all corners, -40/27/125 C, 0.9/1.0/1.1 V
-    # the three CI corners (noisy start) and the full 135-corner set (make corners, cheap start)
+    conditions: the three CI corners (noisy start) and the full set (make corners, 135 corners, cheap start)
     measure: [corner_tt.tuning_covered, corner_slow.tuning_covered, corner_fast.tuning_covered, corners.worst.tuning_covered]
+    measure_pex: [corner_tt_pex.tuning_covered, corner_slow_pex.tuning_covered, corner_fast_pex.tuning_covered, corners_pex.worst.tuning_covered]
     show: {"full set, corners covered (of 135)": corners.worst.corners_covered, "full set, low-edge margin MHz": [corners.worst.margin_low_min, 1.0e-6]}
-    measure_pex: [corner_tt_pex.tuning_covered, corner_slow_pex.tuning_covered, corner_fast_pex.tuning_covered]
-    by: 3
-  # ---------------------------------------------------------------- regulator
-  # The regulator's rows read the CI form (TT, slow, fast, hot, 8 MC samples) AND the committed
-  # full run (make ldo: 45 corners x 3 rails, 40 MC samples, reports/ldo.json, ldo_mc_full.json),
-  # judged at the worst of all.
+    by: 18
+  # ---------------------------------------------------------------- regulator (no customer figure
+  # beyond the 1.0 V from the 1.2 V rail). The rows read the CI form (TT, slow, fast, hot, 8 MC
+  # samples) AND the committed full run (make ldo: 45 corners x 3 rails, 40 MC samples).
   - id: ldo_vout
     name: Regulator output
     unit: V
-    customer: "1.0 V +-3 %"
+    customer: "run from a reduced 1.0 V supply taken from the 1.2 V rail"
+    ours: "1.0 V within +-3 % over corners, temperature, mismatch and the rail"
     limit: {min: 0.97, max: 1.03}
     conditions: corners, temperature, 40 MC samples, VIN 1.08-1.32 V
     measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo.vout_min, ldo.vout_max, ldo_mc_full.vout_min3s, ldo_mc_full.vout_max3s]
@@ -185,7 +215,7 @@ rows:
   - id: ldo_pm
     name: Regulator phase margin
     unit: deg
-    customer: ">= 45 deg"
+    ours: "stability of the regulator loop, at least 45 deg"
     limit: {min: 45}
     conditions: load 0 to 125 % of the oscillator current, corners
     measure: [ldo_tt.pm_min_deg, ldo_slow.pm_min_deg, ldo_fast.pm_min_deg, ldo_hot.pm_min_deg, ldo.pm_min_deg]
@@ -193,7 +223,7 @@ rows:
   - id: ldo_psrr_1m
     name: Regulator PSRR at 1 MHz
     unit: dB
-    customer: "(no figure: quiet supply)"
+    ours: "a quiet supply for the LO: a 1 mV rail ripple stays a -62 dBc spur"
     limit: {max: -30}
     revised: ldo_psrr
     conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
@@ -203,7 +233,7 @@ rows:
   - id: ldo_psrr_40m
     name: Regulator PSRR at 40 MHz
     unit: dB
-    customer: "(no figure: quiet supply)"
+    ours: "a quiet supply for the LO at the reference's harmonics"
     limit: {max: -20}
     revised: ldo_psrr
     conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
@@ -213,7 +243,9 @@ rows:
   - id: ldo_vin
     name: Regulator input range in regulation
     unit: ""
-    customer: "1.2 V rail +-10 % (1.08 to 1.32 V)"
+    kind: flag
+    customer: "run from a reduced 1.0 V supply taken from the 1.2 V rail"
+    ours: "the 1.2 V rail taken as +-10 % (1.08 to 1.32 V)"
     limit: {equals: 1}
     conditions: output within its row over 1.08-1.32 V input
     measure: [ldo_tt.vin_ok, ldo_slow.vin_ok, ldo_fast.vin_ok, ldo_hot.vin_ok, ldo.vin_ok]
@@ -221,7 +253,7 @@ rows:
   - id: ldo_dropout
     name: Regulator dropout at full load
     unit: mV
-    customer: "(follows from the input range)"
+    ours: "follows from the input range"
     limit: {max: 110}
     revised: ldo_dropout
     conditions: load 125 % of the oscillator current, slow corner
@@ -230,7 +262,7 @@ rows:
   - id: ldo_load_reg
     name: Regulator load regulation, 0 to 125 % load
     unit: mV
-    customer: "(no figure)"
+    ours: "a third of the +-3 % output window"
     limit: {max: 10}
     revised: ldo_reg
     conditions: TT and both extremes
@@ -239,17 +271,17 @@ rows:
   - id: ldo_line_reg
     name: Regulator line regulation, 1.08 to 1.32 V
     unit: mV
-    customer: "(no figure)"
+    ours: "a third of the +-3 % output window"
     limit: {max: 10}
     revised: ldo_reg
-    conditions: "TT and both extremes, full load (beside it the full corner run, where fs/-40 C is worse: docs/ldo.md)"
+    conditions: "TT and both extremes, full load, and the full corner run (where fs/-40 C is worse: docs/ldo.md)"
     measure: [ldo_tt.line_reg_mv, ldo_slow.line_reg_mv, ldo_fast.line_reg_mv, ldo_hot.line_reg_mv, ldo.line_reg_mv]
     show: {"full corner run (make ldo), worst mV": ldo.line_reg_mv}
     by: 4
   - id: ldo_iq
     name: Regulator quiescent current
     unit: mA
-    customer: "(no figure)"
+    ours: "a small share of the four cores' current"
     limit: {max: 1.0}
     revised: ldo_iq
     conditions: TT, no load
@@ -258,7 +290,7 @@ rows:
   - id: ldo_startup_peak
     name: Regulator output peak during the rail ramp
     unit: V
-    customer: "no overshoot beyond the LV devices' rating"
+    ours: "no overshoot beyond the LV devices' rating"
     limit: {max: 1.32}
     conditions: rail ramp 0 to 1.32 V, all corners
     measure: [ldo_tt.startup_peak_v, ldo_slow.startup_peak_v, ldo_fast.startup_peak_v, ldo_hot.startup_peak_v, ldo.startup_peak_v]
@@ -266,7 +298,7 @@ rows:
   - id: pushing
     name: Frequency pushing from the 1.2 V rail through the regulator
     unit: MHz/V
-    customer: "(no figure)"
+    ours: "a rail step of 10 mV moves the LO by at most 100 kHz, inside the loop's reach"
     limit: {max: 10}
     revised: pushing
     conditions: "TT, one ring run through the regulator: rail 1.2 V until ring and regulator have settled, then 1.32 V, then 1.08 V; each plateau's two windows must agree within 0.25 MHz"
@@ -274,29 +306,37 @@ rows:
     measure_pex: ldo_ring_pex.pushing_abs_mhz_per_v
     show: {"1.2->1.32 V": ldo_ring.pushing_up_mhz_per_v, "1.08->1.2 V": ldo_ring.pushing_down_mhz_per_v, "free-running, ideal VDD": ldo_ring.pushing_free_mhz_per_v}
     by: 4
-  # ---------------------------------------------------------------- layout (issue 6)
-  # rows added with issue 6: the acceptance of the customer's "laid out whole, clean in the
-  # kit's DRC and LVS"; the limits are the checks' own pass conditions, not design choices
+  # ---------------------------------------------------------------- layout and hand-over
+  # the limits are the checks' own pass conditions
   - id: drc_errors
-    name: DRC errors, the kit's full deck without density, whole oscillator
+    name: DRC errors, the kit's full deck without density, every layout (ring, charge pump)
     unit: ""
-    customer: "clean in the kit's DRC"
+    kind: count
+    customer: "each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile)"
+    brief: drc
+    at: {deck: full, density: false}
     limit: {max: 0}
-    conditions: lo8_ring layout, run_drc.py --no_density
-    measure: layout.drc.errors
+    conditions: lo8_ring and lo8_cp layouts, run_drc.py --no_density
+    measure: [layout.drc.errors, layout_lo8_cp.drc.errors]
     by: 6
   - id: lvs_match
-    name: LVS of the whole oscillator against the schematic netlists
+    name: LVS of every layout against the schematic netlists (ring, charge pump)
     unit: ""
-    customer: "clean in the kit's LVS"
+    kind: flag
+    customer: "matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells)"
+    brief: lvs
+    at: {pins: true, sizes: true}
     limit: {equals: 1}
-    conditions: lo8_ring layout, run_lvs.py, judged from the lvsdb cross-reference
-    measure: layout.lvs.match
+    conditions: lo8_ring and lo8_cp layouts, run_lvs.py, judged from the lvsdb cross-reference
+    measure: [layout.lvs.match, layout_lo8_cp.lvs.match]
     by: 6
   - id: layout_pair_rule
     name: Cross-pair common centroid, dummies at both row ends, closed guard ring (every core)
     unit: ""
-    customer: "(design rule of ours, issue 6)"
+    kind: flag
+    customer: "each core's cross-coupled pair in common centroid with dummies and a guard ring checked by a layout rule"
+    brief: pair_rule
+    at: {}
     limit: {equals: 1}
     conditions: lo8_ring layout, vuoct8/layout/rules.py
     measure: layout.pair_rule_ok
@@ -304,25 +344,71 @@ rows:
   - id: layout_current
     name: Supply metal and vias within the kit's DC current density
     unit: ""
-    customer: "(supply and ground sized for the current, issue 6)"
+    kind: flag
+    ours: "supply and ground sized for the current (issue 6)"
     limit: {equals: 1}
     conditions: lo8_ring layout, vuoct8/layout/current.py, kit process spec current-density table
     measure: layout.current_density.ok
     by: 6
+  - id: wiring_estimate
+    name: The sizing's wiring C against the last extraction, worst node kind
+    unit: "%"
+    ours: "the schematic benches carry the layout's wiring C as an estimate: within 5 % of the extraction, else a size -> layout round is due"
+    limit: {max: 5.0}
+    conditions: blocks/lo8_core/spec/lo8_core_wiring.json against reports/pex_balance.json (make pex-balance)
+    measure: wiring_check.worst_abs_dev_pct
+    by: 7
+  - id: lef_read_back
+    name: LEF of the oscillator read back by OpenROAD after the kit's technology LEF
+    unit: ""
+    kind: flag
+    customer: "Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet."
+    brief: lef
+    at: {}
+    limit: {equals: 1}
+    conditions: blocks/lo8_ring/layout/lo8_ring.lef, OpenROAD read_lef; macro, size against the layout, pins, obstructions
+    measure: lef.read_back_ok
+    by: 7
+  - id: va_model
+    name: Verilog-A model of the LO compiled by OpenVAF and checked against the characterisation
+    unit: ""
+    kind: flag
+    customer: "Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet."
+    brief: va_model
+    at: {}
+    limit: {equals: 1}
+    conditions: blocks/lo8_lo_va, make lo-model check; frequency, current and phases at TT
+    measure: lo_model.ok
+    by: 7
+  - id: datasheet
+    name: Datasheet generated from the spec results
+    unit: ""
+    kind: flag
+    customer: "Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet."
+    brief: datasheet
+    at: {}
+    limit: {equals: 1}
+    conditions: docs/lo8_datasheet.md, make datasheet
+    measure: datasheet.generated
+    by: 7
   # ---------------------------------------------------------------- PLL
   - id: cp_mismatch
     name: Charge-pump up/down mismatch, VCTRL 0.3-0.7 V
     unit: "%"
-    customer: "<= 5 %"
+    customer: "the charge pump's up/down mismatch stays at most 5% over 0.3 to 0.7 V of control voltage in Monte Carlo"
+    brief: cp_mismatch
+    at: {vctrl: [0.3, 0.7], mc: true}
     limit: {max: 5.0}
     conditions: 40 MC samples and corners
     measure: [pll_cp.mismatch_pct, pll_cp_short.mismatch_pct]
-    measure_pex: [pll_cp_pex.mismatch_pct]
-    by: 5
+    measure_pex: not built
+    by: 20
   - id: lock_time_behav
     name: PLL lock time from the 40 MHz reference, behavioural VCO
     unit: us
-    customer: "<= 5 us"
+    customer: "The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner."
+    brief: lock
+    at: {fref_mhz: 40, vco: behavioural}
     limit: {max: 5.0}
     conditions: Verilog-A VCO fitted to the tuning curves, N = 56..58
     measure: [pll_lock_behav.lock_time_us, pll_lock_behav_ci.lock_time_us]
@@ -331,16 +417,19 @@ rows:
   - id: lock_time
     name: PLL lock time from the 40 MHz reference, transistor oscillator
     unit: us
-    customer: "<= 5 us"
+    customer: "The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner."
+    brief: lock
+    at: {fref_mhz: 40, vco: transistor, corners: 1}
     limit: {max: 5.0}
-    conditions: transistor four-core oscillator at one corner
+    conditions: transistor four-core oscillator at one corner, run to its end
     measure: pll_lock_tr.lock_time_us
-    measure_pex: pll_lock_tr_pex.lock_time_us
-    by: 5
+    measure_pex: not built
+    by: 20
   - id: lock_pull_tr
     name: Transistor-level loop pulls the frequency toward N x fref, from above and below (short window)
     unit: ""
-    customer: "(CI form of the transistor lock, issue 5)"
+    kind: flag
+    ours: "the CI form of the transistor lock (issue 5)"
     limit: {equals: 1}
     conditions: TT, N = 58, plan code (above) and next code (below), 80 ns of loop
     measure: pll_lock_tr_short.pull_ok
@@ -348,7 +437,7 @@ rows:
   - id: ref_spur
     name: Reference spur at 40 MHz offset
     unit: dBc
-    customer: "(no figure)"
+    ours: "a spur the eight-path receiver folds 50 dB below the LO"
     limit: {max: -50}
     revised: ref_spur
     conditions: locked, TT
@@ -358,10 +447,162 @@ rows:
   - id: pll_current
     name: PLL current (PFD, charge pump, divider, buffers)
     unit: mA
-    customer: "(no figure)"
+    ours: "the loop's share of the power budget"
     limit: {max: 5.0}
     revised: pll_current
     conditions: locked, TT
     measure: pll_current.i_total_ma
     measure_pex: pll_current_pex.i_total_ma
     by: 5
+  # ---------------------------------------------------------------- planted faults: each must be
+  # caught by its check (1 = caught); the fault runs are part of every `make test`
+  - id: fault_cpc_cut
+    name: "Planted fault: C_PC cut to M = 0.1 in one core, caught by the phase-error row"
+    unit: ""
+    kind: flag
+    customer: "C_PC cut to M = 0.1 in one core, which breaks the phase-error limit"
+    brief: fault_cpc
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-osc, 8 fixed-seed MC samples with the fault
+    measure: faults.faults.cpc_cut.caught
+    by: 3
+  - id: fault_crossover_phase
+    name: "Planted fault: the 4->1 crossover opened, caught by the phase-order row"
+    unit: ""
+    kind: flag
+    customer: "the 180-degree crossover between cores 1 and 4 opened in the layout, which breaks the phase order and LVS"
+    brief: fault_crossover
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-osc, TT ring transient with the crossover removed
+    measure: faults.faults.crossover_removed.caught
+    by: 3
+  - id: fault_crossover_lvs
+    name: "Planted fault: the 4->1 crossover opened in the layout, caught by LVS"
+    unit: ""
+    kind: flag
+    customer: "the 180-degree crossover between cores 1 and 4 opened in the layout, which breaks the phase order and LVS"
+    brief: fault_crossover
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-layout, a copy of the built GDS with the crossover cut
+    measure: layout.faults.open.caught
+    by: 6
+  - id: fault_tail_quartered
+    name: "Planted fault: M3/M4 tail width quartered, caught by the start-up row"
+    unit: ""
+    kind: flag
+    customer: "the M3/M4 tail width quartered, which breaks start-up at 0.9 V"
+    brief: fault_tail
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-osc, slow corner 0.9 V start-up with the fault
+    measure: faults.faults.tail_quartered.caught
+    by: 3
+  - id: fault_cp_pmos
+    name: "Planted fault: one charge-pump PMOS mis-sized, caught by the mismatch row"
+    unit: ""
+    kind: flag
+    customer: "one charge-pump PMOS mis-sized, which breaks the mismatch limit"
+    brief: fault_cp
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-pll, the CI form of the charge-pump characterisation with the fault
+    measure: pll_cp_fault.caught
+    by: 5
+  - id: fault_layout_short
+    name: "Planted fault: two nets shorted in the layout, caught by LVS"
+    unit: ""
+    kind: flag
+    customer: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut)"
+    brief: faults_generic
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-layout, a copy of the built GDS
+    measure: layout.faults.short.caught
+    by: 6
+  - id: fault_layout_space
+    name: "Planted fault: a Metal3 spacing cut in the layout, caught by DRC"
+    unit: ""
+    kind: flag
+    customer: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut)"
+    brief: faults_generic
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-layout, a copy of the built GDS
+    measure: layout.faults.space.caught
+    by: 6
+  - id: fault_layout_device
+    name: "Planted fault: a key device mis-sized in the layout, caught by LVS (device sizes)"
+    unit: ""
+    kind: flag
+    customer: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut)"
+    brief: faults_generic
+    at: {}
+    limit: {equals: 1}
+    conditions: faults-layout, a copy of the built GDS with one cross-pair device's width changed
+    measure: not built
+    by: 19
+  - id: fault_layout_current
+    name: "Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule"
+    unit: ""
+    kind: flag
+    ours: "our current-density rule must catch a necked strap and a thin parallel path"
+    limit: {equals: 1}
+    conditions: faults-layout, copies of the built GDS
+    measure: [layout.faults.thin.caught, layout.faults.parallel.caught]
+    by: 6
+  - id: fault_ldo_cc
+    name: "Planted fault: the regulator's compensation capacitor removed, caught by the phase-margin row"
+    unit: ""
+    kind: flag
+    ours: "the regulator's stability row must see a missing compensation"
+    limit: {equals: 1}
+    conditions: faults-ldo, the CI corners without CC
+    measure: ldo_fault.caught
+    by: 4
+  # ---------------------------------------------------------------- CI and Phase 2
+  - id: ci_time
+    name: CI time on two cores, clean clone, bash .ci/run
+    unit: min
+    scale: 0.016666666666666666
+    customer: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes."
+    brief: ci_time
+    at: {cores: 2}
+    limit: {max: 60}
+    conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
+    measure: ci_2core.wall_s
+    show: {"budget of ours (45 min), row ci_time_ours": [ci_2core.budget_s, 0.016666666666666666]}
+    by: 13
+  - id: ci_time_ours
+    name: CI time on two cores, our budget
+    unit: min
+    scale: 0.016666666666666666
+    ours: "we hold 45 of the customer's 60 minutes, for the work still to come"
+    limit: {max: 45}
+    conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
+    measure: ci_2core.wall_s
+    by: 13
+  - id: frac_n
+    name: "Phase 2: fractional-N divider"
+    unit: ""
+    kind: flag
+    customer: "Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product."
+    brief: phase2_frac_n
+    at: {}
+    limit: {equals: 1}
+    conditions: not built
+    measure: not built
+    by: 21
+  - id: quadrature
+    name: "Phase 2: quadrature (two-core) option"
+    unit: ""
+    kind: flag
+    customer: "Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product."
+    brief: phase2_quadrature
+    at: {}
+    limit: {equals: 1}
+    conditions: not built
+    measure: not built
+    by: 21

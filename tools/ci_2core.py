@@ -8,7 +8,6 @@
 The brief holds CI to 45 minutes on a 2-core machine. Pinning makes `nproc` (and so every job
 count) 2; for a fair figure keep the rest of the machine off those two CPUs while it runs.
 """
-import json
 import os
 import re
 import subprocess
@@ -16,6 +15,9 @@ import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))      # run as a script (tools/ is on the path, the repo is not)
+from vuoct8 import report  # noqa: E402
+
 WORK = REPO / "build/ci2core"
 LOG = WORK / "ci.log"
 REPORT = REPO / "reports/ci_2core.json"
@@ -43,7 +45,9 @@ def parse(log=LOG, commit=None):
                within_budget=None if wall_s is None else wall_s <= BUDGET_S,
                conditions=dict(corner="CI", how="clean clone of HEAD, `taskset -c 0,1 /usr/bin/time -v bash .ci/run`, "
                                "CI=true; the rest of the machine kept off CPUs 0-1"))
-    REPORT.write_text(json.dumps(rep, indent=1) + "\n")
+    # /usr/bin/time -v prints its summary when the CI run has ended (passed or failed); a log
+    # without it is of a run stopped by hand, or still running: a partial run
+    report.write(REPORT, rep, complete=wall is not None and rc is not None)
     print(f"ci_2core: wall {wall_s} s (budget {BUDGET_S} s), CPU {rep['cpu_s']} s, exit {rep['exit_status']}; "
           + ", ".join(f"{k} {v} s" for k, v in steps.items()))
     return 0 if rep["exit_status"] == 0 and rep["within_budget"] else 1

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, design, netlist, ring, spice, wiring
+from . import REPO, design, netlist, report, ring, spec, spice, wiring
 from .parallel import pmap
 from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
@@ -54,7 +54,15 @@ TSTEP = 10e-12                               # time step of the characterisation
 # sooner: the first after 6 ns (the VTUNE step follows at 31 ns), a step's after 6 ns
 WINDOWS = dict(ramp=(15e-9, T_STEP, 12e-9, T_LAST, 20e-9), op=(6e-9, 14e-9, 6e-9, 25e-9, 15e-9))
 CODES = (0, 1, 2, 3)
-MAX_RATING = 1.65   # LV MOS VGS <= 1.65 V at 125 C: ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf sec. 2.1
+# LV MOS VGS <= 1.65 V at 125 C (ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf sec. 2.1):
+# the limit of the spec row device_stress, read from the table
+MAX_RATING = spec.row("device_stress")["limit"]["max"]
+
+
+def tuning_band():
+    """(low, high) in Hz: the band the tuning row judges, from its `at.band_ghz` in the table."""
+    lo, hi = spec.row("tuning")["at"]["band_ghz"]
+    return lo * 1e9, hi * 1e9
 
 
 def t_first(c):
@@ -249,8 +257,9 @@ def corner_code_run(args):
     return (name, code), r
 
 
-def coverage(per_code, band=(2.22e9, 2.33e9)):
+def coverage(per_code, band=None):
     """Band covered by the union of the codes' ranges (VTUNE 0.3-0.7), adjacent codes overlapping."""
+    band = band or tuning_band()
     ranges = []
     for code in CODES:
         wins = per_code.get(code, {}).get("windows", [])
@@ -272,9 +281,10 @@ def kvco(windows):
     return float(np.polyfit(v, f, 1)[0])
 
 
-def coverage_margins(ranges, band=(2.22e9, 2.33e9)):
+def coverage_margins(ranges, band=None):
     """Hz by which the codes' union reaches past the band's ends (low, high) and the smallest
     overlap of adjacent codes (negative: a gap); None where a code has no range."""
+    band = band or tuning_band()
     if len(ranges) < len(CODES):
         return dict(low=None, high=None, overlap_min=None)
     rs = sorted(ranges, key=lambda x: x[1])
@@ -340,7 +350,7 @@ def cmd_corners(a):
     if a.short:
         for n in CI_CORNERS:
             if n in table:
-                (REPORTS / f"corner_{n}{sfx}.json").write_text(json.dumps(table[n], indent=1, default=float))
+                report.write(REPORTS / f"corner_{n}{sfx}.json", table[n])
     worst = worst_over(table)
     out = dict(short=a.short, speed=speed, worst=worst, netlist="extracted" if sfx else "schematic",
                start="noisy supply ramp (lo8_ring_tran)" if a.short else START_OP_TEXT + " (lo8_ring_tune_op)",
@@ -348,7 +358,7 @@ def cmd_corners(a):
                conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
                table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
                       for n, t in table.items()})
-    (REPORTS / f"corners{tag}{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORTS / f"corners{tag}{sfx}.json", out)
     write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md", worst=None if a.short else worst)
     if a.tt_json:
         write_tt_from_corner(table["tt"])
@@ -369,7 +379,7 @@ def write_tt_from_corner(t):
                              vtune=sizing["design"]["vtune_mid"], source="corner tt, nominal code, final window",
                              netlist="extracted" if ring.extracted() else "schematic")
     res["seconds"] = t["seconds"]
-    (REPORTS / f"tt{ring.suffix()}.json").write_text(json.dumps(res, indent=1, default=float))
+    report.write(REPORTS / f"tt{ring.suffix()}.json", res)
 
 
 def worst_over(table):
@@ -487,7 +497,7 @@ def plot_tuning(table, path):
                 v, f = zip(*pts)
                 ax.plot(v, np.array(f) / 1e9, styles[i % 3] + "o", ms=3, color=f"C{code}",
                         label=f"{n} code {code}")
-    ax.axhspan(2.22, 2.33, color="0.9", zorder=0)
+    ax.axhspan(*(b / 1e9 for b in tuning_band()), color="0.9", zorder=0)
     ax.set_xlabel("VTUNE (V)")
     ax.set_ylabel("frequency (GHz)")
     ax.set_title("Tuning curves per bank code (band 2.22-2.33 GHz shaded)")
@@ -682,7 +692,7 @@ def cmd_startcheck(a):
     margins = [corners[n][f"margins_ramp"][k] for n in CI_CORNERS for k in ("low", "high", "overlap_min")]
     for n, e in corners.items():     # the low edge with the 0.3 V windows settled for 120 ns
         late = [(e["codes"][code]["settle"]["late_window"] or {}).get("f") for code in CODES]
-        e["low_margin_settled"] = None if None in late else 2.22e9 - min(late)
+        e["low_margin_settled"] = None if None in late else tuning_band()[0] - min(late)
     out = dict(conditions=dict(corner="tt/slow/fast" + "".join(f"/{n}" for n in check if n not in CI_CORNERS)
                                + ", codes 0-3"), start_op=START_OP_TEXT,
                start_ramp="noisy supply ramp (lo8_ring_tran), first window ending at charz.t_first",
@@ -703,8 +713,7 @@ def cmd_startcheck(a):
         sp = json.loads(full.read_text())["speed"]
         out["cost"]["op"] = dict(s_per_run=sp["s_per_run"], sim_ns_per_run=sp["simulated_ns"] / sp["runs"],
                                  s_per_sim_ns=sp["s_per_simulated_ns"], source="make corners (reports/corners.json)")
-    REPORTS.mkdir(exist_ok=True)
-    START_CHECK.with_suffix(".json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(START_CHECK.with_suffix(".json"), out, inputs=[REPORTS / "corners.json"])
     write_start_check_md(out, START_CHECK.with_suffix(".md"))
     print(f"startcheck: worst cheap-vs-noisy window difference {worst[0] * 100:+.4f} % ({worst[1]}); "
           f"settling (first window vs {SETTLE_HOLD * 1e9:.0f} ns) worst {settle_worst * 100:.4f} %; {wall:.0f} s wall")
@@ -846,16 +855,6 @@ def mc_startup_run(args):
                       started=ok, seconds=time.time() - t0)
 
 
-def design_digest(netlists=None):
-    """sha256 over what a ring transient simulates (netlists, sizes, bench): a committed
-    Monte Carlo report carries it, so a report left from an earlier design can be told apart."""
-    import hashlib
-    h = hashlib.sha256()
-    for f in list(netlists or ring.NETLISTS) + [design.PARAMS, ring.BENCH, wiring.WIRING]:
-        h.update(Path(f).read_bytes())
-    return h.hexdigest()[:16]
-
-
 def mc_phase_summary(ph, seeds, wall, jobs):
     # the error against the 45-degree spacing of the wanted order (a sample in the other mode
     # shows ~90 deg); a sample that did not oscillate has none: the row gets +inf (a fail),
@@ -894,10 +893,8 @@ def cmd_mc(a):
     t_su = time.time() - t0 - t_ph
     res_ph = mc_phase_summary(ph, seeds, t_ph, a.jobs)
     res_su = mc_startup_summary(su, seeds, t_su, a.jobs, slow)
-    res_ph["design_digest"] = res_su["design_digest"] = design_digest(nets)
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / f"mc_phase{tag}.json").write_text(json.dumps(res_ph, indent=1, default=float))
-    (REPORTS / f"mc_startup{tag}.json").write_text(json.dumps(res_su, indent=1, default=float))
+    report.write(REPORTS / f"mc_phase{tag}.json", res_ph)
+    report.write(REPORTS / f"mc_startup{tag}.json", res_su)
     plot_mc(res_ph, res_su, REPORTS / f"mc{tag}.png")
     print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {res_ph['worst_adj_err_deg']:.2f} deg; "
           f"slowest start-up {res_su['t_startup_max_ns']:.0f} ns; {res_ph['s_per_sample']:.0f} + "
@@ -980,8 +977,7 @@ def cmd_pn(a):
         # schematic's; f and the swing V are the extracted ring's
         out["note"] = ("f and V from the extracted ring (reports/tt_pex.json); tank Q and R from the schematic "
                        "core's AC with the bench-side wiring estimate (vuoct8/wiring.py)")
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / f"pn{sfx}.json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORTS / f"pn{sfx}.json", out, inputs=sorted({REPORTS / f"tt{sfx}.json", REPORTS / "tt.json"}))
     print(f"pn: eq. (26) {pn:.1f} dBc/Hz at 1 MHz (V {v:.3f} V measured, tank Q {q:.2f} and R {r_side:.0f} "
           f"ohm/side from AC, gm(M1) {m['gm_m1']*1e3:.1f} mS at the op)")
     return 0
@@ -1008,8 +1004,7 @@ def cmd_area(a):
     out = dict(area_mm2=total, kind="estimate from footprints (no layout yet)",
                per_core_mm2=core * 1e-6, coils_mm2=4 * coil * 1e-6, mims_mm2=4 * mims * 1e-6,
                conditions=dict(corner="estimate"))
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / "area.json").write_text(json.dumps(out, indent=1))
+    report.write(REPORTS / "area.json", out)
     print(f"area: {total:.2f} mm2 (estimate: coils {out['coils_mm2']:.2f}, MIMs {out['mims_mm2']:.2f})")
     return 0
 
@@ -1032,7 +1027,7 @@ def cmd_speed(a):
                                               wall_s=m.get("wall_s"), jobs=m.get("jobs"), sim_ns=m.get("sim_ns"))
     if a.ci_start:
         out["ci_osc_total_s"] = time.time() - a.ci_start
-    (REPORTS / "speed.json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORTS / "speed.json", out)
     lines = [f"speed: {k}: " + ", ".join(f"{kk} {vv:.1f}" if isinstance(vv, float) else f"{kk} {vv}"
                                          for kk, vv in v.items()) for k, v in out.items() if isinstance(v, dict)
              and k != "conditions"]

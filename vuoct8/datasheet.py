@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import REPO, spec
+from . import REPO, report, spec
 
 OUT = REPO / "docs/lo8_datasheet.md"
 FIGS = REPO / "docs/datasheet"
@@ -323,6 +323,10 @@ def build(out=OUT, figs=FIGS):
 
 def main(argv=None):
     p = build()
+    res = spec.evaluate()
+    report.write("datasheet", dict(generated=1, path=str(p.relative_to(REPO)),
+                                   rows=len(res), unmet=len(spec.unmet(res)),
+                                   conditions=dict(corner="-", what="generated from the spec results")))
     print(f"datasheet: {p.relative_to(REPO)} with plots in {FIGS.relative_to(REPO)}/")
     return 0
 

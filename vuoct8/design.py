@@ -16,7 +16,6 @@ extraction's reports/pex_balance.json, vuoct8/wiring.py) is a parasitic like the
 drain it takes its share of C1 from the fixed MIM, on the gate-tank node it adds to Cx (so C2
 is solved for it), on the pair gates it adds to the gate C of the coupling network.
 """
-import json
 import math
 import sys
 from pathlib import Path
@@ -24,7 +23,7 @@ from pathlib import Path
 import numpy as np
 import yaml
 
-from . import REPO
+from . import REPO, report
 from . import inductor as ind
 from . import spice
 from . import wiring as wiring_mod
@@ -265,8 +264,7 @@ def size(cfg=None, run_dir=None, verbose=True):
                            source=str(wiring_mod.WIRING.relative_to(REPO))),
                bias_op=op, params=p)
     write_params(p)
-    REPORT.parent.mkdir(exist_ok=True)
-    REPORT.write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORT, out)
     if verbose:
         pr = out["prediction"]
         print(f"size: L1 {l1m['L']*1e9:.3f} nH (Q {geo['tank_l1']['Q']:.1f}), "

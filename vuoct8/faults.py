@@ -18,7 +18,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import REPO, charz, design, ring, spec, tt
+from . import REPO, charz, design, report, ring, spec, tt
 
 CORE = "blocks/lo8_core/netlist/lo8_core.spice"
 RING = "blocks/lo8_ring/netlist/lo8_ring.spice"
@@ -88,26 +88,28 @@ def run_fault(fault):
         sim = ring.run(folder / "run", threads=1, netlists=netlists, **ring.SHORT)
         res = tt.compare(sizing, sim)
         res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, fault=fault["name"])
-        (rep / "tt.json").write_text(json.dumps(res, indent=1))
+        report.write(rep / "tt.json", res, fault=fault["name"])
     elif fault["bench"] == "mc_phase":
         ph = dict(charz.mc_phase_run((s, folder / "run", netlists)) for s in FAULT_SEEDS)
         res = charz.mc_phase_summary(ph, FAULT_SEEDS, time.time() - t0, 1)
-        (rep / "mc_phase_short.json").write_text(json.dumps(res, indent=1, default=float))
+        report.write(rep / "mc_phase_short.json", res, fault=fault["name"])
     elif fault["bench"] == "mc_startup":
         slow = charz.CI_CORNERS["slow"]
         su = dict(charz.mc_startup_run((s, folder / "run", slow, netlists)) for s in FAULT_SEEDS)
         res = charz.mc_startup_summary(su, FAULT_SEEDS, time.time() - t0, 1, slow)
-        (rep / "mc_startup_short.json").write_text(json.dumps(res, indent=1, default=float))
-    base = {r["id"]: r for r in spec.evaluate()}
-    rows = {r["id"]: r for r in spec.evaluate(reports=rep)}
-    flipped = [k for k in rows if rows[k]["status"] == "FAIL" and base[k]["status"] != "FAIL"]
-    st = rows[fault["must_fail"]]
-    return dict(name=fault["name"], what=fault["what"], must_fail=fault["must_fail"],
-                status=st["status"], value=st["value"], design_status=base[fault["must_fail"]]["status"],
-                design_value=base[fault["must_fail"]]["value"], flipped=flipped,
+        report.write(rep / "mc_startup_short.json", res, fault=fault["name"])
+    base_res, fault_res = spec.evaluate(), spec.evaluate(reports=rep)
+    base = {r["id"]: r for r in base_res}
+    rows = {r["id"]: r for r in fault_res}
+    flipped = spec.flipped_rows(base_res, fault_res)
+    must = fault["must_fail"]
+    st = rows[must]
+    others = [k for k in flipped if k != must]
+    return dict(name=fault["name"], what=fault["what"], must_fail=must,
+                status=st["status"], value=st["value"], design_status=base[must]["status"],
+                design_value=base[must]["value"], flipped=flipped,
                 exact=fault["exact"],
-                caught=st["status"] == "FAIL" and (flipped == [fault["must_fail"]] if fault["exact"]
-                                                   else fault["must_fail"] in flipped),
+                caught=spec.fault_caught(base[must], st) and (not others if fault["exact"] else True),
                 seconds=time.time() - t0)
 
 
@@ -118,6 +120,11 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if not design.REPORT.is_file():
         design.size()
+    unknown = sorted(set(a.only or []) - {f["name"] for f in FAULTS})
+    if unknown:
+        print(f"faults: unknown fault(s) {', '.join(unknown)}; known: {', '.join(f['name'] for f in FAULTS)}",
+              file=sys.stderr)
+        return 2
     todo = [f for f in FAULTS if not a.only or f["name"] in a.only]
     with ProcessPoolExecutor(max(1, min(a.jobs, len(todo)))) as ex:
         results = list(ex.map(run_fault, todo))
@@ -126,8 +133,8 @@ def main(argv=None):
         print(f"fault {r['name']}: row {r['must_fail']} {r['design_status']} -> {r['status']} ({v}) -> "
               f"{'CAUGHT' if r['caught'] else 'NOT CAUGHT'} (rows flipped: {', '.join(r['flipped']) or 'none'}; "
               f"{r['seconds']:.0f} s)")
-    (REPO / "reports").mkdir(exist_ok=True)
-    (REPO / "reports/faults.json").write_text(json.dumps(results, indent=1, default=float))
+    report.write("faults", dict(faults={r["name"]: r for r in results},
+                                conditions=dict(corner="tt / slow", what="planted faults of the oscillator")))
     return 0 if all(r["caught"] for r in results) else 1
 
 

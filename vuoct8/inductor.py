@@ -32,12 +32,13 @@ self-contained; tests check that Python and ngspice agree.
 CLI: python -m vuoct8.inductor [--geom w,s,d,nr ...] [--f0 2.3e9]
 """
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import report
 
 REPO = Path(__file__).resolve().parents[1]
 NETLIST = REPO / "blocks" / "lo8_ind" / "netlist" / "lo8_ind.spice"
@@ -298,7 +299,7 @@ def write_netlist(path=NETLIST) -> Path:
 
 def ac_characterise(w, s, d, nr_r, f0=2.3e9, run_dir=None):
     """ngspice AC run of the subckt: L, Q at f0 (single-ended and differential) and SRF."""
-    from . import spice
+    from . import report, spice
     netlist = NETLIST if NETLIST.is_file() and NETLIST.read_text() == subckt_text() else None
     if netlist is None:
         import tempfile
@@ -394,7 +395,7 @@ def report(geoms=None, f0=2.3e9, out_dir=None, run_root=None):
         g = {k: m["geom"][k] for k in ("d_in", "d_out", "d_avg", "fill", "l_total")}
         rows.append(dict(w=w, s=s, d=d, nr_r=nr, f0=f0, elements=elems, geometry=g,
                          python=py, ngspice=sp))
-    (out_dir / "inductor.json").write_text(json.dumps(rows, indent=2))
+    report.write(Path(out_dir) / "inductor.json", dict(geometries=rows))
     lines = [f"# inductor2 pi model at f0 = {f0/1e9:.3g} GHz", "",
              "Python formulas vs ngspice AC of `blocks/lo8_ind/netlist/lo8_ind.spice`. "
              "SE: LA with LB and SUB grounded; diff: LA-LB with SUB grounded.", "",

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, spice
+from . import REPO, report, spice
 from .parallel import pmap
 
 BLOCK = REPO / "blocks/lo8_ldo"
@@ -405,9 +405,9 @@ def write_reports(rep, short):
     curves = rep.pop("psrr_curves", {})
     plot_psrr(curves, REPORTS / "ldo_psrr.png")
     plot_mc(rep["mc"]["vout"], REPORTS / "ldo_mc.png")
-    (REPORTS / f"ldo{tag}.json").write_text(json.dumps(rep, indent=1, default=float))
+    report.write(REPORTS / f"ldo{tag}.json", rep)
     for name, data in split_reports(rep, short).items():
-        (REPORTS / f"{name}.json").write_text(json.dumps(data, indent=1, default=float))
+        report.write(REPORTS / f"{name}.json", data)
     ok = checks(rep)
     units = dict(vout_min="V", vout_max="V", pm_min_deg="deg", psrr_1m_db="dB", psrr_40m_db="dB",
                  vin_ok="", dropout_mv="mV", load_reg_mv="mV", line_reg_mv="mV", iq_ma="mA",
@@ -543,10 +543,12 @@ def run_fault(jobs=2):
     """Planted fault: the compensation capacitor CC (VOUT to the cascode node NC) removed (netlist copy). Only the loop-gain/PSRR
     bench is rerun (a capacitor changes no DC result); its figures replace those of the CI's
     per-condition reports in a copy of reports/, and the spec table is judged on the copy.
-    Caught when exactly one row changes status, ldo_pm, from PASS to FAIL."""
+    Caught when exactly one row changes status, ldo_pm, and it is caught by spec.fault_caught
+    (it FAILs with the fault and did not on the design, or moved further past the limit)."""
     from . import spec
     import shutil
     write_params()
+    fault = "compensation capacitor CC removed"
     root = BUILD / "fault"
     items = [("ac", f"nocc_{n}_{vin:.2f}V", c, root, vin, "loop_nocc")
              for n, c in SHORT.items() for vin in AC_VINS]
@@ -565,6 +567,7 @@ def run_fault(jobs=2):
         acs = {vin: res.get(("ac", f"nocc_{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
         pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
         d = json.loads((REPORTS / f"ldo_{n}.json").read_text())
+        d.pop("provenance", None)      # the design's stamp: the copy is stamped as the fault's
         d["pm_min_deg"] = worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None
         d["psrr_1m_db"] = acs[PSRR_VIN].get("psrr_1m_db")
         d["psrr_40m_db"] = acs[PSRR_VIN].get("psrr_40m_db")
@@ -572,20 +575,21 @@ def run_fault(jobs=2):
         d["psrr_40m_db_vlo"] = acs[VLO].get("psrr_40m_db")
         d["pm_deg"] = {f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()}
         pm[n] = d["pm_min_deg"]
-        (rep_dir / f"ldo_{n}.json").write_text(json.dumps(d, indent=1, default=float))
-    before = {r["id"]: r["status"] for r in spec.evaluate(reports=REPORTS)}
-    after = {r["id"]: r["status"] for r in spec.evaluate(reports=rep_dir)}
+        report.write(rep_dir / f"ldo_{n}.json", d, fault=fault)
+    before_rows = {r["id"]: r for r in spec.evaluate(reports=REPORTS)}
+    after_rows = {r["id"]: r for r in spec.evaluate(reports=rep_dir)}
+    before = {k: r["status"] for k, r in before_rows.items()}
+    after = {k: r["status"] for k, r in after_rows.items()}
     flipped = sorted(k for k in before if before[k] != after[k])
-    caught = (not missing and flipped == ["ldo_pm"] and before["ldo_pm"] == "PASS"
-              and after["ldo_pm"] == "FAIL")
-    out = dict(name="compensation capacitor CC removed", must_fail="ldo_pm",
+    caught = (not missing and flipped == ["ldo_pm"]
+              and spec.fault_caught(before_rows["ldo_pm"], after_rows["ldo_pm"]))
+    out = dict(name=fault, must_fail="ldo_pm",
                status_design=before.get("ldo_pm"), status=after.get("ldo_pm"),
                flipped_rows=flipped, pm_min_deg=worst(list(pm.values()), min), pm_min_deg_per_condition=pm,
                missing_reports=missing, caught=bool(caught),
                conditions=dict(corner="tt/slow/fast/hot", vdd=f"VIN {VLO}/{VNOM}/{VHI} V",
                                loads=list(AC_LOADS)))
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / "ldo_fault.json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORTS / "ldo_fault.json", out)
     print(f"ldo fault (CC removed): ldo_pm {before.get('ldo_pm')} -> {after.get('ldo_pm')}, "
           f"PM without CC {out['pm_min_deg']}, rows changed: {flipped or 'none'} -> "
           f"{'CAUGHT' if caught else 'NOT CAUGHT'}"
@@ -750,8 +754,7 @@ def cmd_ring(rail, jobs):
                                step={k: v for k, v in RING_STEP.items()},
                                free_run={k: v for k, v in ring.SHORT.items()}),
                seconds=time.time() - t0)
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / "ldo_ring.json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORTS / "ldo_ring.json", out)
     print(f"ldo ring: f {out.get('f')}, pushing {out['pushing_mhz_per_v']} MHz/V with the LDO "
           f"(settled {settled}, drift {drift} MHz), {out['pushing_free_mhz_per_v']} MHz/V without, "
           f"{out['seconds']:.0f} s")

@@ -15,11 +15,10 @@ what a ripple feed-forward path has to deliver; they are not circuits of kit dev
 row may read them.
 """
 import argparse
-import json
 import time
 from pathlib import Path
 
-from . import spice
+from . import report, spice
 from . import ldo
 from .parallel import pmap
 
@@ -194,7 +193,7 @@ def run(jobs):
 
 
 def write(rep):
-    REPORT.with_suffix(".json").write_text(json.dumps(rep, indent=1, default=float))
+    report.write(REPORT.with_suffix(".json"), rep)
     lim = rep["limits"]
 
     def f(x, fmt=".1f"):

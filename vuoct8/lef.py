@@ -15,7 +15,9 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import REPO
+import json
+
+from . import REPO, report
 
 TOP = "lo8_ring"
 GDS = REPO / "build/layout" / f"{TOP}.gds"
@@ -133,9 +135,31 @@ def check(info, width_um, height_um, tol_um=0.01):
     return bad
 
 
+def read_back(lef_path=None, layout=REPO / "reports/layout.json"):
+    """The committed LEF read into OpenROAD after the kit's technology LEF and held against the
+    layout report's size and docs/pins.md -> reports/lef.json (row lef_read_back)."""
+    lef_path = Path(lef_path or LEF)
+    lay = json.loads(Path(layout).read_text())
+    info = openroad_read(lef_path)
+    bad = check(info, lay["width_um"], lay["height_um"])
+    rep = dict(read_back_ok=1 if not bad else 0, problems=bad, macro=info.get("name"),
+               size_um=[info.get("w_um"), info.get("h_um")], pins=len(info.get("pins", [])),
+               obstructions=sorted(info.get("obs", {})), lef=str(lef_path.relative_to(REPO)),
+               conditions=dict(corner="layout", what="OpenROAD read_lef after sg13g2_tech.lef"))
+    report.write("lef", rep, inputs=[layout])
+    return rep
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.lef")
-    ap.parse_args(argv)
+    ap.add_argument("cmd", nargs="?", default="write", choices=("write", "check"),
+                    help="write: the LEF from the built GDS (Magic); check: read the committed "
+                         "LEF back into OpenROAD -> reports/lef.json")
+    a = ap.parse_args(argv)
+    if a.cmd == "check":
+        rep = read_back()
+        print(f"lef: read back {'ok' if rep['read_back_ok'] else 'with problems: ' + '; '.join(rep['problems'])}")
+        return 0
     if not GDS.is_file():
         print(f"lef: {GDS.relative_to(REPO)} missing: run `make layout` first", file=sys.stderr)
         return 2

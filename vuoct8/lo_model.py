@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, spice
+from . import REPO, report, spice
 
 VA = REPO / "blocks/lo8_lo_va/va/lo8_ring_va.va"
 CARD = REPO / "blocks/lo8_lo_va/lo8_ring_va_params.spice"
@@ -182,7 +182,7 @@ def main(argv=None):
                tolerance=dict(f_rel=F_TOL, i_rel=I_TOL, phase_deg=PH_TOL_DEG), worst_f_err=worst, **res,
                seconds=round(time.time() - t, 1),
                conditions=dict(corner="tt", what="Verilog-A model (OpenVAF, ngspice) against the characterisation"))
-    REPORT.write_text(json.dumps(rep, indent=1, default=float) + "\n")
+    report.write(REPORT, rep, inputs=[path])
     print(f"lo_model: fitted to reports/{path.name} ({source}); worst frequency error "
           f"{worst*100:.3f} % over {len(res['points'])} points (tol {F_TOL*100:.1f} %), supply current "
           f"{res['i_err']*100:+.2f} %, phases within {res['worst_phase_err_deg']:.3f} deg: "

@@ -29,7 +29,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import REPO
+from . import REPO, report
 
 BUILD = REPO / "build/pex"
 LAYOUT = REPO / "build/layout"
@@ -307,7 +307,7 @@ def main(argv=None):
                                      sorted(caps, key=lambda x: -x[2])[:12]],
                coils=[dict(device=d["device"], nets=[d["net_a"], d["net_b"]]) for d in inds],
                conditions=dict(corner="layout", what="Magic extraction of build/layout/lo8_ring.gds, coils as pi model"))
-    (REPORT.with_name("pex_nocap.json") if a.drop_caps else REPORT).write_text(json.dumps(rep, indent=1) + "\n")
+    report.write(REPORT.with_name("pex_nocap.json") if a.drop_caps else REPORT, rep)
     print(f"pex: {stats['mos']} MOS ({stats['fingers']} fingers), {stats['other']} other devices, "
           f"{stats['inductors']} pi-model coils, {stats['caps']} C ({stats['c_total_fF']} fF in all), "
           f"{stats['floating_nodes']} floating nodes -> {PEX_NETLIST.relative_to(REPO)}")

@@ -17,7 +17,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import REPO, pex
+from . import REPO, pex, report
 
 VENV = REPO / "build/kpex-venv"
 OUT = REPO / "build/kpex"
@@ -81,7 +81,7 @@ def main(argv=None):
                tank_ratio_min=min(rows[n]["ratio"] for n in tank), tank_ratio_max=max(rows[n]["ratio"] for n in tank),
                ran_now=ran, seconds=round(time.time() - t, 1),
                conditions=dict(corner="layout", what="klayout-pex 2.5D against Magic on build/pex/lo8_ring_pex.gds"))
-    REPORT.write_text(json.dumps(rep, indent=1) + "\n")
+    report.write(REPORT, rep)
     print(f"pex_kpex: {len(caps)} C ({rep['c_total_fF']:.0f} fF); tank nodes kpex/Magic "
           f"{rep['tank_ratio_min']:.2f}-{rep['tank_ratio_max']:.2f} -> {REPORT.relative_to(REPO)}")
     return 0

@@ -36,7 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO
+from . import REPO, report
 from .pex import BUILD as PEX_BUILD, TOP, TXT, net_name
 
 BUILD = REPO / "build/pex_rc"
@@ -328,7 +328,7 @@ def main(argv=None):
         for k in ("startup_margin", "startup_margin_conditions"):
             if k in old:
                 rep[k] = old[k]
-    REPORT.write_text(json.dumps(rep, indent=1, default=float))
+    report.write(REPORT, rep)
     if a.write_netlist:
         n = write_r_netlist(tanks)
         print(f"pex-rc: {n} lumped lead resistors -> {R_NETLIST.relative_to(REPO)}")

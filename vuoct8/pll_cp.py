@@ -9,14 +9,13 @@ DC sweep of the output (bench source) with UP only, then DN only. A sample's fig
 worst |mismatch| over the range; the row takes the worst over all samples and corners.
 """
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from . import REPO, spice
+from . import REPO, report, spice
 from .parallel import pmap
 from .ring import mc_wrap
 
@@ -127,9 +126,10 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
     return out
 
 
-def write(rep, name):
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
+def write(rep, name, folder=REPORTS, fault=None):
+    """The report <name>.json in `folder` (reports/, or a fault run's scratch report folder:
+    then `fault` names the planted fault)."""
+    report.write(Path(folder) / f"{name}.json", rep, fault=fault)
 
 
 def fault(samples, jobs):
@@ -160,13 +160,17 @@ def fault(samples, jobs):
     for name, text in snap.items():
         (bdir / name).write_text(text)
     for stem in snap_stems:
-        (rdir / f"{stem}.json").write_text(json.dumps(rep, default=float))
-    base = {r["id"]: r["status"] for r in spec.evaluate(reports=bdir)}
-    rows = {r["id"]: r["status"] for r in spec.evaluate(reports=rdir)}
+        write(rep, stem, rdir, fault=FAULT["name"])
+    base_rows = {r["id"]: r for r in spec.evaluate(reports=bdir)}
+    fault_rows = {r["id"]: r for r in spec.evaluate(reports=rdir)}
+    base = {k: r["status"] for k, r in base_rows.items()}
+    rows = {k: r["status"] for k, r in fault_rows.items()}
+    must = FAULT["must_fail"]
     flipped = sorted(k for k in rows if rows[k] != base[k])
-    res = dict(FAULT, status=rows[FAULT["must_fail"]], baseline=base[FAULT["must_fail"]],
+    res = dict(FAULT, status=rows[must], baseline=base[must],
                flipped_rows=flipped, mismatch_pct=rep["mismatch_pct"],
-               caught=rows[FAULT["must_fail"]] == "FAIL" and flipped == [FAULT["must_fail"]])
+               caught=spec.fault_caught(base_rows[must], fault_rows[must])
+               and [k for k in flipped if k != must] == [])
     write(res, "pll_cp_fault")
     print(f"fault {FAULT['name']}: mismatch {rep['mismatch_pct']:.2f} %, row cp_mismatch "
           f"{base['cp_mismatch']} -> {rows['cp_mismatch']}, rows flipped {flipped} -> "

@@ -33,7 +33,7 @@ from pathlib import Path
 import numpy as np
 from scipy import signal
 
-from . import REPO, spice
+from . import REPO, report, spice
 
 REPORTS = REPO / "reports"
 TUNING = REPORTS / "corners_short.json"
@@ -319,8 +319,7 @@ def design(corner_report=TUNING):
         lock_time_linear_s=None if any(v is None for v in lin) else max(lin),
         conditions=dict(corner="tt (design); margins at every code/corner of corners_short.json",
                         tuning_source=str(Path(corner_report).relative_to(REPO))))
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / "pll_design.json").write_text(json.dumps(out, indent=1, default=float))
+    report.write(REPORTS / "pll_design.json", out, inputs=[corner_report])
     return out
 
 

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, spice
+from . import REPO, report, spice
 from .pdk import stdcell_spice_dir
 from . import pll_design
 
@@ -326,7 +326,8 @@ def main(argv=None):
             rep["conditions"]["model"] = rep["conditions"]["model"].replace("corners_short.json", "corners_short_pex.json")
         plot_behav(rep, REPORTS / f"{name}.png")
         rep.pop("traces")
-        (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
+        report.write(REPORTS / f"{name}.json", rep,
+                     inputs=[REPORTS / "pll_design.json", REPORTS / f"corners_short{sfx}.json"])
         if sfx:
             print(f"pll_lock behav (extracted): worst lock {rep['lock_time_us']} us, ref spur {rep['ref_spur_dbc']} dBc")
             return 0

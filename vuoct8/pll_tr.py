@@ -14,6 +14,7 @@ from pathlib import Path
 from . import REPO, spice
 from . import pll_design
 from .pll_lock import stdcells_include
+from .report import write as write_report    # div_main has a `report` argument
 
 DIV_BENCH = REPO / "blocks/lo8_div/benches/lo8_div_tran.spice"
 NL = {k: REPO / f"blocks/{k}/netlist/{k}.spice" for k in ("lo8_pfd", "lo8_cp", "lo8_lf", "lo8_div", "lo8_buf")}
@@ -96,7 +97,7 @@ def div_main(ns, corners, jobs, fin=None, report=None, div_netlist=None, check=T
                                    fin_hz=fin or "N x 40 MHz",
                                    divider=str(Path(div_netlist or NL["lo8_div"]).relative_to(REPO))))
         name = report or ("pll_div" if corner == "tt" else f"pll_div_{corner}")
-        (REPORTS / f"{name}.json").write_text(json.dumps(rep, indent=1, default=float))
+        write_report(REPORTS / f"{name}.json", rep)
     if div_netlist is None:
         current()
     if not check:       # a reference run (the rejected divider): its report is the result
@@ -117,7 +118,8 @@ def current():
     rep = dict(parts, i_total_ma=None if any(v is None for v in parts.values()) else sum(parts.values()),
                conditions=dict(corner="tt 27 C, 1.2 V", pfd_cp="locked, last 10 reference periods",
                                div_buf="bench sinusoid at N x 40 MHz, 8 phases"))
-    (REPORTS / "pll_current.json").write_text(json.dumps(rep, indent=1, default=float))
+    write_report(REPORTS / "pll_current.json", rep,
+                 inputs=[REPORTS / "pll_lock_behav.json", REPORTS / "pll_div.json"])
     print(f"pll_current: {rep}")
     return rep
 

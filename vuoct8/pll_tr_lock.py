@@ -22,7 +22,6 @@ Solver (measured, see docs/pll.md "Transistor-level lock"): trapezoidal (gear-2 
 its time points and took twice the iterations), KLU, max step 20 ps, default tolerances; no
 trnoise source (each one bounds the step to its own sample time).
 """
-import json
 import math
 import re
 import time
@@ -31,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, spice, design, ring
+from . import REPO, spice, design, report, ring
 from .pll_lock import (stdcells_include, read_raw, lock_analysis, rising_edges, vco_fit, FREF, VDD,
                        IBIAS, VSTART)
 
@@ -282,7 +281,9 @@ def plot_full(rep, traces, path):
 def main(a):
     if a.short:
         rep = short()
-        (REPORTS / "pll_lock_tr_short.json").write_text(json.dumps(rep, indent=1, default=float))
+        # a side whose transient stopped before its window ended (error, timeout): a partial run
+        report.write(REPORTS / "pll_lock_tr_short.json", rep,
+                     complete=all(r["complete"] for r in rep["sides"].values()))
         for s, r in rep["sides"].items():
             print(f"pll_lock_tr_short {s}: code {r['code']}, f {r.get('f_start_hz')} -> {r.get('f_end_hz')} "
                   f"Hz (target {r['f_target_hz']:.4g}), VC {r.get('vc_start')} -> {r.get('vc_end')}, "
@@ -291,7 +292,9 @@ def main(a):
               f"({rep['wall_s']:.0f} s)")
         return 0 if rep["pull_ok"] else 1
     rep = full(a.threads, a.timeout or 6 * 3600, a.tstop or FULL_WINDOW, reanalyse=a.reanalyse)
-    (REPORTS / "pll_lock_tr.json").write_text(json.dumps(rep, indent=1, default=float))
+    # complete: the transient reached its stop time (lock_tr.raw written at the end), not stopped
+    # at --timeout / by hand with only the last snapshot (lock_tr_part.raw) to analyse
+    report.write(REPORTS / "pll_lock_tr.json", rep, complete=bool(rep["complete"]))
     print(f"pll_lock_tr: N={rep['n']} complete {rep['complete']}, simulated to "
           f"{rep.get('t_end_s', 0) * 1e6:.2f} us, lock {rep.get('lock_time_us')} us, final f error "
           f"{rep.get('final_ferr_ppm')} ppm, wall {rep['wall_s']:.0f} s ({rep['threads']} threads) "

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, charz, design, ring, spice, wiring
+from . import REPO, charz, design, report, ring, spice, wiring
 from .pdk import SetupError
 from .theory.phasenoise import eq26_phase_noise_dbc
 
@@ -319,8 +319,8 @@ def main(argv=None):
                   f=float(np.mean([p["f"] for p in per.values()]))),
         conditions=dict(corner="tt", temp=27.0, vdd=1.0),
         seconds=time.time() - t_start)
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / f"pn_trnoise{tag}.json").write_text(json.dumps(res, indent=1, default=float))
+    # --reuse over fewer transients than planned (some seeds never finished): a partial run
+    report.write(REPORTS / f"pn_trnoise{tag}.json", res, complete=len(jobs) == span["seeds"])
     plot(f, s_mean, fit, eq26, REPORTS / f"pn_trnoise{tag}.png",
          f"lo8_ring TT 27 C: transient noise ({span['seeds']} x {res['tran']['record']*1e6:.2f} us) vs eq. (26)")
     spread = [p["L_dbc"] for p in per.values()]

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, design, ring, spice
+from . import REPO, design, report, ring, spice
 from .theory import dualtank
 from .theory.adler import steady_state_phases
 
@@ -96,8 +96,7 @@ def main(argv=None):
                           [r["model_worst_deg"] for r in ok]).statistic) if len(ok) >= 3 else None
     res = dict(mismatch=MISMATCH, tank1_offset=dw, q_tank=q, rows=rows, spearman=rho,
                conditions=dict(corner="tt", temp=27.0, vdd=1.0, **ring.SHORT))
-    OUT.parent.mkdir(exist_ok=True)
-    OUT.write_text(json.dumps(res, indent=1, default=float))
+    report.write(OUT, res)
     plot(res)
     print(f"trend: Spearman rank correlation transient vs Adler = {rho}")
     return 0

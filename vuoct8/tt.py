@@ -3,12 +3,11 @@
 `python -m vuoct8.tt [--short]` -> reports/tt.json (every figure the spec table reads at TT).
 """
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
 
-from . import REPO, design, ring, spice
+from . import REPO, design, report, ring, spice
 from .pdk import SetupError
 
 OUT = REPO / "reports/tt.json"
@@ -51,8 +50,7 @@ def main(argv=None):
     res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
                              vtune=sizing["design"]["vtune_mid"], netlist=a.netlist, **span)
     res["seconds"] = time.time() - t0
-    out_path.parent.mkdir(exist_ok=True)
-    out_path.write_text(json.dumps(res, indent=1))
+    report.write(out_path, res)
     if res.get("oscillating"):
         print(f"tt: f {res['f']/1e9:.4f} GHz (coded {res['f_pred']/1e9:.4f}, "
               f"{res['f_err_pred']*100:+.2f} %), G_g/d' {res['gain_gd']:.3f} (coded "

@@ -29,7 +29,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import REPO
+from . import REPO, report
 
 WIRING = REPO / "blocks/lo8_core/spec/lo8_core_wiring.json"
 BALANCE = REPO / "reports/pex_balance.json"
@@ -108,19 +108,47 @@ def write(bal_path=BALANCE, path=WIRING):
     return out
 
 
-def check(bal_path=BALANCE, path=WIRING, tol=0.05):
+def check(bal_path=BALANCE, path=WIRING, tol=None):
     """Differences (kind, committed fF, layout fF) beyond tol between the committed estimate and
     the last extraction's report: the sizing is stale against the layout."""
+    if tol is None:       # the limit of the spec row wiring_estimate (%), read from the table
+        from . import spec
+        tol = spec.row("wiring_estimate")["limit"]["max"] / 100.0
     est = {k: v * 1e15 for k, v in load(path).items()}
     lay = from_balance(json.loads(Path(bal_path).read_text()))
     return [(k, est.get(k, 0.0), v) for k, v in lay.items()
             if abs(est.get(k, 0.0) - v) > tol * max(v, 1.0) and abs(est.get(k, 0.0) - v) > 3.0]
 
 
+def deviations(bal_path=BALANCE, path=WIRING):
+    """Per node kind, the committed estimate against the last extraction, in % of the extraction."""
+    est = {k: v * 1e15 for k, v in load(path).items()}
+    lay = from_balance(json.loads(Path(bal_path).read_text()))
+    return {k: dict(estimate_fF=round(est.get(k, 0.0), 2), layout_fF=round(v, 2),
+                    dev_pct=100.0 * (est.get(k, 0.0) - v) / max(v, 1.0)) for k, v in lay.items()}
+
+
+def write_report(bal_path=BALANCE, path=WIRING):
+    """reports/wiring_check.json: the row wiring_estimate reads the worst |deviation| (the row
+    is stricter than `check`, which lets a node within 3 fF pass)."""
+    dev = deviations(bal_path, path)
+    rep = dict(kinds=dev, worst_abs_dev_pct=max(abs(d["dev_pct"]) for d in dev.values()),
+               stale_kinds=[k for k, _, _ in check(bal_path, path)],
+               conditions=dict(corner="layout", what="sizing estimate against reports/pex_balance.json"))
+    report.write("wiring_check", rep, inputs=[bal_path])
+    return rep
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.wiring")
-    ap.add_argument("cmd", choices=["write", "check"])
+    ap.add_argument("cmd", choices=["write", "check", "report"],
+                    help="report: write reports/wiring_check.json for the spec row (exit 0)")
     a = ap.parse_args(argv)
+    if a.cmd == "report":
+        rep = write_report()
+        print(f"wiring: worst deviation of the sizing's estimate from the extraction "
+              f"{rep['worst_abs_dev_pct']:.1f} % -> reports/wiring_check.json")
+        return 0
     if a.cmd == "write":
         out = write()
         print("wiring: " + ", ".join(f"{k} {v:.0f} fF" for k, v in out["c_fF"].items())

@@ -9,10 +9,11 @@ kind the spread between the cores ((max - min) / mean) and for each core the P/N
 The figures are the extraction's; the oscillator's sizing takes the per-node C from here.
 """
 import argparse
-import json
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from .. import report
 
 ROOT = Path(__file__).resolve().parents[2]
 PEX = ROOT / "build/pex/lo8_ring_pex.spice"
@@ -159,7 +160,7 @@ def main(argv=None):
     d = balance(p.read_text())
     d["conditions"] = dict(corner="layout", what="Magic extraction (make pex), wiring C per tank node, "
                                                  "ground and coupling summed")
-    REPORT.write_text(json.dumps(d, indent=1) + "\n")
+    report.write(REPORT, d)
     for kind, v in d["kinds"].items():
         print(f"balance: {kind:9s}: {v['min_fF']:.0f}..{v['max_fF']:.0f} fF (mean {v['mean_fF']:.0f}), "
               f"spread {v['spread_pct']:.1f} %, worst P/N {v['worst_pn_pct']:.1f} %, "

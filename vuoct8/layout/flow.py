@@ -20,6 +20,7 @@ import sys
 import time
 from pathlib import Path
 
+from .. import report
 from . import assemble, canvas, cdl, check, current, rules, tech
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -52,9 +53,9 @@ def _update(top, fresh=False, **kw):
     """Add results to the report; a new build starts it afresh (no results of an older GDS)."""
     p = _report(top)
     d = json.loads(p.read_text()) if p.is_file() and not fresh else {}
+    d.pop("provenance", None)      # the stamp of the earlier write: report.write stamps it anew
     d.update(kw)
-    p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
+    report.write(p, d, sort_keys=True)
     return d
 
 

@@ -1,9 +1,17 @@
-# Hand analysis at milestone 1: the tank, the tanks' build, and every row's limit
+# Hand analysis: the tank, the tanks' build, and every row's limit
 
-This is where each limit of `spec/lo8_spec.yaml` is confirmed or revised, once, with its
-reason. Numbers here are hand estimates (pencil, or the coded equations of
-`vuoct8/theory/`); simulated values live only in `reports/` and come from `make`.
-Per-side values throughout: one side of a differential core to AC ground.
+This page gives the reason for each limit of `spec/lo8_spec.yaml`. Up to issue 12, rows of
+the customer's table carried limits set here at milestone 1 that differed from the table
+(most looser; phase noise tighter). Issue 12 restored the customer's figures. The sections
+below keep the hand estimates and correct the conclusions. Numbers here are hand estimates
+(pencil, or the coded equations of `vuoct8/theory/`); simulated values live only in
+`reports/` and come from `make`. Per-side values throughout: one side of a differential core
+to AC ground.
+
+Limits equal the customer's figures. A tighter figure of ours lives in its own design-check
+row, named as ours. A figure not met is listed by `make spec` in the unmet list, not eased.
+Where the brief gives no figure (regulator, pushing, spur, PLL current), the limit is ours
+and its section below gives the reason.
 
 ## How the tanks are built from the kit's inductor2 {#tanks}
 
@@ -49,7 +57,29 @@ Tank loss at the design swing: Rp1 = Rp2 = Q w L = 16.9 x 2 pi 2.275 GHz x 1.94 
 P = Vd^2/(2 Rp1) + (G Vd)^2/(2 Rp2) = (0.36 + 0.66)/940 = 1.08 mW per side at Vd = 0.6 V,
 so the fundamental drain current is 2P/Vd = 3.6 mA; a switched current of mean I per side
 has a fundamental of (4/pi) I, so I = 2.8 mA per side, 5.7 mA per core, before the adaptive
-bias's extra current near the crossings. The customer's 10 mA per core at 1.0 V is **kept**.
+bias's extra current near the crossings.
+
+The customer's figure is **restored**. The brief's table reads:
+
+> - 1.0 V supply, at most 8 mA per core
+
+The 10 mA written here before is the reference design's ("10 mA per core at 1 V" in the
+brief's first paragraph), not the table's. The row is judged at the worst corner and
+temperature at 1.0 V, not only at TT. Measured: 9.61 mA at TT, 10.91 mA worst at 1.0 V over
+the full 135-corner set (at -40 C). Not met.
+
+What must change:
+
+- The corner spread. The worst corner at 1.0 V draws 13.5 % more than TT; at that spread TT
+  must sit at or below 8 / 1.135 = 7.0 mA. The amplitude loop's reference (V_S, see
+  [aac](#aac)) tracks temperature only. It must also track process, so the spread shrinks.
+- Tail current and swing. At a fixed tank the fundamental current is V/Rp, so the swing falls
+  with the current: 10.91 to 8 mA is 27 % less, +2.7 dB in eq. (26) (R/V^2).
+- The coils. Eq. (26) scales as R/V^2 and 1/Q^2; with V = I Rp at a given current it scales
+  as 1/(I^2 Rp Q^2). The 18 dB margin of [pn_1mhz](#pn_1mhz), less the 2.7 dB above, lets
+  Rp Q^2 fall by up to ~37x: smaller, lower-Q coils (for [area](#area)) are paid from it.
+- Start-up must keep its gm with less current: a wider pair at lower overdrive (higher gm/I),
+  see [startup_09](#startup_09).
 
 ## Frequency and tuning {#tuning}
 
@@ -57,15 +87,31 @@ Centre 2.275 GHz from eq. (2) with the ring offset of eq. (14) (generalised for 
 coupling lag, `ring_mode_freq`). The band 2.22-2.33 GHz is +-2.4 %; MIM corners (+-10 % of
 the area capacitance) move C1 and C2 together, which alone moves f by about +-5 %: the
 2-bit bank steps must cover +-5 % plus the band, and the varactor must bridge one step over
-0.3-0.7 V. That is the characterisation issue's work; the customer's "2.22-2.33 GHz at every
-corner" is **kept** unchanged. The full 135-corner set (`make corners`, reports/corners.md,
-docs/aac.md#cheap-start) covers it at 129 corners: at bcs with slow NMOS and 0.9-1.0 V the
-range sits up to 23.8 MHz too high, at wcs/ff/125 C/1.1 V only 37.5 MHz reaches above
-2.33 GHz, so a shift alone has a 24-37 MHz window and the span needs to grow.
+0.3-0.7 V. That is the characterisation issue's work. The full 135-corner set (`make
+corners`, reports/corners.md, docs/aac.md#cheap-start) covers it at 129 corners: at bcs with
+slow NMOS and 0.9-1.0 V the range sits up to 23.8 MHz too high, at wcs/ff/125 C/1.1 V only
+37.5 MHz reaches above 2.33 GHz, so a shift alone has a 24-37 MHz window and the span
+needs to grow.
+
+The customer's figure is **restored** (it was kept before, and stays exact). The brief
+(use case 2) reads:
+
+> The 2-bit bank plus varactor must cover 2.22 to 2.33 GHz at every corner.
+
+Measured: covered at 129 of 135 corners; six bcs corners at 0.9-1.0 V miss 2.22 GHz by
+2.3-23.8 MHz. Not met.
+
+What must change: more span, within the 2 bits and 0.3-0.7 V of control voltage. The low
+edge must come down by at least 23.8 MHz (1.05 % of 2.275 GHz) at those corners, while the
+top keeps 2.33 GHz at wcs/ff/125 C/1.1 V. Since df/f = -dC/(2C), that is ~2.1 % more tank
+capacitance at the lowest setting: a larger bank step, a larger varactor, or both.
 
 ## Supply {#vdd}
 
-1.0 V from the 1.2 V rail, kept as the customer gives it: +-3 % (the regulator row).
+The brief: "run from a reduced 1.0 V supply taken from the 1.2 V rail". The 1.0 V is the
+customer's; the tolerance is ours: +-3 % over corners, temperature, mismatch and the rail
+(rows `vdd` and `ldo_vout`, both marked as ours in the table, the nominal checked against the
+brief by tests/test_brief.py).
 
 ## Adjacent-phase error over Monte Carlo {#adj_err_mc}
 
@@ -74,33 +120,94 @@ tank frequency offset on the interior links, and three times that on the crossov
 The kit's MIM mismatch for 5-8 pF plates and the cross-pair's capacitance mismatch give an
 estimated sigma of the tank frequency of a few hundredths of a percent, so a worst case over
 40 samples of a few degrees. The 1 % sweep (`make trend`) shows the transient's error is
-about a quarter of the Adler model's, so the model is pessimistic. The customer's 5 degrees
-is **kept**.
+about a quarter of the Adler model's, so the model is pessimistic.
+
+The customer's figure is **restored**. The brief's table reads:
+
+> - adjacent-phase error at most 2 degrees over 40 fixed-seed MOS/cap_cmim/rppd mismatch samples
+
+The 5 degrees written here before is not the brief's. Measured over 40 samples: 1.11 deg on
+the schematic, 4.14 deg extracted (`make pex-mc40`). The schematic meets it; the extracted
+netlist does not.
+
+What must change: the layout adds ~3.0 deg (4.14 - 1.11). For 2 degrees its share must fall
+under ~0.9 deg (2 - 1.11), more than 3x less.
+
+- Layout symmetry: the four cores and their coupling paths (C_CC, C_PC, R_PC, the crossover
+  between cores 1 and 4, which eq. (17) weights three times) must see equal parasitics.
+- The coils' magnetic coupling: our lumped pi model does not carry it yet. It must be
+  modelled, and made equal on every link (spacing, orientation), before the extracted figure
+  can be trusted.
 
 ## Start-up at 0.9 V, slow corner, 125 C {#startup_09}
 
-The customer's figure is qualitative (it starts in every sample). We make it a number:
-start-up to 90 % of the final swing within 500 ns. Reason: the PLL's lock budget is 5 us and
-the oscillator must be running well inside its first tenth; at TT the ring reaches full
-swing about 120 ns after the supply ramp (the bias settling dominates), so 500 ns leaves room
-for the slow corner's lower gm (eq. 31: margin scales with gm of the tail, ~40 % lower at
-ss/125 C/0.9 V). Revised from a sentence to a figure, not loosened.
+The customer's figure is **restored**. The brief's table reads:
+
+> - start-up to 90% swing within 200 ns at 0.9 V, slow corner, 125 C, in every sample
+
+The 500 ns written here before read the figure as qualitative; the table gives 200 ns, in
+every one of the 40 samples. The earlier hand reasoning stays as history: the PLL's lock
+budget is 5 us and the oscillator must be running well inside its first tenth; at TT the ring
+reached full swing about 120 ns after the supply ramp (the bias settling dominated), and the
+slow corner has lower gm (eq. 31: margin scales with gm of the tail, ~40 % lower at
+ss/125 C/0.9 V).
+
+Measured at ss/125 C/0.9 V: 275 ns worst over 40 samples on the schematic, 271 ns
+extracted. Not met: 75 ns (27 %) must go.
+
+What must change:
+
+- Bias settling. The soft start of the tail bias and the VBT node (docs/aac.md) must settle
+  faster. Bound: the soft start was added for the fast corner's first-swing stress
+  ([aac](#aac)), so a faster one is checked against device_stress (1.65 V) at the fast
+  corner.
+- Start-up margin at ss/125 C/0.9 V, eq. (31): margin = Rp/|R_startup(N)|, with
+  |R_startup| proportional to 1/(gm k_N). Once the bias has settled the envelope grows at a
+  rate proportional to (margin - 1), so doubling (margin - 1) halves that part of the time.
+  The gm comes from a wider pair and full bias sooner, not from more current
+  ([i_core](#i_core)).
 
 ## Phase noise at 1 MHz {#pn_1mhz}
 
 Eq. (26) with Rp = 196 ohm (the loaded tank seen at a drain, sizing report), V = 0.6 V,
-Q = 20, M = 1, gamma = 2/3: F = 1.95, L(1 MHz) = -135 dBc/Hz. The customer's -133 dBc/Hz is
-**kept**, with 2 dB of margin in the hand estimate.
+Q = 20, M = 1, gamma = 2/3: F = 1.95, L(1 MHz) = -135 dBc/Hz.
+
+The customer's figure is **restored**. The brief's table reads:
+
+> - phase noise at most -115 dBc/Hz at 1 MHz
+
+The -133 dBc/Hz written here before is not the brief's; it was tighter. Measured:
+-133.4 dBc/Hz by eq. (26) at TT. Met, with 18 dB of margin. That margin is to be spent in
+the resize: eq. (26) scales as R/V^2 and 1/Q^2, so the lower swing of [i_core](#i_core) and
+smaller, lower-Q coils for [area](#area) are paid from it.
 
 ## Area {#area}
 
 Sixteen coils of 345 um outer diameter with a 30 um keep-out each side: 16 x (0.405 mm)^2 =
 2.6 mm^2, plus the MIMs (C2 ~ 73 um square x 8, C1 x 8, bank) and the devices, ~0.2 mm^2:
-about 2.8 mm^2. The customer's 1.71 mm^2 is the reference design's, built with 8 centre-tapped
+about 2.8 mm^2. The reference design's 1.71 mm^2 was built with 8 centre-tapped
 differential coils in SOI. Our kit has no centre-tapped inductor2, and the per-side build
-(see [tanks](#tanks)) doubles the coil count. **Revised to 3.0 mm^2**: the customer's
-figure is printed beside it. A centre-tapped build (inductor3) is the route back toward 1.7
-mm^2 and is noted for the layout issue.
+(see [tanks](#tanks)) doubles the coil count.
+
+The customer's figure is **restored**. The brief's table reads:
+
+> - area at most 2.0 mm2
+
+The 3.0 mm^2 limit set here before is withdrawn, and 1.71 mm^2 (the reference design's) was
+never the brief's figure. Measured: 2.91 mm^2 drawn (bounding box). Not met: 0.91 mm^2
+(31 %) must go.
+
+What must change:
+
+- Fewer coils: 8 differential coils instead of 16 per-side ones. A centre-tapped build
+  (inductor3) keeps the DC feed through the coil. At the same 0.405 mm pitch: 8 x 0.164 =
+  1.31 mm^2, plus ~0.2 mm^2 of MIMs and devices, ~1.5 mm^2.
+- Or smaller coils: with 16 coils and ~0.3 mm^2 for the rest, each coil may take
+  (2.0 - 0.3)/16 = 0.106 mm^2, a pitch of 0.33 mm (outer diameter ~265 um with the same
+  30 um keep-out) against 0.405 mm now. Lower L and Q are paid from the phase-noise margin.
+- A compact floorplan: the four cores in a 2x2 arrangement, so the bounding box wastes less
+  than today's ~0.1 mm^2 over the summed parts and the ring's links, crossover included, stay
+  short and equal ([adj_err_mc](#adj_err_mc)).
 
 ## Regulator PSRR {#ldo_psrr}
 
@@ -160,9 +267,9 @@ of M1 is set by the absolute drain peak Vp = VDD + A: |Vds| = Vp - V(S)min and
   1.46 V at TT and 1.45 V at the fast corner; with an rppd divider 1.48 and 1.71 V).
 
 Since Vp is held, A falls as VDD rises. reports/corners_short.md: A = 0.560 V per side at TT
-(eq. 26 needs more than ~0.552 V with the tank's Q of 13.1), 0.493 V at the fast corner,
-0.336 V at the slow corner (below the loop's threshold there: full bias); the settled stress
-is 1.563 / 1.267 / 1.592 V.
+(for the former -133 dBc/Hz, eq. 26 needed more than ~0.552 V with the tank's Q of 13.1),
+0.493 V at the fast corner, 0.336 V at the slow corner (below the loop's threshold there:
+full bias); the settled stress is 1.563 / 1.267 / 1.592 V.
 
 **Start-up at the fast corner.** The first swing after start-up, not the settled one, set the
 stress there (1.97 V against the settled 1.53 V). Its mechanism, what was tried and the fix
@@ -180,10 +287,19 @@ KLU instead of ngspice's default Sparse 1.3 was tried on the ring bench (16 Dec)
 time points (150 ns of the TT ring at 10 ps: 26691 against 26604 accepted) and, run side by
 side on the same load, 109 against 112 s: no gain, so the ring benches keep the default.
 
-## Kept as given
+## Restored and kept
 
-f_tt (2.22-2.33 GHz), i_core (10 mA), vdd and ldo_vout (+-3 %), ldo_pm (45 degrees),
-ldo_vin (1.08-1.32 V), ldo_startup_peak (the LV rating, 1.32 V = 1.2 V + 10 %), tuning,
-adj_err_mc (5 degrees), pn_1mhz (-133 dBc/Hz), cp_mismatch (5 %), lock times (5 us).
-The rows marked "design check" have no customer figure: they are the acceptance of our own
-model (frequency within 3 % of the coded prediction, G_g/d' within 10 %, right mode).
+Restored to the customer's figure (issue 12; each section quotes the brief's line): i_core
+(8 mA per core at 1.0 V, worst corner and temperature), adj_err_mc (2 degrees over 40
+samples), startup_09 (200 ns), pn_1mhz (-115 dBc/Hz), area (2.0 mm^2), tuning (2.22-2.33 GHz
+at every corner). Not met today, and listed by `make spec` as unmet: i_core, adj_err_mc
+(extracted), startup_09, area, tuning.
+
+The customer's, unchanged: f_tt (2.22-2.33 GHz), cp_mismatch (5 %), lock times (5 us), the
+CI's 60 minutes, and the figure-less items (eight phases, DRC 0, LVS match, the pair rule,
+LEF, Verilog-A model, datasheet, each planted fault caught, Phase 2), each a row.
+Ours (`ours:` in the table, with the reason): the +-3 % of vdd and ldo_vout, ldo_pm (45
+degrees), ldo_vin (1.08-1.32 V), ldo_startup_peak (the LV rating, 1.32 V = 1.2 V + 10 %), the
+regulator's other rows, the device ratings, adj_err_tt (1 degree), the 45-minute CI budget, and
+the acceptance of our own model (frequency within 3 % of the coded prediction, G_g/d' within
+10 %, the Adler trend's rank correlation at least 0.8).
