@@ -341,6 +341,15 @@ rows:
     conditions: lo8_ring layout, vuoct8/layout/rules.py
     measure: layout.pair_rule_ok
     by: 6
+  - id: layout_whole
+    name: The whole LO laid out as one macro (cores, regulator, PLL), DRC 0 and LVS match
+    unit: ""
+    kind: flag
+    ours: "the product is the whole LO (developers' brief: regulated from the 1.2 V rail, locked by the PLL, laid out whole, with LEF); today the ring and the charge pump are laid out, the regulator, PFD, filter and divider are not"
+    limit: {equals: 1}
+    conditions: one macro holding lo8_ring, lo8_ldo and the PLL blocks
+    measure: not built
+    by: 19
   - id: layout_current
     name: Supply metal and vias within the kit's DC current density
     unit: ""

@@ -35,8 +35,16 @@ def test_datasheet_numbers_are_the_reports(tmp_path):
     tt = json.loads((REPO / "reports/tt.json").read_text())
     assert f"{tt['f'] / 1e9:.4f} GHz" in text
     rows = spec.evaluate()
-    for r in rows:                                  # every spec row, with the customer's figure
-        assert f"| {r['id']} | " in text and r["customer"].replace("|", "\\|") in text
+    for r in rows:          # every spec row, with the customer's figure (or why a check of ours)
+        line = next((ln for ln in text.splitlines() if ln.startswith(f"| {r['id']} | ")), None)
+        assert line is not None, r["id"]
+        said = r["customer"] or f"(ours: {r['ours']})"
+        assert said.replace("|", "\\|") in line, r["id"]
+        # the judge's status in both columns, as `make spec` gives it: a stale or failing row
+        # is printed so, never as a pass
+        pex = "n/a" if r["pex"] is None else r["pex"]["status"]
+        assert line.endswith(f"| {r['status']} / {pex} |"), (r["id"], line)
+    assert f"Unmet: {len(spec.unmet(rows))} rows and columns" in text
     for p in ("VDD", "VSS", "IREF", "VTUNE", "B0", "B1", "OUT7"):
         assert f"| {p} |" in text
 

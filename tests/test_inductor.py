@@ -1,6 +1,5 @@
 """Tests of the inductor2 pi model (vuoct8/inductor.py) and its ngspice subcircuit."""
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -11,7 +10,6 @@ MU0 = 4e-7 * math.pi
 REPRESENTATIVE = list(ind.DEFAULT_GEOMS)
 SPREAD = REPRESENTATIVE + [(10.0, 2.1, 150.0, 1), (8.0, 2.1, 120.0, 2), (8.0, 2.1, 200.0, 3),
                            (14.0, 3.0, 200.0, 4)]
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 # ---------------------------------------------------------------- independent L estimate
@@ -119,7 +117,6 @@ def test_committed_netlist_is_generated_text():
     assert [p.split("=")[0] for p in head[5:]] == ["w", "s", "d", "nr_r", "f0"]
 
 
-@needs_ngspice
 @pytest.mark.parametrize("geom", REPRESENTATIVE + [(8.0, 2.1, 200.0, 3)])
 def test_ngspice_matches_python(geom, tmp_path):
     py = ind.characterise(*geom, f0=2.3e9)

@@ -1,16 +1,8 @@
 """The charge pump's layout (make layout-cp): the pmos whose bulk is not VDD (the amplifiers'
 pairs on TL and TB) sit in rings / NWells of their own, tied to their bulk net; the report of
-the last layout-cp run holds an LVS match and no DRC marker."""
-import json
-from pathlib import Path
-
-import pytest
-
-pytest.importorskip("klayout.db")
-
-from vuoct8.layout import assemble, cdl  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
+the last layout-cp run (reports/layout_lo8_cp.json, a committed long run) holds an LVS match and
+no DRC marker while it is of this design, and its rows are unmet while it is not."""
+from vuoct8.layout import assemble, cdl
 
 
 def test_pmos_bulks_get_their_own_wells():
@@ -24,9 +16,16 @@ def test_pmos_bulks_get_their_own_wells():
     assert set(bulk.values()) == {"TL", "TB", "VDD", "VSS"}
 
 
-def test_last_layout_cp_run_clean():
-    p = ROOT / "reports" / "layout_lo8_cp.json"
-    if not p.is_file():
-        pytest.skip("make layout-cp not run")
-    d = json.loads(p.read_text())
-    assert d["lvs"]["match"] and d["drc"]["errors"] == 0, (d["lvs"], d["drc"])
+def test_the_layout_rows_read_the_cp_report(rows_reading):
+    """DRC and LVS of the charge pump are judged by the spec table (so a stale report shows as
+    those rows unmet)."""
+    assert {"drc_errors", "lvs_match"} <= set(rows_reading("layout_lo8_cp"))
+
+
+def test_last_layout_cp_run_clean(long_report):
+    d = long_report("layout_lo8_cp")
+    if d is None:           # stale: long_report asserted drc_errors and lvs_match are unmet
+        return
+    assert d["cell"] == "lo8_cp"
+    assert d["lvs"]["match"] and d["lvs"]["n_mismatches"] == 0, d["lvs"]
+    assert d["drc"]["errors"] == 0, d["drc"]

@@ -1,11 +1,10 @@
 """Our current-density check (vuoct8/layout/current.py) on small hand-made supply paths: a
 TopMetal1 strap wide enough for one core passes; the same path with one Metal3 piece too thin
 for the current fails, and exactly on that layer."""
+import klayout.db as kdb
 import pytest
 
-kdb = pytest.importorskip("klayout.db")
-
-from vuoct8.layout import current, tech  # noqa: E402
+from vuoct8.layout import current, tech
 
 
 def _gds(tmp_path, m3_width_um):

@@ -1,12 +1,11 @@
 """Our laygo2 technology (vuoct8/layout/tech.py, templates.py): routing grids with via maps for
 every metal pair, wires and vias drawn through them, MOS unit templates whose stubs sit on the
 channel-track grid, and the export of laygo2 wires (centre line + extensions) through klayout.db."""
+import klayout.db as kdb
+import laygo2  # noqa: F401  (the technology below is laygo2's: a missing one is a set-up error)
 import numpy as np
-import pytest
 
-pytest.importorskip("laygo2")
-
-from vuoct8.layout import tech  # noqa: E402
+from vuoct8.layout import tech
 
 
 def test_a_routing_grid_with_a_via_map_per_metal_pair():
@@ -33,7 +32,6 @@ def test_route_on_the_metal3_metal4_grid():
 
 
 def test_export_draws_wire_width(tmp_path):
-    kdb = pytest.importorskip("klayout.db")
     from vuoct8.layout.canvas import Canvas, write_gds
     cv = Canvas("t")
     rg = tech.routing_grid("Metal3", "Metal4")
@@ -50,7 +48,6 @@ def test_export_draws_wire_width(tmp_path):
 
 
 def test_mos_templates_on_the_track_grid():
-    pytest.importorskip("klayout.db")
     from vuoct8.layout import templates as T
     from vuoct8.layout.canvas import Canvas
     cv = Canvas("row")

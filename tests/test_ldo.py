@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from vuoct8 import REPO, ldo, spec
+from vuoct8 import REPO, ldo, report, spec
 
 REPORTS = REPO / "reports"
 SHORT = REPORTS / "ldo_short.json"
@@ -90,12 +90,17 @@ def test_every_regulator_row_is_wired():
 
 
 def test_a_bad_phase_margin_fails_the_row(tmp_path):
+    # reports written as the benches write them (report.write: stamped with this design)
     for c in list(ldo.SHORT) + [""]:
-        (tmp_path / f"ldo{'_' + c if c else ''}.json").write_text(json.dumps(dict(pm_min_deg=60.0)))
+        report.write(tmp_path / f"ldo{'_' + c if c else ''}.json", dict(pm_min_deg=60.0))
     row = [r for r in spec.load_table() if r["id"] == "ldo_pm"]
     assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "PASS"
-    (tmp_path / "ldo_slow.json").write_text(json.dumps(dict(pm_min_deg=30.0)))
+    report.write(tmp_path / "ldo_slow.json", dict(pm_min_deg=30.0))
     assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "FAIL"
+    (tmp_path / "ldo_slow.json").write_text(json.dumps(dict(pm_min_deg=60.0)))   # no stamp
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "STALE"
+    report.write(tmp_path / "ldo_slow.json", dict(pm_min_deg=float("nan")))
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "INVALID"
     (tmp_path / "ldo_slow.json").unlink()       # a missing corner is not a pass
     assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "NOT MEASURED"
 
@@ -171,9 +176,12 @@ def test_step_deck_and_figures():
     assert abs(win["lo_2"]["f"] - 2.25e9) < 1.0 and abs(drift["lo"]) < 1e-6
 
 
-def test_ring_report_settled_pushing():
-    """reports/ldo_ring.json (make ldo-ring): every plateau settled, pushing from its windows."""
-    r = json.loads((REPORTS / "ldo_ring.json").read_text())
+def test_ring_report_settled_pushing(long_report):
+    """reports/ldo_ring.json (make ldo-ring, committed): every plateau settled, pushing from its
+    windows."""
+    r = long_report("ldo_ring")
+    if r is None:           # stale: long_report asserted the rows vdd and pushing unmet
+        return
     assert r["settled"] is True
     assert all(abs(v) <= ldo.SETTLE_MHZ for v in r["drift_mhz"].values())
     w = r["windows"]

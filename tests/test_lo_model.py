@@ -1,12 +1,10 @@
 """The Verilog-A view of the LO (blocks/lo8_lo_va, vuoct8/lo_model.py): fitted to the
-characterisation, compiled by OpenVAF, simulated in ngspice, compared point by point."""
-import shutil
-
+characterisation, compiled by OpenVAF, simulated in ngspice, compared point by point. The fit
+and the check are exercised on the committed characterisation whatever its stamp (they test the
+code); the committed card is held to it only while it is of this design."""
 import pytest
 
 from vuoct8 import lo_model
-
-pytestmark = pytest.mark.skipif(shutil.which("openvaf") is None, reason="openvaf not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -23,8 +21,14 @@ def test_fit_matches_characterisation_in_ngspice(corner):
     assert res["worst_phase_err_deg"] <= lo_model.PH_TOL_DEG
 
 
-def test_committed_card_matches(corner):
-    """The card a tile uses (make lo-model) is the fit of the current characterisation."""
+def test_committed_card_matches(long_report):
+    """The card a tile uses (make lo-model) is the fit of the current characterisation: the
+    source report (corner_tt_pex.json, a committed extracted run, else corner_tt.json) while it
+    is of this design; while it is not, the rows reading it are unmet (long_report)."""
+    _source, path, _ = lo_model.source_report()
+    corner = long_report(path.stem)
+    if corner is None:
+        return
     ok, _res, bad = lo_model.run_check(lo_model.read_card(), corner)
     assert ok, bad
 

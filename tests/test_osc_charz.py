@@ -76,14 +76,16 @@ def test_settled_stress_within_rating(report, corner):
     assert c["stress_max"] >= c["stress_settled_max"]
 
 
-@pytest.mark.parametrize("name", ["mc_phase"])   # mc_startup joins once `make mc` has completed
-def test_mc_40_is_of_this_design(report, name):
-    """The spec rows read the 40-sample run (`make mc`, committed) beside the CI set: it must
-    hold 40 samples and have been run on the netlists, sizes and bench in the tree now."""
-    d = report(name)
+@pytest.mark.parametrize("name", ["mc_phase", "mc_startup"])
+def test_mc_40_is_of_this_design(long_report, name):
+    """The spec rows read the 40-sample run (`make mc`, committed) beside the CI set: its stamp
+    (vuoct8/report.py) says whether it was run on the netlists, sizes and bench in the tree
+    now; while it does it must hold 40 samples, while it does not its row is unmet."""
+    d = long_report(name)
+    if d is None:           # stale or partial: long_report asserted adj_err_mc / startup_09 unmet
+        return
     assert d["samples"] >= 40
-    assert d.get("design_digest") == charz.design_digest(), \
-        f"reports/{name}.json is from another design: rerun `make mc`"
+    assert len(d["seeds"]) == d["samples"]
 
 
 def test_cheap_start_leaves_the_ci_bench_alone():
@@ -108,12 +110,14 @@ def test_coverage_margins():
     assert charz.coverage_margins(r[:3])["low"] is None
 
 
-def test_cheap_start_validated(report):
+def test_cheap_start_validated(long_report):
     """reports/corners_start_check.json (`make corners-startcheck`): at the CI corners and all
     codes, every tuning window of the cheap start within 0.2 % of the noisy start's (measured
     worst 0.12 %, the TT first window: docs/aac.md#cheap-start) and the worst difference under a
     tenth of the smallest coverage margin there."""
-    r = report("corners_start_check")
+    r = long_report("corners_start_check")
+    if r is None:           # not of this design: no row reads it, long_report asserted it is not counted
+        return
     assert abs(r["worst_rel_diff_ci"]) < 2e-3
     assert abs(r["worst_rel_diff_ci"]) * 2.5e3 < 0.1 * r["smallest_coverage_margin_ramp_mhz"]
     for n, e in r["corners"].items():
@@ -125,9 +129,11 @@ def test_cheap_start_validated(report):
             assert all(w["f_op"] and w["f_ramp"] for w in ce["windows"]), (n, code)
 
 
-def test_full_corner_set(report):
+def test_full_corner_set(long_report):
     """reports/corners.json (`make corners`): all 135 corners with the cheap start."""
-    r = report("corners")
+    r = long_report("corners")
+    if r is None:           # stale or partial: long_report asserted i_core, device_stress, tuning unmet
+        return
     assert r["short"] is False and len(r["table"]) == 135 == len(charz.full_corners())
     assert "operating point" in r["start"] and r["speed"]["runs"] == 540
     assert r["worst"]["corners_covered"] + len(r["worst"]["not_covered"]) == 135

@@ -135,13 +135,10 @@ def test_ci_reports(report):
     cp = report("pll_cp_short")
     assert cp["mismatch_pct"] is not None and cp["mc_samples"] >= 8
     # CI locks the slowest channel (N = 58) into its own report; the full form (`make
-    # pll-lock-behav`, committed) holds all three channels: every one must lock
+    # pll-lock-behav`, committed) holds all three channels: test_full_lock_behav below
     ci = report("pll_lock_behav_ci")
     assert set(ci["per_n"]) == {"58"}
-    full = report("pll_lock_behav")
-    assert set(full["per_n"]) == {"56", "57", "58"}
-    for lk in (ci, full):
-        assert all(v.get("lock_time_s") is not None for v in lk["per_n"].values()), lk["per_n"]
+    assert all(v.get("lock_time_s") is not None for v in ci["per_n"].values()), ci["per_n"]
     tr = report("pll_lock_tr_short")
     # the transistor loop (ring + buffer + stdcell divider + PFD/CP/filter), both sides
     assert set(tr["sides"]) == {"above", "below"}
@@ -153,11 +150,24 @@ def test_ci_reports(report):
     assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]
 
 
+def test_full_lock_behav(long_report):
+    """The full form (`make pll-lock-behav`, committed): all three channels, every one locks."""
+    full = long_report("pll_lock_behav")
+    if full is None:        # stale: long_report asserted lock_time_behav and ref_spur unmet
+        return
+    assert set(full["per_n"]) == {"56", "57", "58"}
+    assert all(v.get("lock_time_s") is not None for v in full["per_n"].values()), full["per_n"]
+
+
 def test_lock_time_row_fails_when_not_locked():
     # a complete transistor run that did not lock reports lock_time_us = inf (pll_tr_lock.full)
     row = {r["id"]: r for r in spec.load_table()}["lock_time"]
     assert spec.judge(row, float("inf")) == "FAIL"
     assert spec.judge(row, 1.0) == "PASS"
+    # a figure that is no number is never a pass (nor a silent gap)
+    assert spec.judge(row, float("nan")) == "INVALID"
+    assert spec.judge(row, float("-inf")) == "INVALID"
+    assert spec.judge(row, None) == "NOT MEASURED"
 
 
 def _divider_logic(sa, sb, clocks=58 * 40):
@@ -187,15 +197,23 @@ def test_divider_logic_divides_by_n(n):
     assert len(e) > 10 and set(e[2:]) == {n}
 
 
-def test_stdcell_only_divider_fails_at_the_slow_corner(report):
+def test_stdcell_only_divider_fails_at_the_slow_corner(long_report):
     # the justification for lo8_div's own /4/5 prescaler (issue 5): the stdcell-only divider it
-    # replaced does not divide by 58 at ss/wcs/125 C/1.08 V (`make pll-div-stdcell-slow`), while
-    # lo8_div does (`make pll-div-slow`)
-    ref = report("pll_div_stdcell_slow")
+    # replaced does not divide by 58 at ss/wcs/125 C/1.08 V (`make pll-div-stdcell-slow`)
+    ref = long_report("pll_div_stdcell_slow")
+    if ref is None:         # not of this design: no row reads it, long_report asserted it is not counted
+        return
     assert ref["conditions"]["divider"].endswith("lo8_div_stdcell_ref.spice")
     r = ref["per_n"]["58"]
     assert not r["ratio_ok"]
     assert r.get("ratio") is None or abs(r["ratio"] - 58) > 1
     assert r.get("ratio_from_high_time") is None or abs(r["ratio_from_high_time"] - 58) > 5
-    ours = report("pll_div_slow")["per_n"]["58"]
+
+
+def test_own_divider_divides_at_the_slow_corner(long_report):
+    # ... while lo8_div does (`make pll-div-slow`)
+    d = long_report("pll_div_slow")
+    if d is None:           # not of this design: no row reads it, long_report asserted it is not counted
+        return
+    ours = d["per_n"]["58"]
     assert ours["ratio_ok"] and abs(ours["ratio"] - 58) < 0.05

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from vuoct8 import design, ring, wiring
+from vuoct8 import design, report, ring, spec, wiring
 
 
 def test_bench_caps_one_capacitor_per_node():
@@ -49,14 +49,89 @@ def test_sizing_used_the_committed_estimate():
         assert s["wiring"][k] == pytest.approx(est[k], rel=1e-9), k
 
 
-@pytest.mark.xfail(strict=True, reason="known, docs/handover.md: the layout re-trimmed for equal effective "
-                   "load (halo, reserved stubs) carries less gate-tank and bank-node wiring than the "
-                   "estimate the sizing used (drain and pair gate within 5 %); another size -> layout "
-                   "-> trim round is due (make wiring size layout-trim)")
-def test_committed_estimate_matches_the_last_extraction():
-    """The sizing's estimate and reports/pex_balance.json (make pex-balance) agree within 5 %
-    (else `make wiring size` and a new layout are due)."""
-    assert wiring.check() == []
+def _row():
+    return next(r for r in spec.load_table() if r["id"] == "wiring_estimate")
+
+
+def _judge_estimate(tmp_path, monkeypatch, est_fF, layout_fF, stamped_balance=True):
+    """Write an estimate and an extraction's balance report into tmp_path, run the real
+    `python -m vuoct8.wiring report` writer (its report lands in tmp_path), and judge the row
+    wiring_estimate on tmp_path: (row result, the report written)."""
+    w = tmp_path / "wiring.json"
+    w.write_text(json.dumps({"c_fF": est_fF}))
+    bal = {"kinds": {k: {"mean_fF": v, "spread_pct": 1.0} for k, v in layout_fF.items()}}
+    b = tmp_path / "pex_balance.json"
+    if stamped_balance:
+        report.write(b, bal)
+    else:
+        b.write_text(json.dumps(bal))          # no stamp: an extraction of unknown design
+    monkeypatch.setattr(report, "REPORTS", tmp_path)
+    rep = wiring.write_report(bal_path=b, path=w)
+    assert (tmp_path / "wiring_check.json").is_file()
+    return spec.evaluate(rows=[_row()], reports=tmp_path)[0], rep
+
+
+def test_row_reads_the_wiring_report():
+    row = _row()
+    assert row["measure"] == "wiring_check.worst_abs_dev_pct" and row["limit"] == {"max": 5.0}
+
+
+def test_row_passes_when_every_kind_is_within_5_percent(tmp_path, monkeypatch):
+    lay = {"drain": 490.0, "gate_tank": 400.0, "pair_gate": 190.0}
+    est = {"drain": 490.0 * 1.049, "gate_tank": 400.0 * 0.97, "pair_gate": 190.0}
+    res, rep = _judge_estimate(tmp_path, monkeypatch, est, lay)
+    assert rep["stale_kinds"] == [] and rep["worst_abs_dev_pct"] == pytest.approx(4.9)
+    assert res["status"] == "PASS", res
+    assert spec.unmet([res]) == []
+
+
+def test_row_fails_when_a_kind_deviates_more_than_5_percent(tmp_path, monkeypatch):
+    lay = {"drain": 490.0, "gate_tank": 400.0, "pair_gate": 190.0}
+    est = {"drain": 490.0, "gate_tank": 400.0 * 0.94, "pair_gate": 190.0}
+    res, rep = _judge_estimate(tmp_path, monkeypatch, est, lay)
+    assert rep["stale_kinds"] == ["gate_tank"] and rep["worst_abs_dev_pct"] == pytest.approx(6.0)
+    assert res["status"] == "FAIL" and res["value"] == pytest.approx(6.0), res
+    assert [(u["id"], u["status"]) for u in spec.unmet([res])] == [("wiring_estimate", "FAIL")]
+
+
+def test_row_is_stricter_than_check_on_a_small_node(tmp_path, monkeypatch):
+    """`check` lets a node within 3 fF pass; the row judges the percentage alone."""
+    lay = {"drain": 490.0, "bank0_bn": 20.0}
+    est = {"drain": 490.0, "bank0_bn": 22.0}                 # 10 %, but 2 fF
+    res, rep = _judge_estimate(tmp_path, monkeypatch, est, lay)
+    assert rep["stale_kinds"] == [] and res["status"] == "FAIL"
+
+
+def test_row_is_stale_on_a_stale_extraction(tmp_path, monkeypatch):
+    lay = {"drain": 490.0}
+    res, _ = _judge_estimate(tmp_path, monkeypatch, {"drain": 490.0}, lay, stamped_balance=False)
+    assert res["status"] == "STALE" and "pex_balance.json (stale)" in res["source"], res
+    assert [u["id"] for u in spec.unmet([res])] == ["wiring_estimate"]
+
+
+def test_committed_estimate_against_the_last_extraction_is_judged():
+    """The sizing's estimate and reports/pex_balance.json (make pex-balance) disagree today
+    (docs/handover.md: the layout re-trimmed for equal effective load carries less gate-tank
+    and bank-node wiring than the estimate the sizing used; another size -> layout -> trim
+    round is due, make wiring size layout-trim): whatever wiring.check finds, the row
+    wiring_estimate says -- FAIL on a fresh report, STALE while the report or the extraction
+    it was computed from is not of this design -- and stands in the unmet list."""
+    bad = wiring.check()
+    res = spec.evaluate(rows=[_row()])[0]
+    unmet = {u["id"]: u["status"] for u in spec.unmet([res])}
+    path = report.REPORTS / "wiring_check.json"
+    d = json.loads(path.read_text()) if path.is_file() else None
+    state = report.check("wiring_check", d)[0] if d is not None else "missing"
+    if state == "ok":
+        dev = wiring.deviations()
+        assert res["value"] == pytest.approx(max(abs(v["dev_pct"]) for v in dev.values()))
+        assert sorted(d["stale_kinds"]) == sorted(k for k, _, _ in bad)
+        if bad:
+            assert res["status"] == "FAIL"
+    else:
+        assert res["status"] == {"missing": "NOT MEASURED", "stale": "STALE", "partial": "PARTIAL"}[state]
+    if bad:
+        assert unmet.get("wiring_estimate") in ("FAIL", "STALE", "PARTIAL", "NOT MEASURED"), unmet
 
 
 def test_check_catches_a_stale_estimate(tmp_path):

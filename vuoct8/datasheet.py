@@ -146,7 +146,8 @@ def spec_section(res):
         pv = "n/a" if p is None else ("-" if p["value"] is None else f"{p['value']:.4g} {r['unit']}".strip())
         ps = "n/a" if p is None else p["status"]
         esc = lambda x: str(x).replace("|", "\\|")  # noqa: E731  (a table cell holds no bare pipe)
-        lines.append(f"| {r['id']} | {esc(r['name'])} | {esc(r['customer'])} | {r['limit_text']} | {v} | "
+        cust = r["customer"] or f"(ours: {r['ours']})"
+        lines.append(f"| {r['id']} | {esc(r['name'])} | {esc(cust)} | {r['limit_text']} | {v} | "
                      f"{r['corner']} | {pv} | {r['status']} / {ps} |")
     return "\n".join(lines)
 
@@ -211,6 +212,12 @@ def build(out=OUT, figs=FIGS):
     a(f"Specification rows: {ok} of {len(res)} pass on the schematic"
       + (f"; failing: {', '.join(fails)}" if fails else "") + f". Extracted column: {pmeas} rows measured"
       + (f", failing: {', '.join(pfails)}" if pfails else "") + ".")
+    un = spec.unmet(res)
+    a("")
+    a(f"Unmet: {len(un)} rows and columns (failing, stale, partial, not measured or not built; the list is "
+      "printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; "
+      "a figure from a stale report (its design digest differs from the netlists in use) counts for nothing "
+      "until its run is repeated: see each row's status in the table below.")
     if pex:
         a("")
         a(f"Extraction (reports/pex.json): Magic, {pex['mos']} MOS ({pex['fingers']} fingers), {pex['other']} other kit "

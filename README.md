@@ -8,9 +8,36 @@ says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clon
 ## Two commands
 
     make          # set up (.venv), size the core, simulate the ring at TT, print the spec table
-    make test     # set up, then the CI run: every block's short form, the spec table, all planted faults, unit tests
+    make test     # set up, then the CI run: every block's short form, all planted faults, the
+                  # hand-over checks, unit tests; ends with the spec table and the unmet list
 
 `make help` lists every target. Parallel runs take their job count from `nproc`.
+`make unmet` prints the unmet list alone; `make release` refuses while it holds a row.
+
+## The specification table and the unmet list
+
+`spec/lo8_spec.yaml` is the only source of limits. A row of the customer's brief
+(`../shared/brief/customer-brief.md`) carries the brief's words verbatim (`customer`), the
+brief's figure exactly (`limit`, `unit`) and its conditions (`at`); `tests/test_brief.py`
+parses the brief and fails if any of them differs. A tighter check of ours is its own row,
+marked `ours` with its reason. `make spec` (vuoct8/spec.py) judges every row in both columns,
+schematic and extracted, and ends with `unmet: N`: one line per row and column that is not a
+PASS, with its limit, figure, corner and source. A column is
+
+- FAIL when a counted figure is past the limit;
+- NOT MEASURED when a report or key it reads is missing;
+- STALE when a report has no design digest, or one that differs from the netlists and benches
+  in use (`vuoct8/report.py` stamps every report when it is written; a report computed from a
+  stale one is stale too), so a committed result counts only while it describes this design;
+- PARTIAL when the run says it did not complete (a transient stopped early);
+- INVALID for NaN, None, text, or an inf on the passing side (+inf past a max, "never", fails);
+- NOT BUILT for a figure that has no bench yet (Phase 2, the extracted charge pump, the
+  transistor lock on the extracted core, the layout device-size fault).
+
+`make spec` exits non-zero only on a judging error (a malformed table: the table has a
+schema, a YAML error names its line and column; an unreadable report). CI passes while the
+list holds rows; no release is cut while it holds any. Each source says "this run" (written by
+this `make` invocation) or "committed" (a report in the tree whose digest matches).
 
 ## Where things are
 
@@ -38,9 +65,11 @@ helpers' work merged) it took 30:58 of wall, 3241 CPU-s, green (`reports/ci_2cor
 budget is 45 minutes on two cores). An earlier run on 0e8ac86, while other jobs loaded the
 rest of the machine (kept off those two CPUs), took 41:06.
 
-`make spec` prints every row with PASS / FAIL / NOT MEASURED. Rows of resolved issues
-(`gating_issues` in `spec/lo8_spec.yaml`) make `make spec` and CI fail; rows of open issues are
-measured and printed with their FAIL, named by issue, without stopping the other blocks.
+Since issue 12 the rows carry the customer's figures (8 mA per core at 1.0 V at the worst
+corner, 2 degrees over 40 samples, 200 ns start-up, -115 dBc/Hz, 2.0 mm2): the current, the
+start-up, the area, the tuning at every corner, the device stress and the extracted phase error
+are not met and stand in the unmet list with their figures (the redesign is issues 15-20).
+The figures below are those of the runs named; `make spec` says which still count.
 
 - Milestone 1 (issue 2): resolved.
 - Oscillator (issue 3, `make ci-osc`, `corners`, `mc`, `pn`, `pn-trnoise`, `faults-osc`,
