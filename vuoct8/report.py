@@ -64,6 +64,7 @@ REPORT_SETS = [
     ("tt_pexr", ["osc", "layout", "pex"]),
     ("layout*", ["osc", "layout"]),
     ("lef", ["osc", "layout"]),
+    ("wiring_check", ["osc", "layout", "pex"]),
     ("ldo_ring", ["ldo", "osc"]),
     ("ldo*", ["ldo"]),
     ("pll_cp*", ["pll"]),

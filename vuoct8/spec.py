@@ -214,7 +214,9 @@ def _corner_text(cond, row):
     if isinstance(cond, dict) and "temp" in cond:
         temp = cond["temp"]       # a number, or a list as text for a whole run ("-40/27/125")
         temp = format(temp, "g") if isinstance(temp, (int, float)) else temp
-        return f"{cond.get('corner', '?')} {temp} C {cond.get('vdd', '?')} V"
+        vdd = cond.get("vdd", "?")
+        vdd = f"{vdd:g} V" if isinstance(vdd, (int, float)) else str(vdd)   # or text: "VIN 1.08-1.32 V"
+        return f"{cond.get('corner', '?')} {temp} C {vdd}" + ("" if vdd.endswith("V") else " V")
     if isinstance(cond, dict):
         return str(cond.get("corner", ""))
     return row.get("conditions", "")
@@ -303,19 +305,20 @@ def evaluate(rows=None, reports=None):
         sch = measure_column(r["measure"], r, reports)
         pex = measure_column(r["measure_pex"], r, reports) if r.get("measure_pex") else None
         # `show`: values printed beside the row (inputs it used, a cross-check), never judged
-        shown = {}
+        shown, shown_state = {}, {}
         for label, k in (r.get("show") or {}).items():
             k, scale = k if isinstance(k, list) else (k, 1.0)     # [key, scale] for other units
             got = lookup(k, reports)
             v = _number(got["value"])
             shown[label] = None if v is None else v * scale
+            shown_state[label] = got["state"]
         out.append(dict(id=r["id"], name=r["name"], unit=r.get("unit", ""),
                         customer=r.get("customer"), ours=r.get("ours"),
                         limit=r["limit"], limit_text=fmt_limit(r["limit"]), kind=r["kind"],
                         value=sch["value"], corner=sch["corner"], source=sch["source"],
                         each=sch["each"], missing=sch["missing"], status=sch["status"],
                         past_limit=sch["past_limit"],
-                        shown=shown, issue=r.get("by"), pex=pex))
+                        shown=shown, shown_state=shown_state, issue=r.get("by"), pex=pex))
     return out
 
 
@@ -377,8 +380,10 @@ def table_text(res, width=110):
         if p is not None and p["value"] is not None:
             lines.append(_wrap(f"extracted where: {p['corner']}; from: {p['source']}", width, " " * 4))
         if r.get("shown"):
+            state = r.get("shown_state") or {}
             lines.append(_wrap("beside it: " + ", ".join(
-                f"{k} {_fmt(v)}" for k, v in r["shown"].items()), width, " " * 4))
+                f"{k} {_fmt(v)}" + ("" if state.get(k, "ok") == "ok" else f" ({state[k]})")
+                for k, v in r["shown"].items()), width, " " * 4))
     return "\n".join(lines)
 
 
