@@ -2,7 +2,7 @@
 
 Conditions: {"corner": "all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs", "temp": "-40/27/125", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-55 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 55 mA; PSRR at full load (55 mA, ideal current load) at the nominal rail VIN 1.2 V (judged); at 1.08 V and the worst over the three rails reported beside it", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C", "fast": "ff, bcs, -40 C", "hot": "ff, bcs, 125 C", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..40"}
 
-1294 s wall.
+857 s wall.
 
 | row | worst | limit | pass |
 |---|---|---|---|
@@ -74,10 +74,10 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 55 mA): 40 samples, mean 0.99772085500000
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001096, "final_v": 1.001093, "seconds": 6.520951986312866}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996415, "final_v": 0.9990511, "seconds": 12.098065614700317}}; load step {"vo_pre": 1.000116, "vo_min": 0.7370888, "vo_full": 0.9967593, "vo_max_release": 1.187458, "undershoot_mv": 263.0272, "overshoot_mv": 135.89299999999983, "seconds": 8.106866598129272}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010413, "final_v": 1.010409, "seconds": 6.8527750968933105}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005167, "final_v": 1.003499, "seconds": 12.599381923675537}}; load step {"vo_pre": 1.008812, "vo_min": 0.6677443, "vo_full": 1.004043, "vo_max_release": 1.195346, "undershoot_mv": 341.06770000000006, "overshoot_mv": 127.76900000000002, "seconds": 8.584049224853516}
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9986054, "final_v": 0.9985831, "seconds": 6.381272554397583}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982093, "final_v": 0.9980583, "seconds": 16.584165811538696}}; load step {"vo_pre": 0.9985907, "vo_min": 0.7803358, "vo_full": 0.9957558, "vo_max_release": 1.173471, "undershoot_mv": 218.25490000000002, "overshoot_mv": 134.51799999999992, "seconds": 11.098459243774414}
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012303, "final_v": 1.012294, "seconds": 7.8694822788238525}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011349, "final_v": 1.01114, "seconds": 16.25270438194275}}; load step {"vo_pre": 1.009632, "vo_min": 0.6577625, "vo_full": 1.001123, "vo_max_release": 1.193278, "undershoot_mv": 351.8695000000001, "overshoot_mv": 129.4740000000001, "seconds": 8.890757083892822}
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001096, "final_v": 1.001093, "seconds": 12.072068452835083}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996415, "final_v": 0.9990511, "seconds": 24.581655740737915}}; load step {"vo_pre": 1.000116, "vo_min": 0.7370888, "vo_full": 0.9967593, "vo_max_release": 1.187458, "undershoot_mv": 263.0272, "overshoot_mv": 135.89299999999983, "seconds": 15.199908018112183}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010413, "final_v": 1.010409, "seconds": 12.072834253311157}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005167, "final_v": 1.003499, "seconds": 23.882514715194702}}; load step {"vo_pre": 1.008812, "vo_min": 0.6677443, "vo_full": 1.004043, "vo_max_release": 1.195346, "undershoot_mv": 341.06770000000006, "overshoot_mv": 127.76900000000002, "seconds": 16.561211109161377}
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9986054, "final_v": 0.9985831, "seconds": 12.39637017250061}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982093, "final_v": 0.9980583, "seconds": 24.4169442653656}}; load step {"vo_pre": 0.9985907, "vo_min": 0.7803358, "vo_full": 0.9957558, "vo_max_release": 1.173471, "undershoot_mv": 218.25490000000002, "overshoot_mv": 134.51799999999992, "seconds": 16.67634630203247}
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012303, "final_v": 1.012294, "seconds": 11.999968528747559}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011349, "final_v": 1.01114, "seconds": 23.492371320724487}}; load step {"vo_pre": 1.009632, "vo_min": 0.6577625, "vo_full": 1.001123, "vo_max_release": 1.193278, "undershoot_mv": 351.8695000000001, "overshoot_mv": 129.4740000000001, "seconds": 15.93338394165039}
 
 Errors:
 
