@@ -25,7 +25,7 @@ layout-current: setup ## our current-density check of the VDD/VSS metal (kit J_m
 layout-ci: setup ## CI: build the layout, pair rule, current density, LVS and DRC
 	@$(PY) -m vuoct8.layout.flow ci
 
-faults-layout: setup ## planted layout faults: crossover opened, a short (LVS), a space cut (DRC), a thin neck, a parallel thin path (current)
+faults-layout: setup ## planted layout faults: crossover opened, a short, a device mis-sized (LVS), a space cut (DRC), a thin neck, a parallel thin path (current)
 	@$(PY) -m vuoct8.layout.flow faults
 
 CI_MEASURE += layout-ci

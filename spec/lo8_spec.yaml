@@ -550,9 +550,9 @@ rows:
     brief: faults_generic
     at: {}
     limit: {equals: 1}
-    conditions: faults-layout, a copy of the built GDS with one cross-pair device's width changed
-    measure: not built
-    by: 19
+    conditions: faults-layout, a copy of the built GDS with the widest device's gate 40 nm longer (a control copy with the same gate box at its own size must match)
+    measure: layout.faults.device.caught
+    by: 6
   - id: fault_layout_current
     name: "Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule"
     unit: ""

@@ -24,9 +24,10 @@ def test_area_from_bbox(report):
 
 def test_planted_faults_caught(report):
     f = report("layout")["faults"]
-    assert set(f) == {"open", "short", "space", "thin", "parallel"}
+    assert set(f) == {"open", "short", "space", "device", "thin", "parallel"}
     assert all(v["caught"] for v in f.values()), f
     assert f["open"]["check"] == "lvs" and f["short"]["check"] == "lvs" and f["space"]["check"] == "drc"
+    assert f["device"]["check"] == "lvs" and "control (same gate box, own size) matches" in f["device"]["detail"]
     assert f["thin"]["check"] == "current" and f["parallel"]["check"] == "current"
 
 

@@ -6,7 +6,8 @@
   lvs      the kit's LVS against the generated CDL -> exit 1 unless the netlists match
   ci       layout + drc + lvs (the CI form; the same run: the design is one block)
   faults   the planted layout faults, each on a copy of the built GDS: crossover 4->1 opened
-           (LVS must fail), two nets shorted (LVS must fail), a Metal3 space cut to 0.1 um
+           (LVS must fail), two nets shorted (LVS must fail), the widest device's gate 40 nm
+           longer (LVS must fail, a control copy must match), a Metal3 space cut to 0.1 um
            (DRC must fail), a 1 um neck in a TopMetal2 ground strap (the current check must
            fail), a thin VSS wire stacked onto a VSS TopMetal2 shape at a second point (the
            thin-wire check must fail); exit 1 if any is NOT caught
@@ -286,6 +287,51 @@ def faults(top):
                 "space": f"{g['layer']} space cut to 0.1 um"}[name]
         print(f"fault {name}: {what}: {det} -> {'CAUGHT' if caught else 'NOT CAUGHT'} by {want.upper()}")
         results[name] = dict(what=what, check=want, caught=caught, detail=det)
+        ok &= caught
+    # a key device mis-sized: one finger of core 1's cross-coupled pair (the middle gate of the
+    # lowest row of lo8_ccpair_c1: the dummies stand at the row's ends) made 40 nm longer by a GatPoly
+    # box over it in the top cell (no flattening: a flattened copy of this hierarchy was seen to
+    # mismatch on its own). 20 nm a side stays clear of the contacts, so connectivity is
+    # unchanged and only the device's L differs. A control copy carrying the same gate box at
+    # its own size must still match: then the mismatch is the size.
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    topc = ly.top_cell()
+    pair_regions = {}
+    for lname in ("GatPoly", "Activ"):
+        reg = kdb.Region()
+        it = topc.begin_shapes_rec(ly.layer(*tech.gds_layer(lname)))
+        while not it.at_end():
+            sh = it.shape()
+            in_pair = any(ly.cell(ie.inst().cell_index).name == f"{rules.CELL_PREFIX}_c1" for ie in it.path())
+            if in_pair and (sh.is_box() or sh.is_polygon()):
+                reg.insert(sh.polygon.transformed(it.trans()))
+            it.next()
+        pair_regions[lname] = reg
+    gates = sorted((p.bbox() for p in (pair_regions["GatPoly"] & pair_regions["Activ"]).merged().each()),
+                   key=lambda b: (b.bottom, b.left))
+    row = [b for b in gates if b.bottom == gates[0].bottom] if gates else []
+    gate = row[len(row) // 2] if len(row) > 2 else None
+    if gate is None:
+        print("fault device: no cross-pair gate found -- NOT PLANTED")
+        ok = False
+    else:
+        gb, grow = gate, 20
+        runs = {}
+        for tag, box in (("control", gb), ("device", kdb.Box(gb.left - grow, gb.bottom, gb.right + grow, gb.top))):
+            lc = kdb.Layout()
+            lc.read(str(gds))
+            lc.top_cell().shapes(lc.layer(*tech.gds_layer("GatPoly"))).insert(box)
+            fg = BUILD / f"{top}_fault_{tag}.gds"
+            lc.write(str(fg))
+            runs[tag] = check.lvs(fg, cdlp, BUILD / f"lvs_{top}_fault_{tag}")
+        caught = runs["control"]["match"] and not runs["device"]["match"]
+        what = (f"cross-pair gate at ({gb.center().x / 1e3:.2f}, {gb.center().y / 1e3:.2f}) um, W {gb.height() / 1e3:.2f} um, "
+                f"L {gb.width() / 1e3:.2f} -> {(gb.width() + 2 * grow) / 1e3:.2f} um")
+        det = (f"LVS {'MATCH' if runs['device']['match'] else 'mismatch'}: {runs['device']['mismatches'][:4]}; "
+               f"control (same gate box, own size) {'matches' if runs['control']['match'] else 'MISMATCHES'}")
+        print(f"fault device: {what}: {det} -> {'CAUGHT' if caught else 'NOT CAUGHT'} by LVS")
+        results["device"] = dict(what=f"a key device mis-sized: {what}", check="lvs", caught=caught, detail=det)
         ok &= caught
     # a supply path made too thin: a neck of 1 um cut into the first tail's TopMetal2 strap
     sp = _supply_path(top)

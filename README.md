@@ -32,7 +32,7 @@ PASS, with its limit, figure, corner and source. A column is
 - PARTIAL when the run says it did not complete (a transient stopped early);
 - INVALID for NaN, None, text, or an inf on the passing side (+inf past a max, "never", fails);
 - NOT BUILT for a figure that has no bench yet (Phase 2, the extracted charge pump, the
-  transistor lock on the extracted core, the layout device-size fault).
+  transistor lock on the extracted core, the whole LO laid out as one macro).
 
 `make spec` exits non-zero only on a judging error (a malformed table: the table has a
 schema, a YAML error names its line and column; an unreadable report). CI passes while the
