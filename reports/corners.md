@@ -1,6 +1,6 @@
 # Corner table (nominal code, VTUNE 0.5 V) and tuning coverage
 
-540 transients, 48 s each (one thread), 5175 s wall with 5 jobs. Written from 540 runs read back (`--reuse`, identical decks); the times are those of the runs themselves.
+540 transients, 52 s each (one thread), 5668 s wall with 8 jobs. Written from 540 runs read back (`--reuse`, identical decks); the times are those of the runs themselves.
 
 Start of every run: DC supply, transient from the operating point; tanks driven by an eight-phase current 4 mA sin(2 pi 2.27 GHz t - j 45 deg) tapered to 0 at 3 ns; first window 25-31 ns (bench lo8_ring_tune_op, vuoct8.charz.cheap_start;
 docs/aac.md#cheap-start). A tuning measurement, not a start-up claim; the cheap start against
