@@ -353,6 +353,14 @@ def test_every_report_kind_maps_to_design_sets():
     assert report.sets_for("ldo_mc_full") == ["ldo"]
 
 
+def test_every_layout_module_is_in_one_design_set():
+    """A module added to vuoct8/layout must be named: geometry (its change makes the extracted
+    reports stale), checks (the layout reports), or the extraction's reading."""
+    sets = {s: set(report.design_files([s])) for s in ("layout", "layout_checks", "pex")}
+    for f in sorted((REPO / "vuoct8/layout").glob("*.py")):
+        assert sum(f in v for v in sets.values()) == 1, f.name
+
+
 def test_every_design_set_names_files_that_exist():
     for s in report.DESIGN_SETS:
         assert report.design_files([s]), s

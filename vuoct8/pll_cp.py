@@ -152,7 +152,9 @@ def fault(samples, jobs):
     snap_stems = ("pll_cp", "pll_cp_short")
     snap = {f.name: f.read_text() for f in REPORTS.glob("*.json")}
     for name, text in snap.items():
-        if not name.startswith("pll_cp"):
+        # every other report as it is (pll_cp_fault.json too: the fault's own row is not a
+        # figure of the design, and reading it in one snapshot only would flip it)
+        if Path(name).stem not in snap_stems:
             (rdir / name).write_text(text)
     bdir = folder / "reports_base"          # the same snapshot with the design's own pll_cp reports
     shutil.rmtree(bdir, ignore_errors=True)
