@@ -75,10 +75,11 @@ The figures below are those of the runs named; `make spec` says which still coun
 - Oscillator (issue 3, `make ci-osc`, `corners`, `mc`, `pn`, `pn-trnoise`, `faults-osc`,
   `speed`): sized with the layout's wiring C (bench-side estimate in the schematic benches); a
   soft start of the tail bias (`docs/aac.md`) keeps the fast-corner stress at 1.631 V (rating
-  1.65 V); TT, slow and fast meet their rows with thin margins (i_core 9.61 of 10 mA, eq. (26)
-  -133.4 of -133 dBc/Hz). Bench noise is drawn by numpy from a fixed seed (ngspice's trnoise
+  1.65 V). Against the customer's table: 9.61 mA per core at TT and 10.91 mA at the worst corner
+  at 1.0 V (limit 8 mA), eq. (26) -133.4 dBc/Hz (limit -115: 18 dB to spend). Bench noise is drawn by numpy from a fixed seed (ngspice's trnoise
   ignores `setseed`), so Monte Carlo and the transient phase noise repeat. 40-sample MC:
-  1.11 deg worst adjacent error, slowest start-up 275 ns at ss/125 C/0.9 V. Transient phase
+  1.11 deg worst adjacent error (limit 2), slowest start-up 275 ns at ss/125 C/0.9 V (limit
+  200 ns: not met). Both repeated in issue 12's session on this design. Transient phase
   noise (`docs/pn_trnoise.md`) 1.5-3 dB below eq. (26). Full corner set (`make corners`, 135
   corners x 4 codes, ~1.5 h wall with 5 jobs): its tuning runs start from the DC operating
   point with an eight-phase drive of the tanks (not a start-up claim; checked against the
@@ -87,15 +88,16 @@ The figures below are those of the runs named; `make spec` says which still coun
   by 2.3-23.8 MHz, while the settled M1 stress exceeds 1.65 V at 22 corners at 1.1 V (worst
   1.79 V) and the current per core exceeds 10 mA at 25 (9 of them at 1.0 V, all -40 C; worst
   11.5 mA): open, with the fixes
-  named in `docs/aac.md`. The rows `tuning` and `device_stress` read the full set too, so
-  both FAIL (issue 3, not gating); `i_core` shows the full set's worst at 1.0 V (10.91 mA,
-  -40 C) beside its TT row.
+  named in `docs/aac.md`. The rows `tuning`, `device_stress` and `i_core` read the full set
+  (repeated in issue 12's session: the same 129 of 135, 1.792 V, 10.91 mA at 1.0 V), so all
+  three FAIL and stand in the unmet list.
 - Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
   compensation, 2.4 nF of MOS decoupling and a ripple feed-forward into the pass gate whose gain
   is a resistor ratio (constant-gm bias; `docs/ldo.md`, "Full-corner PSRR"). The rows are judged
   over the CI form (TT, slow, fast, hot, 8 MC) and the committed full run (45 corners x 3 rails,
   40 MC): PSRR at the 1.2 V rail now holds at all 45 conditions (worst -31.5 dB at 1 MHz,
-  -21.0 dB at 40 MHz); the ring through the regulator pushes -1.09 MHz/V, settled by a check that
+  -21.0 dB at 40 MHz); the ring through the regulator pushes -1.06 MHz/V (-1.09 in the run
+  before: its trnoise is not yet drawn from a fixed seed, issue 13), settled by a check that
   now resolves below its limit. Open: line regulation
   23.5 mV at fs/-40 C (row FAIL), one DC operating point of the full run that does not converge
   (ss/wcs/-40 C).
@@ -104,25 +106,30 @@ The figures below are those of the runs named; `make spec` says which still coun
   varactors' capacitance on VC measured from the oscillating ring (12.3 pF; pump 400 uA, R
   4.04 k, C1 87 pF); a divider of our own (TSPC /4/5 prescaler in front of a stdcell counter)
   divides right at ss/125 C/1.08 V; the transistor-level loop (ring, buffer, divider, PFD, CP,
-  filter) locks in 0.60 us at TT, N = 58 (`reports/pll_lock_tr.json`, `make pll-lock-tr`).
+  filter) reached lock in 0.60 us at TT, N = 58, in a run stopped at 2.54 of its 5.3 us
+  (`reports/pll_lock_tr.json`, `make pll-lock-tr`): a partial run, so the row lock_time is
+  unmet until a run reaches its end.
   Behavioural lock (Verilog-A VCO with the tuning port's C, transistor PFD/CP/filter, 0.1 ns
   step): 1.400 / 1.450 / 1.425 us for N = 56 / 57 / 58; CI locks N = 58 into its own report
   and runs a transistor short window from both sides.
 - Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
   `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
   column order, identical routes per core (core 1's too), tank nets one track apart, dummy
-  stubs on fixed isolated tracks trimmed to equal effective load; 2.91 mm2; DRC 0 (full deck, no
-  density), LVS match (182 devices), pair rule and current density (thin wires included) pass;
-  five planted faults caught. The charge-pump layout (`make layout-cp`, LVS match, DRC 0) is
-  not in CI (3.5 min).
+  stubs on fixed isolated tracks trimmed to equal effective load; 2.91 mm2 (limit 2.0: not
+  met); DRC 0 (full deck, no density), LVS match (182 devices), pair rule and current density
+  (thin wires included) pass; six planted faults caught (a key device mis-sized since issue
+  12: one cross-pair finger 40 nm longer, LVS mismatch against a matching control). The
+  charge-pump layout (`make layout-cp`, LVS match, DRC 0) is not in CI (3.5 min); its report,
+  repeated in issue 12's session, feeds the DRC and LVS rows.
 - Hand-over (issue 7, `make wiring`, `pex`, `pex-rc`, `pex-rc-margin`, `pex-corners`, `pex-mc`,
   `pex-pn`, `pex-pll`, `pex-balance`, `lef`, `lo-model`, `datasheet`; `docs/handover.md`): Magic
   extraction with the coils as our pi model, the extracted column in the spec table, LEF read
   back by OpenROAD, Verilog-A LO model, generated datasheet. The tank is now sized with the
   layout's wiring C (`blocks/lo8_core/spec/lo8_core_wiring.json`, from the extraction; the
   schematic benches carry it as a bench-side estimate): the extracted ring runs at 2.260 GHz
-  and passes f, phase order, start-up, eq. (26), the tuning at the three CI corners and the
-  MC phase-error row (4.14 deg worst over 40 fixed-seed samples, `make pex-mc40`; limit 5);
+  and passes f, phase order, eq. (26) and the tuning at the three CI corners; against the
+  customer's table its MC phase error (4.14 deg worst over 40 fixed-seed samples, `make
+  pex-mc40`; limit 2) and start-up (270 ns, limit 200) are not met;
   its adjacent-phase error is 3.5 deg at TT (6.6 deg fast, 4.5 slow; was 7.6 / 11.9 / 8.2 before the re-trim, docs/layout.md), still
   above the 1 deg design check (the couplings between tank nodes, and the pair gates' C, short
   of room for stubs), and the fast corner's stress is 1.669 V (1.614 settled). Resistance

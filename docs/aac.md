@@ -1,5 +1,7 @@
 # Bias start-up and the amplitude loop (issue 3)
 
+> Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.
+
 The amplitude loop `blocks/lo8_aac` and its reasons at steady state are in
 docs/hand-analysis.md#aac. This page is the start-up: why the fast corner (ff, bcs, -40 C,
 1.1 V) put 1.97 V on M1 during the first swing, what was tried, and what the design does now.

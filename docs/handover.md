@@ -1,5 +1,7 @@
 # Hand-over (issue 7): extraction, LEF, Verilog-A view, datasheet
 
+> Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.
+
 Targets (mk/handover.mk): `make wiring`, `wiring-check`, `make pex`, `pex-kpex`, `pex-tt`, `pex-corners`, `pex-mc`, `pex-pn`, `pex-pll`,
 `lef`, `lo-model`, `datasheet`. Code: `vuoct8/pex.py`, `vuoct8/lef.py`, `vuoct8/lo_model.py`,
 `vuoct8/datasheet.py`; the extracted-netlist option lives in `vuoct8/ring.py` (`--netlist

@@ -1,5 +1,7 @@
 # Layout (issue 6)
 
+> Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.
+
 `make layout` builds the eight-phase LO `lo8_ring` (four cores, bias, amplitude loop) as a GDS
 in `build/layout/` (never committed), with its LVS netlist, and writes `reports/layout.json`
 (bounding box, area, device count, our pair rule) and `reports/layout.png`. `make drc` and

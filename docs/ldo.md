@@ -1,5 +1,7 @@
 # lo8_ldo -- the 1.0 V supply regulated from the 1.2 V rail (issue 4)
 
+> Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.
+
 Netlist `blocks/lo8_ldo/netlist/lo8_ldo.spice`, sizes `lo8_ldo_params.spice` (written by
 `python -m vuoct8.ldo params` from `vuoct8/ldo.py: SIZES`), benches `blocks/lo8_ldo/benches/`.
 

@@ -1,5 +1,7 @@
 # The PLL (issue 5): integer-N charge-pump PLL from a 40 MHz reference
 
+> Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.
+
 Blocks: `lo8_pfd`, `lo8_cp`, `lo8_lf`, `lo8_div`, `lo8_buf`, top `lo8_pll`; bench model
 `lo8_vco_va` (Verilog-A). Code: `vuoct8/pll_design.py` (loop design), `pll_cp.py` (charge-pump
 matching, planted fault), `pll_lock.py` (lock transients), `pll_tr.py` (buffer + divider bench,
