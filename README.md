@@ -63,7 +63,11 @@ this `make` invocation) or "committed" (a report in the tree whose digest matche
 CI time: `make ci-2core` runs a clean clone of HEAD under `taskset -c 0,1`; on 168f95f (all
 helpers' work merged) it took 30:58 of wall, 3241 CPU-s, green (`reports/ci_2core.json`; the
 budget is 45 minutes on two cores). An earlier run on 0e8ac86, while other jobs loaded the
-rest of the machine (kept off those two CPUs), took 41:06.
+rest of the machine (kept off those two CPUs), took 41:06. That report predates the design
+digest, so the rows ci_time and ci_time_ours read it as stale (unmet). Two attempts in issue
+12's session ran beside the long reruns on the other six CPUs. Both were stopped: the memory
+contention doubled the oscillator's CI step, to 35 min and more. Issue 13 measures it again on
+a quiet machine.
 
 Since issue 12 the rows carry the customer's figures (8 mA per core at 1.0 V at the worst
 corner, 2 degrees over 40 samples, 200 ns start-up, -115 dBc/Hz, 2.0 mm2): the current, the
