@@ -603,7 +603,6 @@ rows:
     limit: {equals: 1}
     conditions: not built
     measure: not built
-    by: 21
   - id: quadrature
     name: "Phase 2: quadrature (two-core) option"
     unit: ""
@@ -614,4 +613,3 @@ rows:
     limit: {equals: 1}
     conditions: not built
     measure: not built
-    by: 21
