@@ -6,8 +6,8 @@
   lvs      the kit's LVS against the generated CDL -> exit 1 unless the netlists match
   ci       layout + drc + lvs (the CI form; the same run: the design is one block)
   faults   the planted layout faults, each on a copy of the built GDS: crossover 4->1 opened
-           (LVS must fail), two nets shorted (LVS must fail), the widest device's gate 40 nm
-           longer (LVS must fail, a control copy must match), a Metal3 space cut to 0.1 um
+           (LVS must fail), two nets shorted (LVS must fail), a finger of core 1's cross pair
+           40 nm longer (LVS must fail, a control copy must match), a Metal3 space cut to 0.1 um
            (DRC must fail), a 1 um neck in a TopMetal2 ground strap (the current check must
            fail), a thin VSS wire stacked onto a VSS TopMetal2 shape at a second point (the
            thin-wire check must fail); exit 1 if any is NOT caught
@@ -316,7 +316,7 @@ def faults(top):
         print("fault device: no cross-pair gate found -- NOT PLANTED")
         ok = False
     else:
-        gb, grow = gate, 20
+        gb, grow = gate, 20          # nm a side
         runs = {}
         for tag, box in (("control", gb), ("device", kdb.Box(gb.left - grow, gb.bottom, gb.right + grow, gb.top))):
             lc = kdb.Layout()
