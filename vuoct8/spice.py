@@ -29,6 +29,18 @@ class SimError(RuntimeError):
     pass
 
 
+_FAILED = r"(?i)(fatal|simulation\(s\) aborted|timestep too small)"
+
+
+def failure_reason(log):
+    """The log's line that says why a run failed, for the error's first line (reports keep only
+    that line): ngspice's 'doAnalyses: ...' (the analysis, the sweep point, the device) if any,
+    else the first line that matched; '' when none did."""
+    lines = [" ".join(l.split()) for l in log.splitlines() if re.search(_FAILED + r"|doAnalyses:", l)]
+    pick = next((l for l in lines if l.startswith("doAnalyses:")), lines[0] if lines else "")
+    return f" {pick}" if pick else ""
+
+
 def compile_va(va, out):
     """OpenVAF: a Verilog-A file -> OSDI `out`. Each process compiles into its own file and
     renames it into place, so parallel jobs never load a half-written model (two openvaf runs
@@ -80,9 +92,9 @@ def run(deck: str, run_dir=None, name="deck", timeout=3000, threads=1) -> dict:
         raise SimError(f"{_shown(cir)}: ngspice timed out after {timeout} s") from e
     log = p.stdout + "\n" + p.stderr
     (run_dir / f"{name}.log").write_text(log)
-    if p.returncode != 0 or re.search(r"(?i)(fatal|simulation\(s\) aborted|timestep too small)", log):
+    if p.returncode != 0 or re.search(_FAILED, log):
         tail = "\n".join(log.splitlines()[-15:])
-        raise SimError(f"{_shown(cir)}: ngspice failed (rc={p.returncode}):\n{tail}")
+        raise SimError(f"{_shown(cir)}: ngspice failed (rc={p.returncode}):{failure_reason(log)}\n{tail}")
     res = parse_meas(p.stdout)
     res["_run_dir"] = str(run_dir)
     return res
