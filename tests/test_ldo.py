@@ -201,3 +201,98 @@ def test_psrr_options_apply_and_mark_ideal_elements(tmp_path):
                     for l in net.read_text().splitlines() if l.strip())
         assert ideal == opt[2], name
         assert params.exists()
+
+
+# ---------------------------------------------------------------- a failed run is never a pass (issue 23)
+FAILED_DC = "ss_wcs_-40C"
+DC_ROWS = ("vdd", "ldo_vout", "ldo_vin", "ldo_dropout", "ldo_load_reg", "ldo_iq")
+
+
+def _jobs_from_full_report(d, corners):
+    """The jobs' results of a full run, rebuilt from a full report's per-condition data (the
+    AC job at 1.32 V gets the worst-over-rails PSRR: the report keeps no other)."""
+    per, res = d["per_condition"], {}
+    for n in corners:
+        p = per[n]
+        res[("dc", n)] = dict(p["dc"], seconds=1.0)
+        for vin in ldo.AC_VINS:
+            v = f"{vin:.2f}V"
+            sfx = "" if vin == ldo.VNOM else "_vlo" if vin == ldo.VLO else "_all_vin"
+            res[("ac", f"{n}_{v}", vin)] = dict(pm_deg=p["pm_deg"][v], ugf_hz=p["ugf_hz"][v], t0_db=p["t0_db"][v],
+                                              psrr_1m_db=p["psrr_1m_db" + sfx], psrr_40m_db=p["psrr_40m_db" + sfx],
+                                              seconds=1.0)
+    for n in ldo.SHORT:
+        for r, su in per[n]["startup"].items():
+            res[("startup", f"{n}_{r}", float(r))] = su
+        res[("step", n)] = per[n]["load_step"]
+    for i, s in enumerate(d["mc"]["seeds"]):
+        res[("mc", f"s{s}", s)] = {k: d["mc"][k][i] for k in ("vout", "vout_0", "vout_min", "vout_max")}
+    return res
+
+
+def _dc_rows(only_full_run):
+    rows = [dict(r) for r in spec.load_table() if r["id"] in DC_ROWS]
+    if only_full_run:       # judged on the full run's own reports alone (the others may be stale)
+        for r in rows:
+            r["measure"] = [k for k in r["measure"] if k.split(".")[0] in ("ldo", "ldo_mc_full")]
+    return rows
+
+
+def test_a_failed_dc_corner_makes_the_full_run_incomplete(tmp_path):
+    """Scratch copy of the committed full run (reports/ldo.json) with one DC run failed at
+    ss/wcs/-40 C: the summary names it, the report is incomplete and the rows the DC run
+    feeds are not a pass (the old worst() dropped it: those rows passed on 44 of 45 corners)."""
+    d = json.loads((REPORTS / "ldo.json").read_text())
+    full = ldo.corners_full()
+    ok_corners = {n: c for n, c in full.items() if n != FAILED_DC and "error" not in d["per_condition"][n]["dc"]}
+    seeds = d["mc"]["seeds"]
+    # control: the corners whose DC ran, complete: the rows pass on the full run's own reports
+    good = tmp_path / "good"
+    rep = ldo.summarise(_jobs_from_full_report(d, ok_corners), ok_corners, seeds, False, 1.0)
+    assert rep["failed_items"] == []
+    ldo.write_reports(rep, False, folder=good)
+    judged = spec.evaluate(_dc_rows(True), reports=good)
+    assert {r["id"]: r["status"] for r in judged} == {r: "PASS" for r in DC_ROWS}
+    # the same with ss/wcs/-40 C's DC run failed, as in the committed run
+    res = _jobs_from_full_report(d, ok_corners)
+    err = "build/ldo/run/dc/ss_wcs_-40C/ldo_dc.cir: ngspice failed (rc=0):"
+    res[("dc", FAILED_DC)] = dict(error=err, seconds=1.0)
+    for vin in ldo.AC_VINS:
+        res[("ac", f"{FAILED_DC}_{vin:.2f}V", vin)] = res[("ac", f"tt_typ_27C_{vin:.2f}V", vin)]
+    corners = dict(ok_corners, **{FAILED_DC: full[FAILED_DC]})
+    rep = ldo.summarise(res, corners, seeds, False, 1.0)
+    assert rep["failed_items"] == [f"ldo dc {FAILED_DC}: {err}"]
+    assert rep["per_condition"][FAILED_DC]["failed_items"] == rep["failed_items"]
+    assert rep["mc"]["failed_items"] == []
+    bad = tmp_path / "bad"
+    ldo.write_reports(rep, False, folder=bad)
+    body = json.loads((bad / "ldo.json").read_text())
+    assert body["failed_items"] == rep["failed_items"] and body["provenance"]["complete"] is False
+    assert "INCOMPLETE" in (bad / "ldo.md").read_text()
+    assert json.loads((bad / "ldo_mc_full.json").read_text())["provenance"]["complete"] is True
+    judged = spec.evaluate(_dc_rows(True), reports=bad)
+    assert all(r["status"] != "PASS" for r in judged), [(r["id"], r["status"]) for r in judged]
+    # and in a copy of the whole reports folder
+    copy = tmp_path / "reports"
+    copy.mkdir()
+    for f in REPORTS.glob("*.json"):
+        (copy / f.name).write_text(f.read_text())
+    for f in ("ldo.json", "ldo_mc_full.json"):
+        (copy / f).write_text((bad / f).read_text())
+    judged = spec.evaluate(_dc_rows(False), reports=copy)
+    assert all(r["status"] != "PASS" for r in judged), [(r["id"], r["status"]) for r in judged]
+
+
+def test_a_failed_sample_or_start_up_is_named():
+    res = {("mc", "s1", 1): dict(vout=1.0, vout_0=1.0, vout_min=0.99, vout_max=1.01),
+           ("mc", "s2", 2): dict(error="ngspice failed"),
+           ("startup", "tt_1e-05", 1e-5): dict(peak_v=1.0, final_v=1.0),
+           ("step", "tt"): dict(vo_pre=1.0)}
+    rep = ldo.summarise(res, {}, [1, 2, 3], True, 1.0)
+    assert "ldo mc s2: ngspice failed" in rep["failed_items"]
+    assert "ldo mc s3: no result (the job did not run)" in rep["failed_items"]
+    assert "ldo startup tt_1e-07: no result (the job did not run)" in rep["per_condition"]["tt"]["failed_items"]
+    m = ldo.mc_report(rep)
+    assert m["vout_min"] == 0.99 and m["vout_min3s"] is None and len(m["failed_items"]) == 2
+    c = ldo.condition_report(rep["per_condition"]["tt"])
+    assert c["startup_peak_v"] == 1.0 and c["failed_items"]       # the worst that ran, and incomplete

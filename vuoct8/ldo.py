@@ -21,8 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, report, spice
+from . import REPO, failed as failed_report, report, spice
 from .parallel import pmap
+from .worst import MISSING, worst as worst_of
 
 BLOCK = REPO / "blocks/lo8_ldo"
 NETLIST = BLOCK / "netlist/lo8_ldo.spice"
@@ -242,8 +243,9 @@ def job(args):
         elif kind == "mc":
             seed = args[4]
             m = run_dc(name, SHORT["tt"], root, mismatch=True, seed=seed)
-            r = dict(vout=m["vo_nom_full"], vout_0=m["vo_nom_0"], vout_min=min(m["vo_nom_min"], m["vo_lo_min"], m["vo_hi_min"]),
-                     vout_max=max(m["vo_nom_max"], m["vo_lo_max"], m["vo_hi_max"]))
+            r = dict(vout=m["vo_nom_full"], vout_0=m["vo_nom_0"],
+                     vout_min=_each(m, ("vo_nom_min", "vo_lo_min", "vo_hi_min"), min),
+                     vout_max=_each(m, ("vo_nom_max", "vo_lo_max", "vo_hi_max"), max))
         elif kind == "ac":
             vin, nl = args[4], args[5]
             m, rd = run_ac(name, c, vin, root, kind=nl)
@@ -263,15 +265,29 @@ def job(args):
                      overshoot_mv=(m["vo_max_rel"] - m["vo_final"]) * 1e3)
         else:
             raise ValueError(kind)
-    except (spice.SimError, KeyError) as e:
-        r = dict(error=str(e).splitlines()[0][:300])
+    except (spice.SimError, KeyError, ValueError) as e:
+        # a KeyError is a measurement the run did not print; a ValueError one that is no number
+        r = dict(error=(f"measurement {e} missing" if isinstance(e, KeyError) else str(e)).splitlines()[0][:300])
     r["seconds"] = time.time() - t0
     return (kind, name) + tuple(args[4:5]), r
 
 
+def _each(m, keys, fn):
+    """The worst (fn: min or max) of the measurements `keys` of one run; a key missing or no
+    number is an error of the run (KeyError / ValueError), never skipped."""
+    w = worst_of({k: m[k] for k in keys}, fn)
+    if w.invalid:
+        raise ValueError("; ".join(w.failed()))
+    return w.value
+
+
 def dc_summary(m):
-    vouts = [m[k] for k in ("vo_lo_min", "vo_lo_max", "vo_hi_min", "vo_hi_max", "vo_nom_min",
-                            "vo_nom_max", "vo_lo_0", "vo_hi_0")]
+    """One DC run's figures. A measurement it needs that is missing (KeyError) or no number
+    (ValueError) fails the run."""
+    vkeys = ("vo_lo_min", "vo_lo_max", "vo_hi_min", "vo_hi_max", "vo_nom_min", "vo_nom_max",
+             "vo_lo_0", "vo_hi_0")
+    _each(m, vkeys + ("vo_lo_full", "vo_hi_full", "vo_nom_0", "vo_nom_full", "vo_line_min",
+                      "vo_line_max", "iq_nom", "iq_lo", "iq_hi"), max)       # all there, all numbers
     load_reg = max(abs(m["vo_lo_0"] - m["vo_lo_full"]), abs(m["vo_hi_0"] - m["vo_hi_full"]),
                    abs(m["vo_nom_0"] - m["vo_nom_full"]))
     if "vin_drop" in m:
@@ -280,12 +296,12 @@ def dc_summary(m):
         drop = 0.9 - VDROP          # still regulating at the sweep's lowest input (0.9 V)
     else:
         drop = 0.999                # 0.97 V never reached up to 1.32 V: reported as 999 mV
-    return dict(vout_min=min(vouts), vout_max=max(vouts), load_reg_mv=load_reg * 1e3,
+    return dict(vout_min=_each(m, vkeys, min), vout_max=_each(m, vkeys, max), load_reg_mv=load_reg * 1e3,
                 line_reg_mv=(m["vo_line_max"] - m["vo_line_min"]) * 1e3,
                 line_reg_0_mv=abs(m["vo_hi_0"] - m["vo_lo_0"]) * 1e3,
                 vin_ok=1 if (m["vo_line_min"] >= 0.97 and m["vo_line_max"] <= 1.03) else 0,
                 dropout_mv=None if drop is None else drop * 1e3,
-                iq_ma=max(m["iq_nom"], m["iq_lo"], m["iq_hi"]) * 1e3,
+                iq_ma=_each(m, ("iq_nom", "iq_lo", "iq_hi"), max) * 1e3,
                 vout_nom=m["vo_nom_0"], vout_full_nom=m["vo_nom_full"])
 
 
@@ -313,48 +329,113 @@ def characterise(short, jobs):
 
 
 def worst(vals, fn):
-    vals = [v for v in vals if v is not None]
-    return fn(vals) if vals else None
+    """The worst (fn: min or max) of a list of figures, None when there is none; a figure that
+    is no number (None, NaN) makes it None too: never skipped (the fault run's PM)."""
+    w = worst_of(list(enumerate(vals)), fn)
+    return None if w.invalid else w.value
+
+
+def _nth(xs, k):
+    """xs[k], MISSING when xs is None or shorter."""
+    return xs[k] if isinstance(xs, (list, tuple)) and k < len(xs) else MISSING
+
+
+def _job_name(key):
+    """'dc ss_wcs_-40C' from a job key (kind, name[, vin / ramp / seed])."""
+    return f"{key[0]} {key[1]}"
 
 
 def summarise(res, corners, seeds, short, seconds):
+    """The run's figures. Every job that failed and every figure that is missing or no number
+    is a failed item (`failed_items`, and per condition `per_condition[n]["failed_items"]`,
+    `mc["failed_items"]`): the report is incomplete, its rows are not a pass. The worst of what
+    did run is still given (a worst can only get worse with more items)."""
     per = {}
     errors = {f"{k[0]}:{k[1]}": v["error"] for k, v in res.items() if "error" in v}
+    failed = {}          # condition (or "mc") -> failed items
+
+    def fail(where, text):
+        failed.setdefault(where, [])
+        if text not in failed[where]:
+            failed[where].append(text)
+
+    def got(key, where):
+        """A job's result, {} (and a failed item) when it failed or did not run."""
+        r = res.get(key)
+        if r is None:
+            fail(where, f"ldo {_job_name(key)}: no result (the job did not run)")
+            return {}
+        if "error" in r:
+            fail(where, f"ldo {_job_name(key)}: {r['error']}")
+            return {}
+        return r
+
+    def w(items, fn, where, what):
+        """worst_of, each invalid item a failed item of `where` (a condition, or by item name)."""
+        r = worst_of(items, fn)
+        for name in r.invalid:
+            at = where if where is not None else name
+            fail(at, f"ldo {what} {name}: {r.reasons[name]}")
+        return r.value
+
     for n in corners:
-        dc = res.get(("dc", n), {})
-        acs = {vin: res.get(("ac", f"{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
-        pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
+        dc = got(("dc", n), n)
+        acs = {vin: got(("ac", f"{n}_{vin:.2f}V", vin), n) for vin in AC_VINS}
+        pm_items = {f"{vin:.2f}V {il * 1e3:g}mA": _nth(a.get("pm_deg"), k)
+                    for vin, a in acs.items() if a for k, il in enumerate(AC_LOADS)}
         own = acs.get(PSRR_VIN, {})
         low = acs.get(VLO, {})
-        per[n] = dict(corner=corners[n], dc={k: v for k, v in dc.items() if k != "seconds"},
-                      pm_min_deg=worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None,
+        ran = {vin: a for vin, a in acs.items() if a}
+        per[n] = dict(corner=corners[n], dc={k: v for k, v in (res.get(("dc", n)) or {}).items() if k != "seconds"},
+                      pm_min_deg=w(pm_items, min, n, f"ac {n} pm"),
                       pm_deg={f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()},
                       ugf_hz={f"{vin:.2f}V": a.get("ugf_hz") for vin, a in acs.items()},
                       t0_db={f"{vin:.2f}V": a.get("t0_db") for vin, a in acs.items()},
                       psrr_1m_db=own.get("psrr_1m_db"), psrr_40m_db=own.get("psrr_40m_db"),
                       psrr_1m_db_vlo=low.get("psrr_1m_db"), psrr_40m_db_vlo=low.get("psrr_40m_db"),
-                      psrr_1m_db_all_vin=worst([a.get("psrr_1m_db") for a in acs.values()], max),
-                      psrr_40m_db_all_vin=worst([a.get("psrr_40m_db") for a in acs.values()], max))
+                      psrr_1m_db_all_vin=w({f"{v:.2f}V": a.get("psrr_1m_db", MISSING) for v, a in ran.items()},
+                                           max, n, f"ac {n} psrr_1m_db"),
+                      psrr_40m_db_all_vin=w({f"{v:.2f}V": a.get("psrr_40m_db", MISSING) for v, a in ran.items()},
+                                            max, n, f"ac {n} psrr_40m_db"))
     for n in SHORT:
         per.setdefault(n, dict(corner=SHORT[n]))
         per[n]["startup"] = {f"{r:g}": res.get(("startup", f"{n}_{r:g}", r)) for r in (10e-6, 100e-9)}
         per[n]["load_step"] = res.get(("step", n))
-    mc = [res.get(("mc", f"s{s}", s), {}) for s in seeds]
+        for r in (10e-6, 100e-9):
+            got(("startup", f"{n}_{r:g}", r), n)
+        if n == "tt" or not short:      # the load step runs at TT only in the short form
+            got(("step", n), n)
+    mc = [got(("mc", f"s{s}", s), "mc") for s in seeds]
     mcv = [m.get("vout") for m in mc if m.get("vout") is not None]
-    dcs = [p["dc"] for p in per.values() if p.get("dc")]
+    dc_ok = {n: p["dc"] for n, p in per.items() if p.get("dc") and "error" not in p["dc"]}
 
     def dcw(key, fn):
-        return worst([d.get(key) for d in dcs], fn)
-    ups = [s.get("peak_v") for p in per.values() for s in (p.get("startup") or {}).values() if s]
+        # per condition, by its name: an invalid figure is a failed item of that condition
+        return w({n: d.get(key, MISSING) for n, d in dc_ok.items()}, fn, None, f"dc {key}")
+
+    def mcw(key, fn):
+        return w({f"s{s}": m.get(key, MISSING) for s, m in zip(seeds, mc) if m}, fn, "mc", f"mc {key}")
+
+    def condw(key, fn):
+        return w({n: p.get(key) for n, p in per.items() if n in corners}, fn, None, f"ac {key}")
+
+    ups = {}
+    for n, p in per.items():
+        for r, su in (p.get("startup") or {}).items():
+            if su and "error" not in su:
+                ups[f"{n} {r}"] = su.get("peak_v", MISSING)
+                bad = worst_of({f"startup {n}_{r}": ups[f"{n} {r}"]}, max)
+                for t in bad.failed("ldo"):
+                    fail(n, t + " (peak_v)")
     out = dict(
-        vout_min=worst([dcw("vout_min", min)] + [m.get("vout_min") for m in mc], min),
-        vout_max=worst([dcw("vout_max", max)] + [m.get("vout_max") for m in mc], max),
-        pm_min_deg=worst([p.get("pm_min_deg") for p in per.values()], min),
-        psrr_1m_db=worst([p.get("psrr_1m_db") for p in per.values()], max),
-        psrr_40m_db=worst([p.get("psrr_40m_db") for p in per.values()], max),
+        vout_min=worst_of({"dc": dcw("vout_min", min), "mc": mcw("vout_min", min)}, min).value,
+        vout_max=worst_of({"dc": dcw("vout_max", max), "mc": mcw("vout_max", max)}, max).value,
+        pm_min_deg=condw("pm_min_deg", min),
+        psrr_1m_db=condw("psrr_1m_db", max),
+        psrr_40m_db=condw("psrr_40m_db", max),
         vin_ok=dcw("vin_ok", min), dropout_mv=dcw("dropout_mv", max),
         load_reg_mv=dcw("load_reg_mv", max), line_reg_mv=dcw("line_reg_mv", max),
-        iq_ma=dcw("iq_ma", max), startup_peak_v=worst(ups, max),
+        iq_ma=dcw("iq_ma", max), startup_peak_v=worst_of(ups, max).value,      # invalid: failed above
         mc_vout_mean=float(np.mean(mcv)) if mcv else None,
         mc_vout_sigma=float(np.std(mcv, ddof=1)) if len(mcv) > 1 else None,
         mc_samples=len(mcv),
@@ -370,9 +451,14 @@ def summarise(res, corners, seeds, short, seconds):
             mc=f"tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..{len(seeds)}"),
         per_condition=per,
         seconds=seconds)
+    mc_items = failed.get("mc", [])
     out["mc"] = dict(seeds=seeds, vout=[m.get("vout") for m in mc],
                      vout_0=[m.get("vout_0") for m in mc], vout_min=[m.get("vout_min") for m in mc],
-                     vout_max=[m.get("vout_max") for m in mc])
+                     vout_max=[m.get("vout_max") for m in mc], failed_items=list(mc_items))
+    for n, p in per.items():
+        p["failed_items"] = list(failed.get(n, []))
+    # the run's failed items: every condition's, the Monte Carlo's, the start-up worst's
+    out["failed_items"] = [t for items in failed.values() for t in items]
     out["errors"] = errors
     out["psrr_curves"] = {}
     full_names = {"tt": "tt_typ_27C", "slow": "ss_wcs_125C", "fast": "ff_bcs_-40C"}
@@ -399,29 +485,38 @@ def checks(rep):
     return ok
 
 
-def write_reports(rep, short):
+def write_reports(rep, short, folder=REPORTS):
+    """reports/ldo[_short].json/.md, the per-condition and Monte Carlo reports and the plots,
+    in `folder`. Returns {row: passes}: no row passes while the run has failed items."""
     tag = "_short" if short else ""
-    REPORTS.mkdir(exist_ok=True)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     curves = rep.pop("psrr_curves", {})
-    plot_psrr(curves, REPORTS / "ldo_psrr.png")
-    plot_mc(rep["mc"]["vout"], REPORTS / "ldo_mc.png")
-    report.write(REPORTS / f"ldo{tag}.json", rep)
+    plot_psrr(curves, folder / "ldo_psrr.png")
+    plot_mc(rep["mc"]["vout"], folder / "ldo_mc.png")
+    failed_report.write(folder / f"ldo{tag}.json", rep)
     for name, data in split_reports(rep, short).items():
-        report.write(REPORTS / f"{name}.json", data)
-    ok = checks(rep)
+        failed_report.write(folder / f"{name}.json", data)
+    failed = rep.get("failed_items") or []
+    ok = {k: v and not failed for k, v in checks(rep).items()}
     units = dict(vout_min="V", vout_max="V", pm_min_deg="deg", psrr_1m_db="dB", psrr_40m_db="dB",
                  vin_ok="", dropout_mv="mV", load_reg_mv="mV", line_reg_mv="mV", iq_ma="mA",
                  startup_peak_v="V")
     lines = [f"# lo8_ldo {'short (CI)' if short else 'full'} characterisation", "",
              f"Conditions: {json.dumps(rep['conditions'])}", "",
-             f"{rep['seconds']:.0f} s wall.", "",
-             "| row | worst | limit | pass |", "|---|---|---|---|"]
+             f"{rep['seconds']:.0f} s wall.", ""]
+    if failed:
+        lines += [f"INCOMPLETE: {len(failed)} failed item(s); no row passes while one is open "
+                  f"(the worst shown is that of the runs that did finish):", ""]
+        lines += [f"- {t}" for t in failed] + [""]
+    lines += ["| row | worst | limit | pass |", "|---|---|---|---|"]
+    value_ok = checks(rep)
     for k in units:
         v = rep.get(k)
         lim = LIMITS.get(k, 1)
         lines.append(f"| {k} | {'-' if v is None else f'{v:.4g}'} {units[k]} | "
                      f"{'>=' if k in ('vout_min', 'pm_min_deg', 'vin_ok') else '<='} {lim} | "
-                     f"{'yes' if ok[k] else 'NO'} |")
+                     f"{'yes' if ok[k] else 'incomplete' if value_ok[k] else 'NO'} |")
     lines += ["", f"Monte Carlo (Vout, tt 27 C, VIN 1.2 V, {IMAX * 1e3:g} mA): {rep['mc_samples']} samples, mean "
               f"{rep['mc_vout_mean']} V, sigma {rep['mc_vout_sigma']} V", "",
               "| condition | Vout min | Vout max | load reg mV | line reg mV | dropout mV | Iq mA | PM min deg | PSRR 1M | PSRR 40M |",
@@ -443,7 +538,7 @@ def write_reports(rep, short):
                      f"load step {json.dumps(p.get('load_step'), default=float)}")
     if rep.get("errors"):
         lines += ["", "Errors:", ""] + [f"- {k}: {v}" for k, v in rep["errors"].items()]
-    (REPORTS / f"ldo{tag}.md").write_text("\n".join(lines) + "\n")
+    (folder / f"ldo{tag}.md").write_text("\n".join(lines) + "\n")
     return ok
 
 
@@ -451,13 +546,15 @@ def condition_report(p):
     """One condition's rows (the keys the spec table reads) from its per_condition entry."""
     d = p.get("dc") or {}
     c = p["corner"]
-    ups = [s.get("peak_v") for s in (p.get("startup") or {}).values() if s and "peak_v" in s]
+    ups = worst_of({r: (s or {}).get("peak_v", MISSING) for r, s in (p.get("startup") or {}).items()},
+                   max, expect=[f"{r:g}" for r in (10e-6, 100e-9)])
     out = {k: d.get(k) for k in ("vout_min", "vout_max", "vin_ok", "dropout_mv", "load_reg_mv",
                                  "line_reg_mv", "iq_ma")}
     out.update(pm_min_deg=p.get("pm_min_deg"), psrr_1m_db=p.get("psrr_1m_db"),
                psrr_40m_db=p.get("psrr_40m_db"),
                psrr_1m_db_vlo=p.get("psrr_1m_db_vlo"), psrr_40m_db_vlo=p.get("psrr_40m_db_vlo"),
-               startup_peak_v=max(ups) if len(ups) == 2 else None,
+               # the worst of the start-ups that ran (a failed one is a failed item below)
+               startup_peak_v=ups.value,
                psrr_1m_db_all_vin=p.get("psrr_1m_db_all_vin"),
                psrr_40m_db_all_vin=p.get("psrr_40m_db_all_vin"),
                pm_deg=p.get("pm_deg"), ugf_hz=p.get("ugf_hz"), t0_db=p.get("t0_db"),
@@ -465,24 +562,38 @@ def condition_report(p):
                conditions=dict(corner=f"{c['mos']}/{c['pas']}", temp=c["temp"],
                                vdd=f"{VLO}-{VHI}", psrr_vin=PSRR_VIN,
                                load=f"0-{IMAX * 1e3:g} mA", loads_ac=list(AC_LOADS)))
+    # the condition's failed items (summarise lists every failed job and figure of it); an
+    # entry without that list (built by hand) is checked for its start-ups here
+    out["failed_items"] = (list(p["failed_items"]) if "failed_items" in p else
+                           ups.failed(f"ldo startup {c['mos']}/{c['pas']}/{c['temp']:g}C ramp"))
     return out
 
 
 def mc_report(rep):
     """Monte Carlo spread of the output (each sample: worst over VIN 1.08/1.2/1.32 V and
-    loads 0-IMAX) and its 3-sigma bounds."""
+    loads 0-IMAX) and its 3-sigma bounds. A sample that failed or lacks a figure is a failed
+    item; the bounds are given only over the whole set, the worst over the samples that ran."""
     mc = rep["mc"]
-    lo = np.array([v for v in mc["vout_min"] if v is not None])
-    hi = np.array([v for v in mc["vout_max"] if v is not None])
-    v = np.array([x for x in mc["vout"] if x is not None])
+    seeds = mc["seeds"]
+    names = [f"s{s}" for s in seeds]
+    failed = list(mc.get("failed_items") or [])
+    got = {}
+    for key, fn in (("vout", min), ("vout_min", min), ("vout_max", max)):
+        w = worst_of(dict(zip(names, mc[key])), fn, expect=names)
+        got[key] = (w, np.array([x for nm, x in zip(names, mc[key]) if nm not in w.invalid], dtype=float))
+        for nm in w.invalid:
+            if not any(t.startswith(f"ldo mc {nm}:") for t in failed):     # a failed job: listed once
+                failed.append(f"ldo mc {nm}: {key} {w.reasons[nm]}")
+    v, lo, hi = got["vout"][1], got["vout_min"][1], got["vout_max"][1]
     n = len(v)
-    ok = n > 1 and len(lo) == len(hi) == n == len(mc["seeds"])
-    return dict(samples=n, seeds=mc["seeds"], vout=mc["vout"],
+    ok = n > 1 and not failed and len(lo) == len(hi) == n == len(seeds)
+    return dict(samples=n, seeds=seeds, vout=mc["vout"],
                 vout_mean=float(v.mean()) if n else None,
                 vout_sigma=float(v.std(ddof=1)) if n > 1 else None,
-                vout_min=float(lo.min()) if ok else None, vout_max=float(hi.max()) if ok else None,
+                vout_min=got["vout_min"][0].value, vout_max=got["vout_max"][0].value,
                 vout_min3s=float(lo.mean() - 3 * lo.std(ddof=1)) if ok else None,
                 vout_max3s=float(hi.mean() + 3 * hi.std(ddof=1)) if ok else None,
+                failed_items=failed,
                 conditions=dict(corner="tt + mismatch", temp=27.0, vdd="1.08-1.32",
                                 load=f"0-{IMAX * 1e3:g} mA", seeds=f"1..{len(mc['seeds'])}",
                                 bound="mean -/+ 3 sigma of each sample's worst Vout"))
@@ -560,6 +671,8 @@ def run_fault(jobs=2):
     for f in REPORTS.glob("*.json"):
         shutil.copy(f, rep_dir / f.name)
     missing = [n for n in SHORT if not (REPORTS / f"ldo_{n}.json").is_file()]
+    fault_failed = {n: [f"ldo fault ac {k[1]}: {v['error']}" for k, v in res.items()
+                        if "error" in v and k[1].startswith(f"nocc_{n}_")] for n in SHORT}
     pm = {}
     for n, c in SHORT.items():
         if n in missing:
@@ -575,7 +688,10 @@ def run_fault(jobs=2):
         d["psrr_40m_db_vlo"] = acs[VLO].get("psrr_40m_db")
         d["pm_deg"] = {f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()}
         pm[n] = d["pm_min_deg"]
-        report.write(rep_dir / f"ldo_{n}.json", d, fault=fault)
+        # the design's failed items of the condition stay (its DC figures are copied), the
+        # fault's failed runs join them
+        d["failed_items"] = list(d.get("failed_items") or []) + fault_failed[n]
+        failed_report.write(rep_dir / f"ldo_{n}.json", d, fault=fault)
     before_rows = {r["id"]: r for r in spec.evaluate(reports=REPORTS)}
     after_rows = {r["id"]: r for r in spec.evaluate(reports=rep_dir)}
     before = {k: r["status"] for k, r in before_rows.items()}
@@ -587,9 +703,10 @@ def run_fault(jobs=2):
                status_design=before.get("ldo_pm"), status=after.get("ldo_pm"),
                flipped_rows=flipped, pm_min_deg=worst(list(pm.values()), min), pm_min_deg_per_condition=pm,
                missing_reports=missing, caught=bool(caught),
+               failed_items=[t for n in SHORT for t in fault_failed[n]],
                conditions=dict(corner="tt/slow/fast/hot", vdd=f"VIN {VLO}/{VNOM}/{VHI} V",
                                loads=list(AC_LOADS)))
-    report.write(REPORTS / "ldo_fault.json", out)
+    failed_report.write(REPORTS / "ldo_fault.json", out)
     print(f"ldo fault (CC removed): ldo_pm {before.get('ldo_pm')} -> {after.get('ldo_pm')}, "
           f"PM without CC {out['pm_min_deg']}, rows changed: {flipped or 'none'} -> "
           f"{'CAUGHT' if caught else 'NOT CAUGHT'}"
@@ -754,7 +871,11 @@ def cmd_ring(rail, jobs):
                                step={k: v for k, v in RING_STEP.items()},
                                free_run={k: v for k, v in ring.SHORT.items()}),
                seconds=time.time() - t0)
-    report.write(REPORTS / "ldo_ring.json", out)
+    # a run that failed or a ring that did not oscillate: the report is incomplete
+    out["failed_items"] = ([f"ldo ring {k}: {v['error']}" for k, v in res.items() if v.get("error")]
+                           + [f"ldo ring {k}: did not oscillate" for k, v in res.items()
+                              if not v.get("error") and not v.get("oscillating")])
+    failed_report.write(REPORTS / "ldo_ring.json", out)
     print(f"ldo ring: f {out.get('f')}, pushing {out['pushing_mhz_per_v']} MHz/V with the LDO "
           f"(settled {settled}, drift {drift} MHz), {out['pushing_free_mhz_per_v']} MHz/V without, "
           f"{out['seconds']:.0f} s")
@@ -780,7 +901,8 @@ def main(argv=None):
     ok = write_reports(rep, a.short)
     print(f"ldo{'_short' if a.short else ''}: " + ", ".join(
         f"{k} {rep[k]:.4g}" if isinstance(rep[k], float) else f"{k} {rep[k]}" for k in LIMITS) +
-        f"; {rep['seconds']:.0f} s; failing rows: {[k for k, v in ok.items() if not v] or 'none'}")
+        f"; {rep['seconds']:.0f} s; failing rows: {[k for k, v in ok.items() if not v] or 'none'}"
+        + (f"; INCOMPLETE, failed: {rep['failed_items']}" if rep.get("failed_items") else ""))
     return 0
 
 
