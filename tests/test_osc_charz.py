@@ -1,5 +1,6 @@
 """Oscillator characterisation (issue 3): the CI short form wrote every report the spec rows
 read, with the figures the issue asks for. Reads reports/ written by `make ci-osc`."""
+import json
 import math
 
 import pytest
@@ -137,3 +138,136 @@ def test_full_corner_set(long_report):
     assert r["short"] is False and len(r["table"]) == 135 == len(charz.full_corners())
     assert "operating point" in r["start"] and r["speed"]["runs"] == 540
     assert r["worst"]["corners_covered"] + len(r["worst"]["not_covered"]) == 135
+
+
+# ---------------------------------------------------------------- a failed run is never a pass (issue 23)
+def _row(rid, stems):
+    """The spec row `rid` judged on the keys of the reports `stems` alone."""
+    from vuoct8 import spec
+    r = dict(next(x for x in spec.load_table() if x["id"] == rid))
+    r["measure"] = [k for k in r["measure"] if k.split(".")[0] in stems]
+    assert r["measure"]
+    return r
+
+
+def _judge(rid, stems, folder):
+    from vuoct8 import spec
+    return spec.evaluate([_row(rid, stems)], reports=folder)[0]["status"]
+
+
+def test_missing_sample_is_named():
+    ph = {1: dict(oscillating=True, right_mode=True, worst_adj_err_deg=1.0, seconds=1.0),
+          2: dict(oscillating=False, seconds=1.0), 3: dict(error="x.cir: ngspice failed", seconds=1.0)}
+    r = charz.mc_phase_summary(ph, [1, 2, 3], 1.0, 1)
+    assert math.isinf(r["worst_adj_err_deg"])
+    assert r["failed_items"] == ["mc_phase s2: did not oscillate", "mc_phase s3: x.cir: ngspice failed"]
+    su = {1: dict(t_startup=100e-9, seconds=1.0), 2: dict(t_startup=None, seconds=1.0)}
+    r = charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])
+    assert math.isinf(r["t_startup_max_ns"]) and r["failed_items"] == ["mc_startup s2: did not start within 400 ns"]
+    su[2] = dict(t_startup=float("nan"), seconds=1.0)
+    r = charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])
+    assert r["t_startup_max_ns"] == pytest.approx(100.0) and r["failed_items"] == ["mc_startup s2: NaN"]
+
+
+@pytest.mark.parametrize("nan_at", [0, 1, 2])
+def test_nan_in_the_worst_mc_sample_is_not_a_pass(tmp_path, nan_at):
+    """Scratch reproduction: the worst sample's adjacent error is NaN. Python's max skipped it
+    (unless first) and adj_err_mc passed at the next sample's 0.998 deg."""
+    from vuoct8 import failed
+    errs = [0.5, 0.998, 1.5]                       # 1.5: the worst sample, within the limit
+    ph = {s: dict(oscillating=True, right_mode=True, worst_adj_err_deg=e, seconds=1.0)
+          for s, e in zip((1, 2, 3), errs)}
+    good = tmp_path / "good"
+    for stem in ("mc_phase", "mc_phase_short"):
+        failed.write(good / f"{stem}.json", charz.mc_phase_summary(ph, [1, 2, 3], 1.0, 1))
+    assert _judge("adj_err_mc", ("mc_phase", "mc_phase_short"), good) == "PASS"
+    seed = [1, 2, 3][nan_at]
+    ph[seed]["worst_adj_err_deg"] = float("nan")
+    r = charz.mc_phase_summary(ph, [1, 2, 3], 1.0, 1)
+    assert r["failed_items"] == [f"mc_phase s{seed}: NaN"]
+    bad = tmp_path / "bad"
+    for stem in ("mc_phase", "mc_phase_short"):
+        failed.write(bad / f"{stem}.json", r)
+    assert _judge("adj_err_mc", ("mc_phase", "mc_phase_short"), bad) != "PASS"
+
+
+DEVS = [("xlo.xcore1.xm1", "nmos"), ("xlo.xcore1.xm2", "nmos")]
+
+
+def _stress_meas(v1, v2):
+    """ramp-start stress measurements of DEVS: device 0 at v1 V, device 1 at v2 (None: its
+    measurements missing)."""
+    m = {}
+    for i, v in enumerate((v1, v2)):
+        if v is None:
+            continue
+        for pre in ("st", "ss"):
+            for q in ("gs", "ds", "gd"):
+                m[f"{pre}_{q}_{i}_max"], m[f"{pre}_{q}_{i}_min"] = v, -0.1
+    return m
+
+
+def test_stress_of_a_device_without_its_measurement_is_not_zero():
+    r = charz.stress_figures(DEVS, _stress_meas(1.2, 1.4), "ramp")
+    assert (r["stress_max"], r["stress_settled_max"], r["failed_items"]) == (1.4, 1.4, [])
+    assert r["stress_worst"]["device"] == "xlo.xcore1.xm2"
+    r = charz.stress_figures(DEVS, _stress_meas(1.2, None), "ramp")
+    assert r["stress_max"] == 1.2
+    assert len(r["failed_items"]) == 6 and "xlo.xcore1.xm2 |vgs|: no value (None)" in r["failed_items"][0]
+    r = charz.stress_figures(DEVS, {}, "ramp")          # nothing measured: no figure, never 0 V
+    assert r["stress_max"] is None and r["stress_settled_max"] is None and len(r["failed_items"]) == 12
+    m = _stress_meas(1.2, 1.4)
+    del m["st_gd_1_min"]                                # half a pair missing: None, not a crash
+    assert charz.stress_figures(DEVS, m, "ramp")["failed_items"] == ["stress xlo.xcore1.xm2 |vgd|: no value (None)"]
+
+
+def _per_code(stress):
+    from vuoct8 import design
+    nom = design.load_design()["code_nominal"]
+    lo, hi = charz.tuning_band()
+    out = {}
+    for code in charz.CODES:
+        f0 = lo - 20e6 + code * (hi - lo + 40e6) / 4
+        out[code] = dict(windows=[dict(vtune=v, f=f0 + k * 40e6) for k, v in enumerate((0.3, 0.5, 0.7))],
+                         seconds=1.0, start="ramp")
+    out[nom].update(figures=dict(oscillating=True, f=2.27e9, i_core_max=7e-3, right_mode=True,
+                                 worst_adj_err_deg=0.5, gain_gd=1.3, drain_amp=0.5, gate_max=1.0), **stress)
+    return out
+
+
+def test_missing_stress_meas_makes_the_corner_incomplete(tmp_path):
+    """Scratch reproduction: a device whose stress .meas is missing was counted as 0 V; the
+    corner report was complete and device_stress passed."""
+    from vuoct8 import failed
+    stems = ("corner_tt", "corner_slow", "corner_fast")
+    good = tmp_path / "good"
+    for n in ("tt", "slow", "fast"):
+        t = charz.corner_summary(n, charz.CI_CORNERS[n], _per_code(charz.stress_figures(DEVS, _stress_meas(1.2, 1.4), "ramp")))
+        assert t["failed_items"] == [] and t["stress_max"] == 1.4
+        failed.write(good / f"corner_{n}.json", t)
+    assert _judge("device_stress", stems, good) == "PASS"
+    bad = tmp_path / "bad"
+    for n in ("tt", "slow", "fast"):
+        v2 = None if n == "slow" else 1.4
+        t = charz.corner_summary(n, charz.CI_CORNERS[n], _per_code(charz.stress_figures(DEVS, _stress_meas(1.2, v2), "ramp")))
+        failed.write(bad / f"corner_{n}.json", t)
+    slow = json.loads((bad / "corner_slow.json").read_text())
+    assert slow["provenance"]["complete"] is False
+    assert any("corner slow: stress xlo.xcore1.xm2 |vgs|" in t for t in slow["failed_items"])
+    assert _judge("device_stress", stems, bad) != "PASS"
+
+
+def test_worst_over_names_a_corner_without_a_figure():
+    def corner(name, icore, vdd=1.0, failed=()):
+        return dict(name=name, conditions=dict(vdd=vdd), tuning_covered=1, right_mode=1, i_core_max=icore,
+                    worst_adj_err_deg=0.5, f=2.27e9, stress_settled_max=1.5, kvco={c: 1e8 for c in charz.CODES},
+                    margins=dict(low=1e6, high=2e6, overlap_min=3e6), failed_items=list(failed))
+    table = {"a": corner("a", 8e-3), "b": corner("b", float("nan")), "c": corner("c", 9e-3, vdd=1.1)}
+    w = charz.worst_over(table, start="op")
+    assert w["i_core_max_by_vdd"] == {"vdd_1v0": 8e-3, "vdd_1v1": 9e-3}
+    assert w["failed_items"] == ["corners i_core_max b: NaN"]          # named twice is once
+    assert w["stress_max"] is None                                     # the cheap start has none: no failure
+    table["b"]["failed_items"] = ["corner b: the nominal code did not oscillate"]
+    assert charz.worst_over(table, start="op")["failed_items"] == []   # the corner names it itself
+    table["a"]["margins"]["low"] = None
+    assert charz.worst_over(table, start="op")["failed_items"] == ["corners margin low a: no value (None)"]

@@ -22,8 +22,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, design, netlist, report, ring, spec, spice, wiring
+from . import REPO, design, failed as failed_report, netlist, report, ring, spec, spice, wiring
 from .parallel import pmap
+from .worst import MISSING, worst as worst_of
 from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
 
@@ -244,17 +245,35 @@ def corner_code_run(args):
         fig = ring.figures(m)
         fig.pop("raw", None)
         r["figures"] = fig
-        ss = netlist.stress_summary(devices(), m, prefix="ss")
-        r["stress_settled_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in ss)
-        if start == "ramp":
-            st = netlist.stress_summary(devices(), m)
-            r["stress_max"] = max(max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0) for x in st)
-        else:       # the whole transient holds the bench's drive: settled stress only
-            st = ss
-            r["stress_max"] = None
-        r["stress_worst"] = max(st, key=lambda x: max(x["vgs"] or 0, x["vds"] or 0, x["vgd"] or 0))
-        r["stress"] = st
+        r.update(stress_figures(devices(), m, start))
     return (name, code), r
+
+
+def _stress_items(rows):
+    return {f"{x['device']} |v{q}|": x[f"v{q}"] for x in rows for q in ("gs", "ds", "gd")}
+
+
+def stress_figures(devs, m, start):
+    """The stress figures of one run: the largest |Vgs|, |Vds|, |Vgd| of any device over the
+    settled part (stress_settled_max) and, for the noisy-ramp start, over the whole transient
+    (stress_max; None for the cheap start, whose whole transient holds the bench's drive).
+    A device whose measurement is missing or no number is a failed item (`failed_items`),
+    never counted as 0 V; the maximum is that of the devices measured."""
+    ss = netlist.stress_summary(devs, m, prefix="ss")
+    st = netlist.stress_summary(devs, m) if start == "ramp" else ss
+    w_ss = worst_of(_stress_items(ss), max)
+    failed = w_ss.failed("stress (settled)")
+    out = dict(stress_settled_max=w_ss.value, stress_max=None)
+    if start == "ramp":
+        w_st = worst_of(_stress_items(st), max)
+        out["stress_max"] = w_st.value
+        failed += w_st.failed("stress")
+
+    def dev_max(x):
+        v = worst_of(_stress_items([x]), max).value
+        return float("-inf") if v is None else v
+    out.update(stress_worst=max(st, key=dev_max) if st else None, stress=st, failed_items=failed)
+    return out
 
 
 def coverage(per_code, band=None):
@@ -304,6 +323,7 @@ def corner_summary(name, c, per_code):
                curves={code: per_code[code].get("windows") for code in per_code},
                errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
                seconds=sum(per_code[k].get("seconds") or 0 for k in per_code), figures=fig)
+    out["failed_items"] = corner_failed(name, per_code, nom)
     if fig.get("oscillating"):
         out.update(f=fig["f"], i_core_max=fig["i_core_max"], right_mode=1 if fig["right_mode"] else 0,
                    worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
@@ -312,6 +332,38 @@ def corner_summary(name, c, per_code):
                    stress=per_code[nom]["stress"], stress_settled_max=per_code[nom]["stress_settled_max"])
     else:
         out.update(right_mode=0, oscillating=False)
+    return out
+
+
+# the nominal code's figures the spec rows and the corner table read
+FIGURE_KEYS = ("f", "i_core_max", "worst_adj_err_deg", "drain_amp", "gain_gd")
+
+
+def corner_failed(name, per_code, nom):
+    """A corner's failed items: a code's run that failed or did not run, a tuning window
+    without a frequency, the nominal code not oscillating or lacking a figure, a device
+    without its stress measurement."""
+    out = []
+    for code in CODES:
+        r = per_code.get(code)
+        if r is None:
+            out.append(f"corner {name} code {code}: no result (the run did not run)")
+            continue
+        if "error" in r:
+            out.append(f"corner {name} code {code}: {r['error']}")
+            continue
+        for wdw in r.get("windows") or []:
+            if worst_of({"f": wdw.get("f")}, max).invalid:
+                out.append(f"corner {name} code {code}: no frequency in the window at VTUNE "
+                           f"{wdw.get('vtune')} V (not oscillating there)")
+    r = per_code.get(nom) or {}
+    if "error" not in r and r:
+        fig = r.get("figures") or {}
+        if not fig.get("oscillating"):
+            out.append(f"corner {name}: the nominal code did not oscillate")
+        else:
+            out += worst_of({k: fig.get(k, MISSING) for k in FIGURE_KEYS}, max).failed(f"corner {name} figure")
+        out += [f"corner {name}: {t}" for t in r.get("failed_items") or []]
     return out
 
 
@@ -350,15 +402,17 @@ def cmd_corners(a):
     if a.short:
         for n in CI_CORNERS:
             if n in table:
-                report.write(REPORTS / f"corner_{n}{sfx}.json", table[n])
-    worst = worst_over(table)
+                failed_report.write(REPORTS / f"corner_{n}{sfx}.json", table[n])
+    worst = worst_over(table, start)
     out = dict(short=a.short, speed=speed, worst=worst, netlist="extracted" if sfx else "schematic",
                start="noisy supply ramp (lo8_ring_tran)" if a.short else START_OP_TEXT + " (lo8_ring_tune_op)",
                stress_note=None if a.short else STRESS_NOTE,
                conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
                table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
                       for n, t in table.items()})
-    report.write(REPORTS / f"corners{tag}{sfx}.json", out)
+    # the run's failed items: every corner's, and a figure a corner lacks without naming it
+    out["failed_items"] = [t for v in table.values() for t in v.get("failed_items") or []] + worst["failed_items"]
+    failed_report.write(REPORTS / f"corners{tag}{sfx}.json", out)
     write_corner_md(table, speed, REPORTS / f"corners{tag}{sfx}.md", worst=None if a.short else worst)
     if a.tt_json:
         write_tt_from_corner(table["tt"])
@@ -382,37 +436,55 @@ def write_tt_from_corner(t):
     report.write(REPORTS / f"tt{ring.suffix()}.json", res)
 
 
-def worst_over(table):
+def worst_over(table, start="ramp"):
+    """The worst of each figure over the corners. A corner whose figure is missing or no number
+    is named in `failed_items` (unless the corner names its own failed items already: a corner
+    that did not oscillate lacks every figure); the worst is that of the corners that have it.
+    `start`: "op" (the full set's cheap start) has no whole-transient stress: not a failure."""
     vals = list(table.values())
+    failed = []
+    named = {v["name"] for v in vals if v.get("failed_items")}
 
-    def agg(key, fn):
-        xs = [v.get(key) for v in vals]
-        return None if any(x is None for x in xs) else fn(xs)
-    kv = {c: [v["kvco"].get(c) for v in vals] for c in CODES}
-    kv_spread = {c: dict(min=min(x), max=max(x), ratio=max(x) / min(x)) if all(x) and min(x) > 0 else None
-                 for c, x in kv.items()}
-    margins = [v.get("margins") or {} for v in vals]
+    def w(items, fn, what):
+        r = worst_of(items, fn)
+        for n in r.invalid:
+            t = f"corners {what} {n}: {r.reasons[n]}"
+            if n not in named and t not in failed:       # i_core_max: overall and by supply
+                failed.append(t)
+        return r.value
+
+    def agg(key, fn, among=None):
+        return w({v["name"]: v.get(key, MISSING) for v in (vals if among is None else among)}, fn, key)
+    kv_spread = {}
+    for c in CODES:
+        kv = {v["name"]: (v.get("kvco") or {}).get(c, MISSING) for v in vals}
+        lo, hi = worst_of(kv, min), w(kv, max, f"kvco code {c}")
+        kv_spread[c] = (dict(min=lo.value, max=hi, ratio=hi / lo.value)
+                        if not lo.invalid and lo.value is not None and lo.value > 0 else None)
+    by_vdd = {}
+    for vdd in sorted({v["conditions"]["vdd"] for v in vals}):
+        at = [v for v in vals if abs(v["conditions"]["vdd"] - vdd) < 1e-6]
+        by_vdd["vdd_" + f"{vdd:.1f}".replace(".", "v")] = agg("i_core_max", max, at)
+    margins = {v["name"]: v.get("margins") or {} for v in vals}
+    settled = agg("stress_settled_max", max)
+    at = [v for v in vals if v.get("stress_settled_max") == settled] if settled is not None else []
     return dict(tuning_covered=agg("tuning_covered", min), right_mode=agg("right_mode", min),
                 corners_covered=sum(1 for v in vals if v.get("tuning_covered")),
                 not_covered=[v["name"] for v in vals if not v.get("tuning_covered")],
                 i_core_max=agg("i_core_max", max),
                 # the customer's current figure is per core AT 1.0 V: the worst at each supply
-                i_core_max_by_vdd={"vdd_" + f"{vdd:.1f}".replace(".", "v"): max((v["i_core_max"] for v in vals
-                                                      if v.get("i_core_max") is not None
-                                                      and abs(v["conditions"]["vdd"] - vdd) < 1e-6), default=None)
-                                   for vdd in sorted({v["conditions"]["vdd"] for v in vals})},
+                i_core_max_by_vdd=by_vdd,
                 worst_adj_err_deg=agg("worst_adj_err_deg", max),
-                stress_max=agg("stress_max", max), stress_settled_max=agg("stress_settled_max", max),
+                stress_max=agg("stress_max", max) if start == "ramp" else None,
+                stress_settled_max=settled,
                 f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
                 stress_settled_over_rating=[v["name"] for v in vals
                                             if (v.get("stress_settled_max") or 0) > MAX_RATING],
-                stress_settled_worst=max(((v["stress_settled_max"], v["name"], v.get("stress_worst"))
-                                          for v in vals if v.get("stress_settled_max") is not None),
-                                         key=lambda x: x[0], default=None),
-                margin_low_min=min((m["low"] for m in margins if m.get("low") is not None), default=None),
-                margin_high_min=min((m["high"] for m in margins if m.get("high") is not None), default=None),
-                overlap_min=min((m["overlap_min"] for m in margins if m.get("overlap_min") is not None),
-                                default=None))
+                stress_settled_worst=(settled, at[0]["name"], at[0].get("stress_worst")) if at else None,
+                margin_low_min=w({n: m.get("low") for n, m in margins.items()}, min, "margin low"),
+                margin_high_min=w({n: m.get("high") for n, m in margins.items()}, min, "margin high"),
+                overlap_min=w({n: m.get("overlap_min") for n, m in margins.items()}, min, "overlap"),
+                failed_items=failed)
 
 
 def write_corner_md(table, speed, path, worst=None):
@@ -441,9 +513,9 @@ def write_corner_md(table, speed, path, worst=None):
         sw = worst.get("stress_settled_worst")
         over = worst.get("stress_settled_over_rating") or []
         lines += ["", f"Settled device stress: largest |Vgs|, |Vds|, |Vgd| of any MOS from the first tuning window on, "
-                  f"worst {worst['stress_settled_max']:.3f} V (kit rating {MAX_RATING} V)"
-                  + (f" at {sw[1]}, {sw[2]['device']} (|Vgs| {sw[2]['vgs']:.3f}, |Vds| {sw[2]['vds']:.3f}, "
-                     f"|Vgd| {sw[2]['vgd']:.3f} V)" if sw and sw[2] else "")
+                  f"worst {_f(worst['stress_settled_max'], '.3f')} V (kit rating {MAX_RATING} V)"
+                  + (f" at {sw[1]}, {sw[2]['device']} (|Vgs| {_f(sw[2]['vgs'], '.3f')}, |Vds| {_f(sw[2]['vds'], '.3f')}, "
+                     f"|Vgd| {_f(sw[2]['vgd'], '.3f')} V)" if sw and sw[2] else "")
                   + f"; above the rating at {len(over)} of {len(table)} corners"
                   + (f": {', '.join(over)}" if over else "") + ". " + STRESS_NOTE + ".", "",
                   "margins MHz: low = 2.22 GHz minus the lowest code's f at 0.3-0.7 V, high = highest f minus "
@@ -464,17 +536,26 @@ def write_corner_md(table, speed, path, worst=None):
             if t.get("f"):
                 lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | "
                              f"{t['worst_adj_err_deg']:.2f} | {'ok' if t['right_mode'] else 'WRONG'} | "
-                             f"{t['stress_settled_max']:.3f} | {rng} | {kv} | {mg} | {'yes' if t['tuning_covered'] else 'NO'} |")
+                             f"{_f(t['stress_settled_max'], '.3f')} | {rng} | {kv} | {mg} | {'yes' if t['tuning_covered'] else 'NO'} |")
             else:
                 lines.append(f"| {n} | no oscillation | | | | | | {rng} | {kv} | {mg} | NO |")
             continue
         if t.get("f"):
             lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
-                         f"{'ok' if t['right_mode'] else 'WRONG'} | {t['stress_max']:.3f} | {t['stress_settled_max']:.3f} | {rng} | {kv} | "
+                         f"{'ok' if t['right_mode'] else 'WRONG'} | {_f(t['stress_max'], '.3f')} | {_f(t['stress_settled_max'], '.3f')} | {rng} | {kv} | "
                          f"{'yes' if t['tuning_covered'] else 'NO'} |")
         else:
             lines.append(f"| {n} | no oscillation | | | | | | | {rng} | {kv} | NO |")
+    failed = [t for v in table.values() for t in v.get("failed_items") or []] + ((worst or {}).get("failed_items") or [])
+    if failed:
+        lines += ["", f"INCOMPLETE: {len(failed)} failed item(s); no row reading this run passes while one is open:", ""]
+        lines += [f"- {t}" for t in failed]
     path.write_text("\n".join(lines) + "\n")
+
+
+def _f(x, fmt):
+    """A figure for a table: '-' when there is none."""
+    return "-" if x is None else format(x, fmt)
 
 
 def plot_tuning(table, path):
@@ -859,9 +940,16 @@ def mc_phase_summary(ph, seeds, wall, jobs):
     # the error against the 45-degree spacing of the wanted order (a sample in the other mode
     # shows ~90 deg); a sample that did not oscillate has none: the row gets +inf (a fail),
     # not a silent gap
+    # A sample that failed or lacks its figure (NaN, None) is a failed item too; the worst is
+    # that of the others (more samples can only make it worse), the report incomplete.
     errs = [ph[s]["worst_adj_err_deg"] if ph[s].get("oscillating") else None for s in seeds]
-    worst = max(float("inf") if e is None else e for e in errs)
-    return dict(samples=len(seeds), seeds=seeds, worst_adj_err=errs, worst_adj_err_deg=worst,
+    w = worst_of({f"s{s}": float("inf") if not ph[s].get("oscillating") else ph[s].get("worst_adj_err_deg", MISSING)
+                  for s in seeds}, max)
+    failed = [f"mc_phase s{s}: " + (ph[s]["error"] if "error" in ph[s] else "did not oscillate")
+              for s in seeds if not ph[s].get("oscillating")]
+    failed += w.failed("mc_phase")
+    return dict(samples=len(seeds), seeds=seeds, worst_adj_err=errs, worst_adj_err_deg=w.value,
+                failed_items=failed,
                 all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,
                 per_sample=ph, s_per_sample=float(np.mean([ph[s]["seconds"] for s in seeds])),
                 wall_s=wall, jobs=jobs, sim_ns=MC_PHASE_T["tstop"] * 1e9,
@@ -870,10 +958,16 @@ def mc_phase_summary(ph, seeds, wall, jobs):
 
 def mc_startup_summary(su, seeds, wall, jobs, slow):
     tsu = [su[s]["t_startup"] for s in seeds]
-    # not started within the simulated span: +inf (the row fails), never a gap
-    worst = max(float("inf") if t is None else t * 1e9 for t in tsu)
-    return dict(samples=len(seeds), seeds=seeds, t_startup=tsu, t_startup_max_ns=worst,
-                all_started=1 if None not in tsu else 0, per_sample=su,
+    # not started within the simulated span: +inf (the row fails), never a gap, and a failed
+    # item (as is a run that failed, or a time that is no number)
+    w = worst_of({f"s{s}": float("inf") if t is None else (t * 1e9 if isinstance(t, (int, float)) else t)
+                  for s, t in zip(seeds, tsu)}, max)
+    failed = [f"mc_startup s{s}: " + (su[s]["error"] if "error" in su[s] else
+                                      f"did not start within {STARTUP_T['tstop'] * 1e9:.0f} ns")
+              for s, t in zip(seeds, tsu) if t is None]
+    failed += w.failed("mc_startup")
+    return dict(samples=len(seeds), seeds=seeds, t_startup=tsu, t_startup_max_ns=w.value,
+                all_started=1 if None not in tsu else 0, per_sample=su, failed_items=failed,
                 s_per_sample=float(np.mean([su[s]["seconds"] for s in seeds])), wall_s=wall, jobs=jobs,
                 sim_ns=STARTUP_T["tstop"] * 1e9,
                 conditions=dict(corner=f"{slow['mos']}/{slow['pas']} MC x{len(seeds)}", temp=slow["temp"],
@@ -893,12 +987,13 @@ def cmd_mc(a):
     t_su = time.time() - t0 - t_ph
     res_ph = mc_phase_summary(ph, seeds, t_ph, a.jobs)
     res_su = mc_startup_summary(su, seeds, t_su, a.jobs, slow)
-    report.write(REPORTS / f"mc_phase{tag}.json", res_ph)
-    report.write(REPORTS / f"mc_startup{tag}.json", res_su)
+    failed_report.write(REPORTS / f"mc_phase{tag}.json", res_ph)
+    failed_report.write(REPORTS / f"mc_startup{tag}.json", res_su)
     plot_mc(res_ph, res_su, REPORTS / f"mc{tag}.png")
-    print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {res_ph['worst_adj_err_deg']:.2f} deg; "
-          f"slowest start-up {res_su['t_startup_max_ns']:.0f} ns; {res_ph['s_per_sample']:.0f} + "
-          f"{res_su['s_per_sample']:.0f} s per sample (one thread)")
+    print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {_f(res_ph['worst_adj_err_deg'], '.2f')} deg; "
+          f"slowest start-up {_f(res_su['t_startup_max_ns'], '.0f')} ns; {res_ph['s_per_sample']:.0f} + "
+          f"{res_su['s_per_sample']:.0f} s per sample (one thread)"
+          + "".join(f"; INCOMPLETE: {r['failed_items']}" for r in (res_ph, res_su) if r["failed_items"]))
     return 0
 
 

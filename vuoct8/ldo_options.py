@@ -153,7 +153,7 @@ def job(args):
             r = dict(pm_deg=ldo.pm_of(m), ugf_hz=[m.get(f"ugf_{k}") for k in range(len(ldo.AC_LOADS))],
                      psrr_1m_db=m.get("psrr_1m"), psrr_40m_db=m.get("psrr_40m"),
                      psrr_max_db=m.get("psrr_max"))
-    except (spice.SimError, KeyError) as e:
+    except (spice.SimError, KeyError, ValueError) as e:     # ValueError: ldo.dc_summary, a figure no number
         r = dict(error=str(e).splitlines()[0][:300])
     r["seconds"] = time.time() - t0
     return (kind, name, cond), r

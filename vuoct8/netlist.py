@@ -95,12 +95,13 @@ def stress_control(devices, t_settled=None):
 
 
 def stress_summary(devices, meas, prefix="st"):
-    """Per device the largest |Vgs|, |Vds|, |Vgd| over the run (prefix "ss": settled part)."""
+    """Per device the largest |Vgs|, |Vds|, |Vgd| over the run (prefix "ss": settled part);
+    None where the max or the min measurement is missing (a failed item for the caller)."""
     rows = []
     for i, (path, typ, *_n) in enumerate(devices):
         r = dict(device=path, type=typ)
         for q in ("gs", "ds", "gd"):
             hi, lo = meas.get(f"{prefix}_{q}_{i}_max"), meas.get(f"{prefix}_{q}_{i}_min")
-            r[f"v{q}"] = None if hi is None else max(abs(hi), abs(lo))
+            r[f"v{q}"] = None if hi is None or lo is None else max(abs(hi), abs(lo))
         rows.append(r)
     return rows
