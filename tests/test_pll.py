@@ -217,3 +217,62 @@ def test_own_divider_divides_at_the_slow_corner(long_report):
         return
     ours = d["per_n"]["58"]
     assert ours["ratio_ok"] and abs(ours["ratio"] - 58) < 0.05
+
+
+# ---------------------------------------------------------------- a failed run is never a pass (issue 23)
+def test_cp_summary_names_a_failed_or_nan_sample(monkeypatch):
+    from vuoct8 import pll_cp as cp
+    corners = {k: cp.CORNERS[k] for k in ("tt_27C_1.20V", "ss_125C_1.08V")}
+
+    def fake(figs):
+        def pmap(fn, items, jobs, label, batch=None):
+            return {(it[0], it[1]): dict(figs.get(it[1], dict(mismatch_pct=1.0, mismatch_signed_pct=1.0)))
+                    for it in items}
+        return pmap
+    monkeypatch.setattr(cp, "pmap", fake({}))
+    rep = cp.characterise(2, corners, 1, tag="_test")
+    assert rep["failed_items"] == [] and rep["mismatch_pct"] == 1.0
+    # the worst sample NaN (after smaller ones: Python's max would skip it) and a job failed
+    monkeypatch.setattr(cp, "pmap", fake({"ss_s2": dict(mismatch_pct=float("nan"), mismatch_signed_pct=float("nan")),
+                                          "tt_27C_1.20V": dict(error="cp_dc.cir: ngspice failed")}))
+    rep = cp.characterise(2, corners, 1, tag="_test")
+    assert rep["failed_items"] == ["pll_cp corner tt_27C_1.20V: cp_dc.cir: ngspice failed",
+                                   "pll_cp mismatch_pct ss_s2: NaN"]
+    assert rep["mismatch_corners_pct"] == 1.0 and rep["mismatch_pct"] == 1.0
+
+
+def test_cp_report_with_a_failed_item_is_not_a_pass(tmp_path):
+    from vuoct8 import failed
+    row = [dict(r, measure=["pll_cp.mismatch_pct"]) for r in spec.load_table() if r["id"] == "cp_mismatch"]
+    failed.write(tmp_path / "pll_cp.json", dict(mismatch_pct=1.0, failed_items=[]))
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] == "PASS"
+    failed.write(tmp_path / "pll_cp.json", dict(mismatch_pct=1.0, failed_items=["pll_cp mismatch_pct ss_s2: NaN"]))
+    assert spec.evaluate(row, reports=tmp_path)[0]["status"] != "PASS"
+
+
+def test_behav_summary_worst_and_failed_channels():
+    def run(lt, spur, i):
+        return dict(locked=True, lock_time_s=lt, ref_spur_dbc=spur, i_supply_locked_a=dict(pfd=i, cp=i))
+    res = {56: run(1.2e-6, -90.0, 4e-4), 57: run(1.5e-6, -84.0, 5e-4), 58: run(1.4e-6, -88.0, 3e-4)}
+    s = pll_lock.behav_summary(res, [56, 57, 58])
+    assert s["lock_time_us"] == pytest.approx(1.5) and s["ref_spur_dbc"] == -84.0
+    assert s["i_pfd_cp_ma"] == pytest.approx(1.0) and s["failed_items"] == []
+    res[57]["ref_spur_dbc"] = float("nan")               # the worst channel's spur: named, not skipped
+    res[58] = dict(locked=False, reason="too few edges")  # ended unlocked: never (+inf), and named
+    res[56] = dict(n=56, error="N=56: every solver setting failed")
+    s = pll_lock.behav_summary(res, [56, 57, 58])
+    assert math.isinf(s["lock_time_us"]) and s["ref_spur_dbc"] is None
+    assert s["failed_items"] == ["pll_lock N=56: N=56: every solver setting failed",
+                                 "pll_lock N=58: not locked (too few edges)",
+                                 "pll_lock N=57: ref_spur_dbc NaN"]
+
+
+def test_div_summary_names_a_missing_current():
+    from vuoct8 import pll_tr
+    rs = [dict(n=56, i_div_ma=0.2, i_buf_ma=1.3), dict(n=57, i_div_ma=0.25, i_buf_ma=None),
+          dict(n=58, error="x.cir: ngspice failed", ratio_ok=False)]
+    s = pll_tr.div_summary(rs, "tt")
+    assert s["i_div_ma"] == 0.25 and s["i_buf_ma"] == 1.3
+    assert s["failed_items"] == ["pll_div tt N=58: x.cir: ngspice failed",
+                                 "pll_div tt i_buf_ma N=57: no value (None)"]
+    assert pll_tr.div_summary(rs[:1], "tt")["failed_items"] == []

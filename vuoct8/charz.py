@@ -433,7 +433,8 @@ def write_tt_from_corner(t):
                              vtune=sizing["design"]["vtune_mid"], source="corner tt, nominal code, final window",
                              netlist="extracted" if ring.extracted() else "schematic")
     res["seconds"] = t["seconds"]
-    report.write(REPORTS / f"tt{ring.suffix()}.json", res)
+    res["failed_items"] = list(t.get("failed_items") or [])      # the corner's: its figures are these
+    failed_report.write(REPORTS / f"tt{ring.suffix()}.json", res)
 
 
 def worst_over(table, start="ramp"):

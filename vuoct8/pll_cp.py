@@ -15,9 +15,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, report, spice
+from . import REPO, failed as failed_report, spice
 from .parallel import pmap
 from .ring import mc_wrap
+from .worst import MISSING, worst as worst_of
 
 BLOCK = REPO / "blocks/lo8_cp"
 NETLIST = BLOCK / "netlist/lo8_cp.spice"
@@ -101,14 +102,18 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
     corner = {n: res[("corner", n)] for n in corners}
     mc = {cn: [res[("mc", f"{cn}_s{s}")] for s in seeds] for cn in mc_conds}
     errors = {f"{k[0]}:{k[1]}": v["error"] for k, v in res.items() if "error" in v}
+    # a job that failed, or a figure that is missing or no number, is a failed item; the worst
+    # is that of the others (the report is incomplete: no pass)
+    failed = [f"pll_cp {k[0]} {k[1]}: {v['error']}" for k, v in res.items() if "error" in v]
 
-    def worst(rs):
-        vals = [r.get("mismatch_pct") for r in rs]
-        return None if (not vals or any(v is None for v in vals)) else max(vals)
+    def worst(named):
+        w = worst_of({n: r.get("mismatch_pct", MISSING) for n, r in named.items() if "error" not in r}, max)
+        failed.extend(w.failed("pll_cp mismatch_pct"))
+        return w.value
     mc_vals = {cn: [r.get("mismatch_pct") for r in rs] for cn, rs in mc.items()}
     out = dict(
-        mismatch_corners_pct=worst(corner.values()),
-        mismatch_mc_pct=worst([r for rs in mc.values() for r in rs]),
+        mismatch_corners_pct=worst(corner),
+        mismatch_mc_pct=worst({f"{cn}_s{s}": r for cn, rs in mc.items() for s, r in zip(seeds, rs)}),
         mc_samples=samples, n_corners=len(corners),
         mc_mean_pct={cn: float(np.mean([abs(r["mismatch_signed_pct"]) for r in rs if "mismatch_pct" in r]))
                      for cn, rs in mc.items()},
@@ -118,8 +123,11 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
         conditions=dict(corner=f"{len(corners)} corners + {samples} MC x (tt 27C 1.2V, ss 125C 1.08V)",
                         vctrl=f"{VLO}-{VHI} V", icp="400 uA (10 uA x 40)",
                         mc=f"mismatch sections, setseed 1..{samples}"))
-    vals = [out["mismatch_corners_pct"], out["mismatch_mc_pct"]]
-    out["mismatch_pct"] = None if any(v is None for v in vals) else max(vals)
+    # both parts are needed (no samples: the MC part is missing, a failed item too)
+    w = worst_of({"corners": out["mismatch_corners_pct"], "mc": out["mismatch_mc_pct"]}, max)
+    failed.extend(f"pll_cp mismatch_pct: no {n} figure" for n in w.invalid)
+    out["mismatch_pct"] = w.value
+    out["failed_items"] = failed
     tt = corner.get("tt_27C_1.20V", {})
     out["icp_ua_tt"] = tt.get("iup_ua")
     out["idd_ua_tt"] = tt.get("idd_ua")
@@ -129,7 +137,7 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
 def write(rep, name, folder=REPORTS, fault=None):
     """The report <name>.json in `folder` (reports/, or a fault run's scratch report folder:
     then `fault` names the planted fault)."""
-    report.write(Path(folder) / f"{name}.json", rep, fault=fault)
+    failed_report.write(Path(folder) / f"{name}.json", rep, fault=fault)
 
 
 def fault(samples, jobs):
@@ -172,7 +180,8 @@ def fault(samples, jobs):
     res = dict(FAULT, status=rows[must], baseline=base[must],
                flipped_rows=flipped, mismatch_pct=rep["mismatch_pct"],
                caught=spec.fault_caught(base_rows[must], fault_rows[must])
-               and [k for k in flipped if k != must] == [])
+               and [k for k in flipped if k != must] == [],
+               failed_items=rep["failed_items"])          # the fault run's own failed jobs
     write(res, "pll_cp_fault")
     print(f"fault {FAULT['name']}: mismatch {rep['mismatch_pct']:.2f} %, row cp_mismatch "
           f"{base['cp_mismatch']} -> {rows['cp_mismatch']}, rows flipped {flipped} -> "
@@ -196,8 +205,8 @@ def main(argv=None):
     mc = rep["mismatch_mc_pct"]
     print(f"{name}: worst mismatch {rep['mismatch_pct']}% (corners {rep['mismatch_corners_pct']}, "
           f"MC {mc}, {a.samples} samples); Icp TT {rep['icp_ua_tt']} uA; {rep['seconds']:.0f} s")
-    if rep["errors"]:
-        print(f"{name}: {len(rep['errors'])} jobs failed: {list(rep['errors'])[:5]}")
+    if rep["failed_items"]:
+        print(f"{name}: INCOMPLETE, {len(rep['failed_items'])} failed items: {rep['failed_items'][:5]}")
     return 0
 
 

@@ -24,7 +24,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, report, spice
+from . import REPO, failed as failed_report, spice
+from .worst import MISSING, worst as worst_of
 from .pdk import stdcell_spice_dir
 from . import pll_design
 
@@ -243,12 +244,7 @@ def behav(ns, jobs, tstop=6e-6, root=BUILD / "behav", tmax=TMAX_BEHAV):
             print(f"pll_lock behav: N={n} " + (f"lock {lt * 1e6:.3f} us, final {r['final_ferr_ppm']:.2f} ppm, "
                   f"VC {r['vc_final']:.3f} V, {r['seconds']:.0f} s" if lt is not None else
                   f"NOT LOCKED ({r.get('error') or r.get('reason') or 'no lock'})"), flush=True)
-    lts = [res[n].get("lock_time_s") for n in ns]
-    spurs = [res[n].get("ref_spur_dbc") for n in ns]
-    cur = [sum(res[n].get("i_supply_locked_a", {}).values()) for n in ns if res[n].get("i_supply_locked_a")]
-    out = dict(lock_time_us=None if any(v is None for v in lts) else max(lts) * 1e6,
-               ref_spur_dbc=None if any(v is None for v in spurs) else max(spurs),
-               i_pfd_cp_ma=max(cur) * 1e3 if len(cur) == len(ns) else None,
+    out = dict(behav_summary(res, ns),
                per_n={str(n): {k: v for k, v in res[n].items() if not k.endswith("trace") and k != "pe_trace_ps"}
                       for n in ns},
                traces={str(n): dict(ferr_ppm=res[n].get("ferr_trace"), pe_ps=res[n].get("pe_trace_ps"))
@@ -260,6 +256,37 @@ def behav(ns, jobs, tstop=6e-6, root=BUILD / "behav", tmax=TMAX_BEHAV):
                                start=f"filter precharged to {VSTART} V, divider {X0_FRAC} period ahead",
                                lock=f"divided frequency ({GATE}-period gate) within {PPM * 1e6:.0f} ppm and phase error "
                                     f"within {PHASE_TOL * 1e12:.0f} ps of final, to the end"))
+    return out
+
+
+def behav_summary(res, ns):
+    """Worst lock time, reference spur and PFD+CP current over the channels `ns` (res: {n:
+    run}). A run that failed is a failed item without a figure; a run that ended without
+    lock is a failed item and its lock time +inf (never: the row fails). A figure missing or
+    no number is a failed item; the worst is that of the channels that have it."""
+    failed, lock, spur, cur = [], {}, {}, {}
+    for n in ns:
+        r = res.get(n) or {"error": "no result (the run did not run)"}
+        if "error" in r:
+            failed.append(f"pll_lock N={n}: {r['error']}")
+            continue
+        if not r.get("locked"):
+            failed.append(f"pll_lock N={n}: not locked ({r.get('reason') or 'no lock within the run'})")
+            lock[f"N={n}"] = float("inf")
+            continue
+        lt = r.get("lock_time_s", MISSING)
+        lock[f"N={n}"] = lt * 1e6 if isinstance(lt, (int, float)) and not isinstance(lt, bool) else lt
+        spur[f"N={n}"] = r.get("ref_spur_dbc", MISSING)
+        i = r.get("i_supply_locked_a")
+        cur[f"N={n}"] = (sum(i.values()) * 1e3 if isinstance(i, dict) and i
+                         and not worst_of(i, max).invalid else MISSING)
+    out = {}
+    for key, items, what in (("lock_time_us", lock, "lock_time_s"), ("ref_spur_dbc", spur, "ref_spur_dbc"),
+                             ("i_pfd_cp_ma", cur, "i_supply_locked_a")):
+        w = worst_of(items, max)
+        out[key] = w.value
+        failed += [f"pll_lock {n}: {what} {w.reasons[n]}" for n in w.invalid]
+    out["failed_items"] = failed
     return out
 
 
@@ -321,13 +348,13 @@ def main(argv=None):
         if sfx and unreachable:
             # a channel the oscillator cannot reach never locks: +inf (the row fails), not a gap
             rep["lock_time_us"] = float("inf")
-            rep["unreachable_channels"] = unreachable
+            rep["unreachable_channels"] = unreachable      # failed items already (their runs' errors)
         if sfx:
             rep["conditions"]["model"] = rep["conditions"]["model"].replace("corners_short.json", "corners_short_pex.json")
         plot_behav(rep, REPORTS / f"{name}.png")
         rep.pop("traces")
-        report.write(REPORTS / f"{name}.json", rep,
-                     inputs=[REPORTS / "pll_design.json", REPORTS / f"corners_short{sfx}.json"])
+        failed_report.write(REPORTS / f"{name}.json", rep,
+                            inputs=[REPORTS / "pll_design.json", REPORTS / f"corners_short{sfx}.json"])
         if sfx:
             print(f"pll_lock behav (extracted): worst lock {rep['lock_time_us']} us, ref spur {rep['ref_spur_dbc']} dBc")
             return 0

@@ -14,7 +14,8 @@ from pathlib import Path
 from . import REPO, spice
 from . import pll_design
 from .pll_lock import stdcells_include
-from .report import write as write_report    # div_main has a `report` argument
+from .failed import write as write_report    # div_main has a `report` argument
+from .worst import MISSING, worst as worst_of
 
 DIV_BENCH = REPO / "blocks/lo8_div/benches/lo8_div_tran.spice"
 NL = {k: REPO / f"blocks/{k}/netlist/{k}.spice" for k in ("lo8_pfd", "lo8_cp", "lo8_lf", "lo8_div", "lo8_buf")}
@@ -89,8 +90,7 @@ def div_main(ns, corners, jobs, fin=None, report=None, div_netlist=None, check=T
         rs = [res[(n, corner)] for n in ns]
         rep = dict(per_n={str(r["n"]): r for r in rs},
                    all_ratios_ok=int(all(r.get("ratio_ok") for r in rs)),
-                   i_div_ma=max((r.get("i_div_ma") or 0) for r in rs) if all(r.get("i_div_ma") for r in rs) else None,
-                   i_buf_ma=max((r.get("i_buf_ma") or 0) for r in rs) if all(r.get("i_buf_ma") for r in rs) else None,
+                   **div_summary(rs, corner),
                    seconds=time.time() - t0,
                    conditions=dict(corner=corner, **CORNERS[corner],
                                    input="bench sinusoids 1.0 V +- 0.5 V, eight phases",
@@ -106,6 +106,20 @@ def div_main(ns, corners, jobs, fin=None, report=None, div_netlist=None, check=T
     return 0 if all(r.get("ratio_ok") for r in res.values()) else 1
 
 
+def div_summary(rs, corner):
+    """The worst divider and buffer current over the runs `rs` of one corner. A run that failed
+    and a current missing or no number are failed items; the worst is that of the others."""
+    failed = [f"pll_div {corner} N={r.get('n')}: {r['error']}" for r in rs if "error" in r]
+    ran = [r for r in rs if "error" not in r]
+    out = {}
+    for key in ("i_div_ma", "i_buf_ma"):
+        w = worst_of({f"N={r.get('n')}": r.get(key, MISSING) for r in ran}, max)
+        out[key] = w.value
+        failed += w.failed(f"pll_div {corner} {key}")
+    out["failed_items"] = failed
+    return out
+
+
 def current():
     """pll_current.json: PFD + charge pump (locked, from the behavioural lock run) + divider +
     buffer (transistor bench at the channel frequency), TT, worst channel of each."""
@@ -115,7 +129,9 @@ def current():
     except OSError:
         return None
     parts = dict(pfd_cp_ma=lock.get("i_pfd_cp_ma"), div_ma=div.get("i_div_ma"), buf_ma=div.get("i_buf_ma"))
-    rep = dict(parts, i_total_ma=None if any(v is None for v in parts.values()) else sum(parts.values()),
+    w = worst_of(parts, max)          # all three parts must be numbers: a sum of what is there is no total
+    rep = dict(parts, i_total_ma=None if w.invalid else sum(parts.values()),
+               failed_items=w.failed("pll_current part"),
                conditions=dict(corner="tt 27 C, 1.2 V", pfd_cp="locked, last 10 reference periods",
                                div_buf="bench sinusoid at N x 40 MHz, 8 phases"))
     write_report(REPORTS / "pll_current.json", rep,
