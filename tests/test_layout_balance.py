@@ -112,3 +112,18 @@ def test_effective_load_weights_couplings_by_phase():
     assert d["nodes"]["OUT0"]["c_fF"] == 120.0
     assert d["cross_core_fF"] == {"2-3": 5.0}
     assert balance.phase("CORE2_GP")[0] == 45 + 180 and balance.phase("VDD") is None
+
+
+def test_balance_names_an_absent_or_nan_node():
+    """A tank node missing from the extraction is not 0 fF, a NaN C is not skipped: both are
+    failed items, the figures those of the other nodes (issue 23)."""
+    lines = [f"CP{k} OUT{k} VSS 110f" for k in range(8) if k != 3] + ["CQ OUT5 VSS nan"]
+    d = balance.balance("\n".join(lines).replace("f", "e-15"))
+    dr = d["kinds"]["drain"]
+    assert "pex_balance drain OUT3: missing" in d["failed_items"]
+    assert "pex_balance drain OUT5: NaN" in d["failed_items"]
+    assert dr["min_fF"] == dr["max_fF"] == 110.0 and d["nodes"]["OUT3"]["c_fF"] is None
+    assert "core4" not in dr["pn_diff_pct"] and "core2" not in dr["pn_diff_pct"]   # OUT3/OUT7, OUT1/OUT5
+    full = [f"CP{k} OUT{k} VSS 110f" for k in range(8)]
+    d = balance.balance("\n".join(full).replace("f", "e-15"))
+    assert not any(t.startswith("pex_balance drain") for t in d["failed_items"])

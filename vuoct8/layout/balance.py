@@ -13,7 +13,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-from .. import report
+from .. import failed as failed_report
+from ..worst import MISSING, worst as worst_of
 
 ROOT = Path(__file__).resolve().parents[2]
 PEX = ROOT / "build/pex/lo8_ring_pex.spice"
@@ -105,28 +106,46 @@ def caps(text):
 
 
 def balance(text, n=N):
+    """A tank node absent from the extraction, or whose C is no number (a NaN in the netlist),
+    is a failed item (`failed_items`), never 0 fF; the figures are those of the other nodes."""
     part = caps(text)
     out = {"nodes": {}, "kinds": {}}
+    failed = []
     for kind, rows in kinds(n).items():
-        vals, effs = [], []
+        vals, effs = {}, {}
         for k, p, q in rows:
             for node in (p, q) if q else (p,):
+                if node not in part:
+                    vals[node] = effs[node] = MISSING
+                    out["nodes"][node] = dict(c_fF=None, c_eff_fF=None, partners_fF={})
+                    continue
                 c = sum(part[node].values())
                 e = c_eff(node, part[node], n)
                 top = sorted(part[node].items(), key=lambda kv: -kv[1])[:5]
                 out["nodes"][node] = dict(c_fF=round(c, 1), c_eff_fF=round(e, 1),
                                           partners_fF={a: round(v, 1) for a, v in top})
-                vals.append(c)
-                effs.append(e)
-        mean = sum(vals) / len(vals) or 1.0
-        mean_e = sum(effs) / len(effs) or 1.0
-        pn = {f"core{k}": round(100 * (sum(part[p].values()) - sum(part[q].values())) / mean, 2)
-              for k, p, q in rows if q}
-        out["kinds"][kind] = dict(mean_fF=round(mean, 1), min_fF=round(min(vals), 1), max_fF=round(max(vals), 1),
-                                  spread_pct=round(100 * (max(vals) - min(vals)) / mean, 2),
-                                  pn_diff_pct=pn, worst_pn_pct=max((abs(v) for v in pn.values()), default=0.0),
+                vals[node] = c
+                effs[node] = e
+        lo, hi = worst_of(vals, min), worst_of(vals, max)
+        lo_e, hi_e = worst_of(effs, min), worst_of(effs, max)
+        failed += [t for t in hi.failed(f"pex_balance {kind}") if t not in failed]
+        good = [vals[x] for x in vals if x not in hi.invalid]
+        good_e = [effs[x] for x in effs if x not in hi_e.invalid]
+        mean = (sum(good) / len(good) if good else 0.0) or 1.0
+        mean_e = (sum(good_e) / len(good_e) if good_e else 0.0) or 1.0
+        pn = {f"core{k}": round(100 * (vals[p] - vals[q]) / mean, 2)
+              for k, p, q in rows if q and p not in hi.invalid and q not in hi.invalid}
+        # a kind of single nodes (no P/N pair) has no P/N difference: 0
+        wpn = worst_of({c: abs(v) for c, v in pn.items()}, max).value
+
+        def r(x, nd):
+            return None if x is None else round(x, nd)
+        out["kinds"][kind] = dict(mean_fF=round(mean, 1), min_fF=r(lo.value, 1), max_fF=r(hi.value, 1),
+                                  spread_pct=r(None if not good else 100 * (hi.value - lo.value) / mean, 2),
+                                  pn_diff_pct=pn, worst_pn_pct=0.0 if wpn is None else wpn,
                                   eff_mean_fF=round(mean_e, 1),
-                                  eff_spread_pct=round(100 * (max(effs) - min(effs)) / mean_e, 2))
+                                  eff_spread_pct=r(None if not good_e else 100 * (hi_e.value - lo_e.value) / mean_e, 2))
+    out["failed_items"] = failed
     # coupling between the nodes of different cores (different phases): sum per pair of cores
     cross = defaultdict(float)
     for a, d in part.items():
@@ -160,11 +179,13 @@ def main(argv=None):
     d = balance(p.read_text())
     d["conditions"] = dict(corner="layout", what="Magic extraction (make pex), wiring C per tank node, "
                                                  "ground and coupling summed")
-    report.write(REPORT, d)
+    failed_report.write(REPORT, d)
     for kind, v in d["kinds"].items():
-        print(f"balance: {kind:9s}: {v['min_fF']:.0f}..{v['max_fF']:.0f} fF (mean {v['mean_fF']:.0f}), "
-              f"spread {v['spread_pct']:.1f} %, worst P/N {v['worst_pn_pct']:.1f} %, "
-              f"effective load spread {v['eff_spread_pct']:.1f} %")
+        print(f"balance: {kind:9s}: {v['min_fF']}..{v['max_fF']} fF (mean {v['mean_fF']:.0f}), "
+              f"spread {v['spread_pct']} %, worst P/N {v['worst_pn_pct']:.1f} %, "
+              f"effective load spread {v['eff_spread_pct']} %")
+    if d["failed_items"]:
+        print(f"balance: INCOMPLETE: {d['failed_items']}")
     print(f"balance: coupling between cores {d['cross_core_total_fF']:.0f} fF {d['cross_core_fF']}")
     return 0
 

@@ -34,7 +34,7 @@ import sys
 import time
 from pathlib import Path
 
-from .. import report
+from .. import failed as failed_report      # pex_balance.json with its failed items (balance.balance)
 from . import assemble, balance, flow
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -120,7 +120,7 @@ def main(argv=None):
         b = measure()
         c = {schem(n): v["c_eff_fF"] if a.metric == "eff" and _kind(n) in EFF_KINDS else v["c_fF"]
              for n, v in b["nodes"].items()}
-        report.write(ROOT / "reports" / "pex_balance.json", b)
+        failed_report.write(ROOT / "reports" / "pex_balance.json", b)
         # within tol %, or within 2 fF on the small inner nodes
         worst = max(0.0 if v["max_fF"] - v["min_fF"] <= 2.0 else v["spread_pct"]
                     for k, v in b["kinds"].items() if not (a.metric == "eff" and k in EFF_KINDS))
@@ -171,7 +171,7 @@ def main(argv=None):
                                         indent=1) + "\n")
             flow.build(TOP)
             b = measure()
-            report.write(ROOT / "reports" / "pex_balance.json", b)
+            failed_report.write(ROOT / "reports" / "pex_balance.json", b)
             print(f"trim: back to iteration {best[2]}'s table: " + ", ".join(
                 f"{k} spread {v['spread_pct']:.1f} %" for k, v in b["kinds"].items()), flush=True)
         print("trim: the table holds the last built stubs")
