@@ -333,6 +333,7 @@ def test_main_exits_zero_with_unmet_rows_two_on_a_bad_table_one_for_release(tmp_
 # ---------------------------------------------------------------- design digests
 def test_digest_follows_the_netlists_of_its_sets(tmp_path):
     shutil.copytree(REPO / "blocks", tmp_path / "blocks")
+    shutil.copytree(REPO / "vuoct8", tmp_path / "vuoct8", ignore=shutil.ignore_patterns("__pycache__"))
     osc, ldo = report.design_digest(["osc"], tmp_path), report.design_digest(["ldo"], tmp_path)
     assert osc == report.design_digest(["osc"])                    # the copy is the design in use
     ldo_net = tmp_path / "blocks/lo8_ldo/netlist/lo8_ldo.spice"
@@ -355,10 +356,13 @@ def test_every_report_kind_maps_to_design_sets():
 
 def test_every_layout_module_is_in_one_design_set():
     """A module added to vuoct8/layout must be named: geometry (its change makes the extracted
-    reports stale), checks (the layout reports), or the extraction's reading."""
-    sets = {s: set(report.design_files([s])) for s in ("layout", "layout_checks", "pex")}
+    reports stale), checks (the layout reports), or the extraction's reading. The checks' set
+    holds the geometry flow.py builds (its imports); the geometry's own set names it alone."""
+    named = {s: {REPO / p for p in report.DESIGN_SETS[s]} for s in ("layout", "layout_checks", "pex")}
     for f in sorted((REPO / "vuoct8/layout").glob("*.py")):
-        assert sum(f in v for v in sets.values()) == 1, f.name
+        assert sum(f in v for v in named.values()) == 1, f.name
+    checks = set(report.design_files(["layout_checks"]))
+    assert {REPO / "vuoct8/layout/flow.py", REPO / "vuoct8/layout/assemble.py"} <= checks
 
 
 def test_every_design_set_names_files_that_exist():

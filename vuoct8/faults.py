@@ -98,7 +98,7 @@ def run_fault(fault):
         su = dict(charz.mc_startup_run((s, folder / "run", slow, netlists)) for s in FAULT_SEEDS)
         res = charz.mc_startup_summary(su, FAULT_SEEDS, time.time() - t0, 1, slow)
         report.write(rep / "mc_startup_short.json", res, fault=fault["name"])
-    base_res, fault_res = spec.evaluate(), spec.evaluate(reports=rep)
+    base_res, fault_res = spec.evaluate(), spec.evaluate(reports=rep, fault=fault["name"])
     base = {r["id"]: r for r in base_res}
     rows = {r["id"]: r for r in fault_res}
     flipped = spec.flipped_rows(base_res, fault_res)
@@ -109,7 +109,7 @@ def run_fault(fault):
                 status=st["status"], value=st["value"], design_status=base[must]["status"],
                 design_value=base[must]["value"], flipped=flipped,
                 exact=fault["exact"],
-                caught=spec.fault_caught(base[must], st) and (not others if fault["exact"] else True),
+                caught=int(spec.fault_caught(base[must], st) and (not others if fault["exact"] else True)),
                 seconds=time.time() - t0)
 
 

@@ -577,7 +577,7 @@ def run_fault(jobs=2):
         pm[n] = d["pm_min_deg"]
         report.write(rep_dir / f"ldo_{n}.json", d, fault=fault)
     before_rows = {r["id"]: r for r in spec.evaluate(reports=REPORTS)}
-    after_rows = {r["id"]: r for r in spec.evaluate(reports=rep_dir)}
+    after_rows = {r["id"]: r for r in spec.evaluate(reports=rep_dir, fault=fault)}
     before = {k: r["status"] for k, r in before_rows.items()}
     after = {k: r["status"] for k, r in after_rows.items()}
     flipped = sorted(k for k in before if before[k] != after[k])
@@ -586,7 +586,7 @@ def run_fault(jobs=2):
     out = dict(name=fault, must_fail="ldo_pm",
                status_design=before.get("ldo_pm"), status=after.get("ldo_pm"),
                flipped_rows=flipped, pm_min_deg=worst(list(pm.values()), min), pm_min_deg_per_condition=pm,
-               missing_reports=missing, caught=bool(caught),
+               missing_reports=missing, caught=int(bool(caught)),
                conditions=dict(corner="tt/slow/fast/hot", vdd=f"VIN {VLO}/{VNOM}/{VHI} V",
                                loads=list(AC_LOADS)))
     report.write(REPORTS / "ldo_fault.json", out)

@@ -178,7 +178,7 @@ def main(argv=None):
         p = read_card()
     ok, res, bad = run_check(p, corner)
     worst = max(abs(r["err"]) for r in res["points"] if r["err"] is not None) if res["points"] else None
-    rep = dict(source=source, fitted_to=f"reports/{path.name}", params=p, ok=ok, problems=bad,
+    rep = dict(source=source, fitted_to=f"reports/{path.name}", params=p, ok=int(bool(ok)), problems=bad,
                tolerance=dict(f_rel=F_TOL, i_rel=I_TOL, phase_deg=PH_TOL_DEG), worst_f_err=worst, **res,
                seconds=round(time.time() - t, 1),
                conditions=dict(corner="tt", what="Verilog-A model (OpenVAF, ngspice) against the characterisation"))

@@ -164,15 +164,15 @@ def fault(samples, jobs):
     for stem in snap_stems:
         write(rep, stem, rdir, fault=FAULT["name"])
     base_rows = {r["id"]: r for r in spec.evaluate(reports=bdir)}
-    fault_rows = {r["id"]: r for r in spec.evaluate(reports=rdir)}
+    fault_rows = {r["id"]: r for r in spec.evaluate(reports=rdir, fault=FAULT["name"])}
     base = {k: r["status"] for k, r in base_rows.items()}
     rows = {k: r["status"] for k, r in fault_rows.items()}
     must = FAULT["must_fail"]
     flipped = sorted(k for k in rows if rows[k] != base[k])
     res = dict(FAULT, status=rows[must], baseline=base[must],
                flipped_rows=flipped, mismatch_pct=rep["mismatch_pct"],
-               caught=spec.fault_caught(base_rows[must], fault_rows[must])
-               and [k for k in flipped if k != must] == [])
+               caught=int(spec.fault_caught(base_rows[must], fault_rows[must])
+                          and [k for k in flipped if k != must] == []))
     write(res, "pll_cp_fault")
     print(f"fault {FAULT['name']}: mismatch {rep['mismatch_pct']:.2f} %, row cp_mismatch "
           f"{base['cp_mismatch']} -> {rows['cp_mismatch']}, rows flipped {flipped} -> "

@@ -2,23 +2,35 @@
 
 A report's stamp (`provenance`) holds:
 - `design_digest`: sha256 over the design files the report depends on (its `design_sets`,
-  chosen by the report's name from REPORT_SETS below). The spec judge recomputes it from the
-  tree in use; a report whose digest differs (or that has none) is *stale*: its figures are
-  not counted.
+  chosen by the report's name from REPORT_SETS below): the netlists and benches it simulates
+  AND the Python that fills those benches and turns their waveforms into figures (CODE_ENTRIES:
+  each set's entry modules with every module of vuoct8 they import at module level). The spec
+  judge recomputes it from the tree in use; a report whose digest differs (or that has none) is
+  *stale*: its figures are not counted. A Python file enters the digest as its syntax tree
+  without docstrings (comments are not in it), so a reworded comment or docstring changes no
+  digest while a changed formula does.
 - `run`: the run it came from (`VUOCT8_RUN`, set once per top-level `make` by the Makefile),
   so the spec table can say "this run" against "committed report".
-- `complete`: False for a run that stopped early (a partial transient); such a report is
-  never counted either.
+- `complete`: False for a run that did not complete: a transient stopped early, or any bench,
+  corner or sample that failed, did not oscillate or lacks a measurement; `failed` then names
+  each such item. Such a report is never counted as a pass (vuoct8/spec.py).
 - `fault`: the name of the planted fault, for reports of a fault run (they carry the digest
-  of the design the fault was planted in).
+  of the design the fault was planted in). A fault run's report never counts for the design;
+  only a fault's own judgement reads it (spec.evaluate(fault=NAME)).
 - `inputs`: for a report computed from other reports (a fit, a check against the
-  characterisation), each input report's state when it was read; a report built on a stale
-  or partial input is stale itself.
+  characterisation), each input report's design digest when it was read. At judging time each
+  input must still be fresh and still carry that digest, else the derived report is stale.
+
+A section of a report (a dict under a key) may carry a `provenance` of its own: the step that
+computed that section stamped it (vuoct8/layout/flow.py: build, DRC, LVS, rules, faults), and
+the judge reads the innermost stamp along a key's path, so a result keeps the stamp of the
+run that computed it.
 
 Why per report and not one digest for the tree: a regulator change must not make the
 oscillator's long runs stale, while an oscillator change must make the PLL runs that
 simulate the ring stale. The sets name the netlists each kind of bench includes.
 """
+import ast
 import fnmatch
 import hashlib
 import json
@@ -29,6 +41,7 @@ from . import REPO
 
 REPORTS = REPO / "reports"
 RUN_ENV = "VUOCT8_RUN"
+PACKAGE = "vuoct8"
 
 # Design files by kind: the netlists (and the files that size them) a bench uses, and the
 # bench decks themselves (a changed stimulus or measurement changes the figure too).
@@ -54,7 +67,28 @@ DESIGN_SETS = {
     # the extraction and its reading
     "pex": ["vuoct8/pex.py", "vuoct8/layout/balance.py"],
     "lo_va": ["blocks/lo8_lo_va/*.spice", "blocks/lo8_lo_va/va/*"],
+    # the hand-over views' own code (their inputs are in the sets of their reports)
+    "handover": [],
+    "datasheet": [],
 }
+
+# The Python that measures, by set: these entry modules and every vuoct8 module they import at
+# module level (the import closure, found by reading their syntax trees). A bench module's
+# closure holds the deck filling (spice, ring, design ...) and the summaries that turn
+# measurements into figures (charz, ldo, pll_cp ...). The judge (spec.py) and this module are
+# left out: they decide whether a figure counts, they do not make it, and their own tests
+# (tests/test_spec.py) hold them.
+CODE_ENTRIES = {
+    "osc": ["charz", "tt", "trend", "faults", "pn_trnoise", "design", "inductor", "ring", "wiring"],
+    "ldo": ["ldo", "ldo_options"],
+    "pll": ["pll_cp", "pll_design", "pll_lock", "pll_tr", "pll_tr_lock"],
+    "layout_checks": ["layout.flow"],
+    "pex": ["pex", "pex_rc", "pex_kpex", "layout.balance"],
+    "lo_va": ["lo_model"],
+    "handover": ["lef", "wiring"],
+    "datasheet": ["datasheet"],
+}
+NOT_MEASURING = ("report", "spec")
 ALL_SETS = sorted(DESIGN_SETS)
 
 # Report name (stem, fnmatch) -> design sets; the first pattern that matches wins.
@@ -69,8 +103,8 @@ REPORT_SETS = [
     ("pex*", ["osc", "layout", "pex"]),
     ("tt_pexr", ["osc", "layout", "pex"]),
     ("layout*", ["osc", "layout", "layout_checks"]),
-    ("lef", ["osc", "layout"]),
-    ("wiring_check", ["osc", "layout", "pex"]),
+    ("lef", ["osc", "layout", "handover"]),
+    ("wiring_check", ["osc", "layout", "pex", "handover"]),
     ("ldo_ring", ["ldo", "osc"]),
     ("ldo*", ["ldo"]),
     ("pll_cp*", ["pll"]),
@@ -90,20 +124,116 @@ def sets_for(stem):
     raise KeyError(stem)       # unreachable: "*" matches every name
 
 
+def _module_file(name, root):
+    """vuoct8 module 'a.b' -> its file under root (a package's __init__.py), or None."""
+    base = Path(root) / PACKAGE / Path(*name.split("."))
+    for f in (base.with_suffix(".py"), base / "__init__.py"):
+        if f.is_file():
+            return f
+    return None
+
+
+_IMPORTS = {}
+
+
+def _imports(name, root):
+    """The vuoct8 modules `name` imports at module level (relative or absolute imports),
+    cached per file state."""
+    f = _module_file(name, root)
+    if f is None:
+        return set()
+    st = f.stat()
+    key = (str(f), st.st_size, st.st_mtime_ns)
+    if key not in _IMPORTS:
+        _IMPORTS[key] = _read_imports(name, f, root)
+    return _IMPORTS[key]
+
+
+def _read_imports(name, f, root):
+    pkg = name.split(".")[:-1] if f.name != "__init__.py" else name.split(".")
+    out = set()
+    for node in ast.parse(f.read_text(), str(f)).body:
+        if isinstance(node, ast.ImportFrom):
+            if node.level:
+                here = pkg[:len(pkg) - (node.level - 1)] if node.level > 1 else pkg
+                mod = here + (node.module.split(".") if node.module else [])
+            elif node.module and node.module.split(".")[0] == PACKAGE:
+                mod = node.module.split(".")[1:]
+            else:
+                continue
+            cands = [".".join(mod)] if mod else []
+            cands += [".".join(mod + [a.name]) for a in node.names]   # `from . import ring`
+        elif isinstance(node, ast.Import):
+            cands = [a.name.split(".", 1)[1] for a in node.names
+                     if a.name.startswith(PACKAGE + ".")]
+        else:
+            continue
+        out.update(c for c in cands if c and _module_file(c, root) is not None)
+    return out
+
+
+def code_modules(entries, root=REPO):
+    """The import closure of the entry modules within vuoct8, without NOT_MEASURING."""
+    seen, todo = set(), list(entries)
+    while todo:
+        m = todo.pop()
+        if m in seen or m in NOT_MEASURING:
+            continue
+        seen.add(m)
+        todo.extend(_imports(m, root))
+    # a package's __init__ runs on every import of its modules
+    for m in list(seen):
+        parts = m.split(".")
+        for i in range(1, len(parts)):
+            p = ".".join(parts[:i])
+            if _module_file(p, root) is not None:
+                seen.add(p)
+    return sorted(m for m in seen if _module_file(m, root) is not None)
+
+
 def design_files(sets, root=REPO):
     files = set()
     for s in sets:
         for pat in DESIGN_SETS[s]:
             files.update(p for p in Path(root).glob(pat) if p.is_file())
-    return sorted(files)
+        files.update(_module_file(m, root) for m in code_modules(CODE_ENTRIES.get(s, []), root))
+    files.add(Path(root) / PACKAGE / "__init__.py")
+    return sorted(f for f in files if f.is_file())
+
+
+def _strip_docstrings(tree):
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Module, ast.ClassDef, ast.FunctionDef, ast.AsyncFunctionDef)):
+            body = node.body
+            if body and isinstance(body[0], ast.Expr) and isinstance(getattr(body[0], "value", None), ast.Constant) \
+                    and isinstance(body[0].value.value, str):
+                node.body = body[1:] or [ast.Pass()]
+    return tree
+
+
+_DIGESTS = {}
+
+
+def file_digest(f):
+    """sha256 of a design file: a Python file as its syntax tree without docstrings (what it
+    computes), any other file as its bytes. Cached per file state (size, mtime), so one
+    judging reads each file once."""
+    st = Path(f).stat()
+    key = (str(f), st.st_size, st.st_mtime_ns)
+    if key not in _DIGESTS:
+        data = Path(f).read_bytes()
+        if Path(f).suffix == ".py":
+            data = ast.dump(_strip_docstrings(ast.parse(data, str(f))), include_attributes=False).encode()
+        _DIGESTS[key] = hashlib.sha256(data).hexdigest()
+    return _DIGESTS[key]
 
 
 def design_digest(sets, root=REPO):
-    """sha256 over the named sets' files: their paths in the repo and their bytes."""
+    """sha256 over the named sets' files: their paths in the repo and their contents."""
     h = hashlib.sha256()
     for f in design_files(sets, root):
         h.update(str(f.relative_to(root)).encode() + b"\0")
-        h.update(hashlib.sha256(f.read_bytes()).hexdigest().encode() + b"\n")
+        h.update(file_digest(f).encode() + b"\n")
     return h.hexdigest()
 
 
@@ -111,59 +241,101 @@ def current_run():
     return os.environ.get(RUN_ENV) or None
 
 
-def stamp(stem, complete=True, fault=None, inputs=None, root=REPO):
+def _report_path(path, reports=None):
+    path = Path(path)
+    if path.suffix != ".json":
+        path = Path(reports or REPORTS) / f"{path}.json"
+    return path
+
+
+def stamp(stem, complete=True, fault=None, inputs=None, failed=None, root=REPO):
+    """The provenance of report `stem` (or of one section of it, written by one step).
+    failed: names of the benches, corners or samples that failed (each with why): any makes
+    the stamp incomplete. inputs: the reports (stems or paths) it was computed from."""
+    failed = [str(x) for x in (failed or [])]
     sets = sets_for(stem)
     out = dict(design_sets=sets, design_digest=design_digest(sets, root), run=current_run(),
-               complete=bool(complete))
+               complete=bool(complete) and not failed)
+    if failed:
+        out["failed"] = failed
     if fault:
         out["fault"] = fault
     if inputs:
-        out["inputs"] = {Path(i).stem: input_state(i) for i in inputs}
+        out["inputs"] = {}
+        for i in inputs:
+            p = _report_path(i)
+            d = _load(p)
+            prov = d.get("provenance") if isinstance(d, dict) else None
+            out["inputs"][p.stem] = (prov or {}).get("design_digest") or "missing"
     return out
 
 
-def input_state(path):
-    """The state ('ok', 'stale', 'partial', 'missing') of a report another one is computed from."""
-    path = Path(path)
-    if path.suffix != ".json":
-        path = REPORTS / f"{path}.json"
-    if not path.is_file():
+def _load(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def input_state(path, reports=None, root=REPO, _seen=()):
+    """The state ('ok', 'stale', 'partial', 'fault', 'missing') of a report another one is
+    computed from, judged now."""
+    path = _report_path(path, reports)
+    d = _load(path)
+    if not isinstance(d, dict):
         return "missing"
-    return check(path.stem, json.loads(path.read_text()))[0]
+    return check(path.stem, d, root=root, reports=path.parent, _seen=_seen)[0]
 
 
-def write(path, data, complete=True, fault=None, inputs=None, sort_keys=False):
+def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_keys=False):
     """Write `data` (a dict) as the JSON report `path` (a path, or a stem under reports/),
-    stamped. `complete`: False for a run that stopped before its planned end; `inputs`: the
-    reports (stems or paths) it was computed from."""
-    path = Path(path)
-    if path.suffix != ".json":
-        path = REPORTS / f"{path}.json"
+    stamped. `complete`: False for a run that stopped before its planned end; `failed`: the
+    items that failed (makes it incomplete); `inputs`: the reports (stems or paths) it was
+    computed from."""
+    path = _report_path(path)
     if not isinstance(data, dict):
         raise TypeError(f"report {path.name}: a report is a JSON object")
     data = dict(data)
-    data["provenance"] = stamp(path.stem, complete=complete, fault=fault, inputs=inputs)
+    data["provenance"] = stamp(path.stem, complete=complete, fault=fault, inputs=inputs, failed=failed)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, default=float, sort_keys=sort_keys) + "\n")
     return path
 
 
-def check(stem, data, root=REPO):
-    """(state, source) of a report read back: state is 'ok', 'stale' (no stamp, or a digest
-    that differs from the design in use, or built on a stale input), or 'partial' (the run says
-    it did not complete); source says where the figure comes from: 'this run' or
-    'committed', with the reason when it does not count ('committed, stale: ...')."""
-    prov = data.get("provenance") if isinstance(data, dict) else None
+def check_stamp(stem, prov, root=REPO, reports=None, fault=None, _seen=()):
+    """(state, source) of one stamp: see check()."""
     if not isinstance(prov, dict) or "design_digest" not in prov:
         return "stale", "committed, stale: no design digest"
     src = "this run" if prov.get("run") and prov.get("run") == current_run() else "committed"
     if prov.get("fault"):
         src += f", fault {prov['fault']}"
+        if prov["fault"] != fault:
+            return "fault", f"{src}: a planted fault's run, never a figure of the design"
     if prov["design_digest"] != design_digest(sets_for(stem), root):
         return "stale", f"{src}, stale: design digest differs"
-    bad = {k: v for k, v in (prov.get("inputs") or {}).items() if v != "ok"}
+    bad = {}
+    for k, dig in (prov.get("inputs") or {}).items():
+        if k in _seen:
+            bad[k] = "a cycle of inputs"
+            continue
+        st = input_state(k, reports, root, _seen + (stem,))
+        if st != "ok":
+            bad[k] = st
+        elif dig not in ("ok",) and dig != (_load(_report_path(k, reports)) or {}).get("provenance", {}).get("design_digest"):
+            bad[k] = "rerun on another design since"
     if bad:
         return "stale", f"{src}, stale: computed from " + ", ".join(f"{k}.json ({v})" for k, v in bad.items())
     if prov.get("complete") is not True:
-        return "partial", f"{src}, partial run"
+        why = "; ".join(prov.get("failed") or []) or "did not complete"
+        return "partial", f"{src}, partial run: {why}"
     return "ok", src
+
+
+def check(stem, data, root=REPO, reports=None, fault=None, _seen=()):
+    """(state, source) of a report read back: state is 'ok', 'stale' (no stamp, a digest that
+    differs from the design in use, or an input that is not fresh now), 'partial' (the run
+    says it did not complete, naming what failed), or 'fault' (a planted fault's run, unless
+    `fault` names that fault); source says where the figure comes from: 'this run' or
+    'committed', with the reason when it does not count ('committed, stale: ...')."""
+    prov = data.get("provenance") if isinstance(data, dict) else None
+    return check_stamp(stem, prov, root, reports, fault, _seen)

@@ -12,8 +12,13 @@ A column's status, from its sources (one report key per corner or run):
 - NOT MEASURED a source's report or key is missing;
 - STALE       a source's report has no design digest, or one that differs from the netlists
               in use (vuoct8/report.py);
-- PARTIAL     a source's run says it did not complete;
-- INVALID     a source's value is NaN, inf, None or not a number;
+- FAULT RUN   a source's report was written by a planted fault's run (never a figure of the
+              design; only that fault's own judgement reads it);
+- PARTIAL     a source's run says it did not complete (a bench, corner or sample failed, did
+              not oscillate or lacks a measurement: the source names it); a partial run's
+              figure already past the limit is a FAIL;
+- INVALID     a source's value is NaN, inf, None, a boolean, not a number, or a count that is
+              not a non-negative whole number;
 - NOT BUILT   the row's figure has no bench yet (`measure: not built`);
 - PASS        every source counted and within the limit.
 """
@@ -40,7 +45,7 @@ ROW_KEYS = {"id", "name", "unit", "scale", "kind", "customer", "ours", "limit", 
 REQUIRED = {"id", "name", "unit", "limit", "conditions", "measure"}
 KINDS = {"value", "count", "flag"}
 LIMIT_KEYS = {"min", "max", "equals"}
-UNMET = {"FAIL", "NOT MEASURED", "STALE", "PARTIAL", "INVALID", "NOT BUILT"}
+UNMET = {"FAIL", "NOT MEASURED", "STALE", "FAULT RUN", "PARTIAL", "INVALID", "NOT BUILT"}
 
 
 class SpecError(ValueError):
@@ -143,35 +148,42 @@ def _read(stem, reports):
     return d
 
 
-def lookup(measure, reports=None):
+def lookup(measure, reports=None, fault=None, root=REPO):
     """'tt.f' -> dict(value, cond, state, source): the report's key, its conditions, whether
-    the report counts ('ok', 'stale', 'partial', or 'missing' for no report or no key)."""
+    the figure counts ('ok', 'stale', 'partial', 'fault', or 'missing' for no report or no
+    key). The stamp that decides is the innermost `provenance` along the key's path (a section
+    stamped by the step that computed it, vuoct8/report.py), else the report's own. `fault`:
+    the planted fault whose run is being judged (its reports count there, and only there)."""
     stem, _, key = measure.partition(".")
-    d = _read(stem, REPORTS if reports is None else reports)
+    reports = REPORTS if reports is None else reports
+    d = _read(stem, reports)
     if d is None:
         return dict(value=None, cond=None, state="missing", source=f"missing: {stem}.json")
-    v = d
+    v, prov = d, d.get("provenance")
     for part in key.split("."):
         if not isinstance(v, dict) or part not in v:
             return dict(value=None, cond=d.get("conditions"), state="missing",
                         source=f"missing: {key} in {stem}.json")
         v = v[part]
-    state, source = report.check(stem, d)
+        if isinstance(v, dict) and "provenance" in v:
+            prov = v["provenance"]
+    state, source = report.check_stamp(stem, prov, root=root, reports=reports, fault=fault)
     return dict(value=v, cond=d.get("conditions"), state=state, source=source)
 
 
 def _number(v, row=None):
     """A report value as a float, or None when it is not a number the row can count: NaN, None,
-    text, and an inf that would pass. An inf past the limit means "never" (a ring that did not
-    start, a loop that did not lock): +inf against a max, -inf against a min, counted as a FAIL.
-    A bool counts as 0/1."""
-    if isinstance(v, bool):
-        return 1.0 if v else 0.0
-    if not isinstance(v, (int, float)) or math.isnan(v):
+    text, a boolean (JSON true/false is no figure: a flag is written 1 or 0), a count that is
+    not a non-negative whole number, and an inf that would pass. An inf past the limit means
+    "never" (a ring that did not start, a loop that did not lock): +inf against a max, -inf
+    against a min, counted as a FAIL."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or math.isnan(v):
         return None
     if math.isinf(v):
         lim = (row or {}).get("limit", {})
         return float(v) if (v > 0 and "max" in lim) or (v < 0 and "min" in lim) else None
+    if (row or {}).get("kind") in ("count", "flag") and (v < 0 or float(v) != int(v)):
+        return None
     return float(v)
 
 
@@ -239,7 +251,7 @@ def _worst(row, pairs):
     return max(pairs, key=lambda p: _badness(row, p[0]))
 
 
-def measure_column(keys, r, reports):
+def measure_column(keys, r, reports, fault=None, root=REPO):
     """Judge one column (`measure` or `measure_pex`): one key or a list (one per corner or run).
     Returns dict(status, value, corner, source, each, missing)."""
     keys = [keys] if isinstance(keys, str) else list(keys)
@@ -248,7 +260,7 @@ def measure_column(keys, r, reports):
                     source="not built yet", each=[], missing=[])
     each, missing = [], []
     for k in keys:
-        got = lookup(k, reports)
+        got = lookup(k, reports, fault=fault, root=root)
         if got["state"] == "missing":
             missing.append(k)
             each.append(dict(key=k, value=None, state="missing", source=got["source"]))
@@ -259,8 +271,11 @@ def measure_column(keys, r, reports):
             v *= r["scale"]
         each.append(dict(key=k, value=v, raw=None if v is not None else repr(got["value"]),
                          state=state, corner=_corner_text(got["cond"], r), source=got["source"]))
+    # counted: a fresh figure; a partial run's figure past the limit counts too (a worst over
+    # items can only get worse with the items that failed), its figure within the limit never
     counted = [e for e in each if e["state"] == "ok"]
-    failing = [e for e in counted if not passes(r, e["value"])]
+    failing = [e for e in each if e["value"] is not None and
+               (e["state"] == "ok" or e["state"] == "partial") and not passes(r, e["value"])]
     numeric = [e for e in each if e["value"] is not None]
     if failing:
         status = "FAIL"
@@ -268,6 +283,7 @@ def measure_column(keys, r, reports):
     else:
         states = {e["state"] for e in each}
         status = ("NOT MEASURED" if "missing" in states else "STALE" if "stale" in states else
+                  "FAULT RUN" if "fault" in states else
                   "PARTIAL" if "partial" in states else "INVALID" if "invalid" in states else "PASS")
         # the figure shown: the worst of what was counted, else of what is there (marked)
         pool = counted if status == "PASS" else numeric
@@ -291,9 +307,11 @@ def source_text(each):
                      for src, stems in groups.items())
 
 
-def evaluate(rows=None, reports=None):
+def evaluate(rows=None, reports=None, fault=None, root=REPO):
     """Judge every row in both columns. A row without `measure_pex` has no extracted figure
-    (the regulator alone, the layout checks, area): its extracted column is None ("n/a")."""
+    (the regulator alone, the layout checks, area): its extracted column is None ("n/a").
+    `fault`: judging a planted fault's run (its reports count); `root`: the tree whose design
+    the reports must describe (a scratch copy in the tests)."""
     rows = rows if rows is not None else load_table()
     reports = REPORTS if reports is None else reports
     out = []
@@ -302,13 +320,13 @@ def evaluate(rows=None, reports=None):
         r.setdefault("scale", 1.0)
         r["scale"] = float(r["scale"])
         r.setdefault("kind", "value")
-        sch = measure_column(r["measure"], r, reports)
-        pex = measure_column(r["measure_pex"], r, reports) if r.get("measure_pex") else None
+        sch = measure_column(r["measure"], r, reports, fault, root)
+        pex = measure_column(r["measure_pex"], r, reports, fault, root) if r.get("measure_pex") else None
         # `show`: values printed beside the row (inputs it used, a cross-check), never judged
         shown, shown_state = {}, {}
         for label, k in (r.get("show") or {}).items():
             k, scale = k if isinstance(k, list) else (k, 1.0)     # [key, scale] for other units
-            got = lookup(k, reports)
+            got = lookup(k, reports, fault=fault, root=root)
             v = _number(got["value"])
             shown[label] = None if v is None else v * scale
             shown_state[label] = got["state"]
