@@ -8,8 +8,8 @@ THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] &
 # table says "this run" for them, "report <name>.json" for the committed ones (vuoct8/report.py)
 VUOCT8_RUN ?= $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$$$)
 export VUOCT8_RUN
-SHARED_REFS := ../shared/references
-PAPER := 000_32ceb345a157f178.txt
+# the shared documents (reference paper, customer's brief), found through their SHA256SUMS
+SHARED ?= ../shared
 .DEFAULT_GOAL := all
 
 # Each block's own targets live in mk/<part>.mk. A fragment adds its CI measurements to
@@ -30,11 +30,8 @@ help: ## list the targets
 setup: ## create .venv, install the Python packages, check the kit and tools
 	@bash tools/setup.sh
 
-refs: ## copy the reference paper into docs/references (cp, checksum checked)
-	@mkdir -p docs/references
-	@test -f $(SHARED_REFS)/$(PAPER) || { echo "SETUP: $(SHARED_REFS)/$(PAPER) is missing: clone the project with shared/ beside it"; exit 2; }
-	@cp $(SHARED_REFS)/$(PAPER) $(SHARED_REFS)/INDEX.md $(SHARED_REFS)/SHA256SUMS docs/references/
-	@cd docs/references && sha256sum -c --quiet SHA256SUMS && echo "refs: paper copied, checksum ok"
+refs: setup ## copy what ../shared/references/SHA256SUMS lists into docs/references and check every copy; find the brief the same way
+	@$(PY) -m vuoct8.refs --shared $(SHARED)
 
 size: setup ## size the unit core from eqs. (1)/(2)/(5) with measured parasitics
 	@$(PY) -m vuoct8.design
