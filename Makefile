@@ -6,7 +6,10 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
 # one id for every report written by this invocation of make (and its sub-makes): the spec
 # table says "this run" for them, "report <name>.json" for the committed ones (vuoct8/report.py)
-VUOCT8_RUN ?= $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$$$)
+# (expanded once, here: `:=`; a sub-make inherits it from the environment)
+ifndef VUOCT8_RUN
+VUOCT8_RUN := $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$$$)
+endif
 export VUOCT8_RUN
 # the shared documents (reference paper, customer's brief), found through their SHA256SUMS
 SHARED ?= ../shared
@@ -22,7 +25,8 @@ CI_AFTER :=
 
 .PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test ci-2core clean
 
-all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
+all: setup refs ## default: set up, size the core, simulate the ring at TT, print the spec table; results in build/main/ (the committed reports stay as they are)
+	@VUOCT8_OUT=$(CURDIR)/build/main $(MAKE) --no-print-directory size tt area spec
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14

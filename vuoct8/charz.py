@@ -987,7 +987,7 @@ def cmd_pn(a):
 def cmd_area(a):
     """Estimate from footprints until the layout exists: coils with their keep-out, MIMs and
     devices, times the cell counts of the ring."""
-    s = json.loads(design.REPORT.read_text())
+    s = json.loads(report.read_path(design.REPORT).read_text())
     p = s["params"]
     keep = 30.0                                       # um keep-out around a coil, each side
     coil = 0.0

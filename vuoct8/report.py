@@ -41,6 +41,10 @@ from . import REPO
 
 REPORTS = REPO / "reports"
 RUN_ENV = "VUOCT8_RUN"
+# The main job (`make`) writes its results to a folder of its own (build/main), never over the
+# committed CI-form reports: a report meant for reports/ goes there, and reading a report
+# prefers this run's copy there. Unset (CI, the make targets of each block): reports/ itself.
+OUT_ENV = "VUOCT8_OUT"
 PACKAGE = "vuoct8"
 
 # Design files by kind: the netlists (and the files that size them) a bench uses, and the
@@ -241,6 +245,36 @@ def current_run():
     return os.environ.get(RUN_ENV) or None
 
 
+def out_dir():
+    d = os.environ.get(OUT_ENV)
+    if not d:
+        return None
+    d = Path(d)
+    return d if d.is_absolute() else REPO / d
+
+
+def _in_reports(path):
+    try:
+        Path(path).resolve().relative_to(REPORTS.resolve())
+        return True
+    except ValueError:
+        return False
+
+
+def out_path(path):
+    """Where a result meant for reports/ is written: the main job's own folder when it runs."""
+    d = out_dir()
+    return d / Path(path).name if d is not None and _in_reports(path) else Path(path)
+
+
+def read_path(path):
+    """The copy of a report to read: this main job's own where it wrote one, else reports/."""
+    d = out_dir()
+    if d is not None and _in_reports(path) and (d / Path(path).name).is_file():
+        return d / Path(path).name
+    return Path(path)
+
+
 def _report_path(path, reports=None):
     path = Path(path)
     if path.suffix != ".json":
@@ -292,7 +326,7 @@ def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_
     stamped. `complete`: False for a run that stopped before its planned end; `failed`: the
     items that failed (makes it incomplete); `inputs`: the reports (stems or paths) it was
     computed from."""
-    path = _report_path(path)
+    path = out_path(_report_path(path))
     if not isinstance(data, dict):
         raise TypeError(f"report {path.name}: a report is a JSON object")
     data = dict(data)

@@ -136,7 +136,7 @@ def row(row_id, path=TABLE):
 
 
 def _read(stem, reports):
-    f = Path(reports) / f"{stem}.json"
+    f = report.read_path(Path(reports) / f"{stem}.json")
     if not f.is_file():
         return None
     try:
@@ -429,8 +429,9 @@ def main(argv=None):
         return 2
     if not a.unmet:
         print(table_text(res))
-        REPORTS.mkdir(exist_ok=True)
-        (REPORTS / "spec.json").write_text(json.dumps(res, indent=1) + "\n")
+        out = report.out_path(REPORTS / "spec.json")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(res, indent=1) + "\n")
         pex = [r["pex"] for r in res if r.get("pex")]
         print(f"spec: {len(res)} rows; schematic {sum(r['status'] == 'PASS' for r in res)} pass, "
               f"{sum(r['status'] == 'FAIL' for r in res)} fail; extracted {len(pex)} rows, "
