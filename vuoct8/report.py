@@ -297,7 +297,7 @@ def stamp(stem, complete=True, fault=None, inputs=None, failed=None, root=REPO):
     if inputs:
         out["inputs"] = {}
         for i in inputs:
-            p = _report_path(i)
+            p = read_path(_report_path(i))
             d = _load(p)
             prov = d.get("provenance") if isinstance(d, dict) else None
             out["inputs"][p.stem] = (prov or {}).get("design_digest") or "missing"
@@ -314,7 +314,7 @@ def _load(path):
 def input_state(path, reports=None, root=REPO, _seen=()):
     """The state ('ok', 'stale', 'partial', 'fault', 'missing') of a report another one is
     computed from, judged now."""
-    path = _report_path(path, reports)
+    path = read_path(_report_path(path, reports))
     d = _load(path)
     if not isinstance(d, dict):
         return "missing"
@@ -355,7 +355,7 @@ def check_stamp(stem, prov, root=REPO, reports=None, fault=None, _seen=()):
         st = input_state(k, reports, root, _seen + (stem,))
         if st != "ok":
             bad[k] = st
-        elif dig not in ("ok",) and dig != (_load(_report_path(k, reports)) or {}).get("provenance", {}).get("design_digest"):
+        elif dig != "ok" and dig != ((_load(read_path(_report_path(k, reports))) or {}).get("provenance") or {}).get("design_digest"):
             bad[k] = "rerun on another design since"
     if bad:
         return "stale", f"{src}, stale: computed from " + ", ".join(f"{k}.json ({v})" for k, v in bad.items())
