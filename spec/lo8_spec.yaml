@@ -16,7 +16,7 @@
 #   Rows without it (the regulator alone, the layout checks, area, CI) have no extracted figure.
 # show: values printed beside the row, never judged ([key, scale] for another unit).
 # revised: a section of docs/hand-analysis.md giving the reason of a limit of ours.
-# by: the issue that measures the row (or will build it).
+# by: the issue that measures the row (or will build it): an open issue where one is filed for it.
 # `make spec` judges every row in both columns and ends with the unmet list (vuoct8/spec.py).
 rows:
   # ---------------------------------------------------------------- oscillator, TT
@@ -116,7 +116,7 @@ rows:
     measure: [tt.i_core_max, corner_tt.i_core_max, corners.worst.i_core_max_by_vdd.vdd_1v0]
     measure_pex: [tt_pex.i_core_max, corner_tt_pex.i_core_max, corners_pex.worst.i_core_max_by_vdd.vdd_1v0]
     show: {"slow (0.9 V), mA": [corner_slow.i_core_max, 1000], "fast (1.1 V), mA": [corner_fast.i_core_max, 1000], "full set, worst at 1.1 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
-    by: 17
+    by: 25
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
     unit: V
@@ -137,7 +137,7 @@ rows:
     measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners.worst.stress_settled_max]
     measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
-    by: 17
+    by: 25
   - id: adj_err_mc
     name: Worst adjacent-phase error over 40 fixed-seed mismatch samples
     unit: deg
@@ -149,7 +149,7 @@ rows:
     measure: [mc_phase.worst_adj_err_deg, mc_phase_short.worst_adj_err_deg]
     measure_pex: [mc_phase_pex.worst_adj_err_deg, mc_phase_short_pex.worst_adj_err_deg]
     show: {"40 samples": mc_phase.worst_adj_err_deg, "CI set (8)": mc_phase_short.worst_adj_err_deg}
-    by: 17
+    by: 25
   - id: startup_09
     name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample
     unit: ns
@@ -161,7 +161,7 @@ rows:
     measure: [mc_startup.t_startup_max_ns, mc_startup_short.t_startup_max_ns]
     measure_pex: [mc_startup_pex.t_startup_max_ns, mc_startup_short_pex.t_startup_max_ns]
     show: {"40 samples": mc_startup.t_startup_max_ns, "CI set (8)": mc_startup_short.t_startup_max_ns}
-    by: 17
+    by: 25
   - id: pn_1mhz
     name: Phase noise at 1 MHz offset
     unit: dBc/Hz
@@ -175,7 +175,7 @@ rows:
     show: {"swing V/side": pn.inputs.V, "tank Q (AC)": pn.inputs.Q, "gm M1 S": pn.inputs.gm_m1,
            "F": pn.inputs.F, "trnoise dBc/Hz (CI form)": pn_trnoise_ci.pn_1mhz_trnoise,
            "trnoise dBc/Hz (long form)": pn_trnoise.pn_1mhz_trnoise}
-    by: 17
+    by: 25
   - id: area
     name: Area of the eight-phase LO
     unit: mm2
@@ -185,7 +185,7 @@ rows:
     limit: {max: 2.0}
     conditions: lo8_ring layout bounding box
     measure: layout.area_mm2
-    by: 19
+    by: 28
   - id: tuning
     name: Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping
     unit: ""
@@ -411,7 +411,7 @@ rows:
     conditions: 40 MC samples and corners
     measure: [pll_cp.mismatch_pct, pll_cp_short.mismatch_pct]
     measure_pex: not built
-    by: 20
+    by: 26
   - id: lock_time_behav
     name: PLL lock time from the 40 MHz reference, behavioural VCO
     unit: us
@@ -433,7 +433,7 @@ rows:
     conditions: transistor four-core oscillator at one corner, run to its end
     measure: pll_lock_tr.lock_time_us
     measure_pex: not built
-    by: 20
+    by: 30
   - id: lock_pull_tr
     name: Transistor-level loop pulls the frequency toward N x fref, from above and below (short window)
     unit: ""
@@ -583,7 +583,7 @@ rows:
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s
     show: {"budget of ours (45 min), row ci_time_ours": [ci_2core.budget_s, 0.016666666666666666]}
-    by: 13
+    by: 30
   - id: ci_time_ours
     name: CI time on two cores, our budget
     unit: min
@@ -592,7 +592,7 @@ rows:
     limit: {max: 45}
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s
-    by: 13
+    by: 30
   - id: frac_n
     name: "Phase 2: fractional-N divider"
     unit: ""
