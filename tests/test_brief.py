@@ -6,6 +6,10 @@ the pair rule, LEF, Verilog-A model, datasheet, the planted faults, Phase 2). Ev
 spec/lo8_spec.yaml that names a brief figure (`brief:`) must carry that figure exactly: its
 limit, its unit and its conditions (`at`). A limit never changes: a scratch copy of the table
 with any one limit moved fails here.
+
+Each row's sources are held to its conditions too (vuoct8/spec_sources.py): "every corner"
+reads the full corner set, "40 samples" a 40-sample run, the start-up row a run at 0.9 V, ss,
+125 C, and each report read recorded the conditions the row states.
 """
 import hashlib
 import re
@@ -233,3 +237,207 @@ def test_parser_reads_what_the_brief_says():
 def test_the_spec_table_yaml_has_no_other_top_level_keys():
     doc = yaml.safe_load(spec.TABLE.read_text())
     assert set(doc) == {"rows"}          # no gating list: nothing is waived by issue
+
+
+# ------------------------------------------------------------------ rows read what their conditions say
+# (issue 23, item 7) vuoct8/spec_sources.py holds each row's sources (`measure`, `measure_pex`)
+# to its `at` conditions through the conditions each report recorded.
+from itertools import product                    # noqa: E402
+import json                                      # noqa: E402
+import shutil                                    # noqa: E402
+
+from vuoct8 import charz, spec_sources           # noqa: E402
+
+CHECKED = spec_sources.checked_rows(ROWS)
+
+
+def test_the_rows_held_to_their_sources():
+    """Every row with conditions (`at`) is held, and device_stress (the issue names it; its
+    conditions are prose, "the full set settled") through EXTRA_AT."""
+    ids = [r["id"] for r in CHECKED]
+    assert {r["id"] for r in ROWS if r.get("at")} <= set(ids)
+    assert {"tuning", "device_stress", "i_core", "adj_err_mc", "startup_09"} <= set(ids)
+    assert spec_sources.check_rows(ROWS, spec.REPORTS) == [
+        p for r in CHECKED for p in spec_sources.check_row(r, spec.REPORTS)]
+
+
+@pytest.mark.parametrize("row", CHECKED, ids=[r["id"] for r in CHECKED])
+def test_row_reads_what_its_conditions_say(row):
+    """The committed reports each row reads recorded the row's conditions (the rules:
+    vuoct8/spec_sources.py). A row failing here reads a report that does not show it ran
+    where the row says, or records nothing of it."""
+    assert spec_sources.check_row(row, spec.REPORTS) == []
+
+
+def test_the_full_set_is_the_one_the_writer_runs():
+    """The check's full set (5 MOS x 3 passive x 3 temperatures x 3 supplies) is the set
+    vuoct8/charz.py full_corners() runs: a writer that ran fewer would not pass as "every"."""
+    runs = [(c["mos"], c["pas"], c["temp"], c["vdd"]) for c in charz.full_corners().values()]
+    assert len(runs) == spec_sources.FULL_SET_SIZE == 135
+    assert set(runs) == set(product(*spec_sources.FULL_SET.values()))
+
+
+def _scratch_row(tmp_path, rid, old, new):
+    """Row `rid` of a scratch copy of the table with `old` (found once) replaced by `new`."""
+    text = spec.TABLE.read_text()
+    assert text.count(old) == 1, old
+    p = tmp_path / "lo8_spec.yaml"
+    p.write_text(text.replace(old, new))
+    return {r["id"]: r for r in spec.load_table(p)}[rid]
+
+
+def _new_problems(row, reports=None):
+    """The problems of `row` on `reports` that the same row id of the real table on the
+    committed reports does not have (today's own problems are held by the test above)."""
+    real = {r["id"]: r for r in ROWS}[row["id"]]
+    base = set(spec_sources.check_row(real, spec.REPORTS))
+    return [p for p in spec_sources.check_row(row, reports or spec.REPORTS) if p not in base]
+
+
+def _reports_copy(tmp_path, edit):
+    """A copy of reports/*.json in tmp_path with edit(stem -> dict) applied and written back."""
+    dst = tmp_path / "reports"
+    shutil.copytree(spec.REPORTS, dst, ignore=shutil.ignore_patterns("*.png", "*.md"))
+    for stem, fn in edit.items():
+        f = dst / f"{stem}.json"
+        d = json.loads(f.read_text())
+        fn(d)
+        f.write_text(json.dumps(d))
+    return dst
+
+
+FULL_SET_GONE = "[measure]: no source reads the full corner set"
+
+
+@pytest.mark.parametrize("new", ["]", ", corners_short.worst.tuning_covered]"], ids=["removed", "short-set"])
+def test_tuning_pointed_away_from_the_full_set_fails(tmp_path, new):
+    row = _scratch_row(tmp_path, "tuning",
+                       "corner_fast.tuning_covered, corners.worst.tuning_covered]\n",
+                       "corner_fast.tuning_covered" + new + "\n")
+    assert "corners.worst.tuning_covered" not in row["measure"]
+    assert [p for p in _new_problems(row) if FULL_SET_GONE in p] == [f"tuning {FULL_SET_GONE} "
+                                                                     f"(135 corners, schematic netlist) the row's "
+                                                                     f"`corners: every` states"]
+
+
+def test_device_stress_pointed_away_from_the_full_set_fails(tmp_path):
+    row = _scratch_row(tmp_path, "device_stress", "corner_fast.stress_max, corners.worst.stress_settled_max]\n",
+                       "corner_fast.stress_max]\n")
+    assert any(p.startswith(f"device_stress {FULL_SET_GONE}") for p in _new_problems(row))
+
+
+def test_a_full_set_report_missing_a_corner_fails(tmp_path):
+    """corners.json still says "all", its table one corner short: every row reading it fails."""
+    reports = _reports_copy(tmp_path, {"corners": lambda d: d["table"].pop("ss_wcs_125C_0.9V")})
+    for rid in ("tuning", "device_stress", "i_core"):
+        row = {r["id"]: r for r in ROWS}[rid]
+        new = _new_problems(row, reports)
+        assert any(FULL_SET_GONE in p for p in new), rid
+        assert any("corners.json: says all corners; its table holds 134 entries, 134 of the 135" in p
+                   for p in new), rid
+
+
+def test_i_core_reading_every_supply_of_the_full_set_fails(tmp_path):
+    """The worst over all supplies (0.9 to 1.1 V) is not the row's 1.0 V figure."""
+    row = _scratch_row(tmp_path, "i_core", "corners.worst.i_core_max_by_vdd.vdd_1v0]", "corners.worst.i_core_max]")
+    assert _new_problems(row) == ["i_core [measure] corners.json: vdd [0.9, 1.0, 1.1], the row states 1"]
+
+
+def test_adj_err_mc_reading_only_the_ci_set_fails(tmp_path):
+    row = _scratch_row(tmp_path, "adj_err_mc",
+                       "measure: [mc_phase.worst_adj_err_deg, mc_phase_short.worst_adj_err_deg]",
+                       "measure: [mc_phase_short.worst_adj_err_deg]")
+    assert "adj_err_mc [measure]: no source records 40 samples, the row's count" in _new_problems(row)
+
+
+@pytest.mark.parametrize("cond, said", [
+    ({"vdd": 1.0}, "vdd [1.0], the row states 0.9"),
+    ({"temp": 27.0}, "temp [27.0], the row states 125"),
+    ({"corner": "tt MC x40"}, "MOS corner ['tt'], the row states slow (ss)"),
+    ({"vdd": None}, "records no vdd as a number; the row states 0.9"),
+], ids=["1.0V", "27C", "tt", "no-vdd"])
+def test_startup_reading_a_report_of_other_conditions_fails(tmp_path, cond, said):
+    def edit(d):
+        d["conditions"].update(cond)
+        d["conditions"] = {k: v for k, v in d["conditions"].items() if v is not None}
+    reports = _reports_copy(tmp_path, {"mc_startup": edit})
+    row = {r["id"]: r for r in ROWS}["startup_09"]
+    assert _new_problems(row, reports) == [f"startup_09 [measure] mc_startup.json: {said}"]
+
+
+def test_startup_reading_the_phase_run_fails(tmp_path):
+    """The 40-sample phase run (tt, 27 C, 1.0 V) in place of the start-up run."""
+    row = _scratch_row(tmp_path, "startup_09",
+                       "measure: [mc_startup.t_startup_max_ns, mc_startup_short.t_startup_max_ns]",
+                       "measure: [mc_phase.t_startup_max_ns, mc_startup_short.t_startup_max_ns]")
+    assert _new_problems(row) == [
+        "startup_09 [measure] mc_phase.json: vdd [1.0], the row states 0.9",
+        "startup_09 [measure] mc_phase.json: MOS corner ['tt'], the row states slow (ss)",
+        "startup_09 [measure] mc_phase.json: temp [27.0], the row states 125"]
+
+
+def test_a_40_sample_report_changed_to_8_fails(tmp_path):
+    def to_8(d):
+        d["samples"] = 8
+        d["conditions"]["samples"] = 8
+    row = {r["id"]: r for r in ROWS}["adj_err_mc"]
+    new = _new_problems(row, _reports_copy(tmp_path, {"mc_phase": to_8}))
+    assert "adj_err_mc [measure]: no source records 40 samples, the row's count" in new
+    # the two records of one report disagreeing is a problem of its own
+    new = _new_problems(row, _reports_copy(tmp_path / "b", {"mc_phase": lambda d: d["conditions"].update(samples=8)}))
+    assert "adj_err_mc [measure] mc_phase.json: records its sample count twice, differently: " \
+           "conditions.samples 8, samples 40" in new
+
+
+def test_a_ci_set_of_other_seeds_fails(tmp_path):
+    """The CI set beside the 40 must be drawn from the same seeds."""
+    def other_seeds(d):
+        d["seeds"] = list(range(101, 109))
+    row = {r["id"]: r for r in ROWS}["adj_err_mc"]
+    assert _new_problems(row, _reports_copy(tmp_path, {"mc_phase_short": other_seeds})) == [
+        "adj_err_mc [measure] mc_phase_short.json: 8 samples beside the 40, and no record shows its "
+        "seeds are among the 40-sample run's"]
+
+
+def _write(reports, stem, d):
+    reports.mkdir(exist_ok=True)
+    (reports / f"{stem}.json").write_text(json.dumps(d))
+
+
+def test_each_rule_holds_a_recorded_condition(tmp_path):
+    """One made-up report per rule, recording the row's condition and then another."""
+    rep = tmp_path / "r"
+    row = dict(id="x", measure="a.v")
+    cases = [  # at, conditions that match, conditions that do not
+        ({"fref_mhz": 40}, {"fref_hz": 40e6}, {"fref_mhz": 20}),
+        ({"vco": "transistor"}, {"vco": "transistor"}, {"vco": "behavioural"}),
+        ({"cores": 2}, {"cores": 2}, {"cores": 4}),
+        ({"vctrl": [0.3, 0.7]}, {"vctrl": "0.3-0.7 V"}, {"vctrl": "0.2-0.8 V"}),
+        ({"rail": 1.2}, {"vdd": "VIN 1.08/1.2/1.32 V"}, {"vdd": "1.08-1.15"}),
+        ({"corners": 1}, {"corner": "tt 27 C, ring 1.0 V"}, {"corner": "tt/slow/fast"}),
+        ({"temps": [-40, 27, 125]}, {"temp": "-40/27/125"}, {"temp": 85.0}),
+        ({"mismatch": ["MOS", "rppd"]}, {"mismatch": ["MOS", "cap_cmim", "rppd"]}, {"mismatch": ["MOS"]}),
+    ]
+    for at, good, bad in cases:
+        _write(rep, "a", {"conditions": good})
+        assert spec_sources.check_row(row, rep, at) == [], (at, good)
+        _write(rep, "a", {"conditions": bad})
+        assert spec_sources.check_row(row, rep, at), (at, bad)
+        _write(rep, "a", {"conditions": {}})
+        assert spec_sources.check_row(row, rep, at), (at, "nothing recorded")
+    # a report with no conditions at all, and one that is not there
+    _write(rep, "a", {"v": 1})
+    assert spec_sources.check_row(row, rep, {"vdd": 0.9, "temp": 125, "corner": "slow"}) == [
+        "x [measure] a.json: records no vdd as a number; the row states 0.9",
+        "x [measure] a.json: records no temp as a number; the row states 125",
+        "x [measure] a.json: records no MOS corner it can be read by (corner None); the row states slow"]
+    assert spec_sources.check_row(dict(id="x", measure="gone.v"), rep, {"vdd": 0.9}) == [
+        "x [measure] gone.json: no report, nothing shows it ran at the row's conditions"]
+
+
+def test_a_condition_without_a_rule_fails(tmp_path):
+    """A new `at` key is a problem until a rule holds it; a figure's own keys are not compared."""
+    row = dict(id="x", measure="tt.f")
+    assert spec_sources.check_row(row, spec.REPORTS, {"humidity": 50}) == [
+        "x: `at` states humidity: 50, a condition no rule here holds (vuoct8/spec_sources.py)"]
+    assert spec_sources.check_row(row, spec.REPORTS, {"phases": 8, "offset_hz": 1e6}) == []

@@ -865,7 +865,8 @@ def mc_phase_summary(ph, seeds, wall, jobs):
                 all_right_mode=1 if all(ph[s].get("right_mode") for s in seeds) else 0,
                 per_sample=ph, s_per_sample=float(np.mean([ph[s]["seconds"] for s in seeds])),
                 wall_s=wall, jobs=jobs, sim_ns=MC_PHASE_T["tstop"] * 1e9,
-                conditions=dict(corner=f"tt MC x{len(seeds)}", temp=27.0, vdd=1.0, samples=len(seeds)))
+                conditions=dict(corner=f"tt MC x{len(seeds)}", temp=27.0, vdd=1.0, samples=len(seeds),
+                                mismatch=["MOS", "cap_cmim", "rppd"]))
 
 
 def mc_startup_summary(su, seeds, wall, jobs, slow):

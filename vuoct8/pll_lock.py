@@ -254,7 +254,7 @@ def behav(ns, jobs, tstop=6e-6, root=BUILD / "behav", tmax=TMAX_BEHAV):
                traces={str(n): dict(ferr_ppm=res[n].get("ferr_trace"), pe_ps=res[n].get("pe_trace_ps"))
                        for n in ns},
                seconds=time.time() - t0, tstop_s=tstop,
-               conditions=dict(corner="tt 27 C, PFD/CP 1.2 V", tstop=f"{tstop * 1e6:g} us",
+               conditions=dict(corner="tt 27 C, PFD/CP 1.2 V", fref_mhz=FREF / 1e6, vco="behavioural", tstop=f"{tstop * 1e6:g} us",
                                model="lo8_vco_va (Verilog-A, OpenVAF) fitted to corners_short.json; "
                                      "ideal /N inside the model; PFD, CP, filter at transistor level",
                                start=f"filter precharged to {VSTART} V, divider {X0_FRAC} period ahead",

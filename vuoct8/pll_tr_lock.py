@@ -221,7 +221,8 @@ def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
         window = tstop - tref0
     out = dict(r, window_s=window, tstop_s=tstop, short=False,
                solver=settings(False, r.get("t_rb_s", T_RB), tref0, r.get("tmax_s", TMAX_FULL)),
-               conditions=dict(corner="tt 27 C, ring 1.0 V, PLL 1.2 V", n=n, code=r["code"]))
+               conditions=dict(corner="tt 27 C, ring 1.0 V, PLL 1.2 V", n=n, code=r["code"],
+                               fref_mhz=FREF / 1e6, vco="transistor"))
     if w is not None:
         t = w["time"]
         sim_ns = (t[-1]) * 1e9
