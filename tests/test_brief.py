@@ -441,3 +441,16 @@ def test_a_condition_without_a_rule_fails(tmp_path):
     assert spec_sources.check_row(row, spec.REPORTS, {"humidity": 50}) == [
         "x: `at` states humidity: 50, a condition no rule here holds (vuoct8/spec_sources.py)"]
     assert spec_sources.check_row(row, spec.REPORTS, {"phases": 8, "offset_hz": 1e6}) == []
+
+
+@pytest.mark.parametrize("netlist, held", [("schematic", False), ("extracted", True)])
+def test_the_extracted_column_needs_an_extracted_full_set(tmp_path, netlist, held):
+    """corners_pex.json made from the schematic full set: read by `measure_pex`, it counts only
+    when it records the extracted netlist."""
+    reports = _reports_copy(tmp_path, {})
+    d = json.loads((reports / "corners.json").read_text())
+    d["netlist"] = netlist
+    (reports / "corners_pex.json").write_text(json.dumps(d))
+    row = {r["id"]: r for r in ROWS}["tuning"]
+    gone = "tuning [measure_pex]: no source reads the full corner set (135 corners, extracted netlist)"
+    assert any(p.startswith(gone) for p in spec_sources.check_row(row, reports)) is not held
