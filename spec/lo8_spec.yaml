@@ -135,7 +135,7 @@ rows:
     # the full set (make corners) gives the settled stress only, a lower bound of the whole
     # transient's: above the rating there, the row fails
     measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners.worst.stress_settled_max]
-    measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max]
+    measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max, corners_pex.worst.stress_settled_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
     by: 25
   - id: adj_err_mc

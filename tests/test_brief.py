@@ -1,4 +1,4 @@
-"""The specification table against the customer's brief (../shared/brief/customer-brief.md).
+"""The specification table against the customer's brief (the one document ../shared/brief/SHA256SUMS lists).
 
 The brief is parsed here, by its own words: the five lines of its table, the band, the
 charge-pump and lock figures, the CI minutes and the figure-less items (eight phases, DRC, LVS,
@@ -18,14 +18,23 @@ from pathlib import Path
 import pytest
 import yaml
 
-from vuoct8 import REPO, spec
+from vuoct8 import refs, spec
 
-BRIEF_DIR = REPO.parent / "shared" / "brief"
-BRIEF = BRIEF_DIR / "customer-brief.md"
+BRIEF_DIR = refs.SHARED / "brief"
+
+
+def _brief_path():
+    """The brief, found through its checksum list (vuoct8/refs.py), never by a file name."""
+    try:
+        return refs.brief()
+    except refs.RefsError as e:
+        raise AssertionError(f"SETUP: {e}") from None
+
+
+BRIEF = _brief_path()
 
 
 def _brief_text():
-    assert BRIEF.is_file(), "SETUP: ../shared/brief/customer-brief.md is missing: clone with shared/ beside it"
     return BRIEF.read_text()
 
 
@@ -137,8 +146,7 @@ BRIEF_ROWS = [r for r in ROWS if "brief" in r]
 
 
 def test_brief_checksum():
-    sums = (BRIEF_DIR / "SHA256SUMS").read_text().split()
-    want = dict(zip(sums[1::2], sums[0::2]))["customer-brief.md"]
+    want = dict((n, h) for h, n in refs.listed(BRIEF_DIR))[BRIEF.name]
     assert hashlib.sha256(BRIEF.read_bytes()).hexdigest() == want
 
 
@@ -261,12 +269,47 @@ def test_the_rows_held_to_their_sources():
         p for r in CHECKED for p in spec_sources.check_row(r, spec.REPORTS)]
 
 
+JUDGED = {r["id"]: r for r in spec.evaluate()}
+
+
 @pytest.mark.parametrize("row", CHECKED, ids=[r["id"] for r in CHECKED])
 def test_row_reads_what_its_conditions_say(row):
     """The committed reports each row reads recorded the row's conditions (the rules:
-    vuoct8/spec_sources.py). A row failing here reads a report that does not show it ran
-    where the row says, or records nothing of it."""
-    assert spec_sources.check_row(row, spec.REPORTS) == []
+    vuoct8/spec_sources.py). Where they do not, the column cannot pass: the judge holds it
+    OFF CONDITIONS (or keeps its FAIL, STALE ...) and names the problem, so it stands in the
+    unmet list that CI prints. The problems found today are listed by `make unmet`."""
+    problems = spec_sources.check_row(row, spec.REPORTS)
+    judged = JUDGED[row["id"]]
+    for col, name in (("measure", "schematic"), ("measure_pex", "extracted")):
+        mine = [p for p in problems if p.startswith(f"{row['id']} [{col}]") or p.startswith(f"{row['id']}:")]
+        c = judged if col == "measure" else judged.get("pex")
+        if not mine or c is None:
+            continue
+        assert c["status"] != "PASS", (name, mine)
+        assert all(p in c["source"] for p in mine), (name, c["source"])
+
+
+def test_a_pass_off_its_conditions_is_unmet(tmp_path):
+    """A column whose figure passes on a source that does not show the row's conditions is
+    OFF CONDITIONS: the 40-sample row read from a report that recorded 8 samples."""
+    row = dict(next(r for r in ROWS if r["id"] == "adj_err_mc"))
+    row["measure"] = "mc_phase.worst_adj_err_deg"
+    row.pop("measure_pex")
+    row.pop("show", None)
+    from vuoct8 import report
+    cond = dict(corner="tt MC x8", temp=27.0, vdd=1.0, samples=8, mismatch=["MOS", "cap_cmim", "rppd"])
+    report.write(tmp_path / "mc_phase.json", dict(worst_adj_err_deg=0.5, samples=8, seeds=list(range(1, 9)),
+                                                  conditions=cond))
+    got = spec.evaluate(rows=[row], reports=tmp_path, conditions=True)[0]
+    assert got["status"] == "OFF CONDITIONS" and "40" in got["source"], got["source"]
+    cond.update(corner="tt MC x40", samples=40)
+    report.write(tmp_path / "mc_phase.json", dict(worst_adj_err_deg=0.5, samples=40, seeds=list(range(1, 41)),
+                                                  conditions=cond))
+    assert spec.evaluate(rows=[row], reports=tmp_path, conditions=True)[0]["status"] == "PASS"
+    # a failing figure off its conditions still FAILs
+    report.write(tmp_path / "mc_phase.json", dict(worst_adj_err_deg=2.5, samples=8, seeds=list(range(1, 9)),
+                                                  conditions=dict(cond, samples=8, corner="tt MC x8")))
+    assert spec.evaluate(rows=[row], reports=tmp_path, conditions=True)[0]["status"] == "FAIL"
 
 
 def test_the_full_set_is_the_one_the_writer_runs():

@@ -42,8 +42,8 @@ def parse(log=LOG, commit=None):
                cpu_s=(float(user.group(1)) + float(sys_.group(1))) if user and sys_ else None,
                steps_s=steps, pytest=tests.group(0) if tests else None,
                exit_status=int(rc.group(1)) if rc else None, budget_s=BUDGET_S,
-               within_budget=None if wall_s is None else wall_s <= BUDGET_S,
-               conditions=dict(corner="CI", how="clean clone of HEAD, `taskset -c 0,1 /usr/bin/time -v bash .ci/run`, "
+               within_budget=None if wall_s is None else int(wall_s <= BUDGET_S),
+               conditions=dict(corner="CI", cores=2, how="clean clone of HEAD, `taskset -c 0,1 /usr/bin/time -v bash .ci/run`, "
                                "CI=true; the rest of the machine kept off CPUs 0-1"))
     # /usr/bin/time -v prints its summary when the CI run has ended (passed or failed); a log
     # without it is of a run stopped by hand, or still running: a partial run

@@ -19,6 +19,10 @@ A column's status, from its sources (one report key per corner or run):
               figure already past the limit is a FAIL;
 - INVALID     a source's value is NaN, inf, None, a boolean, not a number, or a count that is
               not a non-negative whole number;
+- OFF CONDITIONS the column's sources do not show that they ran where the row's `at` says
+              (vuoct8/spec_sources.py: the full corner set for "every corner", a 40-sample
+              run for "40 samples", the start-up at 0.9 V, ss, 125 C ...): a figure that would
+              pass is not counted; one that fails still fails; the problems are in its source;
 - NOT BUILT   the row's figure has no bench yet (`measure: not built`);
 - PASS        every source counted and within the limit.
 """
@@ -45,7 +49,7 @@ ROW_KEYS = {"id", "name", "unit", "scale", "kind", "customer", "ours", "limit", 
 REQUIRED = {"id", "name", "unit", "limit", "conditions", "measure"}
 KINDS = {"value", "count", "flag"}
 LIMIT_KEYS = {"min", "max", "equals"}
-UNMET = {"FAIL", "NOT MEASURED", "STALE", "FAULT RUN", "PARTIAL", "INVALID", "NOT BUILT"}
+UNMET = {"FAIL", "NOT MEASURED", "STALE", "FAULT RUN", "PARTIAL", "INVALID", "OFF CONDITIONS", "NOT BUILT"}
 
 
 class SpecError(ValueError):
@@ -307,11 +311,37 @@ def source_text(each):
                      for src, stems in groups.items())
 
 
-def evaluate(rows=None, reports=None, fault=None, root=REPO):
+def _source_problems(r, reports):
+    """{column key: [problem]} of a row's sources against its conditions (spec_sources)."""
+    from . import spec_sources
+    out = {"measure": [], "measure_pex": []}
+    for p in spec_sources.check_row(r, reports) if spec_sources.checked_rows([r]) else []:
+        cols = [c for c in out if p.startswith(f"{r['id']} [{c}]")] or list(out)
+        for c in cols:
+            out[c].append(p)
+    return out
+
+
+def _hold(col, problems):
+    """A column judged, then held to its conditions: a PASS on sources that do not show the
+    row's conditions is OFF CONDITIONS; any other status stays, with the problems in its source."""
+    if col is None or not problems:
+        return col
+    col = dict(col, conditions_problems=problems)
+    if col["status"] == "PASS":
+        col["status"] = "OFF CONDITIONS"
+    col["source"] = col["source"] + "; off its conditions: " + "; ".join(problems)
+    return col
+
+
+def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
     """Judge every row in both columns. A row without `measure_pex` has no extracted figure
     (the regulator alone, the layout checks, area): its extracted column is None ("n/a").
     `fault`: judging a planted fault's run (its reports count); `root`: the tree whose design
-    the reports must describe (a scratch copy in the tests)."""
+    the reports must describe (a scratch copy in the tests). `conditions`: hold each row's
+    sources to its `at` (vuoct8/spec_sources.py); by default the table's own rows are held,
+    and a list of rows made by hand (the judge's unit tests) is not unless asked."""
+    conditions = rows is None if conditions is None else conditions
     rows = rows if rows is not None else load_table()
     reports = REPORTS if reports is None else reports
     out = []
@@ -322,6 +352,9 @@ def evaluate(rows=None, reports=None, fault=None, root=REPO):
         r.setdefault("kind", "value")
         sch = measure_column(r["measure"], r, reports, fault, root)
         pex = measure_column(r["measure_pex"], r, reports, fault, root) if r.get("measure_pex") else None
+        if conditions:
+            probs = _source_problems(r, reports)
+            sch, pex = _hold(sch, probs["measure"]), _hold(pex, probs["measure_pex"])
         # `show`: values printed beside the row (inputs it used, a cross-check), never judged
         shown, shown_state = {}, {}
         for label, k in (r.get("show") or {}).items():
