@@ -43,8 +43,8 @@ size: setup ## size the unit core from eqs. (1)/(2)/(5) with measured parasitics
 inductor: setup ## L, Q and self-resonance of every inductor the design uses
 	@$(PY) -m vuoct8.inductor --design
 
-tt: setup ## size + four-core ring transient at TT (long form) -> reports/tt.json
-	@$(PY) -m vuoct8.tt --threads $(THREADS)
+tt: setup ## size + four-core ring transient at TT (long form) -> build/main/tt.json (the committed reports/tt.json is the CI form's)
+	@VUOCT8_OUT=$${VUOCT8_OUT:-$(CURDIR)/build/main} $(PY) -m vuoct8.tt --threads $(THREADS)
 
 tt-short: setup ## the CI form of the TT transient
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
