@@ -23,7 +23,7 @@ def test_area_from_bbox(report):
 
 
 def test_planted_faults_caught(report):
-    f = report("layout")["faults"]
+    f = {k: v for k, v in report("layout")["faults"].items() if k != "provenance"}
     assert set(f) == {"open", "short", "space", "device", "thin", "parallel"}
     assert all(v["caught"] for v in f.values()), f
     assert f["open"]["check"] == "lvs" and f["short"]["check"] == "lvs" and f["space"]["check"] == "drc"

@@ -14,6 +14,12 @@
   current  our current-density check of VDD/VSS (vuoct8/layout/current.py)
   rule     our pair rule (common centroid, dummies, guard ring) on the built GDS
 `--top lo8_core` works on one unit core instead, `--top lo8_cp` on the charge pump.
+
+The report's stamps (vuoct8/report.py): the top-level `provenance` is the build's (the build
+keys: cell, bbox_um, width_um, height_um, area_mm2, devices, dummies, route_m34_um, pair_rule,
+pair_rule_ok) and only a build writes it; a build starts the report afresh. Each check writes
+its own section (drc, lvs, current_density, faults) with its own `provenance`, and leaves every
+other key and stamp as it was. Flags are written as 1/0.
 """
 import argparse
 import json
@@ -50,13 +56,59 @@ def _report(top):
     return REPORTS / ("layout.json" if top == "lo8_ring" else f"layout_{top}.json")
 
 
+def _build_stamp_path(top):
+    return BUILD / f"{top}_stamp.json"
+
+
+def _flags(v):
+    """Every true/false of a result as 1/0 (the spec judge counts no JSON boolean)."""
+    if isinstance(v, bool):
+        return int(v)
+    if isinstance(v, dict):
+        return {k: _flags(x) for k, x in v.items()}
+    if isinstance(v, (list, tuple)):
+        return [_flags(x) for x in v]
+    return v
+
+
+def _stamp(top):
+    """The stamp of a check computed now on the built GDS: the tree's design digest while the
+    GDS was built under that digest; else the digest the GDS was built under (no build stamp
+    beside it: none), so a check run on the GDS of an older design reads stale."""
+    s = report.stamp(_report(top).stem)
+    p = _build_stamp_path(top)
+    built = json.loads(p.read_text()).get("design_digest") if p.is_file() else None
+    if built != s["design_digest"]:
+        s["design_digest"] = built
+        s["note"] = "computed on a GDS built under another design digest"
+    return s
+
+
 def _update(top, fresh=False, **kw):
-    """Add results to the report; a new build starts it afresh (no results of an older GDS)."""
+    """Write results to the layout report.
+
+    fresh (the build): `kw` are the build's keys; the report starts afresh (no section of an
+    older GDS), its top-level stamp is the build's (written here only), and the same stamp is
+    kept beside the GDS for the checks run on it later.
+    Otherwise each keyword is a section a check computed just now on the built GDS: it is
+    stored with its own `provenance` (`_stamp`); every other key, and the top-level stamp, stay
+    as read -- a result keeps the stamp of the run that computed it."""
     p = _report(top)
-    d = json.loads(p.read_text()) if p.is_file() and not fresh else {}
-    d.pop("provenance", None)      # the stamp of the earlier write: report.write stamps it anew
-    d.update(kw)
-    report.write(p, d, sort_keys=True)
+    if fresh:
+        d = json.loads(report.write(p, _flags(kw), sort_keys=True).read_text())
+        _build_stamp_path(top).parent.mkdir(parents=True, exist_ok=True)
+        _build_stamp_path(top).write_text(json.dumps(d["provenance"], indent=1) + "\n")
+        return d
+    src = report.read_path(p)
+    d = json.loads(src.read_text()) if src.is_file() else {}
+    for k, v in kw.items():
+        if not isinstance(v, dict):
+            raise TypeError(f"layout report section {k}: a section is a dict")
+        d[k] = dict(_flags(v), provenance=_stamp(top))
+    out = report.out_path(p)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    # written here, not by report.write: that would stamp the whole file anew
+    out.write_text(json.dumps(d, indent=1, default=float, sort_keys=True) + "\n")
     return d
 
 
@@ -118,7 +170,7 @@ def build(top):
     _FRESH.add(top)
     bb = cv.bbox()
     rule = rules.check(gds)
-    png(gds, REPORTS / ("layout.png" if top == "lo8_ring" else f"layout_{top}.png"))
+    png(gds, report.out_path(REPORTS / ("layout.png" if top == "lo8_ring" else f"layout_{top}.png")))
     d = _update(top, fresh=True, cell=top, bbox_um=[bb.x0 / 1e3, bb.y0 / 1e3, bb.x1 / 1e3, bb.y1 / 1e3],
                 width_um=bb.w / 1e3, height_um=bb.h / 1e3, area_mm2=round(bb.w * bb.h / 1e12, 4),
                 devices=len(devs), dummies=len(cv.meta["dummies"]),
