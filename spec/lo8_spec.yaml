@@ -550,7 +550,7 @@ rows:
     brief: faults_generic
     at: {}
     limit: {equals: 1}
-    conditions: faults-layout, a copy of the built GDS with the widest device's gate 40 nm longer (a control copy with the same gate box at its own size must match)
+    conditions: faults-layout, a copy of the built GDS with one finger of core 1's cross pair 40 nm longer (a control copy with the same gate box at its own size must match)
     measure: layout.faults.device.caught
     by: 6
   - id: fault_layout_current
