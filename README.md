@@ -3,11 +3,15 @@
 Four capacitively coupled LC cores with dual tanks and adaptive bias feedback (after Jiang,
 Noori, Dai, IEEE TMTT 2018), sized from the paper's equations and simulated with the kit's
 models in ngspice. Needs: the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2` (whatever `$PDK`
-says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clone.
+says), ngspice on PATH, Python 3.10+, and `../shared` beside the clone (`make refs` copies the
+reference documents that `../shared/references/SHA256SUMS` lists into `docs/references/` and
+checks each copy; the customer's brief is found through `../shared/brief/SHA256SUMS`).
 
 ## Two commands
 
-    make          # set up (.venv), size the core, simulate the ring at TT, print the spec table
+    make          # set up (.venv), size the core, simulate the ring at TT, print the spec table;
+                  # its results go to build/main/ (the committed reports are left as they are:
+                  # `git status` stays empty, tests/test_main_job.py)
     make test     # set up, then the CI run: every block's short form, all planted faults, the
                   # hand-over checks, unit tests; ends with the spec table and the unmet list
 
@@ -17,20 +21,34 @@ says), ngspice on PATH, Python 3.10+, and `../shared/references` beside the clon
 ## The specification table and the unmet list
 
 `spec/lo8_spec.yaml` is the only source of limits. A row of the customer's brief
-(`../shared/brief/customer-brief.md`) carries the brief's words verbatim (`customer`), the
+(the document `../shared/brief/SHA256SUMS` lists) carries the brief's words verbatim (`customer`), the
 brief's figure exactly (`limit`, `unit`) and its conditions (`at`); `tests/test_brief.py`
 parses the brief and fails if any of them differs. A tighter check of ours is its own row,
 marked `ours` with its reason. `make spec` (vuoct8/spec.py) judges every row in both columns,
 schematic and extracted, and ends with `unmet: N`: one line per row and column that is not a
 PASS, with its limit, figure, corner and source. A column is
 
-- FAIL when a counted figure is past the limit;
+- FAIL when a counted figure is past the limit (a partial run's figure already past it too:
+  the items that failed cannot mend a worst);
 - NOT MEASURED when a report or key it reads is missing;
-- STALE when a report has no design digest, or one that differs from the netlists and benches
-  in use (`vuoct8/report.py` stamps every report when it is written; a report computed from a
-  stale one is stale too), so a committed result counts only while it describes this design;
-- PARTIAL when the run says it did not complete (a transient stopped early);
-- INVALID for NaN, None, text, or an inf on the passing side (+inf past a max, "never", fails);
+- STALE when a report has no design digest, or one that differs from the design in use: the
+  netlists and benches, and the Python that fills the benches and turns their waveforms into
+  figures (each set's entry modules and the vuoct8 modules they import; a Python file as its
+  syntax tree without docstrings, so a reworded comment stales nothing). `vuoct8/report.py`
+  stamps every report when it is written; a section written by one step of a flow (the
+  layout's DRC, LVS, rules, faults) carries its own stamp; a report computed from others is
+  stale as soon as one of them is not fresh now;
+- FAULT RUN when a report was written by a planted fault's run (only that fault's own
+  judgement reads it);
+- PARTIAL when the run says it did not complete: a transient stopped early, or a bench,
+  corner or sample that failed, did not oscillate or lacks a measurement (named in the
+  source; one NaN-aware worst function, `vuoct8/worst.py`, serves every summary);
+- INVALID for NaN, None, text, a boolean (a flag is written 1 or 0), a count that is not a
+  non-negative whole number, or an inf on the passing side (+inf past a max, "never", fails);
+- OFF CONDITIONS when the sources do not show they ran where the row says
+  (`vuoct8/spec_sources.py`: "every corner" reads the full corner set, "40 samples" a
+  40-sample run, the start-up row a run at 0.9 V, ss, 125 C, and each report's recorded
+  conditions match the row's `at`);
 - NOT BUILT for a figure that has no bench yet (Phase 2, the extracted charge pump, the
   transistor lock on the extracted core, the whole LO laid out as one macro).
 
@@ -43,7 +61,7 @@ this `make` invocation) or "committed" (a report in the tree whose digest matche
 
 - `spec/lo8_spec.yaml` -- the specification table (the only source of limits); `make spec`
   prints it against the measured results (schematic column, and the extracted column from
-  `reports/*_pex.json`) and writes `reports/spec.json`.
+  `reports/*_pex.json`) and writes `reports/spec.json` (`build/main/spec.json` under `make`).
 - `blocks/<cell>/{netlist,benches,layout,spec}` -- one folder per block: `lo8_ring` (the
   LO; its LEF in `layout/`), `lo8_core` (unit core), `lo8_bias` (with the soft start),
   `lo8_aac` (amplitude loop), `lo8_ind` (our inductor2 model), `lo8_ldo` (regulator), the PLL
@@ -56,7 +74,8 @@ this `make` invocation) or "committed" (a report in the tree whose digest matche
 - `docs/` -- `theory.md`, `inductor.md`, `hand-analysis.md` (the limits and their reasons),
   `aac.md` (amplitude loop and soft start), `ldo.md`, `pll.md`, `layout.md`, `handover.md`
   (extraction, LEF, model, datasheet), `pins.md`, and the generated `lo8_datasheet.md`.
-- `reports/` -- generated results and plots (committed small views, regenerated by `make`).
+- `reports/` -- generated results and plots (committed small views, regenerated by `make test`
+  and the long-run targets; `make` writes to `build/main/` instead).
 
 ## State of the work
 
