@@ -6,10 +6,13 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
 # one id for every report written by this invocation of make (and its sub-makes): the spec
 # table says "this run" for them, "report <name>.json" for the committed ones (vuoct8/report.py)
-VUOCT8_RUN ?= $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$$$)
+# (expanded once, here: `:=`; a sub-make inherits it from the environment)
+ifndef VUOCT8_RUN
+VUOCT8_RUN := $(shell date -u +%Y%m%dT%H%M%SZ)-$(shell echo $$$$)
+endif
 export VUOCT8_RUN
-SHARED_REFS := ../shared/references
-PAPER := 000_32ceb345a157f178.txt
+# the shared documents (reference paper, customer's brief), found through their SHA256SUMS
+SHARED ?= ../shared
 .DEFAULT_GOAL := all
 
 # Each block's own targets live in mk/<part>.mk. A fragment adds its CI measurements to
@@ -22,7 +25,8 @@ CI_AFTER :=
 
 .PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test ci-2core clean
 
-all: setup refs size tt area spec ## default: set up, size the core, simulate the ring at TT, print the spec table
+all: setup refs ## default: set up, size the core, simulate the ring at TT, print the spec table; results in build/main/ (the committed reports stay as they are)
+	@VUOCT8_OUT=$(CURDIR)/build/main $(MAKE) --no-print-directory size tt area spec
 
 help: ## list the targets
 	@grep -hE '^[a-zA-Z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | expand -t 14
@@ -30,11 +34,8 @@ help: ## list the targets
 setup: ## create .venv, install the Python packages, check the kit and tools
 	@bash tools/setup.sh
 
-refs: ## copy the reference paper into docs/references (cp, checksum checked)
-	@mkdir -p docs/references
-	@test -f $(SHARED_REFS)/$(PAPER) || { echo "SETUP: $(SHARED_REFS)/$(PAPER) is missing: clone the project with shared/ beside it"; exit 2; }
-	@cp $(SHARED_REFS)/$(PAPER) $(SHARED_REFS)/INDEX.md $(SHARED_REFS)/SHA256SUMS docs/references/
-	@cd docs/references && sha256sum -c --quiet SHA256SUMS && echo "refs: paper copied, checksum ok"
+refs: setup ## copy what ../shared/references/SHA256SUMS lists into docs/references and check every copy; find the brief the same way
+	@$(PY) -m vuoct8.refs --shared $(SHARED)
 
 size: setup ## size the unit core from eqs. (1)/(2)/(5) with measured parasitics
 	@$(PY) -m vuoct8.design
@@ -42,8 +43,8 @@ size: setup ## size the unit core from eqs. (1)/(2)/(5) with measured parasitics
 inductor: setup ## L, Q and self-resonance of every inductor the design uses
 	@$(PY) -m vuoct8.inductor --design
 
-tt: setup ## size + four-core ring transient at TT (long form) -> reports/tt.json
-	@$(PY) -m vuoct8.tt --threads $(THREADS)
+tt: setup ## size + four-core ring transient at TT (long form) -> build/main/tt.json (the committed reports/tt.json is the CI form's)
+	@VUOCT8_OUT=$${VUOCT8_OUT:-$(CURDIR)/build/main} $(PY) -m vuoct8.tt --threads $(THREADS)
 
 tt-short: setup ## the CI form of the TT transient
 	@$(PY) -m vuoct8.tt --short --threads $(THREADS)

@@ -12,8 +12,17 @@ A column's status, from its sources (one report key per corner or run):
 - NOT MEASURED a source's report or key is missing;
 - STALE       a source's report has no design digest, or one that differs from the netlists
               in use (vuoct8/report.py);
-- PARTIAL     a source's run says it did not complete;
-- INVALID     a source's value is NaN, inf, None or not a number;
+- FAULT RUN   a source's report was written by a planted fault's run (never a figure of the
+              design; only that fault's own judgement reads it);
+- PARTIAL     a source's run says it did not complete (a bench, corner or sample failed, did
+              not oscillate or lacks a measurement: the source names it); a partial run's
+              figure already past the limit is a FAIL;
+- INVALID     a source's value is NaN, inf, None, a boolean, not a number, or a count that is
+              not a non-negative whole number;
+- OFF CONDITIONS the column's sources do not show that they ran where the row's `at` says
+              (vuoct8/spec_sources.py: the full corner set for "every corner", a 40-sample
+              run for "40 samples", the start-up at 0.9 V, ss, 125 C ...): a figure that would
+              pass is not counted; one that fails still fails; the problems are in its source;
 - NOT BUILT   the row's figure has no bench yet (`measure: not built`);
 - PASS        every source counted and within the limit.
 """
@@ -40,7 +49,7 @@ ROW_KEYS = {"id", "name", "unit", "scale", "kind", "customer", "ours", "limit", 
 REQUIRED = {"id", "name", "unit", "limit", "conditions", "measure"}
 KINDS = {"value", "count", "flag"}
 LIMIT_KEYS = {"min", "max", "equals"}
-UNMET = {"FAIL", "NOT MEASURED", "STALE", "PARTIAL", "INVALID", "NOT BUILT"}
+UNMET = {"FAIL", "NOT MEASURED", "STALE", "FAULT RUN", "PARTIAL", "INVALID", "OFF CONDITIONS", "NOT BUILT"}
 
 
 class SpecError(ValueError):
@@ -131,7 +140,7 @@ def row(row_id, path=TABLE):
 
 
 def _read(stem, reports):
-    f = Path(reports) / f"{stem}.json"
+    f = report.read_path(Path(reports) / f"{stem}.json")
     if not f.is_file():
         return None
     try:
@@ -143,35 +152,42 @@ def _read(stem, reports):
     return d
 
 
-def lookup(measure, reports=None):
+def lookup(measure, reports=None, fault=None, root=REPO):
     """'tt.f' -> dict(value, cond, state, source): the report's key, its conditions, whether
-    the report counts ('ok', 'stale', 'partial', or 'missing' for no report or no key)."""
+    the figure counts ('ok', 'stale', 'partial', 'fault', or 'missing' for no report or no
+    key). The stamp that decides is the innermost `provenance` along the key's path (a section
+    stamped by the step that computed it, vuoct8/report.py), else the report's own. `fault`:
+    the planted fault whose run is being judged (its reports count there, and only there)."""
     stem, _, key = measure.partition(".")
-    d = _read(stem, REPORTS if reports is None else reports)
+    reports = REPORTS if reports is None else reports
+    d = _read(stem, reports)
     if d is None:
         return dict(value=None, cond=None, state="missing", source=f"missing: {stem}.json")
-    v = d
+    v, prov = d, d.get("provenance")
     for part in key.split("."):
         if not isinstance(v, dict) or part not in v:
             return dict(value=None, cond=d.get("conditions"), state="missing",
                         source=f"missing: {key} in {stem}.json")
         v = v[part]
-    state, source = report.check(stem, d)
+        if isinstance(v, dict) and "provenance" in v:
+            prov = v["provenance"]
+    state, source = report.check_stamp(stem, prov, root=root, reports=reports, fault=fault)
     return dict(value=v, cond=d.get("conditions"), state=state, source=source)
 
 
 def _number(v, row=None):
     """A report value as a float, or None when it is not a number the row can count: NaN, None,
-    text, and an inf that would pass. An inf past the limit means "never" (a ring that did not
-    start, a loop that did not lock): +inf against a max, -inf against a min, counted as a FAIL.
-    A bool counts as 0/1."""
-    if isinstance(v, bool):
-        return 1.0 if v else 0.0
-    if not isinstance(v, (int, float)) or math.isnan(v):
+    text, a boolean (JSON true/false is no figure: a flag is written 1 or 0), a count that is
+    not a non-negative whole number, and an inf that would pass. An inf past the limit means
+    "never" (a ring that did not start, a loop that did not lock): +inf against a max, -inf
+    against a min, counted as a FAIL."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or math.isnan(v):
         return None
     if math.isinf(v):
         lim = (row or {}).get("limit", {})
         return float(v) if (v > 0 and "max" in lim) or (v < 0 and "min" in lim) else None
+    if (row or {}).get("kind") in ("count", "flag") and (v < 0 or float(v) != int(v)):
+        return None
     return float(v)
 
 
@@ -239,7 +255,7 @@ def _worst(row, pairs):
     return max(pairs, key=lambda p: _badness(row, p[0]))
 
 
-def measure_column(keys, r, reports):
+def measure_column(keys, r, reports, fault=None, root=REPO):
     """Judge one column (`measure` or `measure_pex`): one key or a list (one per corner or run).
     Returns dict(status, value, corner, source, each, missing)."""
     keys = [keys] if isinstance(keys, str) else list(keys)
@@ -248,7 +264,7 @@ def measure_column(keys, r, reports):
                     source="not built yet", each=[], missing=[])
     each, missing = [], []
     for k in keys:
-        got = lookup(k, reports)
+        got = lookup(k, reports, fault=fault, root=root)
         if got["state"] == "missing":
             missing.append(k)
             each.append(dict(key=k, value=None, state="missing", source=got["source"]))
@@ -259,8 +275,11 @@ def measure_column(keys, r, reports):
             v *= r["scale"]
         each.append(dict(key=k, value=v, raw=None if v is not None else repr(got["value"]),
                          state=state, corner=_corner_text(got["cond"], r), source=got["source"]))
+    # counted: a fresh figure; a partial run's figure past the limit counts too (a worst over
+    # items can only get worse with the items that failed), its figure within the limit never
     counted = [e for e in each if e["state"] == "ok"]
-    failing = [e for e in counted if not passes(r, e["value"])]
+    failing = [e for e in each if e["value"] is not None and
+               (e["state"] == "ok" or e["state"] == "partial") and not passes(r, e["value"])]
     numeric = [e for e in each if e["value"] is not None]
     if failing:
         status = "FAIL"
@@ -268,6 +287,7 @@ def measure_column(keys, r, reports):
     else:
         states = {e["state"] for e in each}
         status = ("NOT MEASURED" if "missing" in states else "STALE" if "stale" in states else
+                  "FAULT RUN" if "fault" in states else
                   "PARTIAL" if "partial" in states else "INVALID" if "invalid" in states else "PASS")
         # the figure shown: the worst of what was counted, else of what is there (marked)
         pool = counted if status == "PASS" else numeric
@@ -291,9 +311,37 @@ def source_text(each):
                      for src, stems in groups.items())
 
 
-def evaluate(rows=None, reports=None):
+def _source_problems(r, reports):
+    """{column key: [problem]} of a row's sources against its conditions (spec_sources)."""
+    from . import spec_sources
+    out = {"measure": [], "measure_pex": []}
+    for p in spec_sources.check_row(r, reports) if spec_sources.checked_rows([r]) else []:
+        cols = [c for c in out if p.startswith(f"{r['id']} [{c}]")] or list(out)
+        for c in cols:
+            out[c].append(p)
+    return out
+
+
+def _hold(col, problems):
+    """A column judged, then held to its conditions: a PASS on sources that do not show the
+    row's conditions is OFF CONDITIONS; any other status stays, with the problems in its source."""
+    if col is None or not problems:
+        return col
+    col = dict(col, conditions_problems=problems)
+    if col["status"] == "PASS":
+        col["status"] = "OFF CONDITIONS"
+    col["source"] = col["source"] + "; off its conditions: " + "; ".join(problems)
+    return col
+
+
+def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
     """Judge every row in both columns. A row without `measure_pex` has no extracted figure
-    (the regulator alone, the layout checks, area): its extracted column is None ("n/a")."""
+    (the regulator alone, the layout checks, area): its extracted column is None ("n/a").
+    `fault`: judging a planted fault's run (its reports count); `root`: the tree whose design
+    the reports must describe (a scratch copy in the tests). `conditions`: hold each row's
+    sources to its `at` (vuoct8/spec_sources.py); by default the table's own rows are held,
+    and a list of rows made by hand (the judge's unit tests) is not unless asked."""
+    conditions = rows is None if conditions is None else conditions
     rows = rows if rows is not None else load_table()
     reports = REPORTS if reports is None else reports
     out = []
@@ -302,13 +350,16 @@ def evaluate(rows=None, reports=None):
         r.setdefault("scale", 1.0)
         r["scale"] = float(r["scale"])
         r.setdefault("kind", "value")
-        sch = measure_column(r["measure"], r, reports)
-        pex = measure_column(r["measure_pex"], r, reports) if r.get("measure_pex") else None
+        sch = measure_column(r["measure"], r, reports, fault, root)
+        pex = measure_column(r["measure_pex"], r, reports, fault, root) if r.get("measure_pex") else None
+        if conditions:
+            probs = _source_problems(r, reports)
+            sch, pex = _hold(sch, probs["measure"]), _hold(pex, probs["measure_pex"])
         # `show`: values printed beside the row (inputs it used, a cross-check), never judged
         shown, shown_state = {}, {}
         for label, k in (r.get("show") or {}).items():
             k, scale = k if isinstance(k, list) else (k, 1.0)     # [key, scale] for other units
-            got = lookup(k, reports)
+            got = lookup(k, reports, fault=fault, root=root)
             v = _number(got["value"])
             shown[label] = None if v is None else v * scale
             shown_state[label] = got["state"]
@@ -411,8 +462,9 @@ def main(argv=None):
         return 2
     if not a.unmet:
         print(table_text(res))
-        REPORTS.mkdir(exist_ok=True)
-        (REPORTS / "spec.json").write_text(json.dumps(res, indent=1) + "\n")
+        out = report.out_path(REPORTS / "spec.json")
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(res, indent=1) + "\n")
         pex = [r["pex"] for r in res if r.get("pex")]
         print(f"spec: {len(res)} rows; schematic {sum(r['status'] == 'PASS' for r in res)} pass, "
               f"{sum(r['status'] == 'FAIL' for r in res)} fail; extracted {len(pex)} rows, "
