@@ -490,10 +490,10 @@ def write_reports(rep, short, folder=REPORTS):
     in `folder`. Returns {row: passes}: no row passes while the run has failed items."""
     tag = "_short" if short else ""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    report.out_path(folder / "ldo.md").parent.mkdir(parents=True, exist_ok=True)
     curves = rep.pop("psrr_curves", {})
-    plot_psrr(curves, folder / "ldo_psrr.png")
-    plot_mc(rep["mc"]["vout"], folder / "ldo_mc.png")
+    plot_psrr(curves, report.out_path(folder / "ldo_psrr.png"))      # (the main job's folder when it runs)
+    plot_mc(rep["mc"]["vout"], report.out_path(folder / "ldo_mc.png"))
     failed_report.write(folder / f"ldo{tag}.json", rep)
     for name, data in split_reports(rep, short).items():
         failed_report.write(folder / f"{name}.json", data)
@@ -538,7 +538,7 @@ def write_reports(rep, short, folder=REPORTS):
                      f"load step {json.dumps(p.get('load_step'), default=float)}")
     if rep.get("errors"):
         lines += ["", "Errors:", ""] + [f"- {k}: {v}" for k, v in rep["errors"].items()]
-    (folder / f"ldo{tag}.md").write_text("\n".join(lines) + "\n")
+    report.out_path(folder / f"ldo{tag}.md").write_text("\n".join(lines) + "\n")
     return ok
 
 
