@@ -296,3 +296,18 @@ def test_a_failed_sample_or_start_up_is_named():
     assert m["vout_min"] == 0.99 and m["vout_min3s"] is None and len(m["failed_items"]) == 2
     c = ldo.condition_report(rep["per_condition"]["tt"])
     assert c["startup_peak_v"] == 1.0 and c["failed_items"]       # the worst that ran, and incomplete
+
+
+def test_a_failed_runs_error_names_ngspices_reason():
+    """The first line of a SimError (the one reports keep) names why: the log of the DC run
+    that failed at ss/wcs/-40 C (its dropout sweep), cut down."""
+    from vuoct8 import spice
+    log = "\n".join(["Warning: singular matrix:  check node xl.vrefu",
+                     "Error: Transient op failed, timestep too small",
+                     "doAnalyses: DC:  Timestep too small;  vin = 1.318: trouble with xl.xq1_1:npn13g2_nx_vbic-instance q.xl.xq1_1.qnpn13g2",
+                     "dc simulation(s) aborted",
+                     "Error: measure  vin_drop  when(WHEN) : out of interval"])
+    assert spice.failure_reason(log) == (" doAnalyses: DC: Timestep too small; vin = 1.318: trouble with "
+                                         "xl.xq1_1:npn13g2_nx_vbic-instance q.xl.xq1_1.qnpn13g2")
+    assert spice.failure_reason("Note: all fine\nfatal: no models") == " fatal: no models"
+    assert spice.failure_reason("Note: all fine") == ""
