@@ -24,7 +24,7 @@ import numpy as np
 
 from . import REPO, design, failed as failed_report, netlist, report, ring, spec, spice, wiring
 from .parallel import pmap
-from .worst import MISSING, worst as worst_of
+from .worst import MISSING, why_invalid, worst as worst_of
 from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
 
@@ -1004,9 +1004,9 @@ def plot_mc(ph, su, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.5))
-    e = [x for x in ph["worst_adj_err"] if x is not None]
+    e = [x for x in ph["worst_adj_err"] if why_invalid(x, inf_ok=False) is None]     # the samples with a figure
     e = e or [0.0]
-    t = [x * 1e9 for x in su["t_startup"] if x is not None] or [0.0]
+    t = [x * 1e9 for x in su["t_startup"] if why_invalid(x, inf_ok=False) is None] or [0.0]
     a1.hist(e, bins=min(12, max(3, len(e) // 3)))
     a1.set_xlabel("worst adjacent-phase error (deg)")
     a1.set_title(f"TT, {ph['samples']} mismatch samples")

@@ -23,7 +23,7 @@ import numpy as np
 
 from . import REPO, failed as failed_report, report, spice
 from .parallel import pmap
-from .worst import MISSING, worst as worst_of
+from .worst import MISSING, why_invalid, worst as worst_of
 
 BLOCK = REPO / "blocks/lo8_ldo"
 NETLIST = BLOCK / "netlist/lo8_ldo.spice"
@@ -639,7 +639,7 @@ def plot_mc(v, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    v = [x for x in v if x is not None]
+    v = [x for x in v if why_invalid(x) is None]        # the histogram of the samples with a figure
     fig, ax = plt.subplots(figsize=(5.5, 3.5))
     ax.hist(np.array(v) * 1e3, bins=min(12, max(3, len(v) // 3)))
     ax.set_xlabel(f"Vout (mV), tt 27 C, VIN 1.2 V, {IMAX * 1e3:g} mA")
