@@ -542,8 +542,9 @@ everywhere; Monte Carlo 40/40 seeds (DC): mean 0.9977 V, sigma 8.0 mV, mean -/+ 
 worst 0.9721 .. 1.0262 V (unchanged). At the 1.08 V rail (shown, not judged) the worst is still
 about -2 dB at both frequencies. Still found, not fixed (pre-existing): fs/-40 C line regulation
 up to 23.5 mV (fs_bcs_-40C; the bandgap OTA's balance at the cold skewed corner; the short form
-does not cover fs); ngspice failed the operating point of the DC bench at ss_wcs_-40C (listed
-under Errors in reports/ldo.md; before also sf_wcs_-40C DC and one AC run).
+does not cover fs); ngspice failed the DC bench at ss_wcs_-40C (listed under Errors in
+reports/ldo.md; before also sf_wcs_-40C DC and one AC run). Since issue 23 that failed run makes
+the full run incomplete: see [the failed DC run at ss/wcs/-40 C](#ss-wcs-m40).
 
 CI time: `make ldo-ci NPROC=2` took 147-170 s wall on this shared, loaded machine with the
 resistor-ratio feed-forward (163 s for the first version, 182-204 s before it), `make faults-ldo`
@@ -558,6 +559,60 @@ at 1.32 V: 1 MHz -27.9 / -25.5 / -31.3 / -22.8 dB, 40 MHz -12.8 / -12.9 / -13.0 
 tt/slow/fast/hot; the first version had about -14.5 dB at 40 MHz there, 1 MHz not recorded): k
 depends on the headroom (smaller at 1.32 V, ~1 at 1.08 V), and a gain set for the 1.2 V null
 misses there.
+
+## The full run's failed DC run at ss/wcs/-40 C (issue 23) {#ss-wcs-m40}
+
+Run: `python -m vuoct8.ldo --jobs 3` (the command `make ldo` runs), 17 Dec, branch wt-worst at
+commit 0c75114 (after the merge of main that added `report.write(failed=...)`), 602 s wall, 232
+jobs; it wrote reports/ldo.json, ldo.md and ldo_mc_full.json. One job failed: the DC bench at
+ss/wcs/-40 C, as in the previous full run (866d5d8). Every other figure is the same as in that
+run (same netlist and benches; the digest changed because the measuring code did): Vout
+0.9767-1.0242 V, PM >= 48.67 deg, PSRR -31.49 dB (1 MHz) / -20.99 dB (40 MHz), dropout <= 52.8 mV,
+load regulation <= 9.24 mV, Iq <= 0.897 mA, start-up peak 1.012 V; Monte Carlo 40/40 seeds, sigma
+8.03 mV, bounds 0.9721 .. 1.0262 V (ldo_mc_full.json is complete). Line regulation is still over
+its 10 mV limit at three conditions: 23.5 mV at fs_bcs_-40C, 19.8 mV at fs_typ_-40C, 19.2 mV at
+fs_wcs_-40C; every other condition is at or below 6.6 mV (ss_bcs_125C).
+
+What failed. The DC bench (`blocks/lo8_ldo/benches/lo8_ldo_dc.spice`) runs three operating points,
+three load sweeps, the dropout sweep and the line sweep in one ngspice deck. At ss/wcs/-40 C the
+operating points and the load sweeps converged: Vout 0.9955-1.0005 V, Iq 0.64-0.69 mA, load
+regulation <= 2.8 mV. The report does not count these figures, because the run as a whole failed.
+The dropout sweep (55 mA, VIN from 1.32 V down to 0.9 V in 2 mV steps) solved its first point.
+At its second point gmin stepping and source stepping both failed, and the transient operating
+point failed with "timestep too small". ngspice then aborted the sweep. The log's reason line,
+which the report keeps as the failed item:
+
+    ldo dc ss_wcs_-40C: build/ldo/run/dc/ss_wcs_-40C/ldo_dc.cir: ngspice failed (rc=0):
+    doAnalyses: DC: Timestep too small; vin = 1.318: trouble with
+    xl.xq1_1:npn13g2_nx_vbic-instance q.xl.xq1_1.qnpn13g2
+
+XQ1_1 is a bandgap HBT. The line sweep after it still ran, but its first point, 1.32 V at
+55 mA, reads Vout 0.927 V. The load sweep at the same input and load reads 0.996 V, so that
+point is a false solution (1.013 V at 1.312 V).
+
+What it does to the rows. ldo.json is incomplete: its stamp has `complete: false` and `failed`
+names the run, and its body has `failed_items`. The judge counts no figure of it as a pass. Every
+row that reads ldo.json stays unmet while this stands:
+
+- the rows that take the DC run's figures: vdd, ldo_vout, ldo_vin, ldo_dropout, ldo_load_reg
+  and ldo_iq;
+- ldo_pm, ldo_psrr_1m, ldo_psrr_40m and ldo_startup_peak, because they read the same report;
+- ldo_line_reg, which FAILs outright: its figure from the runs that did finish is already past
+  the limit, and more items can only make a worst worse.
+
+Before issue 23 the summary's worst() dropped the failed run, and the DC rows passed on 44 of
+the 45 conditions.
+
+What was tried. In this session, two things: the rerun above, and a one-job run of this corner
+alone before it, which failed the same way at the same point in 19 s. The deck and solver
+settings (`.options klu itl1=500 itl6=500 rshunt=1e12`) are unchanged. The full set was not
+restarted with other solver settings to make it pass. Earlier (eb37cd8) the dropout and line
+sweeps were turned to run downwards, because an upward sweep's first point failed or found a
+false point at several -40 C conditions; at ss/wcs/-40 C the downward dropout sweep fails at its
+second point instead. Not tried, and left to the regulator's issue (4): a bench change such as an
+operating point per sweep point, a smaller step near 1.32 V, or a start from the load sweep's
+solution. Any such change alters the DC bench, so the whole full set would then have to be
+rerun.
 
 ## Ring through the regulator with the resistor-ratio feed-forward (16 Dec, wt-ldo5)
 

@@ -2,21 +2,25 @@
 
 Conditions: {"corner": "all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs", "temp": "-40/27/125", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-55 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 55 mA; PSRR at full load (55 mA, ideal current load) at the nominal rail VIN 1.2 V (judged); at 1.08 V and the worst over the three rails reported beside it", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C", "fast": "ff, bcs, -40 C", "hot": "ff, bcs, 125 C", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..40"}
 
-857 s wall.
+602 s wall.
+
+INCOMPLETE: 1 failed item(s); no row passes while one is open (the worst shown is that of the runs that did finish):
+
+- ldo dc ss_wcs_-40C: build/ldo/run/dc/ss_wcs_-40C/ldo_dc.cir: ngspice failed (rc=0): doAnalyses: DC: Timestep too small; vin = 1.318: trouble with xl.xq1_1:npn13g2_nx_vbic-instance q.xl.xq1_1.qnpn13g2
 
 | row | worst | limit | pass |
 |---|---|---|---|
-| vout_min | 0.9767 V | >= 0.97 | yes |
-| vout_max | 1.024 V | <= 1.03 | yes |
-| pm_min_deg | 48.67 deg | >= 45.0 | yes |
-| psrr_1m_db | -31.49 dB | <= -30.0 | yes |
-| psrr_40m_db | -20.99 dB | <= -20.0 | yes |
-| vin_ok | 1  | >= 1 | yes |
-| dropout_mv | 52.79 mV | <= 110.0 | yes |
-| load_reg_mv | 9.242 mV | <= 10.0 | yes |
+| vout_min | 0.9767 V | >= 0.97 | incomplete |
+| vout_max | 1.024 V | <= 1.03 | incomplete |
+| pm_min_deg | 48.67 deg | >= 45.0 | incomplete |
+| psrr_1m_db | -31.49 dB | <= -30.0 | incomplete |
+| psrr_40m_db | -20.99 dB | <= -20.0 | incomplete |
+| vin_ok | 1  | >= 1 | incomplete |
+| dropout_mv | 52.79 mV | <= 110.0 | incomplete |
+| load_reg_mv | 9.242 mV | <= 10.0 | incomplete |
 | line_reg_mv | 23.49 mV | <= 10.0 | NO |
-| iq_ma | 0.8969 mA | <= 1.0 | yes |
-| startup_peak_v | 1.012 V | <= 1.32 | yes |
+| iq_ma | 0.8969 mA | <= 1.0 | incomplete |
+| startup_peak_v | 1.012 V | <= 1.32 | incomplete |
 
 Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 55 mA): 40 samples, mean 0.9977208550000001 V, sigma 0.008029164745522625 V
 
@@ -74,11 +78,11 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 55 mA): 40 samples, mean 0.99772085500000
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001096, "final_v": 1.001093, "seconds": 12.072068452835083}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996415, "final_v": 0.9990511, "seconds": 24.581655740737915}}; load step {"vo_pre": 1.000116, "vo_min": 0.7370888, "vo_full": 0.9967593, "vo_max_release": 1.187458, "undershoot_mv": 263.0272, "overshoot_mv": 135.89299999999983, "seconds": 15.199908018112183}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010413, "final_v": 1.010409, "seconds": 12.072834253311157}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005167, "final_v": 1.003499, "seconds": 23.882514715194702}}; load step {"vo_pre": 1.008812, "vo_min": 0.6677443, "vo_full": 1.004043, "vo_max_release": 1.195346, "undershoot_mv": 341.06770000000006, "overshoot_mv": 127.76900000000002, "seconds": 16.561211109161377}
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9986054, "final_v": 0.9985831, "seconds": 12.39637017250061}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982093, "final_v": 0.9980583, "seconds": 24.4169442653656}}; load step {"vo_pre": 0.9985907, "vo_min": 0.7803358, "vo_full": 0.9957558, "vo_max_release": 1.173471, "undershoot_mv": 218.25490000000002, "overshoot_mv": 134.51799999999992, "seconds": 16.67634630203247}
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012303, "final_v": 1.012294, "seconds": 11.999968528747559}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011349, "final_v": 1.01114, "seconds": 23.492371320724487}}; load step {"vo_pre": 1.009632, "vo_min": 0.6577625, "vo_full": 1.001123, "vo_max_release": 1.193278, "undershoot_mv": 351.8695000000001, "overshoot_mv": 129.4740000000001, "seconds": 15.93338394165039}
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001096, "final_v": 1.001093, "seconds": 8.821775674819946}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996415, "final_v": 0.9990511, "seconds": 14.105872869491577}}; load step {"vo_pre": 1.000116, "vo_min": 0.7370888, "vo_full": 0.9967593, "vo_max_release": 1.187458, "undershoot_mv": 263.0272, "overshoot_mv": 135.89299999999983, "seconds": 11.633434534072876}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010413, "final_v": 1.010409, "seconds": 9.510448455810547}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005167, "final_v": 1.003499, "seconds": 16.890281915664673}}; load step {"vo_pre": 1.008812, "vo_min": 0.6677443, "vo_full": 1.004043, "vo_max_release": 1.195346, "undershoot_mv": 341.06770000000006, "overshoot_mv": 127.76900000000002, "seconds": 12.464058876037598}
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9986054, "final_v": 0.9985831, "seconds": 7.757652521133423}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982093, "final_v": 0.9980583, "seconds": 17.15545105934143}}; load step {"vo_pre": 0.9985907, "vo_min": 0.7803358, "vo_full": 0.9957558, "vo_max_release": 1.173471, "undershoot_mv": 218.25490000000002, "overshoot_mv": 134.51799999999992, "seconds": 11.153122901916504}
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012303, "final_v": 1.012294, "seconds": 9.083548069000244}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011349, "final_v": 1.01114, "seconds": 16.23214101791382}}; load step {"vo_pre": 1.009632, "vo_min": 0.6577625, "vo_full": 1.001123, "vo_max_release": 1.193278, "undershoot_mv": 351.8695000000001, "overshoot_mv": 129.4740000000001, "seconds": 10.633955001831055}
 
 Errors:
 
-- dc:ss_wcs_-40C: build/ldo/run/dc/ss_wcs_-40C/ldo_dc.cir: ngspice failed (rc=0):
+- dc:ss_wcs_-40C: build/ldo/run/dc/ss_wcs_-40C/ldo_dc.cir: ngspice failed (rc=0): doAnalyses: DC: Timestep too small; vin = 1.318: trouble with xl.xq1_1:npn13g2_nx_vbic-instance q.xl.xq1_1.qnpn13g2
