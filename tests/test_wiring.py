@@ -145,3 +145,30 @@ def test_check_catches_a_stale_estimate(tmp_path):
     bal["kinds"]["drain"]["mean_fF"] *= 1.06
     p.write_text(json.dumps(bal))
     assert [k for k, _, _ in wiring.check(bal_path=p, path=w)] == ["drain"]
+
+
+def test_a_kind_missing_from_the_estimate_is_a_failed_item_not_zero(tmp_path):
+    """issue 23: a kind the committed estimate lacks was read as 0 fF. Now it is a difference
+    for `check` and a failed item of wiring_check.json (incomplete: the row cannot pass)."""
+    from vuoct8 import report as rpt
+    bal = json.loads(wiring.BALANCE.read_text())
+    est = json.loads(wiring.WIRING.read_text())
+    kinds = list(est["c_fF"])
+    assert kinds
+    gone = kinds[0]
+    est["c_fF"].pop(gone)
+    est_path = tmp_path / "wiring.json"
+    est_path.write_text(json.dumps(est))
+    bal_path = tmp_path / "pex_balance.json"
+    bal_path.write_text(json.dumps(bal))
+    assert gone in [k for k, e, _ in wiring.check(bal_path, est_path) if e is None]
+    dev = wiring.deviations(bal_path, est_path)
+    assert dev[gone]["estimate_fF"] is None and dev[gone]["dev_pct"] is None
+    out = tmp_path / "reports"
+    out.mkdir()
+    import unittest.mock as mock
+    with mock.patch.object(rpt, "REPORTS", out):
+        rep = wiring.write_report(bal_path, est_path)
+    assert rep["failed_items"] and gone in rep["failed_items"][0]
+    d = json.loads((out / "wiring_check.json").read_text())
+    assert d["provenance"]["complete"] is False

@@ -116,26 +116,31 @@ def check(bal_path=BALANCE, path=WIRING, tol=None):
         tol = spec.row("wiring_estimate")["limit"]["max"] / 100.0
     est = {k: v * 1e15 for k, v in load(path).items()}
     lay = from_balance(json.loads(Path(bal_path).read_text()))
-    return [(k, est.get(k, 0.0), v) for k, v in lay.items()
-            if abs(est.get(k, 0.0) - v) > tol * max(v, 1.0) and abs(est.get(k, 0.0) - v) > 3.0]
+    # a kind the estimate lacks is a difference (never an estimate of 0 fF)
+    return [(k, est.get(k), v) for k, v in lay.items()
+            if k not in est or (abs(est[k] - v) > tol * max(v, 1.0) and abs(est[k] - v) > 3.0)]
 
 
 def deviations(bal_path=BALANCE, path=WIRING):
     """Per node kind, the committed estimate against the last extraction, in % of the extraction."""
     est = {k: v * 1e15 for k, v in load(path).items()}
     lay = from_balance(json.loads(Path(bal_path).read_text()))
-    return {k: dict(estimate_fF=round(est.get(k, 0.0), 2), layout_fF=round(v, 2),
-                    dev_pct=100.0 * (est.get(k, 0.0) - v) / max(v, 1.0)) for k, v in lay.items()}
+    return {k: dict(estimate_fF=round(est[k], 2) if k in est else None, layout_fF=round(v, 2),
+                    dev_pct=100.0 * (est[k] - v) / max(v, 1.0) if k in est else None)
+            for k, v in lay.items()}
 
 
 def write_report(bal_path=BALANCE, path=WIRING):
     """reports/wiring_check.json: the row wiring_estimate reads the worst |deviation| (the row
     is stricter than `check`, which lets a node within 3 fF pass)."""
+    from .worst import worst
     dev = deviations(bal_path, path)
-    rep = dict(kinds=dev, worst_abs_dev_pct=max(abs(d["dev_pct"]) for d in dev.values()),
+    w = worst({k: None if d["dev_pct"] is None else abs(d["dev_pct"]) for k, d in dev.items()}, max)
+    failed = [f"wiring kind {k}: the sizing's estimate has no such kind" for k in w.invalid]
+    rep = dict(kinds=dev, worst_abs_dev_pct=w.value, failed_items=failed,
                stale_kinds=[k for k, _, _ in check(bal_path, path)],
                conditions=dict(corner="layout", what="sizing estimate against reports/pex_balance.json"))
-    report.write("wiring_check", rep, inputs=[bal_path])
+    report.write("wiring_check", rep, inputs=[bal_path], failed=failed)
     return rep
 
 
