@@ -79,6 +79,18 @@ this `make` invocation) or "committed" (a report in the tree whose digest matche
 
 ## State of the work
 
+`make unmet` is the state of the work: every figure below names the run that made it, and
+counts only while `make spec` says so. Since issue 23 the design digest covers the Python that
+measures as well as the netlists and benches, so every report written before it reads STALE.
+Issue 23's session reran the CI forms (`make test`), the layouts (ring, core, charge pump, with
+the planted layout faults), the extraction with the extracted CI forms (TT and both extremes,
+8 Monte Carlo samples, eq. (26)), the regulator's full set (ss/wcs/-40 C still does not
+converge: its rows are unmet, `docs/ldo.md`), the charge pump's 40 samples and the
+behavioural lock; the full corner set, the 40-sample Monte Carlo runs (schematic and
+extracted), the regulator-fed ring, the transistor lock and the two-core CI timing were not
+rerun and stand in the unmet list as stale until the issues that take them (25, 24, 30) rerun
+them. The paragraphs below are the earlier sessions' and quote the figures of those runs.
+
 CI time: `make ci-2core` runs a clean clone of HEAD under `taskset -c 0,1`; on 168f95f (all
 helpers' work merged) it took 30:58 of wall, 3241 CPU-s, green (`reports/ci_2core.json`; the
 budget is 45 minutes on two cores). An earlier run on 0e8ac86, while other jobs loaded the
