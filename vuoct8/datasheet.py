@@ -216,7 +216,7 @@ def build(out=OUT, figs=FIGS):
     a("")
     a(f"Unmet: {len(un)} rows and columns (failing, stale, partial, not measured or not built; the list is "
       "printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; "
-      "a figure from a stale report (its design digest differs from the netlists in use) counts for nothing "
+      "a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing "
       "until its run is repeated: see each row's status in the table below.")
     if pex:
         a("")
