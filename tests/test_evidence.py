@@ -5,10 +5,15 @@ The rows of the issue's table covered here: a negative DRC count and a JSON fals
 current; a planted fault's report left in reports/; a derived figure whose input went stale
 after it was written; the measuring code changed under the same netlists (a halved formula, a
 non-oscillating sample read as 0 deg); a docstring edit (it must not stale anything). The
-others have their tests beside the code they mend: the failed regulator corner, the NaN Monte
-Carlo sample and the missing stress measurement (tests/test_worst.py and the summaries'
-tests), the layout section re-stamped after a netlist change (tests/test_layout_report.py),
-and a row pointed away from its conditions (tests/test_brief.py).
+others have their tests beside the code they mend:
+- the failed regulator corner: tests/test_ldo.py::test_a_failed_dc_corner_makes_the_full_run_incomplete;
+- the NaN Monte Carlo sample: tests/test_osc_charz.py::test_nan_in_the_worst_mc_sample_is_not_a_pass;
+- the missing stress measurement: tests/test_osc_charz.py::test_missing_stress_meas_makes_the_corner_incomplete
+  and ::test_stress_of_a_device_without_its_measurement_is_not_zero;
+- the CP netlist changed after LVS, then the fault step: tests/test_layout_stamps.py::
+  test_lvs_reads_stale_after_a_netlist_change_and_a_later_fault_step;
+- `tuning` and `device_stress` pointed away from the full set: tests/test_brief.py::
+  test_tuning_pointed_away_from_the_full_set_fails and ::test_device_stress_pointed_away_from_the_full_set_fails.
 """
 import json
 import re
