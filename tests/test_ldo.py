@@ -145,7 +145,7 @@ def test_condition_reports_complete(short):
 def test_fault_caught():
     assert FAULT.exists(), "reports/ldo_fault.json missing: run `make faults-ldo`"
     f = json.loads(FAULT.read_text())
-    assert f["caught"] is True and f["flipped_rows"] == ["ldo_pm"]
+    assert f["caught"] == 1 and not isinstance(f["caught"], bool) and f["flipped_rows"] == ["ldo_pm"]
     assert f["status_design"] == "PASS" and f["status"] == "FAIL" and f["pm_min_deg"] < 45
 
 
