@@ -12,7 +12,8 @@ def _shared(tmp_path):
     """A scratch copy of ../shared's references and brief."""
     dst = tmp_path / "shared"
     for sub in ("references", "brief"):
-        shutil.copytree(refs.SHARED / sub, dst / sub)
+        # copyfile, not copy2: CI's shared/ has no write bits, the scratch copy must have them
+        shutil.copytree(refs.SHARED / sub, dst / sub, copy_function=shutil.copyfile)
     return dst
 
 
