@@ -46,7 +46,7 @@ def _change_netlist(root):
 
 
 def _build_and_check():
-    """What `layout-cp` writes, by hand: the build's keys, then LVS and DRC."""
+    """What `layout-cp` writes, written directly by the test: the build's keys, then LVS and DRC."""
     flow._update(TOP, fresh=True, cell=TOP, area_mm2=0.1, pair_rule={}, pair_rule_ok=True,
                  conditions={"corner": "layout"})
     flow._update(TOP, lvs=dict(match=True, n_mismatches=0, mismatches=[]))

@@ -563,7 +563,7 @@ def condition_report(p):
                                vdd=f"{VLO}-{VHI}", psrr_vin=PSRR_VIN,
                                load=f"0-{IMAX * 1e3:g} mA", loads_ac=list(AC_LOADS)))
     # the condition's failed items (summarise lists every failed job and figure of it); an
-    # entry without that list (built by hand) is checked for its start-ups here
+    # entry without that list (written by other code than summarise) is checked for its start-ups here
     out["failed_items"] = (list(p["failed_items"]) if "failed_items" in p else
                            ups.failed(f"ldo startup {c['mos']}/{c['pas']}/{c['temp']:g}C ramp"))
     return out

@@ -340,7 +340,7 @@ def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
     `fault`: judging a planted fault's run (its reports count); `root`: the tree whose design
     the reports must describe (a scratch copy in the tests). `conditions`: hold each row's
     sources to its `at` (vuoct8/spec_sources.py); by default the table's own rows are held,
-    and a list of rows made by hand (the judge's unit tests) is not unless asked."""
+    and a list of rows passed in (the judge's unit tests) is not unless asked."""
     conditions = rows is None if conditions is None else conditions
     rows = rows if rows is not None else load_table()
     reports = REPORTS if reports is None else reports
