@@ -311,14 +311,15 @@ def _load(path):
         return None
 
 
-def input_state(path, reports=None, root=REPO, _seen=()):
-    """The state ('ok', 'stale', 'partial', 'fault', 'missing') of a report another one is
-    computed from, judged now."""
-    path = read_path(_report_path(path, reports))
-    d = _load(path)
+def _input(stem, reports=None, root=REPO, _seen=()):
+    """(state, design digest) of a report another one is computed from, judged now: state is
+    'ok', 'stale', 'partial', 'fault' or 'missing'."""
+    d = _load(read_path(_report_path(stem, reports)))
     if not isinstance(d, dict):
-        return "missing"
-    return check(path.stem, d, root=root, reports=path.parent, _seen=_seen)[0]
+        return "missing", None
+    prov = d.get("provenance")
+    return (check(stem, d, root=root, reports=reports, _seen=_seen)[0],
+            prov.get("design_digest") if isinstance(prov, dict) else None)
 
 
 def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_keys=False):
@@ -352,10 +353,10 @@ def check_stamp(stem, prov, root=REPO, reports=None, fault=None, _seen=()):
         if k in _seen:
             bad[k] = "a cycle of inputs"
             continue
-        st = input_state(k, reports, root, _seen + (stem,))
+        st, now = _input(k, reports, root, _seen + (stem,))
         if st != "ok":
             bad[k] = st
-        elif dig != "ok" and dig != ((_load(read_path(_report_path(k, reports))) or {}).get("provenance") or {}).get("design_digest"):
+        elif dig != "ok" and dig != now:      # "ok": a stamp of before the digests were recorded
             bad[k] = "rerun on another design since"
     if bad:
         return "stale", f"{src}, stale: computed from " + ", ".join(f"{k}.json ({v})" for k, v in bad.items())

@@ -10,8 +10,9 @@ report it cannot read); `--unmet` prints the list alone, `--release` exits 1 whi
 A column's status, from its sources (one report key per corner or run):
 - FAIL        a counted figure is outside the limit (even if another source is unusable);
 - NOT MEASURED a source's report or key is missing;
-- STALE       a source's report has no design digest, or one that differs from the netlists
-              in use (vuoct8/report.py);
+- STALE       a source's report has no design digest, or one that differs from the design in
+              use: netlists, benches and the code that measures (vuoct8/report.py); or it was
+              computed from a report that is not fresh now;
 - FAULT RUN   a source's report was written by a planted fault's run (never a figure of the
               design; only that fault's own judgement reads it);
 - PARTIAL     a source's run says it did not complete (a bench, corner or sample failed, did
@@ -279,7 +280,7 @@ def measure_column(keys, r, reports, fault=None, root=REPO):
     # items can only get worse with the items that failed), its figure within the limit never
     counted = [e for e in each if e["state"] == "ok"]
     failing = [e for e in each if e["value"] is not None and
-               (e["state"] == "ok" or e["state"] == "partial") and not passes(r, e["value"])]
+               e["state"] in ("ok", "partial") and not passes(r, e["value"])]
     numeric = [e for e in each if e["value"] is not None]
     if failing:
         status = "FAIL"
@@ -312,14 +313,11 @@ def source_text(each):
 
 
 def _source_problems(r, reports):
-    """{column key: [problem]} of a row's sources against its conditions (spec_sources)."""
+    """{column key: [problem]} of a row's sources against its conditions (spec_sources); a
+    problem of the row's `at` itself stands in both columns."""
     from . import spec_sources
-    out = {"measure": [], "measure_pex": []}
-    for p in spec_sources.check_row(r, reports) if spec_sources.checked_rows([r]) else []:
-        cols = [c for c in out if p.startswith(f"{r['id']} [{c}]")] or list(out)
-        for c in cols:
-            out[c].append(p)
-    return out
+    got = spec_sources.check_columns(r, reports)
+    return {c: got["row"] + got[c] for c in ("measure", "measure_pex")}
 
 
 def _hold(col, problems):

@@ -376,15 +376,21 @@ def _source_problems(s, run):
     return out
 
 
-def check_row(row, reports, at=None):
-    """Problems of one row, both columns, against `at` (default: the row's, else EXTRA_AT's)."""
+def check_columns(row, reports, at=None):
+    """Problems of one row by where they sit: {"row": [...] (its `at` itself), "measure": [...],
+    "measure_pex": [...]}, against `at` (default: the row's, else EXTRA_AT's)."""
     at = at if at is not None else (row.get("at") or EXTRA_AT.get(row["id"]) or {})
     figure = FIGURE_KEYS | FIGURE_KEYS_OF_BRIEF.get(row.get("brief"), set())
-    out = [f"{row['id']}: `at` states {k}: {_fmt(v)}, a condition no rule here holds (vuoct8/spec_sources.py)"
-           for k, v in at.items() if k not in figure and k not in RUN_KEYS]
+    out = {"row": [f"{row['id']}: `at` states {k}: {_fmt(v)}, a condition no rule here holds "
+                   f"(vuoct8/spec_sources.py)" for k, v in at.items() if k not in figure and k not in RUN_KEYS]}
     for col, netlist in COLUMNS:
-        out += check_column(row["id"], col, netlist, _keys(row.get(col)), at, reports, row.get("brief"))
+        out[col] = check_column(row["id"], col, netlist, _keys(row.get(col)), at, reports, row.get("brief"))
     return out
+
+
+def check_row(row, reports, at=None):
+    """Problems of one row, both columns, against `at` (default: the row's, else EXTRA_AT's)."""
+    return [p for probs in check_columns(row, reports, at).values() for p in probs]
 
 
 def checked_rows(rows):
