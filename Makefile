@@ -66,6 +66,9 @@ faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row 
 corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png (REUSE=1: read back identical runs)
 	@$(PY) -m vuoct8.charz corners --jobs $(NPROC) $(if $(REUSE),--reuse)
 
+corners-points: setup ## the full set's 135 points, nominal code only (its runs; REUSE=1 reads them back): current per core, settled stress, IREF headroom -> reports/corners_points.json
+	@$(PY) -m vuoct8.charz points --jobs $(NPROC) $(if $(REUSE),--reuse)
+
 corners-startcheck: setup ## the full set's cheap start against the noisy start (CI + marginal corners) -> reports/corners_start_check.* (REUSE=1: read back identical runs)
 	@$(PY) -m vuoct8.charz startcheck --jobs $(NPROC) $(if $(REUSE),--reuse)
 
@@ -74,6 +77,12 @@ corners-short: setup ## TT and the two extremes, with tuning curves -> reports/c
 
 mc: setup ## 40 fixed-seed mismatch samples: phase error (TT) and start-up (slow, 125 C, 0.9 V)
 	@$(PY) -m vuoct8.charz mc --samples 40 --jobs $(NPROC)
+
+mc-startup: setup ## the 40 fixed-seed start-up samples alone (slow, 125 C, 0.9 V) -> reports/mc_startup.json
+	@$(PY) -m vuoct8.charz mc --samples 40 --part startup --jobs $(NPROC)
+
+mc-phase: setup ## the 40 fixed-seed phase-error samples alone (TT) -> reports/mc_phase.json
+	@$(PY) -m vuoct8.charz mc --samples 40 --part phase --jobs $(NPROC)
 
 mc-short: setup ## 8 fixed-seed samples of the same
 	@$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC)

@@ -114,10 +114,10 @@ rows:
     brief: current
     at: {vdd: 1.0, corners: every, temps: [-40, 27, 125]}
     limit: {max: 8.0}
-    conditions: VDD 1.0 V; TT and the full corner set at 1.0 V (5 MOS x 3 passive x -40/27/125 C), worst of the four cores
-    measure: [tt.i_core_max, corner_tt.i_core_max, corners.worst.i_core_max_by_vdd.vdd_1v0]
-    measure_pex: [tt_pex.i_core_max, corner_tt_pex.i_core_max, corners_pex.worst.i_core_max_by_vdd.vdd_1v0]
-    show: {"slow (0.9 V), mA": [corner_slow.i_core_max, 1000], "fast (1.1 V), mA": [corner_fast.i_core_max, 1000], "full set, worst at 1.1 V, mA": [corners.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
+    conditions: VDD 1.0 V; TT and the full corner set at 1.0 V (5 MOS x 3 passive x -40/27/125 C; the full set's runs of the nominal code, make corners-points), worst of the four cores
+    measure: [tt.i_core_max, corner_tt.i_core_max, corners_points.worst.i_core_max_by_vdd.vdd_1v0]
+    measure_pex: [tt_pex.i_core_max, corner_tt_pex.i_core_max, corners_points_pex.worst.i_core_max_by_vdd.vdd_1v0]
+    show: {"slow (0.9 V), mA": [corner_slow.i_core_max, 1000], "fast (1.1 V), mA": [corner_fast.i_core_max, 1000], "full set, worst at 1.1 V, mA": [corners_points.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
     by: 25
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
@@ -134,10 +134,10 @@ rows:
     ours: "reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1"
     limit: {max: 1.65}
     conditions: TT and both extremes, whole transient from the supply ramp; the full set settled
-    # the full set (make corners) gives the settled stress only, a lower bound of the whole
+    # the full set (its nominal-code runs, make corners-points) gives the settled stress only, a lower bound of the whole
     # transient's: above the rating there, the row fails
-    measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners.worst.stress_settled_max]
-    measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max, corners_pex.worst.stress_settled_max]
+    measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners_points.worst.stress_settled_max]
+    measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max, corners_points_pex.worst.stress_settled_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
     by: 25
   - id: adj_err_mc

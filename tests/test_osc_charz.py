@@ -278,3 +278,60 @@ def test_worst_over_names_a_corner_without_a_figure():
     assert charz.worst_over(table, start="op")["failed_items"] == []   # the corner names it itself
     table["a"]["margins"]["low"] = None
     assert charz.worst_over(table, start="op")["failed_items"] == ["corners margin low a: no value (None)"]
+
+
+def _point(name, vdd, icore, stress, head, mos="tt"):
+    return dict(name=name, conditions=dict(corner=name, mos=mos, vdd=vdd), i_core_max=icore,
+                stress_settled_max=stress, iref_headroom=head, failed_items=[])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_points_worst_takes_the_largest_current_and_stress_and_the_least_headroom(order):
+    """Unequal points in both orders: a swap of min and max (or a first/last pick) fails."""
+    pts = [_point("a", 1.0, 7.9e-3, 1.30, 0.45), _point("b", 1.0, 6.1e-3, 1.52, 0.31),
+           _point("c", 1.1, 9.5e-3, 1.61, 0.52), _point("d", 1.1, 8.2e-3, 1.40, 0.27)][::order]
+    w = charz.points_worst({p["name"]: p for p in pts})
+    assert w["i_core_max_by_vdd"]["vdd_1v0"] == 7.9e-3 and w["i_core_max_by_vdd"]["vdd_1v0_at"] == "a"
+    assert w["i_core_max_by_vdd"]["vdd_1v1"] == 9.5e-3
+    assert w["stress_settled_max"] == 1.61 and w["stress_settled_max_at"] == "c"
+    assert w["stress_settled_max_by_vdd"]["vdd_1v0"] == 1.52
+    assert w["iref_headroom_min"] == 0.27 and w["iref_headroom_min_at"] == "d"
+    assert w["iref_headroom_min_by_vdd"]["vdd_1v0"] == 0.31
+    assert w["failed_items"] == []
+
+
+def test_point_without_a_figure_or_oscillation_is_named():
+    ok = dict(seconds=1.0, stress_settled_max=1.3, failed_items=[],
+              figures=dict(oscillating=True, f=2.27e9, drain_amp=0.3, i_core_max=6e-3, iref_headroom=0.4))
+    c = dict(mos="tt", pas="typ", temp=27.0, vdd=1.0)
+    assert charz.point_summary("p", c, ok)["failed_items"] == []
+    dead = dict(seconds=1.0, stress_settled_max=1.0, failed_items=[], figures=dict(oscillating=False))
+    f = charz.point_summary("p", c, dead)["failed_items"]
+    assert "point p: the nominal code did not oscillate" in f and any("i_core_max" in t for t in f)
+    assert charz.point_summary("p", c, dict(error="x.cir: ngspice failed"))["failed_items"] == \
+        ["point p: x.cir: ngspice failed"]
+    t = {"p": _point("p", 1.0, None, 1.2, 0.4), "q": _point("q", 1.0, 6e-3, 1.2, 0.4)}
+    w = charz.points_worst(t)
+    assert w["i_core_max_by_vdd"]["vdd_1v0"] == 6e-3 and any("i_core_max" in x and " p" in x for x in w["failed_items"])
+
+
+@pytest.mark.parametrize("which", ["i_core", "device_stress"])
+def test_one_point_just_past_the_limit_fails_its_row(tmp_path, which):
+    """44 points within the limit and one just past it (the current at 1.0 V, the settled stress):
+    the row reading corners_points fails."""
+    from vuoct8 import failed, spec
+    row = spec.row(which)
+    lim = row["limit"]["max"] / row.get("scale", 1)
+    pts = {f"p{k}": _point(f"p{k}", 1.0, 0.9 * (8e-3 if which == "i_core" else 1e-3),
+                           0.9 * (1.65 if which == "device_stress" else 1.0), 0.4) for k in range(45)}
+    key = "i_core_max" if which == "i_core" else "stress_settled_max"
+    pts["p17"][key] = lim * 1.001
+    w = charz.points_worst(pts)
+    path = "corners_points.worst." + ("i_core_max_by_vdd.vdd_1v0" if which == "i_core" else "stress_settled_max")
+    assert path in row["measure"]
+    failed.write(tmp_path / "corners_points.json", dict(worst=w, table=pts, failed_items=[]))
+    one = dict(row, measure=[path], measure_pex=[])
+    assert spec.evaluate([one], reports=tmp_path)[0]["status"] == "FAIL"
+    pts["p17"][key] = lim * 0.999
+    failed.write(tmp_path / "corners_points.json", dict(worst=charz.points_worst(pts), table=pts, failed_items=[]))
+    assert spec.evaluate([one], reports=tmp_path)[0]["status"] == "PASS"

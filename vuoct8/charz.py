@@ -1,6 +1,9 @@
 """Characterisation of the ring: corners with tuning curves, Monte Carlo, phase noise, stress.
 
     python -m vuoct8.charz corners [--short] [--jobs N]   corner table + tuning (reports/corners*)
+    python -m vuoct8.charz points [--vdd 0.9 1.0 1.1] [--jobs N]   the full set's points at those supplies,
+                                                           nominal code: current, settled stress, IREF
+                                                           headroom (reports/corners_points.json)
     python -m vuoct8.charz startcheck [--jobs N]           the full set's cheap start against the noisy
                                                            start at the CI corners (reports/corners_start_check.*)
     python -m vuoct8.charz mc [--samples 40] [--jobs N]    phase error at TT, start-up at the slow
@@ -420,6 +423,87 @@ def cmd_corners(a):
     print(f"corners{tag}{sfx}: {len(table)} corners, {speed['runs']} runs, {speed['s_per_run']:.0f} s per run, "
           f"{speed['wall_s']:.0f} s wall; tuning covered at all: {worst['tuning_covered']}"
           + ("" if a.short else f" ({worst['corners_covered']}/{len(table)} corners covered)"))
+    return 0
+
+
+# ------------------------------------------------------------------------------ supply points
+# The current, the settled stress and the IREF headroom at every point of the full set (5 MOS x
+# 3 passive x 3 temperatures x 3 supplies): the full set's own bench and runs (cheap start, the
+# same VTUNE steps, the same run folders, so `make corners REUSE=1` reads them back), the nominal
+# code only: the full set measures these figures on that code alone; its other codes give tuning.
+POINT_SUPPLIES = (0.9, 1.0, 1.1)
+POINT_KEYS = ("i_core_max", "stress_settled_max", "iref_headroom")
+
+
+def point_summary(name, c, r):
+    """One point's figures from its nominal-code run: a run that failed, a ring that did not
+    oscillate or a figure missing is a failed item (never a zero)."""
+    out = dict(name=name, conditions=dict(corner=name, mos=c["mos"], passive=c["pas"], temp=c["temp"],
+                                          vdd=c["vdd"]), seconds=r.get("seconds"), failed_items=[])
+    if "error" in r:
+        out["failed_items"].append(f"point {name}: {r['error']}")
+        return out
+    fig = r.get("figures") or {}
+    out.update(oscillating=bool(fig.get("oscillating")), f=fig.get("f"), drain_amp=fig.get("drain_amp"),
+               i_core_max=fig.get("i_core_max"), iref_headroom=fig.get("iref_headroom"),
+               v_iref_max=fig.get("v_iref_max"), stress_settled_max=r.get("stress_settled_max"))
+    if not fig.get("oscillating"):
+        out["failed_items"].append(f"point {name}: the nominal code did not oscillate")
+    out["failed_items"] += worst_of({k: out.get(k, MISSING) for k in POINT_KEYS}, max).failed(f"point {name}")
+    out["failed_items"] += [f"point {name}: {t}" for t in r.get("failed_items") or []]
+    return out
+
+
+def points_worst(table):
+    """The worst of each figure over the points, by supply: the largest current and settled
+    stress, the least IREF headroom. A point without the figure is named in failed_items."""
+    failed, out = [], {}
+    for key, fn, name in (("i_core_max", max, "i_core_max"), ("stress_settled_max", max, "stress_settled_max"),
+                          ("iref_headroom", min, "iref_headroom_min")):
+        r = worst_of({n: v.get(key, MISSING) for n, v in table.items()}, fn)
+        out[name] = r.value
+        out[name + "_at"] = next((n for n, v in table.items() if v.get(key) == r.value), None) \
+            if r.value is not None else None
+        failed += [t for t in r.failed(f"points {key}") if t not in failed]
+        label = name + "_by_vdd"
+        out[label] = {}
+        for vdd in sorted({v["conditions"]["vdd"] for v in table.values()}):
+            tag = "vdd_" + f"{vdd:.1f}".replace(".", "v")
+            r = worst_of({n: v.get(key, MISSING) for n, v in table.items()
+                          if abs(v["conditions"]["vdd"] - vdd) < 1e-6}, fn)
+            out[label][tag] = r.value
+            out[label][tag + "_at"] = next((n for n, v in table.items() if abs(v["conditions"]["vdd"] - vdd) < 1e-6
+                                             and v.get(key) == r.value), None) if r.value is not None else None
+            failed += [t for t in r.failed(f"points {key} {tag}") if t not in failed]
+    out["failed_items"] = failed
+    return out
+
+
+def cmd_points(a):
+    corners = {n: c for n, c in full_corners().items() if any(abs(c["vdd"] - v) < 1e-6 for v in a.vdd)}
+    nom = design.load_design()["code_nominal"]
+    sfx = ring.suffix()
+    root = BUILD / f"corners{sfx}"          # the full set's run folders: its runs, read back by --reuse
+    t0 = time.time()
+    res = pmap(corner_code_run, [(n, c, nom, root, VTUNE_STEPS_FULL, "op") for n, c in corners.items()],
+               a.jobs, f"points{sfx}")
+    table = {n: point_summary(n, c, res[(n, nom)]) for n, c in corners.items()}
+    worst = points_worst(table)
+    sims = [r.get("seconds") for r in res.values() if r.get("seconds") is not None]
+    out = dict(worst=worst, netlist="extracted" if sfx else "schematic",
+               start=START_OP_TEXT + " (lo8_ring_tune_op), nominal code only",
+               stress_note=STRESS_NOTE, supplies=list(a.vdd), code=nom,
+               speed=dict(runs=len(res), wall_s=time.time() - t0, jobs=a.jobs,
+                          s_per_run=float(np.mean(sims)) if sims else None),
+               conditions=dict(corner="all"),
+               table=table)
+    out["failed_items"] = [t for v in table.values() for t in v["failed_items"]] + worst["failed_items"]
+    failed_report.write(REPORTS / f"corners_points{sfx}.json", out)
+    w = worst
+    print(f"points{sfx}: {len(table)} points ({', '.join(f'{v:.1f}' for v in a.vdd)} V), "
+          f"worst current {w['i_core_max_by_vdd']}, settled stress {w['stress_settled_max_by_vdd']}, "
+          f"least IREF headroom {w['iref_headroom_min_by_vdd']}"
+          + (f"; INCOMPLETE: {out['failed_items'][:5]}" if out["failed_items"] else ""))
     return 0
 
 
@@ -981,16 +1065,25 @@ def cmd_mc(a):
     tag = ("_short" if a.samples < 40 else "") + ring.suffix()
     nets = ring.NETLISTS
     t0 = time.time()
-    ph = pmap(mc_phase_run, [(s, BUILD / f"mc{tag}/phase", nets) for s in seeds], a.jobs, "mc phase error")
+    # --part: one of the two benches alone (each writes its own report; the plot needs both)
+    ph = pmap(mc_phase_run, [(s, BUILD / f"mc{tag}/phase", nets) for s in seeds], a.jobs, "mc phase error") \
+        if a.part in ("both", "phase") else None
     t_ph = time.time() - t0
     slow = CI_CORNERS["slow"]
     su = pmap(mc_startup_run, [(s, BUILD / f"mc{tag}/startup", slow, nets) for s in seeds],
-              a.jobs, "mc start-up (slow, 125 C, 0.9 V)")
+              a.jobs, "mc start-up (slow, 125 C, 0.9 V)") if a.part in ("both", "startup") else None
     t_su = time.time() - t0 - t_ph
-    res_ph = mc_phase_summary(ph, seeds, t_ph, a.jobs)
-    res_su = mc_startup_summary(su, seeds, t_su, a.jobs, slow)
-    failed_report.write(REPORTS / f"mc_phase{tag}.json", res_ph)
-    failed_report.write(REPORTS / f"mc_startup{tag}.json", res_su)
+    res_ph = mc_phase_summary(ph, seeds, t_ph, a.jobs) if ph is not None else None
+    res_su = mc_startup_summary(su, seeds, t_su, a.jobs, slow) if su is not None else None
+    for name, res in (("mc_phase", res_ph), ("mc_startup", res_su)):
+        if res is not None:
+            failed_report.write(REPORTS / f"{name}{tag}.json", res)
+    if res_ph is None or res_su is None:
+        print(f"mc{tag}: {a.part} only; worst adjacent error "
+              f"{_f(res_ph['worst_adj_err_deg'], '.2f') if res_ph else 'not run'} deg; slowest start-up "
+              f"{_f(res_su['t_startup_max_ns'], '.0f') if res_su else 'not run'} ns"
+              + "".join(f"; INCOMPLETE: {r['failed_items']}" for r in (res_ph, res_su) if r and r["failed_items"]))
+        return 0
     plot_mc(res_ph, res_su, REPORTS / f"mc{tag}.png")
     print(f"mc{tag}: {len(seeds)} samples; worst adjacent error {_f(res_ph['worst_adj_err_deg'], '.2f')} deg; "
           f"slowest start-up {_f(res_su['t_startup_max_ns'], '.0f')} ns; {res_ph['s_per_sample']:.0f} + "
@@ -1146,14 +1239,22 @@ def main(argv=None):
     for p in (c, sc):
         p.add_argument("--reuse", action="store_true",
                        help="read back runs whose stored deck is identical, comments aside (and whose log is complete)")
+    pt = sub.add_parser("points", help="the full set's points at the supplies given, nominal code: "
+                                       "current, settled stress, IREF headroom (reports/corners_points.json)")
+    pt.add_argument("--vdd", type=float, nargs="+", default=list(POINT_SUPPLIES))
+    pt.add_argument("--jobs", type=int, default=jobs_default())
+    pt.add_argument("--reuse", action="store_true",
+                    help="read back runs whose stored deck is identical, comments aside (and whose log is complete)")
     m = sub.add_parser("mc")
     m.add_argument("--samples", type=int, default=40)
+    m.add_argument("--part", choices=["both", "phase", "startup"], default="both",
+                   help="run one bench only (its report alone is written)")
     m.add_argument("--jobs", type=int, default=jobs_default())
     pn = sub.add_parser("pn")
     sub.add_parser("area")
     sp = sub.add_parser("speed")
     sp.add_argument("--ci-start", type=float, default=None, help="epoch seconds at which ci-osc began")
-    for p in (c, m, pn):
+    for p in (c, m, pn, pt):
         p.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
                        help="extracted: the ring from `make pex`; reports get the suffix _pex")
     a = ap.parse_args(argv)
@@ -1164,7 +1265,7 @@ def main(argv=None):
     except ValueError as e:
         print(f"charz: {e}", file=sys.stderr)
         return 2
-    return dict(corners=cmd_corners, startcheck=cmd_startcheck, mc=cmd_mc, pn=cmd_pn, area=cmd_area,
+    return dict(corners=cmd_corners, points=cmd_points, startcheck=cmd_startcheck, mc=cmd_mc, pn=cmd_pn, area=cmd_area,
                 speed=cmd_speed)[a.cmd](a)
 
 

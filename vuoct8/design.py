@@ -317,9 +317,18 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
         bank_sw0_w=um(dev["bank_sw_w_per_pf"] * dev["bank_c0"] * 1e12),
         bank_sw1_w=um(dev["bank_sw_w_per_pf"] * bank_c1 * 1e12),
         bank_r_l=um(rppd_len(dev["bank_r"])),
+        c_ss_w=f"{cmim_side(dev['c_ss']):.3f}u",
         bias_rt_l=um(rppd_len(bias["r_t"])),
-        bias_mb0_w=um(bias["mb0_w"]), bias_mp_w=um(bias["mp_w"]),
+        # input diode MB0 and the mirror MB1 into the PMOS unit (bias_np_ratio x IREF)
+        bias_in_w=um(bias["in_w"]), bias_in_ng=fingers(bias["in_w"], bias["in_finger"]),
+        bias_mb1_w=um(bias["in_w"] * bias["np_ratio"]),
+        bias_mb1_ng=fingers(bias["in_w"] * bias["np_ratio"], bias["in_finger"]),
+        bias_mp_w=um(bias["mp_w"]),
         bias_mbg_w=um(bias["mbg_w"] * mbg_scale), bias_vbg_ratio=int(bias["vbg_ratio"]),
+        # VBT branch: the PMOS unit scaled to the replica's current
+        bias_mp2_w=um(bias["mp_w"] * bias["i_vbt"] / (bias["np_ratio"] * bias["iref"])),
+        bias_mp2_ng=fingers(bias["mp_w"] * bias["i_vbt"] / (bias["np_ratio"] * bias["iref"]), bias["mp_w"]),
+        bias_rep_n=int(bias["rep_n"]),
     ))
     aac = cfg.get("aac")
     if aac:

@@ -1,25 +1,36 @@
-* lo8_bias -- bias for the four cores from one reference current
+* lo8_bias -- bias for the four cores from one reference current (issue 25: a current-defined core)
 * Pins (docs/pins.md): VDD VSS IREF VBG VBT
-*   IREF  reference current sunk into the pin (nominal bias_iref, from the PLL bias or a pad)
-*   VBT   tail gate bias (diode MB0, a scaled replica of the tails at their length)
-*   VBG   gate bias of the cross-coupled pairs: a mirrored current into an rppd
+*   IREF  reference current sunk into the pin (nominal bias_iref, from the tile's PMOS source):
+*         a wide, long diode MB0, so the pin sits well below VDD at every corner (row iref_headroom)
+*   VBT   tail gate bias: the gate voltage at which a replica of one core half at 1/N carries the
+*         VBT branch current (below), through R_T (the soft-start ramp); the tails then carry N x it
+*   VBG   gate bias of the cross-coupled pairs: a mirrored current into a diode (MBG)
+* Sizes are global bias_* parameters written by `make size` (lo8_core_params.spice).
 .subckt lo8_bias VDD VSS IREF VBG VBT
-XMB0 IREF IREF VSS VSS sg13_lv_nmos w={bias_mb0_w} l={tail_l} ng=1
-XRT IREF VBT VSS rppd w=0.5u l={bias_rt_l} b=0 m=1
-XMB1 NP IREF VSS VSS sg13_lv_nmos w={bias_mb0_w} l={tail_l} ng=1
+* input: IREF into MB0; MB1 (bias_np_ratio x MB0) sinks the PMOS mirror's unit current from MP0
+XMB0 IREF IREF VSS VSS sg13_lv_nmos w={bias_in_w} l=1u ng={bias_in_ng}
+XMB1 NP IREF VSS VSS sg13_lv_nmos w={bias_mb1_w} l=1u ng={bias_mb1_ng}
 XMP0 NP NP VDD VDD sg13_lv_pmos w={bias_mp_w} l=0.5u ng=1
-* VBG branch at bias_vbg_ratio x iref: the mirror's current, not the diode, charges the
-* eight gates' coupling capacitors (~20 pF) at power-up, so it sets the start-up time
+* VBG branch at bias_vbg_ratio x the unit current: the mirror's current, not the diode, charges
+* the eight gates' coupling capacitors (~20 pF) at power-up, so it sets how soon the pairs are biased
 XMP1 VBG NP VDD VDD sg13_lv_pmos w={bias_mp_w*bias_vbg_ratio} l=0.5u ng={bias_vbg_ratio}
 XMBG VBG VBG VSS VSS sg13_lv_nmos w={bias_mbg_w} l={m1_l} ng=1
-* decoupling: R_S and R_b return the cores' AC gate currents here
-* (C_DT 0.2 pF; R_T = bias.r_t, 13 kohm (20.8 kohm before the tail gates' layout wiring C was
-* counted): with the tail gates the soft-start ramp; the tails' gate currents are differential)
+* VBT branch: MP2's current into the replica of one core half at 1/N (bias_rep_n): MR1 is the pair
+* device (gate VBG), MR3 the tail (gate VBD). The loop MP2 -> VBD -> MR3 settles VBD where the
+* stack carries MP2's current; MR3's drain (SR) sits where the pair's sources do, so each tail, at
+* the same gate voltage and the same Vds, carries N x MP2's current at every corner, temperature and
+* supply, in saturation or not (docs/hand-analysis.md#bias25). CRD is the local loop's dominant pole.
+XMP2 VBD NP VDD VDD sg13_lv_pmos w={bias_mp2_w} l=0.5u ng={bias_mp2_ng}
+XMR1 VBD VBG SR VSS sg13_lv_nmos w={m1_w/bias_rep_n} l={m1_l} ng=1
+XMR3 SR VBD VSS VSS sg13_lv_nmos w={tail_w/bias_rep_n} l={tail_l} ng=1
+XCRD VBD VSS cap_cmim w=10u l=10u
+* R_T into C_DT and the eight tail gates (behind R_b): the soft-start ramp of VBT, and the
+* resistance the amplitude loop's steal current (lo8_aac, MS) drops VBT across
+XRT VBD VBT VSS rppd w=0.5u l={bias_rt_l} b=0 m=1
 * soft start (docs/aac.md): an inverter of VBG drives the clamp MCL, which holds VBT near 0 V
-* from the supply ramp until VBG (slewed by its 4 x iref branch into ~20 pF) passes about VDD/2;
-* then VBT rises through R_T (13 kohm) into C_DT and the eight tail gates (~3 pF behind R_b with
-* their wiring), tau ~40 ns, so the ring crosses its start threshold slowly instead of starting from full bias.
-* Off in operation: VBG (0.72-0.8 V) keeps the inverter's PMOS off and CL at 0 V.
+* from the supply ramp until VBG passes about VDD/2; then VBT rises through R_T, so the ring
+* crosses its start threshold on a ramp instead of from full bias.
+* Off in operation: VBG (0.75-0.9 V) keeps the inverter's PMOS off and CL at 0 V.
 XMPCL CL VBG VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMNCL CL VBG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMCL VBT CL VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1

@@ -2,7 +2,8 @@
 * Pins (docs/pins.md): VDD VSS DP DN CP CN IP IN VBG VBT VTUNE B0 B1
 *   DP/DN  drains = the two outputs (phases), CP/CN gate-tank nodes (V_C, in phase with DP/DN)
 *   IP/IN  injection inputs: through C_PC onto the gates, from the previous core's CN/CP
-*   VBG    DC gate bias of M1/M2 (through R_S), VBT DC gate bias of the tails M3/M4 (through R_b)
+*   VBG    DC gate bias of M1/M2 (through R_S), VBT DC gate bias of the tails M3/M4 (through R_b):
+*          the tails are current sources, N x lo8_bias's replica branch (issue 25)
 * Sizes are global parameters written by `make size` into lo8_core_params.spice.
 .subckt lo8_core VDD VSS DP DN CP CN IP IN VBG VBT VTUNE B0 B1
 * drain tank L1: one kit inductor2 per side, fed from VDD (the kit device has no centre tap)
@@ -23,6 +24,11 @@ XM1 DP GP SP VSS sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng}
 XM2 DN GN SN VSS sg13_lv_nmos w={m1_w} l={m1_l} ng={m1_ng}
 XM3 SP TP VSS VSS sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
 XM4 SN TN VSS VSS sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng}
+* C_SS: the pair's sources joined for the differential signal (two anti-parallel halves of the
+* polarised MIM), so the tails can be current sources (lo8_bias's replica sets their current)
+* without degenerating the pair; each tail still takes its own side's adaptive feedback (C_F)
+XCSSA SP SN cap_cmim w={c_ss_w} l={c_ss_w}
+XCSSB SN SP cap_cmim w={c_ss_w} l={c_ss_w}
 * C_CC: own C node of the opposite side onto the gate (the cross-coupling, Fig. 8)
 XCCP CN GP cap_cmim w={c_cc_w} l={c_cc_w}
 XCCN CP GN cap_cmim w={c_cc_w} l={c_cc_w}

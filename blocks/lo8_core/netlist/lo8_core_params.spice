@@ -10,14 +10,14 @@
 .param tank_l2_d=232.060u
 .param tank_l2_nr=2
 .param tank_l2_lm=1.848147e-09
-.param c2_w=67.053u
-.param c1_w=16.370u
+.param c2_w=66.979u
+.param c1_w=16.336u
 .param m1_w=96.000u
 .param m1_l=0.130u
 .param m1_ng=48
-.param tail_w=64.000u
+.param tail_w=128.000u
 .param tail_l=0.300u
-.param tail_ng=16
+.param tail_ng=32
 .param c_cc_w=25.767u
 .param c_pc_w=25.767u
 .param r_pc_w=8u
@@ -35,11 +35,18 @@
 .param bank_sw0_w=120.000u
 .param bank_sw1_w=240.000u
 .param bank_r_l=38.651u
-.param bias_rt_l=25.028u
-.param bias_mb0_w=2.000u
+.param c_ss_w=39.947u
+.param bias_rt_l=6.053u
+.param bias_in_w=16.000u
+.param bias_in_ng=4
+.param bias_mb1_w=16.000u
+.param bias_mb1_ng=4
 .param bias_mp_w=24.000u
-.param bias_mbg_w=5.510u
-.param bias_vbg_ratio=4
+.param bias_mbg_w=5.399u
+.param bias_vbg_ratio=12
+.param bias_mp2_w=48.000u
+.param bias_mp2_ng=2
+.param bias_rep_n=16
 .param aac_rs1_l=1.122u
 .param aac_rs2_l=217.260u
 .param aac_md_w=2.000u

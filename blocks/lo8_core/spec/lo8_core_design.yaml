@@ -26,7 +26,8 @@ devices:
   m1_w: 96.0e-6        # cross pair: 2 um fingers, short L for gm and low Cgs per gm
   m1_l: 0.13e-6
   m1_finger: 2.0e-6
-  tail_w: 64.0e-6      # split tails, longer L than M1 (lower 1/f noise, r_o, eq. 30)
+  tail_w: 128.0e-6     # split tails, longer L than M1 (lower 1/f noise, r_o, eq. 30); current sources
+                       # since issue 25 (64 um before): wide for a low Vdsat under the pair's sources
   tail_l: 0.30e-6
   tail_finger: 4.0e-6
   var_w: 360.0e-6      # LV nmos varactor, D/S on VTUNE: its 0.3-0.7 V range must exceed a bank step
@@ -37,24 +38,36 @@ devices:
                        # fast corner jumped to 0.64 V per side at start-up (docs/aac.md). 25 fF
                        # before the layout's wiring on the tail gate (~0.1 pF, lo8_core_wiring.json)
                        # was counted: 36 fF keeps the coupling ratio C_F/(C_F + C_gs + C_wire)
+  c_ss: 2.4e-12        # C_SS per half (two anti-parallel halves between the pair's sources): ~14 ohm at
+                       # 2.3 GHz against the pair's 1/gm ~30 ohm, so the current-source tails do not
+                       # degenerate the pair (issue 25)
   r_s: 3.0e3           # > 2.8 kohm where the paper's Fig. 19 flattens
   r_b: 6.0e3
   bank_c0: 0.6e-12     # per side, bit 0 (bit 1 is twice): a step of ~90 MHz
   bank_sw_w_per_pf: 200.0e-6   # R_on small against 1/(w C): bank Q ~50
   bank_r: 20.0e3       # pull to the inverted bit: RC >> 1/f0, << bank settling (ns)
-bias:
-  iref: 300.0e-6       # reference current into the IREF pin (230 uA before C_F was cut, 280 uA before the
-                       # layout's wiring C was counted, docs/aac.md, docs/handover.md):
-                       # the full (loop-off) bias starts
-                       # the ring at ss/125 C/0.9 V; lo8_aac trims it down where the swing is larger
-  r_t: 13.0e3          # R_T (rppd) of the soft-start ramp into C_DT and the tail gates: 20.8 kohm
-                       # before the tail gates' wiring C (8 x ~0.1 pF behind R_b) lengthened the ramp
-  mb0_w: 2.0e-6        # tail replica: tails run at ~tail_w/mb0_w times iref (before feedback)
-  mp_w: 24.0e-6        # PMOS mirror: wide enough that MB1 stays saturated at iref
-  vbg_ratio: 4         # VBG branch current / iref: slews the gates' coupling caps in ~20 ns
+bias:                  # lo8_bias (issue 25): the core's current is defined by a replica, not by the swing
+  iref: 100.0e-6       # reference current into the IREF pin: the tails carry rep_n x i_vbt, set by it
+                       # (300 uA before issue 25, when the pin was the tail replica diode itself and sat
+                       # at 1.02 V at ss/125 C/0.9 V, above the supply)
+  in_w: 16.0e-6        # IREF input diode MB0 at L 1 um: low current density, so the pin sits 0.37-0.49 V
+  in_finger: 4.0e-6    # over the corners, far below VDD - 0.25 V (row iref_headroom)
+  np_ratio: 1          # MB1 = MB0: the PMOS mirror's unit current is iref (100 uA)
+  mp_w: 24.0e-6        # PMOS mirror unit at 100 uA: |Vgs| ~0.67 V, so MB1 keeps ~0.33 V (at 300 uA in this
+                       # width MB1's drain sat at 0.17 V, in triode, and the mirror's ratios were lost)
+  vbg_ratio: 12        # VBG branch current / unit: 1.2 mA slews the gates' coupling caps in ~20 ns
   mbg_w: 12.0e-6       # VBG replica diode, starting width (make size trims it to vbg_target)
-  vbg_target: 0.80     # cross-pair gate DC: more start-up gm; gate peak DC + G*amp stays below the
-                       # rating, and a higher DC lowers |Vgd| (drain high, gate low) at the fast corner
+  vbg_target: 0.87     # cross-pair gate DC in the bias cell alone; in the ring the amplitude loop's V_S divider
+                       # draws ~0.17 of its 1.2 mA and VBG sits ~0.035 V lower (0.83 V at TT). The pair's
+                       # sources (the tails' Vds) sit ~0.2 V below it (0.12 V at 0.8 V: the tails in triode
+                       # swing their current with the sources' ripple, +40 % at ff/125 C, issue 25),
+                       # enough for the tails at every 1.0 V corner; the gate peak DC + G*amp stays below
+                       # the rating, and a higher DC would push M1 into triode at the drain's trough sooner
+  i_vbt: 200.0e-6      # current of the replica branch (one core half at 1/rep_n)
+  rep_n: 16            # replica scale: each tail carries ~16 x 200 uA = 3.2 mA (6.4 mA a core before the
+                       # swing's rectification by C_F and the pair; measured in docs/hand-analysis.md#bias25)
+  r_t: 3.25e3          # R_T (rppd) of the soft-start ramp into C_DT and the tail gates: tau ~12 ns (13 kohm
+                       # before issue 25: the slow corner waited ~70 ns for its ramp)
 aac:                   # amplitude loop lo8_aac (blocks/lo8_aac): regulated drain peak ~ V_S + Vgs(MD) + Vth(MS)
   r_s_top: 1.75e3      # rhigh (2.6 kohm before C_F was cut: the TT swing for eq. 26, docs/aac.md);
                        # V_S = VBG r_s_bot / (r_s_top + r_s_bot) sets the regulated drain peak

@@ -8,7 +8,7 @@ Order is the subcircuit's port order. Voltages at TT, 1.0 V supply.
 |---|---|---|---|
 | 1 | VDD | supply | 1.0 V oscillator supply (from the regulator, issue 4) |
 | 2 | VSS | ground | ground and substrate |
-| 3 | IREF | in | reference current **into** the pin, nominal 300 uA (`bias.iref` in blocks/lo8_core/spec/lo8_core_design.yaml; sets the tail and gate biases) |
+| 3 | IREF | in | reference current **into** the pin, nominal 100 uA (`bias.iref` in blocks/lo8_core/spec/lo8_core_design.yaml; sets the tail and gate biases) |
 | 4 | VTUNE | in | varactor control, 0.3-0.7 V (charge-pump range); higher = higher frequency |
 | 5 | B0 | in | bank bit 0 (0 / VDD); 1 adds the small bank capacitor (lower frequency) |
 | 6 | B1 | in | bank bit 1 (0 / VDD); twice bit 0 |
