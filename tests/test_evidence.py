@@ -166,8 +166,8 @@ def test_a_non_oscillating_sample_read_as_zero_makes_the_reports_stale(tmp_path)
     rep = root / "reports"
     _write(rep, "mc_phase", {"worst_adj_err_deg": 0.5}, root=root)
     ring = root / "vuoct8/ring.py"
-    _edit(ring, "return dict(oscillating=False, raw=m)",
-          "return dict(oscillating=True, worst_adj_err_deg=0.0, right_mode=True, raw=m)")
+    _edit(ring, "return dict(oscillating=False, raw=m",
+          "return dict(oscillating=True, worst_adj_err_deg=0.0, right_mode=True, raw=m")
     assert report.check("mc_phase", json.loads((rep / "mc_phase.json").read_text()), root=root)[0] == "stale"
 
 

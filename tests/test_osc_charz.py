@@ -168,10 +168,10 @@ def test_missing_sample_is_named():
     r = charz.mc_phase_summary(ph, [1, 2, 3], 1.0, 1)
     assert math.isinf(r["worst_adj_err_deg"])
     assert r["failed_items"] == ["mc_phase s2: did not oscillate", "mc_phase s3: x.cir: ngspice failed"]
-    su = {1: dict(t_startup=100e-9, seconds=1.0), 2: dict(t_startup=None, seconds=1.0)}
+    su = {1: dict(t_startup=100e-9, seconds=1.0, iref_headroom=0.3), 2: dict(t_startup=None, seconds=1.0, iref_headroom=0.3)}
     r = charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])
     assert math.isinf(r["t_startup_max_ns"]) and r["failed_items"] == ["mc_startup s2: did not start within 400 ns"]
-    su[2] = dict(t_startup=float("nan"), seconds=1.0)
+    su[2] = dict(t_startup=float("nan"), seconds=1.0, iref_headroom=0.3)
     r = charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])
     assert r["t_startup_max_ns"] == pytest.approx(100.0) and r["failed_items"] == ["mc_startup s2: NaN"]
 
@@ -238,7 +238,8 @@ def _per_code(stress):
         out[code] = dict(windows=[dict(vtune=v, f=f0 + k * 40e6) for k, v in enumerate((0.3, 0.5, 0.7))],
                          seconds=1.0, start="ramp")
     out[nom].update(figures=dict(oscillating=True, f=2.27e9, i_core_max=7e-3, right_mode=True,
-                                 worst_adj_err_deg=0.5, gain_gd=1.3, drain_amp=0.5, gate_max=1.0), **stress)
+                                 worst_adj_err_deg=0.5, gain_gd=1.3, drain_amp=0.5, gate_max=1.0,
+                                 v_iref_max=0.7, iref_headroom=0.3), **stress)
     return out
 
 
@@ -267,7 +268,8 @@ def test_missing_stress_meas_makes_the_corner_incomplete(tmp_path):
 def test_worst_over_names_a_corner_without_a_figure():
     def corner(name, icore, vdd=1.0, failed=()):
         return dict(name=name, conditions=dict(vdd=vdd), tuning_covered=1, right_mode=1, i_core_max=icore,
-                    worst_adj_err_deg=0.5, f=2.27e9, stress_settled_max=1.5, kvco={c: 1e8 for c in charz.CODES},
+                    worst_adj_err_deg=0.5, f=2.27e9, stress_settled_max=1.5, iref_headroom=0.3,
+                    kvco={c: 1e8 for c in charz.CODES},
                     margins=dict(low=1e6, high=2e6, overlap_min=3e6), failed_items=list(failed))
     table = {"a": corner("a", 8e-3), "b": corner("b", float("nan")), "c": corner("c", 9e-3, vdd=1.1)}
     w = charz.worst_over(table, start="op")

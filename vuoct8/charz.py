@@ -324,6 +324,8 @@ def corner_summary(name, c, per_code):
                errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
                seconds=sum(per_code[k].get("seconds") or 0 for k in per_code), figures=fig)
     out["failed_items"] = corner_failed(name, per_code, nom)
+    # the IREF pin's voltage needs no oscillation: carried whenever the nominal code's run has it
+    out.update({k: fig[k] for k in IREF_KEYS if k in fig})
     if fig.get("oscillating"):
         out.update(f=fig["f"], i_core_max=fig["i_core_max"], right_mode=1 if fig["right_mode"] else 0,
                    worst_adj_err_deg=fig["worst_adj_err_deg"], gain_gd=fig["gain_gd"],
@@ -336,7 +338,9 @@ def corner_summary(name, c, per_code):
 
 
 # the nominal code's figures the spec rows and the corner table read
-FIGURE_KEYS = ("f", "i_core_max", "worst_adj_err_deg", "drain_amp", "gain_gd")
+FIGURE_KEYS = ("f", "i_core_max", "worst_adj_err_deg", "drain_amp", "gain_gd", "iref_headroom")
+# the IREF pin's figures (vuoct8/ring.py iref_figures), carried by a corner that did not oscillate too
+IREF_KEYS = ("v_iref_max", "iref_headroom")
 
 
 def corner_failed(name, per_code, nom):
@@ -476,6 +480,7 @@ def worst_over(table, start="ramp"):
                 # the customer's current figure is per core AT 1.0 V: the worst at each supply
                 i_core_max_by_vdd=by_vdd,
                 worst_adj_err_deg=agg("worst_adj_err_deg", max),
+                iref_headroom_min=agg("iref_headroom", min),
                 stress_max=agg("stress_max", max) if start == "ramp" else None,
                 stress_settled_max=settled,
                 f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
@@ -486,6 +491,10 @@ def worst_over(table, start="ramp"):
                 margin_high_min=w({n: m.get("high") for n, m in margins.items()}, min, "margin high"),
                 overlap_min=w({n: m.get("overlap_min") for n, m in margins.items()}, min, "overlap"),
                 failed_items=failed)
+
+
+IREF_NOTE = ("IREF headroom V: VDD's average less the IREF pin's highest voltage over the nominal code's "
+             "last window (spec row iref_headroom; measured whether or not the ring oscillates).")
 
 
 def write_corner_md(table, speed, path, worst=None):
@@ -520,33 +529,35 @@ def write_corner_md(table, speed, path, worst=None):
                   + f"; above the rating at {len(over)} of {len(table)} corners"
                   + (f": {', '.join(over)}" if over else "") + ". " + STRESS_NOTE + ".", "",
                   "margins MHz: low = 2.22 GHz minus the lowest code's f at 0.3-0.7 V, high = highest f minus "
-                  "2.33 GHz, ovl = smallest overlap of adjacent codes.", "",
-                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | margins MHz low/high/ovl | covered |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "2.33 GHz, ovl = smallest overlap of adjacent codes.", IREF_NOTE
+                  + f" Smallest over all corners: {_f(worst.get('iref_headroom_min'), '.3f')} V.", "",
+                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | IREF headroom V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | margins MHz low/high/ovl | covered |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     else:
         lines += ["max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and",
-                  "start-up included); settled: from the first tuning window on.", "",
-                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "start-up included); settled: from the first tuning window on.", IREF_NOTE, "",
+                  "| corner | f GHz | A V/side | I/core mA | adj err deg | mode | IREF headroom V | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for n, t in table.items():
         rng = " ".join(f"{c}:{lo/1e9:.3f}-{hi/1e9:.3f}" for c, lo, hi in t["code_ranges"])
         kv = " ".join("-" if t["kvco"].get(c) is None else f"{t['kvco'][c]/1e6:.0f}" for c in CODES)
+        hr = _f(t.get("iref_headroom"), ".3f")
         if full:
             m = t.get("margins") or {}
             mg = "/".join("-" if m.get(k) is None else f"{m[k] / 1e6:.0f}" for k in ("low", "high", "overlap_min"))
             if t.get("f"):
                 lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | "
-                             f"{t['worst_adj_err_deg']:.2f} | {'ok' if t['right_mode'] else 'WRONG'} | "
+                             f"{t['worst_adj_err_deg']:.2f} | {'ok' if t['right_mode'] else 'WRONG'} | {hr} | "
                              f"{_f(t['stress_settled_max'], '.3f')} | {rng} | {kv} | {mg} | {'yes' if t['tuning_covered'] else 'NO'} |")
             else:
-                lines.append(f"| {n} | no oscillation | | | | | | {rng} | {kv} | {mg} | NO |")
+                lines.append(f"| {n} | no oscillation | | | | | {hr} | | {rng} | {kv} | {mg} | NO |")
             continue
         if t.get("f"):
             lines.append(f"| {n} | {t['f']/1e9:.4f} | {t['drain_amp']:.3f} | {t['i_core_max']*1e3:.2f} | {t['worst_adj_err_deg']:.2f} | "
-                         f"{'ok' if t['right_mode'] else 'WRONG'} | {_f(t['stress_max'], '.3f')} | {_f(t['stress_settled_max'], '.3f')} | {rng} | {kv} | "
+                         f"{'ok' if t['right_mode'] else 'WRONG'} | {hr} | {_f(t['stress_max'], '.3f')} | {_f(t['stress_settled_max'], '.3f')} | {rng} | {kv} | "
                          f"{'yes' if t['tuning_covered'] else 'NO'} |")
         else:
-            lines.append(f"| {n} | no oscillation | | | | | | | {rng} | {kv} | NO |")
+            lines.append(f"| {n} | no oscillation | | | | | {hr} | | | {rng} | {kv} | NO |")
     failed = [t for v in table.values() for t in v.get("failed_items") or []] + ((worst or {}).get("failed_items") or [])
     if failed:
         lines += ["", f"INCOMPLETE: {len(failed)} failed item(s); no row reading this run passes while one is open:", ""]
@@ -934,7 +945,7 @@ def mc_startup_run(args):
                           seconds=time.time() - t0)
     ok = m.get("ppfinal", 0) > 0.2 and "t_su" in m
     return seed, dict(t_startup=m["t_su"] if ok else None, pp_final=m.get("ppfinal"),
-                      started=ok, seconds=time.time() - t0)
+                      started=ok, seconds=time.time() - t0, **ring.iref_figures(m))
 
 
 def mc_phase_summary(ph, seeds, wall, jobs):
@@ -968,7 +979,12 @@ def mc_startup_summary(su, seeds, wall, jobs, slow):
                                       f"did not start within {STARTUP_T['tstop'] * 1e9:.0f} ns")
               for s, t in zip(seeds, tsu) if t is None]
     failed += w.failed("mc_startup")
+    # the IREF pin's headroom of every sample, started or not (a run that failed has none: a
+    # failed item, as is a sample whose figure is missing or no number)
+    wi = worst_of({f"s{s}": su[s].get("iref_headroom", MISSING) for s in seeds}, min)
+    failed += wi.failed("mc_startup iref_headroom")
     return dict(samples=len(seeds), seeds=seeds, t_startup=tsu, t_startup_max_ns=w.value,
+                iref_headroom=[su[s].get("iref_headroom") for s in seeds], iref_headroom_min=wi.value,
                 all_started=1 if None not in tsu else 0, per_sample=su, failed_items=failed,
                 s_per_sample=float(np.mean([su[s]["seconds"] for s in seeds])), wall_s=wall, jobs=jobs,
                 sim_ns=STARTUP_T["tstop"] * 1e9,

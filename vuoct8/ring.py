@@ -150,12 +150,26 @@ def wrap180(x):
     return (x + 180.0) % 360.0 - 180.0
 
 
+def iref_figures(m):
+    """The IREF pin's figures of one run, from the bench's .meas over the window: its highest
+    voltage (v_iref_max) and its headroom below the supply, the average V(VDD) less that
+    highest V(IREF) (iref_headroom; spec row iref_headroom). A figure whose measurement is
+    missing is left out, never 0. The pin's voltage needs no oscillation: a ring that did not
+    start has them too."""
+    out = {}
+    if "v_iref_max" in m:
+        out["v_iref_max"] = m["v_iref_max"]
+        if "vdd_avg" in m:
+            out["iref_headroom"] = m["vdd_avg"] - m["v_iref_max"]
+    return out
+
+
 def figures(m):
     """Derived figures from the raw measurements (all from the simulator's .meas)."""
     if extracted():
         m = schematic_names(m)
     if "t0_20" not in m or "t0" not in m or m.get("pp_out0", 0) < 0.1:
-        return dict(oscillating=False, raw=m)
+        return dict(oscillating=False, raw=m, **iref_figures(m))
     period = (m["t0_20"] - m["t0"]) / 20.0
     f = 1.0 / period
     lags = [0.0] + [((m[f"t{k}"] - m["t0"]) / period * 360.0) % 360.0 for k in range(1, 8)]
@@ -178,7 +192,7 @@ def figures(m):
         gate_max=m.get("max_xlo.xcore1.gp"), drain_min=min(m[f"min_out{k}"] for k in range(8)),
         drain_max=max(m[f"max_out{k}"] for k in range(8)),
         i_core=icores, i_core_max=max(icores), i_supply=-m["idd"],
-        vbg=m["vbg"], vbt=m["vbt"], raw=m)
+        vbg=m["vbg"], vbt=m["vbt"], raw=m, **iref_figures(m))
 
 
 def mc_wrap(deck_text, seed, run_dir, name):

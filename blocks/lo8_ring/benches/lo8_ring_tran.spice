@@ -1,4 +1,7 @@
 * lo8_ring_tran -- the eight-phase LO started from a noisy supply ramp (no ideal kick).
+* Measures over the window <tm> to <tstop>: the supply and core currents, VBG and VBT, swings and
+*   peaks, the eight phases, and the IREF pin's highest voltage beside VDD's average (the pin's
+*   headroom below VDD: in a tile a PMOS current source from VDD feeds it, spec row iref_headroom)
 * Placeholders: <corner_libs> <params> <netlists> <temp> <vdd> <t_ramp> <iref> <vtune> <b0> <b1>
 *   <extra_save> <extra_control> (more saves and measurements, e.g. tuning windows, device stress)
 *   <noise_file> (unit-normal samples every <tstep>, one column per noise source, drawn by
@@ -39,7 +42,7 @@ RN6 N6 OUT6 10k
 RN7 N7 OUT7 10k
 .options method=gear
 .control
-save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddr)
+save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddr) v(iref) v(vdd)
 {extra_save}
 save v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c3p) v(xlo.c4p) v(xlo.xcore1.gp) v(xlo.xcore1.tp) v(xlo.vbg) v(xlo.vbt)
 save l.xlo.xcore1.xl1p.l1#branch l.xlo.xcore1.xl1n.l1#branch l.xlo.xcore2.xl1p.l1#branch l.xlo.xcore2.xl1n.l1#branch
@@ -57,6 +60,10 @@ meas tran icore3 avg icore3 from={tm} to={tstop}
 meas tran icore4 avg icore4 from={tm} to={tstop}
 meas tran vbg avg v(xlo.vbg) from={tm} to={tstop}
 meas tran vbt avg v(xlo.vbt) from={tm} to={tstop}
+* the IREF pin's headroom below the supply (vuoct8/ring.py iref_figures): the pin's highest
+* voltage and VDD's average (it carries the bench's 1 mV supply noise) over the window
+meas tran v_iref_max max v(iref) from={tm} to={tstop}
+meas tran vdd_avg avg v(vdd) from={tm} to={tstop}
 * swings (peak to peak) of drains, gate-tank nodes, a gate and a tail gate
 foreach n out0 out1 out2 out3 out4 out5 out6 out7 xlo.c1p xlo.c1n xlo.c2p xlo.c3p xlo.c4p xlo.xcore1.gp xlo.xcore1.tp
   meas tran pp_$n pp v($n) from={tm} to={tstop}

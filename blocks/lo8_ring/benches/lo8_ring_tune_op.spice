@@ -5,7 +5,8 @@
 * VBT at its no-swing value). <start> gives the ring its eight-phase state (an .ic pattern on
 * the tank nodes, docs/aac.md#cheap-start), so it reaches its steady swing within tens of ns; a
 * corner whose ring cannot sustain oscillation decays and its windows fail the swing check.
-* Otherwise the same bench as lo8_ring_tran (the same bench noise, saves and measurements).
+* Otherwise the same bench as lo8_ring_tran (the same bench noise, saves and measurements, the
+* IREF pin's highest voltage and VDD's average among them).
 * Placeholders: as lo8_ring_tran (<t_ramp> unused) plus <start> (.ic lines, bench-side)
 *   <wire_caps> the layout's wiring C as a BENCH-SIDE estimate (schematic netlist only; empty
 *   for the extracted netlist, which holds the real wiring): capacitors to ground on the tank
@@ -44,7 +45,7 @@ RN6 N6 OUT6 10k
 RN7 N7 OUT7 10k
 .options method=gear
 .control
-save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddr)
+save v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) i(vddr) v(iref) v(vdd)
 {extra_save}
 save v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c3p) v(xlo.c4p) v(xlo.xcore1.gp) v(xlo.xcore1.tp) v(xlo.vbg) v(xlo.vbt)
 save l.xlo.xcore1.xl1p.l1#branch l.xlo.xcore1.xl1n.l1#branch l.xlo.xcore2.xl1p.l1#branch l.xlo.xcore2.xl1n.l1#branch
@@ -62,6 +63,10 @@ meas tran icore3 avg icore3 from={tm} to={tstop}
 meas tran icore4 avg icore4 from={tm} to={tstop}
 meas tran vbg avg v(xlo.vbg) from={tm} to={tstop}
 meas tran vbt avg v(xlo.vbt) from={tm} to={tstop}
+* the IREF pin's headroom below the supply (vuoct8/ring.py iref_figures): the pin's highest
+* voltage and VDD's average (it carries the bench's 1 mV supply noise) over the window
+meas tran v_iref_max max v(iref) from={tm} to={tstop}
+meas tran vdd_avg avg v(vdd) from={tm} to={tstop}
 * swings (peak to peak) of drains, gate-tank nodes, a gate and a tail gate
 foreach n out0 out1 out2 out3 out4 out5 out6 out7 xlo.c1p xlo.c1n xlo.c2p xlo.c3p xlo.c4p xlo.xcore1.gp xlo.xcore1.tp
   meas tran pp_$n pp v($n) from={tm} to={tstop}

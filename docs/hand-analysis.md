@@ -209,6 +209,21 @@ What must change:
   than today's ~0.1 mm^2 over the summed parts and the ring's links, crossover included, stay
   short and equal ([adj_err_mc](#adj_err_mc)).
 
+## IREF headroom {#iref_headroom}
+
+The customer gives no figure. The ring's reference current is sunk into its pin IREF; the
+benches drive it with an ideal source from VDD, but in a tile it comes from a PMOS current
+source fed from VDD. That device stays in saturation only while its |Vds|, VDD less the pin's
+voltage, is at least 0.25 V. With the pin above VDD - 0.25 V it leaves saturation: its
+current, and with it the ring's bias, then follows the pin's voltage instead of the
+reference. Limit: at least 0.25 V of headroom.
+
+The figure is the supply's average less the pin's highest voltage over each run's measuring
+window (the average takes out the bench's 1 mV supply noise; vuoct8/ring.py
+`iref_figures`), read at TT and both extremes, over the full corner set and over the
+start-up samples at the slow corner; the pin's voltage needs no oscillation, so a ring that
+did not start has the figure too. No figure is quoted here: `make spec` prints the row.
+
 ## Regulator PSRR {#ldo_psrr}
 
 The customer gives no figure. A 1 mV ripple on the 1.2 V rail at 1 MHz, with an oscillator
