@@ -145,11 +145,11 @@ rows:
     unit: V
     ours: "a PMOS current source of the tile feeds IREF from VDD and needs |Vds| >= 0.25 V to stay saturated; above VDD - 0.25 V the pin's current, and so the bias, is no longer the reference's"
     limit: {min: 0.25}
-    conditions: TT and both extremes (noisy start), the full corner set (cheap start), 40 fixed-seed start-up samples at ss/wcs, 125 C, 0.9 V (the CI set of 8 beside)
+    conditions: TT and both extremes (noisy start), the full corner set (cheap start, its nominal-code runs, make corners-points), 40 fixed-seed start-up samples at ss/wcs, 125 C, 0.9 V (the CI set of 8 beside)
     # avg V(VDD) - max V(IREF) over each run's measuring window (vuoct8/ring.py iref_figures);
     # measured whether or not the ring oscillates
-    measure: [tt.iref_headroom, corner_tt.iref_headroom, corner_slow.iref_headroom, corner_fast.iref_headroom, corners.worst.iref_headroom_min, mc_startup.iref_headroom_min, mc_startup_short.iref_headroom_min]
-    measure_pex: [tt_pex.iref_headroom, corner_tt_pex.iref_headroom, corner_slow_pex.iref_headroom, corner_fast_pex.iref_headroom, corners_pex.worst.iref_headroom_min, mc_startup_pex.iref_headroom_min, mc_startup_short_pex.iref_headroom_min]
+    measure: [tt.iref_headroom, corner_tt.iref_headroom, corner_slow.iref_headroom, corner_fast.iref_headroom, corners_points.worst.iref_headroom_min, mc_startup.iref_headroom_min, mc_startup_short.iref_headroom_min]
+    measure_pex: [tt_pex.iref_headroom, corner_tt_pex.iref_headroom, corner_slow_pex.iref_headroom, corner_fast_pex.iref_headroom, corners_points_pex.worst.iref_headroom_min, mc_startup_pex.iref_headroom_min, mc_startup_short_pex.iref_headroom_min]
     revised: iref_headroom
     by: 25
   - id: adj_err_mc

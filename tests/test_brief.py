@@ -364,26 +364,29 @@ def test_tuning_pointed_away_from_the_full_set_fails(tmp_path, new):
 
 
 def test_device_stress_pointed_away_from_the_full_set_fails(tmp_path):
-    row = _scratch_row(tmp_path, "device_stress", "corner_fast.stress_max, corners.worst.stress_settled_max]\n",
+    row = _scratch_row(tmp_path, "device_stress", "corner_fast.stress_max, corners_points.worst.stress_settled_max]\n",
                        "corner_fast.stress_max]\n")
     assert any(p.startswith(f"device_stress {FULL_SET_GONE}") for p in _new_problems(row))
 
 
 def test_a_full_set_report_missing_a_corner_fails(tmp_path):
-    """corners.json still says "all", its table one corner short: every row reading it fails."""
-    reports = _reports_copy(tmp_path, {"corners": lambda d: d["table"].pop("ss_wcs_125C_0.9V")})
-    for rid in ("tuning", "device_stress", "i_core"):
+    """corners.json (the tuning set) and corners_points.json (its nominal-code points) still say
+    "all", each table one corner short: every row reading one fails."""
+    drop = lambda d: d["table"].pop("ss_wcs_125C_0.9V")     # noqa: E731
+    reports = _reports_copy(tmp_path, {"corners": drop, "corners_points": drop})
+    for rid, stem in (("tuning", "corners"), ("device_stress", "corners_points"), ("i_core", "corners_points")):
         row = {r["id"]: r for r in ROWS}[rid]
         new = _new_problems(row, reports)
         assert any(FULL_SET_GONE in p for p in new), rid
-        assert any("corners.json: says all corners; its table holds 134 entries, 134 of the 135" in p
+        assert any(f"{stem}.json: says all corners; its table holds 134 entries, 134 of the 135" in p
                    for p in new), rid
 
 
 def test_i_core_reading_every_supply_of_the_full_set_fails(tmp_path):
     """The worst over all supplies (0.9 to 1.1 V) is not the row's 1.0 V figure."""
-    row = _scratch_row(tmp_path, "i_core", "corners.worst.i_core_max_by_vdd.vdd_1v0]", "corners.worst.i_core_max]")
-    assert _new_problems(row) == ["i_core [measure] corners.json: vdd [0.9, 1.0, 1.1], the row states 1"]
+    row = _scratch_row(tmp_path, "i_core", "corners_points.worst.i_core_max_by_vdd.vdd_1v0]",
+                       "corners_points.worst.i_core_max]")
+    assert _new_problems(row) == ["i_core [measure] corners_points.json: vdd [0.9, 1.0, 1.1], the row states 1"]
 
 
 def test_adj_err_mc_reading_only_the_ci_set_fails(tmp_path):

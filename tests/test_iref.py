@@ -218,26 +218,28 @@ def test_the_row_in_the_table():
     assert ROW["scale"] == 1.0 and ROW["ours"] and "brief" not in ROW
     assert ROW["measure"] == [
         "tt.iref_headroom", "corner_tt.iref_headroom", "corner_slow.iref_headroom", "corner_fast.iref_headroom",
-        "corners.worst.iref_headroom_min", "mc_startup.iref_headroom_min", "mc_startup_short.iref_headroom_min"]
+        "corners_points.worst.iref_headroom_min", "mc_startup.iref_headroom_min", "mc_startup_short.iref_headroom_min"]
     assert ROW["measure_pex"] == [
         "tt_pex.iref_headroom", "corner_tt_pex.iref_headroom", "corner_slow_pex.iref_headroom",
-        "corner_fast_pex.iref_headroom", "corners_pex.worst.iref_headroom_min", "mc_startup_pex.iref_headroom_min",
+        "corner_fast_pex.iref_headroom", "corners_points_pex.worst.iref_headroom_min", "mc_startup_pex.iref_headroom_min",
         "mc_startup_short_pex.iref_headroom_min"]
     assert "{#iref_headroom}" in (REPO / "docs/hand-analysis.md").read_text()
 
 
 def _reports(folder, corners, samples, sfx=""):
     """The reports the row reads, written by the writers' own summaries (as `make` writes them):
-    tt from the TT corner (charz.write_tt_from_corner's tt.compare), corner_<n>, corners (the
-    worst over the corners), mc_startup and mc_startup_short (the CI set: the first samples)."""
+    tt from the TT corner (charz.write_tt_from_corner's tt.compare), corner_<n>, corners_points (the
+    worst over the full set's points), mc_startup and mc_startup_short (the CI set: the first samples)."""
     table = _table(corners)
     sizing = dict(prediction=dict(f_ring=2.27e9, gain_gd=1.27))
     failed.write(folder / f"tt{sfx}.json", dict(tt.compare(sizing, dict(table["tt"]["figures"])),
                                                 conditions=dict(corner="tt", temp=27.0, vdd=1.0)))
     for n, t in table.items():
         failed.write(folder / f"corner_{n}{sfx}.json", t)
-    w = charz.worst_over(table, start="ramp")
-    failed.write(folder / f"corners{sfx}.json", dict(worst=w, conditions=dict(corner="all"), failed_items=w["failed_items"]))
+    # the full set's points (charz points): the same corners as its table, worst by points_worst
+    w = charz.points_worst(table)
+    failed.write(folder / f"corners_points{sfx}.json", dict(worst=w, conditions=dict(corner="all"),
+                                                           failed_items=w["failed_items"]))
     su = _samples(samples)
     failed.write(folder / f"mc_startup{sfx}.json", _su_summary(su))
     failed.write(folder / f"mc_startup_short{sfx}.json", _su_summary({s: su[s] for s in sorted(su)[:2]}))
