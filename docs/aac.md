@@ -1,5 +1,11 @@
 # Bias start-up and the amplitude loop (issue 3)
 
+> **Since issue 25 the bias is different** (docs/hand-analysis.md#bias25): the tails are current
+> sources set by a replica of one core half in lo8_bias, C_SS joins the pair's sources, the
+> IREF pin is a diode of its own (100 uA), R_T is 3.25 kohm, and the amplitude loop only guards
+> the stress. This page is the history of issue 3's design (tails in triode, VBT = the IREF pin,
+> R_T 13-20.8 kohm); its figures are of that design.
+
 > Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.
 
 The amplitude loop `blocks/lo8_aac` and its reasons at steady state are in

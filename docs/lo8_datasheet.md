@@ -8,16 +8,16 @@ result reads "not measured".
 
 | figure | schematic | extracted layout |
 |---|---|---|
-| frequency, TT, code 2, VTUNE 0.5 V | 2.2498 GHz | 2.2530 GHz |
-| supply current, TT (incl. 300 uA IREF) | 39.74 mA | 40.93 mA |
-| drain swing per side, TT | 0.521 V | 0.531 V |
-| worst adjacent-phase error, TT | 0.13 deg | 19.20 deg |
-| phase noise at 1 MHz, eq. (26) | -132.7 dBc/Hz | -132.9 dBc/Hz |
-| area (layout bounding box) | 2.923 mm2 | |
+| frequency, TT, code 2, VTUNE 0.5 V | 2.2487 GHz | 2.2530 GHz |
+| supply current, TT (incl. 100 uA IREF) | 25.75 mA | 40.93 mA |
+| drain swing per side, TT | 0.327 V | 0.531 V |
+| worst adjacent-phase error, TT | 0.25 deg | 19.20 deg |
+| phase noise at 1 MHz, eq. (26) | -128.4 dBc/Hz | -132.9 dBc/Hz |
+| area (layout bounding box) | 2.937 mm2 | |
 
-Specification rows: 23 of 56 pass on the schematic; failing: phase_order, i_core, startup_09, area, tuning, ldo_line_reg, wiring_estimate, fault_tail_quartered. Extracted column: 16 rows measured, failing: phase_order, adj_err_tt, i_core, device_stress, adj_err_mc, startup_09, tuning.
+Specification rows: 23 of 57 pass on the schematic; failing: area, ldo_line_reg. Extracted column: 12 rows measured.
 
-Unmet: 47 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
+Unmet: 54 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
 
 Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1539 wiring capacitances (12.86 pF in all); resistance extracted: no.
 
@@ -29,30 +29,30 @@ From docs/pins.md (the one pin list every view uses); subcircuit port order = pi
 |---|---|---|---|
 | 1 | VDD | supply | 1.0 V oscillator supply (from the regulator, issue 4) |
 | 2 | VSS | ground | ground and substrate |
-| 3 | IREF | in | reference current **into** the pin, nominal 300 uA (`bias.iref` in blocks/lo8_core/spec/lo8_core_design.yaml; sets the tail and gate biases) |
+| 3 | IREF | in | reference current **into** the pin, nominal 100 uA (`bias.iref` in blocks/lo8_core/spec/lo8_core_design.yaml; sets the tail and gate biases) |
 | 4 | VTUNE | in | varactor control, 0.3-0.7 V (charge-pump range); higher = higher frequency |
 | 5 | B0 | in | bank bit 0 (0 / VDD); 1 adds the small bank capacitor (lower frequency) |
 | 6 | B1 | in | bank bit 1 (0 / VDD); twice bit 0 |
 | 7-14 | OUT0 .. OUT7 | out | the eight phases, drains of the four cores; OUTk lags OUT0 by k x 45 deg. OUT0..3 = DP of cores 1..4, OUT4..7 = DN of cores 1..4. DC level VDD, swing ~0.6 V per side |
 
-LEF abstract (blocks/lo8_ring/layout/lo8_ring.lef, `make lef`): macro 1645.4 x 1776.6 um, CLASS BLOCK; obstructions on every metal; pin shapes:
+LEF abstract (blocks/lo8_ring/layout/lo8_ring.lef, `make lef`): macro 1653.4 x 1776.6 um, CLASS BLOCK; obstructions on every metal; pin shapes:
 
 | pin | layers | centre (x, y) um |
 |---|---|---|
 | VDD | Metal4, TopMetal2 | -144.1, 958.3 |
-| VSS | Metal4, TopMetal2 | -11.0, 889.0 |
-| IREF | Metal4 | -144.0, 864.1 |
-| VTUNE | Metal4 | 166.0, 943.7 |
-| B0 | Metal4 | -76.0, 868.5 |
-| B1 | Metal4 | -64.0, 876.3 |
-| OUT0 | Metal4 | 120.0, 890.0 |
-| OUT1 | Metal4 | 532.0, 890.0 |
-| OUT2 | Metal4 | 1356.0, 890.0 |
-| OUT3 | Metal4 | 944.0, 890.0 |
-| OUT4 | Metal4 | -46.0, 890.0 |
-| OUT5 | Metal4 | 366.0, 890.0 |
-| OUT6 | Metal4 | 1190.0, 890.0 |
-| OUT7 | Metal4 | 778.0, 890.0 |
+| VSS | Metal4, TopMetal2 | -9.0, 889.0 |
+| IREF | Metal4 | 196.0, 1030.1 |
+| VTUNE | Metal4 | 166.0, 945.6 |
+| B0 | Metal4 | -76.0, 882.5 |
+| B1 | Metal4 | -64.0, 882.3 |
+| OUT0 | Metal4 | -56.0, 890.0 |
+| OUT1 | Metal4 | 356.0, 890.0 |
+| OUT2 | Metal4 | 1180.0, 890.0 |
+| OUT3 | Metal4 | 768.0, 890.0 |
+| OUT4 | Metal4 | 132.0, 890.0 |
+| OUT5 | Metal4 | 544.0, 890.0 |
+| OUT6 | Metal4 | 1368.0, 890.0 |
+| OUT7 | Metal4 | 956.0, 890.0 |
 
 ## Specification table
 
@@ -61,22 +61,23 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 
 | row | what | customer | our limit | schematic | corner | extracted | status (schematic / extracted) |
 |---|---|---|---|---|---|---|---|
-| f_tt | Oscillation frequency, nominal code, VTUNE 0.5 V | 2.22 to 2.33 GHz | 2.22 .. 2.33 | 2.25 GHz | tt 27 C 1 V | 2.253 GHz | PASS / PASS |
-| f_model_err | Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics) | an ngspice transient at TT agrees with the coded frequency and G_g/d' | -3 .. 3 | 0.8797 % | tt 27 C 1 V | 1.024 % | PASS / PASS |
-| gain_gd | G_g/d' (gate-tank over drain amplitude) | (ours: the sizing's G_g/d' window: gate peak under the LV rating, start-up margin (hand-analysis)) | 1.2 .. 1.5 | 1.304 | tt 27 C 1 V | 1.325 | NOT MEASURED / NOT MEASURED |
-| gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | an ngspice transient at TT agrees with the coded frequency and G_g/d' | -10 .. 10 | -3.425 % | tt 27 C 1 V | -1.865 % | PASS / PASS |
+| f_tt | Oscillation frequency, nominal code, VTUNE 0.5 V | 2.22 to 2.33 GHz | 2.22 .. 2.33 | 2.249 GHz | tt 27 C 1 V | 2.253 GHz | PASS / STALE |
+| f_model_err | Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics) | an ngspice transient at TT agrees with the coded frequency and G_g/d' | -3 .. 3 | 0.8376 % | tt 27 C 1 V | 1.024 % | PASS / STALE |
+| gain_gd | G_g/d' (gate-tank over drain amplitude) | (ours: the sizing's G_g/d' window: gate peak under the LV rating, start-up margin (hand-analysis)) | 1.2 .. 1.5 | 1.264 | slow 125 C 0.9 V | 1.325 | PASS / NOT MEASURED |
+| gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | an ngspice transient at TT agrees with the coded frequency and G_g/d' | -10 .. 10 | -3.715 % | tt 27 C 1 V | -1.865 % | PASS / STALE |
 | trend_agree | Phase error against M, transient beside the Adler model (Spearman rank correlation) | A scipy integration of the Adler equations (6)-(10) shows the same phase error trend as the transient over M from 0.4 to 1.6. | >= 0.8 | 1 | tt 27 C 1 V | n/a | PASS / n/a |
-| phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | I need an eight-phase LO that I can drop into any SG13G2 tile. | = yes | 0 | slow 125 C 0.9 V | 0 | FAIL / FAIL |
-| adj_err_tt | Worst adjacent-phase error, no mismatch | (ours: systematic error budget: at most half of the customer's 2 deg before mismatch) | <= 1 | 0.3681 deg | fast -40 C 1.1 V | 31.71 deg | NOT MEASURED / FAIL |
+| phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | I need an eight-phase LO that I can drop into any SG13G2 tile. | = yes | 1 | tt 27 C 1 V | 0 | PASS / STALE |
+| adj_err_tt | Worst adjacent-phase error, no mismatch | (ours: systematic error budget: at most half of the customer's 2 deg before mismatch) | <= 1 | 0.332 deg | fast -40 C 1.1 V | 31.71 deg | PASS / NOT MEASURED |
 | vdd | Oscillator supply | run from a reduced 1.0 V supply taken from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | STALE / n/a |
-| i_core | Supply current per core at 1.0 V, worst corner and temperature | 1.0 V supply, at most 8 mA per core | <= 8 | 9.63 mA | tt 27 C 1 V | 10.19 mA | FAIL / FAIL |
-| gate_peak | Cross-pair gate peak voltage (LV device stress) | (ours: reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.301 V | tt 27 C 1 V | 1.28 V | PASS / PASS |
-| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (ours: reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.792 V | all | 1.814 V | NOT MEASURED / FAIL |
-| adj_err_mc | Worst adjacent-phase error over 40 fixed-seed mismatch samples | adjacent-phase error at most 2 degrees over 40 fixed-seed MOS/cap_cmim/rppd mismatch samples | <= 2 | 1.108 deg | tt MC x40 27 C 1 V | 20.38 deg | STALE / FAIL |
-| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample | start-up to 90% swing within 200 ns at 0.9 V, slow corner, 125 C, in every sample | <= 200 | inf ns | ss/wcs MC x8 125 C 0.9 V | inf ns | FAIL / FAIL |
-| pn_1mhz | Phase noise at 1 MHz offset | phase noise at most -115 dBc/Hz at 1 MHz | <= -115 | -132.7 dBc/Hz | tt 27 C 1 V | -132.9 dBc/Hz | PASS / PASS |
-| area | Area of the eight-phase LO | area at most 2.0 mm2 | <= 2 | 2.923 mm2 | layout | n/a | FAIL / n/a |
-| tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | The 2-bit bank plus varactor must cover 2.22 to 2.33 GHz at every corner. | = yes | 0 | slow 125 C 0.9 V | 0 | FAIL / FAIL |
+| i_core | Supply current per core at 1.0 V, worst corner and temperature | 1.0 V supply, at most 8 mA per core | <= 8 | 6.097 mA | tt 27 C 1 V | 10.19 mA | NOT MEASURED / NOT MEASURED |
+| gate_peak | Cross-pair gate peak voltage (LV device stress) | (ours: reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.18 V | tt 27 C 1 V | 1.28 V | PASS / STALE |
+| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (ours: reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.415 V | fast -40 C 1.1 V | 1.814 V | NOT MEASURED / NOT MEASURED |
+| iref_headroom | IREF pin headroom below VDD (the reference current source's compliance) | (ours: a PMOS current source of the tile feeds IREF from VDD and needs \|Vds\| >= 0.25 V to stay saturated; above VDD - 0.25 V the pin's current, and so the bias, is no longer the reference's) | >= 0.25 | 0.4369 V | ss/wcs MC x8 125 C 0.9 V | - | NOT MEASURED / NOT MEASURED |
+| adj_err_mc | Worst adjacent-phase error over 40 fixed-seed mismatch samples | adjacent-phase error at most 2 degrees over 40 fixed-seed MOS/cap_cmim/rppd mismatch samples | <= 2 | 1.495 deg | tt MC x8 27 C 1 V | 20.38 deg | STALE / STALE |
+| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample | start-up to 90% swing within 200 ns at 0.9 V, slow corner, 125 C, in every sample | <= 200 | 275.2 ns | ss/wcs MC x40 125 C 0.9 V | inf ns | STALE / STALE |
+| pn_1mhz | Phase noise at 1 MHz offset | phase noise at most -115 dBc/Hz at 1 MHz | <= -115 | -128.4 dBc/Hz | tt 27 C 1 V | -132.9 dBc/Hz | PASS / STALE |
+| area | Area of the eight-phase LO | area at most 2.0 mm2 | <= 2 | 2.937 mm2 | layout | n/a | FAIL / n/a |
+| tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | The 2-bit bank plus varactor must cover 2.22 to 2.33 GHz at every corner. | = yes | 0 | all | 0 | STALE / NOT MEASURED |
 | ldo_vout | Regulator output | run from a reduced 1.0 V supply taken from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PARTIAL / n/a |
 | ldo_pm | Regulator phase margin | (ours: stability of the regulator loop, at least 45 deg) | >= 45 | 48.67 deg | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
 | ldo_psrr_1m | Regulator PSRR at 1 MHz | (ours: a quiet supply for the LO: a 1 mV rail ripple stays a -62 dBc spur) | <= -30 | -31.49 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
@@ -88,16 +89,16 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | ldo_iq | Regulator quiescent current | (ours: a small share of the four cores' current) | <= 1 | 0.8969 mA | ff/bcs 125 C 1.08-1.32 V | n/a | PARTIAL / n/a |
 | ldo_startup_peak | Regulator output peak during the rail ramp | (ours: no overshoot beyond the LV devices' rating) | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | PARTIAL / n/a |
 | pushing | Frequency pushing from the 1.2 V rail through the regulator | (ours: a rail step of 10 mV moves the LO by at most 100 kHz, inside the loop's reach) | <= 10 | 1.056 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | STALE / NOT MEASURED |
-| drc_errors | DRC errors, the kit's full deck without density, every layout (ring, charge pump) | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | <= 0 | 0 | layout | n/a | PASS / n/a |
-| lvs_match | LVS of every layout against the schematic netlists (ring, charge pump) | matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells) | = yes | 1 | layout | n/a | PASS / n/a |
+| drc_errors | DRC errors, the kit's full deck without density, every layout (ring, charge pump) | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | <= 0 | 0 | layout | n/a | STALE / n/a |
+| lvs_match | LVS of every layout against the schematic netlists (ring, charge pump) | matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells) | = yes | 1 | layout | n/a | STALE / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | each core's cross-coupled pair in common centroid with dummies and a guard ring checked by a layout rule | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_whole | The whole LO laid out as one macro (cores, regulator, PLL), DRC 0 and LVS match | (ours: the product is the whole LO (developers' brief: regulated from the 1.2 V rail, locked by the PLL, laid out whole, with LEF); today the ring and the charge pump are laid out, the regulator, PFD, filter and divider are not) | = yes | - | one macro holding lo8_ring, lo8_ldo and the PLL blocks | n/a | NOT BUILT / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (ours: supply and ground sized for the current (issue 6)) | = yes | 1 | layout | n/a | PASS / n/a |
-| wiring_estimate | The sizing's wiring C against the last extraction, worst node kind | (ours: the schematic benches carry the layout's wiring C as an estimate: within 5 % of the extraction, else a size -> layout round is due) | <= 5 | 57.46 % | layout | n/a | FAIL / n/a |
+| wiring_estimate | The sizing's wiring C against the last extraction, worst node kind | (ours: the schematic benches carry the layout's wiring C as an estimate: within 5 % of the extraction, else a size -> layout round is due) | <= 5 | 57.46 % | layout | n/a | STALE / n/a |
 | lef_read_back | LEF of the oscillator read back by OpenROAD after the kit's technology LEF | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | layout | n/a | PASS / n/a |
-| va_model | Verilog-A model of the LO compiled by OpenVAF and checked against the characterisation | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | tt | n/a | PASS / n/a |
+| va_model | Verilog-A model of the LO compiled by OpenVAF and checked against the characterisation | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | tt | n/a | STALE / n/a |
 | datasheet | Datasheet generated from the spec results | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | - | n/a | STALE / n/a |
-| cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | the charge pump's up/down mismatch stays at most 5% over 0.3 to 0.7 V of control voltage in Monte Carlo | <= 5 | 1.351 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT BUILT |
+| cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | the charge pump's up/down mismatch stays at most 5% over 0.3 to 0.7 V of control voltage in Monte Carlo | <= 5 | 1.351 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | STALE / NOT BUILT |
 | lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner. | <= 5 | 1.475 us | tt 27 C, PFD/CP 1.2 V | 1.425 us | STALE / STALE |
 | lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner. | <= 5 | 0.6 us | tt 27 C, ring 1.0 V, PLL 1.2 V | - | STALE / NOT BUILT |
 | lock_pull_tr | Transistor-level loop pulls the frequency toward N x fref, from above and below (short window) | (ours: the CI form of the transistor lock (issue 5)) | = yes | 1 | tt 27 C, ring 1.0 V, PLL 1.2 V | n/a | PASS / n/a |
@@ -106,7 +107,7 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | fault_cpc_cut | Planted fault: C_PC cut to M = 0.1 in one core, caught by the phase-error row | C_PC cut to M = 0.1 in one core, which breaks the phase-error limit | = yes | 1 | tt / slow | n/a | PASS / n/a |
 | fault_crossover_phase | Planted fault: the 4->1 crossover opened, caught by the phase-order row | the 180-degree crossover between cores 1 and 4 opened in the layout, which breaks the phase order and LVS | = yes | 1 | tt / slow | n/a | PASS / n/a |
 | fault_crossover_lvs | Planted fault: the 4->1 crossover opened in the layout, caught by LVS | the 180-degree crossover between cores 1 and 4 opened in the layout, which breaks the phase order and LVS | = yes | 1 | layout | n/a | PASS / n/a |
-| fault_tail_quartered | Planted fault: M3/M4 tail width quartered, caught by the start-up row | the M3/M4 tail width quartered, which breaks start-up at 0.9 V | = yes | 0 | tt / slow | n/a | FAIL / n/a |
+| fault_tail_quartered | Planted fault: M3/M4 tail width quartered, caught by the start-up row | the M3/M4 tail width quartered, which breaks start-up at 0.9 V | = yes | 1 | tt / slow | n/a | PASS / n/a |
 | fault_cp_pmos | Planted fault: one charge-pump PMOS mis-sized, caught by the mismatch row | one charge-pump PMOS mis-sized, which breaks the mismatch limit | = yes | 1 | faults-pll, the CI form of the charge-pump characterisation with the fault | n/a | PASS / n/a |
 | fault_layout_short | Planted fault: two nets shorted in the layout, caught by LVS | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | layout | n/a | PASS / n/a |
 | fault_layout_space | Planted fault: a Metal3 spacing cut in the layout, caught by DRC | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | layout | n/a | PASS / n/a |
@@ -133,7 +134,7 @@ transient with noise sources (reports/pn_trnoise.json, its fit band).
 
 ## Monte Carlo
 
-- schematic: 8 fixed-seed samples; worst adjacent-phase error 0.66 deg (TT); 8 of 8 samples did not start within 400 ns (ss/wcs, 125 C, 0.9 V).
+- schematic: 8 fixed-seed samples; worst adjacent-phase error 1.50 deg (TT); slowest start-up 89 ns (ss/wcs, 125 C, 0.9 V).
 - extracted: 8 fixed-seed samples; worst adjacent-phase error 20.38 deg (TT); 8 of 8 samples did not start within 400 ns (ss/wcs, 125 C, 0.9 V).
 
 ![mc](datasheet/mc.png)
@@ -144,16 +145,16 @@ Nominal code, VTUNE 0.5 V; tuning covered = the four codes over VTUNE 0.3-0.7 V 
 
 | corner | netlist | f GHz | A V/side | I/core mA | adj err deg | mode | tuning covered |
 |---|---|---|---|---|---|---|---|
-| tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2498 | 0.521 | 9.63 | 0.13 | ok | yes |
+| tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2487 | 0.327 | 6.10 | 0.25 | ok | yes |
 | tt (tt/typ, 27 C, 1.0 V) | extracted | 2.2530 | 0.531 | 10.19 | 19.20 | ok | yes |
-| slow (ss/wcs, 125 C, 0.9 V) | schematic | not measured | not measured | not measured | not measured | WRONG | no |
+| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2420 | 0.254 | 5.77 | 0.30 | ok | yes |
 | slow (ss/wcs, 125 C, 0.9 V) | extracted | not measured | not measured | not measured | not measured | WRONG | no |
-| fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2502 | 0.495 | 8.47 | 0.37 | ok | yes |
+| fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2563 | 0.405 | 6.62 | 0.33 | ok | yes |
 | fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.2600 | 0.549 | 9.67 | 31.71 | WRONG | yes |
 
 ## Layout
 
-1645 x 1777 um = 2.923 mm2 (reports/layout.json); DRC and LVS: `make drc`, `make lvs`.
+1653 x 1777 um = 2.937 mm2 (reports/layout.json); DRC and LVS: `make drc`, `make lvs`.
 
 ![layout](../reports/layout.png)
 
@@ -169,7 +170,7 @@ Transistor level (simulation with the kit's models; include the coil model first
 .include blocks/lo8_aac/netlist/lo8_aac.spice
 .include blocks/lo8_ring/netlist/lo8_ring.spice
 XLO VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring
-* IREF: 300 uA into the pin; VTUNE 0.3-0.7 V; B0/B1 0 or VDD (code = B0 + 2 B1)
+* IREF: 100 uA into the pin; VTUNE 0.3-0.7 V; B0/B1 0 or VDD (code = B0 + 2 B1)
 ```
 
 After `make pex`, `build/pex/lo8_ring_pex.spice` is the same subcircuit with the layout's wiring capacitance
@@ -183,6 +184,6 @@ Behavioural view (Verilog-A, same pins; `make lo-model` fits it, OpenVAF compile
 NLO VDD VSS IREF VTUNE B0 B1 OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 lo8_ring_va_fit
 ```
 
-Fitted to reports/corner_tt_pex.json (extracted): worst frequency error 0.168 % over 9 tuning points (tolerance 0.5 %), supply current +0.00 %, check passed (reports/lo_model.json).
+Fitted to reports/corner_tt_pex.json (extracted): worst frequency error 0.168 % over 9 tuning points (tolerance 0.5 %), supply current -0.49 %, check passed (reports/lo_model.json).
 
 Place and route: the LEF above (read after the kit's sg13g2_tech.lef); the layout's GDS from `make layout`.

@@ -1,23 +1,13 @@
 # Corner table (nominal code, VTUNE 0.5 V) and tuning coverage
 
-12 transients, 120 s each (one thread), 257 s wall with 8 jobs.
+12 transients, 347 s each (one thread), 636 s wall with 8 jobs.
 
 max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and
 start-up included); settled: from the first tuning window on.
+IREF headroom V: VDD's average less the IREF pin's highest voltage over the nominal code's last window (spec row iref_headroom; measured whether or not the ring oscillates).
 
-| corner | f GHz | A V/side | I/core mA | adj err deg | mode | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.2498 | 0.521 | 9.63 | 0.13 | ok | 1.513 | 1.513 | 0:2.333-2.484 1:2.259-2.398 2:2.188-2.317 3:2.127-2.251 | 379 347 322 310 | yes |
-| slow | no oscillation | | | | | | | 0:2.280-2.506 | 565 - - - | NO |
-| fast | 2.2502 | 0.495 | 8.47 | 0.37 | ok | 1.639 | 1.607 | 0:2.305-2.476 1:2.245-2.400 2:2.188-2.326 3:2.141-2.267 | 428 386 347 316 | yes |
-
-INCOMPLETE: 8 failed item(s); no row reading this run passes while one is open:
-
-- corner slow code 1: no frequency in the window at VTUNE 0.3 V (not oscillating there)
-- corner slow code 1: no frequency in the window at VTUNE 0.7 V (not oscillating there)
-- corner slow code 2: no frequency in the window at VTUNE 0.3 V (not oscillating there)
-- corner slow code 2: no frequency in the window at VTUNE 0.7 V (not oscillating there)
-- corner slow code 2: no frequency in the window at VTUNE 0.5 V (not oscillating there)
-- corner slow code 3: no frequency in the window at VTUNE 0.3 V (not oscillating there)
-- corner slow code 3: no frequency in the window at VTUNE 0.7 V (not oscillating there)
-- corner slow: the nominal code did not oscillate
+| corner | f GHz | A V/side | I/core mA | adj err deg | mode | IREF headroom V | max dev V | settled V | codes f range GHz (VTUNE 0.3-0.7) | Kvco MHz/V (codes 0..3) | covered |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.2487 | 0.327 | 6.10 | 0.25 | ok | 0.569 | 1.268 | 1.268 | 0:2.311-2.519 1:2.238-2.431 2:2.174-2.348 3:2.122-2.281 | 518 482 436 396 | yes |
+| slow | 2.2420 | 0.254 | 5.77 | 0.30 | ok | 0.438 | 1.125 | 1.125 | 0:2.309-2.522 1:2.226-2.425 2:2.155-2.333 3:2.098-2.260 | 533 498 446 405 | yes |
+| fast | 2.2563 | 0.405 | 6.62 | 0.33 | ok | 0.702 | 1.415 | 1.415 | 0:2.318-2.496 1:2.258-2.419 2:2.201-2.345 3:2.154-2.285 | 446 401 360 328 | yes |
