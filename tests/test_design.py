@@ -35,3 +35,41 @@ def test_params_file_matches_sizing():
     text = design.PARAMS.read_text()
     for k, v in s["params"].items():
         assert f".param {k}={v}\n" in text
+
+
+def _instance(path, name):
+    """{param: text} of one instance line of a netlist, by its instance name."""
+    for ln in (design.REPO / path).read_text().splitlines():
+        if ln.split() and ln.split()[0] == name:
+            return dict(kv.split("=", 1) for kv in ln.split() if "=" in kv)
+    raise AssertionError(f"{name} not in {path}")
+
+
+def test_the_bias_replica_is_a_scaled_copy_of_one_core_half():
+    """The tails' current is the replica's times N only if the replica is the core's pair device
+    over its tail at the same lengths, each at 1/N of the width (docs/hand-analysis.md#bias25)."""
+    core, bias = "blocks/lo8_core/netlist/lo8_core.spice", "blocks/lo8_bias/netlist/lo8_bias.spice"
+    m1, m3 = _instance(core, "XM1"), _instance(core, "XM3")
+    r1, r3 = _instance(bias, "XMR1"), _instance(bias, "XMR3")
+    assert (m1["w"], m1["l"]) == ("{m1_w}", "{m1_l}") and (m3["w"], m3["l"]) == ("{tail_w}", "{tail_l}")
+    assert (r1["w"], r1["l"]) == ("{m1_w/bias_rep_n}", "{m1_l}")
+    assert (r3["w"], r3["l"]) == ("{tail_w/bias_rep_n}", "{tail_l}")
+
+
+def test_bias_sizes_follow_the_design_file():
+    """The PMOS branch into the replica carries i_vbt: its width is the unit's scaled by
+    i_vbt / (np_ratio x iref); the IREF diode and its mirror are the design file's."""
+    cfg = design.load_design()
+    b = cfg["bias"]
+    text = design.PARAMS.read_text()
+    par = dict(ln.split()[1].split("=", 1) for ln in text.splitlines() if ln.startswith(".param"))
+    um = lambda x: float(x.rstrip("u")) * 1e-6          # noqa: E731
+    assert um(par["bias_mp2_w"]) == pytest.approx(b["mp_w"] * b["i_vbt"] / (b["np_ratio"] * b["iref"]), rel=1e-3)
+    assert um(par["bias_mb1_w"]) == pytest.approx(b["in_w"] * b["np_ratio"], rel=1e-3)
+    assert um(par["bias_in_w"]) == pytest.approx(b["in_w"], rel=1e-3)
+    assert int(par["bias_rep_n"]) == b["rep_n"]
+    # the tails' nominal current, 2 x rep_n x i_vbt a core, leaves room under the row's limit for
+    # what the swing adds (measured +15-20 %, docs/hand-analysis.md#bias25)
+    from vuoct8 import spec
+    row = spec.row("i_core")
+    assert 2 * b["rep_n"] * b["i_vbt"] * 1.2 < row["limit"]["max"] / row["scale"]
