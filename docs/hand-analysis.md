@@ -65,10 +65,18 @@ The customer's figure is **restored**. The brief's table reads:
 
 The 10 mA written here before is the reference design's ("10 mA per core at 1 V" in the
 brief's first paragraph), not the table's. The row is judged at the worst corner and
-temperature at 1.0 V, not only at TT. Measured: 9.61 mA at TT, 10.91 mA worst at 1.0 V over
-the full 135-corner set (at -40 C). Not met.
+temperature at 1.0 V, not only at TT. Measured before issue 25: 9.61 mA at TT, 10.91 mA
+worst at 1.0 V over the full 135-corner set (at -40 C). Not met then.
 
-What must change:
+**Since issue 25** the tails are current sources set by a replica ([bias25](#bias25)).
+Measured: 6.10 mA at TT (run 20261217T191024Z-27089, corner_tt.json); 7.10 mA worst over the
+45 points at 1.0 V, at ff/bcs/125 C (run 20261217T191026Z-27225, corners_points.json, the full
+set's runs of the nominal code); 8.65 mA worst at 1.1 V (the same run; the row judges 1.0 V).
+**Met**, 0.90 mA (11 %) under the limit. The spread over the 45 points is set by the replica's
+mirror (the PMOS branch's Vds, M1's DIBL) and by what the swing adds, no longer by the tails'
+R_on.
+
+What had to change (the analysis before issue 25, kept as the record of why):
 
 - The corner spread. The worst corner at 1.0 V draws 13.5 % more than TT; at that spread TT
   must sit at or below 8 / 1.135 = 7.0 mA. The amplitude loop's reference (V_S, see
@@ -130,6 +138,10 @@ The 5 degrees written here before is not the brief's. Measured over 40 samples: 
 the schematic, 4.14 deg extracted (`make pex-mc40`). The schematic meets it; the extracted
 netlist does not.
 
+**Since issue 25** the swing is smaller (0.33 against 0.52 V at TT) and the error larger: 1.50 deg
+worst over the 40 samples (seed 1; run 20261217T205225Z-12419, mc_phase.json), 1.50 deg over the CI set of 8.
+Still met on the schematic, with 0.5 deg to spare; the extracted column was not rerun on this design.
+
 What must change: the layout adds ~3.0 deg (4.14 - 1.11). For 2 degrees its share must fall
 under ~0.9 deg (2 - 1.11), more than 3x less.
 
@@ -152,8 +164,13 @@ reached full swing about 120 ns after the supply ramp (the bias settling dominat
 slow corner has lower gm (eq. 31: margin scales with gm of the tail, ~40 % lower at
 ss/125 C/0.9 V).
 
-Measured at ss/125 C/0.9 V: 275 ns worst over 40 samples on the schematic, 271 ns
+Measured before issue 25 at ss/125 C/0.9 V: 275 ns worst over 40 samples on the schematic, 271 ns
 extracted. Not met: 75 ns (27 %) must go.
+
+**Since issue 25** ([bias25](#bias25)): 89.5 ns worst over the 40 fixed-seed samples (86.6-89.5 ns; run
+20261217T191026Z-27226, mc_startup.json), 88.7 ns over the CI set of 8 (run 20261217T191024Z-27089).
+**Met**, with 110 ns to spare. The planted fault (tails at a quarter of their width) still fails
+the row: the ring does not start within 400 ns (make test's faults-osc, the same run).
 
 What must change:
 
@@ -180,6 +197,10 @@ The -133 dBc/Hz written here before is not the brief's; it was tighter. Measured
 -133.4 dBc/Hz by eq. (26) at TT. Met, with 18 dB of margin. That margin is to be spent in
 the resize: eq. (26) scales as R/V^2 and 1/Q^2, so the lower swing of [i_core](#i_core) and
 smaller, lower-Q coils for [area](#area) are paid from it.
+
+**Since issue 25** the swing at TT is 0.327 V (0.52 before): eq. (26) gives -128.4 dBc/Hz (run
+20261217T191024Z-27089, pn.json). Met, with 13.4 dB to spare. The trnoise form at the corner of
+least current (the issue asks for it) was not run on this design.
 
 ## Area {#area}
 
@@ -397,6 +418,13 @@ against VDD - 0.25 V = 0.65 V at 0.9 V: 0.16 V to spare at the worst point.
   worst adjacent-phase error at TT over the same 8 seeds: 1.50 deg (seed 1; 0.74-1.22 deg for
   the others; mc_phase_short.json), against 0.60 deg before this issue (the issue's own figure for seeds
   1-8): the swing fell from 0.52 to 0.33 V.
+- The full set's 135 points at the nominal code (run 20261217T191026Z-27225, corners_points.json,
+  every point oscillating): the current per core at 1.0 V 7.10 mA worst (ff/bcs/125 C), at 1.1 V
+  8.65 mA, at 0.9 V 6.58 mA; the settled stress 1.420 V worst (ff/bcs/-40 C/1.1 V); the IREF
+  headroom 0.413 V least (ss/bcs/-40 C/0.9 V); the drain amplitude 0.256-0.405 V a side.
+- The 40 fixed-seed samples: start-up at the slow corner 86.6-89.5 ns (run
+  20261217T191026Z-27226, mc_startup.json, IREF headroom 0.437 V least); the worst adjacent-phase
+  error at TT 1.50 deg (run 20261217T205225Z-12419, mc_phase.json).
 - Eq. (26) at TT: -128.4 dBc/Hz (V 0.327 V, Q 11.8, R 106 ohm a side; pn.json), against
   -132.7 dBc/Hz before (run 20261217T145255Z, the design of issue 24).
 
