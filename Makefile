@@ -2,6 +2,11 @@
 SHELL := /bin/bash
 PY    := .venv/bin/python
 NPROC := $(shell nproc 2>/dev/null || echo 2)
+# ngspice runs side by side (one thread each): one a core, at most JOBS_MAX. Past six the runs
+# share the memory bandwidth and the throughput falls (docs/ci.md, "Job count":
+# ring transients per minute against the job count); vuoct8/parallel.py holds the same cap
+JOBS_MAX := 6
+JOBS := $(shell n=$(NPROC); [ $$n -gt $(JOBS_MAX) ] && n=$(JOBS_MAX); echo $$n)
 # ngspice threads for the one big ring transient: half the machine, at least 1, at most 4
 THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
 # one id for every report written by this invocation of make (and its sub-makes): the spec
@@ -23,7 +28,7 @@ FAULTS_EXTRA :=
 CI_AFTER :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test ci-2core clean
+.PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test bench-compare jobs-throughput ci-2core clean
 
 all: setup refs ## default: set up, size the core, simulate the ring at TT, print the spec table; results in build/main/ (the committed reports stay as they are)
 	@VUOCT8_OUT=$(CURDIR)/build/main $(MAKE) --no-print-directory size tt area spec
@@ -59,33 +64,33 @@ release: setup ## refuse (exit 1) while the unmet list holds a row
 	@$(PY) -m vuoct8.spec --release
 
 trend: setup ## phase error against M: transient beside the Adler model -> reports/
-	@$(PY) -m vuoct8.trend --jobs $(NPROC)
+	@$(PY) -m vuoct8.trend --jobs $(JOBS)
 
 faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row that catches it
 
 corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png (REUSE=1: read back identical runs)
-	@$(PY) -m vuoct8.charz corners --jobs $(NPROC) $(if $(REUSE),--reuse)
+	@$(PY) -m vuoct8.charz corners --jobs $(JOBS) $(if $(REUSE),--reuse)
 
 corners-points: setup ## the full set's 135 points, nominal code only (its runs; REUSE=1 reads them back): current per core, settled stress, IREF headroom -> reports/corners_points.json
-	@$(PY) -m vuoct8.charz points --jobs $(NPROC) $(if $(REUSE),--reuse)
+	@$(PY) -m vuoct8.charz points --jobs $(JOBS) $(if $(REUSE),--reuse)
 
 corners-startcheck: setup ## the full set's cheap start against the noisy start (CI + marginal corners) -> reports/corners_start_check.* (REUSE=1: read back identical runs)
-	@$(PY) -m vuoct8.charz startcheck --jobs $(NPROC) $(if $(REUSE),--reuse)
+	@$(PY) -m vuoct8.charz startcheck --jobs $(JOBS) $(if $(REUSE),--reuse)
 
 corners-short: setup ## TT and the two extremes, with tuning curves -> reports/corners_short.*
-	@$(PY) -m vuoct8.charz corners --short --jobs $(NPROC)
+	@$(PY) -m vuoct8.charz corners --short --jobs $(JOBS)
 
 mc: setup ## 40 fixed-seed mismatch samples: phase error (TT) and start-up (slow, 125 C, 0.9 V)
-	@$(PY) -m vuoct8.charz mc --samples 40 --jobs $(NPROC)
+	@$(PY) -m vuoct8.charz mc --samples 40 --jobs $(JOBS)
 
 mc-startup: setup ## the 40 fixed-seed start-up samples alone (slow, 125 C, 0.9 V) -> reports/mc_startup.json
-	@$(PY) -m vuoct8.charz mc --samples 40 --part startup --jobs $(NPROC)
+	@$(PY) -m vuoct8.charz mc --samples 40 --part startup --jobs $(JOBS)
 
 mc-phase: setup ## the 40 fixed-seed phase-error samples alone (TT) -> reports/mc_phase.json
-	@$(PY) -m vuoct8.charz mc --samples 40 --part phase --jobs $(NPROC)
+	@$(PY) -m vuoct8.charz mc --samples 40 --part phase --jobs $(JOBS)
 
 mc-short: setup ## 8 fixed-seed samples of the same
-	@$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC)
+	@$(PY) -m vuoct8.charz mc --samples 8 --jobs $(JOBS)
 
 speed: setup ## seconds per corner run and per Monte Carlo sample -> reports/speed.json
 	@$(PY) -m vuoct8.charz speed
@@ -98,14 +103,14 @@ area: setup ## area estimate from footprints (until the layout exists)
 
 ci-osc: setup refs ## CI short form of the oscillator: TT + both extremes with tuning, 8 MC samples, eq. 26, trend
 	@start=$$(date +%s); \
-	$(PY) -m vuoct8.charz corners --short --tt-json --jobs $(NPROC) && \
-	$(PY) -m vuoct8.charz mc --samples 8 --jobs $(NPROC) && \
+	$(PY) -m vuoct8.charz corners --short --tt-json --jobs $(JOBS) && \
+	$(PY) -m vuoct8.charz mc --samples 8 --jobs $(JOBS) && \
 	$(PY) -m vuoct8.charz pn && $(PY) -m vuoct8.charz area && \
-	$(PY) -m vuoct8.trend --jobs $(NPROC) && \
+	$(PY) -m vuoct8.trend --jobs $(JOBS) && \
 	$(PY) -m vuoct8.charz speed --ci-start $$start
 
 faults-osc: setup ## planted faults of the oscillator (crossover, C_PC cut, tails quartered), each by its row
-	@$(PY) -m vuoct8.faults --jobs $(NPROC)
+	@$(PY) -m vuoct8.faults --jobs $(JOBS)
 
 # The CI command. The measurements first, then the planted faults (each judged against the
 # measurements just made; a fault not caught stops CI), the hand-over checks, the unit tests,
@@ -126,6 +131,12 @@ test: setup refs ## the CI command: every block's short form, all planted faults
 	echo "== the specification table (reports/spec.json), ending with the unmet list"; \
 	cat build/spec_table.txt; \
 	exit $$rc
+
+bench-compare: setup ## the CI benches made cheaper in issue 35 against their old forms, same seeds -> reports/bench_compare.json (exit 1 on a figure past its tolerance)
+	@$(PY) -m vuoct8.bench_compare --jobs $(JOBS)
+
+jobs-throughput: setup ## ring transients per minute against the job count (1-8 runs side by side) -> reports/jobs_throughput.json
+	@$(PY) -m vuoct8.throughput
 
 ci-2core: setup ## the CI timed on two cores: clean clone of HEAD, .ci/run under taskset -c 0,1 -> reports/ci_2core.json
 	@$(PY) tools/ci_2core.py run

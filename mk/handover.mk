@@ -3,7 +3,7 @@
 .PHONY: handover-ci wiring-report lef-check lo-model-check wiring wiring-check pex pex-rc pex-rc-margin pex-rc-tt pex-kpex pex-tt pex-tt-free pex-coil-attribution pex-corners pex-mc pex-mc40 pex-pn pex-pll lef lo-model datasheet
 
 # ngspice jobs of the extracted characterisation: the cores, at most 4 (a long run on a shared machine)
-PEX_JOBS := $(shell n=$(NPROC); [ $$n -gt 4 ] && n=4; echo $$n)
+PEX_JOBS := $(shell n=$(JOBS); [ $$n -gt 4 ] && n=4; echo $$n)
 
 pex: setup ## Magic extraction of the ring layout (coils as our pi model, coupled by K lines from their drawn geometry) -> build/pex/lo8_ring_pex.spice (+ _free), reports/pex.json, coil_coupling.json/.png
 	@test -f build/layout/lo8_ring.gds -a -f build/layout/lo8_ring_nets.json || $(PY) -m vuoct8.layout.flow layout
@@ -28,9 +28,9 @@ pex-tt-free: setup ## TT transient of the extracted ring with the coils coupled 
 	@test -f build/pex/lo8_ring_pex_free.spice || $(MAKE) --no-print-directory pex
 	@VUOCT8_PEX_NETLIST=build/pex/lo8_ring_pex_free.spice $(PY) -m vuoct8.tt --netlist extracted --threads $(THREADS)
 
-pex-coil-attribution: setup ## the extracted TT with subsets of the coils' K lines (none, all, within cores, between cores, each ring link), NPROC jobs -> reports/coil_attribution.json
+pex-coil-attribution: setup ## the extracted TT with subsets of the coils' K lines (none, all, within cores, between cores, each ring link), JOBS jobs -> reports/coil_attribution.json
 	@test -f build/pex/lo8_ring_pex.spice || $(MAKE) --no-print-directory pex
-	@$(PY) -m vuoct8.coil_coupling attribute --jobs $(NPROC)
+	@$(PY) -m vuoct8.coil_coupling attribute --jobs $(JOBS)
 
 pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> reports/corner_*_pex.json, tt_pex.json
 	@$(PY) -m vuoct8.charz corners --short --tt-json --netlist extracted --jobs $(PEX_JOBS)
@@ -38,8 +38,8 @@ pex-corners: setup ## TT and both extremes with tuning on the extracted ring -> 
 pex-mc: setup ## 8 fixed-seed MC samples (phase error, start-up) on the extracted ring -> reports/mc_*_pex.json
 	@$(PY) -m vuoct8.charz mc --samples 8 --netlist extracted --jobs $(PEX_JOBS)
 
-pex-mc40: setup ## 40 fixed-seed MC samples (phase error, start-up) on the extracted ring, NPROC jobs (~35 min on 6) -> reports/mc_phase_pex.json, mc_startup_pex.json
-	@$(PY) -m vuoct8.charz mc --samples 40 --netlist extracted --jobs $(NPROC)
+pex-mc40: setup ## 40 fixed-seed MC samples (phase error, start-up) on the extracted ring, JOBS jobs (~35 min on 6) -> reports/mc_phase_pex.json, mc_startup_pex.json
+	@$(PY) -m vuoct8.charz mc --samples 40 --netlist extracted --jobs $(JOBS)
 
 pex-pn: setup ## eq. (26) phase noise from the extracted TT swing -> reports/pn_pex.json
 	@$(PY) -m vuoct8.charz pn --netlist extracted

@@ -1,23 +1,23 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
 .PHONY: pll-div pll-div-slow pll-div-stdcell-slow pll-div-slow-margin pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci faults-pll
 
-pll-design: setup ## loop design as code: the ring's tuning-port C measured (NPROC jobs, ~1 min), filter from Kvco/Icp/Cvar/PM, margins, linear lock -> reports/pll_design.json
-	@NPROC=$(NPROC) $(PY) -m vuoct8.pll_design
+pll-design: setup ## loop design as code: the ring's tuning-port C measured (JOBS jobs, ~1 min), filter from Kvco/Icp/Cvar/PM, margins, linear lock -> reports/pll_design.json
+	@NPROC=$(JOBS) $(PY) -m vuoct8.pll_design
 
 cp-mc: setup ## charge-pump up/down mismatch: 45 corners + 40 fixed-seed MC at two corners -> reports/pll_cp.json
-	@$(PY) -m vuoct8.pll_cp --samples 40 --jobs $(NPROC)
+	@$(PY) -m vuoct8.pll_cp --samples 40 --jobs $(JOBS)
 
 cp-short: setup ## the CI form: 5 corners + 8 fixed-seed MC samples -> reports/pll_cp_short.json
-	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
+	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(JOBS)
 
 pll-div: setup ## buffer + divider (own /4/5 prescaler + stdcell counter) at transistor level, N = 56/57/58 at the channel frequency -> reports/pll_div.json
-	@$(PY) -m vuoct8.pll_tr div --jobs $(NPROC)
+	@$(PY) -m vuoct8.pll_tr div --jobs $(JOBS)
 
 pll-div-slow: setup ## the divider at the slow corner (ss, 125 C, 1.08 V), N = 58 at 2.32 GHz -> reports/pll_div_slow.json
 	@$(PY) -m vuoct8.pll_tr div --corner slow --n 58 --jobs 1
 
 pll-lock-behav: setup ## lock from 40 MHz, N = 56/57/58, Verilog-A VCO + transistor PFD/CP/filter -> reports/pll_lock_behav.*
-	@$(PY) -m vuoct8.pll_lock behav --jobs $(NPROC) --tstop 6e-6
+	@$(PY) -m vuoct8.pll_lock behav --jobs $(JOBS) --tstop 6e-6
 
 pll-div-stdcell-slow: setup ## why lo8_div has a prescaler of our own: the stdcell-only divider it replaced (blocks/lo8_div/benches/lo8_div_stdcell_ref.spice), slow corner, N = 58 at 2.32 GHz -> reports/pll_div_stdcell_slow.json
 	@$(PY) -m vuoct8.pll_tr div --corner slow --n 58 --jobs 1 --div-netlist blocks/lo8_div/benches/lo8_div_stdcell_ref.spice --report pll_div_stdcell_slow
@@ -40,9 +40,9 @@ pll-lock-tr-short: setup ## a short window of the transistor loop, from above an
 	@$(PY) -m vuoct8.pll_lock tr --short
 
 pll-ci: setup
-	@NPROC=$(NPROC) $(PY) -m vuoct8.pll_design
-	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(NPROC)
-	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(NPROC) --tstop 3e-6 --report pll_lock_behav_ci
+	@NPROC=$(JOBS) $(PY) -m vuoct8.pll_design
+	@$(PY) -m vuoct8.pll_cp --short --samples 8 --jobs $(JOBS)
+	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs $(JOBS) --tstop 3e-6 --report pll_lock_behav_ci
 	@$(PY) -m vuoct8.pll_lock tr --short
 # CI locks the slowest channel only (N = 58, 3 us) into its own report (pll_lock_behav_ci), so
 # the full form's report (`make pll-lock-behav`: all three channels, 6 us) is never overwritten;
@@ -51,7 +51,7 @@ pll-ci: setup
 # 111 ns each; fails (exit 1) unless the loop pulls the ring toward 58 x 40 MHz from both sides.
 
 faults-pll: setup ## planted fault: a charge-pump PMOS mis-sized must fail cp_mismatch
-	@$(PY) -m vuoct8.pll_cp fault --samples 8 --jobs $(NPROC)
+	@$(PY) -m vuoct8.pll_cp fault --samples 8 --jobs $(JOBS)
 
 CI_MEASURE += pll-ci
 FAULTS_EXTRA += faults-pll

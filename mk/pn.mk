@@ -4,8 +4,8 @@
 
 # the CI form's two seeds run side by side, one thread each, on up to two cores; the long
 # form's three seeds on up to three
-PN_JOBS_CI := $(shell n=$(NPROC); [ $$n -gt 2 ] && n=2; echo $$n)
-PN_JOBS := $(shell n=$(NPROC); [ $$n -gt 3 ] && n=3; echo $$n)
+PN_JOBS_CI := $(shell n=$(JOBS); [ $$n -gt 2 ] && n=2; echo $$n)
+PN_JOBS := $(shell n=$(JOBS); [ $$n -gt 3 ] && n=3; echo $$n)
 
 pn-trnoise: pn ## ring transient with tank noise sources sized by .noise: L(1 MHz) beside eq. (26) -> reports/pn_trnoise.*
 	@$(PY) -m vuoct8.pn_trnoise --threads 1 --jobs $(PN_JOBS)

@@ -13,7 +13,7 @@
     python -m vuoct8.charz area                            area estimate from footprints (reports/area.json)
 
 Each run is one ngspice transient of the ring, single-threaded; runs go side by side, as many
-as --jobs (default: nproc). Each batch prints one progress line.
+as --jobs (default: parallel.default_jobs()). Each batch prints one progress line.
 """
 import argparse
 import json
@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from . import REPO, design, failed as failed_report, netlist, report, ring, spec, spice, wiring
-from .parallel import pmap
+from .parallel import default_jobs, pmap
 from .worst import MISSING, why_invalid, worst as worst_of
 from .design import libs
 from .theory.phasenoise import eq26_phase_noise_dbc, f_min
@@ -69,18 +69,18 @@ def tuning_band():
     return lo * 1e9, hi * 1e9
 
 
+# The noisy start's first tuning window ends at T_FIRST_RAMP at every corner: the start-up row's
+# limit (a ring not started by then fails that row anyway). Until issue 35 the slow, hot or
+# 0.9 V corners waited 460 ns (the ring of before issue 25 reached its swing at ~330 ns there);
+# since the current-defined bias of issue 25 every start-up sample at ss/wcs/125 C/0.9 V reached
+# 90 % of its swing by 90 ns (40 samples). The windows at 200 ns against those at 460 ns, code
+# by code on the same seeds: reports/bench_compare.json (make bench-compare, docs/ci.md).
+T_FIRST_RAMP = spec.row("startup_09")["limit"]["max"] / 1e9       # the table says ns
+
+
 def t_first(c):
-    """Start-up allowance before the first window. With the soft start of lo8_bias (docs/aac.md)
-    the tail bias rises with tau ~50 ns once VBG is up: the ring starts at ~100-120 ns at 1.0 V
-    and above and its swing follows VBT's approach for a few tens of ns more, so the first window
-    ends at 200 ns; at the slow, hot, 0.9 V end it starts at ~180 ns on the nominal code (code 3,
-    the most bank capacitance, later). With the layout's wiring C in the bench (vuoct8/wiring.py:
-    the pair and tail gates carry ~0.2 and ~0.1 pF more, less loop gain) code 3 there reaches
-    its swing at ~330 ns at VTUNE 0.5 V and later at 0.3 V (the most C, the lowest Rp: at 360 ns
-    it was still growing, 0.09 V pp) (ss/wcs, 125 C, 0.9 V), so 460 ns there (280 ns before;
-    the start-up row's limit is 500 ns)."""
-    slow = c["vdd"] < 0.95 or (c["mos"] in ("ss", "sf", "fs") and c["temp"] > 100)
-    return 460e-9 if slow else 200e-9
+    """End of the noisy start's first tuning window at corner c: T_FIRST_RAMP at every corner."""
+    return T_FIRST_RAMP
 
 
 # ------------------------------------------------------------------------------ the cheap start
@@ -137,7 +137,7 @@ def full_corners():
 
 
 def jobs_default():
-    return os.cpu_count() or 2
+    return default_jobs()
 
 
 # ------------------------------------------------------------------------------ tuning runs
@@ -227,9 +227,11 @@ def corner_code_run(args):
     start: "ramp" (the noisy supply ramp, lo8_ring_tran: the CI short form) or "op" (the cheap
     start of the full set, lo8_ring_tune_op). With "op" the whole-transient stress holds the
     bench's drive, so only the settled stress (from the first window on) is kept."""
-    name, c, code, root, steps, start = args
+    name, c, code, root, steps, start = args[:6]
+    # a 7th item: another end of the first window (only the bench comparison, bench_compare.py)
+    t_end_first = args[6] if len(args) > 6 else first_window_end(c, start)
     nominal = code == design.load_design()["code_nominal"]
-    pwl, wins, tstop = tuning_timeline(steps, first_window_end(c, start), nominal or steps == VTUNE_STEPS,
+    pwl, wins, tstop = tuning_timeline(steps, t_end_first, nominal or steps == VTUNE_STEPS,
                                        WINDOWS[start])
     save, stress = netlist.stress_control(devices(), t_settled=wins[0][1]) if nominal else ("", "")
     extra = window_control(wins) + ("\n" + stress if stress else "")
@@ -988,9 +990,13 @@ def write_start_check_md(r, path):
 
 # ------------------------------------------------------------------------------ Monte Carlo
 MC_PHASE_T = dict(tstop=180e-9, tm=160e-9, tstep=TSTEP)  # TT starts at ~110 ns (soft start, docs/aac.md)
-# slow corner: final swing from the last 20 ns; 320 ns before the layout's wiring C went into the
-# bench (vuoct8/wiring.py): the ring there now starts later (t_first)
-STARTUP_T = dict(tstop=400e-9, tm=375e-9, tstep=TSTEP)
+# Start-up at the slow corner: the run stops at the start-up row's limit plus the window that
+# measures the final swing (STARTUP_FINAL; 90 % of it is the start-up threshold), so a sample
+# that has not reached 90 % of its swing by the limit fails the row as before, and no
+# simulated time is spent past what the row needs. 400 ns until issue 35; the samples of
+# both stops, seed by seed: reports/bench_compare.json (make bench-compare, docs/ci.md).
+STARTUP_FINAL = 20e-9
+STARTUP_T = dict(tstop=T_FIRST_RAMP + STARTUP_FINAL, tm=T_FIRST_RAMP - 5e-9, tstep=TSTEP)
 
 
 def mc_phase_run(args):
@@ -1007,21 +1013,24 @@ def mc_phase_run(args):
                       drain_amp=r.get("drain_amp"), seconds=time.time() - t0)
 
 
-def startup_control():
-    t_end = STARTUP_T["tstop"]
+def startup_control(span=None):
+    t_end = (span or STARTUP_T)["tstop"]
     return ("let vdiff = v(out0) - v(out4)\n"
-            f"meas tran ppfinal pp vdiff from={t_end - 20e-9:.6g} to={t_end:.6g}\n"
+            f"meas tran ppfinal pp vdiff from={t_end - STARTUP_FINAL:.6g} to={t_end:.6g}\n"
             "let a90 = 0.9 * ppfinal / 2\n"
             "meas tran t_su when vdiff=$&a90 rise=1")
 
 
 def mc_startup_run(args):
-    seed, root, slow, netlists = args
+    """One start-up sample: (seed, run folder, corner, netlists[, span]); span: the bench's
+    stop and window (STARTUP_T; another only for the bench comparison, vuoct8/bench_compare.py)."""
+    seed, root, slow, netlists = args[:4]
+    span = args[4] if len(args) > 4 else STARTUP_T
     t0 = time.time()
     try:
         d = ring.deck(corner_libs=libs(slow["mos"], slow["pas"], mismatch=True), temp=slow["temp"],
-                      vdd=slow["vdd"], extra_control=startup_control(), netlists=netlists, seed=seed,
-                      **STARTUP_T)
+                      vdd=slow["vdd"], extra_control=startup_control(span), netlists=netlists, seed=seed,
+                      **span)
         d = ring.mc_wrap(d, seed, Path(root) / f"s{seed}", "lo8_ring_su")
         m = spice.run(d, Path(root) / f"s{seed}", "lo8_ring_su", threads=1)
     except spice.SimError as e:
@@ -1029,7 +1038,7 @@ def mc_startup_run(args):
                           seconds=time.time() - t0)
     ok = m.get("ppfinal", 0) > 0.2 and "t_su" in m
     return seed, dict(t_startup=m["t_su"] if ok else None, pp_final=m.get("ppfinal"),
-                      started=ok, seconds=time.time() - t0, **ring.iref_figures(m))
+                      started=ok, seconds=time.time() - t0, sim_ns=span["tstop"] * 1e9, **ring.iref_figures(m))
 
 
 def mc_phase_summary(ph, seeds, wall, jobs):
@@ -1221,7 +1230,7 @@ def cmd_speed(a):
     def load(name):
         f = REPORTS / f"{name}.json"
         return json.loads(f.read_text()) if f.is_file() else None
-    out = dict(conditions=dict(corner="speed"), nproc=os.cpu_count())
+    out = dict(conditions=dict(corner="speed"), cores=len(os.sched_getaffinity(0)), jobs_default=default_jobs())
     for tag in ("_short", ""):
         c = load(f"corners{tag}")
         if c and c.get("short") == (tag == "_short"):

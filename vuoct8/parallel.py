@@ -1,6 +1,22 @@
 """One way to run independent simulations side by side, with one progress line per batch."""
+import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
+
+# At most this many ngspice runs side by side (one thread each), whatever the core count: past
+# six the runs share the memory bandwidth and the throughput falls (docs/ci.md, "Job count").
+# The Makefile's JOBS_MAX is the same figure (tests/test_parallel.py holds the two equal).
+JOBS_MAX = 6
+
+
+def default_jobs():
+    """One job a core this process may run on (taskset's CPU list, not the machine's count),
+    at most JOBS_MAX."""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        n = os.cpu_count() or 2
+    return max(1, min(n, JOBS_MAX))
 
 
 def pmap(fn, items, jobs, label, batch=None):
