@@ -7,8 +7,10 @@ A report's stamp (`provenance`) holds:
   each set's entry modules with every module of vuoct8 they import at module level). The spec
   judge recomputes it from the tree in use; a report whose digest differs (or that has none) is
   *stale*: its figures are not counted. A Python file enters the digest as its syntax tree
-  without docstrings (comments are not in it), so a reworded comment or docstring changes no
-  digest while a changed formula does.
+  without docstrings (comments are not in it), written out by `canonical_tree` below (node
+  class names, fields and constants by type and repr; the same text under Python 3.11 and 3.13,
+  which ast.parse's own dump is not), so a reworded comment or docstring changes no digest
+  while a changed formula does.
 - `run`: the run it came from (`VUOCT8_RUN`, set once per top-level `make` by the Makefile),
   so the spec table can say "this run" against "committed report".
 - `complete`: False for a run that did not complete: a transient stopped early, or any bench,
@@ -219,19 +221,53 @@ def _strip_docstrings(tree):
     return tree
 
 
+def canonical_tree(tree):
+    """A syntax tree as text of our own, the same under every Python that parses the file to
+    the same tree (checked on 3.11 and 3.13: tests/test_digest.py): each node as its class
+    name and its fields (ast.iter_fields) in order, a field whose value is None or an empty
+    list left out (newer Pythons add fields such as `type_params` that are empty for our code,
+    and the standard library's own dump of a tree changed its text between versions), every
+    other value written with its type and repr. No positions (line, column) enter it."""
+    out = []
+
+    def emit(v):
+        if isinstance(v, ast.AST):
+            out.append(type(v).__name__ + "(")
+            first = True
+            for name, val in ast.iter_fields(v):
+                if val is None or (isinstance(val, list) and not val):
+                    continue
+                out.append(("" if first else ",") + name + "=")
+                first = False
+                emit(val)
+            out.append(")")
+        elif isinstance(v, list):
+            out.append("[")
+            for i, x in enumerate(v):
+                if i:
+                    out.append(",")
+                emit(x)
+            out.append("]")
+        else:
+            out.append(f"{type(v).__name__}:{v!r}")
+
+    emit(tree)
+    return "".join(out)
+
+
 _DIGESTS = {}
 
 
 def file_digest(f):
     """sha256 of a design file: a Python file as its syntax tree without docstrings (what it
-    computes), any other file as its bytes. Cached per file state (size, mtime), so one
-    judging reads each file once."""
+    computes) written by canonical_tree, any other file as its bytes. Cached per file state
+    (size, mtime), so one judging reads each file once."""
     st = Path(f).stat()
     key = (str(f), st.st_size, st.st_mtime_ns)
     if key not in _DIGESTS:
         data = Path(f).read_bytes()
         if Path(f).suffix == ".py":
-            data = ast.dump(_strip_docstrings(ast.parse(data, str(f))), include_attributes=False).encode()
+            data = canonical_tree(_strip_docstrings(ast.parse(data, str(f)))).encode()
         _DIGESTS[key] = hashlib.sha256(data).hexdigest()
     return _DIGESTS[key]
 
