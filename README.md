@@ -34,7 +34,8 @@ PASS, with its limit, figure, corner and source. A column is
 - STALE when a report has no design digest, or one that differs from the design in use: the
   netlists and benches, and the Python that fills the benches and turns their waveforms into
   figures (each set's entry modules and the vuoct8 modules they import; a Python file as its
-  syntax tree without docstrings, so a reworded comment stales nothing). `vuoct8/report.py`
+  syntax tree without docstrings, so a reworded comment stales nothing). The digest was checked
+  to be the same under Python 3.11 and 3.13 (`tests/test_digest.py`). `vuoct8/report.py`
   stamps every report when it is written; a section written by one step of a flow (the
   layout's DRC, LVS, rules, faults) carries its own stamp; a report computed from others is
   stale as soon as one of them is not fresh now;
