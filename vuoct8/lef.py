@@ -44,7 +44,7 @@ def tcl_ports():
     return "\n".join(lines)
 
 
-def write_lef(gds=GDS, out=LEF, timeout=900):
+def write_lef(gds=GDS, out=LEF):
     from .pdk import kit_root
     rc = kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
     with tempfile.TemporaryDirectory(prefix="vuoct8_lef_") as td:
@@ -52,7 +52,7 @@ def write_lef(gds=GDS, out=LEF, timeout=900):
         shutil.copy(gds, td / f"{TOP}.gds")
         (td / "lef.tcl").write_text(TCL.format(gds=f"{TOP}.gds", top=TOP, out=f"{TOP}.lef", ports=tcl_ports()))
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "lef.tcl"], cwd=td,
-                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=timeout,
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL,
                            env=dict(os.environ, PDK="ihp-sg13g2"))
         lef = td / f"{TOP}.lef"
         if not lef.is_file():
@@ -89,7 +89,7 @@ def openroad_read(lef, top=TOP):
         tcl = Path(td) / "read.tcl"
         tcl.write_text(OR_TCL.format(tech=tech_lef(), lef=Path(lef).resolve(), top=top))
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
-                           text=True, timeout=300, stdin=subprocess.DEVNULL)
+                           text=True, stdin=subprocess.DEVNULL)
     out = dict(log=p.stdout + p.stderr, pins=[], obs={}, name=None)
     for ln in p.stdout.splitlines():
         t = ln.split()

@@ -118,7 +118,7 @@ quit -noprompt
 """
 
 
-def run_magic(gds, workdir, cthresh=0.0, timeout=3600):
+def run_magic(gds, workdir, cthresh=0.0):
     from .pdk import kit_root
     rc = kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -131,7 +131,7 @@ def run_magic(gds, workdir, cthresh=0.0, timeout=3600):
     with open(workdir / "magic.log", "w") as log:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl.name)],
                            cwd=workdir, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                           env=env, timeout=timeout)
+                           env=env)
     if not out.is_file():
         raise RuntimeError(f"pex: Magic wrote no netlist (exit {p.returncode}); see "
                            f"{(workdir / 'magic.log').relative_to(REPO)}")

@@ -43,15 +43,15 @@ def kpex_exe():
     return exe
 
 
-def run_kpex(gds, threads=1, timeout=7200):
+def run_kpex(gds):
     csv_path = OUT / "lo8_ring_pex__lo8_ring/lo8_ring_k25d_pex_netlist.csv"
     if csv_path.is_file() and csv_path.stat().st_mtime > gds.stat().st_mtime:
         return csv_path, False
     OUT.mkdir(parents=True, exist_ok=True)
     cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", "lo8_ring", "--2.5D",
-           "--blackbox", "true", "--mode", "CC", "--threads", str(threads), "--out-dir", str(OUT)]
+           "--blackbox", "true", "--mode", "CC", "--threads", "1", "--out-dir", str(OUT)]
     with open(OUT / "run.log", "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, timeout=timeout, check=True,
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=True,
                        env=dict(os.environ, PDK="ihp-sg13g2"))
     return csv_path, True
 
