@@ -2,8 +2,6 @@
 SHELL := /bin/bash
 PY    := .venv/bin/python
 NPROC := $(shell nproc 2>/dev/null || echo 2)
-# ngspice threads for the one big ring transient: half the machine, at least 1, at most 4
-THREADS := $(shell n=$$(( $(NPROC) / 2 )); [ $$n -lt 1 ] && n=1; [ $$n -gt 4 ] && n=4; echo $$n)
 # one id for every report written by this invocation of make (and its sub-makes): the spec
 # table says "this run" for them, "report <name>.json" for the committed ones (vuoct8/report.py)
 # (expanded once, here: `:=`; a sub-make inherits it from the environment)
@@ -44,10 +42,10 @@ inductor: setup ## L, Q and self-resonance of every inductor the design uses
 	@$(PY) -m vuoct8.inductor --design
 
 tt: setup ## size + four-core ring transient at TT (long form) -> build/main/tt.json (the committed reports/tt.json is the CI form's)
-	@VUOCT8_OUT=$${VUOCT8_OUT:-$(CURDIR)/build/main} $(PY) -m vuoct8.tt --threads $(THREADS)
+	@VUOCT8_OUT=$${VUOCT8_OUT:-$(CURDIR)/build/main} $(PY) -m vuoct8.tt
 
 tt-short: setup ## the CI form of the TT transient
-	@$(PY) -m vuoct8.tt --short --threads $(THREADS)
+	@$(PY) -m vuoct8.tt --short
 
 spec: setup ## judge every row in both columns, print the table and the unmet list -> reports/spec.json (exit 1 only on a judging error)
 	@$(PY) -m vuoct8.spec

@@ -19,14 +19,14 @@ pex-rc-margin: setup ## does the extracted ring start at TT with the lumped lead
 
 pex-rc-tt: pex-rc ## TT transient of the extracted ring with each tank coil behind its lumped lead R -> reports/tt_pexr.json
 	@$(PY) -m vuoct8.pex_rc --reuse --write-netlist
-	@VUOCT8_PEX_NETLIST=build/pex/lo8_ring_pex_r.spice $(PY) -m vuoct8.tt --netlist extracted --threads $(THREADS)
+	@VUOCT8_PEX_NETLIST=build/pex/lo8_ring_pex_r.spice $(PY) -m vuoct8.tt --netlist extracted
 
 pex-tt: setup ## TT transient of the extracted ring (260 ns: the 180 ns short form ends before the soft-started extracted ring oscillates) -> reports/tt_pex.json
-	@$(PY) -m vuoct8.tt --netlist extracted --threads $(THREADS)
+	@$(PY) -m vuoct8.tt --netlist extracted
 
 pex-tt-free: setup ## TT transient of the extracted ring with the coils coupled as in free space (the bracket's other end) -> reports/tt_pex_free.json
 	@test -f build/pex/lo8_ring_pex_free.spice || $(MAKE) --no-print-directory pex
-	@VUOCT8_PEX_NETLIST=build/pex/lo8_ring_pex_free.spice $(PY) -m vuoct8.tt --netlist extracted --threads $(THREADS)
+	@VUOCT8_PEX_NETLIST=build/pex/lo8_ring_pex_free.spice $(PY) -m vuoct8.tt --netlist extracted
 
 pex-coil-attribution: setup ## the extracted TT with subsets of the coils' K lines (none, all, within cores, between cores, each ring link), NPROC jobs -> reports/coil_attribution.json
 	@test -f build/pex/lo8_ring_pex.spice || $(MAKE) --no-print-directory pex

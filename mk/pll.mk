@@ -29,12 +29,11 @@ pll-lock-behav-58: setup ## N = 58 alone over 6 us, max step 0.1 ns and 0.05 ns:
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --report pll_lock_behav_58
 	@$(PY) -m vuoct8.pll_lock behav --n 58 --jobs 1 --tstop 6e-6 --tmax 0.05e-9 --report pll_lock_behav_58_fine
 
-# TIMEOUT (seconds, optional): stop ngspice then and report the run so far as partial
 pll-lock-tr: setup ## transistor four-core ring + buffer + divider + PFD/CP/filter in the loop, 5.3 us, benchmarked (~1.5 h single-thread here) -> reports/pll_lock_tr.json, .png
-	@$(PY) -m vuoct8.pll_lock tr --threads $(THREADS) $(if $(TIMEOUT),--timeout $(TIMEOUT))
+	@$(PY) -m vuoct8.pll_lock tr
 
 pll-lock-tr-report: setup ## the last pll-lock-tr run analysed as it stands on disk (finished, or stopped after a snapshot) -> reports/pll_lock_tr.json, .png
-	@$(PY) -m vuoct8.pll_lock tr --reanalyse --threads $(THREADS)
+	@$(PY) -m vuoct8.pll_lock tr --reanalyse
 
 pll-lock-tr-short: setup ## a short window of the transistor loop, from above and below (two jobs): frequency pulled the right way -> reports/pll_lock_tr_short.json
 	@$(PY) -m vuoct8.pll_lock tr --short

@@ -8,10 +8,10 @@ PN_JOBS_CI := $(shell n=$(NPROC); [ $$n -gt 2 ] && n=2; echo $$n)
 PN_JOBS := $(shell n=$(NPROC); [ $$n -gt 3 ] && n=3; echo $$n)
 
 pn-trnoise: pn ## ring transient with tank noise sources sized by .noise: L(1 MHz) beside eq. (26) -> reports/pn_trnoise.*
-	@$(PY) -m vuoct8.pn_trnoise --threads 1 --jobs $(PN_JOBS)
+	@$(PY) -m vuoct8.pn_trnoise --jobs $(PN_JOBS)
 
 pn-trnoise-ci: pn ## CI form of pn-trnoise (0.2 us record, wider tolerance) -> reports/pn_trnoise_ci.*
-	@$(PY) -m vuoct8.pn_trnoise --short --threads 1 --jobs $(PN_JOBS_CI)
+	@$(PY) -m vuoct8.pn_trnoise --short --jobs $(PN_JOBS_CI)
 
 # Not in CI: issue 3 asks for eq. (26) in CI (make pn, in ci-osc) and for the trnoise run beside
 # it, not held to the limit. The CI form costs ~370 s of wall even on 8 cores (two seeds of a

@@ -170,7 +170,7 @@ def test_mc_startup_run_returns_the_samples_headroom(tmp_path, monkeypatch, meas
     through ring.iref_figures. spice.run is stood in for by the measurements it would parse."""
     decks = []
 
-    def fake_run(deck, run_dir, name, threads=1):
+    def fake_run(deck, run_dir, name):
         decks.append((tmp_path / "s3" / f"{name}_circuit.cir").read_text() + deck)
         return dict(meas)
     monkeypatch.setattr(charz.spice, "run", fake_run)

@@ -203,7 +203,7 @@ def run_deck(deck, run_dir, name):
             m["_span"] = (t_a, t_b)
             return m, float(sec.read_text()) if sec.is_file() else t_b - t_a, True
     t0 = time.time()
-    m = spice.run(deck, run_dir, name, threads=1)
+    m = spice.run(deck, run_dir, name)
     seconds = time.time() - t0
     sec.write_text(f"{seconds:.3f}\n")
     m["_span"] = (t0, time.time())
@@ -997,7 +997,7 @@ def mc_phase_run(args):
     seed, root, netlists = args
     t0 = time.time()
     try:
-        r = ring.run(Path(root) / f"s{seed}", threads=1, mc_seed=seed, name="lo8_ring_mc", seed=seed,
+        r = ring.run(Path(root) / f"s{seed}", mc_seed=seed, name="lo8_ring_mc", seed=seed,
                      corner_libs=libs("tt", "typ", mismatch=True), netlists=netlists, **MC_PHASE_T)
     except spice.SimError as e:
         return seed, dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
@@ -1023,7 +1023,7 @@ def mc_startup_run(args):
                       vdd=slow["vdd"], extra_control=startup_control(), netlists=netlists, seed=seed,
                       **STARTUP_T)
         d = ring.mc_wrap(d, seed, Path(root) / f"s{seed}", "lo8_ring_su")
-        m = spice.run(d, Path(root) / f"s{seed}", "lo8_ring_su", threads=1)
+        m = spice.run(d, Path(root) / f"s{seed}", "lo8_ring_su")
     except spice.SimError as e:
         return seed, dict(error=str(e).splitlines()[0], t_startup=None, started=False,
                           seconds=time.time() - t0)

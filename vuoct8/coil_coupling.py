@@ -210,7 +210,7 @@ def _attr_run(args):
     from . import ring
     ring.PEX_NETLISTS[1] = Path(path)
     ring.set_netlist("extracted")
-    r = ring.run(Path(run_dir) / name, threads=1, **span)
+    r = ring.run(Path(run_dir) / name, **span)
     keep = ("oscillating", "f", "adj_err_deg", "worst_adj_err_deg", "right_mode", "drain_amp", "i_core",
             "i_core_max")
     out = {k: r.get(k) for k in keep}

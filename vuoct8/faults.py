@@ -86,7 +86,7 @@ def run_fault(fault):
         shutil.rmtree(rep)
     shutil.copytree(REPO / "reports", rep, ignore=shutil.ignore_patterns("*.png", "*.md", "faults.json"))
     if fault["bench"] == "tt":
-        sim = ring.run(folder / "run", threads=1, netlists=netlists, **ring.SHORT)
+        sim = ring.run(folder / "run", netlists=netlists, **ring.SHORT)
         res = tt.compare(sizing, sim)
         res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, fault=fault["name"])
         report.write(rep / "tt.json", res, fault=fault["name"])

@@ -181,7 +181,7 @@ def run_dc(name, c, root, params=PARAMS, netlist=NETLIST, mismatch=False, seed=N
     if seed is not None:
         from .ring import mc_wrap
         d = mc_wrap(d, seed, rd, "ldo_dc")
-    return spice.run(d, rd, "ldo_dc", timeout=600)
+    return spice.run(d, rd, "ldo_dc")
 
 
 def run_ac(name, c, vin, root, kind="loop", loads=AC_LOADS):
@@ -192,7 +192,7 @@ def run_ac(name, c, vin, root, kind="loop", loads=AC_LOADS):
                    netlist=nl, temp=c["temp"], vin=vin, loop_block="{loop_block}",
                    imax=IMAX, fstart=f"{FSTART:g}", fstop=f"{FSTOP:g}")
     d = d.replace("{loop_block}", block)
-    m = spice.run(d, rd, "ldo_ac", timeout=600)
+    m = spice.run(d, rd, "ldo_ac")
     return m, rd
 
 
@@ -228,7 +228,7 @@ def run_tran(name, c, root, kind, ramp=None):
         d = spice.fill(BENCH_TRAN.read_text(), corner_libs=libs(c["mos"], c["pas"]), params=PARAMS,
                        netlist=NETLIST, temp=c["temp"], vin_src=f"dc {VNOM}", il_src=il,
                        tstep="1n", tstop=f"{tstop:g}", t1=f"{t1:g}", t2=f"{t2:g}", extra_control=ex)
-    return spice.run(d, rd, "ldo_tran", timeout=900)
+    return spice.run(d, rd, "ldo_tran")
 
 
 # ------------------------------------------------------------------------------ jobs
@@ -799,12 +799,11 @@ def step_figures(m, windows=None):
 
 
 def ring_job(args):
-    name, rail, ldo, vdd, step, threads = args
+    name, rail, ldo, vdd, step = args
     from . import ring
     t0 = time.time()
     try:
-        m = spice.run(ring_deck(rail, ldo, vdd, step=step), BUILD / "ring" / name, "lo8_ldo_ring",
-                      threads=threads, timeout=6000)
+        m = spice.run(ring_deck(rail, ldo, vdd, step=step), BUILD / "ring" / name, "lo8_ldo_ring")
         fig = ring.figures(m)
         fig.pop("raw", None)
         fig["vdd_avg"] = m.get("vdd_avg")
@@ -819,20 +818,17 @@ def ring_job(args):
 
 def cmd_ring(rail, jobs):
     """The ring through the regulator at TT (one rail-step run, see RING_STEP) and the
-    free-running ring at VDD 0.97/1.03 V (ideal source). The step run takes the jobs as
-    ngspice threads; the two short free-running runs follow it."""
+    free-running ring at VDD 0.97/1.03 V (ideal source): the three runs side by side (up to
+    `jobs` at once), one ngspice thread each."""
     from . import ring
     write_params()
     t0 = time.time()
     n_par = max(1, min(MAX_JOBS, jobs))
-    runs = [("ldo_step", VNOM, True, None, True, n_par),
-            ("free_lo", None, False, 0.97, False, 1), ("free_hi", None, False, 1.03, False, 1)]
+    runs = [("ldo_step", VNOM, True, None, True),
+            ("free_lo", None, False, 0.97, False), ("free_hi", None, False, 1.03, False)]
     res = {}
-    for name, fig in map(ring_job, runs[:1]):
-        res[name] = fig
-        print(f"ldo ring: {name} done, f {fig.get('f')}, {time.time() - t0:.0f} s", flush=True)
     with ProcessPoolExecutor(n_par) as ex:
-        for name, fig in ex.map(ring_job, runs[1:]):
+        for name, fig in ex.map(ring_job, runs):
             res[name] = fig
             print(f"ldo ring: {name} done, f {fig.get('f')}, {time.time() - t0:.0f} s", flush=True)
 

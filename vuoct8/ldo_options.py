@@ -149,7 +149,7 @@ def job(args):
                            params=params, netlist=net, temp=c["temp"], vin=VIN,
                            loop_block="{loop_block}", imax=ldo.IMAX, fstart=f"{ldo.FSTART:g}",
                            fstop=f"{ldo.FSTOP:g}").replace("{loop_block}", block)
-            m = spice.run(d, rd, "ldo_ac", timeout=600)
+            m = spice.run(d, rd, "ldo_ac")
             r = dict(pm_deg=ldo.pm_of(m), ugf_hz=[m.get(f"ugf_{k}") for k in range(len(ldo.AC_LOADS))],
                      psrr_1m_db=m.get("psrr_1m"), psrr_40m_db=m.get("psrr_40m"),
                      psrr_max_db=m.get("psrr_max"))

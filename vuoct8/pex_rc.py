@@ -66,7 +66,7 @@ quit -noprompt
 """
 
 
-def run_magic(gds, workdir, timeout=3600):
+def run_magic(gds, workdir):
     from .pdk import kit_root
     rc = kit_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -81,7 +81,7 @@ def run_magic(gds, workdir, timeout=3600):
     with open(workdir / "magic_rc.log", "w") as log:
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract_rc.tcl"],
                            cwd=workdir, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                           env=dict(os.environ, PDK="ihp-sg13g2"), timeout=timeout)
+                           env=dict(os.environ, PDK="ihp-sg13g2"))
     if not out.is_file():
         raise RuntimeError(f"pex-rc: Magic wrote no netlist (exit {p.returncode}); see "
                            f"{(workdir / 'magic_rc.log').relative_to(REPO)}")
@@ -380,7 +380,7 @@ def margin_run(args):
     ring.PEX_NETLISTS[1] = path
     ring.set_netlist("extracted")
     t0 = time.time()
-    r = ring.run(BUILD / f"margin_x{scale:g}", threads=1, **MARGIN_T)
+    r = ring.run(BUILD / f"margin_x{scale:g}", **MARGIN_T)
     return dict(scale=scale, oscillating=bool(r.get("oscillating")), f=r.get("f"),
                 drain_amp=r.get("drain_amp"), worst_adj_err_deg=r.get("worst_adj_err_deg"),
                 seconds=time.time() - t0)

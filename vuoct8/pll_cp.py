@@ -63,7 +63,7 @@ def run_one(name, c, root, seed=None, netlist=NETLIST):
                    netlist=netlist, temp=c["temp"], vdd=c["vdd"], ibias=IBIAS, vlo=VLO, vhi=VHI)
     if seed is not None:
         d = mc_wrap(d, seed, rd, "cp_dc")
-    m = spice.run(d, rd, "cp_dc", timeout=600)
+    m = spice.run(d, rd, "cp_dc")
     v, iup = _read(rd / "cp_up.txt")
     _, idn = _read(rd / "cp_dn.txt")
     _, inet = _read(rd / "cp_both.txt")

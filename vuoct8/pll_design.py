@@ -193,7 +193,7 @@ def measure_lf():
     """Measured R, C1, C2 of the kit devices (TT): AC bench on the filter's branches."""
     d = spice.fill(LF_BENCH.read_text(), netlist=LF_NETLIST, corner_libs=
                    ".lib cornerCAP.lib cap_typ\n.lib cornerRES.lib res_typ")
-    m = spice.run(d, BUILD / "lf", "lo8_lf_ac", timeout=300)
+    m = spice.run(d, BUILD / "lf", "lo8_lf_ac")
     return dict(r=m["r_meas"], c1=m["ctot_meas"] - m["c2_meas"], c2=m["c2_meas"])
 
 
@@ -210,7 +210,7 @@ def _vtune_tran_job(args):
                    tstep=5e-12, tstop=150e-9, tmax=20e-12, tm=50e-9, wire_caps=ring.bench_wire_caps())
     if ring.extracted():
         d = ring.pex_names(d)
-    m = spice.run(d, rd, "vtune_cap", timeout=1800)
+    m = spice.run(d, rd, "vtune_cap")
     c = 2 * m["iq_avg"] / (2 * math.pi * VAR_FM * VAR_VA)
     return vt, dict(c_f=c, loss_s=2 * m["ii_avg"] / VAR_VA, pp_out0_v=m["pp_out0"])
 
@@ -236,7 +236,7 @@ def vtune_cap(code, jobs=None):
                    b1=1.0 * ((code >> 1) & 1), fac=1e6, alters=alters, wire_caps=ring.bench_wire_caps())
     if ring.extracted():
         d = ring.pex_names(d)
-    m = spice.run(d, BUILD / "vtune_cap_ac", "vtune_cap_ac", timeout=600)
+    m = spice.run(d, BUILD / "vtune_cap_ac", "vtune_cap_ac")
     vt = np.array(VAR_VT)
     c = np.array([ls[v]["c_f"] for v in VAR_VT])
     fit = np.polyfit(vt - 0.5, c, 2)   # C(v) = c0 + c1 (v - 0.5) + c2 (v - 0.5)^2 (bench model)

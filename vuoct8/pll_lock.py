@@ -2,7 +2,7 @@
 
     python -m vuoct8.pll_lock behav [--n 56 57 58] [--jobs J]  Verilog-A oscillator + divider
         (bench model) around the transistor PFD / charge pump / filter -> reports/pll_lock_behav.json
-    python -m vuoct8.pll_lock tr [--tstop WINDOW] [--threads T] [--timeout S]  the transistor four-core ring,
+    python -m vuoct8.pll_lock tr [--tstop WINDOW]  the transistor four-core ring,
         buffer and divider (prescaler + stdcell counter) in the loop -> reports/pll_lock_tr.json (benchmark: wall time,
         solver settings)
     python -m vuoct8.pll_lock tr --short   a short window of the same: the frequency must be
@@ -209,7 +209,7 @@ def run_behav(n, tstop=6e-6, tmax=TMAX_BEHAV, root=BUILD / "behav", corner="tt",
         dd = d.replace(f".options {options or BEHAV_OPTIONS}", f".options {opts}")
         dd = dd.replace(f"tran 10p {tstop:g} 0 {tmax:g}", f"tran 10p {tstop:g} 0 {tm:g}")
         try:
-            spice.run(osdi_wrap(dd, osdi, rd, "lock"), rd, "lock", timeout=3600)
+            spice.run(osdi_wrap(dd, osdi, rd, "lock"), rd, "lock")
             used = dict(options=opts, tmax=tm)
             break
         except spice.SimError as e:
@@ -320,7 +320,6 @@ def main(argv=None):
     ap.add_argument("--n", type=int, nargs="+", default=list(pll_design.NS))
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--tstop", type=float, default=None)
-    ap.add_argument("--threads", type=int, default=4)
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
                     help="behav: the VCO fitted to the extracted ring's tuning (corners_short_pex.json) "
@@ -329,8 +328,6 @@ def main(argv=None):
                     help="tr: analyse the last full run as it stands on disk (no new simulation)")
     ap.add_argument("--tmax", type=float, default=TMAX_BEHAV, help="behav: maximum time step")
     ap.add_argument("--report", default="pll_lock_behav", help="behav: report name (reports/NAME.json, .png)")
-    ap.add_argument("--timeout", type=float, default=None,
-                    help="tr: stop ngspice after this many seconds and report the run so far (partial)")
     a = ap.parse_args(argv)
     REPORTS.mkdir(exist_ok=True)
     if a.what == "behav":

@@ -44,7 +44,7 @@ def run_div(n, corner="tt", amp=0.5, vosc=1.0, root=BUILD, fin=None, div_netlist
                    sb=sb * c["vdd"], tstop=tstop, tm=tm, tmax=min(20e-12, 0.05 / fin),
                    vhalf=c["vdd"] / 2)
     t0 = time.time()
-    m = spice.run(d, Path(root) / f"{corner}_n{n}", "div", timeout=3600)
+    m = spice.run(d, Path(root) / f"{corner}_n{n}", "div")
     out = dict(n=n, corner=corner, fin_hz=fin, seconds=time.time() - t0)
     if "td1" in m and "td2" in m and "ck1" in m and "ck11" in m:
         tck = (m["ck11"] - m["ck1"]) / 10

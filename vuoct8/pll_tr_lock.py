@@ -5,10 +5,12 @@ Full run (make pll-lock-tr): N = 58 on the channel plan's bank code, FULL_WINDOW
 reference starts; lock time as in vuoct8.pll_lock (divided frequency within 100 ppm over a
 4-period gate and phase error within 50 ps of its final value, both to the end of the run).
 It is a benchmark: wall time, simulated time, solver settings and ngspice's own counts (time
-points, iterations, load time) go into reports/pll_lock_tr.json with a plot. ngspice writes the
-waveforms so far every SNAP_EVERY of simulated time (stop/write/resume), so a run that is stopped
-at --timeout is still analysed, up to its last snapshot, with the same lock criterion (including
-the settled tail), and reported as partial (complete = 0, t_end_s).
+points, iterations, load time) go into reports/pll_lock_tr.json with a plot. The run is bounded
+by the deck's stop time (FULL_WINDOW of simulated time), never by seconds of wall time; one
+ngspice thread. ngspice writes the waveforms so far every SNAP_EVERY of simulated time
+(stop/write/resume), so a run that failed or was stopped by hand (then `make
+pll-lock-tr-report`) is still analysed, up to its last snapshot, with the same lock criterion
+(including the settled tail), and reported as partial (complete = 0, t_end_s).
 
 Short run (CI, make pll-lock-tr-short): two runs side by side, N = 58 from both sides: one bank
 code below the plan's (the ring starts ~5 % ABOVE 58 x 40 MHz) and one above it (~3 % BELOW).
@@ -130,7 +132,7 @@ def pull(t, w, n, tstop):
                 side=None if not f0 else ("above" if f0 > ft else "below"), pull_ok=ok)
 
 
-def run_one(n, code, tstop, rd, threads=1, timeout=6 * 3600, snap_every=None, tmax=TMAX):
+def run_one(n, code, tstop, rd, snap_every=None, tmax=TMAX):
     d, fit = deck(n, tstop, code=code, snap_every=snap_every, tmax=tmax)
     rd = Path(rd)
     for f in ("lock_tr.raw", "lock_tr_part.raw"):
@@ -138,12 +140,12 @@ def run_one(n, code, tstop, rd, threads=1, timeout=6 * 3600, snap_every=None, tm
     t0 = time.time()
     err = None
     try:
-        spice.run(d, rd, "lock_tr", timeout=timeout, threads=threads)
+        spice.run(d, rd, "lock_tr")
     except spice.SimError as e:
         err = str(e).splitlines()[0][:300]
     wall = time.time() - t0
     log = (rd / "lock_tr.log").read_text() if (rd / "lock_tr.log").exists() else ""
-    out = dict(n=n, code=code, f_target_hz=n * FREF, wall_s=wall, threads=threads, error=err,
+    out = dict(n=n, code=code, f_target_hz=n * FREF, wall_s=wall, error=err,
                ngspice=rusage(log), fit_f_at_vstart_hz=fit["f0"])
     raw = rd / "lock_tr.raw"
     complete = err is None and raw.exists()
@@ -157,14 +159,14 @@ def run_one(n, code, tstop, rd, threads=1, timeout=6 * 3600, snap_every=None, tm
     return out
 
 
-def short(threads=1):
+def short():
     """Both sides at once (two single-thread jobs)."""
     fit = vco_fit(N_TR)
     codes = {"above": max(0, fit["code"] - 1), "below": fit["code"] + 1}
     tstop = TREF0 + SHORT_WINDOW
     t0 = time.time()
     with ProcessPoolExecutor(2) as ex:
-        futs = {s: ex.submit(run_one, N_TR, c, tstop, BUILD / f"short_{s}", 1) for s, c in codes.items()}
+        futs = {s: ex.submit(run_one, N_TR, c, tstop, BUILD / f"short_{s}") for s, c in codes.items()}
         res = {s: f.result() for s, f in futs.items()}
     sides = {}
     for s, r in res.items():
@@ -183,7 +185,7 @@ def short(threads=1):
                                      "below (plan code + 1)"))
 
 
-def from_disk(rd, threads):
+def from_disk(rd):
     """The last full run as it stands on disk (finished, or stopped after a snapshot): wall time
     from the deck's write to the waveform file's last write (ngspice writes the snapshot as it
     reaches it), counts from the log when ngspice finished."""
@@ -201,19 +203,18 @@ def from_disk(rd, threads):
     tstop = float(re.search(r"^tran \S+ (\S+)", txt, re.M).group(1))
     tmax = float(re.search(r"^tran \S+ \S+ \S+ (\S+)", txt, re.M).group(1))
     return dict(tref0_s=tref0, t_rb_s=t_rb, tstop_deck_s=tstop, tmax_s=tmax, n=N_TR, code=code, f_target_hz=N_TR * FREF, wall_s=raw.stat().st_mtime - cir.stat().st_mtime,
-                threads=threads, error=None if complete else "stopped after the last snapshot",
+                error=None if complete else "stopped after the last snapshot",
                 ngspice=rusage(log), fit_f_at_vstart_hz=vco_fit(N_TR)["f0"], waves=w,
                 t_end_s=float(w["time"][-1]), complete=int(complete), from_disk=1)
 
 
-def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
+def full(window=FULL_WINDOW, reanalyse=False):
     n = N_TR
     tstop = TREF0 + window
     if reanalyse:
-        r = from_disk(BUILD / "full", threads)
+        r = from_disk(BUILD / "full")
     else:
-        r = run_one(n, None, tstop, BUILD / "full", threads=threads, timeout=timeout,
-                    snap_every=SNAP_EVERY, tmax=TMAX_FULL)
+        r = run_one(n, None, tstop, BUILD / "full", snap_every=SNAP_EVERY, tmax=TMAX_FULL)
     w = r.pop("waves", None)
     tref0 = r.get("tref0_s", TREF0)
     if "tstop_deck_s" in r:
@@ -233,7 +234,7 @@ def full(threads, timeout, window=FULL_WINDOW, reanalyse=False):
         if not r["complete"]:
             # the same criterion on what was simulated: lock only if it holds, with its settled
             # tail of 10 reference periods, up to the last snapshot (a shorter run, not a guess)
-            a["note"] = (f"partial run: stopped (at the timeout, or by hand: make pll-lock-tr-report), "
+            a["note"] = (f"partial run: stopped (failed, or by hand: make pll-lock-tr-report), "
                          f"analysed up to the last snapshot ({t[-1] * 1e6:.3f} us)")
         out.update(a)
         if a.get("lock_time_s") is not None:
@@ -282,7 +283,7 @@ def plot_full(rep, traces, path):
 def main(a):
     if a.short:
         rep = short()
-        # a side whose transient stopped before its window ended (error, timeout): a partial run
+        # a side whose transient stopped before its window ended (an error): a partial run
         report.write(REPORTS / "pll_lock_tr_short.json", rep,
                      complete=all(r["complete"] for r in rep["sides"].values()))
         for s, r in rep["sides"].items():
@@ -292,12 +293,12 @@ def main(a):
         print(f"pll_lock_tr_short: pulled the right way from both sides: {rep['pull_ok']} "
               f"({rep['wall_s']:.0f} s)")
         return 0 if rep["pull_ok"] else 1
-    rep = full(a.threads, a.timeout or 6 * 3600, a.tstop or FULL_WINDOW, reanalyse=a.reanalyse)
+    rep = full(a.tstop or FULL_WINDOW, reanalyse=a.reanalyse)
     # complete: the transient reached its stop time (lock_tr.raw written at the end), not stopped
-    # at --timeout / by hand with only the last snapshot (lock_tr_part.raw) to analyse
+    # by a failure / by hand with only the last snapshot (lock_tr_part.raw) to analyse
     report.write(REPORTS / "pll_lock_tr.json", rep, complete=bool(rep["complete"]))
     print(f"pll_lock_tr: N={rep['n']} complete {rep['complete']}, simulated to "
           f"{rep.get('t_end_s', 0) * 1e6:.2f} us, lock {rep.get('lock_time_us')} us, final f error "
-          f"{rep.get('final_ferr_ppm')} ppm, wall {rep['wall_s']:.0f} s ({rep['threads']} threads) "
+          f"{rep.get('final_ferr_ppm')} ppm, wall {rep['wall_s']:.0f} s (one ngspice thread) "
           f"{rep.get('error') or ''}")
     return 0

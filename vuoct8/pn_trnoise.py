@@ -1,6 +1,6 @@
 """Phase noise of the ring from a transient with noise sources sized by a .noise run.
 
-    python -m vuoct8.pn_trnoise [--short] [--threads N]   -> reports/pn_trnoise{,_ci}.json (+ .png)
+    python -m vuoct8.pn_trnoise [--short] [--jobs J]   -> reports/pn_trnoise{,_ci}.json (+ .png)
 
 Method (docs/pn_trnoise.md):
  1. .noise of one unit core at its operating point with its gates cut from the tank
@@ -234,7 +234,6 @@ def plot(f, s, fit, eq26, path, title):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--short", action="store_true", help="CI form: shorter transient, wider band")
-    ap.add_argument("--threads", type=int, default=1, help="ngspice threads per run")
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=3, help="transients run side by side")
     ap.add_argument("--noise-scale", type=float, default=1.0,
@@ -257,7 +256,7 @@ def main(argv=None):
         ina = math.sqrt(s_i / (2 * dt))
         print(f"pn-trnoise: .noise S_i {nz['s_i']:.3g} A^2/Hz at the tank (|Z| {nz['z_f0']:.0f} ohm diff.) "
               f"-> noise {ina*1e6:.1f} uA rms at {dt*1e12:.2f} ps (max step {tmax*1e12:.2f} ps); transient "
-              f"{span['seeds']} x {span['tstop']*1e6:.2f} us, {a.threads} thread(s) each ...", flush=True)
+              f"{span['seeds']} x {span['tstop']*1e6:.2f} us, one ngspice thread each ...", flush=True)
         jobs = [(sd, BUILD / f"tran{tag}_s{sd}") for sd in range(a.seed, a.seed + span["seeds"])]
         t0 = time.time()
         if a.reuse:
@@ -269,8 +268,7 @@ def main(argv=None):
             with ThreadPoolExecutor(min(len(jobs), a.jobs)) as ex:
                 list(ex.map(lambda j: spice.run(tran_deck(ina, span["tstop"], span["tm"], seed=j[0], dt=dt,
                                                           tmax=tmax, run_dir=j[1]),
-                                                j[1], "lo8_ring_trnoise", threads=a.threads,
-                                                timeout=6 * 3600), jobs))
+                                                j[1], "lo8_ring_trnoise"), jobs))
         t_sim = time.time() - t0
         if a.reuse and (REPORTS / f"pn_trnoise{tag}.json").is_file():   # keep the runs' own time
             t_sim = json.loads((REPORTS / f"pn_trnoise{tag}.json").read_text())["tran"]["sim_seconds"]
@@ -315,7 +313,7 @@ def main(argv=None):
                     f_eff_vs_tank=f_eff, f_eq27=pn["inputs"]["F"] if pn else None),
         eq26_inputs=pn["inputs"] if pn else None,
         tran=dict(tstop=span["tstop"], tm=span["tm"], record=float(t[-1] - t[0]),
-                  tapers=span["tapers"], detrend_deg=span["deg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, threads=a.threads, sim_seconds=t_sim,
+                  tapers=span["tapers"], detrend_deg=span["deg"], seeds=[j[0] for j in jobs], reused=a.reuse, amp_settle=settle, sim_seconds=t_sim,
                   f=float(np.mean([p["f"] for p in per.values()]))),
         conditions=dict(corner="tt", temp=27.0, vdd=1.0),
         seconds=time.time() - t_start)

@@ -207,8 +207,8 @@ def mc_wrap(deck_text, seed, run_dir, name):
             f"source {name}_circuit.cir\n{body}\n.endc\n.end\n")
 
 
-def run(run_dir, threads=1, mc_seed=None, name="lo8_ring_tran", **kw):
+def run(run_dir, mc_seed=None, name="lo8_ring_tran", **kw):
     d = deck(**kw)
     if mc_seed is not None:
         d = mc_wrap(d, mc_seed, run_dir, name)
-    return figures(spice.run(d, run_dir, name, threads=threads))
+    return figures(spice.run(d, run_dir, name))

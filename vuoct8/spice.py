@@ -70,26 +70,27 @@ def parse_meas(text: str) -> dict:
     return out
 
 
-def run(deck: str, run_dir=None, name="deck", timeout=3000, threads=1) -> dict:
+def run(deck: str, run_dir=None, name="deck") -> dict:
     """Run one deck; returns the parsed measurements. Raises SimError on failure.
 
-    The deck's .control block should end with ``quit``. `threads` sets
-    ngspice's num_threads (1 for Monte Carlo/corner jobs run side by side).
+    The deck's .control block should end with ``quit``. A run ends when ngspice does: at the
+    end of the analyses the deck writes (its simulated time, its points), or when it fails.
+    There is no limit in seconds of wall time: a result never depends on how fast or how
+    loaded the machine was.
     """
     require_tool("ngspice")
     run_dir = Path(run_dir) if run_dir else Path(tempfile.mkdtemp(prefix="vuoct8_"))
     run_dir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(run_dir)
+    # One thread a run, parallel across runs (jobs): thread counts had made results and run
+    # times machine-dependent, so the count is pinned here and no parameter can raise it.
     with open(run_dir / ".spiceinit", "a") as f:
-        f.write(f"set num_threads={max(1, int(threads or 1))}\n")
+        f.write("set num_threads=1\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
     cir = run_dir / f"{name}.cir"
     cir.write_text(deck)
-    env = dict(os.environ, OMP_NUM_THREADS=str(max(1, threads)))
-    try:
-        p = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, capture_output=True,
-                           text=True, timeout=timeout, env=env)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{_shown(cir)}: ngspice timed out after {timeout} s") from e
+    p = subprocess.run(["ngspice", "-b", cir.name], cwd=run_dir, capture_output=True,
+                       text=True, env=env)
     log = p.stdout + "\n" + p.stderr
     (run_dir / f"{name}.log").write_text(log)
     if p.returncode != 0 or re.search(_FAILED, log):

@@ -60,7 +60,7 @@ def one_point(args):
     d = ring.deck(params=pfile, **ring.SHORT)
     d = d.replace("XLO VDD 0", f"CMISMATCH OUT0 OUT4 {c_diff:.6e}\nXLO VDD 0", 1)
     t0 = time.time()
-    r = ring.figures(spice.run(d, run_dir, "lo8_ring_trend", threads=1))
+    r = ring.figures(spice.run(d, run_dir, "lo8_ring_trend"))
     return M, r, time.time() - t0
 
 

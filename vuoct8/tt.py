@@ -30,7 +30,6 @@ def compare(sizing, sim):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--short", action="store_true", help="CI form of the transient")
-    ap.add_argument("--threads", type=int, default=2)
     ap.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic",
                     help="extracted: the ring from `make pex` -> reports/tt_pex.json")
     a = ap.parse_args(argv)
@@ -41,8 +40,8 @@ def main(argv=None):
         t0 = time.time()
         sizing = design.size()
         span = ring.SHORT if a.short else ring.LONG
-        print(f"tt: ring transient ({span['tstop']*1e9:.0f} ns, {a.threads} threads) ...", flush=True)
-        sim = ring.run(REPO / f"build/tt{ring.suffix()}", threads=a.threads, **span)
+        print(f"tt: ring transient ({span['tstop']*1e9:.0f} ns, one ngspice thread) ...", flush=True)
+        sim = ring.run(REPO / f"build/tt{ring.suffix()}", **span)
     except (SetupError, spice.SimError, ValueError) as e:
         print(f"tt: FAILED: {e}", file=sys.stderr)
         return 1

@@ -240,9 +240,10 @@ maximum step is 40 ps (20 ps: every point at the maximum; 50 ps: 19 % of the poi
 CI short window keeps 20 ps. Settings: trapezoidal, KLU, `trtol=20`, tstep 5 ps, reltol 1e-3
 (default), only REF, DIV, VC, OUT0 and two supply currents saved, no noise source (the ring is
 started by `.ic`, not by noise). Still at transistor level throughout (ring, buffer, prescaler
-and stdcell counter, PFD, CP, filter). Single-thread (the CPU budget of this work was two
-cores); `make pll-lock-tr` uses THREADS. ngspice writes the waveforms so far every 250 ns
-(stop/write/resume), and `TIMEOUT=seconds` ends the run and reports it as partial (complete =
+and stdcell counter, PFD, CP, filter). One ngspice thread, as every run since issue 35
+(vuoct8/spice.py); the run is bounded by its simulated window, never by seconds of wall time.
+ngspice writes the waveforms so far every 250 ns (stop/write/resume), so a run that failed or
+was stopped by hand is analysed by `make pll-lock-tr-report` and reported as partial (complete =
 0; a lock time only if the criterion, with its settled tail, holds up to the last snapshot). A
 complete run that does not lock reports lock_time_us = inf, so the `lock_time` row FAILs.
 
