@@ -201,26 +201,15 @@ def run_behav(n, tstop=6e-6, tmax=TMAX_BEHAV, root=BUILD / "behav", corner="tt",
                    ndiv=n, x0=X0_FRAC * n, cv0=fit["cv"][0], cv1=fit["cv"][1], cv2=fit["cv"][2], vstart=VSTART, tref_delay=TREF0, tstop=tstop, tmax=tmax,
                    options=options or BEHAV_OPTIONS, sharp=sharp or SHARP)
     rd = Path(root) / f"n{n}"
-    used, errs = None, []
-    # solver fall-backs: a stiff edge in a flip-flop occasionally stops a run with "timestep too
-    # small"; the run is repeated with the next settings and the settings used are reported
-    for opts, tm in ((options or BEHAV_OPTIONS, tmax), ("klu method=gear", tmax),
-                     ("klu", tmax / 2)):
-        dd = d.replace(f".options {options or BEHAV_OPTIONS}", f".options {opts}")
-        dd = dd.replace(f"tran 10p {tstop:g} 0 {tmax:g}", f"tran 10p {tstop:g} 0 {tm:g}")
-        try:
-            spice.run(osdi_wrap(dd, osdi, rd, "lock"), rd, "lock")
-            used = dict(options=opts, tmax=tm)
-            break
-        except spice.SimError as e:
-            errs.append(f"{opts}, tmax {tm:g}: " + str(e).splitlines()[-1][:200])
-    if used is None:
-        raise spice.SimError(f"N={n}: every solver setting failed: {errs}")
+    # one run with the deck's settings: it ends at tstop (simulated time) or fails. A run that
+    # fails ("timestep too small" at a stiff flip-flop edge, ...) is reported failed (SimError:
+    # the channel's error, a failed item of the report), never repeated with other settings.
+    spice.run(osdi_wrap(d, osdi, rd, "lock"), rd, "lock")
     w = read_raw(rd / "lock.raw")
     a = lock_analysis(w["time"], w["v(ref)"], w["v(div)"], w["v(vc)"], n, kvco=fit["kvco"],
                       i_supply={"pfd": w["i(vddp)"], "cp": w["i(vddc)"]})
-    a.update(n=n, fit=fit, seconds=time.time() - t0, points=int(len(w["time"])), solver=used,
-             failed_settings=errs)
+    a.update(n=n, fit=fit, seconds=time.time() - t0, points=int(len(w["time"])),
+             solver=dict(options=options or BEHAV_OPTIONS, tmax=tmax))
     return a
 
 
