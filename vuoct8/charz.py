@@ -515,7 +515,7 @@ def write_tt_from_corner(t):
     """reports/tt.json from the TT corner's nominal-code run (CI: saves a separate TT run).
     The figures come from its final window, VTUNE 0.5 V after the 0.3 and 0.7 V steps."""
     from . import tt
-    sizing = json.loads(design.REPORT.read_text())
+    sizing = json.loads(report.read_path(design.REPORT).read_text())
     res = tt.compare(sizing, dict(t["figures"]))
     res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
                              vtune=sizing["design"]["vtune_mid"], source="corner tt, nominal code, final window",
@@ -771,7 +771,7 @@ def startcheck_extra():
     band the worst and the one nearest to covering, those with the smallest low-edge, high-edge
     and overlap margins and the one with the highest settled stress, checked like the CI
     corners (both starts, all codes)."""
-    f = REPORTS / "corners.json"
+    f = report.read_path(REPORTS / "corners.json")
     if not f.is_file():
         return {}
     table = json.loads(f.read_text())["table"]
@@ -885,7 +885,7 @@ def cmd_startcheck(a):
                          wall_s_this_invocation=wall, jobs=a.jobs,
                          reused_runs=sum(1 for k in res if res[k].get("reused"))),
                corners=corners)
-    full = REPORTS / "corners.json"
+    full = report.read_path(REPORTS / "corners.json")
     if "op" not in out["cost"] and full.is_file():      # the cheap runs were the full set's, read back
         sp = json.loads(full.read_text())["speed"]
         out["cost"]["op"] = dict(s_per_run=sp["s_per_run"], sim_ns_per_run=sp["simulated_ns"] / sp["runs"],
@@ -1154,9 +1154,9 @@ def tank_includes(run_dir):
 
 def cmd_pn(a):
     sfx = ring.suffix()
-    tt = json.loads((REPORTS / f"tt{sfx}.json").read_text())
+    tt = json.loads(report.read_path(REPORTS / f"tt{sfx}.json").read_text())
     # the AC sweep brackets the (schematic) tank's resonance: the tank bench is the schematic core
-    f_ac = json.loads((REPORTS / "tt.json").read_text())["f"] if sfx else tt["f"]
+    f_ac = json.loads(report.read_path(REPORTS / "tt.json").read_text())["f"] if sfx else tt["f"]
     cfg = design.load_design()
     run_dir = BUILD / "pn"
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -1219,7 +1219,7 @@ def cmd_speed(a):
     """reports/speed.json: seconds per corner run and per Monte Carlo sample (from the reports
     the runs wrote) and, with --ci-start, the wall time of the CI short form up to now."""
     def load(name):
-        f = REPORTS / f"{name}.json"
+        f = report.read_path(REPORTS / f"{name}.json")
         return json.loads(f.read_text()) if f.is_file() else None
     out = dict(conditions=dict(corner="speed"), nproc=os.cpu_count())
     for tag in ("_short", ""):

@@ -20,7 +20,7 @@ CORNERS = ("tt", "slow", "fast")
 
 
 def load(name):
-    f = REPORTS / f"{name}.json"
+    f = report.read_path(REPORTS / f"{name}.json")
     return json.loads(f.read_text()) if f.is_file() else None
 
 

@@ -79,7 +79,7 @@ def apply(fault, folder, sizing):
 def run_fault(fault):
     t0 = time.time()
     folder = REPO / "build/faults" / fault["name"]
-    sizing = json.loads(design.REPORT.read_text())
+    sizing = json.loads(report.read_path(design.REPORT).read_text())
     netlists = apply(fault, folder, sizing)
     rep = folder / "reports"
     if rep.exists():
@@ -135,7 +135,7 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--only", nargs="*", help="names of the faults to run (default: all)")
     a = ap.parse_args(argv)
-    if not design.REPORT.is_file():
+    if not report.read_path(design.REPORT).is_file():
         design.size()
     unknown = sorted(set(a.only or []) - {f["name"] for f in FAULTS})
     if unknown:

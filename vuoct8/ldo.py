@@ -669,8 +669,8 @@ def run_fault(jobs=2):
         shutil.rmtree(rep_dir)
     rep_dir.mkdir(parents=True)
     for f in REPORTS.glob("*.json"):
-        shutil.copy(f, rep_dir / f.name)
-    missing = [n for n in SHORT if not (REPORTS / f"ldo_{n}.json").is_file()]
+        shutil.copy(report.read_path(f), rep_dir / f.name)
+    missing = [n for n in SHORT if not report.read_path(REPORTS / f"ldo_{n}.json").is_file()]
     fault_failed = {n: [f"ldo fault ac {k[1]}: {v['error']}" for k, v in res.items()
                         if "error" in v and k[1].startswith(f"nocc_{n}_")] for n in SHORT}
     pm = {}
@@ -679,7 +679,7 @@ def run_fault(jobs=2):
             continue
         acs = {vin: res.get(("ac", f"nocc_{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
         pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
-        d = json.loads((REPORTS / f"ldo_{n}.json").read_text())
+        d = json.loads(report.read_path(REPORTS / f"ldo_{n}.json").read_text())
         d.pop("provenance", None)      # the design's stamp: the copy is stamped as the fault's
         d["pm_min_deg"] = worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None
         d["psrr_1m_db"] = acs[PSRR_VIN].get("psrr_1m_db")

@@ -216,7 +216,9 @@ def write(rep):
             for k in ("ac", "dc") for c, r in o[k].items() if r and "error" in r]
     if errs:
         lines += ["Errors:", ""] + errs
-    REPORT.with_suffix(".md").write_text("\n".join(lines) + "\n")
+    md = report.out_path(REPORT.with_suffix(".md"))
+    md.parent.mkdir(parents=True, exist_ok=True)
+    md.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
@@ -225,7 +227,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     rep = run(a.jobs)
     write(rep)
-    print((REPORT.with_suffix(".md")).read_text())
+    print(report.read_path(REPORT.with_suffix(".md")).read_text())
 
 
 if __name__ == "__main__":

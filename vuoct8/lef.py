@@ -139,7 +139,7 @@ def read_back(lef_path=None, layout=REPO / "reports/layout.json"):
     """The committed LEF read into OpenROAD after the kit's technology LEF and held against the
     layout report's size and docs/pins.md -> reports/lef.json (row lef_read_back)."""
     lef_path = Path(lef_path or LEF)
-    lay = json.loads(Path(layout).read_text())
+    lay = json.loads(report.read_path(Path(layout)).read_text())
     info = openroad_read(lef_path)
     bad = check(info, lay["width_um"], lay["height_um"])
     rep = dict(read_back_ok=1 if not bad else 0, problems=bad, macro=info.get("name"),

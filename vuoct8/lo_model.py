@@ -38,10 +38,10 @@ PARAMS = ("a0", "a1", "a2", "a3", "fnom", "vmin", "vmax", "vcm", "amp", "idd", "
 
 
 def source_report(source=None):
-    pex = REPORTS / "corner_tt_pex.json"
+    pex = report.read_path(REPORTS / "corner_tt_pex.json")
     if source is None:
         source = "extracted" if pex.is_file() else "schematic"
-    path = pex if source == "extracted" else REPORTS / "corner_tt.json"
+    path = pex if source == "extracted" else report.read_path(REPORTS / "corner_tt.json")
     return source, path, json.loads(path.read_text())
 
 

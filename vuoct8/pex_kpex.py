@@ -66,12 +66,12 @@ def read_csv(path):
 def main(argv=None):
     t = time.time()
     gds = pex.BUILD / "lo8_ring_pex.gds"
-    if not gds.is_file() or not pex.REPORT.is_file():
+    if not gds.is_file() or not report.read_path(pex.REPORT).is_file():
         print("pex_kpex: run `make pex` first", file=sys.stderr)
         return 2
     csv_path, ran = run_kpex(gds)
     caps = read_csv(csv_path)
-    mag = json.loads(pex.REPORT.read_text())["net_c_fF"]
+    mag = json.loads(report.read_path(pex.REPORT).read_text())["net_c_fF"]
     kp = pex.net_caps(caps, list(mag))
     rows = {n: dict(magic_fF=mag[n], kpex_fF=round(kp[n] * 1e15, 2),
                     ratio=round(kp[n] * 1e15 / mag[n], 3) if mag[n] else None) for n in mag}

@@ -289,8 +289,8 @@ def main(argv=None):
         t_magic = time.time() - t0
         res, devs = parse_netlist(out.read_text())
         rnodes = parse_rnodes((BUILD / f"{TOP}.res.ext").read_text())
-        pn = json.loads((REPO / "reports/pn.json").read_text())
-        tt = json.loads((REPO / "reports/tt.json").read_text())
+        pn = json.loads(report.read_path(REPO / "reports/pn.json").read_text())
+        tt = json.loads(report.read_path(REPO / "reports/tt.json").read_text())
     except (RuntimeError, OSError, KeyError, ValueError) as e:
         print(f"pex-rc: FAILED: {e}", file=sys.stderr)
         return 1
@@ -323,8 +323,8 @@ def main(argv=None):
             print(f"pex-rc:   lead R x {m['scale']:g}: " + (f"oscillates, f {m['f']/1e9:.4f} GHz, drain amp "
                   f"{m['drain_amp']:.3f} V, adjacent error {m['worst_adj_err_deg']:.1f} deg"
                   if m["oscillating"] else "does not oscillate") + f" ({m['seconds']:.0f} s)")
-    elif REPORT.is_file():    # keep an earlier margin run's result beside a re-reduction
-        old = json.loads(REPORT.read_text())
+    elif report.read_path(REPORT).is_file():    # keep an earlier margin run's result beside a re-reduction
+        old = json.loads(report.read_path(REPORT).read_text())
         for k in ("startup_margin", "startup_margin_conditions"):
             if k in old:
                 rep[k] = old[k]

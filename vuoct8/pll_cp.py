@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, failed as failed_report, spice
+from . import REPO, failed as failed_report, report, spice
 from .parallel import pmap
 from .ring import mc_wrap
 from .worst import MISSING, worst as worst_of
@@ -158,7 +158,7 @@ def fault(samples, jobs):
     rdir.mkdir()
     # the fault's report stands in for every pll_cp report the spec rows read
     snap_stems = ("pll_cp", "pll_cp_short")
-    snap = {f.name: f.read_text() for f in REPORTS.glob("*.json")}
+    snap = {f.name: report.read_path(f).read_text() for f in REPORTS.glob("*.json")}
     for name, text in snap.items():
         # every other report as it is (pll_cp_fault.json too: the fault's own row is not a
         # figure of the design, and reading it in one snapshot only would flip it)

@@ -68,7 +68,7 @@ def tuning(corner="tt", path=None):
     if path is None:
         from . import ring
         path = REPORTS / f"corners_short{ring.suffix()}.json"
-    d = json.loads(Path(path).read_text())
+    d = json.loads(report.read_path(Path(path)).read_text())
     t = d["table"][corner]
     out = {}
     curves = t.get("curves") or {}
@@ -282,7 +282,7 @@ def design(corner_report=TUNING):
         c2_d *= ideal["c2"] / meas["c2"]
     rows = []
     conds = {}
-    dj = json.loads(Path(corner_report).read_text())
+    dj = json.loads(report.read_path(Path(corner_report)).read_text())
     for cname, t in dj["table"].items():
         for code, kv in (t.get("kvco") or {}).items():
             if kv:

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, failed as failed_report, spice
+from . import REPO, failed as failed_report, report, spice
 from .worst import MISSING, worst as worst_of
 from .pdk import stdcell_spice_dir
 from . import pll_design
@@ -80,7 +80,7 @@ def vco_fit(n, corner="tt"):
     fs = np.array([t["f"](v) for v in vs])
     c = np.polyfit(vs - 0.5, fs, 2)
     # the tuning port's capacitance, as pll_design measured it (reports/pll_design.json)
-    cv = json.loads((REPORTS / "pll_design.json").read_text()).get("vtune_cap", {}).get("fit_c0_c1_c2")
+    cv = json.loads(report.read_path(REPORTS / "pll_design.json").read_text()).get("vtune_cap", {}).get("fit_c0_c1_c2")
     if cv is None:
         raise RuntimeError("reports/pll_design.json has no vtune_cap: run `make pll-design`")
     return dict(code=plan["code"], f0=float(c[2]), k1=float(c[1]), k2=float(c[0]),
@@ -336,7 +336,7 @@ def main(argv=None):
     if a.what == "behav":
         from . import ring
         if a.netlist == "extracted":
-            if not (REPORTS / "corners_short_pex.json").is_file():
+            if not report.read_path(REPORTS / "corners_short_pex.json").is_file():
                 print("pll_lock behav: reports/corners_short_pex.json missing: run `make pex-corners`", file=sys.stderr)
                 return 2
             os.environ[ring.NETLIST_ENV] = "extracted"

@@ -15,6 +15,7 @@ from . import REPO, spice
 from . import pll_design
 from .pll_lock import stdcells_include
 from .failed import write as write_report    # div_main has a `report` argument
+from .report import read_path
 from .worst import MISSING, worst as worst_of
 
 DIV_BENCH = REPO / "blocks/lo8_div/benches/lo8_div_tran.spice"
@@ -124,8 +125,8 @@ def current():
     """pll_current.json: PFD + charge pump (locked, from the behavioural lock run) + divider +
     buffer (transistor bench at the channel frequency), TT, worst channel of each."""
     try:
-        lock = json.loads((REPORTS / "pll_lock_behav.json").read_text())
-        div = json.loads((REPORTS / "pll_div.json").read_text())
+        lock = json.loads(read_path(REPORTS / "pll_lock_behav.json").read_text())
+        div = json.loads(read_path(REPORTS / "pll_div.json").read_text())
     except OSError:
         return None
     parts = dict(pfd_cp_ma=lock.get("i_pfd_cp_ma"), div_ma=div.get("i_div_ma"), buf_ma=div.get("i_buf_ma"))

@@ -248,8 +248,9 @@ def main(argv=None):
         tag += f"_x{a.noise_scale:g}"
     t_start = time.time()
     try:
-        pn = json.loads((REPORTS / "pn.json").read_text()) if (REPORTS / "pn.json").is_file() else None
-        tt = json.loads((REPORTS / "tt.json").read_text())
+        pn_path = report.read_path(REPORTS / "pn.json")
+        pn = json.loads(pn_path.read_text()) if pn_path.is_file() else None
+        tt = json.loads(report.read_path(REPORTS / "tt.json").read_text())
         f_nom = tt["f"]
         nz = noise_density(f_nom, BUILD / "noise")
         s_i = nz["s_i"] * a.noise_scale
@@ -272,8 +273,9 @@ def main(argv=None):
                                                 j[1], "lo8_ring_trnoise", threads=a.threads,
                                                 timeout=6 * 3600), jobs))
         t_sim = time.time() - t0
-        if a.reuse and (REPORTS / f"pn_trnoise{tag}.json").is_file():   # keep the runs' own time
-            t_sim = json.loads((REPORTS / f"pn_trnoise{tag}.json").read_text())["tran"]["sim_seconds"]
+        old = report.read_path(REPORTS / f"pn_trnoise{tag}.json")
+        if a.reuse and old.is_file():   # keep the runs' own time
+            t_sim = json.loads(old.read_text())["tran"]["sim_seconds"]
         raws = [read_raw(j[1] / "trnoise.raw") for j in jobs]
     except (SetupError, spice.SimError, ValueError, OSError) as e:
         print(f"pn-trnoise: FAILED: {e}", file=sys.stderr)

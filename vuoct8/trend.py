@@ -69,7 +69,8 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--points", type=int, default=5)
     a = ap.parse_args(argv)
-    sizing = json.loads(design.REPORT.read_text()) if design.REPORT.is_file() else design.size()
+    sz = report.read_path(design.REPORT)
+    sizing = json.loads(sz.read_text()) if sz.is_file() else design.size()
     ms = [float(m) for m in np.round(np.linspace(0.4, 1.6, a.points), 3)]
     dw = tank1_offset(sizing)
     q = sizing["prediction"]["q_tank"]

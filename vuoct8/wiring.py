@@ -99,7 +99,7 @@ def bench_caps(nodes, wiring=None, tag="CW"):
 
 
 def write(bal_path=BALANCE, path=WIRING):
-    bal = json.loads(Path(bal_path).read_text())
+    bal = json.loads(report.read_path(Path(bal_path)).read_text())
     out = dict(c_fF={k: round(v, 1) for k, v in from_balance(bal).items()},
                source="reports/pex_balance.json (make pex + make pex-balance): per kind the mean "
                       "extracted C of its nodes (ground and coupling summed)",
@@ -115,7 +115,7 @@ def check(bal_path=BALANCE, path=WIRING, tol=None):
         from . import spec
         tol = spec.row("wiring_estimate")["limit"]["max"] / 100.0
     est = {k: v * 1e15 for k, v in load(path).items()}
-    lay = from_balance(json.loads(Path(bal_path).read_text()))
+    lay = from_balance(json.loads(report.read_path(Path(bal_path)).read_text()))
     # a kind the estimate lacks is a difference (never an estimate of 0 fF)
     return [(k, est.get(k), v) for k, v in lay.items()
             if k not in est or (abs(est[k] - v) > tol * max(v, 1.0) and abs(est[k] - v) > 3.0)]
@@ -124,7 +124,7 @@ def check(bal_path=BALANCE, path=WIRING, tol=None):
 def deviations(bal_path=BALANCE, path=WIRING):
     """Per node kind, the committed estimate against the last extraction, in % of the extraction."""
     est = {k: v * 1e15 for k, v in load(path).items()}
-    lay = from_balance(json.loads(Path(bal_path).read_text()))
+    lay = from_balance(json.loads(report.read_path(Path(bal_path)).read_text()))
     return {k: dict(estimate_fF=round(est[k], 2) if k in est else None, layout_fF=round(v, 2),
                     dev_pct=100.0 * (est[k] - v) / max(v, 1.0) if k in est else None)
             for k, v in lay.items()}

@@ -23,6 +23,7 @@ import json
 import sys
 from pathlib import Path
 
+from .. import report
 from . import tech
 
 JMAX_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0,
@@ -36,7 +37,7 @@ ROOT = Path(__file__).resolve().parents[2]
 
 def currents():
     """(i_core, i_supply) in A from the TT run (reports/tt.json)."""
-    d = json.loads((ROOT / "reports" / "tt.json").read_text())
+    d = json.loads(report.read_path(ROOT / "reports" / "tt.json").read_text())
     return float(d["i_core_max"]), float(d["i_supply"])
 
 
@@ -100,7 +101,7 @@ def extract(gds, cut=(), l2n_out=None):
 def currents_other():
     """The supply current that does not run through the four drain tanks (bias, amplitude loop,
     switch drivers): i_supply - sum(i_core) of the TT run (A)."""
-    d = json.loads((ROOT / "reports" / "tt.json").read_text())
+    d = json.loads(report.read_path(ROOT / "reports" / "tt.json").read_text())
     return max(0.0, float(d["i_supply"]) - sum(float(v) for v in d["i_core"]))
 
 
