@@ -3,10 +3,22 @@
     python tools/ci_2core.py run     clone HEAD into build/ci2core/main (../shared beside it),
                                      run .ci/run under `taskset -c 0,1` and /usr/bin/time -v,
                                      then parse (the log stays in build/ci2core/ci.log)
-    python tools/ci_2core.py parse [LOG COMMIT]   a log of such a run -> reports/ci_2core.json
+    python tools/ci_2core.py parse [LOG [COMMIT]]   a log of such a run -> reports/ci_2core.json
 
-The brief holds CI to 45 minutes on a 2-core machine. Pinning makes `nproc` (and so every job
-count) 2; for a fair figure keep the rest of the machine off those two CPUs while it runs.
+The brief holds CI to 60 minutes on a 2-core machine (ours: 45). Pinning makes `nproc` (and so
+every job count) 2; for a fair figure keep the rest of the machine off those two CPUs while it
+runs.
+
+The log says what ran where: `run` writes the commit and the taskset CPU list at its top, and
+the run itself prints, first, the `nproc` and the CPUs it is allowed (as the CI saw them). The
+report records them with the wall and CPU seconds (user + sys) of /usr/bin/time -v, the seconds
+of each `make test` step (its `== <step> done in N s` lines), the pytest closing line, the exit
+status, and the Python and ngspice of the clone's .venv (tools/setup.sh: `setup: ok (...)`).
+
+A run counts only when it ended green: a log without the /usr/bin/time summary (stopped by
+hand, or still running) has no wall time (the rows read NOT MEASURED) and is partial; a run
+that exited non-zero, or was killed, is partial too (its failed items say why), so a red CI is
+never a pass of the CI-time rows however fast it was (a partial run past the limit fails).
 """
 import os
 import re
@@ -22,35 +34,113 @@ WORK = REPO / "build/ci2core"
 LOG = WORK / "ci.log"
 REPORT = REPO / "reports/ci_2core.json"
 BUDGET_S = 45 * 60
+CPUS = "0,1"
+TAG = "== ci_2core:"
+# what the pinned run prints before .ci/run starts: the cores it sees
+PRELUDE = (f'echo "{TAG} nproc $(nproc)"; '
+           f'echo "{TAG} cpus_allowed $(awk \'/^Cpus_allowed_list/{{print $2}}\' /proc/$$/status)"; '
+           "exec bash .ci/run")
+
+_STEP = re.compile(r"^== (\S+) done in (\d+) s$", re.M)
+_STEP_LIKE = re.compile(r"^== .* done in .*$", re.M)
+_TOTAL = re.compile(r"^== make test: total (\d+) s$", re.M)
+_PYTEST = re.compile(r"^(?:=+ )?((?:\d+ (?:passed|failed|errors?|skipped|xfailed|xpassed|warnings?|deselected|rerun)"
+                     r"(?:, )?)+) in [\d.]+s(?: \([\d:]+\))?(?: =+)?$", re.M)
+_SETUP = re.compile(r"^setup: ok \(Python (\d+\.\d+\.\d+)(?:, (ngspice-\d+))?", re.M)
+_TIMED = "\tCommand being timed: "
 
 
-def parse(log=LOG, commit=None):
-    text = Path(log).read_text()
-    steps = {m.group(1): int(m.group(2)) for m in re.finditer(r"^== (\S+) done in (\d+) s$", text, re.M)}
-    tot = re.search(r"^== make test: total (\d+) s$", text, re.M)
-    wall = re.search(r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): ([\d:.]+)", text)
-    user = re.search(r"User time \(seconds\): ([\d.]+)", text)
-    sys_ = re.search(r"System time \(seconds\): ([\d.]+)", text)
-    tests = re.search(r"^(\d+) passed.*$", text, re.M)
-    rc = re.search(r"Exit status: (\d+)", text)
+def secs(s):
+    """'1:02:03.5' (h:mm:ss) or '2:03.5' (m:ss) -> seconds."""
+    parts = [float(x) for x in s.split(":")]
+    return sum(p * 60 ** i for i, p in enumerate(reversed(parts)))
 
-    def secs(s):
-        parts = [float(x) for x in s.split(":")]
-        return sum(p * 60 ** i for i, p in enumerate(reversed(parts)))
-    wall_s = secs(wall.group(1)) if wall else None
-    rep = dict(commit=commit, wall_s=wall_s, make_test_s=int(tot.group(1)) if tot else None,
-               cpu_s=(float(user.group(1)) + float(sys_.group(1))) if user and sys_ else None,
-               steps_s=steps, pytest=tests.group(0) if tests else None,
-               exit_status=int(rc.group(1)) if rc else None, budget_s=BUDGET_S,
-               within_budget=None if wall_s is None else int(wall_s <= BUDGET_S),
-               conditions=dict(corner="CI", cores=2, how="clean clone of HEAD, `taskset -c 0,1 /usr/bin/time -v bash .ci/run`, "
-                               "CI=true; the rest of the machine kept off CPUs 0-1"))
-    # /usr/bin/time -v prints its summary when the CI run has ended (passed or failed); a log
-    # without it is of a run stopped by hand, or still running: a partial run
-    report.write(REPORT, rep, complete=wall is not None and rc is not None)
-    print(f"ci_2core: wall {wall_s} s (budget {BUDGET_S} s), CPU {rep['cpu_s']} s, exit {rep['exit_status']}; "
-          + ", ".join(f"{k} {v} s" for k, v in steps.items()))
-    return 0 if rep["exit_status"] == 0 and rep["within_budget"] else 1
+
+def time_summary(text):
+    """{field: value} of the last /usr/bin/time -v summary in the log ({} if there is none);
+    a field whose line is garbled is absent."""
+    at = text.rfind(_TIMED)
+    if at < 0:
+        return {}
+    block = text[at:]
+    pats = dict(wall=r"Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): (\d+(?::\d{2}){1,2}(?:\.\d+)?)",
+                user=r"User time \(seconds\): (\d+(?:\.\d+)?)", sys=r"System time \(seconds\): (\d+(?:\.\d+)?)",
+                exit=r"Exit status: (\d+)")
+    out = {}
+    for k, p in pats.items():
+        m = re.search(r"^\t" + p + r"$", block, re.M)
+        if m:
+            out[k] = m.group(1)
+    # time prints this line just before its summary when the command was killed
+    m = re.search(r"^Command terminated by signal (\d+)\n\Z", text[:at], re.M)
+    if m:
+        out["signal"] = m.group(1)
+    return out
+
+
+def _tag(text, key, pat=r"(\S+)"):
+    m = re.search(rf"^{re.escape(TAG)} {key} {pat}$", text, re.M)
+    return m.groups() if m else None
+
+
+def read_log(text, commit=None):
+    """(report dict, failed items) of a log of `bash .ci/run` under taskset and time -v.
+    failed: why the run does not count (no time summary, a non-zero exit, a signal)."""
+    t = time_summary(text)
+    steps = {m.group(1): int(m.group(2)) for m in _STEP.finditer(text)}
+    garbled = [ln for ln in _STEP_LIKE.findall(text) if not _STEP.match(ln)
+               and not _TOTAL.match(ln)]
+    tot = _TOTAL.search(text)
+    tests = list(_PYTEST.finditer(text))
+    setup = _SETUP.search(text)
+    got = _tag(text, "commit", r"([0-9a-f]{40}) \(([0-9a-f]+)\)")
+    full, short = got if got else (None, None)
+    if commit and not full:                     # given on the command line (an older log)
+        full, short = (commit, commit[:7]) if len(commit) == 40 else (None, commit)
+    nproc = _tag(text, "nproc", r"(\d+)")
+    allowed = _tag(text, "cpus_allowed")
+    taskset = _tag(text, "taskset -c")
+    wall_s = secs(t["wall"]) if "wall" in t else None
+    exit_status = int(t["exit"]) if "exit" in t else None
+    rep = dict(commit=full, commit_short=short,
+               cores=dict(taskset_cpus=taskset[0] if taskset else None,
+                          nproc=int(nproc[0]) if nproc else None,
+                          cpus_allowed=allowed[0] if allowed else None),
+               cpu_s=(float(t["user"]) + float(t["sys"])) if "user" in t and "sys" in t else None,
+               user_s=float(t["user"]) if "user" in t else None, sys_s=float(t["sys"]) if "sys" in t else None,
+               make_test_s=int(tot.group(1)) if tot else None, steps_s=steps,
+               pytest=tests[-1].group(0).strip("= ") if tests else None,
+               pytest_counts={w: int(n) for n, w in re.findall(r"(\d+) (\w+)", tests[-1].group(1))} if tests else {},
+               exit_status=exit_status, signal=int(t["signal"]) if "signal" in t else None,
+               python=setup.group(1) if setup else None, ngspice=setup.group(2) if setup else None,
+               budget_s=BUDGET_S, within_budget=None if wall_s is None else int(wall_s <= BUDGET_S),
+               garbled_lines=garbled,
+               conditions=dict(corner="CI", cores=int(nproc[0]) if nproc else None,
+                               how=f"clean clone of HEAD, `taskset -c {CPUS} /usr/bin/time -v bash -c "
+                                   f"'<print nproc>; exec bash .ci/run'`, CI=true; the rest of the machine "
+                                   f"kept off CPUs {CPUS}"))
+    if wall_s is not None:                      # no summary: no wall time (NOT MEASURED)
+        rep["wall_s"] = wall_s
+    failed = []
+    if not t:
+        failed.append("the log has no /usr/bin/time summary: the run was stopped or is still running")
+    elif wall_s is None or exit_status is None:
+        failed.append("the /usr/bin/time summary lacks its wall time or exit status")
+    if rep["signal"] is not None:
+        failed.append(f"bash .ci/run was terminated by signal {rep['signal']}")
+    if exit_status not in (None, 0):
+        failed.append(f"bash .ci/run exited with status {exit_status}: a red CI")
+    return rep, failed
+
+
+def parse(log=LOG, commit=None, out=REPORT):
+    rep, failed = read_log(Path(log).read_text(), commit)
+    report.write(out, rep, failed=failed)
+    print(f"ci_2core: commit {rep['commit_short']}, nproc {rep['cores']['nproc']} (CPUs {rep['cores']['cpus_allowed']}), "
+          f"wall {rep.get('wall_s')} s (budget {BUDGET_S} s), CPU {rep['cpu_s']} s, exit {rep['exit_status']}; "
+          + ", ".join(f"{k} {v} s" for k, v in rep["steps_s"].items())
+          + (f"; PARTIAL: {'; '.join(failed)}" if failed else ""))
+    return 0 if not failed and rep["within_budget"] else 1
 
 
 def run():
@@ -59,14 +149,22 @@ def run():
     subprocess.run(["git", "clone", "-q", str(REPO), str(WORK / "main")], check=True)
     (WORK / "shared").symlink_to((REPO.parent / "shared").resolve())
     env = dict(os.environ, CI="true")
+    env.pop(report.OUT_ENV, None)
+    env.pop(report.RUN_ENV, None)
+
+    def rev(*a):
+        return subprocess.run(["git", "-C", str(WORK / "main"), "rev-parse", *a, "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
     with open(LOG, "w") as log:
-        subprocess.run(["taskset", "-c", "0,1", "/usr/bin/time", "-v", "bash", ".ci/run"],
+        log.write(f"{TAG} commit {rev()} ({rev('--short')})\n{TAG} taskset -c {CPUS}\n")
+        log.flush()
+        subprocess.run(["taskset", "-c", CPUS, "/usr/bin/time", "-v", "bash", "-c", PRELUDE],
                        cwd=WORK / "main", stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
-    head = subprocess.run(["git", "-C", str(WORK / "main"), "rev-parse", "--short", "HEAD"],
-                          capture_output=True, text=True).stdout.strip()
-    return parse(LOG, head)
+    return parse(LOG)
 
 
 if __name__ == "__main__":
     cmd = sys.argv[1] if len(sys.argv) > 1 else "parse"
-    sys.exit(run() if cmd == "run" else parse(*(sys.argv[2:4] or [LOG])))
+    if cmd == "run":
+        sys.exit(run())
+    sys.exit(parse(*(sys.argv[2:4] or [LOG])))
