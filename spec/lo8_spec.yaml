@@ -597,7 +597,7 @@ rows:
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s
     show: {"budget of ours (45 min), row ci_time_ours": [ci_2core.budget_s, 0.016666666666666666]}
-    by: 30
+    by: 35
   - id: ci_time_ours
     name: CI time on two cores, our budget
     unit: min
@@ -606,7 +606,7 @@ rows:
     limit: {max: 45}
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s
-    by: 30
+    by: 35
   - id: frac_n
     name: "Phase 2: fractional-N divider"
     unit: ""
