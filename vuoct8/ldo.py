@@ -7,7 +7,7 @@
     python -m vuoct8.ldo fault                  compensation capacitor removed -> reports/ldo_fault.json
     python -m vuoct8.ldo params                 rewrite blocks/lo8_ldo/netlist/lo8_ldo_params.spice
 
-Every ngspice job is single-threaded; at most --jobs (default os.cpu_count(), capped at
+Every ngspice job is single-threaded; at most --jobs (default parallel.default_jobs(), capped at
 MAX_JOBS) run side by side, one progress line per finished batch.
 """
 import argparse
@@ -22,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from . import REPO, failed as failed_report, report, spice
+from .parallel import default_jobs
 from .parallel import pmap
 from .worst import MISSING, why_invalid, worst as worst_of
 
@@ -882,7 +883,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cmd", nargs="?", default="char", choices=("char", "ring", "fault", "params"))
     ap.add_argument("--short", action="store_true")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--rail", type=float, default=1.2)
     a = ap.parse_args(argv)
     if a.cmd == "params":

@@ -76,6 +76,10 @@ DESIGN_SETS = {
     # the hand-over views' own code (their inputs are in the sets of their reports)
     "handover": [],
     "datasheet": [],
+    # the comparisons of the CI benches with their old forms, and the job-count measurement:
+    # their own code (the benches they run are in "osc")
+    "bench_compare": [],
+    "throughput": [],
 }
 
 # The Python that measures, by set: these entry modules and every vuoct8 module they import at
@@ -96,6 +100,8 @@ CODE_ENTRIES = {
     "lo_va": ["lo_model"],
     "handover": ["lef", "wiring"],
     "datasheet": ["datasheet"],
+    "bench_compare": ["bench_compare"],
+    "throughput": ["throughput"],
 }
 NOT_MEASURING = ("report", "spec")
 ALL_SETS = sorted(DESIGN_SETS)
@@ -103,6 +109,8 @@ ALL_SETS = sorted(DESIGN_SETS)
 # Report name (stem, fnmatch) -> design sets; the first pattern that matches wins.
 REPORT_SETS = [
     ("ci_2core", ALL_SETS),
+    ("bench_compare", ["osc", "bench_compare"]),
+    ("jobs_throughput", ["osc", "throughput"]),
     ("layout_lo8_cp", ["pll", "layout", "layout_checks"]),
     ("pll_lock_behav*_pex", ["pll", "osc", "layout", "pex"]),
     ("pll_*_pex", ["pll", "osc", "layout", "pex"]),
