@@ -603,6 +603,7 @@ rows:
     unit: min
     scale: 0.016666666666666666
     ours: "we hold 45 of the customer's 60 minutes, for the work still to come"
+    at: {cores: 2}
     limit: {max: 45}
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s

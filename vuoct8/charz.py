@@ -1000,17 +1000,21 @@ STARTUP_T = dict(tstop=T_FIRST_RAMP + STARTUP_FINAL, tm=T_FIRST_RAMP - 5e-9, tst
 
 
 def mc_phase_run(args):
-    seed, root, netlists = args
+    """One phase-error sample: (seed, run folder, netlists[, span]); span: the bench's stop and
+    window (MC_PHASE_T; another only for the bench comparison, vuoct8/bench_compare.py)."""
+    seed, root, netlists = args[:3]
+    span = args[3] if len(args) > 3 else MC_PHASE_T
     t0 = time.time()
     try:
         r = ring.run(Path(root) / f"s{seed}", mc_seed=seed, name="lo8_ring_mc", seed=seed,
-                     corner_libs=libs("tt", "typ", mismatch=True), netlists=netlists, **MC_PHASE_T)
+                     corner_libs=libs("tt", "typ", mismatch=True), netlists=netlists, **span)
     except spice.SimError as e:
         return seed, dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
     r.pop("raw", None)
     return seed, dict(worst_adj_err_deg=r.get("worst_adj_err_deg"), right_mode=r.get("right_mode"),
                       adj_err_deg=r.get("adj_err_deg"), f=r.get("f"), oscillating=r.get("oscillating"),
-                      drain_amp=r.get("drain_amp"), seconds=time.time() - t0)
+                      drain_amp=r.get("drain_amp"), i_core_max=r.get("i_core_max"), seconds=time.time() - t0,
+                      sim_ns=span["tstop"] * 1e9)
 
 
 def startup_control(span=None):
@@ -1238,8 +1242,14 @@ def cmd_speed(a):
         for kind in ("phase", "startup"):
             m = load(f"mc_{kind}{tag}")
             if m:
-                out[f"mc_{kind}{tag}"] = dict(samples=m["samples"], s_per_sample=m.get("s_per_sample"),
-                                              wall_s=m.get("wall_s"), jobs=m.get("jobs"), sim_ns=m.get("sim_ns"))
+                sps, ns = m.get("s_per_sample"), m.get("sim_ns")
+                out[f"mc_{kind}{tag}"] = dict(samples=m["samples"], s_per_sample=sps,
+                                              wall_s=m.get("wall_s"), jobs=m.get("jobs"), sim_ns=ns,
+                                              cpu_s=sps * m["samples"] if sps is not None else None,
+                                              s_per_simulated_ns=sps / ns if sps is not None and ns else None)
+    t = load("trend")
+    if t and t.get("speed"):
+        out["trend"] = t["speed"]
     if a.ci_start:
         out["ci_osc_total_s"] = time.time() - a.ci_start
     report.write(REPORTS / "speed.json", out)

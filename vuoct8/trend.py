@@ -76,11 +76,12 @@ def main(argv=None):
     q = sizing["prediction"]["q_tank"]
     model = {M: steady_state_phases(M, q, dw_over_w0=dw, mode=+1) for M in ms}
     print(f"trend: {len(ms)} points M = {ms}, tank-1 offset {dw*100:.3f} %, {a.jobs} jobs", flush=True)
-    sim = {}
+    sim, secs_of = {}, {}
+    t_start = time.time()
     with ProcessPoolExecutor(max(1, a.jobs)) as ex:
         jobs = [(M, sizing, REPO / f"build/trend/m{M}") for M in ms]
         for i, (M, r, secs) in enumerate(ex.map(one_point, jobs)):
-            sim[M] = r
+            sim[M], secs_of[M] = r, secs
             state = (f"worst {r['worst_adj_err_deg']:.2f} deg, mode ok {r['right_mode']}"
                      if r.get("oscillating") else "not oscillating")
             print(f"trend: [{i+1}/{len(ms)}] M {M}: {state} ({secs:.0f} s)", flush=True)
@@ -95,7 +96,10 @@ def main(argv=None):
     ok = [r for r in rows if r["sim_worst_deg"] is not None]
     rho = float(spearmanr([r["sim_worst_deg"] for r in ok],
                           [r["model_worst_deg"] for r in ok]).statistic) if len(ok) >= 3 else None
+    ns = len(ms) * ring.SHORT["tstop"] * 1e9
     res = dict(mismatch=MISMATCH, tank1_offset=dw, q_tank=q, rows=rows, spearman=rho,
+               speed=dict(runs=len(ms), jobs=a.jobs, wall_s=time.time() - t_start, cpu_s=sum(secs_of.values()),
+                          simulated_ns=ns, s_per_simulated_ns=sum(secs_of.values()) / ns),
                conditions=dict(corner="tt", temp=27.0, vdd=1.0, **ring.SHORT))
     report.write(OUT, res)
     plot(res)
