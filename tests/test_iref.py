@@ -197,7 +197,7 @@ def test_mc_startup_takes_the_least_headroom(order):
 def test_a_sample_that_did_not_start_keeps_its_headroom():
     r = _su_summary(_samples([0.40, 0.28], started=[True, False]))
     assert r["iref_headroom_min"] == pytest.approx(0.28)
-    assert r["failed_items"] == ["mc_startup s2: did not start within 400 ns"]
+    assert r["failed_items"] == [f"mc_startup s2: did not start within {charz.STARTUP_T['tstop'] * 1e9:.0f} ns"]
 
 
 def test_a_sample_without_the_figure_is_named():

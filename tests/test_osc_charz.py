@@ -170,7 +170,7 @@ def test_missing_sample_is_named():
     assert r["failed_items"] == ["mc_phase s2: did not oscillate", "mc_phase s3: x.cir: ngspice failed"]
     su = {1: dict(t_startup=100e-9, seconds=1.0, iref_headroom=0.3), 2: dict(t_startup=None, seconds=1.0, iref_headroom=0.3)}
     r = charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])
-    assert math.isinf(r["t_startup_max_ns"]) and r["failed_items"] == ["mc_startup s2: did not start within 400 ns"]
+    assert math.isinf(r["t_startup_max_ns"]) and r["failed_items"] == [f"mc_startup s2: did not start within {charz.STARTUP_T['tstop'] * 1e9:.0f} ns"]
     su[2] = dict(t_startup=float("nan"), seconds=1.0, iref_headroom=0.3)
     r = charz.mc_startup_summary(su, [1, 2], 1.0, 1, charz.CI_CORNERS["slow"])
     assert r["t_startup_max_ns"] == pytest.approx(100.0) and r["failed_items"] == ["mc_startup s2: NaN"]
