@@ -116,11 +116,14 @@ faults-osc: setup ## planted faults of the oscillator (crossover, C_PC cut, tail
 test: setup refs ## the CI command: every block's short form, all planted faults, hand-over checks, unit tests, then the spec table and the unmet list
 	@start=$$(date +%s); \
 	for t in ci-osc $(CI_MEASURE) faults-osc $(FAULTS_EXTRA) $(CI_AFTER); do \
-	  s=$$(date +%s); echo "== $$t"; $(MAKE) --no-print-directory $$t || exit 1; \
+	  s=$$(date +%s); echo "== $$t"; TIMEFORMAT="== $$t cpu %U user %S sys"; \
+	  time $(MAKE) --no-print-directory $$t || exit 1; \
 	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
 	mkdir -p build; \
 	$(PY) -m vuoct8.spec > build/spec_table.txt || { cat build/spec_table.txt; exit 1; }; \
-	$(PY) -m pytest -q tests 2>&1 | tee build/pytest.txt; rc=$${PIPESTATUS[0]}; \
+	s=$$(date +%s); TIMEFORMAT="== pytest cpu %U user %S sys"; \
+	time { $(PY) -m pytest -q tests 2>&1 | tee build/pytest.txt; rc=$${PIPESTATUS[0]}; }; \
+	echo "== pytest done in $$(( $$(date +%s) - s )) s"; \
 	summary=$$(grep -E '[0-9]+ (passed|failed)' build/pytest.txt | tail -1); \
 	passed=$$(echo "$$summary" | grep -oE '[0-9]+ passed' | grep -oE '[0-9]+'); \
 	failed=$$(echo "$$summary" | grep -oE '[0-9]+ failed' | grep -oE '[0-9]+'); \

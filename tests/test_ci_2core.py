@@ -202,3 +202,22 @@ def test_a_change_in_any_set_makes_it_stale(tmp_path):
         assert report.check("ci_2core", d, root=root)[0] == "stale", (s, f)
         f.write_text(text)
         assert report.check("ci_2core", d, root=root)[0] == "ok", (s, f)
+
+
+def test_step_cpu_seconds_are_user_plus_sys_of_each_step(tmp_path):
+    """bash's `time` line of each step (the Makefile's TIMEFORMAT): CPU = user + sys, per step,
+    never swapped between steps; a garbled CPU line is not counted."""
+    cpu = ("== ci-osc cpu 2100.50 user 30.25 sys\n== layout-ci cpu 150.0 user 9.5 sys\n"
+           "== pll-ci cpu 12x user 3 sys\n")
+    _rc, d, _res = _parse(tmp_path, _head(extra=cpu + PYTEST_GREEN) + _summary("30:57.93"))
+    assert d["steps_cpu_s"] == {"ci-osc": 2130.75, "layout-ci": 159.5}
+
+
+def test_benches_from_the_clones_speed_report(tmp_path):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports/speed.json").write_text(json.dumps(
+        {"conditions": {"corner": "speed"}, "corners_short": {"cpu_s": 900.0, "simulated_ns": 3000.0},
+         "mc_startup_short": {"cpu_s": 700.0}, "cores": 2, "provenance": {}}))
+    assert ci.benches(tmp_path) == {"corners_short": {"cpu_s": 900.0, "simulated_ns": 3000.0},
+                                    "mc_startup_short": {"cpu_s": 700.0}}
+    assert ci.benches(tmp_path / "nowhere") is None

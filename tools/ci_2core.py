@@ -20,6 +20,7 @@ hand, or still running) has no wall time (the rows read NOT MEASURED) and is par
 that exited non-zero, or was killed, is partial too (its failed items say why), so a red CI is
 never a pass of the CI-time rows however fast it was (a partial run past the limit fails).
 """
+import json
 import os
 import re
 import subprocess
@@ -42,6 +43,8 @@ PRELUDE = (f'echo "{TAG} nproc $(nproc)"; '
            "exec bash .ci/run")
 
 _STEP = re.compile(r"^== (\S+) done in (\d+) s$", re.M)
+# bash's `time` around each step of `make test` (TIMEFORMAT in the Makefile): CPU of the step
+_STEP_CPU = re.compile(r"^== (\S+) cpu (\d+(?:\.\d+)?) user (\d+(?:\.\d+)?) sys$", re.M)
 _STEP_LIKE = re.compile(r"^== .* done in .*$", re.M)
 _TOTAL = re.compile(r"^== make test: total (\d+) s$", re.M)
 _PYTEST = re.compile(r"^(?:=+ )?((?:\d+ (?:passed|failed|errors?|skipped|xfailed|xpassed|warnings?|deselected|rerun)"
@@ -88,6 +91,7 @@ def read_log(text, commit=None):
     failed: why the run does not count (no time summary, a non-zero exit, a signal)."""
     t = time_summary(text)
     steps = {m.group(1): int(m.group(2)) for m in _STEP.finditer(text)}
+    steps_cpu = {m.group(1): round(float(m.group(2)) + float(m.group(3)), 2) for m in _STEP_CPU.finditer(text)}
     garbled = [ln for ln in _STEP_LIKE.findall(text) if not _STEP.match(ln)
                and not _TOTAL.match(ln)]
     tot = _TOTAL.search(text)
@@ -108,7 +112,7 @@ def read_log(text, commit=None):
                           cpus_allowed=allowed[0] if allowed else None),
                cpu_s=(float(t["user"]) + float(t["sys"])) if "user" in t and "sys" in t else None,
                user_s=float(t["user"]) if "user" in t else None, sys_s=float(t["sys"]) if "sys" in t else None,
-               make_test_s=int(tot.group(1)) if tot else None, steps_s=steps,
+               make_test_s=int(tot.group(1)) if tot else None, steps_s=steps, steps_cpu_s=steps_cpu,
                pytest=tests[-1].group(0).strip("= ") if tests else None,
                pytest_counts={w: int(n) for n, w in re.findall(r"(\d+) (\w+)", tests[-1].group(1))} if tests else {},
                exit_status=exit_status, signal=int(t["signal"]) if "signal" in t else None,
@@ -133,8 +137,25 @@ def read_log(text, commit=None):
     return rep, failed
 
 
-def parse(log=LOG, commit=None, out=REPORT):
+def benches(clone):
+    """Each oscillator bench's runs, wall, CPU and simulated ns as the clone's run recorded them
+    (its reports/speed.json, written by `charz speed` at the end of ci-osc); None without it."""
+    f = Path(clone) / "reports/speed.json"
+    try:
+        d = json.loads(f.read_text())
+    except (OSError, ValueError):
+        return None
+    return {k: v for k, v in d.items() if isinstance(v, dict) and k not in ("conditions", "provenance")}
+
+
+def parse(log=LOG, commit=None, out=REPORT, clone=None):
     rep, failed = read_log(Path(log).read_text(), commit)
+    if clone is not None:
+        rep["benches"] = benches(clone)
+        # the report is stamped with this tree's digest: it must be the tree of the commit run
+        here, there = (report.design_digest(report.ALL_SETS, root) for root in (REPO, Path(clone)))
+        if here != there:
+            failed.append("this tree's design differs from the commit the run cloned: its digest would not be the run's")
     report.write(out, rep, failed=failed)
     print(f"ci_2core: commit {rep['commit_short']}, nproc {rep['cores']['nproc']} (CPUs {rep['cores']['cpus_allowed']}), "
           f"wall {rep.get('wall_s')} s (budget {BUDGET_S} s), CPU {rep['cpu_s']} s, exit {rep['exit_status']}; "
@@ -148,7 +169,8 @@ def run():
     WORK.mkdir(parents=True)
     subprocess.run(["git", "clone", "-q", str(REPO), str(WORK / "main")], check=True)
     (WORK / "shared").symlink_to((REPO.parent / "shared").resolve())
-    env = dict(os.environ, CI="true")
+    (WORK / "home").mkdir()                     # CI runs with an empty HOME
+    env = dict(os.environ, CI="true", HOME=str(WORK / "home"))
     env.pop(report.OUT_ENV, None)
     env.pop(report.RUN_ENV, None)
 
@@ -160,7 +182,7 @@ def run():
         log.flush()
         subprocess.run(["taskset", "-c", CPUS, "/usr/bin/time", "-v", "bash", "-c", PRELUDE],
                        cwd=WORK / "main", stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
-    return parse(LOG)
+    return parse(LOG, clone=WORK / "main")
 
 
 if __name__ == "__main__":
