@@ -221,3 +221,14 @@ def test_benches_from_the_clones_speed_report(tmp_path):
     assert ci.benches(tmp_path) == {"corners_short": {"cpu_s": 900.0, "simulated_ns": 3000.0},
                                     "mc_startup_short": {"cpu_s": 700.0}}
     assert ci.benches(tmp_path / "nowhere") is None
+
+
+def test_profile_table_keeps_wall_and_cpu_apart():
+    rep = dict(steps_s={"ci-osc": 900, "pytest": 200}, steps_cpu_s={"ci-osc": 1750.5}, make_test_s=1200,
+               benches={"corners_short": dict(runs=12, jobs=2, wall_s=300.0, cpu_s=590.0, simulated_ns=2800.0,
+                                              s_per_simulated_ns=0.2107)},
+               commit_short="abc1234", cores=dict(nproc=2, cpus_allowed="0-1"), wall_s=1300.0)
+    md = ci.profile_md(rep)
+    assert "| ci-osc | 900 | 1750.5 |" in md
+    assert "| pytest | 200 | n/a |" in md
+    assert "| corners_short | 12 | 2 | 300 | 590 | 2800 | 0.211 |" in md

@@ -4,6 +4,7 @@
                                      run .ci/run under `taskset -c 0,1` and /usr/bin/time -v,
                                      then parse (the log stays in build/ci2core/ci.log)
     python tools/ci_2core.py parse [LOG [COMMIT]]   a log of such a run -> reports/ci_2core.json
+    python tools/ci_2core.py profile   reports/ci_2core.json as markdown tables (docs/ci.md)
 
 The brief holds CI to 60 minutes on a 2-core machine (ours: 45). Pinning makes `nproc` (and so
 every job count) 2; for a fair figure keep the rest of the machine off those two CPUs while it
@@ -164,6 +165,36 @@ def parse(log=LOG, commit=None, out=REPORT, clone=None):
     return 0 if not failed and rep["within_budget"] else 1
 
 
+def profile_md(rep):
+    """The profile of one run as markdown: each step's wall and CPU seconds, then each
+    oscillator bench's runs, simulated ns, CPU seconds and seconds per simulated ns."""
+    prov = rep.get("provenance") or {}
+    steps, cpu = rep.get("steps_s") or {}, rep.get("steps_cpu_s") or {}
+    L = [f"Run {prov.get('run')} (`make ci-2core`) on commit {rep.get('commit_short')}, "
+         f"{(rep.get('cores') or {}).get('nproc')} cores (CPUs {(rep.get('cores') or {}).get('cpus_allowed')}), "
+         f"Python {rep.get('python')}: wall {rep.get('wall_s')} s, CPU {rep.get('cpu_s')} s, exit {rep.get('exit_status')}; "
+         f"pytest: {rep.get('pytest')}.", "",
+         "| step | wall s | CPU s |", "|---|---:|---:|"]
+    for k, v in steps.items():
+        L.append(f"| {k} | {v} | {cpu.get(k, 'n/a')} |")
+    L.append(f"| make test in all | {rep.get('make_test_s')} | |")
+    b = rep.get("benches") or {}
+    if b:
+        L += ["", "| bench (ci-osc) | runs | jobs | wall s | CPU s | simulated ns | CPU s per simulated ns |",
+              "|---|---:|---:|---:|---:|---:|---:|"]
+        for k, v in b.items():
+            runs = v.get("runs", v.get("samples"))
+            ns = v.get("simulated_ns", (v.get("sim_ns") or 0) * (v.get("samples") or 0) or None)
+            spn = v.get("s_per_simulated_ns")
+            L.append(f"| {k} | {runs} | {v.get('jobs')} | {_num(v.get('wall_s'))} | {_num(v.get('cpu_s'))} | "
+                     f"{_num(ns)} | {_num(spn, 3)} |")
+    return "\n".join(L) + "\n"
+
+
+def _num(x, nd=0):
+    return "n/a" if not isinstance(x, (int, float)) else f"{x:.{nd}f}"
+
+
 def run():
     subprocess.run(["rm", "-rf", str(WORK)], check=True)
     WORK.mkdir(parents=True)
@@ -189,4 +220,7 @@ if __name__ == "__main__":
     cmd = sys.argv[1] if len(sys.argv) > 1 else "parse"
     if cmd == "run":
         sys.exit(run())
+    if cmd == "profile":                        # the markdown profile of reports/ci_2core.json
+        print(profile_md(json.loads(REPORT.read_text())), end="")
+        sys.exit(0)
     sys.exit(parse(*(sys.argv[2:4] or [LOG])))
