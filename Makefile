@@ -2,10 +2,10 @@
 SHELL := /bin/bash
 PY    := .venv/bin/python
 NPROC := $(shell nproc 2>/dev/null || echo 2)
-# ngspice runs side by side (one thread each): one a core, at most JOBS_MAX. Past six the runs
-# share the memory bandwidth and the throughput falls (docs/ci.md, "Job count":
-# ring transients per minute against the job count); vuoct8/parallel.py holds the same cap
-JOBS_MAX := 6
+# ngspice runs side by side (one thread each): one a core, at most JOBS_MAX, the largest count
+# measured (reports/jobs_throughput.json, docs/ci.md "Job count": ring transients a minute rose
+# with every job up to eight); vuoct8/parallel.py holds the same cap
+JOBS_MAX := 8
 JOBS := $(shell n=$(NPROC); [ $$n -gt $(JOBS_MAX) ] && n=$(JOBS_MAX); echo $$n)
 # one id for every report written by this invocation of make (and its sub-makes): the spec
 # table says "this run" for them, "report <name>.json" for the committed ones (vuoct8/report.py)

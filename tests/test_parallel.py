@@ -26,6 +26,6 @@ def test_make_jobs_follows_the_cores_up_to_the_cap():
 
 
 def test_default_jobs_reads_the_affinity(monkeypatch):
-    for n, want in ((1, 1), (2, 2), (6, 6), (7, 6), (64, 6)):
+    for n, want in ((1, 1), (2, 2), (8, 8), (9, 8), (64, 8)):
         monkeypatch.setattr(os, "sched_getaffinity", lambda _pid, n=n: set(range(n)))
         assert parallel.default_jobs() == want

@@ -3,10 +3,11 @@ import os
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-# At most this many ngspice runs side by side (one thread each), whatever the core count: past
-# six the runs share the memory bandwidth and the throughput falls (docs/ci.md, "Job count").
-# The Makefile's JOBS_MAX is the same figure (tests/test_parallel.py holds the two equal).
-JOBS_MAX = 6
+# At most this many ngspice runs side by side (one thread each), whatever the core count: the
+# ring transients a minute rose with every job up to eight on this machine, a run among eight
+# about 30 % slower than alone (reports/jobs_throughput.json, docs/ci.md "Job count"); past
+# eight nothing was measured. The Makefile's JOBS_MAX is the same figure (tests/test_parallel.py).
+JOBS_MAX = 8
 
 
 def default_jobs():

@@ -1,0 +1,99 @@
+# CI time
+
+The customer's table holds CI to 60 minutes on a two-core machine (row `ci_time`); we hold it
+to 45 (row `ci_time_ours`), and a CI run past 120 minutes does not land. Both rows read
+`reports/ci_2core.json`, written by `make ci-2core` (`tools/ci_2core.py`): a clean clone of
+HEAD runs `bash .ci/run` under `taskset -c 0,1` and `/usr/bin/time -v`, with `CI=true` and an
+empty `HOME`. The report records the commit, the cores the run saw (`nproc` inside the pinned
+run), wall and CPU seconds, each `make test` step's wall and CPU seconds (bash's `time` around
+each step), each oscillator bench's runs, CPU and simulated time (the clone's
+`reports/speed.json`), the pytest line and the exit status. It is stamped with the digest of
+every design set, so it is stale for any other design; a run that ended red, was killed or
+lacks its time summary is partial and never a pass of either row, however fast.
+
+## Before issue 35
+
+Issue 35 quotes a clean clone of 854dffc, `bash .ci/run` pinned to two cores with an empty
+`HOME`: 52:39 of wall, 92 minutes of CPU; `ci-osc` 2156 s (the tuning corners 632, 8 phase
+samples 409, 8 start-up samples about 810), `pll-ci` 215, `faults-osc` 172, `layout-ci` 165,
+`ldo-ci` 104, the other faults 89, `handover-ci` 7, pytest 236. The landing CI of that commit
+took 3985 s on eight cores. These figures are the issue's; no report of that run is in the tree.
+
+## Profile on two cores
+
+PROFILE
+
+## Where the time went, and what changed
+
+Costs measured on this machine (issue 35's session), one ngspice thread a run:
+
+- **A ring transient costs by the nanosecond it oscillates.** The noisy-ramp benches spend
+  their first ~85 ns with the bias coming up and no oscillation (cheap: the step is capped at
+  the bench's 10 ps and few iterations are needed), then about a second of CPU per oscillating
+  nanosecond: a 30 ns run from the operating point, oscillating throughout, took 30858 Newton
+  iterations over 6307 accepted and 2711 rejected time points (scratch run with `rusage all`;
+  the same deck as `make jobs-throughput`'s runs).
+- **The slow corner's tuning runs waited 460 ns** for the first window (a margin from the ring
+  of before issue 25, which reached its swing at ~330 ns there); since issue 25's bias every
+  start-up sample at ss/wcs/125 C/0.9 V reaches 90 % of its swing by 90 ns. The first window now
+  ends at the start-up row's limit, 200 ns, at every corner (`charz.T_FIRST_RAMP`).
+- **The start-up samples ran 400 ns** while the row needs the limit (200 ns) plus the window that
+  measures the final swing (20 ns): the run now stops at 220 ns (`charz.STARTUP_T`). A sample
+  that has not reached 90 % of its swing by 200 ns still fails the row.
+
+Both changes are held by `reports/bench_compare.json` (`make bench-compare`,
+`vuoct8/bench_compare.py`, tests/test_bench_compare.py): the old and the new form on the same
+seeds, every figure within the issue's tolerances (f 0.1 %, adjacent-phase error 0.1 deg,
+start-up 5 ns, current 1 %, swing 2 %; ours: stress and IREF headroom 1 %). The run that wrote
+it (`vuoct8.bench_compare` started directly, 02:10-02:38 UTC on 18 December 2026, so its stamp
+has no run id; 6 jobs) found 69 comparisons within their tolerances:
+
+- slow corner, four codes, windows at 200 ns against 460 ns: f within 0.014 % (largest
+  +0.0136 %, code 3 at VTUNE 0.7 V); the nominal code's adjacent-phase error 0.300 -> 0.284 deg,
+  current -0.03 %, swing -0.10 %, whole-transient stress 1.1247 -> 1.1225 V. At tt and fast
+  the first window ended at 200 ns before too: their decks are the same text and ran once.
+- start-up, 8 samples, 220 ns against 400 ns: every sample 0.44-0.45 ns earlier (87.7 against
+  88.1 ns for seed 1), since the final swing measured at 200-220 ns is 0.22-0.28 % below the
+  one at 375-400 ns; the IREF headroom within 0.03 %.
+
+Measured and **not adopted**:
+
+- the cheap start (from the operating point, as the full set) for the three codes other than
+  the nominal one at the CI corners: 3.5 times less CPU for those runs, but its first window
+  (25-31 ns) reads f up to 0.198 % above the noisy start (tt code 0, VTUNE 0.3 V), past the
+  0.1 % tolerance (the `candidate_cheap_start` list of the same report);
+- a shorter phase-error bench (stop at 140 or 120 ns instead of 180 ns, window 20 ns): the
+  worst adjacent-phase error of seeds 1-3 moved by up to 0.16 deg (scratch runs), past the
+  0.1 deg tolerance, because the error wanders with the bench noise from window to window;
+- the noise file at a 50 ps spacing instead of 10 ps: the same cost (31120 against 30858
+  iterations for the 30 ns run; scratch run), so nothing to gain;
+- `method=trap` or `reltol=2e-3` instead of gear and the default 1e-3: 29 % and 25 % fewer
+  iterations on the 30 ns run (scratch runs), but every figure of every report would move and
+  trap is known to ring on stiff starts; left for a study of its own.
+
+No sample count was cut: CI runs the same 8 phase and 8 start-up samples, the three CI corners
+with all four codes, every planted fault and the hand-over checks.
+
+## Job count
+
+JOBS
+
+## One thread a run, no limit in seconds
+
+Every ngspice run is single-threaded (`vuoct8/spice.py` pins `num_threads=1` and
+`OMP_NUM_THREADS=1`, with no parameter to raise it): thread counts made results and times
+depend on the machine, and parallel runs use the cores better. No run has a limit in seconds:
+a run is bounded by its simulated time and steps, written in its deck; a run that fails is
+reported failed, never rerun with other settings (`pll_lock behav` used to rerun a failed
+channel with gear and a halved step: removed). Magic, OpenROAD and KLayout runs have no
+time-out either; CI's own limit is the bound.
+
+## The digest and the Python version
+
+`vuoct8/report.py` digests a Python file as a canonical form of its syntax tree of its own
+(class names and fields, without empty fields, docstrings or positions): `ast.dump`'s text
+differs between Python 3.11 and 3.13, so under the other Python every report read stale.
+`tests/test_digest.py` computes every digest under the venv's 3.11 and under
+`/usr/bin/python3.13` and fails if one differs (or if either Python is missing).
+
+PYTHONS
