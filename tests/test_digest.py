@@ -1,12 +1,13 @@
 """The design digest (vuoct8/report.py) does not depend on the Python that computes it.
 
-Every design set's digest and every vuoct8 Python file's digest are computed under the venv's
-Python (3.11) and under /usr/bin/python3.13, each in a subprocess run in the repo; any
-difference fails. A missing interpreter fails the test (naming it), it is never skipped.
+Every design set's digest and every vuoct8 Python file's digest are computed under Python 3.11
+and 3.13 (the venv's where it is one of them, else python3.X on PATH or in /usr/bin), each in a
+subprocess run in the repo; any difference fails. A missing interpreter fails the test (naming it), it is never skipped.
 And within one Python: a reworded comment or docstring leaves a file's digest unchanged, a
 changed number or operator changes it.
 """
 import json
+import shutil
 import subprocess
 import textwrap
 from pathlib import Path
@@ -16,7 +17,22 @@ import pytest
 from vuoct8 import REPO, report
 
 VENV_PY = REPO / ".venv" / "bin" / "python"
-PY313 = Path("/usr/bin/python3.13")
+VERSIONS = ((3, 11), (3, 13))
+
+
+def _interpreter(want):
+    """A Python `want` (major, minor) on this machine: the venv's where it is that version (CI's
+    venv is made from whichever python3 is first on PATH), else python3.X on PATH, else
+    /usr/bin/python3.X. None when none is."""
+    name = f"python{want[0]}.{want[1]}"
+    for cand in (VENV_PY, shutil.which(name), f"/usr/bin/{name}"):
+        if not cand or not Path(cand).is_file():
+            continue
+        p = subprocess.run([str(cand), "-c", "import sys; print(sys.version_info[0], sys.version_info[1])"],
+                           capture_output=True, text=True)
+        if p.returncode == 0 and tuple(int(x) for x in p.stdout.split()) == want:
+            return Path(cand)
+    return None
 
 # run with cwd = the repo: vuoct8.report needs only the standard library
 _SCRIPT = """
@@ -32,10 +48,11 @@ print(json.dumps(dict(
 """
 
 
-def _digests(python, want):
-    """The digests computed by `python`, which must be Python `want` (major, minor)."""
+def _digests(want):
+    """The digests computed by a Python `want` (major, minor) of this machine."""
+    python = _interpreter(want)
     label = f"{python} (Python {want[0]}.{want[1]})"
-    assert Path(python).is_file(), f"{label} is missing: the digest cannot be checked under it"
+    assert python is not None, f"no Python {want[0]}.{want[1]} on this machine: the digest cannot be checked under it"
     p = subprocess.run([str(python), "-c", _SCRIPT], cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 0, f"{label} could not compute the digests:\n{p.stderr[-2000:]}"
     out = json.loads(p.stdout)
@@ -45,8 +62,7 @@ def _digests(python, want):
 
 
 def test_digest_same_under_311_and_313():
-    a = _digests(VENV_PY, (3, 11))
-    b = _digests(PY313, (3, 13))
+    a, b = (_digests(v) for v in VERSIONS)
     assert a["sets"].keys() == set(report.ALL_SETS)
     assert len(a["files"]) > 10 and a["files"].keys() == b["files"].keys()
     assert {f: d for f, d in a["files"].items() if b["files"][f] != d} == {}, \

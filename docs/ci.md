@@ -76,7 +76,17 @@ with all four codes, every planted fault and the hand-over checks.
 
 ## Job count
 
-JOBS
+`make jobs-throughput` (`vuoct8/throughput.py`, run 20261218T024430Z-17174, this machine with 8 cores; the load average before each batch, 2.4-4.1 from runs winding down, is in the report): N copies of one 30 ns ring transient (TT, started from the operating point, so it oscillates throughout) start together, one thread each.
+
+| jobs | wall s | s a run (mean) | a run against one alone | ring transients a minute |
+|---:|---:|---:|---:|---:|
+| 1 | 40.9 | 40.9 | 1.00 | 1.47 |
+| 2 | 42.1 | 41.9 | 1.02 | 2.85 |
+| 4 | 41.9 | 41.4 | 1.01 | 5.73 |
+| 6 | 52.7 | 46.5 | 1.14 | 6.83 |
+| 8 | 58.5 | 54.6 | 1.34 | 8.21 |
+
+The throughput rose with every job up to eight, the whole machine: a run among eight took 1.34 times as long as alone, so eight runs side by side still finish 5.6 times sooner than one after another. Earlier sessions saw a run among eight take three times as long as alone (the shared notes "SG13G2 flow facts, measured on the machines the project runs on", section ngspice); a first pass of this measurement in this session, while two helpers installed packages and ran tests, gave 6.67 runs a minute at eight jobs against 7.05 at six (scratch run, not kept). On a quiet machine the contention is small. The job count is one run a core (the cores this process may use: `nproc` in make, `os.sched_getaffinity` in Python, so `taskset -c 0,1` gives 2), at most JOBS_MAX = 8 (`Makefile`, `vuoct8/parallel.py`), the largest count measured.
 
 ## One thread a run, no limit in seconds
 
