@@ -202,8 +202,9 @@ def run():
     (WORK / "shared").symlink_to((REPO.parent / "shared").resolve())
     (WORK / "home").mkdir()                     # CI runs with an empty HOME
     env = dict(os.environ, CI="true", HOME=str(WORK / "home"))
-    env.pop(report.OUT_ENV, None)
-    env.pop(report.RUN_ENV, None)
+    # the clone runs as CI does, not as a sub-make of the `make ci-2core` that started it
+    for k in (report.OUT_ENV, report.RUN_ENV, "MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(k, None)
 
     def rev(*a):
         return subprocess.run(["git", "-C", str(WORK / "main"), "rev-parse", *a, "HEAD"],
