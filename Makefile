@@ -133,8 +133,8 @@ test: setup refs ## the CI command: every block's short form, all planted faults
 	cat build/spec_table.txt; \
 	exit $$rc
 
-bench-compare: setup ## the CI benches made cheaper in issue 35 against their old forms, same seeds -> reports/bench_compare.json (exit 1 on a figure past its tolerance)
-	@$(PY) -m vuoct8.bench_compare --jobs $(JOBS)
+bench-compare: setup ## the CI benches made cheaper in issue 35 against their old forms, same seeds (REUSE=1: read back identical tuning runs) -> reports/bench_compare.json (exit 1 on a figure past its tolerance)
+	@$(PY) -m vuoct8.bench_compare --jobs $(JOBS) $(if $(REUSE),--reuse)
 
 jobs-throughput: setup ## ring transients per minute against the job count (1-8 runs side by side) -> reports/jobs_throughput.json
 	@$(PY) -m vuoct8.throughput

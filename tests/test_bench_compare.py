@@ -48,12 +48,15 @@ def test_product_benches_are_the_compared_ones():
     """Once charz's benches differ from the new form compared, the comparison must be rerun."""
     new = _report()["forms"]["new"]
     assert new["t_first_ns"] == {n: pytest.approx(charz.t_first(c) * 1e9) for n, c in charz.CI_CORNERS.items()}
+    assert new["starts"] == {str(code): charz.ci_start(code)[0] for code in charz.CODES}
+    assert new["first_window_end_ns"] == {str(code): pytest.approx(charz.ci_start(code)[1] * 1e9) for code in charz.CODES}
     assert new["startup_tstop_ns"] == pytest.approx(charz.STARTUP_T["tstop"] * 1e9)
     assert new["startup_tm_ns"] == pytest.approx(charz.STARTUP_T["tm"] * 1e9)
     # and the old form is the one charz had before issue 35
     old = _report()["forms"]["old"]
     assert old["t_first_ns"] == {"tt": 200.0, "slow": 460.0, "fast": 200.0}
     assert old["startup_tstop_ns"] == 400.0
+    assert old["starts"] == {str(code): "ramp" for code in charz.CODES}
 
 
 def test_tolerances_are_the_issues():

@@ -1,13 +1,16 @@
 """The CI benches made cheaper in issue 35, each against its form before, on the same seeds.
 
-    python -m vuoct8.bench_compare [--jobs N]     -> reports/bench_compare.json (exit 1 on a miss)
+    python -m vuoct8.bench_compare [--jobs N] [--reuse]   -> reports/bench_compare.json (exit 1 on a miss)
 
-Two changes of the oscillator's CI short form, both about simulated time, none about what is
-simulated:
+The oscillator's CI short form changed in what it simulates before it measures, never in what
+it measures:
 
-- tuning (`charz corners --short`): the noisy start's first window ends at charz.T_FIRST_RAMP
-  (the start-up row's limit, 200 ns) at every corner; before, 460 ns at the slow corner
-  (OLD_T_FIRST). At tt and fast nothing changed: their decks are compared as text and run once.
+- tuning (`charz corners --short`): the nominal code starts from the noisy supply ramp as
+  before, its first window ending at charz.T_FIRST_RAMP (the start-up row's limit, 200 ns) at
+  every corner (before, 460 ns at the slow corner: OLD_T_FIRST); the other three codes start
+  from the operating point (charz.cheap_start), first window ending at charz.T_FIRST_OP_CI
+  (before: the noisy ramp as the nominal code). A deck that is the same text in both forms
+  (the nominal code at tt and fast) is run once.
 - start-up (`charz mc`): the run stops at the limit plus the final-swing window
   (charz.STARTUP_T, 220 ns); before, 400 ns (OLD_STARTUP_T).
 
@@ -17,11 +20,15 @@ as such: the stress and the IREF headroom 1 %). The report records the forms it 
 new one as the product's constants were when it ran), so tests/test_bench_compare.py fails once
 the product's benches differ from what was compared.
 
-A candidate not adopted is measured beside, never judged: the cheap start (from the operating
-point, charz.cheap_start) for the non-nominal codes of the CI corners, against the noisy start.
+Measured beside, never judged: the cheap start with the full set's first window
+(charz.T_FIRST_OP, ten periods from 25 ns) for the same codes, against the noisy start.
+
+--reuse reads back a tuning run whose stored deck is the same text (charz.run_deck); the
+report counts the runs read back.
 """
 import argparse
 import math
+import os
 import sys
 import time
 
@@ -83,16 +90,21 @@ def judge(rep):
 
 
 def _tuning_items(nom):
-    """(form, corner, code) runs: old and new for every CI corner and code (a deck that is the
-    same text in both forms is run once), and the candidate cheap start."""
+    """(form, corner, code, ...) runs: the old and the new form of every CI corner and code (a
+    deck that is the same text in both forms is run once, in the folder "new"), and the cheap
+    start with the full set's first window for the codes other than the nominal one."""
     items, same = [], {}
     for n, c in charz.CI_CORNERS.items():
         for code in charz.CODES:
-            old_t, new_t = OLD_T_FIRST(c), charz.first_window_end(c, "ramp")
-            same[(n, code)] = abs(old_t - new_t) < 1e-15
-            items.append(("new", n, c, code, BUILD / "new", charz.VTUNE_STEPS_SHORT, "ramp", new_t))
+            old_t = OLD_T_FIRST(c)
+            start, new_t = charz.ci_start(code)
+            same[(n, code)] = start == "ramp" and abs(old_t - new_t) < 1e-15
+            folder = "new" if start == "ramp" else "new_op"
+            items.append(("new", n, c, code, BUILD / folder, charz.VTUNE_STEPS_SHORT, start, new_t))
             if not same[(n, code)]:
-                items.append(("old", n, c, code, BUILD / "old", charz.VTUNE_STEPS_SHORT, "ramp", old_t))
+                # the old form's deck at 200 ns is the nominal-code deck's kind: kept in "new"
+                folder = "new" if abs(old_t - charz.T_FIRST_RAMP) < 1e-15 else "old"
+                items.append(("old", n, c, code, BUILD / folder, charz.VTUNE_STEPS_SHORT, "ramp", old_t))
             if code != nom:
                 items.append(("cand_op", n, c, code, BUILD / "cand_op", charz.VTUNE_STEPS_SHORT, "op",
                               charz.T_FIRST_OP))
@@ -119,7 +131,10 @@ def _run(args):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", type=int, default=charz.jobs_default())
+    ap.add_argument("--reuse", action="store_true", help="read back tuning runs whose stored deck is the same text")
     a = ap.parse_args(argv)
+    if a.reuse:
+        os.environ[charz.REUSE_ENV] = "1"
     nom = design.load_design()["code_nominal"]
     t_items, same = _tuning_items(nom)
     s_items = [(form, s, span) for s in SEEDS for form, span in (("old", OLD_STARTUP_T), ("new", charz.STARTUP_T))]
@@ -147,7 +162,7 @@ def main(argv=None):
                 comps.append(compare(f"nominal {tag}", old.get("stress_max"), new.get("stress_max"), "stress_max"))
             else:
                 cand = res.get(("cand_op", n, code)) or {}
-                for wr, wc in zip(new.get("windows") or [], cand.get("windows") or []):
+                for wr, wc in zip(old.get("windows") or [], cand.get("windows") or []):
                     c = compare(f"candidate cheap start {n} code {code} VTUNE {wr['vtune']}", wr["f"], wc["f"], "f")
                     candidate.append(c)
     for s in SEEDS:
@@ -156,14 +171,23 @@ def main(argv=None):
         comps.append(compare(f"startup s{s}", to, tn, "t_startup_ns"))
         comps.append(compare(f"startup s{s}", ro.get("pp_final"), rn.get("pp_final"), "pp_final"))
         comps.append(compare(f"startup s{s}", ro.get("iref_headroom"), rn.get("iref_headroom"), "iref_headroom"))
-    sims = {form: sum(r.get("seconds") or 0 for (f, *_k), r in res.items() if f == form) for form in ("old", "new", "cand_op")}
-    sim_ns = {form: sum(r.get("sim_ns") or 0 for (f, *_k), r in res.items() if f == form) for form in ("old", "new", "cand_op")}
+    # each form's whole cost: a run made once for both forms (the same deck) counts in both
+    def cost(key, form):
+        own = sum(r.get(key) or 0 for (f, *_k), r in res.items() if f == form)
+        shared = sum(res[("new", n, code)].get(key) or 0 for (n, code), same_deck in same.items() if same_deck)
+        return own + (shared if form == "old" else 0)
+    sims = {form: cost("seconds", form) for form in ("old", "new", "cand_op")}
+    sim_ns = {form: cost("sim_ns", form) for form in ("old", "new", "cand_op")}
     rep = dict(
         conditions=dict(corner="tt/slow/fast", seeds=SEEDS, jobs=a.jobs),
         forms=dict(old=dict(t_first_ns={n: OLD_T_FIRST(c) * 1e9 for n, c in charz.CI_CORNERS.items()},
+                            starts={code: "ramp" for code in charz.CODES},
                             startup_tstop_ns=OLD_STARTUP_T["tstop"] * 1e9, startup_tm_ns=OLD_STARTUP_T["tm"] * 1e9),
                    new=dict(t_first_ns={n: charz.t_first(c) * 1e9 for n, c in charz.CI_CORNERS.items()},
+                            starts={code: charz.ci_start(code)[0] for code in charz.CODES},
+                            first_window_end_ns={code: charz.ci_start(code)[1] * 1e9 for code in charz.CODES},
                             startup_tstop_ns=charz.STARTUP_T["tstop"] * 1e9, startup_tm_ns=charz.STARTUP_T["tm"] * 1e9)),
+        reused_runs=sum(1 for r in res.values() if r.get("reused")),
         tolerances={k: dict(kind=v[0], tolerance=v[1], of=v[2]) for k, v in TOLERANCES.items()},
         comparisons=comps, candidate_cheap_start=candidate,
         cpu_s=sims, simulated_ns=sim_ns, wall_s=time.time() - t0)

@@ -126,6 +126,23 @@ def first_window_end(c, start):
     return t_first(c) if start == "ramp" else T_FIRST_OP
 
 
+# The CI short form's starts, code by code: the nominal code from the noisy supply ramp (its run
+# gives the corner's start-up, whole-transient stress and every figure), the other three codes,
+# which give only their tuning range, from the operating point (the cheap start), their first
+# window ending at T_FIRST_OP_CI. The cheap start's f settles with VBT (tau ~15-20 ns): ten
+# periods from 25 ns (T_FIRST_OP, the full set's) read f up to 0.20 % above the noisy start,
+# from 64 ns within 0.05 % (settling runs at tt, slow and fast, docs/ci.md); each window of
+# both forms, code by code: reports/bench_compare.json.
+T_FIRST_OP_CI = 70e-9
+
+
+def ci_start(code):
+    """(start, end of the first window) of code `code` in the CI short form."""
+    if code == design.load_design()["code_nominal"]:
+        return "ramp", T_FIRST_RAMP
+    return "op", T_FIRST_OP_CI
+
+
 def full_corners():
     out = {}
     for mos in ("tt", "ss", "ff", "sf", "fs"):
@@ -327,6 +344,7 @@ def corner_summary(name, c, per_code):
                      if "windows" in per_code[code]},
                curves={code: per_code[code].get("windows") for code in per_code},
                errors={code: per_code[code]["error"] for code in per_code if "error" in per_code[code]},
+               starts={code: per_code[code].get("start") for code in per_code},
                seconds=sum(per_code[k].get("seconds") or 0 for k in per_code), figures=fig)
     out["failed_items"] = corner_failed(name, per_code, nom)
     # the IREF pin's voltage needs no oscillation: carried whenever the nominal code's run has it
@@ -377,7 +395,11 @@ def corner_failed(name, per_code, nom):
 
 
 def run_corners(corners, jobs, root, tag, steps=VTUNE_STEPS, start="ramp"):
-    items = [(n, c, code, root, steps, start) for n, c in corners.items() for code in CODES]
+    """start: "ramp", "op", or "ci" (each code's start and first window from ci_start)."""
+    if start == "ci":
+        items = [(n, c, code, root, steps) + ci_start(code) for n, c in corners.items() for code in CODES]
+    else:
+        items = [(n, c, code, root, steps, start) for n, c in corners.items() for code in CODES]
     t0 = time.time()
     res = pmap(corner_code_run, items, jobs, f"corners{tag}")
     table = {}
@@ -400,9 +422,10 @@ def cmd_corners(a):
     corners = CI_CORNERS if a.short else full_corners()
     tag = "_short" if a.short else ""
     sfx = ring.suffix()
-    # the CI short form: noisy supply ramp (start-up and whole-transient stress); the full set:
-    # the cheap start from the operating point (tuning and settled figures; docs/aac.md#cheap-start)
-    start = "ramp" if a.short else "op"
+    # the CI short form: the nominal code from the noisy supply ramp (start-up and whole-transient
+    # stress), the other codes from the operating point (ci_start); the full set: the cheap start
+    # for every code (tuning and settled figures; docs/aac.md#cheap-start)
+    start = "ci" if a.short else "op"
     table, speed = run_corners(corners, a.jobs, BUILD / f"corners{tag}{sfx}", tag + sfx,
                                VTUNE_STEPS_SHORT if a.short else VTUNE_STEPS_FULL, start)
     REPORTS.mkdir(exist_ok=True)
@@ -414,7 +437,9 @@ def cmd_corners(a):
                 failed_report.write(REPORTS / f"corner_{n}{sfx}.json", table[n])
     worst = worst_over(table, start)
     out = dict(short=a.short, speed=speed, worst=worst, netlist="extracted" if sfx else "schematic",
-               start="noisy supply ramp (lo8_ring_tran)" if a.short else START_OP_TEXT + " (lo8_ring_tune_op)",
+               start=(f"nominal code: noisy supply ramp (lo8_ring_tran), first window ending at {T_FIRST_RAMP * 1e9:.0f} ns; "
+                      f"other codes: {START_OP_TEXT.split('; first window')[0]} (lo8_ring_tune_op), first window "
+                      f"ending at {T_FIRST_OP_CI * 1e9:.0f} ns") if a.short else START_OP_TEXT + " (lo8_ring_tune_op)",
                stress_note=None if a.short else STRESS_NOTE,
                conditions=dict(corner="all" if not a.short else "tt/slow/fast"),
                table={n: {k: v for k, v in t.items() if k not in ("curves", "stress_worst", "stress", "figures")}
@@ -531,7 +556,8 @@ def worst_over(table, start="ramp"):
     """The worst of each figure over the corners. A corner whose figure is missing or no number
     is named in `failed_items` (unless the corner names its own failed items already: a corner
     that did not oscillate lacks every figure); the worst is that of the corners that have it.
-    `start`: "op" (the full set's cheap start) has no whole-transient stress: not a failure."""
+    `start`: "op" (the full set's cheap start) has no whole-transient stress: not a failure
+    ("ci": the nominal code, which carries the stress, starts from the noisy ramp)."""
     vals = list(table.values())
     failed = []
     named = {v["name"] for v in vals if v.get("failed_items")}
@@ -567,7 +593,7 @@ def worst_over(table, start="ramp"):
                 i_core_max_by_vdd=by_vdd,
                 worst_adj_err_deg=agg("worst_adj_err_deg", max),
                 iref_headroom_min=agg("iref_headroom", min),
-                stress_max=agg("stress_max", max) if start == "ramp" else None,
+                stress_max=agg("stress_max", max) if start != "op" else None,
                 stress_settled_max=settled,
                 f_min=agg("f", min), f_max=agg("f", max), kvco_spread=kv_spread,
                 stress_settled_over_rating=[v["name"] for v in vals
