@@ -97,8 +97,10 @@ def test_mc_40_is_of_this_design(long_report, name):
 
 
 def test_cheap_start_leaves_the_ci_bench_alone():
-    """The full set's cheap start is its own bench (DC supply, OP start, eight-phase drive);
-    the CI short form and the start-up benches keep the noisy supply ramp of lo8_ring_tran."""
+    """The cheap start is its own bench (DC supply, OP start, eight-phase drive): the full set's
+    codes and, in the CI short form, the codes other than the nominal one (first window at
+    T_FIRST_OP_CI); the CI form's nominal code and the start-up benches keep the noisy supply
+    ramp of lo8_ring_tran."""
     from vuoct8 import ring
     noisy = ring.deck(tstop=20e-9, tm=10e-9, tstep=10e-12)
     cheap = ring.deck(tstop=20e-9, tm=10e-9, tstep=10e-12, start=charz.cheap_start())
@@ -108,6 +110,10 @@ def test_cheap_start_leaves_the_ci_bench_alone():
     assert len(tran) == 1 and "uic" not in tran[0]          # from the DC operating point
     assert charz.first_window_end(charz.CI_CORNERS["slow"], "ramp") == charz.t_first(charz.CI_CORNERS["slow"])
     assert charz.first_window_end(charz.CI_CORNERS["slow"], "op") == charz.T_FIRST_OP
+    nom = charz.design.load_design()["code_nominal"]
+    assert charz.ci_start(nom) == ("ramp", charz.T_FIRST_RAMP)
+    assert [charz.ci_start(c) for c in charz.CODES if c != nom] == [("op", charz.T_FIRST_OP_CI)] * 3
+    assert charz.T_FIRST_OP < charz.T_FIRST_OP_CI < charz.T_FIRST_RAMP
 
 
 def test_coverage_margins():
