@@ -28,51 +28,70 @@ PROFILE
 Costs measured on this machine (issue 35's session), one ngspice thread a run:
 
 - **A ring transient costs by the nanosecond it oscillates.** The noisy-ramp benches spend
-  their first ~85 ns with the bias coming up and no oscillation (cheap: the step is capped at
-  the bench's 10 ps and few iterations are needed), then about a second of CPU per oscillating
-  nanosecond: a 30 ns run from the operating point, oscillating throughout, took 30858 Newton
-  iterations over 6307 accepted and 2711 rejected time points (scratch run with `rusage all`;
-  the same deck as `make jobs-throughput`'s runs).
+  their first ~85 ns with the bias coming up and no oscillation (few iterations at the bench's
+  10 ps step), then about 1.3 s of CPU per oscillating nanosecond: a 30 ns run from the
+  operating point, oscillating throughout, took 41 s alone (`make jobs-throughput`), 30858
+  Newton iterations over 6307 accepted and 2711 rejected time points (the same deck with
+  `rusage all`, a scratch run). The rejected points come from the circuit itself: with the
+  bench noise scaled to zero the counts were the same (30794 / 6304 / 2743).
 - **The slow corner's tuning runs waited 460 ns** for the first window (a margin from the ring
   of before issue 25, which reached its swing at ~330 ns there); since issue 25's bias every
-  start-up sample at ss/wcs/125 C/0.9 V reaches 90 % of its swing by 90 ns. The first window now
-  ends at the start-up row's limit, 200 ns, at every corner (`charz.T_FIRST_RAMP`).
-- **The start-up samples ran 400 ns** while the row needs the limit (200 ns) plus the window that
-  measures the final swing (20 ns): the run now stops at 220 ns (`charz.STARTUP_T`). A sample
-  that has not reached 90 % of its swing by 200 ns still fails the row.
+  start-up sample at ss/wcs/125 C/0.9 V reaches 90 % of its swing by 90 ns. The first window
+  of the noisy start now ends at the start-up row's limit, 200 ns, at every corner
+  (`charz.T_FIRST_RAMP`).
+- **The three codes other than the nominal one** give only their tuning range, yet each ran
+  the whole noisy start (200 ns, 110 of them oscillating). They now start from the operating
+  point, as the full set does (`charz.cheap_start`), with the first window ending at 70 ns
+  (`charz.T_FIRST_OP_CI`): 84 ns a run. The cheap start's f settles with VBT (time constant
+  15-20 ns): settling runs (scratch, `charz.settle_run`, VTUNE 0.3 V held 120 ns) at tt,
+  slow and fast, code 0, read f 0.20 / 0.14 / 0.03 % above its value at 115 ns in the full set's
+  first window (ten periods from 25 ns) and 0.02 / 0.03 / 0.00 % from 60 ns. The nominal code
+  keeps the noisy ramp: its run gives the corner's start-up, whole-transient stress and every
+  figure.
+- **The start-up samples ran 400 ns** while the row needs the limit (200 ns) plus the window
+  that measures the final swing (20 ns): the run now stops at 220 ns (`charz.STARTUP_T`). A
+  sample that has not reached 90 % of its swing by 200 ns still fails the row.
 
-Both changes are held by `reports/bench_compare.json` (`make bench-compare`,
+All three are held by `reports/bench_compare.json` (`make bench-compare`,
 `vuoct8/bench_compare.py`, tests/test_bench_compare.py): the old and the new form on the same
 seeds, every figure within the issue's tolerances (f 0.1 %, adjacent-phase error 0.1 deg,
-start-up 5 ns, current 1 %, swing 2 %; ours: stress and IREF headroom 1 %). The run that wrote
-it (`vuoct8.bench_compare` started directly, 02:10-02:38 UTC on 18 December 2026, so its stamp
-has no run id; 6 jobs) found 69 comparisons within their tolerances:
+start-up 5 ns, current 1 %, swing 2 %; ours: stress and IREF headroom 1 %). Its run
+(20261218T030400Z-19264, `make bench-compare REUSE=1`: 22 tuning runs whose decks were the same
+text were read back from the first comparison run of the same session, 02:10-02:38 UTC) found
+69 comparisons within their tolerances:
 
-- slow corner, four codes, windows at 200 ns against 460 ns: f within 0.014 % (largest
-  +0.0136 %, code 3 at VTUNE 0.7 V); the nominal code's adjacent-phase error 0.300 -> 0.284 deg,
-  current -0.03 %, swing -0.10 %, whole-transient stress 1.1247 -> 1.1225 V. At tt and fast
-  the first window ended at 200 ns before too: their decks are the same text and ran once.
-- start-up, 8 samples, 220 ns against 400 ns: every sample 0.44-0.45 ns earlier (87.7 against
+- tuning windows, 3 corners x 4 codes: the new form within 0.026 % of the old in f (largest
+  +0.0256 %, slow code 0 at VTUNE 0.3 V; the nominal code at tt and fast is the same deck in
+  both forms and ran once);
+- the nominal code at the slow corner (200 against 460 ns): adjacent-phase error 0.300 -> 0.284
+  deg, current -0.03 %, swing -0.10 %, whole-transient stress 1.1247 -> 1.1225 V;
+- start-up, 8 samples, 220 against 400 ns: every sample 0.44-0.45 ns earlier (87.7 against
   88.1 ns for seed 1), since the final swing measured at 200-220 ns is 0.22-0.28 % below the
-  one at 375-400 ns; the IREF headroom within 0.03 %.
+  one at 375-400 ns; the IREF headroom within 0.03 %;
+- cost of the compared benches: 3307 CPU-s against 7116 in the old form (6 jobs side by side).
 
 Measured and **not adopted**:
 
-- the cheap start (from the operating point, as the full set) for the three codes other than
-  the nominal one at the CI corners: 3.5 times less CPU for those runs, but its first window
-  (25-31 ns) reads f up to 0.198 % above the noisy start (tt code 0, VTUNE 0.3 V), past the
-  0.1 % tolerance (the `candidate_cheap_start` list of the same report);
+- the cheap start with the full set's first window (ten periods from 25 ns) for the other
+  codes: up to 0.198 % above the noisy start (tt code 0, VTUNE 0.3 V), past the 0.1 %
+  tolerance (the report's `candidate_cheap_start`). The full set (`make corners`) still
+  measures there; issue 40 reruns it;
 - a shorter phase-error bench (stop at 140 or 120 ns instead of 180 ns, window 20 ns): the
   worst adjacent-phase error of seeds 1-3 moved by up to 0.16 deg (scratch runs), past the
-  0.1 deg tolerance, because the error wanders with the bench noise from window to window;
+  0.1 deg tolerance: the error wanders with the bench noise from window to window;
+- `method=trap` instead of gear on the 8 phase samples (scratch runs): about 40 % less CPU,
+  but f 0.10 % higher (2.2514 against 2.2491 GHz, seed 1) and the worst adjacent-phase error
+  up to 0.24 deg apart (seed 1: 1.255 against 1.495 deg), both past their tolerances;
+  `reltol=2e-3` (25 % fewer iterations on the 30 ns run) was not compared;
 - the noise file at a 50 ps spacing instead of 10 ps: the same cost (31120 against 30858
-  iterations for the 30 ns run; scratch run), so nothing to gain;
-- `method=trap` or `reltol=2e-3` instead of gear and the default 1e-3: 29 % and 25 % fewer
-  iterations on the 30 ns run (scratch runs), but every figure of every report would move and
-  trap is known to ring on stiff starts; left for a study of its own.
+  iterations for the 30 ns run; scratch run), so nothing to gain.
 
 No sample count was cut: CI runs the same 8 phase and 8 start-up samples, the three CI corners
 with all four codes, every planted fault and the hand-over checks.
+
+## Why the budget is not met on this machine {#budget}
+
+BUDGET
 
 ## Job count
 
