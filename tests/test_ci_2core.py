@@ -217,7 +217,7 @@ def test_benches_from_the_clones_speed_report(tmp_path):
     (tmp_path / "reports").mkdir()
     (tmp_path / "reports/speed.json").write_text(json.dumps(
         {"conditions": {"corner": "speed"}, "corners_short": {"cpu_s": 900.0, "simulated_ns": 3000.0},
-         "mc_startup_short": {"cpu_s": 700.0}, "cores": 2, "provenance": {}}))
+         "mc_startup_short": {"cpu_s": 700.0}, "mc_startup": {"cpu_s": 9e4}, "cores": 2, "provenance": {}}))
     assert ci.benches(tmp_path) == {"corners_short": {"cpu_s": 900.0, "simulated_ns": 3000.0},
                                     "mc_startup_short": {"cpu_s": 700.0}}
     assert ci.benches(tmp_path / "nowhere") is None

@@ -142,13 +142,19 @@ def test_condition_reports_complete(short):
     assert mc["samples"] == 8 and mc["vout_min3s"] < mc["vout_min"] <= mc["vout_max"] < mc["vout_max3s"]
 
 
-def test_fault_caught():
+def test_fault_caught(long_report):
     assert FAULT.exists(), "reports/ldo_fault.json missing: run `make faults-ldo`"
     f = json.loads(FAULT.read_text())
     assert f["caught"] == 1 and not isinstance(f["caught"], bool) and f["flipped_rows"] == ["ldo_pm"]
-    # the design's row must not fail on its own (PARTIAL while the full run's ss/wcs/-40 C
-    # corner does not converge: that row stands in the unmet list); the fault makes it FAIL
-    assert f["status_design"] in ("PASS", "PARTIAL") and f["status"] == "FAIL" and f["pm_min_deg"] < 45
+    assert f["status"] == "FAIL" and f["pm_min_deg"] < 45
+    # the design's row must not fail on its own. It reads the full run (reports/ldo.json) too:
+    # while that long run counts, the row passes; while it is partial (ss/wcs/-40 C does not
+    # converge) or stale (a design or measuring-code change since), long_report has asserted
+    # that the row stands in the unmet list naming it, and the row says which
+    if long_report("ldo") is not None:
+        assert f["status_design"] == "PASS"
+    else:
+        assert f["status_design"] in ("PARTIAL", "STALE")
 
 
 # ---------------------------------------------------------------- the ring through the regulator

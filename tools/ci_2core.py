@@ -138,6 +138,9 @@ def read_log(text, commit=None):
     return rep, failed
 
 
+CI_BENCHES = ("corners_short", "mc_phase_short", "mc_startup_short", "trend")
+
+
 def benches(clone):
     """Each oscillator bench's runs, wall, CPU and simulated ns as the clone's run recorded them
     (its reports/speed.json, written by `charz speed` at the end of ci-osc); None without it."""
@@ -146,18 +149,17 @@ def benches(clone):
         d = json.loads(f.read_text())
     except (OSError, ValueError):
         return None
-    return {k: v for k, v in d.items() if isinstance(v, dict) and k not in ("conditions", "provenance")}
+    # speed.json also carries the committed long runs' figures (the full set, 40 samples): not CI's
+    return {k: v for k, v in d.items() if k in CI_BENCHES and isinstance(v, dict)}
 
 
 def parse(log=LOG, commit=None, out=REPORT, clone=None):
     rep, failed = read_log(Path(log).read_text(), commit)
     if clone is not None:
         rep["benches"] = benches(clone)
-        # the report is stamped with this tree's digest: it must be the tree of the commit run
-        here, there = (report.design_digest(report.ALL_SETS, root) for root in (REPO, Path(clone)))
-        if here != there:
-            failed.append("this tree's design differs from the commit the run cloned: its digest would not be the run's")
-    report.write(out, rep, failed=failed)
+    # stamped with the design the run ended on: the clone's tree after it (CI rewrites the loop
+    # filter's netlist, pll-design), so the rows read it as fresh only on that design
+    report.write(out, rep, failed=failed, root=Path(clone) if clone is not None else REPO)
     print(f"ci_2core: commit {rep['commit_short']}, nproc {rep['cores']['nproc']} (CPUs {rep['cores']['cpus_allowed']}), "
           f"wall {rep.get('wall_s')} s (budget {BUDGET_S} s), CPU {rep['cpu_s']} s, exit {rep['exit_status']}; "
           + ", ".join(f"{k} {v} s" for k, v in rep["steps_s"].items())

@@ -370,16 +370,17 @@ def _input(stem, reports=None, root=REPO, _seen=()):
             prov.get("design_digest") if isinstance(prov, dict) else None)
 
 
-def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_keys=False):
+def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_keys=False, root=REPO):
     """Write `data` (a dict) as the JSON report `path` (a path, or a stem under reports/),
     stamped. `complete`: False for a run that stopped before its planned end; `failed`: the
     items that failed (makes it incomplete); `inputs`: the reports (stems or paths) it was
-    computed from."""
+    computed from; `root`: the tree whose design the run used (another checkout: the clean
+    clone of `make ci-2core`), this one by default."""
     path = out_path(_report_path(path))
     if not isinstance(data, dict):
         raise TypeError(f"report {path.name}: a report is a JSON object")
     data = dict(data)
-    data["provenance"] = stamp(path.stem, complete=complete, fault=fault, inputs=inputs, failed=failed)
+    data["provenance"] = stamp(path.stem, complete=complete, fault=fault, inputs=inputs, failed=failed, root=root)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, default=float, sort_keys=sort_keys) + "\n")
     return path

@@ -15,9 +15,9 @@ result reads "not measured".
 | phase noise at 1 MHz, eq. (26) | -128.4 dBc/Hz | -132.9 dBc/Hz |
 | area (layout bounding box) | 2.937 mm2 | |
 
-Specification rows: 35 of 57 pass on the schematic; failing: area, ldo_line_reg. Extracted column: 12 rows measured.
+Specification rows: 23 of 57 pass on the schematic; failing: area. Extracted column: 12 rows measured.
 
-Unmet: 42 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
+Unmet: 54 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
 
 Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1539 wiring capacitances (12.86 pF in all); resistance extracted: no.
 
@@ -69,41 +69,41 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | I need an eight-phase LO that I can drop into any SG13G2 tile. | = yes | 1 | tt 27 C 1 V | 0 | PASS / STALE |
 | adj_err_tt | Worst adjacent-phase error, no mismatch | (ours: systematic error budget: at most half of the customer's 2 deg before mismatch) | <= 1 | 0.332 deg | fast -40 C 1.1 V | 31.71 deg | PASS / NOT MEASURED |
 | vdd | Oscillator supply | run from a reduced 1.0 V supply taken from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | STALE / n/a |
-| i_core | Supply current per core at 1.0 V, worst corner and temperature | 1.0 V supply, at most 8 mA per core | <= 8 | 7.104 mA | all | 10.19 mA | PASS / NOT MEASURED |
+| i_core | Supply current per core at 1.0 V, worst corner and temperature | 1.0 V supply, at most 8 mA per core | <= 8 | 7.104 mA | all | 10.19 mA | STALE / NOT MEASURED |
 | gate_peak | Cross-pair gate peak voltage (LV device stress) | (ours: reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.18 V | tt 27 C 1 V | 1.28 V | PASS / STALE |
-| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (ours: reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.42 V | all | 1.814 V | PASS / NOT MEASURED |
-| iref_headroom | IREF pin headroom below VDD (the reference current source's compliance) | (ours: a PMOS current source of the tile feeds IREF from VDD and needs \|Vds\| >= 0.25 V to stay saturated; above VDD - 0.25 V the pin's current, and so the bias, is no longer the reference's) | >= 0.25 | 0.4128 V | all | - | PASS / NOT MEASURED |
-| adj_err_mc | Worst adjacent-phase error over 40 fixed-seed mismatch samples | adjacent-phase error at most 2 degrees over 40 fixed-seed MOS/cap_cmim/rppd mismatch samples | <= 2 | 1.495 deg | tt MC x40 27 C 1 V | 20.38 deg | PASS / STALE |
-| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample | start-up to 90% swing within 200 ns at 0.9 V, slow corner, 125 C, in every sample | <= 200 | 89.49 ns | ss/wcs MC x40 125 C 0.9 V | inf ns | PASS / STALE |
+| device_stress | Largest \|Vds\|, \|Vgs\|, \|Vgd\| of every MOS over the whole transient, start-up included | (ours: reliability: LV MOS <= 1.65 V, kit process spec sec. 2.1) | <= 1.65 | 1.42 V | all | 1.814 V | STALE / NOT MEASURED |
+| iref_headroom | IREF pin headroom below VDD (the reference current source's compliance) | (ours: a PMOS current source of the tile feeds IREF from VDD and needs \|Vds\| >= 0.25 V to stay saturated; above VDD - 0.25 V the pin's current, and so the bias, is no longer the reference's) | >= 0.25 | 0.4128 V | all | - | STALE / NOT MEASURED |
+| adj_err_mc | Worst adjacent-phase error over 40 fixed-seed mismatch samples | adjacent-phase error at most 2 degrees over 40 fixed-seed MOS/cap_cmim/rppd mismatch samples | <= 2 | 1.495 deg | tt MC x40 27 C 1 V | 20.38 deg | STALE / STALE |
+| startup_09 | Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample | start-up to 90% swing within 200 ns at 0.9 V, slow corner, 125 C, in every sample | <= 200 | 89.49 ns | ss/wcs MC x40 125 C 0.9 V | inf ns | STALE / STALE |
 | pn_1mhz | Phase noise at 1 MHz offset | phase noise at most -115 dBc/Hz at 1 MHz | <= -115 | -128.4 dBc/Hz | tt 27 C 1 V | -132.9 dBc/Hz | PASS / STALE |
 | area | Area of the eight-phase LO | area at most 2.0 mm2 | <= 2 | 2.937 mm2 | layout | n/a | FAIL / n/a |
 | tuning | Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping | The 2-bit bank plus varactor must cover 2.22 to 2.33 GHz at every corner. | = yes | 0 | all | 0 | STALE / NOT MEASURED |
-| ldo_vout | Regulator output | run from a reduced 1.0 V supply taken from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | PARTIAL / n/a |
-| ldo_pm | Regulator phase margin | (ours: stability of the regulator loop, at least 45 deg) | >= 45 | 48.67 deg | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
-| ldo_psrr_1m | Regulator PSRR at 1 MHz | (ours: a quiet supply for the LO: a 1 mV rail ripple stays a -62 dBc spur) | <= -30 | -31.49 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
-| ldo_psrr_40m | Regulator PSRR at 40 MHz | (ours: a quiet supply for the LO at the reference's harmonics) | <= -20 | -20.99 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
-| ldo_vin | Regulator input range in regulation | run from a reduced 1.0 V supply taken from the 1.2 V rail | = yes | 1 | tt/typ 27 C 1.08-1.32 V | n/a | PARTIAL / n/a |
-| ldo_dropout | Regulator dropout at full load | (ours: follows from the input range) | <= 110 | 52.79 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
-| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (ours: a third of the +-3 % output window) | <= 10 | 9.242 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | PARTIAL / n/a |
-| ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (ours: a third of the +-3 % output window) | <= 10 | 23.49 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | FAIL / n/a |
-| ldo_iq | Regulator quiescent current | (ours: a small share of the four cores' current) | <= 1 | 0.8969 mA | ff/bcs 125 C 1.08-1.32 V | n/a | PARTIAL / n/a |
-| ldo_startup_peak | Regulator output peak during the rail ramp | (ours: no overshoot beyond the LV devices' rating) | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | PARTIAL / n/a |
+| ldo_vout | Regulator output | run from a reduced 1.0 V supply taken from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | STALE / n/a |
+| ldo_pm | Regulator phase margin | (ours: stability of the regulator loop, at least 45 deg) | >= 45 | 48.67 deg | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | STALE / n/a |
+| ldo_psrr_1m | Regulator PSRR at 1 MHz | (ours: a quiet supply for the LO: a 1 mV rail ripple stays a -62 dBc spur) | <= -30 | -31.49 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | STALE / n/a |
+| ldo_psrr_40m | Regulator PSRR at 40 MHz | (ours: a quiet supply for the LO at the reference's harmonics) | <= -20 | -20.99 dB | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | STALE / n/a |
+| ldo_vin | Regulator input range in regulation | run from a reduced 1.0 V supply taken from the 1.2 V rail | = yes | 1 | tt/typ 27 C 1.08-1.32 V | n/a | STALE / n/a |
+| ldo_dropout | Regulator dropout at full load | (ours: follows from the input range) | <= 110 | 52.79 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | STALE / n/a |
+| ldo_load_reg | Regulator load regulation, 0 to 125 % load | (ours: a third of the +-3 % output window) | <= 10 | 9.242 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | STALE / n/a |
+| ldo_line_reg | Regulator line regulation, 1.08 to 1.32 V | (ours: a third of the +-3 % output window) | <= 10 | 23.49 mV | all MOS tt/ss/ff/sf/fs x cap/res/hbt typ/bcs/wcs -40/27/125 C VIN 1.08/1.2/1.32 V | n/a | STALE / n/a |
+| ldo_iq | Regulator quiescent current | (ours: a small share of the four cores' current) | <= 1 | 0.8969 mA | ff/bcs 125 C 1.08-1.32 V | n/a | STALE / n/a |
+| ldo_startup_peak | Regulator output peak during the rail ramp | (ours: no overshoot beyond the LV devices' rating) | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | STALE / n/a |
 | pushing | Frequency pushing from the 1.2 V rail through the regulator | (ours: a rail step of 10 mV moves the LO by at most 100 kHz, inside the loop's reach) | <= 10 | 1.056 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | STALE / NOT MEASURED |
-| drc_errors | DRC errors, the kit's full deck without density, every layout (ring, charge pump) | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | <= 0 | 0 | layout | n/a | PASS / n/a |
-| lvs_match | LVS of every layout against the schematic netlists (ring, charge pump) | matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells) | = yes | 1 | layout | n/a | PASS / n/a |
+| drc_errors | DRC errors, the kit's full deck without density, every layout (ring, charge pump) | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | <= 0 | 0 | layout | n/a | STALE / n/a |
+| lvs_match | LVS of every layout against the schematic netlists (ring, charge pump) | matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells) | = yes | 1 | layout | n/a | STALE / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | each core's cross-coupled pair in common centroid with dummies and a guard ring checked by a layout rule | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_whole | The whole LO laid out as one macro (cores, regulator, PLL), DRC 0 and LVS match | (ours: the product is the whole LO (developers' brief: regulated from the 1.2 V rail, locked by the PLL, laid out whole, with LEF); today the ring and the charge pump are laid out, the regulator, PFD, filter and divider are not) | = yes | - | one macro holding lo8_ring, lo8_ldo and the PLL blocks | n/a | NOT BUILT / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (ours: supply and ground sized for the current (issue 6)) | = yes | 1 | layout | n/a | PASS / n/a |
 | wiring_estimate | The sizing's wiring C against the last extraction, worst node kind | (ours: the schematic benches carry the layout's wiring C as an estimate: within 5 % of the extraction, else a size -> layout round is due) | <= 5 | 57.46 % | layout | n/a | STALE / n/a |
 | lef_read_back | LEF of the oscillator read back by OpenROAD after the kit's technology LEF | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | layout | n/a | PASS / n/a |
 | va_model | Verilog-A model of the LO compiled by OpenVAF and checked against the characterisation | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | tt | n/a | STALE / n/a |
-| datasheet | Datasheet generated from the spec results | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | - | n/a | PASS / n/a |
-| cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | the charge pump's up/down mismatch stays at most 5% over 0.3 to 0.7 V of control voltage in Monte Carlo | <= 5 | 1.351 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | PASS / NOT BUILT |
-| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner. | <= 5 | 1.3 us | tt 27 C, PFD/CP 1.2 V | 1.425 us | PASS / STALE |
+| datasheet | Datasheet generated from the spec results | Deliver LEF, a Verilog-A model compiled by OpenVAF and a datasheet. | = yes | 1 | - | n/a | STALE / n/a |
+| cp_mismatch | Charge-pump up/down mismatch, VCTRL 0.3-0.7 V | the charge pump's up/down mismatch stays at most 5% over 0.3 to 0.7 V of control voltage in Monte Carlo | <= 5 | 1.351 % | 45 corners + 40 MC x (tt 27C 1.2V, ss 125C 1.08V) | - | STALE / NOT BUILT |
+| lock_time_behav | PLL lock time from the 40 MHz reference, behavioural VCO | The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner. | <= 5 | 1.3 us | tt 27 C, PFD/CP 1.2 V | 1.425 us | STALE / STALE |
 | lock_time | PLL lock time from the 40 MHz reference, transistor oscillator | The loop locks within 5 us from a 40 MHz reference, first with a behavioural VCO and then with the transistor core at one corner. | <= 5 | 0.6 us | tt 27 C, ring 1.0 V, PLL 1.2 V | - | STALE / NOT BUILT |
 | lock_pull_tr | Transistor-level loop pulls the frequency toward N x fref, from above and below (short window) | (ours: the CI form of the transistor lock (issue 5)) | = yes | 1 | tt 27 C, ring 1.0 V, PLL 1.2 V | n/a | PASS / n/a |
-| ref_spur | Reference spur at 40 MHz offset | (ours: a spur the eight-path receiver folds 50 dB below the LO) | <= -50 | -82.25 dBc | tt 27 C, PFD/CP 1.2 V | -84.97 dBc | PASS / STALE |
-| pll_current | PLL current (PFD, charge pump, divider, buffers) | (ours: the loop's share of the power budget) | <= 5 | 2.528 mA | tt 27 C, 1.2 V | - | PASS / NOT MEASURED |
+| ref_spur | Reference spur at 40 MHz offset | (ours: a spur the eight-path receiver folds 50 dB below the LO) | <= -50 | -82.25 dBc | tt 27 C, PFD/CP 1.2 V | -84.97 dBc | STALE / STALE |
+| pll_current | PLL current (PFD, charge pump, divider, buffers) | (ours: the loop's share of the power budget) | <= 5 | 2.528 mA | tt 27 C, 1.2 V | - | STALE / NOT MEASURED |
 | fault_cpc_cut | Planted fault: C_PC cut to M = 0.1 in one core, caught by the phase-error row | C_PC cut to M = 0.1 in one core, which breaks the phase-error limit | = yes | 1 | tt / slow | n/a | PASS / n/a |
 | fault_crossover_phase | Planted fault: the 4->1 crossover opened, caught by the phase-order row | the 180-degree crossover between cores 1 and 4 opened in the layout, which breaks the phase order and LVS | = yes | 1 | tt / slow | n/a | PASS / n/a |
 | fault_crossover_lvs | Planted fault: the 4->1 crossover opened in the layout, caught by LVS | the 180-degree crossover between cores 1 and 4 opened in the layout, which breaks the phase order and LVS | = yes | 1 | layout | n/a | PASS / n/a |
@@ -134,7 +134,7 @@ transient with noise sources (reports/pn_trnoise.json, its fit band).
 
 ## Monte Carlo
 
-- schematic: 8 fixed-seed samples; worst adjacent-phase error 1.50 deg (TT); slowest start-up 89 ns (ss/wcs, 125 C, 0.9 V).
+- schematic: 8 fixed-seed samples; worst adjacent-phase error 1.50 deg (TT); slowest start-up 88 ns (ss/wcs, 125 C, 0.9 V).
 - extracted: 8 fixed-seed samples; worst adjacent-phase error 20.38 deg (TT); 8 of 8 samples did not start within 400 ns (ss/wcs, 125 C, 0.9 V).
 
 ![mc](datasheet/mc.png)
@@ -147,7 +147,7 @@ Nominal code, VTUNE 0.5 V; tuning covered = the four codes over VTUNE 0.3-0.7 V 
 |---|---|---|---|---|---|---|---|
 | tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2487 | 0.327 | 6.10 | 0.25 | ok | yes |
 | tt (tt/typ, 27 C, 1.0 V) | extracted | 2.2530 | 0.531 | 10.19 | 19.20 | ok | yes |
-| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2420 | 0.254 | 5.77 | 0.30 | ok | yes |
+| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2422 | 0.254 | 5.77 | 0.28 | ok | yes |
 | slow (ss/wcs, 125 C, 0.9 V) | extracted | not measured | not measured | not measured | not measured | WRONG | no |
 | fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2563 | 0.405 | 6.62 | 0.33 | ok | yes |
 | fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.2600 | 0.549 | 9.67 | 31.71 | WRONG | yes |
