@@ -31,7 +31,7 @@ rows:
     conditions: TT, 27 C, VDD 1.0 V, code 2
     measure: tt.f
     measure_pex: tt_pex.f
-    by: 2
+    by: 41
   - id: f_model_err
     name: Frequency against the coded prediction (eqs. 2, 5, 14 with parasitics)
     unit: "%"
@@ -42,7 +42,7 @@ rows:
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.f_err_pred
     measure_pex: tt_pex.f_err_pred
-    by: 2
+    by: 41
   - id: gain_gd
     name: G_g/d' (gate-tank over drain amplitude)
     unit: ""
@@ -51,7 +51,7 @@ rows:
     conditions: TT and both extremes
     measure: [tt.gain_gd, corner_slow.gain_gd, corner_fast.gain_gd]
     measure_pex: [tt_pex.gain_gd, corner_slow_pex.gain_gd, corner_fast_pex.gain_gd]
-    by: 2
+    by: 41
   - id: gain_gd_model_err
     name: G_g/d' against the coded prediction (eq. 5)
     unit: "%"
@@ -62,7 +62,7 @@ rows:
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.gain_gd_err_pred
     measure_pex: tt_pex.gain_gd_err_pred
-    by: 2
+    by: 41
   - id: trend_agree
     name: Phase error against M, transient beside the Adler model (Spearman rank correlation)
     unit: ""
@@ -83,7 +83,7 @@ rows:
     conditions: TT and both extremes, noise start
     measure: [tt.right_mode, corner_slow.right_mode, corner_fast.right_mode]
     measure_pex: [tt_pex.right_mode, corner_slow_pex.right_mode, corner_fast_pex.right_mode]
-    by: 2
+    by: 41
   - id: adj_err_tt
     name: Worst adjacent-phase error, no mismatch
     unit: deg
@@ -94,7 +94,7 @@ rows:
     # extracted: the coils coupled by K lines from their drawn geometry (over the plane under the
     # substrate), and at TT also as in free space (the bracket's other end, reports/coil_coupling.json)
     measure_pex: [tt_pex.worst_adj_err_deg, corner_slow_pex.worst_adj_err_deg, corner_fast_pex.worst_adj_err_deg, tt_pex_free.worst_adj_err_deg]
-    by: 2
+    by: 41
   - id: vdd
     name: Oscillator supply
     unit: V
@@ -105,7 +105,7 @@ rows:
     limit: {min: 0.97, max: 1.03}
     conditions: regulator over corners, temperature and 40 MC samples
     measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo.vout_min, ldo.vout_max, ldo_mc_full.vout_min3s, ldo_mc_full.vout_max3s, ldo_ring.vdd_avg]
-    by: 4
+    by: 44
   - id: i_core
     name: Supply current per core at 1.0 V, worst corner and temperature
     unit: mA
@@ -118,7 +118,7 @@ rows:
     measure: [tt.i_core_max, corner_tt.i_core_max, corners_points.worst.i_core_max_by_vdd.vdd_1v0]
     measure_pex: [tt_pex.i_core_max, corner_tt_pex.i_core_max, corners_points_pex.worst.i_core_max_by_vdd.vdd_1v0]
     show: {"slow (0.9 V), mA": [corner_slow.i_core_max, 1000], "fast (1.1 V), mA": [corner_fast.i_core_max, 1000], "full set, worst at 1.1 V, mA": [corners_points.worst.i_core_max_by_vdd.vdd_1v1, 1000]}
-    by: 25
+    by: 40
   - id: gate_peak
     name: Cross-pair gate peak voltage (LV device stress)
     unit: V
@@ -127,7 +127,7 @@ rows:
     conditions: TT, 27 C, VDD 1.0 V
     measure: tt.gate_max
     measure_pex: tt_pex.gate_max
-    by: 2
+    by: 41
   - id: device_stress
     name: Largest |Vds|, |Vgs|, |Vgd| of every MOS over the whole transient, start-up included
     unit: V
@@ -139,7 +139,7 @@ rows:
     measure: [corner_tt.stress_max, corner_slow.stress_max, corner_fast.stress_max, corners_points.worst.stress_settled_max]
     measure_pex: [corner_tt_pex.stress_max, corner_slow_pex.stress_max, corner_fast_pex.stress_max, corners_points_pex.worst.stress_settled_max]
     show: {"fast, settled V": corner_fast.stress_settled_max}
-    by: 25
+    by: 40
   - id: iref_headroom
     name: IREF pin headroom below VDD (the reference current source's compliance)
     unit: V
@@ -151,7 +151,7 @@ rows:
     measure: [tt.iref_headroom, corner_tt.iref_headroom, corner_slow.iref_headroom, corner_fast.iref_headroom, corners_points.worst.iref_headroom_min, mc_startup.iref_headroom_min, mc_startup_short.iref_headroom_min]
     measure_pex: [tt_pex.iref_headroom, corner_tt_pex.iref_headroom, corner_slow_pex.iref_headroom, corner_fast_pex.iref_headroom, corners_points_pex.worst.iref_headroom_min, mc_startup_pex.iref_headroom_min, mc_startup_short_pex.iref_headroom_min]
     revised: iref_headroom
-    by: 25
+    by: 40
   - id: adj_err_mc
     name: Worst adjacent-phase error over 40 fixed-seed mismatch samples
     unit: deg
@@ -163,7 +163,7 @@ rows:
     measure: [mc_phase.worst_adj_err_deg, mc_phase_short.worst_adj_err_deg]
     measure_pex: [mc_phase_pex.worst_adj_err_deg, mc_phase_short_pex.worst_adj_err_deg]
     show: {"40 samples": mc_phase.worst_adj_err_deg, "CI set (8)": mc_phase_short.worst_adj_err_deg}
-    by: 25
+    by: 40
   - id: startup_09
     name: Start-up to 90 % swing at 0.9 V, slow corner, 125 C, every sample
     unit: ns
@@ -175,7 +175,7 @@ rows:
     measure: [mc_startup.t_startup_max_ns, mc_startup_short.t_startup_max_ns]
     measure_pex: [mc_startup_pex.t_startup_max_ns, mc_startup_short_pex.t_startup_max_ns]
     show: {"40 samples": mc_startup.t_startup_max_ns, "CI set (8)": mc_startup_short.t_startup_max_ns}
-    by: 25
+    by: 40
   - id: pn_1mhz
     name: Phase noise at 1 MHz offset
     unit: dBc/Hz
@@ -189,7 +189,7 @@ rows:
     show: {"swing V/side": pn.inputs.V, "tank Q (AC)": pn.inputs.Q, "gm M1 S": pn.inputs.gm_m1,
            "F": pn.inputs.F, "trnoise dBc/Hz (CI form)": pn_trnoise_ci.pn_1mhz_trnoise,
            "trnoise dBc/Hz (long form)": pn_trnoise.pn_1mhz_trnoise}
-    by: 25
+    by: 41
   - id: area
     name: Area of the eight-phase LO
     unit: mm2
@@ -199,7 +199,7 @@ rows:
     limit: {max: 2.0}
     conditions: lo8_ring layout bounding box
     measure: layout.area_mm2
-    by: 28
+    by: 41
   - id: tuning
     name: Tuning coverage 2.22-2.33 GHz, VTUNE 0.3-0.7 V, codes overlapping
     unit: ""
@@ -213,7 +213,7 @@ rows:
     measure: [corner_tt.tuning_covered, corner_slow.tuning_covered, corner_fast.tuning_covered, corners.worst.tuning_covered]
     measure_pex: [corner_tt_pex.tuning_covered, corner_slow_pex.tuning_covered, corner_fast_pex.tuning_covered, corners_pex.worst.tuning_covered]
     show: {"full set, corners covered (of 135)": corners.worst.corners_covered, "full set, low-edge margin MHz": [corners.worst.margin_low_min, 1.0e-6]}
-    by: 18
+    by: 40
   # ---------------------------------------------------------------- regulator (no customer figure
   # beyond the 1.0 V from the 1.2 V rail). The rows read the CI form (TT, slow, fast, hot, 8 MC
   # samples) AND the committed full run (make ldo: 45 corners x 3 rails, 40 MC samples).
@@ -225,7 +225,7 @@ rows:
     limit: {min: 0.97, max: 1.03}
     conditions: corners, temperature, 40 MC samples, VIN 1.08-1.32 V
     measure: [ldo_tt.vout_min, ldo_tt.vout_max, ldo_slow.vout_min, ldo_slow.vout_max, ldo_fast.vout_min, ldo_fast.vout_max, ldo_hot.vout_min, ldo_hot.vout_max, ldo_mc.vout_min3s, ldo_mc.vout_max3s, ldo.vout_min, ldo.vout_max, ldo_mc_full.vout_min3s, ldo_mc_full.vout_max3s]
-    by: 4
+    by: 44
   - id: ldo_pm
     name: Regulator phase margin
     unit: deg
@@ -233,7 +233,7 @@ rows:
     limit: {min: 45}
     conditions: load 0 to 125 % of the oscillator current, corners
     measure: [ldo_tt.pm_min_deg, ldo_slow.pm_min_deg, ldo_fast.pm_min_deg, ldo_hot.pm_min_deg, ldo.pm_min_deg]
-    by: 4
+    by: 44
   - id: ldo_psrr_1m
     name: Regulator PSRR at 1 MHz
     unit: dB
@@ -243,7 +243,7 @@ rows:
     conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
     measure: [ldo_tt.psrr_1m_db, ldo_slow.psrr_1m_db, ldo_fast.psrr_1m_db, ldo.psrr_1m_db]
     show: {"tt at 1.08 V": ldo_tt.psrr_1m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_1m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_1m_db_vlo, "hot (ff 125 C) at 1.2 V": ldo_hot.psrr_1m_db, "full corner run (make ldo), worst at 1.2 V": ldo.psrr_1m_db}
-    by: 4
+    by: 44
   - id: ldo_psrr_40m
     name: Regulator PSRR at 40 MHz
     unit: dB
@@ -253,7 +253,7 @@ rows:
     conditions: "full load (55 mA, ideal current load), rail 1.2 V (nominal, 200 mV headroom), TT, slow, fast; at the 1.08 V rail (80 mV headroom, pass device in triode) shown beside"
     measure: [ldo_tt.psrr_40m_db, ldo_slow.psrr_40m_db, ldo_fast.psrr_40m_db, ldo.psrr_40m_db]
     show: {"tt at 1.08 V": ldo_tt.psrr_40m_db_vlo, "slow at 1.08 V": ldo_slow.psrr_40m_db_vlo, "fast at 1.08 V": ldo_fast.psrr_40m_db_vlo, "hot (ff 125 C) at 1.2 V": ldo_hot.psrr_40m_db, "full corner run (make ldo), worst at 1.2 V": ldo.psrr_40m_db}
-    by: 4
+    by: 44
   - id: ldo_vin
     name: Regulator input range in regulation
     unit: ""
@@ -263,7 +263,7 @@ rows:
     limit: {equals: 1}
     conditions: output within its row over 1.08-1.32 V input
     measure: [ldo_tt.vin_ok, ldo_slow.vin_ok, ldo_fast.vin_ok, ldo_hot.vin_ok, ldo.vin_ok]
-    by: 4
+    by: 44
   - id: ldo_dropout
     name: Regulator dropout at full load
     unit: mV
@@ -272,7 +272,7 @@ rows:
     revised: ldo_dropout
     conditions: load 125 % of the oscillator current, slow corner
     measure: [ldo_tt.dropout_mv, ldo_slow.dropout_mv, ldo_fast.dropout_mv, ldo_hot.dropout_mv, ldo.dropout_mv]
-    by: 4
+    by: 44
   - id: ldo_load_reg
     name: Regulator load regulation, 0 to 125 % load
     unit: mV
@@ -281,7 +281,7 @@ rows:
     revised: ldo_reg
     conditions: TT and both extremes
     measure: [ldo_tt.load_reg_mv, ldo_slow.load_reg_mv, ldo_fast.load_reg_mv, ldo_hot.load_reg_mv, ldo.load_reg_mv]
-    by: 4
+    by: 44
   - id: ldo_line_reg
     name: Regulator line regulation, 1.08 to 1.32 V
     unit: mV
@@ -291,7 +291,7 @@ rows:
     conditions: "TT and both extremes, full load, and the full corner run (where fs/-40 C is worse: docs/ldo.md)"
     measure: [ldo_tt.line_reg_mv, ldo_slow.line_reg_mv, ldo_fast.line_reg_mv, ldo_hot.line_reg_mv, ldo.line_reg_mv]
     show: {"full corner run (make ldo), worst mV": ldo.line_reg_mv}
-    by: 4
+    by: 44
   - id: ldo_iq
     name: Regulator quiescent current
     unit: mA
@@ -300,7 +300,7 @@ rows:
     revised: ldo_iq
     conditions: TT, no load
     measure: [ldo_tt.iq_ma, ldo_slow.iq_ma, ldo_fast.iq_ma, ldo_hot.iq_ma, ldo.iq_ma]
-    by: 4
+    by: 44
   - id: ldo_startup_peak
     name: Regulator output peak during the rail ramp
     unit: V
@@ -308,7 +308,7 @@ rows:
     limit: {max: 1.32}
     conditions: rail ramp 0 to 1.32 V, all corners
     measure: [ldo_tt.startup_peak_v, ldo_slow.startup_peak_v, ldo_fast.startup_peak_v, ldo_hot.startup_peak_v, ldo.startup_peak_v]
-    by: 4
+    by: 44
   - id: pushing
     name: Frequency pushing from the 1.2 V rail through the regulator
     unit: MHz/V
@@ -319,7 +319,7 @@ rows:
     measure: ldo_ring.pushing_abs_mhz_per_v
     measure_pex: ldo_ring_pex.pushing_abs_mhz_per_v
     show: {"1.2->1.32 V": ldo_ring.pushing_up_mhz_per_v, "1.08->1.2 V": ldo_ring.pushing_down_mhz_per_v, "free-running, ideal VDD": ldo_ring.pushing_free_mhz_per_v}
-    by: 4
+    by: 44
   # ---------------------------------------------------------------- layout and hand-over
   # the limits are the checks' own pass conditions
   - id: drc_errors
@@ -332,7 +332,7 @@ rows:
     limit: {max: 0}
     conditions: lo8_ring and lo8_cp layouts, run_drc.py --no_density
     measure: [layout.drc.errors, layout_lo8_cp.drc.errors]
-    by: 6
+    by: 42
   - id: lvs_match
     name: LVS of every layout against the schematic netlists (ring, charge pump)
     unit: ""
@@ -343,7 +343,7 @@ rows:
     limit: {equals: 1}
     conditions: lo8_ring and lo8_cp layouts, run_lvs.py, judged from the lvsdb cross-reference
     measure: [layout.lvs.match, layout_lo8_cp.lvs.match]
-    by: 6
+    by: 42
   - id: layout_pair_rule
     name: Cross-pair common centroid, dummies at both row ends, closed guard ring (every core)
     unit: ""
@@ -380,7 +380,7 @@ rows:
     limit: {max: 5.0}
     conditions: blocks/lo8_core/spec/lo8_core_wiring.json against reports/pex_balance.json (make pex-balance)
     measure: wiring_check.worst_abs_dev_pct
-    by: 7
+    by: 41
   - id: lef_read_back
     name: LEF of the oscillator read back by OpenROAD after the kit's technology LEF
     unit: ""
@@ -402,7 +402,7 @@ rows:
     limit: {equals: 1}
     conditions: blocks/lo8_lo_va, make lo-model check; frequency, current and phases at TT
     measure: lo_model.ok
-    by: 7
+    by: 41
   - id: datasheet
     name: Datasheet generated from the spec results
     unit: ""
@@ -425,7 +425,7 @@ rows:
     conditions: 40 MC samples and corners
     measure: [pll_cp.mismatch_pct, pll_cp_short.mismatch_pct]
     measure_pex: not built
-    by: 26
+    by: 42
   - id: lock_time_behav
     name: PLL lock time from the 40 MHz reference, behavioural VCO
     unit: us
@@ -436,7 +436,7 @@ rows:
     conditions: Verilog-A VCO fitted to the tuning curves, N = 56..58
     measure: [pll_lock_behav.lock_time_us, pll_lock_behav_ci.lock_time_us]
     measure_pex: pll_lock_behav_pex.lock_time_us
-    by: 5
+    by: 43
   - id: lock_time
     name: PLL lock time from the 40 MHz reference, transistor oscillator
     unit: us
@@ -447,7 +447,7 @@ rows:
     conditions: transistor four-core oscillator at one corner, run to its end
     measure: pll_lock_tr.lock_time_us
     measure_pex: not built
-    by: 30
+    by: 43
   - id: lock_pull_tr
     name: Transistor-level loop pulls the frequency toward N x fref, from above and below (short window)
     unit: ""
@@ -466,7 +466,7 @@ rows:
     conditions: locked, TT
     measure: [pll_lock_behav.ref_spur_dbc, pll_lock_behav_ci.ref_spur_dbc]
     measure_pex: pll_lock_behav_pex.ref_spur_dbc
-    by: 5
+    by: 43
   - id: pll_current
     name: PLL current (PFD, charge pump, divider, buffers)
     unit: mA
@@ -476,7 +476,7 @@ rows:
     conditions: locked, TT
     measure: pll_current.i_total_ma
     measure_pex: pll_current_pex.i_total_ma
-    by: 5
+    by: 43
   # ---------------------------------------------------------------- planted faults: each must be
   # caught by its check (1 = caught); the fault runs are part of every `make test`
   - id: fault_cpc_cut

@@ -96,17 +96,34 @@ extracted), the regulator-fed ring, the transistor lock and the two-core CI timi
 rerun and stand in the unmet list as stale until the issues that take them (25, 24, 30) rerun
 them. The paragraphs below are the earlier sessions' and quote the figures of those runs.
 
+Since issue 35 every report written before it reads STALE: the digest has a new form (the
+same under Python 3.11 and 3.13) and the measuring code changed (one thread a run, no limit in
+seconds, one read path, the CI benches' simulated time). The CI forms, planted faults and
+hand-over checks were rerun by `make ci-2core` on 3e8befe and their reports committed
+(369d0c3; unmet 53). The long runs were not rerun, and the unmet list names the open issue
+that reruns each: the full corner set, the 135 points, both 40-sample Monte Carlo runs (issue
+40); the extracted benches and the LO's layout (41); the charge pump's layout and 40 samples
+(42); the PLL's long forms and the transistor lock (43); the regulator's full set and the
+regulator-fed ring (44). The whole LO as one macro (issue 19 then) and Phase 2 have no open
+issue.
+
 CI time (issue 35, `docs/ci.md`): `make ci-2core` runs a clean clone of HEAD under `taskset -c
 0,1` with an empty `HOME` and records the commit, the cores, wall and CPU seconds per step and
 per oscillator bench (`reports/ci_2core.json`; rows ci_time and ci_time_ours, stale for any
-other design). CI2CORE The CI benches changed only in simulated time: the slow corner's first
+other design). On this machine the clean clone of 3e8befe took 99.9 minutes on two cores
+(`make ci-2core`, 03:34-05:14 UTC on 18 December 2026; red then, by two tests fixed since):
+past both the customer's 60 and our 45, so the rows ci_time and ci_time_ours stand in the
+unmet list; `docs/ci.md#budget` says why and what would meet them. The CI benches changed
+only in simulated time: the slow corner's first
 tuning window ends at 200 ns (was 460 ns) and the start-up samples stop at 220 ns (was 400
-ns), both compared with their old forms on the same seeds (`reports/bench_compare.json`, every
+ns), and the three codes other than the nominal one start from the operating point (first
+window at 70 ns), all compared with their old forms on the same seeds (`reports/bench_compare.json`, every
 figure within the issue's tolerances); no sample count was cut (CI still runs the three CI
 corners with four codes, 8 phase and 8 start-up samples, every planted fault and the
 hand-over checks). Every ngspice run is single-threaded and no run has a limit in seconds.
 The job count is one run a core, at most 8 (`reports/jobs_throughput.json`). The design
-digest is the same under Python 3.11 and 3.13 (`tests/test_digest.py`); PYTHONS
+digest is the same under Python 3.11 and 3.13 (`tests/test_digest.py`); fresh clones under
+either print the same unmet list (`docs/ci.md`, checked on 3.11.7 and 3.13.5).
 
 Since issue 12 the rows carry the customer's figures (8 mA per core at 1.0 V at the worst
 corner, 2 degrees over 40 samples, 200 ns start-up, -115 dBc/Hz, 2.0 mm2): the current, the

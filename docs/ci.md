@@ -21,7 +21,41 @@ took 3985 s on eight cores. These figures are the issue's; no report of that run
 
 ## Profile on two cores
 
-PROFILE
+`make ci-2core` started 03:34 UTC on 18 December 2026 on commit 3e8befe (its log parsed again at 05:16 UTC to stamp the report with the design the run ended on, so the stamp has no run id), 2 cores (CPUs 0-1), Python 3.11.7: wall 5996.0 s, CPU 10124.73 s, exit 2; pytest: 2 failed, 966 passed, 1 warning in 602.50s (0:10:02).
+
+| step | wall s | CPU s |
+|---|---:|---:|
+| ci-osc | 3483 | 6550.0 |
+| layout-ci | 423 | 615.31 |
+| ldo-ci | 287 | 566.77 |
+| pll-ci | 538 | 811.15 |
+| faults-osc | 352 | 590.95 |
+| faults-layout | 159 | 158.11 |
+| faults-ldo | 67 | 124.43 |
+| faults-pll | 23 | 34.55 |
+| handover-ci | 19 | 19.23 |
+| pytest | 605 | 614.98 |
+| make test in all | 5960 | |
+
+| bench (ci-osc) | runs | jobs | wall s | CPU s | simulated ns | CPU s per simulated ns |
+|---|---:|---:|---:|---:|---:|---:|
+| corners_short | 12 | 2 | 750 | 1399 | 1506 | 0.929 |
+| mc_phase_short | 8 | 2 | 882 | 1762 | 1440 | 1.224 |
+| mc_startup_short | 8 | 2 | 1077 | 2132 | 1760 | 1.211 |
+| trend | 5 | 2 | 750 | 1260 | 900 | 1.400 |
+
+The run ended red: two tests failed. `test_ldo.py::test_fault_caught` asserted that the
+design's regulator row passes or is partial, while the regulator's long run (not part of CI)
+read stale after this issue's changes to the digest and the measuring code; it now reads that
+long run as the other long-run tests do (`long_report`: a stale long run is an unmet row, and
+the row's status then says so). `test_main_job.py` found the clean clone's unmet list (the
+committed reports, written before this issue) different from the run's own: the reports of
+this run are committed since (369d0c3). The steps' times are those of the CI as it stands.
+
+For comparison, issue 35 quotes the 2-core run of 854dffc on the machine it was measured on
+(see "Before issue 35"): its `layout-ci` and `ldo-ci` took 165 and 104 s, where this run, on
+this machine, took 423 and 287 s for the same steps (what they simulate did not change): this
+machine runs those steps 2.6 to 2.8 times slower.
 
 ## Where the time went, and what changed
 
@@ -91,7 +125,35 @@ with all four codes, every planted fault and the hand-over checks.
 
 ## Why the budget is not met on this machine {#budget}
 
-BUDGET
+On this machine the CI on two cores took 99.9 minutes (the run above): past our 45 and the
+customer's 60, so both rows `ci_time` and `ci_time_ours` stand in the unmet list with that
+figure. What the figures say:
+
+- The oscillator's CI form alone took 3483 s of wall on two cores (6550 CPU-s): tuning 750 s,
+  8 phase samples 882 s, 8 start-up samples 1077 s, the trend's 5 points 750 s. Every one of
+  these runs is a ring transient, at 0.9-1.4 CPU-s per simulated ns here (1.3 s per ns while
+  the ring oscillates). Issue 35 quotes 0.4 s per ns "on a quiet core" of the machine it was
+  measured on; the layout and regulator steps above ran 2.6-2.8 times slower here. On that
+  machine this CI would take about 37 minutes (5996 s / 2.7) if every step scaled alike (an
+  estimate, not a run).
+- What this issue changed cut the compared benches from 7116 to 3307 CPU-s (same seeds, same
+  figures within tolerance). What is left cannot be cut by the same means: the phase-error
+  benches (the 8 samples and the trend, 3022 CPU-s together) measure a figure that wanders by
+  0.1-0.2 deg with the position of its 20 ns window (seeds 1-3, windows 20 and 40 ns apart) and
+  with the integration method (trap against gear, up to 0.24 deg), so no shorter run or other
+  solver setting can be held to the issue's 0.1 deg; the start-up samples already stop at the
+  limit plus the final-swing window; the tuning runs already start from the operating point
+  where the figure allows it.
+- The steps other than the oscillator's took 2473 s of wall here (layout 423, regulator 287,
+  PLL 538, faults 601, hand-over 19, pytest 605); this issue changed none of their benches
+  but the start-up fault's run, which stops at 220 ns as the start-up bench does.
+
+What would meet the budget, each for an issue of its own: a sample count cut where a long
+run holds the row (once issue 40 has rerun the 40-sample Monte Carlo runs, the CI set of 8
+phase and 8 start-up samples could shrink, the README saying so); a tolerance for the phase
+error set from its own repeatability, which would let the trend and the phase samples run
+shorter or under trap (about 40 % less CPU, but f then moves 0.10 %, at the 0.1 % limit); or a
+faster machine.
 
 ## Job count
 
@@ -125,4 +187,8 @@ differs between Python 3.11 and 3.13, so under the other Python every report rea
 `tests/test_digest.py` computes every digest under the venv's 3.11 and under
 `/usr/bin/python3.13` and fails if one differs (or if either Python is missing).
 
-PYTHONS
+Checked in this session (scratch runs, not committed): two fresh clones of 3e8befe, one with
+`python3` the pyenv 3.11.7, one with only `/usr/bin/python3` (3.13.5) on `PATH`; in each,
+`tools/setup.sh` made `.venv` from that Python and `make` (the main job) ended with exit 0,
+f 2.2507 GHz at TT in both, and the same unmet list, row by row, from `make` and from `make
+unmet` (73 rows then: the committed reports were those of before this issue). CI8
