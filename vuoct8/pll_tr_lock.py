@@ -8,7 +8,7 @@ It is a benchmark: wall time, simulated time, solver settings and ngspice's own 
 points, iterations, load time) go into reports/pll_lock_tr.json with a plot. The run is bounded
 by the deck's stop time (FULL_WINDOW of simulated time), never by seconds of wall time; one
 ngspice thread. ngspice writes the waveforms so far every SNAP_EVERY of simulated time
-(stop/write/resume), so a run that failed or was stopped by hand (then `make
+(stop/write/resume), so a run that failed or was stopped by a signal (then `make
 pll-lock-tr-report`) is still analysed, up to its last snapshot, with the same lock criterion
 (including the settled tail), and reported as partial (complete = 0, t_end_s).
 
@@ -295,7 +295,7 @@ def main(a):
         return 0 if rep["pull_ok"] else 1
     rep = full(a.tstop or FULL_WINDOW, reanalyse=a.reanalyse)
     # complete: the transient reached its stop time (lock_tr.raw written at the end), not stopped
-    # by a failure / by hand with only the last snapshot (lock_tr_part.raw) to analyse
+    # by a failure / a signal with only the last snapshot (lock_tr_part.raw) to analyse
     report.write(REPORTS / "pll_lock_tr.json", rep, complete=bool(rep["complete"]))
     print(f"pll_lock_tr: N={rep['n']} complete {rep['complete']}, simulated to "
           f"{rep.get('t_end_s', 0) * 1e6:.2f} us, lock {rep.get('lock_time_us')} us, final f error "

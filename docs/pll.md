@@ -243,7 +243,7 @@ started by `.ic`, not by noise). Still at transistor level throughout (ring, buf
 and stdcell counter, PFD, CP, filter). One ngspice thread, as every run since issue 35
 (vuoct8/spice.py); the run is bounded by its simulated window, never by seconds of wall time.
 ngspice writes the waveforms so far every 250 ns (stop/write/resume), so a run that failed or
-was stopped by hand is analysed by `make pll-lock-tr-report` and reported as partial (complete =
+was stopped by a signal (kill, Ctrl-C) is analysed by `make pll-lock-tr-report` and reported as partial (complete =
 0; a lock time only if the criterion, with its settled tail, holds up to the last snapshot). A
 complete run that does not lock reports lock_time_us = inf, so the `lock_time` row FAILs.
 
