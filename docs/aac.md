@@ -171,6 +171,13 @@ CI short form (`make ci-osc`, `charz corners --short`) and the Monte Carlo start
 the noisy ramp, byte for byte (their decks were compared before and after the change), because
 the start-up time and the whole-transient stress come from them.
 
+Since issue 35 (`docs/ci.md`) the CI short form keeps the noisy ramp for the nominal code only
+(first window at 200 ns at every corner) and starts the three other codes, which give only
+their tuning range, from the operating point as here, with the first window at 70 ns instead
+of 31 ns: the cheap start's f settles with VBT, and from 25 ns it read up to 0.20 % above the
+noisy start at the CI corners, from 64 ns within 0.026 % (reports/bench_compare.json). The full
+set still measures from 25 ns (its rerun is issue 40's).
+
 **What the cheap start is** (bench `blocks/lo8_ring/benches/lo8_ring_tune_op.spice`,
 `vuoct8.charz.cheap_start`): the supply is DC from t = 0 and the transient starts from the DC
 operating point (no `uic`), so the bias is fully up (VBG, the soft start's clamp off, VBT at
