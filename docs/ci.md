@@ -191,4 +191,15 @@ Checked in this session (scratch runs, not committed): two fresh clones of 3e8be
 `python3` the pyenv 3.11.7, one with only `/usr/bin/python3` (3.13.5) on `PATH`; in each,
 `tools/setup.sh` made `.venv` from that Python and `make` (the main job) ended with exit 0,
 f 2.2507 GHz at TT in both, and the same unmet list, row by row, from `make` and from `make
-unmet` (73 rows then: the committed reports were those of before this issue). CI8
+unmet` (73 rows then: the committed reports were those of before this issue).
+
+**Eight cores, Python 3.13 alone.** A clean clone of 369d0c3 (the reports of the two-core run
+committed, test_ldo's fault test mended), `bash .ci/run` with `CI=true`, an empty `HOME` and a
+`PATH` whose only `python3` is `/usr/bin/python3` (3.13.5), all eight cores (scratch run of this
+session, started 05:16 UTC; its log is not committed): green, 968 passed and 0 failed, wall
+49:49, CPU 9519 s; steps ci-osc 1164 s, layout-ci 236, ldo-ci 128, pll-ci 457, faults-osc 189,
+faults-layout 134, faults-ldo 48, faults-pll 15, handover-ci 18, pytest 572. So CI on eight
+cores took half the two-core run's wall; it is still past the budget, since pytest, the layout
+and the PLL's transistor windows run on one or two cores whatever the machine has. The commits
+after 369d0c3 change documentation, the spec table's `by` fields and a comment, no design file
+(the design digest is the same).
