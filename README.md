@@ -113,7 +113,8 @@ per oscillator bench (`reports/ci_2core.json`; rows ci_time and ci_time_ours, st
 other design). On this machine the clean clone of 3e8befe took 99.9 minutes on two cores
 (`make ci-2core`, 03:34-05:14 UTC on 18 December 2026; red then, by two tests fixed since):
 past both the customer's 60 and our 45, so the rows ci_time and ci_time_ours stand in the
-unmet list; `docs/ci.md#budget` says why and what would meet them. The CI benches changed
+unmet list; `docs/ci.md#budget` says why and what would meet them. On all eight cores, with
+Python 3.13 as the only `python3`, a clean clone of 369d0c3 ran green in 49:49 (`docs/ci.md`). The CI benches changed
 only in simulated time: the slow corner's first
 tuning window ends at 200 ns (was 460 ns) and the start-up samples stop at 220 ns (was 400
 ns), and the three codes other than the nominal one start from the operating point (first
