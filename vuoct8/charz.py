@@ -241,11 +241,12 @@ def devices():
 
 def corner_code_run(args):
     """One corner, one bank code: VTUNE stepped; the nominal code also gets figures + stress.
-    start: "ramp" (the noisy supply ramp, lo8_ring_tran: the CI short form) or "op" (the cheap
-    start of the full set, lo8_ring_tune_op). With "op" the whole-transient stress holds the
-    bench's drive, so only the settled stress (from the first window on) is kept."""
+    start: "ramp" (the noisy supply ramp, lo8_ring_tran: the CI short form's nominal code) or
+    "op" (the cheap start, lo8_ring_tune_op: the full set, and the CI form's other codes). With
+    "op" the whole-transient stress holds the bench's drive, so only the settled stress (from
+    the first window on) is kept. A 7th item: the end of the first window, where it is not
+    first_window_end's (the CI form's codes, ci_start; the bench comparison's old form)."""
     name, c, code, root, steps, start = args[:6]
-    # a 7th item: another end of the first window (only the bench comparison, bench_compare.py)
     t_end_first = args[6] if len(args) > 6 else first_window_end(c, start)
     nominal = code == design.load_design()["code_nominal"]
     pwl, wins, tstop = tuning_timeline(steps, t_end_first, nominal or steps == VTUNE_STEPS,
