@@ -164,6 +164,26 @@ def iref_figures(m):
     return out
 
 
+def adjacent_errors(lags):
+    """Each adjacent step's error (deg), OUTk -> OUTk+1, the wrap OUT7 -> OUT0 included."""
+    return [wrap180((lags[(k + 1) % 8] - lags[k]) - PHASE_STEP) for k in range(8)]
+
+
+def averaged_lags(m, period):
+    """Each output's lag behind OUT0 (deg, 0..360) from the bench's averaged crossings: the
+    mean time of its first `ncross` rising crossings after the window's start against OUT0's
+    (tavg_out<k>). Every output must have all ncross crossings (nok_out<k>): a lag from fewer
+    would mix crossings of different periods, so a short count is an error, never a figure."""
+    n = m.get("ncross")
+    if n is None or n < 1:
+        raise ValueError(f"phase measure: no averaged crossings (ncross {n})")
+    for k in range(8):
+        if f"tavg_out{k}" not in m or m.get(f"nok_out{k}") != n:
+            raise ValueError(f"phase measure: OUT{k} has {m.get(f'nok_out{k}')} of {n:.0f} crossings")
+    t0 = m["tavg_out0"]
+    return [0.0] + [((m[f"tavg_out{k}"] - t0) / period * 360.0) % 360.0 for k in range(1, 8)]
+
+
 def figures(m):
     """Derived figures from the raw measurements (all from the simulator's .meas)."""
     if extracted():
@@ -172,11 +192,14 @@ def figures(m):
         return dict(oscillating=False, raw=m, **iref_figures(m))
     period = (m["t0_20"] - m["t0"]) / 20.0
     f = 1.0 / period
-    lags = [0.0] + [((m[f"t{k}"] - m["t0"]) / period * 360.0) % 360.0 for k in range(1, 8)]
+    lags = averaged_lags(m, period)
+    # the earlier measure, one crossing per output (kept beside, tests/test_phase_measure.py)
+    lags_1x = [0.0] + [((m[f"t{k}"] - m["t0"]) / period * 360.0) % 360.0 for k in range(1, 8)]
+    adj_1x = adjacent_errors(lags_1x)
     # phase error of each output against its ideal position, and of each adjacent pair
     # (including the wrap OUT7 -> OUT0, which runs through the 180-degree crossover)
     pos_err = [wrap180(l - e) for l, e in zip(lags, EXPECTED_LAG)]
-    adj = [wrap180((lags[(k + 1) % 8] - lags[k]) - PHASE_STEP) for k in range(8)]
+    adj = adjacent_errors(lags)
     # the opposite mode would show OUTk leading: adjacent steps near -45 (i.e. +315)
     right_mode = all(abs(a) < 22.5 for a in adj)
     pp = {k[3:]: v for k, v in m.items() if k.startswith("pp_")}
@@ -187,6 +210,8 @@ def figures(m):
     return dict(
         oscillating=True, f=f, period=period, lags_deg=lags, pos_err_deg=pos_err,
         adj_err_deg=adj, worst_adj_err_deg=max(abs(a) for a in adj), right_mode=right_mode,
+        crossings_averaged=int(m["ncross"]), adj_err_1x_deg=adj_1x,
+        worst_adj_err_1x_deg=max(abs(a) for a in adj_1x),
         drain_amp=vd, ctank_amp=vc, gain_gd=vc / vd, c_vs_d_phase_deg=c_lag,
         gate_pp=pp["xlo.xcore1.gp"], tail_gate_pp=pp["xlo.xcore1.tp"],
         gate_max=m.get("max_xlo.xcore1.gp"), drain_min=min(m[f"min_out{k}"] for k in range(8)),

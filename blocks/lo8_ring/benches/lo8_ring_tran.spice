@@ -79,6 +79,36 @@ foreach k 1 2 3 4 5 6 7
   let thr = avg$k
   meas tran t$k when v(out$k)=$&thr rise=1 td=$&t0
 end
+* the eight phases averaged over the window (issue 36): each output's first ncross rising
+* crossings of its own mean after tm (ncross: the whole periods in the window less one, so every
+* output has them); the mean of those times against OUT0's gives each lag with the bench noise's
+* cycle-to-cycle scatter averaged out (one crossing per output scattered about +-0.1 deg).
+* nok_out<k> counts the crossings found: a crossing not found leaves tx at 0 and is not counted,
+* and vuoct8/ring.py refuses lags with nok < ncross. The means are printed with 12 digits:
+* meas prints 7, i.e. 0.1 ps at 160 ns, 0.08 deg at 2.25 GHz, which alone made the
+* one-crossing phases step in 0.08 deg
+let per = (t0_20 - t0) / 20
+let ncross = floor(({tstop} - {tm}) / per) - 1
+print ncross
+set numdgt=12
+foreach k 0 1 2 3 4 5 6 7
+  let thr = avg$k
+  let acc = 0
+  let nok = 0
+  let i = 1
+  while i <= ncross
+    let tx = 0
+    meas tran tx when v(out$k)=$&thr rise=$&i td={tm}
+    let acc = acc + tx
+    let nok = nok + (tx gt 0)
+    let i = i + 1
+  end
+  let tavg_out$k = acc / ncross
+  let nok_out$k = nok
+  print tavg_out$k
+  print nok_out$k
+end
+unset numdgt
 * gate-tank phase against the drain (G_g/d' is a ratio of in-phase swings)
 meas tran avgc1 avg v(xlo.c1p) from={tm} to={tstop}
 meas tran tc1 when v(xlo.c1p)=$&avgc1 rise=1 td=$&t0
