@@ -200,7 +200,9 @@ def coil_geometry(cfg, name):
                 d_out=g["d_out"], d_nofill=g["d_nofill"])
 
 
-def size(cfg=None, run_dir=None, verbose=True):
+def size(cfg=None, run_dir=None, verbose=True, params_path=PARAMS, report_path=REPORT):
+    """Size the core for `cfg` (default: the committed design); writes the parameter file and
+    the sizing report (a study sizing a variant passes its own paths, outside the tree's)."""
     cfg = cfg or load_design()
     dev, bias = cfg["devices"], cfg["bias"]
     run_dir = Path(run_dir or REPO / "build/size")
@@ -277,8 +279,8 @@ def size(cfg=None, run_dir=None, verbose=True):
                wiring=dict(drain=w_d, gate_tank=w_c, pair_gate=w_g,
                            source=str(wiring_mod.WIRING.relative_to(REPO))),
                bias_op=op, params=p)
-    write_params(p)
-    report.write(REPORT, out)
+    write_params(p, params_path)
+    report.write(report_path, out)
     if verbose:
         pr = out["prediction"]
         print(f"size: L1 {l1m['L']*1e9:.3f} nH (Q {geo['tank_l1']['Q']:.1f}), "
