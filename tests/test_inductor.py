@@ -261,8 +261,8 @@ def test_representative_L_and_Q_plausible(geom):
 
 @pytest.mark.parametrize("L_target", [1e-9, 2e-9])
 def test_choose_geometry_hits_L(L_target):
-    # a narrow grid around the answers of the full search (22.5/2.1/2 for 2 nH, 13/2.1/2 for
-    # 1 nH; 40 s and 20 s), so the test runs in seconds
+    # a narrow grid around the answers of the full search (22.5/2.1/2 for 2 nH, 14/2.1/2 for
+    # 1 nH; 41 s and 27 s), so the test runs in seconds
     g = ind.choose_geometry(L_target, 2.3e9, w_list=[8.0, 13.0, 22.5, 25.5], s_list=[2.1, 3.0],
                             nr_list=[1, 2])
     assert g["w"] >= ind.W_MIN and g["s"] >= ind.S_MIN and g["nr_r"] >= 1
@@ -270,6 +270,29 @@ def test_choose_geometry_hits_L(L_target):
     L = ind.characterise(g["w"], g["s"], g["d"], g["nr_r"], 2.3e9)["L_se"]
     assert abs(L / L_target - 1) < 0.02
     assert g["Q"] == pytest.approx(ind.q_factor(g["w"], g["s"], g["d"], g["nr_r"], 2.3e9))
+
+
+def test_d_for_l_judges_its_range_with_the_segment_sum():
+    """A coil whose smallest d already gives less than the target by the segment-sum L (the L the
+    search solves for) is solved even where the current-sheet L there is above the target; targets
+    outside what d_min..dmax give by the segment sum are still rejected."""
+    w, s, nr, f0, L = 8.0, 2.1, 3, 2.3e9, 2.3e-9
+    lo = ind.d_min(w, s, nr)
+
+    def l_seg(d):
+        return ind.characterise_l(w, s, d, nr, f0, L=ind.l_segment_sum(w, s, d, nr, n=ind.N_SEARCH))
+
+    # the case: at d_min 2.20 nH by the segment sum, 2.37 nH by the current sheet
+    l_sheet = ind.characterise_l(w, s, lo, nr, f0, L=ind.l_current_sheet(ind.geometry(w, s, lo, nr)))
+    assert l_seg(lo) < L < l_sheet
+    d = ind._d_for_l(w, s, nr, L, f0)
+    assert d is not None and d >= lo - 0.02
+    assert d / 0.02 == pytest.approx(round(d / 0.02), abs=1e-6)        # on the PCell grid
+    assert l_seg(d) == pytest.approx(L, rel=0.02)
+    assert ind._d_for_l(w, s, nr, 0.98 * l_seg(lo), f0) is None        # below d_min's L
+    # above dmax's: 16.1 nH by the segment sum (17.9 nH by the current sheet)
+    assert l_seg(600.0) < 17e-9
+    assert ind._d_for_l(w, s, nr, 17e-9, f0, dmax=600.0) is None
 
 
 # ---------------------------------------------------------------- temperature

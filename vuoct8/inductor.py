@@ -517,25 +517,38 @@ N_SEARCH = 2     # filaments in choose_geometry's search (the final geometry's L
 
 
 def _d_for_l(w, s, nr, L_target, f0, dmax=600.0):
-    """d (um) for the single-ended L at f0, None if out of range. The segment sum is too slow
-    to bisect on, so the bisection runs on the current-sheet L scaled by the ratio of the two
-    at the last estimate (the ratio moves slowly with d); three rounds settle it."""
+    """d (um, on the PCell grid) for the single-ended L at f0 with the segment-sum L (n=N_SEARCH),
+    None if d_min or dmax is past it by that L. The segment sum is too slow to bisect on, so the
+    bisection runs on the current-sheet L scaled by the ratio of the two at the last estimate
+    (the ratio moves slowly with d); three rounds settle it, the first with the ratio at d_min.
+    The current sheet alone is 4-28 % above the segment sum (a sample of the search's w, s, nr
+    and d), so each bound is judged with the ratio measured at that bound: judged with the
+    current sheet (ratio 1, as before), coils whose d_min already gives the target were rejected."""
     lo0 = d_min(w, s, nr)
-    ratio = 1.0
-    d = None
+
+    def ratio_at(dd):
+        return l_segment_sum(w, s, dd, nr, n=N_SEARCH) / l_current_sheet(geometry(w, s, dd, nr))
+
+    def l_at(dd, ratio):
+        return characterise_l(w, s, dd, nr, f0, L=l_current_sheet(geometry(w, s, dd, nr)) * ratio)
+
+    ratio = ratio_at(lo0)
+    if l_at(lo0, ratio) > L_target:             # the segment-sum L at d_min: too high already
+        return None
     for _ in range(3):
-        Lf = lambda dd: characterise_l(w, s, dd, nr, f0, L=l_current_sheet(geometry(w, s, dd, nr)) * ratio)
-        if Lf(lo0) > L_target or Lf(dmax) < L_target:
+        # the top judged with its own ratio, not the estimate's (one more segment sum, cached)
+        if l_at(dmax, ratio) < L_target and l_at(dmax, ratio_at(dmax)) < L_target:
             return None
+        # a later round's ratio may put d_min above the target: the bisection then ends on d_min
         lo, hi = lo0, dmax
         for _ in range(40):
             mid = 0.5 * (lo + hi)
-            if Lf(mid) < L_target:
+            if l_at(mid, ratio) < L_target:
                 lo = mid
             else:
                 hi = mid
         d = round(0.5 * (lo + hi) / (2 * GRID)) * 2 * GRID      # PCell snaps d to 0.01 um
-        ratio = l_segment_sum(w, s, d, nr, n=N_SEARCH) / l_current_sheet(geometry(w, s, d, nr))
+        ratio = ratio_at(d)
     return d
 
 
