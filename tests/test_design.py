@@ -57,14 +57,16 @@ def test_the_bias_replica_is_a_scaled_copy_of_one_core_half():
 
 
 def test_bias_sizes_follow_the_design_file():
-    """The PMOS branch into the replica carries i_vbt: its width is the unit's scaled by
-    i_vbt / (np_ratio x iref); the IREF diode and its mirror are the design file's."""
+    """The PMOS branch into the replica carries i_vbt: its width is the unit's times
+    i_vbt / (np_ratio x iref) rounded to whole unit fingers; the IREF diode and its mirror are
+    the design file's."""
     cfg = design.load_design()
     b = cfg["bias"]
     text = design.PARAMS.read_text()
     par = dict(ln.split()[1].split("=", 1) for ln in text.splitlines() if ln.startswith(".param"))
     um = lambda x: float(x.rstrip("u")) * 1e-6          # noqa: E731
-    assert um(par["bias_mp2_w"]) == pytest.approx(b["mp_w"] * b["i_vbt"] / (b["np_ratio"] * b["iref"]), rel=1e-3)
+    ratio = b["i_vbt"] / (b["np_ratio"] * b["iref"])
+    assert um(par["bias_mp2_w"]) == pytest.approx(b["mp_w"] * round(ratio), rel=1e-3)
     assert um(par["bias_mb1_w"]) == pytest.approx(b["in_w"] * b["np_ratio"], rel=1e-3)
     assert um(par["bias_in_w"]) == pytest.approx(b["in_w"], rel=1e-3)
     assert int(par["bias_rep_n"]) == b["rep_n"]
@@ -73,3 +75,27 @@ def test_bias_sizes_follow_the_design_file():
     from vuoct8 import spec
     row = spec.row("i_core")
     assert 2 * b["rep_n"] * b["i_vbt"] * 1.2 < row["limit"]["max"] / row["scale"]
+
+
+def _sized(cfg):
+    """sized_params for cfg with the design's coils and placeholder capacitor sizes (the bias
+    sizes read only cfg['bias'])."""
+    geo = {n: dict(zip(("w", "s", "d", "nr_r"), cfg["tank_geometry"][n])) for n in ("tank_l1", "tank_l2")}
+    return design.sized_params(cfg, geo, 30.0, 20.0, 0.5e-12, 0.5e-12, 100.0)
+
+
+def test_mp2_is_whole_unit_fingers():
+    """MP2 mirrors the PMOS unit MP0 (one finger of bias_mp_w, lo8_bias.spice): it is drawn as
+    whole fingers of the unit's width, also when i_vbt / (np_ratio x iref) is no integer (a finger
+    of another width does not copy the unit's current in proportion to its width)."""
+    um = lambda x: float(x.rstrip("u")) * 1e-6          # noqa: E731
+    cfg = design.load_design()
+    b = cfg["bias"]
+    assert "XMP0 NP NP VDD VDD sg13_lv_pmos w={bias_mp_w} l=0.5u ng=1" in (
+        design.REPO / "blocks/lo8_bias/netlist/lo8_bias.spice").read_text()
+    p = _sized(cfg)
+    assert (p["bias_mp2_w"], p["bias_mp2_ng"]) == ("48.000u", 2)      # today's design: ratio 2
+    b["i_vbt"] *= 1.3                                                 # ratio 2.6
+    p = _sized(cfg)
+    assert p["bias_mp2_ng"] == 3
+    assert um(p["bias_mp2_w"]) / p["bias_mp2_ng"] == pytest.approx(b["mp_w"], abs=1e-9)

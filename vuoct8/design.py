@@ -302,6 +302,14 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
                   # the coil's L (segment sum of the drawn coil): SPICE cannot integrate it
                   f"{name}_lm": f"{ind.l_segment_sum(g['w'], g['s'], g['d'], int(g['nr_r'])):.6e}"})
     bank_c1 = 2 * dev["bank_c0"]
+    # MP2 mirrors the PMOS unit MP0 (one finger of bias_mp_w, lo8_bias.spice) at
+    # i_vbt / (np_ratio x iref), drawn as that ratio rounded to whole fingers of the unit's width:
+    # in the kit's PMOS model a finger's current is not proportional to its width (lo8_bias at
+    # tt, 27 C, 1.0 V: a 20.8 um finger carries 109 uA where the 24 um unit finger carries 95 uA,
+    # so 62.4 um in 3 fingers carried 318 uA where 3 unit fingers carry 279 uA). The replica's
+    # current, and the tails' rep_n times it, are then nominally whole multiples of MP0's current
+    # (np_ratio x iref): an i_vbt between two multiples is rounded to the nearer.
+    mp2_ng = fingers(bias["mp_w"] * bias["i_vbt"] / (bias["np_ratio"] * bias["iref"]), bias["mp_w"])
     p.update(dict(
         c2_w=f"{c2_side:.3f}u", c1_w=f"{c1_side:.3f}u",
         m1_w=um(dev["m1_w"]), m1_l=um(dev["m1_l"]), m1_ng=fingers(dev["m1_w"], dev["m1_finger"]),
@@ -327,9 +335,8 @@ def sized_params(cfg, geo, c2_side, c1_side, c_cc, c_pc, r_pc, mbg_scale=1.0):
         bias_mb1_ng=fingers(bias["in_w"] * bias["np_ratio"], bias["in_finger"]),
         bias_mp_w=um(bias["mp_w"]),
         bias_mbg_w=um(bias["mbg_w"] * mbg_scale), bias_vbg_ratio=int(bias["vbg_ratio"]),
-        # VBT branch: the PMOS unit scaled to the replica's current
-        bias_mp2_w=um(bias["mp_w"] * bias["i_vbt"] / (bias["np_ratio"] * bias["iref"])),
-        bias_mp2_ng=fingers(bias["mp_w"] * bias["i_vbt"] / (bias["np_ratio"] * bias["iref"]), bias["mp_w"]),
+        # VBT branch: MP2, mp2_ng fingers of the unit's width (above)
+        bias_mp2_w=um(mp2_ng * bias["mp_w"]), bias_mp2_ng=mp2_ng,
         bias_rep_n=int(bias["rep_n"]),
     ))
     aac = cfg.get("aac")
