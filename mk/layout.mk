@@ -1,5 +1,5 @@
 # The layout (issue 6): vuoct8/layout (our laygo2 technology, templates, router, rule, flow)
-.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current layout-trim pex-balance
+.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current layout-trim pex-balance floorplan
 
 layout: setup ## build lo8_ring's GDS + LVS netlist (build/layout/), pair rule, reports/layout.{json,png}
 	@$(PY) -m vuoct8.layout.flow layout
@@ -37,3 +37,7 @@ layout-trim: setup ## equal tank-node load: build + extract + dummy-wire table, 
 pex-balance: setup ## wiring C per tank node of the extracted ring and its core-to-core / P-N spread -> reports/pex_balance.json
 	@test -f build/pex/lo8_ring_pex.spice || $(MAKE) --no-print-directory pex
 	@$(PY) -m vuoct8.layout.balance
+
+floorplan: setup ## the floorplan study: each candidate's coil K matrix, area and TT ring transient with K, the ring's own floor -> reports/floorplan.json, .md (needs build/layout/lo8_ring.gds for today's block area)
+	@test -f build/layout/lo8_ring.gds || $(MAKE) --no-print-directory layout
+	@$(PY) -m vuoct8.floorplan study --jobs $(JOBS)

@@ -329,6 +329,19 @@ def proxy(devs, K, gain_gd):
     return x, y
 
 
+# Degrees of worst adjacent error per unit spread of y and of x: the searches' ranking
+# weights, fitted by hand on this issue's first transients (today's grid 16.2 deg at a y
+# spread of 48.3e-3; the grid with 150 um gaps 6.1 deg at 18.3e-3; a quarter-turn grid of
+# today's coil 5.7 deg at an x spread of 49.5e-3 and a y spread near 0). A ranking only:
+# `study` fits them again on its own runs and reports the fit beside the transients.
+PROXY_DEG_PER_SPREAD = (335.0, 115.0)
+
+
+def proxy_rank(row):
+    """The searches' sort key: the estimated worst error from a row's (y spread, x spread)."""
+    return PROXY_DEG_PER_SPREAD[0] * row[0] + PROXY_DEG_PER_SPREAD[1] * row[1]
+
+
 def proxy_spread(devs, K, gain_gd):
     """(spread of y, spread of x): max - min over the eight half-cores."""
     x, y = proxy(devs, K, gain_gd)
@@ -445,15 +458,18 @@ def run_one(args):
 
 
 SPAN = dict(tstop=ring.LONG["tstop"], tm=ring.LONG["tm"], tstep=10e-12)   # 220-260 ns window, 10 ps
+# with the coils coupled, runs of one candidate from different seeds differ by about 0.1 deg a
+# link at 220-260 ns (the bench noise's size does not matter: a quarter of it gave the same
+# figure; the start does): the chosen candidate also runs to 420 ns
+SPAN_LONG = dict(tstop=420e-9, tm=380e-9, tstep=10e-12)
 
 
 def search_grid(geom=COIL_TODAY, gain_gd=1.35, n=2):
     """Candidate c: on today's grid, every column order (up to the mirror image of the whole),
     P/N rows and column mirror, ranked by the proxy's spread. The couplings between slots are
     computed once per pair of mirror states (n filaments), then each assignment's K is read
-    from them. Returns [(spread of y, spread of x, order, pn_swap, mirror)] best first (y
-    first: on today's grid and the wide-gap grid its spread tracked the transients' worst
-    error, 48.3e-3 : 18.3e-3 against 16.2 : 6.1 deg, while x did not)."""
+    from them. Returns [(spread of y, spread of x, order, pn_swap, mirror)] best first (by
+    proxy_rank)."""
     base = grid(geom)                       # slot geometry: today's rows and pitches
     slots = []                              # (column, device suffix) of every slot
     for p in base:
@@ -511,7 +527,7 @@ def search_grid(geom=COIL_TODAY, gain_gd=1.35, n=2):
                             K[i, k] = Mt[(mir[ca], mir[cb])][sa, sb]
                 sy, sx = proxy_spread(devs, K, gain_gd)
                 res.append((sy, sx, order, pn, mir))
-    res.sort(key=lambda r: (round(r[0], 9), r[1]))
+    res.sort(key=proxy_rank)
     return res
 
 
@@ -628,7 +644,7 @@ def search_quad(geom, gap=None, band=0.0, gain_gd=1.35, n=2, l1_to_band=True):
                             x[ha] += wgt * math.cos(dphi)
                             y[ha] += wgt * math.sin(dphi)
                 res.append((float(abs(y[0] - y[1])), float(abs(x[0] - x[1])), tuple(st)))
-    res.sort(key=lambda r: (round(r[0], 9), r[1]))
+    res.sort(key=proxy_rank)
     return res
 
 
@@ -803,9 +819,10 @@ def study(jobs=None, root=BUILD, out=REPORT):
         for corner in ("slow", "fast"):
             items2.append((f"{n}_{corner}_s1", path, sized[rows[n]["coil"]][0], corner, 1, SPAN, runs))
     if chosen:
+        cp = sized[rows[chosen]["coil"]][0]
         for s in SEEDS_CHOSEN[1:]:
-            items2.append((f"{chosen}_tt_s{s}", root / f"lo8_ring_{chosen}.spice", sized[rows[chosen]["coil"]][0],
-                           "tt", s, SPAN, runs))
+            items2.append((f"{chosen}_tt_s{s}", root / f"lo8_ring_{chosen}.spice", cp, "tt", s, SPAN, runs))
+        items2.append((f"{chosen}_tt_long_s1", root / f"lo8_ring_{chosen}.spice", cp, "tt", 1, SPAN_LONG, runs))
     if items2:
         res.update(pmap(run_one, items2, jobs, "floorplan, stage 2"))
     # electrical cost: the tank of each coil's sizing (AC), eq. (26) with each run's swing
@@ -823,13 +840,24 @@ def study(jobs=None, root=BUILD, out=REPORT):
             if f"{n}_{corner}_s1" in res:
                 r[corner] = res[f"{n}_{corner}_s1"]
         if n == chosen:
-            r["seeds"] = {s: res[f"{n}_tt_s{s}"] for s in SEEDS_CHOSEN}
+            r["seeds"] = {str(s): res[f"{n}_tt_s{s}"] for s in SEEDS_CHOSEN}
+            r["long"] = res[f"{n}_tt_long_s1"]
+            figs = [x.get("worst_adj_err_deg") for x in list(r["seeds"].values()) + [r["long"]]]
+            r["worst_over_runs_deg"] = max(math.inf if x is None else x for x in figs)
     floor = {k: v for k, v in res.items() if k.startswith(("schematic_", "aac_all_", "e_nok", "f_nok"))}
+    # the proxy against the transients: worst error ~ a y-spread + b x-spread, least squares
+    fit_rows = [(r["proxy_y_spread"], r["proxy_x_spread"], r["tt"]["worst_adj_err_deg"]) for r in rows.values()
+                if r["tt"].get("oscillating") and r["tt"].get("right_mode")]
+    A = np.array([[a, b] for a, b, _ in fit_rows])
+    y = np.array([c for _, _, c in fit_rows])
+    coef = np.linalg.lstsq(A, y, rcond=None)[0]
+    proxy_fit = dict(deg_per_y_spread=float(coef[0]), deg_per_x_spread=float(coef[1]), runs=len(fit_rows),
+                     residual_deg=[float(v) for v in (y - A @ coef)], ranking_weights=list(PROXY_DEG_PER_SPREAD))
     rep = dict(candidates=rows, order=[c[0] for c in cands], chosen=chosen, best_two=best_two,
                error_budget_deg=ERROR_BUDGET_DEG, block_area=ba, coils={c: coil_self_resonance(g) for c, g in COILS.items()},
                tanks=tanks, sizing={c: dict(rep_n=REP_N[c] or cfg["bias"]["rep_n"], prediction=sized[c][1]["prediction"],
                                             tank=sized[c][1]["tank"]) for c in COILS},
-               floor=floor, measure=measure_scatter(res), span=SPAN,
+               floor=floor, measure=measure_scatter(res), span=SPAN, span_long=SPAN_LONG, proxy_fit=proxy_fit,
                conditions=dict(corner="tt", temp=27.0, vdd=1.0, netlist="schematic with the coils' K lines",
                                what="floorplan study: K, area and a TT transient per candidate"))
     report.write(out, rep, inputs=["sizing"])
@@ -851,3 +879,26 @@ def measure_scatter(res):
                             mean_std_deg=float(a.std(axis=0, ddof=1).mean()), seeds=len(runs),
                             mean_deg=a.mean(axis=0).tolist())
     return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m vuoct8.floorplan")
+    ap.add_argument("what", choices=["study"])
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    try:
+        rep = study(a.jobs)
+    except (ValueError, RuntimeError) as e:
+        print(f"floorplan: {e}", file=sys.stderr)
+        return 1
+    for n in rep["order"]:
+        r = rep["candidates"][n]
+        t = r["tt"]
+        print(f"floorplan: {n:9s} {r['area']['area_mm2']:.3f} mm2  k(nb) {r['k_ring_neighbours_max']:.4f}  "
+              f"worst {t.get('worst_adj_err_deg')} deg  f {t.get('f')}  ({r['what']})")
+    print(f"floorplan: chosen {rep['chosen']}, best two {rep['best_two']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -80,6 +80,9 @@ DESIGN_SETS = {
     # their own code (the benches they run are in "osc")
     "bench_compare": [],
     "throughput": [],
+    # the floorplan study (issue 36): its own code (the ring it runs is in "osc", the block
+    # area it reads from today's layout in "layout")
+    "floorplan": [],
 }
 
 # The Python that measures, by set: these entry modules and every vuoct8 module they import at
@@ -102,6 +105,7 @@ CODE_ENTRIES = {
     "datasheet": ["datasheet"],
     "bench_compare": ["bench_compare"],
     "throughput": ["throughput"],
+    "floorplan": ["floorplan"],
 }
 NOT_MEASURING = ("report", "spec")
 ALL_SETS = sorted(DESIGN_SETS)
@@ -111,6 +115,7 @@ REPORT_SETS = [
     ("ci_2core", ALL_SETS),
     ("bench_compare", ["osc", "bench_compare"]),
     ("jobs_throughput", ["osc", "throughput"]),
+    ("floorplan", ["osc", "layout", "pex", "floorplan"]),
     ("layout_lo8_cp", ["pll", "layout", "layout_checks"]),
     ("pll_lock_behav*_pex", ["pll", "osc", "layout", "pex"]),
     ("pll_*_pex", ["pll", "osc", "layout", "pex"]),
