@@ -721,29 +721,34 @@ SEEDS_CHOSEN = (1, 2, 3)
 
 
 def candidates(block_area_um2):
-    """[(name, what, coil, kind, placements)] of the study, in the table's order."""
+    """[(name, what, coil, kind, placements, how)] of the study, in the table's order; `how`
+    holds what builds the placements again (the searches' choices, the band, r1)."""
     out = []
     T, E, F = COILS["today"], COILS["e"], COILS["f"]
-    out.append(("a", "today's grid (cores 1 2 4 3 in columns), today's coil", "today", "grid", grid(T)))
-    out.append(("b", "eight spokes, today's coil", "today", "spokes", spokes(T, block_area=block_area_um2)))
+    out.append(("a", "today's grid (cores 1 2 4 3 in columns), today's coil", "today", "grid", grid(T), {}))
+    sp = spokes(T, block_area=block_area_um2)
+    out.append(("b", "eight spokes, today's coil", "today", "spokes", sp, dict(r1=sp[0]["r1"])))
     band = quad_band(T, block_area_um2)
+    q = search_quad(T, band=band)[0]
     out.append(("b4", "4 x 4 grid a quarter turn maps onto itself (OUTh -> OUTh+2), today's coil", "today", "quad",
-                quad_grid(T, search_quad(T, band=band)[0][2], band=band)))
+                quad_grid(T, q[2], band=band), dict(band=band, assign=q[2])))
     best = search_grid(T)[0]
     out.append(("c", f"today's grid, columns {'-'.join(map(str, best[2]))}, P/N rows swapped in columns "
                      f"{[i + 1 for i, s in enumerate(best[3]) if s]}, columns {[i + 1 for i, s in enumerate(best[4]) if s]} "
                      "mirrored (the proxy's best)", "today", "grid",
-                grid(T, order=best[2], pn_swap=best[3], mirror=best[4])))
+                grid(T, order=best[2], pn_swap=best[3], mirror=best[4]),
+                dict(order=best[2], pn_swap=best[3], mirror=best[4])))
     out.append(("d", f"today's grid, {WIDE_GAP:g} um between columns and between rows", "today", "grid",
-                grid(T, col_gap=WIDE_GAP, row_gap=WIDE_GAP)))
+                grid(T, col_gap=WIDE_GAP, row_gap=WIDE_GAP), dict(col_gap=WIDE_GAP, row_gap=WIDE_GAP)))
     for cname, geom in (("e", E), ("f", F)):
         band = quad_band(geom, block_area_um2)
+        q = search_quad(geom, band=band)[0]
         what = ("3 turns, w 8 um" if cname == "e" else "2 turns, w 20 um, 1.37 nH")
         out.append((cname, f"4 x 4 quarter-turn grid, smaller coil ({what})", cname, "quad",
-                    quad_grid(geom, search_quad(geom, band=band)[0][2], band=band)))
-        out.append((f"{cname}_spokes", f"eight spokes, smaller coil ({what})", cname, "spokes",
-                    spokes(geom, block_area=block_area_um2)))
-        out.append((f"{cname}_grid", f"today's grid arrangement, smaller coil ({what})", cname, "grid", grid(geom)))
+                    quad_grid(geom, q[2], band=band), dict(band=band, assign=q[2])))
+        sp = spokes(geom, block_area=block_area_um2)
+        out.append((f"{cname}_spokes", f"eight spokes, smaller coil ({what})", cname, "spokes", sp, dict(r1=sp[0]["r1"])))
+        out.append((f"{cname}_grid", f"today's grid arrangement, smaller coil ({what})", cname, "grid", grid(geom), {}))
     return out
 
 
@@ -766,7 +771,31 @@ def _size_variant(coil, root):
 
 
 def _worst_key(r):
-    return r.get("worst_adj_err_deg") if r.get("oscillating") and r.get("right_mode") else math.inf
+    """A run's worst adjacent error; a run that did not oscillate, ran in the wrong mode or
+    has no figure counts as infinitely wrong."""
+    w = r.get("worst_adj_err_deg")
+    return w if r.get("oscillating") and r.get("right_mode") and w is not None else math.inf
+
+
+def smallest_within_budget(cands, budget=None, n=2):
+    """The n candidates of least area whose TT run is within the budget: cands {name: (area,
+    run figures)}. Returns their names, smallest area first."""
+    budget = ERROR_BUDGET_DEG if budget is None else budget
+    ok = sorted((a, name) for name, (a, r) in cands.items() if _worst_key(r) <= budget)
+    return [name for _, name in ok[:n]]
+
+
+def best_at_area(cands, area_limit):
+    """The candidate with the least TT error among those within the area limit: (name,
+    worst error), or (None, None) when none fits."""
+    fit = sorted((_worst_key(r), a, name) for name, (a, r) in cands.items() if a <= area_limit)
+    return (fit[0][2], fit[0][0]) if fit else (None, None)
+
+
+def worst_over_runs(runs):
+    """The largest worst-adjacent error over several runs of one candidate (inf if any run
+    has none)."""
+    return max(_worst_key(r) for r in runs)
 
 
 def study(jobs=None, root=BUILD, out=REPORT):
@@ -783,7 +812,7 @@ def study(jobs=None, root=BUILD, out=REPORT):
     cands = candidates(ba["area_grown_um2"])
     devs = devices()
     rows, items = {}, []
-    for name, what, coil, kind, pl in cands:
+    for name, what, coil, kind, pl, how in cands:
         K = k_matrix(pl)
         nb, other = ring_neighbour_k(devs, K)
         sy, sx = proxy_spread(devs, K, g_gd)
@@ -793,8 +822,7 @@ def study(jobs=None, root=BUILD, out=REPORT):
                           k_ring_neighbours_max=nb, k_others_max=other, proxy_y_spread=sy, proxy_x_spread=sx,
                           placements=[dict(device=p["device"], matrix=p["matrix"]) for p in pl],
                           k=K.round(6).tolist())
-        if kind == "spokes":
-            rows[name]["r1_um"] = pl[0]["r1"]
+        rows[name]["how"] = json.loads(json.dumps(how, default=lambda v: bool(v) if isinstance(v, np.bool_) else float(v)))
         items.append((f"{name}_tt_s1", path, sized[coil][0], "tt", 1, SPAN, runs))
     # the ring's own floor: the schematic (no coupling), several seeds; the same with the
     # amplitude loop sensing every core; and each smaller coil's sizing without coupling
@@ -809,9 +837,7 @@ def study(jobs=None, root=BUILD, out=REPORT):
     res = pmap(run_one, items, jobs, "floorplan")
     # stage 2: the chosen candidate (the smallest area at <= 0.5 deg, right mode) on more
     # seeds, and the best two (the two smallest areas at <= 0.5 deg) at the CI extremes
-    ok = sorted((r["area"]["area_mm2"], n) for n, r in rows.items()
-                if _worst_key(res[f"{n}_tt_s1"]) <= ERROR_BUDGET_DEG)
-    best_two = [n for _, n in ok[:2]]
+    best_two = smallest_within_budget({n: (r["area"]["area_mm2"], res[f"{n}_tt_s1"]) for n, r in rows.items()})
     chosen = best_two[0] if best_two else None
     items2 = []
     for n in best_two:
@@ -842,8 +868,7 @@ def study(jobs=None, root=BUILD, out=REPORT):
         if n == chosen:
             r["seeds"] = {str(s): res[f"{n}_tt_s{s}"] for s in SEEDS_CHOSEN}
             r["long"] = res[f"{n}_tt_long_s1"]
-            figs = [x.get("worst_adj_err_deg") for x in list(r["seeds"].values()) + [r["long"]]]
-            r["worst_over_runs_deg"] = max(math.inf if x is None else x for x in figs)
+            r["worst_over_runs_deg"] = worst_over_runs(list(r["seeds"].values()) + [r["long"]])
     floor = {k: v for k, v in res.items() if k.startswith(("schematic_", "aac_all_", "e_nok", "f_nok"))}
     # the proxy against the transients: worst error ~ a y-spread + b x-spread, least squares
     fit_rows = [(r["proxy_y_spread"], r["proxy_x_spread"], r["tt"]["worst_adj_err_deg"]) for r in rows.values()
@@ -853,14 +878,19 @@ def study(jobs=None, root=BUILD, out=REPORT):
     coef = np.linalg.lstsq(A, y, rcond=None)[0]
     proxy_fit = dict(deg_per_y_spread=float(coef[0]), deg_per_x_spread=float(coef[1]), runs=len(fit_rows),
                      residual_deg=[float(v) for v in (y - A @ coef)], ranking_weights=list(PROXY_DEG_PER_SPREAD))
+    from . import spec
     rep = dict(candidates=rows, order=[c[0] for c in cands], chosen=chosen, best_two=best_two,
-               error_budget_deg=ERROR_BUDGET_DEG, block_area=ba, coils={c: coil_self_resonance(g) for c, g in COILS.items()},
-               tanks=tanks, sizing={c: dict(rep_n=REP_N[c] or cfg["bias"]["rep_n"], prediction=sized[c][1]["prediction"],
+               error_budget_deg=ERROR_BUDGET_DEG, area_limit_mm2=spec.row("area")["limit"]["max"],
+               smallest_at_area_limit=best_at_area({n: (r["area"]["area_mm2"], r["tt"]) for n, r in rows.items()},
+                                                   spec.row("area")["limit"]["max"]), block_area=ba, coils={c: coil_self_resonance(g) for c, g in COILS.items()},
+               tanks=tanks, sizing={c: dict(geometry=list(COILS[c]), rep_n=REP_N[c] or cfg["bias"]["rep_n"],
+                                            prediction=sized[c][1]["prediction"],
                                             tank=sized[c][1]["tank"]) for c in COILS},
                floor=floor, measure=measure_scatter(res), span=SPAN, span_long=SPAN_LONG, proxy_fit=proxy_fit,
                conditions=dict(corner="tt", temp=27.0, vdd=1.0, netlist="schematic with the coils' K lines",
                                what="floorplan study: K, area and a TT transient per candidate"))
     report.write(out, rep, inputs=["sizing"])
+    write_md(rep, Path(out).with_suffix(".md"))
     return rep
 
 
@@ -881,11 +911,81 @@ def measure_scatter(res):
     return out
 
 
+def _f(x, fmt, unit=""):
+    return "-" if x is None or (isinstance(x, float) and not math.isfinite(x)) else f"{x:{fmt}}{unit}"
+
+
+def write_md(rep, path):
+    """The study's table (docs/layout.md#floorplan-study quotes it), from the report."""
+    run = rep.get("provenance", {}).get("run", "this run")
+    L = [f"# Floorplan study (make floorplan, run {run})", "",
+         "Each candidate's figures: the coils' K matrix over the image plane and its area (vuoct8/floorplan.py), "
+         "one TT transient of the schematic ring with the coils' K lines (seed 1, window "
+         f"{rep['span']['tm'] * 1e9:.0f}-{rep['span']['tstop'] * 1e9:.0f} ns, every crossing of the window "
+         "averaged), eq. (26) from that run's swing and the AC tank of the candidate's sizing.", "",
+         "| candidate | coil | area mm2 | max abs k, ring neighbours | max abs k, others | proxy y / x spread (1e-3) "
+         "| f GHz | worst adjacent error deg (TT) | right mode | drain amplitude V | core current mA "
+         "| current at today's swing mA | eq. (26) dBc/Hz at 1 MHz | df/f per pF on the drains |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for n in rep["order"]:
+        r = rep["candidates"][n]
+        t = r["tt"]
+        L.append(f"| {n}: {r['what']} | {r['coil']} | {r['area']['area_mm2']:.3f} | {r['k_ring_neighbours_max']:.4f} | "
+                 f"{r['k_others_max']:.4f} | {r['proxy_y_spread'] * 1e3:.3f} / {r['proxy_x_spread'] * 1e3:.3f} | "
+                 f"{_f(t.get('f') and t['f'] / 1e9, '.4f')} | {_f(t.get('worst_adj_err_deg'), '.2f')} | "
+                 f"{'yes' if t.get('right_mode') else 'NO'} | {_f(t.get('drain_amp'), '.3f')} | "
+                 f"{_f(t.get('i_core_max') and t['i_core_max'] * 1e3, '.2f')} | {_f(r.get('i_core_at_todays_swing_mA'), '.2f')} | "
+                 f"{_f(r.get('pn_1mhz_eq26'), '.1f')} | {_f(r.get('tuning_df_per_pf') and r['tuning_df_per_pf'] * 100, '.2f', ' %')} |")
+    L += ["", f"Chosen (the least area at <= {rep['error_budget_deg']} deg at TT): {rep['chosen']}; the best two "
+          f"(run at the CI extremes): {', '.join(rep['best_two'])}.", ""]
+    L += ["| candidate | corner | f GHz | worst adjacent error deg | right mode | drain amplitude V | core current mA |",
+          "|---|---|---|---|---|---|---|"]
+    for n in rep["best_two"]:
+        r = rep["candidates"][n]
+        for c in ("tt", "slow", "fast"):
+            t = r.get(c) or {}
+            L.append(f"| {n} | {c} | {_f(t.get('f') and t['f'] / 1e9, '.4f')} | {_f(t.get('worst_adj_err_deg'), '.2f')} | "
+                     f"{'yes' if t.get('right_mode') else 'NO'} | {_f(t.get('drain_amp'), '.3f')} | "
+                     f"{_f(t.get('i_core_max') and t['i_core_max'] * 1e3, '.2f')} |")
+    ch = rep["candidates"].get(rep["chosen"] or "", {})
+    if ch.get("seeds"):
+        L += ["", f"The chosen candidate over seeds {', '.join(ch['seeds'])} (220-260 ns) and seed 1 to 420 ns: worst "
+              + ", ".join(_f(s.get("worst_adj_err_deg"), ".2f") for s in ch["seeds"].values())
+              + f" and {_f(ch['long'].get('worst_adj_err_deg'), '.2f')} deg; the largest, "
+              f"{_f(ch['worst_over_runs_deg'], '.2f')} deg, is its figure."]
+    L += ["", "The ring's own floor (no coupling), TT, worst adjacent error deg per run:", ""]
+    for k, v in sorted(rep["floor"].items()):
+        L.append(f"- {k}: {_f(v.get('worst_adj_err_deg'), '.3f')} (one crossing: {_f(v.get('worst_adj_err_1x_deg'), '.3f')}), "
+                 f"links {', '.join(_f(a, '+.3f') for a in v.get('adj_err_deg') or [])}")
+    m = rep["measure"]
+    if m:
+        L += ["", "The phase measure's scatter over the schematic's seeds (standard deviation per link, mean over "
+              f"the eight links): averaged crossings {_f(m['averaged']['mean_std_deg'], '.3f')} deg (largest link "
+              f"{_f(max(m['averaged']['per_link_std_deg']), '.3f')}), one crossing "
+              f"{_f(m['one_crossing']['mean_std_deg'], '.3f')} deg (largest {_f(max(m['one_crossing']['per_link_std_deg']), '.3f')})."]
+    pf = rep["proxy_fit"]
+    L += ["", f"The proxy against the transients ({pf['runs']} runs): worst error ~ {pf['deg_per_y_spread']:.0f} deg x y-spread + "
+          f"{pf['deg_per_x_spread']:.0f} deg x x-spread (the searches ranked with {pf['ranking_weights'][0]:.0f} and "
+          f"{pf['ranking_weights'][1]:.0f}); residuals {', '.join(f'{x:+.2f}' for x in pf['residual_deg'])} deg."]
+    L += ["", "The coils (model, vuoct8/inductor.py):", "",
+          "| coil | L nH | Q | self-resonance GHz | with 50 % more C | coil C fF | tank C at 2.33 GHz fF | f shift if its C is 50 % high |",
+          "|---|---|---|---|---|---|---|---|"]
+    for c, v in rep["coils"].items():
+        L.append(f"| {c} {list(rep['sizing'][c]['geometry'])} | "
+                 f"{v['L_nH']:.3f} | {v['Q']:.2f} | {v['srf_ghz']:.1f} | {v['srf_if_c_high_ghz']:.1f} | {v['c_self_fF']:.1f} | "
+                 f"{v['c_tank_fF']:.0f} | {v['f_shift_if_c_high_pct']:+.2f} % |")
+    Path(path).write_text("\n".join(L) + "\n")
+    return Path(path)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m vuoct8.floorplan")
-    ap.add_argument("what", choices=["study"])
+    ap.add_argument("what", choices=["study", "md"])
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
+    if a.what == "md":
+        print(write_md(json.loads(report.read_path(REPORT).read_text()), REPORT.with_suffix(".md")))
+        return 0
     try:
         rep = study(a.jobs)
     except (ValueError, RuntimeError) as e:
