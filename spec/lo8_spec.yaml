@@ -363,7 +363,6 @@ rows:
     limit: {equals: 1}
     conditions: one macro holding lo8_ring, lo8_ldo and the PLL blocks
     measure: not built
-    by: 19
   - id: layout_current
     name: Supply metal and vias within the kit's DC current density
     unit: ""
@@ -597,7 +596,6 @@ rows:
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s
     show: {"budget of ours (45 min), row ci_time_ours": [ci_2core.budget_s, 0.016666666666666666]}
-    by: 35
   - id: ci_time_ours
     name: CI time on two cores, our budget
     unit: min
@@ -607,7 +605,6 @@ rows:
     limit: {max: 45}
     conditions: make ci-2core (taskset -c 0,1), wall time of bash .ci/run
     measure: ci_2core.wall_s
-    by: 35
   - id: frac_n
     name: "Phase 2: fractional-N divider"
     unit: ""
