@@ -70,6 +70,8 @@ ROW_PITCH_TODAY = 416.0
 ORDER_TODAY = (1, 2, 4, 3)                   # cores from the left (assemble.ring_order)
 BAND_CENTRE_TODAY = 890.0                    # y of the band's middle in today's top cell
 PACK_SPACE = 8.0                             # the packer keeps blocks 8 um apart
+ROUTE_MARGIN = 10.0   # um each side: one 1.4 um router wire with its space and the grid (today's
+                      # box is 19.1 um wider than its coils': 5.6 um left, 13.6 um right)
 
 TAN8 = math.tan(math.pi / 8)
 
@@ -260,7 +262,9 @@ def area(pl, kind, block_area_um2):
     octagons. Grid: if the band the rows were placed around is lower than the blocks need
     (their grown area over the array's width; no credit for the corners between the
     octagons, which the packer also uses), the box grows by the difference. Spokes: the
-    blocks sit in the centre octagon, which `spokes` made large enough."""
+    blocks sit in the centre octagon, which `spokes` made large enough; the quarter-turn grid:
+    in its central cross, which quad_band made wide enough. Every box then grows by
+    ROUTE_MARGIN on each side."""
     x0, y0, x1, y1 = bbox(pl)
     out = dict(coil_bbox_um=[x0, y0, x1, y1], kind=kind)
     if kind == "grid":
@@ -269,6 +273,10 @@ def area(pl, kind, block_area_um2):
         extra = max(0.0, need - drawn)
         out.update(band_needed_um=need, band_placed_um=drawn, band_added_um=extra)
         y1 += extra
+    # a routing channel round the array: wires that leave a coil's lead on the array's edge
+    # and run back to the blocks (today's layout needed one round its left column)
+    x0, y0, x1, y1 = x0 - ROUTE_MARGIN, y0 - ROUTE_MARGIN, x1 + ROUTE_MARGIN, y1 + ROUTE_MARGIN
+    out["route_margin_um"] = ROUTE_MARGIN
     out.update(bbox_um=[x0, y0, x1, y1], width_um=x1 - x0, height_um=y1 - y0,
                area_mm2=(x1 - x0) * (y1 - y0) * 1e-6)
     return out
@@ -658,9 +666,10 @@ def quad_band(geom, block_area_um2, gap=None):
 
 
 # --------------------------------------------------------------------------- electrical cost
-def tank_ac(params, f_centre, run_dir):
+def tank_ac(params, f_centre, run_dir, extra_c=0.0):
     """The core's tank as the oscillator loads it (vuoct8.charz's AC tank bench) with the
-    candidate's sizes: resonance, Q and R per side."""
+    candidate's sizes: resonance, Q and R per side. extra_c (F): a capacitor to ground on
+    each drain besides (what a tuning step adds there)."""
     from . import spice, wiring
     from .charz import TANK_BENCH, tank_includes
     from .design import CORNER_LIBS, load_design
@@ -671,7 +680,8 @@ def tank_ac(params, f_centre, run_dir):
     deck = spice.fill(TANK_BENCH.read_text(), corner_libs=CORNER_LIBS["tt"], params=params,
                       netlists=tank_includes(run_dir), vdd=1.0, iref=cfg["bias"]["iref"], vtune=cfg["vtune_mid"],
                       b0=(code & 1) * 1.0, b1=((code >> 1) & 1) * 1.0, fstart=0.9 * f_centre, fstop=1.1 * f_centre,
-                      wire_caps=wiring.bench_caps(wiring.core_nodes("xt", dict(DP="DP", DN="DN", CP="CP", CN="CN"))))
+                      wire_caps=wiring.bench_caps(wiring.core_nodes("xt", dict(DP="DP", DN="DN", CP="CP", CN="CN")))
+                      + (f"\nCXTRA_P DP 0 {extra_c:.6e}\nCXTRA_N DN 0 {extra_c:.6e}" if extra_c else ""))
     m = spice.run(deck, run_dir, "lo8_core_tank_ac")
     w = 2 * math.pi * m["f_tank"]
     return dict(f_tank=m["f_tank"], q=w / 2 * m["dbdw"] / m["g_tank"], r_side=0.5 / m["g_tank"], gm_m1=m["gm_m1"])
@@ -849,10 +859,18 @@ def study(jobs=None, root=BUILD, out=REPORT):
         for s in SEEDS_CHOSEN[1:]:
             items2.append((f"{chosen}_tt_s{s}", root / f"lo8_ring_{chosen}.spice", cp, "tt", s, SPAN, runs))
         items2.append((f"{chosen}_tt_long_s1", root / f"lo8_ring_{chosen}.spice", cp, "tt", 1, SPAN_LONG, runs))
+        # the same with the amplitude loop sensing every core (the floor's cause, item 6)
+        ch_pl = next(c[4] for c in cands if c[0] == chosen)
+        aac_ch = ring_netlist(ch_pl, np.array(rows[chosen]["k"]), root / f"lo8_ring_{chosen}_aac_all.spice", aac_all=True)
+        for corner in ("tt", "fast"):
+            items2.append((f"{chosen}_aac_all_{corner}_s1", aac_ch, cp, corner, 1, SPAN, runs))
     if items2:
         res.update(pmap(run_one, items2, jobs, "floorplan, stage 2"))
     # electrical cost: the tank of each coil's sizing (AC), eq. (26) with each run's swing
     tanks = {c: tank_ac(sized[c][0], cfg["f0"], root / f"tank_{c}") for c in COILS}
+    for c in COILS:
+        up = tank_ac(sized[c][0], cfg["f0"], root / f"tank_{c}_plus1p", extra_c=1e-12)
+        tanks[c]["df_per_pf_ac"] = up["f_tank"] / tanks[c]["f_tank"] - 1
     v_today = res["a_tt_s1"].get("drain_amp")
     for n, r in rows.items():
         t = res[f"{n}_tt_s1"]
@@ -862,6 +880,7 @@ def study(jobs=None, root=BUILD, out=REPORT):
             if v_today:
                 r["i_core_at_todays_swing_mA"] = t["i_core_max"] * 1e3 * v_today / t["drain_amp"]
         r["tuning_df_per_pf"] = tuning_per_pf(sized[r["coil"]][1])
+        r["tuning_df_per_pf_ac"] = tanks[r["coil"]]["df_per_pf_ac"]
         for corner in ("slow", "fast"):
             if f"{n}_{corner}_s1" in res:
                 r[corner] = res[f"{n}_{corner}_s1"]
@@ -869,6 +888,7 @@ def study(jobs=None, root=BUILD, out=REPORT):
             r["seeds"] = {str(s): res[f"{n}_tt_s{s}"] for s in SEEDS_CHOSEN}
             r["long"] = res[f"{n}_tt_long_s1"]
             r["worst_over_runs_deg"] = worst_over_runs(list(r["seeds"].values()) + [r["long"]])
+            r["aac_all"] = {c: res[f"{n}_aac_all_{c}_s1"] for c in ("tt", "fast")}
     floor = {k: v for k, v in res.items() if k.startswith(("schematic_", "aac_all_", "e_nok", "f_nok"))}
     # the proxy against the transients: worst error ~ a y-spread + b x-spread, least squares
     fit_rows = [(r["proxy_y_spread"], r["proxy_x_spread"], r["tt"]["worst_adj_err_deg"]) for r in rows.values()
@@ -925,7 +945,7 @@ def write_md(rep, path):
          "averaged), eq. (26) from that run's swing and the AC tank of the candidate's sizing.", "",
          "| candidate | coil | area mm2 | max abs k, ring neighbours | max abs k, others | proxy y / x spread (1e-3) "
          "| f GHz | worst adjacent error deg (TT) | right mode | drain amplitude V | core current mA "
-         "| current at today's swing mA | eq. (26) dBc/Hz at 1 MHz | df/f per pF on the drains |",
+         "| current at today's swing mA | eq. (26) dBc/Hz at 1 MHz | df/f per pF on each drain, AC (model) |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for n in rep["order"]:
         r = rep["candidates"][n]
@@ -935,7 +955,8 @@ def write_md(rep, path):
                  f"{_f(t.get('f') and t['f'] / 1e9, '.4f')} | {_f(t.get('worst_adj_err_deg'), '.2f')} | "
                  f"{'yes' if t.get('right_mode') else 'NO'} | {_f(t.get('drain_amp'), '.3f')} | "
                  f"{_f(t.get('i_core_max') and t['i_core_max'] * 1e3, '.2f')} | {_f(r.get('i_core_at_todays_swing_mA'), '.2f')} | "
-                 f"{_f(r.get('pn_1mhz_eq26'), '.1f')} | {_f(r.get('tuning_df_per_pf') and r['tuning_df_per_pf'] * 100, '.2f', ' %')} |")
+                 f"{_f(r.get('pn_1mhz_eq26'), '.1f')} | {_f(r.get('tuning_df_per_pf_ac') and r['tuning_df_per_pf_ac'] * 100, '.2f', ' %')} "
+                 f"({_f(r.get('tuning_df_per_pf') and r['tuning_df_per_pf'] * 100, '.2f', ' %')}) |")
     L += ["", f"Chosen (the least area at <= {rep['error_budget_deg']} deg at TT): {rep['chosen']}; the best two "
           f"(run at the CI extremes): {', '.join(rep['best_two'])}.", ""]
     L += ["| candidate | corner | f GHz | worst adjacent error deg | right mode | drain amplitude V | core current mA |",
@@ -953,6 +974,10 @@ def write_md(rep, path):
               + ", ".join(_f(s.get("worst_adj_err_deg"), ".2f") for s in ch["seeds"].values())
               + f" and {_f(ch['long'].get('worst_adj_err_deg'), '.2f')} deg; the largest, "
               f"{_f(ch['worst_over_runs_deg'], '.2f')} deg, is its figure."]
+        L += ["", "The chosen candidate with the amplitude loop sensing every core (lo8_aac_all, a study netlist): "
+              + ", ".join(f"{c} {_f(v.get('worst_adj_err_deg'), '.2f')} deg (links "
+                          + ", ".join(_f(a, '+.2f') for a in v.get('adj_err_deg') or []) + ")"
+                          for c, v in ch.get("aac_all", {}).items()) + "."]
     L += ["", "The ring's own floor (no coupling), TT, worst adjacent error deg per run:", ""]
     for k, v in sorted(rep["floor"].items()):
         L.append(f"- {k}: {_f(v.get('worst_adj_err_deg'), '.3f')} (one crossing: {_f(v.get('worst_adj_err_1x_deg'), '.3f')}), "
