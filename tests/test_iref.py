@@ -37,6 +37,10 @@ def _meas(v_iref_max=0.62, vdd_avg=0.998, oscillating=True):
     period = 1 / 2.27e9
     m.update(t0=160e-9, t0_20=160e-9 + 20 * period, tc1=160e-9 + 0.01 * period)
     m.update({f"t{k}": 160e-9 + k * period / 8 for k in range(1, 8)})
+    # the averaged crossings (issue 36): 40 crossings an output, the same lags
+    m["ncross"] = 40.0
+    m.update({f"tavg_out{k}": 160e-9 + k * period / 8 + 19.5 * period for k in range(8)})
+    m.update({f"nok_out{k}": 40.0 for k in range(8)})
     m.update({f"pp_out{k}": 1.1 for k in range(8)})
     m.update({f"pp_xlo.c{j}p": 1.4 for j in range(1, 5)})
     m.update({"pp_xlo.xcore1.gp": 1.4, "pp_xlo.xcore1.tp": 0.1, "max_xlo.xcore1.gp": 1.3})

@@ -11,7 +11,7 @@ result reads "not measured".
 | frequency, TT, code 2, VTUNE 0.5 V | 2.2487 GHz | 2.2530 GHz |
 | supply current, TT (incl. 100 uA IREF) | 25.75 mA | 40.93 mA |
 | drain swing per side, TT | 0.327 V | 0.531 V |
-| worst adjacent-phase error, TT | 0.25 deg | 19.20 deg |
+| worst adjacent-phase error, TT | 0.17 deg | 19.20 deg |
 | phase noise at 1 MHz, eq. (26) | -128.4 dBc/Hz | -132.9 dBc/Hz |
 | area (layout bounding box) | 2.937 mm2 | |
 
@@ -67,7 +67,7 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | gain_gd_model_err | G_g/d' against the coded prediction (eq. 5) | an ngspice transient at TT agrees with the coded frequency and G_g/d' | -10 .. 10 | -3.715 % | tt 27 C 1 V | -1.865 % | PASS / STALE |
 | trend_agree | Phase error against M, transient beside the Adler model (Spearman rank correlation) | A scipy integration of the Adler equations (6)-(10) shows the same phase error trend as the transient over M from 0.4 to 1.6. | >= 0.8 | 1 | tt 27 C 1 V | n/a | PASS / n/a |
 | phase_order | Eight phases in order, OUTk lagging OUT0 by k x 45 deg (eq. 14 mode) | I need an eight-phase LO that I can drop into any SG13G2 tile. | = yes | 1 | tt 27 C 1 V | 0 | PASS / STALE |
-| adj_err_tt | Worst adjacent-phase error, no mismatch | (ours: systematic error budget: at most half of the customer's 2 deg before mismatch) | <= 1 | 0.332 deg | fast -40 C 1.1 V | 31.71 deg | PASS / NOT MEASURED |
+| adj_err_tt | Worst adjacent-phase error, no mismatch | (ours: systematic error budget: at most half of the customer's 2 deg before mismatch) | <= 1 | 0.2704 deg | fast -40 C 1.1 V | 31.71 deg | PASS / NOT MEASURED |
 | vdd | Oscillator supply | run from a reduced 1.0 V supply taken from the 1.2 V rail | 0.97 .. 1.03 | 0.9721 V | tt + mismatch 27 C 1.08-1.32 V | n/a | STALE / n/a |
 | i_core | Supply current per core at 1.0 V, worst corner and temperature | 1.0 V supply, at most 8 mA per core | <= 8 | 7.104 mA | all | 10.19 mA | STALE / NOT MEASURED |
 | gate_peak | Cross-pair gate peak voltage (LV device stress) | (ours: reliability: LV NMOS VGS <= 1.65 V at 125 C, kit process spec sec. 2.1) | <= 1.65 | 1.18 V | tt 27 C 1 V | 1.28 V | PASS / STALE |
@@ -114,8 +114,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | fault_layout_device | Planted fault: a key device mis-sized in the layout, caught by LVS (device sizes) | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | layout | n/a | PASS / n/a |
 | fault_layout_current | Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule | (ours: our current-density rule must catch a necked strap and a thin parallel path) | = yes | 1 | layout | n/a | PASS / n/a |
 | fault_ldo_cc | Planted fault: the regulator's compensation capacitor removed, caught by the phase-margin row | (ours: the regulator's stability row must see a missing compensation) | = yes | 1 | tt/slow/fast/hot | n/a | PASS / n/a |
-| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 30.97 min | CI | n/a | STALE / n/a |
-| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 30.97 min | CI | n/a | STALE / n/a |
+| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 99.93 min | CI | n/a | STALE / n/a |
+| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 99.93 min | CI | n/a | STALE / n/a |
 | frac_n | Phase 2: fractional-N divider | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 | quadrature | Phase 2: quadrature (two-core) option | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 
@@ -134,7 +134,7 @@ transient with noise sources (reports/pn_trnoise.json, its fit band).
 
 ## Monte Carlo
 
-- schematic: 8 fixed-seed samples; worst adjacent-phase error 1.50 deg (TT); slowest start-up 88 ns (ss/wcs, 125 C, 0.9 V).
+- schematic: 8 fixed-seed samples; worst adjacent-phase error 1.41 deg (TT); slowest start-up 88 ns (ss/wcs, 125 C, 0.9 V).
 - extracted: 8 fixed-seed samples; worst adjacent-phase error 20.38 deg (TT); 8 of 8 samples did not start within 400 ns (ss/wcs, 125 C, 0.9 V).
 
 ![mc](datasheet/mc.png)
@@ -145,11 +145,11 @@ Nominal code, VTUNE 0.5 V; tuning covered = the four codes over VTUNE 0.3-0.7 V 
 
 | corner | netlist | f GHz | A V/side | I/core mA | adj err deg | mode | tuning covered |
 |---|---|---|---|---|---|---|---|
-| tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2487 | 0.327 | 6.10 | 0.25 | ok | yes |
+| tt (tt/typ, 27 C, 1.0 V) | schematic | 2.2487 | 0.327 | 6.10 | 0.17 | ok | yes |
 | tt (tt/typ, 27 C, 1.0 V) | extracted | 2.2530 | 0.531 | 10.19 | 19.20 | ok | yes |
-| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2422 | 0.254 | 5.77 | 0.28 | ok | yes |
+| slow (ss/wcs, 125 C, 0.9 V) | schematic | 2.2422 | 0.254 | 5.77 | 0.25 | ok | yes |
 | slow (ss/wcs, 125 C, 0.9 V) | extracted | not measured | not measured | not measured | not measured | WRONG | no |
-| fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2563 | 0.405 | 6.62 | 0.33 | ok | yes |
+| fast (ff/bcs, -40 C, 1.1 V) | schematic | 2.2563 | 0.405 | 6.62 | 0.27 | ok | yes |
 | fast (ff/bcs, -40 C, 1.1 V) | extracted | 2.2600 | 0.549 | 9.67 | 31.71 | WRONG | yes |
 
 ## Layout
