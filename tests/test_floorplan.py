@@ -139,6 +139,10 @@ def test_worst_over_runs_and_min_gap_both_orders(flip):
     dnf = ind.geometry(*fp.COIL_TODAY)["d_nofill"]
     pl = [fp.placed("CORE1/L1P", fp.COIL_TODAY, [[1, 0, x], [0, 1, 0]]) for x in (0.0, dnf + 10.0, 2 * dnf + 40.0)]
     assert fp.min_gap(pl[::-1] if flip else pl) == pytest.approx(10.0, abs=1e-6)
+    # and the box spans the first coil's left flat to the last one's right flat
+    x0, y0, x1, y1 = fp.bbox(pl[::-1] if flip else pl)
+    assert (x0, x1) == pytest.approx((-dnf / 2, 2 * dnf + 40.0 + dnf / 2), abs=1e-6)
+    assert y1 - y0 == pytest.approx(dnf, abs=1e-6)
 
 
 @pytest.mark.parametrize("flip", [False, True])

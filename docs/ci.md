@@ -203,3 +203,16 @@ cores took half the two-core run's wall; it is still past the budget, since pyte
 and the PLL's transistor windows run on one or two cores whatever the machine has. The commits
 after 369d0c3 change documentation, the spec table's `by` fields and a comment, no design file
 (the design digest is the same).
+
+## Since issue 36
+
+* The ring bench's phase measure averages every crossing of the window (the bench prints each
+  output's mean crossing time to 12 digits; `vuoct8/ring.py averaged_lags`): a few hundred
+  more `meas` lines in each ring run, no more simulated time. Every oscillator report of the CI
+  forms was rerun for it (`make test` on a clean clone of df8a2b1, eight cores, four jobs; not
+  timed as a CI run).
+* `tests/test_floorplan.py` runs one ring transient of its own (the chosen floorplan's TT run,
+  260 ns, one thread) to hold the study's figure against it, and rebuilds that candidate's K
+  matrix: about 4 minutes more of pytest on one core. The two-core CI time of this state was
+  not measured (`make ci-2core` takes about 100 minutes here); the rows ci_time and
+  ci_time_ours keep the figure of 3e8befe and read STALE.
