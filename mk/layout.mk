@@ -41,3 +41,4 @@ pex-balance: setup ## wiring C per tank node of the extracted ring and its core-
 floorplan: setup ## the floorplan study: each candidate's coil K matrix, area and TT ring transient with K, the ring's own floor -> reports/floorplan.json, .md (needs build/layout/lo8_ring.gds for today's block area)
 	@test -f build/layout/lo8_ring.gds || $(MAKE) --no-print-directory layout
 	@$(PY) -m vuoct8.floorplan study --jobs $(JOBS)
+	@$(PY) -m vuoct8.floorplan md
