@@ -107,6 +107,20 @@ that reruns each: the full corner set, the 135 points, both 40-sample Monte Carl
 regulator-fed ring (44). The whole LO as one macro (issue 19 then) and Phase 2 have no open
 issue.
 
+Issue 36 (`docs/layout.md#floorplan-study`): `make floorplan` places the sixteen coils of
+eleven candidate floorplans, computes their K matrices and areas, and runs the schematic ring
+with the coupling (run 20261218T080140Z-29108, `reports/floorplan.md`). Today's grid reads
+16.2 deg of adjacent-phase error with the coils' K; floorplans that the ring's symmetry maps
+onto itself read 0.17-0.41 deg. The decision: a 4 x 4 grid that a quarter turn carries onto
+itself, with 3-turn 8 um coils, about 1.30 mm2 for the ring, 0.41 deg at TT (worst of four
+runs), 0.30 slow, 0.47 fast, at 4.6 dB more eq. (26) phase noise than today's coil
+(-123.7 dBc/Hz). The layout issue draws it (41), the tuning issue sizes around it (40). The
+ring bench now averages every crossing of its window (scatter 0.02 deg a link against
+0.08 deg for one crossing), the CI forms were rerun on it and their reports committed; the
+ring's floor without coupling (0.17 deg) is the amplitude loop sensing core 1 alone (0.03 deg
+when it senses every core, a study netlist). `_d_for_l` and MP2's fingers were mended. The
+long runs stay stale for issue 40, the extracted ones for 41.
+
 CI time (issue 35, `docs/ci.md`): `make ci-2core` runs a clean clone of HEAD under `taskset -c
 0,1` with an empty `HOME` and records the commit, the cores, wall and CPU seconds per step and
 per oscillator bench (`reports/ci_2core.json`; rows ci_time and ci_time_ours, stale for any

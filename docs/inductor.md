@@ -49,6 +49,14 @@ F_tm1, Cox, Rsub, Csub, Cs, geom)`, `l_segment_sum(w,s,d,nr_r,n,image=True)`, `e
 `plate_factor(x)`, `skin_factor(rs,t,f)`, `crowding(...)`, `metal_factor(...)`, `sub_rho_ratio(temp)`,
 `choose_geometry(L_target, f0, w_list, s_list, nr_list, srf_min_ratio=3, tol=0.02, dout_max=400)`.
 
+`choose_geometry` solves d for each (w, s, nr_r) with `_d_for_l`: a bisection on the
+current-sheet L scaled to the segment sum. Since issue 36 each end of d's range is judged with
+the segment-sum ratio measured at that end; before, the first round used the current sheet
+alone (about 9 % high), so a coil whose smallest d lies just above the target by the current
+sheet but below it by the segment sum was skipped (w 8, s 2.1, nr_r 3 at 2.3 nH; the full
+search at 1 nH now finds 14/2.1/126.62/2, Q 9.94, where it found 13/2.1/125.88/2, Q 9.45;
+the committed design holds its coils in `tank_geometry` and did not change).
+
 "Single-ended" (SE) means Z at LA with LB at AC ground and SUB grounded; "differential"
 means Z between LA and LB with SUB grounded. SRF is the first zero of Im Z.
 

@@ -254,9 +254,226 @@ Run 20261217T150117Z-29404. What it shows:
   crossover), OUT6->OUT7 (-13.9 deg: core 3 into core 4), OUT3->OUT4 (+11.3 deg) and
   OUT1->OUT2 (-10.4 deg: core 2 into core 3).
 * So the error follows the floorplan, not the ring: a neighbour's coil a column away
-  (k = -0.025) injects about as much as the designed C_PC path. The floorplan issue (28) chooses
-  the placement with this model in the loop (column order, spacing, mirrored neighbours: a
-  mirror flips k's sign).
+  (k = -0.025) injects about as much as the designed C_PC path. The floorplan study of issue 36
+  (below, "Floorplan study") chose the placement with this model in the loop.
+
+## Floorplan study (issue 36) {#floorplan-study}
+
+`make floorplan` (`vuoct8/floorplan.py`) places the sixteen coils of each candidate floorplan,
+computes their K matrix, estimates the area and runs the schematic ring with the coupling; it
+writes `reports/floorplan.json` and the tables of `reports/floorplan.md`, quoted below. Every
+figure on this page that the study made comes from its run 20261218T080140Z-29108 (eight cores here, five
+jobs, 28 transients, one thread each).
+
+How each candidate is judged:
+
+* **Placement.** Each coil is the kit's inductor2 with our leads (ending 10.4 um below the
+  PCell, as today's coil block draws them), placed by a transformation as in a GDS. The
+  keep-out is the PCell's no-fill octagon (flat to flat: the outer diameter plus 60 um; GFil.i
+  allows no merged region over 400 x 400 um, so octagons never touch): neighbouring octagons
+  keep today's 13.7 um, a gate-tank coil sits 17.7 um beyond its drain-tank coil (today's lead
+  gap). `fp.grid()` with its defaults is today's layout: `tests/test_floorplan.py` compares every
+  coil's transformation and centre line with the GDS that `make layout` builds.
+* **K.** vuoct8/coil_coupling.py's Neumann sums over the coils' centre lines (8 filaments across
+  the width) over the image of the conducting plane 296.5 um below, normalised by each coil's
+  element L: the same K lines `make pex` writes.
+* **Area.** The box of the no-fill octagons, with the room the circuit blocks need: their
+  area in today's layout (139 block instances of `build/layout/lo8_ring.gds`, each grown by
+  half the packer's 8 um spacing: 0.250 mm2, 0.162 mm2 without the spacing) goes into a band
+  between the rows (grid; its height is that area over the array's width, no credit for the
+  corners between the octagons that the packer also fills), into the centre octagon (spokes)
+  or into a central cross (the quarter-turn grid, `quad_band`); every box then grows by 10 um
+  a side for a routing channel round the array (today's box is 19.1 um wider than its coils').
+  Supply and ground buses and the links between cores are inside those allowances, as in
+  today's layout; they are not estimated apart. Check of the estimator on today's floorplan:
+  2.980 mm2 (1654.3 x 1801.5 um, band 152.9 um) against the drawn box of 2.937 mm2 (+1.5 %; `test_area_estimate_within_10pct_of_the_drawn_box`).
+* **Phase error.** The schematic ring with the coils taken out of lo8_core (lo8_core_k) and
+  placed at the ring's level as their L plus `inductor2_rc`, with one K line per pair
+  (|k| > 1e-4): the circuit is the schematic's plus the coupling (the same ring without K lines
+  is the schematic ring, `test_study_ring_without_k_is_the_schematic`). One TT transient
+  (nominal code, VTUNE 0.5 V, noisy supply ramp, seed 1, 10 ps steps, window 220-260 ns, every
+  crossing of the window averaged: below). The two smallest candidates within 0.5 deg also run
+  at the CI extremes (slow: ss/wcs, 125 C, 0.9 V; fast: ff/bcs, -40 C, 1.1 V), and the chosen one
+  on two more seeds and to 420 ns.
+* **Electrical cost.** Each coil's core is sized by `design.size` (the committed design with
+  the coil changed; the 3-turn coil with one more replica unit in the bias, `rep_n` 17), its
+  tank run in the AC tank bench (Q, R per side; df/f for 1 pF more on each drain, beside the
+  sizing model's), and eq. (26) taken with each candidate's own TT swing. The current "at
+  today's swing" scales the run's core current by today's swing over its own (the amplitude
+  loop holds each sizing at its own swing): an estimate, not a run.
+
+Candidates: (a) today's grid; (b) eight spokes, half-core h on spoke h, L1 inside, L2 outside,
+leads to the centre: a turn by one spoke carries OUTh's coils onto OUTh+1's, OUT7's onto
+OUT0's (the crossover included), each core's P and N halves on opposite spokes; (b4) a 4 x 4
+grid around a central cross that a quarter turn carries onto itself with OUTh -> OUTh+2
+(quadrant I holds half-cores 0 and 1, each core's N half sits in the quadrant opposite its P
+half, every coil turned by a multiple of 90 degrees: drawable with the kit's PCell, which a
+45-degree spoke is not, its vias would be diamonds); (c) today's grid with the column order,
+the P/N rows and each column's mirror chosen by the proxy below; (d) today's grid with 150 um
+gaps; (e) a 3-turn coil of w 8 um at the PCell's smallest d (2.18 nH by the segment sum,
+Q 9.2) on the quarter-turn grid, on eight spokes and on today's grid; (f) a 2-turn coil of
+w 20 um at its smallest d (1.37 nH, Q 13.2; more capacitance for the same frequency) likewise.
+
+The proxy (a ranking only): a coupling M_ab from coil b puts j w M_ab I_b in series with coil
+a; the part in phase with a's own voltage mistunes a's tank (x), the part in quadrature draws
+or hands over energy (y), each weighted by the coil's share of the tank's energy
+(L1 1/(1+G^2), L2 G^2/(1+G^2), G = 1.35). What sets the phase error is how x and y differ
+between the half-cores: a floorplan the ring's symmetry maps onto itself makes them equal.
+`search_grid` (3072 assignments of today's grid) and `search_quad` (1280 of the quarter-turn
+grid: the drain-tank coils' leads face the central cross, the gate-tank coils' the cross or
+the array's edge, no lead faces a neighbouring coil across the 13.7 um gap) rank by
+335 deg x (y spread) + 115 deg x (x spread), weights fitted by hand on scratch transients of
+this session (today's grid, the 150 um grid and the quarter-turn grid of today's coil ranked by
+y alone; not in the report); the study fits them again on its own runs (below).
+
+### The table (reports/floorplan.md, run 20261218T080140Z-29108)
+
+| candidate | coil | area mm2 | max abs k, ring neighbours | max abs k, others | proxy y / x spread (1e-3) | f GHz | worst adjacent error deg (TT) | right mode | drain amplitude V | core current mA | current at today's swing mA | eq. (26) dBc/Hz at 1 MHz | df/f per pF on each drain, AC (model) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| a: today's grid (cores 1 2 4 3 in columns), today's coil | today | 2.980 | 0.0253 | 0.0253 | 48.417 / 1.362 | 2.2477 | 16.19 | yes | 0.324 | 6.15 | 6.15 | -128.3 | -5.72 % (-5.58 %) |
+| b: eight spokes, today's coil | today | 5.841 | 0.0187 | 0.0018 | 0.000 / 0.000 | 2.2362 | 0.25 | yes | 0.333 | 6.11 | 5.95 | -128.6 | -5.72 % (-5.58 %) |
+| b4: 4 x 4 grid a quarter turn maps onto itself (OUTh -> OUTh+2), today's coil | today | 2.988 | 0.0253 | 0.0115 | 0.473 / 1.123 | 2.2425 | 0.25 | yes | 0.329 | 6.11 | 6.01 | -128.4 | -5.72 % (-5.58 %) |
+| c: today's grid, columns 1-2-3-4, P/N rows swapped in columns [3, 4], columns [1, 4] mirrored (the proxy's best) | today | 2.980 | 0.0253 | 0.0253 | 25.729 / 13.828 | 2.2101 | 11.45 | yes | 0.336 | 6.17 | 5.94 | -128.8 | -5.72 % (-5.58 %) |
+| d: today's grid, 150 um between columns and between rows | today | 4.253 | 0.0092 | 0.0092 | 18.291 / 0.466 | 2.2490 | 6.08 | yes | 0.328 | 6.13 | 6.06 | -128.4 | -5.72 % (-5.58 %) |
+| e: 4 x 4 quarter-turn grid, smaller coil (3 turns, w 8 um) | e | 1.298 | 0.0154 | 0.0028 | 0.010 / 0.199 | 2.2437 | 0.40 | yes | 0.264 | 6.44 | 7.90 | -123.7 | -6.65 % (-6.36 %) |
+| e_spokes: eight spokes, smaller coil (3 turns, w 8 um) | e | 2.520 | 0.0076 | 0.0007 | 0.000 / 0.000 | 2.2451 | 0.17 | yes | 0.264 | 6.44 | 7.90 | -123.7 | -6.65 % (-6.36 %) |
+| e_grid: today's grid arrangement, smaller coil (3 turns, w 8 um) | e | 1.295 | 0.0154 | 0.0154 | 28.920 / 1.041 | 2.2513 | 5.73 | yes | 0.260 | 6.45 | 8.02 | -123.6 | -6.65 % (-6.36 %) |
+| f: 4 x 4 quarter-turn grid, smaller coil (2 turns, w 20 um, 1.37 nH) | f | 2.033 | 0.0202 | 0.0071 | 0.010 / 0.687 | 2.2224 | 0.29 | yes | 0.208 | 5.85 | 9.12 | -125.3 | -4.43 % (-4.30 %) |
+| f_spokes: eight spokes, smaller coil (2 turns, w 20 um, 1.37 nH) | f | 3.809 | 0.0150 | 0.0017 | 0.000 / 0.000 | 2.2214 | 0.20 | yes | 0.208 | 5.85 | 9.10 | -125.3 | -4.43 % (-4.30 %) |
+| f_grid: today's grid arrangement, smaller coil (2 turns, w 20 um, 1.37 nH) | f | 2.028 | 0.0202 | 0.0202 | 37.784 / 1.211 | 2.2288 | 12.12 | yes | 0.203 | 5.87 | 9.36 | -125.1 | -4.43 % (-4.30 %) |
+
+At the CI extremes, the two smallest candidates within 0.5 deg at TT:
+
+| candidate | corner | f GHz | worst adjacent error deg | right mode | drain amplitude V | core current mA |
+|---|---|---|---|---|---|---|
+| e | tt | 2.2437 | 0.40 | yes | 0.264 | 6.44 |
+| e | slow | 2.2522 | 0.30 | yes | 0.167 | 5.83 |
+| e | fast | 2.2321 | 0.47 | yes | 0.347 | 7.09 |
+| f | tt | 2.2224 | 0.29 | yes | 0.208 | 5.85 |
+| f | slow | - | - | NO | - | - |
+| f | fast | 2.2522 | 0.27 | yes | 0.287 | 6.45 |
+
+
+"NO" at f's slow corner: the ring did not oscillate (no figure), the start-up the scratch study
+also lost with a coil near 1.3 nH.
+
+### What the study shows
+
+* **The error follows the floorplan's symmetry, not the coupling's size.** Today's grid (a)
+  reads 16.2 deg with K (the schematic ring without K: 0.16-0.19 deg). Wider gaps shrink k
+  from 0.025 to 0.009 and the error only to 6.1 deg at 4.25 mm2 (d); the best re-assignment of
+  today's grid by the proxy (columns, P/N rows, mirrors) gives 11.5 deg (c). Floorplans the
+  ring's symmetry maps onto itself keep k between ring neighbours at 0.015-0.025 and read
+  0.17-0.41 deg: eight spokes 0.25 (b, today's coil), 0.17 (e_spokes), 0.20 (f_spokes); the
+  quarter-turn grid 0.25 (b4), 0.40 (e), 0.29 (f). The same small coils on today's grid
+  arrangement read 5.7 (e_grid) and 12.1 deg (f_grid).
+* **The quarter-turn grid** makes every second half-core alike; what is left is the even
+  half-cores against the odd ones, which the assignment search drives to a y spread of
+  1e-5 (e) and 5e-4 (b4). In a scratch run of this session (not in the report), the first
+  assignment the search found for today's coil by y alone, before x entered the ranking, left
+  an x spread of 0.049 and read 5.7 deg, every link alternating +-5.5 deg (the even cores
+  mistuned against the odd ones): both parts of the proxy matter.
+* **The proxy against the transients:** worst error = 299 deg x (y spread) + 267 deg x (x
+  spread) over the eleven candidates, residuals within +-0.5 deg except today's grid (+1.3)
+  and e_grid (-3.2 deg): good enough to rank, not to predict a figure.
+* **Area:** eight spokes waste the box's corners (5.84 mm2 with today's coil, 2.52 with the
+  3-turn coil); the quarter-turn grid is as compact as a grid (2.99 mm2 with today's coil, 1.30
+  with the 3-turn coil, 2.03 with the 1.37 nH coil).
+* **Electrical cost of the smaller coils** (their own sizing, AC tank, eq. (26) at each run's
+  swing): the 3-turn coil's tank has a loaded Q of 7.3 against 11.8 and R 78 against 106 ohm a
+  side; with one more replica unit in the bias (`rep_n` 17) the ring draws 6.44 mA a core at
+  TT (6.15 today) at a swing of 0.264 V (0.324 today), eq. (26) -123.7 dBc/Hz (-128.3 today;
+  the limit is -115), 7.9 mA a core if held at today's swing. The 1.37 nH coil holds 0.21 V at
+  5.85 mA (9.1 mA at today's swing), -125.3 dBc/Hz, and does not start at the slow corner.
+  One pF on each drain moves the tank by -6.7 % (3-turn coil), -5.7 % (today), -4.4 % (1.37 nH):
+  the bank and the varactor tune the 3-turn coil's tank slightly further.
+* **The 3-turn coil's self-resonance** (our model has been held against IHP's measured coil of
+  two turns only, docs/inductor.md; no public measurement of a 3-turn SG13G2 coil was used):
+  the model puts it at 23.7 GHz, ten times the band's top. Were the coil's capacitance 50 %
+  higher than modelled, it would sit at 19.3 GHz, and the coil's equivalent 20.6 fF against the
+  tank's 2120 fF at 2.33 GHz would move the tank by -0.24 % (a fraction of one bank step, which
+  the tuning covers); its loss term (f/f_srf)^2 goes from 0.010 to 0.015 of Q. So an error of
+  50 % does not matter here.
+
+### Decision
+
+**The layout issue draws the quarter-turn grid (e) with the 3-turn coil; the tuning issue
+sizes around it.**
+
+* Coil: inductor2 w 8 um, s 2.1 um, d 123.98 um (the PCell's smallest), nr_r 3: 2.18 nH by the
+  segment sum (2.20 nH, Q 9.2 at 2.3 GHz by the model), no-fill octagon 240.4 um.
+* Floorplan: a 4 x 4 array of slots 254.1 um apart around a central cross 116.3 um wide, in a
+  box of 1.14 x 1.14 mm with the routing channel: 1.30 mm2 for the ring (coils, blocks,
+  routes), so 2.0 mm2 is reachable with 0.70 mm2 left for the regulator and the PLL. Quadrant I
+  (upper right) holds half-cores 0 and 1 (OUT0: core 1's P half; OUT1: core 2's P half); each
+  quarter turn anticlockwise carries half-core h onto h + 2 (quadrant II: OUT2, OUT3; III: OUT4,
+  OUT5, i.e. the N halves of cores 1 and 2; IV: OUT6, OUT7). In quadrant I (slot 0 next to the
+  cross's centre, slot 1 beside it along x, slot 2 along y, slot 3 at the corner; turn q: the
+  PCell turned by q x 90 degrees anticlockwise, leads down at q = 0; m: mirrored first):
+  OUT0's L1 in slot 0 (q 3, m), leads to the cross; OUT0's L2 in slot 3 (q 2, m), leads to
+  the top edge; OUT1's L1 in slot 2 (q 3), leads to the cross; OUT1's L2 in slot 1 (q 0), leads
+  to the cross (`reports/floorplan.json` candidates.e.how and .placements hold every coil's
+  transformation; `fp.quad_grid` rebuilds it).
+* Phase error with the coupling: 0.35-0.41 deg at TT over three seeds and the 420 ns run
+  (0.41 the figure), 0.30 deg slow, 0.47 deg fast: within 0.5 deg, with little margin at the
+  fast corner. With the amplitude loop sensing every core: 0.29 deg at TT and 0.31 deg fast.
+* The trade-off in figures: the smallest area at <= 0.5 deg is 1.30 mm2 (e); the best error
+  at <= 2.0 mm2 is the same candidate's 0.40 deg at TT (f, 2.03 mm2, is just over). With
+  today's coil the smallest area at 0.5 deg is 2.99 mm2 (b4, 0.25 deg), the size of today's
+  layout. The 3-turn coil costs 4.6 dB of eq. (26) (-123.7 dBc/Hz, 8.7 dB inside the limit)
+  and 20 % of the swing at 5 % more current.
+
+What the layout and tuning issues must carry:
+
+* each core's P and N halves sit in opposite quadrants: its pair and tank capacitors belong in
+  the middle of the cross, with drain wires of roughly 200-450 um to each side; they must be
+  alike for all four cores (the quarter turn does that if the blocks are turned with the coils),
+  and the extraction must hold it;
+* OUT0's L2 leads face the array's edge: its node reaches the core by a wire round the coil
+  (inside the routing channel); quarter turns repeat it for OUT2, OUT4, OUT6;
+* the study ring has the schematic's wiring estimate, not the drawn wiring: the extracted
+  layout decides (issue 41);
+* the fast corner's 0.47 deg leaves 0.03 deg; sensing every core in the amplitude loop took it
+  to 0.31 deg here and is the first thing to adopt (issue 40's sizing);
+* the coil's Q and the swing: the tuning issue re-sizes the bias for the 3-turn coil (here
+  `rep_n` 17) and checks the current at the worst corner (8 mA a core).
+
+### The sizing defects (item 5)
+
+* `inductor._d_for_l` judged its range on the current-sheet L (about 9 % high) before it had
+  measured the segment-sum ratio, so a coil whose smallest d already gave more than the target
+  by the current sheet but less by the segment sum was rejected (w 8, s 2.1, nr_r 3 at 2.3 nH:
+  None, now d 129.02 um, 2.3002 nH). Each bound is now judged with the ratio measured there
+  (`test_d_for_l_judges_its_range_with_the_segment_sum`, which fails on the old code). The
+  full search at 1 nH now finds 14/2.1/126.62/2 (Q 9.94) that the old code skipped.
+* `design.sized_params` rounded MP2's finger count while its width followed `i_vbt`, so a
+  finger left the 24 um unit (an op run of lo8_bias: a 20.8 um finger carries 109 uA where a
+  24 um one carries 95 uA). MP2 is now whole unit fingers (`test_mp2_is_whole_unit_fingers`,
+  failing on the old code); today's design writes the same 48 um, 2 fingers.
+
+### The phase measure and the ring's own floor (item 6)
+
+* The bench measured each output's phase from one rising crossing; ngspice prints a `meas`
+  result with 7 digits, 0.1 ps at 160 ns, so every phase also stepped in 0.08 deg. It now
+  averages each output's first n rising crossings after the window's start (n = the whole
+  periods of the window less one: 43 in the CI form's 20 ns, 88 in 40 ns) and prints the means
+  with 12 digits (`lo8_ring_tran.spice`, `lo8_ring_tune_op.spice`, `ring.averaged_lags`); a
+  crossing not found is an error, never a figure. The one-crossing figure is kept beside it
+  (`adj_err_1x_deg`). Scatter over four seeds of the schematic ring (TT, 220-260 ns): 0.020 deg
+  a link on average, 0.032 deg at most, against 0.082 and 0.121 deg for one crossing
+  (`test_phase_measure_scatter_below_005_deg`; `tests/test_phase_measure.py` holds the two
+  measures of one run within 0.35 deg of each other and checks the averaging on drawn crossings).
+* The floor without coupling is the amplitude loop's: the schematic ring reads 0.16-0.19 deg
+  over four seeds, the same pattern each time: the two links into core 1 (OUT3 -> OUT4, the
+  crossover, and OUT7 -> OUT0) +0.13 to +0.19 deg, the two into core 3 -0.08 to -0.15 deg, the
+  two into core 2 -0.02 to -0.09 deg. With the loop sensing every core (a study netlist,
+  lo8_aac_all: eight followers of a quarter width into one peak node) it reads 0.027 and 0.039
+  deg: sensing every core removes the floor. The product's loop still senses core 1.
+* With the coupling, runs of one candidate from different seeds differ by about 0.1 deg a link
+  (the bench noise's size does not matter: a quarter of it gave the same figure, 0.31 against
+  0.32 deg, in a scratch run of this session on an earlier assignment of e; the state the start
+  leaves does), so the chosen candidate's figure is the worst of three seeds and a run to
+  420 ns.
 
 ## Checks
 
@@ -296,6 +513,9 @@ Run 20261217T150117Z-29404. What it shows:
 
 ## Known state
 
+* Since issue 36 (above, "Floorplan study"): the drawn layout is still today's grid; the study
+  chose the quarter-turn grid with a 3-turn coil (1.30 mm2 estimated, 0.41 deg at TT with the
+  coils' K in the schematic ring), which the layout issue draws.
 * Since issue 24 (above, "The coils' magnetic coupling"): the coils couple through K lines in
   the extraction, and the caps were re-sized for the segment-sum L. The extracted TT reads
   19.2 deg (9.7 deg without the K lines), the fast corner runs in the wrong mode and the slow
