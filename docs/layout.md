@@ -363,7 +363,7 @@ also lost with a coil near 1.3 nH.
   reads 16.2 deg with K (the schematic ring without K: 0.16-0.19 deg). Wider gaps shrink k
   from 0.025 to 0.009 and the error only to 6.1 deg at 4.25 mm2 (d); the best re-assignment of
   today's grid by the proxy (columns, P/N rows, mirrors) gives 11.5 deg (c). Floorplans the
-  ring's symmetry maps onto itself keep k between ring neighbours at 0.015-0.025 and read
+  ring's symmetry maps onto itself keep k between ring neighbours at 0.008-0.025 and read
   0.17-0.41 deg: eight spokes 0.25 (b, today's coil), 0.17 (e_spokes), 0.20 (f_spokes); the
   quarter-turn grid 0.25 (b4), 0.40 (e), 0.29 (f). The same small coils on today's grid
   arrangement read 5.7 (e_grid) and 12.1 deg (f_grid).
@@ -386,7 +386,9 @@ also lost with a coil near 1.3 nH.
   the limit is -115), 7.9 mA a core if held at today's swing. The 1.37 nH coil holds 0.21 V at
   5.85 mA (9.1 mA at today's swing), -125.3 dBc/Hz, and does not start at the slow corner.
   One pF on each drain moves the tank by -6.7 % (3-turn coil), -5.7 % (today), -4.4 % (1.37 nH):
-  the bank and the varactor tune the 3-turn coil's tank slightly further.
+  the bank and the varactor tune the 3-turn coil's tank slightly further. The tuning span
+  itself (four codes by VTUNE 0.3-0.7 V at the corners) was not run for any candidate: that
+  is the tuning issue's, on the chosen sizing.
 * **The 3-turn coil's self-resonance** (our model has been held against IHP's measured coil of
   two turns only, docs/inductor.md; no public measurement of a 3-turn SG13G2 coil was used):
   the model puts it at 23.7 GHz, ten times the band's top. Were the coil's capacitance 50 %
