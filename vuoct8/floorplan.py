@@ -19,26 +19,30 @@ the top cell, as vuoct8/coil_coupling.py reads them from a GDS), from which this
 * a ring transient with it (vuoct8/ring.py's bench, averaged-crossing phase measure).
 
 Candidates (docs/layout.md#floorplan-study):
-  a  today's grid: four columns of four coils, cores 1 2 4 3 from the left, P halves above the
-     band, N halves below (mirrored), drain-tank coils next to the band;
-  b  eight spokes: half-core h (OUTh) on spoke h, 45 degrees apart, its L1 inside and L2
-     outside, leads towards the centre where the circuits sit. Turning the layout by one
-     spoke carries every half-core's coils onto the next half-core's (OUT7 onto OUT0: the
-     crossover included), so every ring link sees the same coils;
-  c  today's grid with the column order, the P/N rows and each column's mirror chosen by the
-     coupling proxy below (`search_grid`);
-  d  today's grid, wider gaps between the columns and rows;
-  e  smaller coils (3 turns, w 8 um, the PCell's smallest d) on eight spokes;
-  f  a smaller inductance with more capacitance (2 turns at about 1.3 nH) on eight spokes.
+  a   today's grid: four columns of four coils, cores 1 2 4 3 from the left, P halves above the
+      band, N halves below (mirrored), drain-tank coils next to the band;
+  b   eight spokes: half-core h (OUTh) on spoke h, 45 degrees apart, its L1 inside and L2
+      outside, leads towards the centre where the circuits sit. Turning the layout by one
+      spoke carries every half-core's coils onto the next half-core's (OUT7 onto OUT0: the
+      crossover included), so every ring link sees the same coils;
+  b4  a 4 x 4 grid around a central cross that a quarter turn carries onto itself with
+      OUTh -> OUTh+2 (`quad_grid`, the assignment from `search_quad`), today's coil;
+  c   today's grid with the column order, the P/N rows and each column's mirror chosen by the
+      coupling proxy below (`search_grid`);
+  d   today's grid, wider gaps between the columns and rows;
+  e   smaller coils (3 turns, w 8 um, the PCell's smallest d) on the quarter-turn grid;
+      e_spokes and e_grid: the same coils on eight spokes and on today's grid arrangement;
+  f   a smaller inductance with more capacitance (2 turns, w 20 um, 1.37 nH) likewise
+      (f, f_spokes, f_grid).
 
-The proxy (`mistuning`): a coupling M_ab from coil b changes coil a's impedance by
-j w M_ab I_b; its part in phase with a's own j w L_a I_a acts as an inductance change
-dL_a/L_a = Re(M_ab I_b / (L_a I_a)), which mistunes a's tank. Each half-core's mistuning is
-its two coils' changes weighted by their share of the tank's stored energy; a ring of
-injection-locked tanks turns the spread of the mistuning into phase error, its mean into a
-frequency shift. The currents: L1 (LA on VDD) carries -v_d / (j w L), L2 (LA on the gate-tank
-node) +G v_d / (j w L), G the gate-tank gain. A search heuristic only: every figure of the
-table comes from a transient.
+The proxy (`proxy`): a coupling M_ab from coil b changes coil a's impedance by
+j w M_ab I_b; its part in phase with a's own j w L_a I_a acts as an inductance change (x:
+mistuning), its part in quadrature as a resistance (y: energy drawn from or handed to the
+neighbour). Each half-core's x and y are its two coils' changes weighted by their share of the
+tank's stored energy; what differs between the half-cores turns into phase error, the mean
+into a frequency shift. The currents: L1 (LA on VDD) carries -v_d / (j w L), L2 (LA on the
+gate-tank node) +G v_d / (j w L), G the gate-tank gain. A search heuristic only: every figure
+of the table comes from a transient.
 """
 import argparse
 import itertools
