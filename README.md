@@ -121,6 +121,11 @@ ring's floor without coupling (0.17 deg) is the amplitude loop sensing core 1 al
 when it senses every core, a study netlist). `_d_for_l` and MP2's fingers were mended. The
 long runs stay stale for issue 40, the extracted ones for 41.
 
+CI time since issue 36: `make ci-2core` on a clean clone of 97d3c0d ran green in 42.8 minutes
+on two cores (run 20261218T082647Z-31258), within both budgets; the same steps ran about 2.5
+times faster than in issue 35's run on this machine kind (`docs/ci.md`, "Since issue 36"), so
+the margin (2.2 minutes) depends on the machine.
+
 CI time (issue 35, `docs/ci.md`): `make ci-2core` runs a clean clone of HEAD under `taskset -c
 0,1` with an empty `HOME` and records the commit, the cores, wall and CPU seconds per step and
 per oscillator bench (`reports/ci_2core.json`; rows ci_time and ci_time_ours, stale for any

@@ -213,6 +213,15 @@ after 369d0c3 change documentation, the spec table's `by` fields and a comment, 
   timed as a CI run).
 * `tests/test_floorplan.py` runs one ring transient of its own (the chosen floorplan's TT run,
   260 ns, one thread) to hold the study's figure against it, and rebuilds that candidate's K
-  matrix: about 4 minutes more of pytest on one core. The two-core CI time of this state was
-  not measured (`make ci-2core` takes about 100 minutes here); the rows ci_time and
-  ci_time_ours keep the figure of 3e8befe and read STALE.
+  matrix: about 4 minutes more of pytest on one core.
+* `make ci-2core` on a clean clone of 97d3c0d (run 20261218T082647Z-31258, 08:26-09:09 UTC on
+  18 December 2026): **green, 2568 s = 42.8 min** on two cores (995 passed), within our 45 and
+  the customer's 60 minutes; rows ci_time and ci_time_ours are met. Per step (wall s): ci-osc
+  1355, layout-ci 168, ldo-ci 115, pll-ci 224, faults-osc 127, faults-layout 66, faults-ldo 25,
+  faults-pll 8, handover-ci 7, pytest 454 (`python tools/ci_2core.py profile`).
+* What changed against issue 35's 99.9 minutes is mostly the machine, not the work: the same
+  steps ran about 2.5 times faster this time (ci-osc's ring transients took 0.40-0.52 CPU-s per
+  simulated ns against about 1.3 in issue 35's run; layout-ci 168 s against 423, ldo-ci 115
+  against 287, on unchanged code). #budget's analysis of a slow machine stands: on a machine
+  as slow as issue 35's the same CI would take about 100 minutes again. The margin to 45
+  minutes is 2.2 minutes.
