@@ -54,7 +54,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import REPO, coils, report, ring
+from . import REPO, coils, report, ring, spice
 from . import inductor as ind
 from .coil_coupling import coupling_table
 from .pex import k_lines
@@ -91,6 +91,11 @@ def half_core(dev):
     half OUT(j+3) (docs/pins.md)."""
     j, side = int(dev[4]), dev[-1]
     return j - 1 if side == "P" else j + 3
+
+
+def half_core_coils(h):
+    """(core, side) of half-core h, OUTh: the inverse of half_core."""
+    return (h + 1, "P") if h < 4 else (h - 3, "N")
 
 
 def nets(dev):
@@ -178,7 +183,7 @@ def spokes(geom=COIL_TODAY, gap=None, row_gap=None, r1=None, block_area=None):
         out = []
         for h in range(8):
             th = math.pi / 2 - h * math.pi / 4
-            j, side = (h + 1, "P") if h < 4 else (h - 3, "N")
+            j, side = half_core_coils(h)
             out.append(placed(f"CORE{j}/L1{side}", geom, _spoke_matrix(th, r)))
             out.append(placed(f"CORE{j}/L2{side}", geom, _spoke_matrix(th, r + row_pitch)))
         return sorted(out, key=lambda p: p["device"])
@@ -342,9 +347,10 @@ def proxy(devs, K, gain_gd):
 
 
 # Degrees of worst adjacent error per unit spread of y and of x: the searches' ranking
-# weights, fitted by hand on this issue's first transients (today's grid 16.2 deg at a y
-# spread of 48.3e-3; the grid with 150 um gaps 6.1 deg at 18.3e-3; a quarter-turn grid of
-# today's coil 5.7 deg at an x spread of 49.5e-3 and a y spread near 0). A ranking only:
+# weights, read off as error over spread of three scratch transients of issue 36's session
+# (not in the report: today's grid 16.2 deg at a y spread of 48.3e-3; the grid with 150 um
+# gaps 6.1 deg at 18.3e-3; a quarter-turn grid of today's coil 5.7 deg at an x spread of
+# 49.5e-3 and a y spread near 0). A ranking only:
 # `study` fits them again on its own runs and reports the fit beside the transients.
 PROXY_DEG_PER_SPREAD = (335.0, 115.0)
 
@@ -450,14 +456,12 @@ def run_one(args):
     from .charz import CI_CORNERS
     from .design import libs
     c = CI_CORNERS[corner]
-    kw = dict(span)
     netlists = ring.NETLISTS if study is None else study_netlists(study)
     d = ring.deck(corner_libs=libs(c["mos"], c["pas"]), temp=c["temp"], vdd=c["vdd"], params=params,
-                  netlists=netlists, seed=seed, **kw)
+                  netlists=netlists, seed=seed, **span)
     if study is not None:
         d = coil_branch_names(d)
     t0 = time.time()
-    from . import spice
     try:
         fig = ring.figures(spice.run(d, Path(run_dir) / key, "lo8_ring_tran"))
     except (spice.SimError, ValueError) as e:
@@ -487,24 +491,20 @@ def search_grid(geom=COIL_TODAY, gain_gd=1.35, n=2):
     for p in base:
         j = int(p["device"][4])
         slots.append((ORDER_TODAY.index(j), p["device"][6:]))
-    # M between slots for each pair of mirror states of their columns
-    tables = {}
-    for mi in (False, True):
-        pl = grid(geom, mirror=(mi,) * 4)
-        for mj in (False, True):
-            pm = grid(geom, mirror=(mj,) * 4)
-            tables[(mi, mj)] = (pl, pm)
+    # M between slots of different columns for each pair of mirror states of the two columns
+    mirrored = {m: grid(geom, mirror=(m,) * 4) for m in (False, True)}
     l_el = ind.l_segment_sum(*geom)
     from .coupling import mutual_image
     S = len(base)
     Mt = {}
-    for (mi, mj), (pa, pb) in tables.items():
+    for mi, mj in itertools.product((False, True), repeat=2):
+        pa, pb = mirrored[mi], mirrored[mj]
         M = np.zeros((S, S))
         for a in range(S):
             for b in range(S):
                 if a != b and slots[a][0] != slots[b][0]:
-                    if (mi, mj) == (mj, mi) and b < a:
-                        M[a, b] = M[b, a]
+                    if mi == mj and b < a:
+                        M[a, b] = M[b, a]            # one mirror state: M is symmetric
                         continue
                     M[a, b] = mutual_image(pa[a]["path"], pa[a]["w"], pb[b]["path"], pb[b]["w"], coils.IMAGE_DEPTH, n=n)
         Mt[(mi, mj)] = M / l_el
@@ -568,6 +568,21 @@ def quad_slots(geom, gap=None, band=0.0):
     return [(s1, s1), (s2, s1), (s1, s2), (s2, s2)]
 
 
+QUAD_ROLES = [(0, "1"), (0, "2"), (1, "1"), (1, "2")]     # the coils of quadrant I: (half-core, L)
+
+
+def _quad_matrix(slots, yc, state, turn):
+    """The transformation of a coil in slot state = (slot, q, mirror) of quadrant I, the whole
+    then turned by `turn` quarter turns: the PCell frame's coil centre (0, yc) lands on the
+    (turned) slot centre."""
+    slot, q, mir = state
+    Rt = _orient(turn, False)
+    O = Rt @ _orient(q, mir)
+    c = Rt @ np.array(slots[slot])
+    tvec = c - O @ np.array([0.0, yc])
+    return [[O[0, 0], O[0, 1], tvec[0]], [O[1, 0], O[1, 1], tvec[1]]]
+
+
 def quad_grid(geom, assign, gap=None, band=0.0):
     """A 4 x 4 grid that a quarter turn carries onto itself with OUTh -> OUTh+2: quadrant I
     holds half-cores 0 and 1 (OUT0, OUT1: cores 1 and 2, P halves), quadrant II (a quarter
@@ -578,16 +593,9 @@ def quad_grid(geom, assign, gap=None, band=0.0):
     yc = centre_y(geom)
     out = []
     for turn in range(4):
-        Rt = _orient(turn, False)
-        for (h0, t), (slot, q, mir) in zip([(0, "1"), (0, "2"), (1, "1"), (1, "2")], assign):
-            h = h0 + 2 * turn
-            j, side = (h + 1, "P") if h < 4 else (h - 3, "N")
-            O = Rt @ _orient(q, mir)
-            c = Rt @ np.array(slots[slot])
-            # the PCell frame's coil centre (0, yc) lands on the slot centre
-            tvec = c - O @ np.array([0.0, yc])
-            m = [[O[0, 0], O[0, 1], tvec[0]], [O[1, 0], O[1, 1], tvec[1]]]
-            out.append(placed(f"CORE{j}/L{t}{side}", geom, m))
+        for (h0, t), state in zip(QUAD_ROLES, assign):
+            j, side = half_core_coils(h0 + 2 * turn)
+            out.append(placed(f"CORE{j}/L{t}{side}", geom, _quad_matrix(slots, yc, state, turn)))
     return sorted(out, key=lambda p: p["device"])
 
 
@@ -607,12 +615,7 @@ def search_quad(geom, gap=None, band=0.0, gain_gd=1.35, n=2, l1_to_band=True):
     l_el = ind.l_segment_sum(*geom)
 
     def path(state, turn):
-        s, q, m = state
-        Rt = _orient(turn, False)
-        O = Rt @ _orient(q, m)
-        c = Rt @ np.array(slots[s])
-        tvec = c - O @ np.array([0.0, yc])
-        return placed("CORE1/L1P", geom, [[O[0, 0], O[0, 1], tvec[0]], [O[1, 0], O[1, 1], tvec[1]]])["path"]
+        return placed("CORE1/L1P", geom, _quad_matrix(slots, yc, state, turn))["path"]
 
     # a coil's leads must face the central cross (the circuits) or the array's edge: leads
     # facing a neighbour across the gap would run into that neighbour's (they protrude 10.4 um
@@ -635,7 +638,6 @@ def search_quad(geom, gap=None, band=0.0, gain_gd=1.35, n=2, l1_to_band=True):
 
     p1, p2 = 1 / (1 + gain_gd ** 2), gain_gd ** 2 / (1 + gain_gd ** 2)
     amp = {"1": -1.0, "2": gain_gd}
-    roles = [(0, "1"), (0, "2"), (1, "1"), (1, "2")]
     res = []
     for perm in itertools.permutations(range(4)):
         for qs in itertools.product(*[LEAD_TURNS[perm[i]] for i in range(4)]):
@@ -644,8 +646,8 @@ def search_quad(geom, gap=None, band=0.0, gain_gd=1.35, n=2, l1_to_band=True):
                 if l1_to_band and not all(st[i][1] in BAND_TURNS[st[i][0]] for i in (0, 2)):
                     continue
                 x, y = np.zeros(2), np.zeros(2)
-                for i, (ha, ta) in enumerate(roles):
-                    for jb, (hb0, tb) in enumerate(roles):
+                for i, (ha, ta) in enumerate(QUAD_ROLES):
+                    for jb, (hb0, tb) in enumerate(QUAD_ROLES):
                         for t in range(4):
                             if t == 0 and i == jb:
                                 continue
@@ -674,7 +676,7 @@ def tank_ac(params, f_centre, run_dir, extra_c=0.0):
     """The core's tank as the oscillator loads it (vuoct8.charz's AC tank bench) with the
     candidate's sizes: resonance, Q and R per side. extra_c (F): a capacitor to ground on
     each drain besides (what a tuning step adds there)."""
-    from . import spice, wiring
+    from . import wiring
     from .charz import TANK_BENCH, tank_includes
     from .design import CORNER_LIBS, load_design
     cfg = load_design()
@@ -871,8 +873,9 @@ def study(jobs=None, root=BUILD, out=REPORT):
     if items2:
         res.update(pmap(run_one, items2, jobs, "floorplan, stage 2"))
     # electrical cost: the tank of each coil's sizing (AC), eq. (26) with each run's swing
-    tanks = {c: tank_ac(sized[c][0], cfg["f0"], root / f"tank_{c}") for c in COILS}
+    tanks = {}
     for c in COILS:
+        tanks[c] = tank_ac(sized[c][0], cfg["f0"], root / f"tank_{c}")
         up = tank_ac(sized[c][0], cfg["f0"], root / f"tank_{c}_plus1p", extra_c=1e-12)
         tanks[c]["df_per_pf_ac"] = up["f_tank"] / tanks[c]["f_tank"] - 1
     v_today = res["a_tt_s1"].get("drain_amp")

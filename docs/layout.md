@@ -322,8 +322,8 @@ between the half-cores: a floorplan the ring's symmetry maps onto itself makes t
 `search_grid` (3072 assignments of today's grid) and `search_quad` (1280 of the quarter-turn
 grid: the drain-tank coils' leads face the central cross, the gate-tank coils' the cross or
 the array's edge, no lead faces a neighbouring coil across the 13.7 um gap) rank by
-335 deg x (y spread) + 115 deg x (x spread), weights fitted by hand on scratch transients of
-this session (today's grid, the 150 um grid and the quarter-turn grid of today's coil ranked by
+335 deg x (y spread) + 115 deg x (x spread), weights read off as error over spread of
+scratch transients of this session (today's grid, the 150 um grid and the quarter-turn grid of today's coil ranked by
 y alone; not in the report); the study fits them again on its own runs (below).
 
 ### The table (reports/floorplan.md, run 20261218T080140Z-29108)
