@@ -109,7 +109,7 @@ issue.
 
 Issue 36 (`docs/layout.md#floorplan-study`): `make floorplan` places the sixteen coils of
 eleven candidate floorplans, computes their K matrices and areas, and runs the schematic ring
-with the coupling (run 20261218T080140Z-29108, `reports/floorplan.md`). Today's grid reads
+with the coupling (run 20261218T094710Z-32086, `reports/floorplan.md`). Today's grid reads
 16.2 deg of adjacent-phase error with the coils' K; floorplans that the ring's symmetry maps
 onto itself read 0.17-0.41 deg. The decision: a 4 x 4 grid that a quarter turn carries onto
 itself, with 3-turn 8 um coils, about 1.30 mm2 for the ring, 0.41 deg at TT (worst of four

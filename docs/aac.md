@@ -8,7 +8,7 @@
 
 > **Issue 36:** the loop senses core 1 alone, and that is the ring's phase-error floor without
 > coupling: 0.16-0.19 deg at TT over four seeds, 0.03-0.04 deg with a study netlist whose loop
-> senses all eight drains (docs/layout.md#floorplan-study, run 20261218T080140Z-29108). The
+> senses all eight drains (docs/layout.md#floorplan-study, run 20261218T094710Z-32086). The
 > product still senses core 1.
 
 > Limits quoted on this page are those in force when each section was written. Since issue 12 the table carries the customer's figures (8 mA per core, 2 deg over 40 samples, 200 ns, -115 dBc/Hz, 2.0 mm2): `spec/lo8_spec.yaml` is the only source, and `make spec` lists what is not met.

@@ -262,8 +262,10 @@ Run 20261217T150117Z-29404. What it shows:
 `make floorplan` (`vuoct8/floorplan.py`) places the sixteen coils of each candidate floorplan,
 computes their K matrix, estimates the area and runs the schematic ring with the coupling; it
 writes `reports/floorplan.json` and the tables of `reports/floorplan.md`, quoted below. Every
-figure on this page that the study made comes from its run 20261218T080140Z-29108 (eight cores here, five
-jobs, 28 transients, one thread each).
+figure on this page that the study made comes from its run 20261218T094710Z-32086 (eight cores here,
+eight jobs, 28 transients, one thread each). Its first run, 20261218T080140Z-29108 (five jobs), gave
+the same figures to the last digit; the code was reorganised between them without a change of
+what it computes, which made the first report stale.
 
 How each candidate is judged:
 
@@ -326,7 +328,7 @@ the array's edge, no lead faces a neighbouring coil across the 13.7 um gap) rank
 scratch transients of this session (today's grid, the 150 um grid and the quarter-turn grid of today's coil ranked by
 y alone; not in the report); the study fits them again on its own runs (below).
 
-### The table (reports/floorplan.md, run 20261218T080140Z-29108)
+### The table (reports/floorplan.md, run 20261218T094710Z-32086)
 
 | candidate | coil | area mm2 | max abs k, ring neighbours | max abs k, others | proxy y / x spread (1e-3) | f GHz | worst adjacent error deg (TT) | right mode | drain amplitude V | core current mA | current at today's swing mA | eq. (26) dBc/Hz at 1 MHz | df/f per pF on each drain, AC (model) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|

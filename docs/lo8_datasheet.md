@@ -114,8 +114,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | fault_layout_device | Planted fault: a key device mis-sized in the layout, caught by LVS (device sizes) | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | layout | n/a | PASS / n/a |
 | fault_layout_current | Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule | (ours: our current-density rule must catch a necked strap and a thin parallel path) | = yes | 1 | layout | n/a | PASS / n/a |
 | fault_ldo_cc | Planted fault: the regulator's compensation capacitor removed, caught by the phase-margin row | (ours: the regulator's stability row must see a missing compensation) | = yes | 1 | tt/slow/fast/hot | n/a | PASS / n/a |
-| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 99.93 min | CI | n/a | STALE / n/a |
-| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 99.93 min | CI | n/a | STALE / n/a |
+| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 42.8 min | CI | n/a | STALE / n/a |
+| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 42.8 min | CI | n/a | STALE / n/a |
 | frac_n | Phase 2: fractional-N divider | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 | quadrature | Phase 2: quadrature (two-core) option | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 

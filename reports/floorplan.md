@@ -1,4 +1,4 @@
-# Floorplan study (make floorplan, run 20261218T080140Z-29108)
+# Floorplan study (make floorplan, run 20261218T094710Z-32086)
 
 Each candidate's figures: the coils' K matrix over the image plane and its area (vuoct8/floorplan.py), one TT transient of the schematic ring with the coils' K lines (seed 1, window 220-260 ns, every crossing of the window averaged), eq. (26) from that run's swing and the AC tank of the candidate's sizing.
 
