@@ -122,9 +122,10 @@ when it senses every core, a study netlist). `_d_for_l` and MP2's fingers were m
 long runs stay stale for issue 40, the extracted ones for 41.
 
 CI time since issue 36: `make ci-2core` on a clean clone of 97d3c0d ran green in 42.8 minutes
-on two cores (run 20261218T082647Z-31258), within both budgets; the same steps ran about 2.5
+on two cores, and on 0597e66 (the same work, floorplan code reorganised) in 45.0 minutes
+(2699.95 s, 0.05 s inside our budget; `reports/ci_2core.json`); the same steps ran about 2.5
 times faster than in issue 35's run on this machine kind (`docs/ci.md`, "Since issue 36"), so
-the margin (2.2 minutes) depends on the machine.
+whether our 45 minutes hold depends on the machine's day.
 
 CI time (issue 35, `docs/ci.md`): `make ci-2core` runs a clean clone of HEAD under `taskset -c
 0,1` with an empty `HOME` and records the commit, the cores, wall and CPU seconds per step and

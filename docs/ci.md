@@ -225,3 +225,11 @@ after 369d0c3 change documentation, the spec table's `by` fields and a comment, 
   against 287, on unchanged code). #budget's analysis of a slow machine stands: on a machine
   as slow as issue 35's the same CI would take about 100 minutes again. The margin to 45
   minutes is 2.2 minutes.
+* After a reorganisation of `vuoct8/floorplan.py` (no change to what it computes; the floorplan
+  code is in this report's digest, so the run above went stale), `make ci-2core` on a clean clone
+  of 0597e66 (run 20261218T100533Z-582, 10:05-10:52 UTC): **green, 2699.95 s = 45.0 min**, 0.05 s inside our 45
+  minutes, within the customer's 60. Per step (wall s): ci-osc 1406, layout-ci 172, ldo-ci 122,
+  pll-ci 232, faults-osc 132, faults-layout 80, faults-ldo 27, faults-pll 9, handover-ci 7,
+  pytest 494. Every step ran a few per cent slower than at 97d3c0d on the same work: the
+  machine's spread alone spans our budget's margin, so the row ci_time_ours is met by a hair,
+  and a slower day will fail it.
