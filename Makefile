@@ -19,14 +19,13 @@ SHARED ?= ../shared
 .DEFAULT_GOAL := all
 
 # Each block's own targets live in mk/<part>.mk. A fragment adds its CI measurements to
-# CI_MEASURE, its planted-fault targets to FAULTS_EXTRA (each must exit non-zero when its
-# fault is not caught) and the checks that read the measurements (hand-over) to CI_AFTER.
+# CI_MEASURE and the checks that read the measurements (hand-over) to CI_AFTER. The planted
+# faults are test files (tests/faults/), planted by the test runner tests/run_faults.py.
 CI_MEASURE :=
-FAULTS_EXTRA :=
 CI_AFTER :=
 -include $(sort $(wildcard mk/*.mk))
 
-.PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc faults-osc test bench-compare jobs-throughput ci-2core clean
+.PHONY: all help setup refs size tt tt-short spec unmet release inductor trend faults corners corners-short corners-startcheck mc mc-short pn area speed ci-osc test bench-compare jobs-throughput ci-2core clean
 
 all: setup refs ## default: set up, size the core, simulate the ring at TT, print the spec table; results in build/main/ (the committed reports stay as they are)
 	@VUOCT8_OUT=$(CURDIR)/build/main $(MAKE) --no-print-directory size tt area spec
@@ -64,7 +63,8 @@ release: setup ## refuse (exit 1) while the unmet list holds a row
 trend: setup ## phase error against M: transient beside the Adler model -> reports/
 	@$(PY) -m vuoct8.trend --jobs $(JOBS)
 
-faults: faults-osc $(FAULTS_EXTRA) ## apply each planted fault and show the row that catches it
+faults: setup ## every planted fault of tests/faults/ on its own copy, judged by its check (tests/run_faults.py) -> reports/faults.json; exit 1 if one is not caught
+	@$(PY) tests/run_faults.py --jobs $(JOBS)
 
 corners: setup ## full corner set (MOS x passive x T x VDD), cheap start from the OP, with tuning -> reports/corners.*, tuning.png (REUSE=1: read back identical runs)
 	@$(PY) -m vuoct8.charz corners --jobs $(JOBS) $(if $(REUSE),--reuse)
@@ -107,15 +107,12 @@ ci-osc: setup refs ## CI short form of the oscillator: TT + both extremes with t
 	$(PY) -m vuoct8.trend --jobs $(JOBS) && \
 	$(PY) -m vuoct8.charz speed --ci-start $$start
 
-faults-osc: setup ## planted faults of the oscillator (crossover, C_PC cut, tails quartered), each by its row
-	@$(PY) -m vuoct8.faults --jobs $(JOBS)
-
 # The CI command. The measurements first, then the planted faults (each judged against the
 # measurements just made; a fault not caught stops CI), the hand-over checks, the unit tests,
 # and last the spec table with the unmet list (which does not stop CI: `make release` does).
 test: setup refs ## the CI command: every block's short form, all planted faults, hand-over checks, unit tests, then the spec table and the unmet list
 	@start=$$(date +%s); \
-	for t in ci-osc $(CI_MEASURE) faults-osc $(FAULTS_EXTRA) $(CI_AFTER); do \
+	for t in ci-osc $(CI_MEASURE) faults $(CI_AFTER); do \
 	  s=$$(date +%s); echo "== $$t"; TIMEFORMAT="== $$t cpu %U user %S sys"; \
 	  time $(MAKE) --no-print-directory $$t || exit 1; \
 	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \

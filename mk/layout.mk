@@ -1,5 +1,5 @@
 # The layout (issue 6): vuoct8/layout (our laygo2 technology, templates, router, rule, flow)
-.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current layout-trim pex-balance floorplan
+.PHONY: layout drc lvs layout-rule layout-ci  layout-core layout-cp layout-current layout-trim pex-balance floorplan
 
 layout: setup ## build lo8_ring's GDS + LVS netlist (build/layout/), pair rule, reports/layout.{json,png}
 	@$(PY) -m vuoct8.layout.flow layout
@@ -25,11 +25,7 @@ layout-current: setup ## our current-density check of the VDD/VSS metal (kit J_m
 layout-ci: setup ## CI: build the layout, pair rule, current density, LVS and DRC
 	@$(PY) -m vuoct8.layout.flow ci
 
-faults-layout: setup ## planted layout faults: crossover opened, a short, a device mis-sized (LVS), a space cut (DRC), a thin neck, a parallel thin path (current)
-	@$(PY) -m vuoct8.layout.flow faults
-
 CI_MEASURE += layout-ci
-FAULTS_EXTRA += faults-layout
 
 layout-trim: setup ## equal tank-node load: build + extract + dummy-wire table, iterated (phantom routes, halo, reserved isolated stubs, effective load) -> blocks/lo8_ring/layout/tank_trim.json
 	@$(PY) -m vuoct8.layout.trim --reserved --phantom --halo --metric eff --damp 0.9

@@ -1,5 +1,5 @@
 # The regulator (issue 4): blocks/lo8_ldo, vuoct8/ldo.py
-.PHONY: ldo ldo-short ldo-ci ldo-ring faults-ldo ldo-options
+.PHONY: ldo ldo-short ldo-ci ldo-ring  ldo-options
 
 ldo: setup ## the regulator: all corners and 40 Monte Carlo samples -> reports/ldo.*, ldo_mc_full.json
 	@$(PY) -m vuoct8.ldo --jobs $(JOBS)
@@ -12,11 +12,7 @@ ldo-ci: ldo-short ## CI short form of the regulator (the spec rows read its repo
 ldo-ring: setup ## the ring at TT fed by the regulator from the 1.2 V rail; frequency pushing -> reports/ldo_ring.json
 	@$(PY) -m vuoct8.ldo ring --jobs $(JOBS)
 
-faults-ldo: setup ## planted fault: compensation capacitor CC removed must flip exactly the ldo_pm row (needs ldo-ci first)
-	@$(PY) -m vuoct8.ldo fault --jobs $(JOBS)
-
 CI_MEASURE += ldo-ci
-FAULTS_EXTRA += faults-ldo
 
 ldo-options: setup ## what the PSRR rows would take: decap, gate anchor, load-adaptive amplifier, (ideal) ripple feed-forward, simulated -> reports/ldo_psrr_options.{json,md}
 	@$(PY) -m vuoct8.ldo_options --jobs $(JOBS)

@@ -1,5 +1,5 @@
 # The PLL (issue 5): blocks/lo8_{pfd,cp,lf,div,buf,pll,vco_va}, vuoct8/pll_*.py, docs/pll.md
-.PHONY: pll-div pll-div-slow pll-div-stdcell-slow pll-div-slow-margin pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci faults-pll
+.PHONY: pll-div pll-div-slow pll-div-stdcell-slow pll-div-slow-margin pll-lock-behav-58 pll-design cp-mc cp-short pll-lock-behav pll-lock-tr pll-lock-tr-report pll-lock-tr-short pll-ci
 
 pll-design: setup ## loop design as code: the ring's tuning-port C measured (JOBS jobs, ~1 min), filter from Kvco/Icp/Cvar/PM, margins, linear lock -> reports/pll_design.json
 	@NPROC=$(JOBS) $(PY) -m vuoct8.pll_design
@@ -49,8 +49,4 @@ pll-ci: setup
 # The transistor-level short window: two single-thread ngspice jobs side by side (above / below),
 # 111 ns each; fails (exit 1) unless the loop pulls the ring toward 58 x 40 MHz from both sides.
 
-faults-pll: setup ## planted fault: a charge-pump PMOS mis-sized must fail cp_mismatch
-	@$(PY) -m vuoct8.pll_cp fault --samples 8 --jobs $(JOBS)
-
 CI_MEASURE += pll-ci
-FAULTS_EXTRA += faults-pll

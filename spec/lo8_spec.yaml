@@ -477,7 +477,8 @@ rows:
     measure_pex: pll_current_pex.i_total_ma
     by: 43
   # ---------------------------------------------------------------- planted faults: each must be
-  # caught by its check (1 = caught); the fault runs are part of every `make test`
+  # caught by its check (1 = caught); tests/run_faults.py plants every file of tests/faults/ in
+  # its own copy on every `make test`
   - id: fault_cpc_cut
     name: "Planted fault: C_PC cut to M = 0.1 in one core, caught by the phase-error row"
     unit: ""
@@ -486,7 +487,7 @@ rows:
     brief: fault_cpc
     at: {}
     limit: {equals: 1}
-    conditions: faults-osc, 8 fixed-seed MC samples with the fault
+    conditions: make faults, tests/faults/cpc_cut.patch, one fixed-seed MC sample (seed 1) of the TT phase bench
     measure: faults.faults.cpc_cut.caught
     by: 3
   - id: fault_crossover_phase
@@ -497,7 +498,7 @@ rows:
     brief: fault_crossover
     at: {}
     limit: {equals: 1}
-    conditions: faults-osc, TT ring transient with the crossover removed
+    conditions: make faults, tests/faults/crossover_removed.patch, the CI form of the TT ring transient
     measure: faults.faults.crossover_removed.caught
     by: 3
   - id: fault_crossover_lvs
@@ -508,8 +509,8 @@ rows:
     brief: fault_crossover
     at: {}
     limit: {equals: 1}
-    conditions: faults-layout, a copy of the built GDS with the crossover cut
-    measure: layout.faults.open.caught
+    conditions: make faults, tests/faults/layout_crossover_open.py on a copy of the built GDS
+    measure: faults.faults.layout_crossover_open.caught
     by: 6
   - id: fault_tail_quartered
     name: "Planted fault: M3/M4 tail width quartered, caught by the start-up row"
@@ -519,7 +520,7 @@ rows:
     brief: fault_tail
     at: {}
     limit: {equals: 1}
-    conditions: faults-osc, slow corner 0.9 V start-up with the fault
+    conditions: make faults, tests/faults/tail_quartered.patch, one fixed-seed MC sample (seed 1) of the slow-corner 0.9 V start-up bench
     measure: faults.faults.tail_quartered.caught
     by: 3
   - id: fault_cp_pmos
@@ -530,8 +531,8 @@ rows:
     brief: fault_cp
     at: {}
     limit: {equals: 1}
-    conditions: faults-pll, the CI form of the charge-pump characterisation with the fault
-    measure: pll_cp_fault.caught
+    conditions: make faults, tests/faults/cp_pmos_mis_sized.patch, the CI form of the charge-pump characterisation (5 corners, 8 MC samples)
+    measure: faults.faults.cp_pmos_mis_sized.caught
     by: 5
   - id: fault_layout_short
     name: "Planted fault: two nets shorted in the layout, caught by LVS"
@@ -541,8 +542,8 @@ rows:
     brief: faults_generic
     at: {}
     limit: {equals: 1}
-    conditions: faults-layout, a copy of the built GDS
-    measure: layout.faults.short.caught
+    conditions: make faults, tests/faults/layout_net_short.py on a copy of the built GDS
+    measure: faults.faults.layout_net_short.caught
     by: 6
   - id: fault_layout_space
     name: "Planted fault: a Metal3 spacing cut in the layout, caught by DRC"
@@ -552,8 +553,8 @@ rows:
     brief: faults_generic
     at: {}
     limit: {equals: 1}
-    conditions: faults-layout, a copy of the built GDS
-    measure: layout.faults.space.caught
+    conditions: make faults, tests/faults/layout_spacing_cut.py on a copy of the built GDS
+    measure: faults.faults.layout_spacing_cut.caught
     by: 6
   - id: fault_layout_device
     name: "Planted fault: a key device mis-sized in the layout, caught by LVS (device sizes)"
@@ -563,8 +564,8 @@ rows:
     brief: faults_generic
     at: {}
     limit: {equals: 1}
-    conditions: faults-layout, a copy of the built GDS with one finger of core 1's cross pair 40 nm longer (a control copy with the same gate box at its own size must match)
-    measure: layout.faults.device.caught
+    conditions: make faults, tests/faults/layout_device_mis_sized.py on a copy of the built GDS, one finger of core 1's cross pair 5 nm longer (twice the LVS setup's tolerance); its control (the same gate box at its own size) must match
+    measure: faults.faults.layout_device_mis_sized.caught
     by: 6
   - id: fault_layout_current
     name: "Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule"
@@ -572,8 +573,8 @@ rows:
     kind: flag
     ours: "our current-density rule must catch a necked strap and a thin parallel path"
     limit: {equals: 1}
-    conditions: faults-layout, copies of the built GDS
-    measure: [layout.faults.thin.caught, layout.faults.parallel.caught]
+    conditions: make faults, tests/faults/layout_supply_neck.py and layout_thin_parallel.py on copies of the built GDS
+    measure: [faults.faults.layout_supply_neck.caught, faults.faults.layout_thin_parallel.caught]
     by: 6
   - id: fault_ldo_cc
     name: "Planted fault: the regulator's compensation capacitor removed, caught by the phase-margin row"
@@ -581,9 +582,35 @@ rows:
     kind: flag
     ours: "the regulator's stability row must see a missing compensation"
     limit: {equals: 1}
-    conditions: faults-ldo, the CI corners without CC
-    measure: ldo_fault.caught
+    conditions: make faults, tests/faults/ldo_cc_removed.patch, the regulator's CI form without CC
+    measure: faults.faults.ldo_cc_removed.caught
     by: 4
+  - id: fault_pair_rule
+    name: "Planted faults: the pair's common centroid broken, its guard ring opened, a dummy left out, each caught by our pair rule"
+    unit: ""
+    kind: flag
+    ours: "our pair rule (the brief's common centroid, dummies and guard ring) must flag exactly the item each patch breaks"
+    limit: {equals: 1}
+    conditions: make faults, tests/faults/pair_centroid_break.patch, pair_guard_ring_gap.patch, pair_dummy_missing.patch on copies of the layout code, the pair built alone
+    measure: [faults.faults.pair_centroid_break.caught, faults.faults.pair_guard_ring_gap.caught, faults.faults.pair_dummy_missing.caught]
+  - id: fault_lvs_size
+    name: "Planted faults: one device's W, one device's L past the LVS tolerance (ring, charge pump), caught by LVS; their controls within it match"
+    unit: ""
+    kind: flag
+    customer: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut)"
+    brief: faults_generic
+    at: {}
+    limit: {equals: 1}
+    conditions: make faults, tests/faults/{ring,cp}_{w,l}_past_tol.patch (twice the tolerance), each with its control at half the tolerance (tests/faults/controls/)
+    measure: [faults.faults.ring_w_past_tol.caught, faults.faults.ring_l_past_tol.caught, faults.faults.cp_w_past_tol.caught, faults.faults.cp_l_past_tol.caught]
+  - id: fault_lvs_pins
+    name: "Planted faults: two ports swapped in the .subckt line, two pin labels swapped in the layout (ring, charge pump), caught by LVS"
+    unit: ""
+    kind: flag
+    ours: "LVS must see a block's pins as its parent places them, by position: two ports swapped in the schematic's subcircuit line or in the layout's pin labels must fail it"
+    limit: {equals: 1}
+    conditions: make faults, tests/faults/{ring,cp}_ports_swapped.patch and {ring,cp}_pin_labels_swapped.py
+    measure: [faults.faults.ring_ports_swapped.caught, faults.faults.cp_ports_swapped.caught, faults.faults.ring_pin_labels_swapped.caught, faults.faults.cp_pin_labels_swapped.caught]
   # ---------------------------------------------------------------- CI and Phase 2
   - id: ci_time
     name: CI time on two cores, clean clone, bash .ci/run

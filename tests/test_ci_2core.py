@@ -20,8 +20,8 @@ _spec.loader.exec_module(ci)
 
 ROWS = [r for r in spec.load_table() if r["id"] in ("ci_time", "ci_time_ours")]
 FULL = "0123456789abcdef0123456789abcdef01234567"
-STEPS = {"ci-osc": 1019, "layout-ci": 231, "ldo-ci": 162, "pll-ci": 254,
-         "faults-osc": 80, "faults-layout": 41, "faults-ldo": 27, "faults-pll": 7}
+STEPS = {"ci-osc": 1019, "layout-ci": 231, "ldo-ci": 162, "pll-ci": 254, "faults": 155,
+         "handover-ci": 7}
 
 
 def _head(steps=STEPS, extra=""):
@@ -102,7 +102,7 @@ def test_log_without_the_time_summary_is_not_measured(tmp_path):
     """Stopped after four steps: no wall time (the rows are NOT MEASURED), a partial stamp,
     and the steps that did run."""
     steps = dict(list(STEPS.items())[:4])
-    rc, d, res = _parse(tmp_path, _head(steps) + "== faults-osc\n")
+    rc, d, res = _parse(tmp_path, _head(steps) + "== faults\n")
     assert rc == 1
     assert "wall_s" not in d and d["exit_status"] is None and d["cpu_s"] is None
     assert d["steps_s"] == steps

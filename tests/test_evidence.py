@@ -2,7 +2,7 @@
 failed, reproduced on a scratch copy, must now leave its row unmet.
 
 The rows of the issue's table covered here: a negative DRC count and a JSON false as a
-current; a planted fault's report left in reports/; a derived figure whose input went stale
+current; a planted fault's report written in its patched copy; a derived figure whose input went stale
 after it was written; the measuring code changed under the same netlists (a halved formula, a
 non-oscillating sample read as 0 deg); a docstring edit (it must not stale anything). The
 others have their tests beside the code they mend:
@@ -78,13 +78,23 @@ def test_a_flag_is_one_or_zero(tmp_path, value, status):
     assert spec.evaluate(rows=[row], reports=tmp_path)[0]["status"] == status
 
 
-def test_a_fault_runs_report_never_counts_for_the_design(tmp_path):
-    _write(tmp_path, "tt", {"f": 2.27e9}, fault="crossover_removed")
+def test_a_report_of_a_patched_copy_never_counts_for_the_design(tmp_path):
+    """A planted fault's run (tests/run_faults.py) writes its reports in a patched copy of the
+    tree: stamped against the copy's design, they read stale on the design itself."""
+    import shutil
+    root = tmp_path / "tree"
+    for f in report.design_files(["osc"]):
+        (root / f.relative_to(REPO)).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(f, root / f.relative_to(REPO))
+    ring = root / "blocks/lo8_ring/netlist/lo8_ring.spice"
+    old = "XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4P C4N"
+    assert ring.read_text().count(old) == 1
+    ring.write_text(ring.read_text().replace(old, "XCORE1 VDD VSS OUT0 OUT4 C1P C1N C4N C4P"))
+    _write(tmp_path, "tt", {"f": 2.27e9}, root=root)
     row = _one_key_row("f_tt", "tt.f")
-    assert spec.evaluate(rows=[row], reports=tmp_path)[0]["status"] == "FAULT RUN"
-    assert spec.evaluate(rows=[row], reports=tmp_path, fault="another")[0]["status"] == "FAULT RUN"
-    # only that fault's own judgement reads it
-    assert spec.evaluate(rows=[row], reports=tmp_path, fault="crossover_removed")[0]["status"] == "PASS"
+    assert spec.evaluate(rows=[row], reports=tmp_path)[0]["status"] == "STALE"
+    # judged against the copy it was run on, it counts there (the runner's own judgement)
+    assert spec.evaluate(rows=[row], reports=tmp_path, root=root)[0]["status"] == "PASS"
     _write(tmp_path, "tt", {"f": 2.27e9})
     assert spec.evaluate(rows=[row], reports=tmp_path)[0]["status"] == "PASS"
 

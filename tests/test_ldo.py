@@ -1,6 +1,6 @@
 """lo8_ldo: unit tests of the driver's helpers (no ngspice) and checks on the CI reports
-(reports/ldo_short.json, ldo_<condition>.json, ldo_mc.json, ldo_fault.json, produced by
-`make ldo-ci` / `make faults-ldo` before pytest)."""
+(reports/ldo_short.json, ldo_<condition>.json, ldo_mc.json, produced by `make ldo-ci` before
+pytest; the compensation fault is tests/faults/ldo_cc_removed.patch, tests/test_faults.py)."""
 import json
 
 import pytest
@@ -9,7 +9,6 @@ from vuoct8 import REPO, ldo, report, spec
 
 REPORTS = REPO / "reports"
 SHORT = REPORTS / "ldo_short.json"
-FAULT = REPORTS / "ldo_fault.json"
 
 
 def test_params_written(tmp_path):
@@ -36,8 +35,9 @@ def test_netlist_uses_kit_devices_only():
 def test_variants(tmp_path):
     loop = ldo.netlist_variant("loop", tmp_path).read_text()
     assert "XME2 D2 FBX ET" in loop and "VINJ FBX FB" in loop
-    nocc = ldo.netlist_variant("loop_nocc", tmp_path).read_text()
-    assert "XCC " not in nocc and "XCC " in ldo.NETLIST.read_text()
+    assert "XME2 D2 FB ET" not in loop and "XME2 D2 FB ET" in ldo.NETLIST.read_text()
+    # the loop copy keeps every device of the netlist (the compensation too)
+    assert "XCC " in loop
 
 
 def test_libs_and_pm():
@@ -140,21 +140,6 @@ def test_condition_reports_complete(short):
         assert d["pm_min_deg"] == min(pms)
     mc = json.loads((REPORTS / "ldo_mc.json").read_text())
     assert mc["samples"] == 8 and mc["vout_min3s"] < mc["vout_min"] <= mc["vout_max"] < mc["vout_max3s"]
-
-
-def test_fault_caught(long_report):
-    assert FAULT.exists(), "reports/ldo_fault.json missing: run `make faults-ldo`"
-    f = json.loads(FAULT.read_text())
-    assert f["caught"] == 1 and not isinstance(f["caught"], bool) and f["flipped_rows"] == ["ldo_pm"]
-    assert f["status"] == "FAIL" and f["pm_min_deg"] < 45
-    # the design's row must not fail on its own. It reads the full run (reports/ldo.json) too:
-    # while that long run counts, the row passes; while it is partial (ss/wcs/-40 C does not
-    # converge) or stale (a design or measuring-code change since), long_report has asserted
-    # that the row stands in the unmet list naming it, and the row says which
-    if long_report("ldo") is not None:
-        assert f["status_design"] == "PASS"
-    else:
-        assert f["status_design"] in ("PARTIAL", "STALE")
 
 
 # ---------------------------------------------------------------- the ring through the regulator

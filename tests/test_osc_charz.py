@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from vuoct8 import charz, faults
+from vuoct8 import charz
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
@@ -61,15 +61,6 @@ def test_speed_reported(report):
     s = report("speed")
     assert s["corners_short"]["s_per_run"] > 0 and s["mc_phase_short"]["s_per_sample"] > 0
     assert s["mc_startup_short"]["s_per_sample"] > 0
-
-
-def test_fault_edits_apply(tmp_path):
-    import json
-    from vuoct8 import design
-    sizing = json.loads(design.REPORT.read_text())
-    for f in faults.FAULTS:
-        nets = faults.apply(f, tmp_path / f["name"], sizing)
-        assert any(str(tmp_path) in str(n) for n in nets)
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow", "fast"])

@@ -1,5 +1,6 @@
 """PLL (issue 5): the loop-design code, the lock analysis on synthetic edges (no ngspice), the
-charge pump and its planted fault (ngspice, ~2 s each), and the CI reports."""
+charge pump (ngspice, ~2 s each), and the CI reports (the pump's planted fault:
+tests/faults/cp_pmos_mis_sized.patch, tests/run_faults.py)."""
 import json
 import math
 import re
@@ -106,20 +107,12 @@ def test_blocks_use_kit_and_stdcell_devices_only():
             assert KIT_DEV.match(model), f"{blk}: {model}"
 
 
-def test_fault_line_unique():
-    assert pll_cp.NETLIST.read_text().count(pll_cp.FAULT["old"]) == 1
-
-
-def test_cp_matches_at_tt_and_fault_does_not(tmp_path):
+def test_cp_matches_at_tt(tmp_path):
     c = pll_cp.CORNERS["tt_27C_1.20V"]
     good = pll_cp.run_one("good", c, tmp_path)
     assert good["mismatch_pct"] < 5.0
     icp_ua = pll_design.ICP * 1e6      # the design's pump current (400 uA): the same -10/+20 % band
     assert 0.9 * icp_ua < good["iup_ua"][0] < 1.2 * icp_ua
-    bad_nl = tmp_path / "bad.spice"
-    bad_nl.write_text(pll_cp.NETLIST.read_text().replace(pll_cp.FAULT["old"], pll_cp.FAULT["new"]))
-    bad = pll_cp.run_one("bad", c, tmp_path, netlist=bad_nl)
-    assert bad["mismatch_pct"] > 5.0
 
 
 def test_spec_rows_wired():
@@ -146,8 +139,6 @@ def test_ci_reports(report):
         assert r["complete"] and r["side"] == side, (side, r)
         assert r["pull_ok"] == 1, (side, r)
     assert tr["pull_ok"] == 1
-    f = report("pll_cp_fault")
-    assert f["caught"] and f["flipped_rows"] == ["cp_mismatch"]
 
 
 def test_full_lock_behav(long_report):

@@ -103,8 +103,8 @@ def test_not_built_is_unmet_in_its_column(tmp_path):
 
 
 def test_the_brief_rows_of_not_built_parts_are_listed():
-    """Phase 2, the extracted charge pump, the transistor lock on the extracted core and the
-    layout device-size fault are rows with status `not built` until they exist."""
+    """Phase 2, the extracted charge pump and the transistor lock on the extracted core are rows
+    with status `not built` until they exist."""
     rows = {r["id"]: r for r in ROWS}
     assert rows["frac_n"]["measure"] == spec.NOT_BUILT and rows["quadrature"]["measure"] == spec.NOT_BUILT
     assert rows["cp_mismatch"]["measure_pex"] == spec.NOT_BUILT
@@ -244,17 +244,6 @@ def test_table_prints_the_customer_text_and_corner_whole(tmp_path):
     assert " ".join(row["conditions"].split()) in " ".join(spec.unmet_text(res).split())
 
 
-def test_fault_caught_on_a_row_the_design_passes_or_fails():
-    base = {"status": "PASS", "value": 150.0, "limit": {"max": 200.0}}
-    assert spec.fault_caught(base, {"status": "FAIL", "value": float("inf")})
-    assert not spec.fault_caught(base, {"status": "PASS", "value": 190.0})
-    failing = {"status": "FAIL", "value": 275.0, "limit": {"max": 200.0}}
-    assert spec.fault_caught(failing, {"status": "FAIL", "value": float("inf")})
-    assert not spec.fault_caught(failing, {"status": "FAIL", "value": 270.0})      # not seen
-    stale = {"status": "STALE", "value": 150.0, "limit": {"max": 200.0}}
-    assert spec.fault_caught(stale, {"status": "FAIL", "value": 300.0})
-
-
 # ---------------------------------------------------------------- the table's schema
 def _table(tmp_path, text):
     p = tmp_path / "t.yaml"
@@ -385,35 +374,3 @@ def test_band_in_code_reads_the_spec():
     assert charz.MAX_RATING == {r["id"]: r for r in ROWS}["device_stress"]["limit"]["max"]
 
 
-def _row_each(status, value, each, limit=None):
-    return dict(status=status, value=value, limit=limit or {"equals": 1.0},
-                each=[dict(key=k, value=v) for k, v in each])
-
-
-def test_fault_caught_at_one_source_of_a_row_the_design_fails_elsewhere():
-    """phase_order fails on the design at the slow corner (no oscillation, 0); the crossover
-    fault takes TT from 1 to 0: caught at tt.right_mode, though the row's worst stays 0."""
-    base = _row_each("FAIL", 0.0, [("tt.right_mode", 1.0), ("corner_slow.right_mode", 0.0)])
-    fault = _row_each("FAIL", 0.0, [("tt.right_mode", 0.0), ("corner_slow.right_mode", 0.0)])
-    assert spec.sources_moved(base, fault) == ["tt.right_mode"]
-    assert spec.fault_caught(base, fault)
-    # both orders: a fault that RESTORES the TT flag is not caught
-    assert spec.sources_moved(fault, base) == [] and not spec.fault_caught(fault, base)
-
-
-def test_fault_not_caught_when_no_source_moves_past_the_limit():
-    lim = {"max": 200.0}
-    base = _row_each("FAIL", float("inf"), [("a", float("inf")), ("b", 150.0)], lim)
-    same = _row_each("FAIL", float("inf"), [("a", float("inf")), ("b", 150.0)], lim)
-    assert not spec.fault_caught(base, same)
-    # b moves but stays within the limit: not a catch
-    inside = _row_each("FAIL", float("inf"), [("a", float("inf")), ("b", 199.0)], lim)
-    assert spec.sources_moved(base, inside) == [] and not spec.fault_caught(base, inside)
-    # b just past the limit: caught
-    past = _row_each("FAIL", float("inf"), [("a", float("inf")), ("b", 200.5)], lim)
-    assert spec.sources_moved(base, past) == ["b"] and spec.fault_caught(base, past)
-    # a source with no number on one side is never a catch (missing is not a pass either way)
-    gap = _row_each("FAIL", float("inf"), [("a", float("inf")), ("b", None)], lim)
-    assert spec.sources_moved(base, gap) == [] and spec.sources_moved(gap, past) == []
-    nan = _row_each("FAIL", float("inf"), [("a", float("inf")), ("b", float("nan"))], lim)
-    assert spec.sources_moved(base, nan) == []

@@ -4,7 +4,6 @@
                                                 reports/ldo_psrr.png, reports/ldo_mc.png
     python -m vuoct8.ldo ring [--rail 1.2]      the ring supplied through the regulator at TT
                                                 -> reports/ldo_ring.json (with supply pushing)
-    python -m vuoct8.ldo fault                  compensation capacitor removed -> reports/ldo_fault.json
     python -m vuoct8.ldo params                 rewrite blocks/lo8_ldo/netlist/lo8_ldo_params.spice
 
 Every ngspice job is single-threaded; at most --jobs (default parallel.default_jobs(), capped at
@@ -111,18 +110,13 @@ def libs(mos, pas, mismatch=False):
 
 def netlist_variant(kind, out_dir):
     """A copy of the netlist for a bench: 'loop' (FB gate on FBX, VINJ between them: bench-only
-    ideal source for the loop-gain run), 'nocc' (the planted fault: the compensation capacitor CC removed), or
-    'loop_nocc' (both)."""
+    ideal source for the loop-gain run)."""
     text = NETLIST.read_text()
     if "loop" in kind:
         old = "XME2 D2 FB ET VSS"
         assert text.count(old) == 1
         text = text.replace(old, "XME2 D2 FBX ET VSS")
         text = text.replace(".ends lo8_ldo", "VINJ FBX FB dc 0 ac 0\n.ends lo8_ldo")
-    if "nocc" in kind:
-        lines = [l for l in text.splitlines() if not l.startswith("XCC ")]
-        assert len(lines) == len(text.splitlines()) - 1
-        text = "\n".join(lines) + "\n"
     out = Path(out_dir) / f"lo8_ldo_{kind}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -331,7 +325,7 @@ def characterise(short, jobs):
 
 def worst(vals, fn):
     """The worst (fn: min or max) of a list of figures, None when there is none; a figure that
-    is no number (None, NaN) makes it None too: never skipped (the fault run's PM)."""
+    is no number (None, NaN) makes it None too: never skipped."""
     w = worst_of(list(enumerate(vals)), fn)
     return None if w.invalid else w.value
 
@@ -650,71 +644,6 @@ def plot_mc(v, path):
     plt.close(fig)
 
 
-# ------------------------------------------------------------------------------ fault
-def run_fault(jobs=2):
-    """Planted fault: the compensation capacitor CC (VOUT to the cascode node NC) removed (netlist copy). Only the loop-gain/PSRR
-    bench is rerun (a capacitor changes no DC result); its figures replace those of the CI's
-    per-condition reports in a copy of reports/, and the spec table is judged on the copy.
-    Caught when exactly one row changes status, ldo_pm, and it is caught by spec.fault_caught
-    (it FAILs with the fault and did not on the design, or moved further past the limit)."""
-    from . import spec
-    import shutil
-    write_params()
-    fault = "compensation capacitor CC removed"
-    root = BUILD / "fault"
-    items = [("ac", f"nocc_{n}_{vin:.2f}V", c, root, vin, "loop_nocc")
-             for n, c in SHORT.items() for vin in AC_VINS]
-    res = pmap(job, items, min(jobs, MAX_JOBS), "ldo fault")
-    rep_dir = root / "reports"
-    if rep_dir.exists():
-        shutil.rmtree(rep_dir)
-    rep_dir.mkdir(parents=True)
-    for f in REPORTS.glob("*.json"):
-        shutil.copy(report.read_path(f), rep_dir / f.name)
-    missing = [n for n in SHORT if not report.read_path(REPORTS / f"ldo_{n}.json").is_file()]
-    fault_failed = {n: [f"ldo fault ac {k[1]}: {v['error']}" for k, v in res.items()
-                        if "error" in v and k[1].startswith(f"nocc_{n}_")] for n in SHORT}
-    pm = {}
-    for n, c in SHORT.items():
-        if n in missing:
-            continue
-        acs = {vin: res.get(("ac", f"nocc_{n}_{vin:.2f}V", vin), {}) for vin in AC_VINS}
-        pms = [p for a in acs.values() for p in a.get("pm_deg", [])]
-        d = json.loads(report.read_path(REPORTS / f"ldo_{n}.json").read_text())
-        d.pop("provenance", None)      # the design's stamp: the copy is stamped as the fault's
-        d["pm_min_deg"] = worst(pms, min) if len(pms) == len(AC_VINS) * len(AC_LOADS) else None
-        d["psrr_1m_db"] = acs[PSRR_VIN].get("psrr_1m_db")
-        d["psrr_40m_db"] = acs[PSRR_VIN].get("psrr_40m_db")
-        d["psrr_1m_db_vlo"] = acs[VLO].get("psrr_1m_db")
-        d["psrr_40m_db_vlo"] = acs[VLO].get("psrr_40m_db")
-        d["pm_deg"] = {f"{vin:.2f}V": a.get("pm_deg") for vin, a in acs.items()}
-        pm[n] = d["pm_min_deg"]
-        # the design's failed items of the condition stay (its DC figures are copied), the
-        # fault's failed runs join them
-        d["failed_items"] = list(d.get("failed_items") or []) + fault_failed[n]
-        failed_report.write(rep_dir / f"ldo_{n}.json", d, fault=fault)
-    before_rows = {r["id"]: r for r in spec.evaluate(reports=REPORTS)}
-    after_rows = {r["id"]: r for r in spec.evaluate(reports=rep_dir, fault=fault)}
-    before = {k: r["status"] for k, r in before_rows.items()}
-    after = {k: r["status"] for k, r in after_rows.items()}
-    flipped = sorted(k for k in before if before[k] != after[k])
-    caught = (not missing and flipped == ["ldo_pm"]
-              and spec.fault_caught(before_rows["ldo_pm"], after_rows["ldo_pm"]))
-    out = dict(name=fault, must_fail="ldo_pm",
-               status_design=before.get("ldo_pm"), status=after.get("ldo_pm"),
-               flipped_rows=flipped, pm_min_deg=worst(list(pm.values()), min), pm_min_deg_per_condition=pm,
-               missing_reports=missing, caught=int(bool(caught)),
-               failed_items=[t for n in SHORT for t in fault_failed[n]],
-               conditions=dict(corner="tt/slow/fast/hot", vdd=f"VIN {VLO}/{VNOM}/{VHI} V",
-                               loads=list(AC_LOADS)))
-    failed_report.write(REPORTS / "ldo_fault.json", out)
-    print(f"ldo fault (CC removed): ldo_pm {before.get('ldo_pm')} -> {after.get('ldo_pm')}, "
-          f"PM without CC {out['pm_min_deg']}, rows changed: {flipped or 'none'} -> "
-          f"{'CAUGHT' if caught else 'NOT CAUGHT'}"
-          + (f" (missing CI reports: {missing}; run the short form first)" if missing else ""))
-    return out
-
-
 # ------------------------------------------------------------------------------ ring from the LDO
 # The pushing run: ONE transient of the ring through the regulator. The rail sits at VNOM until
 # the ring oscillates and the regulator has recovered from the ring's start (the ring's current
@@ -881,7 +810,7 @@ def cmd_ring(rail, jobs):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cmd", nargs="?", default="char", choices=("char", "ring", "fault", "params"))
+    ap.add_argument("cmd", nargs="?", default="char", choices=("char", "ring", "params"))
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--rail", type=float, default=1.2)
@@ -891,9 +820,6 @@ def main(argv=None):
         return 0
     if a.cmd == "ring":
         return cmd_ring(a.rail, a.jobs)
-    if a.cmd == "fault":
-        r = run_fault(a.jobs)
-        return 0 if r["caught"] else 1
     rep = characterise(a.short, a.jobs)
     ok = write_reports(rep, a.short)
     print(f"ldo{'_short' if a.short else ''}: " + ", ".join(

@@ -1,8 +1,6 @@
 """lo8_cp: charge-pump up/down matching over corners and fixed-seed Monte Carlo (issue 5).
 
     python -m vuoct8.pll_cp [--samples N] [--short] [--jobs J]  -> reports/pll_cp[_short].json
-    python -m vuoct8.pll_cp fault [--samples N]                 one CP PMOS mis-sized: the
-                                                  cp_mismatch row must FAIL -> reports/pll_cp_fault.json
 
 Mismatch at each control voltage v in 0.3-0.7 V: (I_up(v) - I_dn(v)) / ((I_up + I_dn)/2), from a
 DC sweep of the output (bench source) with UP only, then DN only. A sample's figure is the
@@ -36,13 +34,6 @@ CORNERS = {f"{m}_{int(t)}C_{v:.2f}V": dict(mos=m, temp=t, vdd=v)
            for v in (1.08, 1.2, 1.32)}
 SHORT_CORNERS = {k: CORNERS[k] for k in ("tt_27C_1.20V", "ss_125C_1.08V", "ff_-40C_1.32V",
                                           "sf_125C_1.08V", "fs_-40C_1.08V")}
-
-# the planted fault: the main up-current PMOS 12.5 % too wide (m 32 -> 36)
-FAULT = dict(name="cp_pmos_missized",
-             what="main charge-pump PMOS source XMPS m=32 -> m=36 (12.5 % too wide)",
-             old="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=32",
-             new="XMPS SP PB VDD VDD sg13_lv_pmos w=20u l=2u ng=2 m=36",
-             must_fail="cp_mismatch")
 
 
 def libs(mos, mismatch=False, pas="typ"):
@@ -134,70 +125,17 @@ def characterise(samples, corners, jobs, netlist=NETLIST, tag=""):
     return out
 
 
-def write(rep, name, folder=REPORTS, fault=None):
-    """The report <name>.json in `folder` (reports/, or a fault run's scratch report folder:
-    then `fault` names the planted fault)."""
-    failed_report.write(Path(folder) / f"{name}.json", rep, fault=fault)
-
-
-def fault(samples, jobs):
-    """Mis-size the main PMOS in a copy of the netlist and judge cp_mismatch from its report."""
-    from . import spec
-    text = NETLIST.read_text()
-    if text.count(FAULT["old"]) != 1:
-        raise RuntimeError("fault line not unique in lo8_cp.spice")
-    folder = REPO / "build/faults" / FAULT["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    nl = folder / "lo8_cp.spice"
-    nl.write_text(text.replace(FAULT["old"], FAULT["new"]))
-    rep = characterise(samples, {"tt_27C_1.20V": CORNERS["tt_27C_1.20V"]}, jobs, netlist=nl,
-                       tag="_fault")
-    rdir = folder / "reports"
-    import shutil
-    shutil.rmtree(rdir, ignore_errors=True)    # a fresh snapshot: other rows read today's reports
-    rdir.mkdir()
-    # the fault's report stands in for every pll_cp report the spec rows read
-    snap_stems = ("pll_cp", "pll_cp_short")
-    snap = {f.name: report.read_path(f).read_text() for f in REPORTS.glob("*.json")}
-    for name, text in snap.items():
-        # every other report as it is (pll_cp_fault.json too: the fault's own row is not a
-        # figure of the design, and reading it in one snapshot only would flip it)
-        if Path(name).stem not in snap_stems:
-            (rdir / name).write_text(text)
-    bdir = folder / "reports_base"          # the same snapshot with the design's own pll_cp reports
-    shutil.rmtree(bdir, ignore_errors=True)
-    bdir.mkdir()
-    for name, text in snap.items():
-        (bdir / name).write_text(text)
-    for stem in snap_stems:
-        write(rep, stem, rdir, fault=FAULT["name"])
-    base_rows = {r["id"]: r for r in spec.evaluate(reports=bdir)}
-    fault_rows = {r["id"]: r for r in spec.evaluate(reports=rdir, fault=FAULT["name"])}
-    base = {k: r["status"] for k, r in base_rows.items()}
-    rows = {k: r["status"] for k, r in fault_rows.items()}
-    must = FAULT["must_fail"]
-    flipped = sorted(k for k in rows if rows[k] != base[k])
-    res = dict(FAULT, status=rows[must], baseline=base[must],
-               flipped_rows=flipped, mismatch_pct=rep["mismatch_pct"],
-               caught=int(spec.fault_caught(base_rows[must], fault_rows[must])
-                          and [k for k in flipped if k != must] == []),
-               failed_items=rep["failed_items"])          # the fault run's own failed jobs
-    write(res, "pll_cp_fault")
-    print(f"fault {FAULT['name']}: mismatch {rep['mismatch_pct']:.2f} %, row cp_mismatch "
-          f"{base['cp_mismatch']} -> {rows['cp_mismatch']}, rows flipped {flipped} -> "
-          f"{'CAUGHT' if res['caught'] else 'NOT CAUGHT'}")
-    return 0 if res["caught"] else 1
+def write(rep, name, folder=REPORTS):
+    """The report <name>.json in `folder` (reports/ by default)."""
+    failed_report.write(Path(folder) / f"{name}.json", rep)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
-    ap.add_argument("what", nargs="?", default="run", choices=("run", "fault"))
     ap.add_argument("--samples", type=int, default=40)
     ap.add_argument("--short", action="store_true")
     ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
-    if a.what == "fault":
-        return fault(a.samples, a.jobs)
     corners = SHORT_CORNERS if a.short else CORNERS
     rep = characterise(a.samples, corners, a.jobs, tag="_short" if a.short else "")
     name = "pll_cp_short" if a.short else "pll_cp"

@@ -16,15 +16,12 @@ A report's stamp (`provenance`) holds:
 - `complete`: False for a run that did not complete: a transient stopped early, or any bench,
   corner or sample that failed, did not oscillate or lacks a measurement; `failed` then names
   each such item. Such a report is never counted as a pass (vuoct8/spec.py).
-- `fault`: the name of the planted fault, for reports of a fault run (they carry the digest
-  of the design the fault was planted in). A fault run's report never counts for the design;
-  only a fault's own judgement reads it (spec.evaluate(fault=NAME)).
 - `inputs`: for a report computed from other reports (a fit, a check against the
   characterisation), each input report's design digest when it was read. At judging time each
   input must still be fresh and still carry that digest, else the derived report is stale.
 
 A section of a report (a dict under a key) may carry a `provenance` of its own: the step that
-computed that section stamped it (vuoct8/layout/flow.py: build, DRC, LVS, rules, faults), and
+computed that section stamped it (vuoct8/layout/flow.py: build, DRC, LVS, rules, current), and
 the judge reads the innermost stamp along a key's path, so a result keeps the stamp of the
 run that computed it.
 
@@ -68,7 +65,7 @@ DESIGN_SETS = {
     "layout": [f"vuoct8/layout/{m}.py" for m in ("__init__", "assemble", "blocks", "build", "canvas",
                                                   "cdl", "router", "tech", "templates", "trim")]
               + ["blocks/lo8_ring/layout/tank_trim.json"],
-    # the checks run on that geometry (DRC/LVS runners, our rules, the planted layout faults)
+    # the checks run on that geometry (DRC/LVS runners, our rules, the current check)
     "layout_checks": [f"vuoct8/layout/{m}.py" for m in ("check", "current", "flow", "rules")],
     # the extraction and its reading
     "pex": ["vuoct8/pex.py", "vuoct8/layout/balance.py"],
@@ -83,6 +80,9 @@ DESIGN_SETS = {
     # the floorplan study (issue 36): its own code (the ring it runs is in "osc", the block
     # area it reads from today's layout in "layout")
     "floorplan": [],
+    # the planted faults (tests/faults/, one file each) and the runner that plants them in
+    # copies (tests/run_faults.py): the product holds none
+    "faults": ["tests/faults/*", "tests/faults/controls/*", "tests/run_faults.py"],
 }
 
 # The Python that measures, by set: these entry modules and every vuoct8 module they import at
@@ -94,7 +94,7 @@ DESIGN_SETS = {
 CODE_ENTRIES = {
     # coils / coupling: the coil's centre line and the Neumann sums its L comes from
     # (inductor.l_segment_sum imports them inside a function)
-    "osc": ["charz", "tt", "trend", "faults", "pn_trnoise", "design", "inductor", "ring", "wiring",
+    "osc": ["charz", "tt", "trend", "pn_trnoise", "design", "inductor", "ring", "wiring",
             "coils", "coupling"],
     "ldo": ["ldo", "ldo_options"],
     "pll": ["pll_cp", "pll_design", "pll_lock", "pll_tr", "pll_tr_lock"],
@@ -135,7 +135,8 @@ REPORT_SETS = [
     ("pll_*", ["pll", "osc"]),
     ("lo_model", ["osc", "lo_va"]),
     ("datasheet", ALL_SETS),
-    ("faults", ["osc"]),
+    # a fault's verdict depends on the design it is planted in and on the checks that judge it
+    ("faults", ["osc", "ldo", "pll", "layout", "layout_checks", "faults"]),
     ("*", ["osc"]),
 ]
 
@@ -335,7 +336,7 @@ def _report_path(path, reports=None):
     return path
 
 
-def stamp(stem, complete=True, fault=None, inputs=None, failed=None, root=REPO):
+def stamp(stem, complete=True, inputs=None, failed=None, root=REPO):
     """The provenance of report `stem` (or of one section of it, written by one step).
     failed: names of the benches, corners or samples that failed (each with why): any makes
     the stamp incomplete. inputs: the reports (stems or paths) it was computed from."""
@@ -345,8 +346,6 @@ def stamp(stem, complete=True, fault=None, inputs=None, failed=None, root=REPO):
                complete=bool(complete) and not failed)
     if failed:
         out["failed"] = failed
-    if fault:
-        out["fault"] = fault
     if inputs:
         out["inputs"] = {}
         for i in inputs:
@@ -366,7 +365,7 @@ def _load(path):
 
 def _input(stem, reports=None, root=REPO, _seen=()):
     """(state, design digest) of a report another one is computed from, judged now: state is
-    'ok', 'stale', 'partial', 'fault' or 'missing'."""
+    'ok', 'stale', 'partial' or 'missing'."""
     d = _load(read_path(_report_path(stem, reports)))
     if not isinstance(d, dict):
         return "missing", None
@@ -375,7 +374,7 @@ def _input(stem, reports=None, root=REPO, _seen=()):
             prov.get("design_digest") if isinstance(prov, dict) else None)
 
 
-def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_keys=False, root=REPO):
+def write(path, data, complete=True, inputs=None, failed=None, sort_keys=False, root=REPO):
     """Write `data` (a dict) as the JSON report `path` (a path, or a stem under reports/),
     stamped. `complete`: False for a run that stopped before its planned end; `failed`: the
     items that failed (makes it incomplete); `inputs`: the reports (stems or paths) it was
@@ -385,21 +384,17 @@ def write(path, data, complete=True, fault=None, inputs=None, failed=None, sort_
     if not isinstance(data, dict):
         raise TypeError(f"report {path.name}: a report is a JSON object")
     data = dict(data)
-    data["provenance"] = stamp(path.stem, complete=complete, fault=fault, inputs=inputs, failed=failed, root=root)
+    data["provenance"] = stamp(path.stem, complete=complete, inputs=inputs, failed=failed, root=root)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, default=float, sort_keys=sort_keys) + "\n")
     return path
 
 
-def check_stamp(stem, prov, root=REPO, reports=None, fault=None, _seen=()):
+def check_stamp(stem, prov, root=REPO, reports=None, _seen=()):
     """(state, source) of one stamp: see check()."""
     if not isinstance(prov, dict) or "design_digest" not in prov:
         return "stale", "committed, stale: no design digest"
     src = "this run" if prov.get("run") and prov.get("run") == current_run() else "committed"
-    if prov.get("fault"):
-        src += f", fault {prov['fault']}"
-        if prov["fault"] != fault:
-            return "fault", f"{src}: a planted fault's run, never a figure of the design"
     if prov["design_digest"] != design_digest(sets_for(stem), root):
         return "stale", f"{src}, stale: design digest differs"
     bad = {}
@@ -420,11 +415,10 @@ def check_stamp(stem, prov, root=REPO, reports=None, fault=None, _seen=()):
     return "ok", src
 
 
-def check(stem, data, root=REPO, reports=None, fault=None, _seen=()):
+def check(stem, data, root=REPO, reports=None, _seen=()):
     """(state, source) of a report read back: state is 'ok', 'stale' (no stamp, a digest that
     differs from the design in use, or an input that is not fresh now), 'partial' (the run
-    says it did not complete, naming what failed), or 'fault' (a planted fault's run, unless
-    `fault` names that fault); source says where the figure comes from: 'this run' or
+    says it did not complete, naming what failed); source says where the figure comes from: 'this run' or
     'committed', with the reason when it does not count ('committed, stale: ...')."""
     prov = data.get("provenance") if isinstance(data, dict) else None
-    return check_stamp(stem, prov, root, reports, fault, _seen)
+    return check_stamp(stem, prov, root, reports, _seen)

@@ -13,8 +13,6 @@ A column's status, from its sources (one report key per corner or run):
 - STALE       a source's report has no design digest, or one that differs from the design in
               use: netlists, benches and the code that measures (vuoct8/report.py); or it was
               computed from a report that is not fresh now;
-- FAULT RUN   a source's report was written by a planted fault's run (never a figure of the
-              design; only that fault's own judgement reads it);
 - PARTIAL     a source's run says it did not complete (a bench, corner or sample failed, did
               not oscillate or lacks a measurement: the source names it); a partial run's
               figure already past the limit is a FAIL;
@@ -50,7 +48,7 @@ ROW_KEYS = {"id", "name", "unit", "scale", "kind", "customer", "ours", "limit", 
 REQUIRED = {"id", "name", "unit", "limit", "conditions", "measure"}
 KINDS = {"value", "count", "flag"}
 LIMIT_KEYS = {"min", "max", "equals"}
-UNMET = {"FAIL", "NOT MEASURED", "STALE", "FAULT RUN", "PARTIAL", "INVALID", "OFF CONDITIONS", "NOT BUILT"}
+UNMET = {"FAIL", "NOT MEASURED", "STALE", "PARTIAL", "INVALID", "OFF CONDITIONS", "NOT BUILT"}
 
 
 class SpecError(ValueError):
@@ -153,12 +151,11 @@ def _read(stem, reports):
     return d
 
 
-def lookup(measure, reports=None, fault=None, root=REPO):
+def lookup(measure, reports=None, root=REPO):
     """'tt.f' -> dict(value, cond, state, source): the report's key, its conditions, whether
-    the figure counts ('ok', 'stale', 'partial', 'fault', or 'missing' for no report or no
+    the figure counts ('ok', 'stale', 'partial', or 'missing' for no report or no
     key). The stamp that decides is the innermost `provenance` along the key's path (a section
-    stamped by the step that computed it, vuoct8/report.py), else the report's own. `fault`:
-    the planted fault whose run is being judged (its reports count there, and only there)."""
+    stamped by the step that computed it, vuoct8/report.py), else the report's own."""
     stem, _, key = measure.partition(".")
     reports = REPORTS if reports is None else reports
     d = _read(stem, reports)
@@ -172,7 +169,7 @@ def lookup(measure, reports=None, fault=None, root=REPO):
         v = v[part]
         if isinstance(v, dict) and "provenance" in v:
             prov = v["provenance"]
-    state, source = report.check_stamp(stem, prov, root=root, reports=reports, fault=fault)
+    state, source = report.check_stamp(stem, prov, root=root, reports=reports)
     return dict(value=v, cond=d.get("conditions"), state=state, source=source)
 
 
@@ -256,7 +253,7 @@ def _worst(row, pairs):
     return max(pairs, key=lambda p: _badness(row, p[0]))
 
 
-def measure_column(keys, r, reports, fault=None, root=REPO):
+def measure_column(keys, r, reports, root=REPO):
     """Judge one column (`measure` or `measure_pex`): one key or a list (one per corner or run).
     Returns dict(status, value, corner, source, each, missing)."""
     keys = [keys] if isinstance(keys, str) else list(keys)
@@ -265,7 +262,7 @@ def measure_column(keys, r, reports, fault=None, root=REPO):
                     source="not built yet", each=[], missing=[])
     each, missing = [], []
     for k in keys:
-        got = lookup(k, reports, fault=fault, root=root)
+        got = lookup(k, reports, root=root)
         if got["state"] == "missing":
             missing.append(k)
             each.append(dict(key=k, value=None, state="missing", source=got["source"]))
@@ -288,7 +285,6 @@ def measure_column(keys, r, reports, fault=None, root=REPO):
     else:
         states = {e["state"] for e in each}
         status = ("NOT MEASURED" if "missing" in states else "STALE" if "stale" in states else
-                  "FAULT RUN" if "fault" in states else
                   "PARTIAL" if "partial" in states else "INVALID" if "invalid" in states else "PASS")
         # the figure shown: the worst of what was counted, else of what is there (marked)
         pool = counted if status == "PASS" else numeric
@@ -332,11 +328,11 @@ def _hold(col, problems):
     return col
 
 
-def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
+def evaluate(rows=None, reports=None, root=REPO, conditions=None):
     """Judge every row in both columns. A row without `measure_pex` has no extracted figure
     (the regulator alone, the layout checks, area): its extracted column is None ("n/a").
-    `fault`: judging a planted fault's run (its reports count); `root`: the tree whose design
-    the reports must describe (a scratch copy in the tests). `conditions`: hold each row's
+    `root`: the tree whose design the reports must describe (a scratch copy in the tests, a
+    patched copy in tests/run_faults.py). `conditions`: hold each row's
     sources to its `at` (vuoct8/spec_sources.py); by default the table's own rows are held,
     and a list of rows passed in (the judge's unit tests) is not unless asked."""
     conditions = rows is None if conditions is None else conditions
@@ -348,8 +344,8 @@ def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
         r.setdefault("scale", 1.0)
         r["scale"] = float(r["scale"])
         r.setdefault("kind", "value")
-        sch = measure_column(r["measure"], r, reports, fault, root)
-        pex = measure_column(r["measure_pex"], r, reports, fault, root) if r.get("measure_pex") else None
+        sch = measure_column(r["measure"], r, reports, root)
+        pex = measure_column(r["measure_pex"], r, reports, root) if r.get("measure_pex") else None
         if conditions:
             probs = _source_problems(r, reports)
             sch, pex = _hold(sch, probs["measure"]), _hold(pex, probs["measure_pex"])
@@ -357,7 +353,7 @@ def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
         shown, shown_state = {}, {}
         for label, k in (r.get("show") or {}).items():
             k, scale = k if isinstance(k, list) else (k, 1.0)     # [key, scale] for other units
-            got = lookup(k, reports, fault=fault, root=root)
+            got = lookup(k, reports, root=root)
             v = _number(got["value"])
             shown[label] = None if v is None else v * scale
             shown_state[label] = got["state"]
@@ -371,51 +367,9 @@ def evaluate(rows=None, reports=None, fault=None, root=REPO, conditions=None):
     return out
 
 
-def _num(v):
-    return isinstance(v, (int, float)) and not isinstance(v, bool) and v == v
-
-
-def fault_caught(base, fault):
-    """Is a planted fault caught by its row? `base` and `fault` are the row as `evaluate` gives
-    it on the design's reports and on the fault's. Caught: the row FAILs with the fault, and
-    either it did not fail on the design, or it failed there already (the design's own failure
-    stands in the unmet list) and the fault moved a figure the row judges further past the
-    limit: the row's worst, or one of its sources (`each`: a row over several corners fails
-    on the design at one corner, and the fault's bench moves another past the limit)."""
-    if fault["status"] != "FAIL":
-        return False
-    if base["status"] != "FAIL":
-        return True
-    lim = {"limit": base["limit"]}
-    if _num(fault["value"]) and _num(base["value"]) and _badness(lim, fault["value"]) > _badness(lim, base["value"]):
-        return True
-    return bool(sources_moved(base, fault))
-
-
-def sources_moved(base, fault):
-    """Keys of the row's sources that the fault takes further past the limit (or past it) than
-    the design has them; a source without a number on either side is never one."""
-    lim = {"limit": base["limit"]}
-    design = {e["key"]: e.get("value") for e in base.get("each") or []}
-    out = []
-    for e in fault.get("each") or []:
-        d, f = design.get(e["key"]), e.get("value")
-        if not (_num(d) and _num(f)):
-            continue
-        if _badness(lim, f) > 0 and _badness(lim, f) > _badness(lim, d):
-            out.append(e["key"])
-    return out
-
-
-def flipped_rows(base_res, fault_res):
-    """Rows that FAIL with the fault and did not on the design."""
-    base = {r["id"]: r["status"] for r in base_res}
-    return [r["id"] for r in fault_res if r["status"] == "FAIL" and base.get(r["id"]) != "FAIL"]
-
-
 def unmet(res):
     """One line per row and column that is not a PASS (a planted fault not caught is its own
-    row, fault_<name>, reading faults.json's `caught`)."""
+    row, fault_<name>, reading faults.json's `caught`: tests/run_faults.py)."""
     rows = []
     for r in res:
         for col, c in (("schematic", r), ("extracted", r.get("pex"))):
