@@ -304,3 +304,23 @@ def test_a_failed_runs_error_names_ngspices_reason():
                                          "xl.xq1_1:npn13g2_nx_vbic-instance q.xl.xq1_1.qnpn13g2")
     assert spice.failure_reason("Note: all fine\nfatal: no models") == " fatal: no models"
     assert spice.failure_reason("Note: all fine") == ""
+
+
+def test_part_loop_runs_the_loop_bench_alone_and_names_the_rest(monkeypatch):
+    """`--part loop` (the compensation fault's rerun): only the AC jobs run, and every other
+    bench of the form is a failed item of the run (a partial report, never a pass)."""
+    seen = {}
+
+    def fake_pmap(fn, items, jobs, what):
+        seen["kinds"] = sorted({it[0] for it in items})
+        return {it[:2] + ((it[4],) if it[0] == "ac" else ()): {"error": "not simulated in this test"}
+                for it in items}
+    monkeypatch.setattr(ldo, "pmap", fake_pmap)
+    monkeypatch.setattr(ldo, "write_params", lambda *a, **k: None)
+    rep = ldo.characterise(True, 1, part="loop")
+    assert seen["kinds"] == ["ac"]
+    failed = " ".join(rep["failed_items"])
+    for what in ("dc tt", "startup tt", "step tt", "mc s1"):
+        assert f"{what}" in failed and "did not run" in failed, what
+    ldo.characterise(True, 1)
+    assert seen["kinds"] == ["ac", "dc", "mc", "startup", "step"]

@@ -2,6 +2,9 @@
 
     python -m vuoct8.ldo [--short] [--jobs N]   corners + Monte Carlo -> reports/ldo[_short].json/.md,
                                                 reports/ldo_psrr.png, reports/ldo_mc.png
+         [--part loop]                          the loop-gain/PSRR bench alone (a change to the
+                                                compensation moves no DC figure); the reports
+                                                name every bench not run as a failed item
     python -m vuoct8.ldo ring [--rail 1.2]      the ring supplied through the regulator at TT
                                                 -> reports/ldo_ring.json (with supply pushing)
     python -m vuoct8.ldo params                 rewrite blocks/lo8_ldo/netlist/lo8_ldo_params.spice
@@ -301,7 +304,7 @@ def dc_summary(m):
 
 
 # ------------------------------------------------------------------------------ main run
-def characterise(short, jobs):
+def characterise(short, jobs, part="all"):
     t0 = time.time()
     write_params()
     tag = "_short" if short else ""
@@ -319,6 +322,9 @@ def characterise(short, jobs):
             items.append(("startup", f"{n}_{ramp:g}", c, root / "startup", ramp))
     seeds = list(range(1, (8 if short else 40) + 1))
     items += [("mc", f"s{s}", SHORT["tt"], root / "mc", s) for s in seeds]
+    if part == "loop":
+        # the rest did not run: summarise names each of its jobs a failed item (a partial run)
+        items = [it for it in items if it[0] == "ac"]
     res = pmap(job, items, min(jobs, MAX_JOBS), f"ldo{tag}")
     return summarise(res, corners, seeds, short, time.time() - t0)
 
@@ -812,6 +818,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("cmd", nargs="?", default="char", choices=("char", "ring", "params"))
     ap.add_argument("--short", action="store_true")
+    ap.add_argument("--part", choices=("all", "loop"), default="all",
+                    help="loop: the loop-gain/PSRR bench alone (every other bench a failed item)")
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--rail", type=float, default=1.2)
     a = ap.parse_args(argv)
@@ -820,7 +828,7 @@ def main(argv=None):
         return 0
     if a.cmd == "ring":
         return cmd_ring(a.rail, a.jobs)
-    rep = characterise(a.short, a.jobs)
+    rep = characterise(a.short, a.jobs, a.part)
     ok = write_reports(rep, a.short)
     print(f"ldo{'_short' if a.short else ''}: " + ", ".join(
         f"{k} {rep[k]:.4g}" if isinstance(rep[k], float) else f"{k} {rep[k]}" for k in LIMITS) +

@@ -37,10 +37,10 @@ PASS, with its limit, figure, corner and source. A column is
   syntax tree without docstrings, so a reworded comment stales nothing). The digest was checked
   to be the same under Python 3.11 and 3.13 (`tests/test_digest.py`). `vuoct8/report.py`
   stamps every report when it is written; a section written by one step of a flow (the
-  layout's DRC, LVS, rules, faults) carries its own stamp; a report computed from others is
-  stale as soon as one of them is not fresh now;
-- FAULT RUN when a report was written by a planted fault's run (only that fault's own
-  judgement reads it);
+  layout's DRC, LVS, rules, current density) carries its own stamp; a report computed from
+  others is stale as soon as one of them is not fresh now (a planted fault's run writes its
+  reports in its own patched copy of the tree: stamped against that copy, they are never read
+  as the design's);
 - PARTIAL when the run says it did not complete: a transient stopped early, or a bench,
   corner or sample that failed, did not oscillate or lacks a measurement (named in the
   source; one NaN-aware worst function, `vuoct8/worst.py`, serves every summary);
@@ -153,7 +153,7 @@ are not met and stand in the unmet list with their figures (the redesign is issu
 The figures below are those of the runs named; `make spec` says which still count.
 
 - Milestone 1 (issue 2): resolved.
-- Oscillator (issue 3, `make ci-osc`, `corners`, `mc`, `pn`, `pn-trnoise`, `faults-osc`,
+- Oscillator (issue 3, `make ci-osc`, `corners`, `mc`, `pn`, `pn-trnoise`,
   `speed`): sized with the layout's wiring C (bench-side estimate in the schematic benches); a
   soft start of the tail bias (`docs/aac.md`) keeps the fast-corner stress at 1.631 V (rating
   1.65 V). Against the customer's table: 9.61 mA per core at TT and 10.91 mA at the worst corner
@@ -172,7 +172,7 @@ The figures below are those of the runs named; `make spec` says which still coun
   named in `docs/aac.md`. The rows `tuning`, `device_stress` and `i_core` read the full set
   (repeated in issue 12's session: the same 129 of 135, 1.792 V, 10.91 mA at 1.0 V), so all
   three FAIL and stand in the unmet list.
-- Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`, `faults-ldo`): cascode
+- Regulator (issue 4, `make ldo-ci`, `ldo`, `ldo-ring`, `ldo-options`): cascode
   compensation, 2.4 nF of MOS decoupling and a ripple feed-forward into the pass gate whose gain
   is a resistor ratio (constant-gm bias; `docs/ldo.md`, "Full-corner PSRR"). The rows are judged
   over the CI form (TT, slow, fast, hot, 8 MC) and the committed full run (45 corners x 3 rails,
@@ -183,7 +183,7 @@ The figures below are those of the runs named; `make spec` says which still coun
   23.5 mV at fs/-40 C (row FAIL), one DC operating point of the full run that does not converge
   (ss/wcs/-40 C).
 - PLL (issue 5, `make pll-ci`, `cp-mc`, `pll-lock-behav`, `pll-lock-behav-58`, `pll-lock-tr`,
-  `pll-lock-tr-report`, `pll-div`, `pll-div-slow`, `faults-pll`): the loop is designed with the
+  `pll-lock-tr-report`, `pll-div`, `pll-div-slow`): the loop is designed with the
   varactors' capacitance on VC measured from the oscillating ring (12.3 pF; pump 400 uA, R
   4.04 k, C1 87 pF); a divider of our own (TSPC /4/5 prescaler in front of a stdcell counter)
   divides right at ss/125 C/1.08 V; the transistor-level loop (ring, buffer, divider, PFD, CP,
@@ -193,8 +193,7 @@ The figures below are those of the runs named; `make spec` says which still coun
   Behavioural lock (Verilog-A VCO with the tuning port's C, transistor PFD/CP/filter, 0.1 ns
   step): 1.400 / 1.450 / 1.425 us for N = 56 / 57 / 58; CI locks N = 58 into its own report
   and runs a transistor short window from both sides.
-- Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`,
-  `faults-layout`): placed and routed on our laygo2 grids and templates; cores in a cyclic
+- Layout (issue 6, `make layout-ci`, `layout`, `drc`, `lvs`, `layout-cp`, `layout-trim`): placed and routed on our laygo2 grids and templates; cores in a cyclic
   column order, identical routes per core (core 1's too), tank nets one track apart, dummy
   stubs on fixed isolated tracks trimmed to equal effective load; 2.91 mm2 (limit 2.0: not
   met); DRC 0 (full deck, no density), LVS match (182 devices), pair rule and current density

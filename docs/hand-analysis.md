@@ -170,7 +170,8 @@ extracted. Not met: 75 ns (27 %) must go.
 **Since issue 25** ([bias25](#bias25)): 89.5 ns worst over the 40 fixed-seed samples (86.6-89.5 ns; run
 20261217T191026Z-27226, mc_startup.json), 88.7 ns over the CI set of 8 (run 20261217T191024Z-27089).
 **Met**, with 110 ns to spare. The planted fault (tails at a quarter of their width) still fails
-the row: the ring does not start within 400 ns (make test's faults-osc, the same run).
+the row: the ring does not start within 400 ns (make test's faults-osc, the same run; since issue 37
+the fault is tests/faults/tail_quartered.patch, planted by `make faults`).
 
 What must change:
 

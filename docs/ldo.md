@@ -8,7 +8,7 @@ Netlist `blocks/lo8_ldo/netlist/lo8_ldo.spice`, sizes `lo8_ldo_params.spice` (wr
 | command | what | results |
 |---|---|---|
 | `make ldo-ci` (= `ldo-short`) | TT, slow, fast, hot; DC, loop gain, PSRR, load step, start-up; 8 fixed-seed MC samples | `reports/ldo_short.{json,md}`, `reports/ldo_{tt,slow,fast,hot,mc}.json` (read by the spec table), `reports/ldo_psrr.png`, `reports/ldo_mc.png` |
-| `make faults-ldo` | compensation capacitor CC removed; must flip exactly the row ldo_pm | `reports/ldo_fault.json` |
+| `make faults` | among the planted faults, `tests/faults/ldo_cc_removed.patch`: the compensation capacitor CC removed in a copy of the tree, the short form's loop-gain/PSRR bench rerun there (`ldo --short --part loop`); must flip exactly the row ldo_pm | `reports/faults.json` (`ldo_cc_removed`) |
 | `make ldo-ring` | the ring at TT supplied through the regulator from a noisy rail: one run 1.2 V -> 1.32 V -> 1.08 V; pushing | `reports/ldo_ring.json` |
 | `make ldo` | full form: 45 corners x 3 rails, 40 MC samples | `reports/ldo.{json,md}`, `reports/ldo_mc_full.json` |
 | `make ldo-options` | PSRR alternatives around the design (decap, feed-forward gain, adaptive amplifier, ideal what-ifs), not in CI | `reports/ldo_psrr_options.{json,md}` |
@@ -457,11 +457,13 @@ the CI budget: `make ldo-ring` regenerates `reports/ldo_ring.json`, which is com
   (three runs from the rail's DC point, window 80-100 ns) measured the regulator still
   recovering from the ring's start: 29.5 MHz/V with VDD 1.030 V at the 1.08 V run.
   B1 follows VDD (a bench VCVS), B0 = 0, IREF from VDD.
-- Planted fault (`python -m vuoct8.ldo fault`, `make faults-ldo`): the compensation capacitor
-  CC (VOUT to NC; the design's compensation) deleted on a netlist copy; only the
-  loop-gain/PSRR bench is rerun (a capacitor changes no DC figure), its results replace the CI
-  reports' in a copy of reports/, and the spec table is judged on the copy: caught when exactly
-  ldo_pm changes status, PASS -> FAIL.
+- Planted fault (`tests/faults/ldo_cc_removed.patch`, planted by `make faults` =
+  tests/run_faults.py; since issue 37 the product holds no fault of its own): the line of the
+  compensation capacitor CC (VOUT to NC; the design's compensation) deleted in a copy of the
+  tree; the short form's loop-gain/PSRR bench (`python -m vuoct8.ldo --short --part loop`: a
+  capacitor moves no DC figure; the benches not run are failed items of that partial run) runs
+  in that copy and the spec table is judged on the copy's reports: caught when ldo_pm FAILs and
+  no other row flips to FAIL.
 
 ## Results
 
@@ -504,8 +506,10 @@ feed-forward's gain under mismatch (the constant-gm cell MB1/MB2/MNA/MNB, MFD/MF
 sampled; its tolerance is the +-10 % gain rows of reports/ldo_psrr_options.md (RL -10 %: slow
 1 MHz -29.6 dB, fails; +10 %: every tt/slow/fast figure passes, 40 MHz -21.8 dB at tt).
 
-Planted fault (reports/ldo_fault.json): without CC the worst PM is 0.9 deg (first version -0.8),
-ldo_pm PASS -> FAIL, no other row changes status: caught (CC is still the design's compensation).
+Planted fault (reports/ldo_fault.json, before issue 37): without CC the worst PM was 0.9 deg
+(first version -0.8), ldo_pm PASS -> FAIL, no other row changed status: caught (CC is still the
+design's compensation). Since issue 37 the same fault is a patch (tests/faults/ldo_cc_removed.patch)
+and its verdict is in reports/faults.json.
 
 The load step (0 -> 55 mA in 1 ns, TT; no row) dips VOUT to 0.737 V (0.759 V with CC 200u, 0.596 V
 before the decap) and the release overshoots to 1.187 V (1.184 V). A slower step like the ring's start (0 -> 39 mA in 50 ns, TT,
@@ -548,7 +552,7 @@ the full run incomplete: see [the failed DC run at ss/wcs/-40 C](#ss-wcs-m40).
 
 CI time: `make ldo-ci NPROC=2` took 147-170 s wall on this shared, loaded machine with the
 resistor-ratio feed-forward (163 s for the first version, 182-204 s before it), `make faults-ldo`
-about 34 s; `make ldo-options` 196-198 s (not in CI); the previous short form took 55 s on 3 jobs
+(the fault's old form, loop gain only) about 34 s; `make ldo-options` 196-198 s (not in CI); the previous short form took 55 s on 3 jobs
 of an idle machine.
 
 Status of the PSRR rows: met at their conditions (tt/slow/fast, 55 mA, rail 1.2 V; margins

@@ -95,9 +95,10 @@ tt/ss/ff/sf/fs x -40/27/125 C x 1.08/1.2/1.32 V) and 40 fixed-seed mismatch samp
 1..40) at two conditions (tt 27 C 1.2 V; ss 125 C 1.08 V). CI: 5 corners and 8 samples.
 The row `cp_mismatch` reads both reports and is judged at the worst.
 
-Planted fault (`make faults-pll`): the main PMOS source XMPS m = 32 -> 36 (12.5 % too wide) in a
-copy of the netlist; the fault's report replaces both pll_cp reports in a copy of reports/ and
-the spec is evaluated: cp_mismatch must go FAIL and no other row may change.
+Planted fault (`tests/faults/cp_pmos_mis_sized.patch`, planted by `make faults` =
+tests/run_faults.py): the main PMOS source XMPS m = 32 -> 36 (12.5 % too wide) in a copy of the
+tree; the CI form (`python -m vuoct8.pll_cp --short --samples 8`) runs in the copy and the spec is
+judged on the copy's reports: cp_mismatch must go FAIL and no other row may flip to FAIL.
 
 ## PFD (`lo8_pfd`)
 
@@ -320,7 +321,7 @@ the same day, 714-718 s on 15 Dec with both sides on one core.
 | loop | Icp 400 uA, R 4.04 k, C1 87.0 pF, C2 1.0 pF + Cvar 12.3 pF; fc 1.24 MHz, PM 50 deg at the design Kvco; over all codes/corners and Cvar 11.6-15.8 pF: PM >= 44.5 deg, fc 1.10-1.70 MHz; linear lock <= 1.02 us | pll_design.json |
 | CP mismatch, 45 corners | <= 0.16 % | pll_cp.json |
 | CP mismatch, 40 MC x 2 conditions | worst 1.35 % -> cp_mismatch PASS (limit 5 %) | pll_cp.json |
-| planted fault (PMOS m 32 -> 36) | 12.41 %, only cp_mismatch flips PASS -> FAIL | pll_cp_fault.json |
+| planted fault (PMOS m 32 -> 36) | 12.41 %, only cp_mismatch flips to FAIL | faults.json `cp_pmos_mis_sized` (before issue 37: pll_cp_fault.json) |
 | behavioural lock (model with Cvar), 6 us, max step 0.1 ns | 1.400 / 1.450 / 1.425 us for N = 56 / 57 / 58; N = 58 at 0.1 and 0.05 ns step 1.425 / 1.450 us; CI (N = 58, 3 us) 1.425 us | pll_lock_behav.json, pll_lock_behav_58{,_fine}.json, pll_lock_behav_ci.json |
 | reference spur (behavioural, from VC ripple) | -83.9 dBc (worst channel, N = 57) | pll_lock_behav.json |
 | divider + buffer, TT | /55.993, /56.986, /58.013 at 2.24/2.28/2.32 GHz (one divided period each); 0.21 mA + 1.37 mA | pll_div.json |
@@ -351,4 +352,4 @@ Open points:
 measures the tuning port: three ring transients of 150 ns on NPROC jobs, +30 s), cp-short 8 s,
 behavioural lock N = 58 3 us 125 s, the transistor short window 132 s (both sides side by side;
 303 s with the stdcell divider: the prescaler divider has ~700 fewer devices). Net: the PLL's CI
-part is faster than before (short window -170 s, design +30 s). `faults-pll` 17 s (unchanged).
+part is faster than before (short window -170 s, design +30 s). `faults-pll` 17 s (unchanged; since issue 37 the fault is tests/faults/cp_pmos_mis_sized.patch in `make faults`).
