@@ -489,7 +489,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/cpc_cut.patch, one fixed-seed MC sample (seed 1) of the TT phase bench
     measure: faults.faults.cpc_cut.caught
-    by: 3
   - id: fault_crossover_phase
     name: "Planted fault: the 4->1 crossover opened, caught by the phase-order row"
     unit: ""
@@ -500,7 +499,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/crossover_removed.patch, the CI form of the TT ring transient
     measure: faults.faults.crossover_removed.caught
-    by: 3
   - id: fault_crossover_lvs
     name: "Planted fault: the 4->1 crossover opened in the layout, caught by LVS"
     unit: ""
@@ -511,7 +509,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/layout_crossover_open.py on a copy of the built GDS
     measure: faults.faults.layout_crossover_open.caught
-    by: 6
   - id: fault_tail_quartered
     name: "Planted fault: M3/M4 tail width quartered, caught by the start-up row"
     unit: ""
@@ -522,7 +519,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/tail_quartered.patch, one fixed-seed MC sample (seed 1) of the slow-corner 0.9 V start-up bench
     measure: faults.faults.tail_quartered.caught
-    by: 3
   - id: fault_cp_pmos
     name: "Planted fault: one charge-pump PMOS mis-sized, caught by the mismatch row"
     unit: ""
@@ -533,7 +529,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/cp_pmos_mis_sized.patch, the CI form of the charge-pump characterisation (5 corners, 8 MC samples)
     measure: faults.faults.cp_pmos_mis_sized.caught
-    by: 5
   - id: fault_layout_short
     name: "Planted fault: two nets shorted in the layout, caught by LVS"
     unit: ""
@@ -544,7 +539,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/layout_net_short.py on a copy of the built GDS
     measure: faults.faults.layout_net_short.caught
-    by: 6
   - id: fault_layout_space
     name: "Planted fault: a Metal3 spacing cut in the layout, caught by DRC"
     unit: ""
@@ -555,7 +549,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/layout_spacing_cut.py on a copy of the built GDS
     measure: faults.faults.layout_spacing_cut.caught
-    by: 6
   - id: fault_layout_device
     name: "Planted fault: a key device mis-sized in the layout, caught by LVS (device sizes)"
     unit: ""
@@ -566,7 +559,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/layout_device_mis_sized.py on a copy of the built GDS, one finger of core 1's cross pair 5 nm longer (twice the LVS setup's tolerance); its control (the same gate box at its own size) must match
     measure: faults.faults.layout_device_mis_sized.caught
-    by: 6
   - id: fault_layout_current
     name: "Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule"
     unit: ""
@@ -575,7 +567,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/layout_supply_neck.py and layout_thin_parallel.py on copies of the built GDS
     measure: [faults.faults.layout_supply_neck.caught, faults.faults.layout_thin_parallel.caught]
-    by: 6
   - id: fault_ldo_cc
     name: "Planted fault: the regulator's compensation capacitor removed, caught by the phase-margin row"
     unit: ""
@@ -584,7 +575,6 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/ldo_cc_removed.patch, the regulator's CI form without CC
     measure: faults.faults.ldo_cc_removed.caught
-    by: 4
   - id: fault_pair_rule
     name: "Planted faults: the pair's common centroid broken, its guard ring opened, a dummy left out, each caught by our pair rule"
     unit: ""

@@ -411,6 +411,22 @@ def run_one(path, base_res=None):
     return path.stem, out
 
 
+def write_md(data, path):
+    """reports/faults.md: one line a fault, from the report just written."""
+    lines = ["# Planted faults (tests/faults/, planted by tests/run_faults.py)", "",
+             f"{len(data['faults'])} faults, {'the whole list' if data['complete_list'] else 'a subset (--only)'}; "
+             f"not caught: {len(data['not_caught'])}.", "",
+             "| fault | damages | check | verdict | control | s |", "|---|---|---|---|---|---|"]
+    for name, r in data["faults"].items():
+        verdict = ("caught" if r["caught"] else "masked by the design" if r.get("masked") else
+                   f"FAILED TO RUN: {r['error']}" if r.get("error") else "NOT CAUGHT")
+        ctl = r.get("control")
+        cell = "-" if not ctl else ("passes" if ctl["passed"] else "FAILS") + f": {ctl['detail']}"
+        lines.append(f"| [{name}]({'../' + r['file']}) | {r.get('damages', '-')} | `{r.get('check', '-')}`: "
+                     f"{r.get('detail', '-')} | {verdict} | {cell} | {r['seconds']:.0f} |")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", type=int, default=2)
@@ -456,6 +472,7 @@ def main(argv=None):
               if not r["caught"] and not r.get("masked")]
     data["not_caught"] = failed
     report.write("faults", data, complete=not a.only)
+    write_md(data, report.out_path(REPO / "reports" / "faults.md"))
     # a fault the design masks (its row at +inf already) is a listed miss (its spec row fails);
     # any other fault not caught, not planted or not checked stops CI
     return 0 if not failed else 1
