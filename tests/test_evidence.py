@@ -10,8 +10,8 @@ others have their tests beside the code they mend:
 - the NaN Monte Carlo sample: tests/test_osc_charz.py::test_nan_in_the_worst_mc_sample_is_not_a_pass;
 - the missing stress measurement: tests/test_osc_charz.py::test_missing_stress_meas_makes_the_corner_incomplete
   and ::test_stress_of_a_device_without_its_measurement_is_not_zero;
-- the CP netlist changed after LVS, then the fault step: tests/test_layout_stamps.py::
-  test_lvs_reads_stale_after_a_netlist_change_and_a_later_fault_step;
+- the CP netlist changed after LVS, then a later check: tests/test_layout_stamps.py::
+  test_lvs_reads_stale_after_a_netlist_change_and_a_later_check;
 - `tuning` and `device_stress` pointed away from the full set: tests/test_brief.py::
   test_tuning_pointed_away_from_the_full_set_fails and ::test_device_stress_pointed_away_from_the_full_set_fails.
 """

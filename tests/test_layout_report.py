@@ -1,4 +1,6 @@
-"""The layout run of `make test` (layout-ci, faults-layout) as written to reports/layout.json."""
+"""The layout run of `make test` (layout-ci) as written to reports/layout.json. The planted
+layout faults are not in it: tests/run_faults.py applies tests/faults/ and writes
+reports/faults.json."""
 
 
 def test_lvs_match(report):
@@ -20,15 +22,6 @@ def test_area_from_bbox(report):
     d = report("layout")
     w, h = d["width_um"], d["height_um"]
     assert abs(w * h / 1e6 - d["area_mm2"]) < 1e-3
-
-
-def test_planted_faults_caught(report):
-    f = {k: v for k, v in report("layout")["faults"].items() if k != "provenance"}
-    assert set(f) == {"open", "short", "space", "device", "thin", "parallel"}
-    assert all(v["caught"] for v in f.values()), f
-    assert f["open"]["check"] == "lvs" and f["short"]["check"] == "lvs" and f["space"]["check"] == "drc"
-    assert f["device"]["check"] == "lvs" and "control (same gate box, own size) matches" in f["device"]["detail"]
-    assert f["thin"]["check"] == "current" and f["parallel"]["check"] == "current"
 
 
 def test_supply_current_density(report):

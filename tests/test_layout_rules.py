@@ -1,32 +1,39 @@
-"""Our pair rule (vuoct8.layout.rules) on the pair block and on planted bad layouts: each bad
-layout breaks exactly one of the three checks, and the rule flags exactly that one."""
+"""Our pair rule (vuoct8.layout.rules) on the pair block as the oscillator draws it: all three
+items pass, and each detail is the measured figure. The bad pairs (centroid broken, a dummy
+left out, the ring opened) are planted faults: patches in tests/faults/, applied to a copy of
+the tree by tests/run_faults.py, which requires the rule to fail exactly that item."""
+import re
+
 import pytest
 
 from vuoct8.layout import build, canvas, rules
 
-CASES = {None: set(), "centroid": {"centroid"}, "dummy": {"dummies"}, "ring": {"ring"}}
-
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    d = tmp_path_factory.mktemp("pair")
-    out = {}
-    for fault in CASES:
-        b = build.pair(fault=fault)
-        gds = d / f"pair_{fault}.gds"
-        canvas.write_gds(b.cv, gds)
-        res = rules.check(gds)
-        assert list(res) == ["lo8_ccpair_t"], res
-        out[fault] = res["lo8_ccpair_t"]
-    return out
+def result(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("pair") / "pair.gds"
+    canvas.write_gds(build.pair().cv, gds)
+    res = rules.check(gds)
+    assert list(res) == ["lo8_ccpair_t"], res
+    return res["lo8_ccpair_t"]
 
 
-@pytest.mark.parametrize("fault", list(CASES))
-def test_rule_flags_exactly_the_planted_fault(results, fault):
-    failed = {k for k, (ok, _) in results[fault].items() if not ok}
-    assert failed == CASES[fault], results[fault]
+def test_rule_passes_on_the_pair(result):
+    assert set(result) == {"centroid", "dummies", "ring"}
+    assert all(ok for ok, _ in result.values()), result
 
 
-def test_centroid_detail_is_measured(results):
-    ok, det = results["centroid"]["centroid"]
-    assert not ok and "dx=" in det
+def test_details_are_measured(result):
+    # the centroids coincide: both offsets read from the gates, within the 10 nm placement grid
+    m = re.search(r"dx=([-\d.]+) um dy=([-\d.]+) um \(limit 0\.010 um\)", result["centroid"][1])
+    assert m, result["centroid"]
+    assert abs(float(m.group(1))) <= 0.010 and abs(float(m.group(2))) <= 0.010
+    # one row of gates (A B B A), a dummy at each end
+    assert result["dummies"][1] == "1 row(s), dummies at both ends"
+    assert result["ring"][1] == "closed p+ ring around the pair"
+
+
+def test_build_cli_writes_the_pair(tmp_path):
+    out = tmp_path / "sub" / "pair.gds"
+    assert build.main([str(out)]) == 0
+    assert list(rules.check(out)) == ["lo8_ccpair_t"]

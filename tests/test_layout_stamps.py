@@ -1,6 +1,6 @@
 """A layout report's results keep the stamp of the run that computed them (issue 23, item 5).
 
-Each step of vuoct8/layout/flow.py writes its own section (lvs, drc, current_density, faults)
+Each step of vuoct8/layout/flow.py writes its own section (lvs, drc, current_density)
 with its own `provenance`; the top-level stamp is the build's and only a build writes it. So a
 check run after a netlist change cannot make an older check's result fresh again. Run in a
 scratch copy of the design files: `flow._update` is called directly (no KLayout run), the
@@ -54,8 +54,9 @@ def _build_and_check():
     return _read()
 
 
-def _fault_step():
-    flow._update(TOP, faults={"open": dict(check="lvs", caught=True, detail="LVS mismatch")})
+def _later_check():
+    """A check run later on the same GDS (our current-density check's section)."""
+    flow._update(TOP, current_density=dict(ok=True, nets={}, stacks=[]))
     return _read()
 
 
@@ -67,32 +68,32 @@ def _look(key):
     return spec.lookup(f"{STEM}.{key}", reports=flow.REPORTS)
 
 
-def test_lvs_reads_stale_after_a_netlist_change_and_a_later_fault_step(scratch):
+def test_lvs_reads_stale_after_a_netlist_change_and_a_later_check(scratch):
     before = _build_and_check()
     assert _look("lvs.match")["state"] == "ok"
     _change_netlist(scratch)
-    after = _fault_step()
+    after = _later_check()
     for key in ("lvs.match", "drc.errors", "area_mm2", "pair_rule_ok"):
         got = _look(key)
         assert got["state"] == "stale" and "digest differs" in got["source"], (key, got)
     assert report.check(STEM, {"provenance": after["lvs"]["provenance"]})[0] == "stale"
-    # the fault step wrote its own section and touched no other stamp
+    # the later check wrote its own section and touched no other stamp
     assert after["lvs"] == before["lvs"] and after["drc"] == before["drc"]
     assert after["provenance"] == before["provenance"]
-    # the faults were planted in the GDS of the older design: they read stale too
-    assert report.check(STEM, {"provenance": after["faults"]["provenance"]})[0] == "stale"
-    assert _look("faults.open.caught")["state"] == "stale"
+    # the later check ran on the GDS of the older design: it reads stale too
+    assert report.check(STEM, {"provenance": after["current_density"]["provenance"]})[0] == "stale"
+    assert _look("current_density.ok")["state"] == "stale"
 
 
 def test_control_without_the_change_every_section_stays_fresh(scratch):
     before = _build_and_check()
-    after = _fault_step()
+    after = _later_check()
     assert after["lvs"] == before["lvs"] and after["provenance"] == before["provenance"]
     for key, want in (("lvs.match", 1), ("drc.errors", 0), ("area_mm2", 0.1), ("pair_rule_ok", 1),
-                      ("faults.open.caught", 1)):
+                      ("current_density.ok", 1)):
         got = _look(key)
         assert got["state"] == "ok" and got["value"] == want, (key, got)
-    for sec in ("lvs", "drc", "faults"):
+    for sec in ("lvs", "drc", "current_density"):
         assert report.check(STEM, {"provenance": after[sec]["provenance"]})[0] == "ok", sec
 
 
@@ -100,7 +101,7 @@ def test_a_new_build_drops_the_sections_of_the_older_gds(scratch):
     _build_and_check()
     _change_netlist(scratch)
     d = flow._update(TOP, fresh=True, cell=TOP, area_mm2=0.2, pair_rule={}, pair_rule_ok=True)
-    assert not {"lvs", "drc", "faults"} & set(d)
+    assert not {"lvs", "drc", "current_density"} & set(d)
     assert _look("lvs.match")["state"] == "missing"
     assert _look("area_mm2")["state"] == "ok" and _look("area_mm2")["value"] == 0.2
     # a check on the new GDS is fresh again
@@ -110,9 +111,9 @@ def test_a_new_build_drops_the_sections_of_the_older_gds(scratch):
 
 def test_flags_are_written_as_integers(scratch):
     _build_and_check()
-    d = _fault_step()
+    d = _later_check()
     assert type(d["lvs"]["match"]) is int and type(d["pair_rule_ok"]) is int
-    assert type(d["faults"]["open"]["caught"]) is int
+    assert type(d["current_density"]["ok"]) is int
 
     def bools(v, path=""):
         if isinstance(v, bool):

@@ -68,7 +68,7 @@ DESIGN_SETS = {
     "layout": [f"vuoct8/layout/{m}.py" for m in ("__init__", "assemble", "blocks", "build", "canvas",
                                                   "cdl", "router", "tech", "templates", "trim")]
               + ["blocks/lo8_ring/layout/tank_trim.json"],
-    # the checks run on that geometry (DRC/LVS runners, our rules, the planted layout faults)
+    # the checks run on that geometry (DRC/LVS runners, our rules, the current check)
     "layout_checks": [f"vuoct8/layout/{m}.py" for m in ("check", "current", "flow", "rules")],
     # the extraction and its reading
     "pex": ["vuoct8/pex.py", "vuoct8/layout/balance.py"],

@@ -9,6 +9,6 @@ assemble   blocks from the netlists' device list, shelf placement, routing: lo8_
 cdl        the LVS netlist generated from the simulation netlists and their parameters
 rules      our rule: common centroid, dummies and guard ring of each core's cross-coupled pair
 check      DRC and LVS with the kit's decks, judged from their result databases
-flow       the command line behind make layout / drc / lvs / layout-ci / faults-layout
-build      the pair block alone, with planted faults, for the rule's tests
+flow       the command line behind make layout / drc / lvs / layout-ci
+build      the pair block alone (the rule's tests; `python -m vuoct8.layout.build <out.gds>`)
 """

@@ -42,20 +42,19 @@ def _nets(d):
 VSS_TRACKS = 9     # the tail's VSS bus: 9 Metal3 tracks = 5.1 um (one core's current, docs/layout.md)
 
 
-def cc_block(prefix, k, a, b, fault=None, bus_tracks=None):
+def cc_block(prefix, k, a, b, bus_tracks=None):
     """Two identical devices in one row A B B A (each split in two halves), dummies at both
-    ends, guard ring. The pair M1/M2 is named lo8_ccpair_<prefix> (checked by our rule).
-    fault 'centroid' draws A B A B instead; 'dummy' and 'ring' as in blocks.mos_block."""
+    ends, guard ring. The pair M1/M2 is named lo8_ccpair_<prefix> (checked by our rule)."""
     p = a[3]
     ng = int(p.get("ng", 1))
     wh, lu = p["w"] * 1e6 / 2, p["l"] * 1e6
     A, Bn = _nets(a), _nets(b)
     is_pair = {a[1].split("/")[-1], b[1].split("/")[-1]} == {"M1", "M2"}
     name = f"lo8_ccpair_{prefix}" if is_pair else f"{prefix}_cc{k}"
-    order = [A, Bn, Bn, A] if fault != "centroid" else [A, Bn, A, Bn]
+    order = [A, Bn, Bn, A]
     units = [(n, wh, lu, ng // 2) for n in order]
     kind = a[0].split("_")[-1]
-    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), fault=fault, tie=a[2][3],
+    return B.mos_block(name, units, kind=kind, dummies=(kind == "nmos"), tie=a[2][3],
                        bus_tracks=bus_tracks)
 
 
@@ -648,7 +647,8 @@ def ground_bus(cv, placed, net, strap=10000, ybus=None):
         sb = Box(x0, min(ybus, bus.y0), x0 + strap, max(ybus + strap, bus.y1))
         cv.rect("TopMetal2", sb, net=net)
         xs += [x0, x0 + strap]
-        # where a neck would cut the strap between the bus and the tail (the planted fault)
+        # the strap's run between the bus and the tail (no via there: the whole core current
+        # passes it), recorded in <top>_supply.json
         free = (ybus + strap, bus.y0) if bus.y0 > ybus + strap else (bus.y1, ybus)
         regions.append(dict(net=net, what=f"tail block {b.cv.name}", strap=[sb.x0, sb.y0, sb.x1, sb.y1],
                             free=list(free),

@@ -91,12 +91,10 @@ def _stack(cv, blk, net, x, y, lo="Metal3", pad=W):
     blk.terms.append((net, x, y))
 
 
-def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_tracks=None):
+def mos_block(name, units, kind="nmos", dummies=True, tie=None, bus_tracks=None):
     """A row of MOS units (list of (nets(d,g,s), w_um, l_um, ng)) with a dummy at each end, the
     channels above/below, a closed guard ring (p+ for nmos, n+ in NWell for pmos) and each bus
     led out to a Metal4 terminal right of the ring; the ring's own terminal on the left.
-    fault (planted, for the pair rule's tests): 'dummy' leaves out the right dummy, 'ring'
-    leaves the ring open (the caller breaks the centroid by the unit order).
     bus_tracks: {net: tracks} widens a channel bus (a supply bus sized for its current)."""
     cv = Canvas(name)
     # the ring (and the dummies) on the devices' bulk net: a pmos bulk other than VDD gets its
@@ -113,7 +111,7 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_
         u = T.MOS[kind].place(cv, x, 0, w, l, ng, nets)
         placed.append((nets, u))
         x = u.box.x1 + 1500
-    if dummies and fault != "dummy":
+    if dummies:
         du = T.MOS[kind].place(cv, x, 0, 2 * wf, l_um, 2, (tie,) * 3, dummy=True, strap="right")
         placed.append(("dummy", du))
     row = placed[0][1].box
@@ -127,7 +125,7 @@ def mos_block(name, units, kind="nmos", dummies=True, fault=None, tie=None, bus_
     ups, ytop = T.channel(cv, [s for s in stubs if s.side == "up"], "up", row.y1, upn, widths=wide)
     dns, ybot = T.channel(cv, [s for s in stubs if s.side == "down"], "down", row.y0, dnn, widths=wide)
     inner = Box(row.x0 - 1000, ybot - 1000, row.x1 + 1000, ytop + 1000)
-    outer = T.TAP_RING.place(cv, inner, ntype=(kind == "pmos"), gap=(fault == "ring"))
+    outer = T.TAP_RING.place(cv, inner, ntype=(kind == "pmos"))
     blk = Block(cv=cv, box=outer, meta=dict(units=placed, row=row, ring=outer,
                                             buses={**dns, **ups}, tie=tie, kind=f"{kind}_row"))
     blk.obst += [("Metal3", outer, None), ("Metal4", outer, None)]

@@ -284,7 +284,8 @@ def stub(r, net, cv, length, max_stubs=40, inside=None):
         r.nodes.setdefault(net, set()).update(run)
         keep = list(r.wires.get(net, []))
         done += r._draw([n] + run, cv, net)
-        # a stub is no connection: kept apart from the net's wires (the planted open cuts a wire)
+        # a stub is no connection: kept apart from the net's wires (its record lists the wires
+        # that connect; the stubs are open ends)
         r.stubs.setdefault(net, []).extend(r.wires[net][len(keep):])
         r.wires[net] = keep
         need -= len(run)

@@ -178,13 +178,11 @@ def channel(cv, stubs, side, y_edge, order, widths=None, x_ext=None):
     return buses, yy - sgn * TRACK // 2
 
 
-def ring(cv, inner, width=600, cont=True, gap=False, ntype=False):
+def ring(cv, inner, width=600, cont=True, ntype=False):
     """Closed p+ substrate guard ring whose inner edge is `inner` (Box). Returns outer Box."""
     o = inner.grown(width)
     sides = [Box(o.x0, o.y0, o.x1, inner.y0), Box(o.x0, inner.y1, o.x1, o.y1),
              Box(o.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, o.x1, inner.y1)]
-    if gap:       # planted fault: the right side left out (the ring is open)
-        sides = sides[:3]
     for b in sides:
         cv.rect("Activ", b)
         cv.rect("Metal1", b)
@@ -311,12 +309,12 @@ class TapRingTemplate:
                                                generate_func=self.generate, name="tap_ring")
 
     def _cell(self, params):
-        key = (params["w"], params["h"], bool(params.get("ntype")), bool(params.get("gap")))
+        key = (params["w"], params["h"], bool(params.get("ntype")))
         if key not in TapRingTemplate._cells:
             from .canvas import Canvas
-            w, h, nt, gap = key
-            cv = Canvas(f"{'ntap' if nt else 'ptap'}_ring_{w}x{h}" + ("_open" if gap else ""))
-            outer = ring(cv, Box(0, 0, w, h), ntype=nt, gap=gap)
+            w, h, nt = key
+            cv = Canvas(f"{'ntap' if nt else 'ptap'}_ring_{w}x{h}")
+            outer = ring(cv, Box(0, 0, w, h), ntype=nt)
             TapRingTemplate._cells[key] = (cv, outer)
         return TapRingTemplate._cells[key]
 
@@ -332,9 +330,9 @@ class TapRingTemplate:
         cv, o = self._cell(params)
         return _vinst(cv, o, {}, transform, name, kind="tap_ring")
 
-    def place(self, cv, inner, ntype=False, gap=False):
+    def place(self, cv, inner, ntype=False):
         from . import tech
-        params = dict(w=inner.w, h=inner.h, ntype=ntype, gap=gap)
+        params = dict(w=inner.w, h=inner.h, ntype=ntype)
         inst = self.template.generate(params=params)
         pg = tech.placement_grid()
         if inner.x0 % tech.GRID or inner.y0 % tech.GRID:
