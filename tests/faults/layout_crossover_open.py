@@ -13,7 +13,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))      # this tree's layer table
-from vuoct8.layout import tech  # noqa: E402
+from vuoct8.layout import tech
 
 NET, GAP = "C4P", 4000      # nm
 
@@ -22,7 +22,11 @@ def main(src, dst, build_dir):
     ly = kdb.Layout()
     ly.read(src)
     top = ly.top_cell()
-    route = json.loads((Path(build_dir) / f"{top.name}_route.json").read_text())
+    rp = Path(build_dir) / f"{top.name}_route.json"
+    if not rp.is_file():
+        print(f"crossover open: no router record {rp.name} in {build_dir}: no place")
+        return 1
+    route = json.loads(rp.read_text())
     wires = route["wires"].get(NET, [])
     if not wires:
         print(f"crossover open: net {NET} has no router wire in {top.name}_route.json: no place")

@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))      # this tree's layer table
-from vuoct8.layout import tech  # noqa: E402
+from vuoct8.layout import tech
 
 CELL = "lo8_ccpair_c1"
 GROW = 5            # nm the gate's left edge moves out: the 5 nm manufacturing grid

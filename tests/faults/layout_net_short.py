@@ -15,7 +15,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))      # this tree's layer table
-from vuoct8.layout import tech  # noqa: E402
+from vuoct8.layout import tech
 
 LAYERS = ("Metal3", "Metal4")       # the router's layers, in its own order
 
@@ -38,7 +38,11 @@ def main(src, dst, build_dir):
     ly = kdb.Layout()
     ly.read(src)
     top = ly.top_cell()
-    route = json.loads((Path(build_dir) / f"{top.name}_route.json").read_text())
+    rp = Path(build_dir) / f"{top.name}_route.json"
+    if not rp.is_file():
+        print(f"net short: no router record {rp.name} in {build_dir}: no place")
+        return 1
+    route = json.loads(rp.read_text())
     p, (ox, oy), w = route["pitch_nm"], route["origin_nm"], route["wire_nm"]
     own = owners(route)
     metal = {}

@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))      # this tree's layer table
-from vuoct8.layout import tech  # noqa: E402
+from vuoct8.layout import tech
 
 NECK, CUT, WINDOW, STEP = 1000, 4000, 6000, 500       # nm
 

@@ -16,7 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))      # this tree's tables and extraction
-from vuoct8.layout import current, tech  # noqa: E402
+from vuoct8.layout import current, tech
 
 NET, PAD, AWAY = "VSS", 600, 20000      # nm: half the pad, distance from the attachment stack
 
