@@ -6,10 +6,11 @@
 in `build/layout/` (never committed), with its LVS netlist, and writes `reports/layout.json`
 (bounding box, area, device count, our pair rule) and `reports/layout.png`. `make drc` and
 `make lvs` run the kit's own decks on it; `make layout-ci` is the CI form (build, pair rule,
-LVS, current density, DRC); `make faults-layout` plants five layout faults. `make layout-core` does the same for
-one unit core alone (`reports/layout_lo8_core.json`), `make layout-cp` for the charge pump
-`lo8_cp` alone (`reports/layout_lo8_cp.json`), `make layout-current` runs our current-density
-check on the ring.
+LVS, current density, DRC). The planted layout faults are not in the product: they live in
+`tests/faults/`, one file each, and `tests/run_faults.py` applies them (section "Checks").
+`make layout-core` does the same for one unit core alone (`reports/layout_lo8_core.json`),
+`make layout-cp` for the charge pump `lo8_cp` alone (`reports/layout_lo8_cp.json`), `make
+layout-current` runs our current-density check on the ring.
 
 ## What is generated from what
 
@@ -485,8 +486,9 @@ What the layout and tuning issues must carry:
   of the two pair devices coincide within one placement-grid step; (2) each row holding pair gates
   starts and ends with a dummy gate (a gate on the tap's net); (3) a closed p+ ring (one polygon
   with a hole) encloses every pair gate. Connectivity (poly..Metal3) is extracted with
-  klayout.db. `tests/test_layout_rules.py` builds the pair block with each fault planted (A B A B
-  order, no right dummy, a ring side left out) and checks that exactly that item fails.
+  klayout.db. `tests/test_layout_rules.py` builds the pair block (`build.pair()`, also
+  `python -m vuoct8.layout.build <out.gds>`) and checks that all three items pass with their
+  measured details; the bad pairs are planted faults (below).
 * DRC: `run_drc.py --no_density` (the deck split over the available cores); every marker is
   counted from the result databases.
 * LVS: `run_lvs.py` exits 0 on a mismatch, so the verdict is the lvsdb cross-reference walked
@@ -508,12 +510,27 @@ What the layout and tuning issues must carry:
   and every Metal3..Metal5 VDD/VSS shape outside the tail rings must be >= i_other / J_max wide
   (0.52 um; the wires are 1.4 um). `tests/test_layout_current.py` plants a too-thin path, a thin
   wire stacked onto the bus at a second point (parallel path) and a too-high current.
-* Faults (`make faults-layout`), each on a copy of the built GDS: the crossover C4P's longest wire
-  cut (LVS must fail), two adjacent wires of different nets bridged (LVS must fail), a floating
-  Metal3 piece 0.1 um from a wire (DRC must fail; this run uses the deck's `metaln` table only,
-  for time), a 1 um neck cut into a tail's TopMetal2 ground strap (the current check must fail,
-  on VSS TopMetal2 only), a VSS router wire stacked up onto a VSS TopMetal2 shape at a second
-  point (the thin-wire check must fail: a thin path in parallel with the ground bus). The target exits 1 if any is not caught.
+* Planted faults: files in `tests/faults/` (controls in `tests/faults/controls/`), never a switch
+  of the product; `tests/run_faults.py` applies each to a copy of the built GDS or of the tree
+  and requires the check named in the file's `# check:` line to fail (a control's to pass).
+  Each file's first lines say what it damages and why the check must fail. The GDS ones are
+  KLayout scripts (`python <script> <in.gds> <out.gds> build/layout`) that find their place in
+  the GDS and in the build's records (`<top>_route.json`, the router's wires in nm on its grid;
+  `_supply.json`, the tails' straps; `_thin.json`, the thin supply wires and their one
+  attachment stack) and exit 1 when they find none: `layout_crossover_open.py` (4 um cut across
+  C4P's longest wire: LVS), `layout_net_short.py` (two neighbouring wires of two non-VSS nets
+  bridged: LVS), `layout_spacing_cut.py` (a floating Metal3 piece 0.1 um above a free router
+  run: the DRC deck's `metaln` table only, for time), `layout_device_mis_sized.py` (one finger
+  of core 1's cross pair 5 nm longer, one step of the 5 nm grid, by a GatPoly box in the top
+  cell: LVS; its control `controls/layout_device_own_size.py`, the same box at the gate's own
+  size, must match), `layout_supply_neck.py` (the VSS TopMetal2 ground bus cut to 1 um between
+  core 1's and core 2's tail straps: the current check, on VSS TopMetal2 only),
+  `layout_thin_parallel.py` (a thin VSS router wire stacked up onto VSS TopMetal2 at a second
+  point: the thin-wire check, on VSS only). The pair ones are patches of the layout code, built
+  with `python -m vuoct8.layout.build` and judged by the pair rule: `pair_centroid_break.patch`
+  (A B A B: centroid), `pair_guard_ring_gap.patch` (the tap ring's right side left out: ring),
+  `pair_dummy_missing.patch` (the right dummy left out: dummies). Their verdicts go to
+  `reports/faults.json`, not to `reports/layout.json`.
 
 ## Known state
 
@@ -525,8 +542,9 @@ What the layout and tuning issues must carry:
   19.2 deg (9.7 deg without the K lines), the fast corner runs in the wrong mode and the slow
   corner does not oscillate; the tank-node figures below are those of issue 23's layout.
 * DRC 0 on the kit's full deck (no density), LVS match (179 device pairs, stubs included), pair rule, current
-  density (TopMetal paths, tail stacks, thin wires) pass; five planted layout faults caught
-  (`reports/layout.json`).
+  density (TopMetal paths, tail stacks, thin wires) pass. The planted layout faults (issue 37:
+  `tests/faults/`, judged into `reports/faults.json`) were each caught by hand on this GDS
+  (18 Dec 2026; LVS runs 14-17 s, DRC `metaln` 3.7 s, current check 3.8 s each).
 * Area (spec row `area`, limit 3.0 mm2): 1639.8 x 1776.6 um = 2.91 mm2 (band 148 um since the
   resize for the wiring C shrank C1/C2; 1645.4 x 1776.6 um before the phantom routes, 1645.4 x
   1784.6 um, 2.94 mm2, with the 156 um band; the stubs stay inside the outline of the placed
