@@ -275,7 +275,7 @@ def stub(r, net, cv, length, max_stubs=40, inside=None):
         if need <= 0:
             break
         # one free track each side, crossings on the other layer allowed
-        best = _runs(r, net, k, need, (ia, ib, ja, jb), gap=1, cross=True)
+        best = _runs(r, net, k, need, (ia, ib, ja, jb), clear=1, cross=True)
         if not best:
             break
         n, run = best
@@ -292,9 +292,9 @@ def stub(r, net, cv, length, max_stubs=40, inside=None):
     return done
 
 
-def _runs(r, net, k, need, box, gap=2, avoid=None, cross=False):
+def _runs(r, net, k, need, box, clear=2, avoid=None, cross=False):
     """The longest straight run of free grid points from a node of `net`'s tree: (node,
-    [points]) or None. Every point of the run has `gap` tracks on each side free of other nets
+    [points]) or None. Every point of the run has `clear` tracks on each side free of other nets
     (and of the layout's edge) on its layer and, unless `cross`, no other net on the other
     layer (it crosses no wire): its C is to the substrate and to its own net, not to another
     phase."""
@@ -303,13 +303,13 @@ def _runs(r, net, k, need, box, gap=2, avoid=None, cross=False):
     own = r.own
 
     def ok(l, ii, jj, di, dj):
-        if not (ia + gap <= ii <= ib - gap and ja + gap <= jj <= jb - gap) or own[l, ii, jj] != 0:
+        if not (ia + clear <= ii <= ib - clear and ja + clear <= jj <= jb - clear) or own[l, ii, jj] != 0:
             return False
         if avoid is not None and avoid[ii, jj]:
             return False
         if not cross and own[1 - l, ii, jj] not in (0, k):
             return False
-        return all(own[l, ii + s * dj, jj + s * di] in (0, k) for s in range(-gap, gap + 1) if s)
+        return all(own[l, ii + s * dj, jj + s * di] in (0, k) for s in range(-clear, clear + 1) if s)
     for n in sorted(r.nodes.get(net, ())):
         l, i, j = n
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
