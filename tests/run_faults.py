@@ -324,6 +324,7 @@ def plant(path, head, work, log):
     """Apply one fault (or control) file; returns what the check needs."""
     kind, args = head["check"][0], head["check"][1:]
     got = {}
+    Path(work).mkdir(parents=True, exist_ok=True)
     if path.suffix == ".patch":
         tree = copy_tree(work / "tree")
         got["applied"] = apply_patch(path, tree)

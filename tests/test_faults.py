@@ -302,8 +302,9 @@ def test_masked_only_when_the_design_is_at_its_worst_already():
 
 # ---------------------------------------------------------------- the product holds no fault
 FAULT_WORD = re.compile(r"(?<!de)fault", re.I)        # "default" is not one
-# Strings of the product that name the faults' report and files, never plant one:
-# the report's name and design set (vuoct8/report.py) and prose printed beside the unmet list.
+# Strings of the product that name the faults' report and files, never plant one: the
+# report's name and design set (vuoct8/report.py, whole strings) and prose printed beside the
+# unmet list (the datasheet: a string that starts with the text given, which ends in a space).
 ALLOWED_STRINGS = {
     ("vuoct8/report.py", "faults"),
     ("vuoct8/report.py", "tests/faults/*"),
@@ -344,7 +345,9 @@ def python_fault_uses(path, rel):
         elif isinstance(node, ast.alias):
             names += [node.name, node.asname or ""]
         elif isinstance(node, ast.Constant) and isinstance(node.value, str) and id(node) not in docs:
-            if FAULT_WORD.search(node.value) and (rel, node.value) not in ALLOWED_STRINGS:
+            if FAULT_WORD.search(node.value) and not any(
+                    rel == f and (node.value == t or (t.endswith(" ") and node.value.startswith(t)))
+                    for f, t in ALLOWED_STRINGS):
                 bad.append(f"{rel}:{node.lineno}: string {node.value[:60]!r}")
             continue
         bad += [f"{rel}:{getattr(node, 'lineno', '?')}: {n}" for n in names if FAULT_WORD.search(n)]

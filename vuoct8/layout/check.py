@@ -36,6 +36,7 @@ def drc(gds, run_dir, topcell=None, tables=None):
     dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC produced no result database (exit {p.returncode}); see {run_dir}/run_drc.out")
+    import klayout.db  # noqa: F401 -- binds the value types (DEdgePair ...) the rdb items return
     import klayout.rdb as rdb
     rules, items = {}, []
     for f in dbs:
