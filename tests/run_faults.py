@@ -409,7 +409,31 @@ def run_one(path, base_res=None):
     except Exception as e:          # any failure to plant or to check is a failure, never a skip
         out.update(caught=0, error=f"{type(e).__name__}: {e}", trace=traceback.format_exc()[-1500:])
     out["seconds"] = round(time.time() - t0, 1)
-    return path.stem, out
+    return path.stem, _no_machine_paths(out)
+
+
+def _no_machine_paths(v):
+    """Every text of a result with this tree's path (and the interpreter's) written relative:
+    a committed report names no path of the machine."""
+    if isinstance(v, dict):
+        return {k: _no_machine_paths(x) for k, x in v.items()}
+    if isinstance(v, list):
+        return [_no_machine_paths(x) for x in v]
+    if isinstance(v, str):
+        for root, rel in _MACHINE_PATHS:
+            v = v.replace(root, rel)
+    return v
+
+
+def _machine_paths():
+    out = [(str(REPO), "."), (str(Path(sys.executable).resolve().parent), "<python>")]
+    home = os.environ.get("HOME") or ""
+    if os.path.isabs(home) and home.rstrip("/"):
+        out.append((home.rstrip("/"), "~"))
+    return [(a, b) for a, b in out if os.path.isabs(a) and len(a) > 1]
+
+
+_MACHINE_PATHS = _machine_paths()
 
 
 def write_md(data, path):
@@ -426,6 +450,14 @@ def write_md(data, path):
         lines.append(f"| [{name}]({'../' + r['file']}) | {r.get('damages', '-')} | `{r.get('check', '-')}`: "
                      f"{r.get('detail', '-')} | {verdict} | {cell} | {r['seconds']:.0f} |")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _cost_rank(path):
+    try:
+        kind = parse_header(path)["check"][0]
+    except FaultFileError:
+        return 0                        # fails at once in its own run
+    return {"spec": 0, "lvs": 1}.get(kind, 2)
 
 
 def main(argv=None):
@@ -454,8 +486,12 @@ def main(argv=None):
             tops.add(h["check"][1])
     for top in sorted(tops):
         design_gds(top)
+    # the long runs first (the spec checks rerun benches, LVS re-extracts the layout), so the
+    # short ones fill in beside them on a few cores; the report keeps the files' order
+    order = sorted(todo, key=lambda p: (_cost_rank(p), p.name))
     with ProcessPoolExecutor(max(1, min(a.jobs, len(todo)))) as ex:
-        results = dict(ex.map(run_one, todo, [base_res] * len(todo)))
+        done = dict(ex.map(run_one, order, [base_res] * len(order)))
+    results = {p.stem: done[p.stem] for p in todo}
     for name, r in results.items():
         verdict = ("CAUGHT" if r["caught"] else
                    f"NOT CAUGHT, masked: {r['why']}" if r.get("masked") else

@@ -124,7 +124,7 @@ fixed isolated tracks (off other nets and blocks), the effective load (couplings
 partner's phase) made equal per side across the cores: drain 0.8 / 1.1 %, gate tank 0.6 / 7.7 %,
 pair gate 9.6 / 15.6 % (P / N side; sum of C 11.4 / 15.8 / 19.6 %: the N drains carry the pair
 gate's antiphase coupling in every core alike). 1639.8 x 1776.6 um, 2.91 mm2; DRC 0, LVS match,
-pair rule, current density, five planted layout faults caught. `make wiring-check`: drain mean
+pair rule, current density, five planted layout faults caught (then switches of the layout code; since issue 37 they are files in tests/faults/, planted by tests/run_faults.py). `make wiring-check`: drain mean
 490 fF (+2.0 % on the sizing's 480 fF), pair gate 187 fF (-0.3 %), gate tank 391 fF (-8.5 %), the
 inner nodes 7-25 % below the estimate (bank nodes most: the halo and the isolated stubs leave
 less wiring there): exit 1, another size -> layout -> trim round is due (not run).
