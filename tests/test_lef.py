@@ -8,6 +8,7 @@ import shutil
 import pytest
 
 from vuoct8 import REPO, lef
+from vuoct8.layout.ports import PORTS
 
 LAYOUT = json.loads((REPO / "reports/layout.json").read_text())
 OPENROAD = shutil.which("openroad")
@@ -43,3 +44,11 @@ def test_check_catches_a_missing_pin_and_a_wrong_size(tmp_path, info):
     assert any("size" in b for b in bad)
     wrong_dir = text.replace("PIN OUT5\n    DIRECTION OUTPUT", "PIN OUT5\n    DIRECTION INPUT")
     assert any("OUT5" in b for b in lef.check(_read(tmp_path, wrong_dir), LAYOUT["width_um"], LAYOUT["height_um"]))
+
+
+def test_committed_lef_pin_order_is_the_declared_order():
+    # the LEF's pins in the order of the one port table (vuoct8/layout/ports.py) that the LVS
+    # pin-order check reads; read from the LEF text itself (no OpenROAD needed)
+    names = re.findall(r"^  PIN (\S+)$", lef.LEF.read_text(), flags=re.M)
+    assert names == list(PORTS["lo8_ring"])
+    assert [p for p, _, _ in lef.PINS] == list(PORTS["lo8_ring"])

@@ -18,14 +18,18 @@ from pathlib import Path
 import json
 
 from . import REPO, report
+from .layout.ports import PORTS
 
 TOP = "lo8_ring"
 GDS = REPO / "build/layout" / f"{TOP}.gds"
 LEF = REPO / "blocks/lo8_ring/layout" / f"{TOP}.lef"
-# docs/pins.md: (pin, class, use)
-PINS = ([("VDD", "inout", "power"), ("VSS", "inout", "ground"), ("IREF", "input", "signal"),
-         ("VTUNE", "input", "signal"), ("B0", "input", "signal"), ("B1", "input", "signal")]
-        + [(f"OUT{k}", "output", "signal") for k in range(8)])
+# docs/pins.md: each pin's class and use; the order is the declared port order of the ring
+# (vuoct8/layout/ports.py, the one table the LVS pin-order check also reads)
+_KIND = {"VDD": ("inout", "power"), "VSS": ("inout", "ground"), "IREF": ("input", "signal"),
+         "VTUNE": ("input", "signal"), "B0": ("input", "signal"), "B1": ("input", "signal"),
+         **{f"OUT{k}": ("output", "signal") for k in range(8)}}
+# (pin, class, use); a KeyError here means a declared port has no class/use yet
+PINS = [(p, *_KIND[p]) for p in PORTS[TOP]]
 
 TCL = """gds readonly true
 gds read {gds}

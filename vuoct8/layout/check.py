@@ -3,8 +3,15 @@
 run_drc.py exits 1 on violations; we count the items per rule in the *_full.lyrdb. run_lvs.py
 exits 0 even on a mismatch, so the verdict comes from walking the lvsdb cross-reference
 (every net, device, pin and circuit pair must be a match) and is cross-checked with the log.
+
+The kit's LVS pairs the top cell's pins by name, so a `.subckt` line with two ports swapped
+(which miswires every parent: a parent connects by position) still matches there. Our LVS adds
+a pin-order check (issue 37): the CDL's `.SUBCKT <top>` port order must equal the declared
+order (vuoct8/layout/ports.py) and the GDS top cell's pin labels the declared set; any
+difference, or a CDL the check cannot read, makes the verdict a mismatch.
 """
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +19,7 @@ import time
 from pathlib import Path
 
 from ..pdk import kit_root
+from . import ports as _ports
 
 
 def _deck(kind):
@@ -57,8 +65,125 @@ def drc(gds, run_dir, topcell=None, tables=None):
     return {"errors": n, "rules": rules, "seconds": round(time.time() - t, 1), "items": items}
 
 
+class PinOrderError(ValueError):
+    """The CDL cannot be read for the pin-order check: the check fails, it never passes."""
+
+
+# a port name as our CDL writes it (cdl.py: upper-case net names); anything else on the
+# .SUBCKT line (a parameter, a quote, a brace) is a line we cannot read, not a pin
+_PIN = re.compile(r"[A-Za-z_][A-Za-z0-9_<>\[\]]*")
+
+
+def cdl_ports(text, top):
+    """The port names of `.SUBCKT <top>` in CDL `text`, in order ('+' continuation lines
+    joined). Raises PinOrderError if there is no such line, more than one, or a token on it
+    that is not a plain port name."""
+    stmts = []
+    for n, raw in enumerate(text.splitlines(), 1):
+        s = raw.strip()
+        if s.startswith("+"):
+            if not stmts:
+                raise PinOrderError(f"CDL line {n}: a continuation line before any statement: {raw!r}")
+            stmts[-1] = (stmts[-1][0], stmts[-1][1] + " " + s[1:])
+        elif s:
+            stmts.append((n, s))
+    found = []
+    for n, s in stmts:
+        tok = s.split()
+        if tok[0].lower() != ".subckt":
+            continue
+        if len(tok) < 2:
+            raise PinOrderError(f"CDL line {n}: a .SUBCKT line without a name: {s!r}")
+        if tok[1].lower() == top.lower():
+            found.append((n, s, tok[2:]))
+    if not found:
+        raise PinOrderError(f"CDL: no .SUBCKT {top} line")
+    if len(found) > 1:
+        raise PinOrderError(f"CDL: .SUBCKT {top} defined {len(found)} times (lines {[f[0] for f in found]})")
+    n, s, pins = found[0]
+    bad = [t for t in pins if not _PIN.fullmatch(t)]
+    if bad:
+        raise PinOrderError(f"CDL line {n}: token(s) {bad} on the .SUBCKT {top} line are not port names: {s!r}")
+    return pins
+
+
+def gds_pin_labels(gds, top=None):
+    """(top cell name, the texts on the metals' label purpose (x/25, the purpose the kit's LVS
+    reads as pins) of the top cell itself: subcell labels are no ports of the top)."""
+    import klayout.db as kdb
+    from . import tech
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top) if top else ly.top_cell()
+    if cell is None:
+        raise PinOrderError(f"GDS {Path(gds).name}: no cell {top}")
+    names = []
+    for m in tech.METALS:
+        li = ly.find_layer(*tech.gds_layer(m, "label"))
+        if li is None:
+            continue
+        for sh in cell.shapes(li).each(kdb.Shapes.STexts):
+            names.append(sh.text_string)
+    return cell.name, names
+
+
+def pin_order(cdl_text, labels, top):
+    """Our pin-order check of one top: the CDL's .SUBCKT port order against the declared order
+    (ports.py) and the GDS top cell's pin labels against the declared set. Names compare
+    upper-cased (SPICE names are case-blind). Returns {'ok', 'declared', 'cdl', 'gds_labels',
+    'problems'}; an unreadable CDL or an undeclared top is a problem, never a pass."""
+    out = dict(ok=False, declared=None, cdl=None, gds_labels=sorted(set(labels or ())), problems=[])
+    try:
+        declared = [p.upper() for p in _ports.ports(top)]
+    except KeyError as e:
+        out["problems"].append(f"pin order: {e.args[0]}")
+        return out
+    out["declared"] = declared
+    try:
+        have = [p.upper() for p in cdl_ports(cdl_text, top)]
+    except PinOrderError as e:
+        out["problems"].append(f"pin order: unreadable: {e}")
+        have = None
+    if have is not None:
+        out["cdl"] = have
+        if have != declared:
+            miss = [p for p in declared if p not in have]
+            extra = [p for p in have if p not in declared]
+            dup = sorted({p for p in have if have.count(p) > 1})
+            moved = [f"#{i + 1} {h} (declared {d})" for i, (h, d) in enumerate(zip(have, declared)) if h != d]
+            what = "; ".join(x for x in (
+                f"missing {miss}" if miss else "", f"extra {extra}" if extra else "",
+                f"repeated {dup}" if dup else "", f"out of order at {moved}" if moved else "") if x)
+            out["problems"].append(f"pin order: .SUBCKT {top} ports {have} differ from the declared "
+                                   f"order {declared}: {what}")
+    lab = {str(x).upper() for x in labels or ()}
+    miss = [p for p in declared if p not in lab]
+    extra = sorted(lab - set(declared))
+    if miss or extra:
+        out["problems"].append(f"pin labels: GDS top cell {top}: " + "; ".join(x for x in (
+            f"missing {miss}" if miss else "", f"extra {extra}" if extra else "") if x))
+    out["ok"] = not out["problems"]
+    return out
+
+
+def pin_check(gds, cdl, topcell=None):
+    """pin_order() on files: the GDS's top cell (or `topcell`) names the declared order. A
+    file that cannot be read is a problem, never a pass."""
+    try:
+        top, labels = gds_pin_labels(gds, topcell)
+        text = Path(cdl).read_text()
+    except (PinOrderError, OSError, UnicodeDecodeError, RuntimeError) as e:
+        return dict(ok=False, declared=None, cdl=None, gds_labels=[], problems=[f"pin order: unreadable input: {e}"])
+    return pin_order(text, labels, top)
+
+
 def lvs(gds, cdl, run_dir, topcell=None):
-    """Returns {'match': bool, 'log_match': bool, 'mismatches': [...], 'devices': n, 'nets': n}."""
+    """The kit's LVS, judged from its lvsdb and log, and our pin-order check.
+
+    Returns {'match': bool (the kit's verdict AND the pin-order check), 'kit_match': the kit's
+    verdict alone, 'log_match': bool, 'pin_order_ok': bool, 'pin_order': pin_order()'s dict,
+    'mismatches': [...] (pin-order problems first), 'n_mismatches': n, 'devices': n,
+    'nets': n, 'seconds': t}."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)     # the deck appends to old logs
     run_dir.mkdir(parents=True)
@@ -103,8 +228,11 @@ def lvs(gds, cdl, run_dir, topcell=None):
                 bad.append(f"{cname} subcircuit {sp.status()}")
     log_match = "Congratulations! Netlists match" in log
     log_bad = "Netlists don't match" in log
-    match = not bad and xref.circuit_count() > 0 and log_match and not log_bad
+    kit_match = not bad and xref.circuit_count() > 0 and log_match and not log_bad
+    po = pin_check(gds, cdl, topcell)
+    bad = po["problems"] + bad
     # black boxes of our own cells are not allowed: every layout circuit must hold devices
-    return {"match": match, "log_match": log_match and not log_bad, "mismatches": bad[:40],
+    return {"match": kit_match and po["ok"], "kit_match": kit_match, "log_match": log_match and not log_bad,
+            "pin_order_ok": po["ok"], "pin_order": po, "mismatches": bad[:40],
             "n_mismatches": len(bad), "devices": ndev, "nets": nnet,
             "seconds": round(time.time() - t, 1)}
