@@ -1,5 +1,5 @@
 # The layout (issue 6): vuoct8/layout (our laygo2 technology, templates, router, rule, flow)
-.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current layout-trim pex-balance floorplan
+.PHONY: layout drc lvs layout-rule layout-ci faults-layout layout-core layout-cp layout-current layout-trim pex-balance floorplan lvs-tolerance
 
 layout: setup ## build lo8_ring's GDS + LVS netlist (build/layout/), pair rule, reports/layout.{json,png}
 	@$(PY) -m vuoct8.layout.flow layout
@@ -42,3 +42,8 @@ floorplan: setup ## the floorplan study: each candidate's coil K matrix, area an
 	@test -f build/layout/lo8_ring.gds || $(MAKE) --no-print-directory layout
 	@$(PY) -m vuoct8.floorplan study --jobs $(JOBS)
 	@$(PY) -m vuoct8.floorplan md
+
+lvs-tolerance: setup ## LVS size tolerance (issue 37): one device parameter moved per run in a copy of the CDL or of a netlist, LVS of the built ring and charge pump -> reports/lvs_tolerance.json
+	@test -f build/layout/lo8_ring.gds || $(PY) -m vuoct8.layout.flow layout
+	@test -f build/layout/lo8_cp.gds || $(PY) -m vuoct8.layout.flow layout --top lo8_cp
+	@$(PY) -m vuoct8.layout.lvs_tolerance --jobs 2

@@ -180,3 +180,15 @@ def test_table_is_docs_pins_md_ring_list():
         m = re.fullmatch(r"(\w+?)(\d+) \.\. \1(\d+)", pin.strip())
         names += [f"{m[1]}{k}" for k in range(int(m[2]), int(m[3]) + 1)] if m else [pin.strip()]
     assert names == list(ports.PORTS["lo8_ring"])
+
+
+def test_lvsdb_error_messages_are_read(tmp_path):
+    # a label swap passes KLayout's comparer (pins paired by topology) and fails only in the
+    # deck's flag_missing_ports, whose messages sit in the lvsdb as M(E B('...')) entries that
+    # klayout.db's Python API does not expose: check.lvs reads them from the text
+    f = tmp_path / "x.lvsdb"
+    f.write_text(" X(lo8_cp LO8_CP 1\n  L(\n   M(E B('Port mismatch \\'DN\\' vs. \\'UP\\''))\n"
+                 "   M(W B('a warning only'))\n  )\n")
+    assert check._lvsdb_errors(f) == ["Port mismatch 'DN' vs. 'UP'"]
+    f.write_text(" X(lo8_cp LO8_CP 1\n  Z(\n  )\n")
+    assert check._lvsdb_errors(f) == []

@@ -69,7 +69,10 @@ DESIGN_SETS = {
                                                   "cdl", "router", "tech", "templates", "trim")]
               + ["blocks/lo8_ring/layout/tank_trim.json"],
     # the checks run on that geometry (DRC/LVS runners, our rules, the planted layout faults)
-    "layout_checks": [f"vuoct8/layout/{m}.py" for m in ("check", "current", "flow", "rules")],
+    # (ports: the declared port order the LVS holds the CDL and the pin labels against;
+    # lvs_tolerance: the LVS's size tolerance measured on the built layouts)
+    "layout_checks": [f"vuoct8/layout/{m}.py" for m in ("check", "current", "flow", "rules", "ports",
+                                                         "lvs_tolerance")],
     # the extraction and its reading
     "pex": ["vuoct8/pex.py", "vuoct8/layout/balance.py"],
     "lo_va": ["blocks/lo8_lo_va/*.spice", "blocks/lo8_lo_va/va/*"],
@@ -126,6 +129,8 @@ REPORT_SETS = [
     ("tt_pexr", ["osc", "layout", "pex"]),
     ("coil_*", ["osc", "layout", "pex"]),
     ("layout*", ["osc", "layout", "layout_checks"]),
+    # the LVS tolerance runs use the ring's and the charge pump's built layouts
+    ("lvs_tolerance", ["osc", "pll", "layout", "layout_checks"]),
     ("lef", ["osc", "layout", "handover"]),
     ("wiring_check", ["osc", "layout", "pex", "handover"]),
     ("ldo_ring", ["ldo", "osc"]),

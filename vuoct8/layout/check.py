@@ -177,6 +177,15 @@ def pin_check(gds, cdl, topcell=None):
     return pin_order(text, labels, top)
 
 
+_LVSDB_ERROR = re.compile(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)")
+
+
+def _lvsdb_errors(path):
+    """The error-severity log messages of an lvsdb file (text form), unescaped."""
+    text = Path(path).read_text(errors="replace")
+    return [re.sub(r"\\(.)", r"\1", m) for m in _LVSDB_ERROR.findall(text)]
+
+
 def lvs(gds, cdl, run_dir, topcell=None):
     """The kit's LVS, judged from its lvsdb and log, and our pin-order check.
 
@@ -220,14 +229,23 @@ def lvs(gds, cdl, run_dir, topcell=None):
                 bad.append(f"{cname} device {dp.first().expanded_name() if dp.first() else None} / "
                            f"{dp.second().expanded_name() if dp.second() else None}: {dp.status()}")
         for pp in xref.each_pin_pair(cp):
+            pa, pb = (pp.first().name() if pp.first() else None), (pp.second().name() if pp.second() else None)
             if pp.status() not in ok_status:
-                bad.append(f"{cname} pin {pp.first().name() if pp.first() else None} / "
-                           f"{pp.second().name() if pp.second() else None}: {pp.status()}")
+                bad.append(f"{cname} pin {pa} / {pb}: {pp.status()}")
+            elif pa and pb and pa.upper() != pb.upper():
+                # two pin labels swapped: the comparer pairs the pins by topology (status
+                # Match) and only the deck's flag_missing_ports fails on the names
+                bad.append(f"{cname} pin {pa} / {pb}: paired pins with different names")
         for sp in xref.each_subcircuit_pair(cp):
             if sp.status() not in ok_status:
                 bad.append(f"{cname} subcircuit {sp.status()}")
+    # the comparer's own error messages (e.g. flag_missing_ports' "Port mismatch 'A' vs. 'B'"):
+    # the lvsdb holds them as M(E B('...')) entries, which klayout.db's Python API does not expose
+    bad += [f"kit: {m}" for m in _lvsdb_errors(dbs[0])]
     log_match = "Congratulations! Netlists match" in log
     log_bad = "Netlists don't match" in log
+    if (log_bad or not log_match) and not bad:
+        bad.append("kit: the log says the netlists do not match and names no item")
     kit_match = not bad and xref.circuit_count() > 0 and log_match and not log_bad
     po = pin_check(gds, cdl, topcell)
     bad = po["problems"] + bad
