@@ -34,7 +34,7 @@ WORK = ROOT / "build" / "lvs_tolerance"
 
 # relative steps of a CDL parameter (KLayout's default comparer allows 1e-6 of the mean)
 STEPS_FINE = (1e-7, 5e-7, 1e-6, 1.5e-6, 2e-6, 5e-6, 1e-5, 1e-4, 1e-3)
-STEPS_PASSIVE = (1e-7, 5e-7, 1e-6, 2e-6, 5e-6, 1e-5, 1e-4)
+STEPS_PASSIVE = (1e-7, 5e-7, 1e-6, 1.5e-6, 2e-6, 5e-6, 1e-5, 1e-4)
 # inductor2's w, s, d: the kit's 5 % (of the mean of the two values) on each side
 STEPS_IND = (0.04, 0.05, 0.06, -0.04, -0.05, -0.06)
 # netlist changes (m): below half the 5 nm grid, just below it, just above it, one grid step

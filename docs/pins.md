@@ -2,6 +2,13 @@
 
 Order is the subcircuit's port order. Voltages at TT, 1.0 V supply.
 
+The order of each laid-out top (lo8_ring below, lo8_core: VDD VSS DP DN CP CN IP IN VBG VBT
+VTUNE B0 B1, lo8_cp: VDD VSS IBN UPB UP DN DNB OUT) is also held, once, in
+`vuoct8/layout/ports.py`: our LVS fails when the CDL's `.SUBCKT` line or the GDS's pin labels
+differ from it (docs/layout.md, "LVS tolerance and pin order"), and the LEF writes its pins in
+that order. `tests/test_lvs_pins.py` holds the table against the ring's list on this page and
+against the netlists' `.subckt` lines.
+
 ## lo8_ring -- the eight-phase LO (the block a tile instantiates)
 
 | # | pin | dir | what |
