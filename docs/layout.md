@@ -21,7 +21,8 @@ The same list makes
 * the LVS netlist (`build/layout/<top>.cdl`): `M`/`C`/`R`/`L` device lines in the forms the kit's
   deck reads (`L... LA LB sub inductor w= s= d= nr_r=`, `R... a b sub rppd|rhigh|rsil`, polarised
   `cap_cmim` with its top plate first). Lengths are snapped to the kit's 5 nm grid (the deck
-  compares cmim and resistor sizes exactly and the DRC rejects off-grid shapes); the snap moves
+  compares cmim and resistor sizes to 1e-6 of their value, see "LVS tolerance and pin order"
+  below, and the DRC rejects off-grid shapes); the snap moves
   a size by at most 2.5 nm (e.g. c1_w 20.728 -> 20.730 um). The layout's dummies are added as
   devices with every terminal on the tie net (the deck does not purge them);
 * the layout (`vuoct8/layout/assemble.py`): two identical MOS devices of even finger count
@@ -490,7 +491,9 @@ What the layout and tuning issues must carry:
 * DRC: `run_drc.py --no_density` (the deck split over the available cores); every marker is
   counted from the result databases.
 * LVS: `run_lvs.py` exits 0 on a mismatch, so the verdict is the lvsdb cross-reference walked
-  (every circuit, net, device, pin pair a match) and the log's "Netlists match" together.
+  (every circuit, net, device, pin pair a match, paired pins of the same name, no error entry
+  in the lvsdb) and the log's "Netlists match" together, and our pin-order check (next
+  section): `match` is the kit's verdict (`kit_match`) and ours (`pin_order_ok`).
 * Current density (`vuoct8/layout/current.py`, part of `layout-ci`): the supply nets are
   extracted with klayout.db (Metal1..TopMetal2 and vias, from the pin labels, each coil's own
   IND outline cut out since no devices are extracted). J_max per layer from the kit's process
@@ -514,6 +517,109 @@ What the layout and tuning issues must carry:
   for time), a 1 um neck cut into a tail's TopMetal2 ground strap (the current check must fail,
   on VSS TopMetal2 only), a VSS router wire stacked up onto a VSS TopMetal2 shape at a second
   point (the thin-wire check must fail: a thin path in parallel with the ground bus). The target exits 1 if any is not caught.
+
+## LVS tolerance and pin order (issue 37) {#lvs-tolerance}
+
+What our LVS (`vuoct8/layout/check.py::lvs`: the kit's deck, judged from its lvsdb and log,
+and our pin-order check) lets through. Read from the kit's LVS scripts (kit 0.3.0, paths below
+under `libs.tech/klayout/tech/lvs/`) and KLayout's comparer, then measured by `make
+lvs-tolerance` (`vuoct8/layout/lvs_tolerance.py`) -> `reports/lvs_tolerance.json`, run
+**20261218T120858Z-22589** (its provenance `run`): 108 LVS runs of the built ring and charge
+pump (KLayout 0.30.8, two runs side by side, 497.5 s in all; one ring LVS 10.8-15.8 s, one
+charge-pump LVS 4.3-5.5 s). Each run is one LVS of the design's own GDS against a CDL with one
+device parameter moved: either a copy of the generated CDL edited (values written with 12
+significant digits, so steps down to 1e-7 reach the deck), or a copy of the tracked tree with
+one simulation netlist edited and the CDL regenerated there by the copy's own `cdl.py` (the
+layout's dummy lines, which assemble.py adds and the netlists do not hold, carried over from
+the design's CDL). Only increases were run for MOS, cmim and rppd (the comparer's rule, below, is the same
+both ways to within tol^2/2); the inductor both ways.
+
+### Device sizes
+
+| device | compared | tolerance | where it comes from | measured flip (CDL edit, relative) |
+|---|---|---|---|---|
+| sg13_lv_nmos/pmos | W (x M), L; ng is not read | 1e-6 of the mean of the two values | no compare rule in the kit for MOS: `rule_decks/mos_extraction.lvs` lines 35 and 61 use KLayout's `mos4` class; `rule_decks/custom_reader.lvs` lines 551-555 set W and L from the CDL; KLayout's default comparer (its source `src/db/db/dbDeviceClass.cc`, `default_relative_tolerance = 1e-6`, on the class's primary parameters W and L; read in a 2023 copy of the source, the flips measured with 0.30.8 agree) | W and L: 1e-6 matches, 1.5e-6 mismatches (ring MBIAS/MCL, 2 um x 0.13 um; pump MMPBI, 4 um x 1 um) |
+| cap_cmim | A = w l and P = 2(w + l) (w, l are not primary) | 1e-6 (the default) | `rule_decks/custom_mim_extractor.lvs` lines 36-39 (w, l secondary; A, P primary), `rule_decks/custom_reader.lvs` lines 618-619 (A, P from the CDL's w, l) | w: 1e-6 matches, 1.5e-6 mismatches (ring CBIAS/CRD 10 um; pump CCB 30 um) |
+| rppd (and rhigh, rsil: the same class) | w, l, ps, b, m | 1e-6 (the default) | `rule_decks/custom_devices.lvs` lines 58-59 (all primary, no compare rule), `rule_decks/custom_reader.lvs` lines 633-637 | w and l: 1e-6 matches, 1.5e-6 mismatches (ring RBIAS/RT 0.5 x 6.055 um; pump RRZ 1 x 41 um) |
+| inductor2 (class `inductor`) | w, s, d; nr_r | w, s, d: 5 % of the mean; nr_r: 1e-6 | `rule_decks/custom_devices.lvs` lines 84-89 (`EqualDeviceParameters` 0.05 on w, s, d) | d: +4 % and +5 % match, +6 % mismatches; -4 % matches, -5 % and -6 % mismatch (ring LCORE1/L1P, d = 232.06 um) |
+
+"Of the mean": KLayout accepts |a - b| <= 1e-6 x (|a| + |b|)/2, so a relative step r of the
+schematic value passes while r <= tol / (1 - tol/2) upwards and r <= tol / (1 + tol/2)
+downwards: for the coil's 5 % that is +5.13 % and -4.88 %, which is why +5 % passes and -5 %
+fails. (The kit's only other tolerance, 1 % on diode A and P, `rule_decks/custom_devices.lvs`
+lines 140-144, concerns no device of ours.)
+
+### Our setup's tolerance on a schematic change
+
+The LVS never sees the simulation netlists (`blocks/*/netlist/*.spice`) directly: `cdl.snap`
+rounds every w, l, s, d to the 5 nm grid before the CDL is written, and `cdl._fmt` prints 6
+significant digits, which loses nothing for a snapped size below 1 mm. So a netlist change
+below 2.5 nm is rounded away, and one above it moves the CDL by a whole 5 nm step. A 5 nm step
+is at least 5e-6 of any size below 1 mm, past the kit's 1e-6, so for MOS W and L, cmim w and l
+and resistor w and l **our setup's tolerance on a schematic change is the snap: +-2.5 nm
+absolute**; for inductor2's w, s and d the kit's 5 % is the larger and holds. Measured (same
+run): a change of 1.25 nm or 2.4 nm matches (the regenerated CDL equals the design's), 3 nm or
+5 nm mismatches (the CDL carries the next 5 nm step), for W and for L of the ring's lo8_bias
+XMCL (2 um x 0.13 um) and the pump's XMPBI (4 um x 1 um). A change of exactly 2.5 nm was not
+run: Python's round-half-to-even on the float quotient decides it.
+
+Not measured, inferred: a change drawn in the layout is on the GDS's 1 nm grid, which is above
+1e-6 of every device width below 1 mm (our widest, the pump's MMPS, has W = 640 um in 64 fingers:
+1 nm is 1.6e-6 of it), so the kit's rule catches any drawn change of a single device's size.
+
+### Pin order
+
+A parent places a block by position, so the order of the top's `.subckt` line is part of its
+interface. The kit's deck pairs the top cell's pins by name and, in strict port mode (the
+default, `sg13g2.lvs` lines 487-494: `compare && flag_missing_ports`), fails when a layout pin
+and its schematic partner have different names; it never reads the order. Measured: with IREF
+and VTUNE swapped in the ring's `.subckt` line (or UP and DN in the pump's), the kit's verdict is
+a match.
+
+Our check (`check.pin_check`, called by `check.lvs`): one declared port order per laid-out top
+in `vuoct8/layout/ports.py` (lo8_ring, lo8_core, lo8_cp; docs/pins.md describes the pins, and
+`vuoct8/lef.py` writes the LEF's pins in the same order); the CDL's `.SUBCKT <top>` line must
+list exactly that order, and the texts on the metals' pin-label purpose (x/25) in the GDS's top
+cell itself must be exactly that set. Names compare case-blind (SPICE names are). A CDL the
+check cannot read (no `.SUBCKT <top>` line, two of them, a token on it that is not a plain port
+name, a `+` continuation before any statement) or a top with no declared order is a mismatch,
+never a pass. The result keeps its keys (`match`, `log_match`, `mismatches`, `n_mismatches`,
+`devices`, `nets`, `seconds`) and adds `kit_match`, `pin_order_ok` and `pin_order` (declared,
+CDL and GDS lists, problems); the pin-order problems come first in `mismatches`.
+`tests/test_lvs_pins.py` holds the check on synthetic CDL text and small GDS files.
+
+Two pin labels swapped in the GDS keep the label set, so our check passes them; the kit's
+flag_missing_ports catches them ("Port mismatch 'DN' vs. 'UP'"). KLayout's comparer itself pairs
+the two pins by topology and marks every net and pin pair a match, so before issue 37 our walk
+of the cross-reference named nothing and only the log made the verdict. Now a pin pair with two
+different names, and every error entry of the lvsdb (which klayout.db's Python API does not
+expose: read from the file's text), is named in `mismatches`, and a "don't match" in the log
+with nothing named becomes an item of its own.
+
+### Planted faults (tests/faults)
+
+Patch files apply to a copy of the tree (`git apply` from the root; the CDL is then regenerated
+from the copy and checked against the design's unpatched GDS); the two scripts edit a copy of
+the built GDS. Their headers name the runner `tests/run_faults.py`, which is not part of this
+change: for issue 37 each was applied by hand (a scratch script calling
+`lvs_tolerance.tree_copy` / `regen_cdl` and `check.lvs`, one LVS at a time, on the layouts built
+from this tree):
+
+| file | what | verdict | kit | pin order | LVS s |
+|---|---|---|---|---|---|
+| ring_w_past_tol.patch | lo8_bias XMCL W 2 -> 2.005 um | mismatch | mismatch | ok | 10.9 |
+| ring_l_past_tol.patch | XMCL L 0.13 -> 0.135 um | mismatch | mismatch | ok | 13.1 |
+| controls/ring_wl_within_tol.patch | XMCL W and L +1.25 nm | match | match | ok | 13.1 |
+| cp_w_past_tol.patch | lo8_cp XMPBI W 4 -> 4.005 um | mismatch | mismatch | ok | 4.5 |
+| cp_l_past_tol.patch | XMPBI L 1 -> 1.005 um | mismatch | mismatch | ok | 5.2 |
+| controls/cp_wl_within_tol.patch | XMPBI W and L +1.25 nm | match | match | ok | 4.4 |
+| ring_ports_swapped.patch | `.subckt lo8_ring`: IREF <-> VTUNE | mismatch | **match** | fails | 11.4 |
+| cp_ports_swapped.patch | `.subckt lo8_cp`: UP <-> DN | mismatch | **match** | fails | 4.5 |
+| ring_pin_labels_swapped.py | GDS top-cell labels IREF <-> VTUNE | mismatch | mismatch (ports) | ok | 12.8 |
+| cp_pin_labels_swapped.py | GDS top-cell labels UP <-> DN | mismatch | mismatch (ports) | ok | 4.5 |
+
+The port swaps are caught by our pin-order check alone, as they should be; the size faults and
+the label swaps by the kit.
 
 ## Known state
 
