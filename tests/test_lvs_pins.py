@@ -30,7 +30,7 @@ def test_declared_order_passes(top):
 
 
 @pytest.mark.parametrize("top", TOPS)
-def test_every_swap_fails_in_both_directions(top):
+def test_every_swap_of_two_ports_fails(top):
     # each pair of positions swapped: the CDL is a permutation of the declared names (the kit's
     # by-name pairing passes it); ours must fail and name both ports at their positions
     want = list(ports.PORTS[top])
