@@ -257,9 +257,12 @@ def judge_spec(row, exact, base_res, fault_res):
 
 
 def judge_lvs(r):
+    po = r.get("pin_order") or {}
+    pins = ("" if not po else "; pin order ok" if po.get("ok") else
+            "; pin order: " + "; ".join(po.get("problems") or ["differs"]))
+    kit = "" if "kit_match" not in r else f"; the kit's compare alone: {'match' if r['kit_match'] else 'mismatch'}"
     return dict(caught=int(not r["match"]), detail=(
-        f"LVS {'MATCH' if r['match'] else 'mismatch'} ({r.get('n_mismatches')} mismatching items"
-        + (f"; pin order: {r['pin_order']}" if r.get("pin_order") else "") + ")"))
+        f"LVS {'MATCH' if r['match'] else 'mismatch'} ({r.get('n_mismatches')} mismatching items{kit}{pins})"))
 
 
 def judge_drc(r):
@@ -305,14 +308,18 @@ def design_gds(top):
 REGEN_CDL = """
 import sys
 from pathlib import Path
+import vuoct8
 from vuoct8.layout import cdl
 top, out, design = sys.argv[1:4]
+if not Path(vuoct8.__file__).resolve().is_relative_to(Path.cwd().resolve()):
+    sys.exit(f"imported {vuoct8.__file__}, not the copy's vuoct8")
 pins, devs = cdl.flatten(top)
-# the layout's own devices (dummies) are in the design's LVS netlist and in no simulation
-# netlist: they are taken from there, the rest is generated from the patched netlists
+# the layout's own devices (its dummies, named ..._DUM<n>) are in the design's LVS netlist and in
+# no simulation netlist: they are taken from there, the rest is generated from the patched
+# netlists (a device the patch removed is never taken back: only ..._DUM lines are)
 own = {d[1] for d in devs}
 extra = [l for l in Path(design).read_text().splitlines()
-         if l[:1] in "MCRL" and l.split()[0][1:] not in own and "_DUM" in l.split()[0]]
+         if l.split() and l[:1] in "MCRL" and l.split()[0][1:] not in own and "_DUM" in l.split()[0]]
 text = cdl.cdl(None, top, devices=devs, pins=pins)
 text = text.replace(f".ENDS {top}", "\\n".join(extra + [f".ENDS {top}"]))
 Path(out).write_text(text)
