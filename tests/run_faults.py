@@ -259,7 +259,7 @@ def judge_spec(row, exact, base_res, fault_res):
 def judge_lvs(r):
     po = r.get("pin_order") or {}
     pins = ("" if not po else "; pin order ok" if po.get("ok") else
-            "; pin order: " + "; ".join(po.get("problems") or ["differs"]))
+            "; " + "; ".join(po.get("problems") or ["pin order differs"]))
     kit = "" if "kit_match" not in r else f"; the kit's compare alone: {'match' if r['kit_match'] else 'mismatch'}"
     return dict(caught=int(not r["match"]), detail=(
         f"LVS {'MATCH' if r['match'] else 'mismatch'} ({r.get('n_mismatches')} mismatching items{kit}{pins})"))
