@@ -617,8 +617,9 @@ with nothing named becomes an item of its own.
 
 Patch files apply to a copy of the tree (`git apply` from the root; the CDL is then regenerated
 from the copy and checked against the design's unpatched GDS); the two scripts edit a copy of
-the built GDS. Their headers name the runner `tests/run_faults.py`, which is not part of this
-change: for issue 37 each was applied by hand (a scratch script calling
+the built GDS. `tests/run_faults.py` (`make faults`, every CI run) plants them with the rest of
+the list ([docs/faults.md](faults.md)) and writes the verdicts to `reports/faults.json`. Before
+the runner was merged each was applied by hand (a scratch script calling
 `lvs_tolerance.tree_copy` / `regen_cdl` and `check.lvs`, one LVS at a time, on the layouts built
 from this tree):
 
