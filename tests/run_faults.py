@@ -295,11 +295,14 @@ def judge_pair(res, item):
 
 # ------------------------------------------------------------------------------ one fault
 def design_gds(top):
-    """The design's GDS and LVS netlist (built by the flow when missing; never from a copy)."""
+    """The design's GDS and LVS netlist (built by the flow when missing; never from a copy).
+    The build's own report goes to a scratch folder (VUOCT8_OUT): a build starts the layout
+    report afresh, and the committed reports/layout_<top>.json (with its LVS and DRC) must stay."""
     gds, cdl = LAYOUT / f"{top}.gds", LAYOUT / f"{top}.cdl"
     if not (gds.is_file() and cdl.is_file()):
+        env = dict(os.environ, VUOCT8_OUT=str(RUN_ROOT / f"_build_{top}_reports"))
         p = subprocess.run([sys.executable, "-m", "vuoct8.layout.flow", "layout", "--top", top],
-                           cwd=REPO, capture_output=True, text=True)
+                           cwd=REPO, capture_output=True, text=True, env=env)
         if p.returncode != 0 or not gds.is_file():
             raise RuntimeError(f"building {top} failed: {(p.stderr or p.stdout).strip()[-600:]}")
     return gds, cdl

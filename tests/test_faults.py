@@ -411,3 +411,20 @@ def test_the_fault_grep_sees_a_switch(tmp_path):
     assert make_fault_uses("x: setup\n\t@$(PY) -m vuoct8.ldo fault\n", "mk/x.mk")
     assert make_fault_uses("# planted faults are test files\nfaults: setup ## run them\n"
                            "\t@$(PY) tests/run_faults.py --jobs 2\n", "Makefile") == []
+
+
+def test_the_design_build_writes_no_committed_report(tmp_path, monkeypatch):
+    """A missing design GDS is built by the flow, whose report goes to a scratch folder: a build
+    starts the layout report afresh and would drop the committed LVS and DRC sections."""
+    seen = {}
+
+    def fake_run(cmd, cwd=None, capture_output=None, text=None, env=None):
+        seen["env"] = env
+        (tmp_path / "lo8_cp.gds").write_text("x")
+        (tmp_path / "lo8_cp.cdl").write_text("x")
+        return type("P", (), dict(returncode=0, stdout="", stderr=""))()
+    monkeypatch.setattr(rf, "LAYOUT", tmp_path)
+    monkeypatch.setattr(rf.subprocess, "run", fake_run)
+    rf.design_gds("lo8_cp")
+    out = Path(seen["env"]["VUOCT8_OUT"])
+    assert out.is_absolute() and (REPO / "reports") not in [out, *out.parents]
