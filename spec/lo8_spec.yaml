@@ -539,6 +539,16 @@ rows:
     limit: {equals: 1}
     conditions: make faults, tests/faults/layout_net_short.py on a copy of the built GDS
     measure: faults.faults.layout_net_short.caught
+  - id: fault_layout_open
+    name: "Planted fault: a net opened in the layout (the tuning net), caught by LVS"
+    unit: ""
+    kind: flag
+    customer: "CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut)"
+    brief: faults_generic
+    at: {}
+    limit: {equals: 1}
+    conditions: make faults, tests/faults/layout_net_open.py on a copy of the built GDS
+    measure: faults.faults.layout_net_open.caught
   - id: fault_layout_space
     name: "Planted fault: a Metal3 spacing cut in the layout, caught by DRC"
     unit: ""

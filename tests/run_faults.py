@@ -295,11 +295,15 @@ def judge_pair(res, item):
 
 # ------------------------------------------------------------------------------ one fault
 def design_gds(top):
-    """The design's GDS and LVS netlist (built by the flow when missing; never from a copy).
+    """The design's GDS and LVS netlist (built by the flow when missing or stale; never from a
+    copy).
     The build's own report goes to a scratch folder (VUOCT8_OUT): a build starts the layout
     report afresh, and the committed reports/layout_<top>.json (with its LVS and DRC) must stay."""
+    from vuoct8.layout import flow
     gds, cdl = LAYOUT / f"{top}.gds", LAYOUT / f"{top}.cdl"
-    if not (gds.is_file() and cdl.is_file()):
+    # older than a netlist or the layout code (flow's own test): the faults would be planted in
+    # a layout of another design
+    if not (gds.is_file() and cdl.is_file()) or flow._stale(gds):
         env = dict(os.environ, VUOCT8_OUT=str(RUN_ROOT / f"_build_{top}_reports"))
         p = subprocess.run([sys.executable, "-m", "vuoct8.layout.flow", "layout", "--top", top],
                            cwd=REPO, capture_output=True, text=True, env=env)

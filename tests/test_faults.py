@@ -21,13 +21,14 @@ from vuoct8 import spec
 REPO = Path(__file__).resolve().parents[1]
 
 # the fixed list (issue 37): the customer's four (C_PC cut, crossover in the netlist and in the
-# layout, tails quartered, CP PMOS), the generic ones (net short, net open = the crossover cut in
-# the layout, spacing cut, device mis-sized), the current-density faults, the pair rule's three
+# layout, tails quartered, CP PMOS), the generic ones (net short, net open: the tuning net cut,
+# spacing cut, device mis-sized), the current-density faults, the pair rule's three
 # (guard-ring gap, centroid break, dummy left out), the regulator's compensation removed, and
 # LVS's device sizes past its tolerance and swapped ports / pin labels
 FIXED_LIST = {
     "cpc_cut", "crossover_removed", "tail_quartered", "cp_pmos_mis_sized", "ldo_cc_removed",
-    "layout_crossover_open", "layout_net_short", "layout_spacing_cut", "layout_device_mis_sized",
+    "layout_crossover_open", "layout_net_open", "layout_net_short", "layout_spacing_cut",
+    "layout_device_mis_sized",
     "layout_supply_neck", "layout_thin_parallel",
     "pair_centroid_break", "pair_guard_ring_gap", "pair_dummy_missing",
     "ring_w_past_tol", "ring_l_past_tol", "cp_w_past_tol", "cp_l_past_tol",

@@ -18,18 +18,20 @@ from vuoct8.layout import tech
 NET, GAP = "C4P", 4000      # nm
 
 
-def main(src, dst, build_dir):
+def main(src, dst, build_dir, net=NET, what="crossover open"):
+    """Cut GAP across the longest router wire of `net` (layout_net_open.py calls it on another
+    net)."""
     ly = kdb.Layout()
     ly.read(src)
     top = ly.top_cell()
     rp = Path(build_dir) / f"{top.name}_route.json"
     if not rp.is_file():
-        print(f"crossover open: no router record {rp.name} in {build_dir}: no place")
+        print(f"{what}: no router record {rp.name} in {build_dir}: no place")
         return 1
     route = json.loads(rp.read_text())
-    wires = route["wires"].get(NET, [])
+    wires = route["wires"].get(net, [])
     if not wires:
-        print(f"crossover open: net {NET} has no router wire in {top.name}_route.json: no place")
+        print(f"{what}: net {net} has no router wire in {top.name}_route.json: no place")
         return 1
     layer, x0, y0, x1, y1 = max(wires, key=lambda w: max(w[3] - w[1], w[4] - w[2]))
     box = kdb.Box(x0, y0, x1, y1)
@@ -41,7 +43,7 @@ def main(src, dst, build_dir):
     shapes = top.shapes(li)
     hit = [s for s in shapes.each_overlapping(cut) if s.is_box() or s.is_polygon() or s.is_path()]
     if not hit:
-        print(f"crossover open: no {layer} shape of the top cell under {NET}'s longest wire: no place")
+        print(f"{what}: no {layer} shape of the top cell under {net}'s longest wire: no place")
         return 1
     before = kdb.Region(top.begin_shapes_rec(li)).merged()
     keep = kdb.Region()
@@ -51,13 +53,13 @@ def main(src, dst, build_dir):
     shapes.insert(keep - kdb.Region(cut))
     after = kdb.Region(top.begin_shapes_rec(li)).merged()
     if not (after & kdb.Region(cut)).is_empty():
-        print(f"crossover open: {layer} left in the gap at ({cx / 1e3}, {cy / 1e3}) um (another cell): not opened")
+        print(f"{what}: {layer} left in the gap at ({cx / 1e3}, {cy / 1e3}) um (another cell): not opened")
         return 1
     if before.area() - after.area() != (before & kdb.Region(cut)).area():
-        print(f"crossover open: {layer} changed outside the gap: refused")
+        print(f"{what}: {layer} changed outside the gap: refused")
         return 1
     ly.write(dst)
-    print(f"crossover open: {GAP / 1e3:g} um cut across {NET}'s longest wire ({layer}, "
+    print(f"{what}: {GAP / 1e3:g} um cut across {net}'s longest wire ({layer}, "
           f"{max(box.width(), box.height()) / 1e3:g} um long) at ({cx / 1e3}, {cy / 1e3}) um")
     return 0
 

@@ -39,6 +39,7 @@ A `.patch` is a unified diff that `git apply` takes at the root of a copy of the
 | cp_pmos_mis_sized.patch | the pump's XMPS m 32 -> 36 (customer) | `spec cp_mismatch exact`: the pump's CI form |
 | ldo_cc_removed.patch | the regulator's compensation capacitor removed | `spec ldo_pm exact`: the regulator's loop-gain/PSRR bench (`ldo --short --part loop`) |
 | layout_crossover_open.py | 4 um cut across the crossover's longest wire, C4P (customer, layout side; the brief's "net opened") | `lvs lo8_ring` |
+| layout_net_open.py | 4 um cut across the tuning net's longest wire, VTUNE (the brief's "net opened", apart from the crossover) | `lvs lo8_ring` |
 | layout_net_short.py | two adjacent wires of two nets bridged on one layer | `lvs lo8_ring` |
 | layout_spacing_cut.py | a floating Metal3 piece 0.1 um from a Metal3 run | `drc lo8_ring metaln` |
 | layout_device_mis_sized.py | one finger of core 1's cross pair 5 nm longer (twice the LVS setup's 2.5 nm tolerance; control: the same gate box at its own size) | `lvs lo8_ring` |
@@ -81,10 +82,20 @@ line, a patch that does not apply or changes nothing, a script that plants nothi
 command or check that fails, and a control that fails its check each make the fault
 not caught; each judge fails one item just past its limit while the rest pass.
 
-## What it costs
+## What it costs, and the runs
 
 The spec faults rerun one Monte Carlo sample each (phase, start-up), the TT transient, the
 pump's CI form and the regulator's loop bench; the LVS faults one LVS each (a control one more).
-One run of the whole list on this machine, 8 jobs: 96 s wall, 458 s of CPU (all 22 caught;
-a scratch run before the CI forms were rerun, so the design's own rows read stale there and
-the figures of that run are not committed). The CI run's figures are in reports/faults.json.
+- `make test` on a clean clone of a29842b (eight cores, 8 jobs): the step `faults` took 104 s
+  wall, 488 s of CPU; all 22 caught, every control passed (before layout_net_open was added).
+- The committed `reports/faults.json` / `faults.md`: `make faults` in this checkout after the CI
+  forms were copied back, run 20261218T125354Z-7814, 166.1 s (the ring's GDS was rebuilt first:
+  it was older than the layout code): all 23 caught, every control passed. Its longest items: cpc_cut 97 s, crossover_removed 80 s, tail_quartered 54-57 s,
+  ldo_cc_removed 48 s; an LVS of the ring 13-16 s, of the pump 5-6 s.
+- The two-core CI time with this list: docs/ci.md, "Since issue 37".
+
+In the spec faults the design's own rows cp_mismatch, adj_err_mc, startup_09 and ldo_pm read
+STALE (their long runs, the 40-sample and full-corner reports, were not rerun since the
+measuring code changed: issues 40, 42 and 44 rerun them); a fault is caught there when its row
+FAILs in the copy (`caught_by_row`: a row that does not fail on the design and fails with the
+fault).

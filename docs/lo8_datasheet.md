@@ -15,7 +15,7 @@ result reads "not measured".
 | phase noise at 1 MHz, eq. (26) | -128.4 dBc/Hz | -132.9 dBc/Hz |
 | area (layout bounding box) | 2.937 mm2 | |
 
-Specification rows: 28 of 60 pass on the schematic; failing: area. Extracted column: 12 rows measured.
+Specification rows: 29 of 61 pass on the schematic; failing: area. Extracted column: 12 rows measured.
 
 Unmet: 52 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
 
@@ -110,6 +110,7 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | fault_tail_quartered | Planted fault: M3/M4 tail width quartered, caught by the start-up row | the M3/M4 tail width quartered, which breaks start-up at 0.9 V | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_cp_pmos | Planted fault: one charge-pump PMOS mis-sized, caught by the mismatch row | one charge-pump PMOS mis-sized, which breaks the mismatch limit | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_layout_short | Planted fault: two nets shorted in the layout, caught by LVS | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | CI | n/a | PASS / n/a |
+| fault_layout_open | Planted fault: a net opened in the layout (the tuning net), caught by LVS | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_layout_space | Planted fault: a Metal3 spacing cut in the layout, caught by DRC | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_layout_device | Planted fault: a key device mis-sized in the layout, caught by LVS (device sizes) | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_layout_current | Planted faults: a supply strap necked, a thin wire in parallel with the bus, caught by our current rule | (ours: our current-density rule must catch a necked strap and a thin parallel path) | = yes | 1 | CI | n/a | PASS / n/a |
