@@ -110,6 +110,9 @@ ci-osc: setup refs ## CI short form of the oscillator: TT + both extremes with t
 # The CI command. The measurements first, then the planted faults (each judged against the
 # measurements just made; a fault not caught stops CI), the hand-over checks, the unit tests,
 # and last the spec table with the unmet list (which does not stop CI: `make release` does).
+# The unit tests run on JOBS workers (pytest-xdist, each test file whole on one worker): on two
+# cores the two longest files (the main job's clone, the floorplan's ring run) then run side by
+# side instead of one after the other (docs/ci.md, "Since issue 37").
 test: setup refs ## the CI command: every block's short form, all planted faults, hand-over checks, unit tests, then the spec table and the unmet list
 	@start=$$(date +%s); \
 	for t in ci-osc $(CI_MEASURE) faults $(CI_AFTER); do \
@@ -119,7 +122,7 @@ test: setup refs ## the CI command: every block's short form, all planted faults
 	mkdir -p build; \
 	$(PY) -m vuoct8.spec > build/spec_table.txt || { cat build/spec_table.txt; exit 1; }; \
 	s=$$(date +%s); TIMEFORMAT="== pytest cpu %U user %S sys"; \
-	time { $(PY) -m pytest -q tests 2>&1 | tee build/pytest.txt; rc=$${PIPESTATUS[0]}; }; \
+	time { $(PY) -m pytest -q -n $(JOBS) --dist loadfile tests 2>&1 | tee build/pytest.txt; rc=$${PIPESTATUS[0]}; }; \
 	echo "== pytest done in $$(( $$(date +%s) - s )) s"; \
 	summary=$$(grep -E '[0-9]+ (passed|failed)' build/pytest.txt | tail -1); \
 	passed=$$(echo "$$summary" | grep -oE '[0-9]+ passed' | grep -oE '[0-9]+'); \

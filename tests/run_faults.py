@@ -395,35 +395,54 @@ def check(path, head, got, work, log, base_res):
 
 
 def run_one(path, base_res=None):
-    """Plant one fault in its own run folder, run its check (and its control's)."""
+    """Plant one fault in its own run folder and run its check; or, for a file of controls/,
+    run that control (its check must pass: `passed`). A control two faults share runs once."""
     path = Path(path)
+    control = path.parent.name == "controls"
     t0 = time.time()
-    work = RUN_ROOT / path.stem
+    work = RUN_ROOT / (f"control_{path.stem}" if control else path.stem)
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     log = work / "run.txt"
-    out = dict(file=f"tests/faults/{path.name}", caught=0)
+    rel = f"tests/faults/{'controls/' if control else ''}{path.name}"
+    out = dict(file=rel, passed=0) if control else dict(file=rel, caught=0)
     try:
-        head = parse_header(path)
-        out.update(damages=head["damages"], must_fail=head["must fail"], check=" ".join(head["check"]))
-        got = plant(path, head, work / "fault", log)
+        head = parse_header(path, control=control)
+        out["check"] = " ".join(head["check"])
+        if not control:
+            out.update(damages=head["damages"], must_fail=head["must fail"])
+            if head.get("control"):
+                out["control_file"] = head["control"]
+        got = plant(path, head, work, log)
+        res = check(path, head, got, work, log, base_res)
         out["planted"] = got.get("planted") or got.get("applied") or ""
-        out.update(check(path, head, got, work / "fault", log, base_res))
-        if head.get("control"):
-            cpath = FAULT_DIR / head["control"]
-            chead = parse_header(cpath, control=True)
-            if chead["check"] != head["check"]:
-                raise FaultFileError(f"{cpath.name}: its check {chead['check']} is not the fault's {head['check']}")
-            cgot = plant(cpath, chead, work / "control", log)
-            cres = check(cpath, chead, cgot, work / "control", log, base_res)
-            # the control must pass the same check: then what fails the fault is its damage
-            out["control"] = dict(file=f"tests/faults/{head['control']}", passed=int(not cres["caught"]),
-                                  detail=cres["detail"], planted=cgot.get("planted") or "")
-            out["caught"] = int(out["caught"] and not cres["caught"])
+        if control:
+            out.update(passed=int(not res["caught"]), detail=res["detail"])
+        else:
+            out.update(res)
     except Exception as e:          # any failure to plant or to check is a failure, never a skip
-        out.update(caught=0, error=f"{type(e).__name__}: {e}", trace=traceback.format_exc()[-1500:])
+        out.update(passed=0) if control else out.update(caught=0)
+        out.update(error=f"{type(e).__name__}: {e}", trace=traceback.format_exc()[-1500:])
     out["seconds"] = round(time.time() - t0, 1)
-    return path.stem, _no_machine_paths(out)
+    return (f"controls/{path.name}" if control else path.stem), _no_machine_paths(out)
+
+
+def with_control(fault, control):
+    """A fault's verdict with its control's: caught only when the fault fails its check and the
+    control, the same check on an undamaged or within-tolerance copy, passes it (then what fails
+    the fault is its damage). A control that did not run, or ran another check, uncatches it."""
+    out = dict(fault)
+    if "control_file" not in fault:
+        return out
+    if control is None:
+        out.update(caught=0, error=f"its control {fault['control_file']} did not run")
+        return out
+    out["control"] = {k: control[k] for k in ("file", "passed", "detail", "planted", "error") if k in control}
+    if control.get("check") != fault.get("check"):
+        out.update(caught=0, error=f"its control's check {control.get('check')!r} is not its own {fault.get('check')!r}")
+    else:
+        out["caught"] = int(bool(fault["caught"]) and control["passed"] == 1)
+    return out
 
 
 def _no_machine_paths(v):
@@ -468,7 +487,7 @@ def write_md(data, path):
 
 def _cost_rank(path):
     try:
-        kind = parse_header(path)["check"][0]
+        kind = parse_header(path, control=Path(path).parent.name == "controls")["check"][0]
     except FaultFileError:
         return 0                        # fails at once in its own run
     return {"spec": 0, "lvs": 1}.get(kind, 2)
@@ -500,12 +519,22 @@ def main(argv=None):
             tops.add(h["check"][1])
     for top in sorted(tops):
         design_gds(top)
+    # each control once, however many faults name it
+    controls = set()
+    for p in todo:
+        try:
+            c = parse_header(p).get("control")
+        except FaultFileError:
+            continue
+        if c:
+            controls.add(FAULT_DIR / c)
     # the long runs first (the spec checks rerun benches, LVS re-extracts the layout), so the
     # short ones fill in beside them on a few cores; the report keeps the files' order
-    order = sorted(todo, key=lambda p: (_cost_rank(p), p.name))
-    with ProcessPoolExecutor(max(1, min(a.jobs, len(todo)))) as ex:
+    order = sorted(list(todo) + sorted(controls), key=lambda p: (_cost_rank(p), p.name))
+    with ProcessPoolExecutor(max(1, min(a.jobs, len(order)))) as ex:
         done = dict(ex.map(run_one, order, [base_res] * len(order)))
-    results = {p.stem: done[p.stem] for p in todo}
+    results = {p.stem: with_control(done[p.stem], done.get(done[p.stem].get("control_file")))
+               for p in todo}
     for name, r in results.items():
         verdict = ("CAUGHT" if r["caught"] else
                    f"NOT CAUGHT, masked: {r['why']}" if r.get("masked") else

@@ -169,17 +169,29 @@ def test_a_failing_run_command_fails(tmp_path, monkeypatch):
 def test_a_control_that_fails_its_check_uncatches_the_fault(tmp_path, monkeypatch):
     ctl = tmp_path / "controls"
     ctl.mkdir()
-    _file(ctl, "c.py", rf.CONTROL_LINE + "f.py: not a fault.\n# check: lvs lo8_ring\n")
+    c = _file(ctl, "c.py", rf.CONTROL_LINE + "f.py: not a fault.\n# check: lvs lo8_ring\n")
     f = _file(tmp_path, "f.py", H + "# check: lvs lo8_ring\n# control: controls/c.py\n")
-    monkeypatch.setattr(rf, "FAULT_DIR", tmp_path)
     monkeypatch.setattr(rf, "plant", lambda path, head, work, log: {"planted": path.name})
     for fault_caught, control_fails, want in ((1, 1, 0), (1, 0, 1), (0, 0, 0), (0, 1, 0)):
         verdicts = {"f.py": fault_caught, "c.py": control_fails}
         monkeypatch.setattr(rf, "check", lambda path, head, got, work, log, base, v=verdicts:
                             dict(caught=v[path.name], detail=path.name))
-        r = _run(f, monkeypatch, tmp_path)
+        fr = _run(f, monkeypatch, tmp_path)
+        cr = _run(c, monkeypatch, tmp_path)
+        assert fr["control_file"] == "controls/c.py" and cr["passed"] == int(not control_fails)
+        # the runner finds the control's result under the name the fault gives it
+        assert rf.run_one(c, base_res=[])[0] == fr["control_file"]
+        r = rf.with_control(fr, cr)
         assert r["caught"] == want, (fault_caught, control_fails, r)
         assert r["control"]["passed"] == int(not control_fails)
+    # a control that did not run, or that ran another check, uncatches the fault
+    ok = dict(file="f.py", caught=1, check="lvs lo8_ring", control_file="controls/c.py")
+    assert rf.with_control(ok, None)["caught"] == 0
+    other = dict(file="c.py", passed=1, check="lvs lo8_cp", detail="")
+    assert rf.with_control(ok, other)["caught"] == 0
+    assert rf.with_control(ok, dict(other, check="lvs lo8_ring"))["caught"] == 1
+    # a fault without a control keeps its own verdict
+    assert rf.with_control(dict(file="g.py", caught=1, check="drc lo8_ring"), None)["caught"] == 1
 
 
 def test_a_check_that_raises_fails(tmp_path, monkeypatch):

@@ -14,7 +14,7 @@ fi
 if [ ! -x .venv/bin/python ]; then
   "$py" -m venv .venv >/dev/null 2>&1 || { echo "SETUP: cannot create .venv: install python3-venv (apt-get install python3-venv)"; exit 2; }
 fi
-if ! .venv/bin/python -c 'import numpy, scipy, matplotlib, spicelib, pytest, yaml, klayout, laygo2' >/dev/null 2>&1; then
+if ! .venv/bin/python -c 'import numpy, scipy, matplotlib, spicelib, pytest, xdist, yaml, klayout, laygo2' >/dev/null 2>&1; then
   echo "setup: installing Python packages into .venv (requirements.txt) ..."
   # three tries, against a passing network failure while fetching from the registry
   ok=0

@@ -86,6 +86,9 @@ DESIGN_SETS = {
     # the planted faults (tests/faults/, one file each) and the runner that plants them in
     # copies (tests/run_faults.py): the product holds none
     "faults": ["tests/faults/*", "tests/faults/controls/*", "tests/run_faults.py"],
+    # the CI recipe itself (its steps, its job counts, what it installs): a CI time measured on
+    # another recipe is not this one's
+    "ci": ["Makefile", "mk/*.mk", ".ci/run", "requirements.txt", "tools/setup.sh", "tools/ci_2core.py"],
 }
 
 # The Python that measures, by set: these entry modules and every vuoct8 module they import at

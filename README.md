@@ -125,6 +125,21 @@ ring's floor without coupling (0.17 deg) is the amplitude loop sensing core 1 al
 when it senses every core, a study netlist). `_d_for_l` and MP2's fingers were mended. The
 long runs stay stale for issue 40, the extracted ones for 41.
 
+Issue 37 (`docs/faults.md`): the planted faults are files in `tests/faults/` (23: the
+customer's four, the crossover, a net opened, a net shorted, a spacing cut and a device
+mis-sized in the layout, the current-density and pair-rule faults, the regulator's compensation,
+one device's W and L past the LVS tolerance in the ring and the pump, two ports swapped in the
+`.subckt` line and in the pin labels), planted by `tests/run_faults.py` in copies; the product
+holds no fault switch (a test reads it for one). LVS now sees pin order (a declared port order
+per block, `vuoct8/layout/ports.py`) and its size tolerance is measured (`make lvs-tolerance`,
+`docs/layout.md#lvs-tolerance`: the kit compares MOS W/L, cmim and rppd sizes to 1e-6 relative,
+the coils to 5 %; our CDL's 5 nm snap makes a schematic change below 2.5 nm invisible). The
+device fault is one finger 5 nm longer (was 40 nm). `make faults`, run 20261218T140444Z-4377:
+23 of 23 caught, every control matched. Removing the switches changed measuring code, so the
+long runs read STALE again: the full corner set, the 135 points and both 40-sample Monte Carlo
+runs are the tuning issue's (40), the regulator's full set its issue's (44), the pump's 40
+samples issue 42's; the unmet list names each.
+
 CI time since issue 36: `make ci-2core` on a clean clone of 97d3c0d ran green in 42.8 minutes
 on two cores, and on 0597e66 (the same work, floorplan code reorganised) in 45.0 minutes
 (2699.95 s, 0.05 s inside our budget; `reports/ci_2core.json`); the same steps ran about 2.5

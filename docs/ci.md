@@ -233,3 +233,30 @@ after 369d0c3 change documentation, the spec table's `by` fields and a comment, 
   pytest 494. Every step ran a few per cent slower than at 97d3c0d on the same work: the
   machine's spread alone spans our budget's margin, so the row ci_time_ours is met by a hair,
   and a slower day will fail it.
+
+## Since issue 37
+
+* The planted faults are files (`tests/faults/`, 23 of them, docs/faults.md) planted by one
+  runner, `tests/run_faults.py`, in one CI step `faults` (was faults-osc, faults-layout,
+  faults-ldo, faults-pll). The step reruns one Monte Carlo sample for the C_PC and tail faults,
+  the TT transient for the crossover, the pump's CI form, the regulator's loop bench alone
+  (`ldo --short --part loop`), and one LVS per layout fault (11 of the ring, 6 of the pump, with
+  the controls), one DRC table, the current and pair checks.
+* `make ci-2core` on a clean clone of dfb00b0 (run 20261218T125722Z-12509, 12:57-13:44 UTC on
+  18 December 2026): **green (1082 passed), 2830.04 s = 47.2 min** on two cores: within the
+  customer's 60, past our 45. Per step (wall s): ci-osc 1370, layout-ci 178, ldo-ci 122, pll-ci
+  252, faults 366 (627.5 s user CPU), handover-ci 7, pytest 516. Against 0597e66's run the four
+  old fault steps took 248 s; the list is now longer (LVS sizes and ports, a net open, the pair
+  rule's three) and the fault step 118 s longer.
+* pytest ran on one core: `CPU s ~ wall s` (499 of 494 s at 0597e66) while the other core
+  idled; its two longest files, the main job's clone (`tests/test_main_job.py`, ~165 s: `make`
+  with its TT transient) and the floorplan's ring run (`tests/test_floorplan.py`, ~215 s), ran
+  one after the other. Since then the unit tests run on JOBS workers with pytest-xdist
+  (`-n $(JOBS) --dist loadfile`: each file whole on one worker, so a file's fixtures and its
+  order stay as they were). Measured here on two CPUs (`taskset -c 2,3`, the same checkout,
+  while nothing else ran): 280 s against 516 s in the run above. The fault step's controls now
+  run once each however many faults name them (two controls were run twice).
+* The CI recipe (Makefile, mk/*.mk, .ci/run, requirements.txt, tools/setup.sh,
+  tools/ci_2core.py) is now a design set of its own, `ci`, in every report of ALL_SETS
+  (ci_2core, datasheet): a CI time measured under another recipe reads stale, as dfb00b0's does
+  now.

@@ -89,8 +89,8 @@ pump's CI form and the regulator's loop bench; the LVS faults one LVS each (a co
 - `make test` on a clean clone of a29842b (eight cores, 8 jobs): the step `faults` took 104 s
   wall, 488 s of CPU; all 22 caught, every control passed (before layout_net_open was added).
 - The committed `reports/faults.json` / `faults.md`: `make faults` in this checkout after the CI
-  forms were copied back, run 20261218T125354Z-7814, 166.1 s (the ring's GDS was rebuilt first:
-  it was older than the layout code): all 23 caught, every control passed. Its longest items: cpc_cut 97 s, crossover_removed 80 s, tail_quartered 54-57 s,
+  forms were copied back, run 20261218T140444Z-4377, 102.3 s on eight jobs: all 23 caught,
+  every control passed (a control two faults name runs once). Its longest items: cpc_cut 97 s, crossover_removed 80 s, tail_quartered 54-57 s,
   ldo_cc_removed 48 s; an LVS of the ring 13-16 s, of the pump 5-6 s.
 - The two-core CI time with this list: docs/ci.md, "Since issue 37".
 

@@ -118,8 +118,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | fault_pair_rule | Planted faults: the pair's common centroid broken, its guard ring opened, a dummy left out, each caught by our pair rule | (ours: our pair rule (the brief's common centroid, dummies and guard ring) must flag exactly the item each patch breaks) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_lvs_size | Planted faults: one device's W, one device's L past the LVS tolerance (ring, charge pump), caught by LVS; their controls within it match | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_lvs_pins | Planted faults: two ports swapped in the .subckt line, two pin labels swapped in the layout (ring, charge pump), caught by LVS | (ours: LVS must see a block's pins as its parent places them, by position: two ports swapped in the schematic's subcircuit line or in the layout's pin labels must fail it) | = yes | 1 | CI | n/a | PASS / n/a |
-| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 45 min | CI | n/a | STALE / n/a |
-| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 45 min | CI | n/a | STALE / n/a |
+| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 47.17 min | CI | n/a | STALE / n/a |
+| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 47.17 min | CI | n/a | STALE / n/a |
 | frac_n | Phase 2: fractional-N divider | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 | quadrature | Phase 2: quadrature (two-core) option | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 
