@@ -651,7 +651,9 @@ the label swaps by the kit.
 * DRC 0 on the kit's full deck (no density), LVS match (179 device pairs, stubs included), pair rule, current
   density (TopMetal paths, tail stacks, thin wires) pass. The planted layout faults (issue 37:
   `tests/faults/`, judged into `reports/faults.json`) were each caught by hand on this GDS
-  (18 Dec 2026; LVS runs 14-17 s, DRC `metaln` 3.7 s, current check 3.8 s each).
+  (18 Dec 2026; LVS runs 14-17 s, DRC `metaln` 3.7 s, current check 3.8 s each), then by the
+  runner with the whole list (`make faults`, run 20261218T140444Z-4377: 23 of 23 caught, every
+  control matched).
 * Area (spec row `area`, limit 3.0 mm2): 1639.8 x 1776.6 um = 2.91 mm2 (band 148 um since the
   resize for the wiring C shrank C1/C2; 1645.4 x 1776.6 um before the phantom routes, 1645.4 x
   1784.6 um, 2.94 mm2, with the 156 um band; the stubs stay inside the outline of the placed
