@@ -135,7 +135,10 @@ per block, `vuoct8/layout/ports.py`) and its size tolerance is measured (`make l
 `docs/layout.md#lvs-tolerance`: the kit compares MOS W/L, cmim and rppd sizes to 1e-6 relative,
 the coils to 5 %; our CDL's 5 nm snap makes a schematic change below 2.5 nm invisible). The
 device fault is one finger 5 nm longer (was 40 nm). `make faults`, run 20261218T140444Z-4377:
-23 of 23 caught, every control matched. Removing the switches changed measuring code, so the
+23 of 23 caught, every control matched. CI on two cores (`make ci-2core`, clean clone of
+0c22bd8, run 20261218T141215Z-9826): green in 44.9 minutes (2694.3 s), 5.7 s inside our 45; the
+unit tests now run on JOBS workers (pytest-xdist), which paid for the longer fault list
+(`docs/ci.md`, "Since issue 37"). Removing the switches changed measuring code, so the
 long runs read STALE again: the full corner set, the 135 points and both 40-sample Monte Carlo
 runs are the tuning issue's (40), the regulator's full set its issue's (44), the pump's 40
 samples issue 42's; the unmet list names each.

@@ -260,3 +260,14 @@ after 369d0c3 change documentation, the spec table's `by` fields and a comment, 
   tools/ci_2core.py) is now a design set of its own, `ci`, in every report of ALL_SETS
   (ci_2core, datasheet): a CI time measured under another recipe reads stale, as dfb00b0's does
   now.
+* `make ci-2core` on a clean clone of 0c22bd8 (pytest on two workers, controls once; run
+  20261218T141215Z-9826, 14:12-14:57 UTC on 18 December 2026): **green (1082 passed), 2694.3 s
+  = 44.9 min** on two cores, 5.7 s inside our 45 minutes, within the customer's 60; rows
+  ci_time and ci_time_ours are met. Per step (wall s): ci-osc 1441, layout-ci 198, ldo-ci 126,
+  pll-ci 245, faults 368 (653.8 s CPU), handover-ci 8, pytest 288 (546.3 s CPU: both cores
+  busy). Every measuring step ran 2-11 % slower than in dfb00b0's run an hour before (ci-osc
+  1441 against 1370 s on the same ring benches), so the pytest saving (228 s) was mostly eaten
+  by the machine's spread: the margin is as thin as issue 36's, and a slower hour fails the row.
+  Not tried: judging the spec faults in the runner's main process while the workers run (the
+  design's own table, ~15-20 s, is computed before the pool starts), and one extraction shared
+  by the four LVS runs of the ring's netlist patches (the kit's run_lvs.py re-extracts each time).
