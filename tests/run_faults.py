@@ -11,6 +11,10 @@ A fault file opens with comment lines `# key: value`:
   # damages: what it changes          # must fail: which check, and why
   # check: <kind> <args>              # run: <command>  (kind spec: zero or more, in order)
   # control: controls/<file>          (optional: the same check on the control must pass)
+  # hunks: <N>                        (a .patch: its count of hunks; a patch cut short at a
+                                      file or hunk boundary still applies what is left)
+Any other `# key:` line in the header is an error (a misspelt `control:` or `run:` would
+drop the control or a command without a word).
 Kinds of file: `.patch`, a unified diff that `git apply` takes at the root of a copy of the
 tree; `.py`, a KLayout script `python <script> <in.gds> <out.gds> <build_dir>` that edits a
 copy of the design's GDS (exit 1 when it finds no place to plant: the fault is then not
@@ -83,10 +87,13 @@ def parse_header(path, control=False):
         key, val = m.group(1).strip(), m.group(2)
         if key == "run":
             head["run"].append(val)
-        elif key in ("damages", "must fail", "check", "control"):
+        elif key in ("damages", "must fail", "check", "control", "hunks"):
             if key in head:
                 raise FaultFileError(f"{path.name}: '{key}' given twice")
             head[key] = val
+        elif key != "must pass":            # a control's own line, read by a person only
+            raise FaultFileError(f"{path.name}: unknown header key '{key}' (keys: damages, must fail, "
+                                 f"check, run, control, hunks; a control: must pass)")
     need = ("check",) if control else ("damages", "must fail", "check")
     missing = [k for k in need if k not in head]
     if missing:
@@ -143,10 +150,18 @@ def apply_patch(patch, tree):
     p = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=tree, capture_output=True, text=True, env=env)
     if p.returncode != 0:
         raise RuntimeError(f"{Path(patch).name} does not apply: {(p.stderr or p.stdout).strip()[-800:]}")
-    named = re.findall(r"^diff --git a/(\S+) ", Path(patch).read_text(), re.M)
+    text = Path(patch).read_text()
+    named = re.findall(r"^diff --git a/(\S+) ", text, re.M)
     applied = re.findall(r"^Applied patch (\S+) cleanly", p.stderr + p.stdout, re.M)
     if not named or sorted(named) != sorted(applied):
         raise RuntimeError(f"{Path(patch).name}: files named {named}, applied {applied}")
+    # git applies a patch cut at a file or hunk boundary without a word: its header's count
+    # of hunks must be the count it holds
+    said = re.findall(r"^#\s*hunks:\s*(\S*)\s*$", text, re.M)
+    held = len(re.findall(r"^@@ ", text, re.M))
+    if len(said) != 1 or said[0] != str(held):
+        raise RuntimeError(f"{Path(patch).name}: its header says hunks {said or 'nowhere'}, it holds {held}: "
+                           f"cut short or miscounted")
     return f"applied to {', '.join(applied)}"
 
 
@@ -422,7 +437,9 @@ def run_one(path, base_res=None):
             out.update(res)
     except Exception as e:          # any failure to plant or to check is a failure, never a skip
         out.update(passed=0) if control else out.update(caught=0)
-        out.update(error=f"{type(e).__name__}: {e}", trace=traceback.format_exc()[-1500:])
+        # one line (the report's table has a row a fault): git's and a script's several lines joined
+        why = " | ".join(ln.strip() for ln in f"{type(e).__name__}: {e}".splitlines() if ln.strip())
+        out.update(error=why, trace=traceback.format_exc()[-1500:])
     out["seconds"] = round(time.time() - t0, 1)
     return (f"controls/{path.name}" if control else path.stem), _no_machine_paths(out)
 
@@ -499,7 +516,15 @@ def main(argv=None):
     ap.add_argument("--only", nargs="+", help="names (file stems) to run; the report then holds these alone")
     a = ap.parse_args(argv)
     from vuoct8 import report, spec
-    files = fault_files()
+    # no list, or an empty one, is a run that checked nothing: never the exit of "all caught"
+    try:
+        files = fault_files()
+    except OSError as e:
+        print(f"faults: cannot list the fault files of tests/faults/: {e}", file=sys.stderr)
+        return 2
+    if not files:
+        print("faults: no fault file (.patch, .py) in tests/faults/: nothing was planted", file=sys.stderr)
+        return 2
     names = [p.stem for p in files]
     unknown = sorted(set(a.only or []) - set(names))
     if unknown:

@@ -50,6 +50,7 @@ def _one(pattern, text, flags=re.M):
 
 def parse_brief(text):
     """name -> dict(limit, unit, at, kind): each figure of the brief, read from its words."""
+    assert "The target table" in text, "the brief has no 'The target table' line: cut short or reworded"
     table = re.findall(r"^- (.+)$", text.split("The target table", 1)[1].split("\n\n", 1)[0], re.M)
     assert len(table) == 5, f"the brief's target table has five lines, found {table}"
     f = {}
@@ -110,6 +111,9 @@ def differences(row, fig):
     bad = []
     if "nominal" in fig:          # the brief gives a nominal, the tolerance is ours: it must hold it
         lim = row["limit"]
+        # a bound dropped still "holds" the nominal: the tolerance has two sides
+        if not ("min" in lim and "max" in lim):
+            bad.append(f"limit {lim} bounds the brief's nominal {fig['nominal']} {fig['unit']} on one side only")
         if not (lim.get("min", float("-inf")) <= fig["nominal"] <= lim.get("max", float("inf"))):
             bad.append(f"limit {lim} excludes the brief's {fig['nominal']} {fig['unit']}")
     else:

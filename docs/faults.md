@@ -26,6 +26,12 @@ Each file opens with the lines the runner parses:
     # check: <kind> <args>
     # run: <command>            (spec checks: the bench to rerun in the copy)
     # control: controls/<file>  (where there is one: the same check must pass on it)
+    # hunks: <N>                (a .patch: how many hunks it holds; since issue 38)
+
+Any other `# key:` line in the header is an error (a misspelt `control:` or `run:` would
+otherwise drop the control or a command silently). A `.patch` whose hunk count differs from
+its `hunks:` line is refused: `git apply` takes a patch cut short at a file or hunk boundary
+without a word and would plant half the fault (`tests/test_garbled_inputs.py`).
 
 A `.patch` is a unified diff that `git apply` takes at the root of a copy of the tracked tree
 (with this run's `reports/`); a `.py` is a KLayout script `python <script> <in.gds> <out.gds>
