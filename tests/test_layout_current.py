@@ -15,6 +15,9 @@ def _gds(tmp_path, m3_width_um):
     # VSS: a TopMetal1 strap 5 um wide, 100 um long, onto a Metal3 piece through a via stack
     top.shapes(L("TopMetal1")).insert(kdb.Box(0, 0, 100000, 5000))
     top.shapes(L("TopMetal1", "label")).insert(kdb.Text("VSS", 1000, 2500))
+    # VDD: a TopMetal1 strap of its own (the check fails on a supply net it cannot find)
+    top.shapes(L("TopMetal1")).insert(kdb.Box(0, 20000, 100000, 25000))
+    top.shapes(L("TopMetal1", "label")).insert(kdb.Text("VDD", 1000, 22500))
     w = int(m3_width_um * 1000)
     top.shapes(L("Metal3")).insert(kdb.Box(90000, 0, 90000 + w, 60000))
     for lo, hi in (("Metal3", "Metal4"), ("Metal4", "Metal5"), ("Metal5", "TopMetal1")):

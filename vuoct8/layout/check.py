@@ -26,8 +26,16 @@ def _deck(kind):
     return kit_root() / "libs.tech" / "klayout" / "tech" / kind / f"run_{kind}.py"
 
 
+def _inputs(what, *files):
+    """A missing input is one line naming it, before any kit run."""
+    for f in files:
+        if not Path(f).is_file():
+            raise FileNotFoundError(f"{what}: input {f} not found")
+
+
 def drc(gds, run_dir, topcell=None, tables=None):
     """Returns {'errors': N, 'rules': {rule: count}, 'seconds': t}."""
+    _inputs("DRC", gds)
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
@@ -43,7 +51,7 @@ def drc(gds, run_dir, topcell=None, tables=None):
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
     dbs = list(run_dir.glob("*_full.lyrdb")) or list(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise RuntimeError(f"DRC produced no result database (exit {p.returncode}); see {run_dir}/run_drc.out")
+        raise RuntimeError(f"DRC produced no result database for {gds} (exit {p.returncode}); see {run_dir}/run_drc.out")
     import klayout.db  # noqa: F401 -- binds the value types (DEdgePair ...) the rdb items return
     import klayout.rdb as rdb
     rules, items = {}, []
@@ -173,8 +181,11 @@ def pin_check(gds, cdl, topcell=None):
     try:
         top, labels = gds_pin_labels(gds, topcell)
         text = Path(cdl).read_text()
-    except (PinOrderError, OSError, UnicodeDecodeError, RuntimeError) as e:
+    except (PinOrderError, OSError, RuntimeError) as e:
         return dict(ok=False, declared=None, cdl=None, gds_labels=[], problems=[f"pin order: unreadable input: {e}"])
+    except UnicodeDecodeError as e:
+        return dict(ok=False, declared=None, cdl=None, gds_labels=[],
+                    problems=[f"pin order: unreadable input: CDL {cdl} is not text: {e}"])
     return pin_order(text, labels, top)
 
 
@@ -194,6 +205,7 @@ def lvs(gds, cdl, run_dir, topcell=None):
     verdict alone, 'log_match': bool, 'pin_order_ok': bool, 'pin_order': pin_order()'s dict,
     'mismatches': [...] (pin-order problems first), 'n_mismatches': n, 'devices': n,
     'nets': n, 'seconds': t}."""
+    _inputs("LVS", gds, cdl)
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)     # the deck appends to old logs
     run_dir.mkdir(parents=True)
@@ -207,7 +219,7 @@ def lvs(gds, cdl, run_dir, topcell=None):
     (run_dir / "run_lvs.out").write_text(log)
     dbs = list(run_dir.glob("*.lvsdb"))
     if not dbs:
-        raise RuntimeError(f"LVS produced no lvsdb (exit {p.returncode}); see {run_dir}/run_lvs.out")
+        raise RuntimeError(f"LVS produced no lvsdb for {gds} / {cdl} (exit {p.returncode}); see {run_dir}/run_lvs.out")
     import klayout.db as kdb
     l2n = kdb.LayoutVsSchematic()
     l2n.read(str(dbs[0]))

@@ -20,6 +20,7 @@ Metal1 1 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um.
 The nets are extracted with klayout.db (Metal1..TopMetal2 and their vias) from the pin labels.
 """
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -35,10 +36,26 @@ SUPPLY = ("VDD", "VSS")
 ROOT = Path(__file__).resolve().parents[2]
 
 
+def _amps(v, what):
+    """A current the check divides by J_max: a positive finite number of A, else one line."""
+    try:
+        v = float(v)
+    except (TypeError, ValueError):
+        v = None
+    if v is None or not math.isfinite(v) or v <= 0:
+        raise ValueError(f"current density: {what} is not a positive current in A")
+    return v
+
+
 def currents():
     """(i_core, i_supply) in A from the TT run (reports/tt.json)."""
-    d = json.loads(report.read_path(ROOT / "reports" / "tt.json").read_text())
-    return float(d["i_core_max"]), float(d["i_supply"])
+    p = report.read_path(ROOT / "reports" / "tt.json")
+    d = json.loads(p.read_text())
+    for k in ("i_core_max", "i_supply"):
+        if k not in d:
+            raise ValueError(f"current density: {p.name} has no '{k}'")
+    return (_amps(d["i_core_max"], f"{p.name} i_core_max = {d['i_core_max']!r}"),
+            _amps(d["i_supply"], f"{p.name} i_supply = {d['i_supply']!r}"))
 
 
 def extract(gds, cut=(), l2n_out=None):
@@ -141,7 +158,7 @@ def check_thin(gds, thin, regions, i_other=None):
             if reg.is_empty():
                 continue
             wmin_um = i_other * 1e3 / JMAX_MA_PER_UM[m]
-            w = max(1, round(wmin_um / dbu))
+            w = max(1, math.ceil(round(wmin_um / dbu, 6)))       # rounded up, as in check()
             bad = reg.merged().width_check(w, False, kdb.Metrics.Projection)
             res["layers"][m] = dict(w_min_um=round(wmin_um, 3), n_too_thin=bad.count(), ok=bad.count() == 0)
             good &= bad.count() == 0
@@ -158,9 +175,13 @@ def check(gds, i_core=None, i_supply=None, regions=None, thin=None):
         ic, isup = currents()
         i_core = ic if i_core is None else i_core
         i_supply = isup if i_supply is None else i_supply
+    i_core, i_supply = _amps(i_core, f"i_core = {i_core!r}"), _amps(i_supply, f"i_supply = {i_supply!r}")
     import klayout.db as kdb
     nets, dbu, vias = extract(gds)
-    res, ok = {}, bool(nets)
+    # a supply net without its label drops out of the extraction: a failure, never a net unjudged
+    problems = [f"current density: no {n} net in {Path(gds).name} (no {n} text on a metal label layer)"
+                for n in SUPPLY if n not in nets]
+    res, ok = {}, bool(nets) and not problems
     stacks = []
     for net, layers in nets.items():
         res[net] = {}
@@ -179,7 +200,9 @@ def check(gds, i_core=None, i_supply=None, regions=None, thin=None):
                 continue
             i_ma = (i_supply if m == "TopMetal2" else i_core) * 1e3
             wmin_um = i_ma / JMAX_MA_PER_UM[m]
-            w = round(wmin_um / dbu)
+            # the narrowest whole number of units that carries the current (rounded up; the
+            # round(.., 6) drops float noise such as 4700.000000001)
+            w = math.ceil(round(wmin_um / dbu, 6))
             # narrow parts: width check below w_min (projection metrics; the opposite edges of
             # a segment narrower than required)
             bad = reg.merged().width_check(w, False, __import__("klayout.db").db.Metrics.Projection)
@@ -206,7 +229,7 @@ def check(gds, i_core=None, i_supply=None, regions=None, thin=None):
     if thin:
         thin_res, tok = check_thin(gds, thin, regions)
         ok &= tok
-    return dict(ok=ok, nets=res, stacks=stacks, thin=thin_res, i_core_mA=round(i_core * 1e3, 2), i_supply_mA=round(i_supply * 1e3, 2),
+    return dict(ok=ok, problems=problems, nets=res, stacks=stacks, thin=thin_res, i_core_mA=round(i_core * 1e3, 2), i_supply_mA=round(i_supply * 1e3, 2),
                 source="J_max: SG13G2_os_process_spec.pdf, current density table (JMAXM1..M7)")
 
 

@@ -237,7 +237,12 @@ def run_current(top):
     """Our current-density check of the supply nets (vuoct8/layout/current.py)."""
     gds, _ = _need(top)
     sp = _supply_path(top)
-    r = current.check(gds, regions=json.loads(sp.read_text()) if sp.is_file() else [], thin=_thin(top))
+    # the build writes both records (empty where a top has none): one missing would drop the
+    # via stacks or the thin wires from the check without a word
+    for rec in (sp, _thin_path(top)):
+        if not rec.is_file():
+            raise FileNotFoundError(f"current density: {top}: the build's record {rec.name} is missing")
+    r = current.check(gds, regions=json.loads(sp.read_text()), thin=_thin(top))
     _update(top, current_density=r)
     for net, ls in r["nets"].items():
         for m, v in ls.items():
