@@ -265,9 +265,14 @@ def corner_code_run(args):
     if reused:
         r["reused"] = True
     if nominal:
-        fig = ring.figures(m)
-        fig.pop("raw", None)
-        r["figures"] = fig
+        try:
+            fig = ring.figures(m)
+            fig.pop("raw", None)
+            r["figures"] = fig
+        except ValueError as e:
+            # a measure that failed: the code's error (one line, its windows kept), not an
+            # exception that ends the whole corner set (pmap re-raises it)
+            r["error"] = str(e).splitlines()[0]
         r.update(stress_figures(devices(), m, start))
     return (name, code), r
 
@@ -1035,7 +1040,7 @@ def mc_phase_run(args):
     try:
         r = ring.run(Path(root) / f"s{seed}", mc_seed=seed, name="lo8_ring_mc", seed=seed,
                      corner_libs=libs("tt", "typ", mismatch=True), netlists=netlists, **span)
-    except spice.SimError as e:
+    except (spice.SimError, ValueError) as e:     # ValueError: ring.figures, a measure that failed
         return seed, dict(error=str(e).splitlines()[0], seconds=time.time() - t0)
     r.pop("raw", None)
     return seed, dict(worst_adj_err_deg=r.get("worst_adj_err_deg"), right_mode=r.get("right_mode"),

@@ -746,7 +746,7 @@ def ring_job(args):
         fig["i_rail"] = m.get("idd")
         if step:
             fig["windows"], fig["drift_mhz"] = step_figures(m)
-    except spice.SimError as e:
+    except (spice.SimError, ValueError) as e:      # ValueError: ring.figures, a measure that failed
         fig = dict(error=str(e).splitlines()[0][:300], oscillating=False)
     fig["seconds"] = time.time() - t0
     return name, fig

@@ -43,7 +43,17 @@ def libs(mos, mismatch=False, pas="typ"):
 
 
 def _read(path):
-    a = np.loadtxt(path)
+    """A wrdata file's sweep and current. One missing, no table of numbers, or cut to one row
+    is an error naming the file, one line (job: a failed job), never an IndexError."""
+    path = Path(path)
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except OSError as e:              # numpy's text names the machine's path: the name alone
+        raise OSError(f"{path.name}: not read ({type(e).__name__})") from None
+    except ValueError as e:
+        raise ValueError(f"{path.name}: {str(e).splitlines()[0]}") from None
+    if a.shape[0] < 2 or a.shape[1] < 2:
+        raise ValueError(f"{path.name}: {a.shape[0]} rows of {a.shape[1]} columns, not a sweep")
     return a[:, 0], a[:, 1]
 
 

@@ -73,8 +73,10 @@ def _job(args):
     n, corner, fin, div_netlist = args
     try:
         return (n, corner), run_div(n, corner, fin=fin, div_netlist=div_netlist)
-    except spice.SimError as e:
-        return (n, corner), dict(n=n, corner=corner, error=str(e).splitlines()[0][:300], ratio_ok=False)
+    except (spice.SimError, KeyError) as e:
+        # a KeyError is a measurement the run did not print (idiv, ibuf), as in ldo.job
+        err = f"measurement {e} missing" if isinstance(e, KeyError) else str(e)
+        return (n, corner), dict(n=n, corner=corner, error=err.splitlines()[0][:300], ratio_ok=False)
 
 
 def div_main(ns, corners, jobs, fin=None, report=None, div_netlist=None, check=True):

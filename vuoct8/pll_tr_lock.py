@@ -93,7 +93,10 @@ def freq(t, v, t1, t2):
 
 
 def vavg(t, v, t1, t2):
+    """The mean of v over [t1, t2]; None where the record has no span there (cut short)."""
     m = (t >= t1) & (t <= t2)
+    if np.count_nonzero(m) < 2:
+        return None
     return float(np.trapezoid(v[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
@@ -124,8 +127,8 @@ def pull(t, w, n, tstop):
     f1 = freq(t, w["v(out0)"], tstop - F_WIN, tstop)
     v0 = vavg(t, w["v(vc)"], TREF0 - F_WIN, TREF0)
     v1 = vavg(t, w["v(vc)"], tstop - F_WIN, tstop)
-    ok = None
-    if f0 and f1:
+    ok = None             # no verdict (not a pass) where a window is missing from the record
+    if f0 and f1 and v0 is not None and v1 is not None:
         ok = int(abs(f1 - ft) < abs(f0 - ft) and np.sign(v1 - v0) == np.sign(ft - f0))
     return dict(f_start_hz=f0, f_end_hz=f1, f_err_start_ppm=None if not f0 else (f0 / ft - 1) * 1e6,
                 f_err_end_ppm=None if not f1 else (f1 / ft - 1) * 1e6, vc_start=v0, vc_end=v1,

@@ -76,7 +76,15 @@ def time_grid(f0):
 
 # ------------------------------------------------------------------------ 1: .noise sizing
 def read_wrdata(path):
-    d = np.loadtxt(path)
+    """(f, i_n, v_n) of a wrdata file; one cut to one row, or no table of four columns, is a
+    ValueError naming it (one line), never an IndexError."""
+    path = Path(path)
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise ValueError(f"{path.name}: {str(e).splitlines()[0]}") from None
+    if d.shape[0] < 2 or d.shape[1] < 4:
+        raise ValueError(f"{path.name}: {d.shape[0]} rows of {d.shape[1]} columns, not a sweep")
     return d[:, 0], d[:, 1], d[:, 3]
 
 
@@ -103,19 +111,30 @@ def noise_density(f0, run_dir, temp=27.0, vdd=1.0):
 
 # ------------------------------------------------------------------------ 2: the transient
 def read_raw(path):
-    """Minimal reader for ngspice binary raw files (real data): dict name -> array."""
-    data = Path(path).read_bytes()
-    k = data.index(b"Binary:\n")
+    """Minimal reader for ngspice binary raw files (real data): dict name -> array. A header it
+    cannot read or data cut short is a ValueError naming the file (one line)."""
+    path = Path(path)
+    data = path.read_bytes()
+    k = data.find(b"Binary:\n")
+    if k < 0:
+        raise ValueError(f"{path.name}: no 'Binary:' line (not a binary raw file, or cut short)")
     head = data[:k].decode("latin-1").splitlines()
     nvar = npts = None
     names = []
-    for i, line in enumerate(head):
-        if line.startswith("No. Variables:"):
-            nvar = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            npts = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            names = [head[i + 1 + j].split()[1].lower() for j in range(nvar)]
+    try:
+        for i, line in enumerate(head):
+            if line.startswith("No. Variables:"):
+                nvar = int(line.split(":")[1])
+            elif line.startswith("No. Points:"):
+                npts = int(line.split(":")[1])
+            elif line.startswith("Variables:"):
+                names = [head[i + 1 + j].split()[1].lower() for j in range(nvar)]
+    except (ValueError, IndexError, TypeError):       # TypeError: Variables: before its count
+        nvar = None
+    if not nvar or npts is None or len(names) != nvar:
+        raise ValueError(f"{path.name}: header not read ('No. Variables:', 'No. Points:', 'Variables:')")
+    if len(data) - (k + 8) < 8 * nvar * npts:
+        raise ValueError(f"{path.name}: {(len(data) - k - 8) // (8 * nvar)} of {npts} points (cut short)")
     arr = np.frombuffer(data[k + 8:], dtype="<f8", count=nvar * npts).reshape(npts, nvar)
     return {n: arr[:, j] for j, n in enumerate(names)}
 
@@ -275,28 +294,34 @@ def main(argv=None):
         if a.reuse and old.is_file():   # keep the runs' own time
             t_sim = json.loads(old.read_text())["tran"]["sim_seconds"]
         raws = [read_raw(j[1] / "trnoise.raw") for j in jobs]
-    except (SetupError, spice.SimError, ValueError, OSError) as e:
-        print(f"pn-trnoise: FAILED: {e}", file=sys.stderr)
-        return 1
-    per, spectra, settle = {}, [], []
-    for (sd, _), raw in zip(jobs, raws):
-        t = raw["time"]
-        sig = {f"vd{k}": raw[f"vd{k}"] for k in range(1, 5)}
-        if np.ptp(sig["vd1"]) < 0.2:
-            print(f"pn-trnoise: FAILED: the ring did not oscillate (seed {sd})", file=sys.stderr)
+        # the analysis inside the try: a trace renamed in the raw file or a record it cannot
+        # read (a time in ns) ends with one line, never a traceback
+        per, spectra, settle = {}, [], []
+        for (sd, _), raw in zip(jobs, raws):
+            gone = [k for k in ["time"] + [f"vd{j}" for j in range(1, 5)] if k not in raw]
+            if gone:
+                raise ValueError(f"trnoise.raw of seed {sd}: trace {', '.join(gone)} missing")
+            t = raw["time"]
+            sig = {f"vd{k}": raw[f"vd{k}"] for k in range(1, 5)}
+            if np.ptp(sig["vd1"]) < 0.2:
+                print(f"pn-trnoise: FAILED: the ring did not oscillate (seed {sd})", file=sys.stderr)
+                return 1
+            # the amplitude must have settled before the record starts
+            n10 = len(t) // 10
+            settle.append(float(np.ptp(sig["vd1"][:n10]) / np.ptp(sig["vd1"][-n10:]) - 1))
+            p_sd, f, s_sd = analyse(t, sig, span["band"], span["tapers"], span["deg"])
+            per.update({f"seed{sd}_{k}": v for k, v in p_sd.items()})
+            spectra.append(s_sd)
+        n = min(len(x) for x in spectra)
+        f, s_mean = f[:n], np.mean([x[:n] for x in spectra], axis=0)
+        if max(abs(x) for x in settle) > 0.02:
+            print(f"pn-trnoise: FAILED: amplitude not settled over the record ({settle})", file=sys.stderr)
             return 1
-        # the amplitude must have settled before the record starts
-        n10 = len(t) // 10
-        settle.append(float(np.ptp(sig["vd1"][:n10]) / np.ptp(sig["vd1"][-n10:]) - 1))
-        p_sd, f, s_sd = analyse(t, sig, span["band"], span["tapers"], span["deg"])
-        per.update({f"seed{sd}_{k}": v for k, v in p_sd.items()})
-        spectra.append(s_sd)
-    n = min(len(x) for x in spectra)
-    f, s_mean = f[:n], np.mean([x[:n] for x in spectra], axis=0)
-    if max(abs(x) for x in settle) > 0.02:
-        print(f"pn-trnoise: FAILED: amplitude not settled over the record ({settle})", file=sys.stderr)
+        fit = fit_l(f, s_mean, span["band"])
+    except (SetupError, spice.SimError, KeyError, ValueError, OSError) as e:
+        # a KeyError: a figure a report lacks (tt.json's f), or one the analysis reads
+        print(f"pn-trnoise: FAILED: {f'{e} missing' if isinstance(e, KeyError) else e}", file=sys.stderr)
         return 1
-    fit = fit_l(f, s_mean, span["band"])
     fit["band"] = list(span["band"])
     eq26 = pn["pn_1mhz_eq26"] if pn else None
     # eq. (26) with the tank noise replaced by the .noise density actually injected:

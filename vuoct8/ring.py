@@ -190,6 +190,15 @@ def figures(m):
         m = schematic_names(m)
     if "t0_20" not in m or "t0" not in m or m.get("pp_out0", 0) < 0.1:
         return dict(oscillating=False, raw=m, **iref_figures(m))
+    # a measure that failed leaves its key out: one line naming each, the error the callers
+    # catch (a KeyError would end a whole corner or Monte Carlo set with a traceback)
+    need = (["idd", "vbg", "vbt", "pp_xlo.xcore1.gp", "pp_xlo.xcore1.tp"]
+            + [f"t{k}" for k in range(1, 8)] + [f"icore{j}" for j in range(1, 5)]
+            + [f"pp_xlo.c{j}p" for j in range(1, 5)]
+            + [f"{s}_out{k}" for s in ("pp", "min", "max") for k in range(8)])
+    missing = [k for k in need if k not in m]
+    if missing:
+        raise ValueError(f"ring: measurement {', '.join(missing)} missing (its measure failed)")
     period = (m["t0_20"] - m["t0"]) / 20.0
     f = 1.0 / period
     lags = averaged_lags(m, period)

@@ -13,7 +13,11 @@ from pathlib import Path
 
 from .pdk import require_tool, write_spiceinit
 
-_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+# the value read whole or not at all: it ends at a space or the line's end (ngspice's " at=",
+# " from=", " targ=" follow a space) and an exponent has its two digits at least (C's printf,
+# so print, meas and echo $&), so a cut exponent (8.53e-, e-0) or a unit (85ns) is absent, not
+# the number in front of it
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d\d+)?)(?=\s|$)")
 
 
 def _shown(path):

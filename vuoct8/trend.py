@@ -60,7 +60,12 @@ def one_point(args):
     d = ring.deck(params=pfile, **ring.SHORT)
     d = d.replace("XLO VDD 0", f"CMISMATCH OUT0 OUT4 {c_diff:.6e}\nXLO VDD 0", 1)
     t0 = time.time()
-    r = ring.figures(spice.run(d, run_dir, "lo8_ring_trend"))
+    try:
+        r = ring.figures(spice.run(d, run_dir, "lo8_ring_trend"))
+    except (spice.SimError, ValueError) as e:
+        # the run failed or a measure did (ring.figures): this point's failure (one line), not
+        # an exception that ends the sweep
+        r = dict(oscillating=False, error=str(e).splitlines()[0])
     return M, r, time.time() - t0
 
 
@@ -83,7 +88,7 @@ def main(argv=None):
         for i, (M, r, secs) in enumerate(ex.map(one_point, jobs)):
             sim[M], secs_of[M] = r, secs
             state = (f"worst {r['worst_adj_err_deg']:.2f} deg, mode ok {r['right_mode']}"
-                     if r.get("oscillating") else "not oscillating")
+                     if r.get("oscillating") else r.get("error") or "not oscillating")
             print(f"trend: [{i+1}/{len(ms)}] M {M}: {state} ({secs:.0f} s)", flush=True)
     rows = []
     for M in ms:
@@ -101,7 +106,13 @@ def main(argv=None):
                speed=dict(runs=len(ms), jobs=a.jobs, wall_s=time.time() - t_start, cpu_s=sum(secs_of.values()),
                           simulated_ns=ns, s_per_simulated_ns=sum(secs_of.values()) / ns),
                conditions=dict(corner="tt", temp=27.0, vdd=1.0, **ring.SHORT))
-    report.write(OUT, res)
+    # a point without its figure (not oscillating, its run failed) is a failed item: the
+    # Spearman figure of the others is no complete report (row trend_agree)
+    failed = [f"trend M {M}: {sim[M].get('error') or 'the ring did not oscillate'}"
+              for M in ms if not sim[M].get("oscillating")]
+    if failed:
+        res["failed_items"] = failed
+    report.write(OUT, res, failed=failed)
     plot(res)
     print(f"trend: Spearman rank correlation transient vs Adler = {rho}")
     return 0

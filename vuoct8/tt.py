@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import REPO, design, report, ring, spice
+from . import REPO, design, failed as failed_report, report, ring, spice
 from .pdk import SetupError
 
 OUT = REPO / "reports/tt.json"
@@ -49,13 +49,17 @@ def main(argv=None):
     res["conditions"] = dict(corner="tt", temp=27.0, vdd=1.0, code=sizing["design"]["code_nominal"],
                              vtune=sizing["design"]["vtune_mid"], netlist=a.netlist, **span)
     res["seconds"] = time.time() - t0
-    report.write(out_path, res)
     if res.get("oscillating"):
+        report.write(out_path, res)
         print(f"tt: f {res['f']/1e9:.4f} GHz (coded {res['f_pred']/1e9:.4f}, "
               f"{res['f_err_pred']*100:+.2f} %), G_g/d' {res['gain_gd']:.3f} (coded "
               f"{res['gain_gd_pred']:.3f}), I/core {res['i_core_max']*1e3:.2f} mA, worst adjacent "
               f"error {res['worst_adj_err_deg']:.2f} deg, {res['seconds']:.0f} s")
     else:
+        # written incomplete, a failed item (as charz.write_tt_from_corner writes it): a ring that
+        # did not oscillate is no complete tt.json
+        res["failed_items"] = ["tt: the ring did not oscillate"]
+        failed_report.write(out_path, res)
         print("tt: the ring did not oscillate")
     return 0
 
