@@ -227,28 +227,18 @@ def test_lvs_one_subckt_name_renamed_fails_naming_that_port(tmp_path, pin_files)
         assert msg.count("(declared ") == 1, msg
 
 
-def test_kit_lvs_missing_gds_fails_in_one_line_naming_it(tmp_path, pin_files):
-    _, _, c = pin_files
-    g = tmp_path / "absent.gds"
-    with pytest.raises(Exception) as e:
-        check.lvs(g, c, tmp_path / "lvs")
-    _one_line(e.value, g.name)
-
-
-def test_kit_lvs_missing_cdl_fails_in_one_line_naming_it(tmp_path, pin_files):
-    _, g, _ = pin_files
-    c = tmp_path / "absent.cdl"
-    with pytest.raises(Exception) as e:
-        check.lvs(g, c, tmp_path / "lvs")
-    _one_line(e.value, c.name)
-
-
-def test_kit_lvs_gds_cut_to_half_fails_in_one_line_naming_it(tmp_path, pin_files):
+@pytest.mark.parametrize("bad", ["gds_missing", "cdl_missing", "gds_cut_to_half"])
+def test_kit_lvs_on_a_missing_or_cut_input_fails_in_one_line_naming_it(tmp_path, pin_files, bad):
     _, g, c = pin_files
-    h = _halved(g, tmp_path / "half.gds")
+    if bad == "gds_missing":
+        g = named = tmp_path / "absent.gds"
+    elif bad == "cdl_missing":
+        c = named = tmp_path / "absent.cdl"
+    else:
+        g = named = _halved(g, tmp_path / "half.gds")
     with pytest.raises(Exception) as e:
-        check.lvs(h, c, tmp_path / "lvs")
-    _one_line(e.value, h.name)
+        check.lvs(g, c, tmp_path / "lvs")
+    _one_line(e.value, named.name)
 
 
 def test_pin_check_missing_gds_or_cdl_fails_in_one_line_naming_it(tmp_path, pin_files):

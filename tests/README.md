@@ -78,7 +78,7 @@ names the file, key or field.
 | gate | removed | garbled |
 |---|---|---|
 | DRC (`layout.check.drc`) | `test_layout_gates.py::test_drc_missing_gds_fails_in_one_line_naming_it` | `test_layout_gates.py::test_drc_gds_cut_to_half_its_bytes_fails_in_one_line_naming_it` |
-| LVS (`layout.check.lvs`, `pin_check`, `cdl_ports`) | `test_layout_gates.py::test_kit_lvs_missing_gds_fails_in_one_line_naming_it`, `test_layout_gates.py::test_kit_lvs_missing_cdl_fails_in_one_line_naming_it`, `test_layout_gates.py::test_pin_check_missing_gds_or_cdl_fails_in_one_line_naming_it`, `test_layout_gates.py::test_cdl_ports_without_the_subckt_line_raises_one_line_naming_the_top` | `test_layout_gates.py::test_kit_lvs_gds_cut_to_half_fails_in_one_line_naming_it`, `test_layout_gates.py::test_pin_check_gds_cut_to_half_fails_in_one_line_naming_it`, `test_layout_gates.py::test_pin_check_binary_cdl_fails_in_one_line_naming_it`, `test_layout_gates.py::test_pin_check_subckt_line_cut_mid_name_fails_naming_the_lost_ports`, `test_layout_gates.py::test_cdl_ports_subckt_line_with_a_garbled_port_raises_one_line_naming_it` |
+| LVS (`layout.check.lvs`, `pin_check`, `cdl_ports`) | `test_layout_gates.py::test_kit_lvs_on_a_missing_or_cut_input_fails_in_one_line_naming_it` (missing GDS, missing CDL), `test_layout_gates.py::test_pin_check_missing_gds_or_cdl_fails_in_one_line_naming_it`, `test_layout_gates.py::test_cdl_ports_without_the_subckt_line_raises_one_line_naming_the_top` | `test_layout_gates.py::test_kit_lvs_on_a_missing_or_cut_input_fails_in_one_line_naming_it` (GDS cut to half), `test_layout_gates.py::test_pin_check_gds_cut_to_half_fails_in_one_line_naming_it`, `test_layout_gates.py::test_pin_check_binary_cdl_fails_in_one_line_naming_it`, `test_layout_gates.py::test_pin_check_subckt_line_cut_mid_name_fails_naming_the_lost_ports`, `test_layout_gates.py::test_cdl_ports_subckt_line_with_a_garbled_port_raises_one_line_naming_it` |
 | pair rule (`layout.rules`) | `test_layout_gates.py::test_pair_rule_missing_gds_raises_one_line_naming_it` | `test_layout_gates.py::test_pair_rule_gds_cut_to_half_raises_one_line_naming_it`, `test_layout_gates.py::test_pair_rule_pair_cell_renamed_fails_in_one_line_naming_the_file` |
 | current rule (`layout.current`) | `test_layout_gates.py::test_current_missing_gds_raises_one_line_naming_it`, `test_layout_gates.py::test_current_missing_tt_record_raises_one_line_naming_it` | `test_layout_gates.py::test_current_gds_cut_to_half_raises_one_line_naming_it`, `test_layout_gates.py::test_current_supply_label_renamed_fails_naming_the_lost_net`, `test_layout_gates.py::test_current_tt_record_with_the_current_key_renamed_raises_one_line_naming_it`, `test_layout_gates.py::test_current_tt_record_with_a_zero_current_fails_naming_it`, `test_layout_gates.py::test_current_region_record_with_the_net_key_renamed_raises_one_line_naming_it` |
 | the fault runner (`tests/run_faults.py`) | `test_garbled_inputs.py::test_runner_unknown_only_name_exits_2_with_one_line`, `test_garbled_inputs.py::test_runner_empty_fault_folder_exits_nonzero`, `test_garbled_inputs.py::test_runner_missing_fault_folder_exits_nonzero_with_one_line` | `test_garbled_inputs.py::test_runner_garbled_header_is_a_fault_not_run_with_one_line`, `test_garbled_inputs.py::test_runner_main_on_garbled_files_exits_1_naming_each`, `test_garbled_inputs.py::test_runner_misspelt_optional_key_is_an_error`, `test_garbled_inputs.py::test_runner_patch_truncated_mid_hunk_fails_with_one_line`, `test_garbled_inputs.py::test_runner_patch_with_a_garbled_context_line_fails_with_one_line`, `test_garbled_inputs.py::test_runner_patch_truncated_after_a_whole_file_is_refused`, `test_garbled_inputs.py::test_runner_script_truncated_fails_with_one_line` |
@@ -96,4 +96,22 @@ names the file, key or field.
 
 ## max for min, swapped in a scratch copy
 
-SPOT_CHECKS_PLACEHOLDER
+Acceptance of issue 38: in a scratch copy of the tree (`git archive` of commit ce0512f with the
+reports of the working tree), one function at a time had a `max` and a `min` swapped, and
+`test_worst_orders_osc.py`, `test_worst_orders_ldo_pll.py`, `test_osc_charz.py`,
+`test_iref.py` and `test_worst.py` were run (pytest on two CPUs). The control copy (nothing
+swapped) failed 6 tests, `test_osc_charz.py::test_corner_has_every_figure` and
+`::test_settled_stress_within_rating` at the three corners, which read committed reports that
+that commit's own code change had made stale; they failed in every copy below too and are not
+counted. Beyond them:
+
+| swapped | new failures |
+|---|---|
+| `charz.worst_over`: `margin_high_min` taken with `max` | 5: `test_worst_over_takes_each_terms_extreme_in_every_order` (3 orders), `test_one_corner_just_off_the_band_fails_tuning` (high edge, past and inside) |
+| `pll_cp.characterise`: the worst mismatch over the runs taken with `min` | 12: `test_cp_worst_mismatch_over_vctrl_samples_and_corners_in_both_orders` (4 cases), `test_cp_mismatch_one_vctrl_point_of_one_sample_just_past_the_limit` (8 cases) |
+| `ldo.mc_report`: `vout_min` taken with `max` | 4: `test_ldo_summarise_vout_worst_can_come_from_the_monte_carlo_term` (vout_min, both orders), `test_ldo_mc_report_extremes_and_bounds_come_from_the_right_lists` (both orders) |
+
+The helpers that wrote the two `test_worst_orders_*` files ran the same kind of check on each
+of their files alone while writing them (19 swaps in the oscillator's functions, 12 in the
+regulator's, the pump's, the PLL's, the wiring, balance and spec-pick functions); every swap
+failed at least one test. Those runs are not recorded beyond this sentence.
