@@ -196,8 +196,16 @@ def test_chosen_candidate_k_and_area_from_the_code():
     assert ba == pytest.approx(rep["block_area"]["area_grown_um2"], rel=1e-9)
     pl, band, assign = _rebuild(row, ba)
     if assign is not None:
-        best = fp.search_quad(tuple(row["geometry"]), band=band)[0]
-        assert tuple(tuple(a) for a in best[2]) == assign
+        # the report's assignment is the search's first answer or one ranked level with it:
+        # the mirror choices of the leading placement rank within 1.5e-8 relative of each other
+        # (eight of them here; the next answer is more than 1 % behind), and which of them sorts
+        # first was seen to differ between machines (their floating-point paths), so the level
+        # set is what the search decides, and the gap behind it shows that it is one
+        res = fp.search_quad(tuple(row["geometry"]), band=band)
+        best = fp.proxy_rank(res[0])
+        level = [tuple(tuple(a) for a in r[2]) for r in res if fp.proxy_rank(r) <= best * (1 + 1e-6)]
+        assert 1 <= len(level) <= 8 and assign in level, (assign, level)
+        assert fp.proxy_rank(res[len(level)]) > best * 1.01
     K = fp.k_matrix(pl)
     assert np.allclose(K, np.array(row["k"]), atol=2e-6)
     a = fp.area(pl, row["kind"], ba)
