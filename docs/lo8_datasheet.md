@@ -15,9 +15,9 @@ result reads "not measured".
 | phase noise at 1 MHz, eq. (26) | -128.4 dBc/Hz | -132.9 dBc/Hz |
 | area (layout bounding box) | 2.937 mm2 | |
 
-Specification rows: 29 of 61 pass on the schematic; failing: area. Extracted column: 12 rows measured.
+Specification rows: 27 of 61 pass on the schematic; failing: area. Extracted column: 12 rows measured.
 
-Unmet: 52 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
+Unmet: 54 rows and columns (failing, stale, partial, not measured or not built; a planted fault not caught is a row of its own; the list is printed by `make spec` and `make unmet`). The summary above shows the figures as they stand in reports/; a figure from a stale report (its design digest differs from the design in use: netlists, benches and the code that measures) counts for nothing until its run is repeated: see each row's status in the table below.
 
 Extraction (reports/pex.json): Magic, 62 MOS (2778 fingers), 104 other kit devices, 16 coils as our pi model, 1539 wiring capacitances (12.86 pF in all); resistance extracted: no.
 
@@ -89,8 +89,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | ldo_iq | Regulator quiescent current | (ours: a small share of the four cores' current) | <= 1 | 0.8969 mA | ff/bcs 125 C 1.08-1.32 V | n/a | STALE / n/a |
 | ldo_startup_peak | Regulator output peak during the rail ramp | (ours: no overshoot beyond the LV devices' rating) | <= 1.32 | 1.012 V | ff/bcs 125 C 1.08-1.32 V | n/a | STALE / n/a |
 | pushing | Frequency pushing from the 1.2 V rail through the regulator | (ours: a rail step of 10 mV moves the LO by at most 100 kHz, inside the loop's reach) | <= 10 | 1.056 MHz/V | tt 27 C rail 1.2 V through lo8_ldo (window nom_2 of the step run) V | - | STALE / NOT MEASURED |
-| drc_errors | DRC errors, the kit's full deck without density, every layout (ring, charge pump) | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | <= 0 | 0 | layout | n/a | PASS / n/a |
-| lvs_match | LVS of every layout against the schematic netlists (ring, charge pump) | matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells) | = yes | 1 | layout | n/a | PASS / n/a |
+| drc_errors | DRC errors, the kit's full deck without density, every layout (ring, charge pump) | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | <= 0 | 0 | layout | n/a | STALE / n/a |
+| lvs_match | LVS of every layout against the schematic netlists (ring, charge pump) | matches its schematic in LVS with pins and device sizes (no property errors, no black box of own cells) | = yes | 1 | layout | n/a | STALE / n/a |
 | layout_pair_rule | Cross-pair common centroid, dummies at both row ends, closed guard ring (every core) | each core's cross-coupled pair in common centroid with dummies and a guard ring checked by a layout rule | = yes | 1 | layout | n/a | PASS / n/a |
 | layout_whole | The whole LO laid out as one macro (cores, regulator, PLL), DRC 0 and LVS match | (ours: the product is the whole LO (developers' brief: regulated from the 1.2 V rail, locked by the PLL, laid out whole, with LEF); today the ring and the charge pump are laid out, the regulator, PFD, filter and divider are not) | = yes | - | one macro holding lo8_ring, lo8_ldo and the PLL blocks | n/a | NOT BUILT / n/a |
 | layout_current | Supply metal and vias within the kit's DC current density | (ours: supply and ground sized for the current (issue 6)) | = yes | 1 | layout | n/a | PASS / n/a |
@@ -118,8 +118,8 @@ the same row on the extracted netlist (n/a: no extracted figure for that row; - 
 | fault_pair_rule | Planted faults: the pair's common centroid broken, its guard ring opened, a dummy left out, each caught by our pair rule | (ours: our pair rule (the brief's common centroid, dummies and guard ring) must flag exactly the item each patch breaks) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_lvs_size | Planted faults: one device's W, one device's L past the LVS tolerance (ring, charge pump), caught by LVS; their controls within it match | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | = yes | 1 | CI | n/a | PASS / n/a |
 | fault_lvs_pins | Planted faults: two ports swapped in the .subckt line, two pin labels swapped in the layout (ring, charge pump), caught by LVS | (ours: LVS must see a block's pins as its parent places them, by position: two ports swapped in the schematic's subcircuit line or in the layout's pin labels must fail it) | = yes | 1 | CI | n/a | PASS / n/a |
-| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 47.17 min | CI | n/a | STALE / n/a |
-| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 47.17 min | CI | n/a | STALE / n/a |
+| ci_time | CI time on two cores, clean clone, bash .ci/run | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut), fails unless the specification, LVS and DRC checks catch them, and ends within 60 minutes. | <= 60 | 44.91 min | CI | n/a | STALE / n/a |
+| ci_time_ours | CI time on two cores, our budget | (ours: we hold 45 of the customer's 60 minutes, for the work still to come) | <= 45 | 44.91 min | CI | n/a | STALE / n/a |
 | frac_n | Phase 2: fractional-N divider | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 | quadrature | Phase 2: quadrature (two-core) option | Phase 2 adds a fractional-N divider and a quadrature (two-core) option for a second product. | = yes | - | not built | n/a | NOT BUILT / n/a |
 
