@@ -110,16 +110,28 @@ ci-osc: setup refs ## CI short form of the oscillator: TT + both extremes with t
 # The CI command. The measurements first, then the planted faults (each judged against the
 # measurements just made; a fault not caught stops CI), the hand-over checks, the unit tests,
 # and last the spec table with the unmet list (which does not stop CI: `make release` does).
+# The steps of CI_BESIDE run in the background beside the rest of CI_MEASURE, their output kept
+# in build/ci_<step>.txt and printed when they end: the layout's build and checks leave a core
+# idle much of their time, and so do the regulator's and the PLL's short forms (a one-channel
+# lock, a two-job pump), so side by side they share two cores instead of idling one (docs/ci.md,
+# "Since issue 38"). A step that fails stops CI once the ones beside it have ended.
 # The unit tests run on JOBS workers (pytest-xdist, each test file whole on one worker): on two
 # cores the two longest files (the main job's clone, the floorplan's ring run) then run side by
 # side instead of one after the other (docs/ci.md, "Since issue 37").
+CI_BESIDE := layout-ci
 test: setup refs ## the CI command: every block's short form, all planted faults, hand-over checks, unit tests, then the spec table and the unmet list
-	@start=$$(date +%s); \
-	for t in ci-osc $(CI_MEASURE) faults $(CI_AFTER); do \
-	  s=$$(date +%s); echo "== $$t"; TIMEFORMAT="== $$t cpu %U user %S sys"; \
-	  time $(MAKE) --no-print-directory $$t || exit 1; \
-	  echo "== $$t done in $$(( $$(date +%s) - s )) s"; done; \
-	mkdir -p build; \
+	@start=$$(date +%s); mkdir -p build; \
+	step() { s=$$(date +%s); echo "== $$1"; TIMEFORMAT="== $$1 cpu %U user %S sys"; \
+	  time $(MAKE) --no-print-directory $$1 || return 1; \
+	  echo "== $$1 done in $$(( $$(date +%s) - s )) s"; }; \
+	step ci-osc || exit 1; \
+	for t in $(CI_BESIDE); do rm -f build/ci_$$t.rc; \
+	  { step $$t > build/ci_$$t.txt 2>&1; echo $$? > build/ci_$$t.rc; } & done; \
+	ok=1; for t in $(filter-out $(CI_BESIDE),$(CI_MEASURE)); do step $$t || { ok=0; break; }; done; \
+	wait; \
+	for t in $(CI_BESIDE); do cat build/ci_$$t.txt; [ "$$(cat build/ci_$$t.rc 2>/dev/null)" = 0 ] || ok=0; done; \
+	[ $$ok = 1 ] || exit 1; \
+	for t in faults $(CI_AFTER); do step $$t || exit 1; done; \
 	$(PY) -m vuoct8.spec > build/spec_table.txt || { cat build/spec_table.txt; exit 1; }; \
 	s=$$(date +%s); TIMEFORMAT="== pytest cpu %U user %S sys"; \
 	time { $(PY) -m pytest -q -n $(JOBS) --dist loadfile tests 2>&1 | tee build/pytest.txt; rc=$${PIPESTATUS[0]}; }; \

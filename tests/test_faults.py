@@ -379,7 +379,7 @@ def make_fault_uses(text, rel):
         ok = (code.startswith(".PHONY:")
               or re.match(r"faults: setup\b", code)
               or (code.startswith("\t") and "tests/run_faults.py" in code and i > 0 and lines[i - 1].startswith("faults:"))
-              or re.match(r"\s*for t in ci-osc \$\(CI_MEASURE\) faults \$\(CI_AFTER\); do", code))
+              or re.match(r"\s*for t in faults \$\(CI_AFTER\); do step \$\$t \|\| exit 1; done; \\$", code))
         if not ok:
             bad.append(f"{rel}:{i + 1}: {ln.strip()[:80]}")
     return bad
