@@ -91,7 +91,7 @@ def parse_header(path, control=False):
             if key in head:
                 raise FaultFileError(f"{path.name}: '{key}' given twice")
             head[key] = val
-        elif key != "must pass":            # a control's own line, read by a person only
+        elif key != "must pass":            # a control's own prose line: the runner does not act on it
             raise FaultFileError(f"{path.name}: unknown header key '{key}' (keys: damages, must fail, "
                                  f"check, run, control, hunks; a control: must pass)")
     need = ("check",) if control else ("damages", "must fail", "check")

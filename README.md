@@ -84,7 +84,8 @@ this `make` invocation) or "committed" (a report in the tree whose digest matche
 - `tests/` -- the unit tests (`make test` runs them last), and the planted faults: one file each
   in `tests/faults/` (patches and KLayout scripts, each opening with its "deliberate test bug"
   lines), planted in copies by `tests/run_faults.py` (`make faults`; `docs/faults.md`). The
-  product holds no fault switch.
+  product holds no fault switch. `tests/README.md` lists, for each worst value the table judges,
+  each check over several items and each gate, the tests that hold it (issue 38).
 
 ## State of the work
 

@@ -1,6 +1,6 @@
 # Corner table (nominal code, VTUNE 0.5 V) and tuning coverage
 
-12 transients, 182 s each (one thread), 466 s wall with 8 jobs.
+12 transients, 149 s each (one thread), 979 s wall with 2 jobs.
 
 max dev V: largest |Vgs|, |Vds|, |Vgd| of any MOS over the whole transient (supply ramp and
 start-up included); settled: from the first tuning window on.

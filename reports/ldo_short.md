@@ -2,7 +2,7 @@
 
 Conditions: {"corner": "tt/slow/fast/hot", "temp": "27/125/-40", "vdd": "VIN 1.08/1.2/1.32 V", "load": "0-55 mA", "ac": "loop gain at VIN 1.08, 1.2 and 1.32 V, loads 0 mA, 1 mA, 10 mA, 55 mA; PSRR at full load (55 mA, ideal current load) at the nominal rail VIN 1.2 V (judged); at 1.08 V and the worst over the three rails reported beside it", "tran": "load step (VIN 1.2 V) and start-up (0->1.32 V in 10 us and 100 ns) at tt/slow/fast", "slow": "ss, wcs, 125 C", "fast": "ff, bcs, -40 C", "hot": "ff, bcs, 125 C", "mc": "tt, 27 C, VIN 1.2 V, full load, mismatch sections, seeds 1..8"}
 
-182 s wall.
+588 s wall.
 
 | row | worst | limit | pass |
 |---|---|---|---|
@@ -29,7 +29,7 @@ Monte Carlo (Vout, tt 27 C, VIN 1.2 V, 55 mA): 8 samples, mean 0.99825295 V, sig
 
 Start-up and load step (tt/slow/fast):
 
-- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001096, "final_v": 1.001093, "seconds": 16.412489652633667}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996415, "final_v": 0.9990511, "seconds": 30.62532877922058}}; load step {"vo_pre": 1.000116, "vo_min": 0.7370888, "vo_full": 0.9967593, "vo_max_release": 1.187458, "undershoot_mv": 263.0272, "overshoot_mv": 135.89299999999983, "seconds": 22.983773946762085}
-- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010413, "final_v": 1.010409, "seconds": 16.986990213394165}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005167, "final_v": 1.003499, "seconds": 29.763116121292114}}; load step null
-- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9986054, "final_v": 0.9985831, "seconds": 17.131869077682495}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982093, "final_v": 0.9980583, "seconds": 27.692869424819946}}; load step null
-- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012303, "final_v": 1.012294, "seconds": 15.510521411895752}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011349, "final_v": 1.01114, "seconds": 31.37145471572876}}; load step null
+- tt: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.001096, "final_v": 1.001093, "seconds": 19.366371393203735}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9996415, "final_v": 0.9990511, "seconds": 40.233304500579834}}; load step {"vo_pre": 1.000116, "vo_min": 0.7370888, "vo_full": 0.9967593, "vo_max_release": 1.187458, "undershoot_mv": 263.0272, "overshoot_mv": 135.89299999999983, "seconds": 56.703285455703735}
+- slow: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.010413, "final_v": 1.010409, "seconds": 18.34126901626587}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.005167, "final_v": 1.003499, "seconds": 70.71520757675171}}; load step null
+- fast: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 0.9986054, "final_v": 0.9985831, "seconds": 30.347893238067627}, "1e-07": {"ramp_s": 1e-07, "peak_v": 0.9982093, "final_v": 0.9980583, "seconds": 79.82991671562195}}; load step null
+- hot: start-up {"1e-05": {"ramp_s": 1e-05, "peak_v": 1.012303, "final_v": 1.012294, "seconds": 27.361798524856567}, "1e-07": {"ramp_s": 1e-07, "peak_v": 1.011349, "final_v": 1.01114, "seconds": 86.93930625915527}}; load step null
