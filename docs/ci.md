@@ -271,3 +271,37 @@ after 369d0c3 change documentation, the spec table's `by` fields and a comment, 
   Not tried: judging the spec faults in the runner's main process while the workers run (the
   design's own table, ~15-20 s, is computed before the pool starts), and one extraction shared
   by the four LVS runs of the ring's netlist patches (the kit's run_lvs.py re-extracts each time).
+
+## Since issue 38
+
+* The unit tests grew by issue 38's files (`tests/README.md`): `test_worst_orders_osc.py`,
+  `test_worst_orders_ldo_pll.py`, `test_garbled_inputs.py` (pure Python, 2-6 s each when run
+  alone on two CPUs while they were written), `test_layout_gates.py` (two runs of the kit's DRC
+  deck, Metal1 table, on a GDS of a few lines: about 17 s alone on two CPUs) and
+  `test_readme_lists.py` (under a second).
+* `layout-ci` runs in the background beside `ldo-ci` and `pll-ci` (`CI_BESIDE` in the
+  Makefile; its output is printed when it ends): on two cores each of the three left a core
+  idle for minutes (at 0c22bd8: layout-ci 198 s of wall for 303 s of CPU, pll-ci 245 for 363,
+  the PLL's one-channel lock alone on one core).
+* `make ci-2core` on a clean clone of ff86d21 (run 20261218T223945Z-6553, 22:38-00:37 UTC on
+  18-19 December 2026): **red, 7110 s = 118.5 min** on two cores (1412 passed, 1 failed), past
+  the customer's 60 and our 45 minutes: rows ci_time and ci_time_ours FAIL. Per step (wall s):
+  ci-osc 3920, ldo-ci 595 and pll-ci 799 in sequence with layout-ci 820 beside them, faults
+  944, handover-ci 21, pytest 784. The failed test was the main job's (`test_main_job.py`):
+  the committed `datasheet.json` had been written before the CI recipe changed (the recipe is
+  a design set of the datasheet's digest), so the clean clone's `make` read it stale while the
+  CI's own table, after handover-ci rewrote it, did not. The reports of that clone's run were
+  committed after it (ec63998), so the committed set is the design's again.
+* The machine, not the work, took most of the time: this session's machine ran the oscillator
+  benches at 1.19 (tuning corners), 1.59 (phase samples), 1.00 (start-up samples) and 1.63
+  (trend) CPU-s per simulated ns against 0.41, 0.55, 0.46 and 0.55 in 0c22bd8's run of the
+  same benches (issue 37), so ci-osc took 3920 s against 1441 (2.72 times). Scaled by that
+  factor, 0c22bd8's three measuring steps in sequence (569 s) would take about 1548 s here;
+  with layout-ci beside they took 1394 s. Its pytest (288 s) would take about 783 s; with issue
+  38's tests it took 784 s. These two comparisons are estimates from one run on each machine,
+  not a measurement on one machine.
+* During the last 13 minutes of that run (its pytest step) `make layout-core` and `make
+  layout-cp` ran on CPUs 4-7 of the same machine; the two-core run's own CPUs were 0 and 1.
+* Not measured this session: a two-core run on a machine as fast as issue 37's; a run of
+  ec63998 on two cores. `bash .ci/run` on a clean clone of ec63998 ran on the eight cores of
+  this machine (CI=true, empty HOME) after it; its result is in the closing note of issue 38.
