@@ -144,6 +144,28 @@ long runs read STALE again: the full corner set, the 135 points and both 40-samp
 runs are the tuning issue's (40), the regulator's full set its issue's (44), the pump's 40
 samples issue 42's; the unmet list names each.
 
+Issue 38 (`tests/README.md`): every worst value the table judges or the datasheet prints is
+tested on unequal inputs in both orders (`tests/test_worst_orders_osc.py`,
+`tests/test_worst_orders_ldo_pll.py`); every check over several items has a case where one
+item alone is just past its limit (tuning edges, current per core at 1.0 V, the eight pairs
+with the wrap, start-up samples, the pump's mismatch over VCTRL and samples, device stress, a
+Metal1 rule by one database unit, one LVS port, one net's current density); every gate is fed
+its input removed and garbled (`tests/test_garbled_inputs.py`, `tests/test_layout_gates.py`).
+Those tests found gates that passed or crashed on bad input, mended: the fault runner exited 0
+on no fault file, ignored a misspelt header key and applied a patch cut at a file boundary
+(patches now carry `# hunks: N`); `spice.parse_meas` read `85ns` as 85 and a cut exponent as
+its mantissa; a failed measure in the ring bench ended a whole corner set or Monte Carlo run
+with a traceback; `tt` and `trend` wrote a ring that did not oscillate as a complete report;
+the current-density check passed a layout whose VDD label was renamed and rounded the width a
+current needs to the nearest nm instead of up. The CI forms were rerun on the mended code
+(make test, run 20261218T212153Z-18061; the same figures to 1e-9 but the behavioural lock's
+spur, -85.16 against -85.39 dBc, whose loop filter's values differ at 1e-15 between
+machines), and layout-core and layout-cp (LVS match, DRC 0). CI on two cores: `make ci-2core`
+on a clean clone of ff86d21 (run 20261218T223945Z-6553) was red (a committed report written
+before the CI recipe changed; recommitted since) in 118.5 minutes on a machine that ran the
+ring benches 2.7 times slower than issue 37's (`docs/ci.md`, "Since issue 38"): rows ci_time
+and ci_time_ours FAIL with it.
+
 CI time since issue 36: `make ci-2core` on a clean clone of 97d3c0d ran green in 42.8 minutes
 on two cores, and on 0597e66 (the same work, floorplan code reorganised) in 45.0 minutes
 (2699.95 s, 0.05 s inside our budget; `reports/ci_2core.json`); the same steps ran about 2.5
