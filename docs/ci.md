@@ -303,5 +303,7 @@ after 369d0c3 change documentation, the spec table's `by` fields and a comment, 
 * During the last 13 minutes of that run (its pytest step) `make layout-core` and `make
   layout-cp` ran on CPUs 4-7 of the same machine; the two-core run's own CPUs were 0 and 1.
 * Not measured this session: a two-core run on a machine as fast as issue 37's; a run of
-  ec63998 on two cores. `bash .ci/run` on a clean clone of ec63998 ran on the eight cores of
-  this machine (CI=true, empty HOME) after it; its result is in the closing note of issue 38.
+  ec63998 on two cores. `bash .ci/run` on a clean clone of ec63998 on the eight cores of this
+  machine (CI=true, empty HOME, 00:40-01:43 UTC): green, 1413 passed, 0 failed, 23 of 23
+  faults caught, unmet 51; `make test` 3693 s (ci-osc to 01:13, ldo-ci 240 and pll-ci 562 s with
+  layout-ci 405 s beside, pytest 667 s).
